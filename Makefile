@@ -1,0 +1,33 @@
+# adept-slice: `make` sets up and runs the main job on the default case; `make test` runs the tests.
+PYTHON ?= python3
+VENV   := .venv
+BIN    := $(VENV)/bin
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export FLOW_HOME ?= /opt/orfs/flow
+JOBS ?= $(shell nproc)
+DEFAULT_CELLS := all
+
+.PHONY: all setup signoff rule-edges test clean
+
+all: signoff
+
+$(BIN)/adept-slice: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install -q --upgrade pip
+	$(BIN)/pip install -q -e '.[test]'
+	touch $@
+
+setup: $(BIN)/adept-slice
+
+signoff: setup
+	$(BIN)/adept-slice -j $(JOBS) signoff $(DEFAULT_CELLS)
+
+rule-edges: setup
+	$(BIN)/adept-slice rule-edges
+
+test: setup
+	$(BIN)/python -m pytest -q -n $(JOBS) tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,76 @@
+"""Cell registry: one module per cell family, each registering its cells with a CellSpec."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+from ..draw import Drawing
+
+ROOT = Path(__file__).resolve().parents[2]
+CDL_DIR = ROOT / "cdl"
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str          # INPUT, OUTPUT, INOUT
+    use: str = "SIGNAL"     # SIGNAL, POWER, GROUND
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    draw: Callable[..., Drawing]
+    pins: tuple[Pin, ...]
+    klass: str = "CORE"             # LEF CLASS
+    kit_equivalent: str | None = None
+    function: str = ""
+    params: dict = field(default_factory=dict)
+
+    @property
+    def cdl(self) -> Path:
+        return CDL_DIR / f"{self.name}.cdl"
+
+    def build(self, **overrides) -> Drawing:
+        kw = dict(self.params)
+        kw.update(overrides)
+        return self.draw(self.name, **kw)
+
+
+REGISTRY: dict[str, CellSpec] = {}
+
+
+def register(spec: CellSpec) -> CellSpec:
+    if spec.name in REGISTRY:
+        raise ValueError(f"cell {spec.name} registered twice")
+    REGISTRY[spec.name] = spec
+    return spec
+
+
+def get(name: str) -> CellSpec:
+    _load()
+    try:
+        return REGISTRY[name]
+    except KeyError:
+        raise KeyError(f"unknown cell {name!r}; known cells: {', '.join(sorted(REGISTRY))}") from None
+
+
+def all_cells() -> list[str]:
+    _load()
+    return list(REGISTRY)
+
+
+def resolve(names: list[str]) -> list[str]:
+    """Expand 'all' and check every name."""
+    _load()
+    if not names or names == ["all"]:
+        return all_cells()
+    return [get(n).name for n in names]
+
+
+def _load():
+    from . import fill, tap, tie  # noqa: F401  (registration side effect)
+
+
+SUPPLY_PINS = (Pin("VDDV", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND"))

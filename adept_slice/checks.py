@@ -1,0 +1,108 @@
+"""Per-cell checks: DRC, LVS (in context for cells without devices), abutment with kit cells."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+from . import cells
+from .build import BUILD, build, cell_dir, write_gds
+from .compose import Composer
+from .kit import DrcResult, LvsResult, run_drc, run_lvs
+
+
+@dataclass
+class Check:
+    ok: bool
+    detail: str
+    run_dir: str = ""
+
+
+def drc_summary(r: DrcResult) -> str:
+    return "clean" if r.ok else ", ".join(f"{k}×{v}" for k, v in sorted(r.counts.items()))
+
+
+def drc(name: str) -> Check:
+    _, gds = build(name)
+    r = run_drc(gds, name, cell_dir(name) / "drc")
+    return Check(r.ok, drc_summary(r), r.run_dir)
+
+
+def cdl_devices(text: str) -> list[str]:
+    return [l for l in text.splitlines() if re.match(r"^\s*[MXmx]\w*\s", l)]
+
+
+CONTEXT_CELL = "tielo"   # a cell with devices whose rails reach the device-free cell from both sides
+
+
+def lvs(name: str) -> Check:
+    spec = cells.get(name)
+    if not spec.cdl.is_file():
+        return Check(False, f"no hand-written CDL at {spec.cdl}")
+    d, gds = build(name)
+    if cdl_devices(spec.cdl.read_text()):
+        r = run_lvs(gds, spec.cdl, name, cell_dir(name) / "lvs")
+        return Check(r.ok, r.detail, r.run_dir)
+    # KLayout extracts no circuit from a layout without devices (the kit's sg13g2_fill_1 fails alone the
+    # same way), so a device-free cell is checked as the only link between two device cells whose labels
+    # are removed: an open or short in its rails or ties changes the netlist.
+    gds_ctx, cdl_ctx, top = lvs_context(name, d)
+    r = run_lvs(gds_ctx, cdl_ctx, top, cell_dir(name) / "lvs")
+    return Check(r.ok, f"in context ({CONTEXT_CELL}|{name}|{CONTEXT_CELL}): {r.detail}", r.run_dir)
+
+
+def _unlabelled_copy(cell: gdstk.Cell, new: str) -> gdstk.Cell:
+    c = gdstk.Cell(new)
+    for p in cell.polygons:
+        c.add(p.copy())
+    return c
+
+
+def lvs_context(name: str, d) -> tuple[Path, Path, str]:
+    ctx = cells.get(CONTEXT_CELL)
+    nb = ctx.build()
+    top = f"ctx_{name}"
+    c = gdstk.Cell(top)
+    inner = _unlabelled_copy(nb.cell, f"{CONTEXT_CELL}_nolabel")
+    c.add(gdstk.Reference(inner, (0, 0)))
+    c.add(gdstk.Reference(d.cell, (nb.width / 1000, 0)))
+    c.add(gdstk.Reference(inner, ((nb.width + d.width) / 1000, 0)))
+    out = cell_dir(name)
+    gds = write_gds(out / f"{top}.gds", c)
+    body = ctx.cdl.read_text()
+    sub = re.search(r"^\.SUBCKT\s+(\S+)\s+(.*)$", body, re.M | re.I)
+    ports = sub.group(2).split()
+    devs = cdl_devices(body)
+    lines = [f".SUBCKT {top} VDDV VSS"]
+    for side in ("a", "b"):
+        for dev in devs:
+            f = dev.split()
+            nets = [n if n in ("VDDV", "VSS") else f"{n}_{side}" for n in f[1:5]]
+            lines.append(" ".join([f"{f[0]}{side}"] + nets + f[5:]))
+    lines.append(".ENDS")
+    cdl = out / f"{top}.cdl"
+    cdl.write_text("\n".join(lines) + "\n")
+    assert set(ports) >= {"VDDV", "VSS"}
+    return gds, cdl, top
+
+
+def abut_layout(name: str) -> tuple[Path, str]:
+    """The cell in a row between kit cells, abutted to itself and mirrored, under and over flipped kit rows."""
+    _, gds = build(name)
+    top = f"abut_{name}"
+    comp = Composer(top)
+    comp.load(gds, name)
+    row = ["sg13g2_inv_1", name, "sg13g2_fill_1", (name, True), name, name, "sg13g2_inv_1", "sg13g2_tiehi"]
+    x = comp.row(row, 0, 0)
+    for r in (-1, 1):
+        comp.fill_row(x, r, pattern=("sg13g2_inv_1", "sg13g2_fill_1", "sg13g2_tiehi", "sg13g2_nand2_1"))
+    out = comp.write(cell_dir(name) / f"{top}.gds")
+    return out, top
+
+
+def abut(name: str) -> Check:
+    gds, top = abut_layout(name)
+    r = run_drc(gds, top, cell_dir(name) / "abut")
+    return Check(r.ok, drc_summary(r), r.run_dir)

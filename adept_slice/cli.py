@@ -1,0 +1,98 @@
+"""adept-slice: build, check and report power-gated asynchronous control slices for IHP SG13G2."""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import cells
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def progress(msg: str) -> None:
+    print(f"[adept-slice {time.strftime('%H:%M:%S')}] {msg}", file=sys.stderr, flush=True)
+
+
+def parallel(fn, names: list[str], what: str, jobs: int):
+    """Run fn over names on `jobs` workers (the checks are subprocess-bound), reporting each end."""
+    out = {}
+    t0 = time.time()
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        futs = {n: ex.submit(fn, n) for n in names}
+        for i, n in enumerate(names, 1):
+            out[n] = futs[n].result()
+            r = out[n]
+            status = "" if not hasattr(r, "ok") else ("ok" if r.ok else "FAIL")
+            progress(f"{what} {n}: {status} {getattr(r, 'detail', '')} ({i}/{len(names)}, {time.time() - t0:.0f} s)")
+    return out
+
+
+def cmd_list(a):
+    for n in cells.all_cells():
+        s = cells.get(n)
+        print(f"{n:8s} {s.params.get('sites', '') or ''} {s.klass:14s} {s.function}")
+    return 0
+
+
+def cmd_build(a):
+    from .build import build
+    for n in cells.resolve(a.cells):
+        d, gds = build(n)
+        print(f"{n}: {gds.relative_to(ROOT)} ({d.width / 1000:.2f} x {d.height / 1000:.2f} µm)")
+    return 0
+
+
+def _check(kind):
+    def run(a):
+        from . import checks
+        res = parallel(getattr(checks, kind), cells.resolve(a.cells), kind.upper(), a.jobs)
+        for n, r in res.items():
+            print(f"{n}: {kind.upper()} {'PASS' if r.ok else 'FAIL'} {r.detail}")
+        return 0 if all(r.ok for r in res.values()) else 1
+    return run
+
+
+def cmd_rule_edges(a):
+    from .ruleedges import run_rule_edges
+    return 0 if run_rule_edges(ROOT / "reports" / "rule_edges.md", progress) else 1
+
+
+def cmd_signoff(a):
+    from .signoff import signoff
+    t0 = time.time()
+    ok = signoff(cells.resolve(a.cells), a.jobs, progress)
+    progress(f"signoff {'PASS' if ok else 'FAIL'} in {time.time() - t0:.0f} s")
+    return 0 if ok else 1
+
+
+def main(argv=None) -> int:
+    import os
+    ap = argparse.ArgumentParser(prog="adept-slice", description=__doc__)
+    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2, help="parallel cells")
+    sub = ap.add_subparsers(dest="verb", required=True)
+    sub.add_parser("list", help="list the cells").set_defaults(fn=cmd_list)
+    for verb, fn, hlp in (("build", cmd_build, "draw GDS into build/"),
+                          ("drc", _check("drc"), "kit DRC (all tables but density)"),
+                          ("lvs", _check("lvs"), "kit LVS against the hand-written CDL"),
+                          ("abut", _check("abut"), "DRC of the cell among kit cells"),
+                          ("signoff", cmd_signoff, "every check; writes reports/signoff.md")):
+        p = sub.add_parser(verb, help=hlp)
+        p.add_argument("cells", nargs="*", default=["all"], metavar="CELL", help="cell names or 'all'")
+        p.set_defaults(fn=fn)
+    sub.add_parser("rule-edges", help="rule-edge DRC test; writes reports/rule_edges.md").set_defaults(fn=cmd_rule_edges)
+    a = ap.parse_args(argv)
+    try:
+        return a.fn(a)
+    except KeyError as e:
+        print(f"adept-slice: {e.args[0]}", file=sys.stderr)
+        return 2
+    except ValueError as e:
+        print(f"adept-slice: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

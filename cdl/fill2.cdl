@@ -1,0 +1,4 @@
+* fill2: no devices; rails, substrate tie to VSS, NWell tie to VDDV.
+.SUBCKT fill2 VDDV VSS
+*.PININFO VDDV:B VSS:B
+.ENDS

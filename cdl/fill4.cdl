@@ -1,0 +1,4 @@
+* fill4: no devices; rails, substrate tie to VSS, NWell tie to VDDV.
+.SUBCKT fill4 VDDV VSS
+*.PININFO VDDV:B VSS:B
+.ENDS
