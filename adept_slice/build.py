@@ -31,6 +31,7 @@ def write_gds(path: Path, *cells_: gdstk.Cell) -> Path:
             if dep.name not in seen:
                 seen.add(dep.name)
                 lib.add(dep)
+    path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(f".{path.stem}.{os.getpid()}.{threading.get_ident()}.gds")
     lib.write_gds(str(tmp), timestamp=STAMP)
     tmp.replace(path)

@@ -31,6 +31,7 @@ class DrcItem:
     rule: str
     x: float
     y: float
+    cell: str = ""     # the cell the marker is reported in (coordinates are in that cell)
 
 
 @dataclass
@@ -59,7 +60,7 @@ def parse_lyrdb(path: Path) -> tuple[dict[str, int], list[DrcItem]]:
             if len(nums) >= 2:
                 xs, ys = [float(n) for n in nums[0::2]], [float(n) for n in nums[1::2]]
                 x, y = sum(xs) / len(xs), sum(ys) / len(ys)
-        items.append(DrcItem(cat, x, y))
+        items.append(DrcItem(cat, x, y, (it.findtext("cell") or "").strip()))
     return counts, items
 
 
@@ -95,7 +96,7 @@ def run_drc(gds: Path, top: str, run_dir: Path, use_cache: bool = True) -> DrcRe
 
 
 def _run_drc(gds: Path, top: str, run_dir: Path, use_cache: bool) -> DrcResult:
-    key = digest(gds, extra=f"drc|{top}|{kit_path(*DRC_SCRIPT).stat().st_mtime}")
+    key = digest(gds, extra=f"drc{SCHEMA}|{top}|{kit_path(*DRC_SCRIPT).stat().st_mtime}")
     if use_cache and (c := _cached(run_dir, key)):
         return DrcResult(c["ok"], c["counts"], [DrcItem(**i) for i in c["items"]], str(run_dir))
     if run_dir.exists():
@@ -132,6 +133,7 @@ class LvsResult:
     run_dir: str = ""
 
 
+SCHEMA = 2   # bump when the cached result format changes
 MATCH_TEXT = "Congratulations! Netlists match."
 
 
@@ -142,7 +144,7 @@ def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, use_cache: bool = Tru
 
 
 def _run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, use_cache: bool) -> LvsResult:
-    key = digest(gds, cdl, extra=f"lvs|{top}|{kit_path(*LVS_SCRIPT).stat().st_mtime}")
+    key = digest(gds, cdl, extra=f"lvs{SCHEMA}|{top}|{kit_path(*LVS_SCRIPT).stat().st_mtime}")
     if use_cache and (c := _cached(run_dir, key)):
         return LvsResult(c["ok"], c["match"], c["port_mismatch"], c["detail"], str(run_dir))
     if run_dir.exists():
