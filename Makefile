@@ -10,7 +10,7 @@ DEFAULT_CELLS := all
 
 .PHONY: all setup signoff rule-edges test clean
 
-all: signoff
+all: signoff rule-edges
 
 $(BIN)/adept-slice: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

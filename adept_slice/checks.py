@@ -8,7 +8,7 @@ from pathlib import Path
 import gdstk
 
 from . import cells
-from .build import BUILD, build, cell_dir, write_gds
+from .build import build, cell_dir, write_gds
 from .compose import Composer
 from .kit import DrcResult, LvsResult, run_drc, run_lvs
 
@@ -60,7 +60,7 @@ def _unlabelled_copy(cell: gdstk.Cell, new: str) -> gdstk.Cell:
     return c
 
 
-def lvs_context(name: str, d) -> tuple[Path, Path, str]:
+def lvs_context(name: str, d, out: Path | None = None) -> tuple[Path, Path, str]:
     ctx = cells.get(CONTEXT_CELL)
     nb = ctx.build()
     top = f"ctx_{name}"
@@ -69,7 +69,7 @@ def lvs_context(name: str, d) -> tuple[Path, Path, str]:
     c.add(gdstk.Reference(inner, (0, 0)))
     c.add(gdstk.Reference(d.cell, (nb.width / 1000, 0)))
     c.add(gdstk.Reference(inner, ((nb.width + d.width) / 1000, 0)))
-    out = cell_dir(name)
+    out = out or cell_dir(name)
     gds = write_gds(out / f"{top}.gds", c)
     body = ctx.cdl.read_text()
     sub = re.search(r"^\.SUBCKT\s+(\S+)\s+(.*)$", body, re.M | re.I)

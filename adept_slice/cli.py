@@ -33,7 +33,8 @@ def parallel(fn, names: list[str], what: str, jobs: int):
 def cmd_list(a):
     for n in cells.all_cells():
         s = cells.get(n)
-        print(f"{n:8s} {s.params.get('sites', '') or ''} {s.klass:14s} {s.function}")
+        d = s.build()
+        print(f"{n:10s} {d.sites:2d} sites  {s.klass:14s} {s.function}")
     return 0
 
 

@@ -455,14 +455,25 @@ def run(edges=EDGES, out_dir: Path = BUILD / "rule_edges", progress=print) -> li
     return rows
 
 
-def run_rule_edges(report: Path, progress=print) -> bool:
+def generator_rules() -> set[str]:
+    """The rule IDs the generator draws with: every cell and every primitive, drawn afresh."""
     from .cells import all_cells, get
     from .gallery import CASES, draw_device
-    for n in all_cells():               # what the generator draws with: every cell and every primitive
-        get(n).build()
-    for case in CASES:
-        draw_device(case)
-    used = set(rules().used)
+    r = rules()
+    before = set(r.used)
+    r.used.clear()
+    try:
+        for n in all_cells():
+            get(n).build()
+        for case in CASES:
+            draw_device(case)
+        return set(r.used)
+    finally:
+        r.used |= before
+
+
+def run_rule_edges(report: Path, progress=print) -> bool:
+    used = generator_rules()
     covered = {e.key for e in EDGES}
     missing = sorted(used - covered)
     rows = run(progress=progress)

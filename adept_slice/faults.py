@@ -1,0 +1,57 @@
+"""Faults made from the real generator with one post-edit of the drawn cell, and checks that run on them."""
+from __future__ import annotations
+
+from pathlib import Path
+from typing import Callable
+
+import gdstk
+
+from .build import BUILD, write_gds
+from .draw import NM, Canvas
+from .kit import DrcResult, LvsResult, run_drc, run_lvs
+from .rules import layer
+
+
+def remove(d: Canvas, lname: str, select: Callable[[gdstk.Polygon], bool]) -> int:
+    """Remove the polygons of one layer that `select` picks; returns how many went."""
+    lay, dt = layer(lname)
+    gone = [p for p in d.cell.polygons if p.layer == lay and p.datatype == dt and select(p)]
+    d.cell.remove(*gone)
+    return len(gone)
+
+
+def relabel(d: Canvas, old: str, new: str) -> int:
+    hits = [l for l in d.cell.labels if l.text == old]
+    for l in hits:
+        l.text = new
+    return len(hits)
+
+
+def trim(d: Canvas, lname: str, select: Callable[[gdstk.Polygon], bool], dy0: int = 0, dy1: int = 0) -> int:
+    """Move the bottom/top edges of the picked rectangles by dy0/dy1 nm (positive = inwards)."""
+    lay, dt = layer(lname)
+    picked = [p for p in d.cell.polygons if p.layer == lay and p.datatype == dt and select(p)]
+    for p in picked:
+        (x0, y0), (x1, y1) = p.bounding_box()
+        d.cell.remove(p)
+        d.cell.add(gdstk.rectangle((x0, y0 + dy0 * NM), (x1, y1 - dy1 * NM), layer=lay, datatype=dt))
+    return len(picked)
+
+
+def bbox_nm(p: gdstk.Polygon) -> tuple[int, int, int, int]:
+    (x0, y0), (x1, y1) = p.bounding_box()
+    return tuple(int(round(v / NM)) for v in (x0, y0, x1, y1))
+
+
+def fault_dir(tag: str) -> Path:
+    return BUILD / "faults" / tag
+
+
+def drc_of(d: Canvas, tag: str) -> DrcResult:
+    gds = write_gds(fault_dir(tag) / f"{d.name}.gds", d.cell)
+    return run_drc(gds, d.name, fault_dir(tag) / "drc")
+
+
+def lvs_of(d: Canvas, cdl: Path, tag: str) -> LvsResult:
+    gds = write_gds(fault_dir(tag) / f"{d.name}.gds", d.cell)
+    return run_lvs(gds, cdl, d.name, fault_dir(tag) / "lvs")

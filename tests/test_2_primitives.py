@@ -1,0 +1,55 @@
+"""Layer 2: drawing primitives. Each device alone is DRC and LVS clean; bad parameters are refused;
+a shortened gate is caught by DRC."""
+import pytest
+
+from adept_slice import faults
+from adept_slice.draw import Canvas, FrameError, mos
+from adept_slice.gallery import CASES, draw_device
+from adept_slice.rules import layer, rules
+
+
+@pytest.mark.parametrize("case", CASES, ids=lambda c: c.name)
+def test_device_alone_is_drc_and_lvs_clean(case):
+    d = draw_device(case)
+    drc = faults.drc_of(d, f"prim_{case.name}")
+    assert drc.ok, drc.counts
+    cdl = faults.fault_dir(f"prim_{case.name}") / f"{case.name}.cdl"
+    cdl.write_text(case.cdl())
+    lvs = faults.lvs_of(d, cdl, f"prim_{case.name}")
+    assert lvs.ok, lvs.detail
+
+
+def test_lvs_sees_a_wrong_width():
+    case = CASES[0]
+    d = draw_device(case)
+    tag = "prim_wrong_w"
+    cdl = faults.fault_dir(tag) / "wrong.cdl"
+    cdl.parent.mkdir(parents=True, exist_ok=True)
+    cdl.write_text(case.cdl().replace(f"w={case.w / 1000:g}u", f"w={(case.w + 100) / 1000:g}u"))
+    assert not faults.lvs_of(d, cdl, tag).ok
+
+
+def test_shortened_gate_is_caught_by_drc():
+    case = CASES[0]
+    d = draw_device(case)
+    act = next(p for p in d.cell.polygons if (p.layer, p.datatype) == layer("Activ"))
+    a_y0 = faults.bbox_nm(act)[1]
+    # pull the bottom end cap of the gate finger to 20 nm short of the rule
+    n = faults.trim(d, "GatPoly", lambda p: faults.bbox_nm(p)[1] == a_y0 - rules()["Gat_c"],
+                    dy0=20)
+    assert n == 1
+    r = faults.drc_of(d, "prim_short_gate")
+    assert not r.ok and "Gat.c" in r.counts
+
+
+@pytest.mark.parametrize("kind,l", [("sg13_lv_nmos", 125), ("sg13_hv_pmos", 395), ("sg13_hv_nmos", 445)])
+def test_gate_below_kit_minimum_is_refused(kind, l):
+    with pytest.raises(FrameError, match="below the kit minimum"):
+        mos(Canvas("x"), kind, 0, 0, 500, l)
+
+
+def test_uncontactable_width_and_unknown_device_are_refused():
+    with pytest.raises(FrameError, match="too narrow"):
+        mos(Canvas("x"), "sg13_lv_nmos", 0, 0, 200, 130)
+    with pytest.raises(ValueError, match="unknown device"):
+        mos(Canvas("x"), "nfet", 0, 0, 500, 130)
