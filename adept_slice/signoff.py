@@ -61,7 +61,7 @@ def signoff(names: list[str], jobs: int, progress) -> bool:
         "pass = match message and no port mismatch (cells without devices are compared inside a tielo|CELL|tielo "
         "context, since the kit LVS extracts no circuit from a layout without devices). Abut: DRC of the cell "
         "between kit cells, next to itself and mirrored, under and over flipped rows of kit cells.\n\n"
-        f"LEF `{LEF.relative_to(ROOT)}` read by OpenROAD with the kit tech LEF: {'pass' if lef_ok else '**FAIL**'}\n\n"
+        f"LEF `{LEF.relative_to(ROOT)}` read by OpenROAD after the kit tech and cell LEF: {'pass' if lef_ok else '**FAIL**'}\n\n"
         "| cell | size µm | area µm² | kit equivalent (area ratio) | DRC | LVS | abut |\n"
         "|---|---|---|---|---|---|---|\n" + "\n".join(rows) + "\n")
     progress(f"wrote {out.relative_to(ROOT)}")
