@@ -89,14 +89,28 @@ def lvs_context(name: str, d, out: Path | None = None) -> tuple[Path, Path, str]
 
 
 def abut_layout(name: str) -> tuple[Path, str]:
-    """The cell in a row between kit cells, abutted to itself and mirrored, under and over flipped kit rows."""
+    """The cell in a row between kit cells, abutted to itself and mirrored, under and over flipped kit rows.
+
+    A switch slice goes inside isolators (that is its placement rule); a row-pair slice is placed with its
+    mirror in the flipped row above, and the kit rows go above and below the pair."""
+    spec = cells.get(name)
     _, gds = build(name)
     top = f"abut_{name}"
     comp = Composer(top)
     comp.load(gds, name)
-    row = ["sg13g2_inv_1", name, "sg13g2_fill_1", (name, True), name, name, "sg13g2_inv_1", "sg13g2_tiehi"]
+    if spec.isolated:
+        for iso in ("iso_l", "iso_r"):
+            comp.load(build(iso)[1], iso)
+        row = ["sg13g2_inv_1", "iso_l", name, "iso_r", "sg13g2_fill_1", "iso_l", (name, True), name, name,
+               "iso_r", "sg13g2_inv_1", "sg13g2_tiehi"]
+    else:
+        row = ["sg13g2_inv_1", name, "sg13g2_fill_1", (name, True), name, name, "sg13g2_inv_1", "sg13g2_tiehi"]
     x = comp.row(row, 0, 0)
-    for r in (-1, 1):
+    rows = [0]
+    if spec.placement == "pair":
+        comp.row(row, 0, 1)
+        rows.append(1)
+    for r in (rows[0] - 1, rows[-1] + 1):
         comp.fill_row(x, r, pattern=("sg13g2_inv_1", "sg13g2_fill_1", "sg13g2_tiehi", "sg13g2_nand2_1"))
     out = comp.write(cell_dir(name) / f"{top}.gds")
     return out, top

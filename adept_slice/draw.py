@@ -180,11 +180,16 @@ def via(d: Canvas, name: str, xc: int, yc: int, pads: bool = True) -> Box:
 
 
 def via_stack(d: Canvas, xc: int, yc: int, top: str = "Metal3") -> None:
-    """Metal1 up to `top` at one point."""
+    """Metal1 up to `top` at one point; intermediate metals get a landing that meets their area rule."""
+    r = rules()
     for v in ("Via1", "Via2"):
-        via(d, v, xc, yc)
-        if VIA_METALS[v][1] == top:
+        b = via(d, v, xc, yc)
+        upper = VIA_METALS[v][1]
+        if upper == top:
             return
+        w = b.w + 2 * r["Vn_c1"]
+        h = min_area_side("Mn_d", w)
+        d.rect(upper, xc - w // 2, yc - h // 2, xc + w - w // 2, yc + h - h // 2)
 
 
 # -- devices ------------------------------------------------------------------------------------

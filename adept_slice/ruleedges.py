@@ -384,6 +384,36 @@ def s_grid(c, v):
     c.rect("Metal1", v, v, v + 500, v + 500)
 
 
+def s_m1_a(c, v):
+    c.rect("Metal1", 0, 0, v, 2000)
+
+
+def s_m1_e(c, v):
+    """A wide (rail-width) Metal1 line and a thin one running parallel for 2 µm."""
+    c.rect("Metal1", 0, 0, frame().rail_width, 2000)
+    c.rect("Metal1", frame().rail_width + v, 0, frame().rail_width + v + rules()["M1_a"], 2000)
+
+
+def s_nw_b1(c, v):
+    """Two wells on different nets (each with its own tie, not connected)."""
+    nwell_with_tie(c, Box(0, 0, 1000, 1200))
+    x = 1000 + rules()["Act_b"] + 400 + 400 + rules()["NW_e1"] + v
+    nwell_with_tie(c, Box(x, 0, x + 1000, 1200))
+
+
+def s_nw_e1(c, v):
+    act = c.rect("Activ", 0, 0, 400, 800)
+    _contacted(c, act)
+    c.box("ThickGateOx", act.grow(300))
+    c.box("NWell", act.grow(v))
+    ptie(c, 0, -3000)
+
+
+def s_nw_f(c, v):
+    nwell_with_tie(c, Box(0, 0, 1000, 1200))
+    ptie(c, -v - 400, 0)
+
+
 EDGES = [
     Edge("Act_b", ("Act.b",), s_act_b), Edge("Act_c", ("Act.c",), s_act_c),
     Edge("Cnt_a", ("Cnt.a",), s_cnt_a), Edge("Cnt_b", ("Cnt.b",), s_cnt_b), Edge("Cnt_c", ("Cnt.c",), s_cnt_c),
@@ -391,12 +421,13 @@ EDGES = [
     Edge("Gat_a", ("Gat.a",), s_gat_a), Edge("Gat_a1", ("Gat.a1",), s_gat_a1), Edge("Gat_a2", ("Gat.a2",), s_gat_a2),
     Edge("Gat_a3", ("Gat.a3",), s_gat_a3), Edge("Gat_a4", ("Gat.a4",), s_gat_a4),
     Edge("Gat_b", ("Gat.b",), s_gat_b), Edge("Gat_c", ("Gat.c",), s_gat_c),
-    Edge("M1_b", ("M1.b",), s_m1_b), Edge("M1_c1", ("M1.c1",), s_m1_c1), Edge("M1_d", ("M1.d",), s_m1_d, area=True),
+    Edge("M1_a", ("M1.a",), s_m1_a), Edge("M1_b", ("M1.b",), s_m1_b), Edge("M1_e", ("M1.e",), s_m1_e), Edge("M1_c1", ("M1.c1",), s_m1_c1), Edge("M1_d", ("M1.d",), s_m1_d, area=True),
     Edge("Mn_a", ("M2.a",), s_mn_a), Edge("Mn_b", ("M2.b",), s_mn_b), Edge("Mn_d", ("M2.d",), s_mn_d, area=True),
     Edge("V1_a", ("V1.a",), s_v1_a), Edge("V1_c1", ("V1.c1",), s_v1_c1),
     Edge("Vn_a", ("V2.a",), s_vn_a), Edge("Vn_c1", ("M2.c1", "V2.c1", "M3.c1"), s_vn_c1),
     Edge("NW_c", ("NW.c",), s_nw_c), Edge("NW_c1", ("NW.c1",), s_nw_c1), Edge("NW_d", ("NW.d",), s_nw_d),
-    Edge("NW_e", ("NW.e",), s_nw_e),
+    Edge("NW_e", ("NW.e",), s_nw_e), Edge("NW_e1", ("NW.e1",), s_nw_e1), Edge("NW_f", ("NW.f",), s_nw_f),
+    Edge("NW_b1", ("NW.b1",), s_nw_b1),
     Edge("pSD_c", ("pSD.c",), s_pSD_c), Edge("pSD_c1", ("pSD.c1",), s_pSD_c1), Edge("pSD_d", ("pSD.d",), s_pSD_d),
     Edge("pSD_d1", ("pSD.d1",), s_pSD_d1), Edge("pSD_i", ("pSD.i",), s_pSD_i), Edge("pSD_i1", ("pSD.i1",), s_pSD_i1),
     Edge("pSD_j", ("pSD.j",), s_pSD_j), Edge("pSD_k", ("pSD.k",), s_pSD_k, area=True),

@@ -83,6 +83,435 @@ MACRO fill4
   END VSS
 END fill4
 
+MACRO hdr_lv_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN hdr_lv_x1 0 0 ;
+  SIZE 2.4 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN SLEEP
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.455 1.51 1.075 1.93 ;
+    END
+  END SLEEP
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.26 0 0.7 3.78 ;
+    END
+  END VDD
+  PIN VDDV
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 2.4 4 ;
+    END
+  END VDDV
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 2.4 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.635 0.44 2.055 0.635 ;
+      RECT 0.635 0.635 0.895 0.815 ;
+      RECT 1.795 0.635 2.055 1.165 ;
+      RECT 0.125 0.815 0.895 1.165 ;
+      RECT 1.215 0.815 1.475 3.56 ;
+      RECT 0.635 1.545 0.895 1.575 ;
+      RECT 0.62 1.575 0.91 1.865 ;
+      RECT 0.635 1.865 0.895 1.895 ;
+    LAYER Metal2 ;
+      RECT 0.335 0.74 0.625 1.24 ;
+  END
+END hdr_lv_x1
+
+MACRO hdr_lv_x2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN hdr_lv_x2 0 0 ;
+  SIZE 3.36 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN SLEEP
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.455 1.51 1.075 1.93 ;
+    END
+  END SLEEP
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.26 0 0.7 3.78 ;
+    END
+  END VDD
+  PIN VDDV
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 3.36 4 ;
+    END
+  END VDDV
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 3.36 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.635 0.44 3.215 0.635 ;
+      RECT 0.635 0.635 0.895 0.815 ;
+      RECT 1.795 0.635 2.055 1.165 ;
+      RECT 2.955 0.635 3.215 1.165 ;
+      RECT 0.125 0.815 0.895 1.165 ;
+      RECT 1.215 0.815 1.475 3.56 ;
+      RECT 2.375 0.815 2.635 3.56 ;
+      RECT 0.635 1.545 0.895 1.575 ;
+      RECT 0.62 1.575 0.91 1.865 ;
+      RECT 0.635 1.865 0.895 1.895 ;
+    LAYER Metal2 ;
+      RECT 0.335 0.74 0.625 1.24 ;
+  END
+END hdr_lv_x2
+
+MACRO hdr_lv_x4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN hdr_lv_x4 0 0 ;
+  SIZE 5.76 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN SLEEP
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.455 1.51 1.075 1.93 ;
+    END
+  END SLEEP
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.26 0 0.7 3.78 ;
+    END
+  END VDD
+  PIN VDDV
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 5.76 4 ;
+    END
+  END VDDV
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 5.76 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.635 0.44 5.535 0.635 ;
+      RECT 0.635 0.635 0.895 0.815 ;
+      RECT 1.795 0.635 2.055 1.165 ;
+      RECT 2.955 0.635 3.215 1.165 ;
+      RECT 4.115 0.635 4.375 1.165 ;
+      RECT 5.275 0.635 5.535 1.165 ;
+      RECT 0.125 0.815 0.895 1.165 ;
+      RECT 1.215 0.815 1.475 3.56 ;
+      RECT 2.375 0.815 2.635 3.56 ;
+      RECT 3.535 0.815 3.795 3.56 ;
+      RECT 4.695 0.815 4.955 3.56 ;
+      RECT 0.635 1.545 0.895 1.575 ;
+      RECT 0.62 1.575 0.91 1.865 ;
+      RECT 0.635 1.865 0.895 1.895 ;
+    LAYER Metal2 ;
+      RECT 0.335 0.74 0.625 1.24 ;
+  END
+END hdr_lv_x4
+
+MACRO hdr_hv_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN hdr_hv_x1 0 0 ;
+  SIZE 3.36 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN SLEEP
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.73 0.47 1.35 0.89 ;
+    END
+  END SLEEP
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.26 0 0.7 3.78 ;
+    END
+  END VDD
+  PIN VDDV
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 3.36 4 ;
+    END
+  END VDDV
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 3.36 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.91 0.505 1.17 0.535 ;
+      RECT 0.895 0.535 1.185 0.825 ;
+      RECT 0.91 0.825 1.17 0.855 ;
+      RECT 0.4 1.035 0.66 2.04 ;
+      RECT 0.91 1.035 1.17 2.04 ;
+      RECT 1.69 1.035 1.95 3.56 ;
+      RECT 2.47 1.035 2.73 2.04 ;
+      RECT 0.385 2.04 0.675 2.33 ;
+      RECT 0.895 2.04 1.185 2.33 ;
+      RECT 2.455 2.04 2.745 2.33 ;
+      RECT 0.4 2.33 0.66 3.335 ;
+      RECT 0.91 2.33 1.17 3.335 ;
+      RECT 2.47 2.33 2.73 3.335 ;
+    LAYER Metal2 ;
+      RECT 0.335 2.04 2.745 2.33 ;
+  END
+END hdr_hv_x1
+
+MACRO hdr_hv_x2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN hdr_hv_x2 0 0 ;
+  SIZE 4.8 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN SLEEP
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.73 0.47 1.35 0.89 ;
+    END
+  END SLEEP
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.26 0 0.7 3.78 ;
+    END
+  END VDD
+  PIN VDDV
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 4.8 4 ;
+    END
+  END VDDV
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.8 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.91 0.505 1.17 0.535 ;
+      RECT 0.895 0.535 1.185 0.825 ;
+      RECT 0.91 0.825 1.17 0.855 ;
+      RECT 0.4 1.035 0.66 2.04 ;
+      RECT 0.91 1.035 1.17 2.04 ;
+      RECT 1.69 1.035 1.95 3.56 ;
+      RECT 2.47 1.035 2.73 2.04 ;
+      RECT 3.25 1.035 3.51 3.56 ;
+      RECT 4.03 1.035 4.29 2.04 ;
+      RECT 0.385 2.04 0.675 2.33 ;
+      RECT 0.895 2.04 1.185 2.33 ;
+      RECT 2.455 2.04 2.745 2.33 ;
+      RECT 4.015 2.04 4.305 2.33 ;
+      RECT 0.4 2.33 0.66 3.335 ;
+      RECT 0.91 2.33 1.17 3.335 ;
+      RECT 2.47 2.33 2.73 3.335 ;
+      RECT 4.03 2.33 4.29 3.335 ;
+    LAYER Metal2 ;
+      RECT 0.335 2.04 4.305 2.33 ;
+  END
+END hdr_hv_x2
+
+MACRO hdr_hv_x4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN hdr_hv_x4 0 0 ;
+  SIZE 8.16 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN SLEEP
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.73 0.47 1.35 0.89 ;
+    END
+  END SLEEP
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.26 0 0.7 3.78 ;
+    END
+  END VDD
+  PIN VDDV
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 8.16 4 ;
+    END
+  END VDDV
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 8.16 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.91 0.505 1.17 0.535 ;
+      RECT 0.895 0.535 1.185 0.825 ;
+      RECT 0.91 0.825 1.17 0.855 ;
+      RECT 0.4 1.035 0.66 2.04 ;
+      RECT 0.91 1.035 1.17 2.04 ;
+      RECT 1.69 1.035 1.95 3.56 ;
+      RECT 2.47 1.035 2.73 2.04 ;
+      RECT 3.25 1.035 3.51 3.56 ;
+      RECT 4.03 1.035 4.29 2.04 ;
+      RECT 4.81 1.035 5.07 3.56 ;
+      RECT 5.59 1.035 5.85 2.04 ;
+      RECT 6.37 1.035 6.63 3.56 ;
+      RECT 7.15 1.035 7.41 2.04 ;
+      RECT 0.385 2.04 0.675 2.33 ;
+      RECT 0.895 2.04 1.185 2.33 ;
+      RECT 2.455 2.04 2.745 2.33 ;
+      RECT 4.015 2.04 4.305 2.33 ;
+      RECT 5.575 2.04 5.865 2.33 ;
+      RECT 7.135 2.04 7.425 2.33 ;
+      RECT 0.4 2.33 0.66 3.335 ;
+      RECT 0.91 2.33 1.17 3.335 ;
+      RECT 2.47 2.33 2.73 3.335 ;
+      RECT 4.03 2.33 4.29 3.335 ;
+      RECT 5.59 2.33 5.85 3.335 ;
+      RECT 7.15 2.33 7.41 3.335 ;
+    LAYER Metal2 ;
+      RECT 0.335 2.04 7.425 2.33 ;
+  END
+END hdr_hv_x4
+
+MACRO iso_l
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN iso_l 0 0 ;
+  SIZE 2.4 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN VDDV
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 2.4 4 ;
+    END
+  END VDDV
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 2.4 0.22 ;
+    END
+  END VSS
+END iso_l
+
+MACRO iso_r
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN iso_r 0 0 ;
+  SIZE 2.4 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN VDDV
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 2.4 4 ;
+    END
+  END VDDV
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 2.4 0.22 ;
+    END
+  END VSS
+END iso_r
+
 MACRO tap
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;

@@ -36,7 +36,8 @@ def test_pitch_and_pins(name):
     spec = cells.get(name)
     for p in spec.pins:
         metals = {m for m, _ in d.pins[p.name]}
-        assert metals == ({"Metal1"} if p.use in ("POWER", "GROUND") else {"Metal2"}), (p.name, metals)
+        want = {"VDD": {"Metal3"}, "VDDV": {"Metal1"}, "VSS": {"Metal1"}}.get(p.name, {"Metal2"})
+        assert metals == want, (p.name, metals)
 
 
 def test_lef_is_read_by_openroad(tmp_path):

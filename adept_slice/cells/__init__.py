@@ -27,6 +27,8 @@ class CellSpec:
     kit_equivalent: str | None = None
     function: str = ""
     params: dict = field(default_factory=dict)
+    placement: str = "row"          # "row": anywhere in a row; "pair": with its mirror in the flipped row above
+    isolated: bool = False          # placed only inside a switch block (iso_l ... iso_r)
 
     @property
     def cdl(self) -> Path:
@@ -70,7 +72,7 @@ def resolve(names: list[str]) -> list[str]:
 
 
 def _load():
-    from . import fill, tap, tie  # noqa: F401  (registration side effect)
+    from . import fill, header, tap, tie  # noqa: F401  (registration side effect)
 
 
 SUPPLY_PINS = (Pin("VDDV", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND"))
