@@ -9,6 +9,7 @@ import gdstk
 
 from . import cells
 from .build import build, cell_dir, write_gds
+from . import wellcheck
 from .compose import Composer
 from .kit import DrcResult, LvsResult, run_drc, run_lvs
 
@@ -117,6 +118,14 @@ def abut_layout(name: str) -> tuple[Path, str]:
 
 
 def abut(name: str) -> Check:
+    """Kit DRC of the abutment layout; for switch cells also the switch-well isolation (wellcheck.py), which
+    the kit deck cannot ask across a header (it joins source and drain through the diffusion)."""
     gds, top = abut_layout(name)
     r = run_drc(gds, top, cell_dir(name) / "abut")
-    return Check(r.ok, drc_summary(r), r.run_dir)
+    detail = drc_summary(r)
+    ok = r.ok
+    if cells.get(name).isolated:
+        w = wellcheck.check(gds, top)
+        ok &= w.ok and w.switch_wells > 0
+        detail += f"; switch well to logic wells {w.min_space_um:.3f} µm" + ("" if w.ok else " **< NW_b1**")
+    return Check(ok, detail, r.run_dir)

@@ -25,6 +25,7 @@ class Composer:
         self.ly.dbu = 0.001
         self.ly.read(str(kit_path(*KIT_GDS)))
         self.top = self.ly.create_cell(top)
+        self.placed: list[tuple[str, int, int]] = []     # (cell, row, x) of every instance
 
     def load(self, gds: Path, name: str) -> db.Cell:
         c = self.ly.cell(name)
@@ -61,6 +62,7 @@ class Composer:
             else:
                 t = db.Trans(db.Trans.R0, x, row * h)
             self.top.insert(db.CellInstArray(c.cell_index(), t))
+            self.placed.append((name, row, x))
             x += w
         return x
 
@@ -83,7 +85,8 @@ class Composer:
                     x += self.width(f)
                     break
             else:
-                raise ValueError("row width not a multiple of the site")
+                names.append("sg13g2_fill_1")     # a row over an off-site width (fault tests) overhangs it
+                x += self.width("sg13g2_fill_1")
         self.row(names, x0, row)
 
     def write(self, path: Path) -> Path:

@@ -55,3 +55,20 @@ def drc_of(d: Canvas, tag: str) -> DrcResult:
 def lvs_of(d: Canvas, cdl: Path, tag: str) -> LvsResult:
     gds = write_gds(fault_dir(tag) / f"{d.name}.gds", d.cell)
     return run_lvs(gds, cdl, d.name, fault_dir(tag) / "lvs")
+
+
+def clip_x(d: Canvas, x1: int, name: str) -> Canvas:
+    """A copy of the drawing cut at x = x1 (everything right of it dropped, prBoundary included):
+    a cell narrowed below its drawn width."""
+    out = Canvas(name, check_grid=False)
+    out.width, out.height = x1, getattr(d, "height", 0)
+    out.pins = {}
+    (bx0, by0), (bx1, by1) = d.cell.bounding_box()
+    window = gdstk.rectangle((bx0 - 1, by0 - 1), (x1 * NM, by1 + 1))
+    for p in d.cell.polygons:
+        for q in gdstk.boolean(p, window, "and", layer=p.layer, datatype=p.datatype):
+            out.cell.add(q)
+    for l in d.cell.labels:
+        if l.origin[0] <= x1 * NM:
+            out.cell.add(l.copy())
+    return out

@@ -17,9 +17,10 @@ Isolators close a block at each end: no well, rails and substrate tap only, wide
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
-from ..draw import (Box, Drawing, bands, cont_column, m2_pin_box, min_area_side, mos, mos_length, poly_contact,
+from ..draw import (Box, Drawing, bands, ceil_grid, cont_column, m2_pin_box, min_area_side, mos, mos_length, poly_contact,
                     rails, substrate_tap, tap_height, via, via_stack)
 from ..rules import FrameError, frame, rules
 from . import CellSpec, Pin, register
@@ -34,6 +35,8 @@ class SwitchFrame:
     well_y0: int          # VDD well bottom: NW_f above the substrate tap
     well_y1_lone: int     # VDD well top in a lone row: NW_b1 below the flipped kit row's VDDV well
     well_side: int        # VDD well overhang past the slice sides (encloses the N+ tap at the edge margin)
+    iso_need_pair: int    # isolator width the NWell budget needs next to a row-pair (full-height) well
+    iso_need_lone: int    # ... next to a lone-row well, which ends below the kit well (Euclidean spacing)
     iso_sites: int
 
 
@@ -44,8 +47,12 @@ def switch_frame() -> SwitchFrame:
     y0 = t + r["NW_f"]
     y1 = fr.row_height - fr.nwell_overhang - r["NW_b1"]
     side = r["NW_e"]                        # encloses the N+ tap even where it sits at the Activ edge margin
-    need = r["NW_b1"] + fr.nwell_side + side               # iso width: well-to-kit-well budget
-    return SwitchFrame(y0, y1, side, -(-need // fr.site))
+    overhangs = fr.nwell_side + side        # kit well into the isolator + switch well into the isolator
+    need_pair = r["NW_b1"] + overhangs
+    dy = fr.nwell_y0 - y1                   # lone-row switch well top is this far below the kit well bottom
+    dx = ceil_grid(math.sqrt(max(0, r["NW_b1"] ** 2 - dy ** 2))) if dy > 0 else r["NW_b1"]
+    need_lone = dx + overhangs
+    return SwitchFrame(y0, y1, side, need_pair, need_lone, -(-max(need_pair, need_lone) // fr.site))
 
 
 def strap(d: Drawing) -> Box:
@@ -97,7 +104,9 @@ def draw_header(name: str, flavour: str, fingers: int, l: int, w: int | None = N
     # edge, where it merges with the partner's
     d.rect("pSD", a.x0 - r["pSD_c"], -t // 2 - r["pSD_c1"], a.x1 + r["pSD_c"], d.height if hv else a.y1 + psd_enc)
     if hv:
-        tgo = d.rect("ThickGateOx", 0, t // 2 + r["TGO_b"], d.width, d.height)
+        # bottom: TGO_b from the substrate tap, and half the oxide spacing from the VSS edge, across which the
+        # next pair's oxide sits in a switch column
+        tgo = d.rect("ThickGateOx", 0, max(t // 2 + r["TGO_b"], ceil_grid(r["TGO_e"] / 2)), d.width, d.height)
         assert tgo.y0 <= a.y0 - max(r["TGO_a"], r["TGO_c"])
     # N+ tap for the VDD well, beside the device
     tap = d.rect("Activ", tap_x0, a.y0, tap_x0 + t, a.y1 if hv else a.y0 + max(t, min(w, 600)))
