@@ -376,6 +376,11 @@ def s_tgo_c(c, v):
     ptie(c, 0, -3000)
 
 
+def s_tgo_e(c, v):
+    c.rect("ThickGateOx", 0, 0, 1000, 3000)
+    c.rect("ThickGateOx", 1000 + v, 0, 2000 + v, 3000)
+
+
 def s_tgo_f(c, v):
     c.rect("ThickGateOx", 0, 0, v, 3000)
 
@@ -432,7 +437,7 @@ EDGES = [
     Edge("pSD_d1", ("pSD.d1",), s_pSD_d1), Edge("pSD_i", ("pSD.i",), s_pSD_i), Edge("pSD_i1", ("pSD.i1",), s_pSD_i1),
     Edge("pSD_j", ("pSD.j",), s_pSD_j), Edge("pSD_k", ("pSD.k",), s_pSD_k, area=True),
     Edge("TGO_a", ("TGO.a",), s_tgo_a), Edge("TGO_b", ("TGO.b",), s_tgo_b), Edge("TGO_c", ("TGO.c",), s_tgo_c),
-    Edge("TGO_f", ("TGO.f",), s_tgo_f),
+    Edge("TGO_e", ("TGO.e",), s_tgo_e), Edge("TGO_f", ("TGO.f",), s_tgo_f),
     Edge("grid", ("*_Offgrid",), s_grid),
 ]
 

@@ -4,7 +4,7 @@ The kit deck builds its connectivity with FET diffusion as a conductor (pact_fet
 header PMOS joins its source (true VDD) and drain (VDDV) into one net for the deck, and the different-net
 NWell spacing NW_b1 is never asked between the switch well and the logic wells. This check asks it: NWell
 nets are traced NWell - N+ tap - Cont - Metal1 - Via1 - Metal2 - Via2 - Metal3 (no diffusion), the switch
-wells are those whose net carries a VDD label, and every other NWell must keep NW_b1 from them (Euclidean).
+wells are those whose net carries the VDD label of the Metal3 strap, and every other NWell must keep NW_b1 from them (Euclidean).
 Same rule value as the kit's, read from the rules table; it adds a check and waives none.
 """
 from __future__ import annotations
@@ -16,7 +16,6 @@ import klayout.db as db
 
 from .rules import layer, rules
 
-TEXT_LAYERS = ("Metal1.text", "Metal2.text", "Metal3.text")
 
 
 @dataclass
@@ -41,9 +40,9 @@ def check(gds: Path, top: str | None = None, supply: str = "VDD") -> WellCheck:
     ntap = (activ - psd) & nwell
     # seed: metal carrying the supply label; then flood down and up the stack until nothing changes
     net = [db.Region() for _ in stack]
-    for i, t in enumerate(("Metal3.text", "Metal2.text", "Metal1.text")):
-        texts = db.Texts(cell.begin_shapes_rec(ly.layer(*layer(t)))).with_text(supply, False)
-        net[2 * i] = stack[2 * i].interacting(texts)
+    # (true VDD is the Metal3 strap; kit cells name their VDDV rail "VDD" on Metal1, so only Metal3 seeds)
+    texts = db.Texts(cell.begin_shapes_rec(ly.layer(*layer("Metal3.text")))).with_text(supply, False)
+    net[0] = stack[0].interacting(texts)
     taps = db.Region()
     while True:
         before = sum(r.count() for r in net) + taps.count()
