@@ -61,6 +61,22 @@ def cmd_rule_edges(a):
     return 0 if run_rule_edges(ROOT / "reports" / "rule_edges.md", progress) else 1
 
 
+def cmd_pex(a):
+    from .build import build, cell_dir
+    from .pex import extract
+    for n in cells.resolve(a.cells):
+        d, gds = build(n)
+        out = extract(gds, n, cell_dir(n) / "pex", mode=a.mode)
+        print(f"{n}: {out.relative_to(ROOT)}")
+    return 0
+
+
+def cmd_switch_report(a):
+    from .switchreport import report
+    report(ROOT / "reports" / "switch.md", progress, jobs=a.jobs)
+    return 0
+
+
 def cmd_signoff(a):
     from .signoff import signoff
     t0 = time.time()
@@ -83,6 +99,12 @@ def main(argv=None) -> int:
         p = sub.add_parser(verb, help=hlp)
         p.add_argument("cells", nargs="*", default=["all"], metavar="CELL", help="cell names or 'all'")
         p.set_defaults(fn=fn)
+    p = sub.add_parser("pex", help="Magic extraction into build/CELL/pex/")
+    p.add_argument("cells", nargs="*", default=["all"], metavar="CELL")
+    p.add_argument("--mode", choices=("rc", "cc"), default="rc")
+    p.set_defaults(fn=cmd_pex)
+    sub.add_parser("switch-report", help="extracted header simulations; writes reports/switch.md").set_defaults(
+        fn=cmd_switch_report)
     sub.add_parser("rule-edges", help="rule-edge DRC test; writes reports/rule_edges.md").set_defaults(fn=cmd_rule_edges)
     a = ap.parse_args(argv)
     try:

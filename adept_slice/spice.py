@@ -1,0 +1,72 @@
+"""ngspice in batch with the kit's PSP models: corners, decks, and results read back as numbers."""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from .kit import kit_env
+from .rules import kit_path
+
+SPICEINIT = ("libs.tech", "ngspice", ".spiceinit")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    lib: str        # mos_tt / mos_ss / mos_ff
+    vdd: float
+    temp: float
+
+
+CORNERS = {
+    "tt": Corner("tt", "mos_tt", 1.20, 25.0),
+    "ss": Corner("ss", "mos_ss", 1.20, 25.0),
+    "ff": Corner("ff", "mos_ff", 1.20, 25.0),
+    "tt125": Corner("tt125", "mos_tt", 1.20, 125.0),
+}
+# the kit's Liberty corners
+LIB_CORNERS = {
+    "typ": Corner("typ_1p20V_25C", "mos_tt", 1.20, 25.0),
+    "slow": Corner("slow_1p08V_125C", "mos_ss", 1.08, 125.0),
+    "fast": Corner("fast_1p32V_m40C", "mos_ff", 1.32, -40.0),
+}
+
+
+def header(c: Corner) -> str:
+    """Model libraries for lv and hv MOS at the corner, and its temperature."""
+    return (f".lib cornerMOSlv.lib {c.lib}\n.lib cornerMOShv.lib {c.lib}\n"
+            f".temp {c.temp:g}\n.option gmin=1e-15\n")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)", re.M)
+
+
+def run(deck: str, keep: Path | None = None, timeout: int = 600) -> dict[str, float]:
+    """Run a deck; its .control block prints 'RESULT name value' lines, returned as a dict."""
+    with tempfile.TemporaryDirectory() as tmp:
+        work = Path(keep) if keep else Path(tmp)
+        work.mkdir(parents=True, exist_ok=True)
+        shutil.copy(kit_path(*SPICEINIT), work / ".spiceinit")
+        (work / "deck.sp").write_text(deck)
+        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=kit_env(), capture_output=True,
+                           text=True, timeout=timeout)
+        out = p.stdout + p.stderr
+        if keep:
+            (work / "ngspice.log").write_text(out)
+    res = {}
+    for name, val in RESULT.findall(out):
+        try:
+            res[name] = float(val)
+        except ValueError:
+            raise SpiceError(f"measurement {name} failed ({val}); ngspice said:\n{out[-2000:]}") from None
+    if p.returncode != 0 or not res:
+        raise SpiceError(f"ngspice exit {p.returncode}, {len(res)} results:\n{out[-3000:]}")
+    return res
