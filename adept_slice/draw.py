@@ -164,8 +164,9 @@ VIA_RULES = {  # via layer -> (size, bottom-metal endcap enclosure rule, top-met
 VIA_METALS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
 
 
-def via(d: Canvas, name: str, xc: int, yc: int, pads: bool = True) -> Box:
-    """One via with endcap enclosure on all sides in both metals. Returns the via box."""
+def via(d: Canvas, name: str, xc: int, yc: int, pads: bool = True, bottom: bool = True) -> Box:
+    """One via with endcap enclosure on all sides in both metals. Returns the via box.
+    bottom=False leaves out the lower landing (the via sits on a metal shape that already encloses it)."""
     r = rules()
     size, eb, et = VIA_RULES[name]
     a = r[size]
@@ -174,7 +175,8 @@ def via(d: Canvas, name: str, xc: int, yc: int, pads: bool = True) -> Box:
     b = d.rect(name, xc - lo, yc - lo, xc + hi, yc + hi)
     if pads:
         bot, top = VIA_METALS[name]
-        d.box(bot, b.grow(r[eb]))
+        if bottom:
+            d.box(bot, b.grow(r[eb]))
         d.box(top, b.grow(r[et]))
     return b
 
@@ -273,6 +275,53 @@ def mos(d: Canvas, kind: str, x: int, y: int, w: int, l: int, nf: int = 1,
         if thick:
             d.box("ThickGateOx", tgo_box(act))
     return m
+
+
+@dataclass
+class Strip:
+    activ: Box
+    nodes: list[int]                                  # x centre of each diffusion node (contact x if contacted)
+    node_m1: list[Box | None]
+    gates: list[Box]
+
+
+def strip(d: Canvas, kind: str, x: int, y: int, w: int, gates: list[int], extra: list[int] | None = None,
+          contacted: list[bool] | None = None) -> Strip:
+    """A diffusion strip crossed by gates (lengths `gates`), len(gates)+1 nodes. A node may be made longer
+    (`extra`, e.g. so a Metal1 strap through it clears the neighbouring gate contacts) or left uncontacted
+    (a series node). End-node contacts sit at the outer edge, inner ones at the node centre."""
+    r = rules()
+    pol, thick, lrule = DEVICES[kind]
+    n = len(gates) + 1
+    extra = extra or [0] * n
+    contacted = contacted or [True] * n
+    for l in gates:
+        if l < r[lrule]:
+            raise FrameError(f"{kind}: L={l} nm below the kit minimum {r[lrule]} nm ({lrule})")
+    if w < r["Cnt_a"] + 2 * r["Cnt_c"]:
+        raise FrameError(f"{kind}: W={w} nm too narrow for a contacted strip")
+    end, mid = mos_pitch(0)
+    lens = [(end if i in (0, n - 1) else mid) + extra[i] for i in range(n)]
+    length = sum(lens) + sum(gates)
+    act = d.rect("Activ", x, y, x + length, y + w)
+    a = r["Cnt_a"]
+    xs, gb, nodes, m1 = x, [], [], []
+    for i in range(n):
+        x0, x1 = xs, xs + lens[i]
+        if i == 0:
+            xc = x0 + r["Cnt_c"] + a // 2
+        elif i == n - 1:
+            xc = x1 - r["Cnt_c"] - a + a // 2
+        else:
+            xc = (x0 + x1) // 2
+            xc -= xc % frame().grid
+        nodes.append(xc)
+        m1.append(cont_column(d, xc, y, y + w) if contacted[i] else None)
+        xs = x1
+        if i < n - 1:
+            gb.append(d.rect("GatPoly", xs, y - r["Gat_c"], xs + gates[i], y + w + r["Gat_c"]))
+            xs += gates[i]
+    return Strip(act, nodes, m1, gb)
 
 
 def tgo_box(act: Box) -> Box:
