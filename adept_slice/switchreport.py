@@ -77,10 +77,14 @@ echo "RESULT cg $&cg"
 
 
 def measure(pex: Path, top: str, corner: str, body_on_vddv: bool = False, cap: bool = True) -> dict:
-    c = CORNERS[corner]
+    return measure_corner(pex, top, CORNERS[corner], body_on_vddv, cap)
+
+
+def measure_corner(pex: Path, top: str, c, body_on_vddv: bool = False, cap: bool = True) -> dict:
     res = run(_deck_dc(pex, top, c, body_on_vddv))
     if cap:
         res.update(run(_deck_cap(pex, top, c)))
+    res["vdd"] = c.vdd
     return res
 
 

@@ -29,6 +29,7 @@ class CellSpec:
     params: dict = field(default_factory=dict)
     placement: str = "row"          # "row": anywhere in a row; "pair": with its mirror in the flipped row above
     isolated: bool = False          # placed only inside a switch block (iso_l ... iso_r)
+    logic: object = None            # timing.Logic for cells that are characterised
 
     @property
     def cdl(self) -> Path:

@@ -15,6 +15,7 @@ from __future__ import annotations
 
 from ..draw import Box, Drawing, bands, ceil_grid, logic_frame, min_area_side, poly_contact, strip, via
 from ..rules import FrameError, frame, rules
+from ..timing import c_element
 from . import SUPPLY_PINS, CellSpec, Pin, register
 
 
@@ -93,4 +94,4 @@ def draw_c2(name: str, wn: int = 420, wp: int = 600, l: int = 130) -> Drawing:
 
 
 register(CellSpec("c2", draw_c2, (Pin("A", "INPUT"), Pin("B", "INPUT"), Pin("Z", "OUTPUT")) + SUPPLY_PINS,
-                  function="C-element: Z+ = A·B + Z·(A + B)"))
+                  function="C-element: Z+ = A·B + Z·(A + B)", logic=c_element(("A", "B"))))

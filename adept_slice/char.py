@@ -1,0 +1,204 @@
+"""Characterisation on extracted netlists: delay/transition/internal-energy tables on the kit's 7x7 template,
+input pin capacitance, leakage per state. Many points per ngspice process (alterparam + reset), arcs and
+corners in parallel. Results cached in build/CELL/char/CORNER.json keyed by the extracted netlist."""
+from __future__ import annotations
+
+import hashlib
+import json
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import cells
+from .build import build, cell_dir
+from .pex import extract, instance
+from .spice import LIB_CORNERS, header, run
+from .timing import Arc, Logic
+
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)    # ns, 20-80 %
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)          # pF
+T_SETUP = 2.0      # ns: the vector before the edge is applied at 0.2 ns and settles by then
+WINDOW = 12.0      # ns after the edge starts
+
+
+def logic_of(name: str) -> Logic:
+    spec = cells.get(name)
+    if spec.logic is None:
+        raise ValueError(f"{name} has no logic description to characterise")
+    return spec.logic
+
+
+def cell_pex(name: str) -> Path:
+    d, gds = build(name)
+    return extract(gds, name, cell_dir(name) / "pex", mode="rc")
+
+
+T_PRESET = 0.5     # ns: inputs all at the wanted output value until then, so the state is set, not guessed
+
+
+def _sources(logic: Logic, vdd: float, z: int, before: dict, pin: str | None) -> str:
+    """Each input: at z (sets the state) until T_PRESET, then its `before` value; `pin` then ramps at
+    T_SETUP with 20-80 % time = the `slew` parameter."""
+    lines = []
+    for i in logic.inputs:
+        v0 = vdd * before[i]
+        pts = f"0 {vdd * z} {T_PRESET}n {vdd * z} {T_PRESET + 0.02}n {v0}"
+        if i == pin:
+            v1 = vdd - v0
+            pts += f" {T_SETUP}n {v0} '{T_SETUP}n+slew*1e-9/0.6' {v1}"
+        lines.append(f"V{i} {i.lower()} 0 pwl({pts})")
+    return "\n".join(lines)
+
+
+def _arc_deck(name: str, pex: Path, logic: Logic, arc: Arc, corner) -> str:
+    v = corner.vdd
+    z0 = 0 if arc.out_edge == "rise" else 1
+    nets = {p: p.lower() for p in logic.inputs}
+    nets.update({"Z": "z", "VDDV": "vddv", "VSS": "0"})
+    x = instance(pex, name, "DUT", nets)
+    trig = "rise" if arc.edge == "rise" else "fall"
+    targ = arc.out_edge
+    loops = []
+    for s in SLEWS:
+        for c in LOADS:
+            key = f"{s}_{c}"
+            loops.append(f"""alterparam slew={s}
+alterparam cload={c}
+reset
+tran 5p {T_SETUP + WINDOW}n 0 20p
+meas tran d trig v({arc.pin.lower()}) val={v / 2} td={T_SETUP}n {trig}=1 targ v(z) val={v / 2} td={T_SETUP}n {targ}=1
+meas tran t1 when v(z)={0.2 * v if targ == 'rise' else 0.8 * v} td={T_SETUP}n {targ}=1
+meas tran t2 when v(z)={0.8 * v if targ == 'rise' else 0.2 * v} td={T_SETUP}n {targ}=1
+meas tran q integ i(vvdd) from={T_SETUP}n to={T_SETUP + WINDOW}n
+let tr = t2 - t1
+let e = -q*{v}
+echo "RESULT d_{key} $&d"
+echo "RESULT t_{key} $&tr"
+echo "RESULT e_{key} $&e\"""")
+    return f"""* {name} arc {arc.pin} {arc.edge} -> Z {arc.out_edge} at {corner.name}
+{header(corner)}
+.param slew=0.1 cload=0.01
+{pex.read_text()}
+VVDD vddv 0 {v}
+{_sources(logic, v, z0, arc.before, arc.pin)}
+{x}
+CL z 0 'cload*1e-12'
+.control
+{chr(10).join(loops)}
+.endc
+.end
+"""
+
+
+def _cap_deck(name: str, pex: Path, logic: Logic, pin: str, corner) -> str | None:
+    hv = logic.hold_vector(pin)
+    if hv is None:
+        return None
+    before, z = hv
+    v = corner.vdd
+    nets = {p: p.lower() for p in logic.inputs}
+    nets.update({"Z": "z", "VDDV": "vddv", "VSS": "0"})
+    x = instance(pex, name, "DUT", nets)
+    return f"""* {name} input capacitance of {pin} at {corner.name}
+{header(corner)}
+.param slew=0.1
+{pex.read_text()}
+VVDD vddv 0 {v}
+{_sources(logic, v, z, before, pin)}
+{x}
+CL z 0 1f
+.control
+tran 2p {T_SETUP + 2}n
+meas tran q integ i(v{pin.lower()}) from={T_SETUP}n to={T_SETUP + 1.5}n
+let c = -q/{v}*1e12
+echo "RESULT cap $&c"
+.endc
+.end
+"""
+
+
+def _leak_deck(name: str, pex: Path, logic: Logic, corner, vec: dict, z: int) -> str:
+    """Leakage in one stable state, set by the preset phase, averaged once everything has settled."""
+    v = corner.vdd
+    nets = {p: p.lower() for p in logic.inputs}
+    nets.update({"Z": "z", "VDDV": "vddv", "VSS": "0"})
+    x = instance(pex, name, "DUT", nets)
+    return f"""* {name} leakage in state {vec} Z={z} at {corner.name}
+{header(corner)}
+.option abstol=1e-16 reltol=1e-5
+.param slew=0.1
+{pex.read_text()}
+VVDD vddv 0 {v}
+{_sources(logic, v, z, vec, None)}
+{x}
+.control
+tran 10p 20n
+meas tran il avg i(vvdd) from=15n to=20n
+let p = -il*{v}
+echo "RESULT leak $&p"
+meas tran zf find v(z) at=20n
+echo "RESULT zfinal $&zf"
+.endc
+.end
+"""
+
+
+@dataclass
+class CharResult:
+    name: str
+    corner: str
+    arcs: list[dict]          # {pin, edge, out_edge, sense, delay[7][7], trans[7][7], energy[7][7]}
+    caps: dict                # pin -> pF
+    leakage: list[dict]       # {state, z, watts}
+
+    def to_json(self):
+        return json.dumps(self.__dict__)
+
+
+def characterise(name: str, corner_key: str, jobs: int = 4, progress=lambda m: None) -> CharResult:
+    corner = LIB_CORNERS[corner_key]
+    logic = logic_of(name)
+    pex = cell_pex(name)
+    decks = [_arc_deck(name, pex, logic, a, corner) for a in logic.arcs()]
+    decks += [_cap_deck(name, pex, logic, p, corner) or "" for p in logic.inputs]
+    decks += [_leak_deck(name, pex, logic, corner, vec, z) for vec, z in logic.stable_states()]
+    key = hashlib.sha256("".join(decks).encode()).hexdigest()      # the decks hold the netlist too
+    cache = cell_dir(name) / "char" / f"{corner_key}.json"
+    if cache.is_file():
+        data = json.loads(cache.read_text())
+        if data.get("key") == key:
+            return CharResult(**data["result"])
+    arcs = logic.arcs()
+    v = corner.vdd
+
+    def do_arc(arc):
+        res = run(_arc_deck(name, pex, logic, arc, corner))
+        grid = lambda p: [[res[f"{p}_{s}_{c}"] * (1e9 if p in "dt" else 1e12) for c in LOADS] for s in SLEWS]
+        energy = grid("e")
+        if arc.out_edge == "rise":      # the load's charge came from the supply: not internal energy
+            energy = [[e - c * v * v for e, c in zip(row, LOADS)] for row in energy]
+        progress(f"char {name} {corner_key}: {arc.pin} {arc.edge} -> Z {arc.out_edge} done")
+        return {"pin": arc.pin, "edge": arc.edge, "out_edge": arc.out_edge, "sense": arc.sense,
+                "delay": grid("d"), "trans": grid("t"), "energy": energy}
+
+    def do_cap(pin):
+        deck = _cap_deck(name, pex, logic, pin, corner)
+        return pin, (run(deck)["cap"] if deck else None)
+
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        fa = [ex.submit(do_arc, a) for a in arcs]
+        fc = [ex.submit(do_cap, p) for p in logic.inputs]
+        states = logic.stable_states()
+        fl = [ex.submit(run, _leak_deck(name, pex, logic, corner, vec, z)) for vec, z in states]
+        arc_res = [f.result() for f in fa]
+        caps = dict(f.result() for f in fc)
+        lk = [f.result() for f in fl]
+    leak = []
+    for (vec, z), r in zip(states, lk):
+        if abs(r["zfinal"] - v * z) > 0.1 * v:
+            raise RuntimeError(f"{name}: state {vec} Z={z} did not hold in the leakage bench")
+        leak.append({"state": vec, "z": z, "watts": r["leak"]})
+    res = CharResult(name, corner_key, arc_res, caps, leak)
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps({"key": key, "result": res.__dict__}))
+    return res

@@ -1,0 +1,82 @@
+"""What a logic cell does, for the benches, the Liberty and the Verilog: inputs, next-state function,
+and the arcs to characterise (each with the input vector that makes the output switch)."""
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass, field
+from typing import Callable
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str            # switching input
+    edge: str           # 'rise' | 'fall' of the input
+    out_edge: str       # 'rise' | 'fall' of the output
+    before: dict        # input vector before the edge (state established from it)
+    sense: str          # Liberty timing_sense
+
+
+@dataclass(frozen=True)
+class Logic:
+    inputs: tuple[str, ...]
+    output: str
+    nxt: Callable[[dict, int], int]          # next output value from inputs and present output
+    liberty_states: str                      # statetable body (Liberty) for state-holding cells
+    verilog_table: list[str]                 # UDP table rows
+    active_low_reset: str | None = None
+
+    def stable_states(self):
+        """Every (input vector, output) pair that holds (output is a fixed point)."""
+        out = []
+        for bits in itertools.product((0, 1), repeat=len(self.inputs)):
+            v = dict(zip(self.inputs, bits))
+            for z in (0, 1):
+                if self.nxt(v, z) == z:
+                    out.append((v, z))
+        return out
+
+    def arcs(self) -> list[Arc]:
+        """For each input and each output edge, one vector that makes that input alone switch the output."""
+        arcs = []
+        for pin in self.inputs:
+            for edge in ("rise", "fall"):
+                b0, b1 = (0, 1) if edge == "rise" else (1, 0)
+                for v, z in self.stable_states():
+                    if v[pin] != b0:
+                        continue
+                    after = dict(v, **{pin: b1})
+                    z1 = self.nxt(after, z)
+                    if z1 != z:
+                        out_edge = "rise" if z1 else "fall"
+                        sense = "positive_unate" if out_edge == edge else "negative_unate"
+                        arcs.append(Arc(pin, edge, out_edge, v, sense))
+                        break
+        return arcs
+
+    def hold_vector(self, pin: str) -> tuple[dict, int] | None:
+        """A stable state where toggling `pin` leaves the output alone (for the input-capacitance bench)."""
+        for v, z in self.stable_states():
+            for b in (0, 1):
+                if v[pin] == 0 and self.nxt(dict(v, **{pin: 1}), z) == z:
+                    return v, z
+        return None
+
+
+def c_element(inputs: tuple[str, ...]) -> Logic:
+    def nxt(v, z):
+        vals = [v[i] for i in inputs]
+        if all(vals):
+            return 1
+        if not any(vals):
+            return 0
+        return z
+    n = len(inputs)
+    rows = [" ".join(["1"] * n) + " : ? : 1;", " ".join(["0"] * n) + " : ? : 0;"]
+    for bits in itertools.product("01", repeat=n):
+        if len(set(bits)) > 1:
+            rows.append(" ".join(bits) + " : ? : -;")
+    lib = ", ".join(
+        [" ".join(["H"] * n) + " : - : H", " ".join(["L"] * n) + " : - : L"]
+        + [" ".join("H" if b == "1" else "L" for b in bits) + " : - : N"
+           for bits in itertools.product("01", repeat=n) if len(set(bits)) > 1])
+    return Logic(inputs, "Z", nxt, lib, rows)
