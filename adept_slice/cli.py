@@ -77,6 +77,44 @@ def cmd_switch_report(a):
     return 0
 
 
+def cmd_char(a):
+    from .char import characterise
+    from .liberty import write
+    corners = [a.corner] if a.corner else ["typ", "slow", "fast"]
+    names = cells.resolve(a.cells)
+    t0 = time.time()
+    for c in corners:
+        for n in names:
+            if cells.get(n).logic is not None:
+                characterise(n, c, jobs=a.jobs, progress=progress)
+        write(c, jobs=a.jobs, progress=progress)
+    progress(f"characterisation of {len(corners)} corner(s) in {time.time() - t0:.0f} s")
+    return 0
+
+
+def cmd_views(a):
+    from .datasheet import write_datasheet
+    from .signoff import write_library_lef
+    from .verilog import write as write_verilog
+    write_library_lef()
+    v = write_verilog(a.jobs)
+    progress(f"wrote {v.relative_to(ROOT)}")
+    for n in cells.resolve(a.cells):
+        progress(f"datasheet {write_datasheet(n, a.jobs).relative_to(ROOT)}")
+    return 0
+
+
+def cmd_equiv(a):
+    from .equiv import equiv
+    names = [n for n in cells.resolve(a.cells) if cells.get(n).logic is not None]
+    bad = 0
+    for n in names:
+        r = equiv(n)
+        print(f"{n}: EQUIV {'PASS' if r.ok else 'FAIL'} {r.detail}")
+        bad += not r.ok
+    return 1 if bad else 0
+
+
 def cmd_signoff(a):
     from .signoff import signoff
     t0 = time.time()
@@ -105,6 +143,16 @@ def main(argv=None) -> int:
     p.set_defaults(fn=cmd_pex)
     sub.add_parser("switch-report", help="extracted header simulations; writes reports/switch.md").set_defaults(
         fn=cmd_switch_report)
+    p = sub.add_parser("char", help="characterise on extracted netlists; writes lib/adept_slice_*.lib")
+    p.add_argument("cells", nargs="*", default=["all"], metavar="CELL")
+    p.add_argument("--corner", choices=("typ", "slow", "fast"))
+    p.set_defaults(fn=cmd_char)
+    p = sub.add_parser("views", help="LEF, Verilog model, datasheets")
+    p.add_argument("cells", nargs="*", default=["all"], metavar="CELL")
+    p.set_defaults(fn=cmd_views)
+    p = sub.add_parser("equiv", help="extracted ngspice run against the Verilog model")
+    p.add_argument("cells", nargs="*", default=["all"], metavar="CELL")
+    p.set_defaults(fn=cmd_equiv)
     sub.add_parser("rule-edges", help="rule-edge DRC test; writes reports/rule_edges.md").set_defaults(fn=cmd_rule_edges)
     a = ap.parse_args(argv)
     try:

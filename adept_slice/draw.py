@@ -164,9 +164,9 @@ VIA_RULES = {  # via layer -> (size, bottom-metal endcap enclosure rule, top-met
 VIA_METALS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
 
 
-def via(d: Canvas, name: str, xc: int, yc: int, pads: bool = True, bottom: bool = True) -> Box:
+def via(d: Canvas, name: str, xc: int, yc: int, pads: bool = True, bottom: bool = True, top: bool = True) -> Box:
     """One via with endcap enclosure on all sides in both metals. Returns the via box.
-    bottom=False leaves out the lower landing (the via sits on a metal shape that already encloses it)."""
+    bottom/top=False leave out a landing (the via sits on or under a shape that already encloses it)."""
     r = rules()
     size, eb, et = VIA_RULES[name]
     a = r[size]
@@ -174,10 +174,11 @@ def via(d: Canvas, name: str, xc: int, yc: int, pads: bool = True, bottom: bool 
     hi = a - lo
     b = d.rect(name, xc - lo, yc - lo, xc + hi, yc + hi)
     if pads:
-        bot, top = VIA_METALS[name]
+        bot, upper = VIA_METALS[name]
         if bottom:
             d.box(bot, b.grow(r[eb]))
-        d.box(top, b.grow(r[et]))
+        if top:
+            d.box(upper, b.grow(r[et]))
     return b
 
 

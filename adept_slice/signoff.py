@@ -26,12 +26,14 @@ def _mark(c) -> str:
     return "pass" if c.ok else f"**FAIL** {c.detail}"
 
 
+def write_library_lef() -> Path:
+    gds = {n: build(n)[1] for n in cells.all_cells()}     # the LEF always covers the whole library
+    return write_lef(cells.all_cells(), gds, LEF)
+
+
 def signoff(names: list[str], jobs: int, progress) -> bool:
     from .cli import parallel
-    gds = {}
-    for n in cells.all_cells():       # the LEF always covers the whole library
-        d, gds[n] = build(n)
-    write_lef(cells.all_cells(), gds, LEF)
+    write_library_lef()
     lef_ok, lef_log = read_lef(LEF)
     progress(f"LEF {LEF.relative_to(ROOT)} read by openroad: {'ok' if lef_ok else 'FAIL'}")
     if not lef_ok:

@@ -2,10 +2,11 @@
 reports/c_topology.md): no ratioed keeper, so no contention current on a transition.
 
 c2:  n = NOT( A·B + Z·(A + B) ),  Z = NOT n   (Z rises when A = B = 1, falls when A = B = 0, holds otherwise)
+c3:  n = NOT( A·B·C + Z·(A + B + C) ), Z = NOT n
 
 One diffusion strip per band, gates in the order of an Euler path shared by both networks:
-    P:  [Y] A [VDD] B [Y] Z [N] B [X] A [VDD] NI [Z]
-    N:  [W] A [VSS] B [W] Z [N] B [U] A [VSS] NI [Z]
+    c2 P:  [Y] A [VDD] B [Y] Z [N] B [X] A [VDD] NI [Z]      (N side: VSS for VDD, W for Y, U for X)
+    c3 P:  [VDD] C [Y] A [VDD] B [Y] Z [N] C [X2] B [X1] A [VDD] NI [Z]
 Y (and W) appear twice and are joined by a Metal2 jumper inside the band. N and Z cross the gap between
 the bands in Metal1; their nodes are drawn long enough that the straps clear the gate contacts beside them.
 Gate contacts sit in three rows in the gap: A, B, and Z with the N-to-inverter link; the inputs and the
@@ -19,79 +20,96 @@ from ..timing import c_element
 from . import SUPPLY_PINS, CellSpec, Pin, register
 
 
-def draw_c2(name: str, wn: int = 420, wp: int = 600, l: int = 130) -> Drawing:
+# Euler sequences shared by both networks: gates, P-side node nets (N side: VDD->VSS, Y->W, X->U),
+# the pair of Y/W nodes joined by a Metal2 jumper, the N node (strap across the gap), and the contact row of
+# each gate signal (the last row also carries the N-to-inverter link)
+TOPOLOGY = {
+    2: (["A", "B", "Z", "B", "A", "NI"], ["Y", "VDD", "Y", "N", "X", "VDD", "Z"], (0, 2), 3,
+        {"A": 0, "B": 1, "Z": 2, "NI": 2}),
+    # Z left of N and NI to the right: the N-to-NI link crosses only second-instance contacts in other rows
+    3: (["C", "A", "B", "Z", "C", "B", "A", "NI"], ["VDD", "Y", "VDD", "Y", "N", "X2", "X1", "VDD", "Z"], (1, 3), 4,
+        {"A": 0, "B": 1, "C": 2, "Z": 3, "NI": 3}),
+}
+
+
+def draw_c(name: str, inputs: tuple[str, ...] = ("A", "B"), wn: int = 420, wp: int = 600, l: int = 130) -> Drawing:
     r = rules()
     b = bands()
     fr = frame()
-    gates = ["A", "B", "Z", "B", "A", "NI"]
-    pnet = ["Y", "VDD", "Y", "N", "X", "VDD", "Z"]
-    nnet = ["W", "VSS", "W", "N", "U", "VSS", "Z"]
+    gates, pnet, jumper, nnode, row_of = TOPOLOGY[len(inputs)]
+    nnet = [{"VDD": "VSS", "Y": "W"}.get(x, x.replace("X", "U")) for x in pnet]
+    ncol = len(gates)
     pad_len = min_area_side("M1_d", r["Cnt_a"] + 2 * r["M1_c1"])
     half_pad = (r["Cnt_a"] + 2 * r["M1_c1"]) // 2
     # a strap beside a gate contact: centre distance pad half + space + strap half from the gate centre
     clear = half_pad + r["M1_b"] + half_pad - l // 2
     end, mid = r["Cnt_c"] + r["Cnt_a"] + r["Cnt_f"], 2 * r["Cnt_f"] + r["Cnt_a"]
-    extra = [0] * 7
-    extra[3] = max(0, 2 * clear - mid)                           # N strap between the Z and B contacts
-    extra[6] = max(0, clear + r["Cnt_a"] // 2 + r["Cnt_c"] - end)  # Z strap beside the NI contact
+    extra = [0] * (ncol + 1)
+    extra[nnode] = max(0, 2 * clear - mid)                              # N strap between two gate contacts
+    extra[ncol] = max(0, clear + r["Cnt_a"] // 2 + r["Cnt_c"] - end)   # Z strap beside the NI contact
     extra = [ceil_grid(e) for e in extra]
-    contacted = [n not in ("X", "U") for n in pnet]
-    length = 2 * end + 5 * mid + sum(extra) + 6 * l
+    contacted = [not n.startswith("X") for n in pnet]
+    length = 2 * end + (ncol - 1) * mid + sum(extra) + ncol * l
     sites = -(-(length + 2 * b.edge_activ) // fr.site)
     d = Drawing(name, sites)
     logic_frame(d)
     x0 = (d.width - length) // 2
     x0 -= x0 % fr.grid
-    ns = strip(d, "sg13_lv_nmos", x0, b.n_y0, wn, [l] * 6, extra, contacted)
-    ps = strip(d, "sg13_lv_pmos", x0, b.p_y1 - wp, wp, [l] * 6, extra, contacted)
-    # gate columns through the gap
-    for gn, gp in zip(ns.gates, ps.gates):
+    ns = strip(d, "sg13_lv_nmos", x0, b.n_y0, wn, [l] * ncol, extra, contacted)
+    ps = strip(d, "sg13_lv_pmos", x0, b.p_y1 - wp, wp, [l] * ncol, extra, contacted)
+    for gn, gp in zip(ns.gates, ps.gates):                 # gate columns through the gap
         d.rect("GatPoly", gn.x0, gn.y1, gn.x1, gp.y0)
-    # supplies to the rails
-    for i, net in enumerate(pnet):
+    for i, net in enumerate(pnet):                         # supplies to the rails
         if net == "VDD":
             m = ps.node_m1[i]
             d.rect("Metal1", m.x0, m.y0, m.x1, d.height)
         if nnet[i] == "VSS":
             m = ns.node_m1[i]
             d.rect("Metal1", m.x0, 0, m.x1, m.y1)
-    # Y and W jumpers on Metal2 inside their bands
-    for s, idx in ((ps, (0, 2)), (ns, (0, 2))):
-        yc = s.activ.cy - s.activ.cy % 5
-        hb = (r["V1_a"] + 2 * r["Vn_c1"]) // 2
-        for i in idx:
-            via(d, "Via1", s.nodes[i], yc, bottom=False)
-        d.rect("Metal2", s.nodes[idx[0]] - hb, yc - hb, s.nodes[idx[1]] + hb, yc + hb)
-    # N and Z straps across the gap
-    for i in (3, 6):
+    hb = (r["V1_a"] + 2 * r["Vn_c1"]) // 2
+    for st in (ps, ns):                                    # Y and W jumpers on Metal2 inside their bands
+        yc = st.activ.cy - st.activ.cy % 5
+        for i in jumper:
+            via(d, "Via1", st.nodes[i], yc, bottom=False)
+        d.rect("Metal2", st.nodes[jumper[0]] - hb, yc - hb, st.nodes[jumper[1]] + hb, yc + hb)
+    for i in (nnode, ncol):                                # N and Z straps across the gap
         d.rect("Metal1", ns.node_m1[i].x0, ns.node_m1[i].y0, ps.node_m1[i].x1, ps.node_m1[i].y1)
-    # three rows of gate contacts in the gap
+    # rows of gate contacts in the gap, evenly spread
+    nrows = max(row_of.values()) + 1
     lo = max(m.y1 for m in ns.node_m1 if m) + r["M1_b"] + pad_len // 2
     hi = min(m.y0 for m in ps.node_m1 if m) - r["M1_b"] - pad_len // 2
-    rows = [lo, (lo + hi) // 2, hi]
+    rows = [lo + (hi - lo) * k // (nrows - 1) for k in range(nrows)]
     rows = [y - y % 5 for y in rows]
-    if rows[1] - rows[0] < pad_len + r["M1_b"] or rows[1] - rows[0] < r["V1_a"] + 2 * r["Vn_c1"] + r["Mn_b"]:
-        raise FrameError(f"{name}: the gap between the bands is too small for three contact rows")
-    row_of = {"A": 0, "B": 1, "Z": 2, "NI": 2}
+    pitch = rows[1] - rows[0]
+    link = r["M1_a"]
+    strip_h = r["Mn_a"]
+    if pitch < strip_h + r["Mn_b"] or pitch < pad_len // 2 + link // 2 + r["M1_b"]:
+        raise FrameError(f"{name}: the gap between the bands is too small for {nrows} contact rows "
+                         f"(pitch {pitch} nm); narrow the devices")
     pads = []
     for gi, g in enumerate(gates):
         col = ns.gates[gi]
         pads.append(poly_contact(d, col.cx - col.cx % 5, rows[row_of[g]]))
-    # NI gate from the N strap, on Metal1 along the top row
-    nstrap = ns.node_m1[3]
-    d.rect("Metal1", nstrap.x0, rows[2] - r["M1_a"] // 2 - 40, pads[5].x1, rows[2] + r["M1_a"] // 2 + 40)
-    # inputs and the Z feedback on Metal2 (the pins)
-    hb = (r["V1_a"] + 2 * r["Vn_c1"]) // 2
+    # NI gate from the N strap, on Metal1 along its row
+    nstrap = ns.node_m1[nnode]
+    y = rows[row_of["NI"]]
+    d.rect("Metal1", nstrap.x0, y - link // 2, pads[-1].x1, y + link - link // 2)
 
     def m2_join(pin, xs, y):
         for x in xs:
-            via(d, "Via1", x, y, bottom=False)
-        d.pin("Metal2", pin, Box(min(xs) - hb, y - hb, max(xs) + hb, y + hb))
-    m2_join("A", [pads[0].cx, pads[4].cx], rows[0])
-    m2_join("B", [pads[1].cx, pads[3].cx], rows[1])
-    m2_join("Z", [pads[2].cx, ns.nodes[6]], rows[2])
+            via(d, "Via1", x, y, bottom=False, top=False)
+        d.pin("Metal2", pin, Box(min(xs) - hb, y - strip_h // 2, max(xs) + hb, y + strip_h - strip_h // 2))
+    for pin in inputs:
+        m2_join(pin, [pads[i].cx for i, g in enumerate(gates) if g == pin], rows[row_of[pin]])
+    m2_join("Z", [pads[gates.index("Z")].cx, ns.nodes[ncol]], rows[row_of["Z"]])
     return d
 
 
-register(CellSpec("c2", draw_c2, (Pin("A", "INPUT"), Pin("B", "INPUT"), Pin("Z", "OUTPUT")) + SUPPLY_PINS,
-                  function="C-element: Z+ = A·B + Z·(A + B)", logic=c_element(("A", "B"))))
+def _pins(inputs):
+    return tuple(Pin(i, "INPUT") for i in inputs) + (Pin("Z", "OUTPUT"),) + SUPPLY_PINS
+
+
+register(CellSpec("c2", draw_c, _pins(("A", "B")), function="C-element: Z+ = A·B + Z·(A + B)",
+                  logic=c_element(("A", "B")), params={"inputs": ("A", "B")}))
+register(CellSpec("c3", draw_c, _pins(("A", "B", "C")), function="C-element: Z+ = A·B·C + Z·(A + B + C)",
+                  logic=c_element(("A", "B", "C")), params={"inputs": ("A", "B", "C"), "wn": 400, "wp": 500}))

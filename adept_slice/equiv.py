@@ -1,0 +1,239 @@
+"""Extracted simulation against the Verilog model: the same stimulus into ngspice (extracted netlist, kit
+inverters as load) and into iverilog (our model with its specify delays); output sequences must agree and
+the measured delays must agree with the specify delays."""
+from __future__ import annotations
+
+import re
+import subprocess
+import tempfile
+from collections import deque
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from . import cells
+from .build import cell_dir
+from .char import cell_pex
+from .pex import instance
+from .rules import STDCELL, kit_path
+from .spice import LIB_CORNERS, header, run
+from .timing import Logic
+
+PERIOD = 3.0         # ns per input change
+SLEW = 0.0966        # ns, 20-80 %
+FANOUT = 4           # kit inverters on the output
+DELAY_TOL = 0.15     # measured vs specify
+
+
+@lru_cache(maxsize=None)
+def kit_inv_cap() -> float:
+    """Input capacitance (pF) of sg13g2_inv_1 pin A, from the kit's typ Liberty."""
+    text = kit_path(*STDCELL, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib").read_text()
+    cell = text[text.index("cell (sg13g2_inv_1)"):]
+    m = re.search(r"pin \(A\)\s*\{[^}]*?capacitance : ([\d.]+)", cell, re.S)
+    return float(m.group(1))
+
+
+def load_pf() -> float:
+    return FANOUT * kit_inv_cap()
+
+
+def stimulus(logic: Logic) -> list[dict]:
+    """Input vectors, one input change at a time, that take every reachable (stable state, input change).
+    Starts from all inputs 0 (the output settles to the state that vector forces or holds low)."""
+    start = ({i: 0 for i in logic.inputs}, logic.nxt({i: 0 for i in logic.inputs}, 0))
+    key = lambda s: (tuple(s[0][i] for i in logic.inputs), s[1])
+
+    def step(s, pin):
+        v = dict(s[0], **{pin: 1 - s[0][pin]})
+        return v, logic.nxt(v, s[1])
+    todo = set()
+    seen, q = {key(start)}, deque([start])
+    while q:
+        s = q.popleft()
+        for p in logic.inputs:
+            todo.add((key(s), p))
+            t = step(s, p)
+            if key(t) not in seen:
+                seen.add(key(t))
+                q.append(t)
+    seq, cur = [start[0]], start
+    while todo:
+        # shortest path (BFS over single changes) to any state with an untaken change
+        prev = {key(cur): None}
+        q = deque([cur])
+        target = None
+        while q:
+            s = q.popleft()
+            pend = [p for p in logic.inputs if (key(s), p) in todo]
+            if pend:
+                target = (s, pend[0])
+                break
+            for p in logic.inputs:
+                t = step(s, p)
+                if key(t) not in prev:
+                    prev[key(t)] = (s, p)
+                    q.append(t)
+        s, p = target
+        path = []
+        k = key(s)
+        while prev[k] is not None:
+            ps, pp = prev[k]
+            path.append(pp)
+            k = key(ps)
+        for pp in reversed(path):
+            cur = step(cur, pp)
+            seq.append(cur[0])
+        todo.discard((key(cur), p))
+        cur = step(cur, p)
+        seq.append(cur[0])
+    return seq
+
+
+@dataclass
+class EquivResult:
+    ok: bool
+    steps: int
+    mismatches: list = field(default_factory=list)
+    delay_errors: list = field(default_factory=list)
+    detail: str = ""
+
+
+def _spice(name: str, logic: Logic, seq: list[dict], corner) -> tuple[list[int], list[tuple[int, float]]]:
+    pex = cell_pex(name)
+    v = corner.vdd
+    ramp = SLEW / 0.6
+    srcs = []
+    for i in logic.inputs:
+        pts = [f"0 {v * seq[0][i]}"]
+        for k in range(1, len(seq)):
+            if seq[k][i] != seq[k - 1][i]:
+                t = k * PERIOD
+                pts.append(f"{t:.4f}n {v * seq[k - 1][i]} {t + ramp:.4f}n {v * seq[k][i]}")
+        srcs.append(f"V{i} {i.lower()} 0 pwl({' '.join(pts)})")
+    nets = {p: p.lower() for p in logic.inputs}
+    nets.update({"Z": "z", "VDDV": "vddv", "VSS": "0"})
+    loads = "\n".join(f"XL{k} y{k} z vddv 0 sg13g2_inv_1" for k in range(FANOUT))
+    tend = len(seq) * PERIOD
+    samples = "\n".join(f"meas tran s{k} find v(z) at={(k + 1) * PERIOD - 0.2:.4f}n\necho \"RESULT s{k} $&s{k}\""
+                        for k in range(len(seq)))
+    delays = []
+    for k in range(1, len(seq)):
+        pin = next(i for i in logic.inputs if seq[k][i] != seq[k - 1][i])
+        e = "rise" if seq[k][pin] else "fall"
+        t0 = k * PERIOD - 0.05
+        delays.append(f"meas tran dz{k} when v(z)={v / 2} td={t0:.4f}n cross=1\n"
+                      f"meas tran di{k} when v({pin.lower()})={v / 2} td={t0:.4f}n {e}=1\n"
+                      f"let dd{k} = dz{k} - di{k}\necho \"RESULT d{k} $&dd{k}\"")
+    deck = f"""* equiv {name}
+{header(corner)}
+.include {kit_path(*STDCELL, 'spice', 'sg13g2_stdcell.spice')}
+{pex.read_text()}
+VVDD vddv 0 {v}
+{chr(10).join(srcs)}
+{instance(pex, name, 'DUT', nets)}
+{loads}
+.control
+tran 5p {tend}n 0 20p
+{samples}
+set errorcheck=0
+{chr(10).join(delays)}
+.endc
+.end
+"""
+    res = _run_tolerant(deck)
+    z = [1 if res[f"s{k}"] > v / 2 else 0 for k in range(len(seq))]
+    meas = []
+    for k in range(1, len(seq)):
+        d = res.get(f"d{k}")
+        if d is not None and z[k] != z[k - 1] and 0 < d < PERIOD * 1e-9:
+            meas.append((k, d * 1e9))
+    return z, meas
+
+
+def _run_tolerant(deck: str) -> dict:
+    """ngspice where a failed 'when' (no output crossing in a step) is expected: keep what measured."""
+    import shutil
+    from .kit import kit_env
+    from .spice import RESULT, SPICEINIT
+    with tempfile.TemporaryDirectory() as tmp:
+        shutil.copy(kit_path(*SPICEINIT), Path(tmp) / ".spiceinit")
+        (Path(tmp) / "deck.sp").write_text(deck)
+        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, env=kit_env(), capture_output=True, text=True,
+                           timeout=900)
+    out = {}
+    for n, val in RESULT.findall(p.stdout + p.stderr):
+        try:
+            out[n] = float(val)
+        except ValueError:
+            pass
+    if not any(k.startswith("s") for k in out):
+        raise RuntimeError(f"equiv simulation produced no samples:\n{(p.stdout + p.stderr)[-2000:]}")
+    return out
+
+
+def _verilog(name: str, logic: Logic, seq: list[dict], model: str) -> tuple[list[int], list[tuple[int, float]]]:
+    ins = logic.inputs
+    lines = ["`timescale 1ns/1ps", "module tb;"]
+    lines += [f"  reg {i};" for i in ins] + ["  wire Z;", "  real tchg;",
+              f"  {name} dut (" + ", ".join(f".{p}({p})" for p in list(ins) + ["Z"]) + ");",
+              "  always @(Z) $display(\"E %0d %b\", $realtime * 1000, Z);", "  initial begin"]
+    ramp_mid = SLEW / 0.6 / 2
+    for k, vec in enumerate(seq):
+        t = k * PERIOD + (ramp_mid if k else 0)
+        lines.append(f"    #({t:.4f} - $realtime);" if k else "")
+        lines.append("    " + " ".join(f"{i} = 1'b{vec[i]};" for i in ins))
+        lines.append(f"    #({(k + 1) * PERIOD - 0.2 - t:.4f}); $display(\"S {k} %b\", Z);")
+    lines += ["    $finish;", "  end", "endmodule"]
+    with tempfile.TemporaryDirectory() as tmp:
+        tb = Path(tmp) / "tb.v"
+        tb.write_text("\n".join(l for l in lines if l))
+        mv = Path(tmp) / "model.v"
+        mv.write_text(model)
+        c = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", f"{tmp}/sim", str(mv), str(tb)],
+                           capture_output=True, text=True)
+        if c.returncode:
+            raise RuntimeError(f"iverilog: {c.stderr}")
+        r = subprocess.run(["vvp", "-n", f"{tmp}/sim"], capture_output=True, text=True, timeout=300)
+    z, events = [], []
+    for line in r.stdout.splitlines():
+        tok = line.split()
+        if tok[:1] == ["S"]:
+            z.append(1 if tok[2] == "1" else 0 if tok[2] == "0" else -1)
+        elif tok[:1] == ["E"]:
+            events.append((float(tok[1]) / 1000.0, tok[2]))
+    delays = []
+    for t, val in events:
+        k = int(t // PERIOD)
+        if k >= 1 and val in "01":
+            delays.append((k, t - (k * PERIOD + ramp_mid)))
+    return z, delays
+
+
+def equiv(name: str, model_text: str | None = None, corner_key: str = "typ") -> EquivResult:
+    from .verilog import VERILOG
+    spec = cells.get(name)
+    logic = spec.logic
+    if logic is None:
+        raise ValueError(f"{name} has no logic to compare")
+    seq = stimulus(logic)
+    model = model_text if model_text is not None else VERILOG.read_text()
+    zs, ds = _spice(name, logic, seq, LIB_CORNERS[corner_key])
+    zv, dv = _verilog(name, logic, seq, model)
+    mism = [(k, seq[k], zs[k], zv[k] if k < len(zv) else None) for k in range(len(seq))
+            if k >= len(zv) or zs[k] != zv[k]]
+    derr = []
+    dvm = dict(dv)
+    for k, d in ds:
+        if k in dvm:
+            if abs(dvm[k] - d) > DELAY_TOL * d:
+                derr.append((k, round(d, 4), round(dvm[k], 4)))
+        else:
+            derr.append((k, round(d, 4), None))
+    ok = not mism and not derr and len(zv) == len(seq)
+    detail = (f"{len(seq)} steps, {len(ds)} output transitions; "
+              + ("sequences agree" if not mism else f"{len(mism)} mismatching steps")
+              + ("" if not derr else f"; {len(derr)} delays off by > {DELAY_TOL:.0%} from specify"))
+    out = cell_dir(name) / "equiv.txt"
+    out.write_text(detail + "\n" + "\n".join(map(str, mism + derr)) + "\n")
+    return EquivResult(ok, len(seq), mism, derr, detail)

@@ -1,0 +1,98 @@
+// adept-slice Verilog models, written by `adept-slice views` (delays: typ Liberty at 0.0966 ns input slew, 0.0115 pF load = 4 kit inverters)
+`timescale 1ns/1ps
+
+// c2: C-element: Z+ = A·B + Z·(A + B)
+primitive c2_udp (z, a, b);
+  output z;
+  reg z;
+  input a, b;
+  table
+    1 1 : ? : 1;
+    0 0 : ? : 0;
+    0 1 : ? : -;
+    1 0 : ? : -;
+  endtable
+endprimitive
+
+module c2 (A, B, Z);
+  input A;
+  input B;
+  output Z;
+  c2_udp u0 (Z, A, B);
+  specify
+    (A +=> Z) = (0.2248, 0.2453);
+    (B +=> Z) = (0.2277, 0.2445);
+  endspecify
+endmodule
+
+// fill1: filler
+module fill1 ();
+endmodule
+
+// fill2: filler
+module fill2 ();
+endmodule
+
+// fill4: filler
+module fill4 ();
+endmodule
+
+// hdr_lv_x1: header switch (lone row): VDDV = SLEEP ? Z : VDD
+module hdr_lv_x1 (SLEEP);
+  input SLEEP;
+  // header switch: power-only behaviour (VDDV = SLEEP ? off : VDD); SLEEP has no logic output
+endmodule
+
+// hdr_lv_x2: header switch (lone row): VDDV = SLEEP ? Z : VDD
+module hdr_lv_x2 (SLEEP);
+  input SLEEP;
+  // header switch: power-only behaviour (VDDV = SLEEP ? off : VDD); SLEEP has no logic output
+endmodule
+
+// hdr_lv_x4: header switch (lone row): VDDV = SLEEP ? Z : VDD
+module hdr_lv_x4 (SLEEP);
+  input SLEEP;
+  // header switch: power-only behaviour (VDDV = SLEEP ? off : VDD); SLEEP has no logic output
+endmodule
+
+// hdr_hv_x1: header switch (row pair): VDDV = SLEEP ? Z : VDD
+module hdr_hv_x1 (SLEEP);
+  input SLEEP;
+  // header switch: power-only behaviour (VDDV = SLEEP ? off : VDD); SLEEP has no logic output
+endmodule
+
+// hdr_hv_x2: header switch (row pair): VDDV = SLEEP ? Z : VDD
+module hdr_hv_x2 (SLEEP);
+  input SLEEP;
+  // header switch: power-only behaviour (VDDV = SLEEP ? off : VDD); SLEEP has no logic output
+endmodule
+
+// hdr_hv_x4: header switch (row pair): VDDV = SLEEP ? Z : VDD
+module hdr_hv_x4 (SLEEP);
+  input SLEEP;
+  // header switch: power-only behaviour (VDDV = SLEEP ? off : VDD); SLEEP has no logic output
+endmodule
+
+// iso_l: switch-block isolator (left end)
+module iso_l ();
+endmodule
+
+// iso_r: switch-block isolator (right end)
+module iso_r ();
+endmodule
+
+// tap: substrate and NWell tie
+module tap ();
+endmodule
+
+// tiehi: HI = 1
+module tiehi (HI);
+  output HI;
+  assign HI = 1'b1;
+endmodule
+
+// tielo: LO = 0
+module tielo (LO);
+  output LO;
+  assign LO = 1'b0;
+endmodule
