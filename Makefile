@@ -8,9 +8,9 @@ export FLOW_HOME ?= /opt/orfs/flow
 JOBS ?= $(shell nproc)
 DEFAULT_CELLS := all
 
-.PHONY: all setup signoff rule-edges test clean
+.PHONY: all setup signoff rule-edges reports test clean
 
-all: signoff rule-edges
+all: signoff rule-edges reports
 
 $(BIN)/adept-slice: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -25,6 +25,13 @@ signoff: setup
 
 rule-edges: setup
 	$(BIN)/adept-slice rule-edges
+
+# generated reports and views (after signoff: they read its Liberty and extractions)
+reports: setup
+	$(BIN)/adept-slice -j $(JOBS) switch-report
+	$(BIN)/adept-slice topology
+	$(BIN)/adept-slice kit-compare
+	$(BIN)/adept-slice -j $(JOBS) views all
 
 test: setup
 	$(BIN)/python -m pytest -q -n $(JOBS) tests

@@ -50,7 +50,8 @@ def _sources(logic: Logic, vdd: float, z: int, before: dict, pin: str | None) ->
     return "\n".join(lines)
 
 
-def _arc_deck(name: str, pex: Path, logic: Logic, arc: Arc, corner) -> str:
+def _arc_deck(name: str, pex: Path, logic: Logic, arc: Arc, corner, points=None, prelude: str = "") -> str:
+    """The bench of one arc over `points` (slew ns, load pF), by default the whole 7x7 table."""
     v = corner.vdd
     z0 = 0 if arc.out_edge == "rise" else 1
     nets = {p: p.lower() for p in logic.inputs}
@@ -59,10 +60,9 @@ def _arc_deck(name: str, pex: Path, logic: Logic, arc: Arc, corner) -> str:
     trig = "rise" if arc.edge == "rise" else "fall"
     targ = arc.out_edge
     loops = []
-    for s in SLEWS:
-        for c in LOADS:
-            key = f"{s}_{c}"
-            loops.append(f"""alterparam slew={s}
+    for s, c in (points or [(s, c) for s in SLEWS for c in LOADS]):
+        key = f"{s}_{c}"
+        loops.append(f"""alterparam slew={s}
 alterparam cload={c}
 reset
 tran 5p {T_SETUP + WINDOW}n 0 20p
@@ -78,7 +78,7 @@ echo "RESULT e_{key} $&e\"""")
     return f"""* {name} arc {arc.pin} {arc.edge} -> Z {arc.out_edge} at {corner.name}
 {header(corner)}
 .param slew=0.1 cload=0.01
-{pex.read_text()}
+{prelude}{pex.read_text()}
 VVDD vddv 0 {v}
 {_sources(logic, v, z0, arc.before, arc.pin)}
 {x}

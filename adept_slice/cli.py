@@ -115,6 +115,18 @@ def cmd_equiv(a):
     return 1 if bad else 0
 
 
+def cmd_kit_compare(a):
+    from .kitcompare import report
+    report(ROOT / "reports" / "kit_compare.md", progress)
+    return 0
+
+
+def cmd_topology(a):
+    from .topology import report
+    _, best = report(ROOT / "reports" / "c_topology.md", progress)
+    return 0 if best == "conventional" else 1
+
+
 def cmd_signoff(a):
     from .signoff import signoff
     t0 = time.time()
@@ -153,6 +165,10 @@ def main(argv=None) -> int:
     p = sub.add_parser("equiv", help="extracted ngspice run against the Verilog model")
     p.add_argument("cells", nargs="*", default=["all"], metavar="CELL")
     p.set_defaults(fn=cmd_equiv)
+    sub.add_parser("kit-compare", help="our cells against kit-cell equivalents; reports/kit_compare.md").set_defaults(
+        fn=cmd_kit_compare)
+    sub.add_parser("topology", help="C-element topology by measurement; reports/c_topology.md").set_defaults(
+        fn=cmd_topology)
     sub.add_parser("rule-edges", help="rule-edge DRC test; writes reports/rule_edges.md").set_defaults(fn=cmd_rule_edges)
     a = ap.parse_args(argv)
     try:

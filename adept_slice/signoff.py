@@ -40,6 +40,20 @@ def signoff(names: list[str], jobs: int, progress) -> bool:
         print(lef_log)
     tasks = [(n, k) for n in names for k in ("drc", "lvs", "abut")]
     res = parallel(lambda t: getattr(checks, t[1])(t[0]), tasks, "check", jobs)
+    logic_names = [n for n in names if cells.get(n).logic is not None]
+    chars = {}
+    if logic_names:
+        from .char import characterise
+        from .liberty import lib_path, write as write_lib
+        from .verilog import write as write_verilog
+        for c in ("typ", "slow", "fast"):
+            for n in logic_names:
+                chars[(n, c)] = characterise(n, c, jobs=jobs, progress=progress)
+            write_lib(c, jobs=jobs, progress=progress)
+        write_verilog(jobs)
+        from .equiv import equiv
+        eq = parallel(lambda n: equiv(n), logic_names, "equiv", jobs)
+        libs = {c: lib_path(c).read_text() for c in ("typ", "slow", "fast")}
     rows, ok = [], lef_ok
     sizes = kit_sizes()
     for n in names:
@@ -48,13 +62,26 @@ def signoff(names: list[str], jobs: int, progress) -> bool:
         w, h = d.width / 1000, d.height / 1000
         drc, lvs, ab = (res[(n, k)] for k in ("drc", "lvs", "abut"))
         ok &= drc.ok and lvs.ok and ab.ok
+        extra = "| — | — | — | — | — |"
+        if n in logic_names:
+            from .verilog import REF_SLEW, interp, ref_load
+            r = chars[(n, "typ")]
+            ok &= eq[n].ok
+            corners = [c for c in ("typ", "slow", "fast") if f"cell ({n})" in libs[c]]
+            ok &= len(corners) == 3
+            delay = max(interp(a["delay"], REF_SLEW, ref_load()) for a in r.arcs) * 1000
+            energy = sum(interp(a["energy"], REF_SLEW, ref_load()) for a in r.arcs) / len(r.arcs) * 1000
+            leak = sum(l["watts"] for l in r.leakage) / len(r.leakage) * 1e12
+            extra = (f"| {'pass' if eq[n].ok else '**FAIL** ' + eq[n].detail} | {', '.join(corners)} | "
+                     f"{delay:.0f} | {energy:.2f} | {leak:.0f} |")
         kit = spec.kit_equivalent
         if kit and kit in sizes:
             kw, kh = sizes[kit]
             cmp = f"{kit} {kw * kh:.3f} µm² ({w * h / (kw * kh):.2f}×)"
         else:
             cmp = "—"
-        rows.append(f"| {n} | {w:.2f} × {h:.2f} | {w * h:.3f} | {cmp} | {_mark(drc)} | {_mark(lvs)} | {_mark(ab)} |")
+        rows.append(f"| {n} | {w:.2f} × {h:.2f} | {w * h:.3f} | {cmp} | {_mark(drc)} | {_mark(lvs)} | {_mark(ab)} "
+                    + extra)
     out = ROOT / "reports" / "signoff.md"
     out.parent.mkdir(exist_ok=True)
     out.write_text(
@@ -64,7 +91,11 @@ def signoff(names: list[str], jobs: int, progress) -> bool:
         "context, since the kit LVS extracts no circuit from a layout without devices). Abut: DRC of the cell "
         "between kit cells, next to itself and mirrored, under and over flipped rows of kit cells.\n\n"
         f"LEF `{LEF.relative_to(ROOT)}` read by OpenROAD after the kit tech and cell LEF: {'pass' if lef_ok else '**FAIL**'}\n\n"
-        "| cell | size µm | area µm² | kit equivalent (area ratio) | DRC | LVS | abut |\n"
-        "|---|---|---|---|---|---|---|\n" + "\n".join(rows) + "\n")
+        "Equiv: extracted ngspice run against the Verilog model (sequences and delays). Delay: worst arc at "
+        "0.0966 ns input slew into 4 × sg13g2_inv_1 (typ, extracted); energy: mean internal energy per output "
+        "transition at that point; leakage: mean over the stable states (typ).\n\n"
+        "| cell | size µm | area µm² | kit equivalent (area ratio) | DRC | LVS | abut | equiv | Liberty | "
+        "typ delay ps | energy fJ | leakage pW |\n"
+        "|---|---|---|---|---|---|---|---|---|---|---|---|\n" + "\n".join(rows) + "\n")
     progress(f"wrote {out.relative_to(ROOT)}")
     return ok

@@ -2,6 +2,170 @@ VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
+MACRO c2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN c2 0 0 ;
+  SIZE 4.32 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.46 1.12 3.16 1.32 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.97 1.745 2.65 1.945 ;
+    END
+  END B
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.48 2.37 4.11 2.57 ;
+    END
+  END Z
+  PIN VDDV
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 4.32 4 ;
+    END
+  END VDDV
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.32 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.73 0.22 0.99 0.865 ;
+      RECT 3.14 0.22 3.4 0.865 ;
+      RECT 0.22 0.515 0.48 0.865 ;
+      RECT 1.24 0.515 1.5 0.865 ;
+      RECT 1.935 0.515 2.195 2.39 ;
+      RECT 3.835 0.515 4.095 3.175 ;
+      RECT 0.475 1.045 0.735 1.395 ;
+      RECT 2.885 1.045 3.145 1.395 ;
+      RECT 0.985 1.67 1.245 2.02 ;
+      RECT 2.375 1.67 2.635 2.02 ;
+      RECT 1.495 2.295 1.755 2.645 ;
+      RECT 3.395 2.295 3.655 2.39 ;
+      RECT 1.935 2.39 3.655 2.55 ;
+      RECT 1.935 2.55 2.195 3.175 ;
+      RECT 3.395 2.55 3.655 2.645 ;
+      RECT 0.22 2.825 0.48 3.175 ;
+      RECT 0.73 2.825 0.99 3.56 ;
+      RECT 1.24 2.825 1.5 3.175 ;
+      RECT 3.14 2.825 3.4 3.56 ;
+    LAYER Metal2 ;
+      RECT 0.205 0.545 1.515 0.835 ;
+      RECT 0.205 2.855 1.515 3.145 ;
+  END
+END c2
+
+MACRO c3
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN c3 0 0 ;
+  SIZE 5.28 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.94 1.11 4.15 1.31 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.45 1.545 3.64 1.745 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.43 1.98 3.13 2.18 ;
+    END
+  END C
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.96 2.42 5.1 2.62 ;
+    END
+  END Z
+  PIN VDDV
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 5.28 4 ;
+    END
+  END VDDV
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 5.28 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.19 0.22 0.45 0.855 ;
+      RECT 1.21 0.22 1.47 0.855 ;
+      RECT 4.13 0.22 4.39 0.855 ;
+      RECT 0.7 0.505 0.96 0.855 ;
+      RECT 1.72 0.505 1.98 0.855 ;
+      RECT 2.415 0.505 2.675 2.44 ;
+      RECT 4.825 0.505 5.085 3.225 ;
+      RECT 0.955 1.035 1.215 1.385 ;
+      RECT 3.875 1.035 4.135 1.385 ;
+      RECT 1.465 1.47 1.725 1.82 ;
+      RECT 3.365 1.47 3.625 1.82 ;
+      RECT 0.445 1.905 0.705 2.255 ;
+      RECT 2.855 1.905 3.115 2.255 ;
+      RECT 1.975 2.345 2.235 2.695 ;
+      RECT 4.385 2.345 4.645 2.44 ;
+      RECT 2.415 2.44 4.645 2.6 ;
+      RECT 2.415 2.6 2.675 3.225 ;
+      RECT 4.385 2.6 4.645 2.695 ;
+      RECT 0.19 2.875 0.45 3.56 ;
+      RECT 0.7 2.875 0.96 3.225 ;
+      RECT 1.21 2.875 1.47 3.56 ;
+      RECT 1.72 2.875 1.98 3.225 ;
+      RECT 4.13 2.875 4.39 3.56 ;
+    LAYER Metal2 ;
+      RECT 0.685 0.535 1.995 0.825 ;
+      RECT 0.685 2.905 1.995 3.195 ;
+  END
+END c3
+
 MACRO fill1
   CLASS CORE SPACER ;
   ORIGIN 0 0 ;

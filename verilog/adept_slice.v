@@ -20,8 +20,38 @@ module c2 (A, B, Z);
   output Z;
   c2_udp u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.2248, 0.2453);
-    (B +=> Z) = (0.2277, 0.2445);
+    (A +=> Z) = (0.2237, 0.2432);
+    (B +=> Z) = (0.2266, 0.2429);
+  endspecify
+endmodule
+
+// c3: C-element: Z+ = A·B·C + Z·(A + B + C)
+primitive c3_udp (z, a, b, c);
+  output z;
+  reg z;
+  input a, b, c;
+  table
+    1 1 1 : ? : 1;
+    0 0 0 : ? : 0;
+    0 0 1 : ? : -;
+    0 1 0 : ? : -;
+    0 1 1 : ? : -;
+    1 0 0 : ? : -;
+    1 0 1 : ? : -;
+    1 1 0 : ? : -;
+  endtable
+endprimitive
+
+module c3 (A, B, C, Z);
+  input A;
+  input B;
+  input C;
+  output Z;
+  c3_udp u0 (Z, A, B, C);
+  specify
+    (A +=> Z) = (0.2856, 0.3447);
+    (B +=> Z) = (0.2892, 0.3472);
+    (C +=> Z) = (0.2850, 0.3357);
   endspecify
 endmodule
 

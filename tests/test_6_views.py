@@ -1,0 +1,106 @@
+"""Extraction, characterisation and views: Liberty read by OpenSTA with a path through each logic cell,
+Verilog compiled by iverilog, extracted simulation equivalent to the Verilog (and a wrong model caught),
+committed Liberty re-simulated at sampled table points."""
+import random
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from adept_slice import cells
+from adept_slice.char import LOADS, SLEWS, _arc_deck, cell_pex
+from adept_slice.equiv import equiv, stimulus
+from adept_slice.liberty import lib_path
+from adept_slice.spice import LIB_CORNERS, run
+from adept_slice.verilog import VERILOG
+
+LOGIC = [n for n in cells.all_cells() if cells.get(n).logic is not None]
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_stimulus_covers_every_state_and_input_change():
+    logic = cells.get("c2").logic
+    seq = stimulus(logic)
+    z, seen = logic.nxt(seq[0], 0), set()
+    for a, b in zip(seq, seq[1:]):
+        changed = [i for i in logic.inputs if a[i] != b[i]]
+        assert len(changed) == 1
+        seen.add((tuple(a.values()), z, changed[0]))
+        z = logic.nxt(b, z)
+    want = {(tuple(v.values()), zz, p) for v, zz in logic.stable_states() for p in logic.inputs}
+    assert want <= seen
+
+
+def test_verilog_compiles(tmp_path):
+    r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "a"), str(VERILOG)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    text = VERILOG.read_text()
+    for n in cells.all_cells():
+        assert re.search(rf"^module {n} ", text, re.M)
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_sta_reads_liberty_and_times_through_each_cell(corner, tmp_path):
+    lib = lib_path(corner)
+    lines = ["module top(" + ", ".join(f"i{k}" for k in range(3)) + ", z);",
+             "  input " + ", ".join(f"i{k}" for k in range(3)) + ";", "  output z;"]
+    prev = "i0"
+    for k, n in enumerate(LOGIC):
+        ins = cells.get(n).logic.inputs
+        conn = [f".{p}({prev if j == 0 else f'i{j}'})" for j, p in enumerate(ins)]
+        out = "z" if k == len(LOGIC) - 1 else f"n{k}"
+        if out != "z":
+            lines.append(f"  wire {out};")
+        lines.append(f"  {n} u{k} ({', '.join(conn)}, .Z({out}));")
+        prev = out
+    lines.append("endmodule")
+    (tmp_path / "top.v").write_text("\n".join(lines))
+    (tmp_path / "s.tcl").write_text(f"read_liberty {lib}\nread_verilog {tmp_path / 'top.v'}\nlink_design top\n"
+                                    "create_clock -name v -period 10\nset_input_delay 0 -clock v [all_inputs]\n"
+                                    "set_output_delay 0 -clock v [all_outputs]\nreport_checks -from i0 -to z\nexit\n")
+    r = subprocess.run(["sta", "-no_init", "-exit", str(tmp_path / "s.tcl")], capture_output=True, text=True)
+    out = r.stdout + r.stderr
+    assert "Error" not in out and "Warning" not in out, out
+    for k, n in enumerate(LOGIC):
+        assert re.search(rf"\s{'u' + str(k)}/Z \({n}\)", out), out
+
+
+@pytest.mark.parametrize("name", LOGIC)
+def test_extracted_simulation_matches_verilog(name):
+    r = equiv(name)
+    assert r.ok, (r.detail, r.mismatches, r.delay_errors)
+
+
+def test_wrong_model_fails_equiv():
+    bad = VERILOG.read_text().replace("c2_udp u0 (Z, A, B);", "assign Z = A & B;")
+    assert bad != VERILOG.read_text()
+    r = equiv("c2", bad)
+    assert not r.ok and r.mismatches
+
+
+def _lib_tables(text, cell, pin, kind):
+    body = text[text.index(f"cell ({cell})"):]
+    body = body[:body.index("\n  }\n")]
+    t = body[body.index(f'related_pin : "{pin}"'):]
+    t = t[t.index(f"{kind} (TIMING_7x7)"):]
+    v0 = t.index("values")
+    vals = t[v0:t.index(");", v0)]
+    return [[float(x) for x in row.split(",")] for row in re.findall(r'"([^"]+)"', vals)]
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_committed_liberty_agrees_with_fresh_simulation(corner):
+    """CI re-simulates a sample of table points per cell and corner; they must agree within 2 %."""
+    rnd = random.Random(f"{corner}")
+    text = lib_path(corner).read_text()
+    for name in LOGIC:
+        logic = cells.get(name).logic
+        arc = rnd.choice(logic.arcs())
+        i, j = rnd.randrange(7), rnd.randrange(7)
+        res = run(_arc_deck(name, cell_pex(name), logic, arc, LIB_CORNERS[corner], points=[(SLEWS[i], LOADS[j])]))
+        kind = "cell_rise" if arc.out_edge == "rise" else "cell_fall"
+        lib_val = _lib_tables(text, name, arc.pin, kind)[i][j]
+        sim = res[f"d_{SLEWS[i]}_{LOADS[j]}"] * 1e9
+        assert abs(sim - lib_val) <= 0.02 * lib_val, (name, corner, arc, i, j, sim, lib_val)

@@ -29,26 +29,26 @@ Size 4.32 × 3.78 µm (9 sites), area 16.330 µm². LEF class CORE.
 
 ## Typical corner (1.20 V, 25 °C, extracted)
 
-Input capacitance: A 5.55 fF, B 5.19 fF.
+Input capacitance: A 5.35 fF, B 5.00 fF.
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise | 0.0186 | 0.001 | 138 | 53 | 7.27 |
-| A rise → Z rise | 0.0966 | 0.0234 | 290 | 213 | 7.73 |
-| A rise → Z rise | 0.3294 | 0.0648 | 580 | 519 | 7.57 |
-| A rise → Z rise | 1.263 | 0.18 | 1348 | 1373 | 8.38 |
-| A fall → Z fall | 0.0186 | 0.001 | 170 | 54 | 13.40 |
-| A fall → Z fall | 0.0966 | 0.0234 | 301 | 169 | 13.74 |
-| A fall → Z fall | 0.3294 | 0.0648 | 539 | 394 | 13.71 |
-| A fall → Z fall | 1.263 | 0.18 | 1171 | 1027 | 14.46 |
-| B rise → Z rise | 0.0186 | 0.001 | 142 | 54 | 7.96 |
-| B rise → Z rise | 0.0966 | 0.0234 | 293 | 214 | 8.18 |
-| B rise → Z rise | 0.3294 | 0.0648 | 588 | 519 | 7.82 |
-| B rise → Z rise | 1.263 | 0.18 | 1360 | 1373 | 8.82 |
-| B fall → Z fall | 0.0186 | 0.001 | 170 | 54 | 13.27 |
-| B fall → Z fall | 0.0966 | 0.0234 | 300 | 169 | 13.35 |
-| B fall → Z fall | 0.3294 | 0.0648 | 551 | 393 | 13.28 |
-| B fall → Z fall | 1.263 | 0.18 | 1202 | 1029 | 14.36 |
+| A rise → Z rise | 0.0186 | 0.001 | 137 | 52 | 7.11 |
+| A rise → Z rise | 0.0966 | 0.0234 | 289 | 213 | 7.56 |
+| A rise → Z rise | 0.3294 | 0.0648 | 578 | 519 | 7.41 |
+| A rise → Z rise | 1.263 | 0.18 | 1346 | 1372 | 8.21 |
+| A fall → Z fall | 0.0186 | 0.001 | 168 | 54 | 13.28 |
+| A fall → Z fall | 0.0966 | 0.0234 | 299 | 168 | 13.63 |
+| A fall → Z fall | 0.3294 | 0.0648 | 537 | 393 | 13.61 |
+| A fall → Z fall | 1.263 | 0.18 | 1168 | 1027 | 14.38 |
+| B rise → Z rise | 0.0186 | 0.001 | 140 | 53 | 7.79 |
+| B rise → Z rise | 0.0966 | 0.0234 | 292 | 213 | 8.03 |
+| B rise → Z rise | 0.3294 | 0.0648 | 587 | 519 | 7.68 |
+| B rise → Z rise | 1.263 | 0.18 | 1359 | 1373 | 8.68 |
+| B fall → Z fall | 0.0186 | 0.001 | 169 | 54 | 13.14 |
+| B fall → Z fall | 0.0966 | 0.0234 | 298 | 168 | 13.24 |
+| B fall → Z fall | 0.3294 | 0.0648 | 549 | 393 | 13.18 |
+| B fall → Z fall | 1.263 | 0.18 | 1199 | 1028 | 14.27 |
 
 | state | leakage pW |
 |---|---|
