@@ -80,3 +80,17 @@ def c_element(inputs: tuple[str, ...]) -> Logic:
         + [" ".join("H" if b == "1" else "L" for b in bits) + " : - : N"
            for bits in itertools.product("01", repeat=n) if len(set(bits)) > 1])
     return Logic(inputs, "Z", nxt, lib, rows)
+
+
+def c_element_reset(inputs: tuple[str, ...], reset: str) -> Logic:
+    """A C-element whose output is forced to 0 while the active-low `reset` is 0."""
+    base = c_element(inputs)
+    allin = tuple(inputs) + (reset,)
+
+    def nxt(v, z):
+        return 0 if not v[reset] else base.nxt(v, z)
+    n = len(inputs)
+    rows = [" ".join(["?"] * n) + " 0 : ? : 0;"] + [r.replace(" :", " 1 :", 1) for r in base.verilog_table]
+    lib = ", ".join([" ".join(["-"] * n) + " L : - : L"]
+                    + [part.replace(" :", " H :", 1) for part in base.liberty_states.split(", ")])
+    return Logic(allin, "Z", nxt, lib, rows, active_low_reset=reset)

@@ -166,6 +166,95 @@ MACRO c3
   END
 END c3
 
+MACRO c2r
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN c2r 0 0 ;
+  SIZE 5.28 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.43 1.4 3.13 1.6 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.94 1.885 2.62 2.085 ;
+    END
+  END B
+  PIN RESET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 3.35 1.4 4.07 1.6 ;
+    END
+  END RESET_B
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.45 2.37 5.1 2.57 ;
+    END
+  END Z
+  PIN VDDV
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 5.28 4 ;
+    END
+  END VDDV
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 5.28 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 3.875 0.22 4.135 1.145 ;
+      RECT 0.7 0.44 3.37 0.6 ;
+      RECT 0.7 0.6 0.96 1.145 ;
+      RECT 3.11 0.6 3.37 1.145 ;
+      RECT 0.19 0.795 0.45 1.145 ;
+      RECT 1.21 0.795 1.47 1.145 ;
+      RECT 1.905 0.795 2.165 2.39 ;
+      RECT 4.825 0.795 5.085 3.175 ;
+      RECT 0.445 1.325 0.705 1.675 ;
+      RECT 2.855 1.325 3.115 1.675 ;
+      RECT 3.365 1.325 3.625 1.675 ;
+      RECT 0.955 1.81 1.215 2.16 ;
+      RECT 2.345 1.81 2.605 2.16 ;
+      RECT 1.465 2.295 1.725 2.645 ;
+      RECT 4.385 2.295 4.645 2.39 ;
+      RECT 1.905 2.39 4.645 2.55 ;
+      RECT 1.905 2.55 2.165 3.175 ;
+      RECT 3.62 2.55 3.88 3.175 ;
+      RECT 4.385 2.55 4.645 2.645 ;
+      RECT 0.19 2.825 0.45 3.175 ;
+      RECT 0.7 2.825 0.96 3.56 ;
+      RECT 1.21 2.825 1.47 3.175 ;
+      RECT 3.11 2.825 3.37 3.56 ;
+      RECT 4.13 2.825 4.39 3.56 ;
+    LAYER Metal2 ;
+      RECT 0.175 0.825 1.485 1.115 ;
+      RECT 0.175 2.855 1.485 3.145 ;
+  END
+END c2r
+
 MACRO fill1
   CLASS CORE SPACER ;
   ORIGIN 0 0 ;

@@ -55,6 +55,33 @@ module c3 (A, B, C, Z);
   endspecify
 endmodule
 
+// c2r: C-element with active-low reset: Z+ = RESET_B·(A·B + Z·(A + B))
+primitive c2r_udp (z, a, b, reset_b);
+  output z;
+  reg z;
+  input a, b, reset_b;
+  table
+    ? ? 0 : ? : 0;
+    1 1 1 : ? : 1;
+    0 0 1 : ? : 0;
+    0 1 1 : ? : -;
+    1 0 1 : ? : -;
+  endtable
+endprimitive
+
+module c2r (A, B, RESET_B, Z);
+  input A;
+  input B;
+  input RESET_B;
+  output Z;
+  c2r_udp u0 (Z, A, B, RESET_B);
+  specify
+    (A +=> Z) = (0.2801, 0.2577);
+    (B +=> Z) = (0.2821, 0.2583);
+    (RESET_B +=> Z) = (0.2976, 0.2008);
+  endspecify
+endmodule
+
 // fill1: filler
 module fill1 ();
 endmodule

@@ -16,7 +16,7 @@ from __future__ import annotations
 
 from ..draw import Box, Drawing, bands, ceil_grid, logic_frame, min_area_side, poly_contact, strip, via
 from ..rules import FrameError, frame, rules
-from ..timing import c_element
+from ..timing import c_element, c_element_reset
 from . import SUPPLY_PINS, CellSpec, Pin, register
 
 
@@ -113,3 +113,102 @@ register(CellSpec("c2", draw_c, _pins(("A", "B")), function="C-element: Z+ = A·
                   logic=c_element(("A", "B")), params={"inputs": ("A", "B")}))
 register(CellSpec("c3", draw_c, _pins(("A", "B", "C")), function="C-element: Z+ = A·B·C + Z·(A + B + C)",
                   logic=c_element(("A", "B", "C")), params={"inputs": ("A", "B", "C"), "wn": 400, "wp": 500}))
+
+
+def draw_c2r(name: str, wn: int = 420, wp: int = 600, l: int = 130) -> Drawing:
+    """c2 with an active-low reset: RESET_B = 0 pulls N up (P device parallel to the pull-up network) and
+    cuts the pull-down network from VSS (N device at its foot), so Z = 0 whatever A and B do.
+
+        P:  [Y] A [VDD] B [Y] Z [N] B [X] A [VDD] R [N] | [VDD] NI [Z]      (break before the inverter)
+        N:  [W] A [S] B [W] Z [N] B [U] A [S] R [VSS] NI [Z]
+    S appears twice and is joined in Metal1 under the N band (the band sits higher to leave room); the
+    second N (P side) comes down into the gap to the N-to-inverter link."""
+    r = rules()
+    b = bands()
+    fr = frame()
+    pad_len = min_area_side("M1_d", r["Cnt_a"] + 2 * r["M1_c1"])
+    half_pad = (r["Cnt_a"] + 2 * r["M1_c1"]) // 2
+    clear = half_pad + r["M1_b"] + half_pad - l // 2
+    end, mid = r["Cnt_c"] + r["Cnt_a"] + r["Cnt_f"], 2 * r["Cnt_f"] + r["Cnt_a"]
+    gates = ["A", "B", "Z", "B", "A", "R", "NI"]
+    nnet = ["W", "S", "W", "N", "U", "S", "VSS", "Z"]
+    pnet = ["Y", "VDD", "Y", "N", "X", "VDD", "N"]
+    brk = 2 * end + r["Act_b"]                               # P strip end + break + P inverter strip end
+    extra = [0] * 8
+    extra[3] = ceil_grid(max(0, 2 * clear - mid))
+    extra[6] = brk - mid
+    extra[7] = ceil_grid(max(0, clear + r["Cnt_a"] // 2 + r["Cnt_c"] - end))
+    length = 2 * end + 6 * mid + sum(extra) + 7 * l
+    sites = -(-(length + 2 * b.edge_activ) // fr.site)
+    d = Drawing(name, sites)
+    logic_frame(d)
+    x0 = (d.width - length) // 2
+    x0 -= x0 % fr.grid
+    # the N band sits high enough for the S bar (wide-rail spacing below, M1 space above)
+    bar_y0 = fr.rail_width // 2 + r["M1_e"]
+    bar_y1 = bar_y0 + r["M1_a"]
+    ny0 = max(b.n_y0, bar_y1 + r["M1_b"] + r["M1_c1"] - r["Cnt_c"])
+    ns = strip(d, "sg13_lv_nmos", x0, ny0, wn, [l] * 7, extra, [n != "U" for n in nnet])
+    p1 = strip(d, "sg13_lv_pmos", x0, b.p_y1 - wp, wp, [l] * 6, extra[:6] + [0], [n != "X" for n in pnet])
+    p2x = ns.gates[6].x0 - end
+    p2 = strip(d, "sg13_lv_pmos", p2x, b.p_y1 - wp, wp, [l], [0, extra[7]])
+    pg = p1.gates + p2.gates
+    for gn, gp in zip(ns.gates, pg):
+        d.rect("GatPoly", gn.x0, gn.y1, gn.x1, gp.y0)
+    # supplies
+    for i in (1, 5):
+        m = p1.node_m1[i]
+        d.rect("Metal1", m.x0, m.y0, m.x1, d.height)
+    m = p2.node_m1[0]
+    d.rect("Metal1", m.x0, m.y0, m.x1, d.height)
+    m = ns.node_m1[6]
+    d.rect("Metal1", m.x0, 0, m.x1, m.y1)
+    # Y and W jumpers on Metal2 in their bands; S joined under the N band in Metal1
+    hb = (r["V1_a"] + 2 * r["Vn_c1"]) // 2
+    for st, idx in ((p1, (0, 2)), (ns, (0, 2))):
+        yc = st.activ.cy - st.activ.cy % 5
+        for i in idx:
+            via(d, "Via1", st.nodes[i], yc, bottom=False)
+        d.rect("Metal2", st.nodes[idx[0]] - hb, yc - hb, st.nodes[idx[1]] + hb, yc + hb)
+    s1, s5 = ns.node_m1[1], ns.node_m1[5]
+    d.rect("Metal1", s1.x0, bar_y0, s5.x1, bar_y1)
+    for m in (s1, s5):
+        d.rect("Metal1", m.x0, bar_y0, m.x1, m.y1)
+    # N and Z straps across the gap
+    d.rect("Metal1", ns.node_m1[3].x0, ns.node_m1[3].y0, p1.node_m1[3].x1, p1.node_m1[3].y1)
+    d.rect("Metal1", ns.node_m1[7].x0, ns.node_m1[7].y0, p2.node_m1[1].x1, p2.node_m1[1].y1)
+    # contact rows: A and R / B / Z with the N link (the second N comes down to it)
+    lo = max(m.y1 for m in ns.node_m1 if m) + r["M1_b"] + pad_len // 2
+    hi = min(m.y0 for m in p1.node_m1 + p2.node_m1 if m) - r["M1_b"] - pad_len // 2
+    rows = [lo, (lo + hi) // 2, hi]
+    rows = [y - y % 5 for y in rows]
+    link = r["M1_a"]
+    if rows[1] - rows[0] < max(r["Mn_a"] + r["Mn_b"], pad_len // 2 + link // 2 + r["M1_b"]):
+        raise FrameError(f"{name}: the gap between the bands is too small for three contact rows")
+    row_of = {"A": 0, "R": 0, "B": 1, "Z": 2, "NI": 2}
+    pads = [poly_contact(d, g.cx - g.cx % 5, rows[row_of[n]]) for g, n in zip(ns.gates, gates)]
+    n6 = p1.node_m1[6]
+    d.rect("Metal1", n6.x0, rows[2] - link // 2, n6.x1, n6.y1)
+    d.rect("Metal1", ns.node_m1[3].x0, rows[2] - link // 2, pads[6].x1, rows[2] + link - link // 2)
+    sh = r["Mn_a"]
+
+    def m2_pin(pin, xs, y, x_end=None):
+        for x in xs:
+            via(d, "Via1", x, y, bottom=False, top=False)
+        x1 = max(xs) + hb if x_end is None else x_end
+        d.pin("Metal2", pin, Box(min(xs) - hb, y - sh // 2, x1, y + sh - sh // 2))
+    m2_pin("A", [pads[0].cx, pads[4].cx], rows[0])
+    m2_pin("B", [pads[1].cx, pads[3].cx], rows[1])
+    w_pin = max(fr.m2_pitch + r["Mn_a"], ceil_grid(r.area_nm2("Mn_d") / sh))
+    m2_pin("RESET_B", [pads[5].cx], rows[0], x_end=pads[5].cx - hb + w_pin)
+    if pads[5].cx - hb - (pads[4].cx + hb) < r["Mn_b"]:
+        raise FrameError(f"{name}: RESET_B and A pins too close on their row")
+    if pads[5].cx - hb + w_pin > d.width - b.edge_m2:
+        raise FrameError(f"{name}: RESET_B pin runs past the cell")
+    m2_pin("Z", [pads[2].cx, ns.nodes[7]], rows[2])
+    return d
+
+
+register(CellSpec("c2r", draw_c2r, _pins(("A", "B", "RESET_B")),
+                  function="C-element with active-low reset: Z+ = RESET_B·(A·B + Z·(A + B))",
+                  logic=c_element_reset(("A", "B"), "RESET_B")))
