@@ -99,8 +99,9 @@ class EquivResult:
     detail: str = ""
 
 
-def _spice(name: str, logic: Logic, seq: list[dict], corner) -> tuple[list[int], list[tuple[int, float]]]:
-    pex = cell_pex(name)
+def _spice(name: str, logic: Logic, seq: list[dict], corner, pex: Path | None = None
+           ) -> tuple[list[int], list[tuple[int, float]]]:
+    pex = pex or cell_pex(name)
     v = corner.vdd
     ramp = SLEW / 0.6
     srcs = []
@@ -210,7 +211,9 @@ def _verilog(name: str, logic: Logic, seq: list[dict], model: str) -> tuple[list
     return z, delays
 
 
-def equiv(name: str, model_text: str | None = None, corner_key: str = "typ") -> EquivResult:
+def equiv(name: str, model_text: str | None = None, corner_key: str = "typ", pex: Path | None = None,
+          report: bool = True) -> EquivResult:
+    """pex: an extracted netlist of a variant of the cell (fault tests); by default the cell's own."""
     from .verilog import VERILOG
     spec = cells.get(name)
     logic = spec.logic
@@ -218,7 +221,7 @@ def equiv(name: str, model_text: str | None = None, corner_key: str = "typ") -> 
         raise ValueError(f"{name} has no logic to compare")
     seq = stimulus(logic)
     model = model_text if model_text is not None else VERILOG.read_text()
-    zs, ds = _spice(name, logic, seq, LIB_CORNERS[corner_key])
+    zs, ds = _spice(name, logic, seq, LIB_CORNERS[corner_key], pex)
     zv, dv = _verilog(name, logic, seq, model)
     mism = [(k, seq[k], zs[k], zv[k] if k < len(zv) else None) for k in range(len(seq))
             if k >= len(zv) or zs[k] != zv[k]]
@@ -234,6 +237,7 @@ def equiv(name: str, model_text: str | None = None, corner_key: str = "typ") -> 
     detail = (f"{len(seq)} steps, {len(ds)} output transitions; "
               + ("sequences agree" if not mism else f"{len(mism)} mismatching steps")
               + ("" if not derr else f"; {len(derr)} delays off by > {DELAY_TOL:.0%} from specify"))
-    out = cell_dir(name) / "equiv.txt"
-    out.write_text(detail + "\n" + "\n".join(map(str, mism + derr)) + "\n")
+    if report and pex is None and model_text is None:
+        out = cell_dir(name) / "equiv.txt"
+        out.write_text(detail + "\n" + "\n".join(map(str, mism + derr)) + "\n")
     return EquivResult(ok, len(seq), mism, derr, detail)

@@ -27,6 +27,7 @@ EQUIV = {
            ["sg13g2_or3_1", "sg13g2_nand3_1", "sg13g2_nand2_1", "sg13g2_nand2_1"],
            "XO o A B C VDDV VSS sg13g2_or3_1\nXN3 n1 A B C VDDV VSS sg13g2_nand3_1\n"
            "XN2 n2 o Z VDDV VSS sg13g2_nand2_1\nXN1 Z n1 n2 VDDV VSS sg13g2_nand2_1"),
+    "acel": ("a21o: Z = P + M·Z", ["sg13g2_a21o_1"], "XA Z M Z P VDDV VSS sg13g2_a21o_1"),
     "c2r": ("o21ai + nand2 + and2 + nor2b: Z = nor2b(and(nand(A,B), o21ai(A,B,Z)), RESET_B)",
             ["sg13g2_o21ai_1", "sg13g2_nand2_1", "sg13g2_and2_1", "sg13g2_nor2b_1"],
             "XO n1 A B Z VDDV VSS sg13g2_o21ai_1\nXN1 n2 A B VDDV VSS sg13g2_nand2_1\n"

@@ -94,3 +94,12 @@ def c_element_reset(inputs: tuple[str, ...], reset: str) -> Logic:
     lib = ", ".join([" ".join(["-"] * n) + " L : - : L"]
                     + [part.replace(" :", " H :", 1) for part in base.liberty_states.split(", ")])
     return Logic(allin, "Z", nxt, lib, rows, active_low_reset=reset)
+
+
+def asymmetric_c(plus: str = "P", minus: str = "M") -> Logic:
+    """Asymmetric C-element: the + input alone sets, clearing needs both low: Z+ = P | (M & Z)."""
+    def nxt(v, z):
+        return 1 if v[plus] else (z if v[minus] else 0)
+    rows = ["1 ? : ? : 1;", "0 0 : ? : 0;", "0 1 : ? : -;"]
+    lib = "H - : - : H, L L : - : L, L H : - : N"
+    return Logic((plus, minus), "Z", nxt, lib, rows)

@@ -51,9 +51,12 @@ def module(name: str, jobs: int = 4) -> str:
         L += [f"  {udp} u0 ({logic.output}, {', '.join(logic.inputs)});", "  specify"]
         for p in logic.inputs:
             arcs = {a["out_edge"]: a for a in r.arcs if a["pin"] == p}
-            rise = interp(arcs["rise"]["delay"], REF_SLEW, ref_load())
-            fall = interp(arcs["fall"]["delay"], REF_SLEW, ref_load())
-            pol = "+" if arcs["rise"]["sense"] == "positive_unate" else "-"
+            if not arcs:
+                continue
+            # an input that can move the output one way only (acel's M) gets that delay for both edges
+            d = {e: interp(a["delay"], REF_SLEW, ref_load()) for e, a in arcs.items()}
+            rise, fall = d.get("rise", d.get("fall")), d.get("fall", d.get("rise"))
+            pol = "+" if next(iter(arcs.values()))["sense"] == "positive_unate" else "-"
             L.append(f"    ({p} {pol}=> {logic.output}) = ({rise:.4f}, {fall:.4f});")
         L += ["  endspecify", "endmodule", ""]
     else:

@@ -255,6 +255,76 @@ MACRO c2r
   END
 END c2r
 
+MACRO acel
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN acel 0 0 ;
+  SIZE 3.84 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN P
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.025 1.12 1.745 1.32 ;
+    END
+  END P
+  PIN M
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.905 1.745 2.625 1.945 ;
+    END
+  END M
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.29 2.37 3.29 2.57 ;
+    END
+  END Z
+  PIN VDDV
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 3.84 4 ;
+    END
+  END VDDV
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 3.84 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1 0.22 1.26 0.865 ;
+      RECT 3.27 0.22 3.53 0.865 ;
+      RECT 0.305 0.515 0.565 3.175 ;
+      RECT 1.695 0.515 1.955 2.39 ;
+      RECT 1.255 1.045 1.515 1.395 ;
+      RECT 2.135 1.67 2.395 2.02 ;
+      RECT 0.745 2.295 1.005 2.39 ;
+      RECT 3.015 2.295 3.275 2.645 ;
+      RECT 0.745 2.39 2.835 2.55 ;
+      RECT 0.745 2.55 1.005 2.645 ;
+      RECT 2.575 2.55 2.835 3.175 ;
+      RECT 1 2.825 1.26 3.56 ;
+      RECT 1.695 2.825 1.955 3.175 ;
+      RECT 3.27 2.825 3.53 3.175 ;
+    LAYER Metal2 ;
+      RECT 1.68 2.855 3.545 3.145 ;
+  END
+END acel
+
 MACRO fill1
   CLASS CORE SPACER ;
   ORIGIN 0 0 ;

@@ -104,3 +104,18 @@ def test_committed_liberty_agrees_with_fresh_simulation(corner):
         lib_val = _lib_tables(text, name, arc.pin, kind)[i][j]
         sim = res[f"d_{SLEWS[i]}_{LOADS[j]}"] * 1e9
         assert abs(sim - lib_val) <= 0.02 * lib_val, (name, corner, arc, i, j, sim, lib_val)
+
+
+def test_swapped_acel_inputs_fail_lvs_and_equiv():
+    """acel drawn by the real generator with its + and - inputs swapped: LVS and equiv must both fail."""
+    from adept_slice import faults
+    from adept_slice.build import build, cell_dir
+    from adept_slice.pex import extract
+    d, gds = build("acel", swap_inputs=True)
+    lvs = faults.lvs_of(d, cells.get("acel").cdl, "acel_swapped")
+    assert not lvs.ok
+    pex = extract(gds, "acel", cell_dir("acel") / "pex_swapped", mode="rc")
+    r = equiv("acel", pex=pex)
+    assert not r.ok and r.mismatches
+    good = equiv("acel")
+    assert good.ok, good.detail

@@ -82,6 +82,29 @@ module c2r (A, B, RESET_B, Z);
   endspecify
 endmodule
 
+// acel: asymmetric C-element: Z+ = P + M·Z
+primitive acel_udp (z, p, m);
+  output z;
+  reg z;
+  input p, m;
+  table
+    1 ? : ? : 1;
+    0 0 : ? : 0;
+    0 1 : ? : -;
+  endtable
+endprimitive
+
+module acel (P, M, Z);
+  input P;
+  input M;
+  output Z;
+  acel_udp u0 (Z, P, M);
+  specify
+    (P +=> Z) = (0.1897, 0.2310);
+    (M +=> Z) = (0.2165, 0.2165);
+  endspecify
+endmodule
+
 // fill1: filler
 module fill1 ();
 endmodule

@@ -16,7 +16,7 @@ from __future__ import annotations
 
 from ..draw import Box, Drawing, bands, ceil_grid, logic_frame, min_area_side, poly_contact, strip, via
 from ..rules import FrameError, frame, rules
-from ..timing import c_element, c_element_reset
+from ..timing import asymmetric_c, c_element, c_element_reset
 from . import SUPPLY_PINS, CellSpec, Pin, register
 
 
@@ -212,3 +212,77 @@ def draw_c2r(name: str, wn: int = 420, wp: int = 600, l: int = 130) -> Drawing:
 register(CellSpec("c2r", draw_c2r, _pins(("A", "B", "RESET_B")),
                   function="C-element with active-low reset: Z+ = RESET_B·(A·B + Z·(A + B))",
                   logic=c_element_reset(("A", "B"), "RESET_B")))
+
+
+def draw_acel(name: str, wn: int = 420, wp: int = 600, l: int = 130, swap_inputs: bool = False) -> Drawing:
+    """Asymmetric C-element: n = NOT(P + M·Z), Z = NOT n; P alone sets, clearing needs P = M = 0.
+
+        P:  [Z] NI [VDD] P [X] M [N] Z [X]          (pull-up: P series (M || Z); X joined on Metal2)
+        N:  [Z] NI [VSS] P [N] M [Y] Z [VSS]        (pull-down: P || (M series Z))
+    N is contacted at a different node in each band; both straps reach the link row, which carries N to
+    the inverter gate. swap_inputs exchanges the two input pins (a fault for the tests)."""
+    r = rules()
+    b = bands()
+    fr = frame()
+    pad_len = min_area_side("M1_d", r["Cnt_a"] + 2 * r["M1_c1"])
+    half_pad = (r["Cnt_a"] + 2 * r["M1_c1"]) // 2
+    clear = half_pad + r["M1_b"] + half_pad - l // 2
+    end, mid = r["Cnt_c"] + r["Cnt_a"] + r["Cnt_f"], 2 * r["Cnt_f"] + r["Cnt_a"]
+    gates = ["NI", "P", "M", "Z"]
+    pnet = ["Z", "VDD", "X", "N", "X"]
+    nnet = ["Z", "VSS", "N", "Y", "VSS"]
+    extra = [ceil_grid(max(0, clear + r["Cnt_a"] // 2 + r["Cnt_c"] - end)), 0,
+             ceil_grid(max(0, 2 * clear - mid)), ceil_grid(max(0, 2 * clear - mid)), 0]
+    length = 2 * end + 3 * mid + sum(extra) + 4 * l
+    sites = -(-(length + 2 * b.edge_activ) // fr.site)
+    d = Drawing(name, sites)
+    logic_frame(d)
+    x0 = (d.width - length) // 2
+    x0 -= x0 % fr.grid
+    ns = strip(d, "sg13_lv_nmos", x0, b.n_y0, wn, [l] * 4, extra, [n != "Y" for n in nnet])
+    ps = strip(d, "sg13_lv_pmos", x0, b.p_y1 - wp, wp, [l] * 4, extra)
+    for gn, gp in zip(ns.gates, ps.gates):
+        d.rect("GatPoly", gn.x0, gn.y1, gn.x1, gp.y0)
+    m = ps.node_m1[1]
+    d.rect("Metal1", m.x0, m.y0, m.x1, d.height)
+    for i in (1, 4):
+        m = ns.node_m1[i]
+        d.rect("Metal1", m.x0, 0, m.x1, m.y1)
+    hb = (r["V1_a"] + 2 * r["Vn_c1"]) // 2
+    yc = ps.activ.cy - ps.activ.cy % 5                      # X jumper on Metal2 in the P band
+    for i in (2, 4):
+        via(d, "Via1", ps.nodes[i], yc, bottom=False)
+    d.rect("Metal2", ps.nodes[2] - hb, yc - hb, ps.nodes[4] + hb, yc + hb)
+    d.rect("Metal1", ns.node_m1[0].x0, ns.node_m1[0].y0, ps.node_m1[0].x1, ps.node_m1[0].y1)   # Z strap
+    lo = max(m.y1 for m in ns.node_m1 if m) + r["M1_b"] + pad_len // 2
+    hi = min(m.y0 for m in ps.node_m1 if m) - r["M1_b"] - pad_len // 2
+    rows = [lo, (lo + hi) // 2, hi]
+    rows = [y - y % 5 for y in rows]
+    link = r["M1_a"]
+    if rows[1] - rows[0] < max(r["Mn_a"] + r["Mn_b"], pad_len // 2 + link // 2 + r["M1_b"]):
+        raise FrameError(f"{name}: the gap between the bands is too small for three contact rows")
+    row_of = {"P": 0, "M": 1, "Z": 2, "NI": 2}
+    pads = [poly_contact(d, g.cx - g.cx % 5, rows[row_of[n]]) for g, n in zip(ns.gates, gates)]
+    y = rows[2]
+    nn, pn = ns.node_m1[2], ps.node_m1[3]
+    d.rect("Metal1", nn.x0, nn.y0, nn.x1, y + link - link // 2)          # N (N band) up to the link row
+    d.rect("Metal1", pn.x0, y - link // 2, pn.x1, pn.y1)                 # N (P band) down to it
+    d.rect("Metal1", pads[0].x0, y - link // 2, pn.x1, y + link - link // 2)
+    sh = r["Mn_a"]
+    w_pin = max(fr.m2_pitch + r["Mn_a"], ceil_grid(r.area_nm2("Mn_d") / sh))
+    plus, minus = ("M", "P") if swap_inputs else ("P", "M")
+    for pin, gi in ((plus, 1), (minus, 2)):
+        x = pads[gi].cx
+        via(d, "Via1", x, rows[row_of[gates[gi]]], bottom=False, top=False)
+        xa = min(max(x - w_pin // 2, b.edge_m2), d.width - b.edge_m2 - w_pin)
+        yy = rows[row_of[gates[gi]]]
+        d.pin("Metal2", pin, Box(xa, yy - sh // 2, xa + w_pin, yy + sh - sh // 2))
+    zx = [pads[3].cx, ns.nodes[0]]
+    for x in zx:
+        via(d, "Via1", x, y, bottom=False, top=False)
+    d.pin("Metal2", "Z", Box(min(zx) - hb, y - sh // 2, max(zx) + hb, y + sh - sh // 2))
+    return d
+
+
+register(CellSpec("acel", draw_acel, (Pin("P", "INPUT"), Pin("M", "INPUT"), Pin("Z", "OUTPUT")) + SUPPLY_PINS,
+                  function="asymmetric C-element: Z+ = P + M·Z", logic=asymmetric_c("P", "M")))
