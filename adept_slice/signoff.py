@@ -18,8 +18,12 @@ LEF = ROOT / "lef" / "adept_slice.lef"
 @lru_cache(maxsize=None)
 def kit_sizes() -> dict[str, tuple[float, float]]:
     text = kit_path(*STDCELL, "lef", "sg13g2_stdcell.lef").read_text()
-    return {m.group(1): (float(m.group(2)), float(m.group(3)))
-            for m in re.finditer(r"MACRO (\S+).*?SIZE ([\d.]+) BY ([\d.]+)", text, re.S)}
+    out = {}
+    for m in re.finditer(r"^MACRO (\S+)\s*$(.*?)^END \1\s*$", text, re.S | re.M):
+        size = re.search(r"SIZE ([\d.]+) BY ([\d.]+)", m.group(2))
+        if size:
+            out[m.group(1)] = (float(size.group(1)), float(size.group(2)))
+    return out
 
 
 def _mark(c) -> str:
