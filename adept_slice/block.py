@@ -25,10 +25,12 @@ def block_name(slice_cell: str, n: int, iso_l: str = "iso_l", iso_r: str = "iso_
 
 
 def switch_block(slice_cell: str, n: int, iso_l: str = "iso_l", iso_r: str = "iso_r",
-                 iso_drawings: dict | None = None) -> tuple[gdstk.Cell, int]:
+                 iso_drawings: dict | None = None, slice_drawing=None) -> tuple[gdstk.Cell, int]:
     """The block as a gdstk cell (our cells referenced) and its width in nm. iso_drawings may replace an
-    isolator by a modified drawing (fault tests)."""
-    iso_drawings = iso_drawings or {}
+    isolator, slice_drawing the slice, by a modified drawing (fault tests)."""
+    iso_drawings = dict(iso_drawings or {})
+    if slice_drawing is not None:
+        iso_drawings[slice_cell] = slice_drawing
     parts = [iso_l] + [slice_cell] * n + [iso_r]
     top = gdstk.Cell(block_name(slice_cell, n, iso_l, iso_r))
     x = 0
@@ -73,7 +75,7 @@ def _strip_texts(ly: db.Layout, names: set[str]) -> None:
 
 
 def compose(slice_cell: str, n: int, out_dir: Path, column_rows: int | None = None,
-            iso_l: str = "iso_l", iso_r: str = "iso_r", iso_drawings: dict | None = None,
+            iso_l: str = "iso_l", iso_r: str = "iso_r", iso_drawings: dict | None = None, slice_drawing=None,
             kit_left: tuple = ("sg13g2_inv_1", "sg13g2_fill_1"),
             kit_right: tuple = ("sg13g2_fill_1", "sg13g2_nand2_1"), kit_rows: bool = True) -> tuple[Path, Path, str]:
     """A block in a row between kit logic cells with flipped kit rows above and below.
@@ -83,7 +85,7 @@ def compose(slice_cell: str, n: int, out_dir: Path, column_rows: int | None = No
     at the column ends. kit_rows=False leaves the rows above and below empty (for a narrowed-cell fault, whose
     right-hand neighbours sit off the site grid). Returns (gds, flattened cdl, top)."""
     spec = cells.get(slice_cell)
-    blk, bw = switch_block(slice_cell, n, iso_l, iso_r, iso_drawings)
+    blk, bw = switch_block(slice_cell, n, iso_l, iso_r, iso_drawings, slice_drawing)
     name = blk.name + (f"_col{column_rows}" if column_rows else "") + "_in_kit"
     out_dir.mkdir(parents=True, exist_ok=True)
     blk_gds = write_gds(out_dir / f"{blk.name}.gds", blk)

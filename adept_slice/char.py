@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -150,6 +151,7 @@ class CharResult:
     arcs: list[dict]          # {pin, edge, out_edge, sense, delay[7][7], trans[7][7], energy[7][7]}
     caps: dict                # pin -> pF
     leakage: list[dict]       # {state, z, watts}
+    wall_s: float = 0.0       # wall time of the run that produced these numbers
 
     def to_json(self):
         return json.dumps(self.__dict__)
@@ -162,7 +164,7 @@ def characterise(name: str, corner_key: str, jobs: int = 4, progress=lambda m: N
     decks = [_arc_deck(name, pex, logic, a, corner) for a in logic.arcs()]
     decks += [_cap_deck(name, pex, logic, p, corner) or "" for p in logic.inputs]
     decks += [_leak_deck(name, pex, logic, corner, vec, z) for vec, z in logic.stable_states()]
-    key = hashlib.sha256("".join(decks).encode()).hexdigest()      # the decks hold the netlist too
+    key = hashlib.sha256(("v3" + "".join(decks)).encode()).hexdigest()   # the decks hold the netlist too
     cache = cell_dir(name) / "char" / f"{corner_key}.json"
     if cache.is_file():
         data = json.loads(cache.read_text())
@@ -170,6 +172,7 @@ def characterise(name: str, corner_key: str, jobs: int = 4, progress=lambda m: N
             return CharResult(**data["result"])
     arcs = logic.arcs()
     v = corner.vdd
+    t0 = time.time()
 
     def do_arc(arc):
         res = run(_arc_deck(name, pex, logic, arc, corner))
@@ -198,7 +201,7 @@ def characterise(name: str, corner_key: str, jobs: int = 4, progress=lambda m: N
         if abs(r["zfinal"] - v * z) > 0.1 * v:
             raise RuntimeError(f"{name}: state {vec} Z={z} did not hold in the leakage bench")
         leak.append({"state": vec, "z": z, "watts": r["leak"]})
-    res = CharResult(name, corner_key, arc_res, caps, leak)
+    res = CharResult(name, corner_key, arc_res, caps, leak, round(time.time() - t0, 1))
     cache.parent.mkdir(parents=True, exist_ok=True)
     cache.write_text(json.dumps({"key": key, "result": res.__dict__}))
     return res

@@ -23,11 +23,11 @@ def _waveform(name: str, png: Path) -> bool:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     import numpy as np
-    import shutil, subprocess, tempfile
+    import subprocess, tempfile
     from .kit import kit_env
     from .pex import instance
     from .rules import STDCELL, kit_path
-    from .spice import LIB_CORNERS, SPICEINIT, header
+    from .spice import LIB_CORNERS, header, spiceinit
     logic = cells.get(name).logic
     seq = stimulus(logic)[:10]
     pex = cell_pex(name)
@@ -43,7 +43,7 @@ def _waveform(name: str, png: Path) -> bool:
     nets.update({"Z": "z", "VDDV": "vddv", "VSS": "0"})
     cols = " ".join(f"v({i.lower()})" for i in logic.inputs) + " v(z)"
     with tempfile.TemporaryDirectory() as tmp:
-        shutil.copy(kit_path(*SPICEINIT), Path(tmp) / ".spiceinit")
+        spiceinit(Path(tmp))
         (Path(tmp) / "d.sp").write_text(f"""* waveform
 {header(LIB_CORNERS['typ'])}
 .include {kit_path(*STDCELL, 'spice', 'sg13g2_stdcell.spice')}

@@ -154,11 +154,10 @@ set errorcheck=0
 
 def _run_tolerant(deck: str) -> dict:
     """ngspice where a failed 'when' (no output crossing in a step) is expected: keep what measured."""
-    import shutil
     from .kit import kit_env
-    from .spice import RESULT, SPICEINIT
+    from .spice import RESULT, spiceinit
     with tempfile.TemporaryDirectory() as tmp:
-        shutil.copy(kit_path(*SPICEINIT), Path(tmp) / ".spiceinit")
+        spiceinit(Path(tmp))
         (Path(tmp) / "deck.sp").write_text(deck)
         p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, env=kit_env(), capture_output=True, text=True,
                            timeout=900)

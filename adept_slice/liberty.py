@@ -119,7 +119,21 @@ def header_cell(name: str, m: dict) -> list[str]:
             "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }", "  }"]
 
 
-def physical_cell(name: str) -> list[str]:
+def tie_leakage(name: str, corner_key: str) -> float:
+    """Supply leakage (W) of a tie cell from its extracted netlist, output unloaded."""
+    from .char import cell_pex
+    from .pex import instance
+    from .spice import header as model_header, run
+    c = LIB_CORNERS[corner_key]
+    pex = cell_pex(name)
+    out = [p.name for p in cells.get(name).pins if p.use == "SIGNAL"][0]
+    x = instance(pex, name, "DUT", {out: "o", "VDDV": "vddv", "VSS": "0"})
+    deck = (f"* {name} leakage\n{model_header(c)}{pex.read_text()}\nVVDD vddv 0 {c.vdd}\n{x}\n"
+            f".control\nop\nlet p = -i(vvdd)*{c.vdd}\necho \"RESULT leak $&p\"\n.endc\n.end\n")
+    return run(deck)["leak"]
+
+
+def physical_cell(name: str, corner_key: str) -> list[str]:
     spec = cells.get(name)
     L = [f"  cell ({name}) {{", f"    area : {_area(name):.4f};", "    dont_touch : true;"]
     if "SPACER" in spec.klass and name.startswith("fill"):
@@ -130,7 +144,10 @@ def physical_cell(name: str) -> list[str]:
         L.append("    dont_use : true;")
     L += ["    pg_pin (VDDV) { voltage_name : VDDV; pg_type : primary_power; }",
           "    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }"]
-    for p in spec.pins:
+    sig = [p for p in spec.pins if p.use == "SIGNAL"]
+    if sig:
+        L.append(f"    cell_leakage_power : {tie_leakage(name, corner_key) * 1e12:.4g};")
+    for p in sig:
         if p.use == "SIGNAL":
             val = {"HI": "1", "LO": "0"}[p.name]
             L += [f"    pin ({p.name}) {{", "      direction : output;", f"      function : \"{val}\";",
@@ -151,7 +168,7 @@ def write(corner_key: str, jobs: int = 4, progress=print) -> Path:
             pex, top, _ = slice_pex(n)
             L += header_cell(n, measure_corner(pex, top, LIB_CORNERS[corner_key]))
         else:
-            L += physical_cell(n)
+            L += physical_cell(n, corner_key)
     L.append("}")
     out = lib_path(corner_key)
     out.parent.mkdir(exist_ok=True)

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import re
-import shutil
 import subprocess
 import tempfile
 from dataclasses import dataclass
@@ -42,6 +41,14 @@ def header(c: Corner) -> str:
             f".temp {c.temp:g}\n.option gmin=1e-15\n")
 
 
+def spiceinit(work: Path) -> None:
+    """The kit's .spiceinit beside a deck, plus one line of ours: one OpenMP thread per ngspice. We run many
+    ngspice processes side by side; with the default two threads each, a spinning helper thread per process
+    starved the others (six runs on six cores took 40x as long as one)."""
+    text = kit_path(*SPICEINIT).read_text()
+    (Path(work) / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -54,7 +61,7 @@ def run(deck: str, keep: Path | None = None, timeout: int = 600) -> dict[str, fl
     with tempfile.TemporaryDirectory() as tmp:
         work = Path(keep) if keep else Path(tmp)
         work.mkdir(parents=True, exist_ok=True)
-        shutil.copy(kit_path(*SPICEINIT), work / ".spiceinit")
+        spiceinit(work)
         (work / "deck.sp").write_text(deck)
         p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=kit_env(), capture_output=True,
                            text=True, timeout=timeout)

@@ -113,6 +113,35 @@ def lv_length_sweep(lengths=(130, 200, 300, 400, 500), jobs: int = 4) -> tuple[l
     return rows, choice
 
 
+def _isolation_section() -> list[str]:
+    """The isolator width and the placement rule of each flavour, from the rules table."""
+    from .cells.header import switch_frame
+    from .rules import frame, rules
+    r, fr, sf = rules(), frame(), switch_frame()
+    um = lambda v: f"{v / 1000:g}"
+    dy = fr.nwell_y0 - sf.well_y1_lone
+    return ["", "## Isolators and placement", "",
+            f"The switch well (true VDD) must keep NW_b1 = {um(r['NW_b1'])} µm from every VDDV well. Kit cells' "
+            f"wells overhang their cell by {um(fr.nwell_side)} µm at the sides and {um(fr.nwell_overhang)} µm at "
+            f"the top; the switch well overhangs the slice by NW_e = {um(sf.well_side)} µm so that it encloses "
+            "the N+ tap at the slice edge.", "",
+            f"- Row pair (hv slices; the well runs the full height): isolator ≥ NW_b1 + kit overhang + switch "
+            f"overhang = {um(r['NW_b1'])} + {um(fr.nwell_side)} + {um(sf.well_side)} = {um(sf.iso_need_pair)} µm.",
+            f"- Lone row (lv slices): the well ends at y = {um(sf.well_y1_lone)} µm (= row height − kit top "
+            f"overhang − NW_b1), {um(dy)} µm below the bottom of the neighbour's well at {um(fr.nwell_y0)} µm, so "
+            f"the spacing is Euclidean: √(NW_b1² − {um(dy)}²) rounded up to the grid + overhangs = "
+            f"{um(sf.iso_need_lone)} µm.",
+            f"- Both round up to {sf.iso_sites} sites = {um(sf.iso_sites * fr.site)} µm (iso_l, iso_r). One grid "
+            "step less than either need is caught (tests/test_5_switch.py).", "",
+            "Placement: lv slices go anywhere in a row between isolators, under and over kit logic (their well "
+            f"lies between y = {um(sf.well_y0)} and {um(sf.well_y1_lone)} µm, which leaves an lv PMOS "
+            f"{um(sf.well_y1_lone - sf.well_y0 - 2 * r['NW_c'])} µm of Activ and no room for an hv PMOS, whose "
+            f"well enclosure inside ThickGateOx is NW_c1 = {um(r['NW_c1'])} µm). hv slices are placed as a row "
+            "pair, the slice and its mirror in the flipped row above sharing the VDDV edge, where their wells "
+            "and oxide merge; in a switch column the pairs stack, and kit rows may sit only above and below a "
+            "pair."]
+
+
 def report(out: Path, progress=print, jobs: int = 4) -> Path:
     t0 = time.time()
     progress("switch-report: lv channel-length sweep")
@@ -163,6 +192,7 @@ def report(out: Path, progress=print, jobs: int = 4) -> Path:
         for c, m in alt.items():
             L.append(f"| {n} | {c} | {rows[c]['ioff_vddv0'] * 1e12:.3g} | {m['ioff_vddv0'] * 1e12:.3g} | "
                      f"{m['ioff_vddv1'] * 1e12:.3g} |")
+    L += _isolation_section()
     L += ["", f"Wall time {time.time() - t0:.0f} s."]
     out.parent.mkdir(exist_ok=True)
     out.write_text("\n".join(L) + "\n")

@@ -48,3 +48,18 @@ def test_narrowed_isolator_is_caught(slice_cell, need):
     d, wc = results[width - frame().grid]
     assert not wc.ok and wc.violations >= 1
     assert wc.min_space_um < rules().um("NW_b1")
+
+
+def test_lone_row_well_one_step_too_tall_is_caught():
+    """The lv slice's VDD well raised by one grid step comes within NW_b1 of the flipped kit row above."""
+    from adept_slice import cells
+    from adept_slice.rules import layer
+    sf = switch_frame()
+    results = {}
+    for dy, tag in ((0, "ok"), (frame().grid, "tall")):
+        d = cells.get("hdr_lv_x1").build()
+        n = faults.trim(d, "NWell", lambda p: faults.bbox_nm(p)[3] == sf.well_y1_lone, dy1=-dy)
+        assert n == 1
+        results[tag] = block.check("hdr_lv_x1", 1, f"lv_well_{tag}", lvs=False, slice_drawing=d)
+    assert results["ok"][0].ok and results["ok"][1].ok
+    assert not results["tall"][1].ok

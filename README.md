@@ -11,7 +11,7 @@ make          # creates .venv, installs our Python packages, signs off every cel
 make test     # the test suite (pytest, parallel)
 ```
 
-`make` leaves `reports/signoff.md`, `reports/rule_edges.md` and `lef/adept_slice.lef`; built GDS and tool runs
+`make` leaves `reports/*.md`, `lef/adept_slice.lef`, `lib/*.lib`, `verilog/adept_slice.v` and `docs/cells/*.md`; built GDS and tool runs
 go to `build/` (not tracked; a rerun only redoes what changed). The kit is expected at `$PDK_ROOT/ihp-sg13g2`
 (default `/opt/pdk`) and ORFS at `$FLOW_HOME` (default `/opt/orfs/flow`); the kit's DRC/LVS scripts run with
 `/opt/eda/bin/python` (override with `ADEPT_KIT_PYTHON`).
@@ -25,23 +25,40 @@ adept-slice drc CELL…|all              # kit run_drc.py: every table but densi
 adept-slice lvs CELL…|all              # kit run_lvs.py against cdl/CELL.cdl (match message + no port mismatch)
 adept-slice abut CELL…|all             # DRC of the cell among kit cells, itself and mirrored, flipped rows above/below
 adept-slice rule-edges                 # reports/rule_edges.md
-adept-slice signoff [CELL…|all]        # all checks + LEF + reports/signoff.md; exits 1 if a cell fails
+adept-slice pex CELL…|all [--mode rc|cc]   # Magic extraction into build/CELL/pex/
+adept-slice char [CELL…] [--corner typ|slow|fast]   # extracted-netlist characterisation → lib/*.lib
+adept-slice views CELL…|all            # LEF, verilog/adept_slice.v, docs/cells/CELL.md (pictures in build/)
+adept-slice equiv CELL…|all            # extracted ngspice run against the Verilog model
+adept-slice switch-report              # header slices: Ron, Ioff, Cg at 4 corners, lv L sweep → reports/switch.md
+adept-slice topology                   # C-element topology by measurement → reports/c_topology.md
+adept-slice kit-compare                # our cells against kit-cell equivalents → reports/kit_compare.md
+adept-slice signoff [CELL…|all]        # all checks + LEF + Liberty + equiv → reports/signoff.md; exits 1 on a failure
 ```
-`-j N` sets how many cells run in parallel (default: all cores).
+`-j N` sets how many cells or simulations run in parallel (default: all cores). A full `make` on 8 cores takes
+about 10 minutes the first time (characterisation dominates) and under two minutes when nothing changed.
 
-## Layout of the project
+## Cells
 
-| path | what |
+| cell | what |
 |---|---|
-| `adept_slice/rules.py` | the one rules table: kit rule values by rule ID, frame values, kit layer names |
-| `adept_slice/draw.py` | drawing primitives: MOS (lv/hv, n/p, fingers), contacts, vias, rails, taps, wells, pins |
-| `adept_slice/cells/` | one module per cell family (`tie.py`, `tap.py`, `fill.py`) |
-| `cdl/` | hand-written CDL, one file per cell |
-| `adept_slice/kit.py` | the kit DRC/LVS runners and result parsing, cached under `build/` |
-| `adept_slice/checks.py`, `compose.py` | per-cell DRC, LVS, abutment with kit cells |
-| `adept_slice/lef.py` | LEF from the drawn pin shapes and labels |
-| `adept_slice/ruleedges.py` | rule-edge structures |
-| `tests/` | layered: rules → primitives → cells → rule edges |
+| `c2`, `c3` | Muller C-elements, conventional static complex gate (chosen in `reports/c_topology.md`) |
+| `c2r` | `c2` with active-low `RESET_B` (Z = 0 while low) |
+| `acel` | asymmetric C-element: `P` alone sets, clearing needs `P = M = 0` |
+| `hdr_lv_x1/x2/x4` | header slices, `sg13_lv_pmos` L = 0.2 µm (from the sweep in `reports/switch.md`); lone row |
+| `hdr_hv_x1/x2/x4` | header slices, `sg13_hv_pmos`; placed as a row pair (with the mirrored slice in the flipped row above) |
+| `iso_l`, `iso_r` | isolators that close a switch block; their width is the NWell budget NW_b1 + both well overhangs |
+| `tiehi`, `tielo`, `tap`, `fill1/2/4` | ties, well tie, fillers |
+
+## Proof, and what it rests on
+
+- DRC is the kit's deck, unmodified (density left to the block). The kit deck treats FET diffusion as a
+  conductor when it builds nets, so across a header it sees true VDD and VDDV as one net and never asks the
+  different-net spacing NW_b1 between the switch well and the logic wells. `adept_slice/wellcheck.py` asks it
+  (same rule value, nets traced through taps and metal only) on every switch block and abutment layout.
+- LVS is the kit's `run_lvs.py`; a pass needs its match message and no port mismatch. A layout without devices
+  (fill, tap, isolators) gives no circuit to compare, so those cells are compared as the only link between two
+  device cells (`tielo|CELL|tielo`); an open or short in them changes that netlist (tests show both).
+- Characterisation, `equiv` and the reports simulate Magic RC-extracted netlists with the kit's PSP models.
 
 ## Frame
 

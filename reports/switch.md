@@ -62,4 +62,14 @@ With the body on VDDV the source junction (P+ on VDD in an NWell at VDDV) is for
 | hdr_hv_x4 | tt | 1.02 | 1.57e+09 | -0.00108 |
 | hdr_hv_x4 | tt125 | 717 | 2.31e+09 | -0.000999 |
 
+## Isolators and placement
+
+The switch well (true VDD) must keep NW_b1 = 1.8 µm from every VDDV well. Kit cells' wells overhang their cell by 0.24 µm at the sides and 0.39 µm at the top; the switch well overhangs the slice by NW_e = 0.24 µm so that it encloses the N+ tap at the slice edge.
+
+- Row pair (hv slices; the well runs the full height): isolator ≥ NW_b1 + kit overhang + switch overhang = 1.8 + 0.24 + 0.24 = 2.28 µm.
+- Lone row (lv slices): the well ends at y = 1.59 µm (= row height − kit top overhang − NW_b1), 0.16 µm below the bottom of the neighbour's well at 1.75 µm, so the spacing is Euclidean: √(NW_b1² − 0.16²) rounded up to the grid + overhangs = 2.275 µm.
+- Both round up to 5 sites = 2.4 µm (iso_l, iso_r). One grid step less than either need is caught (tests/test_5_switch.py).
+
+Placement: lv slices go anywhere in a row between isolators, under and over kit logic (their well lies between y = 0.39 and 1.59 µm, which leaves an lv PMOS 0.58 µm of Activ and no room for an hv PMOS, whose well enclosure inside ThickGateOx is NW_c1 = 0.62 µm). hv slices are placed as a row pair, the slice and its mirror in the flipped row above sharing the VDDV edge, where their wells and oxide merge; in a switch column the pairs stack, and kit rows may sit only above and below a pair.
+
 Wall time 3 s.
