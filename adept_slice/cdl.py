@@ -1,10 +1,8 @@
 """CDL netlists: read subcircuits (ours and the kit's) and write flattened netlists for composed layouts."""
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass
 from functools import lru_cache
-from pathlib import Path
 
 from .rules import STDCELL, kit_path
 

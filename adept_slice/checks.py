@@ -11,7 +11,7 @@ from . import cells
 from .build import build, cell_dir, write_gds
 from . import wellcheck
 from .compose import Composer
-from .kit import DrcResult, LvsResult, run_drc, run_lvs
+from .kit import DrcResult, run_drc, run_lvs
 
 
 @dataclass

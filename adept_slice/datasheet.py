@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import cells
 from .build import build, cell_dir
-from .char import LOADS, SLEWS, cell_pex, characterise
+from .char import cell_pex, characterise
 from .render import render
 from .verilog import interp
 

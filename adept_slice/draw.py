@@ -446,7 +446,6 @@ def m2_pin_box(d: Drawing, xc: int, yc: int, h: int | None = None) -> Box:
     fr = frame()
     w = fr.m2_pitch + r["Mn_a"]
     h = h if h is not None else min_area_side("Mn_d", w)
-    w = w + (w // 2) * 2 - w  # keep even halves
     b = Box(xc - w // 2, yc - h // 2, xc + w - w // 2, yc + h - h // 2)
     e = bands().edge_m2
     if b.x0 < e or b.x1 > d.width - e:

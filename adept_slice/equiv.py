@@ -16,7 +16,7 @@ from .build import cell_dir
 from .char import cell_pex
 from .pex import instance
 from .rules import STDCELL, kit_path
-from .spice import LIB_CORNERS, header, run
+from .spice import LIB_CORNERS, header
 from .timing import Logic
 
 PERIOD = 3.0         # ns per input change

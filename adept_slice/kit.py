@@ -15,6 +15,7 @@ from .build import digest
 from .rules import kit_path, pdk_root
 
 KIT_PYTHON = os.environ.get("ADEPT_KIT_PYTHON", "/opt/eda/bin/python")
+SCHEMA = 2   # bump when the cached result format changes
 DRC_SCRIPT = ("libs.tech", "klayout", "tech", "drc", "run_drc.py")
 LVS_SCRIPT = ("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
 
@@ -133,7 +134,6 @@ class LvsResult:
     run_dir: str = ""
 
 
-SCHEMA = 2   # bump when the cached result format changes
 MATCH_TEXT = "Congratulations! Netlists match."
 
 

@@ -8,7 +8,7 @@ import tempfile
 from pathlib import Path
 
 from . import cells
-from .build import build, cell_dir
+from .build import build
 from .char import _arc_deck, _leak_deck, cell_pex
 from .equiv import load_pf
 from .rules import STDCELL, kit_path

@@ -43,7 +43,7 @@ def header(corner_key: str) -> list[str]:
             "  slew_lower_threshold_pct_rise : 20;", "  slew_lower_threshold_pct_fall : 20;",
             "  slew_upper_threshold_pct_rise : 80;", "  slew_upper_threshold_pct_fall : 80;",
             "  slew_derate_from_library : 1;",
-            f"  nom_process : 1;", f"  nom_temperature : {c.temp:g};", f"  nom_voltage : {c.vdd:g};",
+            "  nom_process : 1;", f"  nom_temperature : {c.temp:g};", f"  nom_voltage : {c.vdd:g};",
             f"  operating_conditions ({name}) {{ process : 1; temperature : {c.temp:g}; voltage : {c.vdd:g}; }}",
             f"  default_operating_conditions : {name};",
             f"  voltage_map (VDD, {c.vdd:g});", f"  voltage_map (VDDV, {c.vdd:g});", "  voltage_map (VSS, 0);",

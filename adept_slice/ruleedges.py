@@ -161,8 +161,7 @@ def s_gat_a2(c, v):
 
 
 def _hv_n(c, v):
-    r = rules()
-    act, g = fet(c, 0, 0, v)
+    act, _ = fet(c, 0, 0, v)
     c.box("ThickGateOx", tgo_box(act))
     return act
 
@@ -282,7 +281,7 @@ def s_nw_c1(c, v):
 
 def s_nw_d(c, v):
     nwell_with_tie(c, Box(0, 0, 1000, 1000))
-    act = c.rect("Activ", -v - 600, 0, -v, 600)
+    c.rect("Activ", -v - 600, 0, -v, 600)
     ptie(c, -2000, -3000)
 
 
@@ -315,7 +314,6 @@ def s_pSD_d(c, v):
 
 
 def s_pSD_d1(c, v):
-    r = rules()
     nwell_with_tie(c, Box(-600, -600, 1600, 1200))
     c.rect("Activ", 0, 0, 500, 600)            # N+ in the NWell
     c.rect("pSD", 500 + v, 0, 1100 + v, 600)

@@ -3,7 +3,7 @@ and the arcs to characterise (each with the input vector that makes the output s
 from __future__ import annotations
 
 import itertools
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from typing import Callable
 
 

@@ -53,7 +53,6 @@ def test_narrowed_isolator_is_caught(slice_cell, need):
 def test_lone_row_well_one_step_too_tall_is_caught():
     """The lv slice's VDD well raised by one grid step comes within NW_b1 of the flipped kit row above."""
     from adept_slice import cells
-    from adept_slice.rules import layer
     sf = switch_frame()
     results = {}
     for dy, tag in ((0, "ok"), (frame().grid, "tall")):
