@@ -91,7 +91,8 @@ def lvs_context(name: str, d, out: Path | None = None) -> tuple[Path, Path, str]
 
 def abut_layout(name: str) -> tuple[Path, str]:
     """The cell in a row between kit cells, abutted to itself and mirrored, under and over flipped rows of kit
-    cells (with the cell itself among them, except for switch cells, whose rule is to sit inside isolators).
+    cells (with the cell itself among them when it carries a logic well: switch slices and isolators are
+    placed as blocks, and blocks in neighbouring rows are aligned into switch columns).
 
     A switch slice goes inside isolators (that is its placement rule); a row-pair slice is placed with its
     mirror in the flipped row above, and the kit rows go above and below the pair."""
@@ -115,7 +116,7 @@ def abut_layout(name: str) -> tuple[Path, str]:
     kit = ("sg13g2_inv_1", "sg13g2_fill_1", "sg13g2_tiehi", "sg13g2_nand2_1")
     for r in (rows[0] - 1, rows[-1] + 1):
         # a logic slice also meets itself across the shared rails (flipped rows), among kit cells
-        comp.fill_row(x, r, pattern=kit if spec.isolated else (name,) + kit)
+        comp.fill_row(x, r, pattern=(name,) + kit if spec.well == "VDDV" else kit)
     out = comp.write(cell_dir(name) / f"{top}.gds")
     return out, top
 

@@ -139,7 +139,11 @@ def _isolation_section() -> list[str]:
             f"well enclosure inside ThickGateOx is NW_c1 = {um(r['NW_c1'])} µm). hv slices are placed as a row "
             "pair, the slice and its mirror in the flipped row above sharing the VDDV edge, where their wells "
             "and oxide merge; in a switch column the pairs stack, and kit rows may sit only above and below a "
-            "pair."]
+            "pair.", "",
+            "Blocks in neighbouring rows are aligned into columns: an isolator (no well) with kit cells beside it "
+            "in one row and kit cells offset above or below leaves the two rows' VDDV wells 0.48 µm apart "
+            "diagonally, a notch under NW_b (seen in the abutment test, which therefore stacks switch cells only "
+            "as blocks)."]
 
 
 def report(out: Path, progress=print, jobs: int = 4) -> Path:

@@ -30,6 +30,7 @@ class CellSpec:
     placement: str = "row"          # "row": anywhere in a row; "pair": with its mirror in the flipped row above
     isolated: bool = False          # placed only inside a switch block (iso_l ... iso_r)
     logic: object = None            # timing.Logic for cells that are characterised
+    well: str = "VDDV"              # the NWell it draws: "VDDV" logic well, "VDD" switch well, "none"
 
     @property
     def cdl(self) -> Path:

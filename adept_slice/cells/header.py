@@ -182,8 +182,8 @@ for flavour, l in (("lv", 200), ("hv", 400)):
         register(CellSpec(f"hdr_{flavour}_x{x}", draw_header, SWITCH_PINS, klass="CORE",
                           function=f"header switch ({'row pair' if flavour == 'hv' else 'lone row'}): VDDV = SLEEP ? Z : VDD",
                           params={"flavour": flavour, "fingers": UNIT_FINGERS * x, "l": l},
-                          placement="pair" if flavour == "hv" else "row", isolated=True))
+                          placement="pair" if flavour == "hv" else "row", isolated=True, well="VDD"))
 register(CellSpec("iso_l", draw_iso, ISO_PINS, klass="CORE SPACER", function="switch-block isolator (left end)",
-                  params={"side": "l"}))
+                  params={"side": "l"}, well="none"))
 register(CellSpec("iso_r", draw_iso, ISO_PINS, klass="CORE SPACER", function="switch-block isolator (right end)",
-                  params={"side": "r"}))
+                  params={"side": "r"}, well="none"))

@@ -23,8 +23,8 @@ Equiv: extracted ngspice run against the Verilog model (sequences and delays). D
 | hdr_hv_x1 | 3.36 × 3.78 | 12.701 | — | pass | pass | pass | — | — | — | — | — |
 | hdr_hv_x2 | 4.80 × 3.78 | 18.144 | — | pass | pass | pass | — | — | — | — | — |
 | hdr_hv_x4 | 8.16 × 3.78 | 30.845 | — | pass | pass | pass | — | — | — | — | — |
-| iso_l | 2.40 × 3.78 | 9.072 | — | pass | pass | **FAIL** NW.b×1 | — | — | — | — | — |
-| iso_r | 2.40 × 3.78 | 9.072 | — | pass | pass | **FAIL** NW.b×1 | — | — | — | — | — |
+| iso_l | 2.40 × 3.78 | 9.072 | — | pass | pass | pass | — | — | — | — | — |
+| iso_r | 2.40 × 3.78 | 9.072 | — | pass | pass | pass | — | — | — | — | — |
 | tap | 0.96 × 3.78 | 3.629 | — | pass | pass | pass | — | — | — | — | — |
 | tiehi | 1.44 × 3.78 | 5.443 | sg13g2_tiehi 7.258 µm² (0.75×) | pass | pass | pass | — | — | — | — | — |
 | tielo | 1.44 × 3.78 | 5.443 | sg13g2_tielo 7.258 µm² (0.75×) | pass | pass | pass | — | — | — | — | — |

@@ -72,4 +72,6 @@ The switch well (true VDD) must keep NW_b1 = 1.8 µm from every VDDV well. Kit c
 
 Placement: lv slices go anywhere in a row between isolators, under and over kit logic (their well lies between y = 0.39 and 1.59 µm, which leaves an lv PMOS 0.58 µm of Activ and no room for an hv PMOS, whose well enclosure inside ThickGateOx is NW_c1 = 0.62 µm). hv slices are placed as a row pair, the slice and its mirror in the flipped row above sharing the VDDV edge, where their wells and oxide merge; in a switch column the pairs stack, and kit rows may sit only above and below a pair.
 
+Blocks in neighbouring rows are aligned into columns: an isolator (no well) with kit cells beside it in one row and kit cells offset above or below leaves the two rows' VDDV wells 0.48 µm apart diagonally, a notch under NW_b (seen in the abutment test, which therefore stacks switch cells only as blocks).
+
 Wall time 3 s.
