@@ -16,7 +16,7 @@ from .build import cell_dir
 from .char import cell_pex
 from .pex import instance
 from .rules import STDCELL, kit_path
-from .spice import LIB_CORNERS, header
+from .spice import LIB_CORNERS, header, run
 from .timing import Logic
 
 PERIOD = 3.0         # ns per input change
@@ -154,21 +154,9 @@ set errorcheck=0
 
 def _run_tolerant(deck: str) -> dict:
     """ngspice where a failed 'when' (no output crossing in a step) is expected: keep what measured."""
-    from .kit import kit_env
-    from .spice import RESULT, spiceinit
-    with tempfile.TemporaryDirectory() as tmp:
-        spiceinit(Path(tmp))
-        (Path(tmp) / "deck.sp").write_text(deck)
-        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, env=kit_env(), capture_output=True, text=True,
-                           timeout=900)
-    out = {}
-    for n, val in RESULT.findall(p.stdout + p.stderr):
-        try:
-            out[n] = float(val)
-        except ValueError:
-            pass
+    out = run(deck, timeout=900, strict=False)
     if not any(k.startswith("s") for k in out):
-        raise RuntimeError(f"equiv simulation produced no samples:\n{(p.stdout + p.stderr)[-2000:]}")
+        raise RuntimeError("equiv simulation produced no samples")
     return out
 
 

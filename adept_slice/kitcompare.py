@@ -52,9 +52,8 @@ def _wrapper(name: str, body: str, inputs, out: Path) -> Path:
         kcell = tok[-1]
         order = _kit_port_order(kcell)
         # our bodies list pins in the order: output, inputs..., VDD, VSS; map to the kit order by name
-        kit_pins = [p for p in order]
         given = tok[1:-1]
-        names = [p for p in kit_pins if p not in ("VDD", "VSS")]
+        names = [p for p in order if p not in ("VDD", "VSS")]
         outs = [p for p in names if p in ("Y", "X")]
         ins = [p for p in names if p not in outs]
         m = dict(zip(outs + ins + ["VDD", "VSS"], given))

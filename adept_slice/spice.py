@@ -56,8 +56,9 @@ class SpiceError(RuntimeError):
 RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)", re.M)
 
 
-def run(deck: str, keep: Path | None = None, timeout: int = 600) -> dict[str, float]:
-    """Run a deck; its .control block prints 'RESULT name value' lines, returned as a dict."""
+def run(deck: str, keep: Path | None = None, timeout: int = 600, strict: bool = True) -> dict[str, float]:
+    """Run a deck; its .control block prints 'RESULT name value' lines, returned as a dict.
+    strict=False keeps what was measured where some measurements are expected to fail."""
     with tempfile.TemporaryDirectory() as tmp:
         work = Path(keep) if keep else Path(tmp)
         work.mkdir(parents=True, exist_ok=True)
@@ -73,7 +74,9 @@ def run(deck: str, keep: Path | None = None, timeout: int = 600) -> dict[str, fl
         try:
             res[name] = float(val)
         except ValueError:
+            if not strict:
+                continue
             raise SpiceError(f"measurement {name} failed ({val}); ngspice said:\n{out[-2000:]}") from None
-    if p.returncode != 0 or not res:
+    if (strict and p.returncode != 0) or not res:
         raise SpiceError(f"ngspice exit {p.returncode}, {len(res)} results:\n{out[-3000:]}")
     return res
