@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -203,5 +204,7 @@ def characterise(name: str, corner_key: str, jobs: int = 4, progress=lambda m: N
         leak.append({"state": vec, "z": z, "watts": r["leak"]})
     res = CharResult(name, corner_key, arc_res, caps, leak, round(time.time() - t0, 1))
     cache.parent.mkdir(parents=True, exist_ok=True)
-    cache.write_text(json.dumps({"key": key, "result": res.__dict__}))
+    tmp = cache.with_name(f".{cache.name}.{os.getpid()}")
+    tmp.write_text(json.dumps({"key": key, "result": res.__dict__}))
+    tmp.replace(cache)  # readers in parallel tests never see half a file
     return res

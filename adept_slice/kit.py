@@ -65,7 +65,7 @@ def parse_lyrdb(path: Path) -> tuple[dict[str, int], list[DrcItem]]:
     return counts, items
 
 
-class _Lock:
+class RunLock:
     """One run at a time per run directory (parallel tests and threads share build/)."""
 
     def __init__(self, run_dir: Path):
@@ -92,7 +92,7 @@ def _cached(run_dir: Path, key: str):
 
 def run_drc(gds: Path, top: str, run_dir: Path, use_cache: bool = True) -> DrcResult:
     """Kit DRC: every table except density (a die-level rule, run on the filled block), extra rules on."""
-    with _Lock(Path(run_dir)):
+    with RunLock(Path(run_dir)):
         return _run_drc(Path(gds), top, Path(run_dir), use_cache)
 
 
@@ -139,7 +139,7 @@ MATCH_TEXT = "Congratulations! Netlists match."
 
 def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, use_cache: bool = True) -> LvsResult:
     """Kit LVS. Pass only on the log's match message and no port mismatch in the lvsdb (the exit code says nothing)."""
-    with _Lock(Path(run_dir)):
+    with RunLock(Path(run_dir)):
         return _run_lvs(Path(gds), Path(cdl), top, Path(run_dir), use_cache)
 
 

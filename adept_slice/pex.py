@@ -7,7 +7,7 @@ import subprocess
 from pathlib import Path
 
 from .build import digest
-from .kit import kit_env
+from .kit import RunLock, kit_env
 from .rules import kit_path
 
 MAGICRC = ("libs.tech", "magic", "ihp-sg13g2.magicrc")
@@ -26,11 +26,15 @@ quit -noprompt
 
 
 def extract(gds: Path, top: str, out_dir: Path, mode: str = "rc") -> Path:
-    """mode 'cc' (capacitance with coupling) or 'rc' (plus extresist). Returns the .spice path."""
+    """mode 'cc' (capacitance with coupling) or 'rc' (plus extresist). Returns the .spice path.
+    One extraction at a time per output directory: parallel tests (char and equiv) ask for the same cell."""
     if mode not in ("cc", "rc"):
         raise ValueError(f"extraction mode must be cc or rc, not {mode!r}")
-    gds = Path(gds).resolve()
-    out_dir = Path(out_dir)
+    with RunLock(Path(out_dir) / f"magic_{mode}"):
+        return _extract(Path(gds).resolve(), top, Path(out_dir), mode)
+
+
+def _extract(gds: Path, top: str, out_dir: Path, mode: str) -> Path:
     out_dir.mkdir(parents=True, exist_ok=True)
     out = out_dir / f"{top}_{mode}.spice"
     key = digest(gds, extra=f"pex|{top}|{mode}|1")
