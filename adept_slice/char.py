@@ -14,13 +14,12 @@ from pathlib import Path
 from . import cells
 from .build import build, cell_dir
 from .pex import extract, instance
-from .spice import LIB_CORNERS, header, run
+from .spice import LIB_CORNERS, bench_nets, header, run
 from .timing import Arc, Logic
 
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)    # ns, 20-80 %
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)          # pF
 T_SETUP = 2.0      # ns: the vector before the edge is applied at 0.2 ns and settles by then
-WINDOW = 12.0      # ns after the edge starts
 
 
 def logic_of(name: str) -> Logic:
@@ -35,16 +34,17 @@ def cell_pex(name: str) -> Path:
     return extract(gds, name, cell_dir(name) / "pex", mode="rc")
 
 
-T_PRESET = 0.5     # ns: inputs all at the wanted output value until then, so the state is set, not guessed
+T_PRESET = 0.5     # ns: inputs at a vector forcing the wanted output until then, so the state is set, not guessed
 
 
-def _sources(logic: Logic, vdd: float, z: int, before: dict, pin: str | None) -> str:
-    """Each input: at z (sets the state) until T_PRESET, then its `before` value; `pin` then ramps at
-    T_SETUP with 20-80 % time = the `slew` parameter."""
+def _sources(logic: Logic, vdd: float, z: int, before: dict, pin: str | None, ramp: float = 0.02) -> str:
+    """Each input: at the vector forcing z (sets the state) until T_PRESET, then its `before` value; `pin` then
+    ramps at T_SETUP with 20-80 % time = the `slew` parameter. `ramp` (ns): the step after the preset."""
     lines = []
+    force = logic.preset(z)
     for i in logic.inputs:
         v0 = vdd * before[i]
-        pts = f"0 {vdd * z} {T_PRESET}n {vdd * z} {T_PRESET + 0.02}n {v0}"
+        pts = f"0 {vdd * force[i]} {T_PRESET}n {vdd * force[i]} {T_PRESET + ramp}n {v0}"
         if i == pin:
             v1 = vdd - v0
             pts += f" {T_SETUP}n {v0} '{T_SETUP}n+slew*1e-9/0.6' {v1}"
@@ -56,8 +56,7 @@ def _arc_deck(name: str, pex: Path, logic: Logic, arc: Arc, corner, points=None,
     """The bench of one arc over `points` (slew ns, load pF), by default the whole 7x7 table."""
     v = corner.vdd
     z0 = 0 if arc.out_edge == "rise" else 1
-    nets = {p: p.lower() for p in logic.inputs}
-    nets.update({"Z": "z", "VDDV": "vddv", "VSS": "0"})
+    nets = bench_nets(logic)
     x = instance(pex, name, "DUT", nets)
     trig = "rise" if arc.edge == "rise" else "fall"
     targ = arc.out_edge
@@ -67,11 +66,11 @@ def _arc_deck(name: str, pex: Path, logic: Logic, arc: Arc, corner, points=None,
         loops.append(f"""alterparam slew={s}
 alterparam cload={c}
 reset
-tran 5p {T_SETUP + WINDOW}n 0 20p
+tran 5p {T_SETUP + logic.window}n 0 20p
 meas tran d trig v({arc.pin.lower()}) val={v / 2} td={T_SETUP}n {trig}=1 targ v(z) val={v / 2} td={T_SETUP}n {targ}=1
 meas tran t1 when v(z)={0.2 * v if targ == 'rise' else 0.8 * v} td={T_SETUP}n {targ}=1
 meas tran t2 when v(z)={0.8 * v if targ == 'rise' else 0.2 * v} td={T_SETUP}n {targ}=1
-meas tran q integ i(vvdd) from={T_SETUP}n to={T_SETUP + WINDOW}n
+meas tran q integ i(vvdd) from={T_SETUP}n to={T_SETUP + logic.window}n
 let tr = t2 - t1
 let e = -q*{v}
 echo "RESULT d_{key} $&d"
@@ -98,8 +97,7 @@ def _cap_deck(name: str, pex: Path, logic: Logic, pin: str, corner) -> str | Non
         return None
     before, z = hv
     v = corner.vdd
-    nets = {p: p.lower() for p in logic.inputs}
-    nets.update({"Z": "z", "VDDV": "vddv", "VSS": "0"})
+    nets = bench_nets(logic)
     x = instance(pex, name, "DUT", nets)
     return f"""* {name} input capacitance of {pin} at {corner.name}
 {header(corner)}
@@ -119,11 +117,14 @@ echo "RESULT cap $&c"
 """
 
 
+LEAK_RAMP = 3.0    # ns: the leakage benches leave the preset slowly, so a node left floating (ohc's low Z
+                   # in sleep) is not kicked below ground by the gate edge and measured while it recovers
+
+
 def _leak_deck(name: str, pex: Path, logic: Logic, corner, vec: dict, z: int) -> str:
     """Leakage in one stable state, set by the preset phase, averaged once everything has settled."""
     v = corner.vdd
-    nets = {p: p.lower() for p in logic.inputs}
-    nets.update({"Z": "z", "VDDV": "vddv", "VSS": "0"})
+    nets = bench_nets(logic)
     x = instance(pex, name, "DUT", nets)
     return f"""* {name} leakage in state {vec} Z={z} at {corner.name}
 {header(corner)}
@@ -131,7 +132,7 @@ def _leak_deck(name: str, pex: Path, logic: Logic, corner, vec: dict, z: int) ->
 .param slew=0.1
 {pex.read_text()}
 VVDD vddv 0 {v}
-{_sources(logic, v, z, vec, None)}
+{_sources(logic, v, z, vec, None, ramp=LEAK_RAMP)}
 {x}
 .control
 tran 10p 20n
@@ -182,7 +183,7 @@ def characterise(name: str, corner_key: str, jobs: int = 4, progress=lambda m: N
         if arc.out_edge == "rise":      # the load's charge came from the supply: not internal energy
             energy = [[e - c * v * v for e, c in zip(row, LOADS)] for row in energy]
         progress(f"char {name} {corner_key}: {arc.pin} {arc.edge} -> Z {arc.out_edge} done")
-        return {"pin": arc.pin, "edge": arc.edge, "out_edge": arc.out_edge, "sense": arc.sense,
+        return {"pin": arc.pin, "edge": arc.edge, "out_edge": arc.out_edge, "sense": arc.sense, "when": arc.when,
                 "delay": grid("d"), "trans": grid("t"), "energy": energy}
 
     def do_cap(pin):
@@ -199,7 +200,7 @@ def characterise(name: str, corner_key: str, jobs: int = 4, progress=lambda m: N
         lk = [f.result() for f in fl]
     leak = []
     for (vec, z), r in zip(states, lk):
-        if abs(r["zfinal"] - v * z) > 0.1 * v:
+        if (r["zfinal"] > 0.1 * v) if z == 0 else (r["zfinal"] < 0.9 * v):
             raise RuntimeError(f"{name}: state {vec} Z={z} did not hold in the leakage bench")
         leak.append({"state": vec, "z": z, "watts": r["leak"]})
     res = CharResult(name, corner_key, arc_res, caps, leak, round(time.time() - t0, 1))

@@ -10,6 +10,7 @@ from .build import build, cell_dir
 from .char import cell_pex, characterise
 from .render import render
 from .verilog import interp
+from .liberty import condition
 
 ROOT = Path(__file__).resolve().parents[1]
 DOCS = ROOT / "docs" / "cells"
@@ -27,7 +28,7 @@ def _waveform(name: str, png: Path) -> bool:
     from .kit import kit_env
     from .pex import instance
     from .rules import STDCELL, kit_path
-    from .spice import LIB_CORNERS, header, spiceinit
+    from .spice import LIB_CORNERS, bench_nets, header, spiceinit
     logic = cells.get(name).logic
     seq = stimulus(logic)[:10]
     pex = cell_pex(name)
@@ -39,8 +40,7 @@ def _waveform(name: str, png: Path) -> bool:
             if seq[k][i] != seq[k - 1][i]:
                 pts.append(f"{k * PERIOD}n {v * seq[k - 1][i]} {k * PERIOD + 0.16}n {v * seq[k][i]}")
         srcs.append(f"V{i} {i.lower()} 0 pwl({' '.join(pts)})")
-    nets = {p: p.lower() for p in logic.inputs}
-    nets.update({"Z": "z", "VDDV": "vddv", "VSS": "0"})
+    nets = bench_nets(logic)
     cols = " ".join(f"v({i.lower()})" for i in logic.inputs) + " v(z)"
     with tempfile.TemporaryDirectory() as tmp:
         spiceinit(Path(tmp))
@@ -101,7 +101,7 @@ def write_datasheet(name: str, jobs: int = 4) -> Path:
               "| arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |", "|---|---|---|---|---|---|"]
         for a in r.arcs:
             for s, c in POINTS:
-                L.append(f"| {a['pin']} {a['edge']} → Z {a['out_edge']} | {s} | {c} | "
+                L.append(f"| {a['pin']} {a['edge']} → Z {a['out_edge']}{' when ' + condition(a.get('when')) if a.get('when') else ''} | {s} | {c} | "
                          f"{interp(a['delay'], s, c) * 1000:.0f} | {interp(a['trans'], s, c) * 1000:.0f} | "
                          f"{interp(a['energy'], s, c) * 1000:.2f} |")
         L += ["", "| state | leakage pW |", "|---|---|"]

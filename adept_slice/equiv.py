@@ -16,7 +16,7 @@ from .build import cell_dir
 from .char import cell_pex
 from .pex import instance
 from .rules import STDCELL, kit_path
-from .spice import LIB_CORNERS, header, run
+from .spice import LIB_CORNERS, bench_nets, header, run
 from .timing import Logic
 
 PERIOD = 3.0         # ns per input change
@@ -40,8 +40,8 @@ def load_pf() -> float:
 
 def stimulus(logic: Logic) -> list[dict]:
     """Input vectors, one input change at a time, that take every reachable (stable state, input change).
-    Starts from all inputs 0 (the output settles to the state that vector forces or holds low)."""
-    start = ({i: 0 for i in logic.inputs}, logic.nxt({i: 0 for i in logic.inputs}, 0))
+    Starts from the vector that forces the output low (the state is set, not guessed)."""
+    start = (logic.preset(0), 0)
     key = lambda s: (tuple(s[0][i] for i in logic.inputs), s[1])
 
     def step(s, pin):
@@ -112,8 +112,7 @@ def _spice(name: str, logic: Logic, seq: list[dict], corner, pex: Path | None = 
                 t = k * PERIOD
                 pts.append(f"{t:.4f}n {v * seq[k - 1][i]} {t + ramp:.4f}n {v * seq[k][i]}")
         srcs.append(f"V{i} {i.lower()} 0 pwl({' '.join(pts)})")
-    nets = {p: p.lower() for p in logic.inputs}
-    nets.update({"Z": "z", "VDDV": "vddv", "VSS": "0"})
+    nets = bench_nets(logic)
     loads = "\n".join(f"XL{k} y{k} z vddv 0 sg13g2_inv_1" for k in range(FANOUT))
     tend = len(seq) * PERIOD
     samples = "\n".join(f"meas tran s{k} find v(z) at={(k + 1) * PERIOD - 0.2:.4f}n\necho \"RESULT s{k} $&s{k}\""

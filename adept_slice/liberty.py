@@ -65,40 +65,58 @@ def _when(state: dict, z: int, out: str) -> str:
     return "&".join(terms)
 
 
+def condition(when: dict | None, and_op: str = "&") -> str:
+    """A side-input condition as a Boolean expression ('' when the arc holds in every state)."""
+    return and_op.join(n if v else f"!{n}" for n, v in (when or {}).items())
+
+
+def arc_groups(arcs: list[dict], pin: str, and_op: str = "&") -> list[tuple[str, list[dict]]]:
+    """The arcs of one input, grouped by their side-input condition, in first-seen order."""
+    groups: dict[str, list[dict]] = {}
+    for a in arcs:
+        if a["pin"] == pin:
+            groups.setdefault(condition(a.get("when"), and_op), []).append(a)
+    return list(groups.items())
+
+
 def logic_cell(name: str, r: CharResult) -> list[str]:
     spec = cells.get(name)
     logic = spec.logic
-    L = [f"  cell ({name}) {{", f"    area : {_area(name):.4f};",
-         "    pg_pin (VDDV) { voltage_name : VDDV; pg_type : primary_power; }",
-         "    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }"]
+    # an always-on cell (it has a true-VDD pin) is powered from VDD; VDDV only passes through it
+    pwr = "VDD" if any(p.name == "VDD" for p in spec.pins) else "VDDV"
+    L = [f"  cell ({name}) {{", f"    area : {_area(name):.4f};"]
+    if pwr == "VDD":
+        L.append("    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }")
+    L += ["    pg_pin (VDDV) { voltage_name : VDDV; pg_type : primary_power; }",
+          "    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }"]
     leaks = [l["watts"] * 1e12 for l in r.leakage]
     L.append(f"    cell_leakage_power : {sum(leaks) / len(leaks):.4g};")
     for l in r.leakage:
         L += ["    leakage_power () {", f"      value : {l['watts'] * 1e12:.4g};",
-              f"      when : \"{_when(l['state'], l['z'], logic.output)}\";", "      related_pg_pin : VDDV;", "    }"]
+              f"      when : \"{_when(l['state'], l['z'], logic.output)}\";", f"      related_pg_pin : {pwr};", "    }"]
     L += [f"    statetable (\"{' '.join(logic.inputs)}\", \"IQ\") {{", f"      table : \"{logic.liberty_states}\";",
           "    }"]
     for p in logic.inputs:
         L += [f"    pin ({p}) {{", "      direction : input;", f"      capacitance : {r.caps[p]:.5f};",
-              "      related_power_pin : VDDV;", "      related_ground_pin : VSS;", "    }"]
+              f"      related_power_pin : {pwr};", "      related_ground_pin : VSS;", "    }"]
     L += [f"    pin ({logic.output}) {{", "      direction : output;", '      state_function : "IQ";',
-          "      max_capacitance : 0.3;", "      related_power_pin : VDDV;", "      related_ground_pin : VSS;"]
+          "      max_capacitance : 0.3;", f"      related_power_pin : {pwr};", "      related_ground_pin : VSS;"]
     for p in logic.inputs:
-        arcs = [a for a in r.arcs if a["pin"] == p]
-        if not arcs:
-            continue
-        L += ["      timing () {", f"        related_pin : \"{p}\";", f"        timing_sense : {arcs[0]['sense']};",
-              "        timing_type : combinational;"]
-        for a in arcs:
-            kind = "rise" if a["out_edge"] == "rise" else "fall"
-            L += _table(f"cell_{kind}", "TIMING_7x7", a["delay"], "        ")
-            L += _table(f"{kind}_transition", "TIMING_7x7", a["trans"], "        ")
-        L.append("      }")
-        L += ["      internal_power () {", f"        related_pin : \"{p}\";", "        related_pg_pin : VDDV;"]
-        for a in arcs:
-            kind = "rise_power" if a["out_edge"] == "rise" else "fall_power"
-            L += _table(kind, "POWER_7x7", a["energy"], "        ")
-        L.append("      }")
+        for cond, arcs in arc_groups(r.arcs, p):
+            when = [f'        when : "{cond}";', f'        sdf_cond : "{cond}";'] if cond else []
+            L += ["      timing () {", f"        related_pin : \"{p}\";", f"        timing_sense : {arcs[0]['sense']};",
+                  "        timing_type : combinational;"] + when
+            for a in arcs:
+                kind = "rise" if a["out_edge"] == "rise" else "fall"
+                L += _table(f"cell_{kind}", "TIMING_7x7", a["delay"], "        ")
+                L += _table(f"{kind}_transition", "TIMING_7x7", a["trans"], "        ")
+            L.append("      }")
+            L += ["      internal_power () {", f"        related_pin : \"{p}\";", f"        related_pg_pin : {pwr};"]
+            L += when
+            for a in arcs:
+                kind = "rise_power" if a["out_edge"] == "rise" else "fall_power"
+                L += _table(kind, "POWER_7x7", a["energy"], "        ")
+            L.append("      }")
     L += ["    }", "  }"]
     return L
 

@@ -80,3 +80,11 @@ def run(deck: str, keep: Path | None = None, timeout: int = 600, strict: bool = 
     if (strict and p.returncode != 0) or not res:
         raise SpiceError(f"ngspice exit {p.returncode}, {len(res)} results:\n{out[-3000:]}")
     return res
+
+
+def bench_nets(logic) -> dict[str, str]:
+    """Port -> net of a cell bench: inputs and Z by their lower-case names; VDDV and (always-on cells) true VDD
+    both on the one supply source `vvdd` (the cell awake), VSS on ground."""
+    nets = {p: p.lower() for p in logic.inputs}
+    nets.update({logic.output: "z", "VDDV": "vddv", "VDD": "vddv", "VSS": "0"})
+    return nets

@@ -14,6 +14,7 @@ class Arc:
     out_edge: str       # 'rise' | 'fall' of the output
     before: dict        # input vector before the edge (state established from it)
     sense: str          # Liberty timing_sense
+    when: dict = None   # side-input condition of a state-dependent arc (Logic.conditional), else None
 
 
 @dataclass(frozen=True)
@@ -24,6 +25,9 @@ class Logic:
     liberty_states: str                      # statetable body (Liberty) for state-holding cells
     verilog_table: list[str]                 # UDP table rows
     active_low_reset: str | None = None
+    prefer: tuple = ()                       # (pin, value) pairs an arc's other inputs take where they can
+    conditional: bool = False                # one arc per side-input condition (the path depends on it)
+    window: float = 12.0                     # ns the arc benches run after the edge (a keeper-driven tail is long)
 
     def stable_states(self):
         """Every (input vector, output) pair that holds (output is a fixed point)."""
@@ -35,22 +39,37 @@ class Logic:
                     out.append((v, z))
         return out
 
+    def preset(self, z: int) -> dict:
+        """An input vector that forces the output to z whatever it was (all inputs at z where that does)."""
+        cands = [dict(zip(self.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(self.inputs))]
+        cands.sort(key=lambda v: sum(v[i] != z for i in self.inputs))
+        for v in cands:
+            if self.nxt(v, 0) == z and self.nxt(v, 1) == z:
+                return v
+        raise ValueError(f"no input vector forces {self.output} = {z}")
+
     def arcs(self) -> list[Arc]:
         """For each input and each output edge, one vector that makes that input alone switch the output."""
         arcs = []
         for pin in self.inputs:
             for edge in ("rise", "fall"):
                 b0, b1 = (0, 1) if edge == "rise" else (1, 0)
-                for v, z in self.stable_states():
+                states = sorted(self.stable_states(),
+                                key=lambda s: -sum(s[0].get(p) == val for p, val in self.prefer))
+                conds = set()
+                for v, z in states:
                     if v[pin] != b0:
                         continue
                     after = dict(v, **{pin: b1})
                     z1 = self.nxt(after, z)
-                    if z1 != z:
+                    side = tuple((i, v[i]) for i in self.inputs if i != pin)
+                    if z1 != z and side not in conds:
+                        conds.add(side)
                         out_edge = "rise" if z1 else "fall"
                         sense = "positive_unate" if out_edge == edge else "negative_unate"
-                        arcs.append(Arc(pin, edge, out_edge, v, sense))
-                        break
+                        arcs.append(Arc(pin, edge, out_edge, v, sense, dict(side) if self.conditional else None))
+                        if not self.conditional:
+                            break
         return arcs
 
     def hold_vector(self, pin: str) -> tuple[dict, int] | None:
@@ -103,3 +122,13 @@ def asymmetric_c(plus: str = "P", minus: str = "M") -> Logic:
     rows = ["1 ? : ? : 1;", "0 0 : ? : 0;", "0 1 : ? : -;"]
     lib = "H - : - : H, L L : - : L, L H : - : N"
     return Logic((plus, minus), "Z", nxt, lib, rows)
+
+
+def holding(data: str = "A", awake: str = "SLEEP_B") -> Logic:
+    """Output-holding cell: Z follows `data` while `awake` is 1; asleep, a high Z is kept and a rising
+    `data` still sets Z (through the PMOS pass device): Z+ = data | (!awake & Z)."""
+    def nxt(v, z):
+        return 1 if v[data] else (0 if v[awake] else z)
+    rows = ["1 ? : ? : 1;", "0 1 : ? : 0;", "0 0 : ? : -;"]
+    lib = "H - : - : H, L H : - : L, L L : - : N"
+    return Logic((data, awake), "Z", nxt, lib, rows, prefer=((awake, 1),), conditional=True, window=100.0)

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import cells
 from .char import LOADS, SLEWS, characterise
+from .liberty import arc_groups
 
 ROOT = Path(__file__).resolve().parents[1]
 VERILOG = ROOT / "verilog" / "adept_slice.v"
@@ -50,14 +51,14 @@ def module(name: str, jobs: int = 4) -> str:
         L += [f"  input {i};" for i in logic.inputs] + [f"  output {logic.output};"]
         L += [f"  {udp} u0 ({logic.output}, {', '.join(logic.inputs)});", "  specify"]
         for p in logic.inputs:
-            arcs = {a["out_edge"]: a for a in r.arcs if a["pin"] == p}
-            if not arcs:
-                continue
-            # an input that can move the output one way only (acel's M) gets that delay for both edges
-            d = {e: interp(a["delay"], REF_SLEW, ref_load()) for e, a in arcs.items()}
-            rise, fall = d.get("rise", d.get("fall")), d.get("fall", d.get("rise"))
-            pol = "+" if next(iter(arcs.values()))["sense"] == "positive_unate" else "-"
-            L.append(f"    ({p} {pol}=> {logic.output}) = ({rise:.4f}, {fall:.4f});")
+            for cond, group in arc_groups(r.arcs, p, and_op=" && "):
+                arcs = {a["out_edge"]: a for a in group}
+                # an input that can move the output one way only (acel's M) gets that delay for both edges
+                d = {e: interp(a["delay"], REF_SLEW, ref_load()) for e, a in arcs.items()}
+                rise, fall = d.get("rise", d.get("fall")), d.get("fall", d.get("rise"))
+                pol = "+" if group[0]["sense"] == "positive_unate" else "-"
+                guard = f"if ({cond}) " if cond else ""
+                L.append(f"    {guard}({p} {pol}=> {logic.output}) = ({rise:.4f}, {fall:.4f});")
         L += ["  endspecify", "endmodule", ""]
     else:
         L.append(f"module {name} ({ports});")

@@ -835,6 +835,95 @@ MACRO iso_r
   END VSS
 END iso_r
 
+MACRO ohc
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ohc 0 0 ;
+  SIZE 6.24 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.625 2.435 1.245 2.725 ;
+    END
+  END A
+  PIN SLEEP_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.065 2.965 1.685 3.255 ;
+    END
+  END SLEEP_B
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.23 1.42 5.795 1.62 ;
+    END
+  END Z
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.26 0 0.7 3.78 ;
+    END
+  END VDD
+  PIN VDDV
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 6.24 4 ;
+    END
+  END VDDV
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 6.24 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 4.385 0.22 4.645 2.405 ;
+      RECT 0.125 0.675 0.625 1.025 ;
+      RECT 0.805 0.675 1.065 2.755 ;
+      RECT 1.685 0.675 1.945 1.97 ;
+      RECT 3.25 0.675 3.51 1.025 ;
+      RECT 3.945 0.675 4.205 1.44 ;
+      RECT 4.825 0.705 5.085 1.165 ;
+      RECT 5.52 0.815 5.78 2.755 ;
+      RECT 1.245 1.345 1.505 1.695 ;
+      RECT 2.56 1.345 2.82 1.44 ;
+      RECT 2.56 1.44 4.205 1.6 ;
+      RECT 2.56 1.6 2.82 1.695 ;
+      RECT 3.945 1.6 4.205 2.755 ;
+      RECT 3.505 1.875 3.765 1.97 ;
+      RECT 5.08 1.875 5.34 2.225 ;
+      RECT 1.685 1.97 3.765 2.13 ;
+      RECT 1.685 2.13 1.945 2.755 ;
+      RECT 3.505 2.13 3.765 2.225 ;
+      RECT 3.25 2.405 3.51 2.755 ;
+      RECT 4.385 2.405 5.085 2.755 ;
+      RECT 1.245 2.935 1.505 3.285 ;
+    LAYER Metal2 ;
+      RECT 0.335 0.6 0.625 0.705 ;
+      RECT 0.335 0.705 5.1 0.995 ;
+      RECT 0.335 0.995 0.625 1.1 ;
+      RECT 3.93 1.95 5.355 2.15 ;
+      RECT 3.235 2.48 4.66 2.68 ;
+  END
+END ohc
+
 MACRO tap
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;

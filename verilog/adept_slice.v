@@ -161,6 +161,30 @@ endmodule
 module iso_r ();
 endmodule
 
+// ohc: output-holding cell (always-on): Z+ = A + SLEEP_B'·Z
+primitive ohc_udp (z, a, sleep_b);
+  output z;
+  reg z;
+  input a, sleep_b;
+  table
+    1 ? : ? : 1;
+    0 1 : ? : 0;
+    0 0 : ? : -;
+  endtable
+endprimitive
+
+module ohc (A, SLEEP_B, Z);
+  input A;
+  input SLEEP_B;
+  output Z;
+  ohc_udp u0 (Z, A, SLEEP_B);
+  specify
+    if (SLEEP_B) (A +=> Z) = (0.2419, 0.2976);
+    if (!SLEEP_B) (A +=> Z) = (0.2745, 0.2745);
+    if (!A) (SLEEP_B -=> Z) = (0.2934, 0.2934);
+  endspecify
+endmodule
+
 // tap: substrate and NWell tie
 module tap ();
 endmodule
