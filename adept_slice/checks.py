@@ -116,7 +116,7 @@ def abut_layout(name: str) -> tuple[Path, str]:
     kit = ("sg13g2_inv_1", "sg13g2_fill_1", "sg13g2_tiehi", "sg13g2_nand2_1")
     for r in (rows[0] - 1, rows[-1] + 1):
         # a logic slice also meets itself across the shared rails (flipped rows), among kit cells
-        comp.fill_row(x, r, pattern=(name,) + kit if spec.well == "VDDV" else kit)
+        comp.fill_row(x, r, pattern=(name,) + kit if spec.well in ("VDDV", "both") else kit)
     out = comp.write(cell_dir(name) / f"{top}.gds")
     return out, top
 
@@ -128,7 +128,7 @@ def abut(name: str) -> Check:
     r = run_drc(gds, top, cell_dir(name) / "abut")
     detail = drc_summary(r)
     ok = r.ok
-    if cells.get(name).isolated:
+    if cells.get(name).well in ("VDD", "both"):
         w = wellcheck.check(gds, top)
         ok &= w.ok and w.switch_wells > 0
         detail += f"; switch well to logic wells {w.min_space_um:.3f} µm" + ("" if w.ok else " **< NW_b1**")

@@ -5,6 +5,7 @@ width and enclosure comes from the rules table (`rules()`) or the frame (`frame(
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 import gdstk
@@ -15,8 +16,10 @@ NM = 1e-3  # gdstk works in µm
 
 
 def ceil_grid(v: float) -> int:
+    """The smallest grid multiple >= v (a fractional nm counts: an area rule / width is rarely whole)."""
     g = frame().grid
-    return int(-(-int(round(v)) // g) * g)
+    n = math.ceil(v - 1e-9)
+    return int(-(-n // g) * g)
 
 
 @dataclass

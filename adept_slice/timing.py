@@ -132,3 +132,24 @@ def holding(data: str = "A", awake: str = "SLEEP_B") -> Logic:
     rows = ["1 ? : ? : 1;", "0 1 : ? : 0;", "0 0 : ? : -;"]
     lib = "H - : - : H, L H : - : L, L L : - : N"
     return Logic((data, awake), "Z", nxt, lib, rows, prefer=((awake, 1),), conditional=True, window=100.0)
+
+
+def retention_c(inputs: tuple[str, ...], awake: str = "SLEEP_B") -> Logic:
+    """A C-element behind an output-holding stage: awake, a C-element; asleep (VDDV still up), the stage's
+    PMOS pass device lets a rising core output through: Z+ = awake ? C(inputs, Z) : (AND(inputs) | Z)."""
+    base = c_element(inputs)
+    allin = tuple(inputs) + (awake,)
+
+    def nxt(v, z):
+        if v[awake]:
+            return base.nxt(v, z)
+        return 1 if all(v[i] for i in inputs) else z
+    n = len(inputs)
+    rows = [r.replace(" :", " 1 :", 1) for r in base.verilog_table]
+    rows += [" ".join(["1"] * n) + " 0 : ? : 1;"]
+    rows += [" ".join(bits) + " 0 : ? : -;" for bits in itertools.product("01", repeat=n) if "0" in bits]
+    lib = ", ".join([part.replace(" :", " H :", 1) for part in base.liberty_states.split(", ")]
+                    + [" ".join(["H"] * n) + " L : - : H"]
+                    + [" ".join("H" if b == "1" else "L" for b in bits) + " L : - : N"
+                       for bits in itertools.product("01", repeat=n) if "0" in bits])
+    return Logic(allin, "Z", nxt, lib, rows, prefer=((awake, 1),), conditional=True)

@@ -839,7 +839,7 @@ MACRO ohc
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ohc 0 0 ;
-  SIZE 6.24 BY 3.78 ;
+  SIZE 6.72 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -863,7 +863,7 @@ MACRO ohc
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.23 1.42 5.795 1.62 ;
+        RECT 1.23 1.42 6.305 1.62 ;
     END
   END Z
   PIN VDD
@@ -880,7 +880,7 @@ MACRO ohc
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 6.24 4 ;
+        RECT 0 3.56 6.72 4 ;
     END
   END VDDV
   PIN VSS
@@ -889,40 +889,168 @@ MACRO ohc
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 6.24 0.22 ;
+        RECT 0 -0.22 6.72 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 4.385 0.22 4.645 2.405 ;
+      RECT 4.895 0.22 5.155 2.405 ;
       RECT 0.125 0.675 0.625 1.025 ;
       RECT 0.805 0.675 1.065 2.755 ;
       RECT 1.685 0.675 1.945 1.97 ;
       RECT 3.25 0.675 3.51 1.025 ;
-      RECT 3.945 0.675 4.205 1.44 ;
-      RECT 4.825 0.705 5.085 1.165 ;
-      RECT 5.52 0.815 5.78 2.755 ;
+      RECT 3.76 0.675 4.02 1.025 ;
+      RECT 4.455 0.675 4.715 1.44 ;
+      RECT 5.335 0.705 5.595 1.165 ;
+      RECT 6.03 0.815 6.29 2.755 ;
       RECT 1.245 1.345 1.505 1.695 ;
       RECT 2.56 1.345 2.82 1.44 ;
-      RECT 2.56 1.44 4.205 1.6 ;
+      RECT 2.56 1.44 4.715 1.6 ;
       RECT 2.56 1.6 2.82 1.695 ;
-      RECT 3.945 1.6 4.205 2.755 ;
-      RECT 3.505 1.875 3.765 1.97 ;
-      RECT 5.08 1.875 5.34 2.225 ;
-      RECT 1.685 1.97 3.765 2.13 ;
+      RECT 4.455 1.6 4.715 2.755 ;
+      RECT 4.015 1.875 4.275 1.97 ;
+      RECT 5.59 1.875 5.85 2.225 ;
+      RECT 1.685 1.97 4.275 2.13 ;
       RECT 1.685 2.13 1.945 2.755 ;
-      RECT 3.505 2.13 3.765 2.225 ;
-      RECT 3.25 2.405 3.51 2.755 ;
-      RECT 4.385 2.405 5.085 2.755 ;
+      RECT 4.015 2.13 4.275 2.225 ;
+      RECT 3.76 2.405 4.02 2.755 ;
+      RECT 4.895 2.405 5.595 2.755 ;
       RECT 1.245 2.935 1.505 3.285 ;
     LAYER Metal2 ;
       RECT 0.335 0.6 0.625 0.705 ;
-      RECT 0.335 0.705 5.1 0.995 ;
+      RECT 0.335 0.705 5.61 0.995 ;
       RECT 0.335 0.995 0.625 1.1 ;
-      RECT 3.93 1.95 5.355 2.15 ;
-      RECT 3.235 2.48 4.66 2.68 ;
+      RECT 4.44 1.95 5.865 2.15 ;
+      RECT 3.745 2.48 5.17 2.68 ;
   END
 END ohc
+
+MACRO c2ret
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN c2ret 0 0 ;
+  SIZE 15.84 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 11.98 1.12 14.68 1.32 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 12.49 1.745 14.17 1.945 ;
+    END
+  END B
+  PIN SLEEP_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 3.465 2.965 4.085 3.255 ;
+    END
+  END SLEEP_B
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 3.63 1.42 10.42 1.62 ;
+    END
+  END Z
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.26 0 0.7 3.78 ;
+    END
+  END VDD
+  PIN VDDV
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 15.84 4 ;
+    END
+  END VDDV
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 15.84 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 7.295 0.22 7.555 2.405 ;
+      RECT 12.25 0.22 12.51 0.865 ;
+      RECT 14.66 0.22 14.92 0.865 ;
+      RECT 11.74 0.515 12 0.865 ;
+      RECT 12.76 0.515 13.02 0.865 ;
+      RECT 13.455 0.515 13.715 2.39 ;
+      RECT 15.355 0.515 15.615 3.175 ;
+      RECT 2.525 0.675 3.025 1.025 ;
+      RECT 3.205 0.675 3.465 2.755 ;
+      RECT 4.085 0.675 4.345 1.97 ;
+      RECT 5.65 0.675 5.91 1.025 ;
+      RECT 6.16 0.675 6.42 1.025 ;
+      RECT 6.855 0.675 7.115 1.44 ;
+      RECT 0.335 0.69 0.625 1.005 ;
+      RECT 7.735 0.705 7.995 1.165 ;
+      RECT 8.43 0.815 8.69 2.755 ;
+      RECT 11.995 1.045 12.255 1.395 ;
+      RECT 14.405 1.045 14.665 1.395 ;
+      RECT 3.645 1.345 3.905 1.695 ;
+      RECT 4.96 1.345 5.22 1.44 ;
+      RECT 4.96 1.44 7.115 1.6 ;
+      RECT 4.96 1.6 5.22 1.695 ;
+      RECT 6.855 1.6 7.115 2.755 ;
+      RECT 12.505 1.67 12.765 2.02 ;
+      RECT 13.895 1.67 14.155 2.02 ;
+      RECT 6.415 1.875 6.675 1.97 ;
+      RECT 7.99 1.875 8.25 2.225 ;
+      RECT 4.085 1.97 6.675 2.13 ;
+      RECT 4.085 2.13 4.345 2.755 ;
+      RECT 6.415 2.13 6.675 2.225 ;
+      RECT 13.015 2.295 13.275 2.645 ;
+      RECT 14.915 2.295 15.175 2.39 ;
+      RECT 13.455 2.39 15.175 2.55 ;
+      RECT 6.16 2.405 6.42 2.755 ;
+      RECT 7.295 2.405 7.995 2.755 ;
+      RECT 13.455 2.55 13.715 3.175 ;
+      RECT 14.915 2.55 15.175 2.645 ;
+      RECT 11.74 2.825 12 3.175 ;
+      RECT 12.25 2.825 12.51 3.56 ;
+      RECT 12.76 2.825 13.02 3.175 ;
+      RECT 14.66 2.825 14.92 3.56 ;
+      RECT 3.645 2.935 3.905 3.285 ;
+    LAYER Metal2 ;
+      RECT 11.725 0.545 13.035 0.835 ;
+      RECT 0.335 0.6 0.625 0.705 ;
+      RECT 0.335 0.705 8.01 0.995 ;
+      RECT 0.335 0.995 0.625 1.1 ;
+      RECT 10.22 1.62 10.42 2.37 ;
+      RECT 6.84 1.95 8.265 2.15 ;
+      RECT 10.22 2.37 13.29 2.57 ;
+      RECT 15.34 2.37 15.735 2.57 ;
+      RECT 3.025 2.435 3.645 2.725 ;
+      RECT 6.145 2.48 7.57 2.68 ;
+      RECT 15.385 2.57 15.585 3.475 ;
+      RECT 3.025 2.725 3.225 3.475 ;
+      RECT 11.725 2.855 13.035 3.145 ;
+      RECT 3.025 3.475 15.585 3.675 ;
+  END
+END c2ret
 
 MACRO tap
   CLASS CORE WELLTAP ;

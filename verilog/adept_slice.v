@@ -179,9 +179,43 @@ module ohc (A, SLEEP_B, Z);
   output Z;
   ohc_udp u0 (Z, A, SLEEP_B);
   specify
-    if (SLEEP_B) (A +=> Z) = (0.2419, 0.2976);
-    if (!SLEEP_B) (A +=> Z) = (0.2745, 0.2745);
-    if (!A) (SLEEP_B -=> Z) = (0.2934, 0.2934);
+    if (SLEEP_B) (A +=> Z) = (0.2447, 0.3012);
+    if (!SLEEP_B) (A +=> Z) = (0.2778, 0.2778);
+    if (!A) (SLEEP_B -=> Z) = (0.2971, 0.2971);
+  endspecify
+endmodule
+
+// c2ret: retention C-element: Z+ = SLEEP_B·C(A, B, Z) + SLEEP_B'·(A·B + Z)
+primitive c2ret_udp (z, a, b, sleep_b);
+  output z;
+  reg z;
+  input a, b, sleep_b;
+  table
+    1 1 1 : ? : 1;
+    0 0 1 : ? : 0;
+    0 1 1 : ? : -;
+    1 0 1 : ? : -;
+    1 1 0 : ? : 1;
+    0 0 0 : ? : -;
+    0 1 0 : ? : -;
+    1 0 0 : ? : -;
+  endtable
+endprimitive
+
+module c2ret (A, B, SLEEP_B, Z);
+  input A;
+  input B;
+  input SLEEP_B;
+  output Z;
+  c2ret_udp u0 (Z, A, B, SLEEP_B);
+  specify
+    if (B && SLEEP_B) (A +=> Z) = (0.4370, 0.4370);
+    if (B && !SLEEP_B) (A +=> Z) = (0.4675, 0.4675);
+    if (!B && SLEEP_B) (A +=> Z) = (0.5152, 0.5152);
+    if (A && SLEEP_B) (B +=> Z) = (0.4403, 0.4403);
+    if (A && !SLEEP_B) (B +=> Z) = (0.4711, 0.4711);
+    if (!A && SLEEP_B) (B +=> Z) = (0.5153, 0.5153);
+    if (!A && !B) (SLEEP_B -=> Z) = (0.3468, 0.3468);
   endspecify
 endmodule
 

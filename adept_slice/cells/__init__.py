@@ -30,7 +30,7 @@ class CellSpec:
     placement: str = "row"          # "row": anywhere in a row; "pair": with its mirror in the flipped row above
     isolated: bool = False          # placed only inside a switch block (iso_l ... iso_r)
     logic: object = None            # timing.Logic for cells that are characterised
-    well: str = "VDDV"              # the NWell it draws: "VDDV" logic well, "VDD" switch well, "none"
+    well: str = "VDDV"              # the NWell it draws: "VDDV" logic well, "VDD" switch well, "both", "none"
 
     @property
     def cdl(self) -> Path:
@@ -74,7 +74,7 @@ def resolve(names: list[str]) -> list[str]:
 
 
 def _load():
-    from . import celement, fill, header, holding, tap, tie  # noqa: F401  (registration side effect)
+    from . import celement, fill, header, holding, retention, tap, tie  # noqa: F401  (registration side effect)
 
 
 SUPPLY_PINS = (Pin("VDDV", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND"))

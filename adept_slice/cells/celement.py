@@ -115,7 +115,10 @@ TOPOLOGY = {
 }
 
 
-def draw_c(name: str, inputs: tuple[str, ...] = ("A", "B"), wn: int = 420, wp: int = 600, l: int = 130) -> Drawing:
+def draw_c(name: str, inputs: tuple[str, ...] = ("A", "B"), wn: int = 420, wp: int = 600, l: int = 130,
+           feedback: str | None = None) -> Drawing:
+    """feedback: the Z gate gets a pin of its own by this name (reaching left to the first column) instead of
+    being joined to the output: a core whose state comes from elsewhere (c2ret)."""
     pl = _Plan(l)
     b = pl.b
     gates, pnet, jumper, nnode, row_of = TOPOLOGY[len(inputs)]
@@ -143,7 +146,16 @@ def draw_c(name: str, inputs: tuple[str, ...] = ("A", "B"), wn: int = 420, wp: i
     pl.link_row(d, ns.node_m1[nnode].x0, pads[-1].x1, rows[row_of["NI"]])   # NI gate from the N strap
     for pin in inputs:
         pl.m2_pin(d, pin, [pads[i].cx for i, g in enumerate(gates) if g == pin], rows[row_of[pin]])
-    pl.m2_pin(d, "Z", [pads[gates.index("Z")].cx, ns.nodes[ncol]], rows[row_of["Z"]])
+    if feedback is None:
+        pl.m2_pin(d, "Z", [pads[gates.index("Z")].cx, ns.nodes[ncol]], rows[row_of["Z"]])
+    else:
+        y = rows[row_of["Z"]]
+        zx = pads[gates.index("Z")].cx
+        pl.m2_pin(d, feedback, [zx], y)
+        d.rect("Metal2", b.edge_m2, y - pl.sh // 2, zx, y + pl.sh - pl.sh // 2)
+        w = pl.min_pin_width()
+        pl.m2_pin(d, "Z", [ns.nodes[ncol]], y, x_end=min(d.width - b.edge_m2, ns.nodes[ncol] - pl.hb + w))
+    d.anchors = {"z_row": rows[row_of["Z"]], "z_x": ns.nodes[ncol]}
     return d
 
 

@@ -16,10 +16,10 @@ Placement: the PMOS bodies are on true VDD, so the cell sits in a switch block b
 shares the slices' lone-row VDD well (0.39-1.59 µm: the PMOS band is at the bottom of the row, the NMOS band
 above it). Carrying its own isolation would add two 5-site isolators to the cell.
 
-    P band (VDD well):   [A] M2 [H] M3 [VDD] I1 [HB]  |VSS|  [VDD] I2 [Z]     N+ well tap and VDD via stack left
-    N band:              [A] M1 [H]    [VSS] I1 [HB]  |VSS|  [VSS] I2 [Z]
+    P band (VDD well):   [A] M2 [H] M3 [VDDK] [VDD] I1 [HB]  |VSS|  [VDD] I2 [Z]     N+ well tap and VDD via stack left
+    N band:              [A] M1 [H]           [VSS] I1 [HB]  |VSS|  [VSS] I2 [Z]
 Gate contacts: M2 and M3 in the lower gap row, I1 and I2 in the upper one, M1 (SLEEP_B) above the N band.
-VDD reaches both P VDD nodes on a Metal2 bar from the strap; VSS comes down a Metal1 column between the strips;
+The keeper's VDD node has its one contact (a diffusion break from I1). VDD reaches the P VDD nodes on a Metal2 bar from the strap; VSS comes down a Metal1 column between the strips;
 Z returns to the M2 gate on a Metal2 bar (the Z pin), HB reaches I2 on Metal2.
 """
 from __future__ import annotations
@@ -43,9 +43,10 @@ def _up(v: int) -> int:
 
 
 def draw_ohc(name: str, wn: int = 420, wp: int = 300, l: int = 130, lk: int = 1000,
-             wno: int = 420, wpo: int = 580, keeper_contact: bool = True) -> Drawing:
+             wno: int = 420, wpo: int = 580, keeper_contact: bool = True, own_strap: bool = True) -> Drawing:
     """wp: P strip width (M2, M3 at minimum contacted W, I1); wn: M1 and I1 N; wpo/wno: output inverter.
-    keeper_contact=False leaves out the Cont of M3's source (a fault for the tests)."""
+    keeper_contact=False leaves out the Cont of M3's source (a fault for the tests). own_strap=False: the
+    holding stage of a larger cell, which brings VDD on Metal2 to the via at the stage's strap position."""
     r, fr, b, sf = rules(), frame(), bands(), switch_frame()
     t = tap_height()
     a = r["Cnt_a"]
@@ -81,7 +82,8 @@ def draw_ohc(name: str, wn: int = 420, wp: int = 300, l: int = 130, lk: int = 10
     if row3 + pad_len // 2 > fr.row_height - fr.rail_width // 2 - r["M1_e"]:
         raise FrameError(f"{name}: no room for the SLEEP_B contact under the VDDV rail (wn={wn}, wno={wno})")
 
-    length_p = 2 * end + 2 * mid + ex_a + ex_h + ex_hb + 2 * l + lk
+    len_p1 = 2 * end + mid + ex_a + ex_h + l + lk                     # [A] M2 [H] M3 [VDDK]
+    length_p = len_p1 + r["Act_b"] + 2 * end + l + ex_hb              # | [VDD] I1 [HB]
     vss_x0 = ax0 + length_p - end_c + pad // 2 + r["M1_b"]         # VSS column, clear of the HB strap
     vss_x1 = vss_x0 + pad
     p3x0 = _up(vss_x1 + r["M1_b"] + pad // 2 - end_c)                # output strip, VDD contact clear of it
@@ -93,10 +95,13 @@ def draw_ohc(name: str, wn: int = 420, wp: int = 300, l: int = 130, lk: int = 10
     substrate_tap(d)
     d.boundary()
 
-    ps = strip(d, "sg13_lv_pmos", ax0, ay0, wp, [l, lk, l], [ex_a, ex_h, 0, ex_hb],
-               contacted=[True, True, keeper_contact, True])
-    a_p, h_p, vdd_p, hb_p = ps.node_m1
-    g_m2, g_m3, g_i1 = ps.gates
+    # the keeper's VDD node is its own (a diffusion break before I1), so that its one contact is the keeper's
+    ps = strip(d, "sg13_lv_pmos", ax0, ay0, wp, [l, lk], [ex_a, ex_h, 0], contacted=[True, True, keeper_contact])
+    pi = strip(d, "sg13_lv_pmos", ax0 + len_p1 + r["Act_b"], ay0, wp, [l], [0, ex_hb])
+    a_p, h_p, _ = ps.node_m1
+    vdd_p, hb_p = pi.node_m1
+    g_m2, g_m3 = ps.gates
+    g_i1 = pi.gates[0]
     p3 = strip(d, "sg13_lv_pmos", p3x0, ay0, wpo, [l], [0, ex_z])
     vdd3_p, z_p = p3.node_m1
     # N band: [A] M1 [H] under the P A/H contacts; [VSS] I1 [HB] under the P inverter; [VSS] I2 [Z] under P3
@@ -110,14 +115,14 @@ def draw_ohc(name: str, wn: int = 420, wp: int = 300, l: int = 130, lk: int = 10
         raise FrameError(f"{name}: the two N strips are too close (lk={lk} nm too short)")
     n2 = strip(d, "sg13_lv_nmos", n2x0, ny0, wn, [l], [0, ex_hb])
     n3 = strip(d, "sg13_lv_nmos", p3x0, ny0, wno, [l], [0, ex_z])
-    assert n1.nodes[1] == h_cx and n2.nodes[1] == ps.nodes[3] and n3.nodes[1] == p3.nodes[1]
+    assert n1.nodes[1] == h_cx and n2.nodes[1] == pi.nodes[1] and n3.nodes[1] == p3.nodes[1]
     a_n, h_n = n1.node_m1
     vss_n, hb_n = n2.node_m1
     vss3_n, z_n = n3.node_m1
 
     # well, implant, well tap, VDD strap
     d.rect("NWell", -sf.well_side, sf.well_y0, d.width + sf.well_side, sf.well_y1_lone)
-    top = max(ps.activ.y1, p3.activ.y1) + max(r["pSD_c"], r["pSD_i"])
+    top = max(ps.activ.y1, pi.activ.y1, p3.activ.y1) + max(r["pSD_c"], r["pSD_i"])
     d.rect("pSD", ps.activ.x0 - r["pSD_c"], -t // 2 - r["pSD_c1"], p3.activ.x1 + r["pSD_c"], top)
     th = max(wp, ceil_grid(r.area_nm2("Act_d") / t))
     ty0 = ps.activ.cy - th // 2
@@ -128,10 +133,11 @@ def draw_ohc(name: str, wn: int = 420, wp: int = 300, l: int = 130, lk: int = 10
     tm = cont_column(d, tap.cx, tap.y0, tap.y1)
     blob = d.rect("Metal1", tm.x0, tm.y0, blob_x1, tm.y1)
     vdd_y = blob.cy - blob.cy % fr.grid
-    via_stack(d, fr.strap_x, vdd_y, top="Metal3")
-    strap(d)
-    # VDD: a Metal2 bar from the strap's via stack over both P VDD nodes
-    x_vdd = [ps.nodes[2], p3.nodes[0]]
+    via_stack(d, fr.strap_x, vdd_y, top="Metal3" if own_strap else "Metal2")
+    if own_strap:
+        strap(d)
+    # VDD: a Metal2 bar from the strap's via stack over the three P VDD nodes
+    x_vdd = [ps.nodes[2], pi.nodes[0], p3.nodes[0]]
     for x in x_vdd:
         via(d, "Via1", x, vdd_y, bottom=not keeper_contact and x == ps.nodes[2], top=False)
     d.rect("Metal2", fr.strap_x - hb, vdd_y - hb, x_vdd[-1] + hb, vdd_y + hb)
@@ -166,7 +172,7 @@ def draw_ohc(name: str, wn: int = 420, wp: int = 300, l: int = 130, lk: int = 10
     d.rect("Metal1", h_p.x0, row2 - link // 2, p_i1.x1, row2 + link - link // 2)      # H to I1
     d.rect("Metal1", p_m3.x0, row1 - link // 2, hb_p.x1, row1 + link - link // 2)     # HB to M3
     # HB to I2 on Metal2 (row 2, over the VSS column)
-    x_hb = ps.nodes[3]
+    x_hb = pi.nodes[1]
     for x in (x_hb, p_i2.cx):
         via(d, "Via1", x, row2, bottom=False, top=False)
     d.rect("Metal2", x_hb - hb, row2 - bar // 2, p_i2.cx + hb, row2 + bar - bar // 2)
@@ -184,6 +190,8 @@ def draw_ohc(name: str, wn: int = 420, wp: int = 300, l: int = 130, lk: int = 10
     d.pin("Metal2", "A", m2_pin_box(d, max(a_x, b.edge_m2 + (fr.m2_pitch + r["Mn_a"]) // 2), ya, h=2 * hb))
     via(d, "Via1", p_s.cx, row3, bottom=False, top=False)
     d.pin("Metal2", "SLEEP_B", m2_pin_box(d, p_s.cx, row3, h=2 * hb))
+    d.anchors = {"vdd_y": vdd_y, "a_x": a_x, "a_y": (row1 + row2) // 2 - ((row1 + row2) // 2) % fr.grid,
+                 "row1": row1}
     return d
 
 
