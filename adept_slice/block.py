@@ -20,19 +20,25 @@ from .wellcheck import WellCheck
 KIT_ROW = ("sg13g2_inv_1", "sg13g2_fill_1", "sg13g2_nand2_1", "sg13g2_tiehi")
 
 
-def block_name(slice_cell: str, n: int, iso_l: str = "iso_l", iso_r: str = "iso_r") -> str:
-    return f"blk_{slice_cell}_n{n}" + ("" if (iso_l, iso_r) == ("iso_l", "iso_r") else f"_{iso_l}_{iso_r}")
+def block_name(slice_cell: str, n: int, iso_l: str = "iso_l", iso_r: str = "iso_r", extra: tuple = ()) -> str:
+    return (f"blk_{slice_cell}_n{n}" + "".join(f"_{e}" for e in extra)
+            + ("" if (iso_l, iso_r) == ("iso_l", "iso_r") else f"_{iso_l}_{iso_r}"))
+
+
+def block_parts(slice_cell: str, n: int, iso_l: str = "iso_l", iso_r: str = "iso_r", extra: tuple = ()) -> list[str]:
+    return [iso_l] + [slice_cell] * n + list(extra) + [iso_r]
 
 
 def switch_block(slice_cell: str, n: int, iso_l: str = "iso_l", iso_r: str = "iso_r",
-                 iso_drawings: dict | None = None, slice_drawing=None) -> tuple[gdstk.Cell, int]:
+                 iso_drawings: dict | None = None, slice_drawing=None, extra: tuple = ()) -> tuple[gdstk.Cell, int]:
     """The block as a gdstk cell (our cells referenced) and its width in nm. iso_drawings may replace an
-    isolator, slice_drawing the slice, by a modified drawing (fault tests)."""
+    isolator, slice_drawing the slice, by a modified drawing (fault tests). extra: always-on cells placed after
+    the slices, inside the isolators (ohc shares the switch's VDD well)."""
     iso_drawings = dict(iso_drawings or {})
     if slice_drawing is not None:
         iso_drawings[slice_cell] = slice_drawing
-    parts = [iso_l] + [slice_cell] * n + [iso_r]
-    top = gdstk.Cell(block_name(slice_cell, n, iso_l, iso_r))
+    parts = block_parts(slice_cell, n, iso_l, iso_r, extra)
+    top = gdstk.Cell(block_name(slice_cell, n, iso_l, iso_r, extra))
     x = 0
     sleep_boxes = []
     seen = {}
@@ -76,6 +82,7 @@ def _strip_texts(ly: db.Layout, names: set[str]) -> None:
 
 def compose(slice_cell: str, n: int, out_dir: Path, column_rows: int | None = None,
             iso_l: str = "iso_l", iso_r: str = "iso_r", iso_drawings: dict | None = None, slice_drawing=None,
+            extra: tuple = (),
             kit_left: tuple = ("sg13g2_inv_1", "sg13g2_fill_1"),
             kit_right: tuple = ("sg13g2_fill_1", "sg13g2_nand2_1"), kit_rows: bool = True) -> tuple[Path, Path, str]:
     """A block in a row between kit logic cells with flipped kit rows above and below.
@@ -85,7 +92,7 @@ def compose(slice_cell: str, n: int, out_dir: Path, column_rows: int | None = No
     at the column ends. kit_rows=False leaves the rows above and below empty (for a narrowed-cell fault, whose
     right-hand neighbours sit off the site grid). Returns (gds, flattened cdl, top)."""
     spec = cells.get(slice_cell)
-    blk, bw = switch_block(slice_cell, n, iso_l, iso_r, iso_drawings, slice_drawing)
+    blk, bw = switch_block(slice_cell, n, iso_l, iso_r, iso_drawings, slice_drawing, extra)
     name = blk.name + (f"_col{column_rows}" if column_rows else "") + "_in_kit"
     out_dir.mkdir(parents=True, exist_ok=True)
     blk_gds = write_gds(out_dir / f"{blk.name}.gds", blk)
@@ -123,8 +130,7 @@ def compose(slice_cell: str, n: int, out_dir: Path, column_rows: int | None = No
         tag = f"{row}".replace("-", "m")
         vdd = "VDDV" if 1 <= rail <= rows else f"vdd_rail{rail}".replace("-", "m")
         if cname == blk.name:
-            parts = [iso_l] + [slice_cell] * n + [iso_r]
-            for j, p in enumerate(parts):
+            for j, p in enumerate(block_parts(slice_cell, n, iso_l, iso_r, extra)):
                 insts.append((f"r{tag}b{j}", p, {"VDD": "VDD", "VDDV": vdd, "VSS": "VSS", "SLEEP": "SLEEP"}))
         else:
             insts.append((f"r{tag}i{k}", cname, {"VDD": vdd, "VSS": "VSS"}))

@@ -117,33 +117,72 @@ echo "RESULT cap $&c"
 """
 
 
-LEAK_RAMP = 3.0    # ns: the leakage benches leave the preset slowly, so a node left floating (ohc's low Z
-                   # in sleep) is not kicked below ground by the gate edge and measured while it recovers
+def _hold_order(logic: Logic, start: dict, end: dict, z: int) -> list[str]:
+    """An order in which to move the inputs from `start` to `end`, one at a time, with Z = z holding at every
+    intermediate vector (a sleep control goes before the data it then ignores)."""
+    import itertools
+    moving = [i for i in logic.inputs if start[i] != end[i]]
+    for perm in itertools.permutations(moving):
+        cur, ok = dict(start), True
+        for i in perm:
+            cur[i] = end[i]
+            ok &= logic.nxt(cur, z) == z
+        if ok:
+            return list(perm)
+    raise ValueError(f"no input order keeps {logic.output} = {z} on the way to {end}")
 
 
-def _leak_deck(name: str, pex: Path, logic: Logic, corner, vec: dict, z: int) -> str:
-    """Leakage in one stable state, set by the preset phase, averaged once everything has settled."""
+def _leak_deck(name: str, pex: Path, logic: Logic, corner, vec: dict, z: int, ordered: bool = False) -> str:
+    """Leakage in one stable state, from DC operating points: the inputs start at the vector that forces Z = z
+    (one solution) and move to `vec` in one DC step (Newton from that solution) or, `ordered`, one input per
+    step in an order that keeps the state; mid-swing sweep points let the solver restart and land on the other
+    branch. A transient would leave the inner nodes of off stacks and floating holding nodes
+    far from their leakage equilibrium (it takes microseconds). The caller checks Z came out as asked."""
     v = corner.vdd
     nets = bench_nets(logic)
     x = instance(pex, name, "DUT", nets)
+    force = logic.preset(z)
+    order = _hold_order(logic, force, vec, z) if ordered else []
+    m = max(1, len(order))
+    srcs = []
+    for i in logic.inputs:
+        if not ordered:
+            srcs.append(f"B{i} {i.lower()} 0 V={v * force[i]} + {v * (vec[i] - force[i])} * v(s)")
+        elif i in order:
+            k = order.index(i)
+            ramp = f"min(max((v(s) - {k / m:.6f}) * {m}, 0), 1)"
+            srcs.append(f"B{i} {i.lower()} 0 V={v * force[i]} + {v * (vec[i] - force[i])} * {ramp}")
+        else:
+            srcs.append(f"V{i} {i.lower()} 0 {v * force[i]}")
+    srcs = "\n".join(srcs)
     return f"""* {name} leakage in state {vec} Z={z} at {corner.name}
 {header(corner)}
-.option abstol=1e-16 reltol=1e-5
-.param slew=0.1
+.option abstol=1e-16 reltol=1e-6
 {pex.read_text()}
 VVDD vddv 0 {v}
-{_sources(logic, v, z, vec, None, ramp=LEAK_RAMP)}
+VS s 0 0
+{srcs}
 {x}
 .control
-tran 10p 20n
-meas tran il avg i(vvdd) from=15n to=20n
-let p = -il*{v}
+dc vs 0 1 {1 / m:.6f}
+let last = length(v(z)) - 1
+let p = -i(vvdd)[last]*{v}
+let zf = v(z)[last]
 echo "RESULT leak $&p"
-meas tran zf find v(z) at=20n
 echo "RESULT zfinal $&zf"
 .endc
 .end
 """
+
+
+def leakage(name: str, pex: Path, logic: Logic, corner, vec: dict, z: int) -> float:
+    """Leakage power (W) in a stable state; the DC solution is taken only if Z is in that state."""
+    v = corner.vdd
+    for ordered in (False, True):
+        r = run(_leak_deck(name, pex, logic, corner, vec, z, ordered))
+        if (r["zfinal"] < 0.1 * v) if z == 0 else (r["zfinal"] > 0.9 * v):
+            return r["leak"]
+    raise RuntimeError(f"{name}: no DC solution with {logic.output}={z} in state {vec} at {corner.name}")
 
 
 @dataclass
@@ -194,15 +233,11 @@ def characterise(name: str, corner_key: str, jobs: int = 4, progress=lambda m: N
         fa = [ex.submit(do_arc, a) for a in arcs]
         fc = [ex.submit(do_cap, p) for p in logic.inputs]
         states = logic.stable_states()
-        fl = [ex.submit(run, _leak_deck(name, pex, logic, corner, vec, z)) for vec, z in states]
+        fl = [ex.submit(leakage, name, pex, logic, corner, vec, z) for vec, z in states]
         arc_res = [f.result() for f in fa]
         caps = dict(f.result() for f in fc)
         lk = [f.result() for f in fl]
-    leak = []
-    for (vec, z), r in zip(states, lk):
-        if (r["zfinal"] > 0.1 * v) if z == 0 else (r["zfinal"] < 0.9 * v):
-            raise RuntimeError(f"{name}: state {vec} Z={z} did not hold in the leakage bench")
-        leak.append({"state": vec, "z": z, "watts": r["leak"]})
+    leak = [{"state": vec, "z": z, "watts": w} for (vec, z), w in zip(states, lk)]
     res = CharResult(name, corner_key, arc_res, caps, leak, round(time.time() - t0, 1))
     cache.parent.mkdir(parents=True, exist_ok=True)
     tmp = cache.with_name(f".{cache.name}.{os.getpid()}")

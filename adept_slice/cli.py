@@ -77,6 +77,12 @@ def cmd_switch_report(a):
     return 0
 
 
+def cmd_pg_report(a):
+    from .pgcells import report
+    report(ROOT / "reports" / "pg_cells.md", progress, jobs=a.jobs)
+    return 0
+
+
 def cmd_char(a):
     from .char import characterise
     from .liberty import write
@@ -162,6 +168,8 @@ def main(argv=None) -> int:
     p.set_defaults(fn=cmd_pex)
     sub.add_parser("switch-report", help="extracted header simulations; writes reports/switch.md").set_defaults(
         fn=cmd_switch_report)
+    sub.add_parser("pg-report", help="sleep, hold, fault and wake-up benches of ohc, c2ret, acel; "
+                   "reports/pg_cells.md").set_defaults(fn=cmd_pg_report)
     p = sub.add_parser("char", help="characterise on extracted netlists; writes lib/adept_slice_*.lib")
     p.add_argument("cells", nargs="*", default=["all"], metavar="CELL")
     p.add_argument("--corner", choices=("typ", "slow", "fast"))

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import cells
 from .build import build
-from .char import _arc_deck, _leak_deck, cell_pex
+from .char import _arc_deck, cell_pex, leakage
 from .equiv import load_pf
 from .rules import STDCELL, kit_path
 from .signoff import kit_sizes
@@ -72,7 +72,7 @@ def measure(name: str, netlist: Path, logic) -> dict:
         k = f"{SLEW}_{round(load, 5)}"
         d.append(r[f"d_{k}"] * 1e12)
         e.append(r[f"e_{k}"] * 1e15)
-    leaks = [run(_leak_deck(name, netlist, logic, c, vec, z))["leak"] for vec, z in logic.stable_states()]
+    leaks = [leakage(name, netlist, logic, c, vec, z) for vec, z in logic.stable_states()]
     return {"delay": max(d), "energy": sum(e) / len(e), "leak": sum(leaks) / len(leaks) * 1e12}
 
 

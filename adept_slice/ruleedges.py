@@ -78,6 +78,12 @@ def s_act_b(c, v):
     ptie(c, 0, -2000)
 
 
+def s_act_d(c, v):
+    side = 300
+    c.rect("Activ", 0, 0, side, ceil_grid(v / side))
+    ptie(c, 0, -2000)
+
+
 def s_act_c(c, v):
     fet(c, 0, 0, 130, ext=v)
     ptie(c, 0, -2000)
@@ -418,7 +424,7 @@ def s_nw_f(c, v):
 
 
 EDGES = [
-    Edge("Act_b", ("Act.b",), s_act_b), Edge("Act_c", ("Act.c",), s_act_c),
+    Edge("Act_b", ("Act.b",), s_act_b), Edge("Act_d", ("Act.d",), s_act_d, area=True), Edge("Act_c", ("Act.c",), s_act_c),
     Edge("Cnt_a", ("Cnt.a",), s_cnt_a), Edge("Cnt_b", ("Cnt.b",), s_cnt_b), Edge("Cnt_c", ("Cnt.c",), s_cnt_c),
     Edge("Cnt_d", ("Cnt.d",), s_cnt_d), Edge("Cnt_e", ("Cnt.e",), s_cnt_e), Edge("Cnt_f", ("Cnt.f",), s_cnt_f),
     Edge("Gat_a", ("Gat.a",), s_gat_a), Edge("Gat_a1", ("Gat.a1",), s_gat_a1), Edge("Gat_a2", ("Gat.a2",), s_gat_a2),
@@ -446,7 +452,7 @@ def edge_value(e: Edge, inside: bool) -> int:
     if e.key == "grid":
         return OFFGRID if inside else 0
     if e.area:
-        return r.area_nm2(e.key) - (frame().grid * (300 if e.key == "M1_d" else 400 if e.key == "Mn_d" else 500)
+        return r.area_nm2(e.key) - (frame().grid * (300 if e.key in ("M1_d", "Act_d") else 400 if e.key == "Mn_d" else 500)
                                     if inside else 0)
     return r[e.key] - (frame().grid if inside else 0)
 

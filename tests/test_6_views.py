@@ -11,7 +11,7 @@ import pytest
 from adept_slice import cells
 from adept_slice.char import LOADS, SLEWS, _arc_deck, cell_pex
 from adept_slice.equiv import equiv, stimulus
-from adept_slice.liberty import lib_path
+from adept_slice.liberty import condition, lib_path
 from adept_slice.spice import LIB_CORNERS, run
 from adept_slice.verilog import VERILOG
 
@@ -80,10 +80,13 @@ def test_wrong_model_fails_equiv():
     assert not r.ok and r.mismatches
 
 
-def _lib_tables(text, cell, pin, kind):
+def _lib_tables(text, cell, pin, kind, when=""):
+    """The table of a timing group of `cell` for `pin` (and its `when` condition, for state-dependent arcs)."""
     body = text[text.index(f"cell ({cell})"):]
     body = body[:body.index("\n  }\n")]
-    t = body[body.index(f'related_pin : "{pin}"'):]
+    groups = body.split("timing () {")[1:]
+    t = next(g for g in groups if f'related_pin : "{pin}"' in g and f"{kind} (TIMING_7x7)" in g
+             and (f'when : "{when}"' in g if when else "when :" not in g))
     t = t[t.index(f"{kind} (TIMING_7x7)"):]
     v0 = t.index("values")
     vals = t[v0:t.index(");", v0)]
@@ -101,7 +104,7 @@ def test_committed_liberty_agrees_with_fresh_simulation(corner):
         i, j = rnd.randrange(7), rnd.randrange(7)
         res = run(_arc_deck(name, cell_pex(name), logic, arc, LIB_CORNERS[corner], points=[(SLEWS[i], LOADS[j])]))
         kind = "cell_rise" if arc.out_edge == "rise" else "cell_fall"
-        lib_val = _lib_tables(text, name, arc.pin, kind)[i][j]
+        lib_val = _lib_tables(text, name, arc.pin, kind, condition(arc.when))[i][j]
         sim = res[f"d_{SLEWS[i]}_{LOADS[j]}"] * 1e9
         assert abs(sim - lib_val) <= 0.02 * lib_val, (name, corner, arc, i, j, sim, lib_val)
 

@@ -1,0 +1,48 @@
+"""Power-gating interface cells: ohc placed in a switch block, holding and retention through a collapsed
+VDDV at every corner, the keeper-contact fault, c2ret wake-up."""
+import pytest
+
+from adept_slice import block, cells
+from adept_slice.build import build
+from adept_slice.faults import lvs_of
+from adept_slice.pgcells import HOLD_CORNERS, hold, variant_pex, wake_time
+
+
+@pytest.mark.parametrize("slice_cell,n", [("hdr_lv_x1", 1), ("hdr_lv_x2", 3)])
+def test_ohc_in_a_switch_block_between_kit_rows(slice_cell, n):
+    d, w, l = block.check(slice_cell, n, f"ohc_{slice_cell}_n{n}", extra=("ohc",))
+    assert d.ok, d.counts
+    assert w.ok and w.switch_wells >= 1 and w.other_wells >= 2, w
+    assert l.ok, l.detail
+
+
+def test_ohc_in_a_switch_column():
+    d, w, _ = block.check("hdr_lv_x1", 1, "ohc_col4", lvs=False, extra=("ohc",), column_rows=4)
+    assert d.ok, d.counts
+    assert w.ok, w
+
+
+@pytest.mark.parametrize("name", ["ohc", "c2ret"])
+@pytest.mark.parametrize("corner", list(HOLD_CORNERS))
+@pytest.mark.parametrize("v", [0, 1])
+def test_holds_through_ten_microseconds_of_collapsed_vddv(name, corner, v):
+    h = hold(name, corner, v)
+    assert h.held, h
+    assert abs(h.z_end - v * h.vdd) < 0.05 * h.vdd, h          # and is still there after wake-up
+
+
+def test_keeper_contact_removed_is_caught():
+    d, _ = build("ohc", keeper_contact=False)
+    assert not lvs_of(d, cells.get("ohc").cdl, "ohc_nokeeper").ok
+    bad = variant_pex("ohc", "nokeeper", keeper_contact=False)
+    good10, bad10 = hold("ohc", "tt125", 1, sleep_us=10), hold("ohc", "tt125", 1, pex=bad, sleep_us=10)
+    assert good10.held
+    assert bad10.leak_w > 100 * good10.leak_w, (good10, bad10)   # the drooping node turns the inverter on
+    good, lost = hold("ohc", "tt125", 1, sleep_us=100), hold("ohc", "tt125", 1, pex=bad, sleep_us=100)
+    assert good.held and not lost.held, (good, lost)
+
+
+@pytest.mark.parametrize("v", [0, 1])
+def test_c2ret_accepts_inputs_right_after_wake_up(v):
+    w, ref = wake_time("c2ret", "typ", v)
+    assert 0 <= w < 1.0 and 0 < ref < 1.0, (w, ref)

@@ -49,9 +49,9 @@ Input capacitance: P 2.46 fF, M 2.18 fF.
 | state | leakage pW |
 |---|---|
 | P=0 M=0 Z=0 | 87.7 |
-| P=0 M=1 Z=0 | 1796.7 |
+| P=0 M=1 Z=0 | 82.9 |
 | P=0 M=1 Z=1 | 107.3 |
-| P=1 M=0 Z=1 | 2820.5 |
+| P=1 M=0 Z=1 | 59.6 |
 | P=1 M=1 Z=1 | 41.7 |
 
 ![waveform](../../build/acel/waveform.png)

@@ -53,10 +53,10 @@ Input capacitance: A 5.35 fF, B 5.00 fF.
 | state | leakage pW |
 |---|---|
 | A=0 B=0 Z=0 | 102.9 |
-| A=0 B=1 Z=0 | 1500.1 |
+| A=0 B=1 Z=0 | 93.4 |
 | A=0 B=1 Z=1 | 117.8 |
 | A=1 B=0 Z=0 | 94.5 |
-| A=1 B=0 Z=1 | 577.9 |
+| A=1 B=0 Z=1 | 102.2 |
 | A=1 B=1 Z=1 | 54.1 |
 
 ![waveform](../../build/c2/waveform.png)

@@ -70,14 +70,14 @@ Input capacitance: A 5.02 fF, B 5.13 fF, RESET_B 2.46 fF.
 | state | leakage pW |
 |---|---|
 | A=0 B=0 RESET_B=0 Z=0 | 109.8 |
-| A=0 B=0 RESET_B=1 Z=0 | 99.7 |
-| A=0 B=1 RESET_B=0 Z=0 | 1497.0 |
-| A=0 B=1 RESET_B=1 Z=0 | 1501.0 |
-| A=0 B=1 RESET_B=1 Z=1 | 150.1 |
-| A=1 B=0 RESET_B=0 Z=0 | 87.3 |
+| A=0 B=0 RESET_B=1 Z=0 | 102.9 |
+| A=0 B=1 RESET_B=0 Z=0 | 87.1 |
+| A=0 B=1 RESET_B=1 Z=0 | 93.4 |
+| A=0 B=1 RESET_B=1 Z=1 | 150.5 |
+| A=1 B=0 RESET_B=0 Z=0 | 87.2 |
 | A=1 B=0 RESET_B=1 Z=0 | 94.5 |
-| A=1 B=0 RESET_B=1 Z=1 | 610.0 |
-| A=1 B=1 RESET_B=0 Z=0 | 8074.5 |
+| A=1 B=0 RESET_B=1 Z=1 | 134.9 |
+| A=1 B=1 RESET_B=0 Z=0 | 74.2 |
 | A=1 B=1 RESET_B=1 Z=1 | 86.8 |
 
 ![waveform](../../build/c2r/waveform.png)

@@ -74,18 +74,18 @@ Input capacitance: A 5.36 fF, B 4.96 fF, SLEEP_B 1.44 fF.
 
 | state | leakage pW |
 |---|---|
-| A=0 B=0 SLEEP_B=0 Z=0 | 148.5 |
-| A=0 B=0 SLEEP_B=0 Z=1 | 4625.8 |
+| A=0 B=0 SLEEP_B=0 Z=0 | 382.7 |
+| A=0 B=0 SLEEP_B=0 Z=1 | 203.2 |
 | A=0 B=0 SLEEP_B=1 Z=0 | 161.1 |
-| A=0 B=1 SLEEP_B=0 Z=0 | 1832.6 |
+| A=0 B=1 SLEEP_B=0 Z=0 | 373.1 |
 | A=0 B=1 SLEEP_B=0 Z=1 | 191.7 |
-| A=0 B=1 SLEEP_B=1 Z=0 | 1845.2 |
-| A=0 B=1 SLEEP_B=1 Z=1 | 190.6 |
-| A=1 B=0 SLEEP_B=0 Z=0 | 140.0 |
-| A=1 B=0 SLEEP_B=0 Z=1 | 754.4 |
+| A=0 B=1 SLEEP_B=1 Z=0 | 151.5 |
+| A=0 B=1 SLEEP_B=1 Z=1 | 190.5 |
+| A=1 B=0 SLEEP_B=0 Z=0 | 374.2 |
+| A=1 B=0 SLEEP_B=0 Z=1 | 176.1 |
 | A=1 B=0 SLEEP_B=1 Z=0 | 152.7 |
-| A=1 B=0 SLEEP_B=1 Z=1 | 753.2 |
-| A=1 B=1 SLEEP_B=0 Z=1 | 127.7 |
+| A=1 B=0 SLEEP_B=1 Z=1 | 174.9 |
+| A=1 B=1 SLEEP_B=0 Z=1 | 127.9 |
 | A=1 B=1 SLEEP_B=1 Z=1 | 126.8 |
 
 ![waveform](../../build/c2ret/waveform.png)
