@@ -32,6 +32,7 @@ adept-slice equiv CELL…|all            # extracted ngspice run against the Ver
 adept-slice switch-report              # header slices: Ron, Ioff, Cg at 4 corners, lv L sweep → reports/switch.md
 adept-slice topology                   # C-element topology by measurement → reports/c_topology.md
 adept-slice kit-compare                # our cells against kit-cell equivalents → reports/kit_compare.md
+adept-slice pg-report                  # ohc, c2ret: hold through a collapsed VDDV, faults, wake-up → reports/pg_cells.md
 adept-slice signoff [CELL…|all]        # all checks + LEF + Liberty + equiv → reports/signoff.md; exits 1 on a failure
 ```
 `-j N` sets how many cells or simulations run in parallel (default: all cores). A full `make` on 8 cores takes
@@ -47,7 +48,13 @@ about 10 minutes the first time (characterisation dominates) and under two minut
 | `hdr_lv_x1/x2/x4` | header slices, `sg13_lv_pmos` L = 0.2 µm (from the sweep in `reports/switch.md`); lone row |
 | `hdr_hv_x1/x2/x4` | header slices, `sg13_hv_pmos`; placed as a row pair (with the mirrored slice in the flipped row above) |
 | `iso_l`, `iso_r` | isolators that close a switch block; their width is the NWell budget NW_b1 + both well overhangs |
+| `ohc` | output-holding cell, always-on (PMOS bodies on true VDD): Z follows A while `SLEEP_B` = 1, kept while 0; placed inside a switch block (lv slices), after the slices |
+| `c2ret` | retention C-element: `c2` core on VDDV fed back from the retained Z, `ohc` stage on VDD; carries its own isolation, abuts kit cells |
 | `tiehi`, `tielo`, `tap`, `fill1/2/4` | ties, well tie, fillers |
+
+Sleep sequence for `ohc` and `c2ret`: `SLEEP_B` low before the switch opens, high again after VDDV is back
+(`reports/pg_cells.md` measures the wake-up time). State-dependent arcs (`ohc` and `c2ret` asleep) are Liberty
+timing groups with `when`/`sdf_cond` and `if (…)` paths in the Verilog specify blocks.
 
 ## Proof, and what it rests on
 
@@ -59,6 +66,8 @@ about 10 minutes the first time (characterisation dominates) and under two minut
   (fill, tap, isolators) gives no circuit to compare, so those cells are compared as the only link between two
   device cells (`tielo|CELL|tielo`); an open or short in them changes that netlist (tests show both).
 - Characterisation, `equiv` and the reports simulate Magic RC-extracted netlists with the kit's PSP models.
+  Leakage per state is a DC operating point reached from the vector that forces the state (a transient leaves
+  stack and holding nodes far from their equilibrium for microseconds).
 
 ## Frame
 
