@@ -32,6 +32,7 @@ reports: setup
 	$(BIN)/adept-slice topology
 	$(BIN)/adept-slice kit-compare
 	$(BIN)/adept-slice -j $(JOBS) pg-report
+	$(BIN)/adept-slice -j $(JOBS) arbitration-report
 	$(BIN)/adept-slice -j $(JOBS) views all
 
 test: setup

@@ -94,7 +94,12 @@ CL z 0 'cload*1e-12'
 def _cap_deck(name: str, pex: Path, logic: Logic, pin: str, corner) -> str | None:
     hv = logic.hold_vector(pin)
     if hv is None:
-        return None
+        # no state in which the pin toggles alone without moving the output (a buffer): the rising input's
+        # charge with the output switching (gate and Miller charge together)
+        before = logic.preset(0)
+        if before[pin] != 0 or logic.nxt(dict(before, **{pin: 1}), 0) == 0:
+            return None
+        hv = before, 0
     before, z = hv
     v = corner.vdd
     nets = bench_nets(logic)

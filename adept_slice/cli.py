@@ -83,6 +83,12 @@ def cmd_pg_report(a):
     return 0
 
 
+def cmd_arbitration_report(a):
+    from .arbitration import report
+    report(ROOT / "reports" / "arbitration.md", progress, jobs=a.jobs)
+    return 0
+
+
 def cmd_char(a):
     from .char import characterise
     from .liberty import write
@@ -170,6 +176,8 @@ def main(argv=None) -> int:
         fn=cmd_switch_report)
     sub.add_parser("pg-report", help="sleep, hold, fault and wake-up benches of ohc, c2ret, acel; "
                    "reports/pg_cells.md").set_defaults(fn=cmd_pg_report)
+    sub.add_parser("arbitration-report", help="matched delays against FO4 and the kit's delay gates; "
+                   "reports/arbitration.md").set_defaults(fn=cmd_arbitration_report)
     p = sub.add_parser("char", help="characterise on extracted netlists; writes lib/adept_slice_*.lib")
     p.add_argument("cells", nargs="*", default=["all"], metavar="CELL")
     p.add_argument("--corner", choices=("typ", "slow", "fast"))

@@ -153,3 +153,10 @@ def retention_c(inputs: tuple[str, ...], awake: str = "SLEEP_B") -> Logic:
                     + [" ".join("H" if b == "1" else "L" for b in bits) + " L : - : N"
                        for bits in itertools.product("01", repeat=n) if "0" in bits])
     return Logic(allin, "Z", nxt, lib, rows, prefer=((awake, 1),), conditional=True)
+
+
+def buffer(data: str = "A", window: float = 12.0) -> Logic:
+    """A non-inverting, non-holding cell: Z = data. window: ns the arc benches wait (a stack into a large
+    load is slow)."""
+    return Logic((data,), "Z", lambda v, z: v[data], "H : - : H, L : - : L", ["1 : ? : 1;", "0 : ? : 0;"],
+                 window=window)

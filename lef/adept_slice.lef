@@ -325,6 +325,234 @@ MACRO acel
   END
 END acel
 
+MACRO dly_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dly_1 0 0 ;
+  SIZE 2.88 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.395 1.605 1.015 1.895 ;
+    END
+  END A
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.12 1.605 2.74 1.895 ;
+    END
+  END Z
+  PIN VDDV
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 2.88 4 ;
+    END
+  END VDDV
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 2.88 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.32 0.22 0.58 0.865 ;
+      RECT 1.605 0.22 1.865 0.865 ;
+      RECT 1.015 0.515 1.275 1.67 ;
+      RECT 2.3 0.515 2.56 3.175 ;
+      RECT 0.575 1.575 0.835 1.925 ;
+      RECT 1.86 1.575 2.12 1.67 ;
+      RECT 1.015 1.67 2.12 1.83 ;
+      RECT 1.015 1.83 1.275 3.175 ;
+      RECT 1.86 1.83 2.12 1.925 ;
+      RECT 0.32 2.825 0.58 3.56 ;
+      RECT 1.605 2.825 1.865 3.56 ;
+  END
+END dly_1
+
+MACRO dly_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dly_2 0 0 ;
+  SIZE 3.84 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.365 1.605 0.985 1.895 ;
+    END
+  END A
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 3.11 1.605 3.73 1.895 ;
+    END
+  END Z
+  PIN VDDV
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 3.84 4 ;
+    END
+  END VDDV
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 3.84 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.29 0.22 0.55 0.865 ;
+      RECT 2.595 0.22 2.855 0.865 ;
+      RECT 1.495 0.515 1.755 1.67 ;
+      RECT 3.29 0.515 3.55 3.175 ;
+      RECT 0.545 1.575 0.805 1.925 ;
+      RECT 2.34 1.575 2.6 1.67 ;
+      RECT 1.495 1.67 2.6 1.83 ;
+      RECT 1.495 1.83 1.755 3.175 ;
+      RECT 2.34 1.83 2.6 1.925 ;
+      RECT 0.8 2.825 1.06 3.56 ;
+      RECT 2.085 2.825 2.345 3.56 ;
+  END
+END dly_2
+
+MACRO dly_3
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dly_3 0 0 ;
+  SIZE 5.76 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.305 1.605 0.925 1.895 ;
+    END
+  END A
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 5.035 1.605 5.655 1.895 ;
+    END
+  END Z
+  PIN VDDV
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 5.76 4 ;
+    END
+  END VDDV
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 5.76 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.23 0.22 0.49 0.865 ;
+      RECT 4.575 0.22 4.835 0.865 ;
+      RECT 2.455 0.515 2.715 1.67 ;
+      RECT 5.27 0.515 5.53 3.175 ;
+      RECT 0.485 1.575 0.745 1.925 ;
+      RECT 3.3 1.575 3.56 1.67 ;
+      RECT 2.455 1.67 3.56 1.83 ;
+      RECT 2.455 1.83 2.715 3.175 ;
+      RECT 3.3 1.83 3.56 1.925 ;
+      RECT 1.76 2.825 2.02 3.56 ;
+      RECT 3.045 2.825 3.305 3.56 ;
+  END
+END dly_3
+
+MACRO dly_4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dly_4 0 0 ;
+  SIZE 7.68 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.245 1.605 0.865 1.895 ;
+    END
+  END A
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 6.955 1.605 7.575 1.895 ;
+    END
+  END Z
+  PIN VDDV
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 7.68 4 ;
+    END
+  END VDDV
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 7.68 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.17 0.22 0.43 0.865 ;
+      RECT 6.555 0.22 6.815 0.865 ;
+      RECT 3.415 0.515 3.675 1.67 ;
+      RECT 7.25 0.515 7.51 3.175 ;
+      RECT 0.425 1.575 0.685 1.925 ;
+      RECT 4.26 1.575 4.52 1.67 ;
+      RECT 3.415 1.67 4.52 1.83 ;
+      RECT 3.415 1.83 3.675 3.175 ;
+      RECT 4.26 1.83 4.52 1.925 ;
+      RECT 2.72 2.825 2.98 3.56 ;
+      RECT 4.005 2.825 4.265 3.56 ;
+  END
+END dly_4
+
 MACRO fill1
   CLASS CORE SPACER ;
   ORIGIN 0 0 ;

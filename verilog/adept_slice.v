@@ -105,6 +105,86 @@ module acel (P, M, Z);
   endspecify
 endmodule
 
+// dly_1: asymmetric delay, 2 stages, stack of 1: Z = A (rise slow, fall fast)
+primitive dly_1_udp (z, a);
+  output z;
+  reg z;
+  input a;
+  table
+    1 : ? : 1;
+    0 : ? : 0;
+  endtable
+endprimitive
+
+module dly_1 (A, Z);
+  input A;
+  output Z;
+  dly_1_udp u0 (Z, A);
+  specify
+    (A +=> Z) = (0.1472, 0.1417);
+  endspecify
+endmodule
+
+// dly_2: asymmetric delay, 2 stages, stack of 2: Z = A (rise slow, fall fast)
+primitive dly_2_udp (z, a);
+  output z;
+  reg z;
+  input a;
+  table
+    1 : ? : 1;
+    0 : ? : 0;
+  endtable
+endprimitive
+
+module dly_2 (A, Z);
+  input A;
+  output Z;
+  dly_2_udp u0 (Z, A);
+  specify
+    (A +=> Z) = (0.2745, 0.1505);
+  endspecify
+endmodule
+
+// dly_3: asymmetric delay, 2 stages, stack of 4: Z = A (rise slow, fall fast)
+primitive dly_3_udp (z, a);
+  output z;
+  reg z;
+  input a;
+  table
+    1 : ? : 1;
+    0 : ? : 0;
+  endtable
+endprimitive
+
+module dly_3 (A, Z);
+  input A;
+  output Z;
+  dly_3_udp u0 (Z, A);
+  specify
+    (A +=> Z) = (0.5823, 0.1723);
+  endspecify
+endmodule
+
+// dly_4: asymmetric delay, 2 stages, stack of 6: Z = A (rise slow, fall fast)
+primitive dly_4_udp (z, a);
+  output z;
+  reg z;
+  input a;
+  table
+    1 : ? : 1;
+    0 : ? : 0;
+  endtable
+endprimitive
+
+module dly_4 (A, Z);
+  input A;
+  output Z;
+  dly_4_udp u0 (Z, A);
+  specify
+    (A +=> Z) = (0.9679, 0.1914);
+  endspecify
+endmodule
+
 // fill1: filler
 module fill1 ();
 endmodule
