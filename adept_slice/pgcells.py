@@ -72,9 +72,11 @@ def _drivers(name: str, v: int, V: float, a_change: float | None = None) -> tupl
 
 
 def hold_deck(name: str, pex: Path, corner, v: int, sleep_us: float = SLEEP_US, vddv_ramp: float = RAMP,
-              wake_after: float = 50.0, input_after: float | None = None) -> str:
+              wake_after: float = 50.0, input_after: float | None = None, switch: Path | None = None) -> str:
     """wake_after: ns from VDDV reaching 90 % to the control's rise. input_after (c2ret): A changes that long
-    after VDDV reaches 90 % (with the control already up), and the delay to Z is measured."""
+    after VDDV reaches 90 % (with the control already up), and the delay to Z is measured. switch: an
+    extracted header slice supplies VDDV instead of the ramp (SLEEP high over the same interval), so VDDV
+    sinks only as far as the leakage of what hangs on it takes it."""
     V = corner.vdd
     t_up = T_COLLAPSE + RAMP + sleep_us * 1000.0
     t90 = t_up + 0.9 * vddv_ramp
@@ -90,13 +92,21 @@ def hold_deck(name: str, pex: Path, corner, v: int, sleep_us: float = SLEEP_US, 
     nets.update({"Z": "z", "VDD": "vdd", "VDDV": "vddv", "VSS": "0", "SLEEP_B": "sb"})
     loads = "\n".join(f"XL{k} y{k} z vload 0 sg13g2_inv_1" for k in range(4))
     sleep0, sleep1 = T_COLLAPSE + RAMP + 1000.0, t_up - 10.0
+    if switch is None:
+        vddv_supply = f"VVDDV vddv 0 pwl(0 {V} {T_COLLAPSE}n {V} {T_COLLAPSE + RAMP}n 0 {t_up}n 0 {t_up + vddv_ramp}n {V})"
+    else:
+        sw = "hdr_lv_x1"
+        vddv_supply = (f"{switch.read_text()}\nVSLEEP sleep 0 pwl(0 0 {T_COLLAPSE}n 0 {T_COLLAPSE + 0.1}n {V} "
+                       f"{t_up}n {V} {t_up + 0.1}n 0)\n"
+                       + instance(switch, sw, "SW", {"VDD": "vdd", "VDDV": "vddv", "VSS": "0", "SLEEP": "sleep"}))
+        probe += f"\nmeas tran vvlow find v(vddv) at={t_up - 10:.4f}n\necho \"RESULT vddv_end $&vvlow\""
     return f"""* {name} holds {v} through {sleep_us} us of sleep at {corner.name}
 {header(corner)}
 .include {kit_path(*STDCELL, 'spice', 'sg13g2_stdcell.spice')}
 {pex.read_text()}
 VVDD vdd 0 {V}
 VLOAD vload 0 {V}
-VVDDV vddv 0 pwl(0 {V} {T_COLLAPSE}n {V} {T_COLLAPSE + RAMP}n 0 {t_up}n 0 {t_up + vddv_ramp}n {V})
+{vddv_supply}
 VSB sb 0 pwl(0 {V} {T_SLEEP}n {V} {T_SLEEP + 0.1}n 0 {t_wake - 0.05:.4f}n 0 {t_wake + 0.05:.4f}n {V})
 {chr(10).join(drivers)}
 {instance(pex, name, 'DUT', nets)}
@@ -284,6 +294,12 @@ def report(out: Path, progress=print, jobs: int = 4) -> Path:
 
     progress("pg-report: sleep benches (ohc, c2ret) at 4 corners")
     holds = par(hold, [(n, c, v) for n in ("ohc", "c2ret") for c in HOLD_CORNERS for v in (1, 0)])
+    progress("pg-report: sleep through an extracted header (hdr_lv_x1) instead of the ramp")
+    from .switchreport import slice_pex
+    sw = slice_pex("hdr_lv_x1")[0]
+    switched = par(lambda n, c, v: (n, c, v, run(hold_deck(n, cell_pex(n), HOLD_CORNERS[c], v, switch=sw),
+                                                 timeout=1200)),
+                   [(n, c, v) for n in ("ohc", "c2ret") for c in ("typ", "tt125") for v in (1, 0)])
     progress("pg-report: ohc delays, output-stage comparison")
     dl = ohc_delays()
     stage = output_stage_check()
@@ -337,6 +353,15 @@ def report(out: Path, progress=print, jobs: int = 4) -> Path:
     for h in holds:
         L.append(f"| {h.cell} | {h.corner} | {h.value} | {h.z_min:.3f} … {h.z_max:.3f} | "
                  f"{'yes' if h.held else '**no**'} | {h.leak_w * 1e12:.1f} |")
+    L += ["", "Through the switch: VDDV from an extracted hdr_lv_x1 turned off for the same 10 µs, with only the cell "
+          "and its input drivers on VDDV, so VDDV sinks only as far as their leakage against the switch's takes it "
+          "(the ramp above is the harder case: a full collapse).", "",
+          "| cell | corner | Z | VDDV at the end of sleep V | Z range V | held |", "|---|---|---|---|---|---|"]
+    for n, c, v, r in switched:
+        V = HOLD_CORNERS[c].vdd
+        ok = r["zmin"] > 0.9 * V if v else r["zmax"] < 0.1 * V
+        L.append(f"| {n} | {c} | {v} | {r['vddv_end']:.2f} | {r['zmin']:.3f} … {r['zmax']:.3f} | "
+                 f"{'yes' if ok else '**no**'} |")
     L += ["", "## Fault: the keeper's only contact removed (ohc, tt 125 °C)", "",
           f"LVS of the faulted cell against ohc.cdl: {'match (**not caught**)' if lvs_fault.ok else 'mismatch (caught)'}.", "",
           "| cell | sleep µs | Z range V | held | sleep leakage pW |", "|---|---|---|---|---|"]

@@ -44,6 +44,19 @@ Delay and 20–80 % transition driving four kit inverters, and driving their Lib
 | c2ret | tt125 | 1 | 1.189 … 1.201 | yes | 2995.2 |
 | c2ret | tt125 | 0 | -0.001 … 0.009 | yes | 4303.0 |
 
+Through the switch: VDDV from an extracted hdr_lv_x1 turned off for the same 10 µs, with only the cell and its input drivers on VDDV, so VDDV sinks only as far as their leakage against the switch's takes it (the ramp above is the harder case: a full collapse).
+
+| cell | corner | Z | VDDV at the end of sleep V | Z range V | held |
+|---|---|---|---|---|---|
+| ohc | typ | 1 | 1.19 | 1.199 … 1.201 | yes |
+| ohc | typ | 0 | 1.16 | -0.001 … 0.001 | yes |
+| ohc | tt125 | 1 | 1.13 | 1.199 … 1.202 | yes |
+| ohc | tt125 | 0 | 1.13 | -0.001 … 0.001 | yes |
+| c2ret | typ | 1 | 1.16 | 1.185 … 1.202 | yes |
+| c2ret | typ | 0 | 1.16 | -0.001 … 0.003 | yes |
+| c2ret | tt125 | 1 | 0.57 | 1.185 … 1.215 | yes |
+| c2ret | tt125 | 0 | 0.32 | -0.002 … 0.019 | yes |
+
 ## Fault: the keeper's only contact removed (ohc, tt 125 °C)
 
 LVS of the faulted cell against ohc.cdl: mismatch (caught).
