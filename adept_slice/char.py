@@ -14,12 +14,13 @@ from pathlib import Path
 from . import cells
 from .build import build, cell_dir
 from .pex import extract, instance
-from .spice import LIB_CORNERS, bench_nets, header, run
+from .spice import LIB_CORNERS, bench_nets, header, out_net, run
 from .timing import Arc, Logic
 
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)    # ns, 20-80 %
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)          # pF
-T_SETUP = 2.0      # ns: the vector before the edge is applied at 0.2 ns and settles by then
+T_SETUP = 2.0      # ns: the vector before the edge is applied at T_PRESET and settles by then (Logic.setup
+                   # overrides it for a cell whose state is reached through a slow output transition)
 
 
 def logic_of(name: str) -> Logic:
@@ -37,17 +38,40 @@ def cell_pex(name: str) -> Path:
 T_PRESET = 0.5     # ns: inputs at a vector forcing the wanted output until then, so the state is set, not guessed
 
 
+def _preset_times(logic: Logic, force: dict, before: dict, z: int) -> dict:
+    """When each input leaves the forcing vector for its `before` value: all at T_PRESET when every order keeps
+    the state; otherwise one at a time, 0.3 ns apart, in an order that keeps it (a mutex's two requests)."""
+    import itertools
+    moving = [i for i in logic.inputs if force[i] != before[i]]
+
+    def keeps(perm):
+        cur = dict(force)
+        for i in perm:
+            cur[i] = before[i]
+            if logic.nxt(cur, z) != z:
+                return False
+        return True
+    perms = list(itertools.permutations(moving))
+    if all(keeps(p) for p in perms):
+        return {}
+    order = _hold_order(logic, force, before, z)
+    return {i: T_PRESET + 0.3 * k for k, i in enumerate(order)}
+
+
 def _sources(logic: Logic, vdd: float, z: int, before: dict, pin: str | None, ramp: float = 0.02) -> str:
     """Each input: at the vector forcing z (sets the state) until T_PRESET, then its `before` value; `pin` then
     ramps at T_SETUP with 20-80 % time = the `slew` parameter. `ramp` (ns): the step after the preset."""
     lines = []
     force = logic.preset(z)
+    at = _preset_times(logic, force, before, z)
     for i in logic.inputs:
         v0 = vdd * before[i]
-        pts = f"0 {vdd * force[i]} {T_PRESET}n {vdd * force[i]} {T_PRESET + ramp}n {v0}"
+        t = at.get(i, T_PRESET)
+        pts = f"0 {vdd * force[i]} {t:g}n {vdd * force[i]} {t + ramp:g}n {v0}"
         if i == pin:
             v1 = vdd - v0
-            pts += f" {T_SETUP}n {v0} '{T_SETUP}n+slew*1e-9/0.6' {v1}"
+            ts = logic.setup or T_SETUP
+            pts += f" {ts}n {v0} '{ts}n+slew*1e-9/0.6' {v1}"
         lines.append(f"V{i} {i.lower()} 0 pwl({pts})")
     return "\n".join(lines)
 
@@ -55,35 +79,37 @@ def _sources(logic: Logic, vdd: float, z: int, before: dict, pin: str | None, ra
 def _arc_deck(name: str, pex: Path, logic: Logic, arc: Arc, corner, points=None, prelude: str = "") -> str:
     """The bench of one arc over `points` (slew ns, load pF), by default the whole 7x7 table."""
     v = corner.vdd
-    z0 = 0 if arc.out_edge == "rise" else 1
+    z0 = arc.z
     nets = bench_nets(logic)
     x = instance(pex, name, "DUT", nets)
     trig = "rise" if arc.edge == "rise" else "fall"
     targ = arc.out_edge
+    o = out_net(logic, arc.out)
+    ts = logic.setup or T_SETUP
     loops = []
     for s, c in (points or [(s, c) for s in SLEWS for c in LOADS]):
         key = f"{s}_{c}"
         loops.append(f"""alterparam slew={s}
 alterparam cload={c}
 reset
-tran 5p {T_SETUP + logic.window}n 0 20p
-meas tran d trig v({arc.pin.lower()}) val={v / 2} td={T_SETUP}n {trig}=1 targ v(z) val={v / 2} td={T_SETUP}n {targ}=1
-meas tran t1 when v(z)={0.2 * v if targ == 'rise' else 0.8 * v} td={T_SETUP}n {targ}=1
-meas tran t2 when v(z)={0.8 * v if targ == 'rise' else 0.2 * v} td={T_SETUP}n {targ}=1
-meas tran q integ i(vvdd) from={T_SETUP}n to={T_SETUP + logic.window}n
+tran 5p {ts + logic.window}n 0 20p
+meas tran d trig v({arc.pin.lower()}) val={v / 2} td={ts}n {trig}=1 targ v({o}) val={v / 2} td={ts}n {targ}=1
+meas tran t1 when v({o})={0.2 * v if targ == 'rise' else 0.8 * v} td={ts}n {targ}=1
+meas tran t2 when v({o})={0.8 * v if targ == 'rise' else 0.2 * v} td={ts}n {targ}=1
+meas tran q integ i(vvdd) from={ts}n to={ts + logic.window}n
 let tr = t2 - t1
 let e = -q*{v}
 echo "RESULT d_{key} $&d"
 echo "RESULT t_{key} $&tr"
 echo "RESULT e_{key} $&e\"""")
-    return f"""* {name} arc {arc.pin} {arc.edge} -> Z {arc.out_edge} at {corner.name}
+    return f"""* {name} arc {arc.pin} {arc.edge} -> {arc.out} {arc.out_edge} at {corner.name}
 {header(corner)}
 .param slew=0.1 cload=0.01
 {prelude}{pex.read_text()}
 VVDD vddv 0 {v}
 {_sources(logic, v, z0, arc.before, arc.pin)}
 {x}
-CL z 0 'cload*1e-12'
+CL {o} 0 'cload*1e-12'
 .control
 {chr(10).join(loops)}
 .endc
@@ -102,6 +128,7 @@ def _cap_deck(name: str, pex: Path, logic: Logic, pin: str, corner) -> str | Non
         hv = before, 0
     before, z = hv
     v = corner.vdd
+    ts = logic.setup or T_SETUP
     nets = bench_nets(logic)
     x = instance(pex, name, "DUT", nets)
     return f"""* {name} input capacitance of {pin} at {corner.name}
@@ -113,8 +140,8 @@ VVDD vddv 0 {v}
 {x}
 CL z 0 1f
 .control
-tran 2p {T_SETUP + 2}n
-meas tran q integ i(v{pin.lower()}) from={T_SETUP}n to={T_SETUP + 1.5}n
+tran 2p {ts + 2}n
+meas tran q integ i(v{pin.lower()}) from={ts}n to={ts + 1.5}n
 let c = -q/{v}*1e12
 echo "RESULT cap $&c"
 .endc
@@ -160,6 +187,8 @@ def _leak_deck(name: str, pex: Path, logic: Logic, corner, vec: dict, z: int, or
         else:
             srcs.append(f"V{i} {i.lower()} 0 {v * force[i]}")
     srcs = "\n".join(srcs)
+    aux = "".join(f"\nlet a_{a.name.lower()} = v({a.name.lower()})[last]\necho \"RESULT {a.name} $&a_{a.name.lower()}\""
+                  for a in logic.aux)
     return f"""* {name} leakage in state {vec} Z={z} at {corner.name}
 {header(corner)}
 .option abstol=1e-16 reltol=1e-6
@@ -174,7 +203,7 @@ let last = length(v(z)) - 1
 let p = -i(vvdd)[last]*{v}
 let zf = v(z)[last]
 echo "RESULT leak $&p"
-echo "RESULT zfinal $&zf"
+echo "RESULT zfinal $&zf"{aux}
 .endc
 .end
 """
@@ -185,7 +214,8 @@ def leakage(name: str, pex: Path, logic: Logic, corner, vec: dict, z: int) -> fl
     v = corner.vdd
     for ordered in (False, True):
         r = run(_leak_deck(name, pex, logic, corner, vec, z, ordered))
-        if (r["zfinal"] < 0.1 * v) if z == 0 else (r["zfinal"] > 0.9 * v):
+        want = {"zfinal": z, **{a.name: a.fn(vec, z) for a in logic.aux}}
+        if all((r[k] < 0.1 * v) if w == 0 else (r[k] > 0.9 * v) for k, w in want.items()):
             return r["leak"]
     raise RuntimeError(f"{name}: no DC solution with {logic.output}={z} in state {vec} at {corner.name}")
 
@@ -226,8 +256,9 @@ def characterise(name: str, corner_key: str, jobs: int = 4, progress=lambda m: N
         energy = grid("e")
         if arc.out_edge == "rise":      # the load's charge came from the supply: not internal energy
             energy = [[e - c * v * v for e, c in zip(row, LOADS)] for row in energy]
-        progress(f"char {name} {corner_key}: {arc.pin} {arc.edge} -> Z {arc.out_edge} done")
-        return {"pin": arc.pin, "edge": arc.edge, "out_edge": arc.out_edge, "sense": arc.sense, "when": arc.when,
+        progress(f"char {name} {corner_key}: {arc.pin} {arc.edge} -> {arc.out} {arc.out_edge} done")
+        return {"pin": arc.pin, "edge": arc.edge, "out": arc.out, "out_edge": arc.out_edge, "sense": arc.sense,
+                "when": arc.when,
                 "delay": grid("d"), "trans": grid("t"), "energy": energy}
 
     def do_cap(pin):

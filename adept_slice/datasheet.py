@@ -90,18 +90,22 @@ def write_datasheet(name: str, jobs: int = 4) -> Path:
     logic = spec.logic
     if logic is not None:
         r = characterise(name, "typ", jobs=jobs)
-        L += ["", "## Function", "", "| " + " | ".join(logic.inputs) + " | Z now | Z next |",
-              "|" + "---|" * (len(logic.inputs) + 2)]
+        o = logic.output
+        L += ["", "## Function", "", "| " + " | ".join(logic.inputs) + f" | {o} now | {o} next |"
+              + "".join(f" {a.name} next |" for a in logic.aux),
+              "|" + "---|" * (len(logic.inputs) + 2 + len(logic.aux))]
         for bits in itertools.product((0, 1), repeat=len(logic.inputs)):
             v = dict(zip(logic.inputs, bits))
             for z in (0, 1):
-                L.append("| " + " | ".join(map(str, bits)) + f" | {z} | {logic.nxt(v, z)} |")
+                n = logic.nxt(v, z)
+                L.append("| " + " | ".join(map(str, bits)) + f" | {z} | {n} |"
+                         + "".join(f" {a.fn(v, n)} |" for a in logic.aux))
         L += ["", "## Typical corner (1.20 V, 25 °C, extracted)", "",
               "Input capacitance: " + ", ".join(f"{p} {c * 1000:.2f} fF" for p, c in r.caps.items()) + ".", "",
               "| arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |", "|---|---|---|---|---|---|"]
         for a in r.arcs:
             for s, c in POINTS:
-                L.append(f"| {a['pin']} {a['edge']} → Z {a['out_edge']}{' when ' + condition(a.get('when')) if a.get('when') else ''} | {s} | {c} | "
+                L.append(f"| {a['pin']} {a['edge']} → {a.get('out', logic.output)} {a['out_edge']}{' when ' + condition(a.get('when')) if a.get('when') else ''} | {s} | {c} | "
                          f"{interp(a['delay'], s, c) * 1000:.0f} | {interp(a['trans'], s, c) * 1000:.0f} | "
                          f"{interp(a['energy'], s, c) * 1000:.2f} |")
         L += ["", "| state | leakage pW |", "|---|---|"]

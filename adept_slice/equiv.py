@@ -16,7 +16,7 @@ from .build import cell_dir
 from .char import cell_pex
 from .pex import instance
 from .rules import STDCELL, kit_path
-from .spice import LIB_CORNERS, bench_nets, header, run
+from .spice import LIB_CORNERS, bench_nets, header, out_net, run
 from .timing import Logic
 
 PERIOD = 3.0         # ns per input change
@@ -99,8 +99,9 @@ class EquivResult:
     detail: str = ""
 
 
-def _spice(name: str, logic: Logic, seq: list[dict], corner, pex: Path | None = None
+def _spice(name: str, logic: Logic, seq: list[dict], corner, pex: Path | None = None, out: str | None = None
            ) -> tuple[list[int], list[tuple[int, float]]]:
+    """Samples and delays of output `out` (default: the main one); every output carries the kit load."""
     pex = pex or cell_pex(name)
     v = corner.vdd
     ramp = SLEW / 0.6
@@ -113,16 +114,18 @@ def _spice(name: str, logic: Logic, seq: list[dict], corner, pex: Path | None = 
                 pts.append(f"{t:.4f}n {v * seq[k - 1][i]} {t + ramp:.4f}n {v * seq[k][i]}")
         srcs.append(f"V{i} {i.lower()} 0 pwl({' '.join(pts)})")
     nets = bench_nets(logic)
-    loads = "\n".join(f"XL{k} y{k} z vddv 0 sg13g2_inv_1" for k in range(FANOUT))
+    o = out_net(logic, out or logic.output)
+    loads = "\n".join(f"XL{k}{n} y{k}{n} {n} vddv 0 sg13g2_inv_1"
+                       for n in [out_net(logic, q) for q in logic.outputs] for k in range(FANOUT))
     tend = len(seq) * PERIOD
-    samples = "\n".join(f"meas tran s{k} find v(z) at={(k + 1) * PERIOD - 0.2:.4f}n\necho \"RESULT s{k} $&s{k}\""
+    samples = "\n".join(f"meas tran s{k} find v({o}) at={(k + 1) * PERIOD - 0.2:.4f}n\necho \"RESULT s{k} $&s{k}\""
                         for k in range(len(seq)))
     delays = []
     for k in range(1, len(seq)):
         pin = next(i for i in logic.inputs if seq[k][i] != seq[k - 1][i])
         e = "rise" if seq[k][pin] else "fall"
         t0 = k * PERIOD - 0.05
-        delays.append(f"meas tran dz{k} when v(z)={v / 2} td={t0:.4f}n cross=1\n"
+        delays.append(f"meas tran dz{k} when v({o})={v / 2} td={t0:.4f}n cross=1\n"
                       f"meas tran di{k} when v({pin.lower()})={v / 2} td={t0:.4f}n {e}=1\n"
                       f"let dd{k} = dz{k} - di{k}\necho \"RESULT d{k} $&dd{k}\"")
     deck = f"""* equiv {name}
@@ -159,18 +162,20 @@ def _run_tolerant(deck: str) -> dict:
     return out
 
 
-def _verilog(name: str, logic: Logic, seq: list[dict], model: str) -> tuple[list[int], list[tuple[int, float]]]:
+def _verilog(name: str, logic: Logic, seq: list[dict], model: str, out: str | None = None
+             ) -> tuple[list[int], list[tuple[int, float]]]:
     ins = logic.inputs
+    o = out or logic.output
     lines = ["`timescale 1ns/1ps", "module tb;"]
-    lines += [f"  reg {i};" for i in ins] + ["  wire Z;", "  real tchg;",
-              f"  {name} dut (" + ", ".join(f".{p}({p})" for p in list(ins) + ["Z"]) + ");",
-              "  always @(Z) $display(\"E %0d %b\", $realtime * 1000, Z);", "  initial begin"]
+    lines += [f"  reg {i};" for i in ins] + [f"  wire {q};" for q in logic.outputs] + ["  real tchg;",
+              f"  {name} dut (" + ", ".join(f".{p}({p})" for p in list(ins) + list(logic.outputs)) + ");",
+              f"  always @({o}) $display(\"E %0d %b\", $realtime * 1000, {o});", "  initial begin"]
     ramp_mid = SLEW / 0.6 / 2
     for k, vec in enumerate(seq):
         t = k * PERIOD + (ramp_mid if k else 0)
         lines.append(f"    #({t:.4f} - $realtime);" if k else "")
         lines.append("    " + " ".join(f"{i} = 1'b{vec[i]};" for i in ins))
-        lines.append(f"    #({(k + 1) * PERIOD - 0.2 - t:.4f}); $display(\"S {k} %b\", Z);")
+        lines.append(f"    #({(k + 1) * PERIOD - 0.2 - t:.4f}); $display(\"S {k} %b\", {o});")
     lines += ["    $finish;", "  end", "endmodule"]
     with tempfile.TemporaryDirectory() as tmp:
         tb = Path(tmp) / "tb.v"
@@ -207,20 +212,22 @@ def equiv(name: str, model_text: str | None = None, corner_key: str = "typ", pex
         raise ValueError(f"{name} has no logic to compare")
     seq = stimulus(logic)
     model = model_text if model_text is not None else VERILOG.read_text()
-    zs, ds = _spice(name, logic, seq, LIB_CORNERS[corner_key], pex)
-    zv, dv = _verilog(name, logic, seq, model)
-    mism = [(k, seq[k], zs[k], zv[k] if k < len(zv) else None) for k in range(len(seq))
-            if k >= len(zv) or zs[k] != zv[k]]
-    derr = []
-    dvm = dict(dv)
-    for k, d in ds:
-        if k in dvm:
-            if abs(dvm[k] - d) > DELAY_TOL * d:
-                derr.append((k, round(d, 4), round(dvm[k], 4)))
-        else:
-            derr.append((k, round(d, 4), None))
+    mism, derr, zv, ntrans = [], [], [], 0
+    for out in logic.outputs:
+        zs, ds = _spice(name, logic, seq, LIB_CORNERS[corner_key], pex, out)
+        zv, dv = _verilog(name, logic, seq, model, out)
+        ntrans += len(ds)
+        mism += [(out, k, seq[k], zs[k], zv[k] if k < len(zv) else None) for k in range(len(seq))
+                 if k >= len(zv) or zs[k] != zv[k]]
+        dvm = dict(dv)
+        for k, d in ds:
+            if k in dvm:
+                if abs(dvm[k] - d) > DELAY_TOL * d:
+                    derr.append((out, k, round(d, 4), round(dvm[k], 4)))
+            else:
+                derr.append((out, k, round(d, 4), None))
     ok = not mism and not derr and len(zv) == len(seq)
-    detail = (f"{len(seq)} steps, {len(ds)} output transitions; "
+    detail = (f"{len(seq)} steps, {ntrans} output transitions; "
               + ("sequences agree" if not mism else f"{len(mism)} mismatching steps")
               + ("" if not derr else f"; {len(derr)} delays off by > {DELAY_TOL:.0%} from specify"))
     if report and pex is None and model_text is None:

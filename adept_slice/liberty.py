@@ -99,25 +99,29 @@ def logic_cell(name: str, r: CharResult) -> list[str]:
     for p in logic.inputs:
         L += [f"    pin ({p}) {{", "      direction : input;", f"      capacitance : {r.caps[p]:.5f};",
               f"      related_power_pin : {pwr};", "      related_ground_pin : VSS;", "    }"]
-    L += [f"    pin ({logic.output}) {{", "      direction : output;", '      state_function : "IQ";',
-          "      max_capacitance : 0.3;", f"      related_power_pin : {pwr};", "      related_ground_pin : VSS;"]
-    for p in logic.inputs:
-        for cond, arcs in arc_groups(r.arcs, p):
-            when = [f'        when : "{cond}";', f'        sdf_cond : "{cond}";'] if cond else []
-            L += ["      timing () {", f"        related_pin : \"{p}\";", f"        timing_sense : {arcs[0]['sense']};",
-                  "        timing_type : combinational;"] + when
-            for a in arcs:
-                kind = "rise" if a["out_edge"] == "rise" else "fall"
-                L += _table(f"cell_{kind}", "TIMING_7x7", a["delay"], "        ")
-                L += _table(f"{kind}_transition", "TIMING_7x7", a["trans"], "        ")
-            L.append("      }")
-            L += ["      internal_power () {", f"        related_pin : \"{p}\";", f"        related_pg_pin : {pwr};"]
-            L += when
-            for a in arcs:
-                kind = "rise_power" if a["out_edge"] == "rise" else "fall_power"
-                L += _table(kind, "POWER_7x7", a["energy"], "        ")
-            L.append("      }")
-    L += ["    }", "  }"]
+    for out in logic.outputs:
+        fn = "IQ" if out == logic.output else next(a.liberty for a in logic.aux if a.name == out)
+        L += [f"    pin ({out}) {{", "      direction : output;", f'      state_function : "{fn}";',
+              "      max_capacitance : 0.3;", f"      related_power_pin : {pwr};", "      related_ground_pin : VSS;"]
+        mine = [a for a in r.arcs if a.get("out", logic.output) == out]
+        for p in logic.inputs:
+            for cond, arcs in arc_groups(mine, p):
+                when = [f'        when : "{cond}";', f'        sdf_cond : "{cond}";'] if cond else []
+                L += ["      timing () {", f"        related_pin : \"{p}\";",
+                      f"        timing_sense : {arcs[0]['sense']};", "        timing_type : combinational;"] + when
+                for a in arcs:
+                    kind = "rise" if a["out_edge"] == "rise" else "fall"
+                    L += _table(f"cell_{kind}", "TIMING_7x7", a["delay"], "        ")
+                    L += _table(f"{kind}_transition", "TIMING_7x7", a["trans"], "        ")
+                L.append("      }")
+                L += ["      internal_power () {", f"        related_pin : \"{p}\";", f"        related_pg_pin : {pwr};"]
+                L += when
+                for a in arcs:
+                    kind = "rise_power" if a["out_edge"] == "rise" else "fall_power"
+                    L += _table(kind, "POWER_7x7", a["energy"], "        ")
+                L.append("      }")
+        L.append("    }")
+    L.append("  }")
     return L
 
 

@@ -53,7 +53,7 @@ class SpiceError(RuntimeError):
     pass
 
 
-RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)", re.M)
+RESULT = re.compile(r"^RESULT[ \t]+(\S+)[ \t]+(\S+)", re.M)   # one line each: an empty value is no value
 
 
 def run(deck: str, keep: Path | None = None, timeout: int = 600, strict: bool = True) -> dict[str, float]:
@@ -86,5 +86,11 @@ def bench_nets(logic) -> dict[str, str]:
     """Port -> net of a cell bench: inputs and Z by their lower-case names; VDDV and (always-on cells) true VDD
     both on the one supply source `vvdd` (the cell awake), VSS on ground."""
     nets = {p: p.lower() for p in logic.inputs}
+    nets.update({a.name: a.name.lower() for a in logic.aux})
     nets.update({logic.output: "z", "VDDV": "vddv", "VDD": "vddv", "VSS": "0"})
     return nets
+
+
+def out_net(logic, out: str) -> str:
+    """The bench net of an output: z for the main one, its lower-case name for the others."""
+    return "z" if out == logic.output else out.lower()

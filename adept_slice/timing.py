@@ -15,6 +15,17 @@ class Arc:
     before: dict        # input vector before the edge (state established from it)
     sense: str          # Liberty timing_sense
     when: dict = None   # side-input condition of a state-dependent arc (Logic.conditional), else None
+    out: str = "Z"      # the output that switches
+    z: int | None = None  # the state (main output) before the edge
+
+
+@dataclass(frozen=True)
+class Aux:
+    """A further output, a function of the inputs and the state (the main output)."""
+    name: str
+    fn: Callable[[dict, int], int]
+    liberty: str        # Liberty state_function expression (IQ: the state)
+    verilog: str        # Verilog expression (the main output's name for the state)
 
 
 @dataclass(frozen=True)
@@ -28,6 +39,18 @@ class Logic:
     prefer: tuple = ()                       # (pin, value) pairs an arc's other inputs take where they can
     conditional: bool = False                # one arc per side-input condition (the path depends on it)
     window: float = 12.0                     # ns the arc benches run after the edge (a keeper-driven tail is long)
+    aux: tuple = ()                          # further outputs (Aux), functions of the inputs and the state
+    setup: float | None = None               # ns before an arc's edge (default: the benches' own)
+
+    @property
+    def outputs(self) -> tuple[str, ...]:
+        return (self.output,) + tuple(a.name for a in self.aux)
+
+    def value(self, out: str, v: dict, z: int) -> int:
+        """The value of output `out` with inputs v and state z."""
+        if out == self.output:
+            return z
+        return next(a for a in self.aux if a.name == out).fn(v, z)
 
     def stable_states(self):
         """Every (input vector, output) pair that holds (output is a fixed point)."""
@@ -49,27 +72,30 @@ class Logic:
         raise ValueError(f"no input vector forces {self.output} = {z}")
 
     def arcs(self) -> list[Arc]:
-        """For each input and each output edge, one vector that makes that input alone switch the output."""
+        """For each output, input and output edge, one vector that makes that input alone switch the output
+        (one per side-input condition for a conditional cell)."""
         arcs = []
-        for pin in self.inputs:
-            for edge in ("rise", "fall"):
-                b0, b1 = (0, 1) if edge == "rise" else (1, 0)
-                states = sorted(self.stable_states(),
-                                key=lambda s: -sum(s[0].get(p) == val for p, val in self.prefer))
-                conds = set()
-                for v, z in states:
-                    if v[pin] != b0:
-                        continue
-                    after = dict(v, **{pin: b1})
-                    z1 = self.nxt(after, z)
-                    side = tuple((i, v[i]) for i in self.inputs if i != pin)
-                    if z1 != z and side not in conds:
-                        conds.add(side)
-                        out_edge = "rise" if z1 else "fall"
-                        sense = "positive_unate" if out_edge == edge else "negative_unate"
-                        arcs.append(Arc(pin, edge, out_edge, v, sense, dict(side) if self.conditional else None))
-                        if not self.conditional:
-                            break
+        for out in self.outputs:
+            for pin in self.inputs:
+                for edge in ("rise", "fall"):
+                    b0, b1 = (0, 1) if edge == "rise" else (1, 0)
+                    states = sorted(self.stable_states(),
+                                    key=lambda s: -sum(s[0].get(p) == val for p, val in self.prefer))
+                    conds = set()
+                    for v, z in states:
+                        if v[pin] != b0:
+                            continue
+                        after = dict(v, **{pin: b1})
+                        o0, o1 = self.value(out, v, z), self.value(out, after, self.nxt(after, z))
+                        side = tuple((i, v[i]) for i in self.inputs if i != pin)
+                        if o1 != o0 and side not in conds:
+                            conds.add(side)
+                            out_edge = "rise" if o1 else "fall"
+                            sense = "positive_unate" if out_edge == edge else "negative_unate"
+                            arcs.append(Arc(pin, edge, out_edge, v, sense,
+                                            dict(side) if self.conditional else None, out, z))
+                            if not self.conditional:
+                                break
         return arcs
 
     def hold_vector(self, pin: str) -> tuple[dict, int] | None:
@@ -160,3 +186,15 @@ def buffer(data: str = "A", window: float = 12.0) -> Logic:
     load is slow)."""
     return Logic((data,), "Z", lambda v, z: v[data], "H : - : H, L : - : L", ["1 : ? : 1;", "0 : ? : 0;"],
                  window=window)
+
+
+def mutex(r1: str = "R1", r2: str = "R2") -> Logic:
+    """Mutual exclusion with G1 as the state: G1+ = R1 & (G1 | !R2), G2 = R2 & !G1. A request waits while the
+    other holds the grant; on an exact tie the model grants R2."""
+    def nxt(v, z):
+        return 1 if v[r1] and (z or not v[r2]) else 0
+    rows = ["0 ? : ? : 0;", "1 0 : ? : 1;", "1 1 : 1 : 1;", "1 1 : 0 : 0;"]
+    lib = "L - : - : L, H L : - : H, H H : - : N"
+    return Logic((r1, r2), "G1", nxt, lib, rows,
+                 aux=(Aux("G2", lambda v, z: 1 if v[r2] and not z else 0, f"{r2} & !IQ", f"{r2} & ~G1"),),
+                 setup=8.0, window=20.0)

@@ -48,17 +48,20 @@ def module(name: str, jobs: int = 4) -> str:
         L += [f"    {row}" for row in logic.verilog_table]
         L += ["  endtable", "endprimitive", "",
               f"module {name} ({ports});"]
-        L += [f"  input {i};" for i in logic.inputs] + [f"  output {logic.output};"]
-        L += [f"  {udp} u0 ({logic.output}, {', '.join(logic.inputs)});", "  specify"]
-        for p in logic.inputs:
-            for cond, group in arc_groups(r.arcs, p, and_op=" && "):
+        L += [f"  input {i};" for i in logic.inputs] + [f"  output {o};" for o in logic.outputs]
+        L += [f"  {udp} u0 ({logic.output}, {', '.join(logic.inputs)});"]
+        L += [f"  assign {a.name} = {a.verilog};" for a in logic.aux]
+        L.append("  specify")
+        for out, p in ((o, p) for o in logic.outputs for p in logic.inputs):
+            mine = [a for a in r.arcs if a.get("out", logic.output) == out]
+            for cond, group in arc_groups(mine, p, and_op=" && "):
                 arcs = {a["out_edge"]: a for a in group}
                 # an input that can move the output one way only (acel's M) gets that delay for both edges
                 d = {e: interp(a["delay"], REF_SLEW, ref_load()) for e, a in arcs.items()}
                 rise, fall = d.get("rise", d.get("fall")), d.get("fall", d.get("rise"))
                 pol = "+" if group[0]["sense"] == "positive_unate" else "-"
                 guard = f"if ({cond}) " if cond else ""
-                L.append(f"    {guard}({p} {pol}=> {logic.output}) = ({rise:.4f}, {fall:.4f});")
+                L.append(f"    {guard}({p} {pol}=> {out}) = ({rise:.4f}, {fall:.4f});")
         L += ["  endspecify", "endmodule", ""]
     else:
         L.append(f"module {name} ({ports});")

@@ -2,6 +2,104 @@ VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
+MACRO mutex2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN mutex2 0 0 ;
+  SIZE 7.2 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN R1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.795 2.325 2.415 2.615 ;
+    END
+  END R1
+  PIN R2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 4.785 2.325 5.405 2.615 ;
+    END
+  END R2
+  PIN G1
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.125 2.325 0.745 2.615 ;
+    END
+  END G1
+  PIN G2
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 6.455 2.325 7.075 2.615 ;
+    END
+  END G2
+  PIN VDDV
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 7.2 4 ;
+    END
+  END VDDV
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 7.2 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1 0.22 1.26 0.865 ;
+      RECT 3.11 0.22 3.37 0.865 ;
+      RECT 3.83 0.22 4.09 0.865 ;
+      RECT 5.94 0.22 6.2 0.865 ;
+      RECT 0.305 0.515 0.565 3.175 ;
+      RECT 1.72 0.515 1.98 1.14 ;
+      RECT 5.22 0.515 5.48 1.14 ;
+      RECT 6.635 0.515 6.895 3.175 ;
+      RECT 0.745 1.045 1.005 1.14 ;
+      RECT 2.855 1.045 3.115 1.395 ;
+      RECT 4.085 1.045 4.345 1.395 ;
+      RECT 6.195 1.045 6.455 1.14 ;
+      RECT 0.745 1.14 1.98 1.3 ;
+      RECT 5.22 1.14 6.455 1.3 ;
+      RECT 0.745 1.3 1.005 1.395 ;
+      RECT 1.72 1.3 1.98 1.765 ;
+      RECT 5.22 1.3 5.48 1.765 ;
+      RECT 6.195 1.3 6.455 1.395 ;
+      RECT 1.72 1.765 2.675 1.925 ;
+      RECT 4.525 1.765 5.48 1.925 ;
+      RECT 2.415 1.925 2.675 3.175 ;
+      RECT 4.525 1.925 4.785 3.175 ;
+      RECT 1.975 2.295 2.235 2.645 ;
+      RECT 4.965 2.295 5.225 2.645 ;
+      RECT 1 2.825 1.26 3.175 ;
+      RECT 1.72 2.825 1.98 3.56 ;
+      RECT 3.11 2.825 3.37 3.56 ;
+      RECT 3.83 2.825 4.09 3.56 ;
+      RECT 5.22 2.825 5.48 3.56 ;
+      RECT 5.94 2.825 6.2 3.175 ;
+    LAYER Metal2 ;
+      RECT 1.705 0.59 6.17 0.79 ;
+      RECT 4.115 0.79 4.315 1.365 ;
+      RECT 5.97 0.79 6.17 3.145 ;
+      RECT 2.885 1.075 3.085 2.9 ;
+      RECT 0.985 2.9 4.8 3.1 ;
+  END
+END mutex2
+
 MACRO c2
   CLASS CORE ;
   ORIGIN 0 0 ;

@@ -53,7 +53,9 @@ def test_sta_reads_liberty_and_times_through_each_cell(corner, tmp_path):
         out = "z" if k == len(LOGIC) - 1 else f"n{k}"
         if out != "z":
             lines.append(f"  wire {out};")
-        lines.append(f"  {n} u{k} ({', '.join(conn)}, .Z({out}));")
+        lg = cells.get(n).logic
+        lines.append(f"  {n} u{k} ({', '.join(conn)}, .{lg.output}({out})"
+                     + "".join(f", .{a.name}()" for a in lg.aux) + ");")
         prev = out
     lines.append("endmodule")
     (tmp_path / "top.v").write_text("\n".join(lines))
@@ -64,7 +66,7 @@ def test_sta_reads_liberty_and_times_through_each_cell(corner, tmp_path):
     out = r.stdout + r.stderr
     assert "Error" not in out and "Warning" not in out, out
     for k, n in enumerate(LOGIC):
-        assert re.search(rf"\s{'u' + str(k)}/Z \({n}\)", out), out
+        assert re.search(rf"\s{'u' + str(k)}/{cells.get(n).logic.output} \({n}\)", out), out
 
 
 @pytest.mark.parametrize("name", LOGIC)
@@ -80,10 +82,14 @@ def test_wrong_model_fails_equiv():
     assert not r.ok and r.mismatches
 
 
-def _lib_tables(text, cell, pin, kind, when=""):
-    """The table of a timing group of `cell` for `pin` (and its `when` condition, for state-dependent arcs)."""
+def _lib_tables(text, cell, pin, kind, when="", out="Z"):
+    """The table of a timing group of `cell`'s output `out` for `pin` (and its `when` condition, for
+    state-dependent arcs)."""
     body = text[text.index(f"cell ({cell})"):]
     body = body[:body.index("\n  }\n")]
+    body = body[body.index(f"    pin ({out}) {{"):]
+    nxt = body.find("\n    pin (", 1)
+    body = body if nxt < 0 else body[:nxt]
     groups = body.split("timing () {")[1:]
     t = next(g for g in groups if f'related_pin : "{pin}"' in g and f"{kind} (TIMING_7x7)" in g
              and (f'when : "{when}"' in g if when else "when :" not in g))
@@ -104,7 +110,7 @@ def test_committed_liberty_agrees_with_fresh_simulation(corner):
         i, j = rnd.randrange(7), rnd.randrange(7)
         res = run(_arc_deck(name, cell_pex(name), logic, arc, LIB_CORNERS[corner], points=[(SLEWS[i], LOADS[j])]))
         kind = "cell_rise" if arc.out_edge == "rise" else "cell_fall"
-        lib_val = _lib_tables(text, name, arc.pin, kind, condition(arc.when))[i][j]
+        lib_val = _lib_tables(text, name, arc.pin, kind, condition(arc.when), arc.out)[i][j]
         sim = res[f"d_{SLEWS[i]}_{LOADS[j]}"] * 1e9
         assert abs(sim - lib_val) <= 0.02 * lib_val, (name, corner, arc, i, j, sim, lib_val)
 

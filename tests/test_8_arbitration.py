@@ -22,3 +22,27 @@ def test_family_spans_the_range_and_returns_fast():
 def test_delays_track_the_fo4_inverter_within_ten_percent():
     _, data = delay_tracking(jobs=2)
     assert all(s <= 0.10 for s in data["spread"].values()), data
+
+
+def test_mutex_grants_are_exclusive_down_to_sub_femtosecond_separations():
+    from adept_slice.arbitration import sweep
+    r = sweep("typ")
+    assert r["peak"] < 0.1 * r["vdd"], r["peak"]
+    offs = sorted({round(abs(x.sep - r["center"]), 20) for x in r["races"]})
+    assert offs[0] <= 1e-15 and offs[-1] >= 1e-9, offs
+    # the earlier request wins, and the resolution time grows as the requests come closer (metastability)
+    near = sorted(r["races"], key=lambda x: abs(x.sep - r["center"]))
+    assert all(x.winner == (1 if x.sep > r["center"] else 2) for x in r["races"])
+    assert near[0].t_res > near[-1].t_res and 10e-12 < r["tau"] < 500e-12, r["tau"]
+
+
+def test_cut_inner_node_fails_lvs_and_equiv():
+    from adept_slice import cells, faults
+    from adept_slice.build import build, cell_dir
+    from adept_slice.equiv import equiv
+    from adept_slice.pex import extract
+    d, gds = build("mutex2", cut_inner=True)
+    assert not faults.lvs_of(d, cells.get("mutex2").cdl, "mutex2_cut").ok
+    r = equiv("mutex2", pex=extract(gds, "mutex2", cell_dir("mutex2") / "pex_cut", mode="rc"))
+    assert not r.ok and r.mismatches
+    assert equiv("mutex2").ok

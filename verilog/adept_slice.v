@@ -1,6 +1,34 @@
 // adept-slice Verilog models, written by `adept-slice views` (delays: typ Liberty at 0.0966 ns input slew, 0.0115 pF load = 4 kit inverters)
 `timescale 1ns/1ps
 
+// mutex2: mutex: G1 = R1 & !G2, G2 = R2 & !G1, first come first served
+primitive mutex2_udp (g1, r1, r2);
+  output g1;
+  reg g1;
+  input r1, r2;
+  table
+    0 ? : ? : 0;
+    1 0 : ? : 1;
+    1 1 : 1 : 1;
+    1 1 : 0 : 0;
+  endtable
+endprimitive
+
+module mutex2 (R1, R2, G1, G2);
+  input R1;
+  input R2;
+  output G1;
+  output G2;
+  mutex2_udp u0 (G1, R1, R2);
+  assign G2 = R2 & ~G1;
+  specify
+    (R1 +=> G1) = (0.2562, 0.1768);
+    (R2 -=> G1) = (0.3531, 0.3531);
+    (R1 -=> G2) = (0.3545, 0.3545);
+    (R2 +=> G2) = (0.2560, 0.1762);
+  endspecify
+endmodule
+
 // c2: C-element: Z+ = A·B + Z·(A + B)
 primitive c2_udp (z, a, b);
   output z;

@@ -74,4 +74,4 @@ Placement: lv slices go anywhere in a row between isolators, under and over kit 
 
 Blocks in neighbouring rows are aligned into columns: an isolator (no well) with kit cells beside it in one row and kit cells offset above or below leaves the two rows' VDDV wells 0.48 µm apart diagonally, a notch under NW_b (seen in the abutment test, which therefore stacks switch cells only as blocks).
 
-Wall time 2 s.
+Wall time 3 s.

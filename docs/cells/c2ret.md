@@ -67,10 +67,10 @@ Input capacitance: A 5.36 fF, B 4.96 fF, SLEEP_B 1.44 fF.
 | B fall → Z fall when !A&SLEEP_B | 0.0966 | 0.0234 | 568 | 183 | 26.75 |
 | B fall → Z fall when !A&SLEEP_B | 0.3294 | 0.0648 | 818 | 407 | 26.71 |
 | B fall → Z fall when !A&SLEEP_B | 1.263 | 0.18 | 1466 | 1040 | 27.93 |
-| SLEEP_B rise → Z fall when !A&!B | 0.0186 | 0.001 | 269 | 70 | 14.62 |
-| SLEEP_B rise → Z fall when !A&!B | 0.0966 | 0.0234 | 399 | 183 | 14.65 |
-| SLEEP_B rise → Z fall when !A&!B | 0.3294 | 0.0648 | 648 | 407 | 15.00 |
-| SLEEP_B rise → Z fall when !A&!B | 1.263 | 0.18 | 1324 | 1040 | 17.11 |
+| SLEEP_B rise → Z fall when !A&!B | 0.0186 | 0.001 | 269 | 70 | 14.63 |
+| SLEEP_B rise → Z fall when !A&!B | 0.0966 | 0.0234 | 399 | 183 | 14.67 |
+| SLEEP_B rise → Z fall when !A&!B | 0.3294 | 0.0648 | 648 | 407 | 15.01 |
+| SLEEP_B rise → Z fall when !A&!B | 1.263 | 0.18 | 1324 | 1040 | 17.07 |
 
 | state | leakage pW |
 |---|---|

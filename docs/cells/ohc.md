@@ -49,7 +49,7 @@ Input capacitance: A 1.70 fF, SLEEP_B 1.12 fF.
 | SLEEP_B rise → Z fall when !A | 0.0186 | 0.001 | 216 | 52 | 12.10 |
 | SLEEP_B rise → Z fall when !A | 0.0966 | 0.0234 | 352 | 164 | 12.13 |
 | SLEEP_B rise → Z fall when !A | 0.3294 | 0.0648 | 593 | 388 | 12.45 |
-| SLEEP_B rise → Z fall when !A | 1.263 | 0.18 | 1237 | 1021 | 14.36 |
+| SLEEP_B rise → Z fall when !A | 1.263 | 0.18 | 1237 | 1021 | 14.38 |
 
 | state | leakage pW |
 |---|---|
