@@ -8,6 +8,7 @@ inverter in the same bench: sg13g2_inv_1 driving four sg13g2_inv_1, mean of its 
 """
 from __future__ import annotations
 
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -124,6 +125,8 @@ def report(out: Path, progress=print, jobs: int = 4) -> Path:
          "models; the kit's cells from their schematic netlists (no wiring parasitics, which favours them).", ""]
     progress("arbitration-report: mutex2 races at three corners (bisection to the balance point, sweep)")
     L += mutex_section(jobs)
+    progress("arbitration-report: lctl chain in Verilog and extracted ngspice")
+    L += [""] + chain_section()
     body, _ = delay_tracking(jobs)
     L += [""] + body
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -260,4 +263,128 @@ def mutex_section(jobs: int = 4) -> list[str]:
           f"request R1↑→G1↑ {pick('G1', 'R1', 'rise') * 1e3:.0f} ps; release R1↓→G1↓ "
           f"{pick('G1', 'R1', 'fall') * 1e3:.0f} ps; hand-over to a waiting R2, R1↓→G2↑ "
           f"{pick('G2', 'R1', 'fall') * 1e3:.0f} ps."]
+    return L
+
+
+# -- latch-controller chain -------------------------------------------------------------------------
+CHAIN = 4            # controllers
+TOKENS = 6           # tokens the consumer must see
+STDV = ("libs.ref", "sg13g2_stdcell", "verilog")
+
+
+@dataclass
+class ChainRun:
+    tokens: list          # data bit seen by the consumer at each request
+    ok: bool              # every token arrived, in order (the producer alternates 0, 1, 0, ...)
+    cycle_ns: float | None = None   # mean time between tokens at the consumer
+
+
+def _check(tokens: list) -> bool:
+    return len(tokens) >= TOKENS and all(t == k % 2 for k, t in enumerate(tokens[:TOKENS]))
+
+
+def chain_verilog() -> ChainRun:
+    """The chain in Verilog: our lctl models, the kit's sg13g2_dlhq_1 models, a behavioural producer (data
+    alternates 0, 1, ...; request after the data) and consumer (acknowledge after the request)."""
+    import subprocess
+    from .verilog import VERILOG
+    lines = ["`timescale 1ns/1ps", "module tb;", "  reg rst_b, r0, a4;", "  reg d0;",
+             f"  wire [0:{CHAIN}] r, a, d;", f"  wire [0:{CHAIN - 1}] le;",
+             "  assign r[0] = r0; assign a[" + str(CHAIN) + "] = a4; assign d[0] = d0;"]
+    for i in range(CHAIN):
+        lines.append(f"  lctl u{i} (.Rin(r[{i}]), .Aout(a[{i + 1}]), .RESET_B(rst_b), .Rout(r[{i + 1}]), "
+                     f".Ain(a[{i}]), .LE(le[{i}]));")
+        lines.append(f"  sg13g2_dlhq_1 l{i} (.Q(d[{i + 1}]), .D(d[{i}]), .GATE(le[{i}]));")
+    lines += ["  integer k;",
+              "  initial begin rst_b = 0; r0 = 0; a4 = 0; d0 = 0; #5 rst_b = 1;",
+              f"    for (k = 0; k < {TOKENS + 2}; k = k + 1) begin",
+              "      d0 = k % 2; #0.5 r0 = 1; wait (a[0]); #0.5 r0 = 0; wait (!a[0]); #0.2;", "    end", "  end",
+              f"  always @(posedge r[{CHAIN}]) begin $display(\"T %0t %b\", $realtime, d[{CHAIN}]);"
+              " #0.5 a4 = 1; end",
+              f"  always @(negedge r[{CHAIN}]) begin #0.5 a4 = 0; end",
+              "  initial begin #400 $finish; end", "endmodule"]
+    with tempfile.TemporaryDirectory() as tmp:
+        tb = Path(tmp) / "tb.v"
+        tb.write_text("\n".join(lines))
+        std = kit_path(*STDV)
+        c = subprocess.run(["iverilog", "-g2012", "-o", f"{tmp}/sim", str(VERILOG), str(std / "sg13g2_stdcell.v"),
+                            str(std / "sg13g2_udp.v"), str(tb)], capture_output=True, text=True)
+        if c.returncode:
+            raise RuntimeError(f"iverilog: {c.stderr}")
+        r = subprocess.run(["vvp", "-n", f"{tmp}/sim"], capture_output=True, text=True, timeout=300)
+    toks = [(float(l.split()[1]), int(l.split()[2])) for l in r.stdout.splitlines()
+            if l.startswith("T ") and l.split()[2] in "01"]
+    bits = [b for _, b in toks]
+    cyc = (toks[-1][0] - toks[0][0]) / (len(toks) - 1) / 1000 if len(toks) > 1 else None
+    return ChainRun(bits, _check(bits), cyc)
+
+
+def chain_spice(corner_key: str = "typ", pex: Path | None = None) -> ChainRun:
+    """The chain in ngspice: extracted lctl, the kit's dlhq_1 netlists; the environment from kit cells: the
+    producer's request is its acknowledge inverted through five inverters, its data a toggle flip-flop
+    (sg13g2_dfrbp_1) clocked by the acknowledge; the consumer acknowledges through four inverters."""
+    c = LIB_CORNERS[corner_key]
+    V = c.vdd
+    pex = pex or cell_pex("lctl")
+    inst = []
+    for i in range(CHAIN):
+        inst.append(instance(pex, "lctl", f"U{i}", {"Rin": f"r{i}", "Aout": f"a{i + 1}", "RESET_B": "rst_b",
+                                                    "Rout": f"r{i + 1}", "Ain": f"a{i}", "LE": f"le{i}",
+                                                    "VDDV": "vdd", "VSS": "0"}))
+        inst.append(f"XL{i} d{i + 1} d{i} le{i} vdd 0 sg13g2_dlhq_1")
+    # producer: r0 = NOT a0 through 5 inverters, gated by reset; data toggles on a0 rising
+    env = [
+        # inverter k: output first, then input (kit order Y A VDD VSS)
+        *(f"XP{k} {'pq' + str(k + 1) if k < 4 else 'pn'} {'a0' if k == 0 else 'pq' + str(k)} vdd 0 sg13g2_inv_1"
+          for k in range(5)),
+        "XPG r0 pn rst_b vdd 0 sg13g2_and2_1",
+        "XT d0 d0n a0 d0n rst_b vdd 0 sg13g2_dfrbp_1",
+        *(f"XC{k} {'cq' + str(k + 1) if k < 3 else 'a' + str(CHAIN)} {'r' + str(CHAIN) if k == 0 else 'cq' + str(k)} "
+          f"vdd 0 sg13g2_inv_1" for k in range(4)),
+    ]
+    t_end = 80.0
+    meas = "\n".join(f"meas tran tk{k} when v(r{CHAIN})={V / 2} rise={k + 1}\n"
+                     f"meas tran dk{k} find v(d{CHAIN}) when v(r{CHAIN})={V / 2} rise={k + 1}\n"
+                     f"echo \"RESULT t{k} $&tk{k}\"\necho \"RESULT d{k} $&dk{k}\"" for k in range(TOKENS + 2))
+    deck = f"""* lctl chain of {CHAIN} with kit latches at {c.name}
+{header(c)}
+.include {kit_path(*STDCELL, 'spice', 'sg13g2_stdcell.spice')}
+{pex.read_text()}
+VVDD vdd 0 {V}
+VRST rst_b 0 pwl(0 0 3n 0 3.1n {V})
+{chr(10).join(inst)}
+{chr(10).join(env)}
+.control
+tran 5p {t_end}n 0 20p
+set errorcheck=0
+{meas}
+.endc
+.end
+"""
+    r = run(deck, timeout=1200, strict=False)
+    toks = []
+    for k in range(TOKENS + 2):
+        if f"t{k}" in r and f"d{k}" in r:
+            toks.append((r[f"t{k}"], 1 if r[f"d{k}"] > V / 2 else 0))
+    bits = [b for _, b in toks]
+    cyc = (toks[-1][0] - toks[0][0]) / (len(toks) - 1) * 1e9 if len(toks) > 1 else None
+    return ChainRun(bits, _check(bits), cyc)
+
+
+def chain_section() -> list[str]:
+    v = chain_verilog()
+    rows = [("Verilog (our models, kit dlhq_1 models, behavioural environment)", v)]
+    rows += [(f"ngspice {c} (extracted lctl, kit dlhq_1 and environment cells)", chain_spice(c)) for c in LIB_CORNERS]
+    L = ["## lctl: four-phase latch controllers in a chain", "",
+         "Protocol: simple four-phase, Rout = Ain = C(Rin, NOT Aout) with reset; LE = NOT Rout drives "
+         "sg13g2_dlhq_1 GATE (open while the stage is empty). Chosen for the fewest transitions per handshake "
+         "(energy); its throughput is that of a non-decoupled pipeline. Signal transition graph:", "",
+         "    Rin+ -> Rout+ -> Aout+ -> Rin- -> Rout- -> Aout- -> Rin+   (Ain = Rout; Rout+ -> LE-, Rout- -> LE+)", "",
+         f"A chain of {CHAIN} controllers, each closing a kit latch on one data bit; the producer alternates the "
+         f"bit 0, 1, 0, … per token, the consumer records the bit at each request. Pass = the first {TOKENS} "
+         "tokens arrive, in order (no loss, no deadlock).", "",
+         "| simulation | bits seen | pass | time per token ns |", "|---|---|---|---|"]
+    for name, r in rows:
+        L.append(f"| {name} | {''.join(map(str, r.tokens))} | {'yes' if r.ok else '**no**'} | "
+                 f"{'' if r.cycle_ns is None else f'{r.cycle_ns:.2f}'} |")
     return L

@@ -86,6 +86,10 @@ def _arc_deck(name: str, pex: Path, logic: Logic, arc: Arc, corner, points=None,
     targ = arc.out_edge
     o = out_net(logic, arc.out)
     ts = logic.setup or T_SETUP
+    # the cell's other outputs carry the reference load (four kit inverters): an output derived from another
+    # (lctl's Ain from LE) is slowed by what that one drives
+    from .equiv import load_pf
+    siblings = "".join(f"C{q} {out_net(logic, q)} 0 {load_pf():.6f}p\n" for q in logic.outputs if q != arc.out)
     loops = []
     for s, c in (points or [(s, c) for s in SLEWS for c in LOADS]):
         key = f"{s}_{c}"
@@ -110,7 +114,7 @@ VVDD vddv 0 {v}
 {_sources(logic, v, z0, arc.before, arc.pin)}
 {x}
 CL {o} 0 'cload*1e-12'
-.control
+{siblings}.control
 {chr(10).join(loops)}
 .endc
 .end
@@ -164,11 +168,13 @@ def _hold_order(logic: Logic, start: dict, end: dict, z: int) -> list[str]:
     raise ValueError(f"no input order keeps {logic.output} = {z} on the way to {end}")
 
 
-def _leak_deck(name: str, pex: Path, logic: Logic, corner, vec: dict, z: int, ordered: bool = False) -> str:
+def _leak_deck(name: str, pex: Path, logic: Logic, corner, vec: dict, z: int, ordered: bool = False,
+               steps: int = 1) -> str:
     """Leakage in one stable state, from DC operating points: the inputs start at the vector that forces Z = z
     (one solution) and move to `vec` in one DC step (Newton from that solution) or, `ordered`, one input per
-    step in an order that keeps the state; mid-swing sweep points let the solver restart and land on the other
-    branch. A transient would leave the inner nodes of off stacks and floating holding nodes
+    step in an order that keeps the state, or (`steps` > 1) through intermediate points. Any of them may land
+    on the wrong solution (mid-swing points let the solver restart; a full step may converge onto the
+    metastable point of a latch), so the caller tries them in turn and checks every output. A transient would leave the inner nodes of off stacks and floating holding nodes
     far from their leakage equilibrium (it takes microseconds). The caller checks Z came out as asked."""
     v = corner.vdd
     nets = bench_nets(logic)
@@ -187,8 +193,8 @@ def _leak_deck(name: str, pex: Path, logic: Logic, corner, vec: dict, z: int, or
         else:
             srcs.append(f"V{i} {i.lower()} 0 {v * force[i]}")
     srcs = "\n".join(srcs)
-    aux = "".join(f"\nlet a_{a.name.lower()} = v({a.name.lower()})[last]\necho \"RESULT {a.name} $&a_{a.name.lower()}\""
-                  for a in logic.aux)
+    aux = "".join(f"\nlet a_{a.name.lower()} = v({out_net(logic, a.name)})[last]\n"
+                  f"echo \"RESULT {a.name} $&a_{a.name.lower()}\"" for a in logic.aux)
     return f"""* {name} leakage in state {vec} Z={z} at {corner.name}
 {header(corner)}
 .option abstol=1e-16 reltol=1e-6
@@ -198,7 +204,7 @@ VS s 0 0
 {srcs}
 {x}
 .control
-dc vs 0 1 {1 / m:.6f}
+dc vs 0 1 {1 / (m * steps):.6f}
 let last = length(v(z)) - 1
 let p = -i(vvdd)[last]*{v}
 let zf = v(z)[last]
@@ -212,8 +218,8 @@ echo "RESULT zfinal $&zf"{aux}
 def leakage(name: str, pex: Path, logic: Logic, corner, vec: dict, z: int) -> float:
     """Leakage power (W) in a stable state; the DC solution is taken only if Z is in that state."""
     v = corner.vdd
-    for ordered in (False, True):
-        r = run(_leak_deck(name, pex, logic, corner, vec, z, ordered))
+    for ordered, steps in ((False, 1), (True, 1), (True, 10)):
+        r = run(_leak_deck(name, pex, logic, corner, vec, z, ordered, steps))
         want = {"zfinal": z, **{a.name: a.fn(vec, z) for a in logic.aux}}
         if all((r[k] < 0.1 * v) if w == 0 else (r[k] > 0.9 * v) for k, w in want.items()):
             return r["leak"]

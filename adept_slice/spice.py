@@ -86,11 +86,12 @@ def bench_nets(logic) -> dict[str, str]:
     """Port -> net of a cell bench: inputs and Z by their lower-case names; VDDV and (always-on cells) true VDD
     both on the one supply source `vvdd` (the cell awake), VSS on ground."""
     nets = {p: p.lower() for p in logic.inputs}
-    nets.update({a.name: a.name.lower() for a in logic.aux})
+    nets.update({a.name: out_net(logic, a.name) for a in logic.aux})
     nets.update({logic.output: "z", "VDDV": "vddv", "VDD": "vddv", "VSS": "0"})
     return nets
 
 
 def out_net(logic, out: str) -> str:
-    """The bench net of an output: z for the main one, its lower-case name for the others."""
-    return "z" if out == logic.output else out.lower()
+    """The bench net of an output: z for the main one, o_<name> for the others (a bare 'le' is an operator
+    in ngspice's expressions)."""
+    return "z" if out == logic.output else f"o_{out.lower()}"

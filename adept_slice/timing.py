@@ -25,7 +25,7 @@ class Aux:
     name: str
     fn: Callable[[dict, int], int]
     liberty: str        # Liberty state_function expression (IQ: the state)
-    verilog: str        # Verilog expression (the main output's name for the state)
+    verilog: str        # Verilog expression, {q} standing for the state
 
 
 @dataclass(frozen=True)
@@ -196,5 +196,19 @@ def mutex(r1: str = "R1", r2: str = "R2") -> Logic:
     rows = ["0 ? : ? : 0;", "1 0 : ? : 1;", "1 1 : 1 : 1;", "1 1 : 0 : 0;"]
     lib = "L - : - : L, H L : - : H, H H : - : N"
     return Logic((r1, r2), "G1", nxt, lib, rows,
-                 aux=(Aux("G2", lambda v, z: 1 if v[r2] and not z else 0, f"{r2} & !IQ", f"{r2} & ~G1"),),
+                 aux=(Aux("G2", lambda v, z: 1 if v[r2] and not z else 0, f"{r2} & !IQ", f"{r2} & ~{{q}}"),),
                  setup=8.0, window=20.0)
+
+
+def latch_controller(rin: str = "Rin", aout: str = "Aout", reset: str = "RESET_B") -> Logic:
+    """Simple four-phase latch controller: Rout = Ain = RESET_B & C(Rin, !Aout); LE = !Rout."""
+    def nxt(v, z):
+        if not v[reset]:
+            return 0
+        a, b = v[rin], 1 - v[aout]
+        return 1 if a and b else 0 if not (a or b) else z
+    # UDP rows: Rin Aout RESET_B : Rout : Rout+
+    rows = ["? ? 0 : ? : 0;", "1 0 1 : ? : 1;", "0 1 1 : ? : 0;", "1 1 1 : ? : -;", "0 0 1 : ? : -;"]
+    lib = "- - L : - : L, H L H : - : H, L H H : - : L, H H H : - : N, L L H : - : N"
+    return Logic((rin, aout, reset), "Rout", nxt, lib, rows, active_low_reset=reset, conditional=True,
+                 aux=(Aux("Ain", lambda v, z: z, "IQ", "{q}"), Aux("LE", lambda v, z: 1 - z, "!IQ", "~{q}")))

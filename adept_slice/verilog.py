@@ -49,8 +49,12 @@ def module(name: str, jobs: int = 4) -> str:
         L += ["  endtable", "endprimitive", "",
               f"module {name} ({ports});"]
         L += [f"  input {i};" for i in logic.inputs] + [f"  output {o};" for o in logic.outputs]
-        L += [f"  {udp} u0 ({logic.output}, {', '.join(logic.inputs)});"]
-        L += [f"  assign {a.name} = {a.verilog};" for a in logic.aux]
+        if logic.aux:
+            # the state on a wire of its own, so that every output's path delay counts from the inputs
+            L += ["  wire iq;", f"  {udp} u0 (iq, {', '.join(logic.inputs)});", f"  assign {logic.output} = iq;"]
+            L += [f"  assign {a.name} = {a.verilog.format(q='iq')};" for a in logic.aux]
+        else:
+            L += [f"  {udp} u0 ({logic.output}, {', '.join(logic.inputs)});"]
         L.append("  specify")
         for out, p in ((o, p) for o in logic.outputs for p in logic.inputs):
             mine = [a for a in r.arcs if a.get("out", logic.output) == out]

@@ -1251,6 +1251,130 @@ MACRO ohc
   END
 END ohc
 
+MACRO lctl
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN lctl 0 0 ;
+  SIZE 9.6 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN Rin
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.87 1.4 4.57 1.6 ;
+    END
+  END Rin
+  PIN Aout
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.315 1.605 0.935 1.895 ;
+    END
+  END Aout
+  PIN RESET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 4.79 1.4 5.51 1.6 ;
+    END
+  END RESET_B
+  PIN Rout
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.89 2.37 7.445 2.57 ;
+    END
+  END Rout
+  PIN Ain
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 8.875 1.035 9.495 1.325 ;
+    END
+  END Ain
+  PIN LE
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 7.475 1.035 8.095 1.325 ;
+    END
+  END LE
+  PIN VDDV
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 9.6 4 ;
+    END
+  END VDDV
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 9.6 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.24 0.22 0.5 0.865 ;
+      RECT 5.315 0.22 5.575 1.145 ;
+      RECT 6.96 0.22 7.22 0.865 ;
+      RECT 8.4 0.22 8.66 0.865 ;
+      RECT 2.14 0.44 4.81 0.6 ;
+      RECT 0.935 0.515 1.195 3.175 ;
+      RECT 7.655 0.515 7.915 1.67 ;
+      RECT 9.095 0.515 9.355 3.175 ;
+      RECT 2.14 0.6 2.4 1.145 ;
+      RECT 4.55 0.6 4.81 1.145 ;
+      RECT 1.63 0.795 1.89 1.145 ;
+      RECT 2.65 0.795 2.91 1.145 ;
+      RECT 3.345 0.795 3.605 2.39 ;
+      RECT 6.265 0.795 6.525 3.175 ;
+      RECT 1.885 1.325 2.145 1.675 ;
+      RECT 4.295 1.325 4.555 1.675 ;
+      RECT 4.805 1.325 5.065 1.675 ;
+      RECT 0.495 1.575 0.755 1.925 ;
+      RECT 7.215 1.575 7.475 1.925 ;
+      RECT 8.655 1.575 8.915 1.67 ;
+      RECT 7.655 1.67 8.915 1.83 ;
+      RECT 2.395 1.81 2.655 2.16 ;
+      RECT 3.785 1.81 4.045 2.16 ;
+      RECT 7.655 1.83 7.915 3.175 ;
+      RECT 8.655 1.83 8.915 1.925 ;
+      RECT 2.905 2.295 3.165 2.645 ;
+      RECT 5.825 2.295 6.085 2.39 ;
+      RECT 3.345 2.39 6.085 2.55 ;
+      RECT 3.345 2.55 3.605 3.175 ;
+      RECT 5.06 2.55 5.32 3.175 ;
+      RECT 5.825 2.55 6.085 2.645 ;
+      RECT 0.24 2.825 0.5 3.56 ;
+      RECT 1.63 2.825 1.89 3.175 ;
+      RECT 2.14 2.825 2.4 3.56 ;
+      RECT 2.65 2.825 2.91 3.175 ;
+      RECT 4.55 2.825 4.81 3.56 ;
+      RECT 5.57 2.825 5.83 3.56 ;
+      RECT 6.96 2.825 7.22 3.56 ;
+      RECT 8.4 2.825 8.66 3.56 ;
+    LAYER Metal2 ;
+      RECT 1.615 0.825 2.925 1.115 ;
+      RECT 7.245 1.605 7.445 2.37 ;
+      RECT 2.38 1.885 4.06 2.085 ;
+      RECT 2.38 2.085 2.68 2.125 ;
+      RECT 0.92 2.125 2.68 2.325 ;
+      RECT 1.615 2.855 2.925 3.145 ;
+  END
+END lctl
+
 MACRO c2ret
   CLASS CORE ;
   ORIGIN 0 0 ;

@@ -46,3 +46,11 @@ def test_cut_inner_node_fails_lvs_and_equiv():
     r = equiv("mutex2", pex=extract(gds, "mutex2", cell_dir("mutex2") / "pex_cut", mode="rc"))
     assert not r.ok and r.mismatches
     assert equiv("mutex2").ok
+
+
+def test_controller_chain_moves_data_in_verilog_and_extracted_spice():
+    from adept_slice.arbitration import chain_spice, chain_verilog
+    v = chain_verilog()
+    assert v.ok, v
+    s = chain_spice("typ")
+    assert s.ok, s

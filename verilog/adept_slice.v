@@ -19,12 +19,14 @@ module mutex2 (R1, R2, G1, G2);
   input R2;
   output G1;
   output G2;
-  mutex2_udp u0 (G1, R1, R2);
-  assign G2 = R2 & ~G1;
+  wire iq;
+  mutex2_udp u0 (iq, R1, R2);
+  assign G1 = iq;
+  assign G2 = R2 & ~iq;
   specify
     (R1 +=> G1) = (0.2562, 0.1768);
-    (R2 -=> G1) = (0.3531, 0.3531);
-    (R1 -=> G2) = (0.3545, 0.3545);
+    (R2 -=> G1) = (0.3502, 0.3502);
+    (R1 -=> G2) = (0.3514, 0.3514);
     (R2 +=> G2) = (0.2560, 0.1762);
   endspecify
 endmodule
@@ -290,6 +292,57 @@ module ohc (A, SLEEP_B, Z);
     if (SLEEP_B) (A +=> Z) = (0.2447, 0.3012);
     if (!SLEEP_B) (A +=> Z) = (0.2778, 0.2778);
     if (!A) (SLEEP_B -=> Z) = (0.2971, 0.2971);
+  endspecify
+endmodule
+
+// lctl: four-phase latch controller (simple): Rout = Ain = RESET_B·C(Rin, !Aout), LE = !Rout
+primitive lctl_udp (rout, rin, aout, reset_b);
+  output rout;
+  reg rout;
+  input rin, aout, reset_b;
+  table
+    ? ? 0 : ? : 0;
+    1 0 1 : ? : 1;
+    0 1 1 : ? : 0;
+    1 1 1 : ? : -;
+    0 0 1 : ? : -;
+  endtable
+endprimitive
+
+module lctl (Rin, Aout, RESET_B, Rout, Ain, LE);
+  input Rin;
+  input Aout;
+  input RESET_B;
+  output Rout;
+  output Ain;
+  output LE;
+  wire iq;
+  lctl_udp u0 (iq, Rin, Aout, RESET_B);
+  assign Rout = iq;
+  assign Ain = iq;
+  assign LE = ~iq;
+  specify
+    if (!Aout && RESET_B) (Rin +=> Rout) = (0.3010, 0.3010);
+    if (Aout && RESET_B) (Rin +=> Rout) = (0.2723, 0.2723);
+    if (!Rin && RESET_B) (Aout -=> Rout) = (0.3280, 0.3280);
+    if (Rin && RESET_B) (Aout -=> Rout) = (0.3698, 0.3698);
+    if (Rin && !Aout) (RESET_B +=> Rout) = (0.3187, 0.2167);
+    if (!Rin && !Aout) (RESET_B +=> Rout) = (0.2120, 0.2120);
+    if (Rin && Aout) (RESET_B +=> Rout) = (0.2159, 0.2159);
+    if (!Aout && RESET_B) (Rin +=> Ain) = (0.5818, 0.5818);
+    if (Aout && RESET_B) (Rin +=> Ain) = (0.5465, 0.5465);
+    if (!Rin && RESET_B) (Aout -=> Ain) = (0.6021, 0.6021);
+    if (Rin && RESET_B) (Aout -=> Ain) = (0.6508, 0.6508);
+    if (Rin && !Aout) (RESET_B +=> Ain) = (0.5996, 0.4891);
+    if (!Rin && !Aout) (RESET_B +=> Ain) = (0.4816, 0.4816);
+    if (Rin && Aout) (RESET_B +=> Ain) = (0.4862, 0.4862);
+    if (!Aout && RESET_B) (Rin -=> LE) = (0.4503, 0.4503);
+    if (Aout && RESET_B) (Rin -=> LE) = (0.4219, 0.4219);
+    if (!Rin && RESET_B) (Aout +=> LE) = (0.4777, 0.4777);
+    if (Rin && RESET_B) (Aout +=> LE) = (0.5192, 0.5192);
+    if (Rin && !Aout) (RESET_B -=> LE) = (0.3642, 0.4680);
+    if (!Rin && !Aout) (RESET_B -=> LE) = (0.3575, 0.3575);
+    if (Rin && Aout) (RESET_B -=> LE) = (0.3619, 0.3619);
   endspecify
 endmodule
 

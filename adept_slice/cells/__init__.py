@@ -74,7 +74,7 @@ def resolve(names: list[str]) -> list[str]:
 
 
 def _load():
-    from . import arbiter, celement, delay, fill, header, holding, retention, tap, tie  # noqa: F401  (registration side effect)
+    from . import arbiter, celement, delay, fill, header, holding, latchctl, retention, tap, tie  # noqa: F401  (registration side effect)
 
 
 SUPPLY_PINS = (Pin("VDDV", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND"))

@@ -21,8 +21,11 @@ from ..timing import buffer
 from . import SUPPLY_PINS, CellSpec, Pin, register
 
 
-def draw_dly(name: str, stages: int = 2, k: int = 2, wn: int = 420, wp: int = 600, l: int = 130) -> Drawing:
-    if stages < 2 or stages % 2:
+def draw_dly(name: str, stages: int = 2, k: int = 2, wn: int = 420, wp: int = 600, l: int = 130,
+             inverting: bool = False, pins: bool = True) -> Drawing:
+    """inverting=True allows an odd number of stages; pins=False leaves out the Metal2 pins (a part of a larger
+    cell, which wires to the input contact and output strap given in `anchors`)."""
+    if stages < 1 or (stages % 2 and not inverting):
         raise FrameError(f"{name}: a non-inverting delay needs an even number of stages (got {stages})")
     if k < 1:
         raise FrameError(f"{name}: stack depth must be >= 1")
@@ -83,6 +86,9 @@ def draw_dly(name: str, stages: int = 2, k: int = 2, wn: int = 420, wp: int = 60
         last_out = Box(mo_n.x0, mo_n.y0, mo_n.x1, mo_p.y1)
         x += stack_len + gap
     hb = (r["V1_a"] + 2 * r["V1_c1"]) // 2
+    d.anchors = {"in": first_pad, "out": last_out, "row": row}
+    if not pins:
+        return d
     via(d, "Via1", first_pad.cx, row, bottom=False, top=False)
     xa = max(first_pad.cx, b.edge_m2 + (fr.m2_pitch + r["Mn_a"]) // 2)
     d.pin("Metal2", "A", m2_pin_box(d, xa, row, h=2 * hb))

@@ -33,7 +33,7 @@ adept-slice switch-report              # header slices: Ron, Ioff, Cg at 4 corne
 adept-slice topology                   # C-element topology by measurement → reports/c_topology.md
 adept-slice kit-compare                # our cells against kit-cell equivalents → reports/kit_compare.md
 adept-slice pg-report                  # ohc, c2ret: hold through a collapsed VDDV, faults, wake-up → reports/pg_cells.md
-adept-slice arbitration-report         # mutex2 races (balance point, τ, exclusivity); matched delays against FO4 → reports/arbitration.md
+adept-slice arbitration-report         # mutex2 races, lctl chain, matched delays against FO4 → reports/arbitration.md
 adept-slice signoff [CELL…|all]        # all checks + LEF + Liberty + equiv → reports/signoff.md; exits 1 on a failure
 ```
 `-j N` sets how many cells or simulations run in parallel (default: all cores). A full `make` on 8 cores takes
@@ -52,6 +52,7 @@ about 10 minutes the first time (characterisation dominates) and under two minut
 | `ohc` | output-holding cell, always-on (PMOS bodies on true VDD): Z follows A while `SLEEP_B` = 1, kept while 0; placed inside a switch block (lv slices), after the slices |
 | `c2ret` | retention C-element: `c2` core on VDDV fed back from the retained Z, `ohc` stage on VDD; carries its own isolation, abuts kit cells |
 | `mutex2` | mutual exclusion: cross-coupled NAND2 latch with a metastability filter per grant (R1, R2 → G1, G2); exclusivity, balance point and τ in `reports/arbitration.md` |
+| `lctl` | four-phase latch controller (simple protocol): Rout = Ain = C(Rin, !Aout) with `RESET_B`, `LE` = !Rout for `sg13g2_dlhq_1`; chain test in `reports/arbitration.md` |
 | `dly_1` … `dly_4` | matched delays for bundled data: 2 inverting stages, the rising edge through stacks of 1/2/4/6 logic devices, the fall through single devices (about 150 ps to 1 ns rising at typ, under 0.2 ns falling; tracking in `reports/arbitration.md`) |
 | `tiehi`, `tielo`, `tap`, `fill1/2/4` | ties, well tie, fillers |
 

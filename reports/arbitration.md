@@ -25,7 +25,22 @@ Resolution time against the offset from the balance point (typ):
 | 1e-15 | G1, 1125 | G2, 1125 |
 | 1e-16 | G1, 1303 | G2, 1303 |
 
-Four-phase use (typ, from the characterised tables at 0.0966 ns, four kit inverters): lone request R1↑→G1↑ 256 ps; release R1↓→G1↓ 177 ps; hand-over to a waiting R2, R1↓→G2↑ 354 ps.
+Four-phase use (typ, from the characterised tables at 0.0966 ns, four kit inverters): lone request R1↑→G1↑ 256 ps; release R1↓→G1↓ 177 ps; hand-over to a waiting R2, R1↓→G2↑ 351 ps.
+
+## lctl: four-phase latch controllers in a chain
+
+Protocol: simple four-phase, Rout = Ain = C(Rin, NOT Aout) with reset; LE = NOT Rout drives sg13g2_dlhq_1 GATE (open while the stage is empty). Chosen for the fewest transitions per handshake (energy); its throughput is that of a non-decoupled pipeline. Signal transition graph:
+
+    Rin+ -> Rout+ -> Aout+ -> Rin- -> Rout- -> Aout- -> Rin+   (Ain = Rout; Rout+ -> LE-, Rout- -> LE+)
+
+A chain of 4 controllers, each closing a kit latch on one data bit; the producer alternates the bit 0, 1, 0, … per token, the consumer records the bit at each request. Pass = the first 6 tokens arrive, in order (no loss, no deadlock).
+
+| simulation | bits seen | pass | time per token ns |
+|---|---|---|---|
+| Verilog (our models, kit dlhq_1 models, behavioural environment) | 01010101 | yes | 1.20 |
+| ngspice typ (extracted lctl, kit dlhq_1 and environment cells) | 01010101 | yes | 1.49 |
+| ngspice slow (extracted lctl, kit dlhq_1 and environment cells) | 01010101 | yes | 2.42 |
+| ngspice fast (extracted lctl, kit dlhq_1 and environment cells) | 01010101 | yes | 0.98 |
 
 ## Matched delays: tracking of logic delay
 
