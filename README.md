@@ -36,8 +36,9 @@ adept-slice pg-report                  # ohc, c2ret: hold through a collapsed VD
 adept-slice arbitration-report         # mutex2 races, lctl chain, matched delays against FO4 → reports/arbitration.md
 adept-slice signoff [CELL…|all]        # all checks + LEF + Liberty + equiv → reports/signoff.md; exits 1 on a failure
 ```
-`-j N` sets how many cells or simulations run in parallel (default: all cores). A full `make` on 8 cores takes
-about 10 minutes the first time (characterisation dominates) and under two minutes when nothing changed.
+`-j N` sets how many cells or simulations run in parallel (default: all cores). A full `make` from a fresh clone took
+15 minutes on 6 cores (characterisation and the mutex races dominate); `make test` takes about 4 minutes on
+6 cores and 13 on 2.
 
 ## Cells
 
