@@ -4,6 +4,7 @@ corners in parallel. Results cached in build/CELL/char/CORNER.json keyed by the 
 from __future__ import annotations
 
 import hashlib
+import itertools
 import json
 import os
 import time
@@ -41,7 +42,6 @@ T_PRESET = 0.5     # ns: inputs at a vector forcing the wanted output until then
 def _preset_times(logic: Logic, force: dict, before: dict, z: int) -> dict:
     """When each input leaves the forcing vector for its `before` value: all at T_PRESET when every order keeps
     the state; otherwise one at a time, 0.3 ns apart, in an order that keeps it (a mutex's two requests)."""
-    import itertools
     moving = [i for i in logic.inputs if force[i] != before[i]]
 
     def keeps(perm):
@@ -156,7 +156,6 @@ echo "RESULT cap $&c"
 def _hold_order(logic: Logic, start: dict, end: dict, z: int) -> list[str]:
     """An order in which to move the inputs from `start` to `end`, one at a time, with Z = z holding at every
     intermediate vector (a sleep control goes before the data it then ignores)."""
-    import itertools
     moving = [i for i in logic.inputs if start[i] != end[i]]
     for perm in itertools.permutations(moving):
         cur, ok = dict(start), True

@@ -454,3 +454,15 @@ def m2_pin_box(d: Drawing, xc: int, yc: int, h: int | None = None) -> Box:
     if b.x0 < e or b.x1 > d.width - e:
         raise FrameError(f"{d.name}: Metal2 pin at x={xc} does not fit the cell with edge margin {e} nm")
     return b
+
+
+def place_flat(top: Canvas, part: Canvas, x: int) -> None:
+    """Copy a part's shapes into `top` at x (flat), without its labels, pin-purpose shapes or boundary: a
+    larger cell made of whole drawn slices, which wires and labels its own pins."""
+    skip = {layer("prBoundary.boundary")} | {layer(f"Metal{k}.pin") for k in (1, 2, 3)}
+    for p in part.cell.polygons:
+        if (p.layer, p.datatype) in skip:
+            continue
+        q = p.copy()
+        q.translate(x * NM, 0)
+        top.cell.add(q)

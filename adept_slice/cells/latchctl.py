@@ -16,26 +16,12 @@ Layout, abutted parts (each a whole slice of the frame), Metal2 between them:
 """
 from __future__ import annotations
 
-from ..draw import Box, Drawing, m2_pin_box, via
-from ..rules import FrameError, frame, layer, rules
+from ..draw import Box, Drawing, m2_pin_box, place_flat, via
+from ..rules import FrameError, frame, rules
 from ..timing import latch_controller
 from . import SUPPLY_PINS, CellSpec, Pin, register
 from .celement import draw_c2r
 from .delay import draw_dly
-
-NM = 1e-3
-
-
-def _place(top: Drawing, part: Drawing, x: int) -> None:
-    """Copy a part's shapes into the cell at x (flat), without labels, pin-purpose shapes or boundary."""
-    skip = {layer("prBoundary.boundary")} | {layer(f"Metal{k}.pin") for k in (1, 2, 3)}
-    for p in part.cell.polygons:
-        if (p.layer, p.datatype) in skip:
-            continue
-        q = p.copy()
-        q.translate(x * NM, 0)
-        top.cell.add(q)
-
 
 def draw_lctl(name: str, wn: int = 420, wp: int = 600, l: int = 130) -> Drawing:
     r, fr = rules(), frame()
@@ -50,7 +36,7 @@ def draw_lctl(name: str, wn: int = 420, wp: int = 600, l: int = 130) -> Drawing:
     width = xs[-1] + ii.width
     d = Drawing(name, width // fr.site)
     for p, x in zip((ia, core, il, ii), xs):
-        _place(d, p, x)
+        place_flat(d, p, x)
     d.boundary()
     box = lambda part, pin, x: Box(*(v + (x if k % 2 == 0 else 0) for k, v in
                                      enumerate((part.pins[pin][0][1].x0, part.pins[pin][0][1].y0,

@@ -18,24 +18,13 @@ state pin (ZF), which reaches left along its contact row.
 """
 from __future__ import annotations
 
-from ..draw import NM, Box, Drawing, min_area_side, rails, substrate_tap, via_stack
-from ..rules import FrameError, frame, layer, rules
+from ..draw import Box, Drawing, min_area_side, place_flat, rails, substrate_tap, via_stack
+from ..rules import FrameError, frame, rules
 from ..timing import retention_c
 from . import CellSpec, Pin, register
 from .celement import draw_c
 from .header import strap, switch_frame
 from .holding import draw_ohc
-
-def _place(top: Drawing, part: Drawing, x: int) -> None:
-    """Copy a part's shapes into the cell at x (flat), without its labels, pin shapes' labels or boundary."""
-    skip = {layer("prBoundary.boundary")} | {layer(f"Metal{k}.pin") for k in (1, 2, 3)}
-    for p in part.cell.polygons:
-        if (p.layer, p.datatype) in skip:
-            continue
-        q = p.copy()
-        q.translate(x * NM, 0)
-        top.cell.add(q)
-
 
 def draw_c2ret(name: str, wn: int = 420, wp: int = 600, l: int = 130, wnh: int = 420, wph: int = 300,
                lk: int = 1000) -> Drawing:
@@ -49,8 +38,8 @@ def draw_c2ret(name: str, wn: int = 420, wp: int = 600, l: int = 130, wnh: int =
     xs = iso
     xc = xs + stage.width + iso
     d = Drawing(name, (xc + core.width) // fr.site)
-    _place(d, stage, xs)
-    _place(d, core, xc)
+    place_flat(d, stage, xs)
+    place_flat(d, core, xc)
     rails(d, "VDDV", "VSS")
     substrate_tap(d)
     d.boundary()
