@@ -8,7 +8,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 JOBS ?= $(shell nproc)
 DEFAULT_CELLS := all
 
-.PHONY: all setup signoff rule-edges reports test clean
+.PHONY: all setup signoff rule-edges reports test release clean
 
 all: signoff rule-edges reports
 
@@ -37,6 +37,10 @@ reports: setup
 
 test: setup
 	$(BIN)/python -m pytest -q -n $(JOBS) tests
+
+# refused (exit 1, the rows printed) while reports/unmet.md lists a figure not met
+release: setup
+	$(BIN)/adept-slice release
 
 clean:
 	rm -rf build

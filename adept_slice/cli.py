@@ -4,30 +4,10 @@ from __future__ import annotations
 import argparse
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-from . import cells
-
-ROOT = Path(__file__).resolve().parents[1]
-
-
-def progress(msg: str) -> None:
-    print(f"[adept-slice {time.strftime('%H:%M:%S')}] {msg}", file=sys.stderr, flush=True)
-
-
-def parallel(fn, names: list[str], what: str, jobs: int):
-    """Run fn over names on `jobs` workers (the checks are subprocess-bound), reporting each end."""
-    out = {}
-    t0 = time.time()
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        futs = {n: ex.submit(fn, n) for n in names}
-        for i, n in enumerate(names, 1):
-            out[n] = futs[n].result()
-            r = out[n]
-            status = "" if not hasattr(r, "ok") else ("ok" if r.ok else "FAIL")
-            progress(f"{what} {n}: {status} {getattr(r, 'detail', '')} ({i}/{len(names)}, {time.time() - t0:.0f} s)")
-    return out
+from adept_slice.jobs import parallel, progress
+from adept_slice.layout import cells
+from adept_slice.paths import ROOT
 
 
 def cmd_list(a):
@@ -39,7 +19,7 @@ def cmd_list(a):
 
 
 def cmd_build(a):
-    from .build import build
+    from adept_slice.layout.build import build
     for n in cells.resolve(a.cells):
         d, gds = build(n)
         print(f"{n}: {gds.relative_to(ROOT)} ({d.width / 1000:.2f} x {d.height / 1000:.2f} µm)")
@@ -48,7 +28,7 @@ def cmd_build(a):
 
 def _check(kind):
     def run(a):
-        from . import checks
+        from adept_slice.verify import checks
         res = parallel(getattr(checks, kind), cells.resolve(a.cells), kind.upper(), a.jobs)
         for n, r in res.items():
             print(f"{n}: {kind.upper()} {'PASS' if r.ok else 'FAIL'} {r.detail}")
@@ -57,13 +37,13 @@ def _check(kind):
 
 
 def cmd_rule_edges(a):
-    from .ruleedges import run_rule_edges
+    from adept_slice.verify.ruleedges import run_rule_edges
     return 0 if run_rule_edges(ROOT / "reports" / "rule_edges.md", progress) else 1
 
 
 def cmd_pex(a):
-    from .build import build, cell_dir
-    from .pex import extract
+    from adept_slice.layout.build import build, cell_dir
+    from adept_slice.sim.pex import extract
     for n in cells.resolve(a.cells):
         d, gds = build(n)
         out = extract(gds, n, cell_dir(n) / "pex", mode=a.mode)
@@ -72,26 +52,26 @@ def cmd_pex(a):
 
 
 def cmd_switch_report(a):
-    from .switchreport import report
+    from adept_slice.reports.switch import report
     report(ROOT / "reports" / "switch.md", progress, jobs=a.jobs)
     return 0
 
 
 def cmd_pg_report(a):
-    from .pgcells import report
+    from adept_slice.reports.pgcells import report
     report(ROOT / "reports" / "pg_cells.md", progress, jobs=a.jobs)
     return 0
 
 
 def cmd_arbitration_report(a):
-    from .arbitration import report
+    from adept_slice.reports.arbitration import report
     report(ROOT / "reports" / "arbitration.md", progress, jobs=a.jobs)
     return 0
 
 
 def cmd_char(a):
-    from .char import characterise
-    from .liberty import write
+    from adept_slice.sim.char import characterise
+    from adept_slice.views.liberty import write
     corners = [a.corner] if a.corner else ["typ", "slow", "fast"]
     names = cells.resolve(a.cells)
     t0 = time.time()
@@ -112,9 +92,9 @@ def cmd_char(a):
 
 
 def cmd_views(a):
-    from .datasheet import write_datasheet
-    from .signoff import write_library_lef
-    from .verilog import write as write_verilog
+    from adept_slice.views.datasheet import write_datasheet
+    from adept_slice.reports.signoff import write_library_lef
+    from adept_slice.views.verilog import write as write_verilog
     write_library_lef()
     v = write_verilog(a.jobs)
     progress(f"wrote {v.relative_to(ROOT)}")
@@ -124,7 +104,7 @@ def cmd_views(a):
 
 
 def cmd_equiv(a):
-    from .equiv import equiv
+    from adept_slice.sim.equiv import equiv
     names = [n for n in cells.resolve(a.cells) if cells.get(n).logic is not None]
     bad = 0
     for n in names:
@@ -135,23 +115,34 @@ def cmd_equiv(a):
 
 
 def cmd_kit_compare(a):
-    from .kitcompare import report
+    from adept_slice.reports.kitcompare import report
     report(ROOT / "reports" / "kit_compare.md", progress)
     return 0
 
 
 def cmd_topology(a):
-    from .topology import report
+    from adept_slice.reports.topology import report
     _, best = report(ROOT / "reports" / "c_topology.md", progress)
     return 0 if best == "conventional" else 1
 
 
 def cmd_signoff(a):
-    from .signoff import signoff
+    from adept_slice.reports.signoff import signoff
     t0 = time.time()
     ok = signoff(cells.resolve(a.cells), a.jobs, progress)
     progress(f"signoff {'PASS' if ok else 'FAIL'} in {time.time() - t0:.0f} s")
     return 0 if ok else 1
+
+
+def cmd_release(a):
+    from adept_slice.views.release import ReleaseRefused, release
+    try:
+        out = release()
+    except ReleaseRefused as e:
+        print(f"adept-slice release refused: {e}", file=sys.stderr)
+        return 1
+    print(f"release: {out.relative_to(ROOT)}")
+    return 0
 
 
 def main(argv=None) -> int:
@@ -193,6 +184,8 @@ def main(argv=None) -> int:
     sub.add_parser("topology", help="C-element topology by measurement; reports/c_topology.md").set_defaults(
         fn=cmd_topology)
     sub.add_parser("rule-edges", help="rule-edge DRC test; writes reports/rule_edges.md").set_defaults(fn=cmd_rule_edges)
+    sub.add_parser("release", help="tarball of the views and fresh GDS; refused while reports/unmet.md has rows"
+                   ).set_defaults(fn=cmd_release)
     a = ap.parse_args(argv)
     try:
         return a.fn(a)

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from adept_slice.rules import RULE_JSON, STDCELL, Frame, FrameError, frame, kit_path, layer, rules
+from adept_slice.layout.rules import RULE_JSON, STDCELL, Frame, FrameError, frame, kit_path, layer, rules
 
 
 def test_values_come_from_the_kit_json():

@@ -2,10 +2,10 @@
 a shortened gate is caught by DRC."""
 import pytest
 
-from adept_slice import faults
-from adept_slice.draw import Canvas, FrameError, mos
-from adept_slice.gallery import CASES, draw_device
-from adept_slice.rules import layer, rules
+from adept_slice.layout.draw import Canvas, FrameError, mos
+from adept_slice.layout.rules import layer, rules
+from adept_slice.verify import faults
+from adept_slice.verify.gallery import CASES, draw_device
 
 
 @pytest.mark.parametrize("case", CASES, ids=lambda c: c.name)

@@ -1,5 +1,5 @@
 """Layer 4: every rule the generator draws with is clean at its value and caught one grid step inside."""
-from adept_slice.ruleedges import EDGES, generator_rules, run
+from adept_slice.verify.ruleedges import EDGES, generator_rules, run
 
 
 def test_every_used_rule_has_an_edge_structure():

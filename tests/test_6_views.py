@@ -8,12 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from adept_slice import cells
-from adept_slice.char import LOADS, SLEWS, _arc_deck, cell_pex
-from adept_slice.equiv import equiv, stimulus
-from adept_slice.liberty import condition, lib_path
-from adept_slice.spice import LIB_CORNERS, run
-from adept_slice.verilog import VERILOG
+from adept_slice.layout import cells
+from adept_slice.sim.char import LOADS, SLEWS, _arc_deck, cell_pex
+from adept_slice.sim.equiv import equiv, stimulus
+from adept_slice.sim.spice import LIB_CORNERS, run
+from adept_slice.views.liberty import condition, lib_path
+from adept_slice.views.verilog import VERILOG
 
 LOGIC = [n for n in cells.all_cells() if cells.get(n).logic is not None]
 ROOT = Path(__file__).resolve().parents[1]
@@ -117,9 +117,9 @@ def test_committed_liberty_agrees_with_fresh_simulation(corner):
 
 def test_swapped_acel_inputs_fail_lvs_and_equiv():
     """acel drawn by the real generator with its + and - inputs swapped: LVS and equiv must both fail."""
-    from adept_slice import faults
-    from adept_slice.build import build, cell_dir
-    from adept_slice.pex import extract
+    from adept_slice.verify import faults
+    from adept_slice.layout.build import build, cell_dir
+    from adept_slice.sim.pex import extract
     d, gds = build("acel", swap_inputs=True)
     lvs = faults.lvs_of(d, cells.get("acel").cdl, "acel_swapped")
     assert not lvs.ok
@@ -128,3 +128,24 @@ def test_swapped_acel_inputs_fail_lvs_and_equiv():
     assert not r.ok and r.mismatches
     good = equiv("acel")
     assert good.ok, good.detail
+
+
+def test_release_is_refused_while_figures_are_unmet(tmp_path):
+    """`make release` refuses (exit 1, the rows printed) while reports/unmet.md holds a row; with an empty
+    table it writes the tarball of the views and the fresh GDS."""
+    import subprocess
+    import sys
+    import tarfile
+    from adept_slice.views.release import release, unmet_rows
+    rows = unmet_rows()
+    assert rows and all(r.startswith("|") for r in rows)
+    p = subprocess.run([sys.executable, "-m", "adept_slice.cli", "release"], capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 1 and "refused" in p.stderr and rows[0] in p.stderr
+    empty = tmp_path / "unmet.md"
+    empty.write_text("# none\n\n| figure | target |\n|---|---|\n")
+    assert unmet_rows(empty) == []
+    tgz = release(out=tmp_path / "r.tar.gz", unmet=empty)
+    names = tarfile.open(tgz).getnames()
+    assert any(n.endswith("lef/adept_slice.lef") for n in names)
+    assert any(n.endswith("gds/adept_slice.gds") for n in names)
+    assert sum(n.endswith(".lib") for n in names) == 3

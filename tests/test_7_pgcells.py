@@ -2,22 +2,23 @@
 VDDV at every corner, the keeper-contact fault, c2ret wake-up."""
 import pytest
 
-from adept_slice import block, cells
-from adept_slice.build import build
-from adept_slice.faults import lvs_of
-from adept_slice.pgcells import HOLD_CORNERS, hold, variant_pex, wake_time
+from adept_slice.layout import cells
+from adept_slice.layout.build import build
+from adept_slice.reports.pgcells import HOLD_CORNERS, hold, variant_pex, wake_time
+from adept_slice.verify import switchblock
+from adept_slice.verify.faults import lvs_of
 
 
 @pytest.mark.parametrize("slice_cell,n", [("hdr_lv_x1", 1), ("hdr_lv_x2", 3)])
 def test_ohc_in_a_switch_block_between_kit_rows(slice_cell, n):
-    d, w, l = block.check(slice_cell, n, f"ohc_{slice_cell}_n{n}", extra=("ohc",))
+    d, w, l = switchblock.check(slice_cell, n, f"ohc_{slice_cell}_n{n}", extra=("ohc",))
     assert d.ok, d.counts
     assert w.ok and w.switch_wells >= 1 and w.other_wells >= 2, w
     assert l.ok, l.detail
 
 
 def test_ohc_in_a_switch_column():
-    d, w, _ = block.check("hdr_lv_x1", 1, "ohc_col4", lvs=False, extra=("ohc",), column_rows=4)
+    d, w, _ = switchblock.check("hdr_lv_x1", 1, "ohc_col4", lvs=False, extra=("ohc",), column_rows=4)
     assert d.ok, d.counts
     assert w.ok, w
 

@@ -1,9 +1,9 @@
 """Matched delays: a family spanning about 100 ps to 1 ns at typ, slow on the rising edge and fast on the
 return to zero, tracking the kit's FO4 inverter across the three corners."""
-from adept_slice.arbitration import _delays, delay_tracking
-from adept_slice.cells.delay import FAMILY
-from adept_slice.char import cell_pex
-from adept_slice.pex import ports
+from adept_slice.layout.cells.delay import FAMILY
+from adept_slice.reports.arbitration import _delays, delay_tracking
+from adept_slice.sim.char import cell_pex
+from adept_slice.sim.pex import ports
 
 
 def test_family_spans_the_range_and_returns_fast():
@@ -25,7 +25,7 @@ def test_delays_track_the_fo4_inverter_within_ten_percent():
 
 
 def test_mutex_grants_are_exclusive_down_to_sub_femtosecond_separations():
-    from adept_slice.arbitration import sweep
+    from adept_slice.reports.arbitration import sweep
     r = sweep("typ")
     assert r["peak"] < 0.1 * r["vdd"], r["peak"]
     offs = sorted({round(abs(x.sep - r["center"]), 20) for x in r["races"]})
@@ -37,10 +37,11 @@ def test_mutex_grants_are_exclusive_down_to_sub_femtosecond_separations():
 
 
 def test_cut_inner_node_fails_lvs_and_equiv():
-    from adept_slice import cells, faults
-    from adept_slice.build import build, cell_dir
-    from adept_slice.equiv import equiv
-    from adept_slice.pex import extract
+    from adept_slice.layout import cells
+    from adept_slice.verify import faults
+    from adept_slice.layout.build import build, cell_dir
+    from adept_slice.sim.equiv import equiv
+    from adept_slice.sim.pex import extract
     d, gds = build("mutex2", cut_inner=True)
     assert not faults.lvs_of(d, cells.get("mutex2").cdl, "mutex2_cut").ok
     r = equiv("mutex2", pex=extract(gds, "mutex2", cell_dir("mutex2") / "pex_cut", mode="rc"))
@@ -49,7 +50,7 @@ def test_cut_inner_node_fails_lvs_and_equiv():
 
 
 def test_controller_chain_moves_data_in_verilog_and_extracted_spice():
-    from adept_slice.arbitration import chain_spice, chain_verilog
+    from adept_slice.reports.arbitration import chain_spice, chain_verilog
     v = chain_verilog()
     assert v.ok, v
     s = chain_spice("typ")

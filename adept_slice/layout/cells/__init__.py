@@ -1,0 +1,78 @@
+"""Cell registry: one module per cell family, each registering its cells with a CellSpec."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+from adept_slice.layout.draw import Drawing
+from adept_slice.paths import CDL_DIR
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str          # INPUT, OUTPUT, INOUT
+    use: str = "SIGNAL"     # SIGNAL, POWER, GROUND
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    draw: Callable[..., Drawing]
+    pins: tuple[Pin, ...]
+    klass: str = "CORE"             # LEF CLASS
+    kit_equivalent: str | None = None
+    function: str = ""
+    params: dict = field(default_factory=dict)
+    placement: str = "row"          # "row": anywhere in a row; "pair": with its mirror in the flipped row above
+    isolated: bool = False          # placed only inside a switch block (iso_l ... iso_r)
+    logic: object = None            # timing.Logic for cells that are characterised
+    well: str = "VDDV"              # the NWell it draws: "VDDV" logic well, "VDD" switch well, "both", "none"
+
+    @property
+    def cdl(self) -> Path:
+        return CDL_DIR / f"{self.name}.cdl"
+
+    def build(self, **overrides) -> Drawing:
+        kw = dict(self.params)
+        kw.update(overrides)
+        return self.draw(self.name, **kw)
+
+
+REGISTRY: dict[str, CellSpec] = {}
+
+
+def register(spec: CellSpec) -> CellSpec:
+    if spec.name in REGISTRY:
+        raise ValueError(f"cell {spec.name} registered twice")
+    REGISTRY[spec.name] = spec
+    return spec
+
+
+def get(name: str) -> CellSpec:
+    _load()
+    try:
+        return REGISTRY[name]
+    except KeyError:
+        raise KeyError(f"unknown cell {name!r}; known cells: {', '.join(sorted(REGISTRY))}") from None
+
+
+def all_cells() -> list[str]:
+    _load()
+    return list(REGISTRY)
+
+
+def resolve(names: list[str]) -> list[str]:
+    """Expand 'all' and check every name."""
+    _load()
+    if not names or names == ["all"]:
+        return all_cells()
+    return [get(n).name for n in names]
+
+
+def _load():
+    from adept_slice.layout.cells import arbiter, celement, delay, fill, header, holding, latchctl, retention, tap, tie  # noqa: F401  (registration side effect)
+
+
+SUPPLY_PINS = (Pin("VDDV", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND"))

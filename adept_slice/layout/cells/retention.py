@@ -1,0 +1,88 @@
+"""Retention C-element `c2ret` (A, B, SLEEP_B -> Z).
+
+    core   c2 complex gate and inverter on VDDV (logic NWell on VDDV, as c2): M = C(A, B, Z)
+    stage  the output-holding stage of `ohc` on true VDD (VDD well): Z follows M while SLEEP_B = 1 and is kept
+           while SLEEP_B = 0, whatever VDDV does
+The core's state input is the retained Z, not its own output, so on wake-up the core recomputes M from A, B
+and the kept Z and agrees with it before SLEEP_B reconnects: no glitch. Control pin: SLEEP_B (low = retain);
+it must go low before the switch opens and go high after VDDV is back (the datasheet states the sequence).
+Asleep with VDDV up, Z+ = A·B + Z (the stage's PMOS pass device still lets a rising M through).
+
+Layout: | isolation | holding stage (VDD well) | isolation | c2 core (VDDV well) |, each isolation as wide as
+the NWell budget asks between a true-VDD well and a VDDV well (the isolators' width). The core abuts kit cells
+on the right; the left isolation lets any kit cell sit on the left. The frame's VDD strap crosses the left
+isolation; VDD reaches the stage on Metal2.
+Routing between the parts: M goes up the core's right end, along the top of the cell on Metal2 and down the
+left of the stage onto its A strap; Z goes from the stage's Z bar through the middle isolation to the core's
+state pin (ZF), which reaches left along its contact row.
+"""
+from __future__ import annotations
+
+from adept_slice.layout.cells import CellSpec, Pin, register
+from adept_slice.layout.cells.celement import draw_c
+from adept_slice.layout.cells.header import strap, switch_frame
+from adept_slice.layout.cells.holding import draw_ohc
+from adept_slice.layout.cells.timing import retention_c
+from adept_slice.layout.draw import Box, Drawing, min_area_side, place_flat, rails, substrate_tap, via_stack
+from adept_slice.layout.rules import FrameError, frame, rules
+
+def draw_c2ret(name: str, wn: int = 420, wp: int = 600, l: int = 130, wnh: int = 420, wph: int = 300,
+               lk: int = 1000) -> Drawing:
+    """wn/wp/l: the core's devices; wnh/wph/lk: the stage's pass/inverter widths and the keeper length."""
+    r, fr, sf = rules(), frame(), switch_frame()
+    hb = (r["V1_a"] + 2 * r["V1_c1"]) // 2
+    bar = r["Mn_a"]
+    core = draw_c(f"{name}_core", ("A", "B"), wn=wn, wp=wp, l=l, feedback="ZF")
+    stage = draw_ohc(f"{name}_stage", wn=wnh, wp=wph, lk=lk, own_strap=False)
+    iso = sf.iso_sites * fr.site
+    xs = iso
+    xc = xs + stage.width + iso
+    d = Drawing(name, (xc + core.width) // fr.site)
+    place_flat(d, stage, xs)
+    place_flat(d, core, xc)
+    rails(d, "VDDV", "VSS")
+    substrate_tap(d)
+    d.boundary()
+    # VDD: the strap in the left isolation, Metal2 over to the stage's via
+    vdd_y = stage.anchors["vdd_y"]
+    strap(d)
+    via_stack(d, fr.strap_x, vdd_y, top="Metal3")
+    ml = min_area_side("M1_d", 2 * hb)                   # the stack's Metal1 landing meets the area rule
+    y0 = vdd_y - ml // 2
+    y0 -= y0 % fr.grid
+    d.rect("Metal1", fr.strap_x - hb, y0, fr.strap_x + hb, y0 + ml)
+    d.rect("Metal2", fr.strap_x - hb, vdd_y - hb, xs + fr.strap_x + hb, vdd_y + hb)
+    # M: core output up its right end, along the top, down the stage's left onto the A strap
+    zx = xc + core.anchors["z_x"]
+    zrow = core.anchors["z_row"]
+    y_top = fr.row_height - r["Mn_b"] // 2 - bar // 2       # over the VDDV rail, half a space from the edge
+    a_box = stage.pins["A"][0][1]
+    ay = a_box.cy
+    x_down = xs + a_box.x0 + bar // 2                        # down the left part of the stage's A pin
+    h = bar // 2
+    d.rect("Metal2", zx - h, zrow, zx + h, y_top + h)                  # up the core's right end
+    d.rect("Metal2", x_down - h, y_top - h, zx + h, y_top + h)         # along the top
+    d.rect("Metal2", x_down - h, ay, x_down + h, y_top + h)            # down onto the stage's A pin
+    # Z: from the stage's Z bar through the middle isolation to the core's ZF row
+    zb = stage.pins["Z"][0][1]
+    y1 = zb.cy
+    xm = xs + stage.width + iso // 2
+    xm -= xm % fr.grid
+    d.rect("Metal2", xs + zb.x0, zb.y0, xm + h, zb.y1)
+    lo, hi = sorted((y1, zrow))
+    d.rect("Metal2", xm - h, lo - h, xm + h, hi + h)
+    core_left = xc + (fr.m2_pitch + r["Mn_a"]) // 2
+    d.rect("Metal2", xm - h, zrow - h, core_left, zrow + h)
+    # pins: A, B from the core, SLEEP_B from the stage, Z = the stage's Z bar
+    for pin, part, x0 in (("A", core, xc), ("B", core, xc), ("SLEEP_B", stage, xs)):
+        b = part.pins[pin][0][1]
+        d.pin("Metal2", pin, Box(b.x0 + x0, b.y0, b.x1 + x0, b.y1))
+    d.pin("Metal2", "Z", Box(xs + zb.x0, zb.y0, xm + h, zb.y1))
+    return d
+
+
+register(CellSpec("c2ret", draw_c2ret,
+                  (Pin("A", "INPUT"), Pin("B", "INPUT"), Pin("SLEEP_B", "INPUT"), Pin("Z", "OUTPUT"),
+                   Pin("VDD", "INOUT", "POWER"), Pin("VDDV", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND")),
+                  function="retention C-element: Z+ = SLEEP_B·C(A, B, Z) + SLEEP_B'·(A·B + Z)",
+                  logic=retention_c(("A", "B"), "SLEEP_B"), well="both"))

@@ -1,0 +1,287 @@
+"""Characterisation on extracted netlists: delay/transition/internal-energy tables on the kit's 7x7 template,
+input pin capacitance, leakage per state. Many points per ngspice process (alterparam + reset), arcs and
+corners in parallel. Results cached in build/CELL/char/CORNER.json keyed by the extracted netlist."""
+from __future__ import annotations
+
+import hashlib
+import itertools
+import json
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from adept_slice.layout import cells
+from adept_slice.layout.build import build, cell_dir
+from adept_slice.layout.cells.timing import Arc, Logic
+from adept_slice.sim.pex import extract, instance
+from adept_slice.sim.spice import LIB_CORNERS, bench_nets, header, out_net, run
+
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)    # ns, 20-80 %
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)          # pF
+T_SETUP = 2.0      # ns: the vector before the edge is applied at T_PRESET and settles by then (Logic.setup
+                   # overrides it for a cell whose state is reached through a slow output transition)
+
+
+def logic_of(name: str) -> Logic:
+    spec = cells.get(name)
+    if spec.logic is None:
+        raise ValueError(f"{name} has no logic description to characterise")
+    return spec.logic
+
+
+def cell_pex(name: str) -> Path:
+    d, gds = build(name)
+    return extract(gds, name, cell_dir(name) / "pex", mode="rc")
+
+
+T_PRESET = 0.5     # ns: inputs at a vector forcing the wanted output until then, so the state is set, not guessed
+
+
+def _preset_times(logic: Logic, force: dict, before: dict, z: int) -> dict:
+    """When each input leaves the forcing vector for its `before` value: all at T_PRESET when every order keeps
+    the state; otherwise one at a time, 0.3 ns apart, in an order that keeps it (a mutex's two requests)."""
+    moving = [i for i in logic.inputs if force[i] != before[i]]
+
+    def keeps(perm):
+        cur = dict(force)
+        for i in perm:
+            cur[i] = before[i]
+            if logic.nxt(cur, z) != z:
+                return False
+        return True
+    perms = list(itertools.permutations(moving))
+    if all(keeps(p) for p in perms):
+        return {}
+    order = _hold_order(logic, force, before, z)
+    return {i: T_PRESET + 0.3 * k for k, i in enumerate(order)}
+
+
+def _sources(logic: Logic, vdd: float, z: int, before: dict, pin: str | None, ramp: float = 0.02) -> str:
+    """Each input: at the vector forcing z (sets the state) until T_PRESET, then its `before` value; `pin` then
+    ramps at T_SETUP with 20-80 % time = the `slew` parameter. `ramp` (ns): the step after the preset."""
+    lines = []
+    force = logic.preset(z)
+    at = _preset_times(logic, force, before, z)
+    for i in logic.inputs:
+        v0 = vdd * before[i]
+        t = at.get(i, T_PRESET)
+        pts = f"0 {vdd * force[i]} {t:g}n {vdd * force[i]} {t + ramp:g}n {v0}"
+        if i == pin:
+            v1 = vdd - v0
+            ts = logic.setup or T_SETUP
+            pts += f" {ts}n {v0} '{ts}n+slew*1e-9/0.6' {v1}"
+        lines.append(f"V{i} {i.lower()} 0 pwl({pts})")
+    return "\n".join(lines)
+
+
+def _arc_deck(name: str, pex: Path, logic: Logic, arc: Arc, corner, points=None, prelude: str = "") -> str:
+    """The bench of one arc over `points` (slew ns, load pF), by default the whole 7x7 table."""
+    v = corner.vdd
+    z0 = arc.z
+    nets = bench_nets(logic)
+    x = instance(pex, name, "DUT", nets)
+    trig = "rise" if arc.edge == "rise" else "fall"
+    targ = arc.out_edge
+    o = out_net(logic, arc.out)
+    ts = logic.setup or T_SETUP
+    # the cell's other outputs carry the reference load (four kit inverters): an output derived from another
+    # (lctl's Ain from LE) is slowed by what that one drives
+    from adept_slice.sim.spice import load_pf
+    siblings = "".join(f"C{q} {out_net(logic, q)} 0 {load_pf():.6f}p\n" for q in logic.outputs if q != arc.out)
+    loops = []
+    for s, c in (points or [(s, c) for s in SLEWS for c in LOADS]):
+        key = f"{s}_{c}"
+        loops.append(f"""alterparam slew={s}
+alterparam cload={c}
+reset
+tran 5p {ts + logic.window}n 0 20p
+meas tran d trig v({arc.pin.lower()}) val={v / 2} td={ts}n {trig}=1 targ v({o}) val={v / 2} td={ts}n {targ}=1
+meas tran t1 when v({o})={0.2 * v if targ == 'rise' else 0.8 * v} td={ts}n {targ}=1
+meas tran t2 when v({o})={0.8 * v if targ == 'rise' else 0.2 * v} td={ts}n {targ}=1
+meas tran q integ i(vvdd) from={ts}n to={ts + logic.window}n
+let tr = t2 - t1
+let e = -q*{v}
+echo "RESULT d_{key} $&d"
+echo "RESULT t_{key} $&tr"
+echo "RESULT e_{key} $&e\"""")
+    return f"""* {name} arc {arc.pin} {arc.edge} -> {arc.out} {arc.out_edge} at {corner.name}
+{header(corner)}
+.param slew=0.1 cload=0.01
+{prelude}{pex.read_text()}
+VVDD vddv 0 {v}
+{_sources(logic, v, z0, arc.before, arc.pin)}
+{x}
+CL {o} 0 'cload*1e-12'
+{siblings}.control
+{chr(10).join(loops)}
+.endc
+.end
+"""
+
+
+def _cap_deck(name: str, pex: Path, logic: Logic, pin: str, corner) -> str | None:
+    hv = logic.hold_vector(pin)
+    if hv is None:
+        # no state in which the pin toggles alone without moving the output (a buffer): the rising input's
+        # charge with the output switching (gate and Miller charge together)
+        before = logic.preset(0)
+        if before[pin] != 0 or logic.nxt(dict(before, **{pin: 1}), 0) == 0:
+            return None
+        hv = before, 0
+    before, z = hv
+    v = corner.vdd
+    ts = logic.setup or T_SETUP
+    nets = bench_nets(logic)
+    x = instance(pex, name, "DUT", nets)
+    return f"""* {name} input capacitance of {pin} at {corner.name}
+{header(corner)}
+.param slew=0.1
+{pex.read_text()}
+VVDD vddv 0 {v}
+{_sources(logic, v, z, before, pin)}
+{x}
+CL z 0 1f
+.control
+tran 2p {ts + 2}n
+meas tran q integ i(v{pin.lower()}) from={ts}n to={ts + 1.5}n
+let c = -q/{v}*1e12
+echo "RESULT cap $&c"
+.endc
+.end
+"""
+
+
+def _hold_order(logic: Logic, start: dict, end: dict, z: int) -> list[str]:
+    """An order in which to move the inputs from `start` to `end`, one at a time, with Z = z holding at every
+    intermediate vector (a sleep control goes before the data it then ignores)."""
+    moving = [i for i in logic.inputs if start[i] != end[i]]
+    for perm in itertools.permutations(moving):
+        cur, ok = dict(start), True
+        for i in perm:
+            cur[i] = end[i]
+            ok &= logic.nxt(cur, z) == z
+        if ok:
+            return list(perm)
+    raise ValueError(f"no input order keeps {logic.output} = {z} on the way to {end}")
+
+
+def _leak_deck(name: str, pex: Path, logic: Logic, corner, vec: dict, z: int, ordered: bool = False,
+               steps: int = 1) -> str:
+    """Leakage in one stable state, from DC operating points: the inputs start at the vector that forces Z = z
+    (one solution) and move to `vec` in one DC step (Newton from that solution) or, `ordered`, one input per
+    step in an order that keeps the state, or (`steps` > 1) through intermediate points. Any of them may land
+    on the wrong solution (mid-swing points let the solver restart; a full step may converge onto the
+    metastable point of a latch), so the caller tries them in turn and checks every output. A transient would leave the inner nodes of off stacks and floating holding nodes
+    far from their leakage equilibrium (it takes microseconds). The caller checks Z came out as asked."""
+    v = corner.vdd
+    nets = bench_nets(logic)
+    x = instance(pex, name, "DUT", nets)
+    force = logic.preset(z)
+    order = _hold_order(logic, force, vec, z) if ordered else []
+    m = max(1, len(order))
+    srcs = []
+    for i in logic.inputs:
+        if not ordered:
+            srcs.append(f"B{i} {i.lower()} 0 V={v * force[i]} + {v * (vec[i] - force[i])} * v(s)")
+        elif i in order:
+            k = order.index(i)
+            ramp = f"min(max((v(s) - {k / m:.6f}) * {m}, 0), 1)"
+            srcs.append(f"B{i} {i.lower()} 0 V={v * force[i]} + {v * (vec[i] - force[i])} * {ramp}")
+        else:
+            srcs.append(f"V{i} {i.lower()} 0 {v * force[i]}")
+    srcs = "\n".join(srcs)
+    aux = "".join(f"\nlet a_{a.name.lower()} = v({out_net(logic, a.name)})[last]\n"
+                  f"echo \"RESULT {a.name} $&a_{a.name.lower()}\"" for a in logic.aux)
+    return f"""* {name} leakage in state {vec} Z={z} at {corner.name}
+{header(corner)}
+.option abstol=1e-16 reltol=1e-6
+{pex.read_text()}
+VVDD vddv 0 {v}
+VS s 0 0
+{srcs}
+{x}
+.control
+dc vs 0 1 {1 / (m * steps):.6f}
+let last = length(v(z)) - 1
+let p = -i(vvdd)[last]*{v}
+let zf = v(z)[last]
+echo "RESULT leak $&p"
+echo "RESULT zfinal $&zf"{aux}
+.endc
+.end
+"""
+
+
+def leakage(name: str, pex: Path, logic: Logic, corner, vec: dict, z: int) -> float:
+    """Leakage power (W) in a stable state; the DC solution is taken only if Z is in that state."""
+    v = corner.vdd
+    for ordered, steps in ((False, 1), (True, 1), (True, 10)):
+        r = run(_leak_deck(name, pex, logic, corner, vec, z, ordered, steps))
+        want = {"zfinal": z, **{a.name: a.fn(vec, z) for a in logic.aux}}
+        if all((r[k] < 0.1 * v) if w == 0 else (r[k] > 0.9 * v) for k, w in want.items()):
+            return r["leak"]
+    raise RuntimeError(f"{name}: no DC solution with {logic.output}={z} in state {vec} at {corner.name}")
+
+
+@dataclass
+class CharResult:
+    name: str
+    corner: str
+    arcs: list[dict]          # {pin, edge, out_edge, sense, delay[7][7], trans[7][7], energy[7][7]}
+    caps: dict                # pin -> pF
+    leakage: list[dict]       # {state, z, watts}
+    wall_s: float = 0.0       # wall time of the run that produced these numbers
+
+    def to_json(self):
+        return json.dumps(self.__dict__)
+
+
+def characterise(name: str, corner_key: str, jobs: int = 4, progress=lambda m: None) -> CharResult:
+    corner = LIB_CORNERS[corner_key]
+    logic = logic_of(name)
+    pex = cell_pex(name)
+    decks = [_arc_deck(name, pex, logic, a, corner) for a in logic.arcs()]
+    decks += [_cap_deck(name, pex, logic, p, corner) or "" for p in logic.inputs]
+    decks += [_leak_deck(name, pex, logic, corner, vec, z) for vec, z in logic.stable_states()]
+    key = hashlib.sha256(("v3" + "".join(decks)).encode()).hexdigest()   # the decks hold the netlist too
+    cache = cell_dir(name) / "char" / f"{corner_key}.json"
+    if cache.is_file():
+        data = json.loads(cache.read_text())
+        if data.get("key") == key:
+            return CharResult(**data["result"])
+    arcs = logic.arcs()
+    v = corner.vdd
+    t0 = time.time()
+
+    def do_arc(arc):
+        res = run(_arc_deck(name, pex, logic, arc, corner))
+        grid = lambda p: [[res[f"{p}_{s}_{c}"] * (1e9 if p in "dt" else 1e12) for c in LOADS] for s in SLEWS]
+        energy = grid("e")
+        if arc.out_edge == "rise":      # the load's charge came from the supply: not internal energy
+            energy = [[e - c * v * v for e, c in zip(row, LOADS)] for row in energy]
+        progress(f"char {name} {corner_key}: {arc.pin} {arc.edge} -> {arc.out} {arc.out_edge} done")
+        return {"pin": arc.pin, "edge": arc.edge, "out": arc.out, "out_edge": arc.out_edge, "sense": arc.sense,
+                "when": arc.when,
+                "delay": grid("d"), "trans": grid("t"), "energy": energy}
+
+    def do_cap(pin):
+        deck = _cap_deck(name, pex, logic, pin, corner)
+        return pin, (run(deck)["cap"] if deck else None)
+
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        fa = [ex.submit(do_arc, a) for a in arcs]
+        fc = [ex.submit(do_cap, p) for p in logic.inputs]
+        states = logic.stable_states()
+        fl = [ex.submit(leakage, name, pex, logic, corner, vec, z) for vec, z in states]
+        arc_res = [f.result() for f in fa]
+        caps = dict(f.result() for f in fc)
+        lk = [f.result() for f in fl]
+    leak = [{"state": vec, "z": z, "watts": w} for (vec, z), w in zip(states, lk)]
+    res = CharResult(name, corner_key, arc_res, caps, leak, round(time.time() - t0, 1))
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    tmp = cache.with_name(f".{cache.name}.{os.getpid()}")
+    tmp.write_text(json.dumps({"key": key, "result": res.__dict__}))
+    tmp.replace(cache)  # readers in parallel tests never see half a file
+    return res

@@ -1,0 +1,114 @@
+"""ngspice in batch with the kit's PSP models: corners, decks, and results read back as numbers."""
+from __future__ import annotations
+
+import re
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from adept_slice.layout.rules import STDCELL, kit_path
+from adept_slice.verify.kit import kit_env
+
+SPICEINIT = ("libs.tech", "ngspice", ".spiceinit")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    lib: str        # mos_tt / mos_ss / mos_ff
+    vdd: float
+    temp: float
+
+
+CORNERS = {
+    "tt": Corner("tt", "mos_tt", 1.20, 25.0),
+    "ss": Corner("ss", "mos_ss", 1.20, 25.0),
+    "ff": Corner("ff", "mos_ff", 1.20, 25.0),
+    "tt125": Corner("tt125", "mos_tt", 1.20, 125.0),
+}
+# the kit's Liberty corners
+LIB_CORNERS = {
+    "typ": Corner("typ_1p20V_25C", "mos_tt", 1.20, 25.0),
+    "slow": Corner("slow_1p08V_125C", "mos_ss", 1.08, 125.0),
+    "fast": Corner("fast_1p32V_m40C", "mos_ff", 1.32, -40.0),
+}
+
+
+def header(c: Corner) -> str:
+    """Model libraries for lv and hv MOS at the corner, and its temperature."""
+    return (f".lib cornerMOSlv.lib {c.lib}\n.lib cornerMOShv.lib {c.lib}\n"
+            f".temp {c.temp:g}\n.option gmin=1e-15\n")
+
+
+def spiceinit(work: Path) -> None:
+    """The kit's .spiceinit beside a deck, plus one line of ours: one OpenMP thread per ngspice. We run many
+    ngspice processes side by side; with the default two threads each, a spinning helper thread per process
+    starved the others (six runs on six cores took 40x as long as one)."""
+    text = kit_path(*SPICEINIT).read_text()
+    (Path(work) / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+RESULT = re.compile(r"^RESULT[ \t]+(\S+)[ \t]+(\S+)", re.M)   # one line each: an empty value is no value
+
+
+def run(deck: str, keep: Path | None = None, timeout: int = 600, strict: bool = True) -> dict[str, float]:
+    """Run a deck; its .control block prints 'RESULT name value' lines, returned as a dict.
+    strict=False keeps what was measured where some measurements are expected to fail."""
+    with tempfile.TemporaryDirectory() as tmp:
+        work = Path(keep) if keep else Path(tmp)
+        work.mkdir(parents=True, exist_ok=True)
+        spiceinit(work)
+        (work / "deck.sp").write_text(deck)
+        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=kit_env(), capture_output=True,
+                           text=True, timeout=timeout)
+        out = p.stdout + p.stderr
+        if keep:
+            (work / "ngspice.log").write_text(out)
+    res = {}
+    for name, val in RESULT.findall(out):
+        try:
+            res[name] = float(val)
+        except ValueError:
+            if not strict:
+                continue
+            raise SpiceError(f"measurement {name} failed ({val}); ngspice said:\n{out[-2000:]}") from None
+    if (strict and p.returncode != 0) or not res:
+        raise SpiceError(f"ngspice exit {p.returncode}, {len(res)} results:\n{out[-3000:]}")
+    return res
+
+
+def bench_nets(logic) -> dict[str, str]:
+    """Port -> net of a cell bench: inputs and Z by their lower-case names; VDDV and (always-on cells) true VDD
+    both on the one supply source `vvdd` (the cell awake), VSS on ground."""
+    nets = {p: p.lower() for p in logic.inputs}
+    nets.update({a.name: out_net(logic, a.name) for a in logic.aux})
+    nets.update({logic.output: "z", "VDDV": "vddv", "VDD": "vddv", "VSS": "0"})
+    return nets
+
+
+def out_net(logic, out: str) -> str:
+    """The bench net of an output: z for the main one, o_<name> for the others (a bare 'le' is an operator
+    in ngspice's expressions)."""
+    return "z" if out == logic.output else f"o_{out.lower()}"
+
+
+FANOUT = 4           # kit inverters on an output: the reference load
+
+
+@lru_cache(maxsize=None)
+def kit_inv_cap() -> float:
+    """Input capacitance (pF) of sg13g2_inv_1 pin A, from the kit's typ Liberty."""
+    text = kit_path(*STDCELL, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib").read_text()
+    cell = text[text.index("cell (sg13g2_inv_1)"):]
+    m = re.search(r"pin \(A\)\s*\{[^}]*?capacitance : ([\d.]+)", cell, re.S)
+    return float(m.group(1))
+
+
+def load_pf() -> float:
+    return FANOUT * kit_inv_cap()

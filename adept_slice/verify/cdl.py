@@ -1,0 +1,73 @@
+"""CDL netlists: read subcircuits (ours and the kit's) and write flattened netlists for composed layouts."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from functools import lru_cache
+
+from adept_slice.layout.rules import STDCELL, kit_path
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list[str]
+    devices: list[list[str]]       # M lines as tokens: name d g s b model params...
+
+
+def parse(text: str) -> dict[str, Subckt]:
+    out, cur = {}, None
+    lines = []
+    for raw in text.splitlines():          # join continuation lines
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        s = line.strip()
+        if not s or s.startswith("*"):
+            continue
+        tok = s.split()
+        head = tok[0].upper()
+        if head == ".SUBCKT":
+            cur = Subckt(tok[1], tok[2:], [])
+            out[cur.name] = cur
+        elif head == ".ENDS":
+            cur = None
+        elif cur is not None and head.startswith("M"):
+            cur.devices.append(tok)
+        elif cur is not None and head.startswith("X"):
+            raise ValueError(f"{cur.name}: hierarchical CDL is not flattened here ({tok[0]})")
+    return out
+
+
+@lru_cache(maxsize=None)
+def kit_cells() -> dict[str, Subckt]:
+    return parse(kit_path(*STDCELL, "cdl", "sg13g2_stdcell.cdl").read_text())
+
+
+def ours(name: str) -> Subckt:
+    from adept_slice.layout import cells
+    subs = parse(cells.get(name).cdl.read_text())
+    return subs[name]
+
+
+def subckt(name: str) -> Subckt:
+    return kit_cells()[name] if name.startswith("sg13g2_") else ours(name)
+
+
+def flatten(top: str, ports: list[str], instances: list[tuple[str, str, dict[str, str]]]) -> str:
+    """instances: (instance name, cell, {port: net}); unmapped ports become <instance>_<port>,
+    internal nets <instance>_<net>."""
+    lines = [f"* flattened netlist of {top}, written by adept_slice.cdl", f".SUBCKT {top} {' '.join(ports)}"]
+    for inst, cell, pmap in instances:
+        sc = subckt(cell)
+        for dev in sc.devices:
+            nets = []
+            for n in dev[1:5]:
+                if n in sc.ports:
+                    nets.append(pmap.get(n, f"{inst}_{n}"))
+                else:
+                    nets.append(f"{inst}_{n}")
+            lines.append(" ".join([f"{dev[0]}_{inst}"] + nets + dev[5:]))
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,87 @@
+"""Faults made from the real generator with one post-edit of the drawn cell, and checks that run on them."""
+from __future__ import annotations
+
+from pathlib import Path
+from typing import Callable
+
+import gdstk
+
+from adept_slice.layout.build import BUILD, write_gds
+from adept_slice.layout.draw import NM, Canvas
+from adept_slice.layout.rules import layer
+from adept_slice.verify.kit import DrcResult, LvsResult, run_drc, run_lvs
+
+
+def remove(d: Canvas, lname: str, select: Callable[[gdstk.Polygon], bool]) -> int:
+    """Remove the polygons of one layer that `select` picks; returns how many went."""
+    lay, dt = layer(lname)
+    gone = [p for p in d.cell.polygons if p.layer == lay and p.datatype == dt and select(p)]
+    d.cell.remove(*gone)
+    return len(gone)
+
+
+def relabel(d: Canvas, old: str, new: str) -> int:
+    hits = [l for l in d.cell.labels if l.text == old]
+    for l in hits:
+        l.text = new
+    return len(hits)
+
+
+def trim(d: Canvas, lname: str, select: Callable[[gdstk.Polygon], bool], dy0: int = 0, dy1: int = 0) -> int:
+    """Move the bottom/top edges of the picked rectangles by dy0/dy1 nm (positive = inwards)."""
+    lay, dt = layer(lname)
+    picked = [p for p in d.cell.polygons if p.layer == lay and p.datatype == dt and select(p)]
+    for p in picked:
+        (x0, y0), (x1, y1) = p.bounding_box()
+        d.cell.remove(p)
+        d.cell.add(gdstk.rectangle((x0, y0 + dy0 * NM), (x1, y1 - dy1 * NM), layer=lay, datatype=dt))
+    return len(picked)
+
+
+def cut_x(d: Canvas, lname: str, select: Callable[[gdstk.Polygon], bool], x: int, gap: int) -> int:
+    """Cut the picked polygons of one layer by a vertical gap `gap` nm wide centred on x: an open."""
+    lay, dt = layer(lname)
+    picked = [p for p in d.cell.polygons if p.layer == lay and p.datatype == dt and select(p)]
+    (bx0, by0), (bx1, by1) = d.cell.bounding_box()
+    slot = gdstk.rectangle(((x - gap / 2) * NM, by0 - 1), ((x + gap / 2) * NM, by1 + 1))
+    for p in picked:
+        d.cell.remove(p)
+        for q in gdstk.boolean(p, slot, "not", layer=lay, datatype=dt):
+            d.cell.add(q)
+    return len(picked)
+
+
+def bbox_nm(p: gdstk.Polygon) -> tuple[int, int, int, int]:
+    (x0, y0), (x1, y1) = p.bounding_box()
+    return tuple(int(round(v / NM)) for v in (x0, y0, x1, y1))
+
+
+def fault_dir(tag: str) -> Path:
+    return BUILD / "faults" / tag
+
+
+def drc_of(d: Canvas, tag: str) -> DrcResult:
+    gds = write_gds(fault_dir(tag) / f"{d.name}.gds", d.cell)
+    return run_drc(gds, d.name, fault_dir(tag) / "drc")
+
+
+def lvs_of(d: Canvas, cdl: Path, tag: str) -> LvsResult:
+    gds = write_gds(fault_dir(tag) / f"{d.name}.gds", d.cell)
+    return run_lvs(gds, cdl, d.name, fault_dir(tag) / "lvs")
+
+
+def clip_x(d: Canvas, x1: int, name: str) -> Canvas:
+    """A copy of the drawing cut at x = x1 (everything right of it dropped, prBoundary included):
+    a cell narrowed below its drawn width."""
+    out = Canvas(name, check_grid=False)
+    out.width, out.height = x1, getattr(d, "height", 0)
+    out.pins = {}
+    (bx0, by0), (bx1, by1) = d.cell.bounding_box()
+    window = gdstk.rectangle((bx0 - 1, by0 - 1), (x1 * NM, by1 + 1))
+    for p in d.cell.polygons:
+        for q in gdstk.boolean(p, window, "and", layer=p.layer, datatype=p.datatype):
+            out.cell.add(q)
+    for l in d.cell.labels:
+        if l.origin[0] <= x1 * NM:
+            out.cell.add(l.copy())
+    return out

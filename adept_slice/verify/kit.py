@@ -1,0 +1,183 @@
+"""Running the kit's own tools: run_drc.py and run_lvs.py (with /opt/eda/bin/python), results parsed."""
+from __future__ import annotations
+
+import fcntl
+import json
+import os
+import re
+import shutil
+import subprocess
+import xml.etree.ElementTree as ET
+from dataclasses import asdict, dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from adept_slice.layout.build import digest
+from adept_slice.layout.rules import STDCELL, kit_path, pdk_root
+
+KIT_PYTHON = os.environ.get("ADEPT_KIT_PYTHON", "/opt/eda/bin/python")
+SCHEMA = 2   # bump when the cached result format changes
+DRC_SCRIPT = ("libs.tech", "klayout", "tech", "drc", "run_drc.py")
+LVS_SCRIPT = ("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
+
+
+def kit_env() -> dict:
+    env = dict(os.environ)
+    env["PDK_ROOT"] = str(pdk_root().parent)
+    env["PDK"] = "ihp-sg13g2"
+    return env
+
+
+@dataclass
+class DrcItem:
+    rule: str
+    x: float
+    y: float
+    cell: str = ""     # the cell the marker is reported in (coordinates are in that cell)
+
+
+@dataclass
+class DrcResult:
+    ok: bool
+    counts: dict[str, int]
+    items: list[DrcItem] = field(default_factory=list)
+    run_dir: str = ""
+
+    @property
+    def rules(self) -> list[str]:
+        return sorted(self.counts)
+
+
+def parse_lyrdb(path: Path) -> tuple[dict[str, int], list[DrcItem]]:
+    root = ET.parse(path).getroot()
+    counts: dict[str, int] = {}
+    items = []
+    for it in root.iter("item"):
+        cat = (it.findtext("category") or "").strip().strip("'")
+        counts[cat] = counts.get(cat, 0) + 1
+        x = y = float("nan")
+        vals = it.find("values")
+        if vals is not None:
+            nums = re.findall(r"-?\d+(?:\.\d+)?", " ".join(v.text or "" for v in vals.iter("value")))
+            if len(nums) >= 2:
+                xs, ys = [float(n) for n in nums[0::2]], [float(n) for n in nums[1::2]]
+                x, y = sum(xs) / len(xs), sum(ys) / len(ys)
+        items.append(DrcItem(cat, x, y, (it.findtext("cell") or "").strip()))
+    return counts, items
+
+
+class RunLock:
+    """One run at a time per run directory (parallel tests and threads share build/)."""
+
+    def __init__(self, run_dir: Path):
+        run_dir.parent.mkdir(parents=True, exist_ok=True)
+        self.path = run_dir.parent / f".{run_dir.name}.lock"
+
+    def __enter__(self):
+        self.f = open(self.path, "w")
+        fcntl.flock(self.f, fcntl.LOCK_EX)
+
+    def __exit__(self, *exc):
+        fcntl.flock(self.f, fcntl.LOCK_UN)
+        self.f.close()
+
+
+def _cached(run_dir: Path, key: str):
+    f = run_dir / "result.json"
+    if f.is_file():
+        data = json.loads(f.read_text())
+        if data.get("key") == key:
+            return data
+    return None
+
+
+def run_drc(gds: Path, top: str, run_dir: Path, use_cache: bool = True) -> DrcResult:
+    """Kit DRC: every table except density (a die-level rule, run on the filled block), extra rules on."""
+    with RunLock(Path(run_dir)):
+        return _run_drc(Path(gds), top, Path(run_dir), use_cache)
+
+
+def _run_drc(gds: Path, top: str, run_dir: Path, use_cache: bool) -> DrcResult:
+    key = digest(gds, extra=f"drc{SCHEMA}|{top}|{kit_path(*DRC_SCRIPT).stat().st_mtime}")
+    if use_cache and (c := _cached(run_dir, key)):
+        return DrcResult(c["ok"], c["counts"], [DrcItem(**i) for i in c["items"]], str(run_dir))
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    cmd = [KIT_PYTHON, str(kit_path(*DRC_SCRIPT)), f"--path={gds}", f"--topcell={top}",
+           f"--run_dir={run_dir}", "--no_density"]
+    p = subprocess.run(cmd, env=kit_env(), capture_output=True, text=True)
+    (run_dir / "run.log").write_text(p.stdout + p.stderr)
+    dbs = list(run_dir.glob("*.lyrdb"))
+    if not dbs:
+        raise RuntimeError(f"DRC produced no results database for {top} (exit {p.returncode}); see {run_dir}/run.log")
+    counts, items = {}, []
+    for db in dbs:
+        c, i = parse_lyrdb(db)
+        for k, v in c.items():
+            counts[k] = counts.get(k, 0) + v
+        items += i
+    ok = not counts
+    if ok != (p.returncode == 0):
+        raise RuntimeError(f"DRC of {top}: exit code {p.returncode} disagrees with {sum(counts.values())} items")
+    res = DrcResult(ok, counts, items, str(run_dir))
+    (run_dir / "result.json").write_text(json.dumps({"key": key, "ok": ok, "counts": counts,
+                                                     "items": [asdict(i) for i in items]}))
+    return res
+
+
+@dataclass
+class LvsResult:
+    ok: bool
+    match: bool
+    port_mismatch: int
+    detail: str
+    run_dir: str = ""
+
+
+MATCH_TEXT = "Congratulations! Netlists match."
+
+
+def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, use_cache: bool = True) -> LvsResult:
+    """Kit LVS. Pass only on the log's match message and no port mismatch in the lvsdb (the exit code says nothing)."""
+    with RunLock(Path(run_dir)):
+        return _run_lvs(Path(gds), Path(cdl), top, Path(run_dir), use_cache)
+
+
+def _run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, use_cache: bool) -> LvsResult:
+    key = digest(gds, cdl, extra=f"lvs{SCHEMA}|{top}|{kit_path(*LVS_SCRIPT).stat().st_mtime}")
+    if use_cache and (c := _cached(run_dir, key)):
+        return LvsResult(c["ok"], c["match"], c["port_mismatch"], c["detail"], str(run_dir))
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    cmd = [KIT_PYTHON, str(kit_path(*LVS_SCRIPT)), f"--layout={gds}", f"--netlist={cdl}",
+           f"--run_dir={run_dir}", f"--topcell={top}"]
+    p = subprocess.run(cmd, env=kit_env(), capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    for f in run_dir.glob("*.log"):
+        log += f.read_text(errors="replace")
+    (run_dir / "run.log").write_text(log)
+    match = MATCH_TEXT in log
+    ports = 0
+    for db in run_dir.glob("*.lvsdb"):
+        ports += len(re.findall(r"Port mismatch", db.read_text(errors="replace"), re.I))
+    errors = [l.split(":", 3)[-1].strip() for l in log.splitlines() if "ERROR" in l][:3]
+    detail = "match" if match and not ports else ("; ".join(errors) or "no match message in the log")
+    if ports:
+        detail += f"; {ports} port mismatch(es)"
+    res = LvsResult(match and ports == 0, match, ports, detail, str(run_dir))
+    (run_dir / "result.json").write_text(json.dumps({"key": key, **{k: v for k, v in asdict(res).items()
+                                                                     if k != "run_dir"}}))
+    return res
+
+
+@lru_cache(maxsize=None)
+def kit_sizes() -> dict[str, tuple[float, float]]:
+    text = kit_path(*STDCELL, "lef", "sg13g2_stdcell.lef").read_text()
+    out = {}
+    for m in re.finditer(r"^MACRO (\S+)\s*$(.*?)^END \1\s*$", text, re.S | re.M):
+        size = re.search(r"SIZE ([\d.]+) BY ([\d.]+)", m.group(2))
+        if size:
+            out[m.group(1)] = (float(size.group(1)), float(size.group(2)))
+    return out

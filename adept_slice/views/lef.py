@@ -1,0 +1,100 @@
+"""LEF writer: reads the drawn GDS of a cell (pins from the pin-purpose shapes and LVS text, obstructions
+from the remaining metal) and the pin list of its CellSpec."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as db
+
+from adept_slice.layout import cells
+from adept_slice.layout.rules import frame, layer
+
+METALS = ("Metal1", "Metal2", "Metal3")
+
+
+def _um(v: int) -> str:
+    return f"{v / 1000:.3f}".rstrip("0").rstrip(".") if v % 1000 else f"{v // 1000}"
+
+
+def _rects(region: db.Region) -> list[db.Box]:
+    out = []
+    for poly in region.merged().each():
+        for t in poly.decompose_trapezoids():
+            out.append(t.bbox())
+    return sorted(out, key=lambda b: (b.bottom, b.left))
+
+
+def macro(name: str, gds: Path) -> str:
+    spec = cells.get(name)
+    fr = frame()
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(name)
+    if c is None:
+        raise KeyError(f"{gds} has no cell {name}")
+    bnd = c.bbox(ly.find_layer(*layer("prBoundary.boundary")))
+    pins: dict[str, dict[str, db.Region]] = {}
+    pin_all = {m: db.Region() for m in METALS}
+    for m in METALS:
+        li_pin = ly.find_layer(*layer(f"{m}.pin"))
+        li_txt = ly.find_layer(*layer(f"{m}.text"))
+        if li_pin is None:
+            continue
+        shapes = db.Region(c.begin_shapes_rec(li_pin)).merged()
+        texts = []
+        if li_txt is not None:
+            for it in c.begin_shapes_rec(li_txt):
+                if it.shape().is_text():
+                    t = it.shape().text.transformed(it.trans())
+                    texts.append((t.string, db.Point(t.x, t.y)))
+        for poly in shapes.each():
+            names = {s for s, p in texts if poly.inside(p) or poly.bbox().contains(p)}
+            if len(names) != 1:
+                raise ValueError(f"{name}: a {m} pin shape carries labels {sorted(names) or 'none'}")
+            pins.setdefault(names.pop(), {}).setdefault(m, db.Region()).insert(poly)
+        pin_all[m] = shapes
+    declared = {p.name for p in spec.pins}
+    if set(pins) != declared:
+        raise ValueError(f"{name}: drawn pins {sorted(pins)} differ from declared pins {sorted(declared)}")
+    L = [f"MACRO {name}",
+         f"  CLASS {spec.klass} ;",
+         "  ORIGIN 0 0 ;",
+         f"  FOREIGN {name} 0 0 ;",
+         f"  SIZE {_um(bnd.width())} BY {_um(bnd.height())} ;",
+         "  SYMMETRY X Y ;",
+         "  SITE CoreSite ;"]
+    for p in spec.pins:
+        L += [f"  PIN {p.name}", f"    DIRECTION {p.direction} ;", f"    USE {p.use} ;"]
+        if p.use in ("POWER", "GROUND") and "Metal1" in pins[p.name]:
+            L.append("    SHAPE ABUTMENT ;")
+        L.append("    PORT")
+        for m, reg in pins[p.name].items():
+            L.append(f"      LAYER {m} ;")
+            for b in _rects(reg):
+                L.append(f"        RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;")
+        L += ["    END", f"  END {p.name}"]
+    obs = []
+    for m in METALS:
+        li = ly.find_layer(*layer(m))
+        if li is None:
+            continue
+        rest = db.Region(c.begin_shapes_rec(li)) - pin_all[m]
+        rects = _rects(rest)
+        if rects:
+            obs.append(f"    LAYER {m} ;")
+            obs += [f"      RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;" for b in rects]
+    if obs:
+        L += ["  OBS"] + obs + ["  END"]
+    L.append(f"END {name}")
+    assert bnd.height() == fr.row_height
+    return "\n".join(L) + "\n"
+
+
+HEADER = "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
+
+
+def write_lef(names: list[str], gds_of: dict[str, Path], path: Path) -> Path:
+    body = "\n".join(macro(n, gds_of[n]) for n in names)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(HEADER + body + "\nEND LIBRARY\n")
+    return path

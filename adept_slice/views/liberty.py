@@ -1,0 +1,197 @@
+"""Liberty writer: one library per kit corner, from our own characterisation runs."""
+from __future__ import annotations
+
+import time
+from pathlib import Path
+
+from adept_slice.layout import cells
+from adept_slice.layout.build import build
+from adept_slice.paths import LIB_DIR, ROOT
+from adept_slice.sim.char import LOADS, SLEWS, CharResult, characterise
+from adept_slice.sim.spice import LIB_CORNERS
+
+
+def lib_path(corner_key: str) -> Path:
+    return LIB_DIR / f"adept_slice_{LIB_CORNERS[corner_key].name}.lib"
+
+
+def _row(vals, fmt="{:.5g}"):
+    return '"' + ", ".join(fmt.format(v) for v in vals) + '"'
+
+
+def _table(kind: str, tmpl: str, grid, indent: str) -> list[str]:
+    rows = ", \\\n".join(indent + "    " + _row(r) for r in grid)
+    return [f"{indent}{kind} ({tmpl}) {{",
+            f"{indent}  index_1 ({_row(SLEWS, '{:g}')});",
+            f"{indent}  index_2 ({_row(LOADS, '{:g}')});",
+            f"{indent}  values ( \\\n{rows} );",
+            f"{indent}}}"]
+
+
+def header(corner_key: str) -> list[str]:
+    c = LIB_CORNERS[corner_key]
+    name = f"adept_slice_{c.name}"
+    return [f"library ({name}) {{",
+            '  comment : "adept-slice, characterised from Magic RC-extracted layouts with ngspice and the kit PSP models";',
+            "  delay_model : table_lookup;",
+            "  capacitive_load_unit (1,pf);", '  current_unit : "1uA";', '  leakage_power_unit : "1pW";',
+            '  time_unit : "1ns";', '  voltage_unit : "1V";', '  pulling_resistance_unit : "1kohm";',
+            "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
+            "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
+            "  slew_lower_threshold_pct_rise : 20;", "  slew_lower_threshold_pct_fall : 20;",
+            "  slew_upper_threshold_pct_rise : 80;", "  slew_upper_threshold_pct_fall : 80;",
+            "  slew_derate_from_library : 1;",
+            "  nom_process : 1;", f"  nom_temperature : {c.temp:g};", f"  nom_voltage : {c.vdd:g};",
+            f"  operating_conditions ({name}) {{ process : 1; temperature : {c.temp:g}; voltage : {c.vdd:g}; }}",
+            f"  default_operating_conditions : {name};",
+            f"  voltage_map (VDD, {c.vdd:g});", f"  voltage_map (VDDV, {c.vdd:g});", "  voltage_map (VSS, 0);",
+            "  lu_table_template (TIMING_7x7) {", "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f"    index_1 ({_row(SLEWS, '{:g}')});", f"    index_2 ({_row(LOADS, '{:g}')});", "  }",
+            "  power_lut_template (POWER_7x7) {", "    variable_1 : input_transition_time;",
+            "    variable_2 : total_output_net_capacitance;",
+            f"    index_1 ({_row(SLEWS, '{:g}')});", f"    index_2 ({_row(LOADS, '{:g}')});", "  }"]
+
+
+def _area(name: str) -> float:
+    d, _ = build(name)
+    return d.width * d.height / 1e6
+
+
+def _when(state: dict, z: int, out: str) -> str:
+    terms = [(n if v else f"!{n}") for n, v in state.items()] + [out if z else f"!{out}"]
+    return "&".join(terms)
+
+
+def condition(when: dict | None, and_op: str = "&") -> str:
+    """A side-input condition as a Boolean expression ('' when the arc holds in every state)."""
+    return and_op.join(n if v else f"!{n}" for n, v in (when or {}).items())
+
+
+def arc_groups(arcs: list[dict], pin: str, and_op: str = "&") -> list[tuple[str, list[dict]]]:
+    """The arcs of one input, grouped by their side-input condition, in first-seen order."""
+    groups: dict[str, list[dict]] = {}
+    for a in arcs:
+        if a["pin"] == pin:
+            groups.setdefault(condition(a.get("when"), and_op), []).append(a)
+    return list(groups.items())
+
+
+def logic_cell(name: str, r: CharResult) -> list[str]:
+    spec = cells.get(name)
+    logic = spec.logic
+    # an always-on cell (it has a true-VDD pin) is powered from VDD; VDDV only passes through it
+    pwr = "VDD" if any(p.name == "VDD" for p in spec.pins) else "VDDV"
+    L = [f"  cell ({name}) {{", f"    area : {_area(name):.4f};"]
+    if pwr == "VDD":
+        L.append("    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }")
+    L += ["    pg_pin (VDDV) { voltage_name : VDDV; pg_type : primary_power; }",
+          "    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }"]
+    leaks = [l["watts"] * 1e12 for l in r.leakage]
+    L.append(f"    cell_leakage_power : {sum(leaks) / len(leaks):.4g};")
+    for l in r.leakage:
+        L += ["    leakage_power () {", f"      value : {l['watts'] * 1e12:.4g};",
+              f"      when : \"{_when(l['state'], l['z'], logic.output)}\";", f"      related_pg_pin : {pwr};", "    }"]
+    L += [f"    statetable (\"{' '.join(logic.inputs)}\", \"IQ\") {{", f"      table : \"{logic.liberty_states}\";",
+          "    }"]
+    for p in logic.inputs:
+        L += [f"    pin ({p}) {{", "      direction : input;", f"      capacitance : {r.caps[p]:.5f};",
+              f"      related_power_pin : {pwr};", "      related_ground_pin : VSS;", "    }"]
+    for out in logic.outputs:
+        fn = "IQ" if out == logic.output else next(a.liberty for a in logic.aux if a.name == out)
+        L += [f"    pin ({out}) {{", "      direction : output;", f'      state_function : "{fn}";',
+              "      max_capacitance : 0.3;", f"      related_power_pin : {pwr};", "      related_ground_pin : VSS;"]
+        mine = [a for a in r.arcs if a.get("out", logic.output) == out]
+        for p in logic.inputs:
+            for cond, arcs in arc_groups(mine, p):
+                when = [f'        when : "{cond}";', f'        sdf_cond : "{cond}";'] if cond else []
+                L += ["      timing () {", f"        related_pin : \"{p}\";",
+                      f"        timing_sense : {arcs[0]['sense']};", "        timing_type : combinational;"] + when
+                for a in arcs:
+                    kind = "rise" if a["out_edge"] == "rise" else "fall"
+                    L += _table(f"cell_{kind}", "TIMING_7x7", a["delay"], "        ")
+                    L += _table(f"{kind}_transition", "TIMING_7x7", a["trans"], "        ")
+                L.append("      }")
+                L += ["      internal_power () {", f"        related_pin : \"{p}\";", f"        related_pg_pin : {pwr};"]
+                L += when
+                for a in arcs:
+                    kind = "rise_power" if a["out_edge"] == "rise" else "fall_power"
+                    L += _table(kind, "POWER_7x7", a["energy"], "        ")
+                L.append("      }")
+        L.append("    }")
+    L.append("  }")
+    return L
+
+
+def header_cell(name: str, m: dict) -> list[str]:
+    """A header slice: coarse-grain switch, VDDV switched from VDD by SLEEP (low = on)."""
+    return [f"  cell ({name}) {{", f"    area : {_area(name):.4f};",
+            "    switch_cell_type : coarse_grain;", "    dont_touch : true;", "    dont_use : true;",
+            "    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; direction : input; }",
+            "    pg_pin (VDDV) { voltage_name : VDDV; pg_type : internal_power; direction : output;",
+            '      switch_function : "SLEEP"; pg_function : "VDD"; }',
+            "    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }",
+            f"    cell_leakage_power : {m['ioff_vddv0'] * m['vdd'] * 1e12:.4g};",
+            "    leakage_power () {", f"      value : {m['ioff_vddv0'] * m['vdd'] * 1e12:.4g};",
+            '      when : "SLEEP";', "      related_pg_pin : VDD;", "    }",
+            "    pin (SLEEP) {", "      direction : input;", "      switch_pin : true;",
+            f"      capacitance : {m['cg'] * 1e12:.5f};",
+            "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }", "  }"]
+
+
+def tie_leakage(name: str, corner_key: str) -> float:
+    """Supply leakage (W) of a tie cell from its extracted netlist, output unloaded."""
+    from adept_slice.sim.char import cell_pex
+    from adept_slice.sim.pex import instance
+    from adept_slice.sim.spice import header as model_header, run
+    c = LIB_CORNERS[corner_key]
+    pex = cell_pex(name)
+    out = [p.name for p in cells.get(name).pins if p.use == "SIGNAL"][0]
+    x = instance(pex, name, "DUT", {out: "o", "VDDV": "vddv", "VSS": "0"})
+    deck = (f"* {name} leakage\n{model_header(c)}{pex.read_text()}\nVVDD vddv 0 {c.vdd}\n{x}\n"
+            f".control\nop\nlet p = -i(vvdd)*{c.vdd}\necho \"RESULT leak $&p\"\n.endc\n.end\n")
+    return run(deck)["leak"]
+
+
+def physical_cell(name: str, corner_key: str) -> list[str]:
+    spec = cells.get(name)
+    L = [f"  cell ({name}) {{", f"    area : {_area(name):.4f};", "    dont_touch : true;"]
+    if "SPACER" in spec.klass and name.startswith("fill"):
+        L.append("    is_filler_cell : true;")
+    elif "WELLTAP" in spec.klass:
+        L.append("    is_tap_cell : true;")
+    else:
+        L.append("    dont_use : true;")
+    L += ["    pg_pin (VDDV) { voltage_name : VDDV; pg_type : primary_power; }",
+          "    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }"]
+    sig = [p for p in spec.pins if p.use == "SIGNAL"]
+    if sig:
+        L.append(f"    cell_leakage_power : {tie_leakage(name, corner_key) * 1e12:.4g};")
+    for p in sig:
+        if p.use == "SIGNAL":
+            val = {"HI": "1", "LO": "0"}[p.name]
+            L += [f"    pin ({p.name}) {{", "      direction : output;", f"      function : \"{val}\";",
+                  "      related_power_pin : VDDV;", "      related_ground_pin : VSS;", "    }"]
+    L.append("  }")
+    return L
+
+
+def write(corner_key: str, jobs: int = 4, progress=print) -> Path:
+    from adept_slice.sim.switch import measure_corner, slice_pex
+    t0 = time.time()
+    L = header(corner_key)
+    for n in cells.all_cells():
+        spec = cells.get(n)
+        if spec.logic is not None:
+            L += logic_cell(n, characterise(n, corner_key, jobs=jobs, progress=progress))
+        elif n.startswith("hdr_"):
+            pex, top, _ = slice_pex(n)
+            L += header_cell(n, measure_corner(pex, top, LIB_CORNERS[corner_key]))
+        else:
+            L += physical_cell(n, corner_key)
+    L.append("}")
+    out = lib_path(corner_key)
+    out.parent.mkdir(exist_ok=True)
+    out.write_text("\n".join(L) + "\n")
+    progress(f"wrote {out.relative_to(ROOT)} in {time.time() - t0:.0f} s")
+    return out

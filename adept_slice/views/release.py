@@ -1,0 +1,57 @@
+"""A release tarball of the views (LEF, Liberty, Verilog, CDL, datasheets, GDS built fresh), refused while
+reports/unmet.md lists a figure not met."""
+from __future__ import annotations
+
+import tarfile
+from pathlib import Path
+
+import gdstk
+
+from adept_slice.layout import cells
+from adept_slice.layout.build import build
+from adept_slice.paths import BUILD, CDL_DIR, DOCS, LEF, LIB_DIR, REPORTS, ROOT, VERILOG
+
+UNMET = REPORTS / "unmet.md"
+
+
+class ReleaseRefused(RuntimeError):
+    def __init__(self, rows: list[str]):
+        super().__init__(f"{len(rows)} figure(s) not met in {UNMET.name}:\n" + "\n".join(rows))
+        self.rows = rows
+
+
+def unmet_rows(path: Path = UNMET) -> list[str]:
+    """The body rows of the first Markdown table in the file (header and separator excluded)."""
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing: the list of unmet figures must exist (empty table = none)")
+    rows, seen_sep = [], False
+    for line in path.read_text().splitlines():
+        s = line.strip()
+        if not s.startswith("|"):
+            if seen_sep:
+                break
+            continue
+        if set(s) <= set("|-: "):
+            seen_sep = True
+        elif seen_sep:
+            rows.append(s)
+    return rows
+
+
+def release(out: Path | None = None, unmet: Path = UNMET, version: str = "0.1.0") -> Path:
+    rows = unmet_rows(unmet)
+    if rows:
+        raise ReleaseRefused(rows)
+    lib = gdstk.Library("adept_slice")
+    for n in cells.all_cells():
+        lib.add(build(n)[0].cell)
+    gds = BUILD / "release" / "adept_slice.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(gds))
+    out = out or BUILD / "release" / f"adept_slice-{version}.tar.gz"
+    members = [LEF, VERILOG, *sorted(LIB_DIR.glob("*.lib")), *sorted(CDL_DIR.glob("*.cdl")), *sorted(DOCS.glob("*.md"))]
+    with tarfile.open(out, "w:gz") as tar:
+        for m in members:
+            tar.add(m, arcname=f"adept_slice-{version}/{m.relative_to(ROOT)}")
+        tar.add(gds, arcname=f"adept_slice-{version}/gds/adept_slice.gds")
+    return out

@@ -35,7 +35,31 @@ adept-slice kit-compare                # our cells against kit-cell equivalents 
 adept-slice pg-report                  # ohc, c2ret: hold through a collapsed VDDV, faults, wake-up → reports/pg_cells.md
 adept-slice arbitration-report         # mutex2 races, lctl chain, matched delays against FO4 → reports/arbitration.md
 adept-slice signoff [CELL…|all]        # all checks + LEF + Liberty + equiv → reports/signoff.md; exits 1 on a failure
+adept-slice release                    # tarball of the views + fresh GDS; refused while reports/unmet.md has a row
 ```
+`make release` runs the last one.
+
+## Package layout
+
+Stages, lowest first; a stage imports only the ones before it, and nothing imports the CLI
+(`tests/test_0_package.py` checks both and that the graph has no circle):
+
+| stage | what lives there |
+|---|---|
+| `adept_slice/layout/` | rules table (`rules.py`), drawing kernel (`draw.py`), composition, build cache, well check; `layout/cells/` one module per cell family, `timing.py` the cells' logic |
+| `adept_slice/verify/` | kit DRC/LVS runners (`kit.py`), per-cell checks, switch blocks among kit rows, faults, rule edges, CDL, LEF read by OpenROAD |
+| `adept_slice/sim/` | ngspice runner, Magic extraction, characterisation, equivalence, the switch bench |
+| `adept_slice/views/` | LEF, Liberty, Verilog, datasheets, pictures, release |
+| `adept_slice/reports/` | the report commands (switch, topology, kit compare, pg cells, arbitration, signoff) |
+| `adept_slice/block/` | block flow and sizing loop |
+| `adept_slice/cli.py` | the command line (top) |
+
+`paths.py` (where files live) and `jobs.py` (progress, parallel map) are shared by all stages.
+
+## Figures not met
+
+`reports/unmet.md` is the one list of targets not met yet (figure, target, measured, where, why). `.ci/run`
+prints it after the tests; nothing else is skipped (no skip/xfail/deselect: a test greps for them).
 `-j N` sets how many cells or simulations run in parallel (default: all cores). A full `make` from a fresh clone took
 15 minutes on 6 cores (characterisation and the mutex races dominate); `make test` takes about 4 minutes on
 6 cores and 13 on 2.
@@ -70,8 +94,11 @@ further outputs that are functions of its inputs and state (`mutex2`: G2 = R2 & 
   different-net spacing NW_b1 between the switch well and the logic wells. `adept_slice/wellcheck.py` asks it
   (same rule value, nets traced through taps and metal only) on every switch block and abutment layout.
 - LVS is the kit's `run_lvs.py`; a pass needs its match message and no port mismatch. A layout without devices
-  (fill, tap, isolators) gives no circuit to compare, so those cells are compared as the only link between two
-  device cells (`tielo|CELL|tielo`); an open or short in them changes that netlist (tests show both).
+  (fill, tap, isolators) gives no circuit to compare, and a rail pin no device touches (ohc's VDDV, the header
+  slices' VSS) is never compared alone, so such rails are compared with the cell as the only link between two
+  device cells (`tielo|CELL|tielo`, isolators included for cells that need a switch block); an open or short
+  changes that netlist (tests show both). The kit LVS joins P+ taps through the substrate, so an open VSS rail
+  in a cell without NMOS still matches (measured on the headers); a geometric rail check catches it.
 - Characterisation, `equiv` and the reports simulate Magic RC-extracted netlists with the kit's PSP models.
   Leakage per state is a DC operating point reached from the vector that forces the state (a transient leaves
   stack and holding nodes far from their equilibrium for microseconds).
@@ -80,6 +107,8 @@ further outputs that are functions of its inputs and state (`mutex2`: G2 = R2 & 
 
 Row 3.78 µm, site 0.48 µm, Metal1 rails 0.44 µm centred on the cell edges (VSS at the bottom, VDDV at the top),
 P+ substrate tap under VSS and N+ NWell tap under VDDV in every slice, logic NWell drawn as the kit cells'
-(y 1.75 µm to 0.39 µm above the top edge, 0.24 µm past the sides) so that wells merge across abutment. Signal pins
+(y 1.75 µm to 0.39 µm above the top edge, 0.24 µm past the sides) so that wells merge across abutment. Isolator
+widths follow from the kit wells as drawn, read from the kit GDS over every CORE cell (some overhang their side
+by 0.30 µm, not 0.24 µm). Signal pins
 are Metal2 rectangles one router track pitch plus a wire wide (pitch from ORFS `make_tracks.tcl`), so a vertical
 Metal2 track crosses them wherever the cell is placed.
