@@ -1,5 +1,5 @@
 """Power-gating interface cells: ohc placed in a switch block, holding and retention through a collapsed
-VDDV at every corner, the keeper-contact fault, c2ret wake-up."""
+VDDV at every corner, the keeper-contact fault, c2ret wake-up, the rlat retained-Q feedback fault."""
 import pytest
 
 from adept_slice.layout import cells
@@ -23,7 +23,7 @@ def test_ohc_in_a_switch_column():
     assert w.ok, w
 
 
-@pytest.mark.parametrize("name", ["ohc", "c2ret"])
+@pytest.mark.parametrize("name", ["ohc", "c2ret", "rlat"])
 @pytest.mark.parametrize("corner", list(HOLD_CORNERS))
 @pytest.mark.parametrize("v", [0, 1])
 def test_holds_through_ten_microseconds_of_collapsed_vddv(name, corner, v):
@@ -47,3 +47,20 @@ def test_keeper_contact_removed_is_caught():
 def test_c2ret_accepts_inputs_right_after_wake_up(v):
     w, ref = wake_time("c2ret", "typ", v)
     assert 0 <= w < 1.0 and 0 < ref < 1.0, (w, ref)
+
+
+def test_rlat_retained_q_feedback_cut_is_caught():
+    """rlat drawn by the real generator without the Via1 that brings the retained Q to the core's TQ gate:
+    LVS and equiv fail, and the cell no longer keeps its state through sleep."""
+    from adept_slice.sim.equiv import equiv
+    from adept_slice.views.verilog import module
+    d, _ = build("rlat", cut_feedback=True)
+    assert not lvs_of(d, cells.get("rlat").cdl, "rlat_nofb").ok
+    bad = variant_pex("rlat", "nofb", cut_feedback=True)
+    model = "`timescale 1ns/1ps\n" + module("rlat")      # the model the views write, without the library file
+    r = equiv("rlat", model, pex=bad)
+    assert not r.ok and r.mismatches, r.detail
+    good = equiv("rlat", model)
+    assert good.ok, good.detail
+    lost = [hold("rlat", "typ", v, pex=bad) for v in (0, 1)]
+    assert not all(h.held and abs(h.z_end - h.value * h.vdd) < 0.05 * h.vdd for h in lost), lost

@@ -1,4 +1,4 @@
-"""Power-gating interface cells in sleep: extracted benches for holding (ohc), retention (c2ret), and the
+"""Power-gating interface cells in sleep: extracted benches for holding (ohc), retention (c2ret, rlat), and the
 report reports/pg_cells.md.
 
 Sleep bench: the cell's data input comes from a kit inverter on VDDV (the gated block); the cell's own
@@ -52,7 +52,8 @@ T_HOLDSTATE = 5.0        # ns: c2ret's B input moves to the other value (a hold 
 def _drivers(name: str, v: int, V: float, a_change: float | None = None) -> tuple[dict, list[str]]:
     """The data inputs, each from a kit inverter on VDDV; returns (port -> net, source lines). c2ret starts with
     A = B = v (sets Z = v), then B flips, so that it sleeps and wakes in a hold state where the core's output
-    depends on the retained Z. a_change (ns): A moves to the other value then (the wake-up bench)."""
+    depends on the retained Z. a_change (ns): A moves to the other value then (the wake-up bench, c2ret).
+    rlat: GATE = 1 with D = v, then GATE = 0 and D flips (hold state, D != Q)."""
     if name == "ohc":
         levels = {"A": f"{V * (1 - v)}"}
     elif name == "c2ret":
@@ -61,6 +62,12 @@ def _drivers(name: str, v: int, V: float, a_change: float | None = None) -> tupl
         if a_change is not None:
             a = f"pwl(0 {V * (1 - v)} {a_change:.4f}n {V * (1 - v)} {a_change + 0.05:.4f}n {V * v})"
         levels = {"A": a, "B": b}
+    elif name == "rlat" and a_change is None:
+        # transparent with D = v (sets Q = v), GATE falls (holds), then D moves to the other value: it sleeps
+        # and wakes holding, with D != Q, so that on wake-up the core's output is the retained Q
+        g = f"pwl(0 0 {T_HOLDSTATE}n 0 {T_HOLDSTATE + 0.1}n {V})"
+        dd = f"pwl(0 {V * (1 - v)} {T_HOLDSTATE + 1}n {V * (1 - v)} {T_HOLDSTATE + 1.1}n {V * v})"
+        levels = {"D": dd, "GATE": g}
     else:
         raise ValueError(f"{name} has no sleep bench")
     nets, lines = {}, []
@@ -89,7 +96,7 @@ def hold_deck(name: str, pex: Path, corner, v: int, sleep_us: float = SLEEP_US, 
     probe = "" if t_in is None else (
         f"meas tran din trig v(a) val={V / 2} td={t_in - 0.1:.4f}n cross=1 "
         f"targ v(z) val={V / 2} td={t_in - 0.1:.4f}n cross=1\necho \"RESULT din $&din\"")
-    nets.update({"Z": "z", "VDD": "vdd", "VDDV": "vddv", "VSS": "0", "SLEEP_B": "sb"})
+    nets.update({cells.get(name).logic.output: "z", "VDD": "vdd", "VDDV": "vddv", "VSS": "0", "SLEEP_B": "sb"})
     loads = "\n".join(f"XL{k} y{k} z vload 0 sg13g2_inv_1" for k in range(4))
     sleep0, sleep1 = T_COLLAPSE + RAMP + 1000.0, t_up - 10.0
     if switch is None:

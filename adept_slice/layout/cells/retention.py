@@ -14,7 +14,8 @@ on the right; the left isolation lets any kit cell sit on the left. The frame's 
 isolation; VDD reaches the stage on Metal2.
 Routing between the parts: M goes up the core's right end, along the top of the cell on Metal2 and down the
 left of the stage onto its A strap; Z goes from the stage's Z bar through the middle isolation to the core's
-state pin (ZF), which reaches left along its contact row.
+state pin (ZF), which reaches left along its contact row. `compose` draws this frame and wiring around any
+core with those anchors; the retention latch `rlat` (rlatch.py) shares it.
 """
 from __future__ import annotations
 
@@ -29,11 +30,20 @@ from adept_slice.layout.rules import FrameError, frame, rules
 def draw_c2ret(name: str, wn: int = 420, wp: int = 600, l: int = 130, wnh: int = 420, wph: int = 300,
                lk: int = 1000) -> Drawing:
     """wn/wp/l: the core's devices; wnh/wph/lk: the stage's pass/inverter widths and the keeper length."""
+    core = draw_c(f"{name}_core", ("A", "B"), wn=wn, wp=wp, l=l, feedback="ZF")
+    stage = draw_ohc(f"{name}_stage", wn=wnh, wp=wph, lk=lk, own_strap=False)
+    return compose(name, stage, core, ("A", "B"), "Z")
+
+
+def compose(name: str, stage: Drawing, core: Drawing, inputs: tuple[str, ...], out: str) -> Drawing:
+    """| isolation | holding stage | isolation | core |, wired: VDD from the strap to the stage, the core's
+    output (anchors z_x, z_row: a Via1 on its output strap) over the top onto the stage's A, the stage's Z
+    bar (the cell's output pin `out`) through the middle isolation to the core's state row (anchor fb_row,
+    default z_row), which reaches the core's left edge on Metal2. `inputs`: the core's Metal2 pins, then
+    the stage's SLEEP_B."""
     r, fr, sf = rules(), frame(), switch_frame()
     hb = (r["V1_a"] + 2 * r["V1_c1"]) // 2
     bar = r["Mn_a"]
-    core = draw_c(f"{name}_core", ("A", "B"), wn=wn, wp=wp, l=l, feedback="ZF")
-    stage = draw_ohc(f"{name}_stage", wn=wnh, wp=wph, lk=lk, own_strap=False)
     iso = sf.iso_sites * fr.site
     xs = iso
     xc = xs + stage.width + iso
@@ -55,6 +65,7 @@ def draw_c2ret(name: str, wn: int = 420, wp: int = 600, l: int = 130, wnh: int =
     # M: core output up its right end, along the top, down the stage's left onto the A strap
     zx = xc + core.anchors["z_x"]
     zrow = core.anchors["z_row"]
+    fb = core.anchors.get("fb_row", zrow)
     y_top = fr.row_height - r["Mn_b"] // 2 - bar // 2       # over the VDDV rail, half a space from the edge
     a_box = stage.pins["A"][0][1]
     ay = a_box.cy
@@ -69,15 +80,15 @@ def draw_c2ret(name: str, wn: int = 420, wp: int = 600, l: int = 130, wnh: int =
     xm = xs + stage.width + iso // 2
     xm -= xm % fr.grid
     d.rect("Metal2", xs + zb.x0, zb.y0, xm + h, zb.y1)
-    lo, hi = sorted((y1, zrow))
+    lo, hi = sorted((y1, fb))
     d.rect("Metal2", xm - h, lo - h, xm + h, hi + h)
     core_left = xc + (fr.m2_pitch + r["Mn_a"]) // 2
-    d.rect("Metal2", xm - h, zrow - h, core_left, zrow + h)
-    # pins: A, B from the core, SLEEP_B from the stage, Z = the stage's Z bar
-    for pin, part, x0 in (("A", core, xc), ("B", core, xc), ("SLEEP_B", stage, xs)):
+    d.rect("Metal2", xm - h, fb - h, core_left, fb + h)
+    # pins: the inputs from the core, SLEEP_B from the stage, the output = the stage's Z bar
+    for pin, part, x0 in [(p, core, xc) for p in inputs] + [("SLEEP_B", stage, xs)]:
         b = part.pins[pin][0][1]
         d.pin("Metal2", pin, Box(b.x0 + x0, b.y0, b.x1 + x0, b.y1))
-    d.pin("Metal2", "Z", Box(xs + zb.x0, zb.y0, xm + h, zb.y1))
+    d.pin("Metal2", out, Box(xs + zb.x0, zb.y0, xm + h, zb.y1))
     return d
 
 

@@ -181,6 +181,21 @@ def retention_c(inputs: tuple[str, ...], awake: str = "SLEEP_B") -> Logic:
     return Logic(allin, "Z", nxt, lib, rows, prefer=((awake, 1),), conditional=True)
 
 
+def retention_latch(data: str = "D", gate: str = "GATE", awake: str = "SLEEP_B", out: str = "Q") -> Logic:
+    """A data latch (transparent while `gate` = 1) behind an output-holding stage: awake, Q+ = gate ? data : Q;
+    asleep (VDDV still up), the stage's PMOS pass device lets a rising core output through, and the core
+    outputs gate·data + !gate·Q: Q+ = gate·data + Q."""
+    def nxt(v, z):
+        if v[awake]:
+            return v[data] if v[gate] else z
+        return 1 if v[gate] and v[data] else z
+    # UDP rows: data gate awake : Q : Q+
+    rows = ["1 1 1 : ? : 1;", "0 1 1 : ? : 0;", "? 0 1 : ? : -;",
+            "1 1 0 : ? : 1;", "0 ? 0 : ? : -;", "1 0 0 : ? : -;"]
+    lib = "H H H : - : H, L H H : - : L, - L H : - : N, H H L : - : H, L - L : - : N, H L L : - : N"
+    return Logic((data, gate, awake), out, nxt, lib, rows, prefer=((awake, 1),), conditional=True)
+
+
 def buffer(data: str = "A", window: float = 12.0) -> Logic:
     """A non-inverting, non-holding cell: Z = data. window: ns the arc benches wait (a stack into a large
     load is slow)."""
