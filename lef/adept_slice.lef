@@ -1502,6 +1502,135 @@ MACRO c2ret
   END
 END c2ret
 
+MACRO rlat
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN rlat 0 0 ;
+  SIZE 16.32 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 12.15 2.37 12.87 2.57 ;
+    END
+  END D
+  PIN GATE
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 13.17 2.37 15.175 2.57 ;
+    END
+  END GATE
+  PIN SLEEP_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 3.465 2.965 4.085 3.255 ;
+    END
+  END SLEEP_B
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 3.63 1.42 10.42 1.62 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.26 0 0.7 3.78 ;
+    END
+  END VDD
+  PIN VDDV
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 16.32 4 ;
+    END
+  END VDDV
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 16.32 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 7.295 0.22 7.555 2.405 ;
+      RECT 12.93 0.22 13.19 0.865 ;
+      RECT 15.155 0.22 15.415 0.865 ;
+      RECT 11.725 0.515 11.985 3.175 ;
+      RECT 13.95 0.515 14.21 0.865 ;
+      RECT 14.46 0.515 14.72 1.14 ;
+      RECT 15.85 0.515 16.11 3.175 ;
+      RECT 2.525 0.675 3.025 1.025 ;
+      RECT 3.205 0.675 3.465 2.755 ;
+      RECT 4.085 0.675 4.345 1.97 ;
+      RECT 5.65 0.675 5.91 1.025 ;
+      RECT 6.16 0.675 6.42 1.025 ;
+      RECT 6.855 0.675 7.115 1.44 ;
+      RECT 0.335 0.69 0.625 1.005 ;
+      RECT 7.735 0.705 7.995 1.165 ;
+      RECT 8.43 0.815 8.69 2.755 ;
+      RECT 13.185 1.045 13.445 1.14 ;
+      RECT 15.41 1.045 15.67 1.395 ;
+      RECT 12.725 1.14 14.72 1.3 ;
+      RECT 12.725 1.3 12.885 2.295 ;
+      RECT 13.185 1.3 13.445 1.395 ;
+      RECT 14.46 1.3 14.72 3.175 ;
+      RECT 3.645 1.345 3.905 1.695 ;
+      RECT 4.96 1.345 5.22 1.44 ;
+      RECT 4.96 1.44 7.115 1.6 ;
+      RECT 4.96 1.6 5.22 1.695 ;
+      RECT 6.855 1.6 7.115 2.755 ;
+      RECT 13.695 1.67 13.955 2.02 ;
+      RECT 6.415 1.875 6.675 1.97 ;
+      RECT 7.99 1.875 8.25 2.225 ;
+      RECT 4.085 1.97 6.675 2.13 ;
+      RECT 4.085 2.13 4.345 2.755 ;
+      RECT 6.415 2.13 6.675 2.225 ;
+      RECT 12.165 2.295 12.425 2.645 ;
+      RECT 12.675 2.295 12.935 2.645 ;
+      RECT 13.185 2.295 13.445 2.645 ;
+      RECT 14.9 2.295 15.16 2.645 ;
+      RECT 6.16 2.405 6.42 2.755 ;
+      RECT 7.295 2.405 7.995 2.755 ;
+      RECT 12.93 2.825 13.19 3.56 ;
+      RECT 13.95 2.825 14.21 3.175 ;
+      RECT 15.155 2.825 15.415 3.56 ;
+      RECT 3.645 2.935 3.905 3.285 ;
+    LAYER Metal2 ;
+      RECT 11.71 0.545 15.685 0.835 ;
+      RECT 0.335 0.6 0.625 0.705 ;
+      RECT 0.335 0.705 8.01 0.995 ;
+      RECT 15.395 0.835 15.685 1.365 ;
+      RECT 0.335 0.995 0.625 1.1 ;
+      RECT 10.22 1.62 10.42 1.745 ;
+      RECT 10.22 1.745 13.97 1.945 ;
+      RECT 6.84 1.95 8.265 2.15 ;
+      RECT 15.835 2.37 16.125 2.57 ;
+      RECT 3.025 2.435 3.645 2.725 ;
+      RECT 6.145 2.48 7.57 2.68 ;
+      RECT 15.88 2.57 16.08 3.475 ;
+      RECT 3.025 2.725 3.225 3.475 ;
+      RECT 11.71 2.855 14.225 3.145 ;
+      RECT 3.025 3.475 16.08 3.675 ;
+  END
+END rlat
+
 MACRO tap
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;

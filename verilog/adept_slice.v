@@ -380,6 +380,37 @@ module c2ret (A, B, SLEEP_B, Z);
   endspecify
 endmodule
 
+// rlat: retention latch: Q+ = SLEEP_B·(GATE·D + GATE'·Q) + SLEEP_B'·(GATE·D + Q)
+primitive rlat_udp (q, d, gate, sleep_b);
+  output q;
+  reg q;
+  input d, gate, sleep_b;
+  table
+    1 1 1 : ? : 1;
+    0 1 1 : ? : 0;
+    ? 0 1 : ? : -;
+    1 1 0 : ? : 1;
+    0 ? 0 : ? : -;
+    1 0 0 : ? : -;
+  endtable
+endprimitive
+
+module rlat (D, GATE, SLEEP_B, Q);
+  input D;
+  input GATE;
+  input SLEEP_B;
+  output Q;
+  rlat_udp u0 (Q, D, GATE, SLEEP_B);
+  specify
+    if (GATE && SLEEP_B) (D +=> Q) = (0.4493, 0.5325);
+    if (GATE && !SLEEP_B) (D +=> Q) = (0.4805, 0.4805);
+    if (!D && SLEEP_B) (GATE -=> Q) = (0.5758, 0.5758);
+    if (D && SLEEP_B) (GATE +=> Q) = (0.4476, 0.4476);
+    if (D && !SLEEP_B) (GATE +=> Q) = (0.4789, 0.4789);
+    if (!D && GATE) (SLEEP_B -=> Q) = (0.3451, 0.3451);
+  endspecify
+endmodule
+
 // tap: substrate and NWell tie
 module tap ();
 endmodule
