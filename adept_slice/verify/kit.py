@@ -91,21 +91,22 @@ def _cached(run_dir: Path, key: str):
     return None
 
 
-def run_drc(gds: Path, top: str, run_dir: Path, use_cache: bool = True) -> DrcResult:
-    """Kit DRC: every table except density (a die-level rule, run on the filled block), extra rules on."""
+def run_drc(gds: Path, top: str, run_dir: Path, use_cache: bool = True, args: tuple = ()) -> DrcResult:
+    """Kit DRC: every table except density (a die-level rule, run on the filled block), extra rules on.
+    args: further run_drc.py options that change nothing checked (--mp=N on a block)."""
     with RunLock(Path(run_dir)):
-        return _run_drc(Path(gds), top, Path(run_dir), use_cache)
+        return _run_drc(Path(gds), top, Path(run_dir), use_cache, tuple(args))
 
 
-def _run_drc(gds: Path, top: str, run_dir: Path, use_cache: bool) -> DrcResult:
-    key = digest(gds, extra=f"drc{SCHEMA}|{top}|{kit_path(*DRC_SCRIPT).stat().st_mtime}")
+def _run_drc(gds: Path, top: str, run_dir: Path, use_cache: bool, args: tuple = ()) -> DrcResult:
+    key = digest(gds, extra=f"drc{SCHEMA}|{top}|{kit_path(*DRC_SCRIPT).stat().st_mtime}|{args}")
     if use_cache and (c := _cached(run_dir, key)):
         return DrcResult(c["ok"], c["counts"], [DrcItem(**i) for i in c["items"]], str(run_dir))
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [KIT_PYTHON, str(kit_path(*DRC_SCRIPT)), f"--path={gds}", f"--topcell={top}",
-           f"--run_dir={run_dir}", "--no_density"]
+           f"--run_dir={run_dir}", "--no_density", *args]
     p = subprocess.run(cmd, env=kit_env(), capture_output=True, text=True)
     (run_dir / "run.log").write_text(p.stdout + p.stderr)
     dbs = list(run_dir.glob("*.lyrdb"))
@@ -138,21 +139,22 @@ class LvsResult:
 MATCH_TEXT = "Congratulations! Netlists match."
 
 
-def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, use_cache: bool = True) -> LvsResult:
-    """Kit LVS. Pass only on the log's match message and no port mismatch in the lvsdb (the exit code says nothing)."""
+def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, use_cache: bool = True, args: tuple = ()) -> LvsResult:
+    """Kit LVS. Pass only on the log's match message and no port mismatch in the lvsdb (the exit code says nothing).
+    args: further run_lvs.py options (--run_mode=deep on a block)."""
     with RunLock(Path(run_dir)):
-        return _run_lvs(Path(gds), Path(cdl), top, Path(run_dir), use_cache)
+        return _run_lvs(Path(gds), Path(cdl), top, Path(run_dir), use_cache, tuple(args))
 
 
-def _run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, use_cache: bool) -> LvsResult:
-    key = digest(gds, cdl, extra=f"lvs{SCHEMA}|{top}|{kit_path(*LVS_SCRIPT).stat().st_mtime}")
+def _run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, use_cache: bool, args: tuple = ()) -> LvsResult:
+    key = digest(gds, cdl, extra=f"lvs{SCHEMA}|{top}|{kit_path(*LVS_SCRIPT).stat().st_mtime}|{args}")
     if use_cache and (c := _cached(run_dir, key)):
         return LvsResult(c["ok"], c["match"], c["port_mismatch"], c["detail"], str(run_dir))
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [KIT_PYTHON, str(kit_path(*LVS_SCRIPT)), f"--layout={gds}", f"--netlist={cdl}",
-           f"--run_dir={run_dir}", f"--topcell={top}"]
+           f"--run_dir={run_dir}", f"--topcell={top}", *args]
     p = subprocess.run(cmd, env=kit_env(), capture_output=True, text=True)
     log = p.stdout + p.stderr
     for f in run_dir.glob("*.log"):

@@ -1,0 +1,215 @@
+"""Measure an extracted FIFO block in ngspice under a producer/consumer environment.
+
+The block is the Magic-extracted netlist (transistors of every cell, wiring capacitance), simulated with the
+kit's PSP models. The environment around it is XSPICE digital (outside the block only): a producer that raises
+Rin whenever Ain is low (four-phase, 150 ps reaction), an 8-bit LFSR data source clocked by Ain that changes D
+right after each acknowledge (bundled data: D is stable long before the next Rin), and a consumer that answers
+Rout on Aout (200 ps) and reads Q as it acknowledges. Each output carries the reference load (four kit
+inverters' pin capacitance). The block's VDD (and nothing else) is metered.
+
+Benches (each one ngspice run, `.measure` statements only):
+- active: reset, producer and consumer free-running; cycle time = mean Rin period over cycles 3..13, energy
+  per handshake = VDD energy over the same cycles / 10; every datum read by the consumer is checked against
+  the LFSR sequence through the block's function.
+- latency: an empty FIFO, one request: Rin rise -> Rout rise.
+- sleep (gated blocks): tokens pushed in with the consumer stalled, idle leakage awake, SLEEP_B low then SLEEP
+  high, asleep long enough for VDDV to settle (standby leakage over the last tenth), SLEEP low (wake-up: VDDV
+  back to 95 %, peak inrush current, transition energy), SLEEP_B high, then the consumer drains the FIFO: the
+  tokens read after the wake-up must be the ones pushed before the sleep, in order.
+  Ungated blocks get the same bench without the sleep (idle leakage only).
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from adept_slice.sim.spice import LIB_CORNERS, header, load_pf, run
+
+TAPS = (7, 5, 4, 3)          # x^8 + x^6 + x^5 + x^4 + 1, maximal length
+SEED = 0x01
+
+
+def lfsr(n: int, seed: int = SEED) -> list[int]:
+    """The data source's first n words (the word before the k-th acknowledge is element k)."""
+    out, s = [], seed
+    for _ in range(n):
+        out.append(s)
+        fb = 0
+        for t in TAPS:
+            fb ^= (s >> t) & 1
+        s = ((s << 1) | fb) & 0xFF
+    return out
+
+
+def ports_of(spice: Path, top: str) -> list[str]:
+    text = spice.read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+(.*?)\n(?!\+)", text, re.M | re.S | re.I)
+    if not m:
+        raise ValueError(f"no .subckt {top} in {spice}")
+    return m.group(1).replace("\n+", " ").split()
+
+
+def net(port: str) -> str:
+    return port.lower().replace("[", "").replace("]", "")
+
+
+@dataclass(frozen=True)
+class Timeline:
+    reset: float = 2e-9
+    start: float = 3e-9
+    cycles: tuple = (3, 13)       # Rin rises between which cycle time and energy are measured
+    active_end: float = 90e-9
+    idle: tuple = (1.0e-6, 2.0e-6)  # idle leakage window (awake, tokens inside, environment stalled)
+    sleep_b_low: float = 2.0e-6
+    sleep_on: float = 2.002e-6
+    asleep: float = 60e-6         # how long the switch stays open
+    sleep_b_delay: float = 20e-9  # SLEEP low -> SLEEP_B high (the sequence of ohc/c2ret/rlat)
+    drain: float = 30e-9          # SLEEP_B high -> consumer resumes
+    wake_window: float = 40e-9    # transition energy and inrush are taken over this after SLEEP falls
+
+
+def _env(v: float, gated: bool) -> list[str]:
+    """XSPICE producer, consumer and LFSR data source (the environment, not the block)."""
+    lo, hi = 0.45 * v, 0.55 * v
+    L = [f".model a2d adc_bridge(in_low={lo:.4g} in_high={hi:.4g})",
+         f".model d2a dac_bridge(out_low=0 out_high={v} t_rise=50p t_fall=50p)",
+         ".model prod d_nor(rise_delay=150p fall_delay=150p)",
+         ".model cons d_and(rise_delay=200p fall_delay=200p)",
+         ".model ff d_dff(clk_delay=80p set_delay=80p reset_delay=80p)",
+         ".model x2 d_xor(rise_delay=20p fall_delay=20p)",
+         ".model inv d_inverter(rise_delay=10p fall_delay=10p)",
+         "Aad [ain rout pgo_a cgo_a reset_b] [ain_d rout_d pgo cgo rb_d] a2d",
+         # producer: Rin = go and not Ain  (nor of stop and Ain)
+         "Apn pgo pstop inv", "Aprod [pstop ain_d] rin_d prod",
+         # consumer: Aout = go and Rout
+         "Acons [cgo rout_d] aout_d cons",
+         "Arst rb_d rst inv",
+         ]
+    # LFSR: q0 <= xor of taps, qk <= q(k-1), clocked by Ain rising; seed after reset
+    a, b, c, d = TAPS
+    L.append(f"Ax1 [lf{a} lf{b}] f1 x2")
+    L.append(f"Ax2 [f1 lf{c}] f2 x2")
+    L.append(f"Ax3 [f2 lf{d}] fb x2")
+    for k in range(8):
+        src = "fb" if k == 0 else f"lf{k - 1}"
+        set_, reset = ("rst", "zero") if (SEED >> k) & 1 else ("zero", "rst")
+        L.append(f"Alf{k} {src} ain_d {set_} {reset} lf{k} nlf{k} ff")
+    L.append("Azero [zero_a] [zero] a2d_1")
+    L.append(".model a2d_1 adc_bridge(in_low=0.5 in_high=0.6)")
+    L.append("Vzero zero_a 0 0")
+    L.append("Ada [rin_d aout_d " + " ".join(f"lf{k}" for k in range(8)) + "] [rin aout "
+             + " ".join(f"d{k}" for k in range(8)) + "] d2a")
+    return L
+
+
+def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = Timeline(),
+         gated: bool = True) -> str:
+    c = LIB_CORNERS[corner]
+    v = c.vdd
+    ports = ports_of(spice, top)
+    load = load_pf()
+    conn = {p: net(p) for p in ports}
+    conn.update({"VSS": "0", "VDD": "vdd", "VDDV": "vddv"})
+    L = [f"* {top}: {bench} bench ({corner})", header(c), f".include {Path(spice).resolve()}",
+         f"VDD vdd 0 PWL(0 0 0.5n {v})", f"VRST reset_b 0 PWL(0 0 {t.reset} 0 {t.reset + 0.1e-9} {v})"]
+    L += _env(v, gated)
+    for p in ports:
+        if p.startswith("Q[") or p in ("Ain", "Rout"):
+            L.append(f"CL_{net(p)} {net(p)} 0 {load}p")
+    end = t.active_end
+    if bench == "active":
+        L += [f"VPG pgo_a 0 PWL(0 0 {t.start} 0 {t.start + 0.1e-9} {v})",
+              f"VCG cgo_a 0 {v}"]
+    elif bench == "latency":
+        # one token into an empty FIFO: the producer's go pulses once (it stops after the first Ain)
+        L += [f"VPG pgo_a 0 PWL(0 0 {t.start} 0 {t.start + 0.1e-9} {v} {t.start + 0.3e-9} {v} {t.start + 0.4e-9} 0)",
+              "VCG cgo_a 0 0"]
+        end = t.start + 20e-9
+    elif bench == "sleep":
+        wake = t.sleep_on + t.asleep
+        sb_up = wake + t.sleep_b_delay
+        cons = sb_up + t.drain
+        L += [f"VPG pgo_a 0 PWL(0 0 {t.start} 0 {t.start + 0.1e-9} {v})",
+              f"VCG cgo_a 0 PWL(0 0 {cons} 0 {cons + 0.1e-9} {v})"]
+        end = cons + 60e-9
+    else:
+        raise ValueError(f"unknown bench {bench}")
+    if "SLEEP" in ports:
+        if bench == "sleep":
+            L += [f"VSL sleep 0 PWL(0 0 {t.sleep_on} 0 {t.sleep_on + 0.1e-9} {v} {wake} {v} {wake + 0.1e-9} 0)",
+                  f"VSB sleep_b 0 PWL(0 {v} {t.sleep_b_low} {v} {t.sleep_b_low + 0.1e-9} 0 {sb_up} 0 "
+                  f"{sb_up + 0.1e-9} {v})"]
+        else:
+            L += ["VSL sleep 0 0", f"VSB sleep_b 0 {v}"]
+    missing = [p for p in ports if conn[p] not in " ".join(L) and p not in ("VSS", "VDD", "VDDV")
+               and not p.startswith(("D[", "Q["))]
+    if missing:
+        raise ValueError(f"{top}: ports the bench does not drive: {missing}")
+    L.append(f"XDUT {' '.join(conn[p] for p in ports)} {top}")
+    k0, k1 = t.cycles
+    meas = []
+    if bench == "active":
+        meas += [f"meas tran t_a when v(rin)={v / 2} rise={k0}", f"meas tran t_b when v(rin)={v / 2} rise={k1}",
+                 "let cycle = (t_b - t_a) / " + str(k1 - k0),
+                 "meas tran q_ab integ i(vdd) from=$&t_a to=$&t_b",
+                 f"let e_cycle = -q_ab * {v} / {k1 - k0}",
+                 "echo \"RESULT cycle $&cycle\"", "echo \"RESULT energy $&e_cycle\""]
+    elif bench == "latency":
+        meas += [f"meas tran lat trig v(rin) val={v / 2} rise=1 targ v(rout) val={v / 2} rise=1",
+                 "echo \"RESULT latency $&lat\""]
+    elif bench == "sleep":
+        i0, i1 = t.idle
+        meas += [f"meas tran q_idle integ i(vdd) from={i0} to={i1}",
+                 f"let p_idle = -q_idle * {v} / {i1 - i0}", "echo \"RESULT idle $&p_idle\""]
+        if "SLEEP" in ports:
+            s0, s1 = wake - t.asleep / 10, wake
+            w1 = wake + t.wake_window
+            e0, e1 = t.sleep_b_low - 1e-9, t.sleep_b_low - 1e-9 + t.wake_window
+            meas += [f"meas tran q_sb integ i(vdd) from={s0} to={s1}",
+                     f"let p_standby = -q_sb * {v} / {s1 - s0}", "echo \"RESULT standby $&p_standby\"",
+                     f"meas tran vddv_asleep find v(vddv) at={s1}", "echo \"RESULT vddv_asleep $&vddv_asleep\"",
+                     f"meas tran t95 when v(vddv)={0.95 * v} rise=1 from={wake}",
+                     f"let wake_t = t95 - {wake}", "echo \"RESULT wake $&wake_t\"",
+                     f"meas tran i_peak min i(vdd) from={wake} to={w1}",
+                     "let inrush = -i_peak", "echo \"RESULT inrush $&inrush\"",
+                     f"meas tran q_w integ i(vdd) from={wake} to={w1}",
+                     f"meas tran q_e integ i(vdd) from={e0} to={e1}",
+                     f"let e_trans = -(q_w + q_e) * {v} - p_idle * {t.wake_window} - p_standby * {t.wake_window}",
+                     "echo \"RESULT transition $&e_trans\""]
+    probes = " ".join(["v(rin)", "v(ain)", "v(rout)", "v(aout)"] + [f"v(q{k})" for k in range(8)]
+                      + (["v(vddv)"] if "VDDV" in ports else []))
+    # the step is the simulator's (truncation-error control); tmax only bounds it in the quiet stretches
+    tmax = "1n" if bench == "active" or bench == "latency" else "50n"
+    L += [".control", f"tran 20p {end} 0 {tmax} uic", *meas, f"wrdata waves.txt {probes}", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def read_waves(path: Path, n_probes: int) -> list[list[float]]:
+    rows = []
+    for line in path.read_text().split("\n"):
+        f = line.split()
+        if len(f) >= 2 * n_probes:
+            rows.append([float(f[0])] + [float(f[2 * i + 1]) for i in range(n_probes)])
+    return rows
+
+
+def reads(waves: list[list[float]], v: float, after: float = 0.0) -> list[int]:
+    """The words on Q when Aout rises (the consumer's reads), after time `after`."""
+    out, prev = [], None
+    for row in waves:
+        a = row[4] > v / 2
+        if prev is False and a and row[0] > after:
+            out.append(sum((row[5 + k] > v / 2) << k for k in range(8)))
+        prev = a
+    return out
+
+
+def run_bench(spice: Path, top: str, bench: str, work: Path, corner: str = "typ", t: Timeline = Timeline()
+              ) -> tuple[dict, list[int]]:
+    text = deck(spice, top, bench, corner, t)
+    work.mkdir(parents=True, exist_ok=True)
+    res = run(text, keep=work, timeout=3600)
+    w = read_waves(work / "waves.txt", 13 if "v(vddv)" in text else 12)
+    after = t.sleep_on + t.asleep if bench == "sleep" else 0.0
+    return res, reads(w, LIB_CORNERS[corner].vdd, after=after) if bench != "latency" else []

@@ -1,0 +1,293 @@
+"""One block end to end: netlist -> Verilog testbench -> P&R -> GDS -> DRC / NW.b1 / LVS -> extraction -> STA ->
+ngspice measurement, each step cached under build/block/<case>/<tag>/ by a digest of its inputs, so a second
+run that changes nothing reruns nothing. `block_case` runs the gated block (lv, hv) and both baselines and
+writes reports/block_<case>.md."""
+from __future__ import annotations
+
+import hashlib
+import json
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from adept_slice.block import fifo, measure, sta, tb
+from adept_slice.layout import cells
+from adept_slice.paths import BUILD, LEF, LIB_DIR, REPORTS, ROOT, VERILOG
+
+CASES = {"fifo4": fifo}
+FLAVOURS = {"lv": "hdr_lv_x2", "hv": "hdr_hv_x2"}
+DEFAULT_SLICES = 8
+
+
+class BlockError(ValueError):
+    """Bad input to the block flow (reported in one line by the CLI)."""
+
+
+@dataclass
+class Variant:
+    case: str
+    variant: str                  # gated | ungated | kitonly
+    flavour: str | None = None    # lv | hv for the gated block
+    slices: int = 0
+
+    @property
+    def tag(self) -> str:
+        return self.variant + (f"_{self.flavour}_n{self.slices}" if self.variant == "gated" else "")
+
+    @property
+    def top(self) -> str:
+        return f"{self.case}_{self.variant}"
+
+
+@dataclass
+class Result:
+    tag: str
+    ok: bool = False
+    tb_ok: bool | None = None
+    drvs: int | None = None
+    drc: str = ""
+    drc_ok: bool = False
+    well: str = ""
+    lvs: str = ""
+    lvs_ok: bool = False
+    core_area: float = 0.0
+    areas: dict = field(default_factory=dict)
+    sta: dict = field(default_factory=dict)
+    figures: dict = field(default_factory=dict)
+    reads_ok: dict = field(default_factory=dict)
+    times: dict = field(default_factory=dict)
+    gds: str = ""
+    spice: str = ""
+    errors: list = field(default_factory=list)
+
+
+def _digest(*parts) -> str:
+    h = hashlib.sha256()
+    for p in parts:
+        h.update(p.read_bytes() if isinstance(p, Path) else str(p).encode())
+    return h.hexdigest()[:16]
+
+
+def _cached(step_dir: Path, key: str):
+    f = step_dir / "step.json"
+    if f.is_file():
+        d = json.loads(f.read_text())
+        if d.get("key") == key:
+            return d["value"]
+    return None
+
+
+def _store(step_dir: Path, key: str, value) -> None:
+    step_dir.mkdir(parents=True, exist_ok=True)
+    tmp = step_dir / "step.json.tmp"
+    tmp.write_text(json.dumps({"key": key, "value": value}, default=str))
+    tmp.replace(step_dir / "step.json")
+
+
+def check_input(case: str, flavour: str | None, slices: int | None) -> None:
+    if case not in CASES:
+        raise BlockError(f"unknown block case {case!r} (known: {', '.join(CASES)})")
+    if flavour is not None and flavour not in FLAVOURS:
+        raise BlockError(f"unknown switch flavour {flavour!r} (lv or hv)")
+    if slices is not None and slices < 1:
+        raise BlockError(f"the slice count must be at least 1, not {slices}")
+
+
+def check_netlist_cells(netlist: str) -> None:
+    """Every instantiated cell must be a kit cell or one of ours (a LEF macro), else a clear error."""
+    import re
+    from adept_slice.verify.kit import kit_sizes
+    known = set(kit_sizes()) | set(cells.all_cells())
+    used = set(re.findall(r"^\s*(\w+)\s+\w+\s*\(", netlist, re.M)) - {"module"}
+    missing = sorted(used - known)
+    if missing:
+        raise BlockError(f"cells in the netlist that no LEF defines: {', '.join(missing)}")
+
+
+def run_variant(v: Variant, jobs: int = 8, progress=print, measure_benches: bool = True) -> Result:
+    from adept_slice.block import pnr, signoff
+    out = BUILD / "block" / v.case / v.tag
+    out.mkdir(parents=True, exist_ok=True)
+    res = Result(v.tag)
+    case = CASES[v.case]
+    top, text = case.netlist(v.variant)
+    check_netlist_cells(text)
+    net = out / f"{top}.v"
+    if not net.is_file() or net.read_text() != text:
+        net.write_text(text)
+
+    def step(name, key_parts, fn):
+        t0 = time.time()
+        d = out / name
+        key = _digest(*key_parts)
+        val = _cached(d, key)
+        if val is None:
+            progress(f"block {v.tag}: {name} ...")
+            val = json.loads(json.dumps(fn(d), default=str))     # the same form as a cached value
+            _store(d, key, val)
+            res.times[name] = round(time.time() - t0, 1)
+            progress(f"block {v.tag}: {name} done in {res.times[name]:.0f} s")
+        else:
+            res.times[name] = 0.0
+        return val
+
+    # functional Verilog (our models and the kit's), sleep with tokens inside for the gated block
+    tbr = step("verilog_tb", [net, VERILOG, Path(tb.__file__)],
+               lambda d: asdict(tb.run(top, net, v.variant == "gated", work=d)))
+    res.tb_ok = tbr["ok"]
+    slice_cell = FLAVOURS[v.flavour] if v.flavour else None
+    routed = step("pnr", [net, LEF, Path(pnr.__file__), Path(pnr.__file__).with_suffix(".tcl"), slice_cell, v.slices],
+                  lambda d: _routed_dict(pnr.place_and_route(net, top, d, gated=v.variant == "gated",
+                                                             slice_cell=slice_cell, slices=v.slices, jobs=jobs,
+                                                             progress=progress)))
+    r = _routed(pnr.Routed, routed)
+    res.drvs, res.core_area, res.areas, res.gds = r.drvs, r.core_area_um2, r.cell_area_um2, str(r.gds)
+    for k, t in r.times.items():
+        res.times[f"pnr:{k}"] = t if res.times.get("pnr") else 0.0
+    chk = step("signoff", [r.gds, r.cdl], lambda d: _signoff_dict(signoff.check(r, d, jobs=jobs)))
+    res.drc, res.drc_ok, res.well, res.lvs, res.lvs_ok = chk["drc"], chk["drc_ok"], chk["well"], chk["lvs"], chk["lvs_ok"]
+    spice = step("extract", [r.gds], lambda d: str(signoff.extract(r, d)))
+    res.spice = spice
+    res.sta = step("sta", [r.odb, LIB_DIR / "adept_slice_typ_1p20V_25C.lib", Path(sta.__file__)],
+                   lambda d: {c: asdict(sta.run(r.odb, v.variant, c, d)) for c in ("typ", "slow")})
+    if measure_benches:
+        benches = ("active", "latency", "sleep")
+
+        def bench(b):
+            return step(f"spice_{b}", [Path(spice), Path(measure.__file__), b],
+                        lambda d: _bench_dict(measure.run_bench(Path(spice), top, b, d), b))
+        with ThreadPoolExecutor(max_workers=len(benches)) as ex:
+            got = dict(zip(benches, ex.map(bench, benches)))
+        for b, g in got.items():
+            res.figures.update(g["figures"])
+            res.reads_ok[b] = g["reads_ok"]
+    res.ok = bool(res.tb_ok and res.drvs == 0 and res.drc_ok and res.lvs_ok and all(res.reads_ok.values()))
+    return res
+
+
+def _routed(cls, d: dict):
+    import dataclasses
+    paths = {f.name for f in dataclasses.fields(cls) if "Path" in str(f.type)}
+    return cls(**{k: (Path(x) if k in paths else x) for k, x in d.items()})
+
+
+def _routed_dict(r) -> dict:
+    return {k: (str(x) if isinstance(x, Path) else x) for k, x in asdict(r).items()}
+
+
+def _signoff_dict(s) -> dict:
+    from adept_slice.verify.checks import drc_summary
+    return {"drc": drc_summary(s.drc), "drc_ok": s.drc.ok,
+            "well": "" if s.well is None else (f"{'clean' if s.well.ok else 'VIOLATED'}, switch wells "
+                                                f"{s.well.switch_wells}, min spacing {s.well.min_space_um:.3f} µm"),
+            "lvs": s.lvs.detail, "lvs_ok": s.lvs.ok, "times": s.times}
+
+
+def _bench_dict(got, bench: str) -> dict:
+    figures, reads = got
+    ok = True
+    if bench == "active":
+        want = [fifo.function(x) for x in measure.lfsr(len(reads))]
+        ok = len(reads) >= 10 and reads == want
+    elif bench == "sleep":
+        # tokens pushed before the sleep, then the stream: the reads after the wake-up, in order
+        want = [fifo.function(x) for x in measure.lfsr(len(reads))]
+        ok = len(reads) >= 2 and reads == want
+    return {"figures": {f"{bench}.{k}": x for k, x in figures.items()}, "reads_ok": ok, "reads": reads}
+
+
+def _fmt(x, scale=1.0, unit="", digits=3):
+    if x is None:
+        return "—"
+    return f"{x * scale:.{digits}g}{unit}"
+
+
+def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: str) -> Path:
+    """reports/block_<case>.md: every figure of the gated blocks beside both baselines."""
+    cols = list(results)
+    g = lambda r, k: r.figures.get(k)
+    ung = results.get("ungated")
+    L = [f"# Block {case}", "", f"Generated by `{cmd}` ({time.strftime('%Y-%m-%d')}, wall time {wall:.0f} s).",
+         "", "Gated: every cell on VDDV behind a column of header slices; controllers `c2ret`, data latches `rlat` "
+         "(state and outputs kept on true VDD). Baselines: the same FIFO ungated (our `lctl`, kit `dlhq_1`, all "
+         "on VDD) and built from kit cells only (ungated). Figures from the Magic-extracted routed blocks "
+         "(capacitance and coupling, no wire resistance) in ngspice, typ (1.20 V, 25 °C); the environment is "
+         "XSPICE digital outside the block (adept_slice/block/measure.py says how each figure is taken).", "",
+         "| | " + " | ".join(cols) + " |", "|---|" + "---|" * len(cols)]
+
+    def row(name, fn):
+        L.append(f"| {name} | " + " | ".join(fn(results[c]) for c in cols) + " |")
+    row("Verilog testbench (sleep with tokens inside for gated)", lambda r: "pass" if r.tb_ok else "**FAIL**")
+    row("router DRVs", lambda r: str(r.drvs))
+    row("kit DRC (all tables but density)", lambda r: r.drc if r.drc_ok else f"**{r.drc}**")
+    row("NW.b1 well check", lambda r: r.well or "— (no switch well)")
+    row("kit LVS (VDD, VDDV, VSS separate)", lambda r: r.lvs if r.lvs_ok else f"**{r.lvs}**")
+    row("core area µm²", lambda r: _fmt(r.core_area, digits=4))
+    row("switch column share", lambda r: _fmt(r.areas.get("switch", 0) / r.core_area, 100, " %") if r.core_area else "—")
+    row("retention share (c2ret, rlat)", lambda r: _fmt(r.areas.get("retention", 0) / r.core_area, 100, " %") if r.core_area else "—")
+    row("data read back in order (active / after sleep)",
+        lambda r: " / ".join("yes" if r.reads_ok.get(b) else "**no**" for b in ("active", "sleep")))
+    row("cycle time ns", lambda r: _fmt(g(r, "active.cycle"), 1e9))
+    row("forward latency ns", lambda r: _fmt(g(r, "latency.latency"), 1e9))
+    if ung and g(ung, "active.cycle"):
+        row("delay penalty against ungated (cycle / latency)", lambda r: (
+            f"{(g(r, 'active.cycle') / g(ung, 'active.cycle') - 1) * 100:+.1f} % / "
+            f"{(g(r, 'latency.latency') / g(ung, 'latency.latency') - 1) * 100:+.1f} %")
+            if g(r, "active.cycle") and g(r, "latency.latency") else "—")
+    row("energy per handshake fJ (VDD, data random)", lambda r: _fmt(g(r, "active.energy"), 1e15))
+    row("idle leakage awake nW (tokens inside)", lambda r: _fmt(g(r, "sleep.idle"), 1e9))
+    row("standby leakage asleep nW", lambda r: _fmt(g(r, "sleep.standby"), 1e9))
+    row("VDDV asleep V (end of sleep)", lambda r: _fmt(g(r, "sleep.vddv_asleep")))
+    row("wake-up: SLEEP low → VDDV at 95 % ns", lambda r: _fmt(g(r, "sleep.wake"), 1e9))
+    row("peak inrush current mA", lambda r: _fmt(g(r, "sleep.inrush"), 1e3))
+    row("transition energy pJ (sleep + wake)", lambda r: _fmt(g(r, "sleep.transition"), 1e12))
+    row("break-even idle time µs", lambda r: _fmt(
+        g(r, "sleep.transition") / (g(r, "sleep.idle") - g(r, "sleep.standby")), 1e6)
+        if g(r, "sleep.transition") and g(r, "sleep.standby") is not None and g(r, "sleep.idle") > g(r, "sleep.standby")
+        else "—")
+    for c in ("typ", "slow"):
+        row(f"STA {c}: latency / cycle estimate ns", lambda r, c=c: (
+            f"{r.sta[c]['latency']:.3f} / {r.sta[c]['cycle']:.3f}") if r.sta.get(c) else "—")
+    row("STA typ latency against ngspice", lambda r: f"{r.sta['typ']['latency'] / (g(r, 'latency.latency') * 1e9):.2f}×"
+        if r.sta.get("typ") and g(r, "latency.latency") else "—")
+    row("bundling margin at slow, stage 1 / 2 ns (≥ 0 needed)", lambda r: " / ".join(
+        f"{r.sta['slow']['margin'][k]:.3f}" for k in ("1", "2")) if r.sta.get("slow") else "—")
+    L += ["", "## Wall time per step (s; 0 = cached)", "", "| step | " + " | ".join(cols) + " |",
+          "|---|" + "---|" * len(cols)]
+    steps = sorted({k for r in results.values() for k in r.times})
+    for s_ in steps:
+        L.append(f"| {s_} | " + " | ".join(f"{results[c].times.get(s_, 0):.0f}" for c in cols) + " |")
+    L += ["", "Layouts: " + ", ".join(f"`{Path(r.gds).relative_to(ROOT)}`" for r in results.values() if r.gds) +
+          " (built, not committed)."]
+    errs = [f"- {c}: {e}" for c, r in results.items() for e in r.errors]
+    if errs:
+        L += ["", "## Errors", ""] + errs
+    out.write_text("\n".join(L) + "\n")
+    return out
+
+
+def block_case(case: str, flavours=("lv", "hv"), slices: int | None = None, jobs: int = 8, progress=print,
+               cmd: str = "adept-slice block fifo4") -> tuple[Path, dict[str, Result]]:
+    for f in flavours:
+        check_input(case, f, slices)
+    check_input(case, None, slices)
+    n = slices or DEFAULT_SLICES
+    variants = [Variant(case, "gated", f, n) for f in flavours] + [Variant(case, "ungated"), Variant(case, "kitonly")]
+    t0 = time.time()
+    per = max(1, jobs // len(variants))
+
+    def one(v):
+        try:
+            return run_variant(v, jobs=per, progress=progress)
+        except BlockError:
+            raise
+        except Exception as e:                      # a failing step is reported, not hidden
+            r = Result(v.tag)
+            r.errors.append(f"{type(e).__name__}: {e}")
+            progress(f"block {v.tag}: FAILED: {e}")
+            return r
+    with ThreadPoolExecutor(max_workers=len(variants)) as ex:
+        results = dict(zip([v.tag for v in variants], ex.map(one, variants)))
+    out = report(case, results, REPORTS / f"block_{case}.md", time.time() - t0, cmd)
+    return out, results
