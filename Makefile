@@ -8,9 +8,10 @@ export FLOW_HOME ?= /opt/orfs/flow
 JOBS ?= $(shell nproc)
 DEFAULT_CELLS := all
 
-.PHONY: all setup signoff rule-edges reports test release clean
+.PHONY: all setup signoff rule-edges reports block loop test release clean
 
-all: signoff rule-edges reports
+# the main job ends with the sizing loop's winners for the default case (reports/loop_fifo4_p10.md, _p05.md)
+all: signoff rule-edges reports block loop
 
 $(BIN)/adept-slice: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -37,6 +38,14 @@ reports: setup
 
 test: setup
 	$(BIN)/python -m pytest -q -n $(JOBS) tests
+
+# the default block, gated (lv and hv switch slices) and both baselines: reports/block_fifo4.md
+block: setup
+	$(BIN)/adept-slice -j $(JOBS) block fifo4
+
+loop: setup
+	$(BIN)/adept-slice -j $(JOBS) loop fifo4 --penalty 0.10
+	$(BIN)/adept-slice -j $(JOBS) loop fifo4 --penalty 0.05
 
 # refused (exit 1, the rows printed) while reports/unmet.md lists a figure not met
 release: setup

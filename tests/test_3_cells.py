@@ -135,3 +135,26 @@ def test_cut_rail_that_no_device_touches_fails_lvs(name, rail):
 def test_unknown_cell_is_a_clear_error():
     with pytest.raises(KeyError, match="unknown cell"):
         cells.get("nand9")
+
+
+def test_named_drives_keep_the_function_and_pins():
+    """A named drive (CELL_xN) is its base cell with wider devices: same pins, same logic, same CDL devices
+    and nets (only the widths differ), and kit-compare lists it beside its base."""
+    import re
+    from adept_slice.reports.kitcompare import EQUIV, drives
+    found = [n for n in NAMES if re.fullmatch(r".+_x\d+", n) and n.rsplit("_x", 1)[0] in NAMES]
+    assert {"c2_x2", "c2r_x2", "acel_x2", "lctl_x2"} <= set(found)
+    strip_w = lambda text: sorted(re.sub(r"w=\S+", "", l).split(None, 1)[1] for l in text.splitlines()
+                                  if l[:1] in "MX")
+    for n in found:
+        base = cells.get(n.rsplit("_x", 1)[0])
+        spec = cells.get(n)
+        assert spec.pins == base.pins
+        assert spec.logic.inputs == base.logic.inputs and spec.logic.outputs == base.logic.outputs
+        assert list(spec.logic.stable_states()) == list(base.logic.stable_states())
+        assert list(spec.logic.arcs()) == list(base.logic.arcs())
+        assert strip_w(spec.cdl.read_text()) == strip_w(base.cdl.read_text())
+        assert spec.cdl.read_text() != base.cdl.read_text()
+        if base.name in EQUIV:
+            assert n in drives(base.name)
+    assert drives("c2") == ["c2", "c2_x2"]

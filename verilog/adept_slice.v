@@ -55,6 +55,30 @@ module c2 (A, B, Z);
   endspecify
 endmodule
 
+// c2_x2: C-element: Z+ = A·B + Z·(A + B)
+primitive c2_x2_udp (z, a, b);
+  output z;
+  reg z;
+  input a, b;
+  table
+    1 1 : ? : 1;
+    0 0 : ? : 0;
+    0 1 : ? : -;
+    1 0 : ? : -;
+  endtable
+endprimitive
+
+module c2_x2 (A, B, Z);
+  input A;
+  input B;
+  output Z;
+  c2_x2_udp u0 (Z, A, B);
+  specify
+    (A +=> Z) = (0.1932, 0.2142);
+    (B +=> Z) = (0.1968, 0.2148);
+  endspecify
+endmodule
+
 // c3: C-element: Z+ = A·B·C + Z·(A + B + C)
 primitive c3_udp (z, a, b, c);
   output z;
@@ -112,6 +136,33 @@ module c2r (A, B, RESET_B, Z);
   endspecify
 endmodule
 
+// c2r_x2: C-element with active-low reset: Z+ = RESET_B·(A·B + Z·(A + B))
+primitive c2r_x2_udp (z, a, b, reset_b);
+  output z;
+  reg z;
+  input a, b, reset_b;
+  table
+    ? ? 0 : ? : 0;
+    1 1 1 : ? : 1;
+    0 0 1 : ? : 0;
+    0 1 1 : ? : -;
+    1 0 1 : ? : -;
+  endtable
+endprimitive
+
+module c2r_x2 (A, B, RESET_B, Z);
+  input A;
+  input B;
+  input RESET_B;
+  output Z;
+  c2r_x2_udp u0 (Z, A, B, RESET_B);
+  specify
+    (A +=> Z) = (0.2505, 0.2508);
+    (B +=> Z) = (0.2503, 0.2534);
+    (RESET_B +=> Z) = (0.2669, 0.1929);
+  endspecify
+endmodule
+
 // acel: asymmetric C-element: Z+ = P + M·Z
 primitive acel_udp (z, p, m);
   output z;
@@ -135,81 +186,64 @@ module acel (P, M, Z);
   endspecify
 endmodule
 
-// dly_1: asymmetric delay, 2 stages, stack of 1: Z = A (rise slow, fall fast)
-primitive dly_1_udp (z, a);
+// acel_x2: asymmetric C-element: Z+ = P + M·Z
+primitive acel_x2_udp (z, p, m);
   output z;
   reg z;
-  input a;
+  input p, m;
   table
-    1 : ? : 1;
-    0 : ? : 0;
+    1 ? : ? : 1;
+    0 0 : ? : 0;
+    0 1 : ? : -;
   endtable
 endprimitive
 
+module acel_x2 (P, M, Z);
+  input P;
+  input M;
+  output Z;
+  acel_x2_udp u0 (Z, P, M);
+  specify
+    (P +=> Z) = (0.1613, 0.2007);
+    (M +=> Z) = (0.1887, 0.1887);
+  endspecify
+endmodule
+
+// dly_1: asymmetric delay, 2 stages, stack of 1: Z = A (rise slow, fall fast)
 module dly_1 (A, Z);
   input A;
   output Z;
-  dly_1_udp u0 (Z, A);
+  assign Z = A;
   specify
     (A +=> Z) = (0.1472, 0.1417);
   endspecify
 endmodule
 
 // dly_2: asymmetric delay, 2 stages, stack of 2: Z = A (rise slow, fall fast)
-primitive dly_2_udp (z, a);
-  output z;
-  reg z;
-  input a;
-  table
-    1 : ? : 1;
-    0 : ? : 0;
-  endtable
-endprimitive
-
 module dly_2 (A, Z);
   input A;
   output Z;
-  dly_2_udp u0 (Z, A);
+  assign Z = A;
   specify
     (A +=> Z) = (0.2745, 0.1505);
   endspecify
 endmodule
 
 // dly_3: asymmetric delay, 2 stages, stack of 4: Z = A (rise slow, fall fast)
-primitive dly_3_udp (z, a);
-  output z;
-  reg z;
-  input a;
-  table
-    1 : ? : 1;
-    0 : ? : 0;
-  endtable
-endprimitive
-
 module dly_3 (A, Z);
   input A;
   output Z;
-  dly_3_udp u0 (Z, A);
+  assign Z = A;
   specify
     (A +=> Z) = (0.5823, 0.1723);
   endspecify
 endmodule
 
 // dly_4: asymmetric delay, 2 stages, stack of 6: Z = A (rise slow, fall fast)
-primitive dly_4_udp (z, a);
-  output z;
-  reg z;
-  input a;
-  table
-    1 : ? : 1;
-    0 : ? : 0;
-  endtable
-endprimitive
-
 module dly_4 (A, Z);
   input A;
   output Z;
-  dly_4_udp u0 (Z, A);
+  assign Z = A;
   specify
     (A +=> Z) = (0.9679, 0.1914);
   endspecify
@@ -343,6 +377,57 @@ module lctl (Rin, Aout, RESET_B, Rout, Ain, LE);
     if (Rin && !Aout) (RESET_B -=> LE) = (0.3642, 0.4680);
     if (!Rin && !Aout) (RESET_B -=> LE) = (0.3575, 0.3575);
     if (Rin && Aout) (RESET_B -=> LE) = (0.3619, 0.3619);
+  endspecify
+endmodule
+
+// lctl_x2: four-phase latch controller (simple): Rout = Ain = RESET_B·C(Rin, !Aout), LE = !Rout
+primitive lctl_x2_udp (rout, rin, aout, reset_b);
+  output rout;
+  reg rout;
+  input rin, aout, reset_b;
+  table
+    ? ? 0 : ? : 0;
+    1 0 1 : ? : 1;
+    0 1 1 : ? : 0;
+    1 1 1 : ? : -;
+    0 0 1 : ? : -;
+  endtable
+endprimitive
+
+module lctl_x2 (Rin, Aout, RESET_B, Rout, Ain, LE);
+  input Rin;
+  input Aout;
+  input RESET_B;
+  output Rout;
+  output Ain;
+  output LE;
+  wire iq;
+  lctl_x2_udp u0 (iq, Rin, Aout, RESET_B);
+  assign Rout = iq;
+  assign Ain = iq;
+  assign LE = ~iq;
+  specify
+    if (!Aout && RESET_B) (Rin +=> Rout) = (0.2715, 0.2715);
+    if (Aout && RESET_B) (Rin +=> Rout) = (0.2635, 0.2635);
+    if (!Rin && RESET_B) (Aout -=> Rout) = (0.3128, 0.3128);
+    if (Rin && RESET_B) (Aout -=> Rout) = (0.3431, 0.3431);
+    if (Rin && !Aout) (RESET_B +=> Rout) = (0.2889, 0.2085);
+    if (!Rin && !Aout) (RESET_B +=> Rout) = (0.2022, 0.2022);
+    if (Rin && Aout) (RESET_B +=> Rout) = (0.2052, 0.2052);
+    if (!Aout && RESET_B) (Rin +=> Ain) = (0.5172, 0.5172);
+    if (Aout && RESET_B) (Rin +=> Ain) = (0.5022, 0.5022);
+    if (!Rin && RESET_B) (Aout -=> Ain) = (0.5515, 0.5515);
+    if (Rin && RESET_B) (Aout -=> Ain) = (0.5890, 0.5890);
+    if (Rin && !Aout) (RESET_B +=> Ain) = (0.5347, 0.4442);
+    if (!Rin && !Aout) (RESET_B +=> Ain) = (0.4358, 0.4358);
+    if (Rin && Aout) (RESET_B +=> Ain) = (0.4393, 0.4393);
+    if (!Aout && RESET_B) (Rin -=> LE) = (0.3959, 0.3959);
+    if (Aout && RESET_B) (Rin -=> LE) = (0.4019, 0.4019);
+    if (!Rin && RESET_B) (Aout +=> LE) = (0.4514, 0.4514);
+    if (Rin && RESET_B) (Aout +=> LE) = (0.4674, 0.4674);
+    if (Rin && !Aout) (RESET_B -=> LE) = (0.3437, 0.4133);
+    if (!Rin && !Aout) (RESET_B -=> LE) = (0.3357, 0.3357);
+    if (Rin && Aout) (RESET_B -=> LE) = (0.3391, 0.3391);
   endspecify
 endmodule
 

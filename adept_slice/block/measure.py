@@ -104,9 +104,10 @@ def _env(v: float, gated: bool) -> list[str]:
 
 
 def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = Timeline(),
-         gated: bool = True) -> str:
+         gated: bool = True, vdd: float | None = None) -> str:
+    """vdd overrides the corner's supply (the loop's droop sensitivity)."""
     c = LIB_CORNERS[corner]
-    v = c.vdd
+    v = vdd or c.vdd
     ports = ports_of(spice, top)
     load = load_pf()
     conn = {p: net(p) for p in ports}
@@ -122,9 +123,8 @@ def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = T
         L += [f"VPG pgo_a 0 PWL(0 0 {t.start} 0 {t.start + 0.1e-9} {v})",
               f"VCG cgo_a 0 {v}"]
     elif bench == "latency":
-        # one token into an empty FIFO: the producer's go pulses once (it stops after the first Ain)
-        L += [f"VPG pgo_a 0 PWL(0 0 {t.start} 0 {t.start + 0.1e-9} {v} {t.start + 0.3e-9} {v} {t.start + 0.4e-9} 0)",
-              "VCG cgo_a 0 0"]
+        # the first token into an empty FIFO (the consumer stalled): Rin's first rise to Rout's first rise
+        L += [f"VPG pgo_a 0 PWL(0 0 {t.start} 0 {t.start + 0.1e-9} {v})", "VCG cgo_a 0 0"]
         end = t.start + 20e-9
     elif bench == "sleep":
         wake = t.sleep_on + t.asleep
@@ -154,7 +154,10 @@ def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = T
                  "let cycle = (t_b - t_a) / " + str(k1 - k0),
                  "meas tran q_ab integ i(vdd) from=$&t_a to=$&t_b",
                  f"let e_cycle = -q_ab * {v} / {k1 - k0}",
-                 "echo \"RESULT cycle $&cycle\"", "echo \"RESULT energy $&e_cycle\""]
+                 "meas tran i_min min i(vdd) from=$&t_a to=$&t_b", "let i_peak = -i_min",
+                 "let i_avg = -q_ab / (t_b - t_a)",
+                 "echo \"RESULT cycle $&cycle\"", "echo \"RESULT energy $&e_cycle\"",
+                 "echo \"RESULT i_peak $&i_peak\"", "echo \"RESULT i_avg $&i_avg\""]
     elif bench == "latency":
         meas += [f"meas tran lat trig v(rin) val={v / 2} rise=1 targ v(rout) val={v / 2} rise=1",
                  "echo \"RESULT latency $&lat\""]
@@ -205,11 +208,11 @@ def reads(waves: list[list[float]], v: float, after: float = 0.0) -> list[int]:
     return out
 
 
-def run_bench(spice: Path, top: str, bench: str, work: Path, corner: str = "typ", t: Timeline = Timeline()
-              ) -> tuple[dict, list[int]]:
-    text = deck(spice, top, bench, corner, t)
+def run_bench(spice: Path, top: str, bench: str, work: Path, corner: str = "typ", t: Timeline = Timeline(),
+              vdd: float | None = None) -> tuple[dict, list[int]]:
+    text = deck(spice, top, bench, corner, t, vdd=vdd)
     work.mkdir(parents=True, exist_ok=True)
     res = run(text, keep=work, timeout=3600)
     w = read_waves(work / "waves.txt", 13 if "v(vddv)" in text else 12)
     after = t.sleep_on + t.asleep if bench == "sleep" else 0.0
-    return res, reads(w, LIB_CORNERS[corner].vdd, after=after) if bench != "latency" else []
+    return res, reads(w, vdd or LIB_CORNERS[corner].vdd, after=after) if bench != "latency" else []

@@ -17,7 +17,7 @@ from adept_slice.paths import BUILD, LEF, LIB_DIR, REPORTS, ROOT, VERILOG
 
 CASES = {"fifo4": fifo}
 FLAVOURS = {"lv": "hdr_lv_x2", "hv": "hdr_hv_x2"}
-DEFAULT_SLICES = 8
+DEFAULT_SLICES = 20
 
 
 class BlockError(ValueError):
@@ -95,17 +95,17 @@ def check_input(case: str, flavour: str | None, slices: int | None) -> None:
 
 
 def check_netlist_cells(netlist: str) -> None:
-    """Every instantiated cell must be a kit cell or one of ours (a LEF macro), else a clear error."""
-    import re
-    from adept_slice.verify.kit import kit_sizes
-    known = set(kit_sizes()) | set(cells.all_cells())
-    used = set(re.findall(r"^\s*(\w+)\s+\w+\s*\(", netlist, re.M)) - {"module"}
-    missing = sorted(used - known)
-    if missing:
-        raise BlockError(f"cells in the netlist that no LEF defines: {', '.join(missing)}")
+    """Every instantiated cell and pin must be in a LEF (the kit's or ours), else a clear error."""
+    from adept_slice.block.pnr import check_netlist
+    try:
+        check_netlist(netlist)
+    except ValueError as e:
+        raise BlockError(str(e)) from None
 
 
-def run_variant(v: Variant, jobs: int = 8, progress=print, measure_benches: bool = True) -> Result:
+def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "latency", "sleep"),
+                vdd: float | None = None) -> Result:
+    """vdd: measure at another supply (the loop's droop sensitivity); the layout steps are shared."""
     from adept_slice.block import pnr, signoff
     out = BUILD / "block" / v.case / v.tag
     out.mkdir(parents=True, exist_ok=True)
@@ -151,18 +151,24 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, measure_benches: bool
     res.spice = spice
     res.sta = step("sta", [r.odb, LIB_DIR / "adept_slice_typ_1p20V_25C.lib", Path(sta.__file__)],
                    lambda d: {c: asdict(sta.run(r.odb, v.variant, c, d)) for c in ("typ", "slow")})
-    if measure_benches:
-        benches = ("active", "latency", "sleep")
+    if benches:
+        sfx = "" if vdd is None else f"_{vdd:.3f}V"
+        # the active bench runs as long as its cycles need: 2.5x STA's cycle estimate each (STA is optimistic)
+        est = res.sta["typ"]["cycle"] * 1e-9
+        tl = measure.Timeline()
+        tl = measure.Timeline(active_end=min(400e-9, max(40e-9, tl.start + (tl.cycles[1] + 2) * 2.5 * est)))
 
         def bench(b):
-            return step(f"spice_{b}", [Path(spice), Path(measure.__file__), b],
-                        lambda d: _bench_dict(measure.run_bench(Path(spice), top, b, d), b))
+            return step(f"spice_{b}{sfx}", [Path(spice), Path(measure.__file__), b, vdd, tl],
+                        lambda d: _bench_dict(measure.run_bench(Path(spice), top, b, d, t=tl, vdd=vdd), b))
         with ThreadPoolExecutor(max_workers=len(benches)) as ex:
             got = dict(zip(benches, ex.map(bench, benches)))
         for b, g in got.items():
             res.figures.update(g["figures"])
             res.reads_ok[b] = g["reads_ok"]
     res.ok = bool(res.tb_ok and res.drvs == 0 and res.drc_ok and res.lvs_ok and all(res.reads_ok.values()))
+    if res.figures and not res.ok:
+        res.errors.append("a check failed: see the table")
     return res
 
 

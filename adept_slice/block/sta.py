@@ -5,7 +5,7 @@ Left alone, OpenSTA cuts the handshake loops wherever it meets them first (often
 and finds no path. The flow writes the cuts itself: for the forward path it disables the acknowledge arcs of
 every controller (and the kit controller's own state feedback), for the acknowledge path the forward ones.
 Figures: forward delay of each stage (request in -> request out), latency Rin -> Rout, acknowledge delay of each
-stage (next stage's request -> this stage's request, the backward arc), a cycle estimate 2·(forward +
+stage (next stage's acknowledge -> this stage's, the arcs of its acknowledge chain), a cycle estimate 2·(forward +
 acknowledge) of the slowest neighbouring pair (one four-phase handshake: both edges go forward and back), and
 the bundling margin of each stage with logic: its forward delay (the latches close after it) minus the latest
 data in -> latch D.
@@ -30,10 +30,16 @@ CUT_FORWARD = {
     "ungated": [("s*_ctl", "Aout", "Rout"), ("s*_ctl", "Aout", "Ain"), ("s*_ctl", "Aout", "LE")],
     "kitonly": [("s*_ctl_inv_aout", "A", "Y"), ("s*_ctl_o21ai", "B1", "Y")],
 }
-CUT_BACKWARD = {
-    "gated": [("s*_ctl", "A", "Z")],
-    "ungated": [("s*_ctl", "Rin", "Rout"), ("s*_ctl", "Rin", "Ain"), ("s*_ctl", "Rin", "LE")],
-    "kitonly": [("s*_ctl_nand", "A", "Y"), ("s*_ctl_o21ai", "A1", "Y"), ("s*_ctl_o21ai", "B1", "Y")],
+# the acknowledge chain of stage k, from the next stage's acknowledge to its own, as arcs (instance, from, to);
+# alternatives in one step are (from, from2): the worse one counts. OpenSTA breaks the handshake loops when it
+# builds the timing graph, before any constraint is read, and it picks the acknowledge arcs (measured: the loop
+# edges are marked whatever set_disable_timing said), so a path search cannot time them; report_dcalc times
+# each arc with the routed parasitics.
+ACK_CHAIN = {
+    "gated": [("s{k}_aout_nor", ("A",), "Y"), ("s{k}_ctl", ("B",), "Z")],
+    "ungated": [("s{k}_ctl", ("Aout",), "Ain")],
+    "kitonly": [("s{k}_ctl_inv_aout", ("A",), "Y"), ("s{k}_ctl_nand", ("B",), "Y"), ("s{k}_ctl_o21ai", ("A2",), "Y"),
+                ("s{k}_ctl_a21oi", ("A1", "A2"), "Y"), ("s{k}_ctl_buf_rout", ("A",), "X")],
 }
 
 
@@ -79,13 +85,17 @@ def script(odb: Path, variant: str, corner: str) -> str:
          f"cut {arcs(CUT_FORWARD[variant])}",
          "q forward -from [get_ports Rin] -to [get_ports Rout]"]
     for k in (1, 2):
-        data_in = "[get_ports D*]" if k == 1 else f"[get_pins s{k - 1}_lat*/Q]"
         for i in range(WIDTH):
-            # a kit latch's D ends a path; our retention latch passes it on to Q (D -> Q arc)
+            # a kit latch's D ends a path (and its Q starts one); our retention latch passes D on to Q
+            data_in = "[get_ports D*]" if k == 1 else f"[get_pins s{k - 1}_lat*/Q]"
             L.append(f"q data{k}_{i} -from {data_in} -to [get_pins s{k}_lat{i}/D]")
-            L.append(f"q datb{k}_{i} -from {data_in} -through [get_pins s{k}_lat{i}/D] -to [get_ports Q*]")
-    L += [f"uncut {arcs(CUT_FORWARD[variant])}", f"cut {arcs(CUT_BACKWARD[variant])}",
-          "q backward -from [get_ports Aout] -to [get_ports Ain]"]
+            L.append(f"q datb{k}_{i} -from [get_ports D*] -through [get_pins s{k}_lat{i}/D] -to [get_ports Q*]")
+    for k in range(1, STAGES + 1):
+        for j, (inst, froms, to) in enumerate(ACK_CHAIN[variant]):
+            for f in froms:
+                i = inst.format(k=k)
+                L.append(f"puts \"DCALC ack{k}_{j}\"; report_dcalc -from [get_pins {i}/{f}] -to [get_pins {i}/{to}]"
+                         f" -digits 4; puts \"ENDD ack{k}_{j}\"")
     return "\n".join(L) + "\nexit\n"
 
 
@@ -111,6 +121,16 @@ def parse(text: str) -> dict[str, dict[str, float]]:
     return out
 
 
+def parse_dcalc(text: str) -> dict[str, float]:
+    """Per arc tag: the worst delay over its edges and conditions (alternative inputs of one step merged)."""
+    out = {}
+    for tag, body in re.findall(r"^DCALC (\S+)\n(.*?)^ENDD \1", text, re.S | re.M):
+        d = [float(x) for x in re.findall(r"^Delay = (-?[\d.]+)", body, re.M)]
+        if d:
+            out[tag] = max(out.get(tag, 0.0), max(d))
+    return out
+
+
 # the output pin that drives stage k's request and acknowledge, per variant (fifo.netlist's instance names)
 DRIVERS = {"gated": ("s{k}_ctl/Z", "s{k}_ctl/Z"), "ungated": ("s{k}_ctl/Rout", "s{k}_ctl/Ain"),
            "kitonly": ("s{k}_ctl_buf_rout/X", "s{k}_ctl_buf_rout/X")}
@@ -120,6 +140,15 @@ def _at(path: dict[str, float], pin: str) -> float:
     if pin not in path:
         raise RuntimeError(f"{pin} is not on the timed path (pins: {', '.join(list(path)[:12])} ...)")
     return path[pin]
+
+
+def _data_delay(path: dict[str, float], k: int, i: int) -> float:
+    """Stage input (a D port, or the previous stage's latch output) to this latch's D, on one timed path."""
+    start = [t for p, t in path.items() if (re.fullmatch(r"D\[\d+\]", p) if k == 1 else
+                                           re.fullmatch(rf"s{k - 1}_lat\d+/Q", p))]
+    if not start:
+        raise RuntimeError(f"no stage-{k} input on the path to s{k}_lat{i}/D")
+    return _at(path, f"s{k}_lat{i}/D") - start[0]
 
 
 def run(odb: Path, variant: str, corner: str, work: Path) -> Sta:
@@ -135,18 +164,19 @@ def run(odb: Path, variant: str, corner: str, work: Path) -> Sta:
             r[f"data{k}_{i}"] = r.pop(f"data{k}_{i}") or r.pop(f"datb{k}_{i}")
             r.pop(f"datb{k}_{i}", None)
     empty = [k for k, v in r.items() if not v]
-    if p.returncode or empty or "forward" not in r or "backward" not in r:
-        raise RuntimeError(f"STA of {odb.name} at {corner}: no path for {empty or 'forward/backward'}; see {work}")
-    rq_pin, ak_pin = DRIVERS[variant]
+    arcs = parse_dcalc(p.stdout)
+    want = [f"ack{k}_{j}" for k in range(1, STAGES + 1) for j in range(len(ACK_CHAIN[variant]))]
+    empty += [w for w in want if w not in arcs]
+    if p.returncode or empty or "forward" not in r:
+        raise RuntimeError(f"STA of {odb.name} at {corner}: no path or arc for {empty or 'forward'}; see {work}")
+    rq_pin, _ = DRIVERS[variant]
     # arrival at each stage's request (forward path) and acknowledge (backward path) output pin
     t_rq = [_at(r["forward"], "Rin")] + [_at(r["forward"], rq_pin.format(k=k)) for k in range(1, STAGES + 1)]
-    t_ak = [_at(r["backward"], "Aout")] + [_at(r["backward"], ak_pin.format(k=k)) for k in range(STAGES, 0, -1)]
     fwd = [t_rq[k] - t_rq[k - 1] for k in range(1, STAGES + 1)]
-    # t_ak[j]: stage STAGES+1-j's acknowledge; ack[k-1]: stage k's acknowledge after stage k+1's (k = 1..STAGES,
-    # stage STAGES after Aout)
-    ack = [t_ak[j] - t_ak[j - 1] for j in range(1, STAGES + 1)][::-1]
+    # stage k's acknowledge after stage k+1's (stage STAGES after Aout): the sum of its chain's arcs
+    ack = [sum(arcs[f"ack{k}_{j}"] for j in range(len(ACK_CHAIN[variant]))) for k in range(1, STAGES + 1)]
     cycle = max(2 * (fwd[k] + ack[k - 1]) for k in range(1, STAGES))
     # bundling: the latches close after the stage's request out rises (plus the LE inverter, left out: the
     # margin is a lower bound); the data must reach them before, from the same start
-    margin = {k: fwd[k - 1] - max(r[f"data{k}_{i}"][f"s{k}_lat{i}/D"] for i in range(WIDTH)) for k in (1, 2)}
+    margin = {k: fwd[k - 1] - max(_data_delay(r[f"data{k}_{i}"], k, i) for i in range(WIDTH)) for k in (1, 2)}
     return Sta(corner, fwd, t_rq[-1] - t_rq[0], ack, margin, cycle, r)

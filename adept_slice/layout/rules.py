@@ -17,11 +17,15 @@ class FrameError(ValueError):
     """A frame value or a drawn coordinate that the frame refuses."""
 
 
+class KitNotFound(FileNotFoundError):
+    """The IHP kit or the ORFS flow is not where PDK_ROOT / FLOW_HOME say (the message is the whole story)."""
+
+
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     kit = Path(root) / "ihp-sg13g2"
     if not kit.is_dir():
-        raise FileNotFoundError(f"IHP SG13G2 kit not found at {kit} (set PDK_ROOT)")
+        raise KitNotFound(f"IHP SG13G2 kit not found at {kit} (set PDK_ROOT to the directory holding ihp-sg13g2)")
     return kit
 
 
@@ -71,6 +75,8 @@ def _read_make_tracks(layer: str) -> tuple[int, int]:
     """(pitch, offset) of the vertical tracks the ORFS router uses for `layer`."""
     flow = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
     path = Path(flow).joinpath(*TRACKS_TCL)
+    if not path.is_file():
+        raise KitNotFound(f"ORFS platform file {path} not found (set FLOW_HOME to the ORFS flow directory)")
     text = path.read_text()
     m = re.search(rf"make_tracks\s+{layer}\s+-x_offset\s+([\d.]+)\s+-x_pitch\s+([\d.]+)", text)
     if not m:

@@ -24,6 +24,44 @@ def _rects(region: db.Region) -> list[db.Box]:
     return sorted(out, key=lambda b: (b.bottom, b.left))
 
 
+CONDUCTORS = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
+
+
+def antenna_areas(ly: db.Layout, c: db.Cell, pin_shapes: dict[str, dict[str, db.Region]]) -> dict[str, tuple[float, float]]:
+    """Per pin, the gate area (GatPoly over Activ, µm²) and the source/drain diffusion area (Activ outside the
+    gates, µm²) that the drawn layout connects to the pin (GatPoly, Cont, Metal1-3 and vias; ThickGateOx gates
+    included)."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, c, []))
+    def reg(name):
+        li = ly.find_layer(*layer(name))
+        return l2n.make_layer(li, name) if li is not None else l2n.make_layer(name)
+    activ, poly = reg("Activ"), reg("GatPoly")
+    cond = {n: reg(n) for n in CONDUCTORS if n != "GatPoly"}
+    cond["GatPoly"] = poly
+    sd = activ - poly
+    l2n.register(sd, "sd")
+    for n in CONDUCTORS + ("sd",):
+        l2n.connect(cond.get(n, sd))
+    chain = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
+    for a, b in zip(chain, chain[1:]):
+        l2n.connect(cond[a], cond[b])
+    l2n.connect(sd, cond["Cont"])
+    l2n.extract_netlist()
+    act = db.Region(c.begin_shapes_rec(ly.find_layer(*layer("Activ"))))
+    out = {}
+    for pin, by_metal in pin_shapes.items():
+        m, shapes = next(iter(by_metal.items()))
+        box = next(shapes.each()).bbox()
+        net = l2n.probe_net(cond[m], db.Point(box.center().x, box.center().y))
+        if net is None:
+            raise ValueError(f"pin {pin}: no net under its {m} shape")
+        gpoly = l2n.shapes_of_net(net, poly, True)
+        gate = (gpoly & act).merged().area() / 1e6
+        diff = l2n.shapes_of_net(net, sd, True).merged().area() / 1e6
+        out[pin] = (gate, diff)
+    return out
+
+
 def macro(name: str, gds: Path) -> str:
     spec = cells.get(name)
     fr = frame()
@@ -56,15 +94,24 @@ def macro(name: str, gds: Path) -> str:
     declared = {p.name for p in spec.pins}
     if set(pins) != declared:
         raise ValueError(f"{name}: drawn pins {sorted(pins)} differ from declared pins {sorted(declared)}")
+    signal = {p.name: pins[p.name] for p in spec.pins if p.use == "SIGNAL"}
+    ant = antenna_areas(ly, c, signal) if signal else {}
     L = [f"MACRO {name}",
-         f"  CLASS {spec.klass} ;",
-         "  ORIGIN 0 0 ;",
+         f"  CLASS {spec.klass} ;"]
+    L += ["  ORIGIN 0 0 ;",
          f"  FOREIGN {name} 0 0 ;",
          f"  SIZE {_um(bnd.width())} BY {_um(bnd.height())} ;",
          "  SYMMETRY X Y ;",
          "  SITE CoreSite ;"]
     for p in spec.pins:
         L += [f"  PIN {p.name}", f"    DIRECTION {p.direction} ;", f"    USE {p.use} ;"]
+        if p.name in ant:
+            gate, diff = ant[p.name]
+            lay = sorted(pins[p.name])[0]
+            if gate > 0:
+                L += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {gate:.4f} LAYER {lay} ;"]
+            if diff > 0:
+                L.append(f"    ANTENNADIFFAREA {diff:.4f} LAYER {lay} ;")
         if p.use in ("POWER", "GROUND") and "Metal1" in pins[p.name]:
             L.append("    SHAPE ABUTMENT ;")
         L.append("    PORT")
@@ -85,12 +132,20 @@ def macro(name: str, gds: Path) -> str:
             obs += [f"      RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;" for b in rects]
     if obs:
         L += ["  OBS"] + obs + ["  END"]
+    if spec.isolated:
+        L.append(f'  PROPERTY {PLACEMENT_PROPERTY} "{SWITCH_BLOCK}" ;')
     L.append(f"END {name}")
     assert bnd.height() == fr.row_height
     return "\n".join(L) + "\n"
 
 
-HEADER = "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
+# Cells that need a switch block (CellSpec.isolated) are CLASS ENDCAP: OpenROAD's global and detailed placers
+# never place an ENDCAP master (dbMaster::isCoreAutoPlaceable), so an instance the flow has not placed itself
+# (inside iso_l ... iso_r) fails check_placement instead of landing beside ordinary cells. The property says why.
+PLACEMENT_PROPERTY = "adeptSlicePlacement"
+SWITCH_BLOCK = "switch_block_only"
+HEADER = ("VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
+          f"PROPERTYDEFINITIONS\n  MACRO {PLACEMENT_PROPERTY} STRING ;\nEND PROPERTYDEFINITIONS\n\n")
 
 
 def write_lef(names: list[str], gds_of: dict[str, Path], path: Path) -> Path:

@@ -1,6 +1,7 @@
 """Liberty writer: one library per kit corner, from our own characterisation runs."""
 from __future__ import annotations
 
+import itertools
 import time
 from pathlib import Path
 
@@ -77,6 +78,63 @@ def arc_groups(arcs: list[dict], pin: str, and_op: str = "&") -> list[tuple[str,
     return list(groups.items())
 
 
+def sop(names, ones, dont_care=()) -> str:
+    """A sum of prime implicants (Liberty syntax) over `names` covering the minterms `ones` (tuples of 0/1),
+    free to cover `dont_care`; "0"/"1" for the constants."""
+    n = len(names)
+    ones, dont_care = set(ones), set(dont_care)
+    if not ones:
+        return "0"
+    terms, primes = ones | dont_care, set()
+    while terms:
+        merged, used = set(), set()
+        for a, b in itertools.combinations(sorted(terms, key=str), 2):
+            diff = [i for i in range(n) if a[i] != b[i]]
+            if len(diff) == 1 and "-" not in (a[diff[0]], b[diff[0]]):
+                merged.add(a[:diff[0]] + ("-",) + a[diff[0] + 1:])
+                used |= {a, b}
+        primes |= terms - used
+        terms = merged
+    covers = lambda p, m: all(x == "-" or x == y for x, y in zip(p, m))
+    left, chosen = set(ones), []
+    while left:
+        best = max(sorted(primes, key=str), key=lambda p: (sum(covers(p, m) for m in left), p.count("-")))
+        chosen.append(best)
+        left -= {m for m in left if covers(best, m)}
+    if any(all(x == "-" for x in p) for p in chosen):
+        return "1"
+    prods = ["&".join(nm if x == 1 else f"!{nm}" for nm, x in zip(names, p) if x != "-") for p in chosen]
+    return " | ".join(f"({p})" if "&" in p and len(prods) > 1 else p for p in prods)
+
+
+def _vectors(logic):
+    return [dict(zip(logic.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(logic.inputs))]
+
+
+def state_model(logic) -> tuple[str, str] | None:
+    """None for a cell whose output is a function of its inputs alone (dly_*); else the latch that holds the
+    same state: (enable, data_in), enable true where the inputs force the state, data_in the forced value."""
+    vec = lambda v: tuple(v[i] for i in logic.inputs)
+    forced = [v for v in _vectors(logic) if logic.nxt(v, 0) == logic.nxt(v, 1)]
+    held = [v for v in _vectors(logic) if logic.nxt(v, 0) != logic.nxt(v, 1)]
+    if not held:
+        return None
+    if any(logic.nxt(v, 0) != 0 for v in held):
+        raise ValueError("a state that inverts itself is not a latch")
+    return (sop(logic.inputs, [vec(v) for v in forced]),
+            sop(logic.inputs, [vec(v) for v in forced if logic.nxt(v, 0)], [vec(v) for v in held]))
+
+
+def combinational_function(logic, out: str) -> str:
+    """The Boolean function of an output of a cell that holds no state."""
+    ones = [tuple(v[i] for i in logic.inputs) for v in _vectors(logic) if logic.value(out, v, logic.nxt(v, 0))]
+    return sop(logic.inputs, ones)
+
+
+def _state_fn(logic, out: str) -> str:
+    return "IQ" if out == logic.output else next(a.liberty for a in logic.aux if a.name == out)
+
+
 def logic_cell(name: str, r: CharResult) -> list[str]:
     spec = cells.get(name)
     logic = spec.logic
@@ -92,14 +150,30 @@ def logic_cell(name: str, r: CharResult) -> list[str]:
     for l in r.leakage:
         L += ["    leakage_power () {", f"      value : {l['watts'] * 1e12:.4g};",
               f"      when : \"{_when(l['state'], l['z'], logic.output)}\";", f"      related_pg_pin : {pwr};", "    }"]
-    L += [f"    statetable (\"{' '.join(logic.inputs)}\", \"IQ\") {{", f"      table : \"{logic.liberty_states}\";",
-          "    }"]
+    if spec.isolated:
+        L.append("    dont_use : true;")          # placed only inside a switch block, never by a placer
+    model = state_model(logic)
+    if model is not None:
+        enable, data = model
+        # the statetable is the function; the test_cell says the same as a latch (transparent while the
+        # inputs force the state), which is what OpenSTA propagates switching activity through
+        L += [f"    statetable (\"{' '.join(logic.inputs)}\", \"IQ\") {{", f"      table : \"{logic.liberty_states}\";",
+              "    }", "    test_cell () {", "      latch (IQ, IQN) {", f'        enable : "{enable}";',
+              f'        data_in : "{data}";', "      }"]
+        L += [f"      pin ({p}) {{ direction : input; }}" for p in logic.inputs]
+        L += [f'      pin ({o}) {{ direction : output; function : "{_state_fn(logic, o)}"; }}' for o in logic.outputs]
+        L.append("    }")
     for p in logic.inputs:
         L += [f"    pin ({p}) {{", "      direction : input;", f"      capacitance : {r.caps[p]:.5f};",
               f"      related_power_pin : {pwr};", "      related_ground_pin : VSS;", "    }"]
     for out in logic.outputs:
-        fn = "IQ" if out == logic.output else next(a.liberty for a in logic.aux if a.name == out)
-        L += [f"    pin ({out}) {{", "      direction : output;", f'      state_function : "{fn}";',
+        if model is None:
+            fn = [f'      function : "{combinational_function(logic, out)}";']
+        else:
+            fn = [f'      state_function : "{_state_fn(logic, out)}";']
+            if out == logic.output:
+                fn.append('      internal_node : "IQ";')
+        L += [f"    pin ({out}) {{", "      direction : output;"] + fn + [
               "      max_capacitance : 0.3;", f"      related_power_pin : {pwr};", "      related_ground_pin : VSS;"]
         mine = [a for a in r.arcs if a.get("out", logic.output) == out]
         for p in logic.inputs:
@@ -176,7 +250,7 @@ def physical_cell(name: str, corner_key: str) -> list[str]:
     return L
 
 
-def write(corner_key: str, jobs: int = 4, progress=print) -> Path:
+def write(corner_key: str, jobs: int = 4, progress=print, out: Path | None = None) -> Path:
     from adept_slice.sim.switch import measure_corner, slice_pex
     t0 = time.time()
     L = header(corner_key)
@@ -190,8 +264,8 @@ def write(corner_key: str, jobs: int = 4, progress=print) -> Path:
         else:
             L += physical_cell(n, corner_key)
     L.append("}")
-    out = lib_path(corner_key)
-    out.parent.mkdir(exist_ok=True)
+    out = Path(out) if out else lib_path(corner_key)
+    out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(L) + "\n")
-    progress(f"wrote {out.relative_to(ROOT)} in {time.time() - t0:.0f} s")
+    progress(f"wrote {out} in {time.time() - t0:.0f} s")
     return out

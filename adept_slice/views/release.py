@@ -49,7 +49,11 @@ def release(out: Path | None = None, unmet: Path = UNMET, version: str = "0.1.0"
     gds.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(gds))
     out = out or BUILD / "release" / f"adept_slice-{version}.tar.gz"
-    members = [LEF, VERILOG, *sorted(LIB_DIR.glob("*.lib")), *sorted(CDL_DIR.glob("*.cdl")), *sorted(DOCS.glob("*.md"))]
+    # the blackbox Verilog and the datasheet pictures exist once `adept-slice views` has run with this version
+    from adept_slice.views.verilog import VERILOG_BLACKBOX
+    extra = [p for p in (VERILOG_BLACKBOX,) if p.is_file()] + sorted((DOCS / "img").glob("*.png"))
+    members = [LEF, VERILOG, *sorted(LIB_DIR.glob("*.lib")), *sorted(CDL_DIR.glob("*.cdl")), *sorted(DOCS.glob("*.md")),
+               *extra]
     with tarfile.open(out, "w:gz") as tar:
         for m in members:
             tar.add(m, arcname=f"adept_slice-{version}/{m.relative_to(ROOT)}")

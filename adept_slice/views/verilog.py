@@ -1,5 +1,6 @@
-"""Verilog models: one module per cell, functional model (UDP for state-holding cells) plus a specify block
-whose path delays come from the typ Liberty (our characterisation) at a reference slew and load."""
+"""Verilog models: one module per cell, functional model (UDP for state-holding cells, an assign for the others)
+plus a specify block whose path delays come from the typ Liberty (our characterisation) at a reference slew and
+load; and a blackbox file (ports only, no UDP, no specify) that synthesis and netlist tools such as Yosys read."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -7,8 +8,9 @@ from pathlib import Path
 from adept_slice.layout import cells
 from adept_slice.paths import VERILOG
 from adept_slice.sim.char import LOADS, SLEWS, characterise
-from adept_slice.views.liberty import arc_groups
+from adept_slice.views.liberty import arc_groups, state_model
 REF_SLEW = 0.0966     # ns
+VERILOG_BLACKBOX = VERILOG.with_name("adept_slice_blackbox.v")    # for Yosys and other netlist readers
 
 
 def ref_load() -> float:
@@ -31,13 +33,65 @@ def interp(table, slew: float, load: float) -> float:
     return (1 - ts) * ((1 - tl) * a + tl * b) + ts * ((1 - tl) * c + tl * d)
 
 
+def _specify(logic, r) -> list[str]:
+    L = ["  specify"]
+    for out, p in ((o, p) for o in logic.outputs for p in logic.inputs):
+        mine = [a for a in r.arcs if a.get("out", logic.output) == out]
+        for cond, group in arc_groups(mine, p, and_op=" && "):
+            arcs = {a["out_edge"]: a for a in group}
+            # an input that can move the output one way only (acel's M) gets that delay for both edges
+            d = {e: interp(a["delay"], REF_SLEW, ref_load()) for e, a in arcs.items()}
+            rise, fall = d.get("rise", d.get("fall")), d.get("fall", d.get("rise"))
+            pol = "+" if group[0]["sense"] == "positive_unate" else "-"
+            guard = f"if ({cond}) " if cond else ""
+            L.append(f"    {guard}({p} {pol}=> {out}) = ({rise:.4f}, {fall:.4f});")
+    return L + ["  endspecify"]
+
+
+def _verilog_fn(logic) -> str:
+    """The output of a stateless cell as a Verilog expression (sum of its minterms, or the input itself)."""
+    import itertools
+    ones = [bits for bits in itertools.product((0, 1), repeat=len(logic.inputs))
+            if logic.nxt(dict(zip(logic.inputs, bits)), 0)]
+    if len(logic.inputs) == 1 and ones == [(1,)]:
+        return logic.inputs[0]
+    if not ones:
+        return "1'b0"
+    return " | ".join("(" + " & ".join(i if b else f"~{i}" for i, b in zip(logic.inputs, bits)) + ")" for bits in ones)
+
+
+def blackbox(name: str) -> str:
+    """Ports only (signal pins, as in the simulation model), marked (* blackbox *) for synthesis tools."""
+    spec = cells.get(name)
+    sig = [p for p in spec.pins if p.use == "SIGNAL"]
+    L = [f"// {name}: {spec.function}", "(* blackbox *)", f"module {name} ({', '.join(p.name for p in sig)});"]
+    L += [f"  {'output' if p.direction == 'OUTPUT' else 'input'} {p.name};" for p in sig]
+    return "\n".join(L + ["endmodule", ""])
+
+
+def write_blackbox(path: Path = VERILOG_BLACKBOX) -> Path:
+    text = ["// adept-slice blackbox models for synthesis and netlist tools (Yosys read_verilog, hierarchy -check),",
+            "// written by `adept-slice views`; simulation models with functions and delays: adept_slice.v", ""]
+    text += [blackbox(n) for n in cells.all_cells()]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(text))
+    return path
+
+
 def module(name: str, jobs: int = 4) -> str:
     spec = cells.get(name)
     sig = [p for p in spec.pins if p.use == "SIGNAL"]
     ports = ", ".join(p.name for p in sig)
     L = [f"// {name}: {spec.function}"]
     logic = spec.logic
-    if logic is not None:
+    if logic is not None and state_model(logic) is None:
+        # no state: the output is a function of the inputs (the matched delays)
+        r = characterise(name, "typ", jobs=jobs)
+        L.append(f"module {name} ({ports});")
+        L += [f"  input {i};" for i in logic.inputs] + [f"  output {o};" for o in logic.outputs]
+        L += [f"  assign {logic.output} = {_verilog_fn(logic)};"]
+        L += _specify(logic, r) + ["endmodule", ""]
+    elif logic is not None:
         r = characterise(name, "typ", jobs=jobs)
         udp = f"{name}_udp"
         L += [f"primitive {udp} ({logic.output.lower()}, {', '.join(i.lower() for i in logic.inputs)});",
@@ -53,18 +107,7 @@ def module(name: str, jobs: int = 4) -> str:
             L += [f"  assign {a.name} = {a.verilog.format(q='iq')};" for a in logic.aux]
         else:
             L += [f"  {udp} u0 ({logic.output}, {', '.join(logic.inputs)});"]
-        L.append("  specify")
-        for out, p in ((o, p) for o in logic.outputs for p in logic.inputs):
-            mine = [a for a in r.arcs if a.get("out", logic.output) == out]
-            for cond, group in arc_groups(mine, p, and_op=" && "):
-                arcs = {a["out_edge"]: a for a in group}
-                # an input that can move the output one way only (acel's M) gets that delay for both edges
-                d = {e: interp(a["delay"], REF_SLEW, ref_load()) for e, a in arcs.items()}
-                rise, fall = d.get("rise", d.get("fall")), d.get("fall", d.get("rise"))
-                pol = "+" if group[0]["sense"] == "positive_unate" else "-"
-                guard = f"if ({cond}) " if cond else ""
-                L.append(f"    {guard}({p} {pol}=> {out}) = ({rise:.4f}, {fall:.4f});")
-        L += ["  endspecify", "endmodule", ""]
+        L += _specify(logic, r) + ["endmodule", ""]
     else:
         L.append(f"module {name} ({ports});")
         for p in sig:
@@ -79,11 +122,13 @@ def module(name: str, jobs: int = 4) -> str:
     return "\n".join(L)
 
 
-def write(jobs: int = 4) -> Path:
+def write(jobs: int = 4, path: Path = VERILOG) -> Path:
+    """The simulation models (path) and, beside them, the blackbox file."""
     text = ["// adept-slice Verilog models, written by `adept-slice views` (delays: typ Liberty at "
             f"{REF_SLEW} ns input slew, {ref_load():.4f} pF load = 4 kit inverters)", "`timescale 1ns/1ps", ""]
     for n in cells.all_cells():
         text.append(module(n, jobs))
-    VERILOG.parent.mkdir(exist_ok=True)
-    VERILOG.write_text("\n".join(text))
-    return VERILOG
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(text))
+    write_blackbox(path.with_name(VERILOG_BLACKBOX.name))
+    return path

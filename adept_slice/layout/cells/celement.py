@@ -165,6 +165,12 @@ def _pins(inputs):
 
 register(CellSpec("c2", draw_c, _pins(("A", "B")), function="C-element: Z+ = A·B + Z·(A + B)",
                   logic=c_element(("A", "B")), params={"inputs": ("A", "B")}))
+# named drives: the same drawing with the widest devices the gap between the bands leaves room for (three
+# contact rows; wp 880 and up bring the top row's poly contact within Gat.d/Cnt.e of the P diffusion): same
+# pins, function and site count as the base cell (issue #11, reports/kit_compare.md). c3 has no drive: its four
+# rows leave no room beyond 400/500 nm.
+register(CellSpec("c2_x2", draw_c, _pins(("A", "B")), function="C-element: Z+ = A·B + Z·(A + B)",
+                  logic=c_element(("A", "B")), params={"inputs": ("A", "B"), "wn": 600, "wp": 860}))
 register(CellSpec("c3", draw_c, _pins(("A", "B", "C")), function="C-element: Z+ = A·B·C + Z·(A + B + C)",
                   logic=c_element(("A", "B", "C")), params={"inputs": ("A", "B", "C"), "wn": 400, "wp": 500}))
 
@@ -228,6 +234,10 @@ def draw_c2r(name: str, wn: int = 420, wp: int = 600, l: int = 130) -> Drawing:
 register(CellSpec("c2r", draw_c2r, _pins(("A", "B", "RESET_B")),
                   function="C-element with active-low reset: Z+ = RESET_B·(A·B + Z·(A + B))",
                   logic=c_element_reset(("A", "B"), "RESET_B")))
+# named drive: the N band has room up to 600 nm beside the S bar; the P band only to 620 nm (three rows)
+register(CellSpec("c2r_x2", draw_c2r, _pins(("A", "B", "RESET_B")),
+                  function="C-element with active-low reset: Z+ = RESET_B·(A·B + Z·(A + B))",
+                  logic=c_element_reset(("A", "B"), "RESET_B"), params={"wn": 600, "wp": 620}))
 
 
 def draw_acel(name: str, wn: int = 420, wp: int = 600, l: int = 130, swap_inputs: bool = False) -> Drawing:
@@ -272,3 +282,6 @@ def draw_acel(name: str, wn: int = 420, wp: int = 600, l: int = 130, swap_inputs
 
 register(CellSpec("acel", draw_acel, (Pin("P", "INPUT"), Pin("M", "INPUT"), Pin("Z", "OUTPUT")) + SUPPLY_PINS,
                   function="asymmetric C-element: Z+ = P + M·Z", logic=asymmetric_c("P", "M")))
+register(CellSpec("acel_x2", draw_acel, (Pin("P", "INPUT"), Pin("M", "INPUT"), Pin("Z", "OUTPUT")) + SUPPLY_PINS,
+                  function="asymmetric C-element: Z+ = P + M·Z", logic=asymmetric_c("P", "M"),
+                  params={"wn": 600, "wp": 860}))

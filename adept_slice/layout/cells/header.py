@@ -23,7 +23,7 @@ from dataclasses import dataclass
 from adept_slice.layout.draw import (Box, Drawing, bands, ceil_grid, cont_column, m2_pin_box, min_area_side, mos, mos_length, poly_contact,
                     rails, substrate_tap, tap_height, via, via_stack)
 from adept_slice.layout.rules import FrameError, frame, kit_wells, rules
-from adept_slice.layout.cells import CellSpec, Pin, register
+from adept_slice.layout.cells import SWITCH_BLOCK_CLASS, CellSpec, Pin, register
 
 SWITCH_PINS = (Pin("SLEEP", "INPUT"), Pin("VDD", "INOUT", "POWER"), Pin("VDDV", "INOUT", "POWER"),
                Pin("VSS", "INOUT", "GROUND"))
@@ -192,7 +192,7 @@ def draw_iso(name: str, side: str) -> Drawing:
 UNIT_FINGERS = 2
 for flavour, l in (("lv", 200), ("hv", 400)):
     for x in (1, 2, 4):
-        register(CellSpec(f"hdr_{flavour}_x{x}", draw_header, SWITCH_PINS, klass="CORE",
+        register(CellSpec(f"hdr_{flavour}_x{x}", draw_header, SWITCH_PINS, klass=SWITCH_BLOCK_CLASS,
                           function=f"header switch ({'row pair' if flavour == 'hv' else 'lone row'}): VDDV = SLEEP ? Z : VDD",
                           params={"flavour": flavour, "fingers": UNIT_FINGERS * x, "l": l},
                           placement="pair" if flavour == "hv" else "row", isolated=True, well="VDD"))

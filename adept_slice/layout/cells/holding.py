@@ -28,7 +28,7 @@ from adept_slice.layout.draw import (Box, Canvas, Drawing, bands, ceil_grid, con
                     strip, substrate_tap, tap_height, via, via_stack)
 from adept_slice.layout.rules import FrameError, frame, rules
 from adept_slice.layout.cells.timing import holding
-from adept_slice.layout.cells import CellSpec, Pin, register
+from adept_slice.layout.cells import SWITCH_BLOCK_CLASS, CellSpec, Pin, register
 from adept_slice.layout.cells.header import strap, switch_frame
 
 
@@ -199,4 +199,4 @@ register(CellSpec("ohc", draw_ohc,
                   (Pin("A", "INPUT"), Pin("SLEEP_B", "INPUT"), Pin("Z", "OUTPUT"), Pin("VDD", "INOUT", "POWER"),
                    Pin("VDDV", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND")),
                   function="output-holding cell (always-on): Z+ = A + SLEEP_B'·Z", logic=holding("A", "SLEEP_B"),
-                  isolated=True, well="VDD"))
+                  isolated=True, klass=SWITCH_BLOCK_CLASS, well="VDD"))

@@ -95,3 +95,9 @@ register(CellSpec("lctl", draw_lctl,
                    Pin("Ain", "OUTPUT"), Pin("LE", "OUTPUT")) + SUPPLY_PINS,
                   function="four-phase latch controller (simple): Rout = Ain = RESET_B·C(Rin, !Aout), LE = !Rout",
                   logic=latch_controller()))
+# named drive: every part at c2r_x2's widths (the widest its core has room for)
+register(CellSpec("lctl_x2", draw_lctl,
+                  (Pin("Rin", "INPUT"), Pin("Aout", "INPUT"), Pin("RESET_B", "INPUT"), Pin("Rout", "OUTPUT"),
+                   Pin("Ain", "OUTPUT"), Pin("LE", "OUTPUT")) + SUPPLY_PINS,
+                  function="four-phase latch controller (simple): Rout = Ain = RESET_B·C(Rin, !Aout), LE = !Rout",
+                  logic=latch_controller(), params={"wn": 600, "wp": 620}))

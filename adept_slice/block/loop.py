@@ -1,0 +1,261 @@
+"""The sizing loop: the header slice count of the gated block, from post-layout numbers, for the lowest energy
+per handshake within a delay-penalty target against the ungated block.
+
+What it takes from Mutoh's method (seed 000): size the switch from the current the block draws while it works
+and the supply drop its delay tolerates. Here both come from the extracted block itself:
+1. activity current: the extracted ungated block under the producer/consumer environment, average VDD current
+   over the measured cycles (`active` bench: energy per cycle / cycle time / VDD);
+2. droop sensitivity: the same block's cycle time at VDD and at VDD - dV (dV = 50 mV): s = (cycle(VDD - dV) /
+   cycle(VDD) - 1) / dV per volt;
+3. allowed drop dV_max = penalty / s, switch resistance R_max = dV_max / I_avg, slice count
+   N0 = ceil(Ron(slice) / R_max) with Ron of one slice from its extracted bench (sim/switch.py, typ);
+then the loop measures: each round places, routes, signs off and extracts the gated block with N slices and
+measures cycle time, latency and energy per handshake (`active`, `latency`); the penalty is the worse of the
+cycle-time and latency ratios against the ungated block. A slice count that misses the penalty is raised
+(x1.5), one that meets it is lowered by bisection towards the largest count known to miss, while the energy
+per handshake does not rise; the loop stops when the bracket closes (adjacent counts), after MAX_ROUNDS, or
+when a count repeats. The winner then gets the full measurement (sleep bench: standby leakage, wake-up,
+inrush, transition energy, break-even). Device widths of the cells are not varied (unmet.md says so).
+"""
+from __future__ import annotations
+
+import math
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from adept_slice.block.run import FLAVOURS, Result, Variant, run_variant
+from adept_slice.paths import REPORTS
+
+MAX_ROUNDS = 6
+DV = 0.05
+
+
+@dataclass
+class Round:
+    n: int
+    result: Result
+    penalty: float | None
+    energy: float | None
+    meets: bool
+    seconds: float
+
+
+@dataclass
+class LoopResult:
+    flavour: str
+    penalty_target: float
+    n0: int
+    estimate: dict
+    rounds: list[Round] = field(default_factory=list)
+    winner: Round | None = None
+    stop: str = ""
+
+
+def _penalty(r: Result, base: Result) -> float | None:
+    c, l = r.figures.get("active.cycle"), r.figures.get("latency.latency")
+    cb, lb = base.figures.get("active.cycle"), base.figures.get("latency.latency")
+    if not (c and l and cb and lb):
+        return None
+    return max(c / cb, l / lb) - 1
+
+
+def slice_ron(slice_cell: str) -> float:
+    from adept_slice.sim.switch import measure, slice_pex
+    pex, top, _ = slice_pex(slice_cell)
+    return measure(pex, top, "tt", cap=False)["ron"]
+
+
+def estimate(base: Result, droop: Result, penalty: float, slice_cell: str) -> tuple[int, dict]:
+    """Mutoh-style first size from the ungated block's current and its measured droop sensitivity."""
+    from adept_slice.sim.spice import LIB_CORNERS
+    v = LIB_CORNERS["typ"].vdd
+    cyc, cyc_low = base.figures["active.cycle"], droop.figures["active.cycle"]
+    s = (cyc_low / cyc - 1) / DV
+    i_avg = base.figures["active.i_avg"]
+    dv_max = penalty / s
+    r_max = dv_max / i_avg
+    ron = slice_ron(slice_cell)
+    n0 = max(1, math.ceil(ron / r_max))
+    return n0, {"vdd": v, "sensitivity_per_V": s, "i_avg": i_avg, "i_peak": base.figures.get("active.i_peak"),
+                "dv_max": dv_max, "r_max": r_max, "ron_slice": ron}
+
+
+def run_loop(case: str, penalty: float, flavour: str, base: Result, droop: Result, jobs: int = 8,
+             progress=print, max_rounds: int = MAX_ROUNDS, benches=("active", "latency")) -> LoopResult:
+    slice_cell = FLAVOURS[flavour]
+    n0, est = estimate(base, droop, penalty, slice_cell)
+    lr = LoopResult(flavour, penalty, n0, est)
+    seen: dict[int, Round] = {}
+
+    def evaluate(n: int) -> Round:
+        if n in seen:
+            return seen[n]
+        t0 = time.time()
+        res = run_variant(Variant(case, "gated", flavour, n), jobs=jobs, progress=progress, benches=benches)
+        p = _penalty(res, base)
+        rd = Round(n, res, p, res.figures.get("active.energy"), res.ok and p is not None and p <= penalty,
+                   time.time() - t0)
+        seen[n] = rd
+        lr.rounds.append(rd)
+        progress(f"loop {flavour} p{penalty:.2f}: N = {n}: penalty {p if p is None else round(p * 100, 2)} %, "
+                 f"energy {rd.energy}, {'meets' if rd.meets else 'misses'}")
+        return rd
+
+    lo_miss, hi_meet = 0, None            # largest count known to miss, smallest known to meet
+    n = n0
+    for _ in range(max_rounds):
+        rd = evaluate(n)
+        if rd.meets:
+            hi_meet = n if hi_meet is None or n < hi_meet else hi_meet
+        else:
+            lo_miss = max(lo_miss, n)
+        if hi_meet is None:
+            nxt = max(n + 1, math.ceil(n * 1.5))
+        else:
+            if hi_meet - lo_miss <= 1:
+                lr.stop = f"bracket closed: N = {lo_miss} misses, N = {hi_meet} meets"
+                break
+            nxt = (lo_miss + hi_meet) // 2
+            best = seen[hi_meet]
+            if rd.meets and rd is not best and rd.energy and best.energy and rd.energy > best.energy:
+                lr.stop = "fewer slices raised the energy per handshake"
+                break
+        if nxt in seen:
+            lr.stop = f"N = {nxt} already measured"
+            break
+        n = nxt
+    else:
+        lr.stop = f"round limit ({max_rounds})"
+    meeting = [r for r in lr.rounds if r.meets and r.energy]
+    if meeting:
+        lr.winner = min(meeting, key=lambda r: (r.energy, r.n))
+    return lr
+
+
+def halved(case: str, lr: LoopResult, base: Result, jobs: int = 8, progress=print) -> Round | None:
+    """The winner with half its slices: must miss the penalty (the loop's check has teeth)."""
+    if lr.winner is None or lr.winner.n < 2:
+        return None
+    n = lr.winner.n // 2
+    res = run_variant(Variant(case, "gated", lr.flavour, n), jobs=jobs,
+                      progress=progress, benches=("active", "latency"))
+    p = _penalty(res, base)
+    return Round(n, res, p, res.figures.get("active.energy"), res.ok and p is not None and p <= lr.penalty_target, 0)
+
+
+def report_path(case: str, penalty: float) -> Path:
+    return REPORTS / f"loop_{case}_p{round(penalty * 100):02d}.md"
+
+
+def _f(x, s=1.0, d=3):
+    return "—" if x is None else f"{x * s:.{d}g}"
+
+
+def write_report(case: str, penalty: float, loops: list[LoopResult], base: Result, kit: Result | None,
+                 cmd: str, wall: float) -> Path:
+    out = report_path(case, penalty)
+    L = [f"# Sizing loop: {case}, delay penalty ≤ {penalty * 100:.0f} %", "",
+         f"Generated by `{cmd}` (wall time {wall:.0f} s). Method and stop rules: adept_slice/block/loop.py "
+         "(Mutoh's first size from the extracted ungated block's current and droop sensitivity, then measured "
+         "rounds on the routed, extracted gated block). Penalty = worse of cycle time and forward latency against "
+         "the ungated block; energy = VDD energy per handshake, data random (typ).", ""]
+    for lr in loops:
+        e = lr.estimate
+        L += [f"## {lr.flavour} slices ({FLAVOURS[lr.flavour]})", "",
+              f"First size: activity current {_f(e['i_avg'], 1e6)} µA (peak {_f(e['i_peak'], 1e3)} mA), droop "
+              f"sensitivity {_f(e['sensitivity_per_V'], 100)} %/V, allowed drop {_f(e['dv_max'], 1e3)} mV, "
+              f"switch ≤ {_f(e['r_max'])} Ω, slice Ron {_f(e['ron_slice'])} Ω → N0 = {lr.n0}.", "",
+              "| round | N | penalty % | cycle ns | latency ns | energy fJ | DRC | LVS | meets | wall s |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+        for i, r in enumerate(lr.rounds, 1):
+            f = r.result.figures
+            L.append(f"| {i} | {r.n} | {_f(r.penalty, 100)} | {_f(f.get('active.cycle'), 1e9)} | "
+                     f"{_f(f.get('latency.latency'), 1e9)} | {_f(r.energy, 1e15)} | "
+                     f"{'clean' if r.result.drc_ok else '**' + r.result.drc + '**'} | "
+                     f"{'match' if r.result.lvs_ok else '**fail**'} | {'yes' if r.meets else 'no'} | {r.seconds:.0f} |")
+        L += ["", f"Stop: {lr.stop}. Winner: " + (f"N = {lr.winner.n}." if lr.winner else "**none meets the target**."),
+              ""]
+    L += ["## Winners against the baselines", "",
+          "| | " + " | ".join(f"{lr.flavour} N = {lr.winner.n}" if lr.winner else f"{lr.flavour}: none"
+                              for lr in loops) + " | ungated | kit-only |",
+          "|---|" + "---|" * (len(loops) + 2)]
+    cols = [lr.winner.result if lr.winner else None for lr in loops] + [base, kit]
+    for name, key, scale in (("cycle time ns", "active.cycle", 1e9), ("latency ns", "latency.latency", 1e9),
+                             ("energy per handshake fJ", "active.energy", 1e15),
+                             ("idle leakage nW", "sleep.idle", 1e9), ("standby leakage nW", "sleep.standby", 1e9),
+                             ("wake-up ns", "sleep.wake", 1e9), ("inrush mA", "sleep.inrush", 1e3),
+                             ("transition energy pJ", "sleep.transition", 1e12)):
+        L.append(f"| {name} | " + " | ".join(_f(c.figures.get(key) if c else None, scale) for c in cols) + " |")
+    L.append("| core area µm² | " + " | ".join(_f(c.core_area if c else None, 1, 4) for c in cols) + " |")
+    out.write_text("\n".join(L) + "\n")
+    return out
+
+
+def _state_file(case: str, penalty: float) -> Path:
+    from adept_slice.paths import BUILD
+    return BUILD / "loop" / f"{case}_p{round(penalty * 100):02d}.json"
+
+
+def run_case(case: str, penalty: float, flavours=("lv", "hv"), jobs: int = 8, progress=print,
+             max_rounds: int = MAX_ROUNDS) -> list[Path]:
+    """The loop for one penalty target and the given flavours; the baselines measured first (cached)."""
+    import json
+    from concurrent.futures import ThreadPoolExecutor
+    from dataclasses import asdict
+    from adept_slice.block.run import check_input
+    from adept_slice.sim.spice import LIB_CORNERS
+    for f in flavours:
+        check_input(case, f, None)
+    if not 0 < penalty < 1:
+        raise ValueError(f"the delay penalty is a fraction between 0 and 1 (0.05 = 5 %), not {penalty}")
+    t0 = time.time()
+    v = LIB_CORNERS["typ"].vdd
+    per = max(1, jobs // 3)
+    with ThreadPoolExecutor(max_workers=3) as ex:
+        fb = ex.submit(run_variant, Variant(case, "ungated"), per, progress)
+        fd = ex.submit(run_variant, Variant(case, "ungated"), per, progress, ("active",), v - DV)
+        fk = ex.submit(run_variant, Variant(case, "kitonly"), per, progress)
+        base, droop, kit = fb.result(), fd.result(), fk.result()
+    if not (base.ok and droop.figures.get("active.cycle")):
+        raise RuntimeError(f"the ungated baseline did not measure: {base.errors}")
+    per = max(1, jobs // len(flavours))
+    with ThreadPoolExecutor(max_workers=len(flavours)) as ex:
+        loops = list(ex.map(lambda f: run_loop(case, penalty, f, base, droop, per, progress, max_rounds), flavours))
+    halves = {}
+    for lr in loops:
+        if lr.winner:
+            # the winner measured in full (the sleep bench), and the winner with half its slices
+            lr.winner.result = run_variant(Variant(case, "gated", lr.flavour, lr.winner.n), jobs, progress)
+            halves[lr.flavour] = halved(case, lr, base, jobs, progress)
+    cmd = f"adept-slice loop {case} --penalty {penalty:g}"
+    out = write_report(case, penalty, loops, base, kit, cmd, time.time() - t0)
+    with out.open("a") as f:
+        f.write("\n## The winner with half its slices\n\n| flavour | N | penalty % | meets |\n|---|---|---|---|\n")
+        for fl, h in halves.items():
+            if h:
+                f.write(f"| {fl} | {h.n} | {_f(h.penalty, 100)} | {'yes' if h.meets else 'no (as it should)'} |\n")
+    st = _state_file(case, penalty)
+    st.parent.mkdir(parents=True, exist_ok=True)
+    st.write_text(json.dumps({lr.flavour: (asdict(lr.winner.result) if lr.winner else None) for lr in loops},
+                             default=str))
+    return [out]
+
+
+def rerun_case(case: str, penalty: float, flavour: str, progress=print):
+    """The loop winner's benches rerun in a fresh ngspice from a self-contained deck directory."""
+    import json
+    from adept_slice.block.rerun import compare, make_decks
+    from adept_slice.paths import BUILD
+    from adept_slice.verify.kit import kit_env
+    st = _state_file(case, penalty)
+    if not st.is_file():
+        raise ValueError(f"no loop result for {case} at {penalty:g}: run 'adept-slice loop {case} --penalty {penalty:g}'")
+    win = json.loads(st.read_text()).get(flavour)
+    if not win:
+        raise ValueError(f"the loop found no winner for {flavour} slices at {penalty:g}")
+    step_dir = BUILD / "block" / case / win["tag"]
+    out = BUILD / "rerun" / f"{case}_p{round(penalty * 100):02d}_{flavour}"
+    decks = make_decks(step_dir, out)
+    progress(f"rerun: {len(decks)} decks in {out}")
+    return compare(win["figures"], decks, kit_env()), out

@@ -1,0 +1,111 @@
+"""Layer 9: the block. The FIFO's Verilog testbench (sleep with tokens inside), the routed gated block signed
+off (kit DRC, NW.b1, kit LVS with VDD, VDDV and VSS separate), its two faults, static timing, an extracted
+ngspice run, and clear errors on bad input."""
+import subprocess
+import sys
+
+import pytest
+
+from adept_slice.block import fifo, tb
+from adept_slice.block.run import (DEFAULT_SLICES, BlockError, Variant, check_input, check_netlist_cells,
+                                   run_variant)
+from adept_slice.paths import BUILD, ROOT
+
+
+@pytest.mark.parametrize("variant", fifo.VARIANTS)
+def test_fifo_testbench_delivers_every_datum_in_order(variant, tmp_path):
+    top, text = fifo.netlist(variant)
+    net = tmp_path / f"{top}.v"
+    net.write_text(text)
+    r = tb.run(top, net, sleep=variant == "gated")
+    assert r.ok, r.log[-1500:]
+    assert len(r.read) == tb.STREAM
+    if variant == "gated":
+        assert r.pushed_before_sleep >= 2 and "AWAKE" in r.log      # tokens were inside during the sleep
+
+
+def test_fifo_without_retention_latches_loses_its_tokens_in_sleep(tmp_path):
+    """The testbench has teeth: the gated FIFO with kit latches (state on VDDV) in place of rlat."""
+    import re
+    top, text = fifo.netlist("gated")
+    text = re.sub(r"rlat (\w+) \(\.D\(([^)]*)\), \.GATE\(([^)]*)\), \.SLEEP_B\(SLEEP_B\), \.Q\(([^)]*)\)\);",
+                  r"sg13g2_dlhq_1 \1 (.D(\2), .GATE(\3), .Q(\4));", text)
+    assert "rlat" not in text
+    net = tmp_path / f"{top}.v"
+    net.write_text(text)
+    r = tb.run(top, net, sleep=True)
+    assert not r.ok
+    assert r.read[: r.pushed_before_sleep] != r.expected[: r.pushed_before_sleep]
+
+
+def test_bad_input_is_a_clear_error():
+    with pytest.raises(BlockError, match="unknown block case"):
+        check_input("nosuch", "lv", 4)
+    with pytest.raises(BlockError, match="at least 1"):
+        check_input("fifo4", "lv", 0)
+    with pytest.raises(BlockError, match="flavour"):
+        check_input("fifo4", "xv", 4)
+    with pytest.raises(BlockError, match="cell sg13g2_nosuch_1 is in no LEF"):
+        check_netlist_cells("module m (a);\n  sg13g2_nosuch_1 u1 (.A(a));\nendmodule\n")
+    with pytest.raises(BlockError, match="pin Q is not a pin of sg13g2_inv_1"):
+        check_netlist_cells("module m (a, b);\n  sg13g2_inv_1 u1 (.A(a), .Q(b));\nendmodule\n")
+
+
+@pytest.mark.parametrize("args,msg", [(["block", "nosuch"], "unknown block case"),
+                                      (["block", "fifo4", "--slices", "0"], "at least 1")])
+def test_cli_bad_input_one_line_no_traceback(args, msg):
+    p = subprocess.run([sys.executable, "-m", "adept_slice.cli", *args], capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 2 and msg in p.stderr and "Traceback" not in p.stderr
+
+
+@pytest.fixture(scope="module")
+def gated_lv():
+    """The gated block with lv slices, through P&R, signoff, extraction and STA (no long benches)."""
+    return run_variant(Variant("fifo4", "gated", "lv", DEFAULT_SLICES), jobs=2, benches=())
+
+
+def test_gated_block_routes_and_signs_off(gated_lv):
+    r = gated_lv
+    assert r.tb_ok and r.drvs == 0, r
+    assert r.drc_ok, r.drc
+    assert r.well.startswith("clean"), r.well
+    assert r.lvs_ok, r.lvs
+    assert r.areas["switch"] > 0 and r.areas["retention"] > 0
+
+
+def test_sta_times_the_forward_path_with_the_loops_cut(gated_lv):
+    for c in ("typ", "slow"):
+        s = gated_lv.sta[c]
+        assert all(x > 0 for x in s["forward"]) and all(x > 0 for x in s["acknowledge"])
+        assert abs(s["latency"] - sum(s["forward"])) < 1e-3
+    assert gated_lv.sta["slow"]["latency"] > gated_lv.sta["typ"]["latency"]
+    assert min(gated_lv.sta["slow"]["margin"].values()) >= 0, gated_lv.sta["slow"]["margin"]
+
+
+def test_extracted_block_latency_in_ngspice_near_sta(gated_lv):
+    from pathlib import Path
+    from adept_slice.block import measure
+    figures, _ = measure.run_bench(Path(gated_lv.spice), "fifo4_gated", "latency",
+                                   BUILD / "block" / "fifo4" / "test_latency")
+    lat = figures["latency"] * 1e9
+    assert 0.5 < gated_lv.sta["typ"]["latency"] / lat < 2.0, (lat, gated_lv.sta["typ"]["latency"])
+
+
+def test_vdd_shorted_to_a_followpin_rail_fails_lvs(gated_lv):
+    from adept_slice.block import signoff
+    r = signoff.fault_vdd_rail_short(BUILD / "block" / "fifo4" / gated_lv.tag, BUILD / "block" / "fifo4" / "fault_rail")
+    assert not r.ok, r.detail
+
+
+def test_switch_column_left_out_fails_lvs(gated_lv):
+    from adept_slice.block import signoff
+    r = signoff.fault_no_switch(BUILD / "block" / "fifo4" / gated_lv.tag, BUILD / "block" / "fifo4" / "fault_noswitch")
+    assert not r.ok, r.detail
+
+
+@pytest.mark.parametrize("variant", fifo.VARIANTS)
+def test_committed_case_netlists_are_the_generators(variant):
+    """tests/cases/fifo4/*.v (the case as a reader sees it) are exactly what the flow places and routes."""
+    top, text = fifo.netlist(variant)
+    assert (ROOT / "tests" / "cases" / "fifo4" / f"{top}.v").read_text() == text, \
+        "regenerate with: python -m adept_slice.block.fifo tests/cases/fifo4"

@@ -7,7 +7,8 @@ the kit's DRC and LVS.
 ## Set-up and use (a fresh chip machine)
 
 ```
-make          # creates .venv, installs our Python packages, signs off every cell, runs the rule-edge test
+make          # creates .venv, installs our Python packages, signs off every cell, the reports, the FIFO block,
+              # and ends with the sizing loop's winners (reports/loop_fifo4_p10.md, _p05.md)
 make test     # the test suite (pytest, parallel)
 ```
 
@@ -19,25 +20,67 @@ go to `build/` (not tracked; a rerun only redoes what changed). The kit is expec
 ## Command line
 
 ```
-adept-slice list                       # cells and their widths
+adept-slice list                       # cells and their widths (µm and sites)
 adept-slice build CELL…|all            # GDS into build/CELL/
 adept-slice drc CELL…|all              # kit run_drc.py: every table but density, extra rules on
 adept-slice lvs CELL…|all              # kit run_lvs.py against cdl/CELL.cdl (match message + no port mismatch)
 adept-slice abut CELL…|all             # DRC of the cell among kit cells, itself and mirrored, flipped rows above/below
 adept-slice rule-edges                 # reports/rule_edges.md
 adept-slice pex CELL…|all [--mode rc|cc]   # Magic extraction into build/CELL/pex/
-adept-slice char [CELL…] [--corner typ|slow|fast]   # extracted-netlist characterisation → lib/*.lib
-adept-slice views CELL…|all            # LEF, verilog/adept_slice.v, docs/cells/CELL.md (pictures in build/)
+adept-slice char CELL…|all [--corner typ|slow|fast]   # extracted-netlist characterisation → lib/*.lib, rows of reports/char_time.md
+adept-slice views CELL…|all            # LEF, verilog/adept_slice.v (+ adept_slice_blackbox.v for Yosys), docs/cells/CELL.md
 adept-slice equiv CELL…|all            # extracted ngspice run against the Verilog model
 adept-slice switch-report              # header slices: Ron, Ioff, Cg at 4 corners, lv L sweep → reports/switch.md
 adept-slice topology                   # C-element topology by measurement → reports/c_topology.md
 adept-slice kit-compare                # our cells against kit-cell equivalents → reports/kit_compare.md
 adept-slice pg-report                  # ohc, c2ret: hold through a collapsed VDDV, faults, wake-up → reports/pg_cells.md
 adept-slice arbitration-report         # mutex2 races, lctl chain, matched delays against FO4 → reports/arbitration.md
-adept-slice signoff [CELL…|all]        # all checks + LEF + Liberty + equiv → reports/signoff.md; exits 1 on a failure
+adept-slice signoff CELL…|all          # all checks + LEF + Liberty + equiv → the cells' rows of reports/signoff.md; exits 1 on a failure
+adept-slice block fifo4 [--flavour lv|hv|both] [--slices N]   # P&R → GDS → DRC → LVS → extraction → STA → ngspice → reports/block_fifo4.md
+adept-slice loop fifo4 --penalty 0.10 [--flavour lv|hv|both]   # switch sizing from post-layout numbers → reports/loop_fifo4_p10.md
+adept-slice rerun fifo4 --penalty 0.10 [--flavour lv]          # the winner's decks in a fresh ngspice, within 10 % of the loop
 adept-slice release                    # tarball of the views + fresh GDS; refused while reports/unmet.md has a row
 ```
-`make release` runs the last one.
+`make release` runs the last one. Verbs that take cells need them named (`all` for the library); `VERB --help`
+says what a verb does. A missing kit or ORFS (PDK_ROOT, FLOW_HOME) is one line on stderr and exit 2.
+
+## What the views tell a flow
+
+- Cells that need a switch block (`CellSpec.isolated`: header slices, `ohc`) are LEF `CLASS ENDCAP PRE` with
+  `PROPERTY adeptSlicePlacement "switch_block_only"`, and `dont_use` in the Liberty. OpenROAD's placers never
+  place an ENDCAP master: left to them the instance stays unplaced and `check_placement` fails; the flow places
+  it itself (FIXED/FIRM) between `iso_l` and `iso_r` (tested both ways).
+- Liberty: stateless cells (`dly_*`) have a `function`; state cells keep their `statetable` (outputs with
+  `state_function` and `internal_node`) and carry a `test_cell` with the same state as a `latch` (enabled where
+  the inputs force the state, data the forced value) — OpenSTA propagates switching activity only through
+  ff/latch groups, and a latch group on the cell itself would turn its arcs into latch arcs. `report_power`
+  with input activity gives every cell internal and switching power (tested).
+- `verilog/adept_slice_blackbox.v`: ports only, `(* blackbox *)`, for Yosys (`read_verilog` +
+  `hierarchy -check`); `adept_slice.v` keeps the UDP simulation models.
+- LEF signal pins carry `ANTENNAMODEL OXIDE1`, `ANTENNAGATEAREA` (GatPoly over Activ on the pin's net, = W·L of
+  the CDL devices it gates; thick-oxide header gates under OXIDE1 too, the only model the kit tech LEF has) and
+  `ANTENNADIFFAREA` (source/drain area on the net, = Magic's ad/as), computed from the drawn GDS.
+- Datasheets link a small layout picture committed beside them (`docs/cells/img/`); waveforms stay in build/.
+
+## The block: a power-gated four-stage Muller FIFO
+
+The case is written by `adept_slice/block/fifo.py`: bundled data, four-phase, 8 bits; stage 1 adds one,
+stage 2 mixes bits (kit logic), matched delays `dly_4`, `dly_2`, `dly_1`, `dly_1` (bundling margins at the slow
+corner in the report, from STA). Three variants, all written by `fifo.netlist`:
+- gated: every cell on VDDV; controllers `c2ret` (reset through kit and2/nor2 on their inputs), data latches
+  `rlat`; the primary outputs come from their VDD holding stages, so they are held through a sleep without an
+  `ohc`. A column of `iso_l | hdr_* | iso_r` blocks at the core's left edge, fixed before placement; true VDD
+  on Metal3 straps over the column and on a Metal5 strap per row down to the retention cells' VDD pins; VSS and
+  VDDV on the Metal1 followpins to a ring in the margin (no grid via inside the core); VDD never touches a rail.
+- ungated: `lctl` and `sg13g2_dlhq_1`, all on VDD; kit-only: controllers from kit gates, kit delay cells.
+
+`adept-slice block fifo4` runs, per variant, each step cached under `build/block/fifo4/<variant>/`: Verilog
+testbench (Icarus, our and the kit's models; the gated FIFO sleeps with tokens inside: outputs of VDDV-only
+cells forced low, VDDV-only state taken to X, then woken and drained), OpenROAD P&R (`block/pnr.tcl`), stream-out
+with the kit GDS and ours, kit DRC (all tables but density), our NW.b1 well check, kit LVS (deep; VDD, VDDV, VSS
+separate ports), Magic extraction, STA (OpenROAD RC extraction; handshake arcs cut on purpose, acknowledge arcs
+timed one by one with `report_dcalc` because OpenSTA breaks loops before constraints), and ngspice benches on
+the extracted block with an XSPICE producer/consumer/LFSR environment (`block/measure.py`).
 
 ## Package layout
 
