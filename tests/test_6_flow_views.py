@@ -50,10 +50,10 @@ def test_switch_block_cells_are_marked_in_lef_and_liberty(lef, typ_lib):
     for n in cells.all_cells():
         m, c = _macro(text, n), _lib_cell(lib, n)
         if n in ISOLATED:
-            assert "CLASS ENDCAP PRE ;" in m and f'PROPERTY {PLACEMENT_PROPERTY} "switch_block_only" ;' in m, n
+            assert "CLASS CORE ;" in m and f'PROPERTY {PLACEMENT_PROPERTY} "switch_block_only" ;' in m, n
             assert "dont_use : true;" in c, n
         else:
-            assert "ENDCAP" not in m and PLACEMENT_PROPERTY not in m, n
+            assert PLACEMENT_PROPERTY not in m, n
     for n in ("c2", "mutex2", "dly_1", "lctl"):
         assert "dont_use" not in _lib_cell(lib, n)
 
@@ -83,20 +83,21 @@ def _place(tmp_path, lef, ohc_at=None):
     return p.stdout + p.stderr
 
 
-def test_placer_does_not_place_a_switch_block_cell(tmp_path, lef):
-    """Left to the placers, ohc stays unplaced and the placement check fails (no ohc beside kit cells); placed
-    by the flow (as inside iso_l ... iso_r), it stays where put and the check passes."""
-    out = _place(tmp_path, lef)
+def test_endcap_class_would_keep_the_placer_off_but_loses_the_pins(tmp_path, lef):
+    """Why the switch-block cells stay CORE: as ENDCAP, OpenROAD's placers leave ohc unplaced (the check fails),
+    which is what we would want, but the same class drops the master's pins from routing (see
+    layout/cells/__init__.py); as CORE it is placed among the inverters, so the flow must place it itself
+    (FIRM), where it stays."""
+    endcap = tmp_path / "endcap.lef"
+    endcap.write_text(lef.read_text().replace(_macro(lef.read_text(), "ohc"),
+                                              _macro(lef.read_text(), "ohc").replace("CLASS CORE", "CLASS ENDCAP PRE")))
+    out = _place(tmp_path, endcap)
     assert "CHECK_OK" not in out and ("CHECK_FAILED" in out or "DPL_FAILED" in out), out
     assert re.search(r"OHC (NONE|UNPLACED) 0 0", out), out
     out = _place(tmp_path, lef, ohc_at=(10080, 11340))
     assert "CHECK_OK" in out, out
     assert "OHC FIRM 10080 11340" in out, out
-    # the same design with ohc as a plain CORE macro (the old LEF): the placer puts it among the inverters
-    core = tmp_path / "core.lef"
-    core.write_text(lef.read_text().replace(_macro(lef.read_text(), "ohc"),
-                                            _macro(lef.read_text(), "ohc").replace("CLASS ENDCAP PRE", "CLASS CORE")))
-    out = _place(tmp_path, core)
+    out = _place(tmp_path, lef)
     assert "CHECK_OK" in out and "OHC PLACED" in out, out
 
 

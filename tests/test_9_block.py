@@ -109,3 +109,40 @@ def test_committed_case_netlists_are_the_generators(variant):
     top, text = fifo.netlist(variant)
     assert (ROOT / "tests" / "cases" / "fifo4" / f"{top}.v").read_text() == text, \
         "regenerate with: python -m adept_slice.block.fifo tests/cases/fifo4"
+
+
+def test_loop_search_brackets_the_smallest_count_that_meets():
+    """The loop's search on a model block: the penalty falls with N and meets the target from N = 7 on; energy
+    falls with fewer slices. The search must end on 7 with 6 known to miss, within the round limit."""
+    from types import SimpleNamespace
+    from adept_slice.block.loop import search
+    calls = []
+
+    def evaluate(n):
+        calls.append(n)
+        return SimpleNamespace(meets=n >= 7, energy=100 + n)
+    stop = search(2, evaluate, max_rounds=10)
+    assert "N = 6 misses, N = 7 meets" in stop, (stop, calls)
+    assert len(calls) == len(set(calls)) <= 10
+    calls.clear()
+    assert search(2, evaluate, max_rounds=2).startswith("round limit")
+    # a target nothing meets ends on the round limit, never loops
+    calls.clear()
+    stop = search(1, lambda n: calls.append(n) or SimpleNamespace(meets=False, energy=1.0), max_rounds=5)
+    assert stop.startswith("round limit") and len(calls) == 5
+
+
+def test_halved_winner_misses_the_penalty():
+    """The loop's winner (reports/loop_fifo4_p10.md, lv) with half its slices, measured afresh against the ungated
+    block on the extracted layouts, fails the 10 % delay-penalty check."""
+    import re
+    from adept_slice.block.loop import _penalty, report_path
+    text = report_path("fifo4", 0.10).read_text()
+    m = re.search(r"## lv slices.*?Winner: N = (\d+)\.", text, re.S)
+    assert m, "no lv winner in the loop report: run 'adept-slice loop fifo4 --penalty 0.1'"
+    n = int(m.group(1)) // 2
+    assert n >= 1
+    base = run_variant(Variant("fifo4", "ungated"), jobs=2, benches=("active",))
+    half = run_variant(Variant("fifo4", "gated", "lv", n), jobs=2, benches=("active",))
+    p = _penalty(half, base)
+    assert p is not None and p > 0.10, (n, p, half.figures, base.figures)

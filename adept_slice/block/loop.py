@@ -10,7 +10,7 @@ and the supply drop its delay tolerates. Here both come from the extracted block
 3. allowed drop dV_max = penalty / s, switch resistance R_max = dV_max / I_avg, slice count
    N0 = ceil(Ron(slice) / R_max) with Ron of one slice from its extracted bench (sim/switch.py, typ);
 then the loop measures: each round places, routes, signs off and extracts the gated block with N slices and
-measures cycle time, latency and energy per handshake (`active`, `latency`); the penalty is the worse of the
+measures cycle time, first-token latency and energy per handshake (`active` bench); the penalty is the worse of the
 cycle-time and latency ratios against the ungated block. A slice count that misses the penalty is raised
 (x1.5), one that meets it is lowered by bisection towards the largest count known to miss, while the energy
 per handshake does not rise; the loop stops when the bracket closes (adjacent counts), after MAX_ROUNDS, or
@@ -53,8 +53,8 @@ class LoopResult:
 
 
 def _penalty(r: Result, base: Result) -> float | None:
-    c, l = r.figures.get("active.cycle"), r.figures.get("latency.latency")
-    cb, lb = base.figures.get("active.cycle"), base.figures.get("latency.latency")
+    c, l = r.figures.get("active.cycle"), r.figures.get("active.latency")
+    cb, lb = base.figures.get("active.cycle"), base.figures.get("active.latency")
     if not (c and l and cb and lb):
         return None
     return max(c / cb, l / lb) - 1
@@ -82,13 +82,16 @@ def estimate(base: Result, droop: Result, penalty: float, slice_cell: str) -> tu
 
 
 def run_loop(case: str, penalty: float, flavour: str, base: Result, droop: Result, jobs: int = 8,
-             progress=print, max_rounds: int = MAX_ROUNDS, benches=("active", "latency")) -> LoopResult:
+             progress=print, max_rounds: int = MAX_ROUNDS, benches=("active",)) -> LoopResult:
     slice_cell = FLAVOURS[flavour]
     n0, est = estimate(base, droop, penalty, slice_cell)
     lr = LoopResult(flavour, penalty, n0, est)
     seen: dict[int, Round] = {}
 
-    def evaluate(n: int) -> Round:
+    unit = 2 if flavour == "hv" else 1     # hv slices go in row pairs: the search counts pairs
+
+    def evaluate(m: int) -> Round:
+        n = m * unit
         if n in seen:
             return seen[n]
         t0 = time.time()
@@ -102,35 +105,39 @@ def run_loop(case: str, penalty: float, flavour: str, base: Result, droop: Resul
                  f"energy {rd.energy}, {'meets' if rd.meets else 'misses'}")
         return rd
 
-    lo_miss, hi_meet = 0, None            # largest count known to miss, smallest known to meet
-    n = n0
-    for _ in range(max_rounds):
-        rd = evaluate(n)
-        if rd.meets:
-            hi_meet = n if hi_meet is None or n < hi_meet else hi_meet
-        else:
-            lo_miss = max(lo_miss, n)
-        if hi_meet is None:
-            nxt = max(n + 1, math.ceil(n * 1.5))
-        else:
-            if hi_meet - lo_miss <= 1:
-                lr.stop = f"bracket closed: N = {lo_miss} misses, N = {hi_meet} meets"
-                break
-            nxt = (lo_miss + hi_meet) // 2
-            best = seen[hi_meet]
-            if rd.meets and rd is not best and rd.energy and best.energy and rd.energy > best.energy:
-                lr.stop = "fewer slices raised the energy per handshake"
-                break
-        if nxt in seen:
-            lr.stop = f"N = {nxt} already measured"
-            break
-        n = nxt
-    else:
-        lr.stop = f"round limit ({max_rounds})"
+    lr.stop = search(math.ceil(n0 / unit), evaluate, max_rounds)
+    if unit > 1:
+        lr.stop += " (counted in row pairs of slices)"
     meeting = [r for r in lr.rounds if r.meets and r.energy]
     if meeting:
         lr.winner = min(meeting, key=lambda r: (r.energy, r.n))
     return lr
+
+
+def search(n0: int, evaluate, max_rounds: int = MAX_ROUNDS) -> str:
+    """The slice-count search: evaluate(n) -> an object with .meets and .energy. Raise by x1.5 until a count
+    meets the target, then bisect between the largest count known to miss and the smallest known to meet;
+    stop when the bracket closes, when a smaller count that meets costs more energy, when a count repeats, or
+    after max_rounds. Returns the stop reason."""
+    seen = {}
+    lo_miss, hi_meet = 0, None            # largest count known to miss, smallest known to meet
+    n = n0
+    for _ in range(max_rounds):
+        rd = seen[n] = evaluate(n)
+        if rd.meets:
+            if hi_meet is not None and rd.energy and seen[hi_meet].energy and rd.energy > seen[hi_meet].energy:
+                return f"N = {n} meets but costs more energy than N = {hi_meet}"
+            hi_meet = n if hi_meet is None or n < hi_meet else hi_meet
+        else:
+            lo_miss = max(lo_miss, n)
+        if hi_meet is not None and hi_meet - lo_miss <= 1:
+            return f"bracket closed: N = {lo_miss} misses, N = {hi_meet} meets" if lo_miss else \
+                f"N = {hi_meet} meets and is the smallest count"
+        nxt = max(n + 1, math.ceil(n * 1.5)) if hi_meet is None else (lo_miss + hi_meet) // 2
+        if nxt in seen:
+            return f"N = {nxt} already measured"
+        n = nxt
+    return f"round limit ({max_rounds})"
 
 
 def halved(case: str, lr: LoopResult, base: Result, jobs: int = 8, progress=print) -> Round | None:
@@ -139,7 +146,7 @@ def halved(case: str, lr: LoopResult, base: Result, jobs: int = 8, progress=prin
         return None
     n = lr.winner.n // 2
     res = run_variant(Variant(case, "gated", lr.flavour, n), jobs=jobs,
-                      progress=progress, benches=("active", "latency"))
+                      progress=progress, benches=("active",))
     p = _penalty(res, base)
     return Round(n, res, p, res.figures.get("active.energy"), res.ok and p is not None and p <= lr.penalty_target, 0)
 
@@ -171,7 +178,7 @@ def write_report(case: str, penalty: float, loops: list[LoopResult], base: Resul
         for i, r in enumerate(lr.rounds, 1):
             f = r.result.figures
             L.append(f"| {i} | {r.n} | {_f(r.penalty, 100)} | {_f(f.get('active.cycle'), 1e9)} | "
-                     f"{_f(f.get('latency.latency'), 1e9)} | {_f(r.energy, 1e15)} | "
+                     f"{_f(f.get('active.latency'), 1e9)} | {_f(r.energy, 1e15)} | "
                      f"{'clean' if r.result.drc_ok else '**' + r.result.drc + '**'} | "
                      f"{'match' if r.result.lvs_ok else '**fail**'} | {'yes' if r.meets else 'no'} | {r.seconds:.0f} |")
         L += ["", f"Stop: {lr.stop}. Winner: " + (f"N = {lr.winner.n}." if lr.winner else "**none meets the target**."),
@@ -181,7 +188,7 @@ def write_report(case: str, penalty: float, loops: list[LoopResult], base: Resul
                               for lr in loops) + " | ungated | kit-only |",
           "|---|" + "---|" * (len(loops) + 2)]
     cols = [lr.winner.result if lr.winner else None for lr in loops] + [base, kit]
-    for name, key, scale in (("cycle time ns", "active.cycle", 1e9), ("latency ns", "latency.latency", 1e9),
+    for name, key, scale in (("cycle time ns", "active.cycle", 1e9), ("latency ns", "active.latency", 1e9),
                              ("energy per handshake fJ", "active.energy", 1e15),
                              ("idle leakage nW", "sleep.idle", 1e9), ("standby leakage nW", "sleep.standby", 1e9),
                              ("wake-up ns", "sleep.wake", 1e9), ("inrush mA", "sleep.inrush", 1e3),

@@ -8,10 +8,11 @@ Rout on Aout (200 ps) and reads Q as it acknowledges. Each output carries the re
 inverters' pin capacitance). The block's VDD (and nothing else) is metered.
 
 Benches (each one ngspice run, `.measure` statements only):
-- active: reset, producer and consumer free-running; cycle time = mean Rin period over cycles 3..13, energy
-  per handshake = VDD energy over the same cycles / 10; every datum read by the consumer is checked against
+- active: reset, producer and consumer free-running; cycle time = mean Rin period over cycles 2..8, energy
+  per handshake = VDD energy over the same cycles / 6; every datum read by the consumer is checked against
   the LFSR sequence through the block's function.
-- latency: an empty FIFO, one request: Rin rise -> Rout rise.
+  The forward latency is the first token's: Rin's first rise to Rout's first rise (the FIFO starts empty).
+- latency: the same figure alone (a short run for the tests): an empty FIFO, the consumer stalled.
 - sleep (gated blocks): tokens pushed in with the consumer stalled, idle leakage awake, SLEEP_B low then SLEEP
   high, asleep long enough for VDDV to settle (standby leakage over the last tenth), SLEEP low (wake-up: VDDV
   back to 95 %, peak inrush current, transition energy), SLEEP_B high, then the consumer drains the FIFO: the
@@ -58,7 +59,7 @@ def net(port: str) -> str:
 class Timeline:
     reset: float = 2e-9
     start: float = 3e-9
-    cycles: tuple = (3, 13)       # Rin rises between which cycle time and energy are measured
+    cycles: tuple = (2, 8)        # Rin rises between which cycle time and energy are measured
     active_end: float = 90e-9
     idle: tuple = (1.0e-6, 2.0e-6)  # idle leakage window (awake, tokens inside, environment stalled)
     sleep_b_low: float = 2.0e-6
@@ -156,6 +157,8 @@ def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = T
                  f"let e_cycle = -q_ab * {v} / {k1 - k0}",
                  "meas tran i_min min i(vdd) from=$&t_a to=$&t_b", "let i_peak = -i_min",
                  "let i_avg = -q_ab / (t_b - t_a)",
+                 f"meas tran lat trig v(rin) val={v / 2} rise=1 targ v(rout) val={v / 2} rise=1",
+                 "echo \"RESULT latency $&lat\"",
                  "echo \"RESULT cycle $&cycle\"", "echo \"RESULT energy $&e_cycle\"",
                  "echo \"RESULT i_peak $&i_peak\"", "echo \"RESULT i_avg $&i_avg\""]
     elif bench == "latency":

@@ -13,8 +13,8 @@
 # ohc) -> VDD; VSS -> VSS. True VDD is drawn here (never by pdngen, never on Metal1): Metal3 straps over the
 # column's slice pins, a Metal3 bar in the bottom margin (the VDD port), and per row holding a retention cell
 # a Metal5 strap at mid-row with Via3 / Metal4 / Via4 stacks down to each retention cell's Metal3 VDD pin and
-# to the first column strap. pdngen (VSS and VDDV) draws Metal1 followpins, a Metal4/Metal5 core ring and
-# a Metal4/Metal5 core ring, all its vias outside the core (see the PDN section).
+# to the first column strap. pdngen (VSS and VDDV) draws Metal1 followpins and a Metal4/Metal5 core ring,
+# all its vias outside the core (see the PDN section).
 set env_defaults {GATED 1 DENSITY 0.6 MARGIN 6.72 MARGIN_Y 7.56 THREADS 4 COLUMN {} COLUMN_W 0}
 foreach {k v} $env_defaults { if {![info exists ::env($k)]} { set ::env($k) $v } }
 set design $::env(DESIGN)

@@ -13,7 +13,7 @@ from adept_slice.layout.rules import kit_path
 from adept_slice.sim.spice import SPICEINIT
 
 TOLERANCE = 0.10
-CHECKED = {"active": ("cycle", "energy"), "latency": ("latency",), "sleep": ("standby", "idle")}
+CHECKED = {"active": ("cycle", "energy", "latency"), "sleep": ("standby", "idle")}
 
 
 def make_decks(step_dir: Path, out: Path) -> list[Path]:

@@ -14,6 +14,7 @@ from pathlib import Path
 from adept_slice.block import fifo, measure, sta, tb
 from adept_slice.layout import cells
 from adept_slice.paths import BUILD, LEF, LIB_DIR, REPORTS, ROOT, VERILOG
+from adept_slice.verify.kit import RunLock
 
 CASES = {"fifo4": fifo}
 FLAVOURS = {"lv": "hdr_lv_x2", "hv": "hdr_hv_x2"}
@@ -103,7 +104,7 @@ def check_netlist_cells(netlist: str) -> None:
         raise BlockError(str(e)) from None
 
 
-def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "latency", "sleep"),
+def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "sleep"),
                 vdd: float | None = None) -> Result:
     """vdd: measure at another supply (the loop's droop sensitivity); the layout steps are shared."""
     from adept_slice.block import pnr, signoff
@@ -118,6 +119,10 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "l
         net.write_text(text)
 
     def step(name, key_parts, fn):
+        with RunLock(out / name):           # one writer per step: two callers may ask for the same block at once
+            return _step(name, key_parts, fn)
+
+    def _step(name, key_parts, fn):
         t0 = time.time()
         d = out / name
         key = _digest(*key_parts)
@@ -153,13 +158,14 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "l
                    lambda d: {c: asdict(sta.run(r.odb, v.variant, c, d)) for c in ("typ", "slow")})
     if benches:
         sfx = "" if vdd is None else f"_{vdd:.3f}V"
-        # the active bench runs as long as its cycles need: 2.5x STA's cycle estimate each (STA is optimistic)
+        # the active bench runs as long as its cycles need: 4x STA's cycle estimate each (measured: the estimate
+        # is 2-3x short of the real cycle, which also holds the environment's and the matched delays' edges)
         est = res.sta["typ"]["cycle"] * 1e-9
         tl = measure.Timeline()
-        tl = measure.Timeline(active_end=min(400e-9, max(40e-9, tl.start + (tl.cycles[1] + 2) * 2.5 * est)))
+        tl = measure.Timeline(active_end=min(400e-9, max(40e-9, tl.start + (tl.cycles[1] + 2) * 4 * est)))
 
         def bench(b):
-            return step(f"spice_{b}{sfx}", [Path(spice), Path(measure.__file__), b, vdd, tl],
+            return step(f"spice_{b}{sfx}", [Path(spice), Path(measure.__file__), b, vdd, tl if b == "active" else ""],
                         lambda d: _bench_dict(measure.run_bench(Path(spice), top, b, d, t=tl, vdd=vdd), b))
         with ThreadPoolExecutor(max_workers=len(benches)) as ex:
             got = dict(zip(benches, ex.map(bench, benches)))
@@ -195,7 +201,7 @@ def _bench_dict(got, bench: str) -> dict:
     ok = True
     if bench == "active":
         want = [fifo.function(x) for x in measure.lfsr(len(reads))]
-        ok = len(reads) >= 10 and reads == want
+        ok = len(reads) >= 6 and reads == want
     elif bench == "sleep":
         # tokens pushed before the sleep, then the stream: the reads after the wake-up, in order
         want = [fifo.function(x) for x in measure.lfsr(len(reads))]
@@ -235,12 +241,12 @@ def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: s
     row("data read back in order (active / after sleep)",
         lambda r: " / ".join("yes" if r.reads_ok.get(b) else "**no**" for b in ("active", "sleep")))
     row("cycle time ns", lambda r: _fmt(g(r, "active.cycle"), 1e9))
-    row("forward latency ns", lambda r: _fmt(g(r, "latency.latency"), 1e9))
+    row("forward latency ns", lambda r: _fmt(g(r, "active.latency"), 1e9))
     if ung and g(ung, "active.cycle"):
         row("delay penalty against ungated (cycle / latency)", lambda r: (
             f"{(g(r, 'active.cycle') / g(ung, 'active.cycle') - 1) * 100:+.1f} % / "
-            f"{(g(r, 'latency.latency') / g(ung, 'latency.latency') - 1) * 100:+.1f} %")
-            if g(r, "active.cycle") and g(r, "latency.latency") else "—")
+            f"{(g(r, 'active.latency') / g(ung, 'active.latency') - 1) * 100:+.1f} %")
+            if g(r, "active.cycle") and g(r, "active.latency") else "—")
     row("energy per handshake fJ (VDD, data random)", lambda r: _fmt(g(r, "active.energy"), 1e15))
     row("idle leakage awake nW (tokens inside)", lambda r: _fmt(g(r, "sleep.idle"), 1e9))
     row("standby leakage asleep nW", lambda r: _fmt(g(r, "sleep.standby"), 1e9))
@@ -255,8 +261,10 @@ def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: s
     for c in ("typ", "slow"):
         row(f"STA {c}: latency / cycle estimate ns", lambda r, c=c: (
             f"{r.sta[c]['latency']:.3f} / {r.sta[c]['cycle']:.3f}") if r.sta.get(c) else "—")
-    row("STA typ latency against ngspice", lambda r: f"{r.sta['typ']['latency'] / (g(r, 'latency.latency') * 1e9):.2f}×"
-        if r.sta.get("typ") and g(r, "latency.latency") else "—")
+    row("STA typ latency / cycle against ngspice", lambda r: (
+        f"{r.sta['typ']['latency'] / (g(r, 'active.latency') * 1e9):.2f}× / "
+        f"{r.sta['typ']['cycle'] / (g(r, 'active.cycle') * 1e9):.2f}×")
+        if r.sta.get("typ") and g(r, "active.latency") and g(r, "active.cycle") else "—")
     row("bundling margin at slow, stage 1 / 2 ns (≥ 0 needed)", lambda r: " / ".join(
         f"{r.sta['slow']['margin'][k]:.3f}" for k in ("1", "2")) if r.sta.get("slow") else "—")
     L += ["", "## Wall time per step (s; 0 = cached)", "", "| step | " + " | ".join(cols) + " |",

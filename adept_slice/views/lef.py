@@ -139,9 +139,9 @@ def macro(name: str, gds: Path) -> str:
     return "\n".join(L) + "\n"
 
 
-# Cells that need a switch block (CellSpec.isolated) are CLASS ENDCAP: OpenROAD's global and detailed placers
-# never place an ENDCAP master (dbMaster::isCoreAutoPlaceable), so an instance the flow has not placed itself
-# (inside iso_l ... iso_r) fails check_placement instead of landing beside ordinary cells. The property says why.
+# Cells that need a switch block (CellSpec.isolated) carry this property (and dont_use in the Liberty). No LEF
+# class does the job in OpenROAD: ENDCAP keeps the placers off the cell but also drops its pins from global
+# routing (layout/cells/__init__.py), so the flow places such cells itself; ohc_iso is the placeable holder.
 PLACEMENT_PROPERTY = "adeptSlicePlacement"
 SWITCH_BLOCK = "switch_block_only"
 HEADER = ("VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"

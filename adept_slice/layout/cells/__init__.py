@@ -16,9 +16,11 @@ class Pin:
     use: str = "SIGNAL"     # SIGNAL, POWER, GROUND
 
 
-# LEF class of the cells placed only inside a switch block (isolated): placers leave ENDCAP masters alone
-# (OpenROAD never auto-places them), so the flow must place them itself, between iso_l and iso_r.
-SWITCH_BLOCK_CLASS = "ENDCAP PRE"
+# LEF class of the cells placed only inside a switch block (isolated). Not ENDCAP, although OpenROAD's placers
+# leave ENDCAP masters alone: its global router then leaves their pins out too (measured on the FIFO block:
+# DRT-0215 "Pin sw_r0_s0/SLEEP not covered by guide", DRT-0218), so a header could not be driven. They stay
+# CORE, marked by a LEF property and Liberty dont_use; the flow places them itself, between iso_l and iso_r.
+SWITCH_BLOCK_CLASS = "CORE"
 
 
 @dataclass(frozen=True)
@@ -34,11 +36,6 @@ class CellSpec:
     isolated: bool = False          # placed only inside a switch block (iso_l ... iso_r)
     logic: object = None            # timing.Logic for cells that are characterised
     well: str = "VDDV"              # the NWell it draws: "VDDV" logic well, "VDD" switch well, "both", "none"
-
-    def __post_init__(self):
-        if self.isolated != (self.klass == SWITCH_BLOCK_CLASS):
-            raise ValueError(f"{self.name}: a cell placed only inside a switch block has LEF class "
-                             f"{SWITCH_BLOCK_CLASS}, and only such a cell (isolated={self.isolated}, class {self.klass})")
 
     @property
     def cdl(self) -> Path:
