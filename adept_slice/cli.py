@@ -277,6 +277,9 @@ def main(argv=None) -> int:
     except ValueError as e:
         print(f"adept-slice: {e}", file=sys.stderr)
         return 2
+    except RuntimeError as e:          # a tool run that failed (OpenROAD, ngspice, Magic): its message names the log
+        print(f"adept-slice: {str(e).splitlines()[0] if str(e) else type(e).__name__}", file=sys.stderr)
+        return 1
     except KeyboardInterrupt:
         print("adept-slice: interrupted (finished steps are cached under build/)", file=sys.stderr)
         return 130

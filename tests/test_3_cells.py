@@ -37,7 +37,11 @@ def test_pitch_and_pins(name):
     spec = cells.get(name)
     for p in spec.pins:
         metals = {m for m, _ in d.pins[p.name]}
-        want = {"VDD": {"Metal3"}, "VDDV": {"Metal1"}, "VSS": {"Metal1"}}.get(p.name, {"Metal2"})
+        # true VDD is a Metal3 strap and VDDV/VSS the Metal1 rails; a footer turns it round: VSSV and VDD are
+        # its rails, true VSS its Metal3 strap
+        rails = ({"VDD": {"Metal1"}, "VSSV": {"Metal1"}, "VSS": {"Metal3"}} if name.startswith("ftr_") else
+                 {"VDD": {"Metal3"}, "VDDV": {"Metal1"}, "VSS": {"Metal1"}})
+        want = rails.get(p.name, {"Metal2"})
         assert metals == want, (p.name, metals)
 
 

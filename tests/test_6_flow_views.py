@@ -86,17 +86,14 @@ def _place(tmp_path, lef, ohc_at=None):
 def test_endcap_class_would_keep_the_placer_off_but_loses_the_pins(tmp_path, lef):
     """Why the switch-block cells stay CORE: as ENDCAP, OpenROAD's placers leave ohc unplaced (the check fails),
     which is what we would want, but the same class drops the master's pins from routing (see
-    layout/cells/__init__.py); as CORE it is placed among the inverters, so the flow must place it itself
-    (FIRM), where it stays."""
+    layout/cells/__init__.py); as CORE it is placed among the inverters, so a flow must place it itself (the
+    FIFO block's column does: tests/test_9_block.py)."""
     endcap = tmp_path / "endcap.lef"
     endcap.write_text(lef.read_text().replace(_macro(lef.read_text(), "ohc"),
                                               _macro(lef.read_text(), "ohc").replace("CLASS CORE", "CLASS ENDCAP PRE")))
     out = _place(tmp_path, endcap)
     assert "CHECK_OK" not in out and ("CHECK_FAILED" in out or "DPL_FAILED" in out), out
     assert re.search(r"OHC (NONE|UNPLACED) 0 0", out), out
-    out = _place(tmp_path, lef, ohc_at=(10080, 11340))
-    assert "CHECK_OK" in out, out
-    assert "OHC FIRM 10080 11340" in out, out
     out = _place(tmp_path, lef)
     assert "CHECK_OK" in out and "OHC PLACED" in out, out
 

@@ -23,7 +23,7 @@ def test_ohc_in_a_switch_column():
     assert w.ok, w
 
 
-@pytest.mark.parametrize("name", ["ohc", "c2ret", "rlat"])
+@pytest.mark.parametrize("name", ["ohc", "ohc_iso", "c2ret", "rlat"])
 @pytest.mark.parametrize("corner", list(HOLD_CORNERS))
 @pytest.mark.parametrize("v", [0, 1])
 def test_holds_through_ten_microseconds_of_collapsed_vddv(name, corner, v):
@@ -41,6 +41,38 @@ def test_keeper_contact_removed_is_caught():
     assert bad10.leak_w > 100 * good10.leak_w, (good10, bad10)   # the drooping node turns the inverter on
     good, lost = hold("ohc", "tt125", 1, sleep_us=100), hold("ohc", "tt125", 1, pex=bad, sleep_us=100)
     assert good.held and not lost.held, (good, lost)
+
+
+def test_ohc_iso_between_every_kit_core_cell():
+    """ohc_iso (freely placeable, CLASS CORE) between every kit CORE cell of the kit LEF, on both of its sides,
+    itself and the kit cell each in both mirrors, in normal and flipped rows, under and over kit rows and
+    itself: one layout, kit DRC clean and the switch well NW_b1 from every other well (wellcheck.py)."""
+    from adept_slice.layout.wellcheck import check as wells
+    from adept_slice.verify.checks import among_kit_cells_layout
+    from adept_slice.verify.kit import kit_core_cells, run_drc
+    from adept_slice.layout.build import cell_dir
+    spec = cells.get("ohc_iso")
+    assert spec.klass == "CORE" and not spec.isolated
+    kit = kit_core_cells()
+    assert len(kit) > 80 and "sg13g2_inv_1" in kit and "sg13g2_fill_1" in kit
+    gds, top, placed = among_kit_cells_layout("ohc_iso")
+    w_iso = build("ohc_iso")[0].width
+    ends = {(row, x) for n, row, x in placed if n == "ohc_iso"}            # left edges of the cell
+    starts = {(row, x + w_iso) for n, row, x in placed if n == "ohc_iso"}  # right edges
+    from adept_slice.layout.compose import Composer
+    comp = Composer("probe")
+    for k in kit:
+        at = [(row, x) for n, row, x in placed if n == k]
+        for flipped in (0, 1):
+            here = [(row, x) for row, x in at if row % 2 == flipped]
+            assert any((row, x + comp.width(k)) in ends for row, x in here), (k, flipped)   # k | ohc_iso
+            assert any((row, x) in starts for row, x in here), (k, flipped)                 # ohc_iso | k
+    d = run_drc(gds, top, cell_dir("ohc_iso") / "kitall_drc", args=("--mp=2",))
+    assert d.ok, d.counts
+    w = wells(gds, top)
+    n = sum(1 for name, _, _ in placed if name == "ohc_iso")
+    assert n == 8 * len(kit)
+    assert w.ok and w.switch_wells == n, w                 # every instance's switch well found, none too close
 
 
 @pytest.mark.parametrize("v", [0, 1])

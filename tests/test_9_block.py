@@ -133,8 +133,8 @@ def test_loop_search_brackets_the_smallest_count_that_meets():
 
 
 def test_halved_winner_misses_the_penalty():
-    """The loop's winner (reports/loop_fifo4_p10.md, lv) with half its slices, measured afresh against the ungated
-    block on the extracted layouts, fails the 10 % delay-penalty check."""
+    """The loop's winner (reports/loop_fifo4_p10.md, lv) with half its slices, measured afresh on its extracted
+    layout against the same layout with VDDV tied to VDD, fails the 10 % switch-penalty check."""
     import re
     from adept_slice.block.loop import _penalty, report_path
     text = report_path("fifo4", 0.10).read_text()
@@ -142,7 +142,7 @@ def test_halved_winner_misses_the_penalty():
     assert m, "no lv winner in the loop report: run 'adept-slice loop fifo4 --penalty 0.1'"
     n = int(m.group(1)) // 2
     assert n >= 1
-    base = run_variant(Variant("fifo4", "ungated"), jobs=2, benches=("active",))
     half = run_variant(Variant("fifo4", "gated", "lv", n), jobs=2, benches=("active",))
-    p = _penalty(half, base)
-    assert p is not None and p > 0.10, (n, p, half.figures, base.figures)
+    ideal = run_variant(Variant("fifo4", "gated", "lv", n), jobs=2, benches=("active",), ideal=True)
+    p = _penalty(half, ideal)
+    assert p is not None and p > 0.10, (n, p, half.figures, ideal.figures)

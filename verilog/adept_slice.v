@@ -465,6 +465,30 @@ module c2ret (A, B, SLEEP_B, Z);
   endspecify
 endmodule
 
+// ohc_iso: output-holding cell (always-on) with its own isolation: Z+ = A + SLEEP_B'·Z
+primitive ohc_iso_udp (z, a, sleep_b);
+  output z;
+  reg z;
+  input a, sleep_b;
+  table
+    1 ? : ? : 1;
+    0 1 : ? : 0;
+    0 0 : ? : -;
+  endtable
+endprimitive
+
+module ohc_iso (A, SLEEP_B, Z);
+  input A;
+  input SLEEP_B;
+  output Z;
+  ohc_iso_udp u0 (Z, A, SLEEP_B);
+  specify
+    if (SLEEP_B) (A +=> Z) = (0.2446, 0.3013);
+    if (!SLEEP_B) (A +=> Z) = (0.2777, 0.2777);
+    if (!A) (SLEEP_B -=> Z) = (0.2972, 0.2972);
+  endspecify
+endmodule
+
 // rlat: retention latch: Q+ = SLEEP_B·(GATE·D + GATE'·Q) + SLEEP_B'·(GATE·D + Q)
 primitive rlat_udp (q, d, gate, sleep_b);
   output q;

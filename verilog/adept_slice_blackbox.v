@@ -197,6 +197,14 @@ module c2ret (A, B, SLEEP_B, Z);
   output Z;
 endmodule
 
+// ohc_iso: output-holding cell (always-on) with its own isolation: Z+ = A + SLEEP_B'·Z
+(* blackbox *)
+module ohc_iso (A, SLEEP_B, Z);
+  input A;
+  input SLEEP_B;
+  output Z;
+endmodule
+
 // rlat: retention latch: Q+ = SLEEP_B·(GATE·D + GATE'·Q) + SLEEP_B'·(GATE·D + Q)
 (* blackbox *)
 module rlat (D, GATE, SLEEP_B, Q);

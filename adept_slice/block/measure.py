@@ -8,7 +8,7 @@ Rout on Aout (200 ps) and reads Q as it acknowledges. Each output carries the re
 inverters' pin capacitance). The block's VDD (and nothing else) is metered.
 
 Benches (each one ngspice run, `.measure` statements only):
-- active: reset, producer and consumer free-running; cycle time = mean Rin period over cycles 2..8, energy
+- active: reset, producer and consumer free-running; cycle time = mean Ain period over cycles 2..8, energy
   per handshake = VDD energy over the same cycles / 6; every datum read by the consumer is checked against
   the LFSR sequence through the block's function.
   The forward latency is the first token's: Rin's first rise to Rout's first rise (the FIFO starts empty).
@@ -105,14 +105,15 @@ def _env(v: float, gated: bool) -> list[str]:
 
 
 def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = Timeline(),
-         gated: bool = True, vdd: float | None = None) -> str:
-    """vdd overrides the corner's supply (the loop's droop sensitivity)."""
+         gated: bool = True, vdd: float | None = None, ideal: bool = False) -> str:
+    """vdd overrides the corner's supply (the loop's droop sensitivity); ideal ties the gated block's VDDV to
+    VDD (a switch of no resistance: the same layout's reference for the switch's own delay penalty)."""
     c = LIB_CORNERS[corner]
     v = vdd or c.vdd
     ports = ports_of(spice, top)
     load = load_pf()
     conn = {p: net(p) for p in ports}
-    conn.update({"VSS": "0", "VDD": "vdd", "VDDV": "vddv"})
+    conn.update({"VSS": "0", "VDD": "vdd", "VDDV": "vdd" if ideal else "vddv"})
     L = [f"* {top}: {bench} bench ({corner})", header(c), f".include {Path(spice).resolve()}",
          f"VDD vdd 0 PWL(0 0 0.5n {v})", f"VRST reset_b 0 PWL(0 0 {t.reset} 0 {t.reset + 0.1e-9} {v})"]
     L += _env(v, gated)
@@ -151,18 +152,20 @@ def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = T
     k0, k1 = t.cycles
     meas = []
     if bench == "active":
-        meas += [f"meas tran t_a when v(rin)={v / 2} rise={k0}", f"meas tran t_b when v(rin)={v / 2} rise={k1}",
+        # cycles counted on the block's own Ain (the producer's Rin is a piecewise-linear edge whose midpoint
+        # can fall exactly on a time point, where ngspice's WHEN misses the crossing: seen on rise 2)
+        meas += [f"meas tran t_a when v(ain)={v / 2} rise={k0}", f"meas tran t_b when v(ain)={v / 2} rise={k1}",
                  "let cycle = (t_b - t_a) / " + str(k1 - k0),
                  "meas tran q_ab integ i(vdd) from=$&t_a to=$&t_b",
                  f"let e_cycle = -q_ab * {v} / {k1 - k0}",
                  "meas tran i_min min i(vdd) from=$&t_a to=$&t_b", "let i_peak = -i_min",
                  "let i_avg = -q_ab / (t_b - t_a)",
-                 f"meas tran lat trig v(rin) val={v / 2} rise=1 targ v(rout) val={v / 2} rise=1",
+                 f"meas tran lat trig v(rin) val={0.505 * v:.4g} rise=1 targ v(rout) val={v / 2} rise=1",
                  "echo \"RESULT latency $&lat\"",
                  "echo \"RESULT cycle $&cycle\"", "echo \"RESULT energy $&e_cycle\"",
                  "echo \"RESULT i_peak $&i_peak\"", "echo \"RESULT i_avg $&i_avg\""]
     elif bench == "latency":
-        meas += [f"meas tran lat trig v(rin) val={v / 2} rise=1 targ v(rout) val={v / 2} rise=1",
+        meas += [f"meas tran lat trig v(rin) val={0.505 * v:.4g} rise=1 targ v(rout) val={v / 2} rise=1",
                  "echo \"RESULT latency $&lat\""]
     elif bench == "sleep":
         i0, i1 = t.idle
@@ -212,8 +215,8 @@ def reads(waves: list[list[float]], v: float, after: float = 0.0) -> list[int]:
 
 
 def run_bench(spice: Path, top: str, bench: str, work: Path, corner: str = "typ", t: Timeline = Timeline(),
-              vdd: float | None = None) -> tuple[dict, list[int]]:
-    text = deck(spice, top, bench, corner, t, vdd=vdd)
+              vdd: float | None = None, ideal: bool = False) -> tuple[dict, list[int]]:
+    text = deck(spice, top, bench, corner, t, vdd=vdd, ideal=ideal)
     work.mkdir(parents=True, exist_ok=True)
     res = run(text, keep=work, timeout=3600)
     w = read_waves(work / "waves.txt", 13 if "v(vddv)" in text else 12)

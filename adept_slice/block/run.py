@@ -12,7 +12,6 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from adept_slice.block import fifo, measure, sta, tb
-from adept_slice.layout import cells
 from adept_slice.paths import BUILD, LEF, LIB_DIR, REPORTS, ROOT, VERILOG
 from adept_slice.verify.kit import RunLock
 
@@ -105,7 +104,7 @@ def check_netlist_cells(netlist: str) -> None:
 
 
 def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "sleep"),
-                vdd: float | None = None) -> Result:
+                vdd: float | None = None, ideal: bool = False) -> Result:
     """vdd: measure at another supply (the loop's droop sensitivity); the layout steps are shared."""
     from adept_slice.block import pnr, signoff
     out = BUILD / "block" / v.case / v.tag
@@ -157,7 +156,7 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "s
     res.sta = step("sta", [r.odb, LIB_DIR / "adept_slice_typ_1p20V_25C.lib", Path(sta.__file__)],
                    lambda d: {c: asdict(sta.run(r.odb, v.variant, c, d)) for c in ("typ", "slow")})
     if benches:
-        sfx = "" if vdd is None else f"_{vdd:.3f}V"
+        sfx = ("" if vdd is None else f"_{vdd:.3f}V") + ("_ideal" if ideal else "")
         # the active bench runs as long as its cycles need: 4x STA's cycle estimate each (measured: the estimate
         # is 2-3x short of the real cycle, which also holds the environment's and the matched delays' edges)
         est = res.sta["typ"]["cycle"] * 1e-9
@@ -165,8 +164,10 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "s
         tl = measure.Timeline(active_end=min(400e-9, max(40e-9, tl.start + (tl.cycles[1] + 2) * 4 * est)))
 
         def bench(b):
-            return step(f"spice_{b}{sfx}", [Path(spice), Path(measure.__file__), b, vdd, tl if b == "active" else ""],
-                        lambda d: _bench_dict(measure.run_bench(Path(spice), top, b, d, t=tl, vdd=vdd), b))
+            return step(f"spice_{b}{sfx}", [Path(spice), Path(measure.__file__), b, vdd, tl if b == "active" else "",
+                                              ideal],
+                        lambda d: _bench_dict(measure.run_bench(Path(spice), top, b, d, t=tl, vdd=vdd, ideal=ideal),
+                                              b))
         with ThreadPoolExecutor(max_workers=len(benches)) as ex:
             got = dict(zip(benches, ex.map(bench, benches)))
         for b, g in got.items():

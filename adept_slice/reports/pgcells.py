@@ -54,7 +54,7 @@ def _drivers(name: str, v: int, V: float, a_change: float | None = None) -> tupl
     A = B = v (sets Z = v), then B flips, so that it sleeps and wakes in a hold state where the core's output
     depends on the retained Z. a_change (ns): A moves to the other value then (the wake-up bench, c2ret).
     rlat: GATE = 1 with D = v, then GATE = 0 and D flips (hold state, D != Q)."""
-    if name == "ohc":
+    if name in ("ohc", "ohc_iso"):
         levels = {"A": f"{V * (1 - v)}"}
     elif name == "c2ret":
         b = f"pwl(0 {V * (1 - v)} {T_HOLDSTATE}n {V * (1 - v)} {T_HOLDSTATE + 0.1}n {V * v})"

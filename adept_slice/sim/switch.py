@@ -85,3 +85,71 @@ def slice_pex(name: str, **overrides) -> tuple[Path, str, float]:
     d, gds = build(name, **overrides)
     out = cell_dir(name) / ("pex" if not overrides else f"pex_{gds.stem}")
     return extract(gds, d.name, out, mode="rc"), d.name, d.width * d.height / 1e6
+
+
+# -- footer slices: the same bench on the ground side ------------------------------------------------------
+FOOTER_NETS = {"VDD": "vdd", "VSSV": "vssv", "SLEEP_B": "slb", "VSS": "vss"}
+
+
+def _footer_deck_dc(pex: Path, top: str, corner) -> str:
+    x = instance(pex, top, "SW", FOOTER_NETS)
+    v = corner.vdd
+    return f"""* footer DC: Ron and leakage
+{header(corner)}
+{pex.read_text()}
+VVDD vdd 0 {v}
+VVSS vss 0 0
+VSL slb 0 {v}
+VVV vssv 0 {DROP}
+{x}
+.control
+op
+let ron = {DROP}/(-i(vvv))
+echo "RESULT ron $&ron"
+alter vsl dc = 0
+alter vvv dc = {v}
+op
+let ioff1 = -i(vvv)
+echo "RESULT ioff_vssv1 $&ioff1"
+alter vvv dc = 0
+op
+let ioff0 = i(vvss)
+echo "RESULT ioff_vssv0 $&ioff0"
+.endc
+.end
+"""
+
+
+def _footer_deck_cap(pex: Path, top: str, corner) -> str:
+    x = instance(pex, top, "SW", FOOTER_NETS)
+    v = corner.vdd
+    return f"""* footer: SLEEP_B charge for a 0 -> VDD step (VSSV held at 0)
+{header(corner)}
+{pex.read_text()}
+VVDD vdd 0 {v}
+VVSS vss 0 0
+VVV vssv 0 0
+VSL slb 0 pulse(0 {v} 1n 100p 100p 10n 40n)
+{x}
+.control
+tran 5p 8n
+meas tran q integ i(vsl) from=0.5n to=7n
+let cg = -q/{v}
+echo "RESULT cg $&cg"
+.endc
+.end
+"""
+
+
+def measure_footer(pex: Path, top: str, corner: str, cap: bool = True) -> dict:
+    """Footer slice at a corner: ron (VSSV→VSS at a 50 mV drop, SLEEP_B high), ioff_vssv1 (current into VSSV
+    with SLEEP_B low and VSSV at VDD: the gated logic collapsed), ioff_vssv0 (VSSV at 0), cg (SLEEP_B)."""
+    return measure_footer_corner(pex, top, CORNERS[corner], cap)
+
+
+def measure_footer_corner(pex: Path, top: str, c, cap: bool = True) -> dict:
+    res = run(_footer_deck_dc(pex, top, c))
+    if cap:
+        res.update(run(_footer_deck_cap(pex, top, c)))
+    res["vdd"] = c.vdd
+    return res

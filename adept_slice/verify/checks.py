@@ -12,7 +12,7 @@ from adept_slice.layout import wellcheck
 from adept_slice.layout.build import build, cell_dir, write_gds
 from adept_slice.layout.compose import Composer
 from adept_slice.verify.cdl import flatten, ours
-from adept_slice.verify.kit import DrcResult, run_drc, run_lvs
+from adept_slice.verify.kit import DrcResult, kit_core_cells, run_drc, run_lvs
 
 
 @dataclass
@@ -169,3 +169,39 @@ def abut(name: str) -> Check:
         ok &= w.ok and w.switch_wells > 0
         detail += f"; switch well to logic wells {w.min_space_um:.3f} µm" + ("" if w.ok else " **< NW_b1**")
     return Check(ok, detail, r.run_dir)
+
+
+def among_kit_cells_layout(name: str, row_width_um: float = 400.0) -> tuple[Path, str, list[tuple[str, int, int]]]:
+    """A freely placeable cell between every kit CORE cell (the kit LEF's CLASS CORE macros), on both of its
+    sides, the cell and the kit cell each in both mirrors: per kit cell K (m: mirrored, O the cell)
+        K O K Om K Km O Km Om Km
+    which abuts O|K, K|O, Om|K, K|Om, O|Km, Km|O, Om|Km, Km|Om. The groups fill rows of about row_width_um;
+    each row is repeated in the flipped row above with its groups in reverse order (so the cell also meets
+    other kit cells and itself across the shared rails), with kit rows below and above the whole.
+    Returns the GDS, the top cell and the placed instances (cell, row, x)."""
+    _, gds = build(name)
+    top = f"kitall_{name}"
+    comp = Composer(top)
+    comp.load(gds, name)
+    groups = [[k, name, k, (name, True), k, (k, True), name, (k, True), (name, True), (k, True)]
+              for k in kit_core_cells()]
+    limit = int(row_width_um * 1000)
+    chunks, cur, w = [], [], 0
+    for g in groups:
+        gw = sum(comp.width(e if isinstance(e, str) else e[0]) for e in g)
+        if cur and w + gw > limit:
+            chunks.append(cur)
+            cur, w = [], 0
+        cur.append(g)
+        w += gw
+    chunks.append(cur)
+    widest = 0
+    for i, ch in enumerate(chunks):
+        x = comp.row([e for g in ch for e in g], 0, 2 * i)
+        comp.row([e for g in reversed(ch) for e in g], 0, 2 * i + 1)
+        widest = max(widest, x)
+    kit = ("sg13g2_inv_1", "sg13g2_fill_1", "sg13g2_tiehi", "sg13g2_nand2_1")
+    comp.fill_row(widest, -1, pattern=kit)
+    comp.fill_row(widest, 2 * len(chunks), pattern=kit)
+    out = comp.write(cell_dir(name) / f"{top}.gds")
+    return out, top, comp.placed

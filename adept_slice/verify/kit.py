@@ -183,3 +183,11 @@ def kit_sizes() -> dict[str, tuple[float, float]]:
         if size:
             out[m.group(1)] = (float(size.group(1)), float(size.group(2)))
     return out
+
+
+@lru_cache(maxsize=None)
+def kit_core_cells() -> tuple[str, ...]:
+    """The kit's CORE macros (CLASS CORE, CORE SPACER, CORE ANTENNACELL) from the kit LEF, in LEF order."""
+    text = kit_path(*STDCELL, "lef", "sg13g2_stdcell.lef").read_text()
+    return tuple(m.group(1) for m in re.finditer(r"^MACRO (\S+)\s*$(.*?)^END \1\s*$", text, re.S | re.M)
+                 if re.search(r"^\s*CLASS\s+CORE\b", m.group(2), re.M))

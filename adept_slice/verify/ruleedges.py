@@ -291,6 +291,14 @@ def s_nw_d(c, v):
     ptie(c, -2000, -3000)
 
 
+def s_nw_d1(c, v):
+    """N+ Activ inside ThickGateOx (an hv NMOS diffusion) at v from an NWell."""
+    nwell_with_tie(c, Box(0, 0, 1000, 1000))
+    act = c.rect("Activ", -v - 600, 0, -v, 600)
+    c.box("ThickGateOx", tgo_box(act))
+    ptie(c, -2600, -3000)
+
+
 def s_nw_e(c, v):
     r = rules()
     act = c.rect("Activ", 0, 0, 400, 800)
@@ -435,6 +443,7 @@ EDGES = [
     Edge("V1_a", ("V1.a",), s_v1_a), Edge("V1_c1", ("V1.c1",), s_v1_c1),
     Edge("Vn_a", ("V2.a",), s_vn_a), Edge("Vn_c1", ("M2.c1", "V2.c1", "M3.c1"), s_vn_c1),
     Edge("NW_c", ("NW.c",), s_nw_c), Edge("NW_c1", ("NW.c1",), s_nw_c1), Edge("NW_d", ("NW.d",), s_nw_d),
+    Edge("NW_d1", ("NW.d1",), s_nw_d1),
     Edge("NW_e", ("NW.e",), s_nw_e), Edge("NW_e1", ("NW.e1",), s_nw_e1), Edge("NW_f", ("NW.f",), s_nw_f),
     Edge("NW_b1", ("NW.b1",), s_nw_b1),
     Edge("pSD_c", ("pSD.c",), s_pSD_c), Edge("pSD_c1", ("pSD.c1",), s_pSD_c1), Edge("pSD_d", ("pSD.d",), s_pSD_d),

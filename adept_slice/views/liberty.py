@@ -213,6 +213,22 @@ def header_cell(name: str, m: dict) -> list[str]:
             "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }", "  }"]
 
 
+def footer_cell(name: str, m: dict) -> list[str]:
+    """A footer slice: coarse-grain switch, VSSV switched to VSS by SLEEP_B (high = on)."""
+    return [f"  cell ({name}) {{", f"    area : {_area(name):.4f};",
+            "    switch_cell_type : coarse_grain;", "    dont_touch : true;", "    dont_use : true;",
+            "    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }",
+            "    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; direction : input; }",
+            "    pg_pin (VSSV) { voltage_name : VSSV; pg_type : internal_ground; direction : output;",
+            '      switch_function : "!SLEEP_B"; pg_function : "VSS"; }',
+            f"    cell_leakage_power : {m['ioff_vssv1'] * m['vdd'] * 1e12:.4g};",
+            "    leakage_power () {", f"      value : {m['ioff_vssv1'] * m['vdd'] * 1e12:.4g};",
+            '      when : "!SLEEP_B";', "      related_pg_pin : VSS;", "    }",
+            "    pin (SLEEP_B) {", "      direction : input;", "      switch_pin : true;",
+            f"      capacitance : {m['cg'] * 1e12:.5f};",
+            "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }", "  }"]
+
+
 def tie_leakage(name: str, corner_key: str) -> float:
     """Supply leakage (W) of a tie cell from its extracted netlist, output unloaded."""
     from adept_slice.sim.char import cell_pex
@@ -261,6 +277,10 @@ def write(corner_key: str, jobs: int = 4, progress=print, out: Path | None = Non
         elif n.startswith("hdr_"):
             pex, top, _ = slice_pex(n)
             L += header_cell(n, measure_corner(pex, top, LIB_CORNERS[corner_key]))
+        elif n.startswith("ftr_"):
+            from adept_slice.sim.switch import measure_footer_corner
+            pex, top, _ = slice_pex(n)
+            L += footer_cell(n, measure_footer_corner(pex, top, LIB_CORNERS[corner_key]))
         else:
             L += physical_cell(n, corner_key)
     L.append("}")

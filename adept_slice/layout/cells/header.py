@@ -68,11 +68,13 @@ def switch_frame() -> SwitchFrame:
                        kit_side, (kw.side_cell, kw.side_mirrored), (lone_by[0], lone_by[1]))
 
 
-def strap(d: Drawing) -> Box:
-    """The true-VDD Metal3 strap over the full cell height, as the VDD pin."""
+def strap(d: Drawing, inset: int = 0) -> Box:
+    """The true-VDD Metal3 strap over the full cell height, as the VDD pin. inset: the strap stops that far
+    short of the top and bottom edges (a freely placeable cell: its strap never meets another cell's strap
+    in the row above or below at an offset closer than the Metal3 space)."""
     fr = frame()
     w = fr.strap_width
-    return d.pin("Metal3", "VDD", Box(fr.strap_x - w // 2, 0, fr.strap_x + w - w // 2, d.height))
+    return d.pin("Metal3", "VDD", Box(fr.strap_x - w // 2, inset, fr.strap_x + w - w // 2, d.height - inset))
 
 
 def draw_header(name: str, flavour: str, fingers: int, l: int, w: int | None = None) -> Drawing:

@@ -16,6 +16,8 @@ Routing between the parts: M goes up the core's right end, along the top of the 
 left of the stage onto its A strap; Z goes from the stage's Z bar through the middle isolation to the core's
 state pin (ZF), which reaches left along its contact row. `compose` draws this frame and wiring around any
 core with those anchors; the retention latch `rlat` (rlatch.py) shares it.
+`ohc_iso` is the same frame without a core, | isolation | holding stage | isolation |: ohc's function,
+placeable anywhere (CLASS CORE), with the logic-well band across its top edge and a strap short of the edges.
 """
 from __future__ import annotations
 
@@ -23,9 +25,16 @@ from adept_slice.layout.cells import CellSpec, Pin, register
 from adept_slice.layout.cells.celement import draw_c
 from adept_slice.layout.cells.header import strap, switch_frame
 from adept_slice.layout.cells.holding import draw_ohc
-from adept_slice.layout.cells.timing import retention_c
-from adept_slice.layout.draw import Box, Drawing, min_area_side, place_flat, rails, substrate_tap, via_stack
+from adept_slice.layout.cells.timing import holding, retention_c
+from adept_slice.layout.draw import (Box, Drawing, ceil_grid, min_area_side, nwell_tap, place_flat, rails,
+                                     substrate_tap, via_stack)
 from adept_slice.layout.rules import FrameError, frame, rules
+
+def draw_ohc_iso(name: str, wn: int = 420, wp: int = 300, lk: int = 1000, wno: int = 420, wpo: int = 580) -> Drawing:
+    """The ohc stage (holding.draw_ohc, the same devices as ohc) between two isolations: freely placeable."""
+    stage = draw_ohc(f"{name}_stage", wn=wn, wp=wp, lk=lk, wno=wno, wpo=wpo, own_strap=False)
+    return compose(name, stage, None, ("A",), "Z")
+
 
 def draw_c2ret(name: str, wn: int = 420, wp: int = 600, l: int = 130, wnh: int = 420, wph: int = 300,
                lk: int = 1000) -> Drawing:
@@ -35,33 +44,59 @@ def draw_c2ret(name: str, wn: int = 420, wp: int = 600, l: int = 130, wnh: int =
     return compose(name, stage, core, ("A", "B"), "Z")
 
 
-def compose(name: str, stage: Drawing, core: Drawing, inputs: tuple[str, ...], out: str) -> Drawing:
+def top_well(d: Drawing) -> None:
+    """A cell with no logic well of its own (ohc_iso): the band of logic NWell (VDDV) that every kit cell and
+    logic slice has across its top edge (the part inside the flipped row above), tied by the N+ tap under the
+    VDDV rail. Without it, a kit cell in the flipped row over the cell would end its well where the cell's
+    kit neighbours' wells go on, at whatever offset the placement gives (kit NW.b across the shared rail).
+    The switch well stays NW_b1 below it: its lone-row top is NW_b1 below exactly this band."""
+    fr, r, sf = frame(), rules(), switch_frame()
+    band = d.rect("NWell", -fr.nwell_side, d.height - fr.nwell_overhang, d.width + fr.nwell_side,
+                  d.height + fr.nwell_overhang)
+    if band.y0 - sf.well_y1_lone < r["NW_b1"]:
+        raise FrameError(f"{d.name}: the top well band comes closer than NW_b1 to the switch well")
+    nwell_tap(d)
+
+
+def compose(name: str, stage: Drawing, core: Drawing | None, inputs: tuple[str, ...], out: str) -> Drawing:
     """| isolation | holding stage | isolation | core |, wired: VDD from the strap to the stage, the core's
     output (anchors z_x, z_row: a Via1 on its output strap) over the top onto the stage's A, the stage's Z
     bar (the cell's output pin `out`) through the middle isolation to the core's state row (anchor fb_row,
     default z_row), which reaches the core's left edge on Metal2. `inputs`: the core's Metal2 pins, then
-    the stage's SLEEP_B."""
+    the stage's SLEEP_B.
+    core=None: | isolation | holding stage | isolation |, the stage alone with its own isolation on both sides
+    (ohc_iso); `inputs` are then the stage's own input pins (its A), and nothing crosses the right isolation.
+    Such a cell is placed anywhere, under and over anything, so it also carries the logic-well band across its
+    top edge (top_well) and its strap stops half a Metal3 space short of the top and bottom edges."""
     r, fr, sf = rules(), frame(), switch_frame()
     hb = (r["V1_a"] + 2 * r["V1_c1"]) // 2
     bar = r["Mn_a"]
     iso = sf.iso_sites * fr.site
     xs = iso
     xc = xs + stage.width + iso
-    d = Drawing(name, (xc + core.width) // fr.site)
+    d = Drawing(name, (xc + (core.width if core is not None else 0)) // fr.site)
     place_flat(d, stage, xs)
-    place_flat(d, core, xc)
+    if core is not None:
+        place_flat(d, core, xc)
     rails(d, "VDDV", "VSS")
     substrate_tap(d)
+    if core is None:
+        top_well(d)
     d.boundary()
     # VDD: the strap in the left isolation, Metal2 over to the stage's via
     vdd_y = stage.anchors["vdd_y"]
-    strap(d)
+    strap(d, 0 if core is not None else ceil_grid(r["Mn_b"] / 2))
     via_stack(d, fr.strap_x, vdd_y, top="Metal3")
     ml = min_area_side("M1_d", 2 * hb)                   # the stack's Metal1 landing meets the area rule
     y0 = vdd_y - ml // 2
     y0 -= y0 % fr.grid
     d.rect("Metal1", fr.strap_x - hb, y0, fr.strap_x + hb, y0 + ml)
     d.rect("Metal2", fr.strap_x - hb, vdd_y - hb, xs + fr.strap_x + hb, vdd_y + hb)
+    if core is None:
+        for pin in tuple(inputs) + ("SLEEP_B", out):
+            b = stage.pins[pin][0][1]
+            d.pin("Metal2", pin, Box(b.x0 + xs, b.y0, b.x1 + xs, b.y1))
+        return d
     # M: core output up its right end, along the top, down the stage's left onto the A strap
     zx = xc + core.anchors["z_x"]
     zrow = core.anchors["z_row"]
@@ -97,3 +132,10 @@ register(CellSpec("c2ret", draw_c2ret,
                    Pin("VDD", "INOUT", "POWER"), Pin("VDDV", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND")),
                   function="retention C-element: Z+ = SLEEP_B·C(A, B, Z) + SLEEP_B'·(A·B + Z)",
                   logic=retention_c(("A", "B"), "SLEEP_B"), well="both"))
+
+
+register(CellSpec("ohc_iso", draw_ohc_iso,
+                  (Pin("A", "INPUT"), Pin("SLEEP_B", "INPUT"), Pin("Z", "OUTPUT"), Pin("VDD", "INOUT", "POWER"),
+                   Pin("VDDV", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND")),
+                  function="output-holding cell (always-on) with its own isolation: Z+ = A + SLEEP_B'·Z",
+                  logic=holding("A", "SLEEP_B"), well="both"))

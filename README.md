@@ -117,7 +117,9 @@ prints it after the tests; nothing else is skipped (no skip/xfail/deselect: a te
 | `hdr_lv_x1/x2/x4` | header slices, `sg13_lv_pmos` L = 0.2 µm (from the sweep in `reports/switch.md`); lone row |
 | `hdr_hv_x1/x2/x4` | header slices, `sg13_hv_pmos`; placed as a row pair (with the mirrored slice in the flipped row above) |
 | `iso_l`, `iso_r` | isolators that close a switch block; their width is the NWell budget NW_b1 + both well overhangs |
+| `ftr_lv_x1/x2/x4`, `ftr_hv_x1/x2/x4` | footer slices, `sg13_lv_nmos` L = 0.2 µm / `sg13_hv_nmos` L = 0.45 µm: VSSV (bottom rail) to true VSS (Metal3 strap), gate `SLEEP_B` (low = off), top rail VDD; abut kit cells directly (their well is the row's VDD well). **They gate only cells that carry no substrate tap on VSSV: no kit cell, and none of ours yet** (below) |
 | `ohc` | output-holding cell, always-on (PMOS bodies on true VDD): Z follows A while `SLEEP_B` = 1, kept while 0; placed inside a switch block (lv slices), after the slices |
+| `ohc_iso` | `ohc`'s holding stage (same devices and pins) between two isolations: freely placeable (LEF `CLASS CORE`, no `dont_use`), any kit CORE cell may abut it on either side, in either mirror and flipped row (tested against all of them in one layout); carries the logic-well band across its top edge and stops its VDD strap half a Metal3 space short of the edges so that anything may sit above and below |
 | `c2ret` | retention C-element: `c2` core on VDDV fed back from the retained Z, `ohc` stage on VDD; carries its own isolation, abuts kit cells |
 | `mutex2` | mutual exclusion: cross-coupled NAND2 latch with a metastability filter per grant (R1, R2 → G1, G2); exclusivity, balance point and τ in `reports/arbitration.md` |
 | `lctl` | four-phase latch controller (simple protocol): Rout = Ain = C(Rin, !Aout) with `RESET_B`, `LE` = !Rout for `sg13g2_dlhq_1`; chain test in `reports/arbitration.md` |
@@ -145,6 +147,20 @@ further outputs that are functions of its inputs and state (`mutex2`: G2 = R2 & 
 - Characterisation, `equiv` and the reports simulate Magic RC-extracted netlists with the kit's PSP models.
   Leakage per state is a DC operating point reached from the vector that forces the state (a transient leaves
   stack and holding nodes far from their equilibrium for microseconds).
+
+## Footers and the substrate
+
+Kit cells tie the substrate to their VSS pin with a P+ tap under the rail. Put on a footer's VSSV, that tap
+joins VSSV to the common p-substrate that true VSS taps everywhere else: measured (`reports/switch.md`,
+"Footer isolation"; `adept_slice/sim/footer_iso.py`), the kit LVS extracts one net `VSS|VSSV` with the footer
+shorted, Magic merges VSSV into VSS, and with the footer off the gated kit cells leak through the substrate
+exactly what they leak ungated. **A footer cannot gate unmodified kit cells in SG13G2.** The kit's way out is
+an isolated p-well: nBuLay closed by an NWell ring (nmosi.b/c/d, NBL.*); around kit cells on VSSV it is kit-DRC
+clean, the kit LVS extracts VSSV as its own net and matches, and the footer then gates (cost: about 5 sites
+at each end of an isolated run, gated rows in pairs sharing the VSSV rail, and the nBuLay–substrate junction
+leakage, all in the report). No cell or flow step draws that ring yet (`reports/unmet.md`). The footer
+slices themselves are signed off and serve cells without a substrate tap on VSSV; our logic cells all carry
+one today, so such variants are still to be drawn.
 
 ## Frame
 

@@ -64,14 +64,105 @@ With the body on VDDV the source junction (P+ on VDD in an NWell at VDDV) is for
 
 ## Isolators and placement
 
-The switch well (true VDD) must keep NW_b1 = 1.8 µm from every VDDV well. Kit cells' wells overhang their cell by 0.24 µm at the sides and 0.39 µm at the top; the switch well overhangs the slice by NW_e = 0.24 µm so that it encloses the N+ tap at the slice edge.
+The switch well (true VDD) must keep NW_b1 = 1.8 µm from every VDDV well. The kit wells are read from the kit GDS over all CORE cells (not assumed): they overhang their cell side by up to 0.3 µm (sg13g2_dlhq_1, right side), most by 0.24 µm, and their outlines differ; the switch well overhangs the slice by NW_e = 0.24 µm so that it encloses the N+ tap at the slice edge.
 
-- Row pair (hv slices; the well runs the full height): isolator ≥ NW_b1 + kit overhang + switch overhang = 1.8 + 0.24 + 0.24 = 2.28 µm.
-- Lone row (lv slices): the well ends at y = 1.59 µm (= row height − kit top overhang − NW_b1), 0.16 µm below the bottom of the neighbour's well at 1.75 µm, so the spacing is Euclidean: √(NW_b1² − 0.16²) rounded up to the grid + overhangs = 2.275 µm.
+- Row pair (hv slices; the well runs the full height): isolator ≥ NW_b1 + kit overhang + switch overhang = 1.8 + 0.3 + 0.24 = 2.34 µm (set by sg13g2_dlhq_1, right side).
+- Lone row (lv slices): the well ends at y = 1.59 µm (= row height − kit top overhang − NW_b1); each facing kit well edge needs √(NW_b1² − dy²) rounded up to the grid (dy: how far the edge lies above the switch well) + its overhang + the switch overhang; the worst edge over the kit needs 2.335 µm (set by sg13g2_dlhq_1, right side).
 - Both round up to 5 sites = 2.4 µm (iso_l, iso_r). One grid step less than either need is caught (tests/test_5_switch.py).
 
 Placement: lv slices go anywhere in a row between isolators, under and over kit logic (their well lies between y = 0.39 and 1.59 µm, which leaves an lv PMOS 0.58 µm of Activ and no room for an hv PMOS, whose well enclosure inside ThickGateOx is NW_c1 = 0.62 µm). hv slices are placed as a row pair, the slice and its mirror in the flipped row above sharing the VDDV edge, where their wells and oxide merge; in a switch column the pairs stack, and kit rows may sit only above and below a pair.
 
 Blocks in neighbouring rows are aligned into columns: an isolator (no well) with kit cells beside it in one row and kit cells offset above or below leaves the two rows' VDDV wells 0.48 µm apart diagonally, a notch under NW_b (seen in the abutment test, which therefore stacks switch cells only as blocks).
 
-Wall time 3 s.
+## Footer isolation: kit cells on VSSV (measured first)
+
+Kit cells carry a P+ substrate tap under their VSS rail. On a footer's VSSV that tap joins VSSV to the common p-substrate, which true VSS taps everywhere else (the footer's own body tap among them). The kit isolates a p-region with nBuLay closed by an NWell ring that overlaps it (NBL.*, nmosi.* rules; the kit LVS derives iso_pwell = nBuLay AND NWell holes as a net of its own, Magic excludes nBuLay regions from the substrate). Experiment (`adept_slice/sim/footer_iso.py`, build/footer_iso/): `ftr_lv_x1`, a gap of 5 sites (the ring plus NBL.e, from the rules), then sg13g2_tiehi, tielo, tiehi, tielo on its VSSV, one row; "plain": the kit cells as they are; "iso": the same cells inside an nBuLay (10.16 × 4.38 µm) with an NWell ring on VDD (ring = nmosi.c spacing + width so that the nBuLay encloses the iso Activ by nmosi.b; the kit cells' wells close it at the top). Kit DRC (all tables but density, extra rules on), kit LVS against a schematic with VSSV its own net, Magic CC extraction, ngspice operating points (tt models).
+
+| | plain (kit cells unmodified) | iso (nBuLay + NWell ring) |
+|---|---|---|
+| kit DRC | clean | clean |
+| kit LVS, VSSV its own net | **no match** (extracted ground net: `VSS|VSSV`) | match (nets `VSS VSSV`) |
+| Magic extraction, top ports | VSS, VDD, SLEEP_B (VSSV merged into VSS) | VSSV, VDD, SLEEP_B, VSS |
+| tt: current from VDD, footer on / off pA | 193 / 193 | 193 / 22.1 (without the isolbox junctions 22.1) |
+| tt: VSSV with the footer off | 0 (it is VSS) | 455 mV |
+| tt125: current from VDD, footer on / off pA | 322 / 322 | 455 / 432 (without the isolbox junctions 299) |
+| tt125: VSSV with the footer off | 0 (it is VSS) | 16.6 mV |
+
+The plain layout's extraction joins VSSV to VSS with zero resistance. Kept apart by a substrate resistance instead (same cells, VSSV a net of its own, a resistor VSSV–VSS of the extraction deck's pwell sheet resistance 3000 Ω/□ × 1.37 □ = 4114 Ω, and 1000× that), with the footer off:
+
+| corner | R substrate | through the substrate pA | through the footer pA | VSSV |
+|---|---|---|---|---|
+| tt | 4.11e+03 Ω | 193 | 0.000278 | 0.794 µV |
+| tt | 4.11e+06 Ω | 192 | 0.273 | 791 µV |
+| tt125 | 4.11e+03 Ω | 322 | 0.0293 | 1.33 µV |
+| tt125 | 4.11e+06 Ω | 294 | 26.3 | 1.21e+03 µV |
+
+Result: **a footer cannot gate unmodified kit cells in SG13G2 without isolation.** Their rail taps short VSSV to VSS through the substrate (kit LVS: one net `VSS|VSSV`, the footer's source and drain shorted; extraction: VSSV is VSS); with the footer off all the leakage flows through the substrate and the gated cells leak exactly what they leak ungated. With nBuLay and an NWell ring the kit DRC is clean, the kit LVS extracts VSSV as its own net and matches, and the footer gates: the current then flows through the footer, plus the nBuLay junctions (kit `isolbox` model, not extracted by Magic, added with the drawn nBuLay size): the nBuLay–substrate diode from VDD to VSS is the leakage cost of isolation (the difference of the two iso columns, largest at 125 °C).
+
+Isolation cost in area: the ring and nBuLay need nmosi.c + ring (to nmosi.b) = 1.24 µm outside the kit Activ on each side of an isolated run, plus NBL.e (1.0 µm) to unrelated N+ Activ or NBL.f (0.5 µm) to unrelated P+: 5 sites at each end of the run. Vertically the ring is the kit cells' own wells if both rows sharing the VSSV rail are gated (a gated row pair); a lone gated row needs an NWell ring strip under its VSSV rail, which takes the flipped row below. The experiment's load is four tie cells: much less leakage than even an x1 footer, so the gated saving it shows is small (at 125 °C VSSV rises only a few mV); the isolation question does not depend on it.
+
+## Footer lv channel length (ftr_lv_x1 redrawn at each L; tt)
+
+Ioff: current into VSSV with SLEEP_B low and VSSV at VDD (the gated logic's ground collapsed up to VDD).
+
+| L µm | area µm² | Ron Ω | Ioff 25 °C pA | Ioff 125 °C pA | Ron·area Ω·µm² | Ron·Ioff(125 °C) Ω·pA | product (×1e9) |
+|---|---|---|---|---|---|---|---|
+| 0.13 | 9.07 | 414 | 45.3 | 3017 | 3752 | 1.25e+06 | 4.7 |
+| 0.2 | 9.07 | 493 | 126.5 | 9602 | 4470 | 4.73e+06 | 21.1 |
+| 0.3 | 10.89 | 631 | 263.3 | 18194 | 6864 | 1.15e+07 | 78.7 |
+| 0.4 | 10.89 | 778 | 359.2 | 22857 | 8467 | 1.78e+07 | 150.5 |
+| 0.5 | 12.70 | 928 | 417.4 | 24974 | 11783 | 2.32e+07 | 273.0 |
+
+Chosen by the sweep (the headers' criterion): L = 0.13 µm. The lv footers are drawn with L = 0.13 µm.
+
+## Footer slices
+
+Ron: VSSV→VSS at a 50 mV drop, SLEEP_B high. Ioff VSSV=VDD: SLEEP_B low, VSSV held at VDD (collapsed); VSSV=0: no drop across the switch. Cg: SLEEP_B charge for a 0→VDD step ÷ VDD. hv footers: W per finger is what is left between the VSSV rail's oxide margin (ThickGateOx kept TGO_e/2 off the edge, TGO_c around Activ) and NW_d1 below the VDD well.
+
+| cell | corner | Ron Ω | Ioff VSSV=VDD pA | Ioff VSSV=0 pA | Cg fF | area µm² | Ron·area Ω·µm² | Ron·Ioff Ω·pA |
+|---|---|---|---|---|---|---|---|---|
+| ftr_lv_x1 | tt | 414 | 45.3 | 0 | 3.90 | 9.07 | 3752 | 1.87e+04 |
+| ftr_lv_x1 | ss | 439 | 2.56 | 0 | 3.76 | 9.07 | 3986 | 1.12e+03 |
+| ftr_lv_x1 | ff | 401 | 303 | 0 | 4.05 | 9.07 | 3639 | 1.22e+05 |
+| ftr_lv_x1 | tt125 | 493 | 3.02e+03 | 0 | 3.89 | 9.07 | 4473 | 1.49e+06 |
+| ftr_lv_x2 | tt | 218 | 90.6 | 0 | 7.56 | 12.70 | 2764 | 1.97e+04 |
+| ftr_lv_x2 | ss | 231 | 5.11 | 0 | 7.29 | 12.70 | 2928 | 1.18e+03 |
+| ftr_lv_x2 | ff | 211 | 606 | 0 | 7.86 | 12.70 | 2685 | 1.28e+05 |
+| ftr_lv_x2 | tt125 | 257 | 6.03e+03 | 0 | 7.55 | 12.70 | 3268 | 1.55e+06 |
+| ftr_lv_x4 | tt | 119 | 181 | 0 | 14.88 | 19.96 | 2378 | 2.16e+04 |
+| ftr_lv_x4 | ss | 126 | 10.2 | 0 | 14.34 | 19.96 | 2506 | 1.28e+03 |
+| ftr_lv_x4 | ff | 116 | 1.21e+03 | 0 | 15.48 | 19.96 | 2315 | 1.41e+05 |
+| ftr_lv_x4 | tt125 | 139 | 1.21e+04 | 0 | 14.86 | 19.96 | 2774 | 1.68e+06 |
+| ftr_hv_x1 | tt | 7071 | 0.0301 | 0 | 2.35 | 16.33 | 115465 | 213 |
+| ftr_hv_x1 | ss | 8577 | 0.0059 | 0 | 2.27 | 16.33 | 140065 | 50.6 |
+| ftr_hv_x1 | ff | 5968 | 0.24 | 0 | 2.44 | 16.33 | 97458 | 1.43e+03 |
+| ftr_hv_x1 | tt125 | 9462 | 21.8 | 0 | 2.41 | 16.33 | 154503 | 2.06e+05 |
+| ftr_hv_x2 | tt | 3548 | 0.0604 | 0 | 4.48 | 21.77 | 77248 | 214 |
+| ftr_hv_x2 | ss | 4301 | 0.012 | 0 | 4.31 | 21.77 | 93650 | 51.6 |
+| ftr_hv_x2 | ff | 2997 | 0.48 | 0 | 4.66 | 21.77 | 65243 | 1.44e+03 |
+| ftr_hv_x2 | tt125 | 4743 | 43.5 | 0 | 4.59 | 21.77 | 103274 | 2.07e+05 |
+| ftr_hv_x4 | tt | 1785 | 0.121 | 0 | 8.74 | 34.47 | 61548 | 216 |
+| ftr_hv_x4 | ss | 2162 | 0.024 | 0 | 8.41 | 34.47 | 74533 | 51.8 |
+| ftr_hv_x4 | ff | 1510 | 0.96 | 0 | 9.10 | 34.47 | 52042 | 1.45e+03 |
+| ftr_hv_x4 | tt125 | 2383 | 87.1 | 0 | 8.97 | 34.47 | 82151 | 2.08e+05 |
+
+## Footer against header (tt; Ioff with the switched rail collapsed; 125 °C in brackets)
+
+| flavour, drive | header Ron Ω | footer Ron Ω | header Ioff pA | footer Ioff pA | header Ron·area Ω·µm² | footer Ron·area Ω·µm² | header Ron·Ioff Ω·pA | footer Ron·Ioff Ω·pA |
+|---|---|---|---|---|---|---|---|---|
+| lv x1 | 2548 | 414 | 15.8 (1.38e+03) | 45.3 (3.02e+03) | 23116 | 3752 | 4.03e+04 | 1.87e+04 |
+| lv x2 | 1286 | 218 | 31.7 (2.75e+03) | 90.6 (6.03e+03) | 16334 | 2764 | 4.07e+04 | 1.97e+04 |
+| lv x4 | 654 | 119 | 63.3 (5.5e+03) | 181 (1.21e+04) | 14236 | 2378 | 4.14e+04 | 2.16e+04 |
+| hv x1 | 3060 | 7071 | 0.254 (179) | 0.0301 (21.8) | 38863 | 115465 | 779 | 213 |
+| hv x2 | 1537 | 3548 | 0.509 (359) | 0.0604 (43.5) | 27885 | 77248 | 782 | 214 |
+| hv x4 | 775 | 1785 | 1.02 (717) | 0.121 (87.1) | 23894 | 61548 | 789 | 216 |
+
+Isolation cost, per switch block (not per slice):
+
+- header: two isolators, 4.8 µm of row (NWell budget NW_b1); no leakage cost (the switch well is on true VDD, reports above).
+- footer gating our cells without a substrate tap on VSSV: none (the slice abuts kit cells; its well is the row's VDD well).
+- footer gating kit cells: nBuLay + NWell ring, 4.8 µm of row at the ends of each isolated run, gated rows in pairs sharing the VSSV rail (or a ring strip that takes the row below), and the nBuLay–substrate junction leakage VDD→VSS: 133 pA at 125 °C for the experiment's 44.5 µm² nBuLay, which stays whether the block sleeps or not.
+
+Reading: per area the lv footer conducts several times better than the lv header (NMOS, and a device band not squeezed by a true-VDD well between VDDV wells), and leaks more per slice; Ron·Ioff, the figure that counts at equal Ron, is in the last two columns. The hv footer is cramped: ThickGateOx and NW_d1 leave 0.36 µm of Activ per finger in a lone row.
+
+Wall time 126 s.

@@ -13,7 +13,10 @@ measures it). `.ci/run` prints it after the tests; `make release` refuses while 
 | c3 delay against the kit composite | ≤ 1.0×, 3 corners | 1.19 / 1.20 / 1.14× (no drive: four contact rows leave no width) | reports/kit_compare.md | #11: needs another contact arrangement or topology |
 | power-gated FIFO block: DRC/LVS clean, extracted figures | measured, lv and hv, with both baselines | not built yet | — | #10 |
 | sizing loop winner (lowest energy per handshake at 5 % / 10 % penalty) | `make` ends with it | not built yet | — | #11 |
-| sleep sequencer and footer slices | inrush at K = 4 ≤ ⅓ of K = 1; footer rows in switch.md | not built yet | — | #13 |
-| a freely placeable output-holding cell (own isolation, like c2ret) | between every kit CORE cell, both sides and mirrors, DRC clean | not drawn | — | #12 item 1 (placement marking done: ENDCAP class, dont_use) |
+| sleep sequencer | inrush at K = 4 ≤ ⅓ of K = 1 | not built yet | — | #13 |
+| footer gating unmodified kit cells | footer off cuts the gated kit cells' leakage | not at all: kit LVS joins `VSS\|VSSV`, extraction merges them; off-state current = ungated current, all through the substrate (numbers in the report) | reports/switch.md (Footer isolation), tests/test_5_footer.py | #13: kit cells' P+ rail taps on VSSV; an nBuLay + NWell ring isolates them (kit DRC clean, LVS match, measured) but no cell or flow step draws it |
+| cells of ours without a substrate tap on VSSV (what the footers can gate) | footer-gated variants of our logic cells | none drawn (every cell carries the rail tap) | — | #13 |
+| `ohc_f` (footer output-holding cell: pull-down keeper, M1/M2 swapped) | drawn, views, proof | not drawn | — | #13: time went to the isolation experiment and the footer slices |
+| c2ret and rlat placed between every kit CORE cell (both sides, mirrors, flipped rows) | kit DRC clean, as ohc_iso is | c2ret: NW.b ×8, M3.b ×26; rlat: NW.b ×7, M3.b ×26 (checks.among_kit_cells_layout) | build/c2ret/kitall_c2ret.gds, build/rlat/kitall_rlat.gds | #12: no logic-well band across the top edge and a full-height VDD strap; ohc_iso's two fixes apply, not yet made (the FIFO block, which places them, is DRC clean) |
 | characterisation step tied to the measured edge | Liberty within 2 % of a fine-step run at light loads | not done (1 fF column 10–19 % slow) | — | #12 item 5 |
 | the kit's six corners (1.5 V family) | six Liberty files | three (1.2 V family) | lib/ | #12 |
