@@ -261,6 +261,42 @@ endmodule
 module fill4 ();
 endmodule
 
+// ftr_lv_x1: footer switch: VSSV = SLEEP_B ? VSS : Z
+module ftr_lv_x1 (SLEEP_B);
+  input SLEEP_B;
+  // header switch: power-only behaviour (VDDV = SLEEP ? off : VDD); SLEEP has no logic output
+endmodule
+
+// ftr_lv_x2: footer switch: VSSV = SLEEP_B ? VSS : Z
+module ftr_lv_x2 (SLEEP_B);
+  input SLEEP_B;
+  // header switch: power-only behaviour (VDDV = SLEEP ? off : VDD); SLEEP has no logic output
+endmodule
+
+// ftr_lv_x4: footer switch: VSSV = SLEEP_B ? VSS : Z
+module ftr_lv_x4 (SLEEP_B);
+  input SLEEP_B;
+  // header switch: power-only behaviour (VDDV = SLEEP ? off : VDD); SLEEP has no logic output
+endmodule
+
+// ftr_hv_x1: footer switch: VSSV = SLEEP_B ? VSS : Z
+module ftr_hv_x1 (SLEEP_B);
+  input SLEEP_B;
+  // header switch: power-only behaviour (VDDV = SLEEP ? off : VDD); SLEEP has no logic output
+endmodule
+
+// ftr_hv_x2: footer switch: VSSV = SLEEP_B ? VSS : Z
+module ftr_hv_x2 (SLEEP_B);
+  input SLEEP_B;
+  // header switch: power-only behaviour (VDDV = SLEEP ? off : VDD); SLEEP has no logic output
+endmodule
+
+// ftr_hv_x4: footer switch: VSSV = SLEEP_B ? VSS : Z
+module ftr_hv_x4 (SLEEP_B);
+  input SLEEP_B;
+  // header switch: power-only behaviour (VDDV = SLEEP ? off : VDD); SLEEP has no logic output
+endmodule
+
 // hdr_lv_x1: header switch (lone row): VDDV = SLEEP ? Z : VDD
 module hdr_lv_x1 (SLEEP);
   input SLEEP;
@@ -483,9 +519,9 @@ module ohc_iso (A, SLEEP_B, Z);
   output Z;
   ohc_iso_udp u0 (Z, A, SLEEP_B);
   specify
-    if (SLEEP_B) (A +=> Z) = (0.2446, 0.3013);
-    if (!SLEEP_B) (A +=> Z) = (0.2777, 0.2777);
-    if (!A) (SLEEP_B -=> Z) = (0.2972, 0.2972);
+    if (SLEEP_B) (A +=> Z) = (0.2447, 0.3014);
+    if (!SLEEP_B) (A +=> Z) = (0.2778, 0.2778);
+    if (!A) (SLEEP_B -=> Z) = (0.2973, 0.2973);
   endspecify
 endmodule
 

@@ -112,6 +112,42 @@ endmodule
 module fill4 ();
 endmodule
 
+// ftr_lv_x1: footer switch: VSSV = SLEEP_B ? VSS : Z
+(* blackbox *)
+module ftr_lv_x1 (SLEEP_B);
+  input SLEEP_B;
+endmodule
+
+// ftr_lv_x2: footer switch: VSSV = SLEEP_B ? VSS : Z
+(* blackbox *)
+module ftr_lv_x2 (SLEEP_B);
+  input SLEEP_B;
+endmodule
+
+// ftr_lv_x4: footer switch: VSSV = SLEEP_B ? VSS : Z
+(* blackbox *)
+module ftr_lv_x4 (SLEEP_B);
+  input SLEEP_B;
+endmodule
+
+// ftr_hv_x1: footer switch: VSSV = SLEEP_B ? VSS : Z
+(* blackbox *)
+module ftr_hv_x1 (SLEEP_B);
+  input SLEEP_B;
+endmodule
+
+// ftr_hv_x2: footer switch: VSSV = SLEEP_B ? VSS : Z
+(* blackbox *)
+module ftr_hv_x2 (SLEEP_B);
+  input SLEEP_B;
+endmodule
+
+// ftr_hv_x4: footer switch: VSSV = SLEEP_B ? VSS : Z
+(* blackbox *)
+module ftr_hv_x4 (SLEEP_B);
+  input SLEEP_B;
+endmodule
+
 // hdr_lv_x1: header switch (lone row): VDDV = SLEEP ? Z : VDD
 (* blackbox *)
 module hdr_lv_x1 (SLEEP);

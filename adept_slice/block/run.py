@@ -164,8 +164,9 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "s
         tl = measure.Timeline(active_end=min(400e-9, max(40e-9, tl.start + (tl.cycles[1] + 2) * 4 * est)))
 
         def bench(b):
-            return step(f"spice_{b}{sfx}", [Path(spice), Path(measure.__file__), b, vdd, tl if b == "active" else "",
-                                              ideal],
+            # keyed by the deck itself (netlist, stimulus, measurements): an edit elsewhere reruns nothing
+            deck = measure.deck(Path(spice), top, b, t=tl, vdd=vdd, ideal=ideal)
+            return step(f"spice_{b}{sfx}", [Path(spice), deck],
                         lambda d: _bench_dict(measure.run_bench(Path(spice), top, b, d, t=tl, vdd=vdd, ideal=ideal),
                                               b))
         with ThreadPoolExecutor(max_workers=len(benches)) as ex:
