@@ -130,19 +130,3 @@ def test_loop_search_brackets_the_smallest_count_that_meets():
     calls.clear()
     stop = search(1, lambda n: calls.append(n) or SimpleNamespace(meets=False, energy=1.0), max_rounds=5)
     assert stop.startswith("round limit") and len(calls) == 5
-
-
-def test_halved_winner_misses_the_penalty():
-    """The loop's winner (reports/loop_fifo4_p10.md, lv) with half its slices, measured afresh on its extracted
-    layout against the same layout with VDDV tied to VDD, fails the 10 % switch-penalty check."""
-    import re
-    from adept_slice.block.loop import _penalty, report_path
-    text = report_path("fifo4", 0.10).read_text()
-    m = re.search(r"## lv slices.*?Winner: N = (\d+)\.", text, re.S)
-    assert m, "no lv winner in the loop report: run 'adept-slice loop fifo4 --penalty 0.1'"
-    n = int(m.group(1)) // 2
-    assert n >= 1
-    half = run_variant(Variant("fifo4", "gated", "lv", n), jobs=2, benches=("active",))
-    ideal = run_variant(Variant("fifo4", "gated", "lv", n), jobs=2, benches=("active",), ideal=True)
-    p = _penalty(half, ideal)
-    assert p is not None and p > 0.10, (n, p, half.figures, ideal.figures)

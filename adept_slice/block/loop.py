@@ -65,6 +65,18 @@ def _penalty(r: Result, base: Result) -> float | None:
     return max(c / cb, l / lb) - 1
 
 
+def _with_ideal(case: str, flavour: str, n: int, jobs: int, progress, benches) -> tuple[Result, Result]:
+    """The gated block with n slices measured as it is and with VDDV tied to VDD, side by side (the layout
+    steps are shared: the second waits for the first's, then both benches run at once)."""
+    from concurrent.futures import ThreadPoolExecutor
+    v = Variant(case, "gated", flavour, n)
+    run_variant(v, jobs=jobs, progress=progress, benches=())
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        a = ex.submit(run_variant, v, jobs, progress, benches)
+        b = ex.submit(run_variant, v, jobs, progress, ("active",), None, True)
+        return a.result(), b.result()
+
+
 def slice_ron(slice_cell: str) -> float:
     from adept_slice.sim.switch import measure, slice_pex
     pex, top, _ = slice_pex(slice_cell)
@@ -100,9 +112,7 @@ def run_loop(case: str, penalty: float, flavour: str, base: Result, droop: Resul
         if n in seen:
             return seen[n]
         t0 = time.time()
-        res = run_variant(Variant(case, "gated", flavour, n), jobs=jobs, progress=progress, benches=benches)
-        ideal = run_variant(Variant(case, "gated", flavour, n), jobs=jobs, progress=progress, benches=("active",),
-                            ideal=True)
+        res, ideal = _with_ideal(case, flavour, n, jobs, progress, benches)
         p = _penalty(res, ideal)
         rd = Round(n, res, p, res.figures.get("active.energy"), res.ok and p is not None and p <= penalty,
                    time.time() - t0, _penalty(res, base))
@@ -156,12 +166,11 @@ def search(n0: int, evaluate, max_rounds: int = MAX_ROUNDS, target: float | None
 
 def halved(case: str, lr: LoopResult, base: Result, jobs: int = 8, progress=print) -> Round | None:
     """The winner with half its slices: must miss the penalty (the loop's check has teeth)."""
-    if lr.winner is None or lr.winner.n < 2:
+    if lr.winner is None or lr.winner.n < (4 if lr.flavour == "hv" else 2):
         return None
-    n = lr.winner.n // 2
-    res = run_variant(Variant(case, "gated", lr.flavour, n), jobs=jobs, progress=progress, benches=("active",))
-    ideal = run_variant(Variant(case, "gated", lr.flavour, n), jobs=jobs, progress=progress, benches=("active",),
-                        ideal=True)
+    unit = 2 if lr.flavour == "hv" else 1          # hv slices come in row pairs
+    n = max(unit, lr.winner.n // 2 // unit * unit)
+    res, ideal = _with_ideal(case, lr.flavour, n, jobs, progress, ("active",))
     p = _penalty(res, ideal)
     return Round(n, res, p, res.figures.get("active.energy"), res.ok and p is not None and p <= lr.penalty_target, 0,
                  _penalty(res, base))
@@ -256,7 +265,7 @@ def run_case(case: str, penalty: float, flavours=("lv", "hv"), jobs: int = 8, pr
             # the winner measured in full (the sleep bench), and the winner with half its slices
             lr.winner.result = run_variant(Variant(case, "gated", lr.flavour, lr.winner.n), jobs, progress)
             halves[lr.flavour] = halved(case, lr, base, jobs, progress)
-    cmd = f"adept-slice loop {case} --penalty {penalty:g}"
+    cmd = f"adept-slice loop {case} --penalty {penalty:g}" + (f" --rounds {max_rounds}" if max_rounds != MAX_ROUNDS else "")
     out = write_report(case, penalty, loops, base, kit, cmd, time.time() - t0)
     with out.open("a") as f:
         f.write("\n## The winner with half its slices\n\n| flavour | N | switch penalty % | meets |\n|---|---|---|---|\n")

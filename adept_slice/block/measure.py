@@ -187,7 +187,7 @@ def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = T
                      f"let e_trans = -(q_w + q_e) * {v} - p_idle * {t.wake_window} - p_standby * {t.wake_window}",
                      "echo \"RESULT transition $&e_trans\""]
     probes = " ".join(["v(rin)", "v(ain)", "v(rout)", "v(aout)"] + [f"v(q{k})" for k in range(8)]
-                      + (["v(vddv)"] if "VDDV" in ports else []))
+                      + (["v(vddv)"] if "VDDV" in ports and not ideal else []))
     # the step is the simulator's (truncation-error control); tmax only bounds it in the quiet stretches
     tmax = "1n" if bench == "active" or bench == "latency" else "50n"
     L += [".control", f"tran 20p {end} 0 {tmax} uic", *meas, f"wrdata waves.txt {probes}", ".endc", ".end"]
@@ -219,6 +219,6 @@ def run_bench(spice: Path, top: str, bench: str, work: Path, corner: str = "typ"
     text = deck(spice, top, bench, corner, t, vdd=vdd, ideal=ideal)
     work.mkdir(parents=True, exist_ok=True)
     res = run(text, keep=work, timeout=3600)
-    w = read_waves(work / "waves.txt", 13 if "v(vddv)" in text else 12)
+    w = read_waves(work / "waves.txt", 13 if "v(vddv)" in text.split("wrdata")[-1] else 12)
     after = t.sleep_on + t.asleep if bench == "sleep" else 0.0
     return res, reads(w, vdd or LIB_CORNERS[corner].vdd, after=after) if bench != "latency" else []

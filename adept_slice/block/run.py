@@ -149,7 +149,7 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "s
     res.drvs, res.core_area, res.areas, res.gds = r.drvs, r.core_area_um2, r.cell_area_um2, str(r.gds)
     for k, t in r.times.items():
         res.times[f"pnr:{k}"] = t if res.times.get("pnr") else 0.0
-    chk = step("signoff", [r.gds, r.cdl], lambda d: _signoff_dict(signoff.check(r, d, jobs=jobs)))
+    chk = step("signoff", [r.gds, r.cdl, Path(signoff.__file__)], lambda d: _signoff_dict(signoff.check(r, d, jobs=jobs)))
     res.drc, res.drc_ok, res.well, res.lvs, res.lvs_ok = chk["drc"], chk["drc_ok"], chk["well"], chk["lvs"], chk["lvs_ok"]
     spice = step("extract", [r.gds], lambda d: str(signoff.extract(r, d)))
     res.spice = spice

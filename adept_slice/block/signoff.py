@@ -73,7 +73,8 @@ def _three_supplies(routed: Routed, lvs: LvsResult) -> LvsResult:
     want = {"VDD", "VSS"} | ({"VDDV"} if routed.gated else set())
     found = set()
     for f in Path(lvs.run_dir).glob("*.cir"):
-        m = re.search(rf"^\.SUBCKT\s+{re.escape(routed.top)}\s+(.*?)(?=^\S)", f.read_text() + "\n*",
+        # the port list runs on over "+" continuation lines
+        m = re.search(rf"^\.SUBCKT\s+{re.escape(routed.top)}\s+(.*?)(?=^[^+\s])", f.read_text() + "\n*",
                       re.M | re.S | re.I)
         if m:
             found |= set(m.group(1).replace("+", " ").split())

@@ -11,8 +11,14 @@ measures it). `.ci/run` prints it after the tests; `make release` refuses while 
 | acel delay against the kit composite (sg13g2_a21o), best drive | ≤ 1.0× delay at ≤ its area and energy, 3 corners | acel_x2: 1.30 / 1.33 / 1.28× delay (typ/slow/fast), 1.14× area, 1.22× energy | reports/kit_compare.md | #11: contact rows cap the widths at 600/860 nm; the kit a21o is wider and has no wiring parasitics; a redesign (P next to N) measured 1.2× in schematic |
 | c2r delay against the kit composite, best drive | ≤ 1.0×, 3 corners | c2r_x2: 1.04 / 1.05 / 1.05× (only the RESET_B arc; A/B arcs 0.97–0.99×) | reports/kit_compare.md | #11: reset device at the foot of the pull-down; moving it next to N is a redesign not drawn |
 | c3 delay against the kit composite | ≤ 1.0×, 3 corners | 1.19 / 1.20 / 1.14× (no drive: four contact rows leave no width) | reports/kit_compare.md | #11: needs another contact arrangement or topology |
-| power-gated FIFO block: DRC/LVS clean, extracted figures | measured, lv and hv, with both baselines | not built yet | — | #10 |
-| sizing loop winner (lowest energy per handshake at 5 % / 10 % penalty) | `make` ends with it | not built yet | — | #11 |
+| gated FIFO forward latency against the ungated one | small penalty (the loop targets 5 / 10 %) | +56 % (lv, 20 slices), cycle time −2.5 % | reports/block_fifo4.md | #10/#11: the retention cells (c2ret with its and2/nor2 reset gates, rlat) are slower than lctl/dlhq; no slice count removes it (the loop sizes the switch against the same layout with VDDV tied to VDD) |
+| block density after the kit fill | density rules measured on the filled block | not run (fill not inserted) | — | #10 |
+| standby leakage and break-even of the gated FIFO, settled | VDDV at its asleep equilibrium, positive figures | VDDV still falling at the end of the 60 µs sleep (0.83 V): not settled; hv asleep reads 180 nW (N = 20) and −108 nW (N = 22), lv 2.8–3.4 nW: a bench artefact not yet found | reports/block_fifo4.md, loop reports | #10: a longer sleep in the bench; find the current into VDD |
+| kit-only FIFO idle leakage | a positive figure | −7.4 µW (current into the VDD source): a bench artefact not yet found | reports/block_fifo4.md | #10 |
+| one `adept-slice block fifo4` run | under 5 minutes on 8 cores from cached cells | 12 minutes (ngspice benches 8–9 minutes each, run side by side) | reports/block_fifo4.md | #10 |
+| sizing loop: C-element and keeper widths | widths from the loads, named drives in the loop | slice count only | reports/loop_fifo4_p10.md | #11 |
+| sizing loop wall time | ≤ 3 min per iteration, ≤ 15 min per penalty on 8 cores | about 10 min per round (two 60–100 ns extracted transients per round) | reports/loop_fifo4_p10.md | #11 |
+| `adept-slice rerun` within 10 % | run and agreed | not run this session | — | #11 |
 | sleep sequencer | inrush at K = 4 ≤ ⅓ of K = 1 | not built yet | — | #13 |
 | footer gating unmodified kit cells | footer off cuts the gated kit cells' leakage | not at all: kit LVS joins `VSS\|VSSV`, extraction merges them; off-state current = ungated current, all through the substrate (numbers in the report) | reports/switch.md (Footer isolation), tests/test_5_footer.py | #13: kit cells' P+ rail taps on VSSV; an nBuLay + NWell ring isolates them (kit DRC clean, LVS match, measured) but no cell or flow step draws it |
 | cells of ours without a substrate tap on VSSV (what the footers can gate) | footer-gated variants of our logic cells | none drawn (every cell carries the rail tap) | — | #13 |
