@@ -87,7 +87,7 @@ def _lib_tables(text, cell, pin, kind, when="", out="Z"):
     state-dependent arcs)."""
     body = text[text.index(f"cell ({cell})"):]
     body = body[:body.index("\n  }\n")]
-    body = body[body.index(f"    pin ({out}) {{"):]
+    body = body[body.index(f"\n    pin ({out}) {{"):]      # the cell's own pin, not the test_cell's (deeper)
     nxt = body.find("\n    pin (", 1)
     body = body if nxt < 0 else body[:nxt]
     groups = body.split("timing () {")[1:]
