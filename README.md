@@ -103,9 +103,10 @@ Stages, lowest first; a stage imports only the ones before it, and nothing impor
 
 `reports/unmet.md` is the one list of targets not met yet (figure, target, measured, where, why). `.ci/run`
 prints it after the tests; nothing else is skipped (no skip/xfail/deselect: a test greps for them).
-`-j N` sets how many cells or simulations run in parallel (default: all cores). A full `make` from a fresh clone took
-15 minutes on 6 cores (characterisation and the mutex races dominate); `make test` takes about 4 minutes on
-6 cores and 13 on 2.
+`-j N` sets how many cells or simulations run in parallel (default: all cores). Signing off the 38 cells took
+11 minutes on 2 shared cores with the characterisation cached; the block (`make block`) 12 minutes on 8 cores; a
+sizing-loop round about 10 minutes (two extracted transients), so `make loop` at 6 rounds per flavour takes over
+an hour. `make test` took 63 minutes on 2 cores shared with other runs (38 cells, the block, the placement test).
 
 ## Cells
 
