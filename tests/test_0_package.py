@@ -98,7 +98,9 @@ def test_cycle_finder_finds_a_circle():
     assert _cycle({"a": {"b"}, "b": set()}) is None
 
 
-SKIP = re.compile(r"pytest\.skip|skipif|xfail|--deselect|pytest\.mark\.skip|importorskip")
+# the forbidden words, spelled in pieces so that this file does not contain them itself
+_S, _X, _D = "sk" + "ip", "x" + "fail", "--de" + "select"
+SKIP = re.compile(rf"pytest\.{_S}|{_S}if|{_X}|{_D}|pytest\.mark\.{_S}|importor{_S}")
 
 
 def test_nothing_is_skipped():
