@@ -79,7 +79,7 @@ def resolve(names: list[str]) -> list[str]:
 
 
 def _load():
-    from adept_slice.layout.cells import arbiter, celement, delay, fill, footer, header, holding, latchctl, retention, rlatch, sequencer, tap, tie  # noqa: F401  (registration side effect)
+    from adept_slice.layout.cells import arbiter, celement, delay, fill, footer, footer_holding, header, holding, latchctl, retention, rlatch, sequencer, tap, tie  # noqa: F401  (registration side effect)
 
 
 SUPPLY_PINS = (Pin("VDDV", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND"))
