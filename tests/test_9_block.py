@@ -91,6 +91,22 @@ def test_extracted_block_latency_in_ngspice_near_sta(gated_lv):
     assert 0.5 < gated_lv.sta["typ"]["latency"] / lat < 2.0, (lat, gated_lv.sta["typ"]["latency"])
 
 
+def test_extracted_block_keeps_its_tokens_through_a_collapsed_vddv(gated_lv):
+    """The sleep bench on the extracted block: tokens pushed in, the switch opened and VDDV pulled to ground by
+    the bench's bleed, then woken: every token comes out in order; the standby power is settled (the last two
+    quarters of the sleep agree) and below the idle power awake."""
+    from pathlib import Path
+    from adept_slice.block import measure
+    from adept_slice.block.fifo import function
+    figures, reads = measure.run_bench(Path(gated_lv.spice), "fifo4_gated", "sleep",
+                                       BUILD / "block" / "fifo4" / "test_sleep")
+    assert len(reads) >= 4 and reads == [function(x) for x in measure.lfsr(len(reads))], reads
+    assert figures["vddv_asleep"] < 0.1, figures
+    assert 0 < figures["standby"] < figures["idle"], figures
+    assert abs(figures["standby_early"] / figures["standby"] - 1) < 0.10, figures
+    assert 0 < figures["wake"] < measure.Timeline().sleep_b_delay and figures["transition"] > 0, figures
+
+
 def test_vdd_shorted_to_a_followpin_rail_fails_lvs(gated_lv):
     from adept_slice.block import signoff
     r = signoff.fault_vdd_rail_short(BUILD / "block" / "fifo4" / gated_lv.tag, BUILD / "block" / "fifo4" / "fault_rail")

@@ -7,16 +7,25 @@ right after each acknowledge (bundled data: D is stable long before the next Rin
 Rout on Aout (200 ps) and reads Q as it acknowledges. Each output carries the reference load (four kit
 inverters' pin capacitance). The block's VDD (and nothing else) is metered.
 
-Benches (each one ngspice run, `.measure` statements only):
+Benches (each one ngspice run, `.measure` statements only; KLU solver, Gear integration: with the default
+trapezoidal rule the supply current rang from step to step in the long quiet stretches, ±81 µA around zero in
+the kit-only FIFO's idle window, which read as −7.4 µW of idle leakage):
 - active: reset, producer and consumer free-running; cycle time = mean Ain period over cycles 2..8, energy
   per handshake = VDD energy over the same cycles / 6; every datum read by the consumer is checked against
-  the LFSR sequence through the block's function.
+  the LFSR sequence through the block's function. An XSPICE counter of Ain's rises stops the run at the
+  tenth (ngspice `stop when`): the run is as long as the block needs, whatever its speed.
   The forward latency is the first token's: Rin's first rise to Rout's first rise (the FIFO starts empty).
-- latency: the same figure alone (a short run for the tests): an empty FIFO, the consumer stalled.
+- latency: the same figure alone (a short run for the tests): an empty FIFO, the consumer stalled; stops at
+  Rout's first rise.
 - sleep (gated blocks): tokens pushed in with the consumer stalled, idle leakage awake, SLEEP_B low then SLEEP
-  high, asleep long enough for VDDV to settle (standby leakage over the last tenth), SLEEP low (wake-up: VDDV
-  back to 95 %, peak inrush current, transition energy), SLEEP_B high, then the consumer drains the FIFO: the
-  tokens read after the wake-up must be the ones pushed before the sleep, in order.
+  high. Left alone VDDV takes far longer than any bench to fall (measured: still 0.83 V after 60 µs), so the
+  bench stands in for a long sleep: a 100 Ω bleed switch of the bench pulls VDDV to ground for 200 ns after
+  the switch opens, then lets go; VDDV then creeps up from ~0 towards its equilibrium on the switch's off
+  current. Standby leakage is the VDD power over the last two quarters of the sleep, each on its own: they
+  must agree (settled) — the VDD current hardly depends on VDDV while the switch's Vds stays large. SLEEP
+  low (wake-up from a collapsed VDDV: VDDV back to 95 %, peak inrush current, transition energy), SLEEP_B
+  high once VDDV is back, then the consumer drains the FIFO: the tokens read after the wake-up must be the
+  ones pushed before the sleep, in order.
   Ungated blocks get the same bench without the sleep (idle leakage only).
 """
 from __future__ import annotations
@@ -60,14 +69,16 @@ class Timeline:
     reset: float = 2e-9
     start: float = 3e-9
     cycles: tuple = (2, 8)        # Rin rises between which cycle time and energy are measured
-    active_end: float = 90e-9
     idle: tuple = (1.0e-6, 2.0e-6)  # idle leakage window (awake, tokens inside, environment stalled)
     sleep_b_low: float = 2.0e-6
     sleep_on: float = 2.002e-6
-    asleep: float = 60e-6         # how long the switch stays open
-    sleep_b_delay: float = 20e-9  # SLEEP low -> SLEEP_B high (the sequence of ohc/c2ret/rlat)
+    asleep: float = 4e-6          # how long the switch stays open
+    bleed: tuple = (10e-9, 200e-9, 100.0)   # the bench's VDDV bleed: after SLEEP rises (s), for (s), R (ohm)
+    sleep_b_delay: float = 80e-9  # SLEEP low -> SLEEP_B high (the sequence of ohc/c2ret/rlat; after wake-up)
     drain: float = 30e-9          # SLEEP_B high -> consumer resumes
-    wake_window: float = 40e-9    # transition energy and inrush are taken over this after SLEEP falls
+    wake_window: float = 80e-9    # transition energy and inrush are taken over this after SLEEP falls
+    cap: float = 400e-9           # the active and latency runs stop on their own; this bounds them
+    stop_rise: int = 10           # the active run stops at this rise of Ain
 
 
 def _env(v: float, gated: bool) -> list[str]:
@@ -104,6 +115,23 @@ def _env(v: float, gated: bool) -> list[str]:
     return L
 
 
+def _rise_counter(n: int) -> list[str]:
+    """An XSPICE ripple counter of Ain's rises whose output cnt_done goes high at the n-th (the bench's stop)."""
+    bits = max(1, n.bit_length())
+    L = [".model cntff d_dff(clk_delay=10p set_delay=10p reset_delay=10p)",
+         ".model cntand d_and(rise_delay=10p fall_delay=10p)"]
+    for k in range(bits):
+        clk = "ain_d" if k == 0 else f"ncnt{k - 1}"
+        L.append(f"Acnt{k} ncnt{k} {clk} zero rst cnt{k} ncnt{k} cntff")
+    ones = [f"cnt{k}" for k in range(bits) if (n >> k) & 1]
+    # the first count with all of n's one-bits set is n itself (any smaller count lacks one of them)
+    L.append(f"Acntand [{' '.join(ones)}] done_d cntand" if len(ones) > 1 else f"Acntbuf {ones[0]} done_d inv_n")
+    if len(ones) == 1:
+        L.append(".model inv_n d_buffer(rise_delay=10p fall_delay=10p)")
+    L.append("Acntda [done_d] [cnt_done] d2a")
+    return L
+
+
 def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = Timeline(),
          gated: bool = True, vdd: float | None = None, ideal: bool = False) -> str:
     """vdd overrides the corner's supply (the loop's droop sensitivity); ideal ties the gated block's VDDV to
@@ -114,20 +142,22 @@ def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = T
     load = load_pf()
     conn = {p: net(p) for p in ports}
     conn.update({"VSS": "0", "VDD": "vdd", "VDDV": "vdd" if ideal else "vddv"})
-    L = [f"* {top}: {bench} bench ({corner})", header(c), f".include {Path(spice).resolve()}",
+    L = [f"* {top}: {bench} bench ({corner})", header(c), ".option klu method=gear", f".include {Path(spice).resolve()}",
          f"VDD vdd 0 PWL(0 0 0.5n {v})", f"VRST reset_b 0 PWL(0 0 {t.reset} 0 {t.reset + 0.1e-9} {v})"]
     L += _env(v, gated)
     for p in ports:
         if p.startswith("Q[") or p in ("Ain", "Rout"):
             L.append(f"CL_{net(p)} {net(p)} 0 {load}p")
-    end = t.active_end
+    end, stop = t.cap, ""
     if bench == "active":
         L += [f"VPG pgo_a 0 PWL(0 0 {t.start} 0 {t.start + 0.1e-9} {v})",
               f"VCG cgo_a 0 {v}"]
+        L += _rise_counter(t.stop_rise)
+        stop = f"stop when v(cnt_done) > {v / 2}"
     elif bench == "latency":
         # the first token into an empty FIFO (the consumer stalled): Rin's first rise to Rout's first rise
         L += [f"VPG pgo_a 0 PWL(0 0 {t.start} 0 {t.start + 0.1e-9} {v})", "VCG cgo_a 0 0"]
-        end = t.start + 20e-9
+        stop = f"stop when v(rout) > {0.9 * v}"
     elif bench == "sleep":
         wake = t.sleep_on + t.asleep
         sb_up = wake + t.sleep_b_delay
@@ -139,6 +169,10 @@ def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = T
         raise ValueError(f"unknown bench {bench}")
     if "SLEEP" in ports:
         if bench == "sleep":
+            b0, b1, rb = t.sleep_on + t.bleed[0], t.sleep_on + t.bleed[0] + t.bleed[1], t.bleed[2]
+            L += ["* the bench's bleed: stands in for a sleep long enough to collapse VDDV (not part of the block)",
+                  f".model bleedsw sw(vt={v / 2} vh=0 ron={rb} roff=1e15)", "Sbleed vddv 0 bleed_on 0 bleedsw",
+                  f"VBL bleed_on 0 PWL(0 0 {b0} 0 {b0 + 0.1e-9} {v} {b1} {v} {b1 + 0.1e-9} 0)"]
             L += [f"VSL sleep 0 PWL(0 0 {t.sleep_on} 0 {t.sleep_on + 0.1e-9} {v} {wake} {v} {wake + 0.1e-9} 0)",
                   f"VSB sleep_b 0 PWL(0 {v} {t.sleep_b_low} {v} {t.sleep_b_low + 0.1e-9} 0 {sb_up} 0 "
                   f"{sb_up + 0.1e-9} {v})"]
@@ -172,11 +206,15 @@ def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = T
         meas += [f"meas tran q_idle integ i(vdd) from={i0} to={i1}",
                  f"let p_idle = -q_idle * {v} / {i1 - i0}", "echo \"RESULT idle $&p_idle\""]
         if "SLEEP" in ports:
-            s0, s1 = wake - t.asleep / 10, wake
+            q = t.asleep / 4
+            s0, sm, s1 = wake - 2 * q, wake - q, wake
             w1 = wake + t.wake_window
             e0, e1 = t.sleep_b_low - 1e-9, t.sleep_b_low - 1e-9 + t.wake_window
-            meas += [f"meas tran q_sb integ i(vdd) from={s0} to={s1}",
-                     f"let p_standby = -q_sb * {v} / {s1 - s0}", "echo \"RESULT standby $&p_standby\"",
+            meas += [f"meas tran q_sb0 integ i(vdd) from={s0} to={sm}",
+                     f"let p_standby_early = -q_sb0 * {v} / {q}",
+                     "echo \"RESULT standby_early $&p_standby_early\"",
+                     f"meas tran q_sb integ i(vdd) from={sm} to={s1}",
+                     f"let p_standby = -q_sb * {v} / {q}", "echo \"RESULT standby $&p_standby\"",
                      f"meas tran vddv_asleep find v(vddv) at={s1}", "echo \"RESULT vddv_asleep $&vddv_asleep\"",
                      f"meas tran t95 when v(vddv)={0.95 * v} rise=1 from={wake}",
                      f"let wake_t = t95 - {wake}", "echo \"RESULT wake $&wake_t\"",
@@ -190,7 +228,8 @@ def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = T
                       + (["v(vddv)"] if "VDDV" in ports and not ideal else []))
     # the step is the simulator's (truncation-error control); tmax only bounds it in the quiet stretches
     tmax = "1n" if bench == "active" or bench == "latency" else "50n"
-    L += [".control", f"tran 20p {end} 0 {tmax} uic", *meas, f"wrdata waves.txt {probes}", ".endc", ".end"]
+    L += [".control", *([stop] if stop else []), f"tran 20p {end} 0 {tmax} uic", *meas,
+          f"wrdata waves.txt {probes}", ".endc", ".end"]
     return "\n".join(L) + "\n"
 
 

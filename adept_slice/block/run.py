@@ -141,7 +141,10 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "s
                lambda d: asdict(tb.run(top, net, v.variant == "gated", work=d)))
     res.tb_ok = tbr["ok"]
     slice_cell = FLAVOURS[v.flavour] if v.flavour else None
-    routed = step("pnr", [net, LEF, Path(pnr.__file__), Path(pnr.__file__).with_suffix(".tcl"), slice_cell, v.slices],
+    # the stream-out merges our cells' GDS: their drawing code is part of the key (a redrawn cell re-streams)
+    layout_src = sorted((ROOT / "adept_slice" / "layout").rglob("*.py"))
+    routed = step("pnr", [net, LEF, Path(pnr.__file__), Path(pnr.__file__).with_suffix(".tcl"), slice_cell, v.slices,
+                          *layout_src],
                   lambda d: _routed_dict(pnr.place_and_route(net, top, d, gated=v.variant == "gated",
                                                              slice_cell=slice_cell, slices=v.slices, jobs=jobs,
                                                              progress=progress)))
@@ -149,19 +152,32 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "s
     res.drvs, res.core_area, res.areas, res.gds = r.drvs, r.core_area_um2, r.cell_area_um2, str(r.gds)
     for k, t in r.times.items():
         res.times[f"pnr:{k}"] = t if res.times.get("pnr") else 0.0
-    chk = step("signoff", [r.gds, r.cdl, Path(signoff.__file__)], lambda d: _signoff_dict(signoff.check(r, d, jobs=jobs)))
+    # DRC/LVS run beside extraction, STA and the benches (none of them reads the signoff's results)
+    sign_ex = ThreadPoolExecutor(max_workers=1)
+    chk_f = sign_ex.submit(step, "signoff", [r.gds, r.cdl, Path(signoff.__file__)],
+                           lambda d: _signoff_dict(signoff.check(r, d, jobs=jobs)))
+    try:
+        _measure(v, res, r, out, top, step, vdd, ideal, benches)
+    finally:
+        chk = chk_f.result()
+        sign_ex.shutdown()
     res.drc, res.drc_ok, res.well, res.lvs, res.lvs_ok = chk["drc"], chk["drc_ok"], chk["well"], chk["lvs"], chk["lvs_ok"]
+    res.ok = bool(res.tb_ok and res.drvs == 0 and res.drc_ok and res.lvs_ok and all(res.reads_ok.values()))
+    if res.figures and not res.ok:
+        res.errors.append("a check failed: see the table")
+    return res
+
+
+def _measure(v: Variant, res: Result, r, out: Path, top: str, step, vdd, ideal, benches) -> None:
+    """Extraction, STA and the ngspice benches of a routed block (res filled in place)."""
+    from adept_slice.block import signoff
     spice = step("extract", [r.gds], lambda d: str(signoff.extract(r, d)))
     res.spice = spice
     res.sta = step("sta", [r.odb, LIB_DIR / "adept_slice_typ_1p20V_25C.lib", Path(sta.__file__)],
                    lambda d: {c: asdict(sta.run(r.odb, v.variant, c, d)) for c in ("typ", "slow")})
     if benches:
         sfx = ("" if vdd is None else f"_{vdd:.3f}V") + ("_ideal" if ideal else "")
-        # the active bench runs as long as its cycles need: 4x STA's cycle estimate each (measured: the estimate
-        # is 2-3x short of the real cycle, which also holds the environment's and the matched delays' edges)
-        est = res.sta["typ"]["cycle"] * 1e-9
-        tl = measure.Timeline()
-        tl = measure.Timeline(active_end=min(400e-9, max(40e-9, tl.start + (tl.cycles[1] + 2) * 4 * est)))
+        tl = measure.Timeline()       # the active and latency runs stop on their own (an Ain counter)
 
         def bench(b):
             # keyed by the deck itself (netlist, stimulus, measurements): an edit elsewhere reruns nothing
@@ -174,10 +190,6 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "s
         for b, g in got.items():
             res.figures.update(g["figures"])
             res.reads_ok[b] = g["reads_ok"]
-    res.ok = bool(res.tb_ok and res.drvs == 0 and res.drc_ok and res.lvs_ok and all(res.reads_ok.values()))
-    if res.figures and not res.ok:
-        res.errors.append("a check failed: see the table")
-    return res
 
 
 def _routed(cls, d: dict):
@@ -211,7 +223,8 @@ def _bench_dict(got, bench: str) -> dict:
     return {"figures": {f"{bench}.{k}": x for k, x in figures.items()}, "reads_ok": ok, "reads": reads}
 
 
-def _fmt(x, scale=1.0, unit="", digits=3):
+def fmt(x, scale=1.0, unit="", digits=3):
+    """A figure for a report table: scaled, 3 significant digits, — when not measured."""
     if x is None:
         return "—"
     return f"{x * scale:.{digits}g}{unit}"
@@ -237,26 +250,28 @@ def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: s
     row("kit DRC (all tables but density)", lambda r: r.drc if r.drc_ok else f"**{r.drc}**")
     row("NW.b1 well check", lambda r: r.well or "— (no switch well)")
     row("kit LVS (VDD, VDDV, VSS separate)", lambda r: r.lvs if r.lvs_ok else f"**{r.lvs}**")
-    row("core area µm²", lambda r: _fmt(r.core_area, digits=4))
-    row("switch column share", lambda r: _fmt(r.areas.get("switch", 0) / r.core_area, 100, " %") if r.core_area else "—")
-    row("retention share (c2ret, rlat)", lambda r: _fmt(r.areas.get("retention", 0) / r.core_area, 100, " %") if r.core_area else "—")
+    row("core area µm²", lambda r: fmt(r.core_area, digits=4))
+    row("switch column share", lambda r: fmt(r.areas.get("switch", 0) / r.core_area, 100, " %") if r.core_area else "—")
+    row("retention share (c2ret, rlat)", lambda r: fmt(r.areas.get("retention", 0) / r.core_area, 100, " %") if r.core_area else "—")
     row("data read back in order (active / after sleep)",
         lambda r: " / ".join("yes" if r.reads_ok.get(b) else "**no**" for b in ("active", "sleep")))
-    row("cycle time ns", lambda r: _fmt(g(r, "active.cycle"), 1e9))
-    row("forward latency ns", lambda r: _fmt(g(r, "active.latency"), 1e9))
+    row("cycle time ns", lambda r: fmt(g(r, "active.cycle"), 1e9))
+    row("forward latency ns", lambda r: fmt(g(r, "active.latency"), 1e9))
     if ung and g(ung, "active.cycle"):
         row("delay penalty against ungated (cycle / latency)", lambda r: (
             f"{(g(r, 'active.cycle') / g(ung, 'active.cycle') - 1) * 100:+.1f} % / "
             f"{(g(r, 'active.latency') / g(ung, 'active.latency') - 1) * 100:+.1f} %")
             if g(r, "active.cycle") and g(r, "active.latency") else "—")
-    row("energy per handshake fJ (VDD, data random)", lambda r: _fmt(g(r, "active.energy"), 1e15))
-    row("idle leakage awake nW (tokens inside)", lambda r: _fmt(g(r, "sleep.idle"), 1e9))
-    row("standby leakage asleep nW", lambda r: _fmt(g(r, "sleep.standby"), 1e9))
-    row("VDDV asleep V (end of sleep)", lambda r: _fmt(g(r, "sleep.vddv_asleep")))
-    row("wake-up: SLEEP low → VDDV at 95 % ns", lambda r: _fmt(g(r, "sleep.wake"), 1e9))
-    row("peak inrush current mA", lambda r: _fmt(g(r, "sleep.inrush"), 1e3))
-    row("transition energy pJ (sleep + wake)", lambda r: _fmt(g(r, "sleep.transition"), 1e12))
-    row("break-even idle time µs", lambda r: _fmt(
+    row("energy per handshake fJ (VDD, data random)", lambda r: fmt(g(r, "active.energy"), 1e15))
+    row("idle leakage awake nW (tokens inside)", lambda r: fmt(g(r, "sleep.idle"), 1e9))
+    row("standby leakage asleep nW (3rd quarter / 4th quarter of the sleep)",
+        lambda r: f"{fmt(g(r, 'sleep.standby_early'), 1e9)} / {fmt(g(r, 'sleep.standby'), 1e9)}"
+        if g(r, "sleep.standby") is not None else "—")
+    row("VDDV asleep V (end of sleep, after the bench's bleed)", lambda r: fmt(g(r, "sleep.vddv_asleep")))
+    row("wake-up: SLEEP low → VDDV at 95 % ns", lambda r: fmt(g(r, "sleep.wake"), 1e9))
+    row("peak inrush current mA", lambda r: fmt(g(r, "sleep.inrush"), 1e3))
+    row("transition energy pJ (sleep + wake)", lambda r: fmt(g(r, "sleep.transition"), 1e12))
+    row("break-even idle time µs", lambda r: fmt(
         g(r, "sleep.transition") / (g(r, "sleep.idle") - g(r, "sleep.standby")), 1e6)
         if g(r, "sleep.transition") and g(r, "sleep.standby") is not None and g(r, "sleep.idle") > g(r, "sleep.standby")
         else "—")
