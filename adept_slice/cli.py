@@ -63,6 +63,12 @@ def cmd_pg_report(a):
     return 0
 
 
+def cmd_sequencer_report(a):
+    from adept_slice.reports.sequencer import report
+    report(ROOT / "reports" / "sequencer.md", progress, jobs=a.jobs)
+    return 0
+
+
 def cmd_arbitration_report(a):
     from adept_slice.reports.arbitration import report
     report(ROOT / "reports" / "arbitration.md", progress, jobs=a.jobs)
@@ -217,6 +223,9 @@ VERBS = {
                     "Area, delay, energy and leakage of our cells against the kit cells that do the same."),
     "pg-report": (cmd_pg_report, "sleep, hold, fault, wake-up of ohc, c2ret, rlat; writes reports/pg_cells.md",
                   "Holding through a collapsed VDDV, faults and wake-up time of the power-gating cells."),
+    "sequencer-report": (cmd_sequencer_report, "seq chains K = 1, 2, 4, ohc_f hold; writes reports/sequencer.md",
+                         "Extracted sleep-sequencer chains: inrush, wake-up, sleep and faults against waking all "
+                         "slices at once; sensing against a matched delay; ohc_f through a floating VSSV."),
     "arbitration-report": (cmd_arbitration_report, "mutex races, lctl chain, matched delays; "
                            "writes reports/arbitration.md",
                            "mutex2 races and metastability, the lctl chain, matched delays against FO4."),

@@ -85,10 +85,10 @@ def run(deck: str, keep: Path | None = None, timeout: int = 600, strict: bool = 
 
 def bench_nets(logic) -> dict[str, str]:
     """Port -> net of a cell bench: inputs and Z by their lower-case names; VDDV and (always-on cells) true VDD
-    both on the one supply source `vvdd` (the cell awake), VSS on ground."""
+    both on the one supply source `vvdd` (the cell awake), VSS and (footer-row cells) VSSV on ground."""
     nets = {p: p.lower() for p in logic.inputs}
     nets.update({a.name: out_net(logic, a.name) for a in logic.aux})
-    nets.update({logic.output: "z", "VDDV": "vddv", "VDD": "vddv", "VSS": "0"})
+    nets.update({logic.output: "z", "VDDV": "vddv", "VDD": "vddv", "VSS": "0", "VSSV": "0"})
     return nets
 
 

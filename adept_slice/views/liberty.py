@@ -45,7 +45,7 @@ def header(corner_key: str) -> list[str]:
             "  nom_process : 1;", f"  nom_temperature : {c.temp:g};", f"  nom_voltage : {c.vdd:g};",
             f"  operating_conditions ({name}) {{ process : 1; temperature : {c.temp:g}; voltage : {c.vdd:g}; }}",
             f"  default_operating_conditions : {name};",
-            f"  voltage_map (VDD, {c.vdd:g});", f"  voltage_map (VDDV, {c.vdd:g});", "  voltage_map (VSS, 0);",
+            f"  voltage_map (VDD, {c.vdd:g});", f"  voltage_map (VDDV, {c.vdd:g});", "  voltage_map (VSS, 0);", "  voltage_map (VSSV, 0);",
             "  lu_table_template (TIMING_7x7) {", "    variable_1 : input_net_transition;",
             "    variable_2 : total_output_net_capacitance;",
             f"    index_1 ({_row(SLEWS, '{:g}')});", f"    index_2 ({_row(LOADS, '{:g}')});", "  }",
@@ -143,8 +143,12 @@ def logic_cell(name: str, r: CharResult) -> list[str]:
     L = [f"  cell ({name}) {{", f"    area : {_area(name):.4f};"]
     if pwr == "VDD":
         L.append("    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }")
-    L += ["    pg_pin (VDDV) { voltage_name : VDDV; pg_type : primary_power; }",
-          "    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }"]
+    has = {p.name for p in spec.pins}
+    if "VDDV" in has:
+        L.append("    pg_pin (VDDV) { voltage_name : VDDV; pg_type : primary_power; }")
+    L.append("    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }")
+    if "VSSV" in has:         # a footer-row cell (ohc_f): VSSV passes through on its rail
+        L.append("    pg_pin (VSSV) { voltage_name : VSSV; pg_type : primary_ground; }")
     leaks = [l["watts"] * 1e12 for l in r.leakage]
     L.append(f"    cell_leakage_power : {sum(leaks) / len(leaks):.4g};")
     for l in r.leakage:

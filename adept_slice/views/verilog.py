@@ -90,6 +90,8 @@ def module(name: str, jobs: int = 4) -> str:
         L.append(f"module {name} ({ports});")
         L += [f"  input {i};" for i in logic.inputs] + [f"  output {o};" for o in logic.outputs]
         L += [f"  assign {logic.output} = {_verilog_fn(logic)};"]
+        # further outputs of a stateless cell (seq's SLEEP): functions of the inputs ({q}: the main output)
+        L += [f"  assign {a.name} = {a.verilog.format(q=logic.output)};" for a in logic.aux]
         L += _specify(logic, r) + ["endmodule", ""]
     elif logic is not None:
         r = characterise(name, "typ", jobs=jobs)

@@ -1,0 +1,145 @@
+"""Sleep sequencer (seq) and the footer holding cell (ohc_f): kit checks, placement, the extracted stage with its
+header group, chains of K = 1, 2, 4 against waking all slices at once, the acknowledge faults, ohc_f holding
+through a floating VSSV."""
+import pytest
+
+from adept_slice.layout import cells
+from adept_slice.layout.build import build
+from adept_slice.sim.sequencer import Load, chain, threshold
+from adept_slice.verify import checks, switchblock
+from adept_slice.verify.faults import lvs_of
+
+N = 20                      # hdr_lv_x2 slices, the FIFO block's default
+LOAD = Load(5.87, 9.6e6)    # the gated FIFO's VDDV as measured on its extracted netlist (reports/sequencer.md)
+
+
+@pytest.mark.parametrize("name", ["seq", "ohc_f"])
+def test_drc_lvs_abut(name):
+    d = checks.drc(name)
+    assert d.ok, d.detail
+    l = checks.lvs(name)
+    assert l.ok and "match" in l.detail, l.detail
+    a = checks.abut(name)
+    assert a.ok, a.detail
+
+
+@pytest.mark.parametrize("name", ["seq", "ohc_f"])
+def test_equiv_against_the_verilog_model(name):
+    from adept_slice.sim.equiv import equiv
+    from adept_slice.views.verilog import module
+    r = equiv(name, "`timescale 1ns/1ps\n" + module(name))
+    assert r.ok, r.detail
+
+
+def test_seq_is_a_switch_block_cell_with_the_headers_sleep_pin():
+    spec = cells.get("seq")
+    assert spec.isolated and spec.well == "VDD"
+    d, h = build("seq")[0], build("hdr_lv_x2")[0]
+    (_, s), = d.pins["SLEEP"]
+    (_, hs), = h.pins["SLEEP"]
+    assert (s.y0, s.y1) == (hs.y0, hs.y1)                 # the block's SLEEP bar reaches it
+    assert [m for m, _ in d.pins["VDD"]] == ["Metal3"] and [m for m, _ in d.pins["VDDV"]] == ["Metal1"]
+
+
+@pytest.mark.parametrize("slice_cell,n", [("hdr_lv_x2", 3), ("hdr_lv_x1", 1)])
+def test_seq_after_its_slices_in_a_switch_block_between_kit_rows(slice_cell, n):
+    """iso_l | slices | seq | iso_r between kit cells, flipped kit rows above and below: kit DRC, the switch
+    wells NW_b1 from every logic well, and LVS of the whole with seq's SLEEP on the slices' gates."""
+    d, w, l = switchblock.check(slice_cell, n, f"seq_{slice_cell}_n{n}", extra=("seq",))
+    assert d.ok, d.counts
+    assert w.ok and w.switch_wells >= 1 and w.other_wells >= 2, w
+    assert l.ok, l.detail
+
+
+def test_seq_in_a_switch_column():
+    d, w, _ = switchblock.check("hdr_lv_x2", 2, "seq_col4", lvs=False, extra=("seq",), column_rows=4)
+    assert d.ok, d.counts
+    assert w.ok and w.switch_wells >= 4, w
+
+
+def test_seq_without_its_sense_contact_fails_lvs():
+    d, _ = build("seq", sense=False)
+    assert not lvs_of(d, cells.get("seq").cdl, "seq_nosense").ok
+
+
+def test_sense_threshold_and_no_current_asleep():
+    t = threshold()
+    assert 0.35 * 1.2 < t["vth"] < 0.75 * 1.2, t
+    assert t["isleep"] < 1e-9 < t["iawake"], t        # REQ = 0 keeps the sense stage off at any rail level
+
+
+def test_one_stage_acknowledges_only_after_its_rail_is_up():
+    """Extracted seq driving 20 extracted hdr_lv_x2 with the FIFO's load on VDDV: ACK rises only once VDDV is
+    above the stage's switching point; with its VDDV pin on true VDD (sense removed) it acknowledges while the
+    rail is still low."""
+    vth = threshold()["vth"]
+    good = chain(1, N, LOAD)
+    assert good.vddv_at_ack[0] >= vth, (good.vddv_at_ack, vth)
+    assert 0 < good.t_ack < good.t_95
+    bad = chain(1, N, LOAD, sense_on_vdd=(0,))
+    assert bad.vddv_at_ack[0] < 0.5 * vth, bad.vddv_at_ack
+    assert bad.t_ack < 0.5 * good.t_ack
+
+
+def test_chain_spreads_the_inrush_and_the_tied_acknowledge_is_caught():
+    """N slices in K groups, separate VDDV domains with C/K each: the peak falls with K, K = 4 stays under a third
+    of waking every slice at once (ideal SLEEP edge), every ACK comes with its own rail up and in order; sleep
+    turns everything off within 2 ns with a fraction of the wake-up peak. With every ACK tied high the groups wake
+    together and the peak is over the third."""
+    vth = threshold()["vth"]
+    all_ = chain(1, N, LOAD, ideal_k1=True)
+    r = {k: chain(k, N, LOAD) for k in (1, 2, 4)}
+    assert r[1].ipk_wake > r[2].ipk_wake > r[4].ipk_wake
+    assert r[4].ipk_wake <= all_.ipk_wake / 3, (r[4].ipk_wake, all_.ipk_wake)
+    for k, c in r.items():
+        assert all(v >= vth for v in c.vddv_at_ack), (k, c.vddv_at_ack)
+        assert c.t_acks == sorted(c.t_acks)
+        assert c.t_off is not None and c.t_off < 2.0
+        assert c.ipk_sleep < 0.2 * c.ipk_wake
+    tied = chain(4, N, LOAD, ack_high=(0, 1, 2, 3))
+    assert tied.ipk_wake > all_.ipk_wake / 3, (tied.ipk_wake, all_.ipk_wake)
+    assert min(tied.vddv_at_ack) < 0.5 * vth
+
+
+# -- ohc_f --------------------------------------------------------------------------------------------------------
+def test_ohc_f_frame():
+    spec = cells.get("ohc_f")
+    assert not spec.isolated and spec.klass == "CORE"
+    d = build("ohc_f")[0]
+    assert [m for m, _ in d.pins["VSS"]] == ["Metal3"]                 # true VSS never on a rail
+    assert [m for m, _ in d.pins["VSSV"]] == ["Metal1"] and d.pins["VSSV"][0][1].y0 < 0
+    assert not checks.rail_open(d, "VSS") and not checks.rail_open(d, "VDDV")   # bottom (VSSV), top (VDD) unbroken
+
+
+def test_ohc_f_keeper_contact_removed_fails_lvs():
+    d, _ = build("ohc_f", keeper=False)
+    assert not lvs_of(d, cells.get("ohc_f").cdl, "ohc_f_nokeeper").ok
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast", "tt125"])
+@pytest.mark.parametrize("v", [0, 1])
+def test_ohc_f_holds_through_ten_microseconds_of_floating_vssv(corner, v):
+    from adept_slice.sim.footer_hold import hold
+    h = hold(corner, v)
+    assert h.held, h
+    assert abs(h.z_end - v * h.vdd) < 0.05 * h.vdd, h
+    if v == 0:
+        assert h.a_max > 0.9 * h.vdd                      # the input did go up with VSSV
+
+
+def test_ohc_f_without_sleep_loses_a_low_output():
+    from adept_slice.sim.footer_hold import hold
+    h = hold("typ", 0, sleep=False)
+    assert not h.held, h
+
+
+def test_ohc_f_between_every_kit_core_cell():
+    """ohc_f between every kit CORE cell, both sides, both mirrors, normal and flipped rows, kit rows above and
+    below: kit DRC clean (its well is the row's VDD well, so no isolation)."""
+    from adept_slice.layout.build import cell_dir
+    from adept_slice.verify.checks import among_kit_cells_layout
+    from adept_slice.verify.kit import kit_core_cells, run_drc
+    gds, top, placed = among_kit_cells_layout("ohc_f")
+    assert sum(1 for n, _, _ in placed if n == "ohc_f") == 8 * len(kit_core_cells())
+    d = run_drc(gds, top, cell_dir("ohc_f") / "kitall_drc", args=("--mp=2",))
+    assert d.ok, d.counts
