@@ -46,6 +46,7 @@ block: setup
 loop: setup
 	$(BIN)/adept-slice -j $(JOBS) loop fifo4 --penalty 0.10
 	$(BIN)/adept-slice -j $(JOBS) loop fifo4 --penalty 0.05
+	$(BIN)/adept-slice rerun fifo4 --penalty 0.05 --flavour lv
 
 # refused (exit 1, the rows printed) while reports/unmet.md lists a figure not met
 release: setup

@@ -36,6 +36,7 @@ from pathlib import Path
 
 from adept_slice.sim.spice import LIB_CORNERS, header, load_pf, run
 
+SUPPLY_R = 1.0               # ohm: the supply path of a sequenced block's bench (VDD droop on a neighbour)
 TAPS = (7, 5, 4, 3)          # x^8 + x^6 + x^5 + x^4 + 1, maximal length
 SEED = 0x01
 
@@ -81,8 +82,10 @@ class Timeline:
     stop_rise: int = 10           # the active run stops at this rise of Ain
 
 
-def _env(v: float, gated: bool) -> list[str]:
-    """XSPICE producer, consumer and LFSR data source (the environment, not the block)."""
+def _env(v: float, gated: bool, ready: bool = False) -> list[str]:
+    """XSPICE producer, consumer and LFSR data source (the environment, not the block). ready: a sequenced
+    block's READY gates both (the environment sends no request and takes no token before the last group's
+    acknowledge)."""
     lo, hi = 0.45 * v, 0.55 * v
     L = [f".model a2d adc_bridge(in_low={lo:.4g} in_high={hi:.4g})",
          f".model d2a dac_bridge(out_low=0 out_high={v} t_rise=50p t_fall=50p)",
@@ -91,7 +94,10 @@ def _env(v: float, gated: bool) -> list[str]:
          ".model ff d_dff(clk_delay=80p set_delay=80p reset_delay=80p)",
          ".model x2 d_xor(rise_delay=20p fall_delay=20p)",
          ".model inv d_inverter(rise_delay=10p fall_delay=10p)",
+         "Aad [ain rout pgo_a cgo_a reset_b] [ain_d rout_d pgo0 cgo0 rb_d] a2d" if ready else
          "Aad [ain rout pgo_a cgo_a reset_b] [ain_d rout_d pgo cgo rb_d] a2d",
+         *(["Aready [ready] [ready_d] a2d", ".model and2r d_and(rise_delay=10p fall_delay=10p)",
+            "Apgr [pgo0 ready_d] pgo and2r", "Acgr [cgo0 ready_d] cgo and2r"] if ready else []),
          # producer: Rin = go and not Ain  (nor of stop and Ain)
          "Apn pgo pstop inv", "Aprod [pstop ain_d] rin_d prod",
          # consumer: Aout = go and Rout
@@ -142,9 +148,31 @@ def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = T
     load = load_pf()
     conn = {p: net(p) for p in ports}
     conn.update({"VSS": "0", "VDD": "vdd", "VDDV": "vdd" if ideal else "vddv"})
+    seq = "WAKE" in ports
     L = [f"* {top}: {bench} bench ({corner})", header(c), ".option klu method=gear", f".include {Path(spice).resolve()}",
-         f"VDD vdd 0 PWL(0 0 0.5n {v})", f"VRST reset_b 0 PWL(0 0 {t.reset} 0 {t.reset + 0.1e-9} {v})"]
-    L += _env(v, gated)
+         f"VRST reset_b 0 PWL(0 0 {t.reset} 0 {t.reset + 0.1e-9} {v})"]
+    if seq:
+        # a sequenced block: VDD behind the bench's supply path, shared with an always-on neighbour (a chain of
+        # four inverters with the kit's sg13g2_inv_1 devices, toggled at 250 MHz) whose supply droop is read
+        # VDD here is a 0 V meter in the block's branch (oriented as the supply, so its current reads the same).
+        # The neighbour toggles (4 ns period) only in two windows: awake and idle (its own droop), and over the
+        # wake-up (a clock all the bench long would hold the simulator's step small for microseconds)
+        w0 = t.sleep_on + t.asleep
+        pts = ["0 0"]
+        for a in (t.idle[0], w0 - 4e-9):
+            for j in range(int((t.wake_window + 4e-9) / 4e-9)):
+                t0 = a + 4e-9 * j
+                pts += [f"{t0:.6g} 0", f"{t0 + 50e-12:.6g} {v}", f"{t0 + 2e-9:.6g} {v}", f"{t0 + 2.05e-9:.6g} 0"]
+        L += [f"VSUP vdd_src 0 PWL(0 0 0.5n {v})", f"RSUP vdd_src vdd_bus {SUPPLY_R}", "VDD vdd vdd_bus 0",
+              f"VNB nb0 0 PWL({' '.join(pts)})"]
+        for k in range(4):
+            L += [f"XNBN{k} nb{k + 1} nb{k} 0 0 sg13_lv_nmos w=0.74u l=0.13u",
+                  f"XNBP{k} nb{k + 1} nb{k} vdd_bus vdd_bus sg13_lv_pmos w=1.12u l=0.13u"]
+        L.append(f"CNB nb4 0 {load}p")
+        L.append(f"CL_ready ready 0 {load}p")
+    else:
+        L.append(f"VDD vdd 0 PWL(0 0 0.5n {v})")
+    L += _env(v, gated, ready=seq)
     for p in ports:
         if p.startswith("Q[") or p in ("Ain", "Rout"):
             L.append(f"CL_{net(p)} {net(p)} 0 {load}p")
@@ -167,18 +195,21 @@ def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = T
         end = cons + 60e-9
     else:
         raise ValueError(f"unknown bench {bench}")
-    if "SLEEP" in ports:
+    if "SLEEP" in ports or seq:
         if bench == "sleep":
             b0, b1, rb = t.sleep_on + t.bleed[0], t.sleep_on + t.bleed[0] + t.bleed[1], t.bleed[2]
             L += ["* the bench's bleed: stands in for a sleep long enough to collapse VDDV (not part of the block)",
                   f".model bleedsw sw(vt={v / 2} vh=0 ron={rb} roff=1e15)", "Sbleed vddv 0 bleed_on 0 bleedsw",
                   f"VBL bleed_on 0 PWL(0 0 {b0} 0 {b0 + 0.1e-9} {v} {b1} {v} {b1 + 0.1e-9} 0)"]
-            L += [f"VSL sleep 0 PWL(0 0 {t.sleep_on} 0 {t.sleep_on + 0.1e-9} {v} {wake} {v} {wake + 0.1e-9} 0)",
-                  f"VSB sleep_b 0 PWL(0 {v} {t.sleep_b_low} {v} {t.sleep_b_low + 0.1e-9} 0 {sb_up} 0 "
+            if seq:
+                L.append(f"VWK wake 0 PWL(0 {v} {t.sleep_on} {v} {t.sleep_on + 0.1e-9} 0 {wake} 0 {wake + 0.1e-9} {v})")
+            else:
+                L.append(f"VSL sleep 0 PWL(0 0 {t.sleep_on} 0 {t.sleep_on + 0.1e-9} {v} {wake} {v} {wake + 0.1e-9} 0)")
+            L += [f"VSB sleep_b 0 PWL(0 {v} {t.sleep_b_low} {v} {t.sleep_b_low + 0.1e-9} 0 {sb_up} 0 "
                   f"{sb_up + 0.1e-9} {v})"]
         else:
-            L += ["VSL sleep 0 0", f"VSB sleep_b 0 {v}"]
-    missing = [p for p in ports if conn[p] not in " ".join(L) and p not in ("VSS", "VDD", "VDDV")
+            L += [f"VWK wake 0 {v}" if seq else "VSL sleep 0 0", f"VSB sleep_b 0 {v}"]
+    missing = [p for p in ports if conn[p] not in " ".join(L) and p not in ("VSS", "VDD", "VDDV", "READY")
                and not p.startswith(("D[", "Q["))]
     if missing:
         raise ValueError(f"{top}: ports the bench does not drive: {missing}")
@@ -205,7 +236,7 @@ def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = T
         i0, i1 = t.idle
         meas += [f"meas tran q_idle integ i(vdd) from={i0} to={i1}",
                  f"let p_idle = -q_idle * {v} / {i1 - i0}", "echo \"RESULT idle $&p_idle\""]
-        if "SLEEP" in ports:
+        if "SLEEP" in ports or seq:
             q = t.asleep / 4
             s0, sm, s1 = wake - 2 * q, wake - q, wake
             w1 = wake + t.wake_window
@@ -218,6 +249,13 @@ def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = T
                      f"meas tran vddv_asleep find v(vddv) at={s1}", "echo \"RESULT vddv_asleep $&vddv_asleep\"",
                      f"meas tran t95 when v(vddv)={0.95 * v} rise=1 from={wake}",
                      f"let wake_t = t95 - {wake}", "echo \"RESULT wake $&wake_t\"",
+                     *([f"meas tran t_rdy when v(ready)={v / 2} rise=1 from={wake}",
+                        f"let ready_t = t_rdy - {wake}", "echo \"RESULT ready $&ready_t\"",
+                        f"meas tran v_min min v(vdd_bus) from={wake} to={w1}",
+                        f"let droop = {v} - v_min", "echo \"RESULT droop $&droop\"",
+                        f"meas tran v_min0 min v(vdd_bus) from={t.idle[0]} to={t.idle[0] + t.wake_window}",
+                        f"let droop_idle = {v} - v_min0", "echo \"RESULT droop_idle $&droop_idle\""]
+                       if seq else []),
                      f"meas tran i_peak min i(vdd) from={wake} to={w1}",
                      "let inrush = -i_peak", "echo \"RESULT inrush $&inrush\"",
                      f"meas tran q_w integ i(vdd) from={wake} to={w1}",

@@ -159,12 +159,77 @@ def _with_column(verilog: str, top: str, gated: bool, column: dict[int, list[tup
     sup = [p for p in (["VDD", "VSS"] + (["VDDV"] if gated else [])) if p not in ports]
     decl = f"\n  inout {', '.join(sup)};" if sup else ""
     head = hm.group(1) + ", ".join(ports + sup) + hm.group(3) + decl + head[hm.end():]
-    lines = [f"  {cell} {inst} ({'.SLEEP(SLEEP)' if cell.startswith('hdr_') else ''});"
-             for r in sorted(column) for inst, cell in column[r]]
-    if lines and not re.search(r"\binput\b[^;]*\bSLEEP\b", head):
+    if lines_needed(column) and not re.search(r"\binput\b[^;]*\bSLEEP\b", head):
         raise ValueError(f"gated block {top} has no input SLEEP for the header slices")
+    conns = column_connections(column)
+    if any(c == "seq" for parts in column.values() for _, c in parts):
+        # sequenced: the chain's request WAKE (high = awake) and its last acknowledge READY replace SLEEP
+        head = re.sub(r"(\(\s*[^)]*?)\bSLEEP\b(?!_)", r"\1WAKE, READY", head, count=1)
+        head = re.sub(r"(\binput\b[^;]*?)\bSLEEP\b(?!_)\s*,?\s*", r"\1", head, count=1)
+        head = re.sub(r"(\binput\b[^;]*?)\s*,\s*;", r"\1;", head, count=1)
+        head = re.sub(r"(\)\s*;)", r"\1\n  input WAKE;\n  output READY;", head, count=1)
+    lines = [f"  {cell} {inst} ({', '.join(f'.{p}({n})' for p, n in conns.get(inst, {}).items())});"
+             for r in sorted(column) for inst, cell in column[r]]
+    inner = sorted({n for c in conns.values() for n in c.values()} - {"SLEEP", "WAKE", "READY"})
+    if inner:
+        lines.insert(0, f"  wire {', '.join(inner)};")
     return verilog[:s] + head + ("\n".join(["  // switch column (block/pnr.py)"] + lines) + "\n" if lines else "") \
         + verilog[e:]
+
+
+def lines_needed(column) -> bool:
+    return any(c.startswith("hdr_") for parts in column.values() for _, c in parts)
+
+
+def column_connections(column: dict[int, list[tuple[str, str]]]) -> dict[str, dict[str, str]]:
+    """Instance -> {pin: net} of the column's signal pins. Unsequenced: every slice on SLEEP. Sequenced (seq
+    stages in the column): each stage drives the slices of its group (the rows from its row up to the next
+    stage's) on SLEEP_G<k>; REQ of stage 0 is WAKE, each ACK the next stage's REQ, the last ACK is READY."""
+    stages = [(r, inst) for r in sorted(column) for inst, c in column[r] if c == "seq"]
+    conns: dict[str, dict[str, str]] = {}
+    if not stages:
+        for parts in column.values():
+            for inst, c in parts:
+                if c.startswith("hdr_"):
+                    conns[inst] = {"SLEEP": "SLEEP"}
+        return conns
+    firsts = [r for r, _ in stages]
+    for k, (r, inst) in enumerate(stages):
+        conns[inst] = {"REQ": "WAKE" if k == 0 else f"SEQ_ACK{k - 1}", "SLEEP": f"SLEEP_G{k}",
+                       "ACK": "READY" if k == len(stages) - 1 else f"SEQ_ACK{k}"}
+    for r, parts in column.items():
+        k = max(i for i, f in enumerate(firsts) if f <= r) if r >= firsts[0] else 0
+        for inst, c in parts:
+            if c.startswith("hdr_"):
+                conns[inst] = {"SLEEP": f"SLEEP_G{k}"}
+    return conns
+
+
+def sequence_column(col: dict[int, list[tuple[str, str]]], groups: int, slice_cell: str
+                    ) -> dict[int, list[tuple[str, str]]]:
+    """Split the column's rows into `groups` runs of rows with about equal slice counts, and put a `seq` stage
+    after the slices of each run's first row (inside that row's iso_l ... iso_r)."""
+    if "_hv_" in slice_cell:
+        raise ValueError("sequenced switch groups are drawn for lv slices (seq is a lone-row cell)")
+    rows = sorted(col)
+    if not 1 <= groups <= len(rows):
+        raise ValueError(f"{groups} switch groups in a column of {len(rows)} rows: 1 to {len(rows)}")
+    count = {r: sum(1 for _, c in col[r] if c.startswith("hdr_")) for r in rows}
+    total = sum(count.values())
+    starts, acc, k = [rows[0]], 0, 1
+    for i, r in enumerate(rows[:-1]):
+        acc += count[r]
+        # a new group starts when this one holds its share, leaving a row for each group still to come
+        if k < groups and (acc >= total * k / groups or len(rows) - (i + 1) == groups - k):
+            starts.append(rows[i + 1])
+            k += 1
+    out = {}
+    for r in rows:
+        parts = list(col[r])
+        if r in starts:
+            parts.insert(len(parts) - 1, (f"sw_r{r}_seq", "seq"))     # before iso_r
+        out[r] = parts
+    return out
 
 
 # ------------------------------------------------------------------------------------------------ sizing
@@ -196,13 +261,17 @@ def _snap(x: float, step: float = SITE_W) -> float:
     return math.ceil(round(x / step, 6)) * step
 
 
-def plan(cells: list[str], mac: dict[str, Macro], gated: bool, slice_cell: str | None, slices: int):
+def plan(cells: list[str], mac: dict[str, Macro], gated: bool, slice_cell: str | None, slices: int, groups: int = 0):
     """(rows, core width, column, column width): a near-square core at UTIL outside the column."""
     area = sum(mac[c].width * mac[c].height for c in cells)
     widest = max(mac[c].width for c in cells)
     best = None
     for rows in range(2, 200, 2):
         col = plan_column(slice_cell, slices, rows) if gated else {}
+        if groups and len(col) >= groups:
+            col = sequence_column(col, groups, slice_cell)
+        elif groups:
+            continue
         cw = column_width(col, mac)
         if gated and len(col) == 0:
             continue
@@ -282,7 +351,9 @@ def group(master: str) -> str:
 
 
 def place_and_route(netlist: Path, top: str, out: Path, *, gated: bool, slice_cell: str | None, slices: int,
-                    jobs: int = 8, progress=print) -> Routed:
+                    jobs: int = 8, progress=print, groups: int = 0) -> Routed:
+    """groups: 0 = the slices on the block's SLEEP; K >= 1 = K switch groups woken one after another by a chain
+    of seq stages (ports WAKE, READY instead of SLEEP)."""
     """Netlist -> routed block in `out`: ODB, DEF, Verilog (with fillers), GDS, LVS CDL, log, wall times."""
     t_all = time.time()
     mac = macros()
@@ -305,7 +376,9 @@ def place_and_route(netlist: Path, top: str, out: Path, *, gated: bool, slice_ce
         ret = [c for c in cells if c in our_cells() and "VDD" in mac[c].pins]
         if not ret:
             progress(f"{top}: gated, but no cell with a true-VDD pin besides the switch column")
-    rows, core_w, col, col_w = plan(cells, mac, gated, slice_cell, slices)
+    if groups and not gated:
+        raise ValueError("switch groups need a gated block")
+    rows, core_w, col, col_w = plan(cells, mac, gated, slice_cell, slices, groups)
     out.mkdir(parents=True, exist_ok=True)
     nl = out / f"{top}_in.v"
     nl.write_text(_with_column(text, top, gated, col))

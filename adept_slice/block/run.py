@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
@@ -18,6 +19,7 @@ from adept_slice.verify.kit import RunLock
 CASES = {"fifo4": fifo}
 FLAVOURS = {"lv": "hdr_lv_x2", "hv": "hdr_hv_x2"}
 DEFAULT_SLICES = 20
+SEQ_GROUPS = (1, 2, 4)        # switch groups of the sequencer study (K = 1: all at once, through one stage)
 
 
 class BlockError(ValueError):
@@ -30,10 +32,12 @@ class Variant:
     variant: str                  # gated | ungated | kitonly
     flavour: str | None = None    # lv | hv for the gated block
     slices: int = 0
+    groups: int = 0               # gated: 0 = the slices on SLEEP; K = K switch groups behind a seq chain
 
     @property
     def tag(self) -> str:
-        return self.variant + (f"_{self.flavour}_n{self.slices}" if self.variant == "gated" else "")
+        return self.variant + (f"_{self.flavour}_n{self.slices}" if self.variant == "gated" else "") \
+            + (f"_k{self.groups}" if self.groups else "")
 
     @property
     def top(self) -> str:
@@ -60,6 +64,7 @@ class Result:
     gds: str = ""
     spice: str = ""
     errors: list = field(default_factory=list)
+    density: object = None        # block.density.DensityResult (the block filled, density deck), when asked
 
 
 def _digest(*parts) -> str:
@@ -104,8 +109,9 @@ def check_netlist_cells(netlist: str) -> None:
 
 
 def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "sleep"),
-                vdd: float | None = None, ideal: bool = False) -> Result:
-    """vdd: measure at another supply (the loop's droop sensitivity); the layout steps are shared."""
+                vdd: float | None = None, ideal: bool = False, fill: bool = False) -> Result:
+    """vdd: measure at another supply (the loop's droop sensitivity); the layout steps are shared.
+    fill: also fill the routed block with the kit's fill and run the density deck on it (block/density.py)."""
     from adept_slice.block import pnr, signoff
     out = BUILD / "block" / v.case / v.tag
     out.mkdir(parents=True, exist_ok=True)
@@ -144,18 +150,27 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "s
     # the stream-out merges our cells' GDS: their drawing code is part of the key (a redrawn cell re-streams)
     layout_src = sorted((ROOT / "adept_slice" / "layout").rglob("*.py"))
     routed = step("pnr", [net, LEF, Path(pnr.__file__), Path(pnr.__file__).with_suffix(".tcl"), slice_cell, v.slices,
-                          *layout_src],
+                          *layout_src] + ([f"groups {v.groups}"] if v.groups else []),
                   lambda d: _routed_dict(pnr.place_and_route(net, top, d, gated=v.variant == "gated",
                                                              slice_cell=slice_cell, slices=v.slices, jobs=jobs,
-                                                             progress=progress)))
+                                                             progress=progress, groups=v.groups)))
     r = _routed(pnr.Routed, routed)
     res.drvs, res.core_area, res.areas, res.gds = r.drvs, r.core_area_um2, r.cell_area_um2, str(r.gds)
     for k, t in r.times.items():
         res.times[f"pnr:{k}"] = t if res.times.get("pnr") else 0.0
     # DRC/LVS run beside extraction, STA and the benches (none of them reads the signoff's results)
+    def sign():
+        chk = step("signoff", [r.gds, r.cdl, Path(signoff.__file__)],
+                   lambda d: _signoff_dict(signoff.check(r, d, jobs=jobs)))
+        if fill:
+            from adept_slice.block import density
+            t0 = time.time()
+            progress(f"block {v.tag}: fill and density ...")
+            res.density = density.fill_and_check(r.gds, top, r.odb, out / "density", jobs=jobs, metal="kit")
+            res.times["density"] = round(time.time() - t0, 1)
+        return chk
     sign_ex = ThreadPoolExecutor(max_workers=1)
-    chk_f = sign_ex.submit(step, "signoff", [r.gds, r.cdl, Path(signoff.__file__)],
-                           lambda d: _signoff_dict(signoff.check(r, d, jobs=jobs)))
+    chk_f = sign_ex.submit(sign)
     try:
         _measure(v, res, r, out, top, step, vdd, ideal, benches)
     finally:
@@ -173,8 +188,9 @@ def _measure(v: Variant, res: Result, r, out: Path, top: str, step, vdd, ideal, 
     from adept_slice.block import signoff
     spice = step("extract", [r.gds], lambda d: str(signoff.extract(r, d)))
     res.spice = spice
-    res.sta = step("sta", [r.odb, LIB_DIR / "adept_slice_typ_1p20V_25C.lib", Path(sta.__file__)],
-                   lambda d: {c: asdict(sta.run(r.odb, v.variant, c, d)) for c in ("typ", "slow")})
+    if not v.groups:              # the sequenced blocks are measured for their wake-up only
+        res.sta = step("sta", [r.odb, LIB_DIR / "adept_slice_typ_1p20V_25C.lib", Path(sta.__file__)],
+                       lambda d: {c: asdict(sta.run(r.odb, v.variant, c, d)) for c in ("typ", "slow")})
     if benches:
         sfx = ("" if vdd is None else f"_{vdd:.3f}V") + ("_ideal" if ideal else "")
         tl = measure.Timeline()       # the active and latency runs stop on their own (an Ain counter)
@@ -231,7 +247,10 @@ def fmt(x, scale=1.0, unit="", digits=3):
 
 
 def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: str) -> Path:
-    """reports/block_<case>.md: every figure of the gated blocks beside both baselines."""
+    """reports/block_<case>.md: every figure of the gated blocks beside both baselines; the sequenced blocks
+    (switch groups) in a table of their own; density after fill."""
+    seqd = {k: r for k, r in results.items() if re.search(r"_k\d+$", k)}
+    results = {k: r for k, r in results.items() if k not in seqd}
     cols = list(results)
     g = lambda r, k: r.figures.get(k)
     ung = results.get("ungated")
@@ -291,11 +310,52 @@ def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: s
         L.append(f"| {s_} | " + " | ".join(f"{results[c].times.get(s_, 0):.0f}" for c in cols) + " |")
     L += ["", "Layouts: " + ", ".join(f"`{Path(r.gds).relative_to(ROOT)}`" for r in results.values() if r.gds) +
           " (built, not committed)."]
-    errs = [f"- {c}: {e}" for c, r in results.items() for e in r.errors]
+    if seqd:
+        L += _sequencer_section(seqd, results)
+    dens = {c: r.density for c, r in results.items() if r.density is not None}
+    if dens:
+        from adept_slice.block.density import density_table
+        L += ["", density_table(dens).rstrip()]
+    errs = [f"- {c}: {e}" for c, r in {**results, **seqd}.items() for e in r.errors]
     if errs:
         L += ["", "## Errors", ""] + errs
     out.write_text("\n".join(L) + "\n")
     return out
+
+
+def _sequencer_section(seqd: dict[str, Result], plain: dict[str, Result]) -> list[str]:
+    """Wake-up of the lv block with its slices in K groups behind a chain of seq stages, against K = 1."""
+    from adept_slice.block.measure import SUPPLY_R
+    g = lambda r, k: r.figures.get(k)
+    ks = sorted(seqd, key=lambda t: int(t.rsplit("_k", 1)[1]))
+    k1 = next((seqd[t] for t in ks if t.endswith("_k1")), None)
+    L = ["", "## Sleep sequencer in the block", "",
+         "The gated lv block with its slices split into K groups of rows, one `seq` stage per group in the "
+         "switch column (REQ from the previous stage's ACK, the first from the block's WAKE; the last ACK is "
+         "READY). The environment sends no request and takes no token before READY. Sleep bench as above "
+         "(VDDV collapsed by the bench's bleed), woken from 0 V; VDD through a "
+         f"{SUPPLY_R:g} Ω supply path shared with an always-on neighbour (four inverters with the kit's "
+         "sg13g2_inv_1 devices, toggling), whose supply droop is read. Target: peak inrush at K = 4 at most a "
+         "third of K = 1, wake-up within 2× of K = 1.", "",
+         "| | " + " | ".join(ks) + " |", "|---|" + "---|" * len(ks)]
+
+    def row(name, fn):
+        L.append(f"| {name} | " + " | ".join(fn(seqd[t]) for t in ks) + " |")
+    row("DRC / LVS", lambda r: f"{'clean' if r.drc_ok else '**' + r.drc + '**'} / "
+                               f"{'match' if r.lvs_ok else '**' + r.lvs + '**'}")
+    row("tokens read back in order after the wake-up", lambda r: "yes" if r.reads_ok.get("sleep") else "**no**")
+    row("peak inrush current mA", lambda r: fmt(g(r, "sleep.inrush"), 1e3))
+    row("inrush against K = 1", lambda r: fmt(g(r, "sleep.inrush") / g(k1, "sleep.inrush"), digits=2) + "×"
+        if k1 and g(r, "sleep.inrush") and g(k1, "sleep.inrush") else "—")
+    row("wake-up: WAKE → VDDV at 95 % ns", lambda r: fmt(g(r, "sleep.wake"), 1e9))
+    row("wake-up: WAKE → READY ns", lambda r: fmt(g(r, "sleep.ready"), 1e9))
+    row("READY against K = 1", lambda r: fmt(g(r, "sleep.ready") / g(k1, "sleep.ready"), digits=2) + "×"
+        if k1 and g(r, "sleep.ready") and g(k1, "sleep.ready") else "—")
+    row("neighbour's VDD droop mV (wake-up / awake, idle)", lambda r: f"{fmt(g(r, 'sleep.droop'), 1e3)} / "
+                                                                     f"{fmt(g(r, 'sleep.droop_idle'), 1e3)}")
+    row("transition energy pJ", lambda r: fmt(g(r, "sleep.transition"), 1e12))
+    row("standby leakage nW", lambda r: fmt(g(r, "sleep.standby"), 1e9))
+    return L
 
 
 def block_case(case: str, flavours=("lv", "hv"), slices: int | None = None, jobs: int = 8, progress=print,
@@ -305,12 +365,16 @@ def block_case(case: str, flavours=("lv", "hv"), slices: int | None = None, jobs
     check_input(case, None, slices)
     n = slices or DEFAULT_SLICES
     variants = [Variant(case, "gated", f, n) for f in flavours] + [Variant(case, "ungated"), Variant(case, "kitonly")]
+    if "lv" in flavours:          # the sleep sequencer: the lv block's slices in K groups behind seq stages
+        variants += [Variant(case, "gated", "lv", n, k) for k in SEQ_GROUPS]
     t0 = time.time()
     per = max(1, jobs // len(variants))
 
     def one(v):
         try:
-            return run_variant(v, jobs=per, progress=progress)
+            if v.groups:          # the sequencer study: wake-up only
+                return run_variant(v, jobs=per, progress=progress, benches=("sleep",))
+            return run_variant(v, jobs=per, progress=progress, fill=True)
         except BlockError:
             raise
         except Exception as e:                      # a failing step is reported, not hidden
