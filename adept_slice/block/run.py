@@ -7,6 +7,7 @@ from __future__ import annotations
 import hashlib
 import json
 import re
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
@@ -20,6 +21,9 @@ CASES = {"fifo4": fifo}
 FLAVOURS = {"lv": "hdr_lv_x2", "hv": "hdr_hv_x2"}
 DEFAULT_SLICES = 20
 SEQ_GROUPS = (1, 2, 4)        # switch groups of the sequencer study (K = 1: all at once, through one stage)
+
+
+_BUILD_LOCK = threading.Lock()
 
 
 class BlockError(ValueError):
@@ -147,10 +151,16 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "s
                lambda d: asdict(tb.run(top, net, v.variant == "gated", work=d)))
     res.tb_ok = tbr["ok"]
     slice_cell = FLAVOURS[v.flavour] if v.flavour else None
-    # the stream-out merges our cells' GDS: their drawing code is part of the key (a redrawn cell re-streams)
-    layout_src = sorted((ROOT / "adept_slice" / "layout").rglob("*.py"))
+    # the stream-out merges our cells' GDS: the drawn GDS of every cell of ours the block holds is part of the
+    # key (a redrawn cell re-streams; a change to a cell the block does not hold reruns nothing)
+    from adept_slice.layout.build import build
+    ours = {c for c, _, _ in pnr.instances(text)} & pnr.our_cells()
+    if v.variant == "gated":
+        ours |= {"iso_l", "iso_r", slice_cell} | ({"seq"} if v.groups else set())
+    with _BUILD_LOCK:              # variants run in threads; one writer per cell GDS
+        cell_gds = [build(c)[1] for c in sorted(ours)]
     routed = step("pnr", [net, LEF, Path(pnr.__file__), Path(pnr.__file__).with_suffix(".tcl"), slice_cell, v.slices,
-                          *layout_src] + ([f"groups {v.groups}"] if v.groups else []),
+                          *cell_gds] + ([f"groups {v.groups}"] if v.groups else []),
                   lambda d: _routed_dict(pnr.place_and_route(net, top, d, gated=v.variant == "gated",
                                                              slice_cell=slice_cell, slices=v.slices, jobs=jobs,
                                                              progress=progress, groups=v.groups)))
