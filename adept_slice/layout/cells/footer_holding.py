@@ -14,7 +14,7 @@ the complement of the footers' SLEEP_B, as ohc's SLEEP_B is the complement of th
 high before the footers open (SLEEP_B low) and low after VSSV is back.
 
 Placement: a footer-gated row (ftr_* slices): top rail true VDD, bottom rail VSSV (passes through; no device
-touches it and no P+ tap sits under it), true VSS on the footers' Metal3 strap (footer.vss_strap), which a
+touches it and no P+ tap sits under it, only the kit cells' rail-tap implant band, so that their pSD stays whole), true VSS on the footers' Metal3 strap (footer.vss_strap), which a
 Via1/Via2 stack reaches together with the cell's own P+ substrate tap. The NWell is the row's logic well on VDD
 (as the footers'), so the cell abuts kit cells directly: no isolation. As the footers, it serves rows whose
 cells carry no substrate tap on VSSV (README, "Footers and the substrate").
@@ -91,6 +91,11 @@ def draw_ohc_f(name: str, wp1: int = 580, wk: int = 300, lk: int = 1000, wpi: in
     sites = -(-(right + b.edge_activ) // fr.site)
     d = Drawing(name, sites)
     rails(d, "VDD", "VSSV")
+    # the kit cells' rail-tap implant band under VSSV, without the tap: pSD only, no Activ (no tie to VSSV).
+    # Without it a kit cell between two of these keeps a rail-tap pSD piece of its own width (pSD.k) and
+    # offset rows leave notches in the band (pSD.b)
+    hp = t // 2 + r["pSD_c1"]
+    d.rect("pSD", 0, -hp, d.width, hp)
     nwell_tap(d)
     logic_well(d)
     pmos_implant_band(d)
