@@ -10,7 +10,7 @@ from adept_slice.verify import checks, switchblock
 from adept_slice.verify.faults import lvs_of
 
 N = 20                      # hdr_lv_x2 slices, the FIFO block's default
-LOAD = Load(5.87, 9.6e6)    # the gated FIFO's VDDV as measured on its extracted netlist (reports/sequencer.md)
+LOAD = Load(5.55, 1.03e7)   # the gated FIFO's VDDV as measured on its extracted netlist (reports/sequencer.md)
 
 
 @pytest.mark.parametrize("name", ["seq", "ohc_f"])

@@ -16,12 +16,14 @@ N_SLICES = 20                     # hdr_lv_x2 slices: the FIFO block's default c
 SLICE = "hdr_lv_x2"
 LINK_OHM = 2.0                    # per-group rail resistance to the shared VDDV (one group's Metal1 rows)
 SUPPLY_OHM = 1.0                  # true VDD's source resistance (grid and package) seen by the always-on neighbour
-FALLBACK_C_PF = 5.87              # pF: the last measured FIFO VDDV capacitance, when no extracted block exists
+FALLBACK_C_PF = 5.55              # pF: the last measured FIFO VDDV capacitance, when no extracted block exists
 
 
 def fifo_load(progress) -> tuple[Load, str]:
     """The gated FIFO's VDDV load measured on its extracted netlist (cached), or the fallback."""
-    spice = sorted(BUILD.glob("block/fifo4/gated_lv_n*/extract/fifo4_gated_cc.spice"))
+    # the block with the same slice count first, else any gated lv FIFO (the logic on VDDV is the same)
+    spice = sorted(BUILD.glob("block/fifo4/gated_lv_n*/extract/fifo4_gated_cc.spice"),
+                   key=lambda p: p.parent.parent.name == f"gated_lv_n{N_SLICES}")
     if not spice:
         return Load(FALLBACK_C_PF), ("no extracted gated FIFO in build/ (run `adept-slice block fifo4`); "
                                      f"C = {FALLBACK_C_PF} pF from the last such measurement")
@@ -151,10 +153,15 @@ def report(out: Path, progress, jobs: int = 3) -> Path:
                       ("n10", "N = 10"), ("n40", "N = 40")):
         r = res[key]
         L.append(f"| {name} | {r.t_ack:.2f} | {r.vddv_at_ack[0]:.2f} | {_f(r.extra['v_at'].get(t_nom))} |")
+    var = [res[k] for k in ("sep1", "c0.5", "c2.0", "n10", "n40")]
+    va = [r.vddv_at_ack[0] for r in var]
+    vd = [r.extra["v_at"].get(t_nom, r.vddv_at_ack[0]) for r in var]
     L += ["",
-          "The sensing stage acknowledges at the same rail level whatever the load (the time moves instead); "
-          "a delay fixed for one load acknowledges a rail that is not up under a heavier load or fewer slices, or "
-          "waits for nothing under a lighter one. Hence sensing.", "",
+          f"The sensing stage acknowledges with the rail between {min(va):.2f} and {max(va):.2f} V in every case, "
+          f"always above its {th['vth']:.2f} V switching point (the time moves instead, "
+          f"{min(r.t_ack for r in var):.2f}–{max(r.t_ack for r in var):.2f} ns); a delay fixed for the nominal "
+          f"case would have acknowledged anywhere from {min(vd):.2f} to {max(vd):.2f} V: a rail not up under a "
+          "heavier load or fewer slices, time wasted under a lighter one. Hence sensing.", "",
           "## Sleep: all groups at once", "",
           "ACK falls with REQ (an AND), so a sleep request turns every group off within gate delays. Switching "
           "off charges the header gates from VDD; nothing flows into the rails.", "",
@@ -173,7 +180,7 @@ def report(out: Path, progress, jobs: int = 3) -> Path:
           "| fault (K = 4, separate) | peak inrush mA | vs all at once | VDDV at each ACK V |", "|---|---|---|---|",
           f"| none | {s4.ipk_wake * 1e3:.2f} | {s4.ipk_wake / all_.ipk_wake:.2f} | "
           f"{', '.join(_f(v) for v in s4.vddv_at_ack)} |",
-          f"| every ACK tied high | {tied.ipk_wake * 1e3:.2f} | {tied.ipk_wake / all_.ipk_wake:.2f} | "
+          f"| every ACK tied high from its request on (acknowledging without the rail) | {tied.ipk_wake * 1e3:.2f} | {tied.ipk_wake / all_.ipk_wake:.2f} | "
           f"{', '.join(_f(v) for v in tied.vddv_at_ack)} |",
           f"| stage 1's VDDV pin on true VDD (sense removed) | {vs.ipk_wake * 1e3:.2f} | "
           f"{vs.ipk_wake / all_.ipk_wake:.2f} | {', '.join(_f(v) for v in vs.vddv_at_ack)} |", "",
@@ -187,8 +194,15 @@ def report(out: Path, progress, jobs: int = 3) -> Path:
     for (c, v), h in holds.items():
         L.append(f"| {c} | {v} | {'yes' if h.held else '**no**'} | {h.z_min:.3f} / {h.z_max:.3f} | "
                  f"{h.a_max:.2f} | {h.leak_w * 1e12:.0f} |")
+    hi = {c: h.leak_w for (c, v), h in holds.items() if v == 1}
+    worst = max(hi, key=hi.get)
     L += ["", f"Control: SLEEP held low (typ, Z = 0): Z rises to {ctl.z_max:.2f} V ("
-          f"{'lost' if not ctl.held else 'held'}): the pass device has to be off to hold.", ""]
+          f"{'lost' if not ctl.held else 'held'}): the pass device has to be off to hold.", "",
+          f"Holding 1 costs more than holding 0 ({hi[worst] * 1e9:.1f} nW at {worst}): with M1 off, the holding "
+          "node H is reached only through the NMOS pass device M2, which leaves it a threshold (raised by the "
+          "body effect) below VDD, and I1 then conducts. The seed's circuit has one keeper, for the state that the "
+          "gated logic cannot keep; a PMOS keeper on H (the latch closed) would restore the high level and is not "
+          "drawn (reports/unmet.md).", ""]
     text = "\n".join(L).replace("{WALL}", f"{time.time() - t0:.0f}")
     out.parent.mkdir(exist_ok=True)
     out.write_text(text)

@@ -193,7 +193,7 @@ def fifo_vddv_load(spice: Path, top: str = "fifo4_gated", corner_key: str = "tt"
     """Cached in build/seq/ by the netlist's digest (one run takes minutes)."""
     import json
     from adept_slice.layout.build import digest
-    key = digest(Path(spice), extra=f"fifo_vddv_load|{top}|{corner_key}|2")
+    key = digest(Path(spice), extra=f"fifo_vddv_load|{top}|{corner_key}|3")
     cache = cell_dir("seq") / "fifo_vddv_load.json"
     if cache.is_file():
         data = json.loads(cache.read_text())
@@ -207,7 +207,8 @@ def fifo_vddv_load(spice: Path, top: str = "fifo4_gated", corner_key: str = "tt"
 def _fifo_vddv_load(spice: Path, top: str, corner_key: str) -> Load:
     """The capacitance and static current the routed, extracted FIFO puts on its VDDV: VDDV driven from a source
     stepped 0 -> V in 1 ns (as a fast wake-up does; the header slices off, every input low, the retention
-    stages awake); C = the charge into VDDV over 30 ns / V, R = V / the current 20-40 ns after the step."""
+    stages awake); C = the charge into VDDV over 30 ns / V, R = V / the current 30-40 ns after the step.
+    1 TΩ from every node to ground (rshunt): fill cells' internal nodes float in some extractions."""
     c = CORNERS[corner_key]
     V = c.vdd
     ports = _subckt_ports(spice, top)
@@ -218,6 +219,7 @@ def _fifo_vddv_load(spice: Path, top: str, corner_key: str) -> Load:
     spice = Path(spice).resolve()
     deck = f"""* VDDV load of {top}
 {header(c)}
+.option rshunt=1e12
 .include {spice}
 VDD vdd 0 {V}
 VV vddv 0 pwl(0 0 10n 0 11n {V})
