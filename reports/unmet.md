@@ -20,7 +20,7 @@ measures it). `.ci/run` prints it after the tests; `make release` refuses while 
 | sizing loop wall time | ≤ 3 min per iteration, ≤ 15 min per penalty on 8 cores | about 10 min per round (two 60–100 ns extracted transients per round) | reports/loop_fifo4_p10.md | #11 |
 | `adept-slice rerun` within 10 % | run and agreed | not run this session | — | #11 |
 | sleep sequencer: peak inrush and wake-up against waking all slices at once (chain bench: extracted `seq` stages and 20 `hdr_lv_x2`, the FIFO's measured VDDV load 5.55 pF) | inrush at K = 4 ≤ ⅓, wake-up within 2× | inrush 0.30× with a VDDV per group (0.35× on one shared VDDV; 0.41× / 0.49× against one `seq` driving all slices); wake-up to VDDV 95 % 3.1× (2.6× shared), request → last ACK 3.4× against K = 1 | reports/sequencer.md, tests/test_10_sequencer.py | #13: at a third of the peak the rail's charge alone takes ≥ 1.6× the all-at-once time with a flat current, and a group switching into its capacitance draws its peak first; the two targets conflict for this load |
-| sleep sequencer in the FIFO block: K groups with one `seq` each, K = 1, 2, 4 on the extracted block, droop on an always-on neighbour, the environment waiting for the last ACK | measured on the extracted block | not in the block yet (`seq` cell signed off; chain bench `adept_slice/sim/sequencer.py:chain` takes K, N, load) | — | #13: block flow work (VDDV split per group or one shared VDDV, the chain's REQ/ACK routing) |
+| sleep sequencer in the FIFO block: K = 1, 2, 4 on the extracted block | inrush at K = 4 ≤ ⅓ of K = 1, wake-up within 2× | the block flow's figures (not this row's author's): inrush 0.57×, WAKE → READY 2.8× (reports/block_fifo4.md, "Sleep sequencer in the block") | reports/block_fifo4.md | #13: as the chain bench (reports/sequencer.md): one shared VDDV, the first group charges the whole rail alone |
 | ohc_f asleep leakage holding 1 | ≤ ohc's (3.1 nW at tt125, reports/pg_cells.md) | 309 nW at tt125, 48 nW at slow (holding 0: 3.1 nW / 0.42 nW) | reports/sequencer.md | #13: the NMOS pass device leaves the holding node a threshold below VDD; a PMOS keeper on H would fix it (not the seed's circuit, not drawn) |
 | footer gating unmodified kit cells | footer off cuts the gated kit cells' leakage | not at all: kit LVS joins `VSS\|VSSV`, extraction merges them; off-state current = ungated current, all through the substrate (numbers in the report) | reports/switch.md (Footer isolation), tests/test_5_footer.py | #13: kit cells' P+ rail taps on VSSV; an nBuLay + NWell ring isolates them (kit DRC clean, LVS match, measured) but no cell or flow step draws it |
 | cells of ours without a substrate tap on VSSV (what the footers can gate) | footer-gated variants of our logic cells | none drawn (every cell carries the rail tap) | — | #13 |
