@@ -80,7 +80,30 @@ cells forced low, VDDV-only state taken to X, then woken and drained), OpenROAD 
 with the kit GDS and ours, kit DRC (all tables but density), our NW.b1 well check, kit LVS (deep; VDD, VDDV, VSS
 separate ports), Magic extraction, STA (OpenROAD RC extraction; handshake arcs cut on purpose, acknowledge arcs
 timed one by one with `report_dcalc` because OpenSTA breaks loops before constraints), and ngspice benches on
-the extracted block with an XSPICE producer/consumer/LFSR environment (`block/measure.py`).
+the extracted block with an XSPICE producer/consumer/LFSR environment (`block/measure.py`), beside which the
+routed block is filled with the kit's own fill (`filler.py` for Activ/GatPoly, the kit's KLayout metal fillers)
+and run through the kit's density deck (`block/density.py`; the filled block stays DRC clean, the global
+density minima are missed by a block this small: `reports/unmet.md`).
+
+The benches use Gear integration and the KLU solver (the trapezoidal rule rang in the long quiet stretches,
+±81 µA from step to step, and once read as a negative idle leakage). The active run stops itself at the tenth
+acknowledge (an XSPICE counter and ngspice `stop when`). A sleep left alone would take far longer than any
+bench for VDDV to fall (0.83 V after 60 µs), so the sleep bench stands in for a long sleep with a 100 Ω bleed
+of the bench's own that pulls VDDV to ground for 200 ns after the switch opens; the block wakes from 0 V and
+must return every token pushed in before the sleep, and the standby power is read over two quarters of the
+sleep (they must agree).
+
+Sleep sequencer: `adept-slice block fifo4` also routes the lv block with its slices in K = 1, 2, 4 groups of
+rows, a `seq` stage after the first row's slices of each group (`Variant.groups`, `pnr.sequence_column`); the
+block's ports are then `WAKE` (high = awake, the first stage's REQ) and `READY` (the last ACK) instead of
+`SLEEP`, and the environment sends no request before `READY`. Sequence: `SLEEP_B` low, `WAKE` low; to wake,
+`WAKE` high, wait for `READY`, then `SLEEP_B` high. The wake-up figures (inrush, WAKE → READY, the droop on an
+always-on inverter neighbour behind a 1 Ω supply path) are a table of `reports/block_fifo4.md`; the stage's own
+study (separate and shared rails, matched delay against sensing, faults) is `reports/sequencer.md`.
+
+`adept-slice rerun fifo4 --penalty 0.05` copies the loop winner's extracted netlist and bench decks into
+`build/rerun/…`, runs them in a fresh `ngspice -b` with the kit's own `.spiceinit`, and writes
+`reports/rerun_fifo4_p05_lv.md` (each figure against the loop's, within 10 %); `make` runs it after the loops.
 
 ## Package layout
 
