@@ -43,36 +43,38 @@ def test_keeper_contact_removed_is_caught():
     assert good.held and not lost.held, (good, lost)
 
 
-def test_ohc_iso_between_every_kit_core_cell():
-    """ohc_iso (freely placeable, CLASS CORE) between every kit CORE cell of the kit LEF, on both of its sides,
-    itself and the kit cell each in both mirrors, in normal and flipped rows, under and over kit rows and
-    itself: one layout, kit DRC clean and the switch well NW_b1 from every other well (wellcheck.py)."""
+@pytest.mark.parametrize("name", ["ohc_iso", "c2ret", "rlat"])
+def test_between_every_kit_core_cell(name):
+    """ohc_iso, c2ret and rlat (freely placeable, CLASS CORE, each with a true-VDD well) between every kit CORE
+    cell of the kit LEF, on both of its sides, itself and the kit cell each in both mirrors, in normal and
+    flipped rows, under and over kit rows and itself: one layout, kit DRC clean and the true-VDD well NW_b1
+    from every other well (wellcheck.py)."""
     from adept_slice.layout.wellcheck import check as wells
     from adept_slice.verify.checks import among_kit_cells_layout
     from adept_slice.verify.kit import kit_core_cells, run_drc
     from adept_slice.layout.build import cell_dir
-    spec = cells.get("ohc_iso")
+    spec = cells.get(name)
     assert spec.klass == "CORE" and not spec.isolated
     kit = kit_core_cells()
     assert len(kit) > 80 and "sg13g2_inv_1" in kit and "sg13g2_fill_1" in kit
-    gds, top, placed = among_kit_cells_layout("ohc_iso")
-    w_iso = build("ohc_iso")[0].width
-    ends = {(row, x) for n, row, x in placed if n == "ohc_iso"}            # left edges of the cell
-    starts = {(row, x + w_iso) for n, row, x in placed if n == "ohc_iso"}  # right edges
+    gds, top, placed = among_kit_cells_layout(name)
+    w_cell = build(name)[0].width
+    ends = {(row, x) for n, row, x in placed if n == name}            # left edges of the cell
+    starts = {(row, x + w_cell) for n, row, x in placed if n == name}  # right edges
     from adept_slice.layout.compose import Composer
     comp = Composer("probe")
     for k in kit:
         at = [(row, x) for n, row, x in placed if n == k]
         for flipped in (0, 1):
             here = [(row, x) for row, x in at if row % 2 == flipped]
-            assert any((row, x + comp.width(k)) in ends for row, x in here), (k, flipped)   # k | ohc_iso
-            assert any((row, x) in starts for row, x in here), (k, flipped)                 # ohc_iso | k
-    d = run_drc(gds, top, cell_dir("ohc_iso") / "kitall_drc", args=("--mp=2",))
+            assert any((row, x + comp.width(k)) in ends for row, x in here), (k, flipped)   # k | cell
+            assert any((row, x) in starts for row, x in here), (k, flipped)                 # cell | k
+    d = run_drc(gds, top, cell_dir(name) / "kitall_drc", args=("--mp=2",))
     assert d.ok, d.counts
     w = wells(gds, top)
-    n = sum(1 for name, _, _ in placed if name == "ohc_iso")
-    assert n == 8 * len(kit)
-    assert w.ok and w.switch_wells == n, w                 # every instance's switch well found, none too close
+    count = sum(1 for n, _, _ in placed if n == name)
+    assert count == 8 * len(kit)
+    assert w.ok and w.switch_wells == count, w                # every instance's switch well found, none too close
 
 
 @pytest.mark.parametrize("v", [0, 1])

@@ -17,7 +17,9 @@ left of the stage onto its A strap; Z goes from the stage's Z bar through the mi
 state pin (ZF), which reaches left along its contact row. `compose` draws this frame and wiring around any
 core with those anchors; the retention latch `rlat` (rlatch.py) shares it.
 `ohc_iso` is the same frame without a core, | isolation | holding stage | isolation |: ohc's function,
-placeable anywhere (CLASS CORE), with the logic-well band across its top edge and a strap short of the edges.
+placeable anywhere (CLASS CORE). All three carry the logic-well band across the top edge of the isolations and
+the stage (the core has its own) and a VDD strap short of the top and bottom edges, so that kit cells and
+the cells themselves sit beside, over and under them in either orientation.
 """
 from __future__ import annotations
 
@@ -44,18 +46,21 @@ def draw_c2ret(name: str, wn: int = 420, wp: int = 600, l: int = 130, wnh: int =
     return compose(name, stage, core, ("A", "B"), "Z")
 
 
-def top_well(d: Drawing) -> None:
-    """A cell with no logic well of its own (ohc_iso): the band of logic NWell (VDDV) that every kit cell and
-    logic slice has across its top edge (the part inside the flipped row above), tied by the N+ tap under the
-    VDDV rail. Without it, a kit cell in the flipped row over the cell would end its well where the cell's
-    kit neighbours' wells go on, at whatever offset the placement gives (kit NW.b across the shared rail).
-    The switch well stays NW_b1 below it: its lone-row top is NW_b1 below exactly this band."""
+def top_well(d: Drawing, x1: int | None = None) -> None:
+    """The band of logic NWell (VDDV) that every kit cell and logic slice has across its top edge (the part
+    inside the flipped row above), tied by the N+ tap under the VDDV rail, over the part of the cell that has
+    no logic well of its own: x from 0 to x1 (default the whole cell: ohc_iso; c2ret and rlat: up to their
+    core, whose logic well the band meets). Without it, a kit cell in the flipped row over the cell would
+    end its well where the cell's kit neighbours' wells go on, at whatever offset the placement gives (kit
+    NW.b across the shared rail). The switch well stays NW_b1 below it: its lone-row top is NW_b1 below
+    exactly this band."""
     fr, r, sf = frame(), rules(), switch_frame()
-    band = d.rect("NWell", -fr.nwell_side, d.height - fr.nwell_overhang, d.width + fr.nwell_side,
+    x1 = d.width if x1 is None else x1
+    band = d.rect("NWell", -fr.nwell_side, d.height - fr.nwell_overhang, x1 + fr.nwell_side,
                   d.height + fr.nwell_overhang)
     if band.y0 - sf.well_y1_lone < r["NW_b1"]:
         raise FrameError(f"{d.name}: the top well band comes closer than NW_b1 to the switch well")
-    nwell_tap(d)
+    nwell_tap(d, 0, x1)
 
 
 def compose(name: str, stage: Drawing, core: Drawing | None, inputs: tuple[str, ...], out: str) -> Drawing:
@@ -66,8 +71,9 @@ def compose(name: str, stage: Drawing, core: Drawing | None, inputs: tuple[str, 
     the stage's SLEEP_B.
     core=None: | isolation | holding stage | isolation |, the stage alone with its own isolation on both sides
     (ohc_iso); `inputs` are then the stage's own input pins (its A), and nothing crosses the right isolation.
-    Such a cell is placed anywhere, under and over anything, so it also carries the logic-well band across its
-    top edge (top_well) and its strap stops half a Metal3 space short of the top and bottom edges."""
+    All three cells (c2ret, rlat, ohc_iso) are placed anywhere, under and over anything, so each carries the
+    logic-well band across the top edge of its isolations and stage (top_well; the core has its own logic
+    well) and its strap stops half a Metal3 space short of the top and bottom edges."""
     r, fr, sf = rules(), frame(), switch_frame()
     hb = (r["V1_a"] + 2 * r["V1_c1"]) // 2
     bar = r["Mn_a"]
@@ -80,12 +86,11 @@ def compose(name: str, stage: Drawing, core: Drawing | None, inputs: tuple[str, 
         place_flat(d, core, xc)
     rails(d, "VDDV", "VSS")
     substrate_tap(d)
-    if core is None:
-        top_well(d)
+    top_well(d, xc if core is not None else None)
     d.boundary()
     # VDD: the strap in the left isolation, Metal2 over to the stage's via
     vdd_y = stage.anchors["vdd_y"]
-    strap(d, 0 if core is not None else ceil_grid(r["Mn_b"] / 2))
+    strap(d, ceil_grid(r["Mn_b"] / 2))
     via_stack(d, fr.strap_x, vdd_y, top="Metal3")
     ml = min_area_side("M1_d", 2 * hb)                   # the stack's Metal1 landing meets the area rule
     y0 = vdd_y - ml // 2

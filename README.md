@@ -27,10 +27,10 @@ adept-slice lvs CELL…|all              # kit run_lvs.py against cdl/CELL.cdl (
 adept-slice abut CELL…|all             # DRC of the cell among kit cells, itself and mirrored, flipped rows above/below
 adept-slice rule-edges                 # reports/rule_edges.md
 adept-slice pex CELL…|all [--mode rc|cc]   # Magic extraction into build/CELL/pex/
-adept-slice char CELL…|all [--corner typ|slow|fast]   # extracted-netlist characterisation → lib/*.lib, rows of reports/char_time.md
+adept-slice char CELL…|all [--corner KEY]   # extracted-netlist characterisation at the kit's six corners → lib/*.lib, reports/char_time.md
 adept-slice views CELL…|all            # LEF, verilog/adept_slice.v (+ adept_slice_blackbox.v for Yosys), docs/cells/CELL.md
 adept-slice equiv CELL…|all            # extracted ngspice run against the Verilog model
-adept-slice switch-report              # header slices: Ron, Ioff, Cg at 4 corners, lv L sweep → reports/switch.md
+adept-slice switch-report              # header slices: Ron, Ioff, Cg at 4 corners and the 1.5 V corners, lv L sweep → reports/switch.md
 adept-slice topology                   # C-element topology by measurement → reports/c_topology.md
 adept-slice kit-compare                # our cells against kit-cell equivalents → reports/kit_compare.md
 adept-slice pg-report                  # ohc, c2ret: hold through a collapsed VDDV, faults, wake-up → reports/pg_cells.md
@@ -46,10 +46,13 @@ says what a verb does. A missing kit or ORFS (PDK_ROOT, FLOW_HOME) is one line o
 
 ## What the views tell a flow
 
-- Cells that need a switch block (`CellSpec.isolated`: header slices, `ohc`) are LEF `CLASS ENDCAP PRE` with
-  `PROPERTY adeptSlicePlacement "switch_block_only"`, and `dont_use` in the Liberty. OpenROAD's placers never
-  place an ENDCAP master: left to them the instance stays unplaced and `check_placement` fails; the flow places
-  it itself (FIXED/FIRM) between `iso_l` and `iso_r` (tested both ways).
+- Cells that need a switch block (`CellSpec.isolated`: header slices, `ohc`) are LEF `CLASS CORE` with
+  `PROPERTY adeptSlicePlacement "switch_block_only"`, and `dont_use` in the Liberty. As `CLASS ENDCAP PRE`
+  OpenROAD's placers would leave them alone, but its global router then drops their pins (DRT-0215/0218 on the
+  FIFO's SLEEP; tested), so a flow places them itself (FIXED/FIRM) between `iso_l` and `iso_r`, as the block
+  flow's switch column does. `ohc_iso`, `c2ret` and `rlat` carry their own isolation and are placeable
+  anywhere: each is kit-DRC clean between every kit CORE cell, on both sides, in both mirrors, in flipped rows
+  above and below (tests/test_7_pgcells.py).
 - Liberty: stateless cells (`dly_*`) have a `function`; state cells keep their `statetable` (outputs with
   `state_function` and `internal_node`) and carry a `test_cell` with the same state as a `latch` (enabled where
   the inputs force the state, data the forced value) — OpenSTA propagates switching activity only through
