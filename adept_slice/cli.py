@@ -7,7 +7,7 @@ import time
 
 from adept_slice.jobs import parallel, progress
 from adept_slice.layout import cells
-from adept_slice.paths import ROOT
+from adept_slice.paths import REPORTS, ROOT
 
 
 def cmd_list(a):
@@ -77,20 +77,17 @@ def cmd_arbitration_report(a):
 
 def cmd_char(a):
     from adept_slice.reports.signoff import write_char_time
-    from adept_slice.sim.char import characterise
+    from adept_slice.sim.char import characterise_many
     from adept_slice.views.liberty import write
-    corners = [a.corner] if a.corner else ["typ", "slow", "fast"]
+    from adept_slice.sim.spice import KIT_CORNERS
+    corners = [a.corner] if a.corner else list(KIT_CORNERS)
     names = cells.resolve(a.cells)
     t0 = time.time()
+    got = characterise_many([n for n in names if cells.get(n).logic is not None], corners, a.jobs, progress)
     for c in corners:
-        for n in names:
-            if cells.get(n).logic is not None:
-                characterise(n, c, jobs=a.jobs, progress=progress)
         write(c, jobs=a.jobs, progress=progress)
     progress(f"characterisation of {len(corners)} corner(s) in {time.time() - t0:.0f} s")
-    times = {(n, c): characterise(n, c, jobs=a.jobs).wall_s
-             for n in names if cells.get(n).logic is not None for c in corners}
-    progress(f"wrote {write_char_time(times, a.jobs).relative_to(ROOT)}")
+    progress(f"wrote {write_char_time(got, a.jobs, time.time() - t0).relative_to(ROOT)}")
     return 0
 
 
@@ -165,7 +162,9 @@ def cmd_block(a):
 def cmd_loop(a):
     from adept_slice.block.loop import run_case
     flavours = ("lv", "hv") if a.flavour in (None, "both") else (a.flavour,)
-    outs = run_case(a.case, a.penalty, flavours, a.jobs, progress, max_rounds=a.rounds)
+    if a.rounds < 1 or a.width < 1:
+        raise ValueError(f"--rounds and --width want at least 1 (got {a.rounds}, {a.width})")
+    outs = run_case(a.case, a.penalty, flavours, a.jobs, progress, max_rounds=a.rounds, width=a.width)
     for o in outs:
         progress(f"wrote {o.relative_to(ROOT)}")
     return 0
@@ -173,10 +172,17 @@ def cmd_loop(a):
 
 def cmd_rerun(a):
     from adept_slice.block.loop import rerun_case
-    rows, deck_dir = rerun_case(a.case, a.penalty, a.flavour or "lv", progress)
+    from adept_slice.block.rerun import write_report
+    t0 = time.time()
+    flavour = a.flavour or "lv"
+    rows, deck_dir = rerun_case(a.case, a.penalty, flavour, progress)
     for k, rec, got, ok in rows:
         print(f"{k}: loop {rec:.4g}, rerun {got if got is None else f'{got:.4g}'} {'ok' if ok else 'DIFFERS > 10 %'}")
     print(f"decks: {deck_dir.relative_to(ROOT)}")
+    out = write_report(REPORTS / f"rerun_{a.case}_p{round(a.penalty * 100):02d}_{flavour}.md",
+                       f"adept-slice rerun {a.case} --penalty {a.penalty:g} --flavour {flavour}", deck_dir, rows,
+                       time.time() - t0)
+    progress(f"wrote {out.relative_to(ROOT)}")
     return 0 if rows and all(r[3] for r in rows) else 1
 
 
@@ -199,7 +205,7 @@ VERBS = {
              "(cells that need a switch block inside iso_l ... iso_r). Exits 1 on a violation."),
     "signoff": (cmd_signoff, "every check, LEF, Liberty, Verilog, equiv; rows of reports/signoff.md",
                 "DRC, LVS and abutment of the named cells; the library LEF (read back by OpenROAD), the Liberty of "
-                "the three corners, the Verilog models and the extracted-vs-Verilog equivalence. The cells' rows of "
+                "the kit's six corners, the Verilog models and the extracted-vs-Verilog equivalence. The cells' rows of "
                 "reports/signoff.md are replaced, other cells' rows kept. 'all' takes about 30 minutes. Exits 1 "
                 "on a failure."),
     "pex": (cmd_pex, "Magic extraction into build/CELL/pex/",
@@ -239,7 +245,7 @@ VERBS = {
     "loop": (cmd_loop, "the sizing loop on a block; writes reports/loop_CASE_pNN.md",
              "Sizes the switch (slice count) of the gated block for the lowest energy per handshake within the "
              "delay penalty against the ungated block, from post-layout measurements (adept_slice/block/loop.py)."),
-    "rerun": (cmd_rerun, "the loop winner's decks rerun in a fresh ngspice, compared within 10 %",
+    "rerun": (cmd_rerun, "the loop winner's decks rerun in a fresh ngspice, compared within 10 per cent",
               "Copies the winner's extracted netlist and bench decks into build/rerun/, runs each in a fresh ngspice "
               "and compares cycle time, energy per handshake and leakage with the loop's figures."),
     "release": (cmd_release, "tarball of the views and fresh GDS",
@@ -270,11 +276,23 @@ def main(argv=None) -> int:
         if verb in ("loop", "rerun"):
             p.add_argument("--penalty", type=float, default=0.10, help="delay penalty target, e.g. 0.05 or 0.10")
         if verb == "loop":
-            p.add_argument("--rounds", type=int, default=6, help="at most this many measured rounds per flavour")
+            from adept_slice.block.loop import MAX_ROUNDS, WIDTH
+            p.add_argument("--rounds", type=int, default=MAX_ROUNDS,
+                           help=f"at most this many search rounds per flavour (default {MAX_ROUNDS})")
+            p.add_argument("--width", type=int, default=WIDTH,
+                           help=f"slice counts measured side by side in a round (default {WIDTH})")
         if verb == "char":
-            p.add_argument("--corner", choices=("typ", "slow", "fast"), help="one corner (default: all three)")
+            from adept_slice.sim.spice import KIT_CORNERS
+            p.add_argument("--corner", choices=tuple(KIT_CORNERS),
+                           help="one corner (default: all six: " + ", ".join(
+                               f"{k} = {c.name}" for k, c in KIT_CORNERS.items()) + ")")
         p.set_defaults(fn=fn)
     a = ap.parse_args(argv)
+    if a.jobs < 1:
+        print(f"adept-slice: -j wants at least 1, not {a.jobs}", file=sys.stderr)
+        return 2
+    from adept_slice.sim.spice import set_parallel
+    set_parallel(a.jobs)
     try:
         return a.fn(a)
     except KitNotFound as e:

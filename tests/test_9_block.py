@@ -146,3 +146,42 @@ def test_loop_search_brackets_the_smallest_count_that_meets():
     calls.clear()
     stop = search(1, lambda n: calls.append(n) or SimpleNamespace(meets=False, energy=1.0), max_rounds=5)
     assert stop.startswith("round limit") and len(calls) == 5
+
+
+def test_loop_search_side_by_side_closes_in_fewer_rounds():
+    """Three counts a round (the loop's default): from a first size of 19 on the same model block, the bracket
+    6 | 7 closes in two rounds; every count is measured once; a round's counts run side by side."""
+    import threading
+    import time
+    from types import SimpleNamespace
+    from adept_slice.block.loop import search
+    calls, rounds, running, most = [], [], [0], [0]
+    lock = threading.Lock()
+
+    def evaluate(n):
+        with lock:
+            calls.append(n)
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.2)                     # a measurement takes a while: the round's others start meanwhile
+        with lock:
+            running[0] -= 1
+        return SimpleNamespace(meets=n >= 7, energy=100 + n, penalty=0.1 * 7 / n)
+    stop = search(19, evaluate, max_rounds=4, target=0.1, width=3, on_round=lambda k, c: rounds.append(list(c)))
+    assert "N = 6 misses, N = 7 meets" in stop, (stop, rounds)
+    assert len(rounds) == 2 and all(len(r) <= 3 for r in rounds) and rounds[0] == [19, 10, 5], rounds
+    assert len(calls) == len(set(calls)) and most[0] == 3
+    # counts measured before (another penalty's run) are taken first, as round 0, and narrow the first round
+    rounds.clear()
+    stop = search(19, evaluate, max_rounds=1, target=0.1, width=3, on_round=lambda k, c: rounds.append((k, list(c))),
+                  known=[20, 10, 5])
+    assert "N = 6 misses, N = 7 meets" in stop and rounds == [(0, [20, 10, 5]), (1, [9, 7, 6])], (stop, rounds)
+    # a smaller count that meets but costs more energy ends the search there
+    stop = search(19, lambda n: SimpleNamespace(meets=n >= 3, energy=100 - n if n > 8 else 200, penalty=0.05),
+                  max_rounds=4, target=0.1, width=3)
+    assert "costs more energy" in stop, stop
+    # a count that misses with a known penalty is raised towards n * penalty / target, not past 4n
+    seen = []
+    search(2, lambda n: seen.append(n) or SimpleNamespace(meets=n >= 12, energy=1.0, penalty=0.1 * 12 / n),
+           max_rounds=3, target=0.1, width=2)
+    assert sorted(seen[:2]) == [1, 2] and 8 in seen and max(seen) <= 16, seen

@@ -26,7 +26,7 @@ def one_round(tmp_path_factory):
     base = run_variant(Variant("fifo4", "ungated"), jobs=2, benches=("active",))
     droop = run_variant(Variant("fifo4", "ungated"), jobs=2, benches=("active",), vdd=v - DV)
     n = committed_winner("lv")
-    lr = run_loop("fifo4", PENALTY, "lv", base, droop, jobs=2, max_rounds=1, start=n)
+    lr = run_loop("fifo4", PENALTY, "lv", base, droop, jobs=2, max_rounds=1, start=n, width=1)
     out = write_report("fifo4", PENALTY, [lr], base, None, "test", 0.0,
                        out=tmp_path_factory.mktemp("loop") / "loop.md")
     return base, droop, lr, out

@@ -15,15 +15,19 @@ measures cycle time, first-token latency and energy per handshake (`active` benc
 with VDDV tied to VDD (a switch of no resistance); the switch's penalty is the worse of the cycle-time and
 latency ratios between the two. That is what the slice count controls: measured first against the ungated
 block, the gated FIFO was 76 % slower with 5 slices and still 55 % with 19, most of it the retention cells'
-own delay (c2ret, rlat against lctl, dlhq), which no slice count removes; the report gives that total too. A slice count that misses the penalty is raised
-(to N·penalty/target, bounded), one that meets it is lowered by bisection towards the largest count known to miss, while the energy
-per handshake does not rise; the loop stops when the bracket closes (adjacent counts), after MAX_ROUNDS, or
-when a count repeats. The winner then gets the full measurement (sleep bench: standby leakage, wake-up,
-inrush, transition energy, break-even). Device widths of the cells are not varied (unmet.md says so).
+own delay (c2ret, rlat against lctl, dlhq), which no slice count removes; the report gives that total too.
+The search measures up to WIDTH counts side by side per round (each on its share of the cores): the first round
+the first size and its halves and quarters (the first size is a bound: the block's own VDDV capacitance carries
+much of the peak), then a count that misses is raised (to N·penalty/target, bounded) and a bracket between the
+largest count known to miss and the smallest known to meet is split into WIDTH + 1 parts; the loop stops when the
+bracket closes (adjacent counts), when a smaller count that meets costs more energy, or after MAX_ROUNDS rounds.
+The winner (the lowest energy among the counts that meet) then gets the full measurement (sleep bench: standby
+leakage, wake-up, inrush, transition energy, break-even). Device widths of the cells are not varied (unmet.md says so).
 """
 from __future__ import annotations
 
 import math
+import re
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -31,7 +35,10 @@ from pathlib import Path
 from adept_slice.block.run import FLAVOURS, Result, Variant, fmt, run_variant
 from adept_slice.paths import REPORTS
 
-MAX_ROUNDS = 6
+MAX_ROUNDS = 4
+WIDTH = 3           # slice counts measured side by side in one round of the search
+# the steps of a round in the report's wall-time table (block/run.py names them)
+STEP_COLUMNS = ("verilog_tb", "pnr", "signoff", "extract", "sta", "spice_active", "spice_active_ideal")
 DV = 0.05
 
 
@@ -44,6 +51,7 @@ class Round:
     meets: bool
     seconds: float
     total: float | None = None      # against the ungated block (retention cells and switch together)
+    iteration: int = 0              # the search round it was measured in (a round measures counts side by side)
 
 
 @dataclass
@@ -55,6 +63,7 @@ class LoopResult:
     rounds: list[Round] = field(default_factory=list)
     winner: Round | None = None
     stop: str = ""
+    jobs_per_count: int = 1
 
 
 def _penalty(r: Result, base: Result) -> float | None:
@@ -75,6 +84,19 @@ def _with_ideal(case: str, flavour: str, n: int, jobs: int, progress, benches) -
         a = ex.submit(run_variant, v, jobs, progress, benches)
         b = ex.submit(run_variant, v, jobs, progress, ("active",), None, True)
         return a.result(), b.result()
+
+
+def measured_counts(case: str, flavour: str) -> list[int]:
+    """Slice counts of a flavour whose active bench and its VDDV-tied reference ran before (another penalty's
+    loop, an earlier run): the search takes them first, at the cost of reading their cache (a count whose
+    inputs changed since is measured again, as any other)."""
+    from adept_slice.paths import BUILD
+    out = []
+    for d in (BUILD / "block" / case).glob(f"gated_{flavour}_n*"):
+        m = re.fullmatch(rf"gated_{flavour}_n(\d+)", d.name)
+        if m and all((d / s / "step.json").is_file() for s in ("spice_active", "spice_active_ideal")):
+            out.append(int(m.group(1)))
+    return sorted(out)
 
 
 def slice_ron(slice_cell: str) -> float:
@@ -99,31 +121,43 @@ def estimate(base: Result, droop: Result, penalty: float, slice_cell: str) -> tu
 
 
 def run_loop(case: str, penalty: float, flavour: str, base: Result, droop: Result, jobs: int = 8,
-             progress=print, max_rounds: int = MAX_ROUNDS, benches=("active",), start: int | None = None) -> LoopResult:
-    """start: begin the search there instead of at the estimate (a short run of the loop, as the tests do)."""
+             progress=print, max_rounds: int = MAX_ROUNDS, benches=("active",), start: int | None = None,
+             width: int = WIDTH) -> LoopResult:
+    """start: begin the search there instead of at the estimate (a short run of the loop, as the tests do).
+    width: slice counts measured side by side per round (each gets jobs // width of the cores)."""
     slice_cell = FLAVOURS[flavour]
     n0, est = estimate(base, droop, penalty, slice_cell)
-    lr = LoopResult(flavour, penalty, n0, est)
+    per = max(1, jobs // max(1, width))
+    lr = LoopResult(flavour, penalty, n0, est, jobs_per_count=per)
     seen: dict[int, Round] = {}
+    now = {"round": 0}
 
     unit = 2 if flavour == "hv" else 1     # hv slices go in row pairs: the search counts pairs
+
+    def on_round(k, counts):
+        now["round"] = k
+        progress(f"loop {flavour} p{penalty:.2f}: round {k}: N = {', '.join(str(c * unit) for c in counts)}")
 
     def evaluate(m: int) -> Round:
         n = m * unit
         if n in seen:
             return seen[n]
         t0 = time.time()
-        res, ideal = _with_ideal(case, flavour, n, jobs, progress, benches)
+        res, ideal = _with_ideal(case, flavour, n, per, progress, benches)
+        res.times.update({k: t for k, t in ideal.times.items() if k.endswith("_ideal")})
         p = _penalty(res, ideal)
         rd = Round(n, res, p, res.figures.get("active.energy"), res.ok and p is not None and p <= penalty,
-                   time.time() - t0, _penalty(res, base))
+                   time.time() - t0, _penalty(res, base), now["round"])
         seen[n] = rd
         lr.rounds.append(rd)
         progress(f"loop {flavour} p{penalty:.2f}: N = {n}: switch penalty {p if p is None else round(p * 100, 2)} %, "
                  f"energy {rd.energy}, {'meets' if rd.meets else 'misses'}")
         return rd
 
-    lr.stop = search(math.ceil((start or n0) / unit), evaluate, max_rounds, target=penalty)
+    known = [] if start else [n // unit for n in measured_counts(case, flavour) if n % unit == 0]
+    lr.stop = search(math.ceil((start or n0) / unit), evaluate, max_rounds, target=penalty, width=width,
+                     on_round=on_round, known=known)
+    lr.rounds.sort(key=lambda r: (r.iteration, -r.n))
     if unit > 1:
         lr.stop += " (counted in row pairs of slices)"
     meeting = [r for r in lr.rounds if r.meets and r.energy]
@@ -132,36 +166,84 @@ def run_loop(case: str, penalty: float, flavour: str, base: Result, droop: Resul
     return lr
 
 
-def search(n0: int, evaluate, max_rounds: int = MAX_ROUNDS, target: float | None = None) -> str:
-    """The slice-count search: evaluate(n) -> an object with .meets and .energy (and .penalty). Until a count
-    meets the target, raise it: to n·penalty/target when the penalty is known (the switch's share of the delay
-    goes as 1/N), at least n + 1 and at most 4n, else by x1.5; then bisect between the largest count known to miss and the smallest known to meet;
-    stop when the bracket closes, when a smaller count that meets costs more energy, when a count repeats, or
-    after max_rounds. Returns the stop reason."""
+def search(n0: int, evaluate, max_rounds: int = MAX_ROUNDS, target: float | None = None, width: int = 1,
+           on_round=None, known=()) -> str:
+    """The slice-count search. evaluate(n) -> an object with .meets and .energy (and .penalty); each round
+    evaluates up to `width` counts side by side (evaluate is called from that many threads).
+    Until a count meets the target, raise it: to n·penalty/target when the penalty is known (the switch's share
+    of the delay goes as 1/N), at least n + 1 and at most 4n, else by x1.5; the first round, with nothing known,
+    also tries n0/2, n0/4, ... (the first size is a bound from the block's peak current, which its own VDDV
+    capacitance softens). With a bracket (the largest count known to miss, the smallest known to meet) a round
+    splits it into width + 1 parts. Stops when the bracket closes (adjacent counts), when a smaller count that
+    meets costs more energy than a larger one that meets, when no new count is left to try, or after
+    max_rounds. on_round(k, counts) is told each round's counts before they run. known: counts measured before
+    (by another run of the loop: their steps are cached), evaluated first as round 0, which does not count
+    towards max_rounds; the first round then starts from what they tell. Returns the stop reason."""
+    from concurrent.futures import ThreadPoolExecutor
     seen = {}
-    lo_miss, hi_meet = 0, None            # largest count known to miss, smallest known to meet
-    n = n0
-    for _ in range(max_rounds):
-        rd = seen[n] = evaluate(n)
-        if rd.meets:
-            if hi_meet is not None and rd.energy and seen[hi_meet].energy and rd.energy > seen[hi_meet].energy:
-                return f"N = {n} meets but costs more energy than N = {hi_meet}"
-            hi_meet = n if hi_meet is None or n < hi_meet else hi_meet
+    width = max(1, width)
+
+    def bracket():
+        miss = [n for n, r in seen.items() if not r.meets]
+        meet = [n for n, r in seen.items() if r.meets]
+        return max(miss, default=0), min(meet, default=None)
+
+    def energy_rises():
+        meet = sorted((n, r.energy) for n, r in seen.items() if r.meets and r.energy)
+        for (a, ea), (b, eb) in zip(meet, meet[1:]):
+            if ea > eb:
+                return f"N = {a} meets but costs more energy than N = {b}"
+        return None
+
+    def plan():
+        lo_miss, hi_meet = bracket()
+        if hi_meet is not None:
+            span = hi_meet - lo_miss
+            nxt = {lo_miss + max(1, round(span * k / (width + 1))) for k in range(1, width + 1)}
+            return sorted({n for n in nxt if lo_miss < n < hi_meet} - set(seen), reverse=True)
+        rd = seen[lo_miss]
+        p = getattr(rd, "penalty", None)
+        if target and p and p > 0:
+            first = min(4 * lo_miss, max(lo_miss + 1, math.ceil(lo_miss * p / target)))
         else:
-            lo_miss = max(lo_miss, n)
+            first = max(lo_miss + 1, math.ceil(lo_miss * 1.5))
+        return sorted({first + k * max(1, first // 2) for k in range(width)} - set(seen), reverse=True)
+
+    def closed():
+        lo_miss, hi_meet = bracket()
+        why = energy_rises()
+        if why:
+            return why
         if hi_meet is not None and hi_meet - lo_miss <= 1:
             return f"bracket closed: N = {lo_miss} misses, N = {hi_meet} meets" if lo_miss else \
                 f"N = {hi_meet} meets and is the smallest count"
-        p = getattr(rd, "penalty", None)
-        if hi_meet is not None:
-            nxt = (lo_miss + hi_meet) // 2
-        elif target and p and p > 0:
-            nxt = min(4 * n, max(n + 1, math.ceil(n * p / target)))
-        else:
-            nxt = max(n + 1, math.ceil(n * 1.5))
-        if nxt in seen:
-            return f"N = {nxt} already measured"
-        n = nxt
+        return None
+
+    batch = [n0] + [m for m in (math.ceil(n0 / 2 ** k) for k in range(1, width)) if m < n0]
+    batch = sorted(set(batch), reverse=True)
+    with ThreadPoolExecutor(width) as ex:
+        known = sorted(set(known), reverse=True)
+        if known:
+            if on_round:
+                on_round(0, known)
+            for n, rd in zip(known, ex.map(evaluate, known)):
+                seen[n] = rd
+            why = closed()
+            if why:
+                return why
+            # something missed or met: plan from it; else the first size and its fractions not yet measured
+            batch = plan() if bracket() != (0, None) else sorted(set(batch) - set(seen), reverse=True)
+        for k in range(1, max_rounds + 1):
+            if not batch:
+                return "no count left to try"
+            if on_round:
+                on_round(k, batch)
+            for n, rd in zip(batch, ex.map(evaluate, batch)):
+                seen[n] = rd
+            why = closed()
+            if why:
+                return why
+            batch = plan()
     return f"round limit ({max_rounds})"
 
 
@@ -189,7 +271,8 @@ def write_report(case: str, penalty: float, loops: list[LoopResult], base: Resul
          "(Mutoh's first size from the extracted ungated block's current and droop sensitivity, then measured "
          "rounds on the routed, extracted gated block). Switch penalty = worse of cycle time and forward latency "
          "against the same layout with VDDV tied to VDD (the target applies to it); total = the same against the "
-         "ungated FIFO (retention cells and switch); energy = VDD energy per handshake, data random (typ).", ""]
+         "ungated FIFO (retention cells and switch); energy = VDD energy per handshake, data random (typ). Round 0: "
+         "counts an earlier run measured (another penalty's loop; cached), taken first.", ""]
     for lr in loops:
         e = lr.estimate
         L += [f"## {lr.flavour} slices ({FLAVOURS[lr.flavour]})", "",
@@ -198,14 +281,23 @@ def write_report(case: str, penalty: float, loops: list[LoopResult], base: Resul
               f"switch ≤ {fmt(e['r_max'])} Ω, slice Ron {fmt(e['ron_slice'])} Ω → N0 = {lr.n0}.", "",
               "| round | N | switch penalty % | total penalty % | cycle ns | latency ns | energy fJ | DRC | LVS | meets "
               "| wall s |", "|---|---|---|---|---|---|---|---|---|---|---|"]
-        for i, r in enumerate(lr.rounds, 1):
+        for r in lr.rounds:
             f = r.result.figures
-            L.append(f"| {i} | {r.n} | {fmt(r.penalty, 100)} | {fmt(r.total, 100)} | {fmt(f.get('active.cycle'), 1e9)} | "
+            L.append(f"| {r.iteration} | {r.n} | {fmt(r.penalty, 100)} | {fmt(r.total, 100)} | {fmt(f.get('active.cycle'), 1e9)} | "
                      f"{fmt(f.get('active.latency'), 1e9)} | {fmt(r.energy, 1e15)} | "
                      f"{'clean' if r.result.drc_ok else '**' + r.result.drc + '**'} | "
                      f"{'match' if r.result.lvs_ok else '**fail**'} | {'yes' if r.meets else 'no'} | {r.seconds:.0f} |")
         L += ["", f"Stop: {lr.stop}. Winner: " + (f"N = {lr.winner.n}." if lr.winner else "**none meets the target**."),
               ""]
+        steps = [k for k in STEP_COLUMNS if any(k in r.result.times for r in lr.rounds)]
+        if steps:
+            L += [f"Wall time per step (s; 0 = cached; the counts of a round run side by side, each on "
+                  f"{lr.jobs_per_count} of the cores, the DRC/LVS beside extraction and the benches):", "",
+                  "| round | N | " + " | ".join(steps) + " | round wall s |", "|---|---|" + "---|" * (len(steps) + 1)]
+            for r in lr.rounds:
+                L.append(f"| {r.iteration} | {r.n} | " + " | ".join(f"{r.result.times.get(k, 0):.0f}" for k in steps)
+                         + f" | {r.seconds:.0f} |")
+            L.append("")
     L += ["## Winners against the baselines", "",
           "| | " + " | ".join(f"{lr.flavour} N = {lr.winner.n}" if lr.winner else f"{lr.flavour}: none"
                               for lr in loops) + " | ungated | kit-only |",
@@ -228,7 +320,7 @@ def _state_file(case: str, penalty: float) -> Path:
 
 
 def run_case(case: str, penalty: float, flavours=("lv", "hv"), jobs: int = 8, progress=print,
-             max_rounds: int = MAX_ROUNDS) -> list[Path]:
+             max_rounds: int = MAX_ROUNDS, width: int = WIDTH) -> list[Path]:
     """The loop for one penalty target and the given flavours; the baselines measured first (cached)."""
     import json
     from concurrent.futures import ThreadPoolExecutor
@@ -255,14 +347,16 @@ def run_case(case: str, penalty: float, flavours=("lv", "hv"), jobs: int = 8, pr
                            f"({'; '.join(base.errors) or 'see build/block/' + case + '/ungated'})")
     per = max(1, jobs // len(flavours))
     with ThreadPoolExecutor(max_workers=len(flavours)) as ex:
-        loops = list(ex.map(lambda f: run_loop(case, penalty, f, base, droop, per, progress, max_rounds), flavours))
+        loops = list(ex.map(lambda f: run_loop(case, penalty, f, base, droop, per, progress, max_rounds,
+                                               width=width), flavours))
     halves = {}
     for lr in loops:
         if lr.winner:
             # the winner measured in full (the sleep bench), and the winner with half its slices
             lr.winner.result = run_variant(Variant(case, "gated", lr.flavour, lr.winner.n), jobs, progress)
             halves[lr.flavour] = halved(case, lr, base, jobs, progress)
-    cmd = f"adept-slice loop {case} --penalty {penalty:g}" + (f" --rounds {max_rounds}" if max_rounds != MAX_ROUNDS else "")
+    cmd = f"adept-slice loop {case} --penalty {penalty:g}" + (f" --rounds {max_rounds}" if max_rounds != MAX_ROUNDS else "") \
+        + (f" --width {width}" if width != WIDTH else "")
     out = write_report(case, penalty, loops, base, kit, cmd, time.time() - t0)
     with out.open("a") as f:
         f.write("\n## The winner with half its slices\n\n| flavour | N | switch penalty % | meets |\n|---|---|---|---|\n")
