@@ -300,6 +300,16 @@ def test_verbs_want_cells_named(verb):
     assert h.returncode == 0 and "'all'" in h.stdout and len(h.stdout.split()) > 30
 
 
+def test_top_level_and_every_verb_help_print():
+    from adept_slice.cli import VERBS
+    h = _cli("--help")
+    assert h.returncode == 0 and "Traceback" not in h.stderr, h.stderr
+    for verb in VERBS:
+        assert verb in h.stdout
+        v = _cli(verb, "--help")
+        assert v.returncode == 0 and "Traceback" not in v.stderr, (verb, v.stderr)
+
+
 def test_list_gives_widths_in_um():
     p = _cli("list")
     assert p.returncode == 0
@@ -323,11 +333,15 @@ def test_datasheet_pictures_resolve_and_leakage_uses_the_output(tmp_path):
 def test_partial_runs_keep_the_library_rows(tmp_path):
     from adept_slice.reports.signoff import merged_rows, write_char_time
     ct = tmp_path / "char_time.md"
-    write_char_time({(n, c): 10.0 for n in LOGIC for c in ("typ", "slow", "fast")}, 3, ct)
-    write_char_time({("lctl", "typ"): 52.0}, 3, ct)
+    from types import SimpleNamespace as R
+    write_char_time({(n, c): R(sim_s=10.0, wall_s=12.0) for n in LOGIC for c in ("typ", "slow", "fast")}, 3, 40.0,
+                    ct)
+    write_char_time({("lctl", "typ"): R(sim_s=52.0, wall_s=60.0)}, 3, 61.0, ct)
     text = ct.read_text()
-    assert "| lctl | typ | 52 |" in text and "| c2 | slow | 10 |" in text
+    assert "| lctl | typ | 52 | 60 |" in text and "| c2 | slow | 10 | 12 |" in text
     assert len(re.findall(r"^\| \w+ \| (typ|slow|fast) \|", text, re.M)) == 3 * len(LOGIC)
+    # the per-corner sums count the kept rows and the fresh one
+    assert f"typ {10 * (len(LOGIC) - 1) + 52:.0f}" in text and "1 cell-corner pairs in 61 s" in text
     so = tmp_path / "signoff.md"
     so.write_text("# Signoff\n\n| cell | x |\n|---|---|\n" + "".join(f"| {n} | old |\n" for n in cells.all_cells()))
     rows = merged_rows(so, {("c2",): "| c2 | new |"})

@@ -1,6 +1,7 @@
-"""Extraction, characterisation and views: Liberty read by OpenSTA with a path through each logic cell,
-Verilog compiled by iverilog, extracted simulation equivalent to the Verilog (and a wrong model caught),
-committed Liberty re-simulated at sampled table points."""
+"""Extraction, characterisation and views: Liberty of the kit's six corners read by OpenSTA with a path through
+each logic cell, Verilog compiled by iverilog, extracted simulation equivalent to the Verilog (and a wrong model
+caught), committed Liberty re-simulated at sampled table points, the production time step against a fine-step
+run."""
 import random
 import re
 import subprocess
@@ -11,7 +12,7 @@ import pytest
 from adept_slice.layout import cells
 from adept_slice.sim.char import LOADS, SLEWS, _arc_deck, cell_pex
 from adept_slice.sim.equiv import equiv, stimulus
-from adept_slice.sim.spice import LIB_CORNERS, run
+from adept_slice.sim.spice import KIT_CORNERS, run
 from adept_slice.views.liberty import condition, lib_path
 from adept_slice.views.verilog import VERILOG
 
@@ -41,7 +42,19 @@ def test_verilog_compiles(tmp_path):
         assert re.search(rf"^module {n} ", text, re.M)
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_liberty_files_carry_the_kit_corner_names():
+    """One Liberty file per kit corner, named as the kit's (sg13g2_stdcell_<corner>.lib -> adept_slice_<corner>.lib),
+    with that corner's voltage and temperature."""
+    from adept_slice.layout.rules import STDCELL, kit_path
+    kit = sorted(p.name.removeprefix("sg13g2_stdcell_") for p in kit_path(*STDCELL, "lib").glob("sg13g2_stdcell_*.lib"))
+    ours = sorted(lib_path(c).name.removeprefix("adept_slice_") for c in KIT_CORNERS)
+    assert len(kit) == 6 and ours == kit
+    for k, c in KIT_CORNERS.items():
+        text = lib_path(k).read_text()
+        assert f"nom_voltage : {c.vdd:g};" in text and f"nom_temperature : {c.temp:g};" in text
+
+
+@pytest.mark.parametrize("corner", list(KIT_CORNERS))
 def test_sta_reads_liberty_and_times_through_each_cell(corner, tmp_path):
     lib = lib_path(corner)
     lines = ["module top(" + ", ".join(f"i{k}" for k in range(3)) + ", z);",
@@ -99,7 +112,7 @@ def _lib_tables(text, cell, pin, kind, when="", out="Z"):
     return [[float(x) for x in row.split(",")] for row in re.findall(r'"([^"]+)"', vals)]
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+@pytest.mark.parametrize("corner", list(KIT_CORNERS))
 def test_committed_liberty_agrees_with_fresh_simulation(corner):
     """CI re-simulates a sample of table points per cell and corner; they must agree within 2 %."""
     rnd = random.Random(f"{corner}")
@@ -108,11 +121,39 @@ def test_committed_liberty_agrees_with_fresh_simulation(corner):
         logic = cells.get(name).logic
         arc = rnd.choice(logic.arcs())
         i, j = rnd.randrange(7), rnd.randrange(7)
-        res = run(_arc_deck(name, cell_pex(name), logic, arc, LIB_CORNERS[corner], points=[(SLEWS[i], LOADS[j])]))
+        res = run(_arc_deck(name, cell_pex(name), logic, arc, KIT_CORNERS[corner], points=[(SLEWS[i], LOADS[j])]))
         kind = "cell_rise" if arc.out_edge == "rise" else "cell_fall"
         lib_val = _lib_tables(text, name, arc.pin, kind, condition(arc.when), arc.out)[i][j]
         sim = res[f"d_{SLEWS[i]}_{LOADS[j]}"] * 1e9
-        assert abs(sim - lib_val) <= 0.02 * lib_val, (name, corner, arc, i, j, sim, lib_val)
+        # a light load and a slow input give a negative delay (the output crosses first): the tolerance is on
+        # the magnitude
+        assert abs(sim - lib_val) <= 0.02 * abs(lib_val), (name, corner, arc, i, j, sim, lib_val)
+
+
+def _fine_step_sample():
+    """(corner, arc index, slew index, load index) of c2: the fastest table point at the design corner and at the
+    fastest corner, and a seeded sample of the light-load quarter of the table (where a coarse step shows) at
+    every corner."""
+    rnd = random.Random("fine-step")
+    arcs = len(cells.get("c2").logic.arcs())
+    pts = [("typ", 0, 0, 0), ("fast_1p65V", 1, 0, 0)]
+    pts += [(c, rnd.randrange(arcs), rnd.randrange(4), rnd.randrange(3)) for c in KIT_CORNERS]
+    return pts
+
+
+@pytest.mark.parametrize("corner,a,i,j", _fine_step_sample())
+def test_production_step_agrees_with_a_fine_step_run(corner, a, i, j):
+    """The characterisation deck as it runs for the Liberty against one pass at a 0.25 ps global step bound
+    (issue #12: a 20 ps bound made the 1 fF column's transitions up to 19 % slow): delay and transition within
+    2 %."""
+    logic = cells.get("c2").logic
+    arc, s, c = logic.arcs()[a], SLEWS[i], LOADS[j]
+    pex, cn = cell_pex("c2"), KIT_CORNERS[corner]
+    prod = run(_arc_deck("c2", pex, logic, arc, cn, points=[(s, c)]))
+    ref = run(_arc_deck("c2", pex, logic, arc, cn, points=[(s, c)], fine=0.25e-12, window=s / 0.6 + 3.0))
+    for q in ("d", "t"):
+        p, r = prod[f"{q}_{s}_{c}"], ref[f"{q}_{s}_{c}"]
+        assert abs(p - r) <= 0.02 * abs(r), (corner, arc, s, c, q, p, r)
 
 
 def test_swapped_acel_inputs_fail_lvs_and_equiv():
@@ -148,4 +189,4 @@ def test_release_is_refused_while_figures_are_unmet(tmp_path):
     names = tarfile.open(tgz).getnames()
     assert any(n.endswith("lef/adept_slice.lef") for n in names)
     assert any(n.endswith("gds/adept_slice.gds") for n in names)
-    assert sum(n.endswith(".lib") for n in names) == 3
+    assert sum(n.endswith(".lib") for n in names) == len(KIT_CORNERS)

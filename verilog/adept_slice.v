@@ -24,10 +24,10 @@ module mutex2 (R1, R2, G1, G2);
   assign G1 = iq;
   assign G2 = R2 & ~iq;
   specify
-    (R1 +=> G1) = (0.2562, 0.1768);
+    (R1 +=> G1) = (0.2562, 0.1767);
     (R2 -=> G1) = (0.3502, 0.3502);
     (R1 -=> G2) = (0.3514, 0.3514);
-    (R2 +=> G2) = (0.2560, 0.1762);
+    (R2 +=> G2) = (0.2559, 0.1761);
   endspecify
 endmodule
 
@@ -50,8 +50,8 @@ module c2 (A, B, Z);
   output Z;
   c2_udp u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.2237, 0.2432);
-    (B +=> Z) = (0.2266, 0.2429);
+    (A +=> Z) = (0.2233, 0.2430);
+    (B +=> Z) = (0.2263, 0.2429);
   endspecify
 endmodule
 
@@ -74,8 +74,8 @@ module c2_x2 (A, B, Z);
   output Z;
   c2_x2_udp u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.1932, 0.2142);
-    (B +=> Z) = (0.1968, 0.2148);
+    (A +=> Z) = (0.1926, 0.2140);
+    (B +=> Z) = (0.1962, 0.2148);
   endspecify
 endmodule
 
@@ -103,9 +103,9 @@ module c3 (A, B, C, Z);
   output Z;
   c3_udp u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.2856, 0.3447);
-    (B +=> Z) = (0.2892, 0.3472);
-    (C +=> Z) = (0.2850, 0.3357);
+    (A +=> Z) = (0.2852, 0.3446);
+    (B +=> Z) = (0.2890, 0.3473);
+    (C +=> Z) = (0.2848, 0.3359);
   endspecify
 endmodule
 
@@ -130,9 +130,9 @@ module c2r (A, B, RESET_B, Z);
   output Z;
   c2r_udp u0 (Z, A, B, RESET_B);
   specify
-    (A +=> Z) = (0.2801, 0.2577);
-    (B +=> Z) = (0.2821, 0.2583);
-    (RESET_B +=> Z) = (0.2976, 0.2008);
+    (A +=> Z) = (0.2800, 0.2576);
+    (B +=> Z) = (0.2820, 0.2583);
+    (RESET_B +=> Z) = (0.2976, 0.2006);
   endspecify
 endmodule
 
@@ -157,9 +157,9 @@ module c2r_x2 (A, B, RESET_B, Z);
   output Z;
   c2r_x2_udp u0 (Z, A, B, RESET_B);
   specify
-    (A +=> Z) = (0.2505, 0.2508);
-    (B +=> Z) = (0.2503, 0.2534);
-    (RESET_B +=> Z) = (0.2669, 0.1929);
+    (A +=> Z) = (0.2502, 0.2507);
+    (B +=> Z) = (0.2500, 0.2535);
+    (RESET_B +=> Z) = (0.2668, 0.1928);
   endspecify
 endmodule
 
@@ -181,7 +181,7 @@ module acel (P, M, Z);
   output Z;
   acel_udp u0 (Z, P, M);
   specify
-    (P +=> Z) = (0.1897, 0.2310);
+    (P +=> Z) = (0.1894, 0.2308);
     (M +=> Z) = (0.2165, 0.2165);
   endspecify
 endmodule
@@ -204,8 +204,8 @@ module acel_x2 (P, M, Z);
   output Z;
   acel_x2_udp u0 (Z, P, M);
   specify
-    (P +=> Z) = (0.1613, 0.2007);
-    (M +=> Z) = (0.1887, 0.1887);
+    (P +=> Z) = (0.1609, 0.2005);
+    (M +=> Z) = (0.1885, 0.1885);
   endspecify
 endmodule
 
@@ -215,7 +215,7 @@ module dly_1 (A, Z);
   output Z;
   assign Z = A;
   specify
-    (A +=> Z) = (0.1472, 0.1417);
+    (A +=> Z) = (0.1476, 0.1417);
   endspecify
 endmodule
 
@@ -225,7 +225,7 @@ module dly_2 (A, Z);
   output Z;
   assign Z = A;
   specify
-    (A +=> Z) = (0.2745, 0.1505);
+    (A +=> Z) = (0.2742, 0.1505);
   endspecify
 endmodule
 
@@ -235,7 +235,7 @@ module dly_3 (A, Z);
   output Z;
   assign Z = A;
   specify
-    (A +=> Z) = (0.5823, 0.1723);
+    (A +=> Z) = (0.5825, 0.1720);
   endspecify
 endmodule
 
@@ -245,7 +245,7 @@ module dly_4 (A, Z);
   output Z;
   assign Z = A;
   specify
-    (A +=> Z) = (0.9679, 0.1914);
+    (A +=> Z) = (0.9682, 0.1912);
   endspecify
 endmodule
 
@@ -295,6 +295,30 @@ endmodule
 module ftr_hv_x4 (SLEEP_B);
   input SLEEP_B;
   // header switch: power-only behaviour (VDDV = SLEEP ? off : VDD); SLEEP has no logic output
+endmodule
+
+// ohc_f: footer output-holding cell (always-on, VDD / true VSS; VSSV passes): Z+ = A·(SLEEP' + Z)
+primitive ohc_f_udp (z, a, sleep);
+  output z;
+  reg z;
+  input a, sleep;
+  table
+    0 ? : ? : 0;
+    1 0 : ? : 1;
+    1 1 : ? : -;
+  endtable
+endprimitive
+
+module ohc_f (A, SLEEP, Z);
+  input A;
+  input SLEEP;
+  output Z;
+  ohc_f_udp u0 (Z, A, SLEEP);
+  specify
+    if (!SLEEP) (A +=> Z) = (0.2846, 0.2243);
+    if (SLEEP) (A +=> Z) = (0.2462, 0.2462);
+    if (A) (SLEEP -=> Z) = (0.2814, 0.2814);
+  endspecify
 endmodule
 
 // hdr_lv_x1: header switch (lone row): VDDV = SLEEP ? Z : VDD
@@ -359,9 +383,9 @@ module ohc (A, SLEEP_B, Z);
   output Z;
   ohc_udp u0 (Z, A, SLEEP_B);
   specify
-    if (SLEEP_B) (A +=> Z) = (0.2447, 0.3012);
-    if (!SLEEP_B) (A +=> Z) = (0.2778, 0.2778);
-    if (!A) (SLEEP_B -=> Z) = (0.2971, 0.2971);
+    if (SLEEP_B) (A +=> Z) = (0.2449, 0.3014);
+    if (!SLEEP_B) (A +=> Z) = (0.2776, 0.2776);
+    if (!A) (SLEEP_B -=> Z) = (0.2974, 0.2974);
   endspecify
 endmodule
 
@@ -392,27 +416,27 @@ module lctl (Rin, Aout, RESET_B, Rout, Ain, LE);
   assign Ain = iq;
   assign LE = ~iq;
   specify
-    if (!Aout && RESET_B) (Rin +=> Rout) = (0.3010, 0.3010);
-    if (Aout && RESET_B) (Rin +=> Rout) = (0.2723, 0.2723);
-    if (!Rin && RESET_B) (Aout -=> Rout) = (0.3280, 0.3280);
-    if (Rin && RESET_B) (Aout -=> Rout) = (0.3698, 0.3698);
-    if (Rin && !Aout) (RESET_B +=> Rout) = (0.3187, 0.2167);
-    if (!Rin && !Aout) (RESET_B +=> Rout) = (0.2120, 0.2120);
+    if (!Aout && RESET_B) (Rin +=> Rout) = (0.3008, 0.3008);
+    if (Aout && RESET_B) (Rin +=> Rout) = (0.2722, 0.2722);
+    if (!Rin && RESET_B) (Aout -=> Rout) = (0.3282, 0.3282);
+    if (Rin && RESET_B) (Aout -=> Rout) = (0.3697, 0.3697);
+    if (Rin && !Aout) (RESET_B +=> Rout) = (0.3186, 0.2166);
+    if (!Rin && !Aout) (RESET_B +=> Rout) = (0.2118, 0.2118);
     if (Rin && Aout) (RESET_B +=> Rout) = (0.2159, 0.2159);
-    if (!Aout && RESET_B) (Rin +=> Ain) = (0.5818, 0.5818);
+    if (!Aout && RESET_B) (Rin +=> Ain) = (0.5819, 0.5819);
     if (Aout && RESET_B) (Rin +=> Ain) = (0.5465, 0.5465);
-    if (!Rin && RESET_B) (Aout -=> Ain) = (0.6021, 0.6021);
-    if (Rin && RESET_B) (Aout -=> Ain) = (0.6508, 0.6508);
-    if (Rin && !Aout) (RESET_B +=> Ain) = (0.5996, 0.4891);
-    if (!Rin && !Aout) (RESET_B +=> Ain) = (0.4816, 0.4816);
-    if (Rin && Aout) (RESET_B +=> Ain) = (0.4862, 0.4862);
-    if (!Aout && RESET_B) (Rin -=> LE) = (0.4503, 0.4503);
+    if (!Rin && RESET_B) (Aout -=> Ain) = (0.6026, 0.6026);
+    if (Rin && RESET_B) (Aout -=> Ain) = (0.6510, 0.6510);
+    if (Rin && !Aout) (RESET_B +=> Ain) = (0.5997, 0.4893);
+    if (!Rin && !Aout) (RESET_B +=> Ain) = (0.4821, 0.4821);
+    if (Rin && Aout) (RESET_B +=> Ain) = (0.4865, 0.4865);
+    if (!Aout && RESET_B) (Rin -=> LE) = (0.4504, 0.4504);
     if (Aout && RESET_B) (Rin -=> LE) = (0.4219, 0.4219);
-    if (!Rin && RESET_B) (Aout +=> LE) = (0.4777, 0.4777);
-    if (Rin && RESET_B) (Aout +=> LE) = (0.5192, 0.5192);
-    if (Rin && !Aout) (RESET_B -=> LE) = (0.3642, 0.4680);
-    if (!Rin && !Aout) (RESET_B -=> LE) = (0.3575, 0.3575);
-    if (Rin && Aout) (RESET_B -=> LE) = (0.3619, 0.3619);
+    if (!Rin && RESET_B) (Aout +=> LE) = (0.4779, 0.4779);
+    if (Rin && RESET_B) (Aout +=> LE) = (0.5195, 0.5195);
+    if (Rin && !Aout) (RESET_B -=> LE) = (0.3644, 0.4682);
+    if (!Rin && !Aout) (RESET_B -=> LE) = (0.3576, 0.3576);
+    if (Rin && Aout) (RESET_B -=> LE) = (0.3621, 0.3621);
   endspecify
 endmodule
 
@@ -443,26 +467,26 @@ module lctl_x2 (Rin, Aout, RESET_B, Rout, Ain, LE);
   assign Ain = iq;
   assign LE = ~iq;
   specify
-    if (!Aout && RESET_B) (Rin +=> Rout) = (0.2715, 0.2715);
-    if (Aout && RESET_B) (Rin +=> Rout) = (0.2635, 0.2635);
-    if (!Rin && RESET_B) (Aout -=> Rout) = (0.3128, 0.3128);
-    if (Rin && RESET_B) (Aout -=> Rout) = (0.3431, 0.3431);
-    if (Rin && !Aout) (RESET_B +=> Rout) = (0.2889, 0.2085);
+    if (!Aout && RESET_B) (Rin +=> Rout) = (0.2712, 0.2712);
+    if (Aout && RESET_B) (Rin +=> Rout) = (0.2634, 0.2634);
+    if (!Rin && RESET_B) (Aout -=> Rout) = (0.3131, 0.3131);
+    if (Rin && RESET_B) (Aout -=> Rout) = (0.3430, 0.3430);
+    if (Rin && !Aout) (RESET_B +=> Rout) = (0.2887, 0.2084);
     if (!Rin && !Aout) (RESET_B +=> Rout) = (0.2022, 0.2022);
-    if (Rin && Aout) (RESET_B +=> Rout) = (0.2052, 0.2052);
-    if (!Aout && RESET_B) (Rin +=> Ain) = (0.5172, 0.5172);
-    if (Aout && RESET_B) (Rin +=> Ain) = (0.5022, 0.5022);
-    if (!Rin && RESET_B) (Aout -=> Ain) = (0.5515, 0.5515);
-    if (Rin && RESET_B) (Aout -=> Ain) = (0.5890, 0.5890);
-    if (Rin && !Aout) (RESET_B +=> Ain) = (0.5347, 0.4442);
-    if (!Rin && !Aout) (RESET_B +=> Ain) = (0.4358, 0.4358);
-    if (Rin && Aout) (RESET_B +=> Ain) = (0.4393, 0.4393);
-    if (!Aout && RESET_B) (Rin -=> LE) = (0.3959, 0.3959);
-    if (Aout && RESET_B) (Rin -=> LE) = (0.4019, 0.4019);
-    if (!Rin && RESET_B) (Aout +=> LE) = (0.4514, 0.4514);
-    if (Rin && RESET_B) (Aout +=> LE) = (0.4674, 0.4674);
-    if (Rin && !Aout) (RESET_B -=> LE) = (0.3437, 0.4133);
-    if (!Rin && !Aout) (RESET_B -=> LE) = (0.3357, 0.3357);
+    if (Rin && Aout) (RESET_B +=> Rout) = (0.2051, 0.2051);
+    if (!Aout && RESET_B) (Rin +=> Ain) = (0.5170, 0.5170);
+    if (Aout && RESET_B) (Rin +=> Ain) = (0.5024, 0.5024);
+    if (!Rin && RESET_B) (Aout -=> Ain) = (0.5522, 0.5522);
+    if (Rin && RESET_B) (Aout -=> Ain) = (0.5889, 0.5889);
+    if (Rin && !Aout) (RESET_B +=> Ain) = (0.5345, 0.4447);
+    if (!Rin && !Aout) (RESET_B +=> Ain) = (0.4361, 0.4361);
+    if (Rin && Aout) (RESET_B +=> Ain) = (0.4396, 0.4396);
+    if (!Aout && RESET_B) (Rin -=> LE) = (0.3960, 0.3960);
+    if (Aout && RESET_B) (Rin -=> LE) = (0.4017, 0.4017);
+    if (!Rin && RESET_B) (Aout +=> LE) = (0.4515, 0.4515);
+    if (Rin && RESET_B) (Aout +=> LE) = (0.4679, 0.4679);
+    if (Rin && !Aout) (RESET_B -=> LE) = (0.3438, 0.4135);
+    if (!Rin && !Aout) (RESET_B -=> LE) = (0.3356, 0.3356);
     if (Rin && Aout) (RESET_B -=> LE) = (0.3391, 0.3391);
   endspecify
 endmodule
@@ -491,13 +515,13 @@ module c2ret (A, B, SLEEP_B, Z);
   output Z;
   c2ret_udp u0 (Z, A, B, SLEEP_B);
   specify
-    if (B && SLEEP_B) (A +=> Z) = (0.4370, 0.4370);
-    if (B && !SLEEP_B) (A +=> Z) = (0.4675, 0.4675);
-    if (!B && SLEEP_B) (A +=> Z) = (0.5152, 0.5152);
-    if (A && SLEEP_B) (B +=> Z) = (0.4403, 0.4403);
-    if (A && !SLEEP_B) (B +=> Z) = (0.4711, 0.4711);
-    if (!A && SLEEP_B) (B +=> Z) = (0.5153, 0.5153);
-    if (!A && !B) (SLEEP_B -=> Z) = (0.3468, 0.3468);
+    if (B && SLEEP_B) (A +=> Z) = (0.4367, 0.4367);
+    if (B && !SLEEP_B) (A +=> Z) = (0.4673, 0.4673);
+    if (!B && SLEEP_B) (A +=> Z) = (0.5151, 0.5151);
+    if (A && SLEEP_B) (B +=> Z) = (0.4400, 0.4400);
+    if (A && !SLEEP_B) (B +=> Z) = (0.4708, 0.4708);
+    if (!A && SLEEP_B) (B +=> Z) = (0.5154, 0.5154);
+    if (!A && !B) (SLEEP_B -=> Z) = (0.3467, 0.3467);
   endspecify
 endmodule
 
@@ -519,9 +543,9 @@ module ohc_iso (A, SLEEP_B, Z);
   output Z;
   ohc_iso_udp u0 (Z, A, SLEEP_B);
   specify
-    if (SLEEP_B) (A +=> Z) = (0.2447, 0.3014);
-    if (!SLEEP_B) (A +=> Z) = (0.2778, 0.2778);
-    if (!A) (SLEEP_B -=> Z) = (0.2973, 0.2973);
+    if (SLEEP_B) (A +=> Z) = (0.2450, 0.3016);
+    if (!SLEEP_B) (A +=> Z) = (0.2777, 0.2777);
+    if (!A) (SLEEP_B -=> Z) = (0.2976, 0.2976);
   endspecify
 endmodule
 
@@ -547,12 +571,25 @@ module rlat (D, GATE, SLEEP_B, Q);
   output Q;
   rlat_udp u0 (Q, D, GATE, SLEEP_B);
   specify
-    if (GATE && SLEEP_B) (D +=> Q) = (0.4493, 0.5325);
-    if (GATE && !SLEEP_B) (D +=> Q) = (0.4805, 0.4805);
-    if (!D && SLEEP_B) (GATE -=> Q) = (0.5758, 0.5758);
-    if (D && SLEEP_B) (GATE +=> Q) = (0.4476, 0.4476);
-    if (D && !SLEEP_B) (GATE +=> Q) = (0.4789, 0.4789);
-    if (!D && GATE) (SLEEP_B -=> Q) = (0.3451, 0.3451);
+    if (GATE && SLEEP_B) (D +=> Q) = (0.4490, 0.5326);
+    if (GATE && !SLEEP_B) (D +=> Q) = (0.4803, 0.4803);
+    if (!D && SLEEP_B) (GATE -=> Q) = (0.5763, 0.5763);
+    if (D && SLEEP_B) (GATE +=> Q) = (0.4473, 0.4473);
+    if (D && !SLEEP_B) (GATE +=> Q) = (0.4785, 0.4785);
+    if (!D && GATE) (SLEEP_B -=> Q) = (0.3449, 0.3449);
+  endspecify
+endmodule
+
+// seq: sleep-sequencer stage (always-on, senses its own VDDV rail): SLEEP = !REQ, ACK = REQ & (VDDV up)
+module seq (REQ, SLEEP, ACK);
+  input REQ;
+  output ACK;
+  output SLEEP;
+  assign ACK = REQ;
+  assign SLEEP = ~REQ;
+  specify
+    (REQ +=> ACK) = (0.2852, 0.1805);
+    (REQ -=> SLEEP) = (0.1218, 0.0619);
   endspecify
 endmodule
 

@@ -148,6 +148,14 @@ module ftr_hv_x4 (SLEEP_B);
   input SLEEP_B;
 endmodule
 
+// ohc_f: footer output-holding cell (always-on, VDD / true VSS; VSSV passes): Z+ = A·(SLEEP' + Z)
+(* blackbox *)
+module ohc_f (A, SLEEP, Z);
+  input A;
+  input SLEEP;
+  output Z;
+endmodule
+
 // hdr_lv_x1: header switch (lone row): VDDV = SLEEP ? Z : VDD
 (* blackbox *)
 module hdr_lv_x1 (SLEEP);
@@ -248,6 +256,14 @@ module rlat (D, GATE, SLEEP_B, Q);
   input GATE;
   input SLEEP_B;
   output Q;
+endmodule
+
+// seq: sleep-sequencer stage (always-on, senses its own VDDV rail): SLEEP = !REQ, ACK = REQ & (VDDV up)
+(* blackbox *)
+module seq (REQ, SLEEP, ACK);
+  input REQ;
+  output SLEEP;
+  output ACK;
 endmodule
 
 // tap: substrate and NWell tie

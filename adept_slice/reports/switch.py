@@ -2,7 +2,8 @@
 
 `adept-slice switch-report` → reports/switch.md: the lv channel-length sweep (the chosen L comes from it),
 and for each flavour and drive at tt/ss/ff (1.2 V, 25 °C) and tt 125 °C: on-resistance, off leakage, SLEEP
-gate capacitance, area, Ron·area, Ron·Ioff; also the leakage of the same slice with its NWell on VDDV."""
+gate capacitance, area, Ron·area, Ron·Ioff; the same at the kit's 1.5 V Liberty corners (typ 1.50 V 25 °C,
+slow 1.35 V 125 °C, fast 1.65 V −40 °C); also the leakage of the same slice with its NWell on VDDV."""
 from __future__ import annotations
 
 import time
@@ -10,8 +11,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from adept_slice.layout import cells
-from adept_slice.sim.spice import CORNERS
-from adept_slice.sim.switch import measure, measure_footer, slice_pex
+from adept_slice.sim.spice import CORNERS, KIT_CORNERS
+from adept_slice.sim.switch import measure, measure_corner, measure_footer, slice_pex
 
 
 def _fmt(v, unit, scale=1.0, digits=3):
@@ -156,7 +157,8 @@ def report(out: Path, progress=print, jobs: int = 4) -> Path:
         pex, top, area = slice_pex(n)
         rows = {c: measure(pex, top, c) for c in CORNERS}
         alt = {c: measure(pex, top, c, body_on_vddv=True, cap=False) for c in ("tt", "tt125")}
-        return n, area, rows, alt
+        hi = {c.name: measure_corner(pex, top, c) for c in KIT_CORNERS.values() if c.family == 1.5}
+        return n, area, rows, alt, hi
     with ThreadPoolExecutor(jobs) as ex:
         results = list(ex.map(one, names))
     L = ["# Header switch", "",
@@ -181,17 +183,27 @@ def report(out: Path, progress=print, jobs: int = 4) -> Path:
           "## Slices", "",
           "| cell | corner | Ron Ω | Ioff VDDV=0 pA | Ioff VDDV=VDD pA | Cg fF | area µm² | Ron·area Ω·µm² | "
           "Ron·Ioff Ω·pA |", "|---|---|---|---|---|---|---|---|---|"]
-    for n, area, rows, alt in results:
+    for n, area, rows, alt, hi in results:
         for c, m in rows.items():
             L.append(f"| {n} | {c} | {m['ron']:.0f} | {m['ioff_vddv0'] * 1e12:.3g} | {m['ioff_vddv1'] * 1e12:.3g} | "
                      f"{m['cg'] * 1e15:.2f} | {area:.2f} | {m['ron'] * area:.0f} | "
                      f"{m['ron'] * m['ioff_vddv0'] * 1e12:.3g} |")
+    L += ["", "## Slices at the kit's 1.5 V corners", "",
+          "The kit characterises its thin-oxide cells in a 1.5 V family as well (its Liberty files "
+          "typ_1p50V_25C, slow_1p35V_125C, fast_1p65V_m40C); our Liberty has the same six corners. Same benches, "
+          "VDD and SLEEP swing at the corner's voltage; Ron at a 50 mV drop, Ioff with VDDV at 0 V and at VDD.", "",
+          "| cell | corner | VDD V | Ron Ω | Ioff VDDV=0 pA | Ioff VDDV=VDD pA | Cg fF | Ron·Ioff Ω·pA |",
+          "|---|---|---|---|---|---|---|---|"]
+    for n, area, rows, alt, hi in results:
+        for c, m in hi.items():
+            L.append(f"| {n} | {c} | {m['vdd']:.2f} | {m['ron']:.0f} | {m['ioff_vddv0'] * 1e12:.3g} | "
+                     f"{m['ioff_vddv1'] * 1e12:.3g} | {m['cg'] * 1e15:.2f} | {m['ron'] * m['ioff_vddv0'] * 1e12:.3g} |")
     L += ["", "## Isolation cost: the same slices with their NWell on VDDV (the seeds' first header type)", "",
           "With the body on VDDV the source junction (P+ on VDD in an NWell at VDDV) is forward biased as soon "
           "as VDDV collapses, so the leakage at VDDV = 0 is a junction current, not subthreshold.", "",
           "| cell | corner | Ioff VDDV=0, NWell on VDD pA | Ioff VDDV=0, NWell on VDDV pA | Ioff VDDV=VDD, NWell on VDDV pA |",
           "|---|---|---|---|---|"]
-    for n, area, rows, alt in results:
+    for n, area, rows, alt, hi in results:
         for c, m in alt.items():
             L.append(f"| {n} | {c} | {rows[c]['ioff_vddv0'] * 1e12:.3g} | {m['ioff_vddv0'] * 1e12:.3g} | "
                      f"{m['ioff_vddv1'] * 1e12:.3g} |")
@@ -243,7 +255,7 @@ def footer_sections(hdr_results: list, jobs: int = 4, progress=print) -> list[st
         for c, m in rows.items():
             L.append(f"| {n} | {c} | {m['ron']:.0f} | {m['ioff_vssv1'] * 1e12:.3g} | {m['ioff_vssv0'] * 1e12:.3g} | "
                      f"{m['cg'] * 1e15:.2f} | {area:.2f} | {m['ron'] * area:.0f} | {m['ron'] * m['ioff_vssv1'] * 1e12:.3g} |")
-    hdr = {n: (area, rows) for n, area, rows, _ in hdr_results}
+    hdr = {n: (area, rows) for n, area, rows, *_ in hdr_results}
     from adept_slice.layout.cells.header import switch_frame
     from adept_slice.layout.rules import frame
     iso_w = 2 * switch_frame().iso_sites * frame().site / 1000

@@ -16,7 +16,7 @@ from adept_slice.layout import cells
 from adept_slice.layout.build import build, cell_dir
 from adept_slice.layout.cells.timing import Arc, Logic
 from adept_slice.sim.pex import extract, instance
-from adept_slice.sim.spice import LIB_CORNERS, bench_nets, header, out_net, run
+from adept_slice.sim.spice import KIT_CORNERS, bench_nets, header, out_net, run
 
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)    # ns, 20-80 %
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)          # pF
@@ -76,8 +76,37 @@ def _sources(logic: Logic, vdd: float, z: int, before: dict, pin: str | None, ra
     return "\n".join(lines)
 
 
-def _arc_deck(name: str, pex: Path, logic: Logic, arc: Arc, corner, points=None, prelude: str = "") -> str:
-    """The bench of one arc over `points` (slew ns, load pF), by default the whole 7x7 table."""
+# Time step. The benches' global step bound (COARSE) is right for the long settling windows but not for a light
+# load's output edge: at 20 ps the 1 fF column's transitions came out up to 23 % slow against a 0.25 ps run
+# (issue #12). A global bound tied to the fastest edge would pay that step over the whole window (12-100 ns), so
+# each point runs twice: a coarse pass (energy, and where the output edge lies), then a pass that stops just
+# after the edge, with time points forced (breakpoints of two dummy PWL sources):
+#   along the input ramp (0-100 %, slew/0.6): RAMP_PTS + 1 points, step slew/0.6/RAMP_PTS;
+#   across the output edge found by the coarse pass (its 20-80 % time `edge`, from 2 coarse steps + edge/2
+#   before its 20 % point to as far after its 80 % point): EDGE_PTS + 1 points, step (2 edge + 4 COARSE)/EDGE_PTS,
+#   i.e. edge/50 + 0.8 ps.
+# Delay and transition come from the second pass, energy from the first. Chosen by measurement against a
+# 0.25 ps run on the worst arcs of the 1 fF column (typ and fast_1p65V): without the ramp
+# points up to 1.65 % off; EDGE_PTS 25/50/100/250 within 0.23/0.17/0.09/0.05 %, 100 kept (the deck time grows with
+# the points). Checked by tests/test_6_views.py::test_production_step_agrees_with_a_fine_step_run.
+COARSE = 20e-12          # s: global step bound of both passes
+RAMP_PTS = 50
+EDGE_PTS = 100
+
+
+def _dummy_pwl(name: str, t0: str, h: str, n: int) -> str:
+    """A source on its own net whose PWL corners at t0 + k*h (k < n) are breakpoints: ngspice lands a time
+    point on each. Alternating values make every point a corner."""
+    pts = " ".join(f"'{t0}+{k}*{h}' {1e-3 * (k % 2):g}" for k in range(n))
+    return f"V{name} {name} 0 pwl(0 0 {pts})\nR{name} {name} 0 1e9\n"
+
+
+def _arc_deck(name: str, pex: Path, logic: Logic, arc: Arc, corner, points=None, prelude: str = "",
+              fine: float | None = None, window: float | None = None) -> str:
+    """The bench of one arc over `points` (slew ns, load pF), by default the whole 7x7 table. `fine` (s): one
+    pass at that global step bound instead of the production pair of passes (the reference of the test);
+    `window` (ns): run that long after the edge instead of the cell's window (a reference run that only needs
+    the edge; its energy then covers that window only)."""
     v = corner.vdd
     z0 = arc.z
     nets = bench_nets(logic)
@@ -86,35 +115,70 @@ def _arc_deck(name: str, pex: Path, logic: Logic, arc: Arc, corner, points=None,
     targ = arc.out_edge
     o = out_net(logic, arc.out)
     ts = logic.setup or T_SETUP
+    stop = ts + (window or logic.window)
     # the cell's other outputs carry the reference load (four kit inverters): an output derived from another
     # (lctl's Ain from LE) is slowed by what that one drives
     from adept_slice.sim.spice import load_pf
     siblings = "".join(f"C{q} {out_net(logic, q)} 0 {load_pf():.6f}p\n" for q in logic.outputs if q != arc.out)
+    lo, hi = (0.2 * v, 0.8 * v) if targ == "rise" else (0.8 * v, 0.2 * v)
+    meas = f"""meas tran d trig v({arc.pin.lower()}) val={v / 2} td={ts}n {trig}=1 targ v({o}) val={v / 2} td={ts}n {targ}=1
+meas tran t1 when v({o})={lo} td={ts}n {targ}=1
+meas tran t2 when v({o})={hi} td={ts}n {targ}=1
+let tr = t2 - t1"""
     loops = []
     for s, c in (points or [(s, c) for s in SLEWS for c in LOADS]):
         key = f"{s}_{c}"
-        loops.append(f"""alterparam slew={s}
+        if fine:
+            loops.append(f"""alterparam slew={s}
 alterparam cload={c}
 reset
-tran 5p {ts + logic.window}n 0 20p
-meas tran d trig v({arc.pin.lower()}) val={v / 2} td={ts}n {trig}=1 targ v({o}) val={v / 2} td={ts}n {targ}=1
-meas tran t1 when v({o})={0.2 * v if targ == 'rise' else 0.8 * v} td={ts}n {targ}=1
-meas tran t2 when v({o})={0.8 * v if targ == 'rise' else 0.2 * v} td={ts}n {targ}=1
-meas tran q integ i(vvdd) from={ts}n to={ts + logic.window}n
-let tr = t2 - t1
+tran {fine:g} {stop}n 0 {fine:g}
+{meas}
+meas tran q integ i(vvdd) from={ts}n to={stop}n
 let e = -q*{v}
 echo "RESULT d_{key} $&d"
 echo "RESULT t_{key} $&tr"
 echo "RESULT e_{key} $&e\"""")
+            continue
+        loops.append(f"""alterparam slew={s}
+alterparam cload={c}
+alterparam ta0=1
+alterparam tb0=1
+reset
+tran 5p {stop}n 0 {COARSE:g}
+{meas}
+meas tran q integ i(vvdd) from={ts}n to={stop}n
+let e = -q*{v}
+set e_keep = $&e
+let ew = tr
+let tb0v = t1 - {2 * COARSE:g} - 0.5*ew
+let tbhv = (2*ew + {4 * COARSE:g})/{EDGE_PTS}
+let stop2 = tb0v + {EDGE_PTS + 1}*tbhv
+let rampend = {ts}e-9 + {s}e-9/0.6 + {COARSE:g}
+if stop2 < rampend
+  let stop2 = rampend
+end
+let ta0v = {ts}e-9
+let tahv = {s}e-9/0.6/{RAMP_PTS}
+alterparam ta0=$&ta0v
+alterparam tah=$&tahv
+alterparam tb0=$&tb0v
+alterparam tbh=$&tbhv
+reset
+tran 5p $&stop2 0 {COARSE:g}
+{meas}
+echo "RESULT d_{key} $&d"
+echo "RESULT t_{key} $&tr"
+echo "RESULT e_{key} $e_keep\"""")
     return f"""* {name} arc {arc.pin} {arc.edge} -> {arc.out} {arc.out_edge} at {corner.name}
 {header(corner)}
-.param slew=0.1 cload=0.01
+.param slew=0.1 cload=0.01 ta0=1 tah=1p tb0=1 tbh=1p
 {prelude}{pex.read_text()}
 VVDD vddv 0 {v}
 {_sources(logic, v, z0, arc.before, arc.pin)}
 {x}
 CL {o} 0 'cload*1e-12'
-{siblings}.control
+{siblings}{_dummy_pwl("bpa", "ta0", "tah", RAMP_PTS + 1)}{_dummy_pwl("bpb", "tb0", "tbh", EDGE_PTS + 1)}.control
 {chr(10).join(loops)}
 .endc
 .end
@@ -214,11 +278,11 @@ echo "RESULT zfinal $&zf"{aux}
 """
 
 
-def leakage(name: str, pex: Path, logic: Logic, corner, vec: dict, z: int) -> float:
+def leakage(name: str, pex: Path, logic: Logic, corner, vec: dict, z: int, seconds: list | None = None) -> float:
     """Leakage power (W) in a stable state; the DC solution is taken only if Z is in that state."""
     v = corner.vdd
     for ordered, steps in ((False, 1), (True, 1), (True, 10)):
-        r = run(_leak_deck(name, pex, logic, corner, vec, z, ordered, steps))
+        r = run(_leak_deck(name, pex, logic, corner, vec, z, ordered, steps), seconds=seconds)
         want = {"zfinal": z, **{a.name: a.fn(vec, z) for a in logic.aux}}
         if all((r[k] < 0.1 * v) if w == 0 else (r[k] > 0.9 * v) for k, w in want.items()):
             return r["leak"]
@@ -233,13 +297,14 @@ class CharResult:
     caps: dict                # pin -> pF
     leakage: list[dict]       # {state, z, watts}
     wall_s: float = 0.0       # wall time of the run that produced these numbers
+    sim_s: float = 0.0        # the sum of its ngspice runs' durations (one core's work, whatever ran beside it)
 
     def to_json(self):
         return json.dumps(self.__dict__)
 
 
 def characterise(name: str, corner_key: str, jobs: int = 4, progress=lambda m: None) -> CharResult:
-    corner = LIB_CORNERS[corner_key]
+    corner = KIT_CORNERS[corner_key]
     logic = logic_of(name)
     pex = cell_pex(name)
     decks = [_arc_deck(name, pex, logic, a, corner) for a in logic.arcs()]
@@ -255,8 +320,10 @@ def characterise(name: str, corner_key: str, jobs: int = 4, progress=lambda m: N
     v = corner.vdd
     t0 = time.time()
 
+    spent: list[float] = []
+
     def do_arc(arc):
-        res = run(_arc_deck(name, pex, logic, arc, corner))
+        res = run(_arc_deck(name, pex, logic, arc, corner), seconds=spent)
         grid = lambda p: [[res[f"{p}_{s}_{c}"] * (1e9 if p in "dt" else 1e12) for c in LOADS] for s in SLEWS]
         energy = grid("e")
         if arc.out_edge == "rise":      # the load's charge came from the supply: not internal energy
@@ -268,20 +335,35 @@ def characterise(name: str, corner_key: str, jobs: int = 4, progress=lambda m: N
 
     def do_cap(pin):
         deck = _cap_deck(name, pex, logic, pin, corner)
-        return pin, (run(deck)["cap"] if deck else None)
+        return pin, (run(deck, seconds=spent)["cap"] if deck else None)
 
     with ThreadPoolExecutor(max(1, jobs)) as ex:
         fa = [ex.submit(do_arc, a) for a in arcs]
         fc = [ex.submit(do_cap, p) for p in logic.inputs]
         states = logic.stable_states()
-        fl = [ex.submit(leakage, name, pex, logic, corner, vec, z) for vec, z in states]
+        fl = [ex.submit(leakage, name, pex, logic, corner, vec, z, spent) for vec, z in states]
         arc_res = [f.result() for f in fa]
         caps = dict(f.result() for f in fc)
         lk = [f.result() for f in fl]
     leak = [{"state": vec, "z": z, "watts": w} for (vec, z), w in zip(states, lk)]
-    res = CharResult(name, corner_key, arc_res, caps, leak, round(time.time() - t0, 1))
+    res = CharResult(name, corner_key, arc_res, caps, leak, round(time.time() - t0, 1), round(sum(spent), 1))
     cache.parent.mkdir(parents=True, exist_ok=True)
     tmp = cache.with_name(f".{cache.name}.{os.getpid()}")
     tmp.write_text(json.dumps({"key": key, "result": res.__dict__}))
     tmp.replace(cache)  # readers in parallel tests never see half a file
     return res
+
+
+def characterise_many(names: list[str], corners: list[str], jobs: int = 4, progress=lambda m: None) -> dict:
+    """Every (cell, corner) pair side by side, the cells with the most arcs first; the ngspice runs share the
+    process's slots (spice.set_parallel), so a cell with two arcs no longer leaves the other cores idle.
+    Returns {(cell, corner): CharResult}; progress names each pair as it ends."""
+    pairs = sorted(((n, c) for n in names for c in corners), key=lambda p: -len(logic_of(p[0]).arcs()))
+    t0, out = time.time(), {}
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        futs = {ex.submit(characterise, n, c, jobs, progress): (n, c) for n, c in pairs}
+        from concurrent.futures import as_completed
+        for i, f in enumerate(as_completed(futs), 1):
+            out[futs[f]] = f.result()
+            progress(f"char {futs[f][0]} {futs[f][1]} ({i}/{len(pairs)}, {time.time() - t0:.0f} s)")
+    return out

@@ -1,9 +1,12 @@
 """ngspice in batch with the kit's PSP models: corners, decks, and results read back as numbers."""
 from __future__ import annotations
 
+import os
 import re
 import subprocess
 import tempfile
+import threading
+import time
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -20,6 +23,7 @@ class Corner:
     lib: str        # mos_tt / mos_ss / mos_ff
     vdd: float
     temp: float
+    family: float = 1.2     # nominal supply of the kit's corner family (1.2 V or 1.5 V)
 
 
 CORNERS = {
@@ -28,12 +32,19 @@ CORNERS = {
     "ff": Corner("ff", "mos_ff", 1.20, 25.0),
     "tt125": Corner("tt125", "mos_tt", 1.20, 125.0),
 }
-# the kit's Liberty corners
-LIB_CORNERS = {
+# The kit's six Liberty corners (libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_<name>.lib): the 1.2 V family the
+# cells are designed for and the 1.5 V family, in which the kit characterises its own thin-oxide (lv) cells too.
+# Key -> corner; the Liberty file of a corner is adept_slice_<name>.lib. This table is the one definition.
+KIT_CORNERS = {
     "typ": Corner("typ_1p20V_25C", "mos_tt", 1.20, 25.0),
     "slow": Corner("slow_1p08V_125C", "mos_ss", 1.08, 125.0),
     "fast": Corner("fast_1p32V_m40C", "mos_ff", 1.32, -40.0),
+    "typ_1p50V": Corner("typ_1p50V_25C", "mos_tt", 1.50, 25.0, 1.5),
+    "slow_1p35V": Corner("slow_1p35V_125C", "mos_ss", 1.35, 125.0, 1.5),
+    "fast_1p65V": Corner("fast_1p65V_m40C", "mos_ff", 1.65, -40.0, 1.5),
 }
+# the 1.2 V family (the design voltage): what the comparison reports (kit compare, arbitration, pg cells) run at
+LIB_CORNERS = {k: c for k, c in KIT_CORNERS.items() if c.family == 1.2}
 
 
 def header(c: Corner) -> str:
@@ -54,19 +65,36 @@ class SpiceError(RuntimeError):
     pass
 
 
+# At most this many ngspice processes at once in this process, however the callers nest their thread pools
+# (the characterisation runs cells, corners and arcs side by side; set from the command line's -j).
+_SLOTS = threading.BoundedSemaphore(os.cpu_count() or 2)
+
+
+def set_parallel(n: int) -> None:
+    """How many ngspice runs may go at once (the CLI's -j); call before any run starts."""
+    global _SLOTS
+    _SLOTS = threading.BoundedSemaphore(max(1, n))
+
+
 RESULT = re.compile(r"^RESULT[ \t]+(\S+)[ \t]+(\S+)", re.M)   # one line each: an empty value is no value
 
 
-def run(deck: str, keep: Path | None = None, timeout: int = 600, strict: bool = True) -> dict[str, float]:
+def run(deck: str, keep: Path | None = None, timeout: int = 600, strict: bool = True,
+        seconds: list | None = None) -> dict[str, float]:
     """Run a deck; its .control block prints 'RESULT name value' lines, returned as a dict.
-    strict=False keeps what was measured where some measurements are expected to fail."""
+    strict=False keeps what was measured where some measurements are expected to fail.
+    seconds: a list that gets the ngspice run's own duration (the time it held a slot, not the wait for one)."""
     with tempfile.TemporaryDirectory() as tmp:
         work = Path(keep) if keep else Path(tmp)
         work.mkdir(parents=True, exist_ok=True)
         spiceinit(work)
         (work / "deck.sp").write_text(deck)
-        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=kit_env(), capture_output=True,
-                           text=True, timeout=timeout)
+        with _SLOTS:
+            t0 = time.monotonic()
+            p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=kit_env(), capture_output=True,
+                               text=True, timeout=timeout)
+            if seconds is not None:
+                seconds.append(time.monotonic() - t0)
         out = p.stdout + p.stderr
         if keep:
             (work / "ngspice.log").write_text(out)

@@ -9,11 +9,11 @@ from adept_slice.layout import cells
 from adept_slice.layout.build import build
 from adept_slice.paths import LIB_DIR, ROOT
 from adept_slice.sim.char import LOADS, SLEWS, CharResult, characterise
-from adept_slice.sim.spice import LIB_CORNERS
+from adept_slice.sim.spice import KIT_CORNERS
 
 
 def lib_path(corner_key: str) -> Path:
-    return LIB_DIR / f"adept_slice_{LIB_CORNERS[corner_key].name}.lib"
+    return LIB_DIR / f"adept_slice_{KIT_CORNERS[corner_key].name}.lib"
 
 
 def _row(vals, fmt="{:.5g}"):
@@ -30,7 +30,7 @@ def _table(kind: str, tmpl: str, grid, indent: str) -> list[str]:
 
 
 def header(corner_key: str) -> list[str]:
-    c = LIB_CORNERS[corner_key]
+    c = KIT_CORNERS[corner_key]
     name = f"adept_slice_{c.name}"
     return [f"library ({name}) {{",
             '  comment : "adept-slice, characterised from Magic RC-extracted layouts with ngspice and the kit PSP models";',
@@ -238,7 +238,7 @@ def tie_leakage(name: str, corner_key: str) -> float:
     from adept_slice.sim.char import cell_pex
     from adept_slice.sim.pex import instance
     from adept_slice.sim.spice import header as model_header, run
-    c = LIB_CORNERS[corner_key]
+    c = KIT_CORNERS[corner_key]
     pex = cell_pex(name)
     out = [p.name for p in cells.get(name).pins if p.use == "SIGNAL"][0]
     x = instance(pex, name, "DUT", {out: "o", "VDDV": "vddv", "VSS": "0"})
@@ -280,11 +280,11 @@ def write(corner_key: str, jobs: int = 4, progress=print, out: Path | None = Non
             L += logic_cell(n, characterise(n, corner_key, jobs=jobs, progress=progress))
         elif n.startswith("hdr_"):
             pex, top, _ = slice_pex(n)
-            L += header_cell(n, measure_corner(pex, top, LIB_CORNERS[corner_key]))
+            L += header_cell(n, measure_corner(pex, top, KIT_CORNERS[corner_key]))
         elif n.startswith("ftr_"):
             from adept_slice.sim.switch import measure_footer_corner
             pex, top, _ = slice_pex(n)
-            L += footer_cell(n, measure_footer_corner(pex, top, LIB_CORNERS[corner_key]))
+            L += footer_cell(n, measure_footer_corner(pex, top, KIT_CORNERS[corner_key]))
         else:
             L += physical_cell(n, corner_key)
     L.append("}")

@@ -10,18 +10,18 @@ Equiv: extracted ngspice run against the Verilog model (sequences and delays). D
 
 | cell | size µm | area µm² | kit equivalent (area ratio) | DRC | LVS | abut | equiv | Liberty | typ delay ps | energy fJ | leakage pW |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| mutex2 | 7.20 × 3.78 | 27.216 | — | pass | pass | pass | pass | typ, slow, fast | 351 | 11.41 | 134 |
-| c2 | 4.32 × 3.78 | 16.330 | — | pass | pass | pass | pass | typ, slow, fast | 243 | 10.31 | 94 |
-| c2_x2 | 4.32 × 3.78 | 16.330 | — | pass | pass | pass | pass | typ, slow, fast | 215 | 13.44 | 138 |
-| c3 | 5.28 × 3.78 | 19.958 | — | pass | pass | pass | pass | typ, slow, fast | 347 | 10.16 | 86 |
-| c2r | 5.28 × 3.78 | 19.958 | — | pass | pass | pass | pass | typ, slow, fast | 298 | 11.09 | 102 |
-| c2r_x2 | 5.28 × 3.78 | 19.958 | — | pass | pass | pass | pass | typ, slow, fast | 267 | 12.74 | 117 |
-| acel | 3.84 × 3.78 | 14.515 | — | pass | pass | pass | pass | typ, slow, fast | 231 | 10.06 | 76 |
-| acel_x2 | 3.84 × 3.78 | 14.515 | — | pass | pass | pass | pass | typ, slow, fast | 201 | 12.76 | 111 |
-| dly_1 | 2.88 × 3.78 | 10.886 | — | pass | pass | pass | pass | typ, slow, fast | 147 | 4.80 | 58 |
-| dly_2 | 3.84 × 3.78 | 14.515 | — | pass | pass | pass | pass | typ, slow, fast | 274 | 5.72 | 48 |
-| dly_3 | 5.76 × 3.78 | 21.773 | — | pass | pass | pass | pass | typ, slow, fast | 582 | 8.05 | 55 |
-| dly_4 | 7.68 × 3.78 | 29.030 | — | pass | pass | pass | pass | typ, slow, fast | 968 | 10.43 | 65 |
+| mutex2 | 7.20 × 3.78 | 27.216 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 351 | 11.41 | 134 |
+| c2 | 4.32 × 3.78 | 16.330 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 243 | 10.31 | 94 |
+| c2_x2 | 4.32 × 3.78 | 16.330 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 215 | 13.44 | 138 |
+| c3 | 5.28 × 3.78 | 19.958 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 347 | 10.16 | 86 |
+| c2r | 5.28 × 3.78 | 19.958 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 298 | 11.09 | 102 |
+| c2r_x2 | 5.28 × 3.78 | 19.958 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 267 | 12.74 | 117 |
+| acel | 3.84 × 3.78 | 14.515 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 231 | 10.06 | 76 |
+| acel_x2 | 3.84 × 3.78 | 14.515 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 200 | 12.76 | 111 |
+| dly_1 | 2.88 × 3.78 | 10.886 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 148 | 4.80 | 58 |
+| dly_2 | 3.84 × 3.78 | 14.515 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 274 | 5.72 | 48 |
+| dly_3 | 5.76 × 3.78 | 21.773 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 583 | 8.05 | 55 |
+| dly_4 | 7.68 × 3.78 | 29.030 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 968 | 10.43 | 65 |
 | fill1 | 0.48 × 3.78 | 1.814 | sg13g2_fill_1 1.814 µm² (1.00×) | pass | pass | pass | — | — | — | — | — |
 | fill2 | 0.96 × 3.78 | 3.629 | sg13g2_fill_2 3.629 µm² (1.00×) | pass | pass | pass | — | — | — | — | — |
 | fill4 | 1.92 × 3.78 | 7.258 | sg13g2_fill_4 7.258 µm² (1.00×) | pass | pass | pass | — | — | — | — | — |
@@ -31,6 +31,7 @@ Equiv: extracted ngspice run against the Verilog model (sequences and delays). D
 | ftr_hv_x1 | 4.32 × 3.78 | 16.330 | — | pass | pass | pass | — | — | — | — | — |
 | ftr_hv_x2 | 5.76 × 3.78 | 21.773 | — | pass | pass | pass | — | — | — | — | — |
 | ftr_hv_x4 | 9.12 × 3.78 | 34.474 | — | pass | pass | pass | — | — | — | — | — |
+| ohc_f | 6.24 × 3.78 | 23.587 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 285 | 9.39 | 3290 |
 | hdr_lv_x1 | 2.40 × 3.78 | 9.072 | — | pass | pass | pass | — | — | — | — | — |
 | hdr_lv_x2 | 3.36 × 3.78 | 12.701 | — | pass | pass | pass | — | — | — | — | — |
 | hdr_lv_x4 | 5.76 × 3.78 | 21.773 | — | pass | pass | pass | — | — | — | — | — |
@@ -39,12 +40,13 @@ Equiv: extracted ngspice run against the Verilog model (sequences and delays). D
 | hdr_hv_x4 | 8.16 × 3.78 | 30.845 | — | pass | pass | pass | — | — | — | — | — |
 | iso_l | 2.40 × 3.78 | 9.072 | — | pass | pass | pass | — | — | — | — | — |
 | iso_r | 2.40 × 3.78 | 9.072 | — | pass | pass | pass | — | — | — | — | — |
-| ohc | 6.72 × 3.78 | 25.402 | — | pass | pass | pass | pass | typ, slow, fast | 301 | 10.33 | 116 |
-| lctl | 9.60 × 3.78 | 36.288 | — | pass | pass | pass | pass | typ, slow, fast | 651 | 36.33 | 199 |
-| lctl_x2 | 9.60 × 3.78 | 36.288 | — | pass | pass | pass | pass | typ, slow, fast | 589 | 39.46 | 235 |
-| c2ret | 15.84 × 3.78 | 59.875 | — | pass | pass | pass | pass | typ, slow, fast | 515 | 23.95 | 214 |
-| ohc_iso | 11.52 × 3.78 | 43.546 | — | pass | pass | pass | pass | typ, slow, fast | 301 | 10.33 | 116 |
-| rlat | 16.32 × 3.78 | 61.690 | sg13g2_dlhq_1 30.845 µm² (2.00×) | pass | pass | pass | pass | typ, slow, fast | 576 | 24.11 | 239 |
+| ohc | 6.72 × 3.78 | 25.402 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 301 | 10.33 | 116 |
+| lctl | 9.60 × 3.78 | 36.288 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 651 | 36.33 | 199 |
+| lctl_x2 | 9.60 × 3.78 | 36.288 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 589 | 39.46 | 235 |
+| c2ret | 15.84 × 3.78 | 59.875 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 515 | 23.93 | 214 |
+| ohc_iso | 11.52 × 3.78 | 43.546 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 302 | 10.33 | 116 |
+| rlat | 16.32 × 3.78 | 61.690 | sg13g2_dlhq_1 30.845 µm² (2.00×) | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 576 | 24.09 | 239 |
+| seq | 6.24 × 3.78 | 23.587 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 285 | 18.47 | 276 |
 | tap | 0.96 × 3.78 | 3.629 | — | pass | pass | pass | — | — | — | — | — |
 | tiehi | 1.44 × 3.78 | 5.443 | sg13g2_tiehi 7.258 µm² (0.75×) | pass | pass | pass | — | — | — | — | — |
 | tielo | 1.44 × 3.78 | 5.443 | sg13g2_tielo 7.258 µm² (0.75×) | pass | pass | pass | — | — | — | — | — |

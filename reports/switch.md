@@ -43,6 +43,31 @@ Chosen by the sweep: L = 0.2 µm — at equal on-resistance a slice's leakage sc
 | hdr_hv_x4 | ff | 647 | 5.34 | 0.000333 | 33.50 | 30.84 | 19951 | 3.45e+03 |
 | hdr_hv_x4 | tt125 | 835 | 717 | 0.000444 | 32.93 | 30.84 | 25752 | 5.99e+05 |
 
+## Slices at the kit's 1.5 V corners
+
+The kit characterises its thin-oxide cells in a 1.5 V family as well (its Liberty files typ_1p50V_25C, slow_1p35V_125C, fast_1p65V_m40C); our Liberty has the same six corners. Same benches, VDD and SLEEP swing at the corner's voltage; Ron at a 50 mV drop, Ioff with VDDV at 0 V and at VDD.
+
+| cell | corner | VDD V | Ron Ω | Ioff VDDV=0 pA | Ioff VDDV=VDD pA | Cg fF | Ron·Ioff Ω·pA |
+|---|---|---|---|---|---|---|---|
+| hdr_lv_x1 | typ_1p50V_25C | 1.50 | 2019 | 21.6 | 0.000486 | 3.42 | 4.37e+04 |
+| hdr_lv_x1 | slow_1p35V_125C | 1.35 | 2813 | 423 | 0.000416 | 3.28 | 1.19e+06 |
+| hdr_lv_x1 | fast_1p65V_m40C | 1.65 | 1487 | 11.5 | 0.000527 | 3.59 | 1.71e+04 |
+| hdr_lv_x2 | typ_1p50V_25C | 1.50 | 1021 | 43.3 | 0.0015 | 6.44 | 4.42e+04 |
+| hdr_lv_x2 | slow_1p35V_125C | 1.35 | 1418 | 846 | 0.0013 | 6.16 | 1.2e+06 |
+| hdr_lv_x2 | fast_1p65V_m40C | 1.65 | 755 | 23.1 | 0.00162 | 6.78 | 1.74e+04 |
+| hdr_lv_x4 | typ_1p50V_25C | 1.50 | 521 | 86.5 | 0.00289 | 12.48 | 4.51e+04 |
+| hdr_lv_x4 | slow_1p35V_125C | 1.35 | 720 | 1.69e+03 | 0.0026 | 11.91 | 1.22e+06 |
+| hdr_lv_x4 | fast_1p65V_m40C | 1.65 | 388 | 46.1 | 0.00308 | 13.16 | 1.79e+04 |
+| hdr_hv_x1 | typ_1p50V_25C | 1.50 | 2069 | 0.269 | -0.000167 | 8.72 | 556 |
+| hdr_hv_x1 | slow_1p35V_125C | 1.35 | 3189 | 66.5 | -0.000139 | 8.33 | 2.12e+05 |
+| hdr_hv_x1 | fast_1p65V_m40C | 1.65 | 1381 | 0.0147 | -0.000139 | 9.29 | 20.2 |
+| hdr_hv_x2 | typ_1p50V_25C | 1.50 | 1042 | 0.537 | -0.000527 | 17.02 | 560 |
+| hdr_hv_x2 | slow_1p35V_125C | 1.35 | 1601 | 133 | -0.000527 | 16.25 | 2.13e+05 |
+| hdr_hv_x2 | fast_1p65V_m40C | 1.65 | 698 | 0.0291 | -0.000527 | 18.16 | 20.3 |
+| hdr_hv_x4 | typ_1p50V_25C | 1.50 | 527 | 1.08 | 0.000472 | 33.63 | 567 |
+| hdr_hv_x4 | slow_1p35V_125C | 1.35 | 807 | 266 | 0.000472 | 32.08 | 2.15e+05 |
+| hdr_hv_x4 | fast_1p65V_m40C | 1.65 | 355 | 0.06 | 0.000638 | 35.88 | 21.3 |
+
 ## Isolation cost: the same slices with their NWell on VDDV (the seeds' first header type)
 
 With the body on VDDV the source junction (P+ on VDD in an NWell at VDDV) is forward biased as soon as VDDV collapses, so the leakage at VDDV = 0 is a junction current, not subthreshold.
@@ -165,4 +190,4 @@ Isolation cost, per switch block (not per slice):
 
 Reading: per area the lv footer conducts several times better than the lv header (NMOS, and a device band not squeezed by a true-VDD well between VDDV wells), and leaks more per slice; Ron·Ioff, the figure that counts at equal Ron, is in the last two columns. The hv footer is cramped: ThickGateOx and NW_d1 leave 0.36 µm of Activ per finger in a lone row.
 
-Wall time 126 s.
+Wall time 133 s.

@@ -11,19 +11,14 @@ measures it). `.ci/run` prints it after the tests; `make release` refuses while 
 | acel delay against the kit composite (sg13g2_a21o), best drive | ≤ 1.0× delay at ≤ its area and energy, 3 corners | acel_x2: 1.30 / 1.33 / 1.28× delay (typ/slow/fast), 1.14× area, 1.22× energy | reports/kit_compare.md | #11: contact rows cap the widths at 600/860 nm; the kit a21o is wider and has no wiring parasitics; a redesign (P next to N) measured 1.2× in schematic |
 | c2r delay against the kit composite, best drive | ≤ 1.0×, 3 corners | c2r_x2: 1.04 / 1.05 / 1.05× (only the RESET_B arc; A/B arcs 0.97–0.99×) | reports/kit_compare.md | #11: reset device at the foot of the pull-down; moving it next to N is a redesign not drawn |
 | c3 delay against the kit composite | ≤ 1.0×, 3 corners | 1.19 / 1.20 / 1.14× (no drive: four contact rows leave no width) | reports/kit_compare.md | #11: needs another contact arrangement or topology |
-| gated FIFO forward latency against the ungated one | small penalty (the loop targets 5 / 10 %) | +56 % (lv, 20 slices), cycle time −2.5 % | reports/block_fifo4.md | #10/#11: the retention cells (c2ret with its and2/nor2 reset gates, rlat) are slower than lctl/dlhq; no slice count removes it (the loop sizes the switch against the same layout with VDDV tied to VDD) |
-| block density after the kit fill | density rules measured on the filled block | not run (fill not inserted) | — | #10 |
-| standby leakage and break-even of the gated FIFO, settled | VDDV at its asleep equilibrium, positive figures | VDDV still falling at the end of the 60 µs sleep (0.83 V): not settled; hv asleep reads 180 nW (N = 20) and −108 nW (N = 22), lv 2.8–3.4 nW: a bench artefact not yet found | reports/block_fifo4.md, loop reports | #10: a longer sleep in the bench; find the current into VDD |
-| kit-only FIFO idle leakage | a positive figure | −7.4 µW (current into the VDD source): a bench artefact not yet found | reports/block_fifo4.md | #10 |
-| one `adept-slice block fifo4` run | under 5 minutes on 8 cores from cached cells | 12 minutes (ngspice benches 8–9 minutes each, run side by side) | reports/block_fifo4.md | #10 |
+| gated FIFO forward latency against the ungated one | small penalty (the loop targets 5 / 10 %) | +59.9 % (lv, 20 slices), cycle time −2.3 % | reports/block_fifo4.md | #10/#11: the retention cells (c2ret with its and2/nor2 reset gates, rlat) are slower than lctl/dlhq; no slice count removes it (the loop sizes the switch against the same layout with VDDV tied to VDD) |
+| block density after the kit fill | every density rule of the kit deck on the filled block | AFil.g 26.7–33.3 % (≥ 35 %), M1.j 30.1–32.6 %, M2.j 15.5–19.7 %, M3.j 15.1–17.0 % (≥ 35 %) on all four FIFO blocks; M4.j / M5.j 22.3–24.4 % on the gated ones (the ungated 39–43 % pass); the 800 µm window rules cannot be evaluated on a 65–90 µm block; the filled blocks stay DRC clean | reports/block_fifo4.md (Density after fill), tests/test_9b_density.py | #10: the kit's fill (filler.py, its KLayout metal fillers) keeps its distances from the cells' Activ, GatPoly and wiring and finds too little room in a block this small; global minima are die-level rules the chip meets with what surrounds the block |
+| one `adept-slice block fifo4` run | under 5 minutes on 8 cores from cached cells | 59 minutes for seven variants (four and the K = 1, 2, 4 sequencer blocks) on a machine shared with other runs (load 15–24); an active bench 182 s alone on a quiet machine (was 559 s), a sleep bench 294 s | reports/block_fifo4.md (wall time per step) | #10: the extracted transients dominate; not measured on a quiet machine this session |
 | sizing loop: C-element and keeper widths | widths from the loads, named drives in the loop | slice count only | reports/loop_fifo4_p10.md | #11 |
 | sizing loop wall time | ≤ 3 min per iteration, ≤ 15 min per penalty on 8 cores | about 10 min per round (two 60–100 ns extracted transients per round) | reports/loop_fifo4_p10.md | #11 |
 | `adept-slice rerun` within 10 % | run and agreed | not run this session | — | #11 |
 | sleep sequencer: peak inrush and wake-up against waking all slices at once (chain bench: extracted `seq` stages and 20 `hdr_lv_x2`, the FIFO's measured VDDV load 5.55 pF) | inrush at K = 4 ≤ ⅓, wake-up within 2× | inrush 0.30× with a VDDV per group (0.35× on one shared VDDV; 0.41× / 0.49× against one `seq` driving all slices); wake-up to VDDV 95 % 3.1× (2.6× shared), request → last ACK 3.4× against K = 1 | reports/sequencer.md, tests/test_10_sequencer.py | #13: at a third of the peak the rail's charge alone takes ≥ 1.6× the all-at-once time with a flat current, and a group switching into its capacitance draws its peak first; the two targets conflict for this load |
-| sleep sequencer in the FIFO block: K = 1, 2, 4 on the extracted block | inrush at K = 4 ≤ ⅓ of K = 1, wake-up within 2× | the block flow's figures (not this row's author's): inrush 0.57×, WAKE → READY 2.8× (reports/block_fifo4.md, "Sleep sequencer in the block") | reports/block_fifo4.md | #13: as the chain bench (reports/sequencer.md): one shared VDDV, the first group charges the whole rail alone |
+| sleep sequencer in the FIFO block: K = 1, 2, 4 on the extracted block | inrush at K = 4 ≤ ⅓ of K = 1, wake-up within 2× | inrush 5.16 / 3.83 / 2.92 mA (K = 4: 0.57× of K = 1), WAKE → READY 1.35 / 2.14 / 3.85 ns (2.8×), VDDV at 95 % 2.39 / 3.03 / 4.38 ns; all routed, DRC clean, LVS match, tokens kept | reports/block_fifo4.md ("Sleep sequencer in the block") | #13: one shared VDDV: the first group charges the whole rail alone and the later ones find it already up; the chain bench (reports/sequencer.md) shows the two targets conflict for this load (a third of the peak needs ≥ 1.6× the time even at a flat current) |
 | ohc_f asleep leakage holding 1 | ≤ ohc's (3.1 nW at tt125, reports/pg_cells.md) | 309 nW at tt125, 48 nW at slow (holding 0: 3.1 nW / 0.42 nW) | reports/sequencer.md | #13: the NMOS pass device leaves the holding node a threshold below VDD; a PMOS keeper on H would fix it (not the seed's circuit, not drawn) |
 | footer gating unmodified kit cells | footer off cuts the gated kit cells' leakage | not at all: kit LVS joins `VSS\|VSSV`, extraction merges them; off-state current = ungated current, all through the substrate (numbers in the report) | reports/switch.md (Footer isolation), tests/test_5_footer.py | #13: kit cells' P+ rail taps on VSSV; an nBuLay + NWell ring isolates them (kit DRC clean, LVS match, measured) but no cell or flow step draws it |
 | cells of ours without a substrate tap on VSSV (what the footers can gate) | footer-gated variants of our logic cells | none drawn (every cell carries the rail tap) | — | #13 |
-| c2ret and rlat placed between every kit CORE cell (both sides, mirrors, flipped rows) | kit DRC clean, as ohc_iso is | c2ret: NW.b ×8, M3.b ×26; rlat: NW.b ×7, M3.b ×26 (checks.among_kit_cells_layout) | build/c2ret/kitall_c2ret.gds, build/rlat/kitall_rlat.gds | #12: no logic-well band across the top edge and a full-height VDD strap; ohc_iso's two fixes apply, not yet made (the FIFO block, which places them, is DRC clean) |
-| characterisation step tied to the measured edge | Liberty within 2 % of a fine-step run at light loads | not done (1 fF column 10–19 % slow) | — | #12 item 5 |
-| the kit's six corners (1.5 V family) | six Liberty files | three (1.2 V family) | lib/ | #12 |
