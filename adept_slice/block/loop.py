@@ -32,7 +32,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from adept_slice.block.run import FLAVOURS, Result, Variant, fmt, run_variant
+from adept_slice.block.run import FLAVOURS, STEP_TIME_NOTE, Result, Variant, fmt, run_variant, step_time
 from adept_slice.paths import REPORTS
 
 MAX_ROUNDS = 4
@@ -79,11 +79,22 @@ def _with_ideal(case: str, flavour: str, n: int, jobs: int, progress, benches) -
     steps are shared: the second waits for the first's, then both benches run at once)."""
     from concurrent.futures import ThreadPoolExecutor
     v = Variant(case, "gated", flavour, n)
-    run_variant(v, jobs=jobs, progress=progress, benches=())
+    layout = run_variant(v, jobs=jobs, progress=progress, benches=())
     with ThreadPoolExecutor(max_workers=2) as ex:
         a = ex.submit(run_variant, v, jobs, progress, benches)
         b = ex.submit(run_variant, v, jobs, progress, ("active",), None, True)
-        return a.result(), b.result()
+        res, ideal = a.result(), b.result()
+    keep_times(res, layout)           # the layout steps ran in the first call; the second found them cached
+    return res, ideal
+
+
+def keep_times(res: Result, earlier: Result) -> None:
+    """Step times of an earlier call on the same block into res where res found the step cached."""
+    for k, t in earlier.times.items():
+        if t and not res.times.get(k):
+            res.times[k] = t
+    for k, t in earlier.made.items():
+        res.made.setdefault(k, t)
 
 
 def measured_counts(case: str, flavour: str) -> list[int]:
@@ -127,7 +138,7 @@ def run_loop(case: str, penalty: float, flavour: str, base: Result, droop: Resul
     width: slice counts measured side by side per round (each gets jobs // width of the cores)."""
     slice_cell = FLAVOURS[flavour]
     n0, est = estimate(base, droop, penalty, slice_cell)
-    per = max(1, jobs // max(1, width))
+    per = max(1, math.ceil(jobs / max(1, width)))
     lr = LoopResult(flavour, penalty, n0, est, jobs_per_count=per)
     seen: dict[int, Round] = {}
     now = {"round": 0}
@@ -145,6 +156,7 @@ def run_loop(case: str, penalty: float, flavour: str, base: Result, droop: Resul
         t0 = time.time()
         res, ideal = _with_ideal(case, flavour, n, per, progress, benches)
         res.times.update({k: t for k, t in ideal.times.items() if k.endswith("_ideal")})
+        res.made.update({k: t for k, t in ideal.made.items() if k.endswith("_ideal")})
         p = _penalty(res, ideal)
         rd = Round(n, res, p, res.figures.get("active.energy"), res.ok and p is not None and p <= penalty,
                    time.time() - t0, _penalty(res, base), now["round"])
@@ -291,11 +303,12 @@ def write_report(case: str, penalty: float, loops: list[LoopResult], base: Resul
               ""]
         steps = [k for k in STEP_COLUMNS if any(k in r.result.times for r in lr.rounds)]
         if steps:
-            L += [f"Wall time per step (s; 0 = cached; the counts of a round run side by side, each on "
-                  f"{lr.jobs_per_count} of the cores, the DRC/LVS beside extraction and the benches):", "",
+            L += [f"Wall time per step ({STEP_TIME_NOTE}; a round's counts run side by side with {lr.jobs_per_count} "
+                  f"threads each for P&R and DRC, beside the other flavour's search; DRC/LVS run beside extraction "
+                  f"and the benches, so a count's wall time is not their sum):", "",
                   "| round | N | " + " | ".join(steps) + " | round wall s |", "|---|---|" + "---|" * (len(steps) + 1)]
             for r in lr.rounds:
-                L.append(f"| {r.iteration} | {r.n} | " + " | ".join(f"{r.result.times.get(k, 0):.0f}" for k in steps)
+                L.append(f"| {r.iteration} | {r.n} | " + " | ".join(step_time(r.result, k) for k in steps)
                          + f" | {r.seconds:.0f} |")
             L.append("")
     L += ["## Winners against the baselines", "",
@@ -353,7 +366,9 @@ def run_case(case: str, penalty: float, flavours=("lv", "hv"), jobs: int = 8, pr
     for lr in loops:
         if lr.winner:
             # the winner measured in full (the sleep bench), and the winner with half its slices
-            lr.winner.result = run_variant(Variant(case, "gated", lr.flavour, lr.winner.n), jobs, progress)
+            full = run_variant(Variant(case, "gated", lr.flavour, lr.winner.n), jobs, progress)
+            keep_times(full, lr.winner.result)
+            lr.winner.result = full
             halves[lr.flavour] = halved(case, lr, base, jobs, progress)
     cmd = f"adept-slice loop {case} --penalty {penalty:g}" + (f" --rounds {max_rounds}" if max_rounds != MAX_ROUNDS else "") \
         + (f" --width {width}" if width != WIDTH else "")

@@ -64,7 +64,8 @@ class Result:
     sta: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)
     reads_ok: dict = field(default_factory=dict)
-    times: dict = field(default_factory=dict)
+    times: dict = field(default_factory=dict)     # this run's wall time per step (0: found cached)
+    made: dict = field(default_factory=dict)      # the time each step took when it was made (cached ones too)
     gds: str = ""
     spice: str = ""
     errors: list = field(default_factory=list)
@@ -78,20 +79,36 @@ def _digest(*parts) -> str:
     return h.hexdigest()[:16]
 
 
-def _cached(step_dir: Path, key: str):
+def _cached(step_dir: Path, key: str, with_seconds: bool = False):
+    """The stored value of a step whose key matches (None otherwise); with_seconds: (value, the seconds the
+    step took when it was made, None where not recorded)."""
     f = step_dir / "step.json"
     if f.is_file():
         d = json.loads(f.read_text())
         if d.get("key") == key:
-            return d["value"]
-    return None
+            return (d["value"], d.get("seconds")) if with_seconds else d["value"]
+    return (None, None) if with_seconds else None
 
 
-def _store(step_dir: Path, key: str, value) -> None:
+def _store(step_dir: Path, key: str, value, seconds: float | None = None) -> None:
     step_dir.mkdir(parents=True, exist_ok=True)
     tmp = step_dir / "step.json.tmp"
-    tmp.write_text(json.dumps({"key": key, "value": value}, default=str))
+    tmp.write_text(json.dumps({"key": key, "value": value, "seconds": seconds}, default=str))
     tmp.replace(step_dir / "step.json")
+
+
+def step_time(res: "Result", step: str) -> str:
+    """A report cell: this run's seconds for a step, or in brackets the seconds a cached step took when it was
+    made (0: cached, its time not recorded)."""
+    t = res.times.get(step)
+    if t:
+        return f"{t:.0f}"
+    m = res.made.get(step)
+    return f"({m:.0f})" if m else "0"
+
+
+STEP_TIME_NOTE = ("s of this run; in brackets the time a step found cached took when it was made; 0: cached, "
+                  "not recorded")
 
 
 def check_input(case: str, flavour: str | None, slices: int | None) -> None:
@@ -135,15 +152,17 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "s
         t0 = time.time()
         d = out / name
         key = _digest(*key_parts)
-        val = _cached(d, key)
+        val, made = _cached(d, key, with_seconds=True)
         if val is None:
             progress(f"block {v.tag}: {name} ...")
             val = json.loads(json.dumps(fn(d), default=str))     # the same form as a cached value
-            _store(d, key, val)
-            res.times[name] = round(time.time() - t0, 1)
+            res.times[name] = res.made[name] = round(time.time() - t0, 1)
+            _store(d, key, val, res.times[name])
             progress(f"block {v.tag}: {name} done in {res.times[name]:.0f} s")
         else:
             res.times[name] = 0.0
+            if made:
+                res.made[name] = made
         return val
 
     # functional Verilog (our models and the kit's), sleep with tokens inside for the gated block
@@ -168,6 +187,7 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "s
     res.drvs, res.core_area, res.areas, res.gds = r.drvs, r.core_area_um2, r.cell_area_um2, str(r.gds)
     for k, t in r.times.items():
         res.times[f"pnr:{k}"] = t if res.times.get("pnr") else 0.0
+        res.made[f"pnr:{k}"] = t
     # DRC/LVS run beside extraction, STA and the benches (none of them reads the signoff's results)
     def sign():
         chk = step("signoff", [r.gds, r.cdl, Path(signoff.__file__)],
@@ -178,6 +198,8 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "s
             progress(f"block {v.tag}: fill and density ...")
             res.density = density.fill_and_check(r.gds, top, r.odb, out / "density", jobs=jobs, metal="kit")
             res.times["density"] = round(time.time() - t0, 1)
+            if res.times["density"] < 1:          # found cached (fill_and_check keeps its own cache)
+                res.times["density"] = 0.0
         return chk
     sign_ex = ThreadPoolExecutor(max_workers=1)
     chk_f = sign_ex.submit(sign)
@@ -313,11 +335,11 @@ def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: s
         if r.sta.get("typ") and g(r, "active.latency") and g(r, "active.cycle") else "—")
     row("bundling margin at slow, stage 1 / 2 ns (≥ 0 needed)", lambda r: " / ".join(
         f"{r.sta['slow']['margin'][k]:.3f}" for k in ("1", "2")) if r.sta.get("slow") else "—")
-    L += ["", "## Wall time per step (s; 0 = cached)", "", "| step | " + " | ".join(cols) + " |",
+    L += ["", f"## Wall time per step ({STEP_TIME_NOTE})", "", "| step | " + " | ".join(cols) + " |",
           "|---|" + "---|" * len(cols)]
     steps = sorted({k for r in results.values() for k in r.times})
     for s_ in steps:
-        L.append(f"| {s_} | " + " | ".join(f"{results[c].times.get(s_, 0):.0f}" for c in cols) + " |")
+        L.append(f"| {s_} | " + " | ".join(step_time(results[c], s_) for c in cols) + " |")
     L += ["", "Layouts: " + ", ".join(f"`{Path(r.gds).relative_to(ROOT)}`" for r in results.values() if r.gds) +
           " (built, not committed)."]
     if seqd:
