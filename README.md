@@ -104,6 +104,22 @@ block's ports are then `WAKE` (high = awake, the first stage's REQ) and `READY` 
 always-on inverter neighbour behind a 1 Ω supply path) are a table of `reports/block_fifo4.md`; the stage's own
 study (separate and shared rails, matched delay against sensing, faults) is `reports/sequencer.md`.
 
+## The sizing loop
+
+`adept-slice loop fifo4 --penalty P` (`adept_slice/block/loop.py`) sizes the header column of the gated FIFO
+for the lowest energy per handshake within a delay penalty P. The first size is Mutoh's (seed 000), from the
+extracted ungated block's own measurements: its peak VDD current, and its delay sensitivity to the supply
+(cycle time at 1.20 V and 1.15 V); the slice's Ron from its extracted bench. Every count the search tries is
+placed and routed, signed off (DRC, NW.b1, LVS), extracted and simulated twice side by side: as it is, and with
+VDDV tied to VDD (the same layout with a switch of no resistance). The switch's penalty is the worse of cycle
+time and first-token latency between the two; the penalty against the ungated FIFO (retention cells and
+switch together) is reported beside it. A round measures three counts side by side (the first size, its half
+and quarter; then the bracket between the largest count that misses and the smallest that meets, split in
+four); counts measured by an earlier run are taken first (the 5 % loop starts from what the 10 % one measured).
+It stops when the bracket closes, when a smaller count that meets costs more energy, or after four rounds;
+the winner then gets the sleep bench (standby, wake-up, inrush, transition energy), and the winner with half
+its slices is measured and must miss. Device widths are not varied yet (`reports/unmet.md`).
+
 `adept-slice rerun fifo4 --penalty 0.05` copies the loop winner's extracted netlist and bench decks into
 `build/rerun/…`, runs them in a fresh `ngspice -b` with the kit's own `.spiceinit`, and writes
 `reports/rerun_fifo4_p05_lv.md` (each figure against the loop's, within 10 %); `make` runs it after the loops.
