@@ -39,7 +39,9 @@ def test_pitch_and_pins(name):
         metals = {m for m, _ in d.pins[p.name]}
         # true VDD is a Metal3 strap and VDDV/VSS the Metal1 rails; a footer turns it round: VSSV and VDD are
         # its rails, true VSS its Metal3 strap
-        rails = ({"VDD": {"Metal1"}, "VSSV": {"Metal1"}, "VSS": {"Metal3"}} if name.startswith("ftr_") else
+        # (the footer row's cells, ftr_* and ohc_f, are the ones with a VSSV pin)
+        footer_row = any(q.name == "VSSV" for q in spec.pins)
+        rails = ({"VDD": {"Metal1"}, "VSSV": {"Metal1"}, "VSS": {"Metal3"}} if footer_row else
                  {"VDD": {"Metal3"}, "VDDV": {"Metal1"}, "VSS": {"Metal1"}})
         want = rails.get(p.name, {"Metal2"})
         assert metals == want, (p.name, metals)

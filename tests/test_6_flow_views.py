@@ -119,7 +119,11 @@ def test_latch_model_is_the_cell_function(name):
             else:
                 en, d = model
                 assert (_expr(d, v) if _expr(en, v) else z) == logic.nxt(v, z), (name, v, z)
-    assert (model is None) == name.startswith("dly_")
+    # no latch model exactly where the function keeps no state (dly_*, seq): the next output never depends on it
+    stateless = all(logic.nxt(dict(zip(logic.inputs, bits)), 0) == logic.nxt(dict(zip(logic.inputs, bits)), 1)
+                    for bits in itertools.product((0, 1), repeat=len(logic.inputs)))
+    assert (model is None) == stateless
+    assert stateless == (name.startswith("dly_") or name == "seq")
 
 
 def test_report_power_is_nonzero_for_every_cell(tmp_path, typ_lib):

@@ -307,6 +307,12 @@ def s_nw_e(c, v):
     ptie(c, 0, -3000)
 
 
+def s_pSD_b(c, v):
+    """Two pSD bands (the rail-tap implant bands of two cells) v apart."""
+    c.rect("pSD", 0, 0, 600, 1200)
+    c.rect("pSD", 600 + v, 0, 1200 + v, 1200)
+
+
 def s_pSD_c(c, v):
     r = rules()
     act = c.rect("Activ", 0, 0, 600, 600)
@@ -446,7 +452,7 @@ EDGES = [
     Edge("NW_d1", ("NW.d1",), s_nw_d1),
     Edge("NW_e", ("NW.e",), s_nw_e), Edge("NW_e1", ("NW.e1",), s_nw_e1), Edge("NW_f", ("NW.f",), s_nw_f),
     Edge("NW_b1", ("NW.b1",), s_nw_b1),
-    Edge("pSD_c", ("pSD.c",), s_pSD_c), Edge("pSD_c1", ("pSD.c1",), s_pSD_c1), Edge("pSD_d", ("pSD.d",), s_pSD_d),
+    Edge("pSD_b", ("pSD.b",), s_pSD_b), Edge("pSD_c", ("pSD.c",), s_pSD_c), Edge("pSD_c1", ("pSD.c1",), s_pSD_c1), Edge("pSD_d", ("pSD.d",), s_pSD_d),
     Edge("pSD_d1", ("pSD.d1",), s_pSD_d1), Edge("pSD_i", ("pSD.i",), s_pSD_i), Edge("pSD_i1", ("pSD.i1",), s_pSD_i1),
     Edge("pSD_j", ("pSD.j",), s_pSD_j), Edge("pSD_k", ("pSD.k",), s_pSD_k, area=True),
     Edge("TGO_a", ("TGO.a",), s_tgo_a), Edge("TGO_b", ("TGO.b",), s_tgo_b), Edge("TGO_c", ("TGO.c",), s_tgo_c),
