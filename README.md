@@ -145,10 +145,12 @@ Stages, lowest first; a stage imports only the ones before it, and nothing impor
 
 `reports/unmet.md` is the one list of targets not met yet (figure, target, measured, where, why). `.ci/run`
 prints it after the tests; nothing else is skipped (no skip/xfail/deselect: a test greps for them).
-`-j N` sets how many cells or simulations run in parallel (default: all cores). Signing off the 38 cells took
-11 minutes on 2 shared cores with the characterisation cached; the block (`make block`) 12 minutes on 8 cores; a
-sizing-loop round about 10 minutes (two extracted transients), so `make loop` at 6 rounds per flavour takes over
-an hour. `make test` took 63 minutes on 2 cores shared with other runs (38 cells, the block, the placement test).
+`-j N` sets how many cells or simulations run in parallel (default: all cores; it also caps the ngspice
+processes one command runs at once). Measured on 8 cores (2026-12-16, each beside other runs of ours):
+`adept-slice signoff all` (40 cells, six corners, characterisation from scratch) 73 min, of which the
+characterisation 68 min (8.95 core-hours of ngspice; `reports/char_time.md`); `make block` 18 min for the seven
+blocks; `make loop`: the 10 % loop 38 min (both flavours, two rounds each), the 5 % loop 14 min (it starts from
+the 10 % loop's counts), the rerun 6 min. `make test` in a fresh clone: 41 min (415 tests).
 
 ## Cells
 
@@ -164,6 +166,10 @@ an hour. `make test` took 63 minutes on 2 cores shared with other runs (38 cells
 | `ohc` | output-holding cell, always-on (PMOS bodies on true VDD): Z follows A while `SLEEP_B` = 1, kept while 0; placed inside a switch block (lv slices), after the slices |
 | `ohc_iso` | `ohc`'s holding stage (same devices and pins) between two isolations: freely placeable (LEF `CLASS CORE`, no `dont_use`), any kit CORE cell may abut it on either side, in either mirror and flipped row (tested against all of them in one layout); carries the logic-well band across its top edge and stops its VDD strap half a Metal3 space short of the edges so that anything may sit above and below |
 | `c2ret` | retention C-element: `c2` core on VDDV fed back from the retained Z, `ohc` stage on VDD; carries its own isolation, abuts kit cells |
+| `rlat` | retention data latch (`sg13g2_dlhq_1`'s function): clocked-inverter core on VDDV fed back from the retained Q, `ohc` holding stage on VDD, its own isolation; placeable anywhere like `c2ret` |
+| `seq` | sleep-sequencer stage, always-on: `SLEEP` = !`REQ` for its switch group, `ACK` = `REQ` and its own VDDV sensed up (a NAND with a long-channel VDDV device); chained `REQ` ← previous `ACK` (`reports/sequencer.md`) |
+| `ohc_f` | output-holding cell for footer rows (seed's footnote: pull-down keeper, pass devices exchanged), VDD top rail, VSSV passing on the bottom rail, true VSS on a Metal3 strap; holding 1 it leaks more than `ohc` (`reports/unmet.md`) |
+| `c2_x2`, `c2r_x2`, `acel_x2`, `lctl_x2` | named drives (wider devices, same frame), compared with the kit composites in `reports/kit_compare.md` |
 | `mutex2` | mutual exclusion: cross-coupled NAND2 latch with a metastability filter per grant (R1, R2 → G1, G2); exclusivity, balance point and τ in `reports/arbitration.md` |
 | `lctl` | four-phase latch controller (simple protocol): Rout = Ain = C(Rin, !Aout) with `RESET_B`, `LE` = !Rout for `sg13g2_dlhq_1`; chain test in `reports/arbitration.md` |
 | `dly_1` … `dly_4` | matched delays for bundled data: 2 inverting stages, the rising edge through stacks of 1/2/4/6 logic devices, the fall through single devices (about 150 ps to 1 ns rising at typ, under 0.2 ns falling; tracking in `reports/arbitration.md`) |
