@@ -36,13 +36,13 @@ Delay and 20–80 % transition driving four kit inverters, and driving their Lib
 | ohc | tt125 | 1 | 1.199 … 1.201 | yes | 3070.6 |
 | ohc | tt125 | 0 | -0.001 … 0.001 | yes | 3776.3 |
 | c2ret | typ | 1 | 1.189 … 1.201 | yes | 210.4 |
-| c2ret | typ | 0 | -0.001 … 0.008 | yes | 41.6 |
+| c2ret | typ | 0 | -0.001 … 0.008 | yes | 41.4 |
 | c2ret | slow | 1 | 1.068 … 1.082 | yes | 324.2 |
-| c2ret | slow | 0 | -0.001 … 0.009 | yes | 643.5 |
+| c2ret | slow | 0 | -0.001 … 0.009 | yes | 640.6 |
 | c2ret | fast | 1 | 1.310 … 1.321 | yes | 745.8 |
-| c2ret | fast | 0 | -0.001 … 0.008 | yes | 81.3 |
+| c2ret | fast | 0 | -0.001 … 0.008 | yes | 81.1 |
 | c2ret | tt125 | 1 | 1.189 … 1.201 | yes | 2995.2 |
-| c2ret | tt125 | 0 | -0.001 … 0.009 | yes | 4303.0 |
+| c2ret | tt125 | 0 | -0.001 … 0.009 | yes | 4301.5 |
 
 Through the switch: VDDV from an extracted hdr_lv_x1 turned off for the same 10 µs, with only the cell and its input drivers on VDDV, so VDDV sinks only as far as their leakage against the switch's takes it (the ramp above is the harder case: a full collapse).
 
@@ -66,7 +66,7 @@ LVS of the faulted cell against ohc.cdl: mismatch (caught).
 | ohc | 10 | 1.199 … 1.201 | yes | 3071 |
 | ohc, keeper contact removed | 10 | 1.199 … 1.201 | yes | 1365990 |
 | ohc | 100 | 1.199 … 1.201 | yes | 3071 |
-| ohc, keeper contact removed | 100 | -0.030 … 1.233 | **no** | 627719 |
+| ohc, keeper contact removed | 100 | -0.012 … 1.233 | **no** | 628111 |
 
 Without the keeper's source the holding node droops (junction leakage of the floating keeper diffusion slows it) and the cell's own inverter conducts: the sleep leakage rises by orders of magnitude within 10 µs, and Z is lost within 100 µs.
 
@@ -76,16 +76,16 @@ Sleep bench as above, entered and left in a hold state (A = Z, B = not Z) so tha
 
 | corner | Z | wake-up ns | settled A→Z delay ps |
 |---|---|---|---|
-| typ | 1 | 0.00 | 563 |
-| typ | 0 | 0.00 | 483 |
-| slow | 1 | 0.08 | 882 |
-| slow | 0 | 0.00 | 800 |
-| fast | 1 | 0.02 | 364 |
+| typ | 1 | 0.00 | 565 |
+| typ | 0 | 0.00 | 484 |
+| slow | 1 | 0.08 | 880 |
+| slow | 0 | 0.00 | 803 |
+| fast | 1 | 0.02 | 365 |
 | fast | 0 | 0.00 | 309 |
 
 | typ, 25 °C | area µm² | leakage pW (average over states) |
 |---|---|---|
-| c2ret asleep, VDDV collapsed (state kept) | 59.88 | 126.0 |
+| c2ret asleep, VDDV collapsed (state kept) | 59.88 | 125.9 |
 | c2ret awake | 59.88 | 214.3 |
 | c2 on VDD, never gated (state kept) | 16.33 | 94.1 |
 | c2 in a gated block, asleep | 16.33 | only its share of the switch's off current; state lost |
