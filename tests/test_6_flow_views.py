@@ -28,9 +28,42 @@ def lef(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def typ_lib(tmp_path_factory):
-    from adept_slice.views.liberty import write
-    return write("typ", jobs=2, progress=lambda m: None, out=tmp_path_factory.mktemp("lib") / "typ.lib")
+def typ_lib():
+    """The shipped typ Liberty, what a flow reads (test_committed_liberty_is_what_the_writer_writes keeps it
+    equal to the writer's output; regenerating the whole file here would characterise every cell again)."""
+    from adept_slice.views.liberty import lib_path
+    return lib_path("typ")
+
+
+_NUM = re.compile(r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
+
+
+@pytest.mark.parametrize("name", ["c2", "dly_1", "ohc", "hdr_lv_x1", "ftr_lv_x1", "tiehi", "fill1"])
+def test_committed_liberty_is_what_the_writer_writes(name):
+    """A cell of each kind written afresh by the Liberty writer (logic with state, stateless, switch-block cell,
+    header, footer, tie, physical) equals its group in the committed typ file: the same lines, every number
+    within 0.5 % (or 1e-6 absolute)."""
+    from adept_slice.sim.char import characterise
+    from adept_slice.sim.spice import KIT_CORNERS
+    from adept_slice.sim.switch import measure_corner, measure_footer_corner, slice_pex
+    from adept_slice.views import liberty
+    from adept_slice.views.liberty import lib_path
+    if cells.get(name).logic is not None:
+        fresh = liberty.logic_cell(name, characterise(name, "typ", jobs=2))
+    elif name.startswith("hdr_"):
+        pex, top, _ = slice_pex(name)
+        fresh = liberty.header_cell(name, measure_corner(pex, top, KIT_CORNERS["typ"]))
+    elif name.startswith("ftr_"):
+        pex, top, _ = slice_pex(name)
+        fresh = liberty.footer_cell(name, measure_footer_corner(pex, top, KIT_CORNERS["typ"]))
+    else:
+        fresh = liberty.physical_cell(name, "typ")
+    committed = _lib_cell(lib_path("typ").read_text(), name).splitlines()
+    fresh = "\n".join(fresh).rstrip().splitlines()[:len(committed)]
+    assert [_NUM.sub("#", l) for l in fresh] == [_NUM.sub("#", l) for l in committed]
+    for a, b in zip(fresh, committed):
+        for x, y in zip(map(float, _NUM.findall(a)), map(float, _NUM.findall(b))):
+            assert abs(x - y) <= max(5e-3 * abs(y), 1e-6), (name, a, b)
 
 
 def _macro(text, name):
