@@ -8,10 +8,10 @@ export FLOW_HOME ?= /opt/orfs/flow
 JOBS ?= $(shell nproc)
 DEFAULT_CELLS := all
 
-.PHONY: all setup signoff rule-edges reports block loop test release clean
+.PHONY: all setup signoff rule-edges reports block sequencer loop test release clean
 
 # the main job ends with the sizing loop's winners for the default case (reports/loop_fifo4_p10.md, _p05.md)
-all: signoff rule-edges reports block loop
+all: signoff rule-edges reports block sequencer loop
 
 $(BIN)/adept-slice: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -42,6 +42,10 @@ test: setup
 # the default block, gated (lv and hv switch slices) and both baselines: reports/block_fifo4.md
 block: setup
 	$(BIN)/adept-slice -j $(JOBS) block fifo4
+
+# the sleep sequencer's study (reports/sequencer.md) reads the gated block's VDDV load from its extraction
+sequencer: setup
+	$(BIN)/adept-slice -j $(JOBS) sequencer-report
 
 loop: setup
 	$(BIN)/adept-slice -j $(JOBS) loop fifo4 --penalty 0.10
