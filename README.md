@@ -150,7 +150,7 @@ processes one command runs at once). Measured on 8 cores (2026-12-16, each besid
 `adept-slice signoff all` (40 cells, six corners, characterisation from scratch) 73 min, of which the
 characterisation 68 min (8.95 core-hours of ngspice; `reports/char_time.md`); `make block` 18 min for the seven
 blocks; `make loop`: the 10 % loop 38 min (both flavours, two rounds each), the 5 % loop 14 min (it starts from
-the 10 % loop's counts), the rerun 6 min. `make test` in a fresh clone: 20 min (422 tests; `--durations` prints the slowest).
+the 10 % loop's counts), the rerun 6 min. `make test` in a fresh clone: 20 min on 8 cores, 58 min on 2 (422 tests; `--durations` prints the slowest).
 
 ## Cells
 
