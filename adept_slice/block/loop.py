@@ -243,8 +243,7 @@ def search(n0: int, evaluate, max_rounds: int = MAX_ROUNDS, target: float | None
             why = closed()
             if why:
                 return why
-            # something missed or met: plan from it; else the first size and its fractions not yet measured
-            batch = plan() if bracket() != (0, None) else sorted(set(batch) - set(seen), reverse=True)
+            batch = plan()                # the known counts give a bracket or a count to raise from
         for k in range(1, max_rounds + 1):
             if not batch:
                 return "no count left to try"

@@ -79,15 +79,15 @@ def _digest(*parts) -> str:
     return h.hexdigest()[:16]
 
 
-def _cached(step_dir: Path, key: str, with_seconds: bool = False):
-    """The stored value of a step whose key matches (None otherwise); with_seconds: (value, the seconds the
-    step took when it was made, None where not recorded)."""
+def _cached(step_dir: Path, key: str):
+    """(the stored value of a step whose key matches, the seconds it took when it was made); (None, None) when
+    there is none, seconds None where not recorded."""
     f = step_dir / "step.json"
     if f.is_file():
         d = json.loads(f.read_text())
         if d.get("key") == key:
-            return (d["value"], d.get("seconds")) if with_seconds else d["value"]
-    return (None, None) if with_seconds else None
+            return d["value"], d.get("seconds")
+    return None, None
 
 
 def _store(step_dir: Path, key: str, value, seconds: float | None = None) -> None:
@@ -152,7 +152,7 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "s
         t0 = time.time()
         d = out / name
         key = _digest(*key_parts)
-        val, made = _cached(d, key, with_seconds=True)
+        val, made = _cached(d, key)
         if val is None:
             progress(f"block {v.tag}: {name} ...")
             val = json.loads(json.dumps(fn(d), default=str))     # the same form as a cached value
