@@ -85,7 +85,7 @@ def cmd_char(a):
     t0 = time.time()
     got = characterise_many([n for n in names if cells.get(n).logic is not None], corners, a.jobs, progress)
     for c in corners:
-        write(c, jobs=a.jobs, progress=progress)
+        write(c, jobs=a.jobs, progress=progress, fresh=tuple(names))
     progress(f"characterisation of {len(corners)} corner(s) in {time.time() - t0:.0f} s")
     progress(f"wrote {write_char_time(got, a.jobs, time.time() - t0).relative_to(ROOT)}")
     return 0

@@ -164,3 +164,18 @@ def test_named_drives_keep_the_function_and_pins():
         if base.name in EQUIV:
             assert n in drives(base.name)
     assert drives("c2") == ["c2", "c2_x2"]
+
+
+def test_c2rret_logic_and_its_core_output_arcs():
+    """c2rret: awake a C-element with reset; asleep (VDDV up) only a rising core output reaches Z and a reset
+    core does not clear it; the core output ZC follows A, B and RESET_B awake and asleep, never SLEEP_B."""
+    lg = cells.get("c2rret").logic
+    st = lambda a, b, r, s: {"A": a, "B": b, "RESET_B": r, "SLEEP_B": s}
+    assert lg.nxt(st(1, 1, 1, 1), 0) == 1 and lg.nxt(st(0, 0, 1, 1), 1) == 0 and lg.nxt(st(1, 0, 1, 1), 1) == 1
+    assert lg.nxt(st(1, 1, 0, 1), 1) == 0                      # reset awake
+    assert lg.nxt(st(0, 0, 1, 0), 1) == 1 and lg.nxt(st(1, 1, 1, 0), 0) == 1 and lg.nxt(st(1, 1, 0, 0), 1) == 1
+    assert lg.value("ZC", st(0, 0, 1, 0), 1) == 0 and lg.value("ZC", st(1, 0, 1, 0), 1) == 1
+    zc = [a for a in lg.arcs() if a.out == "ZC"]
+    assert {a.pin for a in zc} == {"A", "B", "RESET_B"} and {a.before["SLEEP_B"] for a in zc} == {0, 1}
+    assert {(a.pin, a.out_edge) for a in zc} >= {("A", "rise"), ("A", "fall"), ("B", "rise"), ("B", "fall")}
+    assert any(a.out == "Z" and a.pin == "SLEEP_B" for a in lg.arcs())

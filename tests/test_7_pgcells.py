@@ -1,5 +1,5 @@
 """Power-gating interface cells: ohc placed in a switch block, holding and retention through a collapsed
-VDDV at every corner, the keeper-contact fault, c2ret wake-up, the rlat retained-Q feedback fault."""
+VDDV at every corner, the keeper-contact fault, c2ret and c2rret wake-up, the rlat retained-Q feedback fault."""
 import pytest
 
 from adept_slice.layout import cells
@@ -23,7 +23,7 @@ def test_ohc_in_a_switch_column():
     assert w.ok, w
 
 
-@pytest.mark.parametrize("name", ["ohc", "ohc_iso", "c2ret", "rlat"])
+@pytest.mark.parametrize("name", ["ohc", "ohc_iso", "c2ret", "c2rret", "rlat"])
 @pytest.mark.parametrize("corner", list(HOLD_CORNERS))
 @pytest.mark.parametrize("v", [0, 1])
 def test_holds_through_ten_microseconds_of_collapsed_vddv(name, corner, v):
@@ -43,9 +43,9 @@ def test_keeper_contact_removed_is_caught():
     assert good.held and not lost.held, (good, lost)
 
 
-@pytest.mark.parametrize("name", ["ohc_iso", "c2ret", "rlat"])
+@pytest.mark.parametrize("name", ["ohc_iso", "c2ret", "c2rret", "rlat"])
 def test_between_every_kit_core_cell(name):
-    """ohc_iso, c2ret and rlat (freely placeable, CLASS CORE, each with a true-VDD well) between every kit CORE
+    """ohc_iso, c2ret, c2rret and rlat (freely placeable, CLASS CORE, each with a true-VDD well) between every kit CORE
     cell of the kit LEF, on both of its sides, itself and the kit cell each in both mirrors, in normal and
     flipped rows, under and over kit rows and itself: one layout, kit DRC clean and the true-VDD well NW_b1
     from every other well (wellcheck.py)."""
@@ -77,9 +77,10 @@ def test_between_every_kit_core_cell(name):
     assert w.ok and w.switch_wells == count, w                # every instance's switch well found, none too close
 
 
+@pytest.mark.parametrize("name", ["c2ret", "c2rret"])
 @pytest.mark.parametrize("v", [0, 1])
-def test_c2ret_accepts_inputs_right_after_wake_up(v):
-    w, ref = wake_time("c2ret", "typ", v)
+def test_retention_c_accepts_inputs_right_after_wake_up(name, v):
+    w, ref = wake_time(name, "typ", v)
     assert 0 <= w < 1.0 and 0 < ref < 1.0, (w, ref)
 
 

@@ -38,6 +38,15 @@ def test_fifo_without_retention_latches_loses_its_tokens_in_sleep(tmp_path):
     assert r.read[: r.pushed_before_sleep] != r.expected[: r.pushed_before_sleep]
 
 
+def test_sleep_forces_every_output_on_vddv_alone():
+    """In the testbench's sleep, c2rret's core output ZC (on VDDV) collapses and its held Z does not; rlat's Q
+    is held; kit cells' outputs collapse."""
+    _, text = fifo.netlist("gated")
+    forced = set(tb._outputs(text))
+    assert {("s1_ctl", "ZC"), ("s4_ctl", "ZC"), ("s1_inv_le", "Y"), ("s2_inv_aout", "Y")} <= forced
+    assert not {("s1_ctl", "Z"), ("s4_ctl", "Z"), ("s1_lat0", "Q")} & forced
+
+
 def test_bad_input_is_a_clear_error():
     with pytest.raises(BlockError, match="unknown block case"):
         check_input("nosuch", "lv", 4)

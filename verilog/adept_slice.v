@@ -525,6 +525,71 @@ module c2ret (A, B, SLEEP_B, Z);
   endspecify
 endmodule
 
+// c2rret: retention C-element with active-low reset and core output: Z+ = SLEEP_B·RESET_B·C(A, B, Z) + SLEEP_B'·(A·B·RESET_B + Z); ZC = Z (on VDDV, awake)
+primitive c2rret_udp (z, a, b, reset_b, sleep_b);
+  output z;
+  reg z;
+  input a, b, reset_b, sleep_b;
+  table
+    ? ? 0 1 : ? : 0;
+    1 1 1 1 : ? : 1;
+    0 0 1 1 : ? : 0;
+    0 1 1 1 : ? : -;
+    1 0 1 1 : ? : -;
+    1 1 1 0 : ? : 1;
+    ? ? 0 0 : ? : -;
+    0 0 1 0 : ? : -;
+    0 1 1 0 : ? : -;
+    1 0 1 0 : ? : -;
+  endtable
+endprimitive
+
+module c2rret (A, B, RESET_B, SLEEP_B, Z, ZC);
+  input A;
+  input B;
+  input RESET_B;
+  input SLEEP_B;
+  output Z;
+  output ZC;
+  wire iq;
+  c2rret_udp u0 (iq, A, B, RESET_B, SLEEP_B);
+  assign Z = iq;
+  assign ZC = RESET_B & ((A & B) | (iq & (A | B)));
+  specify
+    if (B && RESET_B && SLEEP_B) (A +=> Z) = (0.6599, 0.6599);
+    if (B && RESET_B && !SLEEP_B) (A +=> Z) = (0.7422, 0.7422);
+    if (!B && RESET_B && SLEEP_B) (A +=> Z) = (0.6769, 0.6769);
+    if (A && RESET_B && SLEEP_B) (B +=> Z) = (0.6614, 0.6614);
+    if (A && RESET_B && !SLEEP_B) (B +=> Z) = (0.7438, 0.7438);
+    if (!A && RESET_B && SLEEP_B) (B +=> Z) = (0.6764, 0.6764);
+    if (A && B && SLEEP_B) (RESET_B +=> Z) = (0.6799, 0.6204);
+    if (A && B && !SLEEP_B) (RESET_B +=> Z) = (0.7610, 0.7610);
+    if (!A && B && SLEEP_B) (RESET_B +=> Z) = (0.6146, 0.6146);
+    if (A && !B && SLEEP_B) (RESET_B +=> Z) = (0.6205, 0.6205);
+    if (!A && !B && RESET_B) (SLEEP_B -=> Z) = (0.3753, 0.3753);
+    if (!A && !B && !RESET_B) (SLEEP_B -=> Z) = (0.3746, 0.3746);
+    if (!A && B && !RESET_B) (SLEEP_B -=> Z) = (0.3750, 0.3750);
+    if (A && !B && !RESET_B) (SLEEP_B -=> Z) = (0.3750, 0.3750);
+    if (A && B && !RESET_B) (SLEEP_B -=> Z) = (0.3767, 0.3767);
+    if (B && RESET_B && SLEEP_B && !Z) (A +=> ZC) = (0.3178, 0.3178);
+    if (!B && RESET_B && !SLEEP_B && Z) (A +=> ZC) = (0.2916, 0.2592);
+    if (B && RESET_B && !SLEEP_B && !Z) (A +=> ZC) = (0.2871, 0.2871);
+    if (!B && RESET_B && SLEEP_B && Z) (A +=> ZC) = (0.2596, 0.2596);
+    if (A && RESET_B && SLEEP_B && !Z) (B +=> ZC) = (0.3193, 0.3193);
+    if (!A && RESET_B && !SLEEP_B && Z) (B +=> ZC) = (0.2780, 0.2597);
+    if (A && RESET_B && !SLEEP_B && !Z) (B +=> ZC) = (0.2893, 0.2893);
+    if (!A && RESET_B && SLEEP_B && Z) (B +=> ZC) = (0.2601, 0.2601);
+    if (A && B && SLEEP_B && !Z) (RESET_B +=> ZC) = (0.3378, 0.3378);
+    if (!A && B && !SLEEP_B && Z) (RESET_B +=> ZC) = (0.2917, 0.2029);
+    if (A && !B && !SLEEP_B && Z) (RESET_B +=> ZC) = (0.3021, 0.2080);
+    if (A && B && !SLEEP_B && !Z) (RESET_B +=> ZC) = (0.3055, 0.3055);
+    if (A && B && !SLEEP_B && Z) (RESET_B +=> ZC) = (0.2443, 0.2072);
+    if (!A && B && SLEEP_B && Z) (RESET_B +=> ZC) = (0.2033, 0.2033);
+    if (A && !B && SLEEP_B && Z) (RESET_B +=> ZC) = (0.2083, 0.2083);
+    if (A && B && SLEEP_B && Z) (RESET_B +=> ZC) = (0.2075, 0.2075);
+  endspecify
+endmodule
+
 // ohc_iso: output-holding cell (always-on) with its own isolation: Z+ = A + SLEEP_B'·Z
 primitive ohc_iso_udp (z, a, sleep_b);
   output z;

@@ -241,6 +241,17 @@ module c2ret (A, B, SLEEP_B, Z);
   output Z;
 endmodule
 
+// c2rret: retention C-element with active-low reset and core output: Z+ = SLEEP_B·RESET_B·C(A, B, Z) + SLEEP_B'·(A·B·RESET_B + Z); ZC = Z (on VDDV, awake)
+(* blackbox *)
+module c2rret (A, B, RESET_B, SLEEP_B, Z, ZC);
+  input A;
+  input B;
+  input RESET_B;
+  input SLEEP_B;
+  output Z;
+  output ZC;
+endmodule
+
 // ohc_iso: output-holding cell (always-on) with its own isolation: Z+ = A + SLEEP_B'·Z
 (* blackbox *)
 module ohc_iso (A, SLEEP_B, Z);

@@ -7,10 +7,11 @@ increment, an XOR mix) whose delay the request's matched delay dly_k covers.
 
 Variants
 - gated: every cell on the virtual rail VDDV. The control state and the data are retained on the always-on
-  supply: the C-element is `c2ret` (reset through its inputs: A = Rin·RESET_B, B = !(Aout + !RESET_B), so
-  both are 0 while RESET_B is low and Z falls), the latches are `rlat`. Their outputs come from holding stages
-  on true VDD, so the primary outputs (Q from the last stage's rlat, Ain and Rout from c2ret) are held through
-  a sleep without a further ohc. The switch column is added by the flow (block/pnr.py).
+  supply: the C-element is `c2rret` (reset in its core, B = !Aout from a kit inverter), the latches are
+  `rlat`. The stages talk to each other (requests, acknowledges, latch enables) through c2rret's fast core
+  output ZC; its held output Z (from the holding stage on true VDD) drives the primary outputs Ain and Rout,
+  and the last stage's rlat drives Q, so the primary outputs are held through a sleep without a further ohc.
+  The switch column is added by the flow (block/pnr.py).
 - ungated: the same FIFO from `lctl`, `sg13g2_dlhq_1` and the same logic, all on VDD, no switch.
 - kitonly: ungated, the controller from kit gates (nand2 / o21ai / a21oi majority with reset, buffers) and kit
   delay cells for the matched delays.
@@ -93,14 +94,18 @@ def netlist(variant: str) -> tuple[str, str]:
     decl = ["  input Rin, Aout, RESET_B;", "  output Ain, Rout;", f"  input [{WIDTH - 1}:0] D;",
             f"  output [{WIDTH - 1}:0] Q;"] + (["  input SLEEP, SLEEP_B;"] if gated else [])
     rst = None
-    if gated or kit:
+    if kit:
         rst = v.wire("rst")
         v.inst("sg13g2_inv_1", "rst_inv", A="RESET_B", Y=rst)
     # rq[k]: stage k's request out (stage k+1's Rin); ak[k]: stage k's acknowledge out (stage k-1's Aout).
-    # One net where the controller has one output (c2ret, kit gates): stage 1's is the port Ain, stage 4's Rout.
-    rq = {k: "Rout" if k == STAGES else ("Ain" if k == 1 and not (variant == "ungated") else f"r{k}")
-          for k in range(1, STAGES + 1)}
-    ak = {k: "Ain" if k == 1 else (rq[k] if variant != "ungated" else f"a{k}") for k in range(1, STAGES + 1)}
+    # One net where the controller has one output (kit gates): stage 1's is the port Ain, stage 4's Rout.
+    # c2rret: the stages' own nets from ZC, the ports from Z.
+    if gated:
+        rq = {k: f"r{k}" for k in range(1, STAGES + 1)}
+        ak = dict(rq)
+    else:
+        rq = {k: "Rout" if k == STAGES else ("Ain" if k == 1 and kit else f"r{k}") for k in range(1, STAGES + 1)}
+        ak = {k: "Ain" if k == 1 else (rq[k] if kit else f"a{k}") for k in range(1, STAGES + 1)}
     for n in sorted(set(rq.values()) | set(ak.values())):
         if n not in ("Ain", "Rout"):
             v.wire(n)
@@ -122,10 +127,10 @@ def netlist(variant: str) -> tuple[str, str]:
         if kit:
             _kit_controller(v, s, rd, aout, rst, rq[s], ak[s], le)
         elif gated:
-            ca, cb = v.wire(f"s{s}_ca"), v.wire(f"s{s}_cb")
-            v.inst("sg13g2_and2_1", f"s{s}_rin_and", A=rd, B="RESET_B", X=ca)
-            v.inst("sg13g2_nor2_1", f"s{s}_aout_nor", A=aout, B=rst, Y=cb)
-            v.inst("c2ret", f"s{s}_ctl", A=ca, B=cb, SLEEP_B="SLEEP_B", Z=rq[s])
+            cb = v.wire(f"s{s}_cb")
+            v.inst("sg13g2_inv_1", f"s{s}_inv_aout", A=aout, Y=cb)
+            z = {1: "Ain", STAGES: "Rout"}.get(s, "")
+            v.inst("c2rret", f"s{s}_ctl", A=rd, B=cb, RESET_B="RESET_B", SLEEP_B="SLEEP_B", Z=z, ZC=rq[s])
             v.inst("sg13g2_inv_1", f"s{s}_inv_le", A=rq[s], Y=le)
         else:
             v.inst("lctl", f"s{s}_ctl", Rin=rd, Aout=aout, RESET_B="RESET_B", Rout=rq[s], Ain=ak[s], LE=le)

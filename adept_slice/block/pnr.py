@@ -343,7 +343,7 @@ def _def_components(def_file: Path) -> list[tuple[str, str]]:
 def group(master: str) -> str:
     if master.startswith(("hdr_", "iso_")):
         return "switch"
-    if master in ("c2ret", "rlat", "ohc"):
+    if master in ("c2ret", "c2rret", "rlat", "ohc", "ohc_iso"):
         return "retention"
     if master.startswith(("sg13g2_fill_", "sg13g2_decap_")) or master in ("fill1", "fill2", "fill4"):
         return "fill"

@@ -26,7 +26,7 @@ RCX = ("platforms", "ihp-sg13g2", "IHP_rcx_patterns.rules")
 
 # arcs to cut per controller kind: (cell pattern, from pin, to pin)
 CUT_FORWARD = {
-    "gated": [("s*_ctl", "B", "Z")],
+    "gated": [("s*_ctl", "B", "Z"), ("s*_ctl", "B", "ZC")],
     "ungated": [("s*_ctl", "Aout", "Rout"), ("s*_ctl", "Aout", "Ain"), ("s*_ctl", "Aout", "LE")],
     "kitonly": [("s*_ctl_inv_aout", "A", "Y"), ("s*_ctl_o21ai", "B1", "Y")],
 }
@@ -36,22 +36,11 @@ CUT_FORWARD = {
 # edges are marked whatever set_disable_timing said), so a path search cannot time them; report_dcalc times
 # each arc with the routed parasitics.
 ACK_CHAIN = {
-    "gated": [("s{k}_aout_nor", ("A",), "Y"), ("s{k}_ctl", ("B",), "Z")],
+    "gated": [("s{k}_inv_aout", ("A",), "Y"), ("s{k}_ctl", ("B",), "ZC")],
     "ungated": [("s{k}_ctl", ("Aout",), "Ain")],
     "kitonly": [("s{k}_ctl_inv_aout", ("A",), "Y"), ("s{k}_ctl_nand", ("B",), "Y"), ("s{k}_ctl_o21ai", ("A2",), "Y"),
                 ("s{k}_ctl_a21oi", ("A1", "A2"), "Y"), ("s{k}_ctl_buf_rout", ("A",), "X")],
 }
-
-
-def request_nets(variant: str) -> tuple[dict[int, str], dict[int, str]]:
-    """Stage k's request out (0: the block's Rin) and acknowledge out (STAGES + 1: the block's Aout), as
-    fifo.netlist names them."""
-    rq = {0: "Rin", STAGES: "Rout"}
-    for k in range(1, STAGES):
-        rq[k] = "Ain" if k == 1 and variant != "ungated" else f"r{k}"
-    ak = {k: ("Ain" if k == 1 else rq[k] if variant != "ungated" else f"a{k}") for k in range(1, STAGES + 1)}
-    ak[STAGES + 1] = "Aout"
-    return rq, ak
 
 
 PORTS = ("Rin", "Rout", "Ain", "Aout")
@@ -72,7 +61,6 @@ def script(odb: Path, variant: str, corner: str) -> str:
     kit = kit_path(*STDCELL, "lib", f"sg13g2_stdcell_{c.name}.lib")
     ours = LIB_DIR / f"adept_slice_{c.name}.lib"
     rcx = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")).joinpath(*RCX)
-    rq, ak = request_nets(variant)
     arcs = lambda cuts: "{" + " ".join(f"{{{p} {f} {t}}}" for p, f, t in cuts) + "}"
     L = [f"read_db {odb}", f"read_liberty {kit}", f"read_liberty {ours}",
          f"extract_parasitics -ext_model_file {rcx}",
@@ -131,9 +119,10 @@ def parse_dcalc(text: str) -> dict[str, float]:
     return out
 
 
-# the output pin that drives stage k's request and acknowledge, per variant (fifo.netlist's instance names)
-DRIVERS = {"gated": ("s{k}_ctl/Z", "s{k}_ctl/Z"), "ungated": ("s{k}_ctl/Rout", "s{k}_ctl/Ain"),
-           "kitonly": ("s{k}_ctl_buf_rout/X", "s{k}_ctl_buf_rout/X")}
+# the output pin that drives stage k's request on the forward path, per variant (fifo.netlist's instance names);
+# the gated stages pass requests on from c2rret's core output ZC, the last one drives Rout from its held Z
+DRIVERS = {"gated": "s{k}_ctl/ZC", "ungated": "s{k}_ctl/Rout", "kitonly": "s{k}_ctl_buf_rout/X"}
+LAST_DRIVER = {"gated": "s{k}_ctl/Z"}
 
 
 def _at(path: dict[str, float], pin: str) -> float:
@@ -169,9 +158,9 @@ def run(odb: Path, variant: str, corner: str, work: Path) -> Sta:
     empty += [w for w in want if w not in arcs]
     if p.returncode or empty or "forward" not in r:
         raise RuntimeError(f"STA of {odb.name} at {corner}: no path or arc for {empty or 'forward'}; see {work}")
-    rq_pin, _ = DRIVERS[variant]
-    # arrival at each stage's request (forward path) and acknowledge (backward path) output pin
-    t_rq = [_at(r["forward"], "Rin")] + [_at(r["forward"], rq_pin.format(k=k)) for k in range(1, STAGES + 1)]
+    pin = lambda k: (LAST_DRIVER.get(variant, DRIVERS[variant]) if k == STAGES else DRIVERS[variant]).format(k=k)
+    # arrival at each stage's request output pin on the forward path
+    t_rq = [_at(r["forward"], "Rin")] + [_at(r["forward"], pin(k)) for k in range(1, STAGES + 1)]
     fwd = [t_rq[k] - t_rq[k - 1] for k in range(1, STAGES + 1)]
     # stage k's acknowledge after stage k+1's (stage STAGES after Aout): the sum of its chain's arcs
     ack = [sum(arcs[f"ack{k}_{j}"] for j in range(len(ACK_CHAIN[variant]))) for k in range(1, STAGES + 1)]

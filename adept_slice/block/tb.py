@@ -19,7 +19,7 @@ from adept_slice.block.fifo import WIDTH, function
 from adept_slice.layout.rules import STDCELL, kit_path
 from adept_slice.paths import VERILOG
 
-RETAINED = {"c2ret": "Z", "rlat": "Q", "ohc": "Z"}      # cells whose output stage is on true VDD
+RETAINED = {"c2ret": "Z", "c2rret": "Z", "rlat": "Q", "ohc": "Z"}   # outputs from a stage on true VDD
 STREAM = 24
 
 
@@ -49,13 +49,13 @@ def _state_cells(netlist: str) -> list[str]:
 
 
 def _outputs(netlist: str) -> list[tuple[str, str]]:
-    """(instance, output pin) of every cell instance whose output is on VDDV only."""
+    """(instance, output pin) of every cell output on VDDV only (a retention cell's core output too)."""
     out = []
     for cell, inst, pins in re.findall(r"^\s*(\w+)\s+(\w+)\s*\((.*)\);\s*$", netlist, re.M):
-        if cell in ("module", "input", "output", "wire") or cell in RETAINED:
+        if cell in ("module", "input", "output", "wire"):
             continue
         for pin in re.findall(r"\.(\w+)\(", pins):
-            if pin in ("X", "Y", "Z", "Q", "LE", "Rout", "Ain", "G1", "G2"):
+            if pin in ("X", "Y", "Z", "ZC", "Q", "LE", "Rout", "Ain", "G1", "G2") and RETAINED.get(cell) != pin:
                 out.append((inst, pin))
     return out
 

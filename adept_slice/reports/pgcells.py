@@ -50,18 +50,21 @@ T_HOLDSTATE = 5.0        # ns: c2ret's B input moves to the other value (a hold 
 
 
 def _drivers(name: str, v: int, V: float, a_change: float | None = None) -> tuple[dict, list[str]]:
-    """The data inputs, each from a kit inverter on VDDV; returns (port -> net, source lines). c2ret starts with
+    """The data inputs, each from a kit inverter on VDDV; returns (port -> net, source lines). c2ret (c2rret,
+    its RESET_B high) starts with
     A = B = v (sets Z = v), then B flips, so that it sleeps and wakes in a hold state where the core's output
     depends on the retained Z. a_change (ns): A moves to the other value then (the wake-up bench, c2ret).
     rlat: GATE = 1 with D = v, then GATE = 0 and D flips (hold state, D != Q)."""
     if name in ("ohc", "ohc_iso"):
         levels = {"A": f"{V * (1 - v)}"}
-    elif name == "c2ret":
+    elif name in ("c2ret", "c2rret"):
         b = f"pwl(0 {V * (1 - v)} {T_HOLDSTATE}n {V * (1 - v)} {T_HOLDSTATE + 0.1}n {V * v})"
         a = f"{V * (1 - v)}"
         if a_change is not None:
             a = f"pwl(0 {V * (1 - v)} {a_change:.4f}n {V * (1 - v)} {a_change + 0.05:.4f}n {V * v})"
         levels = {"A": a, "B": b}
+        if name == "c2rret":            # RESET_B high from a kit inverter on VDDV: it collapses and returns too
+            levels["RESET_B"] = "0"
     elif name == "rlat" and a_change is None:
         # transparent with D = v (sets Q = v), GATE falls (holds), then D moves to the other value: it sleeps
         # and wakes holding, with D != Q, so that on wake-up the core's output is the retained Q
@@ -97,6 +100,7 @@ def hold_deck(name: str, pex: Path, corner, v: int, sleep_us: float = SLEEP_US, 
         f"meas tran din trig v(a) val={V / 2} td={t_in - 0.1:.4f}n cross=1 "
         f"targ v(z) val={V / 2} td={t_in - 0.1:.4f}n cross=1\necho \"RESULT din $&din\"")
     nets.update({cells.get(name).logic.output: "z", "VDD": "vdd", "VDDV": "vddv", "VSS": "0", "SLEEP_B": "sb"})
+    nets.update({a.name: a.name.lower() for a in cells.get(name).logic.aux})     # c2rret's ZC: left open
     loads = "\n".join(f"XL{k} y{k} z vload 0 sg13g2_inv_1" for k in range(4))
     sleep0, sleep1 = T_COLLAPSE + RAMP + 1000.0, t_up - 10.0
     if switch is None:
@@ -298,8 +302,8 @@ def report(out: Path, progress=print, jobs: int = 4) -> Path:
         with ThreadPoolExecutor(max(1, jobs)) as ex:
             return list(ex.map(lambda a: fn(*a), items))
 
-    progress("pg-report: sleep benches (ohc, c2ret) at 4 corners")
-    holds = par(hold, [(n, c, v) for n in ("ohc", "c2ret") for c in HOLD_CORNERS for v in (1, 0)])
+    progress("pg-report: sleep benches (ohc, c2ret, c2rret) at 4 corners")
+    holds = par(hold, [(n, c, v) for n in ("ohc", "c2ret", "c2rret") for c in HOLD_CORNERS for v in (1, 0)])
     progress("pg-report: sleep through an extracted header (hdr_lv_x1) instead of the ramp")
     from adept_slice.sim.switch import slice_pex
     sw = slice_pex("hdr_lv_x1")[0]
@@ -316,8 +320,9 @@ def report(out: Path, progress=print, jobs: int = 4) -> Path:
     fault_rows = par(lambda tag, p, us: (tag, us, hold("ohc", "tt125", 1, p, us)),
                      [("ohc", None, 10.0), ("ohc, keeper contact removed", fpex, 10.0),
                       ("ohc", None, 100.0), ("ohc, keeper contact removed", fpex, 100.0)])
-    progress("pg-report: c2ret wake-up")
-    wakes = par(lambda c, v: (c, v, wake_time("c2ret", c, v)), [(c, v) for c in ("typ", "slow", "fast") for v in (1, 0)])
+    progress("pg-report: c2ret and c2rret wake-up")
+    wakes = par(lambda n, c, v: (n, c, v, wake_time(n, c, v)),
+                [(n, c, v) for n in ("c2ret", "c2rret") for c in ("typ", "slow", "fast") for v in (1, 0)])
     progress("pg-report: acel swapped-input fault")
     d_sw, g_sw = build("acel", swap_inputs=True)
     lvs_sw = lvs_of(d_sw, cells.get("acel").cdl, "acel_swapped")
@@ -377,14 +382,14 @@ def report(out: Path, progress=print, jobs: int = 4) -> Path:
     L += ["", "Without the keeper's source the holding node droops (junction leakage of the floating keeper "
           "diffusion slows it) and the cell's own inverter conducts: the sleep leakage rises by orders of magnitude "
           "within 10 µs, and Z is lost within 100 µs.", "",
-          "## c2ret: retention C-element", "",
+          "## c2ret, c2rret: retention C-elements", "",
           "Sleep bench as above, entered and left in a hold state (A = Z, B = not Z) so that on wake-up the core's "
-          "output depends on the retained Z. Wake-up time: VDDV back in "
+          "output depends on the retained Z (c2rret: its kept H). Wake-up time: VDDV back in "
           f"{WAKE_RAMP:g} ns with SLEEP_B up at 90 %; the time from then to the earliest change of A that reaches Z "
           "within 10 % of its settled delay.", "",
-          "| corner | Z | wake-up ns | settled A→Z delay ps |", "|---|---|---|---|"]
-    for c, v, (w, ref) in wakes:
-        L.append(f"| {c} | {v} | {w:.2f} | {ref * 1e3:.0f} |")
+          "| cell | corner | Z | wake-up ns | settled A→Z delay ps |", "|---|---|---|---|---|"]
+    for n, c, v, (w, ref) in wakes:
+        L.append(f"| {n} | {c} | {v} | {w:.2f} | {ref * 1e3:.0f} |")
     c2t = characterise("c2", "typ", jobs=jobs)
     c2rt = characterise("c2ret", "typ", jobs=jobs)
     avg = lambda r: sum(l["watts"] for l in r.leakage) / len(r.leakage)

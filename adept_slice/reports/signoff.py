@@ -94,7 +94,7 @@ def signoff(names: list[str], jobs: int, progress, out: Path | None = None) -> b
         chars = characterise_many(logic_names, list(KIT_CORNERS), jobs, progress)
         write_char_time(chars, jobs, time.time() - t0)
         for c in KIT_CORNERS:
-            write_lib(c, jobs=jobs, progress=progress)
+            write_lib(c, jobs=jobs, progress=progress, fresh=tuple(logic_names))
         write_verilog(jobs)
         from adept_slice.sim.equiv import equiv
         eq = parallel(lambda n: equiv(n), logic_names, "equiv", jobs)

@@ -303,19 +303,35 @@ class CharResult:
         return json.dumps(self.__dict__)
 
 
-def characterise(name: str, corner_key: str, jobs: int = 4, progress=lambda m: None) -> CharResult:
+def _cache(name: str, corner_key: str) -> tuple[str, Path]:
+    """(key, file) of a cell's characterisation at a corner: the key hashes every deck, netlist included."""
     corner = KIT_CORNERS[corner_key]
     logic = logic_of(name)
     pex = cell_pex(name)
     decks = [_arc_deck(name, pex, logic, a, corner) for a in logic.arcs()]
     decks += [_cap_deck(name, pex, logic, p, corner) or "" for p in logic.inputs]
     decks += [_leak_deck(name, pex, logic, corner, vec, z) for vec, z in logic.stable_states()]
-    key = hashlib.sha256(("v3" + "".join(decks)).encode()).hexdigest()   # the decks hold the netlist too
-    cache = cell_dir(name) / "char" / f"{corner_key}.json"
+    return hashlib.sha256(("v3" + "".join(decks)).encode()).hexdigest(), cell_dir(name) / "char" / f"{corner_key}.json"
+
+
+def cached(name: str, corner_key: str) -> CharResult | None:
+    """The characterisation of the cell as it is now, if a run left it in build/; None without running."""
+    key, cache = _cache(name, corner_key)
     if cache.is_file():
         data = json.loads(cache.read_text())
         if data.get("key") == key:
             return CharResult(**data["result"])
+    return None
+
+
+def characterise(name: str, corner_key: str, jobs: int = 4, progress=lambda m: None) -> CharResult:
+    hit = cached(name, corner_key)
+    if hit is not None:
+        return hit
+    key, cache = _cache(name, corner_key)
+    corner = KIT_CORNERS[corner_key]
+    logic = logic_of(name)
+    pex = cell_pex(name)
     arcs = logic.arcs()
     v = corner.vdd
     t0 = time.time()

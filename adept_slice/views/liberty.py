@@ -270,14 +270,41 @@ def physical_cell(name: str, corner_key: str) -> list[str]:
     return L
 
 
-def write(corner_key: str, jobs: int = 4, progress=print, out: Path | None = None) -> Path:
+def committed_group(corner_key: str, name: str, path: Path | None = None) -> list[str] | None:
+    """The lines of `cell (name) { ... }` in the library file as it stands (the one in lib/ by default)."""
+    path = Path(path) if path else lib_path(corner_key)
+    if not path.is_file():
+        return None
+    lines = path.read_text().splitlines()
+    try:
+        i = lines.index(f"  cell ({name}) {{")
+    except ValueError:
+        return None
+    j = lines.index("  }", i)          # the cell group's closing brace: the only line with two spaces and '}'
+    return lines[i:j + 1]
+
+
+def write(corner_key: str, jobs: int = 4, progress=print, out: Path | None = None, fresh: tuple = ()) -> Path:
+    """The library at one corner. A logic cell's group comes from its characterisation: the run in build/ if
+    one is there for the cell as it is now, a new run if the cell is named in `fresh` or has no group in the
+    file yet; otherwise the group the file already holds (an earlier run's, of a cell that signoff did not
+    name: signing off one cell does not re-characterise the library)."""
+    from adept_slice.sim.char import cached
     from adept_slice.sim.switch import measure_corner, slice_pex
     t0 = time.time()
     L = header(corner_key)
+    old = Path(out) if out else lib_path(corner_key)
+    kept = []
     for n in cells.all_cells():
         spec = cells.get(n)
         if spec.logic is not None:
-            L += logic_cell(n, characterise(n, corner_key, jobs=jobs, progress=progress))
+            r = cached(n, corner_key)
+            group = None if (r is not None or n in fresh) else committed_group(corner_key, n, old)
+            if group is not None:
+                kept.append(n)
+                L += group
+            else:
+                L += logic_cell(n, r or characterise(n, corner_key, jobs=jobs, progress=progress))
         elif n.startswith("hdr_"):
             pex, top, _ = slice_pex(n)
             L += header_cell(n, measure_corner(pex, top, KIT_CORNERS[corner_key]))
@@ -291,5 +318,5 @@ def write(corner_key: str, jobs: int = 4, progress=print, out: Path | None = Non
     out = Path(out) if out else lib_path(corner_key)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(L) + "\n")
-    progress(f"wrote {out} in {time.time() - t0:.0f} s")
+    progress(f"wrote {out} in {time.time() - t0:.0f} s" + (f" ({len(kept)} cells' groups kept as they were)" if kept else ""))
     return out

@@ -146,17 +146,21 @@ def draw_c(name: str, inputs: tuple[str, ...] = ("A", "B"), wn: int = 420, wp: i
     pl.link_row(d, ns.node_m1[nnode].x0, pads[-1].x1, rows[row_of["NI"]])   # NI gate from the N strap
     for pin in inputs:
         pl.m2_pin(d, pin, [pads[i].cx for i, g in enumerate(gates) if g == pin], rows[row_of[pin]])
-    if feedback is None:
-        pl.m2_pin(d, "Z", [pads[gates.index("Z")].cx, ns.nodes[ncol]], rows[row_of["Z"]])
-    else:
-        y = rows[row_of["Z"]]
-        zx = pads[gates.index("Z")].cx
-        pl.m2_pin(d, feedback, [zx], y)
-        d.rect("Metal2", b.edge_m2, y - pl.sh // 2, zx, y + pl.sh - pl.sh // 2)
-        w = pl.min_pin_width()
-        pl.m2_pin(d, "Z", [ns.nodes[ncol]], y, x_end=min(d.width - b.edge_m2, ns.nodes[ncol] - pl.hb + w))
-    d.anchors = {"z_row": rows[row_of["Z"]], "z_x": ns.nodes[ncol]}
+    _z_pins(pl, d, feedback, pads[gates.index("Z")].cx, ns.nodes[ncol], rows[row_of["Z"]])
     return d
+
+
+def _z_pins(pl: _Plan, d: Drawing, feedback: str | None, zg: int, zx: int, y: int) -> None:
+    """The Z row: one Metal2 pin over the Z gate contact (zg) and the output strap (zx); with `feedback`, the
+    gate gets that pin, reaching the cell's left edge, and Z a short pin of its own on the strap."""
+    if feedback is None:
+        pl.m2_pin(d, "Z", [zg, zx], y)
+    else:
+        pl.m2_pin(d, feedback, [zg], y)
+        d.rect("Metal2", pl.b.edge_m2, y - pl.sh // 2, zg, y + pl.sh - pl.sh // 2)
+        w = pl.min_pin_width()
+        pl.m2_pin(d, "Z", [zx], y, x_end=min(d.width - pl.b.edge_m2, zx - pl.hb + w))
+    d.anchors = {"z_row": y, "z_x": zx}
 
 
 def _pins(inputs):
@@ -175,9 +179,10 @@ register(CellSpec("c3", draw_c, _pins(("A", "B", "C")), function="C-element: Z+ 
                   logic=c_element(("A", "B", "C")), params={"inputs": ("A", "B", "C"), "wn": 400, "wp": 500}))
 
 
-def draw_c2r(name: str, wn: int = 420, wp: int = 600, l: int = 130) -> Drawing:
+def draw_c2r(name: str, wn: int = 420, wp: int = 600, l: int = 130, feedback: str | None = None) -> Drawing:
     """c2 with an active-low reset: RESET_B = 0 pulls N up (P device parallel to the pull-up network) and
     cuts the pull-down network from VSS (N device at its foot), so Z = 0 whatever A and B do.
+    feedback: as draw_c's, the Z gate gets a pin of its own (the core of c2rret).
 
         P:  [Y] A [VDD] B [Y] Z [N] B [X] A [VDD] R [N] | [VDD] NI [Z]      (break before the inverter)
         N:  [W] A [S] B [W] Z [N] B [U] A [S] R [VSS] NI [Z]
@@ -227,7 +232,7 @@ def draw_c2r(name: str, wn: int = 420, wp: int = 600, l: int = 130) -> Drawing:
         raise FrameError(f"{name}: RESET_B and A pins too close on their row")
     if pads[5].cx - pl.hb + w_pin > d.width - b.edge_m2:
         raise FrameError(f"{name}: RESET_B pin runs past the cell")
-    pl.m2_pin(d, "Z", [pads[2].cx, ns.nodes[7]], rows[2])
+    _z_pins(pl, d, feedback, pads[2].cx, ns.nodes[7], rows[2])
     return d
 
 

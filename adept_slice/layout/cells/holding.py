@@ -191,7 +191,7 @@ def draw_ohc(name: str, wn: int = 420, wp: int = 300, l: int = 130, lk: int = 10
     via(d, "Via1", p_s.cx, row3, bottom=False, top=False)
     d.pin("Metal2", "SLEEP_B", m2_pin_box(d, p_s.cx, row3, h=2 * hb))
     d.anchors = {"vdd_y": vdd_y, "a_x": a_x, "a_y": (row1 + row2) // 2 - ((row1 + row2) // 2) % fr.grid,
-                 "row1": row1}
+                 "row1": row1, "h_x": h_cx, "h_row": row2}
     return d
 
 

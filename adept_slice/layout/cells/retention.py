@@ -24,12 +24,12 @@ the cells themselves sit beside, over and under them in either orientation.
 from __future__ import annotations
 
 from adept_slice.layout.cells import CellSpec, Pin, register
-from adept_slice.layout.cells.celement import draw_c
+from adept_slice.layout.cells.celement import draw_c, draw_c2r
 from adept_slice.layout.cells.header import strap, switch_frame
 from adept_slice.layout.cells.holding import draw_ohc
-from adept_slice.layout.cells.timing import holding, retention_c
+from adept_slice.layout.cells.timing import holding, retention_c, retention_c_reset
 from adept_slice.layout.draw import (Box, Drawing, ceil_grid, min_area_side, nwell_tap, place_flat, rails,
-                                     substrate_tap, via_stack)
+                                     substrate_tap, via, via_stack)
 from adept_slice.layout.rules import FrameError, frame, rules
 
 def draw_ohc_iso(name: str, wn: int = 420, wp: int = 300, lk: int = 1000, wno: int = 420, wpo: int = 580) -> Drawing:
@@ -63,7 +63,8 @@ def top_well(d: Drawing, x1: int | None = None) -> None:
     nwell_tap(d, 0, x1)
 
 
-def compose(name: str, stage: Drawing, core: Drawing | None, inputs: tuple[str, ...], out: str) -> Drawing:
+def compose(name: str, stage: Drawing, core: Drawing | None, inputs: tuple[str, ...], out: str,
+            state: str = "Z", core_out: str | None = None) -> Drawing:
     """| isolation | holding stage | isolation | core |, wired: VDD from the strap to the stage, the core's
     output (anchors z_x, z_row: a Via1 on its output strap) over the top onto the stage's A, the stage's Z
     bar (the cell's output pin `out`) through the middle isolation to the core's state row (anchor fb_row,
@@ -73,7 +74,11 @@ def compose(name: str, stage: Drawing, core: Drawing | None, inputs: tuple[str, 
     (ohc_iso); `inputs` are then the stage's own input pins (its A), and nothing crosses the right isolation.
     All three cells (c2ret, rlat, ohc_iso) are placed anywhere, under and over anything, so each carries the
     logic-well band across the top edge of its isolations and stage (top_well; the core has its own logic
-    well) and its strap stops half a Metal3 space short of the top and bottom edges."""
+    well) and its strap stops half a Metal3 space short of the top and bottom edges.
+    state="H" (c2rret): the core's state row takes the stage's input node H (anchors h_x, h_row) instead of
+    the Z bar: a Via1/Via2 stack on H's Metal1 link, Metal3 along that row into the middle isolation, down to
+    Metal2 there. The Z bar then stays inside the stage. core_out: a pin of that name on the core's own
+    output (its Z pin): the core output M on VDDV, faster than the held Z."""
     r, fr, sf = rules(), frame(), switch_frame()
     hb = (r["V1_a"] + 2 * r["V1_c1"]) // 2
     bar = r["Mn_a"]
@@ -114,12 +119,26 @@ def compose(name: str, stage: Drawing, core: Drawing | None, inputs: tuple[str, 
     d.rect("Metal2", zx - h, zrow, zx + h, y_top + h)                  # up the core's right end
     d.rect("Metal2", x_down - h, y_top - h, zx + h, y_top + h)         # along the top
     d.rect("Metal2", x_down - h, ay, x_down + h, y_top + h)            # down onto the stage's A pin
-    # Z: from the stage's Z bar through the middle isolation to the core's ZF row
+    # the state: the stage's Z bar (or its H node) through the middle isolation to the core's state row
     zb = stage.pins["Z"][0][1]
-    y1 = zb.cy
     xm = xs + stage.width + iso // 2
     xm -= xm % fr.grid
-    d.rect("Metal2", xs + zb.x0, zb.y0, xm + h, zb.y1)
+    if state == "Z":
+        y1 = zb.cy
+        d.rect("Metal2", xs + zb.x0, zb.y0, xm + h, zb.y1)
+        z_pin = Box(xs + zb.x0, zb.y0, xm + h, zb.y1)
+    else:
+        y1 = stage.anchors["h_row"]
+        hx = xs + stage.anchors["h_x"]
+        v2 = (r["Vn_a"] + 2 * r["Vn_c1"]) // 2          # half Metal2/Metal3 landing of a Via2
+        m2_len = min_area_side("Mn_d", bar)             # the Metal2 landing on H, along its row
+        via(d, "Via1", hx, y1, top=False)
+        d.rect("Metal2", hx - hb, y1 - h, hx - hb + m2_len, y1 + h)
+        via(d, "Via2", hx, y1, bottom=False, top=False)
+        via(d, "Via2", xm, y1, bottom=False, top=False)
+        d.rect("Metal3", hx - v2, y1 - v2, xm + v2, y1 + v2)
+        d.rect("Metal2", xm - h, y1 - v2, xm + h, y1 + h)     # the Via2's endcap below the run up to the core
+        z_pin = Box(xs + zb.x0, zb.y0, xs + zb.x1, zb.y1)
     lo, hi = sorted((y1, fb))
     d.rect("Metal2", xm - h, lo - h, xm + h, hi + h)
     core_left = xc + (fr.m2_pitch + r["Mn_a"]) // 2
@@ -128,7 +147,10 @@ def compose(name: str, stage: Drawing, core: Drawing | None, inputs: tuple[str, 
     for pin, part, x0 in [(p, core, xc) for p in inputs] + [("SLEEP_B", stage, xs)]:
         b = part.pins[pin][0][1]
         d.pin("Metal2", pin, Box(b.x0 + x0, b.y0, b.x1 + x0, b.y1))
-    d.pin("Metal2", out, Box(xs + zb.x0, zb.y0, xm + h, zb.y1))
+    d.pin("Metal2", out, z_pin)
+    if core_out is not None:
+        b = core.pins["Z"][0][1]
+        d.pin("Metal2", core_out, Box(b.x0 + xc, b.y0, b.x1 + xc, b.y1))
     return d
 
 
@@ -137,6 +159,25 @@ register(CellSpec("c2ret", draw_c2ret,
                    Pin("VDD", "INOUT", "POWER"), Pin("VDDV", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND")),
                   function="retention C-element: Z+ = SLEEP_B·C(A, B, Z) + SLEEP_B'·(A·B + Z)",
                   logic=retention_c(("A", "B"), "SLEEP_B"), well="both"))
+
+
+def draw_c2rret(name: str, wn: int = 420, wp: int = 600, l: int = 130, wnh: int = 420, wph: int = 300,
+                lk: int = 1000) -> Drawing:
+    """c2ret with the reset in its core (c2r's) and the core output as a second pin ZC; the core's state
+    comes from the stage's H, which follows the core output through the pass devices at once, so the core
+    holds its own state as a plain C-element does while Z is still on its way."""
+    core = draw_c2r(f"{name}_core", wn=wn, wp=wp, l=l, feedback="ZF")
+    stage = draw_ohc(f"{name}_stage", wn=wnh, wp=wph, lk=lk, own_strap=False)
+    return compose(name, stage, core, ("A", "B", "RESET_B"), "Z", state="H", core_out="ZC")
+
+
+register(CellSpec("c2rret", draw_c2rret,
+                  (Pin("A", "INPUT"), Pin("B", "INPUT"), Pin("RESET_B", "INPUT"), Pin("SLEEP_B", "INPUT"),
+                   Pin("Z", "OUTPUT"), Pin("ZC", "OUTPUT"), Pin("VDD", "INOUT", "POWER"),
+                   Pin("VDDV", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND")),
+                  function="retention C-element with active-low reset and core output: "
+                           "Z+ = SLEEP_B·RESET_B·C(A, B, Z) + SLEEP_B'·(A·B·RESET_B + Z); ZC = Z (on VDDV, awake)",
+                  logic=retention_c_reset(("A", "B"), "RESET_B", "SLEEP_B", core_out="ZC"), well="both"))
 
 
 register(CellSpec("ohc_iso", draw_ohc_iso,

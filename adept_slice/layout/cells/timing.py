@@ -41,6 +41,8 @@ class Logic:
     window: float = 12.0                     # ns the arc benches run after the edge (a keeper-driven tail is long)
     aux: tuple = ()                          # further outputs (Aux), functions of the inputs and the state
     setup: float | None = None               # ns before an arc's edge (default: the benches' own)
+    aux_by_state: bool = False               # a conditional cell's aux arcs told apart by the state too (the
+                                             # main output's value before the edge joins their condition)
 
     @property
     def outputs(self) -> tuple[str, ...]:
@@ -88,6 +90,8 @@ class Logic:
                         after = dict(v, **{pin: b1})
                         o0, o1 = self.value(out, v, z), self.value(out, after, self.nxt(after, z))
                         side = tuple((i, v[i]) for i in self.inputs if i != pin)
+                        if self.aux_by_state and out != self.output:
+                            side += ((self.output, z),)
                         if o1 != o0 and side not in conds:
                             conds.add(side)
                             out_edge = "rise" if o1 else "fall"
@@ -179,6 +183,45 @@ def retention_c(inputs: tuple[str, ...], awake: str = "SLEEP_B") -> Logic:
                     + [" ".join("H" if b == "1" else "L" for b in bits) + " L : - : N"
                        for bits in itertools.product("01", repeat=n) if "0" in bits])
     return Logic(allin, "Z", nxt, lib, rows, prefer=((awake, 1),), conditional=True)
+
+
+def retention_c_reset(inputs: tuple[str, ...], reset: str = "RESET_B", awake: str = "SLEEP_B",
+                      core_out: str | None = None) -> Logic:
+    """retention_c with an active-low reset in the core: awake, Z+ = reset ? C(inputs, Z) : 0; asleep (VDDV
+    still up), a rising core output still passes and a reset core output (0) does not move the kept Z:
+    Z+ = AND(inputs)·reset + Z. core_out: a further output that is the core's own (Z's value while awake)."""
+    base = c_element(inputs)
+    allin = tuple(inputs) + (reset, awake)
+
+    def nxt(v, z):
+        if v[awake]:
+            return base.nxt(v, z) if v[reset] else 0
+        return 1 if v[reset] and all(v[i] for i in inputs) else z
+    n = len(inputs)
+    # UDP rows: inputs reset awake : Z : Z+
+    rows = [" ".join(["?"] * n) + " 0 1 : ? : 0;"] + [r.replace(" :", " 1 1 :", 1) for r in base.verilog_table]
+    rows += [" ".join(["1"] * n) + " 1 0 : ? : 1;", " ".join(["?"] * n) + " 0 0 : ? : -;"]
+    rows += [" ".join(bits) + " 1 0 : ? : -;" for bits in itertools.product("01", repeat=n) if "0" in bits]
+    lib = ", ".join([" ".join(["-"] * n) + " L H : - : L"]
+                    + [part.replace(" :", " H H :", 1) for part in base.liberty_states.split(", ")]
+                    + [" ".join(["H"] * n) + " H L : - : H", " ".join(["-"] * n) + " L L : - : N"]
+                    + [" ".join("H" if b == "1" else "L" for b in bits) + " H L : - : N"
+                       for bits in itertools.product("01", repeat=n) if "0" in bits])
+    # the core output: the C-element of the inputs and the kept state, awake or asleep (asleep it no longer
+    # reaches Z, except rising: see nxt); its arcs are characterised in both (it is timed awake, and the
+    # Verilog model's asleep paths need their delays too), told apart by the kept state Z as well: asleep with
+    # A = B = 1, RESET_B rising sets ZC through one pull-down branch with Z = 0 and through two with Z = 1
+    # (0.31 against 0.26 ns at typ)
+    a, b = inputs if n == 2 else (None, None)
+    if core_out and n != 2:
+        raise ValueError("a core output is modelled for two-input retention C-elements only")
+    aux = (Aux(core_out, lambda v, z: base.nxt(v, z) if v[reset] else 0,
+               f"{reset} & (({a} & {b}) | (IQ & ({a} | {b})))",
+               f"{reset} & (({a} & {b}) | ({{q}} & ({a} | {b})))"),) if core_out else ()
+    # setup 8 ns: some of the core output's asleep arcs start right after it has swung the largest load the
+    # other way through the core's inverter (0.3 pF: about 3 ns to 20 % at slow)
+    return Logic(allin, "Z", nxt, lib, rows, active_low_reset=reset, prefer=((awake, 1), (reset, 1)),
+                 conditional=True, aux=aux, setup=8.0 if core_out else None, aux_by_state=bool(core_out))
 
 
 def retention_latch(data: str = "D", gate: str = "GATE", awake: str = "SLEEP_B", out: str = "Q") -> Logic:

@@ -33,7 +33,7 @@ adept-slice equiv CELL…|all            # extracted ngspice run against the Ver
 adept-slice switch-report              # header slices: Ron, Ioff, Cg at 4 corners and the 1.5 V corners, lv L sweep → reports/switch.md
 adept-slice topology                   # C-element topology by measurement → reports/c_topology.md
 adept-slice kit-compare                # our cells against kit-cell equivalents → reports/kit_compare.md
-adept-slice pg-report                  # ohc, c2ret: hold through a collapsed VDDV, faults, wake-up → reports/pg_cells.md
+adept-slice pg-report                  # ohc, c2ret, c2rret: hold through a collapsed VDDV, faults, wake-up → reports/pg_cells.md
 adept-slice arbitration-report         # mutex2 races, lctl chain, matched delays against FO4 → reports/arbitration.md
 adept-slice signoff CELL…|all          # all checks + LEF + Liberty + equiv → the cells' rows of reports/signoff.md; exits 1 on a failure
 adept-slice block fifo4 [--flavour lv|hv|both] [--slices N]   # P&R → GDS → DRC → LVS → extraction → STA → ngspice → reports/block_fifo4.md
@@ -41,6 +41,8 @@ adept-slice loop fifo4 --penalty 0.10 [--flavour lv|hv|both]   # switch sizing f
 adept-slice rerun fifo4 --penalty 0.10 [--flavour lv]          # the winner's decks in a fresh ngspice, within 10 % of the loop
 adept-slice release                    # tarball of the views + fresh GDS; refused while reports/unmet.md has a row
 ```
+Signing off or characterising named cells re-characterises those cells; in the six Liberty files every other
+cell keeps the group the file holds (an earlier run's) unless build/ has a run of it as it is now.
 `make release` runs the last one. Verbs that take cells need them named (`all` for the library); `VERB --help`
 says what a verb does. A missing kit or ORFS (PDK_ROOT, FLOW_HOME) is one line on stderr and exit 2.
 
@@ -50,7 +52,7 @@ says what a verb does. A missing kit or ORFS (PDK_ROOT, FLOW_HOME) is one line o
   `PROPERTY adeptSlicePlacement "switch_block_only"`, and `dont_use` in the Liberty. As `CLASS ENDCAP PRE`
   OpenROAD's placers would leave them alone, but its global router then drops their pins (DRT-0215/0218 on the
   FIFO's SLEEP; tested), so a flow places them itself (FIXED/FIRM) between `iso_l` and `iso_r`, as the block
-  flow's switch column does. `ohc_iso`, `c2ret` and `rlat` carry their own isolation and are placeable
+  flow's switch column does. `ohc_iso`, `c2ret`, `c2rret` and `rlat` carry their own isolation and are placeable
   anywhere: each is kit-DRC clean between every kit CORE cell, on both sides, in both mirrors, in flipped rows
   above and below (tests/test_7_pgcells.py).
 - Liberty: stateless cells (`dly_*`) have a `function`; state cells keep their `statetable` (outputs with
@@ -70,9 +72,10 @@ says what a verb does. A missing kit or ORFS (PDK_ROOT, FLOW_HOME) is one line o
 The case is written by `adept_slice/block/fifo.py`: bundled data, four-phase, 8 bits; stage 1 adds one,
 stage 2 mixes bits (kit logic), matched delays `dly_4`, `dly_2`, `dly_1`, `dly_1` (bundling margins at the slow
 corner in the report, from STA). Three variants, all written by `fifo.netlist`:
-- gated: every cell on VDDV; controllers `c2ret` (reset through kit and2/nor2 on their inputs), data latches
-  `rlat`; the primary outputs come from their VDD holding stages, so they are held through a sleep without an
-  `ohc`. A column of `iso_l | hdr_* | iso_r` blocks at the core's left edge, fixed before placement; true VDD
+- gated: every cell on VDDV; controllers `c2rret` (reset in the core, `B` = !Aout from a kit inverter; the
+  stages pass requests, acknowledges and latch enables on from the fast core output `ZC`), data latches `rlat`;
+  the primary outputs (`Ain`, `Rout` from `c2rret`'s held `Z`, `Q` from `rlat`) come from VDD holding stages,
+  so they are held through a sleep without an `ohc`. A column of `iso_l | hdr_* | iso_r` blocks at the core's left edge, fixed before placement; true VDD
   on Metal3 straps over the column and on a Metal5 strap per row down to the retention cells' VDD pins; VSS and
   VDDV on the Metal1 followpins to a ring in the margin (no grid via inside the core); VDD never touches a rail.
 - ungated: `lctl` and `sg13g2_dlhq_1`, all on VDD; kit-only: controllers from kit gates, kit delay cells.
@@ -166,6 +169,7 @@ the 10 % loop's counts), the rerun 6 min. `make test` in a fresh clone: 20 min o
 | `ohc` | output-holding cell, always-on (PMOS bodies on true VDD): Z follows A while `SLEEP_B` = 1, kept while 0; placed inside a switch block (lv slices), after the slices |
 | `ohc_iso` | `ohc`'s holding stage (same devices and pins) between two isolations: freely placeable (LEF `CLASS CORE`, no `dont_use`), any kit CORE cell may abut it on either side, in either mirror and flipped row (tested against all of them in one layout); carries the logic-well band across its top edge and stops its VDD strap half a Metal3 space short of the edges so that anything may sit above and below |
 | `c2ret` | retention C-element: `c2` core on VDDV fed back from the retained Z, `ohc` stage on VDD; carries its own isolation, abuts kit cells |
+| `c2rret` | retention C-element with reset in the core (`c2r`'s) and the core output as a second pin `ZC` (on VDDV: valid awake, the fast path); the core's state comes from the stage's input node H (on VDD, kept asleep), which follows the core output through the pass devices at once, so the core holds its state as a plain C-element does while the held `Z` is still on its way; H runs on Metal3 from the stage into the middle isolation |
 | `rlat` | retention data latch (`sg13g2_dlhq_1`'s function): clocked-inverter core on VDDV fed back from the retained Q, `ohc` holding stage on VDD, its own isolation; placeable anywhere like `c2ret` |
 | `seq` | sleep-sequencer stage, always-on: `SLEEP` = !`REQ` for its switch group, `ACK` = `REQ` and its own VDDV sensed up (a NAND with a long-channel VDDV device); chained `REQ` ← previous `ACK` (`reports/sequencer.md`) |
 | `ohc_f` | output-holding cell for footer rows (seed's footnote: pull-down keeper, pass devices exchanged), VDD top rail, VSSV passing on the bottom rail, true VSS on a Metal3 strap; holding 1 it leaks more than `ohc` (`reports/unmet.md`) |
@@ -175,8 +179,8 @@ the 10 % loop's counts), the rerun 6 min. `make test` in a fresh clone: 20 min o
 | `dly_1` … `dly_4` | matched delays for bundled data: 2 inverting stages, the rising edge through stacks of 1/2/4/6 logic devices, the fall through single devices (about 150 ps to 1 ns rising at typ, under 0.2 ns falling; tracking in `reports/arbitration.md`) |
 | `tiehi`, `tielo`, `tap`, `fill1/2/4` | ties, well tie, fillers |
 
-Sleep sequence for `ohc` and `c2ret`: `SLEEP_B` low before the switch opens, high again after VDDV is back
-(`reports/pg_cells.md` measures the wake-up time). State-dependent arcs (`ohc` and `c2ret` asleep) are Liberty
+Sleep sequence for `ohc`, `c2ret` and `c2rret`: `SLEEP_B` low before the switch opens, high again after VDDV is back
+(`reports/pg_cells.md` measures the wake-up time). State-dependent arcs (`ohc`, `c2ret`, `c2rret` asleep) are Liberty
 timing groups with `when`/`sdf_cond` and `if (…)` paths in the Verilog specify blocks. A cell may have
 further outputs that are functions of its inputs and state (`mutex2`: G2 = R2 & !G1); the Liberty gives them a
 `state_function`, the Verilog an `assign`, and char/equiv time and compare every output.
