@@ -38,6 +38,21 @@ def test_fifo_without_retention_latches_loses_its_tokens_in_sleep(tmp_path):
     assert r.read[: r.pushed_before_sleep] != r.expected[: r.pushed_before_sleep]
 
 
+def test_acknowledges_from_the_core_outputs_lose_tokens_on_wake_up(tmp_path):
+    """Why the gated FIFO takes its acknowledges from c2rret's held Z: from the core outputs ZC (recomputed on
+    VDDV as it comes back, while SLEEP_B is still low and a rising core output still sets the held state) a
+    stage takes a token over its full neighbour: the testbench loses tokens."""
+    import re
+    top, text = fifo.netlist("gated")
+    zc = {"z2": "r2", "z3": "r3", "Rout": "r4"}
+    text, n = re.subn(r"(s\d_inv_aout \(\.A\()(z2|z3|Rout)\)", lambda m: m.group(1) + zc[m.group(2)] + ")", text)
+    assert n == 3
+    net = tmp_path / f"{top}.v"
+    net.write_text(text)
+    r = tb.run(top, net, sleep=True)
+    assert not r.ok and r.read[: r.pushed_before_sleep] != r.expected[: r.pushed_before_sleep], r.log[-800:]
+
+
 def test_sleep_forces_every_output_on_vddv_alone():
     """In the testbench's sleep, c2rret's core output ZC (on VDDV) collapses and its held Z does not; rlat's Q
     is held; kit cells' outputs collapse."""

@@ -8,10 +8,15 @@ increment, an XOR mix) whose delay the request's matched delay dly_k covers.
 Variants
 - gated: every cell on the virtual rail VDDV. The control state and the data are retained on the always-on
   supply: the C-element is `c2rret` (reset in its core, B = !Aout from a kit inverter), the latches are
-  `rlat`. The stages talk to each other (requests, acknowledges, latch enables) through c2rret's fast core
-  output ZC; its held output Z (from the holding stage on true VDD) drives the primary outputs Ain and Rout,
-  and the last stage's rlat drives Q, so the primary outputs are held through a sleep without a further ohc.
-  The switch column is added by the flow (block/pnr.py).
+  `rlat`. Requests go forward from c2rret's fast core output ZC (into the next stage's matched delay); the
+  acknowledges, the latch enables and the primary outputs Ain and Rout come from its held output Z (the
+  holding stage on true VDD), and the last stage's rlat drives Q, so the primary outputs are held through a
+  sleep without a further ohc. Why not ZC everywhere: on wake-up, with SLEEP_B still low, a retention cell
+  lets a rising core output through to its held state; an acknowledge or a latch enable computed from a
+  neighbour's core output (on VDDV, recomputing) can be wrong for a moment and let a stage take a token over
+  a full neighbour or a latch open on its held datum (the Verilog testbench loses two tokens that way). From
+  the held Z they are right from the first moment VDDV is back. The switch column is added by the flow
+  (block/pnr.py).
 - ungated: the same FIFO from `lctl`, `sg13g2_dlhq_1` and the same logic, all on VDD, no switch.
 - kitonly: ungated, the controller from kit gates (nand2 / o21ai / a21oi majority with reset, buffers) and kit
   delay cells for the matched delays.
@@ -99,10 +104,10 @@ def netlist(variant: str) -> tuple[str, str]:
         v.inst("sg13g2_inv_1", "rst_inv", A="RESET_B", Y=rst)
     # rq[k]: stage k's request out (stage k+1's Rin); ak[k]: stage k's acknowledge out (stage k-1's Aout).
     # One net where the controller has one output (kit gates): stage 1's is the port Ain, stage 4's Rout.
-    # c2rret: the stages' own nets from ZC, the ports from Z.
+    # c2rret: requests from the fast core output ZC; acknowledges, latch enables and the ports from the held Z
     if gated:
         rq = {k: f"r{k}" for k in range(1, STAGES + 1)}
-        ak = dict(rq)
+        ak = {k: {1: "Ain", STAGES: "Rout"}.get(k, f"z{k}") for k in range(1, STAGES + 1)}
     else:
         rq = {k: "Rout" if k == STAGES else ("Ain" if k == 1 and kit else f"r{k}") for k in range(1, STAGES + 1)}
         ak = {k: "Ain" if k == 1 else (rq[k] if kit else f"a{k}") for k in range(1, STAGES + 1)}
@@ -129,9 +134,8 @@ def netlist(variant: str) -> tuple[str, str]:
         elif gated:
             cb = v.wire(f"s{s}_cb")
             v.inst("sg13g2_inv_1", f"s{s}_inv_aout", A=aout, Y=cb)
-            z = {1: "Ain", STAGES: "Rout"}.get(s, "")
-            v.inst("c2rret", f"s{s}_ctl", A=rd, B=cb, RESET_B="RESET_B", SLEEP_B="SLEEP_B", Z=z, ZC=rq[s])
-            v.inst("sg13g2_inv_1", f"s{s}_inv_le", A=rq[s], Y=le)
+            v.inst("c2rret", f"s{s}_ctl", A=rd, B=cb, RESET_B="RESET_B", SLEEP_B="SLEEP_B", Z=ak[s], ZC=rq[s])
+            v.inst("sg13g2_inv_1", f"s{s}_inv_le", A=ak[s], Y=le)
         else:
             v.inst("lctl", f"s{s}_ctl", Rin=rd, Aout=aout, RESET_B="RESET_B", Rout=rq[s], Ain=ak[s], LE=le)
         q = [f"Q[{i}]" if s == STAGES else v.wire(f"s{s}_q{i}") for i in range(WIDTH)]

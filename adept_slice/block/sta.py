@@ -36,7 +36,7 @@ CUT_FORWARD = {
 # edges are marked whatever set_disable_timing said), so a path search cannot time them; report_dcalc times
 # each arc with the routed parasitics.
 ACK_CHAIN = {
-    "gated": [("s{k}_inv_aout", ("A",), "Y"), ("s{k}_ctl", ("B",), "ZC")],
+    "gated": [("s{k}_inv_aout", ("A",), "Y"), ("s{k}_ctl", ("B",), "Z")],
     "ungated": [("s{k}_ctl", ("Aout",), "Ain")],
     "kitonly": [("s{k}_ctl_inv_aout", ("A",), "Y"), ("s{k}_ctl_nand", ("B",), "Y"), ("s{k}_ctl_o21ai", ("A2",), "Y"),
                 ("s{k}_ctl_a21oi", ("A1", "A2"), "Y"), ("s{k}_ctl_buf_rout", ("A",), "X")],

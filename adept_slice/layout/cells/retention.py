@@ -176,7 +176,7 @@ register(CellSpec("c2rret", draw_c2rret,
                    Pin("Z", "OUTPUT"), Pin("ZC", "OUTPUT"), Pin("VDD", "INOUT", "POWER"),
                    Pin("VDDV", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND")),
                   function="retention C-element with active-low reset and core output: "
-                           "Z+ = SLEEP_B·RESET_B·C(A, B, Z) + SLEEP_B'·(A·B·RESET_B + Z); ZC = Z (on VDDV, awake)",
+                           "Z+ = SLEEP_B·RESET_B·C(A, B, Z) + SLEEP_B'·(A·B·RESET_B + Z); ZC = RESET_B·C(A, B, Z) (the core, on VDDV)",
                   logic=retention_c_reset(("A", "B"), "RESET_B", "SLEEP_B", core_out="ZC"), well="both"))
 
 
