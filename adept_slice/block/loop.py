@@ -15,7 +15,9 @@ measures cycle time, first-token latency and energy per handshake (`active` benc
 with VDDV tied to VDD (a switch of no resistance); the switch's penalty is the worse of the cycle-time and
 latency ratios between the two. That is what the slice count controls: measured first against the ungated
 block, the gated FIFO was 76 % slower with 5 slices and still 55 % with 19, most of it the retention cells'
-own delay (c2ret, rlat against lctl, dlhq), which no slice count removes; the report gives that total too.
+own delay (then c2ret behind kit reset gates, rlat, against lctl, dlhq; c2rret's core output now carries the
+requests, and the rest is the last stage's held output), which no slice count removes; the report gives that
+total too.
 The search measures up to WIDTH counts side by side per round (each on its share of the cores): the first round
 the first size and its halves and quarters (the first size is a bound: the block's own VDDV capacitance carries
 much of the peak), then a count that misses is raised (to N·penalty/target, bounded) and a bracket between the
