@@ -272,6 +272,13 @@ def halved(case: str, lr: LoopResult, base: Result, jobs: int = 8, progress=prin
                  _penalty(res, base))
 
 
+def _reads(res: Result) -> str:
+    """Whether the active bench read every datum back in order (a starved switch can corrupt the block: then
+    its cycle and latency figures are those of a failing block)."""
+    ok = res.reads_ok.get("active")
+    return "—" if ok is None else ("in order" if ok else "**wrong**")
+
+
 def report_path(case: str, penalty: float) -> Path:
     return REPORTS / f"loop_{case}_p{round(penalty * 100):02d}.md"
 
@@ -292,14 +299,15 @@ def write_report(case: str, penalty: float, loops: list[LoopResult], base: Resul
               f"First size: activity current {fmt(e['i_avg'], 1e6)} µA (peak {fmt(e['i_peak'], 1e3)} mA), droop "
               f"sensitivity {fmt(e['sensitivity_per_V'], 100)} %/V, allowed drop {fmt(e['dv_max'], 1e3)} mV, "
               f"switch ≤ {fmt(e['r_max'])} Ω, slice Ron {fmt(e['ron_slice'])} Ω → N0 = {lr.n0}.", "",
-              "| round | N | switch penalty % | total penalty % | cycle ns | latency ns | energy fJ | DRC | LVS | meets "
-              "| wall s |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| round | N | switch penalty % | total penalty % | cycle ns | latency ns | energy fJ | DRC | LVS | data read "
+              "back | meets | wall s |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for r in lr.rounds:
             f = r.result.figures
             L.append(f"| {r.iteration} | {r.n} | {fmt(r.penalty, 100)} | {fmt(r.total, 100)} | {fmt(f.get('active.cycle'), 1e9)} | "
                      f"{fmt(f.get('active.latency'), 1e9)} | {fmt(r.energy, 1e15)} | "
                      f"{'clean' if r.result.drc_ok else '**' + r.result.drc + '**'} | "
-                     f"{'match' if r.result.lvs_ok else '**fail**'} | {'yes' if r.meets else 'no'} | {r.seconds:.0f} |")
+                     f"{'match' if r.result.lvs_ok else '**fail**'} | {_reads(r.result)} | {'yes' if r.meets else 'no'} | "
+                     f"{r.seconds:.0f} |")
         L += ["", f"Stop: {lr.stop}. Winner: " + (f"N = {lr.winner.n}." if lr.winner else "**none meets the target**."),
               ""]
         steps = [k for k in STEP_COLUMNS if any(k in r.result.times for r in lr.rounds)]
@@ -375,10 +383,13 @@ def run_case(case: str, penalty: float, flavours=("lv", "hv"), jobs: int = 8, pr
         + (f" --width {width}" if width != WIDTH else "")
     out = write_report(case, penalty, loops, base, kit, cmd, time.time() - t0)
     with out.open("a") as f:
-        f.write("\n## The winner with half its slices\n\n| flavour | N | switch penalty % | meets |\n|---|---|---|---|\n")
+        f.write("\n## The winner with half its slices\n\n| flavour | N | switch penalty % | data read back | meets |\n"
+                "|---|---|---|---|---|\n")
         for fl, h in halves.items():
             if h:
-                f.write(f"| {fl} | {h.n} | {fmt(h.penalty, 100)} | {'yes' if h.meets else 'no (as it should)'} |\n")
+                pen = fmt(h.penalty, 100) if h.penalty is not None else \
+                    "— (its active bench ended before the handshakes it counts: far slower)"
+                f.write(f"| {fl} | {h.n} | {pen} | {_reads(h.result)} | {'yes' if h.meets else 'no (as it should)'} |\n")
     st = _state_file(case, penalty)
     st.parent.mkdir(parents=True, exist_ok=True)
     st.write_text(json.dumps({lr.flavour: (asdict(lr.winner.result) if lr.winner else None) for lr in loops},

@@ -67,8 +67,10 @@ def net(port: str) -> str:
 
 @dataclass(frozen=True)
 class Timeline:
-    reset: float = 2e-9
-    start: float = 3e-9
+    # reset released, then the producer started, once a gated block's VDDV is up from 0 V through its slices
+    # (at 2 ns a block with a third of the slices the loop chooses came out of reset with a stray token)
+    reset: float = 30e-9
+    start: float = 31e-9
     cycles: tuple = (2, 8)        # Rin rises between which cycle time and energy are measured
     idle: tuple = (1.0e-6, 2.0e-6)  # idle leakage window (awake, tokens inside, environment stalled)
     sleep_b_low: float = 2.0e-6
@@ -295,7 +297,9 @@ def run_bench(spice: Path, top: str, bench: str, work: Path, corner: str = "typ"
               vdd: float | None = None, ideal: bool = False) -> tuple[dict, list[int]]:
     text = deck(spice, top, bench, corner, t, vdd=vdd, ideal=ideal)
     work.mkdir(parents=True, exist_ok=True)
-    res = run(text, keep=work, timeout=3600)
+    # not strict: a block too slow for the bench's window (a starved switch) measures no cycle; that is a
+    # result (the figure missing, the reads short), not a failed run
+    res = run(text, keep=work, timeout=3600, strict=False)
     w = read_waves(work / "waves.txt", 13 if "v(vddv)" in text.split("wrdata")[-1] else 12)
     after = t.sleep_on + t.asleep if bench == "sleep" else 0.0
     return res, reads(w, vdd or LIB_CORNERS[corner].vdd, after=after) if bench != "latency" else []
