@@ -11,9 +11,9 @@ measures it). `.ci/run` prints it after the tests; `make release` refuses while 
 | acel delay against the kit composite (sg13g2_a21o), best drive | ≤ 1.0× delay at ≤ its area and energy, 3 corners | acel_x2: 1.30 / 1.33 / 1.28× delay (typ/slow/fast), 1.14× area, 1.22× energy | reports/kit_compare.md | #11: contact rows cap the widths at 600/860 nm; the kit a21o is wider and has no wiring parasitics; a redesign (P next to N) measured 1.2× in schematic |
 | c2r delay against the kit composite, best drive | ≤ 1.0×, 3 corners | c2r_x2: 1.04 / 1.05 / 1.05× (only the RESET_B arc; A/B arcs 0.97–0.99×) | reports/kit_compare.md | #11: reset device at the foot of the pull-down; moving it next to N is a redesign not drawn |
 | c3 delay against the kit composite | ≤ 1.0×, 3 corners | 1.19 / 1.20 / 1.14× (no drive: four contact rows leave no width) | reports/kit_compare.md | #11: needs another contact arrangement or topology |
-| gated FIFO forward latency against the ungated one | small penalty (the loop targets 5 / 10 %) | +59.9 % (lv, 20 slices), cycle time −2.3 % | reports/block_fifo4.md | #10/#11: the retention cells (c2ret with its and2/nor2 reset gates, rlat) are slower than lctl/dlhq; no slice count removes it (the loop sizes the switch against the same layout with VDDV tied to VDD) |
+| gated FIFO forward latency against the ungated one | small penalty (the loop targets 5 / 10 %) | +23.7 % (lv, 20 slices; +22.2 % hv), cycle time −1.0 % / −0.8 % (was +59.9 % with c2ret behind kit reset gates) | reports/block_fifo4.md | #10/#11: c2rret's core output carries the requests (STA typ stages 1–3 within 0.07 ns of lctl's), but the held outputs are slower: the last stage's Rout comes through the holding stage (STA typ stage 4 0.80 ns against 0.34 ns), and the acknowledges and latch enables stay on the held Z (from the core outputs the testbench loses tokens on wake-up, tests/test_9_block.py); no slice count removes it (the loop sizes the switch against the same layout with VDDV tied to VDD) |
 | block density after the kit fill | every density rule of the kit deck on the filled block | AFil.g 26.7–33.3 % (≥ 35 %), M1.j 30.1–32.6 %, M2.j 15.5–19.7 %, M3.j 15.1–17.0 % (≥ 35 %) on all four FIFO blocks; M4.j / M5.j 22.3–24.4 % on the gated ones (the ungated 39–43 % pass); the 800 µm window rules cannot be evaluated on a 65–90 µm block; the filled blocks stay DRC clean | reports/block_fifo4.md (Density after fill), tests/test_9b_density.py | #10: the kit's fill (filler.py, its KLayout metal fillers) keeps its distances from the cells' Activ, GatPoly and wiring and finds too little room in a block this small; global minima are die-level rules the chip meets with what surrounds the block |
-| one `adept-slice block fifo4` run | under 5 minutes on 8 cores from cached cells | 1052 s (17.5 min) for seven variants (four and the K = 1, 2, 4 sequencer blocks) on 8 cores shared with a loop run (load 15–18); per gated variant P&R 86–96 s, extraction 104–114 s, DRC/LVS 175 s beside them, active bench 337–423 s, sleep bench 459–575 s (reports/block_fifo4.md, wall time per step) | reports/block_fifo4.md | #10: the extracted transients of the ~2000-device PSP netlist dominate; not measured on a quiet machine |
+| one `adept-slice block fifo4` run | under 5 minutes on 8 cores from cached cells | 611 s for the five gated variants (the two gated blocks and the K = 1, 2, 4 sequencer blocks; ungated and kit-only cached) on a quiet 8-core machine, 452 s for the benches alone of all seven (layouts cached, the run in the report); per gated variant P&R 45–55 s, extraction 40–44 s, DRC/LVS 101–113 s beside them, active bench 240–249 s, sleep bench 354–364 s (the sequencer blocks' 498–511 s) (reports/block_fifo4.md, wall time per step) | reports/block_fifo4.md | #10: the extracted transients of the ~2000-device PSP netlist dominate (one ngspice process per bench). Measured: the gated lv block's active bench alone on the machine takes 95 s with one ngspice thread and 50 s with four (OSDI models evaluated in parallel); the runs keep one thread because the benches run side by side (ten at once here) and idle OpenMP threads spin (spice.py) |
 | sizing loop: C-element and keeper widths | widths from the loads, named drives in the loop | slice count only | reports/loop_fifo4_p10.md | #11 |
 | sizing loop wall time | ≤ 3 min per iteration, ≤ 15 min per penalty on 8 cores | 10 %: 2258 s for both flavours (lv and hv searches side by side, two rounds each of three counts side by side, 8.1–8.4 min a round; then the winners' sleep benches and the halved check); per count P&R 33–58 s, extraction 42–81 s, active bench and its VDDV-tied reference 240–361 s each, side by side; a machine shared with a block run (load 15–18) | reports/loop_fifo4_p10.md (wall time per step) | #11: the active bench (10 handshakes of the extracted block) is most of a round; rounds now measure three counts at once and the 5 % loop starts from the 10 % loop's counts |
 | sleep sequencer: peak inrush and wake-up against waking all slices at once (chain bench: extracted `seq` stages and 20 `hdr_lv_x2`, the FIFO's measured VDDV load 5.55 pF) | inrush at K = 4 ≤ ⅓, wake-up within 2× | inrush 0.30× with a VDDV per group (0.35× on one shared VDDV; 0.41× / 0.49× against one `seq` driving all slices); wake-up to VDDV 95 % 3.1× (2.6× shared), request → last ACK 3.4× against K = 1 | reports/sequencer.md, tests/test_10_sequencer.py | #13: at a third of the peak the rail's charge alone takes ≥ 1.6× the all-at-once time with a flat current, and a group switching into its capacitance draws its peak first; the two targets conflict for this load |
