@@ -55,4 +55,8 @@ def test_committed_winner_meets_and_half_of_it_misses(one_round):
     assert lr.winner is not None and lr.winner.meets, (lr.rounds[0].penalty, lr.stop)
     h = halved("fifo4", lr, base, jobs=2)
     assert h is not None and h.n == lr.winner.n // 2
-    assert h.penalty is not None and h.penalty > PENALTY and not h.meets, h.penalty
+    # it misses: a penalty over the target, or no cycle at all within the bench's window (a block that does
+    # not deliver its handshakes, or reads back wrong data)
+    assert not h.meets and (h.penalty is None or h.penalty > PENALTY), (h.penalty, h.result.reads_ok)
+    if h.penalty is None:
+        assert h.result.figures.get("active.cycle") is None or not h.result.reads_ok.get("active")

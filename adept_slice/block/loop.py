@@ -386,6 +386,8 @@ def run_case(case: str, penalty: float, flavours=("lv", "hv"), jobs: int = 8, pr
         f.write("\n## The winner with half its slices\n\n| flavour | N | switch penalty % | data read back | meets |\n"
                 "|---|---|---|---|---|\n")
         for fl, h in halves.items():
+            if h is None:
+                f.write(f"| {fl} | — | — | — | — (the winner is the smallest block of its flavour: nothing to halve) |\n")
             if h:
                 pen = fmt(h.penalty, 100) if h.penalty is not None else \
                     "— (its active bench ended before the handshakes it counts: far slower)"

@@ -34,7 +34,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from adept_slice.sim.spice import LIB_CORNERS, header, load_pf, run
+from adept_slice.sim.spice import LIB_CORNERS, SpiceError, header, load_pf, run
 
 SUPPLY_R = 1.0               # ohm: the supply path of a sequenced block's bench (VDD droop on a neighbour)
 TAPS = (7, 5, 4, 3)          # x^8 + x^6 + x^5 + x^4 + 1, maximal length
@@ -297,9 +297,17 @@ def run_bench(spice: Path, top: str, bench: str, work: Path, corner: str = "typ"
               vdd: float | None = None, ideal: bool = False) -> tuple[dict, list[int]]:
     text = deck(spice, top, bench, corner, t, vdd=vdd, ideal=ideal)
     work.mkdir(parents=True, exist_ok=True)
-    # not strict: a block too slow for the bench's window (a starved switch) measures no cycle; that is a
-    # result (the figure missing, the reads short), not a failed run
-    res = run(text, keep=work, timeout=3600, strict=False)
+    # not strict: a block too slow for the bench's window (a starved switch) measures no cycle, or nothing at
+    # all; once the transient has run to its end (its waves written) that is a result (the figures missing,
+    # the reads short), not a failed run. A deck that does not run still raises.
+    waves = work / "waves.txt"
+    waves.unlink(missing_ok=True)
+    try:
+        res = run(text, keep=work, timeout=3600, strict=False)
+    except SpiceError:
+        if not (waves.is_file() and waves.stat().st_size > 0):
+            raise
+        res = {}
     w = read_waves(work / "waves.txt", 13 if "v(vddv)" in text.split("wrdata")[-1] else 12)
     after = t.sleep_on + t.asleep if bench == "sleep" else 0.0
     return res, reads(w, vdd or LIB_CORNERS[corner].vdd, after=after) if bench != "latency" else []

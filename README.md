@@ -151,9 +151,10 @@ prints it after the tests; nothing else is skipped (no skip/xfail/deselect: a te
 `-j N` sets how many cells or simulations run in parallel (default: all cores; it also caps the ngspice
 processes one command runs at once). Measured on 8 cores (2026-12-16, each beside other runs of ours):
 `adept-slice signoff all` (40 cells, six corners, characterisation from scratch) 73 min, of which the
-characterisation 68 min (8.95 core-hours of ngspice; `reports/char_time.md`); `make block` 18 min for the seven
-blocks; `make loop`: the 10 % loop 38 min (both flavours, two rounds each), the 5 % loop 14 min (it starts from
-the 10 % loop's counts), the rerun 6 min. `make test` in a fresh clone: 20 min on 8 cores, 58 min on 2 (422 tests; `--durations` prints the slowest).
+characterisation 68 min (8.95 core-hours of ngspice; `reports/char_time.md`); signing off one new cell
+(`c2rret`, 37 arcs) 20 min; `make block` 11 min for the seven blocks on a quiet 8-core machine; `make loop`: a
+search round (one or two counts per flavour, both flavours side by side) 3.1–3.2 min, a first round that takes
+thirteen counts measured before 7.8 min; the 5 % loop starts from the 10 % loop's counts. `make test` in a fresh clone: 20 min on 8 cores, 58 min on 2 (422 tests; `--durations` prints the slowest).
 
 ## Cells
 
