@@ -525,7 +525,7 @@ module c2ret (A, B, SLEEP_B, Z);
   endspecify
 endmodule
 
-// c2rret: retention C-element with active-low reset and core output: Z+ = SLEEP_B·RESET_B·C(A, B, Z) + SLEEP_B'·(A·B·RESET_B + Z); ZC = Z (on VDDV, awake)
+// c2rret: retention C-element with active-low reset and core output: Z+ = SLEEP_B·RESET_B·C(A, B, Z) + SLEEP_B'·(A·B·RESET_B + Z); ZC = RESET_B·C(A, B, Z) (the core, on VDDV)
 primitive c2rret_udp (z, a, b, reset_b, sleep_b);
   output z;
   reg z;

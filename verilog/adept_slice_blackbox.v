@@ -241,7 +241,7 @@ module c2ret (A, B, SLEEP_B, Z);
   output Z;
 endmodule
 
-// c2rret: retention C-element with active-low reset and core output: Z+ = SLEEP_B·RESET_B·C(A, B, Z) + SLEEP_B'·(A·B·RESET_B + Z); ZC = Z (on VDDV, awake)
+// c2rret: retention C-element with active-low reset and core output: Z+ = SLEEP_B·RESET_B·C(A, B, Z) + SLEEP_B'·(A·B·RESET_B + Z); ZC = RESET_B·C(A, B, Z) (the core, on VDDV)
 (* blackbox *)
 module c2rret (A, B, RESET_B, SLEEP_B, Z, ZC);
   input A;
