@@ -43,6 +43,14 @@ Delay and 20–80 % transition driving four kit inverters, and driving their Lib
 | c2ret | fast | 0 | -0.001 … 0.008 | yes | 81.1 |
 | c2ret | tt125 | 1 | 1.189 … 1.201 | yes | 2995.2 |
 | c2ret | tt125 | 0 | -0.001 … 0.009 | yes | 4301.5 |
+| c2rret | typ | 1 | 1.199 … 1.201 | yes | 213.6 |
+| c2rret | typ | 0 | -0.002 … 0.001 | yes | 37.4 |
+| c2rret | slow | 1 | 1.078 … 1.082 | yes | 323.5 |
+| c2rret | slow | 0 | -0.003 … 0.001 | yes | 375.2 |
+| c2rret | fast | 1 | 1.319 … 1.321 | yes | 757.1 |
+| c2rret | fast | 0 | -0.002 … 0.001 | yes | 81.2 |
+| c2rret | tt125 | 1 | 1.198 … 1.202 | yes | 2995.4 |
+| c2rret | tt125 | 0 | -0.002 … 0.001 | yes | 3633.5 |
 
 Through the switch: VDDV from an extracted hdr_lv_x1 turned off for the same 10 µs, with only the cell and its input drivers on VDDV, so VDDV sinks only as far as their leakage against the switch's takes it (the ramp above is the harder case: a full collapse).
 
@@ -70,18 +78,24 @@ LVS of the faulted cell against ohc.cdl: mismatch (caught).
 
 Without the keeper's source the holding node droops (junction leakage of the floating keeper diffusion slows it) and the cell's own inverter conducts: the sleep leakage rises by orders of magnitude within 10 µs, and Z is lost within 100 µs.
 
-## c2ret: retention C-element
+## c2ret, c2rret: retention C-elements
 
-Sleep bench as above, entered and left in a hold state (A = Z, B = not Z) so that on wake-up the core's output depends on the retained Z. Wake-up time: VDDV back in 0.2 ns with SLEEP_B up at 90 %; the time from then to the earliest change of A that reaches Z within 10 % of its settled delay.
+Sleep bench as above, entered and left in a hold state (A = Z, B = not Z) so that on wake-up the core's output depends on the retained Z (c2rret: its kept H). Wake-up time: VDDV back in 0.2 ns with SLEEP_B up at 90 %; the time from then to the earliest change of A that reaches Z within 10 % of its settled delay.
 
-| corner | Z | wake-up ns | settled A→Z delay ps |
-|---|---|---|---|
-| typ | 1 | 0.00 | 565 |
-| typ | 0 | 0.00 | 484 |
-| slow | 1 | 0.08 | 880 |
-| slow | 0 | 0.00 | 803 |
-| fast | 1 | 0.02 | 365 |
-| fast | 0 | 0.00 | 309 |
+| cell | corner | Z | wake-up ns | settled A→Z delay ps |
+|---|---|---|---|---|
+| c2ret | typ | 1 | 0.00 | 565 |
+| c2ret | typ | 0 | 0.00 | 484 |
+| c2ret | slow | 1 | 0.08 | 880 |
+| c2ret | slow | 0 | 0.00 | 803 |
+| c2ret | fast | 1 | 0.02 | 365 |
+| c2ret | fast | 0 | 0.00 | 309 |
+| c2rret | typ | 1 | 0.06 | 627 |
+| c2rret | typ | 0 | 0.00 | 604 |
+| c2rret | slow | 1 | 0.00 | 1074 |
+| c2rret | slow | 0 | 0.00 | 1008 |
+| c2rret | fast | 1 | 0.02 | 407 |
+| c2rret | fast | 0 | 0.00 | 384 |
 
 | typ, 25 °C | area µm² | leakage pW (average over states) |
 |---|---|---|

@@ -16,8 +16,8 @@ measures it). `.ci/run` prints it after the tests; `make release` refuses while 
 | one `adept-slice block fifo4` run | under 5 minutes on 8 cores from cached cells | 611 s for the five gated variants (the two gated blocks and the K = 1, 2, 4 sequencer blocks; ungated and kit-only cached) on a quiet 8-core machine, 452 s for the benches alone of all seven (layouts cached, the run in the report); per gated variant P&R 45–55 s, extraction 40–44 s, DRC/LVS 101–113 s beside them, active bench 240–249 s, sleep bench 354–364 s (the sequencer blocks' 498–511 s) (reports/block_fifo4.md, wall time per step) | reports/block_fifo4.md | #10: the extracted transients of the ~2000-device PSP netlist dominate (one ngspice process per bench). Measured: the gated lv block's active bench alone on the machine takes 95 s with one ngspice thread and 50 s with four (OSDI models evaluated in parallel); the runs keep one thread because the benches run side by side (ten at once here) and idle OpenMP threads spin (spice.py) |
 | sizing loop: C-element and keeper widths | widths from the loads, named drives in the loop | slice count only; the controller was redesigned by hand from the block's STA instead (c2rret: requests from the core output, reset in the core; latency penalty +59.9 → +23.7 %), no c2rret drive exists for the loop to choose | reports/loop_fifo4_p10.md, reports/block_fifo4.md | #11 |
 | sizing loop wall time | ≤ 3 min per iteration, ≤ 15 min per penalty on 8 cores | a search round 3.1–3.2 min (10 %: lv N = 2 and 1, hv N = 2, both flavours side by side, quiet 8-core machine); the round 0 that re-measured the thirteen counts known from before the bench change 7.8 min; per count P&R 7–26 s, extraction 17–36 s, active bench and its VDDV-tied reference 87–125 s each, side by side; one whole loop per penalty not timed in one uninterrupted run this session (the 10 % loop was restarted twice from its cache after bench fixes) | reports/loop_fifo4_p10.md (wall time per step) | #11: the active bench of the extracted block (10 handshakes, one ngspice thread) is most of a round |
-| sleep sequencer: peak inrush and wake-up against waking all slices at once (chain bench: extracted `seq` stages and 20 `hdr_lv_x2`, the FIFO's measured VDDV load 5.55 pF) | inrush at K = 4 ≤ ⅓, wake-up within 2× | inrush 0.30× with a VDDV per group (0.35× on one shared VDDV; 0.41× / 0.49× against one `seq` driving all slices); wake-up to VDDV 95 % 3.1× (2.6× shared), request → last ACK 3.4× against K = 1 | reports/sequencer.md, tests/test_10_sequencer.py | #13: at a third of the peak the rail's charge alone takes ≥ 1.6× the all-at-once time with a flat current, and a group switching into its capacitance draws its peak first; the two targets conflict for this load |
-| sleep sequencer in the FIFO block: K = 1, 2, 4 on the extracted block | inrush at K = 4 ≤ ⅓ of K = 1, wake-up within 2× | inrush 5.16 / 3.83 / 2.92 mA (K = 4: 0.57× of K = 1), WAKE → READY 1.35 / 2.14 / 3.85 ns (2.8×), VDDV at 95 % 2.39 / 3.03 / 4.38 ns; all routed, DRC clean, LVS match, tokens kept | reports/block_fifo4.md ("Sleep sequencer in the block") | #13: one shared VDDV: the first group charges the whole rail alone and the later ones find it already up; the chain bench (reports/sequencer.md) shows the two targets conflict for this load (a third of the peak needs ≥ 1.6× the time even at a flat current) |
+| sleep sequencer: peak inrush and wake-up against waking all slices at once (chain bench: extracted `seq` stages and 20 `hdr_lv_x2`, the FIFO's measured VDDV load 5.42 pF) | inrush at K = 4 ≤ ⅓, wake-up within 2× | inrush 0.30× with a VDDV per group (0.35× on one shared VDDV; 0.42× / 0.48× against one `seq` driving all slices); wake-up to VDDV 95 % 3.1× (2.6× shared), request → last ACK 3.4× against K = 1 | reports/sequencer.md, tests/test_10_sequencer.py | #13: at a third of the peak the rail's charge alone takes ≥ 1.6× the all-at-once time with a flat current, and a group switching into its capacitance draws its peak first; the two targets conflict for this load |
+| sleep sequencer in the FIFO block: K = 1, 2, 4 on the extracted block | inrush at K = 4 ≤ ⅓ of K = 1, wake-up within 2× | inrush 5.15 / 3.77 / 2.91 mA (K = 4: 0.57× of K = 1), WAKE → READY 1.35 / 2.13 / 3.78 ns (2.8×), VDDV at 95 % 2.38 / 2.98 / 4.28 ns (blocks with c2rret); all routed, DRC clean, LVS match, tokens kept | reports/block_fifo4.md ("Sleep sequencer in the block") | #13: one shared VDDV: the first group charges the whole rail alone and the later ones find it already up; the chain bench (reports/sequencer.md) shows the two targets conflict for this load (a third of the peak needs ≥ 1.6× the time even at a flat current) |
 | ohc_f asleep leakage holding 1 | ≤ ohc's (3.1 nW at tt125, reports/pg_cells.md) | 309 nW at tt125, 48 nW at slow (holding 0: 3.1 nW / 0.42 nW) | reports/sequencer.md | #13: the NMOS pass device leaves the holding node a threshold below VDD; a PMOS keeper on H would fix it (not the seed's circuit, not drawn) |
 | footer gating unmodified kit cells | footer off cuts the gated kit cells' leakage | not at all: kit LVS joins `VSS\|VSSV`, extraction merges them; off-state current = ungated current, all through the substrate (numbers in the report) | reports/switch.md (Footer isolation), tests/test_5_footer.py | #13: kit cells' P+ rail taps on VSSV; an nBuLay + NWell ring isolates them (kit DRC clean, LVS match, measured) but no cell or flow step draws it |
 | cells of ours without a substrate tap on VSSV (what the footers can gate) | footer-gated variants of our logic cells | none drawn (every cell carries the rail tap) | — | #13 |
