@@ -190,3 +190,24 @@ def test_release_is_refused_while_figures_are_unmet(tmp_path):
     assert any(n.endswith("lef/adept_slice.lef") for n in names)
     assert any(n.endswith("gds/adept_slice.gds") for n in names)
     assert sum(n.endswith(".lib") for n in names) == len(KIT_CORNERS)
+
+
+def test_ngspice_slots_never_oversubscribe():
+    """A run takes one slot or up to `most` of those free; taken slots never exceed the limit, a taker waits
+    while none is free, and a run with threads gets the same results as one without."""
+    import threading
+    import time
+    from adept_slice.sim.spice import Slots
+    s = Slots(4)
+    assert s.take(3) == 3 and s.take(3) == 1 and s.free == 0
+    got = []
+    t = threading.Thread(target=lambda: got.append(s.take(2)))
+    t.start()
+    time.sleep(0.2)
+    assert not got                                  # waits: nothing free
+    s.give(3)
+    t.join(2)
+    assert got == [2] and s.free == 1
+    deck = ("* rc\nV1 a 0 pwl(0 0 1n 1)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 10p 5n\nmeas tran t when v(b)=0.5\n"
+            "echo \"RESULT t $&t\"\n.endc\n.end\n")
+    assert run(deck) == run(deck, threads=2)

@@ -78,13 +78,15 @@ def _penalty(r: Result, base: Result) -> float | None:
 
 def _with_ideal(case: str, flavour: str, n: int, jobs: int, progress, benches) -> tuple[Result, Result]:
     """The gated block with n slices measured as it is and with VDDV tied to VDD, side by side (the layout
-    steps are shared: the second waits for the first's, then both benches run at once)."""
+    steps are shared: the second waits for the first's, then both benches run at once, sharing `jobs` cores
+    as ngspice threads)."""
     from concurrent.futures import ThreadPoolExecutor
     v = Variant(case, "gated", flavour, n)
     layout = run_variant(v, jobs=jobs, progress=progress, benches=())
+    th = max(1, jobs // (len(benches) + 1))
     with ThreadPoolExecutor(max_workers=2) as ex:
-        a = ex.submit(run_variant, v, jobs, progress, benches)
-        b = ex.submit(run_variant, v, jobs, progress, ("active",), None, True)
+        a = ex.submit(run_variant, v, jobs, progress, benches, bench_threads=th)
+        b = ex.submit(run_variant, v, jobs, progress, ("active",), None, True, bench_threads=th)
         res, ideal = a.result(), b.result()
     keep_times(res, layout)           # the layout steps ran in the first call; the second found them cached
     return res, ideal
@@ -149,6 +151,7 @@ def run_loop(case: str, penalty: float, flavour: str, base: Result, droop: Resul
 
     def on_round(k, counts):
         now["round"] = k
+        now["counts"] = len(counts)
         progress(f"loop {flavour} p{penalty:.2f}: round {k}: N = {', '.join(str(c * unit) for c in counts)}")
 
     def evaluate(m: int) -> Round:
@@ -156,7 +159,9 @@ def run_loop(case: str, penalty: float, flavour: str, base: Result, droop: Resul
         if n in seen:
             return seen[n]
         t0 = time.time()
-        res, ideal = _with_ideal(case, flavour, n, per, progress, benches)
+        # this round's counts share the flavour's cores (a round of one count gets them all)
+        res, ideal = _with_ideal(case, flavour, n, max(per, jobs // max(1, now.get("counts", width))), progress,
+                                 benches)
         res.times.update({k: t for k, t in ideal.times.items() if k.endswith("_ideal")})
         res.made.update({k: t for k, t in ideal.made.items() if k.endswith("_ideal")})
         p = _penalty(res, ideal)
@@ -375,7 +380,8 @@ def run_case(case: str, penalty: float, flavours=("lv", "hv"), jobs: int = 8, pr
     for lr in loops:
         if lr.winner:
             # the winner measured in full (the sleep bench), and the winner with half its slices
-            full = run_variant(Variant(case, "gated", lr.flavour, lr.winner.n), jobs, progress)
+            full = run_variant(Variant(case, "gated", lr.flavour, lr.winner.n), jobs, progress,
+                               bench_threads=max(1, jobs // 2))
             keep_times(full, lr.winner.result)
             lr.winner.result = full
             halves[lr.flavour] = halved(case, lr, base, jobs, progress)
