@@ -16,7 +16,7 @@ First size: activity current 353 µA (peak 1.55 mA), droop sensitivity 97.3 %/V,
 | 0 | 5 | 2.92 | 24.4 | 4.72 | 2.91 | 1.62e+03 | clean | match | in order | yes | 0 |
 | 0 | 4 | 3.6 | 24.5 | 4.75 | 2.91 | 1.6e+03 | clean | match | in order | yes | 0 |
 | 0 | 3 | 5.09 | 24.6 | 4.82 | 2.92 | 1.57e+03 | clean | match | in order | yes | 0 |
-| 0 | 2 | 7.28 | 24.9 | 4.92 | 2.92 | 1.5e+03 | clean | match | in order | yes | 0 |
+| 0 | 2 | 7.48 | 24.9 | 4.92 | 2.92 | 1.5e+03 | clean | match | in order | yes | 0 |
 | 0 | 1 | — | — | — | — | — | clean | match | **wrong** | no | 0 |
 
 Stop: bracket closed: N = 1 misses, N = 2 meets. Winner: N = 2.
@@ -33,7 +33,7 @@ Wall time per step (s of this run; in brackets the time a step found cached took
 | 0 | 5 | (0) | (19) | (95) | (31) | (1) | (138) | (232) | 0 |
 | 0 | 4 | 0 | (16) | (46) | (18) | (0) | (92) | (93) | 0 |
 | 0 | 3 | 0 | (8) | (23) | (19) | (0) | (117) | (126) | 0 |
-| 0 | 2 | 0 | (17) | (59) | (22) | (0) | (114) | (116) | 0 |
+| 0 | 2 | 0 | (9) | (26) | (21) | (1) | (54) | (54) | 0 |
 | 0 | 1 | 0 | (16) | (59) | (21) | (1) | (12) | (117) | 0 |
 
 ## hv slices (hdr_hv_x2)
