@@ -153,8 +153,10 @@ processes one command runs at once). Measured on 8 cores (2026-12-16, each besid
 `adept-slice signoff all` (40 cells, six corners, characterisation from scratch) 73 min, of which the
 characterisation 68 min (8.95 core-hours of ngspice; `reports/char_time.md`); signing off one new cell
 (`c2rret`, 37 arcs) 20 min; `make block` 11 min for the seven blocks on a quiet 8-core machine; `make loop`: a
-search round (one or two counts per flavour, both flavours side by side) 3.1–3.2 min, a first round that takes
-thirteen counts measured before 7.8 min; the 5 % loop starts from the 10 % loop's counts. `make test` in a fresh clone: 20 min on 8 cores, 58 min on 2 (422 tests; `--durations` prints the slowest).
+fresh 10 % loop 13 min (both flavours from the block's N = 20, two rounds each), the 5 % loop 5 min (it starts
+from the 10 % loop's counts), on six cores; the rerun 3 min.
+The block benches take OpenMP threads where cores are free (`spice.Slots`: never more threads than `-j`): one
+gated block, P&R to both benches, 104 s with four threads against 187 s with one; a loop round of one count 89 s. `make test` in a fresh clone: 20 min on 8 cores, 58 min on 2 (422 tests; `--durations` prints the slowest).
 
 ## Cells
 

@@ -15,7 +15,7 @@ measures it). `.ci/run` prints it after the tests; `make release` refuses while 
 | block density after the kit fill | every density rule of the kit deck on the filled block | AFil.g 26.7–33.3 % (≥ 35 %), M1.j 30.1–32.6 %, M2.j 15.5–19.7 %, M3.j 15.1–17.0 % (≥ 35 %) on all four FIFO blocks; M4.j / M5.j 22.3–24.4 % on the gated ones (the ungated 39–43 % pass); the 800 µm window rules cannot be evaluated on a 65–90 µm block; the filled blocks stay DRC clean | reports/block_fifo4.md (Density after fill), tests/test_9b_density.py | #10: the kit's fill (filler.py, its KLayout metal fillers) keeps its distances from the cells' Activ, GatPoly and wiring and finds too little room in a block this small; global minima are die-level rules the chip meets with what surrounds the block |
 | one `adept-slice block fifo4` run | under 5 minutes on 8 cores from cached cells | 611 s for the five gated variants (the two gated blocks and the K = 1, 2, 4 sequencer blocks; ungated and kit-only cached) on a quiet 8-core machine, 452 s for the benches alone of all seven (layouts cached, the run in the report); per gated variant P&R 45–55 s, extraction 40–44 s, DRC/LVS 101–113 s beside them, active bench 240–249 s, sleep bench 354–364 s (the sequencer blocks' 498–511 s) (reports/block_fifo4.md, wall time per step) | reports/block_fifo4.md | #10: the extracted transients of the ~2000-device PSP netlist dominate (one ngspice process per bench). The benches now take ngspice threads where the cores are free (the OSDI models evaluated in parallel, same figures): one gated lv block (N = 8, P&R to both benches) in 104 s with four threads per bench against 187 s (N = 11) with one; the full run starts ten benches on eight cores and keeps one thread each |
 | sizing loop: C-element and keeper widths | widths from the loads, named drives in the loop | slice count only; the controller was redesigned by hand from the block's STA instead (c2rret: requests from the core output, reset in the core; latency penalty +59.9 → +23.7 %), no c2rret drive exists for the loop to choose | reports/loop_fifo4_p10.md, reports/block_fifo4.md | #11 |
-| sizing loop wall time | ≤ 3 min per iteration, ≤ 15 min per penalty on 8 cores | a round of one count (lv N = 2, P&R to both benches, four ngspice threads each) 89 s; rounds of the 10 % loop before the benches took threads: 3.1–3.2 min (lv N = 2 and 1, hv N = 2, both flavours side by side), and the round 0 that re-measured the thirteen counts known from before the bench change 7.8 min; one whole loop per penalty not timed in one uninterrupted fresh run this session (the 10 % loop was restarted from its cache after bench fixes) | reports/loop_fifo4_p10.md (wall time per step) | #11: the active bench of the extracted block (10 handshakes) is most of a round; P&R with another thread count routes differently (lv N = 2 rerouted: switch penalty 7.28 → 7.48 %) |
+| sizing loop wall time | ≤ 3 min per iteration, ≤ 15 min per penalty on 8 cores | whole loops met: 10 % in 759 s (both flavours from the block's N = 20, two rounds each), 5 % in 321 s (from the 10 % counts, one round), on six cores beside a two-core CI run; per round not met: 167–313 s (lv), 261–331 s (hv), the flavours side by side, a round's counts side by side, one ngspice thread each (a round of one count alone on eight cores: 89 s) | reports/loop_fifo4_p10.md, _p05.md (wall time per step) | #11: the active bench of the extracted block (10 handshakes) and its VDDV-tied reference are most of a round (94–242 s each here); P&R with another thread count routes differently (lv N = 2: switch penalty 7.27 / 7.28 / 7.48 % in three routes) |
 | sleep sequencer: peak inrush and wake-up against waking all slices at once (chain bench: extracted `seq` stages and 20 `hdr_lv_x2`, the FIFO's measured VDDV load 5.42 pF) | inrush at K = 4 ≤ ⅓, wake-up within 2× | inrush 0.30× with a VDDV per group (0.35× on one shared VDDV; 0.42× / 0.48× against one `seq` driving all slices); wake-up to VDDV 95 % 3.1× (2.6× shared), request → last ACK 3.4× against K = 1 | reports/sequencer.md, tests/test_10_sequencer.py | #13: at a third of the peak the rail's charge alone takes ≥ 1.6× the all-at-once time with a flat current, and a group switching into its capacitance draws its peak first; the two targets conflict for this load |
 | sleep sequencer in the FIFO block: K = 1, 2, 4 on the extracted block | inrush at K = 4 ≤ ⅓ of K = 1, wake-up within 2× | inrush 5.15 / 3.77 / 2.91 mA (K = 4: 0.57× of K = 1), WAKE → READY 1.35 / 2.13 / 3.78 ns (2.8×), VDDV at 95 % 2.38 / 2.98 / 4.28 ns (blocks with c2rret); all routed, DRC clean, LVS match, tokens kept | reports/block_fifo4.md ("Sleep sequencer in the block") | #13: one shared VDDV: the first group charges the whole rail alone and the later ones find it already up; the chain bench (reports/sequencer.md) shows the two targets conflict for this load (a third of the peak needs ≥ 1.6× the time even at a flat current) |
 | ohc_f asleep leakage holding 1 | ≤ ohc's (3.1 nW at tt125, reports/pg_cells.md) | 309 nW at tt125, 48 nW at slow (holding 0: 3.1 nW / 0.42 nW) | reports/sequencer.md | #13: the NMOS pass device leaves the holding node a threshold below VDD; a PMOS keeper on H would fix it (not the seed's circuit, not drawn) |
