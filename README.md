@@ -156,7 +156,7 @@ characterisation 68 min (8.95 core-hours of ngspice; `reports/char_time.md`); si
 fresh 10 % loop 13 min (both flavours from the block's N = 20, two rounds each), the 5 % loop 5 min (it starts
 from the 10 % loop's counts), on six cores; the rerun 3 min.
 The block benches take OpenMP threads where cores are free (`spice.Slots`: never more threads than `-j`): one
-gated block, P&R to both benches, 104 s with four threads against 187 s with one; a loop round of one count 89 s. `make test` in a fresh clone: 20 min on 8 cores, 58 min on 2 (422 tests; `--durations` prints the slowest).
+gated block, P&R to both benches, 104 s with four threads against 187 s with one; a loop round of one count 89 s. `make test` in a fresh clone: 19 min on 8 cores (beside report runs), 48 min on 2 (443 tests; `--durations` prints the slowest).
 
 ## Cells
 
