@@ -394,7 +394,7 @@ def run_case(case: str, penalty: float, flavours=("lv", "hv"), jobs: int = 8, pr
         for fl, h in halves.items():
             if h is None:
                 f.write(f"| {fl} | — | — | — | — (the winner is the smallest block of its flavour: nothing to halve) |\n")
-            if h:
+            else:
                 pen = fmt(h.penalty, 100) if h.penalty is not None else \
                     "— (its active bench ended before the handshakes it counts: far slower)"
                 f.write(f"| {fl} | {h.n} | {pen} | {_reads(h.result)} | {'yes' if h.meets else 'no (as it should)'} |\n")

@@ -314,9 +314,7 @@ def _cache(name: str, corner_key: str) -> tuple[str, Path]:
     return hashlib.sha256(("v3" + "".join(decks)).encode()).hexdigest(), cell_dir(name) / "char" / f"{corner_key}.json"
 
 
-def cached(name: str, corner_key: str) -> CharResult | None:
-    """The characterisation of the cell as it is now, if a run left it in build/; None without running."""
-    key, cache = _cache(name, corner_key)
+def _load(key: str, cache: Path) -> CharResult | None:
     if cache.is_file():
         data = json.loads(cache.read_text())
         if data.get("key") == key:
@@ -324,11 +322,16 @@ def cached(name: str, corner_key: str) -> CharResult | None:
     return None
 
 
+def cached(name: str, corner_key: str) -> CharResult | None:
+    """The characterisation of the cell as it is now, if a run left it in build/; None without running."""
+    return _load(*_cache(name, corner_key))
+
+
 def characterise(name: str, corner_key: str, jobs: int = 4, progress=lambda m: None) -> CharResult:
-    hit = cached(name, corner_key)
+    key, cache = _cache(name, corner_key)
+    hit = _load(key, cache)
     if hit is not None:
         return hit
-    key, cache = _cache(name, corner_key)
     corner = KIT_CORNERS[corner_key]
     logic = logic_of(name)
     pex = cell_pex(name)

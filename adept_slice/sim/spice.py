@@ -72,7 +72,7 @@ class Slots:
     thread pools (the characterisation runs cells, corners and arcs side by side)."""
 
     def __init__(self, n: int):
-        self.n = self.free = max(1, n)
+        self.free = max(1, n)
         self.cv = threading.Condition()
 
     def take(self, most: int = 1) -> int:

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import itertools
+import re
 import time
 from pathlib import Path
 
@@ -270,18 +271,18 @@ def physical_cell(name: str, corner_key: str) -> list[str]:
     return L
 
 
-def committed_group(corner_key: str, name: str, path: Path | None = None) -> list[str] | None:
-    """The lines of `cell (name) { ... }` in the library file as it stands (the one in lib/ by default)."""
-    path = Path(path) if path else lib_path(corner_key)
+def committed_groups(path: Path) -> dict[str, list[str]]:
+    """Cell name -> the lines of its `cell (name) { ... }` group in a library file as it stands (none if the
+    file is not there)."""
     if not path.is_file():
-        return None
-    lines = path.read_text().splitlines()
-    try:
-        i = lines.index(f"  cell ({name}) {{")
-    except ValueError:
-        return None
-    j = lines.index("  }", i)          # the cell group's closing brace: the only line with two spaces and '}'
-    return lines[i:j + 1]
+        return {}
+    lines, groups = path.read_text().splitlines(), {}
+    for i, line in enumerate(lines):
+        m = re.fullmatch(r"  cell \((\S+)\) \{", line)
+        if m:
+            j = lines.index("  }", i)      # the cell group's closing brace: the only line with two spaces and '}'
+            groups[m.group(1)] = lines[i:j + 1]
+    return groups
 
 
 def write(corner_key: str, jobs: int = 4, progress=print, out: Path | None = None, fresh: tuple = ()) -> Path:
@@ -293,13 +294,14 @@ def write(corner_key: str, jobs: int = 4, progress=print, out: Path | None = Non
     from adept_slice.sim.switch import measure_corner, slice_pex
     t0 = time.time()
     L = header(corner_key)
-    old = Path(out) if out else lib_path(corner_key)
+    out = Path(out) if out else lib_path(corner_key)
+    committed = committed_groups(out)
     kept = []
     for n in cells.all_cells():
         spec = cells.get(n)
         if spec.logic is not None:
             r = cached(n, corner_key)
-            group = None if (r is not None or n in fresh) else committed_group(corner_key, n, old)
+            group = None if (r is not None or n in fresh) else committed.get(n)
             if group is not None:
                 kept.append(n)
                 L += group
@@ -315,7 +317,6 @@ def write(corner_key: str, jobs: int = 4, progress=print, out: Path | None = Non
         else:
             L += physical_cell(n, corner_key)
     L.append("}")
-    out = Path(out) if out else lib_path(corner_key)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(L) + "\n")
     progress(f"wrote {out} in {time.time() - t0:.0f} s" + (f" ({len(kept)} cells' groups kept as they were)" if kept else ""))

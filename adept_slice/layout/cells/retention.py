@@ -125,8 +125,7 @@ def compose(name: str, stage: Drawing, core: Drawing | None, inputs: tuple[str, 
     xm -= xm % fr.grid
     if state == "Z":
         y1 = zb.cy
-        d.rect("Metal2", xs + zb.x0, zb.y0, xm + h, zb.y1)
-        z_pin = Box(xs + zb.x0, zb.y0, xm + h, zb.y1)
+        z_pin = d.rect("Metal2", xs + zb.x0, zb.y0, xm + h, zb.y1)
     else:
         y1 = stage.anchors["h_row"]
         hx = xs + stage.anchors["h_x"]

@@ -192,12 +192,17 @@ def retention_c_reset(inputs: tuple[str, ...], reset: str = "RESET_B", awake: st
     Z+ = AND(inputs)·reset + Z. core_out: a further output that is the core's own (Z's value while awake)."""
     base = c_element(inputs)
     allin = tuple(inputs) + (reset, awake)
+    n = len(inputs)
+    if core_out and n != 2:
+        raise ValueError("a core output is modelled for two-input retention C-elements only")
+
+    def core(v, z):                      # the core's output: the C-element of the inputs and the kept state
+        return base.nxt(v, z) if v[reset] else 0
 
     def nxt(v, z):
         if v[awake]:
-            return base.nxt(v, z) if v[reset] else 0
+            return core(v, z)
         return 1 if v[reset] and all(v[i] for i in inputs) else z
-    n = len(inputs)
     # UDP rows: inputs reset awake : Z : Z+
     rows = [" ".join(["?"] * n) + " 0 1 : ? : 0;"] + [r.replace(" :", " 1 1 :", 1) for r in base.verilog_table]
     rows += [" ".join(["1"] * n) + " 1 0 : ? : 1;", " ".join(["?"] * n) + " 0 0 : ? : -;"]
@@ -207,16 +212,12 @@ def retention_c_reset(inputs: tuple[str, ...], reset: str = "RESET_B", awake: st
                     + [" ".join(["H"] * n) + " H L : - : H", " ".join(["-"] * n) + " L L : - : N"]
                     + [" ".join("H" if b == "1" else "L" for b in bits) + " H L : - : N"
                        for bits in itertools.product("01", repeat=n) if "0" in bits])
-    # the core output: the C-element of the inputs and the kept state, awake or asleep (asleep it no longer
-    # reaches Z, except rising: see nxt); its arcs are characterised in both (it is timed awake, and the
+    # the core output, awake or asleep (asleep it no longer reaches Z, except rising: see nxt); its arcs are characterised in both (it is timed awake, and the
     # Verilog model's asleep paths need their delays too), told apart by the kept state Z as well: asleep with
     # A = B = 1, RESET_B rising sets ZC through one pull-down branch with Z = 0 and through two with Z = 1
     # (0.31 against 0.26 ns at typ)
-    a, b = inputs if n == 2 else (None, None)
-    if core_out and n != 2:
-        raise ValueError("a core output is modelled for two-input retention C-elements only")
-    aux = (Aux(core_out, lambda v, z: base.nxt(v, z) if v[reset] else 0,
-               f"{reset} & (({a} & {b}) | (IQ & ({a} | {b})))",
+    a, b = inputs[0], inputs[-1]
+    aux = (Aux(core_out, core, f"{reset} & (({a} & {b}) | (IQ & ({a} | {b})))",
                f"{reset} & (({a} & {b}) | ({{q}} & ({a} | {b})))"),) if core_out else ()
     # setup 8 ns: some of the core output's asleep arcs start right after it has swung the largest load the
     # other way through the core's inverter (0.3 pF: about 3 ns to 20 % at slow)
