@@ -14,13 +14,12 @@ LOAD = Load(5.55, 1.03e7)   # the gated FIFO's VDDV as measured on its extracted
 
 
 @pytest.mark.parametrize("name", ["seq", "ohc_f"])
-def test_drc_lvs_abut(name):
+def test_drc_lvs(name):
+    """(Their abutment with every kit cell: tests/test_3_cells.py, as for every cell.)"""
     d = checks.drc(name)
     assert d.ok, d.detail
     l = checks.lvs(name)
     assert l.ok and "match" in l.detail, l.detail
-    a = checks.abut(name)
-    assert a.ok, a.detail
 
 
 @pytest.mark.parametrize("name", ["seq", "ohc_f"])
@@ -41,14 +40,61 @@ def test_seq_is_a_switch_block_cell_with_the_headers_sleep_pin():
     assert [m for m, _ in d.pins["VDD"]] == ["Metal3"] and [m for m, _ in d.pins["VDDV"]] == ["Metal1"]
 
 
-@pytest.mark.parametrize("slice_cell,n", [("hdr_lv_x2", 3), ("hdr_lv_x1", 1)])
-def test_seq_after_its_slices_in_a_switch_block_between_kit_rows(slice_cell, n):
+@pytest.mark.parametrize("slice_cell,n,rows", [("hdr_lv_x2", 3, None), ("hdr_lv_x1", 1, None),
+                                              ("hdr_hv_x2", 2, (0,)), ("hdr_hv_x1", 1, (0,)), ("hdr_hv_x4", 1, None)])
+def test_seq_after_its_slices_in_a_switch_block_between_kit_rows(slice_cell, n, rows):
     """iso_l | slices | seq | iso_r between kit cells, flipped kit rows above and below: kit DRC, the switch
-    wells NW_b1 from every logic well, and LVS of the whole with seq's SLEEP on the slices' gates."""
-    d, w, l = switchblock.check(slice_cell, n, f"seq_{slice_cell}_n{n}", extra=("seq",))
+    wells NW_b1 from every logic well, and LVS of the whole (seq's SLEEP on the slices' gates where its pin lines
+    up with theirs, lv). hv slices go in row pairs: seq in the pair's lower row only, as the block flow puts it,
+    or in both; the hv slice's ThickGateOx reaches its side, and seq's well tap keeps TGO_b from it (drawn
+    0.105 µm from the side, it gave a TGO.b marker)."""
+    d, w, l = switchblock.check(slice_cell, n, f"seq_{slice_cell}_n{n}" + ("_row" + "_".join(map(str, rows)) if rows else ""), extra=("seq",), extra_rows=rows)
     assert d.ok, d.counts
     assert w.ok and w.switch_wells >= 1 and w.other_wells >= 2, w
     assert l.ok, l.detail
+
+
+def test_seq_tap_clears_an_hv_slice_s_thick_oxide():
+    """The rule behind the hv placement above, from the drawings: seq's and ohc's leftmost diffusion keeps
+    TGO_b from their left side, where an hv slice's ThickGateOx (which reaches its own side) abuts them."""
+    from adept_slice.layout.rules import layer, rules
+    from adept_slice.verify.faults import bbox_nm
+    hv = build("hdr_hv_x2")[0]
+    tgo = [bbox_nm(p) for p in hv.cell.polygons if (p.layer, p.datatype) == layer("ThickGateOx")]
+    assert max(b[2] for b in tgo) == hv.width                         # the oxide reaches the slice's side
+    for name in ("seq", "ohc"):
+        d = build(name)[0]
+        act = [bbox_nm(p) for p in d.cell.polygons if (p.layer, p.datatype) == layer("Activ")]
+        inside = [b for b in act if b[3] > min(b[1] for b in tgo)]    # beside the oxide (not the rail tap)
+        assert min(b[0] for b in inside) >= rules()["TGO_b"], (name, sorted(inside)[:2])
+
+
+def test_sequence_column_groups_hv_row_pairs():
+    """hv columns are split into groups of whole row pairs, the stage in each group's lower row; lv into rows."""
+    from adept_slice.block.pnr import column_connections, plan_column, sequence_column
+    for cell, rows, k in (("hdr_hv_x2", 8, 2), ("hdr_hv_x2", 8, 4), ("hdr_lv_x2", 4, 2)):
+        col = sequence_column(plan_column(cell, 20, rows), k, cell)
+        seq_rows = [r for r, parts in col.items() for _, c in parts if c == "seq"]
+        assert len(seq_rows) == k
+        if "_hv_" in cell:
+            assert all(r % 2 == 0 for r in seq_rows)
+            conns = column_connections(col)
+            for r in range(0, rows, 2):               # both rows of a pair on one stage's SLEEP
+                nets = {conns[i]["SLEEP"] for rr in (r, r + 1) for i, c in col.get(rr, []) if c.startswith("hdr_")}
+                assert len(nets) == 1, (r, nets)
+    with pytest.raises(ValueError, match="row pairs: 1 to 4"):
+        sequence_column(plan_column("hdr_hv_x2", 20, 8), 5, "hdr_hv_x2")
+
+
+def test_hv_block_with_sequencer_routes_and_signs_off():
+    """The gated FIFO with hv slices in two switch groups behind two seq stages: placed, routed, kit DRC clean,
+    the switch wells NW_b1 from the logic wells, kit LVS match, the Verilog testbench passes."""
+    from adept_slice.block.run import DEFAULT_SLICES, Variant, run_variant
+    r = run_variant(Variant("fifo4", "gated", "hv", DEFAULT_SLICES, 2), jobs=2, benches=())
+    assert r.tb_ok and r.drvs == 0, r
+    assert r.drc_ok, r.drc
+    assert r.well.startswith("clean"), r.well
+    assert r.lvs_ok, r.lvs
 
 
 def test_seq_in_a_switch_column():
@@ -108,7 +154,8 @@ def test_ohc_f_frame():
     d = build("ohc_f")[0]
     assert [m for m, _ in d.pins["VSS"]] == ["Metal3"]                 # true VSS never on a rail
     assert [m for m, _ in d.pins["VSSV"]] == ["Metal1"] and d.pins["VSSV"][0][1].y0 < 0
-    assert not checks.rail_open(d, "VSS") and not checks.rail_open(d, "VDDV")   # bottom (VSSV), top (VDD) unbroken
+    assert checks.rail_nets(d) == {"VSSV": 0, "VDD": d.height}
+    assert not checks.rail_open(d, "VSSV") and not checks.rail_open(d, "VDD")      # both rails unbroken
 
 
 def test_ohc_f_keeper_contact_removed_fails_lvs():
@@ -131,15 +178,3 @@ def test_ohc_f_without_sleep_loses_a_low_output():
     from adept_slice.sim.footer_hold import hold
     h = hold("typ", 0, sleep=False)
     assert not h.held, h
-
-
-def test_ohc_f_between_every_kit_core_cell():
-    """ohc_f between every kit CORE cell, both sides, both mirrors, normal and flipped rows, kit rows above and
-    below: kit DRC clean (its well is the row's VDD well, so no isolation)."""
-    from adept_slice.layout.build import cell_dir
-    from adept_slice.verify.checks import among_kit_cells_layout
-    from adept_slice.verify.kit import kit_core_cells, run_drc
-    gds, top, placed = among_kit_cells_layout("ohc_f")
-    assert sum(1 for n, _, _ in placed if n == "ohc_f") == 8 * len(kit_core_cells())
-    d = run_drc(gds, top, cell_dir("ohc_f") / "kitall_drc", args=("--mp=2",))
-    assert d.ok, d.counts

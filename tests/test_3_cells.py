@@ -25,8 +25,76 @@ def test_lvs(name):
 
 @pytest.mark.parametrize("name", NAMES)
 def test_abut_with_kit_cells(name):
+    """Kit DRC of the cell beside every kit CORE cell of the kit LEF (checks.abut): the layout holds, for every
+    kit cell K, the four abutments that differ under mirroring (O|K, O|Km, Om|K, Om|Km), each row of them
+    between flipped rows of kit cells; a switch-block cell sits in its block, which meets K and Km on both
+    sides. Cells with a true-VDD well: every instance's switch well found, NW_b1 from every other well."""
+    from adept_slice.layout import wellcheck
+    from adept_slice.verify.kit import kit_core_cells
     r = checks.abut(name)
     assert r.ok, r.detail
+    gds, top, comp = checks.abut_layout(name)
+    kit = kit_core_cells()
+    assert len(kit) > 80 and {"sg13g2_inv_1", "sg13g2_fill_1", "sg13g2_dfrbpq_1"} <= set(kit)
+    spec = cells.get(name)
+    if spec.in_block:
+        found = {(b, mb, "right") for a, _, b, mb, _ in checks.abutments(comp, "iso_r") if a == "iso_r"}
+        found |= {(a, ma, "left") for a, ma, b, _, _ in checks.abutments(comp, "iso_l") if b == "iso_l"}
+        want = {(k, m, side) for k in kit for m in (False, True) for side in ("left", "right")}
+    else:
+        found = set()
+        for a, ma, b, mb, _ in checks.abutments(comp, name):
+            if a == name and b != name:
+                found.add((b, ma, mb))
+            elif b == name and a != name:
+                found.add((a, not mb, not ma))          # its mirror image: the cell on the left
+        want = {(k, mo, mk) for k in kit for mo in (False, True) for mk in (False, True)}
+    assert want <= found, sorted(want - found)[:6]
+    rows = {}
+    for c, row, _ in comp.placed:
+        rows.setdefault(row, set()).add(c)
+    edge = "iso_l" if spec.in_block else name
+    units = sorted(r for r, cs in rows.items() if edge in cs and r % 2 == 0 and set(kit) - {"sg13g2_inv_1",
+                   "sg13g2_fill_1", "sg13g2_tiehi", "sg13g2_nand2_1"} & cs)        # the rows of chains (N)
+    assert units
+    for row in units:
+        above = row + (2 if spec.placement == "pair" else 1)                    # above the pair, or the row
+        assert rows[row - 1] & set(kit) and rows[above] & set(kit), row       # kit rows below and above
+        assert (row - 1) % 2 == 1 and (spec.placement == "pair" or above % 2 == 1)  # flipped (a pair ends flipped)
+    if spec.well in ("VDD", "both"):
+        w = wellcheck.check(gds, top)
+        count = sum(1 for c, _, _ in comp.placed if c == name)
+        assert w.ok and (w.switch_wells == count if not spec.in_block else w.switch_wells >= 1), (w, count)
+
+
+def test_footer_tap_implant_at_its_limit_beside_the_kit_cell_that_sets_it():
+    """The footer's body-tap pSD ends where the kit deck's Euclidean pSD_b from the nearest kit pSD allows
+    (rules.kit_psd_limit). Drawn 5 nm higher, it fails kit DRC (pSD.b) beside the kit cell that sets the limit
+    alone (both sides, both mirrors, normal and flipped rows); as drawn it is clean there. Its bottom, pSD_b
+    above the rail implant band in the hv footer, drawn 5 nm lower fails the cell's own DRC."""
+    from adept_slice.layout.rules import kit_psd_limit
+    from adept_slice.verify.kit import run_drc
+    rail_band = lambda p: faults.bbox_nm(p)[1] < 0
+    tap_psd = lambda p: (p.layer, p.datatype) == layer("pSD") and not rail_band(p)
+    for tag in ("as_drawn", "up5"):
+        d = cells.get("ftr_lv_x1").build()
+        (box,) = [faults.bbox_nm(p) for p in d.cell.polygons if tap_psd(p)]
+        limit, kit, _ = kit_psd_limit(box[0], box[2])
+        assert box[3] == limit                                       # at the limit
+        if tag == "up5":
+            assert faults.trim(d, "pSD", lambda p: not rail_band(p), dy1=-5) == 1
+        out = faults.fault_dir(f"ftr_lv_x1_tap_{tag}")
+        gds, top, _ = checks.abut_layout("ftr_lv_x1", drawing=d, kit=(kit,), out=out)
+        r = run_drc(gds, top, out / "drc")
+        assert r.ok == (tag == "as_drawn"), (tag, kit, r.counts)
+        assert tag == "as_drawn" or set(r.counts) == {"pSD.b"}, r.counts
+    d = cells.get("ftr_hv_x1").build()
+    (bottom,) = [faults.bbox_nm(p)[1] for p in d.cell.polygons if tap_psd(p)]
+    band_top = max(faults.bbox_nm(p)[3] for p in d.cell.polygons if (p.layer, p.datatype) == layer("pSD") and rail_band(p))
+    assert bottom - band_top == rules()["pSD_b"]                     # at the limit
+    assert faults.trim(d, "pSD", lambda p: not rail_band(p), dy0=-5) == 1
+    r = faults.drc_of(d, "ftr_hv_x1_tap_down5")
+    assert not r.ok and set(r.counts) == {"pSD.b"}, r.counts
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -103,39 +171,73 @@ def test_broken_rail_in_a_device_free_cell_fails_lvs():
     assert not r.ok
 
 
-@pytest.mark.parametrize("name,rail", [("ohc", "VDDV"), ("hdr_lv_x1", "VSS"), ("hdr_hv_x1", "VSS")])
+SUPPLIES = {"VDD", "VDDV", "VSS", "VSSV"}
+
+
+def _under_rail(d, y: int) -> bool:
+    """Diffusion (a tap) under the rail centred on y."""
+    act = layer("Activ")
+    return any(faults.bbox_nm(p)[1] <= y <= faults.bbox_nm(p)[3] for p in d.cell.polygons
+               if (p.layer, p.datatype) == act)
+
+
+@pytest.mark.parametrize("name,rail", [("ohc", "VDDV"), ("hdr_lv_x1", "VSS"), ("hdr_hv_x1", "VSS"),
+                                       ("ftr_lv_x1", "VDD"), ("ftr_hv_x1", "VDD"), ("ohc_f", "VSSV")])
 def test_cut_rail_that_no_device_touches_fails_lvs(name, rail):
     """A rail pin with no device on it inside the cell is compared in context: cut it (Metal1 and the tap
-    diffusion under it, across the cell's middle) and the cell's LVS fails, while DRC stays clean."""
+    diffusion under it, across the cell's middle) and the cell's LVS check fails, while DRC stays clean. The
+    context LVS sees the open only where no tap joins the halves through the substrate (P+ taps, the headers'
+    VSS) or a well (N+ taps in the row's well, the footers' VDD); the rail check sees every open."""
     assert checks.unlinked_rails(name) == [rail]
     d = cells.get(name).build()
-    y = 0 if rail == "VSS" else d.height
-    on_rail = lambda p: faults.bbox_nm(p)[1] <= y <= faults.bbox_nm(p)[3] and faults.bbox_nm(p)[2] - faults.bbox_nm(p)[0] > d.width // 2
-    # cut between two of the rail's contacts, the pair nearest the cell's middle (the pieces keep the minimum
-    # diffusion area); contacts too close to the cut go with it (the taps are dense in the header slices)
-    cont = layer("Cont")
-    on_tap = lambda b: b[1] <= y + 300 and b[3] >= y - 300
-    conts = sorted(b for b in (faults.bbox_nm(p) for p in d.cell.polygons if (p.layer, p.datatype) == cont) if on_tap(b))
-    edges = [0] + [v for b in conts for v in (b[0], b[2])] + [d.width]
-    lo, hi = min(zip(edges[::2], edges[1::2]), key=lambda ab: abs(ab[0] + ab[1] - d.width))
-    gap, keep = max(rules()["M1_b"], rules()["Act_b"]), 2 * rules()["Cnt_c"]
-    x = (lo + hi) // 2 // 5 * 5
-    faults.remove(d, "Cont", lambda p: on_tap(faults.bbox_nm(p)) and faults.bbox_nm(p)[0] < x + gap // 2 + keep
-                  and faults.bbox_nm(p)[2] > x - gap // 2 - keep)
-    assert faults.cut_x(d, "Metal1", on_rail, x, gap) >= 1
-    faults.cut_x(d, "Metal1.pin", on_rail, x, gap)
-    faults.cut_x(d, "Activ", on_rail, x, gap)
+    y = checks.rail_nets(d)[rail]
+    faults.cut_rail(d, y)
     tag = f"{name}_cut_{rail}"
     assert faults.drc_of(d, tag).ok
     gds, cdl, top = checks.lvs_context(name, d, out=faults.fault_dir(tag))
     from adept_slice.verify.kit import run_lvs
     lvs_caught = not run_lvs(gds, cdl, top, faults.fault_dir(tag) / "lvs").ok
-    # the kit LVS joins P+ taps through the substrate: an open VSS rail in a cell without NMOS is no LVS fault
-    # (measured: the headers' cut VSS matches); the rail check sees every open
-    assert lvs_caught == (rail != "VSS")
+    assert lvs_caught == (not _under_rail(cells.get(name).build(), y))
     assert checks.rail_open(d, rail) and not checks.rail_open(cells.get(name).build(), rail)
+    bad = checks.lvs(name, d, out=faults.fault_dir(tag) / "check")
+    assert not bad.ok and f"rail {rail} open" in bad.detail, bad.detail
     good = checks.lvs(name)
     assert good.ok and "in context" in good.detail
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_every_rail_cut_is_caught(name):
+    """Every Metal1 rail of every cell (VDD, VDDV, VSS or VSSV), cut across the middle with its tap: the rail
+    check (part of the cell's LVS check) names that rail and no other; uncut, it names none."""
+    d0 = cells.get(name).build()
+    rails = checks.rail_nets(d0)
+    assert len(rails) == 2 and set(rails) <= SUPPLIES and sorted(rails.values()) == [0, d0.height], rails
+    assert not any(checks.rail_open(d0, n) for n in rails)
+    for net, y in rails.items():
+        d = cells.get(name).build()
+        faults.cut_rail(d, y)
+        assert [n for n in rails if checks.rail_open(d, n)] == [net]
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_every_rail_short_fails_lvs(name):
+    """Every rail of every cell shorted: the two rails to each other (a Metal1 bar at the side), and each rail to
+    the cell's Metal3 strap where it has one (true VDD of a header-row cell, true VSS of a footer-row one). The
+    cell's LVS check fails for each (rails no device touches are compared in context)."""
+    rails = checks.rail_nets(cells.get(name).build())
+    planted = []
+    d = cells.get(name).build()
+    faults.short_rails(d)
+    planted.append(("rails", d))
+    for net, y in rails.items():
+        d = cells.get(name).build()
+        strap = faults.short_rail_to_strap(d, y)
+        if strap:
+            planted.append((f"{net}_{strap}", d))
+    for tag, d in planted:
+        r = checks.lvs(name, d, out=faults.fault_dir(f"{name}_short_{tag}"))
+        assert not r.ok, (tag, r.detail)
+    assert checks.lvs(name).ok
 
 
 def test_unknown_cell_is_a_clear_error():

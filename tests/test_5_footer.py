@@ -1,4 +1,4 @@
-"""Footer slices (ftr_*): kit DRC/LVS alone and among kit cells, the device band from the rules, and the
+"""Footer slices (ftr_*): kit DRC and LVS (their abutment with every kit cell: tests/test_3_cells.py), the device band from the rules, and the
 substrate experiment: kit cells on VSSV short it to VSS unless their p-region is isolated (nBuLay + ring)."""
 import pytest
 
@@ -11,12 +11,12 @@ from adept_slice.verify import checks
 
 
 @pytest.mark.parametrize("name", ["ftr_lv_x1", "ftr_lv_x4", "ftr_hv_x1", "ftr_hv_x2"])
-def test_footer_drc_lvs_abut(name):
+def test_footer_drc_lvs(name):
+    """(Their abutment with every kit cell, both sides, both mirrors, normal and flipped rows:
+    tests/test_3_cells.py, as for every cell.)"""
     assert checks.drc(name).ok
     l = checks.lvs(name)
-    assert l.ok and "match" in l.detail, l.detail
-    a = checks.abut(name)
-    assert a.ok, a.detail
+    assert l.ok and "match" in l.detail and "VDD in context" in l.detail, l.detail
 
 
 def test_footer_band_from_rules():

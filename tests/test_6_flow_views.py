@@ -17,6 +17,7 @@ from adept_slice.views.lef import PLACEMENT_PROPERTY, write_lef
 ROOT = Path(__file__).resolve().parents[1]
 LOGIC = [n for n in cells.all_cells() if cells.get(n).logic is not None]
 ISOLATED = [n for n in cells.all_cells() if cells.get(n).isolated]
+IN_BLOCK = [n for n in cells.all_cells() if cells.get(n).in_block]       # ISOLATED and the isolators
 KIT_LIB = kit_path(*STDCELL, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
 KIT_LEF = (kit_path(*STDCELL, "lef", "sg13g2_tech.lef"), kit_path(*STDCELL, "lef", "sg13g2_stdcell.lef"))
 
@@ -78,12 +79,13 @@ def _lib_cell(text, name):
 # ---------------------------------------------------------------- 1. switch-block cells and the placer
 
 def test_switch_block_cells_are_marked_in_lef_and_liberty(lef, typ_lib):
-    assert set(ISOLATED) >= {"ohc", "hdr_lv_x1", "hdr_hv_x4"}
+    assert set(ISOLATED) >= {"ohc", "seq", "hdr_lv_x1", "hdr_hv_x4"} and set(IN_BLOCK) == set(ISOLATED) | {"iso_l", "iso_r"}
     text, lib = lef.read_text(), typ_lib.read_text()
     for n in cells.all_cells():
         m, c = _macro(text, n), _lib_cell(lib, n)
-        if n in ISOLATED:
-            assert "CLASS CORE ;" in m and f'PROPERTY {PLACEMENT_PROPERTY} "switch_block_only" ;' in m, n
+        if n in IN_BLOCK:
+            assert ("CLASS CORE ;" in m or n not in ISOLATED) and \
+                f'PROPERTY {PLACEMENT_PROPERTY} "switch_block_only" ;' in m, n
             assert "dont_use : true;" in c, n
         else:
             assert PLACEMENT_PROPERTY not in m, n

@@ -211,3 +211,58 @@ def test_ngspice_slots_never_oversubscribe():
     deck = ("* rc\nV1 a 0 pwl(0 0 1n 1)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 10p 5n\nmeas tran t when v(b)=0.5\n"
             "echo \"RESULT t $&t\"\n.endc\n.end\n")
     assert run(deck) == run(deck, threads=2)
+
+
+# -- outputs held or lost in a sleep: the datasheets' asleep column ---------------------------------------------
+HOLD_SIMULATED = {"ohc", "ohc_iso", "c2ret", "c2rret", "rlat",   # tests/test_7_pgcells.py, a collapsed VDDV
+                  "ohc_f"}                                      # tests/test_10_sequencer.py, a floating VSSV
+
+
+def test_held_outputs_are_driven_from_the_always_on_supply_alone():
+    """Every output the cell description calls held (Pin.held) is driven, in the cell's CDL, from true VDD and
+    VSS alone, and its cell either holds it in a simulated sleep (HOLD_SIMULATED) or has no device on a virtual
+    rail at all (always-on logic: seq); every other output belongs to a cell with devices on a virtual rail."""
+    from adept_slice.verify.cdl import ALWAYS_ON, on_switched_rail, ours, output_supplies
+    held = {}
+    for n in cells.all_cells():
+        for p in cells.get(n).pins:
+            if p.direction != "OUTPUT":
+                continue
+            reach = output_supplies(n, p.name)
+            if p.held:
+                assert reach and reach <= set(ALWAYS_ON), (n, p.name, reach)
+                assert n in HOLD_SIMULATED or not on_switched_rail(ours(n)), n
+            else:
+                assert on_switched_rail(ours(n)), (n, p.name)
+            held[(n, p.name)] = p.held
+    assert held[("c2rret", "Z")] and not held[("c2rret", "ZC")] and held[("rlat", "Q")]
+    assert held[("seq", "ACK")] and not held[("c2", "Z")] and not held[("tielo", "LO")]
+
+
+def test_an_output_stage_moved_to_vddv_is_not_held():
+    """The trace is not a formality: c2rret with its output inverter's PMOS on VDDV reaches VDDV from Z."""
+    import copy
+    from adept_slice.verify.cdl import ALWAYS_ON, ours, output_supplies
+    sc = copy.deepcopy(ours("c2rret"))
+    dev = next(d for d in sc.devices if d[1] == "Z" and d[5].endswith("pmos"))
+    dev[3] = "VDDV"
+    assert "VDDV" in output_supplies("c2rret", "Z", sc) and not output_supplies("c2rret", "Z", sc) <= set(ALWAYS_ON)
+
+
+@pytest.mark.parametrize("name", cells.all_cells())
+def test_datasheet_pin_table_is_the_cell_description(name):
+    """docs/cells/CELL.md (adept-slice views) lists every pin of the cell with its direction, use and asleep
+    column (held or lost for outputs) as the cell description says, and states the rule for outputs."""
+    from adept_slice.paths import DOCS
+    from adept_slice.views.datasheet import ASLEEP_RULE, asleep
+    text = (DOCS / f"{name}.md").read_text()
+    rows = {c[0]: c for c in (
+        [x.strip() for x in l.strip().strip("|").split("|")] for l in text.splitlines()
+        if l.startswith("| ") and not l.startswith("| pin |")) if len(c) == 5}
+    spec = cells.get(name)
+    for p in spec.pins:
+        assert rows[p.name][1:3] == [p.direction.lower(), p.use.lower()] and rows[p.name][4] == asleep(p), rows.get(p.name)
+    if any(p.direction == "OUTPUT" for p in spec.pins):
+        assert ASLEEP_RULE in text
+    if spec.notes:
+        assert spec.notes in text

@@ -9,8 +9,10 @@ from adept_slice.verify import switchblock
 from adept_slice.verify.faults import lvs_of
 
 
-@pytest.mark.parametrize("slice_cell,n", [("hdr_lv_x1", 1), ("hdr_lv_x2", 3)])
+@pytest.mark.parametrize("slice_cell,n", [("hdr_lv_x1", 1), ("hdr_lv_x2", 3), ("hdr_hv_x1", 1), ("hdr_hv_x2", 2)])
 def test_ohc_in_a_switch_block_between_kit_rows(slice_cell, n):
+    """ohc after lv slices, and after hv slices (in both rows of the pair): its well tap keeps TGO_b from the
+    hv slice's ThickGateOx."""
     d, w, l = switchblock.check(slice_cell, n, f"ohc_{slice_cell}_n{n}", extra=("ohc",))
     assert d.ok, d.counts
     assert w.ok and w.switch_wells >= 1 and w.other_wells >= 2, w
@@ -41,40 +43,6 @@ def test_keeper_contact_removed_is_caught():
     assert bad10.leak_w > 100 * good10.leak_w, (good10, bad10)   # the drooping node turns the inverter on
     good, lost = hold("ohc", "tt125", 1, sleep_us=100), hold("ohc", "tt125", 1, pex=bad, sleep_us=100)
     assert good.held and not lost.held, (good, lost)
-
-
-@pytest.mark.parametrize("name", ["ohc_iso", "c2ret", "c2rret", "rlat"])
-def test_between_every_kit_core_cell(name):
-    """ohc_iso, c2ret, c2rret and rlat (freely placeable, CLASS CORE, each with a true-VDD well) between every kit CORE
-    cell of the kit LEF, on both of its sides, itself and the kit cell each in both mirrors, in normal and
-    flipped rows, under and over kit rows and itself: one layout, kit DRC clean and the true-VDD well NW_b1
-    from every other well (wellcheck.py)."""
-    from adept_slice.layout.wellcheck import check as wells
-    from adept_slice.verify.checks import among_kit_cells_layout
-    from adept_slice.verify.kit import kit_core_cells, run_drc
-    from adept_slice.layout.build import cell_dir
-    spec = cells.get(name)
-    assert spec.klass == "CORE" and not spec.isolated
-    kit = kit_core_cells()
-    assert len(kit) > 80 and "sg13g2_inv_1" in kit and "sg13g2_fill_1" in kit
-    gds, top, placed = among_kit_cells_layout(name)
-    w_cell = build(name)[0].width
-    ends = {(row, x) for n, row, x in placed if n == name}            # left edges of the cell
-    starts = {(row, x + w_cell) for n, row, x in placed if n == name}  # right edges
-    from adept_slice.layout.compose import Composer
-    comp = Composer("probe")
-    for k in kit:
-        at = [(row, x) for n, row, x in placed if n == k]
-        for flipped in (0, 1):
-            here = [(row, x) for row, x in at if row % 2 == flipped]
-            assert any((row, x + comp.width(k)) in ends for row, x in here), (k, flipped)   # k | cell
-            assert any((row, x) in starts for row, x in here), (k, flipped)                 # cell | k
-    d = run_drc(gds, top, cell_dir(name) / "kitall_drc", args=("--mp=2",))
-    assert d.ok, d.counts
-    w = wells(gds, top)
-    count = sum(1 for n, _, _ in placed if n == name)
-    assert count == 8 * len(kit)
-    assert w.ok and w.switch_wells == count, w                # every instance's switch well found, none too close
 
 
 @pytest.mark.parametrize("name", ["c2ret", "c2rret"])

@@ -1,6 +1,7 @@
 """Layer 9: the block. The FIFO's Verilog testbench (sleep with tokens inside), the routed gated block signed
 off (kit DRC, NW.b1, kit LVS with VDD, VDDV and VSS separate), its two faults, static timing, an extracted
 ngspice run, and clear errors on bad input."""
+import re
 import subprocess
 import sys
 
@@ -51,6 +52,42 @@ def test_acknowledges_from_the_core_outputs_lose_tokens_on_wake_up(tmp_path):
     net.write_text(text)
     r = tb.run(top, net, sleep=True)
     assert not r.ok and r.read[: r.pushed_before_sleep] != r.expected[: r.pushed_before_sleep], r.log[-800:]
+
+
+def _drivers(text: str) -> dict[str, tuple[str, str, str]]:
+    """net -> (cell, instance, output pin) of a structural netlist of our cells and the kit's."""
+    from adept_slice.layout import cells
+    out = {}
+    for cell, inst, body in re.findall(r"^\s*(\w+)\s+(\w+)\s*\((.*?)\);", text, re.M | re.S):
+        for pin, net in re.findall(r"\.(\w+)\(([^)]*)\)", body):
+            net = net.strip()
+            ours = cell in cells.all_cells()
+            if (ours and any(p.name == pin and p.direction == "OUTPUT" for p in cells.get(cell).pins)) \
+                    or (not ours and pin in ("Y", "X", "Q", "Z")):
+                out[net] = (cell, inst, pin)
+    return out
+
+
+def test_gated_fifo_feeds_acknowledges_and_latch_enables_from_held_outputs():
+    """The rule of the datasheets' asleep column, checked on the gated case: every acknowledge (the inverter of
+    !Aout before a c2rret's B) and every latch enable (the inverter before rlat's GATE) is driven by an output
+    the cell description calls held; the requests go on from ZC, which is lost; the README says so."""
+    from adept_slice.layout import cells
+    from adept_slice.paths import ROOT
+    _, text = fifo.netlist("gated")
+    drv = _drivers(text)
+    held = lambda net: (lambda c, _, p: any(q.name == p and q.held for q in cells.get(c).pins)
+                        if c in cells.all_cells() else False)(*drv[net])
+    inv_in = {inst: a for inst, a in re.findall(r"sg13g2_inv_1\s+(\w+)\s*\(\.A\(([^)]*)\)", text)}
+    acks = [a for i, a in inv_in.items() if i.endswith("_inv_aout") and a != "Aout"]
+    les = [a for i, a in inv_in.items() if i.endswith("_inv_le")]
+    assert len(acks) == fifo.STAGES - 1 and len(les) == fifo.STAGES
+    assert all(held(n) for n in acks + les), [(n, drv[n]) for n in acks + les if not held(n)]
+    reqs = {drv[n] for n in drv if drv[n][0] == "c2rret" and drv[n][2] == "ZC"}
+    assert len(reqs) == fifo.STAGES and not any(q.held for q in cells.get("c2rret").pins if q.name == "ZC")
+    readme = (ROOT / "README.md").read_text()
+    assert not re.search(r"acknowledges[^.]*from the fast core output `ZC`", readme)
+    assert re.search(r"acknowledges and latch enables from the held `Z`", readme)
 
 
 def test_sleep_forces_every_output_on_vddv_alone():

@@ -207,21 +207,29 @@ def column_connections(column: dict[int, list[tuple[str, str]]]) -> dict[str, di
 
 def sequence_column(col: dict[int, list[tuple[str, str]]], groups: int, slice_cell: str
                     ) -> dict[int, list[tuple[str, str]]]:
-    """Split the column's rows into `groups` runs of rows with about equal slice counts, and put a `seq` stage
-    after the slices of each run's first row (inside that row's iso_l ... iso_r)."""
-    if "_hv_" in slice_cell:
-        raise ValueError("sequenced switch groups are drawn for lv slices (seq is a lone-row cell)")
+    """Split the column into `groups` runs with about equal slice counts, and put a `seq` stage after the slices
+    of each run's first row (inside that row's iso_l ... iso_r). lv: runs of rows; hv: runs of row pairs (a pair
+    shares its switch well, so both rows go in one group), the stage in the pair's lower row. seq is a
+    lone-row cell: in a pair it sits under kit cells of the flipped row above, as beside lv slices, and its well
+    tap keeps TGO_b from the hv slice's ThickGateOx (SwitchFrame.after_slice)."""
     rows = sorted(col)
-    if not 1 <= groups <= len(rows):
-        raise ValueError(f"{groups} switch groups in a column of {len(rows)} rows: 1 to {len(rows)}")
-    count = {r: sum(1 for _, c in col[r] if c.startswith("hdr_")) for r in rows}
-    total = sum(count.values())
-    starts, acc, k = [rows[0]], 0, 1
-    for i, r in enumerate(rows[:-1]):
-        acc += count[r]
-        # a new group starts when this one holds its share, leaving a row for each group still to come
-        if k < groups and (acc >= total * k / groups or len(rows) - (i + 1) == groups - k):
-            starts.append(rows[i + 1])
+    if "_hv_" in slice_cell:
+        units = [rows[i:i + 2] for i in range(0, len(rows), 2)]
+        if any(len(u) != 2 or u[1] != u[0] + 1 or u[0] % 2 for u in units):
+            raise ValueError(f"hv slices go in row pairs: rows {rows} of the column are not pairs")
+        what = "row pairs"
+    else:
+        units, what = [[r] for r in rows], "rows"
+    if not 1 <= groups <= len(units):
+        raise ValueError(f"{groups} switch groups in a column of {len(units)} {what}: 1 to {len(units)}")
+    count = [sum(1 for r in u for _, c in col[r] if c.startswith("hdr_")) for u in units]
+    total = sum(count)
+    starts, acc, k = [units[0][0]], 0, 1
+    for i, u in enumerate(units[:-1]):
+        acc += count[i]
+        # a new group starts when this one holds its share, leaving a unit for each group still to come
+        if k < groups and (acc >= total * k / groups or len(units) - (i + 1) == groups - k):
+            starts.append(units[i + 1][0])
             k += 1
     out = {}
     for r in rows:
@@ -268,7 +276,8 @@ def plan(cells: list[str], mac: dict[str, Macro], gated: bool, slice_cell: str |
     best = None
     for rows in range(2, 200, 2):
         col = plan_column(slice_cell, slices, rows) if gated else {}
-        if groups and len(col) >= groups:
+        units = len(col) // 2 if gated and "_hv_" in slice_cell else len(col)      # hv: groups of row pairs
+        if groups and units >= groups:
             col = sequence_column(col, groups, slice_cell)
         elif groups:
             continue

@@ -358,37 +358,39 @@ def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: s
 
 
 def _sequencer_section(seqd: dict[str, Result], plain: dict[str, Result]) -> list[str]:
-    """Wake-up of the lv block with its slices in K groups behind a chain of seq stages, against K = 1."""
+    """Wake-up of the gated blocks with their slices in K groups behind a chain of seq stages, against K = 1 of
+    the same flavour."""
     from adept_slice.block.measure import SUPPLY_R
     g = lambda r, k: r.figures.get(k)
-    ks = sorted(seqd, key=lambda t: int(t.rsplit("_k", 1)[1]))
-    k1 = next((seqd[t] for t in ks if t.endswith("_k1")), None)
+    ks = sorted(seqd, key=lambda t: (t.rsplit("_k", 1)[0], int(t.rsplit("_k", 1)[1])))
+    ref = {t: seqd.get(t.rsplit("_k", 1)[0] + "_k1") for t in ks}
     L = ["", "## Sleep sequencer in the block", "",
-         "The gated lv block with its slices split into K groups of rows, one `seq` stage per group in the "
-         "switch column (REQ from the previous stage's ACK, the first from the block's WAKE; the last ACK is "
+         "The gated blocks with their slices split into K groups of rows (hv: of row pairs), one `seq` stage per "
+         "group in the switch column, after the slices of the group's first row "
+         "(REQ from the previous stage's ACK, the first from the block's WAKE; the last ACK is "
          "READY). The environment sends no request and takes no token before READY. Sleep bench as above "
          "(VDDV collapsed by the bench's bleed), woken from 0 V; VDD through a "
          f"{SUPPLY_R:g} Ω supply path shared with an always-on neighbour (four inverters with the kit's "
          "sg13g2_inv_1 devices, toggling), whose supply droop is read. Target: peak inrush at K = 4 at most a "
-         "third of K = 1, wake-up within 2× of K = 1.", "",
+         "third of K = 1, wake-up within 2× of K = 1 (each against K = 1 of its own flavour).", "",
          "| | " + " | ".join(ks) + " |", "|---|" + "---|" * len(ks)]
 
-    def row(name, fn):
-        L.append(f"| {name} | " + " | ".join(fn(seqd[t]) for t in ks) + " |")
-    row("DRC / LVS", lambda r: f"{'clean' if r.drc_ok else '**' + r.drc + '**'} / "
+    def row(name, fn):          # fn(result, the same flavour's K = 1)
+        L.append(f"| {name} | " + " | ".join(fn(seqd[t], ref[t]) for t in ks) + " |")
+    row("DRC / LVS", lambda r, _: f"{'clean' if r.drc_ok else '**' + r.drc + '**'} / "
                                f"{'match' if r.lvs_ok else '**' + r.lvs + '**'}")
-    row("tokens read back in order after the wake-up", lambda r: "yes" if r.reads_ok.get("sleep") else "**no**")
-    row("peak inrush current mA", lambda r: fmt(g(r, "sleep.inrush"), 1e3))
-    row("inrush against K = 1", lambda r: fmt(g(r, "sleep.inrush") / g(k1, "sleep.inrush"), digits=2) + "×"
+    row("tokens read back in order after the wake-up", lambda r, _: "yes" if r.reads_ok.get("sleep") else "**no**")
+    row("peak inrush current mA", lambda r, _: fmt(g(r, "sleep.inrush"), 1e3))
+    row("inrush against K = 1", lambda r, k1: fmt(g(r, "sleep.inrush") / g(k1, "sleep.inrush"), digits=2) + "×"
         if k1 and g(r, "sleep.inrush") and g(k1, "sleep.inrush") else "—")
-    row("wake-up: WAKE → VDDV at 95 % ns", lambda r: fmt(g(r, "sleep.wake"), 1e9))
-    row("wake-up: WAKE → READY ns", lambda r: fmt(g(r, "sleep.ready"), 1e9))
-    row("READY against K = 1", lambda r: fmt(g(r, "sleep.ready") / g(k1, "sleep.ready"), digits=2) + "×"
+    row("wake-up: WAKE → VDDV at 95 % ns", lambda r, _: fmt(g(r, "sleep.wake"), 1e9))
+    row("wake-up: WAKE → READY ns", lambda r, _: fmt(g(r, "sleep.ready"), 1e9))
+    row("READY against K = 1", lambda r, k1: fmt(g(r, "sleep.ready") / g(k1, "sleep.ready"), digits=2) + "×"
         if k1 and g(r, "sleep.ready") and g(k1, "sleep.ready") else "—")
-    row("neighbour's VDD droop mV (wake-up / awake, idle)", lambda r: f"{fmt(g(r, 'sleep.droop'), 1e3)} / "
+    row("neighbour's VDD droop mV (wake-up / awake, idle)", lambda r, _: f"{fmt(g(r, 'sleep.droop'), 1e3)} / "
                                                                      f"{fmt(g(r, 'sleep.droop_idle'), 1e3)}")
-    row("transition energy pJ", lambda r: fmt(g(r, "sleep.transition"), 1e12))
-    row("standby leakage nW", lambda r: fmt(g(r, "sleep.standby"), 1e9))
+    row("transition energy pJ", lambda r, _: fmt(g(r, "sleep.transition"), 1e12))
+    row("standby leakage nW", lambda r, _: fmt(g(r, "sleep.standby"), 1e9))
     return L
 
 
@@ -399,8 +401,8 @@ def block_case(case: str, flavours=("lv", "hv"), slices: int | None = None, jobs
     check_input(case, None, slices)
     n = slices or DEFAULT_SLICES
     variants = [Variant(case, "gated", f, n) for f in flavours] + [Variant(case, "ungated"), Variant(case, "kitonly")]
-    if "lv" in flavours:          # the sleep sequencer: the lv block's slices in K groups behind seq stages
-        variants += [Variant(case, "gated", "lv", n, k) for k in SEQ_GROUPS]
+    # the sleep sequencer: each gated block's slices in K groups behind seq stages
+    variants += [Variant(case, "gated", f, n, k) for f in flavours for k in SEQ_GROUPS]
     t0 = time.time()
     per = max(1, jobs // len(variants))
 

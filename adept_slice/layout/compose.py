@@ -26,6 +26,7 @@ class Composer:
         self.ly.read(str(kit_path(*KIT_GDS)))
         self.top = self.ly.create_cell(top)
         self.placed: list[tuple[str, int, int]] = []     # (cell, row, x) of every instance
+        self.mirrored: list[bool] = []                    # beside placed: mirrored about its vertical axis
 
     def load(self, gds: Path, name: str) -> db.Cell:
         c = self.ly.cell(name)
@@ -63,6 +64,7 @@ class Composer:
                 t = db.Trans(db.Trans.R0, x, row * h)
             self.top.insert(db.CellInstArray(c.cell_index(), t))
             self.placed.append((name, row, x))
+            self.mirrored.append(mirror)
             x += w
         return x
 
@@ -92,6 +94,7 @@ class Composer:
     def write(self, path: Path) -> Path:
         """Write only the top cell and what it uses."""
         opt = db.SaveLayoutOptions()
+        opt.gds2_write_timestamps = False          # the same layout, the same bytes: DRC results cache on them
         opt.select_cell(self.top.cell_index())
         path.parent.mkdir(parents=True, exist_ok=True)
         self.ly.write(str(path), opt)

@@ -150,9 +150,8 @@ class KitWells:
 
 
 @lru_cache(maxsize=None)
-def kit_wells() -> KitWells:
-    """Read from the kit GDS (cell edges from the kit LEF SIZE) instead of assumed: most kit wells overhang the
-    sides by 0.24 µm, a few by more, and their outlines differ. Isolators are sized from these."""
+def kit_core_geometry() -> dict[str, tuple[int, object]]:
+    """Kit CORE cell -> (width in nm from the kit LEF SIZE, its gdstk cell from the kit GDS)."""
     import gdstk
     lef = kit_path(*STDCELL, "lef", "sg13g2_stdcell.lef").read_text()
     widths = {}
@@ -161,12 +160,16 @@ def kit_wells() -> KitWells:
             size = re.search(r"SIZE ([\d.]+) BY", m.group(2))
             widths[m.group(1)] = um_to_nm(float(size.group(1)))
     lib = gdstk.read_gds(str(kit_path(*STDCELL, "gds", "sg13g2_stdcell.gds")))
+    return {c.name: (widths[c.name], c) for c in lib.cells if c.name in widths}
+
+
+@lru_cache(maxsize=None)
+def kit_wells() -> KitWells:
+    """Read from the kit GDS (cell edges from the kit LEF SIZE) instead of assumed: most kit wells overhang the
+    sides by 0.24 µm, a few by more, and their outlines differ. Isolators are sized from these."""
     nw = layer("NWell")
     edges = []
-    for c in lib.cells:
-        if c.name not in widths:
-            continue
-        w = widths[c.name]
+    for name, (w, c) in kit_core_geometry().items():
         for poly in c.get_polygons(layer=nw[0], datatype=nw[1]):
             pts = [(um_to_nm(x), um_to_nm(y)) for x, y in poly.points]
             for (xa, ya), (xb, yb) in zip(pts, pts[1:] + pts[:1]):
@@ -174,13 +177,67 @@ def kit_wells() -> KitWells:
                     continue
                 lo, hi = min(ya, yb), max(ya, yb)
                 if xa <= w // 2:
-                    edges.append((c.name, False, -xa, lo, hi))     # left side: faces a cell on its left
+                    edges.append((name, False, -xa, lo, hi))     # left side: faces a cell on its left
                 else:
-                    edges.append((c.name, True, xa - w, lo, hi))
+                    edges.append((name, True, xa - w, lo, hi))
     if not edges:
         raise FrameError("no NWell found in the kit's CORE cells")
     worst = max(edges, key=lambda e: e[2])
     return KitWells(worst[2], worst[0], worst[1], tuple(edges))
+
+
+@lru_cache(maxsize=None)
+def kit_psd_near_sides() -> tuple:
+    """Every piece of kit CORE cells' pSD above their rail-tap implant band that comes within pSD_b of a cell
+    side (or past it), read from the kit GDS, as seen from a neighbour: (x0, y0, x1, y1, kit cell, side) with
+    x measured into the neighbour from the shared edge (negative: inside the kit cell). side: "right" when the
+    kit cell sits on the neighbour's left, unmirrored, "left" when it sits there mirrored (either side of the
+    neighbour gives the same by symmetry)."""
+    import gdstk
+    import klayout.db as db
+    r = rules()
+    band = (r["Cnt_a"] + 2 * r["Cnt_c"]) // 2 + r["pSD_c1"]     # the rail tap's pSD: half a tap plus pSD_c1
+    ps = layer("pSD")
+    out = []
+    for name, (w, c) in kit_core_geometry().items():
+        reg = db.Region()
+        for poly in c.get_polygons(layer=ps[0], datatype=ps[1]):
+            reg.insert(db.Polygon([db.Point(um_to_nm(x), um_to_nm(y)) for x, y in poly.points]))
+        reg.merge()
+        for side, win in (("right", db.Box(w - r["pSD_b"], band + 1, 10 * w, 10 * w)),
+                          ("left", db.Box(-10 * w, band + 1, r["pSD_b"], 10 * w))):
+            for t in (reg & db.Region(win)).decompose_trapezoids_to_region().each():
+                b = t.bbox()
+                x0, x1 = (b.left - w, b.right - w) if side == "right" else (-b.right, -b.left)
+                out.append((x0, b.bottom, x1, b.top, name, side))
+    if not out:
+        raise FrameError("no pSD found near the sides of the kit's CORE cells")
+    return tuple(out)
+
+
+def kit_psd_limit(x0: int, x1: int) -> tuple[int, str, str] | None:
+    """(y, kit cell, side): the highest top (nm, on the grid) of a pSD box of ours spanning x0..x1 inside our cell
+    side, below the kit cells' pSD beside it, that keeps the Euclidean pSD_b of the kit's rule (ext_space) from
+    every piece (kit_psd_near_sides), and the kit cell and side that set it; None when no piece comes within
+    pSD_b of the box's sides."""
+    import math
+    r, g = rules(), frame().grid
+    best = None
+    for kx0, ky0, kx1, ky1, name, side in kit_psd_near_sides():
+        if kx1 <= x0:
+            gap = x0 - kx1
+        elif kx0 >= x1:
+            gap = kx0 - x1
+        else:
+            gap = 0
+        if gap >= r["pSD_b"]:
+            continue
+        need = r["pSD_b"] ** 2 - gap ** 2
+        top = ky0 - math.isqrt(need - 1) - 1                   # the largest y with (ky0 - y)^2 + gap^2 >= pSD_b^2
+        top -= top % g
+        if best is None or top < best[0]:
+            best = (top, name, side)
+    return best
 
 
 @lru_cache(maxsize=None)

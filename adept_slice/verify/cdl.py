@@ -71,3 +71,41 @@ def flatten(top: str, ports: list[str], instances: list[tuple[str, str, dict[str
             lines.append(" ".join([f"{dev[0]}_{inst}"] + nets + dev[5:]))
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"
+
+
+ALWAYS_ON = ("VDD", "VSS")          # true supply and ground: kept through a sleep
+SWITCHED = ("VDDV", "VSSV")         # the virtual rails a header or footer switches off
+
+
+def _channel_reach(sc: Subckt, net: str) -> set[str]:
+    """The supply nets reached from `net` through device channels (source and drain, through internal nodes;
+    not on through a supply or a port, which is judged on its own)."""
+    supplies = set(ALWAYS_ON + SWITCHED)
+    seen, todo, reached = {net}, [net], set()
+    while todo:
+        n = todo.pop()
+        for dev in sc.devices:
+            d, s = dev[1], dev[3]
+            for a, b in ((d, s), (s, d)):
+                if a != n:
+                    continue
+                if b in supplies:
+                    reached.add(b)
+                elif b not in sc.ports and b not in seen:
+                    seen.add(b)
+                    todo.append(b)
+    return reached
+
+
+def output_supplies(name: str, pin: str, sc: Subckt | None = None) -> set[str]:
+    """The supply nets whose devices can drive output `pin` of our cell `name` (traced in its CDL, or in `sc`:
+    the rails its pull-up and pull-down networks and any pass device reach)."""
+    sc = sc or ours(name)
+    if pin not in sc.ports:
+        raise ValueError(f"{name} has no pin {pin} (pins: {', '.join(sc.ports)})")
+    return _channel_reach(sc, pin)
+
+
+def on_switched_rail(sc: Subckt) -> bool:
+    """Whether any device of the subcircuit has its source or drain on a virtual rail (VDDV, VSSV)."""
+    return any(n in SWITCHED for dev in sc.devices for n in (dev[1], dev[3]))

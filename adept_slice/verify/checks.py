@@ -36,26 +36,62 @@ def cdl_devices(text: str) -> list[str]:
     return [l for l in text.splitlines() if re.match(r"^\s*[MXmx]\w*\s", l)]
 
 
-CONTEXT_CELL = "tielo"   # a cell with devices whose rails reach the checked cell from both sides
-RAILS = ("VDDV", "VSS")  # the Metal1 rails a row shares (true VDD is a Metal3 strap, not a rail)
+# Context cells for rails no device of the checked cell touches, per kind of row (top rail, bottom rail): the
+# first that has devices on the rail, and no substrate tap on a virtual ground (a P+ tap on VSSV would join it
+# to VSS through the substrate, README "Footers and the substrate")
+CONTEXT = {("VDDV", "VSS"): ("tielo",),               # header-gated rows, and plain logic
+           ("VDD", "VSSV"): ("ohc_f", "ftr_lv_x1")}    # footer-gated rows: ohc_f has VDD devices, a footer VSSV
+
+
+def rail_nets(d) -> dict[str, int]:
+    """{net: y} of the cell's Metal1 rails, from its pins: a Metal1 pin across the whole width centred on the
+    bottom (y = 0) or top edge (y = height)."""
+    out = {}
+    for net, shapes in d.pins.items():
+        for metal, b in shapes:
+            if metal == "Metal1" and b.x0 <= 0 and b.x1 >= d.width and b.cy in (0, d.height):
+                out[net] = b.cy
+    return out
+
+
+def row_kind(d) -> tuple[str, str]:
+    """(top rail, bottom rail) of a drawn cell."""
+    r = rail_nets(d)
+    top = [n for n, y in r.items() if y == d.height]
+    bot = [n for n, y in r.items() if y == 0]
+    if len(top) != 1 or len(bot) != 1:
+        raise ValueError(f"{d.name}: rails {r} are not one net on each edge")
+    return top[0], bot[0]
 
 
 def unlinked_rails(name: str) -> list[str]:
     """Rail pins of the cell that no device of its CDL touches: single-cell LVS never compares them (a cut
     rail leaves the netlist unchanged), so they are compared in a context where the rail links two devices.
-    Device-free cells have all their rails so (fill, tap, isolators); ohc has VDDV, header slices VSS."""
+    Device-free cells have all their rails so (fill, tap, isolators); ohc has VDDV, header slices VSS, footer
+    slices VDD, ohc_f VSSV."""
     sc = ours(name)
     used = {n for dev in sc.devices for n in dev[1:5]}
-    return [p for p in RAILS if p in sc.ports and p not in used]
+    return [p for p in rail_nets(build(name)[0]) if p in sc.ports and p not in used]
 
 
-def rail_open(d, rail: str) -> bool:
-    """True when the cell's Metal1 rail (VSS at y = 0, VDDV at the top edge) does not run unbroken across the
-    cell width. The kit's LVS joins the P+ taps through the substrate, so an open VSS rail in a cell without
-    NMOS (header slices) is invisible to LVS even in context; this geometric check sees it."""
+def context_cell(name: str, rails: list[str]) -> str:
+    """The context cell (CONTEXT) for the cell's row whose devices touch every one of `rails`."""
+    kind = row_kind(build(name)[0])
+    for c in CONTEXT.get(kind, ()):
+        used = {n for dev in ours(c).devices for n in dev[1:5]}
+        if set(rails) <= used:
+            return c
+    raise ValueError(f"{name}: no context cell for rails {'/'.join(rails)} in a {'/'.join(kind)} row")
+
+
+def rail_open(d, net: str) -> bool:
+    """True when the cell's Metal1 rail `net` does not run unbroken across the cell width. Neither the kit LVS
+    nor a context sees every open: it joins P+ taps through the substrate (an open VSS rail in a cell without
+    NMOS matches) and N+ taps through their well (a footer's VDD rail cut with its tap matches, the row's well
+    joining the halves); this geometric check sees each."""
     from adept_slice.layout.rules import frame, layer
     lay, dt = layer("Metal1")
-    y = 0 if rail == "VSS" else d.height
+    y = rail_nets(d)[net]
     h = frame().rail_width // 2
     band = gdstk.rectangle((0, (y - h) / 1000), (d.width / 1000, (y + h) / 1000))
     metal = [p for p in d.cell.polygons if (p.layer, p.datatype) == (lay, dt)]
@@ -63,31 +99,41 @@ def rail_open(d, rail: str) -> bool:
     return any(p.area() > 1e-9 for p in missing)
 
 
-def lvs(name: str) -> Check:
+def lvs(name: str, d=None, out: Path | None = None) -> Check:
+    """Kit LVS of the cell against its CDL, rails no device touches in a context (lvs_context), and every rail
+    unbroken (rail_open). d: a drawing of the cell to check instead of the built one (a planted fault), written
+    and run under `out`."""
     spec = cells.get(name)
     if not spec.cdl.is_file():
         return Check(False, f"no hand-written CDL at {spec.cdl}")
-    d, gds = build(name)
+    if d is None:
+        d, gds = build(name)
+        out = cell_dir(name)
+    else:
+        out = Path(out)
+        gds = write_gds(out / f"{name}.gds", d.cell)
     unlinked = unlinked_rails(name)
     details, ok, run_dir = [], True, ""
     if cdl_devices(spec.cdl.read_text()):
-        r = run_lvs(gds, spec.cdl, name, cell_dir(name) / "lvs")
+        r = run_lvs(gds, spec.cdl, name, out / "lvs")
         ok, run_dir = r.ok, r.run_dir
         details.append(r.detail)
     # KLayout extracts no circuit from a layout without devices (the kit's sg13g2_fill_1 fails alone the
     # same way), and a rail no device touches is never compared; such rails are checked with the cell as the
-    # only link between two device cells whose labels are removed: an open or short in them changes the netlist.
+    # only link between two device cells whose labels are removed: a short in them changes the netlist, and an
+    # open does where no tap under the rail joins the halves through the substrate or a well.
     if unlinked:
-        gds_ctx, cdl_ctx, top = lvs_context(name, d)
-        r = run_lvs(gds_ctx, cdl_ctx, top, cell_dir(name) / "lvs_ctx")
+        ctx = context_cell(name, unlinked)
+        gds_ctx, cdl_ctx, top = lvs_context(name, d, out, ctx)
+        r = run_lvs(gds_ctx, cdl_ctx, top, out / "lvs_ctx")
         ok &= r.ok
         run_dir = run_dir or r.run_dir
-        ctx = f"{CONTEXT_CELL}|iso_l|{name}|iso_r|{CONTEXT_CELL}" if spec.isolated else f"{CONTEXT_CELL}|{name}|{CONTEXT_CELL}"
-        details.append(f"{'/'.join(unlinked)} in context ({ctx}): {r.detail}")
-        opens = [p for p in unlinked if rail_open(d, p)]
-        if opens:
-            ok = False
-            details.append(f"rail {'/'.join(opens)} open across the cell")
+        row = f"{ctx}|iso_l|{name}|iso_r|{ctx}" if spec.isolated else f"{ctx}|{name}|{ctx}"
+        details.append(f"{'/'.join(unlinked)} in context ({row}): {r.detail}")
+    opens = [n for n in rail_nets(d) if rail_open(d, n)]
+    if opens:
+        ok = False
+        details.append(f"rail {'/'.join(opens)} open across the cell")
     return Check(ok, "; ".join(details), run_dir)
 
 
@@ -98,15 +144,18 @@ def _unlabelled_copy(cell: gdstk.Cell, new: str) -> gdstk.Cell:
     return c
 
 
-def lvs_context(name: str, d, out: Path | None = None) -> tuple[Path, Path, str]:
-    """The drawing d of cell `name` between two label-free context cells sharing its rails (a cell that needs
-    a switch block gets its isolators in between, as placed); the schematic is the cell's own CDL with the
-    context cells' devices on the same rail nets."""
-    ctx = cells.get(CONTEXT_CELL)
-    nb = ctx.build()
+def lvs_context(name: str, d, out: Path | None = None, ctx: str | None = None) -> tuple[Path, Path, str]:
+    """The drawing d of cell `name` between two label-free context cells `ctx` (default: the context for the
+    cell's unlinked rails) sharing its rails (a cell that needs a switch block gets its isolators in between,
+    as placed); the schematic is the cell's own CDL with the context cells' devices on the same supply nets
+    (their signal nets their own)."""
+    ctx = ctx or context_cell(name, unlinked_rails(name))
+    nb = cells.get(ctx).build()
+    if row_kind(nb) != row_kind(d):
+        raise ValueError(f"context {ctx} has rails {row_kind(nb)}, {name} {row_kind(d)}")
     top = f"ctx_{name}"
     c = gdstk.Cell(top)
-    inner = _unlabelled_copy(nb.cell, f"{CONTEXT_CELL}_nolabel")
+    inner = _unlabelled_copy(nb.cell, f"{ctx}_nolabel")
     iso = cells.get(name).isolated
     row = [(inner, nb.width)] + ([(build("iso_l")[0].cell, build("iso_l")[0].width)] if iso else [])
     row += [(d.cell, d.width)] + ([(build("iso_r")[0].cell, build("iso_r")[0].width)] if iso else [])
@@ -117,91 +166,117 @@ def lvs_context(name: str, d, out: Path | None = None) -> tuple[Path, Path, str]
     out = out or cell_dir(name)
     gds = write_gds(out / f"{top}.gds", c)
     ports = ours(name).ports
-    rails = {p: p for p in RAILS}
-    assert set(ours(CONTEXT_CELL).ports) >= set(RAILS) and set(ports) >= set(RAILS)
+    supplies = {p.name for p in cells.get(ctx).pins if p.use != "SIGNAL"} & set(ports)
     cdl = out / f"{top}.cdl"
-    cdl.write_text(flatten(top, ports, [("a", CONTEXT_CELL, rails), ("c", name, {p: p for p in ports}),
-                                        ("b", CONTEXT_CELL, rails)]))
+    cdl.write_text(flatten(top, ports, [("a", ctx, {p: p for p in supplies}), ("c", name, {p: p for p in ports}),
+                                        ("b", ctx, {p: p for p in supplies})]))
     return gds, cdl, top
 
 
-def abut_layout(name: str) -> tuple[Path, str]:
-    """The cell in a row between kit cells, abutted to itself and mirrored, under and over flipped rows of kit
-    cells (with the cell itself among them when it carries a logic well: switch slices and isolators are
-    placed as blocks, and blocks in neighbouring rows are aligned into switch columns).
+SLICE = re.compile(r"hdr_(lv|hv)_x\d+")     # the header switch slices (the names the block flow takes)
+KIT_ROW = ("sg13g2_inv_1", "sg13g2_fill_1", "sg13g2_tiehi", "sg13g2_nand2_1")
 
-    A switch slice goes inside isolators (that is its placement rule); a row-pair slice is placed with its
-    mirror in the flipped row above, and the kit rows go above and below the pair."""
+
+def abut_unit(name: str) -> list:
+    """What goes among the kit cells for `name`: the cell itself, or for a cell placed only inside a switch block
+    (CellSpec.isolated) the block as the flow builds it: iso_l, the slice, the slice mirrored, the slice again
+    (so it meets itself both ways), iso_r; an always-on block cell (ohc, seq) after one lv slice, where the
+    block flow puts it; an isolator, the smallest block. Entries are names or (name, mirrored)."""
     spec = cells.get(name)
-    _, gds = build(name)
-    top = f"abut_{name}"
+    if not spec.in_block:
+        return [name]
+    if spec.isolator:
+        return ["iso_l", "hdr_lv_x1", "iso_r"]
+    if SLICE.fullmatch(name):
+        return ["iso_l", name, (name, True), name, "iso_r"]
+    return ["iso_l", "hdr_lv_x1", name, "iso_r"]
+
+
+def _chain(name: str, kit: str) -> list[list]:
+    """Items (each a list of entries placed together) that put `kit` beside the unit on both sides. DRC is the
+    same for a layout and its mirror image, so of the eight abutments of a cell O with a kit cell K (each side,
+    each in both mirrors; m: mirrored) four are distinct: O|K = Km|Om, O|Km = K|Om, Om|K = Km|O, Om|Km = K|O.
+    A freely placeable cell:  O K Om Km (O)  gives O|K, K|Om, Om|Km and Km|O with the next item (the next chain,
+    or the row's closing O): all four. A switch block B is placed as the flow places it, never mirrored:
+    B K B Km (B) gives B|K, K|B, B|Km, Km|B."""
+    unit = abut_unit(name)
+    k, km = [kit], [(kit, True)]
+    if len(unit) == 1:
+        return [[name], k, [(name, True)], km]
+    return [unit, k, unit, km]
+
+
+def abut_layout(name: str, row_width_um: float = 400.0, drawing=None, kit: tuple[str, ...] | None = None,
+                out: Path | None = None) -> tuple[Path, str, Composer]:
+    """The cell (or its switch block, abut_unit) between every kit CORE cell of the kit LEF (_chain), the chains
+    filling rows of about row_width_um, each row closed by one more unit. The rows of chains are normal (N) rows,
+    each between two flipped rows of kit cells (with the cell itself among them when it carries a logic well, so
+    that it also meets itself across the shared rails); a flipped row of chains would be the mirror image of a
+    normal one with other neighbours, which the kit rows give. Blocks in neighbouring rows are therefore never
+    offset (the flow aligns them into switch columns: offset, their straps would meet). A row-pair block (hv
+    slices) has its mirror in the flipped row above, and two kit rows between pairs. drawing: a drawing of the
+    cell to place instead of the built one (a planted fault), kit: the kit cells to use instead of all, out:
+    where the layout goes (default build/CELL/). Returns the GDS, the top cell and the Composer (placed
+    instances)."""
+    spec = cells.get(name)
+    top = f"kitall_{name}"
+    out = Path(out) if out else cell_dir(name)
     comp = Composer(top)
-    comp.load(gds, name)
-    if spec.isolated:
-        for iso in ("iso_l", "iso_r"):
-            comp.load(build(iso)[1], iso)
-        row = ["sg13g2_inv_1", "iso_l", name, "iso_r", "sg13g2_fill_1", "iso_l", (name, True), name, name,
-               "iso_r", "sg13g2_inv_1", "sg13g2_tiehi"]
-    else:
-        row = ["sg13g2_inv_1", name, "sg13g2_fill_1", (name, True), name, name, "sg13g2_inv_1", "sg13g2_tiehi"]
-    x = comp.row(row, 0, 0)
-    rows = [0]
-    if spec.placement == "pair":
-        comp.row(row, 0, 1)
-        rows.append(1)
-    kit = ("sg13g2_inv_1", "sg13g2_fill_1", "sg13g2_tiehi", "sg13g2_nand2_1")
-    for r in (rows[0] - 1, rows[-1] + 1):
-        # a logic slice also meets itself across the shared rails (flipped rows), among kit cells
-        comp.fill_row(x, r, pattern=(name,) + kit if spec.well in ("VDDV", "both") else kit)
-    out = comp.write(cell_dir(name) / f"{top}.gds")
-    return out, top
+    unit = abut_unit(name)
+    for part in {e if isinstance(e, str) else e[0] for e in unit}:
+        if part == name and drawing is not None:
+            comp.load(write_gds(out / f"{name}.gds", drawing.cell), part)
+        else:
+            comp.load(build(part)[1], part)
+    width = lambda item: sum(comp.width(e if isinstance(e, str) else e[0]) for e in item)
+    limit = int(row_width_um * 1000)
+    chunks, cur, w = [], [], 0
+    for k in (kit or kit_core_cells()):
+        ch = _chain(name, k)
+        cw = sum(width(i) for i in ch)
+        if cur and w + cw > limit:
+            chunks.append(cur + [unit])
+            cur, w = [], 0
+        cur += ch
+        w += cw
+    chunks.append(cur + [unit])
+    flat = lambda items: [e for it in items for e in it]
+    rows: dict[int, list] = {}
+    for i, items in enumerate(chunks):
+        if spec.placement == "pair":
+            rows[4 * i] = rows[4 * i + 1] = flat(items)                      # the pair, then two kit rows
+        else:
+            rows[2 * i] = flat(items if i % 2 == 0 else reversed(items))     # N rows, a flipped kit row between
+    widest = max(comp.row(r, 0, k) for k, r in sorted(rows.items()))
+    kit_rows = (name,) + KIT_ROW if spec.well in ("VDDV", "both") and not spec.in_block else KIT_ROW
+    for k in range(-1, max(rows) + 2):
+        if k not in rows:
+            comp.fill_row(widest, k, pattern=kit_rows)
+    return comp.write(out / f"{top}.gds"), top, comp
+
+
+def abutments(comp: Composer, name: str) -> set[tuple[str, bool, str, bool, bool]]:
+    """(left cell, mirrored, right cell, mirrored, flipped row) of every pair of instances that touch in a row of
+    the composed layout, where one of the two is `name`."""
+    out = set()
+    seq = sorted(zip(comp.placed, comp.mirrored), key=lambda e: (e[0][1], e[0][2]))
+    for ((a, ra, xa), ma), ((b, rb, xb), mb) in zip(seq, seq[1:]):
+        if ra == rb and xa + comp.width(a) == xb and name in (a, b):
+            out.add((a, ma, b, mb, ra % 2 == 1))
+    return out
 
 
 def abut(name: str) -> Check:
-    """Kit DRC of the abutment layout; for switch cells also the switch-well isolation (wellcheck.py), which
-    the kit deck cannot ask across a header (it joins source and drain through the diffusion)."""
-    gds, top = abut_layout(name)
+    """Kit DRC of the cell among every kit CORE cell (abut_layout); for cells with a true-VDD well also the
+    switch-well isolation (wellcheck.py), which the kit deck cannot ask across a header (it joins source and
+    drain through the diffusion)."""
+    gds, top, comp = abut_layout(name)
     r = run_drc(gds, top, cell_dir(name) / "abut")
-    detail = drc_summary(r)
+    kit = len(kit_core_cells())
+    detail = drc_summary(r) + f" among {kit} kit cells"
     ok = r.ok
     if cells.get(name).well in ("VDD", "both"):
         w = wellcheck.check(gds, top)
         ok &= w.ok and w.switch_wells > 0
         detail += f"; switch well to logic wells {w.min_space_um:.3f} µm" + ("" if w.ok else " **< NW_b1**")
     return Check(ok, detail, r.run_dir)
-
-
-def among_kit_cells_layout(name: str, row_width_um: float = 400.0) -> tuple[Path, str, list[tuple[str, int, int]]]:
-    """A freely placeable cell between every kit CORE cell (the kit LEF's CLASS CORE macros), on both of its
-    sides, the cell and the kit cell each in both mirrors: per kit cell K (m: mirrored, O the cell)
-        K O K Om K Km O Km Om Km
-    which abuts O|K, K|O, Om|K, K|Om, O|Km, Km|O, Om|Km, Km|Om. The groups fill rows of about row_width_um;
-    each row is repeated in the flipped row above with its groups in reverse order (so the cell also meets
-    other kit cells and itself across the shared rails), with kit rows below and above the whole.
-    Returns the GDS, the top cell and the placed instances (cell, row, x)."""
-    _, gds = build(name)
-    top = f"kitall_{name}"
-    comp = Composer(top)
-    comp.load(gds, name)
-    groups = [[k, name, k, (name, True), k, (k, True), name, (k, True), (name, True), (k, True)]
-              for k in kit_core_cells()]
-    limit = int(row_width_um * 1000)
-    chunks, cur, w = [], [], 0
-    for g in groups:
-        gw = sum(comp.width(e if isinstance(e, str) else e[0]) for e in g)
-        if cur and w + gw > limit:
-            chunks.append(cur)
-            cur, w = [], 0
-        cur.append(g)
-        w += gw
-    chunks.append(cur)
-    widest = 0
-    for i, ch in enumerate(chunks):
-        x = comp.row([e for g in ch for e in g], 0, 2 * i)
-        comp.row([e for g in reversed(ch) for e in g], 0, 2 * i + 1)
-        widest = max(widest, x)
-    kit = ("sg13g2_inv_1", "sg13g2_fill_1", "sg13g2_tiehi", "sg13g2_nand2_1")
-    comp.fill_row(widest, -1, pattern=kit)
-    comp.fill_row(widest, 2 * len(chunks), pattern=kit)
-    out = comp.write(cell_dir(name) / f"{top}.gds")
-    return out, top, comp.placed

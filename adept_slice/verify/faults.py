@@ -85,3 +85,53 @@ def clip_x(d: Canvas, x1: int, name: str) -> Canvas:
         if l.origin[0] <= x1 * NM:
             out.cell.add(l.copy())
     return out
+
+
+# -- rails: opens and shorts planted in any rail of any cell -------------------------------------------------
+def cut_rail(d: Canvas, y: int) -> int:
+    """Cut the Metal1 rail centred on y (0 or the cell height) with the tap diffusion under it, across the
+    cell's middle: between the two of the rail's contacts nearest the middle, so the pieces keep the minimum
+    diffusion area; contacts too close to the cut go with it (the header slices' taps are dense). Returns the
+    cut's x."""
+    from adept_slice.layout.rules import rules
+    r = rules()
+    on_rail = lambda p: bbox_nm(p)[1] <= y <= bbox_nm(p)[3]     # every piece of a rail drawn in parts
+    on_tap = lambda b: b[1] <= y + 300 and b[3] >= y - 300
+    cont = layer("Cont")
+    conts = sorted(b for b in (bbox_nm(p) for p in d.cell.polygons if (p.layer, p.datatype) == cont) if on_tap(b))
+    edges = [0] + [v for b in conts for v in (b[0], b[2])] + [d.width]
+    lo, hi = min(zip(edges[::2], edges[1::2]), key=lambda ab: abs(ab[0] + ab[1] - d.width))
+    gap, keep = max(r["M1_b"], r["Act_b"]), 2 * r["Cnt_c"]
+    x = (lo + hi) // 2 // 5 * 5
+    remove(d, "Cont", lambda p: on_tap(bbox_nm(p)) and bbox_nm(p)[0] < x + gap // 2 + keep
+           and bbox_nm(p)[2] > x - gap // 2 - keep)
+    if cut_x(d, "Metal1", on_rail, x, gap) < 1:
+        raise ValueError(f"{d.name}: no Metal1 rail at y = {y}")
+    cut_x(d, "Metal1.pin", on_rail, x, gap)
+    cut_x(d, "Activ", on_rail, x, gap)
+    return x
+
+
+def short_rails(d: Canvas) -> None:
+    """A Metal1 bar from the bottom rail to the top rail, centred on the left side (x = 0), where no other
+    Metal1 of the cell reaches (the side margin): the two rails shorted, and nothing else."""
+    from adept_slice.layout.rules import rules
+    w = rules()["M1_a"]
+    d.rect("Metal1", -w // 2, 0, w - w // 2, d.height)
+
+
+def short_rail_to_strap(d: Canvas, y: int) -> str | None:
+    """A Via1/Via2 stack from the Metal1 rail centred on y onto the cell's Metal3 strap (true VDD of a header-row
+    cell, true VSS of a footer-row one), just inside the cell edge. Returns the strap's net, None without one."""
+    from adept_slice.layout.draw import via_stack
+    from adept_slice.layout.rules import frame, rules
+    straps = [(n, b) for n, shapes in d.pins.items() for m, b in shapes if m == "Metal3"]
+    if not straps:
+        return None
+    net, b = straps[0]
+    r, fr = rules(), frame()
+    inset = r["V1_a"] // 2 + r["V1_c1"]                   # the via's bottom landing stays on the rail
+    yv = inset if y == 0 else y - inset
+    yv -= yv % fr.grid
+    via_stack(d, b.cx - b.cx % fr.grid, yv, top="Metal3")
+    return net

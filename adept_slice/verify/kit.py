@@ -164,7 +164,8 @@ def _run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, use_cache: bool, arg
     ports = 0
     for db in run_dir.glob("*.lvsdb"):
         ports += len(re.findall(r"Port mismatch", db.read_text(errors="replace"), re.I))
-    errors = [l.split(":", 3)[-1].strip() for l in log.splitlines() if "ERROR" in l][:3]
+    errors = list(dict.fromkeys(re.sub(r".*?ERROR\s*:\s*", "", l).strip() for l in log.splitlines()
+                                if "ERROR" in l))[:3]
     detail = "match" if match and not ports else ("; ".join(errors) or "no match message in the log")
     if ports:
         detail += f"; {ports} port mismatch(es)"

@@ -29,11 +29,20 @@ def block_parts(slice_cell: str, n: int, iso_l: str = "iso_l", iso_r: str = "iso
     return [iso_l] + [slice_cell] * n + list(extra) + [iso_r]
 
 
+def sleep_joined(slice_cell: str, part: str) -> bool:
+    """Whether a cell's SLEEP pin lines up with the slice's, so that the block's Metal2 bar joins it (seq beside
+    lv slices; beside hv slices its SLEEP pin sits lower, and the block flow's router wires it)."""
+    pins = build(part)[0].pins.get("SLEEP", [])
+    (_, s), = build(slice_cell)[0].pins["SLEEP"]
+    return any(min(b.y1, s.y1) - max(b.y0, s.y0) >= rules()["Mn_a"] for _, b in pins)
+
+
 def switch_block(slice_cell: str, n: int, iso_l: str = "iso_l", iso_r: str = "iso_r",
                  iso_drawings: dict | None = None, slice_drawing=None, extra: tuple = ()) -> tuple[gdstk.Cell, int]:
     """The block as a gdstk cell (our cells referenced) and its width in nm. iso_drawings may replace an
     isolator, slice_drawing the slice, by a modified drawing (fault tests). extra: always-on cells placed after
-    the slices, inside the isolators (ohc shares the switch's VDD well)."""
+    the slices, inside the isolators (ohc shares the switch's VDD well); the SLEEP bar reaches an extra's SLEEP
+    pin where it lines up with the slices' (sleep_joined)."""
     iso_drawings = dict(iso_drawings or {})
     if slice_drawing is not None:
         iso_drawings[slice_cell] = slice_drawing
@@ -53,8 +62,9 @@ def switch_block(slice_cell: str, n: int, iso_l: str = "iso_l", iso_r: str = "is
         seen[p] = d
         iso_w = iso_w or d.width
         top.add(gdstk.Reference(d.cell, (x * NM, 0)))
-        for metal, b in d.pins.get("SLEEP", []):
-            sleep_boxes.append((x + b.x0, b.y0, x + b.x1, b.y1))
+        if p == slice_cell or (p in extra and sleep_joined(slice_cell, p)):
+            for metal, b in d.pins.get("SLEEP", []):
+                sleep_boxes.append((x + b.x0, b.y0, x + b.x1, b.y1))
         x += d.width
     if sleep_boxes:
         # one SLEEP across the block: a Metal2 bar through the slices' pins
@@ -82,27 +92,34 @@ def _strip_texts(ly: db.Layout, names: set[str]) -> None:
 
 def compose(slice_cell: str, n: int, out_dir: Path, column_rows: int | None = None,
             iso_l: str = "iso_l", iso_r: str = "iso_r", iso_drawings: dict | None = None, slice_drawing=None,
-            extra: tuple = (),
+            extra: tuple = (), extra_rows: tuple | None = None,
             kit_left: tuple = ("sg13g2_inv_1", "sg13g2_fill_1"),
             kit_right: tuple = ("sg13g2_fill_1", "sg13g2_nand2_1"), kit_rows: bool = True) -> tuple[Path, Path, str]:
     """A block in a row between kit logic cells with flipped kit rows above and below.
 
     A row-pair slice gets the block mirrored in the flipped row above (the pair), kit rows around the pair.
     column_rows=k stacks the block (or the pair) in k consecutive rows, alternating orientation, with kit rows
-    at the column ends. kit_rows=False leaves the rows above and below empty (for a narrowed-cell fault, whose
-    right-hand neighbours sit off the site grid). Returns (gds, flattened cdl, top)."""
+    at the column ends. extra_rows: the rows whose block carries `extra` (default all; the block flow puts a
+    seq stage in the first row of its group only). kit_rows=False leaves the rows above and below empty (for a
+    narrowed-cell fault, whose right-hand neighbours sit off the site grid). Returns (gds, flattened cdl, top)."""
     spec = cells.get(slice_cell)
     blk, bw = switch_block(slice_cell, n, iso_l, iso_r, iso_drawings, slice_drawing, extra)
-    name = blk.name + (f"_col{column_rows}" if column_rows else "") + "_in_kit"
-    out_dir.mkdir(parents=True, exist_ok=True)
-    blk_gds = write_gds(out_dir / f"{blk.name}.gds", blk)
-    comp = Composer(name)
-    comp.load(blk_gds, blk.name)
-    row_cells = list(kit_left) + [blk.name] + list(kit_right)
     rows = column_rows or (2 if spec.placement == "pair" else 1)
+    extra_rows = tuple(range(rows)) if extra_rows is None else tuple(extra_rows)
+    plain = switch_block(slice_cell, n, iso_l, iso_r, iso_drawings, slice_drawing)[0] \
+        if extra and len(extra_rows) < rows else None
+    name = blk.name + (f"_col{column_rows}" if column_rows else "") \
+        + ("" if plain is None else "_in_row" + "_".join(map(str, extra_rows))) + "_in_kit"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    comp = Composer(name)
+    blocks = {}
+    for b in [blk] + ([plain] if plain is not None else []):
+        comp.load(write_gds(out_dir / f"{b.name}.gds", b), b.name)
+        blocks[b.name] = b
     x = 0
     for r in range(rows):
-        x = comp.row(row_cells, 0, r)
+        b = blk if r in extra_rows else plain
+        x = max(x, comp.row(list(kit_left) + [b.name] + list(kit_right), 0, r))
     for r in ((-1, rows) if kit_rows else ()):
         comp.fill_row(x, r, pattern=KIT_ROW)
     if spec.placement == "pair":
@@ -111,14 +128,14 @@ def compose(slice_cell: str, n: int, out_dir: Path, column_rows: int | None = No
         (bx0, by0), (bx1, by1) = bars[-1].bounding_box()
         h = frame().row_height
         li = comp.ly.layer(*layer("Metal2"))
-        xl = [x for c, r, x in comp.placed if c == blk.name]
+        xl = [x for c, r, x in comp.placed if c in blocks]
         for r0 in range(0, rows - 1, 2):
             xb = xl[r0] + int(round(bx0 / NM))
             w = rules()["Mn_a"] * 2
             ya = r0 * h + int(round(by0 / NM))
             yb = (r0 + 2) * h - int(round(by0 / NM))
             comp.top.shapes(li).insert(db.Box(xb, ya, xb + w, yb))
-    kit_used = {c for c, _, _ in comp.placed} - {blk.name}
+    kit_used = {c for c, _, _ in comp.placed} - set(blocks)
     _strip_texts(comp.ly, kit_used)
     gds = comp.write(out_dir / f"{name}.gds")
     # the flattened schematic, instance by instance. Rails are numbered k (at y = k·H): an N row r has VSS on
@@ -129,9 +146,13 @@ def compose(slice_cell: str, n: int, out_dir: Path, column_rows: int | None = No
         rail = row + 1 if row % 2 == 0 else row
         tag = f"{row}".replace("-", "m")
         vdd = "VDDV" if 1 <= rail <= rows else f"vdd_rail{rail}".replace("-", "m")
-        if cname == blk.name:
-            for j, p in enumerate(block_parts(slice_cell, n, iso_l, iso_r, extra)):
-                insts.append((f"r{tag}b{j}", p, {"VDD": "VDD", "VDDV": vdd, "VSS": "VSS", "SLEEP": "SLEEP"}))
+        if cname in blocks:
+            here = extra if cname == blk.name else ()
+            for j, p in enumerate(block_parts(slice_cell, n, iso_l, iso_r, here)):
+                nets = {"VDD": "VDD", "VDDV": vdd, "VSS": "VSS"}
+                if p == slice_cell or sleep_joined(slice_cell, p):
+                    nets["SLEEP"] = "SLEEP"
+                insts.append((f"r{tag}b{j}", p, nets))
         else:
             insts.append((f"r{tag}i{k}", cname, {"VDD": vdd, "VSS": "VSS"}))
     ports = ["SLEEP", "VDD", "VDDV", "VSS"]

@@ -132,14 +132,15 @@ def macro(name: str, gds: Path) -> str:
             obs += [f"      RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;" for b in rects]
     if obs:
         L += ["  OBS"] + obs + ["  END"]
-    if spec.isolated:
+    if spec.in_block:
         L.append(f'  PROPERTY {PLACEMENT_PROPERTY} "{SWITCH_BLOCK}" ;')
     L.append(f"END {name}")
     assert bnd.height() == fr.row_height
     return "\n".join(L) + "\n"
 
 
-# Cells that need a switch block (CellSpec.isolated) carry this property (and dont_use in the Liberty). No LEF
+# Cells that need a switch block or close one (CellSpec.in_block) carry this property (and dont_use in the
+# Liberty). No LEF
 # class does the job in OpenROAD: ENDCAP keeps the placers off the cell but also drops its pins from global
 # routing (layout/cells/__init__.py), so the flow places such cells itself; ohc_iso is the placeable holder.
 PLACEMENT_PROPERTY = "adeptSlicePlacement"

@@ -14,6 +14,8 @@ class Pin:
     name: str
     direction: str          # INPUT, OUTPUT, INOUT
     use: str = "SIGNAL"     # SIGNAL, POWER, GROUND
+    held: bool = False      # an output kept through a sleep: driven from true VDD and VSS alone (a holding stage,
+                            # always-on logic); every other output is lost while its virtual rail is down
 
 
 # LEF class of the cells placed only inside a switch block (isolated). Not ENDCAP, although OpenROAD's placers
@@ -34,8 +36,16 @@ class CellSpec:
     params: dict = field(default_factory=dict)
     placement: str = "row"          # "row": anywhere in a row; "pair": with its mirror in the flipped row above
     isolated: bool = False          # placed only inside a switch block (iso_l ... iso_r)
+    isolator: bool = False          # closes a switch block (iso_l, iso_r): no well, meaningful only at a block's end
     logic: object = None            # timing.Logic for cells that are characterised
     well: str = "VDDV"              # the NWell it draws: "VDDV" logic well, "VDD" switch well, "both", "none"
+    notes: str = ""                 # how to use the cell (its datasheet's "Use" section)
+
+    @property
+    def in_block(self) -> bool:
+        """Placed only as part of a switch block (by the flow, never by a placer): the block's cells and its
+        isolators."""
+        return self.isolated or self.isolator
 
     @property
     def cdl(self) -> Path:

@@ -25,9 +25,9 @@ the well area to a GatPoly bar with the SLEEP_B contact.
 """
 from __future__ import annotations
 
-from adept_slice.layout.draw import (Box, Drawing, bands, cont_column, logic_well, m2_pin_box, min_area_side, mos,
+from adept_slice.layout.draw import (Box, Drawing, bands, ceil_grid, cont_column, logic_well, m2_pin_box, min_area_side, mos,
                                      mos_length, nwell_tap, poly_contact, rails, tap_height, tgo_box, via, via_stack)
-from adept_slice.layout.rules import FrameError, frame, rules
+from adept_slice.layout.rules import FrameError, frame, kit_psd_limit, rules
 from adept_slice.layout.cells import CellSpec, Pin, register
 
 FOOTER_PINS = (Pin("SLEEP_B", "INPUT"), Pin("VDD", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND"),
@@ -83,17 +83,41 @@ def draw_footer(name: str, flavour: str, fingers: int, l: int, w: int | None = N
     sites = -(-(ax0 + mos_length(l, fingers) + side) // fr.site)
     d = Drawing(name, sites)
     rails(d, "VDD", "VSSV")
+    # the kit cells' rail-tap implant band under VSSV, without the tap (pSD only, no tie to VSSV), as ohc_f:
+    # without it a kit cell between two footers keeps a rail-tap pSD piece of its own width, and offset rows
+    # leave notches in the band (pSD.b)
+    hp = t // 2 + r["pSD_c1"]
+    d.rect("pSD", 0, -hp, d.width, hp)
     nwell_tap(d)
     logic_well(d)
     d.boundary()
     m = mos(d, kind, ax0, ay0, w, l, fingers, implants=False)
     a = m.activ
+    # the body tap beside the device: its pSD keeps pSD_b from the rail band, and from the pSD of any kit cell
+    # beside it (rules.kit_psd_limit: the PMOS implant of a neighbour, Euclidean, as the kit deck measures)
     th = max(min_area_side("Act_d", t), min(w, 600))
-    tap = d.rect("Activ", tap_x0, a.y1 - th, tap_x0 + t, a.y1)
-    psd = d.box("pSD", tap.grow(r["pSD_c1"]))
-    short = min_area_side("pSD_k", psd.w) - psd.h
-    if short > 0:
-        psd = d.rect("pSD", psd.x0, psd.y0, psd.x1, psd.y1 + short)
+    px0, px1 = tap_x0 - r["pSD_c1"], tap_x0 + t + r["pSD_c1"]
+    limit = kit_psd_limit(px0, px1)
+    ty1 = a.y1 if limit is None else min(a.y1, limit[0] - r["pSD_c1"])
+    ty1 -= ty1 % fr.grid
+    ty0 = max(ty1 - th, hp + r["pSD_b"] + r["pSD_c1"])
+    if ty1 - ty0 < min_area_side("Act_d", t):
+        raise FrameError(f"{name}: no room for the body tap between the rail implant and the kit cells' pSD")
+    tap = d.rect("Activ", tap_x0, ty0, tap_x0 + t, ty1)
+    psd = tap.grow(r["pSD_c1"])
+    need = r.area_nm2("pSD_k")
+    if psd.w * psd.h < need:
+        # the area rule: grow downwards to the rail band's spacing, then to the left as far as pSD_c from the
+        # side (clear of a neighbour's N+ diffusion), keeping clear of the kit cells' pSD
+        y0 = max(hp + r["pSD_b"], psd.y1 - ceil_grid(need / psd.w))
+        x0 = max(psd_x0, psd.x1 - ceil_grid(need / (psd.y1 - y0)))
+        psd = Box(x0, y0, psd.x1, psd.y1)
+        if psd.w * psd.h < need:
+            raise FrameError(f"{name}: the body tap's pSD is below the minimum area")
+        grown = kit_psd_limit(psd.x0, psd.x1)
+        if grown is not None and psd.y1 > grown[0]:
+            raise FrameError(f"{name}: the body tap's pSD, grown for its area, comes within pSD_b of {grown[1]}")
+    d.box("pSD", psd)
     if hv:
         g = tgo_box(a)
         d.rect("ThickGateOx", tap.x0 - tgo_m, g.y0, g.x1, g.y1)

@@ -36,7 +36,7 @@ from adept_slice.layout.draw import (Box, Drawing, bands, ceil_grid, cont_column
                                      tap_height, via, via_stack)
 from adept_slice.layout.rules import FrameError, frame, rules
 
-OHC_F_PINS = (Pin("A", "INPUT"), Pin("SLEEP", "INPUT"), Pin("Z", "OUTPUT"), Pin("VDD", "INOUT", "POWER"),
+OHC_F_PINS = (Pin("A", "INPUT"), Pin("SLEEP", "INPUT"), Pin("Z", "OUTPUT", held=True), Pin("VDD", "INOUT", "POWER"),
               Pin("VSS", "INOUT", "GROUND"), Pin("VSSV", "INOUT", "GROUND"))
 
 

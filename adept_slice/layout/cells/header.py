@@ -41,6 +41,8 @@ class SwitchFrame:
     kit_side: int         # neighbour well overhang past its cell side (worst of the kit and our frame)
     pair_by: tuple        # (kit cell, mirrored) that sets iso_need_pair
     lone_by: tuple        # (kit cell or "frame", mirrored) that sets iso_need_lone
+    after_slice: int      # least Activ distance from the left side of an always-on cell placed right after the
+                          # slices in a block (ohc, seq): an hv slice's ThickGateOx reaches its side (TGO_b)
 
 
 def switch_frame() -> SwitchFrame:
@@ -65,7 +67,7 @@ def switch_frame() -> SwitchFrame:
         if need > need_lone:
             need_lone, lone_by = need, e
     return SwitchFrame(y0, y1, side, need_pair, need_lone, -(-max(need_pair, need_lone) // fr.site),
-                       kit_side, (kw.side_cell, kw.side_mirrored), (lone_by[0], lone_by[1]))
+                       kit_side, (kw.side_cell, kw.side_mirrored), (lone_by[0], lone_by[1]), r["TGO_b"])
 
 
 def strap(d: Drawing, inset: int = 0) -> Box:
@@ -117,7 +119,13 @@ def draw_header(name: str, flavour: str, fingers: int, l: int, w: int | None = N
     psd_enc = max(r["pSD_c"], r["pSD_i1"] if hv else r["pSD_i"])
     # pSD reaches down to merge with the substrate tap's pSD (a gap would be below pSD.b); hv: up to the top
     # edge, where it merges with the partner's
-    d.rect("pSD", a.x0 - r["pSD_c"], -t // 2 - r["pSD_c1"], a.x1 + r["pSD_c"], d.height if hv else a.y1 + psd_enc)
+    # right: a slice may abut its own mirror image (LEF SYMMETRY X Y), where two implants ending short of the
+    # side by less than half pSD_b would face each other closer than pSD_b: such an implant reaches the side
+    # (and merges with the mirror's; the N+ tap of a slice abutted unmirrored keeps pSD_d1 from it)
+    px1 = a.x1 + r["pSD_c"]
+    if 0 < d.width - px1 < ceil_grid(r["pSD_b"] / 2):
+        px1 = d.width
+    d.rect("pSD", a.x0 - r["pSD_c"], -t // 2 - r["pSD_c1"], px1, d.height if hv else a.y1 + psd_enc)
     if hv:
         # bottom: TGO_b from the substrate tap, and half the oxide spacing from the VSS edge, across which the
         # next pair's oxide sits in a switch column
@@ -199,6 +207,6 @@ for flavour, l in (("lv", 200), ("hv", 400)):
                           params={"flavour": flavour, "fingers": UNIT_FINGERS * x, "l": l},
                           placement="pair" if flavour == "hv" else "row", isolated=True, well="VDD"))
 register(CellSpec("iso_l", draw_iso, ISO_PINS, klass="CORE SPACER", function="switch-block isolator (left end)",
-                  params={"side": "l"}, well="none"))
+                  params={"side": "l"}, well="none", isolator=True))
 register(CellSpec("iso_r", draw_iso, ISO_PINS, klass="CORE SPACER", function="switch-block isolator (right end)",
-                  params={"side": "r"}, well="none"))
+                  params={"side": "r"}, well="none", isolator=True))

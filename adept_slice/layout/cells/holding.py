@@ -46,7 +46,8 @@ def draw_ohc(name: str, wn: int = 420, wp: int = 300, l: int = 130, lk: int = 10
              wno: int = 420, wpo: int = 580, keeper_contact: bool = True, own_strap: bool = True) -> Drawing:
     """wp: P strip width (M2, M3 at minimum contacted W, I1); wn: M1 and I1 N; wpo/wno: output inverter.
     keeper_contact=False leaves out the Cont of M3's source (a fault for the tests). own_strap=False: the
-    holding stage of a larger cell, which brings VDD on Metal2 to the via at the stage's strap position."""
+    holding stage of a larger cell, which brings VDD on Metal2 to the via at the stage's strap position (and
+    sits between that cell's isolations, never beside a slice)."""
     r, fr, b, sf = rules(), frame(), bands(), switch_frame()
     t = tap_height()
     a = r["Cnt_a"]
@@ -60,8 +61,9 @@ def draw_ohc(name: str, wn: int = 420, wp: int = 300, l: int = 130, lk: int = 10
     if lk < l:
         raise FrameError(f"{name}: the keeper must not be shorter than the logic devices")
 
-    # x plan: N+ well tap | via stack to the strap | P strip | VSS column | P output strip
-    tap_x0 = max(b.edge_activ, r["NW_e"] - sf.well_side)
+    # x plan: N+ well tap | via stack to the strap | P strip | VSS column | P output strip. ohc sits right
+    # after the slices of its block: the tap keeps TGO_b from an hv slice's ThickGateOx at the left side
+    tap_x0 = max(b.edge_activ, r["NW_e"] - sf.well_side, sf.after_slice if own_strap else 0)
     blob_x1 = fr.strap_x + hb
     ax0 = _up(blob_x1 + r["M1_b"] + pad // 2 - end_c)    # the A strap clears the tap blob
     if ax0 - (tap_x0 + t) < max(r["Act_b"], r["pSD_c"] + r["pSD_d1"]):
@@ -196,7 +198,7 @@ def draw_ohc(name: str, wn: int = 420, wp: int = 300, l: int = 130, lk: int = 10
 
 
 register(CellSpec("ohc", draw_ohc,
-                  (Pin("A", "INPUT"), Pin("SLEEP_B", "INPUT"), Pin("Z", "OUTPUT"), Pin("VDD", "INOUT", "POWER"),
+                  (Pin("A", "INPUT"), Pin("SLEEP_B", "INPUT"), Pin("Z", "OUTPUT", held=True), Pin("VDD", "INOUT", "POWER"),
                    Pin("VDDV", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND")),
                   function="output-holding cell (always-on): Z+ = A + SLEEP_B'·Z", logic=holding("A", "SLEEP_B"),
                   isolated=True, klass=SWITCH_BLOCK_CLASS, well="VDD"))

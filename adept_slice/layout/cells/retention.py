@@ -154,7 +154,7 @@ def compose(name: str, stage: Drawing, core: Drawing | None, inputs: tuple[str, 
 
 
 register(CellSpec("c2ret", draw_c2ret,
-                  (Pin("A", "INPUT"), Pin("B", "INPUT"), Pin("SLEEP_B", "INPUT"), Pin("Z", "OUTPUT"),
+                  (Pin("A", "INPUT"), Pin("B", "INPUT"), Pin("SLEEP_B", "INPUT"), Pin("Z", "OUTPUT", held=True),
                    Pin("VDD", "INOUT", "POWER"), Pin("VDDV", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND")),
                   function="retention C-element: Z+ = SLEEP_B·C(A, B, Z) + SLEEP_B'·(A·B + Z)",
                   logic=retention_c(("A", "B"), "SLEEP_B"), well="both"))
@@ -172,15 +172,24 @@ def draw_c2rret(name: str, wn: int = 420, wp: int = 600, l: int = 130, wnh: int 
 
 register(CellSpec("c2rret", draw_c2rret,
                   (Pin("A", "INPUT"), Pin("B", "INPUT"), Pin("RESET_B", "INPUT"), Pin("SLEEP_B", "INPUT"),
-                   Pin("Z", "OUTPUT"), Pin("ZC", "OUTPUT"), Pin("VDD", "INOUT", "POWER"),
+                   Pin("Z", "OUTPUT", held=True), Pin("ZC", "OUTPUT"), Pin("VDD", "INOUT", "POWER"),
                    Pin("VDDV", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND")),
                   function="retention C-element with active-low reset and core output: "
                            "Z+ = SLEEP_B·RESET_B·C(A, B, Z) + SLEEP_B'·(A·B·RESET_B + Z); ZC = RESET_B·C(A, B, Z) (the core, on VDDV)",
-                  logic=retention_c_reset(("A", "B"), "RESET_B", "SLEEP_B", core_out="ZC"), well="both"))
+                  logic=retention_c_reset(("A", "B"), "RESET_B", "SLEEP_B", core_out="ZC"), well="both",
+                  notes="Z is held through a sleep; ZC is not: it is the core output, on VDDV, undefined while "
+                        "VDDV is down and until the core has recomputed it after wake-up, while SLEEP_B is still "
+                        "low and a rising core output still sets the held Z. Feed state that must survive a "
+                        "sleep only from Z: in a FIFO stage the acknowledge to the previous stage (its B, through "
+                        "the inverter of !Aout) and the latch enable of the stage's data latches. The gated FIFO "
+                        "(tests/cases/fifo4) sends only its requests on from ZC, into the next stage's matched "
+                        "delay, the fast path; its sleep benches (the Verilog testbench, and the extracted block "
+                        "woken from 0 V) show that wiring keeps every token. With acknowledges taken from ZC the "
+                        "testbench loses tokens on wake-up: a stage takes a token over its full neighbour."))
 
 
 register(CellSpec("ohc_iso", draw_ohc_iso,
-                  (Pin("A", "INPUT"), Pin("SLEEP_B", "INPUT"), Pin("Z", "OUTPUT"), Pin("VDD", "INOUT", "POWER"),
+                  (Pin("A", "INPUT"), Pin("SLEEP_B", "INPUT"), Pin("Z", "OUTPUT", held=True), Pin("VDD", "INOUT", "POWER"),
                    Pin("VDDV", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND")),
                   function="output-holding cell (always-on) with its own isolation: Z+ = A + SLEEP_B'·Z",
                   logic=holding("A", "SLEEP_B"), well="both"))

@@ -135,7 +135,7 @@ def draw_rlat(name: str, wn: int = 420, wp: int = 600, l: int = 130, wnh: int = 
 
 
 register(CellSpec("rlat", draw_rlat,
-                  (Pin("D", "INPUT"), Pin("GATE", "INPUT"), Pin("SLEEP_B", "INPUT"), Pin("Q", "OUTPUT"),
+                  (Pin("D", "INPUT"), Pin("GATE", "INPUT"), Pin("SLEEP_B", "INPUT"), Pin("Q", "OUTPUT", held=True),
                    Pin("VDD", "INOUT", "POWER"), Pin("VDDV", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND")),
                   kit_equivalent="sg13g2_dlhq_1",
                   function="retention latch: Q+ = SLEEP_B·(GATE·D + GATE'·Q) + SLEEP_B'·(GATE·D + Q)",

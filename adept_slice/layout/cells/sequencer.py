@@ -42,7 +42,7 @@ from adept_slice.layout.draw import (Box, Drawing, bands, ceil_grid, cont_column
                                      poly_contact, rails, strip, substrate_tap, tap_height, via, via_stack)
 from adept_slice.layout.rules import FrameError, frame, rules
 
-SEQ_PINS = (Pin("REQ", "INPUT"), Pin("SLEEP", "OUTPUT"), Pin("ACK", "OUTPUT"), Pin("VDD", "INOUT", "POWER"),
+SEQ_PINS = (Pin("REQ", "INPUT"), Pin("SLEEP", "OUTPUT", held=True), Pin("ACK", "OUTPUT", held=True), Pin("VDD", "INOUT", "POWER"),
             Pin("VDDV", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND"))
 SLEEP_PIN_Y = (1510, 1930)      # the header slices' SLEEP pin band (hdr_lv_*), checked in the tests
 
@@ -89,8 +89,9 @@ def draw_seq(name: str, wp: int = 580, wn1: int = 960, wn: int = 420, l: int = 1
     if ny0 + max(wn1, wn) + r["Cnt_e"] > row_top - a // 2:
         raise FrameError(f"{name}: wn1={wn1} nm leaves no room for the gate contacts above the N band")
 
-    # x plan: N+ well tap | via stack to the strap | P strip (and the N strips under it)
-    tap_x0 = max(b.edge_activ, r["NW_e"] - sf.well_side)
+    # x plan: N+ well tap | via stack to the strap | P strip (and the N strips under it). seq sits right after
+    # the slices of its row: the tap keeps TGO_b from an hv slice's ThickGateOx at the left side
+    tap_x0 = max(b.edge_activ, r["NW_e"] - sf.well_side, sf.after_slice)
     blob_x1 = fr.strap_x + hb
     ax0 = _up(blob_x1 + r["M1_b"] + pad // 2 - end_c)
     if ax0 - (tap_x0 + t) < max(r["Act_b"], r["pSD_c"] + r["pSD_d1"]):

@@ -24,7 +24,7 @@ adept-slice list                       # cells and their widths (µm and sites)
 adept-slice build CELL…|all            # GDS into build/CELL/
 adept-slice drc CELL…|all              # kit run_drc.py: every table but density, extra rules on
 adept-slice lvs CELL…|all              # kit run_lvs.py against cdl/CELL.cdl (match message + no port mismatch)
-adept-slice abut CELL…|all             # DRC of the cell among kit cells, itself and mirrored, flipped rows above/below
+adept-slice abut CELL…|all             # DRC of the cell (a block cell: its switch block) beside every kit CORE cell
 adept-slice rule-edges                 # reports/rule_edges.md
 adept-slice pex CELL…|all [--mode rc|cc]   # Magic extraction into build/CELL/pex/
 adept-slice char CELL…|all [--corner KEY]   # extracted-netlist characterisation at the kit's six corners → lib/*.lib, reports/char_time.md
@@ -48,13 +48,21 @@ says what a verb does. A missing kit or ORFS (PDK_ROOT, FLOW_HOME) is one line o
 
 ## What the views tell a flow
 
-- Cells that need a switch block (`CellSpec.isolated`: header slices, `ohc`) are LEF `CLASS CORE` with
+- Cells that need a switch block (`CellSpec.isolated`: header slices, `ohc`, `seq`) are LEF `CLASS CORE` with
   `PROPERTY adeptSlicePlacement "switch_block_only"`, and `dont_use` in the Liberty. As `CLASS ENDCAP PRE`
   OpenROAD's placers would leave them alone, but its global router then drops their pins (DRT-0215/0218 on the
   FIFO's SLEEP; tested), so a flow places them itself (FIXED/FIRM) between `iso_l` and `iso_r`, as the block
   flow's switch column does. `ohc_iso`, `c2ret`, `c2rret` and `rlat` carry their own isolation and are placeable
-  anywhere: each is kit-DRC clean between every kit CORE cell, on both sides, in both mirrors, in flipped rows
-  above and below (tests/test_7_pgcells.py).
+  anywhere.
+- Abutment (`adept-slice abut`, the signoff's abut column): every cell is kit-DRC clean beside every kit CORE
+  cell of the kit LEF, on both sides, both in both mirrors, in normal and flipped rows, with kit rows above and
+  below (`verify/checks.abut_layout`, one layout per cell; a switch-block cell inside its block `iso_l … iso_r`,
+  placed as the flow places it). DRC gives a layout and its mirror image the same verdict, so of the eight
+  abutments of a cell with a kit cell four are distinct; each row holds those four, and its flipped row the
+  other four as drawn.
+- Datasheets (`docs/cells/CELL.md`) mark each output `held` (driven from true VDD and VSS alone, kept through a
+  sleep: holding stages, always-on logic) or `lost` (undefined while its virtual rail is down and until the
+  cell has recomputed it): only held outputs may feed state that must survive a sleep.
 - Liberty: stateless cells (`dly_*`) have a `function`; state cells keep their `statetable` (outputs with
   `state_function` and `internal_node`) and carry a `test_cell` with the same state as a `latch` (enabled where
   the inputs force the state, data the forced value) — OpenSTA propagates switching activity only through
@@ -73,7 +81,9 @@ The case is written by `adept_slice/block/fifo.py`: bundled data, four-phase, 8 
 stage 2 mixes bits (kit logic), matched delays `dly_4`, `dly_2`, `dly_1`, `dly_1` (bundling margins at the slow
 corner in the report, from STA). Three variants, all written by `fifo.netlist`:
 - gated: every cell on VDDV; controllers `c2rret` (reset in the core, `B` = !Aout from a kit inverter; the
-  stages pass requests, acknowledges and latch enables on from the fast core output `ZC`), data latches `rlat`;
+  stages send their requests on from the fast core output `ZC`, into the next stage's matched delay, and take
+  their acknowledges and latch enables from the held `Z`: `ZC` is lost in a sleep, and acknowledges from it lose
+  tokens on wake-up, see the `asleep` column and the Use section of `docs/cells/c2rret.md`), data latches `rlat`;
   the primary outputs (`Ain`, `Rout` from `c2rret`'s held `Z`, `Q` from `rlat`) come from VDD holding stages,
   so they are held through a sleep without an `ohc`. A column of `iso_l | hdr_* | iso_r` blocks at the core's left edge, fixed before placement; true VDD
   on Metal3 straps over the column and on a Metal5 strap per row down to the retention cells' VDD pins; VSS and
@@ -99,8 +109,9 @@ of the bench's own that pulls VDDV to ground for 200 ns after the switch opens; 
 must return every token pushed in before the sleep, and the standby power is read over two quarters of the
 sleep (they must agree).
 
-Sleep sequencer: `adept-slice block fifo4` also routes the lv block with its slices in K = 1, 2, 4 groups of
-rows, a `seq` stage after the first row's slices of each group (`Variant.groups`, `pnr.sequence_column`); the
+Sleep sequencer: `adept-slice block fifo4` also routes each gated block (lv and hv slices) with its slices in
+K = 1, 2, 4 groups of rows (hv: of row pairs), a `seq` stage after the first row's slices of each group
+(`Variant.groups`, `pnr.sequence_column`); the
 block's ports are then `WAKE` (high = awake, the first stage's REQ) and `READY` (the last ACK) instead of
 `SLEEP`, and the environment sends no request before `READY`. Sequence: `SLEEP_B` low, `WAKE` low; to wake,
 `WAKE` high, wait for `READY`, then `SLEEP_B` high. The wake-up figures (inrush, WAKE → READY, the droop on an
@@ -168,13 +179,13 @@ gated block, P&R to both benches, 104 s with four threads against 187 s with one
 | `hdr_lv_x1/x2/x4` | header slices, `sg13_lv_pmos` L = 0.2 µm (from the sweep in `reports/switch.md`); lone row |
 | `hdr_hv_x1/x2/x4` | header slices, `sg13_hv_pmos`; placed as a row pair (with the mirrored slice in the flipped row above) |
 | `iso_l`, `iso_r` | isolators that close a switch block; their width is the NWell budget NW_b1 + both well overhangs |
-| `ftr_lv_x1/x2/x4`, `ftr_hv_x1/x2/x4` | footer slices, `sg13_lv_nmos` L = 0.2 µm / `sg13_hv_nmos` L = 0.45 µm: VSSV (bottom rail) to true VSS (Metal3 strap), gate `SLEEP_B` (low = off), top rail VDD; abut kit cells directly (their well is the row's VDD well). **They gate only cells that carry no substrate tap on VSSV: no kit cell, and none of ours yet** (below) |
-| `ohc` | output-holding cell, always-on (PMOS bodies on true VDD): Z follows A while `SLEEP_B` = 1, kept while 0; placed inside a switch block (lv slices), after the slices |
+| `ftr_lv_x1/x2/x4`, `ftr_hv_x1/x2/x4` | footer slices, `sg13_lv_nmos` L = 0.13 µm / `sg13_hv_nmos` L = 0.45 µm: VSSV (bottom rail) to true VSS (Metal3 strap), gate `SLEEP_B` (low = off), top rail VDD; abut every kit CORE cell directly (their well is the row's VDD well; they carry the kit cells' rail-tap implant band under VSSV, and their body tap's pSD keeps pSD.b below the lowest pSD a kit cell draws near its sides). **They gate only cells that carry no substrate tap on VSSV: no kit cell, and none of ours yet** (below) |
+| `ohc` | output-holding cell, always-on (PMOS bodies on true VDD): Z follows A while `SLEEP_B` = 1, kept while 0; placed inside a switch block, after the slices (lv, or hv in either row of a pair: its well tap keeps TGO.b from the hv slice's ThickGateOx, which reaches the slice's side) |
 | `ohc_iso` | `ohc`'s holding stage (same devices and pins) between two isolations: freely placeable (LEF `CLASS CORE`, no `dont_use`), any kit CORE cell may abut it on either side, in either mirror and flipped row (tested against all of them in one layout); carries the logic-well band across its top edge and stops its VDD strap half a Metal3 space short of the edges so that anything may sit above and below |
 | `c2ret` | retention C-element: `c2` core on VDDV fed back from the retained Z, `ohc` stage on VDD; carries its own isolation, abuts kit cells |
 | `c2rret` | retention C-element with reset in the core (`c2r`'s) and the core output as a second pin `ZC` (on VDDV: valid awake, the fast path); the core's state comes from the stage's input node H (on VDD, kept asleep), which follows the core output through the pass devices at once, so the core holds its state as a plain C-element does while the held `Z` is still on its way; H runs on Metal3 from the stage into the middle isolation |
 | `rlat` | retention data latch (`sg13g2_dlhq_1`'s function): clocked-inverter core on VDDV fed back from the retained Q, `ohc` holding stage on VDD, its own isolation; placeable anywhere like `c2ret` |
-| `seq` | sleep-sequencer stage, always-on: `SLEEP` = !`REQ` for its switch group, `ACK` = `REQ` and its own VDDV sensed up (a NAND with a long-channel VDDV device); chained `REQ` ← previous `ACK` (`reports/sequencer.md`) |
+| `seq` | sleep-sequencer stage, always-on: `SLEEP` = !`REQ` for its switch group, `ACK` = `REQ` and its own VDDV sensed up (a NAND with a long-channel VDDV device); chained `REQ` ← previous `ACK` (`reports/sequencer.md`); after the slices of its group's first row, with lv or hv slices (as `ohc`) |
 | `ohc_f` | output-holding cell for footer rows (seed's footnote: pull-down keeper, pass devices exchanged), VDD top rail, VSSV passing on the bottom rail, true VSS on a Metal3 strap; holding 1 it leaks more than `ohc` (`reports/unmet.md`) |
 | `c2_x2`, `c2r_x2`, `acel_x2`, `lctl_x2` | named drives (wider devices, same frame), compared with the kit composites in `reports/kit_compare.md` |
 | `mutex2` | mutual exclusion: cross-coupled NAND2 latch with a metastability filter per grant (R1, R2 → G1, G2); exclusivity, balance point and τ in `reports/arbitration.md` |
@@ -196,10 +207,14 @@ further outputs that are functions of its inputs and state (`mutex2`: G2 = R2 & 
   (same rule value, nets traced through taps and metal only) on every switch block and abutment layout.
 - LVS is the kit's `run_lvs.py`; a pass needs its match message and no port mismatch. A layout without devices
   (fill, tap, isolators) gives no circuit to compare, and a rail pin no device touches (ohc's VDDV, the header
-  slices' VSS) is never compared alone, so such rails are compared with the cell as the only link between two
-  device cells (`tielo|CELL|tielo`, isolators included for cells that need a switch block); an open or short
-  changes that netlist (tests show both). The kit LVS joins P+ taps through the substrate, so an open VSS rail
-  in a cell without NMOS still matches (measured on the headers); a geometric rail check catches it.
+  slices' VSS, the footer slices' VDD, ohc_f's VSSV) is never compared alone, so such rails are compared with
+  the cell as the only link between two device cells of its kind of row (`tielo|CELL|tielo` for VDDV/VSS rows,
+  isolators included for cells that need a switch block; `ohc_f` or a footer slice for VDD/VSSV rows, which
+  carry no substrate tap on VSSV). A short in any rail of any cell fails the cell's LVS (tested: the two rails
+  shorted, and each rail to the cell's Metal3 strap). An open does not always: the kit LVS joins P+ taps
+  through the substrate (a header's cut VSS matches) and N+ taps through their well (a footer's VDD rail cut
+  with its tap matches, the row's well joining the halves), so the LVS check also asks that every Metal1 rail
+  of the cell run unbroken across it (tested: a cut in each rail of every cell).
 - Characterisation, `equiv` and the reports simulate Magic RC-extracted netlists with the kit's PSP models.
   Leakage per state is a DC operating point reached from the vector that forces the state (a transient leaves
   stack and holding nodes far from their equilibrium for microseconds).
