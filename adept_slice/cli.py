@@ -200,13 +200,14 @@ VERBS = {
     "lvs": (_check("lvs"), "kit LVS against cdl/CELL.cdl",
             "Runs the kit's run_lvs.py against the hand-written CDL; a pass needs the match message and no port "
             "mismatch. Exits 1 on a failure."),
-    "abut": (_check("abut"), "DRC of the cell among kit cells",
-             "DRC of each cell between kit cells, next to itself and mirrored, under and over flipped rows "
-             "(cells that need a switch block inside iso_l ... iso_r). Exits 1 on a violation."),
+    "abut": (_check("abut"), "DRC of the cell beside every kit CORE cell",
+             "Kit DRC of each cell beside every kit CORE cell of the kit LEF, on both sides, each in both mirrors, "
+             "between flipped kit rows (cells of a switch block inside their block, iso_l ... iso_r); the switch "
+             "wells' NW_b1 where the cell has one. About 2.5 core-minutes a cell. Exits 1 on a violation."),
     "signoff": (cmd_signoff, "every check, LEF, Liberty, Verilog, equiv; rows of reports/signoff.md",
                 "DRC, LVS and abutment of the named cells; the library LEF (read back by OpenROAD), the Liberty of "
                 "the kit's six corners, the Verilog models and the extracted-vs-Verilog equivalence. The cells' rows of "
-                "reports/signoff.md are replaced, other cells' rows kept. 'all' takes about 30 minutes. Exits 1 "
+                "reports/signoff.md are replaced, other cells' rows kept. 'all' characterises the library again: over an hour on 8 cores. Exits 1 "
                 "on a failure."),
     "pex": (cmd_pex, "Magic extraction into build/CELL/pex/",
             "Magic extraction of each cell (--mode rc: resistances and capacitances, cc: coupling only)."),

@@ -8,7 +8,7 @@ from adept_slice.layout import cells
 from adept_slice.layout.build import build
 from adept_slice.paths import LEF, ROOT
 from adept_slice.verify import checks
-from adept_slice.verify.kit import kit_sizes
+from adept_slice.verify.kit import kit_core_cells, kit_sizes
 from adept_slice.verify.openroad import read_lef
 from adept_slice.views.lef import write_lef
 
@@ -137,9 +137,13 @@ def signoff(names: list[str], jobs: int, progress, out: Path | None = None) -> b
            f"the last run (`adept-slice signoff {' '.join(names)}`) replaced those cells' rows and kept the others "
            "from earlier runs.\n\n")
         + "DRC: kit run_drc.py, all tables but density, extra rules on. LVS: kit run_lvs.py against cdl/CELL.cdl; "
-        "pass = match message and no port mismatch (cells without devices are compared inside a tielo|CELL|tielo "
-        "context, since the kit LVS extracts no circuit from a layout without devices). Abut: DRC of the cell "
-        "between kit cells, next to itself and mirrored, under and over flipped rows of kit cells.\n\n"
+        "pass = match message and no port mismatch; rails no device of the cell touches (all rails of a cell "
+        "without devices) are compared with the cell as the only link between two cells of its kind of row "
+        "(tielo for VDDV/VSS rows, ohc_f or a footer for VDD/VSSV rows), and every Metal1 rail must run unbroken "
+        "across the cell. Abut: kit DRC of the cell beside every kit CORE cell of the kit LEF "
+        f"({len(kit_core_cells())}), on both sides, each in both mirrors, in rows between flipped rows of kit "
+        "cells (`verify/checks.abut_layout`; a switch-block cell inside its block, iso_l … iso_r, as the flow "
+        "places it), and for cells with a true-VDD well its NW_b1 from every other well.\n\n"
         f"LEF `{LEF.relative_to(ROOT)}` read by OpenROAD after the kit tech and cell LEF: {'pass' if lef_ok else '**FAIL**'}\n\n"
         "Equiv: extracted ngspice run against the Verilog model (sequences and delays). Delay: worst arc at "
         "0.0966 ns input slew into 4 × sg13g2_inv_1 (typ, extracted); energy: mean internal energy per output "

@@ -223,7 +223,7 @@ def abut_layout(name: str, row_width_um: float = 400.0, drawing=None, kit: tuple
     out = Path(out) if out else cell_dir(name)
     comp = Composer(top)
     unit = abut_unit(name)
-    for part in {e if isinstance(e, str) else e[0] for e in unit}:
+    for part in dict.fromkeys(e if isinstance(e, str) else e[0] for e in unit):     # in order: the same bytes
         if part == name and drawing is not None:
             comp.load(write_gds(out / f"{name}.gds", drawing.cell), part)
         else:

@@ -160,10 +160,12 @@ Stages, lowest first; a stage imports only the ones before it, and nothing impor
 `reports/unmet.md` is the one list of targets not met yet (figure, target, measured, where, why). `.ci/run`
 prints it after the tests; nothing else is skipped (no skip/xfail/deselect: a test greps for them).
 `-j N` sets how many cells or simulations run in parallel (default: all cores; it also caps the ngspice
-processes one command runs at once). Measured on 8 cores (2026-12-16, each beside other runs of ours):
-`adept-slice signoff all` (40 cells, six corners, characterisation from scratch) 73 min, of which the
-characterisation 68 min (8.95 core-hours of ngspice; `reports/char_time.md`); signing off one new cell
-(`c2rret`, 37 arcs) 20 min; `make block` 11 min for the seven blocks on a quiet 8-core machine; `make loop`: a
+processes one command runs at once). Measured on 8 cores (2026-12-17, each beside other runs of ours):
+`adept-slice signoff all` (41 cells, six corners, characterisation from scratch) 125 min beside a block run and
+three reports, of which the checks 25 min (the exhaustive abutment is about 2.5 core-minutes a cell) and the
+characterisation 99 min (13.2 core-hours of ngspice, inflated by the load; `reports/char_time.md`); signing off one new cell
+(`c2rret`, 37 arcs) 20 min (2026-12-16); `make block` (ten blocks: the sequencer blocks of both flavours)
+31 min with -j 4 beside that signoff, 11 min for the seven blocks then drawn on a quiet machine; `make loop`: a
 fresh 10 % loop 13 min (both flavours from the block's N = 20, two rounds each), the 5 % loop 5 min (it starts
 from the 10 % loop's counts), on six cores; the rerun 3 min.
 The block benches take OpenMP threads where cores are free (`spice.Slots`: never more threads than `-j`): one

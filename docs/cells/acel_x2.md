@@ -6,13 +6,15 @@ Size 3.84 × 3.78 µm (8 sites), area 14.515 µm². LEF class CORE.
 
 ![layout](img/acel_x2.png)
 
-| pin | direction | use | layer |
-|---|---|---|---|
-| P | input | signal | Metal2 |
-| M | input | signal | Metal2 |
-| Z | output | signal | Metal2 |
-| VDDV | inout | power | Metal1 |
-| VSS | inout | ground | Metal1 |
+| pin | direction | use | layer | asleep |
+|---|---|---|---|---|
+| P | input | signal | Metal2 | — |
+| M | input | signal | Metal2 | — |
+| Z | output | signal | Metal2 | lost |
+| VDDV | inout | power | Metal1 | — |
+| VSS | inout | ground | Metal1 | — |
+
+Asleep: **held** outputs are driven from true VDD and VSS alone and keep their value through a sleep; **lost** outputs are undefined while their virtual rail is down and until the cell has recomputed them after wake-up. Only held outputs may feed state that must survive a sleep.
 
 ## Function
 

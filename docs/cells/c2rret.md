@@ -6,17 +6,23 @@ Size 16.80 × 3.78 µm (35 sites), area 63.504 µm². LEF class CORE.
 
 ![layout](img/c2rret.png)
 
-| pin | direction | use | layer |
-|---|---|---|---|
-| A | input | signal | Metal2 |
-| B | input | signal | Metal2 |
-| RESET_B | input | signal | Metal2 |
-| SLEEP_B | input | signal | Metal2 |
-| Z | output | signal | Metal2 |
-| ZC | output | signal | Metal2 |
-| VDD | inout | power | Metal3 |
-| VDDV | inout | power | Metal1 |
-| VSS | inout | ground | Metal1 |
+| pin | direction | use | layer | asleep |
+|---|---|---|---|---|
+| A | input | signal | Metal2 | — |
+| B | input | signal | Metal2 | — |
+| RESET_B | input | signal | Metal2 | — |
+| SLEEP_B | input | signal | Metal2 | — |
+| Z | output | signal | Metal2 | held |
+| ZC | output | signal | Metal2 | lost |
+| VDD | inout | power | Metal3 | — |
+| VDDV | inout | power | Metal1 | — |
+| VSS | inout | ground | Metal1 | — |
+
+Asleep: **held** outputs are driven from true VDD and VSS alone and keep their value through a sleep; **lost** outputs are undefined while their virtual rail is down and until the cell has recomputed them after wake-up. Only held outputs may feed state that must survive a sleep.
+
+## Use
+
+Z is held through a sleep; ZC is not: it is the core output, on VDDV, undefined while VDDV is down and until the core has recomputed it after wake-up, while SLEEP_B is still low and a rising core output still sets the held Z. Feed state that must survive a sleep only from Z: in a FIFO stage the acknowledge to the previous stage (its B, through the inverter of !Aout) and the latch enable of the stage's data latches. The gated FIFO (tests/cases/fifo4) sends only its requests on from ZC, into the next stage's matched delay, the fast path; its sleep benches (the Verilog testbench, and the extracted block woken from 0 V) show that wiring keeps every token. With acknowledges taken from ZC the testbench loses tokens on wake-up: a stage takes a token over its full neighbour.
 
 ## Function
 

@@ -6,12 +6,14 @@ Size 2.88 × 3.78 µm (6 sites), area 10.886 µm². LEF class CORE.
 
 ![layout](img/dly_1.png)
 
-| pin | direction | use | layer |
-|---|---|---|---|
-| A | input | signal | Metal2 |
-| Z | output | signal | Metal2 |
-| VDDV | inout | power | Metal1 |
-| VSS | inout | ground | Metal1 |
+| pin | direction | use | layer | asleep |
+|---|---|---|---|---|
+| A | input | signal | Metal2 | — |
+| Z | output | signal | Metal2 | lost |
+| VDDV | inout | power | Metal1 | — |
+| VSS | inout | ground | Metal1 | — |
+
+Asleep: **held** outputs are driven from true VDD and VSS alone and keep their value through a sleep; **lost** outputs are undefined while their virtual rail is down and until the cell has recomputed them after wake-up. Only held outputs may feed state that must survive a sleep.
 
 ## Function
 

@@ -6,7 +6,7 @@ Size 0.48 × 3.78 µm (1 sites), area 1.814 µm². LEF class CORE SPACER.
 
 ![layout](img/fill1.png)
 
-| pin | direction | use | layer |
-|---|---|---|---|
-| VDDV | inout | power | Metal1 |
-| VSS | inout | ground | Metal1 |
+| pin | direction | use | layer | asleep |
+|---|---|---|---|---|
+| VDDV | inout | power | Metal1 | — |
+| VSS | inout | ground | Metal1 | — |

@@ -6,7 +6,7 @@ Size 0.96 × 3.78 µm (2 sites), area 3.629 µm². LEF class CORE SPACER.
 
 ![layout](img/fill2.png)
 
-| pin | direction | use | layer |
-|---|---|---|---|
-| VDDV | inout | power | Metal1 |
-| VSS | inout | ground | Metal1 |
+| pin | direction | use | layer | asleep |
+|---|---|---|---|---|
+| VDDV | inout | power | Metal1 | — |
+| VSS | inout | ground | Metal1 | — |

@@ -6,7 +6,7 @@ Size 1.92 × 3.78 µm (4 sites), area 7.258 µm². LEF class CORE SPACER.
 
 ![layout](img/fill4.png)
 
-| pin | direction | use | layer |
-|---|---|---|---|
-| VDDV | inout | power | Metal1 |
-| VSS | inout | ground | Metal1 |
+| pin | direction | use | layer | asleep |
+|---|---|---|---|---|
+| VDDV | inout | power | Metal1 | — |
+| VSS | inout | ground | Metal1 | — |

@@ -6,9 +6,9 @@ Size 5.76 × 3.78 µm (12 sites), area 21.773 µm². LEF class CORE.
 
 ![layout](img/ftr_hv_x2.png)
 
-| pin | direction | use | layer |
-|---|---|---|---|
-| SLEEP_B | input | signal | Metal2 |
-| VDD | inout | power | Metal1 |
-| VSS | inout | ground | Metal3 |
-| VSSV | inout | ground | Metal1 |
+| pin | direction | use | layer | asleep |
+|---|---|---|---|---|
+| SLEEP_B | input | signal | Metal2 | — |
+| VDD | inout | power | Metal1 | — |
+| VSS | inout | ground | Metal3 | — |
+| VSSV | inout | ground | Metal1 | — |

@@ -6,9 +6,9 @@ Size 3.36 × 3.78 µm (7 sites), area 12.701 µm². LEF class CORE.
 
 ![layout](img/ftr_lv_x2.png)
 
-| pin | direction | use | layer |
-|---|---|---|---|
-| SLEEP_B | input | signal | Metal2 |
-| VDD | inout | power | Metal1 |
-| VSS | inout | ground | Metal3 |
-| VSSV | inout | ground | Metal1 |
+| pin | direction | use | layer | asleep |
+|---|---|---|---|---|
+| SLEEP_B | input | signal | Metal2 | — |
+| VDD | inout | power | Metal1 | — |
+| VSS | inout | ground | Metal3 | — |
+| VSSV | inout | ground | Metal1 | — |

@@ -6,12 +6,12 @@ Size 3.36 × 3.78 µm (7 sites), area 12.701 µm². LEF class CORE.
 
 ![layout](img/hdr_hv_x1.png)
 
-| pin | direction | use | layer |
-|---|---|---|---|
-| SLEEP | input | signal | Metal2 |
-| VDD | inout | power | Metal3 |
-| VDDV | inout | power | Metal1 |
-| VSS | inout | ground | Metal1 |
+| pin | direction | use | layer | asleep |
+|---|---|---|---|---|
+| SLEEP | input | signal | Metal2 | — |
+| VDD | inout | power | Metal3 | — |
+| VDDV | inout | power | Metal1 | — |
+| VSS | inout | ground | Metal1 | — |
 
 ## Typical corner (extracted)
 

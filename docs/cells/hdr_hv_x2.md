@@ -6,12 +6,12 @@ Size 4.80 × 3.78 µm (10 sites), area 18.144 µm². LEF class CORE.
 
 ![layout](img/hdr_hv_x2.png)
 
-| pin | direction | use | layer |
-|---|---|---|---|
-| SLEEP | input | signal | Metal2 |
-| VDD | inout | power | Metal3 |
-| VDDV | inout | power | Metal1 |
-| VSS | inout | ground | Metal1 |
+| pin | direction | use | layer | asleep |
+|---|---|---|---|---|
+| SLEEP | input | signal | Metal2 | — |
+| VDD | inout | power | Metal3 | — |
+| VDDV | inout | power | Metal1 | — |
+| VSS | inout | ground | Metal1 | — |
 
 ## Typical corner (extracted)
 

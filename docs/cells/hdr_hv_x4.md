@@ -6,12 +6,12 @@ Size 8.16 × 3.78 µm (17 sites), area 30.845 µm². LEF class CORE.
 
 ![layout](img/hdr_hv_x4.png)
 
-| pin | direction | use | layer |
-|---|---|---|---|
-| SLEEP | input | signal | Metal2 |
-| VDD | inout | power | Metal3 |
-| VDDV | inout | power | Metal1 |
-| VSS | inout | ground | Metal1 |
+| pin | direction | use | layer | asleep |
+|---|---|---|---|---|
+| SLEEP | input | signal | Metal2 | — |
+| VDD | inout | power | Metal3 | — |
+| VDDV | inout | power | Metal1 | — |
+| VSS | inout | ground | Metal1 | — |
 
 ## Typical corner (extracted)
 

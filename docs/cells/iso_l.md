@@ -6,7 +6,7 @@ Size 2.40 × 3.78 µm (5 sites), area 9.072 µm². LEF class CORE SPACER.
 
 ![layout](img/iso_l.png)
 
-| pin | direction | use | layer |
-|---|---|---|---|
-| VDDV | inout | power | Metal1 |
-| VSS | inout | ground | Metal1 |
+| pin | direction | use | layer | asleep |
+|---|---|---|---|---|
+| VDDV | inout | power | Metal1 | — |
+| VSS | inout | ground | Metal1 | — |

@@ -6,16 +6,18 @@ Size 9.60 × 3.78 µm (20 sites), area 36.288 µm². LEF class CORE.
 
 ![layout](img/lctl.png)
 
-| pin | direction | use | layer |
-|---|---|---|---|
-| Rin | input | signal | Metal2 |
-| Aout | input | signal | Metal2 |
-| RESET_B | input | signal | Metal2 |
-| Rout | output | signal | Metal2 |
-| Ain | output | signal | Metal2 |
-| LE | output | signal | Metal2 |
-| VDDV | inout | power | Metal1 |
-| VSS | inout | ground | Metal1 |
+| pin | direction | use | layer | asleep |
+|---|---|---|---|---|
+| Rin | input | signal | Metal2 | — |
+| Aout | input | signal | Metal2 | — |
+| RESET_B | input | signal | Metal2 | — |
+| Rout | output | signal | Metal2 | lost |
+| Ain | output | signal | Metal2 | lost |
+| LE | output | signal | Metal2 | lost |
+| VDDV | inout | power | Metal1 | — |
+| VSS | inout | ground | Metal1 | — |
+
+Asleep: **held** outputs are driven from true VDD and VSS alone and keep their value through a sleep; **lost** outputs are undefined while their virtual rail is down and until the cell has recomputed them after wake-up. Only held outputs may feed state that must survive a sleep.
 
 ## Function
 

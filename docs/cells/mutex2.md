@@ -6,14 +6,16 @@ Size 7.20 × 3.78 µm (15 sites), area 27.216 µm². LEF class CORE.
 
 ![layout](img/mutex2.png)
 
-| pin | direction | use | layer |
-|---|---|---|---|
-| R1 | input | signal | Metal2 |
-| R2 | input | signal | Metal2 |
-| G1 | output | signal | Metal2 |
-| G2 | output | signal | Metal2 |
-| VDDV | inout | power | Metal1 |
-| VSS | inout | ground | Metal1 |
+| pin | direction | use | layer | asleep |
+|---|---|---|---|---|
+| R1 | input | signal | Metal2 | — |
+| R2 | input | signal | Metal2 | — |
+| G1 | output | signal | Metal2 | lost |
+| G2 | output | signal | Metal2 | lost |
+| VDDV | inout | power | Metal1 | — |
+| VSS | inout | ground | Metal1 | — |
+
+Asleep: **held** outputs are driven from true VDD and VSS alone and keep their value through a sleep; **lost** outputs are undefined while their virtual rail is down and until the cell has recomputed them after wake-up. Only held outputs may feed state that must survive a sleep.
 
 ## Function
 

@@ -6,14 +6,16 @@ Size 6.24 × 3.78 µm (13 sites), area 23.587 µm². LEF class CORE.
 
 ![layout](img/ohc_f.png)
 
-| pin | direction | use | layer |
-|---|---|---|---|
-| A | input | signal | Metal2 |
-| SLEEP | input | signal | Metal2 |
-| Z | output | signal | Metal2 |
-| VDD | inout | power | Metal1 |
-| VSS | inout | ground | Metal3 |
-| VSSV | inout | ground | Metal1 |
+| pin | direction | use | layer | asleep |
+|---|---|---|---|---|
+| A | input | signal | Metal2 | — |
+| SLEEP | input | signal | Metal2 | — |
+| Z | output | signal | Metal2 | held |
+| VDD | inout | power | Metal1 | — |
+| VSS | inout | ground | Metal3 | — |
+| VSSV | inout | ground | Metal1 | — |
+
+Asleep: **held** outputs are driven from true VDD and VSS alone and keep their value through a sleep; **lost** outputs are undefined while their virtual rail is down and until the cell has recomputed them after wake-up. Only held outputs may feed state that must survive a sleep.
 
 ## Function
 

@@ -6,15 +6,17 @@ Size 16.32 × 3.78 µm (34 sites), area 61.690 µm². LEF class CORE.
 
 ![layout](img/rlat.png)
 
-| pin | direction | use | layer |
-|---|---|---|---|
-| D | input | signal | Metal2 |
-| GATE | input | signal | Metal2 |
-| SLEEP_B | input | signal | Metal2 |
-| Q | output | signal | Metal2 |
-| VDD | inout | power | Metal3 |
-| VDDV | inout | power | Metal1 |
-| VSS | inout | ground | Metal1 |
+| pin | direction | use | layer | asleep |
+|---|---|---|---|---|
+| D | input | signal | Metal2 | — |
+| GATE | input | signal | Metal2 | — |
+| SLEEP_B | input | signal | Metal2 | — |
+| Q | output | signal | Metal2 | held |
+| VDD | inout | power | Metal3 | — |
+| VDDV | inout | power | Metal1 | — |
+| VSS | inout | ground | Metal1 | — |
+
+Asleep: **held** outputs are driven from true VDD and VSS alone and keep their value through a sleep; **lost** outputs are undefined while their virtual rail is down and until the cell has recomputed them after wake-up. Only held outputs may feed state that must survive a sleep.
 
 ## Function
 

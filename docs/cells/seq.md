@@ -6,14 +6,16 @@ Size 6.24 × 3.78 µm (13 sites), area 23.587 µm². LEF class CORE.
 
 ![layout](img/seq.png)
 
-| pin | direction | use | layer |
-|---|---|---|---|
-| REQ | input | signal | Metal2 |
-| SLEEP | output | signal | Metal2 |
-| ACK | output | signal | Metal2 |
-| VDD | inout | power | Metal3 |
-| VDDV | inout | power | Metal1 |
-| VSS | inout | ground | Metal1 |
+| pin | direction | use | layer | asleep |
+|---|---|---|---|---|
+| REQ | input | signal | Metal2 | — |
+| SLEEP | output | signal | Metal2 | held |
+| ACK | output | signal | Metal2 | held |
+| VDD | inout | power | Metal3 | — |
+| VDDV | inout | power | Metal1 | — |
+| VSS | inout | ground | Metal1 | — |
+
+Asleep: **held** outputs are driven from true VDD and VSS alone and keep their value through a sleep; **lost** outputs are undefined while their virtual rail is down and until the cell has recomputed them after wake-up. Only held outputs may feed state that must survive a sleep.
 
 ## Function
 
@@ -43,7 +45,7 @@ Input capacitance: REQ 6.32 fF.
 | REQ rise → SLEEP fall | 0.3294 | 0.0648 | 267 | 179 | 25.94 |
 | REQ rise → SLEEP fall | 1.263 | 0.18 | 867 | 573 | 26.79 |
 | REQ fall → SLEEP rise | 0.0186 | 0.001 | 33 | 25 | 10.91 |
-| REQ fall → SLEEP rise | 0.0966 | 0.0234 | 188 | 198 | 11.02 |
+| REQ fall → SLEEP rise | 0.0966 | 0.0234 | 188 | 198 | 11.03 |
 | REQ fall → SLEEP rise | 0.3294 | 0.0648 | 512 | 516 | 11.08 |
 | REQ fall → SLEEP rise | 1.263 | 0.18 | 1543 | 1411 | 12.40 |
 

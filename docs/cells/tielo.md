@@ -6,8 +6,10 @@ Size 1.44 × 3.78 µm (3 sites), area 5.443 µm². LEF class CORE.
 
 ![layout](img/tielo.png)
 
-| pin | direction | use | layer |
-|---|---|---|---|
-| LO | output | signal | Metal2 |
-| VDDV | inout | power | Metal1 |
-| VSS | inout | ground | Metal1 |
+| pin | direction | use | layer | asleep |
+|---|---|---|---|---|
+| LO | output | signal | Metal2 | lost |
+| VDDV | inout | power | Metal1 | — |
+| VSS | inout | ground | Metal1 | — |
+
+Asleep: **held** outputs are driven from true VDD and VSS alone and keep their value through a sleep; **lost** outputs are undefined while their virtual rail is down and until the cell has recomputed them after wake-up. Only held outputs may feed state that must survive a sleep.
