@@ -256,9 +256,12 @@ def test_datasheet_pin_table_is_the_cell_description(name):
     from adept_slice.paths import DOCS
     from adept_slice.views.datasheet import ASLEEP_RULE, asleep
     text = (DOCS / f"{name}.md").read_text()
-    rows = {c[0]: c for c in (
-        [x.strip() for x in l.strip().strip("|").split("|")] for l in text.splitlines()
-        if l.startswith("| ") and not l.startswith("| pin |")) if len(c) == 5}
+    lines = text.splitlines()
+    head = lines.index("| pin | direction | use | layer | asleep |")
+    end = next((i for i in range(head, len(lines)) if not lines[i].strip()), len(lines))
+    table = lines[head + 2:end]                                        # the pin table, up to a blank line
+    rows = {c[0]: c for c in ([x.strip() for x in l.strip().strip("|").split("|")] for l in table)}
+    assert len(rows) == len(table) == len(cells.get(name).pins), table
     spec = cells.get(name)
     for p in spec.pins:
         assert rows[p.name][1:3] == [p.direction.lower(), p.use.lower()] and rows[p.name][4] == asleep(p), rows.get(p.name)
