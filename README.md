@@ -169,7 +169,7 @@ characterisation 99 min (13.2 core-hours of ngspice, inflated by the load; `repo
 fresh 10 % loop 13 min (both flavours from the block's N = 20, two rounds each), the 5 % loop 5 min (it starts
 from the 10 % loop's counts), on six cores; the rerun 3 min.
 The block benches take OpenMP threads where cores are free (`spice.Slots`: never more threads than `-j`): one
-gated block, P&R to both benches, 104 s with four threads against 187 s with one; a loop round of one count 89 s. `make test` in a fresh clone: 19 min on 8 cores (beside report runs), 48 min on 2 (443 tests; `--durations` prints the slowest).
+gated block, P&R to both benches, 104 s with four threads against 187 s with one; a loop round of one count 89 s. `make test` in a fresh clone with an empty HOME (2026-12-17, beside no other run): over 53 min on 8 cores, its last quarter hour the exhaustive abutment checks of the last cells alone (about 2.5 core-minutes a cell, ~100 core-minutes for the 41; `--durations` prints the slowest); not measured on 2 cores since they were added (48 min before).
 
 ## Cells
 
