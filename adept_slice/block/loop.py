@@ -1,7 +1,7 @@
 """The sizing loop: the header slice count of the gated block, from post-layout numbers, for the lowest energy
 per handshake within a delay-penalty target against the ungated block.
 
-What it takes from Mutoh's method (seed 000): size the switch from the current the block draws while it works
+What it takes from the method of Mutoh et al., "Design method of MTCMOS power switch for low-voltage high-speed LSIs", as "Physical Design Methodology of Power Gating Circuits for Standard-Cell-Based Design" (DAC 2006) applies it in section 4.1, Design Flow: size the switch from the current the block draws while it works
 and the supply drop its delay tolerates. Here both come from the extracted block itself:
 1. activity current: the extracted ungated block under the producer/consumer environment, average and peak VDD
    current over the measured cycles (`active` bench);

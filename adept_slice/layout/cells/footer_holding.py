@@ -1,4 +1,5 @@
-"""Footer output-holding cell `ohc_f` (seed: the output-holding circuit's footnote: "a pull-down NMOS instead of
+"""Footer output-holding cell `ohc_f` (the footnote to section 3, Power Gating Specific Cells, of "Physical Design
+Methodology of Power Gating Circuits for Standard-Cell-Based Design": "a pull-down NMOS instead of
 M3, M1 and M2 exchanged"), always-on, for logic gated by footer slices (ftr_*) on a virtual ground VSSV.
 
     M1  sg13_lv_pmos  A -> H, gate SLEEP            pass device while awake (SLEEP = 0)

@@ -1,4 +1,5 @@
-"""Output-holding cell `ohc` (seeds: output-holding circuit), always-on, placed inside a switch block.
+"""Output-holding cell `ohc` (the output-holding circuit of section 3, Power Gating Specific Cells, of "Physical
+Design Methodology of Power Gating Circuits for Standard-Cell-Based Design"), always-on, placed inside a switch block.
 
     M1  sg13_lv_nmos  A -> H, gate SLEEP_B        pass device while awake
     M2  sg13_lv_pmos  A -> H, gate Z              with M1 a transmission gate for a rising A while Z is low

@@ -121,7 +121,7 @@ study (separate and shared rails, matched delay against sensing, faults) is `rep
 ## The sizing loop
 
 `adept-slice loop fifo4 --penalty P` (`adept_slice/block/loop.py`) sizes the header column of the gated FIFO
-for the lowest energy per handshake within a delay penalty P. The first size is Mutoh's (seed 000), from the
+for the lowest energy per handshake within a delay penalty P. The first size follows the method of Mutoh et al., "Design method of MTCMOS power switch for low-voltage high-speed LSIs", as "Physical Design Methodology of Power Gating Circuits for Standard-Cell-Based Design" (DAC 2006) applies it in section 4.1, Design Flow, from the
 extracted ungated block's own measurements: its peak VDD current, and its delay sensitivity to the supply
 (cycle time at 1.20 V and 1.15 V); the slice's Ron from its extracted bench. Every count the search tries is
 placed and routed, signed off (DRC, NW.b1, LVS), extracted and simulated twice side by side: as it is, and with
@@ -188,7 +188,7 @@ gated block, P&R to both benches, 104 s with four threads against 187 s with one
 | `c2rret` | retention C-element with reset in the core (`c2r`'s) and the core output as a second pin `ZC` (on VDDV: valid awake, the fast path); the core's state comes from the stage's input node H (on VDD, kept asleep), which follows the core output through the pass devices at once, so the core holds its state as a plain C-element does while the held `Z` is still on its way; H runs on Metal3 from the stage into the middle isolation |
 | `rlat` | retention data latch (`sg13g2_dlhq_1`'s function): clocked-inverter core on VDDV fed back from the retained Q, `ohc` holding stage on VDD, its own isolation; placeable anywhere like `c2ret` |
 | `seq` | sleep-sequencer stage, always-on: `SLEEP` = !`REQ` for its switch group, `ACK` = `REQ` and its own VDDV sensed up (a NAND with a long-channel VDDV device); chained `REQ` ← previous `ACK` (`reports/sequencer.md`); after the slices of its group's first row, with lv or hv slices (as `ohc`) |
-| `ohc_f` | output-holding cell for footer rows (seed's footnote: pull-down keeper, pass devices exchanged), VDD top rail, VSSV passing on the bottom rail, true VSS on a Metal3 strap; holding 1 it leaks more than `ohc` (`reports/unmet.md`) |
+| `ohc_f` | output-holding cell for footer rows (the footnote to section 3, Power Gating Specific Cells, of "Physical Design Methodology of Power Gating Circuits for Standard-Cell-Based Design": pull-down keeper, pass devices exchanged), VDD top rail, VSSV passing on the bottom rail, true VSS on a Metal3 strap; holding 1 it leaks more than `ohc` (`reports/unmet.md`) |
 | `c2_x2`, `c2r_x2`, `acel_x2`, `lctl_x2` | named drives (wider devices, same frame), compared with the kit composites in `reports/kit_compare.md` |
 | `mutex2` | mutual exclusion: cross-coupled NAND2 latch with a metastability filter per grant (R1, R2 → G1, G2); exclusivity, balance point and τ in `reports/arbitration.md` |
 | `lctl` | four-phase latch controller (simple protocol): Rout = Ain = C(Rin, !Aout) with `RESET_B`, `LE` = !Rout for `sg13g2_dlhq_1`; chain test in `reports/arbitration.md` |
