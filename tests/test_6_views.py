@@ -192,25 +192,28 @@ def test_release_is_refused_while_figures_are_unmet(tmp_path):
     assert sum(n.endswith(".lib") for n in names) == len(KIT_CORNERS)
 
 
-def test_ngspice_slots_never_oversubscribe():
-    """A run takes one slot or up to `most` of those free; taken slots never exceed the limit, a taker waits
-    while none is free, and a run with threads gets the same results as one without."""
+def test_ngspice_slots_never_oversubscribe(tmp_path):
+    """A run takes one slot; taken slots never exceed the limit, a taker waits while none is free; every run is
+    one ngspice thread (its .spiceinit sets num_threads=1)."""
     import threading
     import time
     from adept_slice.sim.spice import Slots
-    s = Slots(4)
-    assert s.take(3) == 3 and s.take(3) == 1 and s.free == 0
+    s = Slots(2)
+    s.take()
+    s.take()
+    assert s.free == 0
     got = []
-    t = threading.Thread(target=lambda: got.append(s.take(2)))
+    t = threading.Thread(target=lambda: got.append(s.take()))
     t.start()
     time.sleep(0.2)
     assert not got                                  # waits: nothing free
-    s.give(3)
+    s.give()
     t.join(2)
-    assert got == [2] and s.free == 1
+    assert got == [None] and s.free == 0
     deck = ("* rc\nV1 a 0 pwl(0 0 1n 1)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 10p 5n\nmeas tran t when v(b)=0.5\n"
             "echo \"RESULT t $&t\"\n.endc\n.end\n")
-    assert run(deck) == run(deck, threads=2)
+    assert 0.5e-9 < run(deck, keep=tmp_path)["t"] < 1.5e-9
+    assert (tmp_path / ".spiceinit").read_text().rstrip().endswith("set num_threads=1")
 
 
 # -- outputs held or lost in a sleep: the datasheets' asleep column ---------------------------------------------

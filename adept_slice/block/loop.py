@@ -78,15 +78,13 @@ def _penalty(r: Result, base: Result) -> float | None:
 
 def _with_ideal(case: str, flavour: str, n: int, jobs: int, progress, benches) -> tuple[Result, Result]:
     """The gated block with n slices measured as it is and with VDDV tied to VDD, side by side (the layout
-    steps are shared: the second waits for the first's, then both benches run at once, sharing `jobs` cores
-    as ngspice threads)."""
+    steps are shared: the second waits for the first's, then both benches run at once)."""
     from concurrent.futures import ThreadPoolExecutor
     v = Variant(case, "gated", flavour, n)
     layout = run_variant(v, jobs=jobs, progress=progress, benches=())
-    th = max(1, jobs // (len(benches) + 1))
     with ThreadPoolExecutor(max_workers=2) as ex:
-        a = ex.submit(run_variant, v, jobs, progress, benches, bench_threads=th)
-        b = ex.submit(run_variant, v, jobs, progress, ("active",), None, True, bench_threads=th)
+        a = ex.submit(run_variant, v, jobs, progress, benches)
+        b = ex.submit(run_variant, v, jobs, progress, ("active",), None, True)
         res, ideal = a.result(), b.result()
     keep_times(res, layout)           # the layout steps ran in the first call; the second found them cached
     return res, ideal
@@ -380,8 +378,7 @@ def run_case(case: str, penalty: float, flavours=("lv", "hv"), jobs: int = 8, pr
     for lr in loops:
         if lr.winner:
             # the winner measured in full (the sleep bench), and the winner with half its slices
-            full = run_variant(Variant(case, "gated", lr.flavour, lr.winner.n), jobs, progress,
-                               bench_threads=max(1, jobs // 2))
+            full = run_variant(Variant(case, "gated", lr.flavour, lr.winner.n), jobs, progress)
             keep_times(full, lr.winner.result)
             lr.winner.result = full
             halves[lr.flavour] = halved(case, lr, base, jobs, progress)

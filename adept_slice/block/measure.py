@@ -294,9 +294,7 @@ def reads(waves: list[list[float]], v: float, after: float = 0.0) -> list[int]:
 
 
 def run_bench(spice: Path, top: str, bench: str, work: Path, corner: str = "typ", t: Timeline = Timeline(),
-              vdd: float | None = None, ideal: bool = False, threads: int = 1) -> tuple[dict, list[int]]:
-    """threads: ngspice OpenMP threads (the gated lv block's active bench alone on the machine: 95 s with one,
-    50 s with four, the same figures)."""
+              vdd: float | None = None, ideal: bool = False) -> tuple[dict, list[int]]:
     text = deck(spice, top, bench, corner, t, vdd=vdd, ideal=ideal)
     work.mkdir(parents=True, exist_ok=True)
     # not strict: a block too slow for the bench's window (a starved switch) measures no cycle, or nothing at
@@ -305,7 +303,7 @@ def run_bench(spice: Path, top: str, bench: str, work: Path, corner: str = "typ"
     waves = work / "waves.txt"
     waves.unlink(missing_ok=True)
     try:
-        res = run(text, keep=work, timeout=3600, strict=False, threads=threads)
+        res = run(text, keep=work, timeout=3600, strict=False)
     except SpiceError:
         if not (waves.is_file() and waves.stat().st_size > 0):
             raise

@@ -130,11 +130,9 @@ def check_netlist_cells(netlist: str) -> None:
 
 
 def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "sleep"),
-                vdd: float | None = None, ideal: bool = False, fill: bool = False, bench_threads: int = 1) -> Result:
+                vdd: float | None = None, ideal: bool = False, fill: bool = False) -> Result:
     """vdd: measure at another supply (the loop's droop sensitivity); the layout steps are shared.
-    fill: also fill the routed block with the kit's fill and run the density deck on it (block/density.py).
-    bench_threads: ngspice threads per bench (spice.run: taken from the free slots, never beyond them); the
-    caller knows how many benches run beside each other and shares the cores out."""
+    fill: also fill the routed block with the kit's fill and run the density deck on it (block/density.py)."""
     from adept_slice.block import pnr, signoff
     out = BUILD / "block" / v.case / v.tag
     out.mkdir(parents=True, exist_ok=True)
@@ -206,7 +204,7 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "s
     sign_ex = ThreadPoolExecutor(max_workers=1)
     chk_f = sign_ex.submit(sign)
     try:
-        _measure(v, res, r, out, top, step, vdd, ideal, benches, bench_threads)
+        _measure(v, res, r, out, top, step, vdd, ideal, benches)
     finally:
         chk = chk_f.result()
         sign_ex.shutdown()
@@ -217,7 +215,7 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "s
     return res
 
 
-def _measure(v: Variant, res: Result, r, out: Path, top: str, step, vdd, ideal, benches, threads: int = 1) -> None:
+def _measure(v: Variant, res: Result, r, out: Path, top: str, step, vdd, ideal, benches) -> None:
     """Extraction, STA and the ngspice benches of a routed block (res filled in place)."""
     from adept_slice.block import signoff
     spice = step("extract", [r.gds], lambda d: str(signoff.extract(r, d)))
@@ -233,8 +231,7 @@ def _measure(v: Variant, res: Result, r, out: Path, top: str, step, vdd, ideal, 
             # keyed by the deck itself (netlist, stimulus, measurements): an edit elsewhere reruns nothing
             deck = measure.deck(Path(spice), top, b, t=tl, vdd=vdd, ideal=ideal)
             return step(f"spice_{b}{sfx}", [Path(spice), deck],
-                        lambda d: _bench_dict(measure.run_bench(Path(spice), top, b, d, t=tl, vdd=vdd, ideal=ideal,
-                                                                threads=threads), b))
+                        lambda d: _bench_dict(measure.run_bench(Path(spice), top, b, d, t=tl, vdd=vdd, ideal=ideal), b))
         with ThreadPoolExecutor(max_workers=len(benches)) as ex:
             got = dict(zip(benches, ex.map(bench, benches)))
         for b, g in got.items():
@@ -406,15 +403,11 @@ def block_case(case: str, flavours=("lv", "hv"), slices: int | None = None, jobs
     t0 = time.time()
     per = max(1, jobs // len(variants))
 
-    # ngspice threads per bench: the cores over the benches that start together (two per variant, one for a
-    # sequencer block); one each when there are more benches than cores
-    threads = max(1, jobs // sum(1 if v.groups else 2 for v in variants))
-
     def one(v):
         try:
             if v.groups:          # the sequencer study: wake-up only
-                return run_variant(v, jobs=per, progress=progress, benches=("sleep",), bench_threads=threads)
-            return run_variant(v, jobs=per, progress=progress, fill=True, bench_threads=threads)
+                return run_variant(v, jobs=per, progress=progress, benches=("sleep",))
+            return run_variant(v, jobs=per, progress=progress, fill=True)
         except BlockError:
             raise
         except Exception as e:                      # a failing step is reported, not hidden

@@ -53,13 +53,12 @@ def header(c: Corner) -> str:
             f".temp {c.temp:g}\n.option gmin=1e-15\n")
 
 
-def spiceinit(work: Path, threads: int = 1) -> None:
-    """The kit's .spiceinit beside a deck, plus one line of ours: the OpenMP threads of this ngspice (the OSDI
-    models are evaluated in parallel). We run many ngspice processes side by side; with the default two
-    threads each and more threads than cores, a spinning helper thread per process starved the others (six
-    runs on six cores took 40x as long as one), so a run gets more than one thread only from free slots."""
+def spiceinit(work: Path) -> None:
+    """The kit's .spiceinit beside a deck, plus one line of ours: one OpenMP thread. Parallelism is across runs,
+    one thread a run: with the default two threads each and more threads than cores, a spinning helper thread
+    per process starved the others (six runs on six cores took 40x as long as one)."""
     text = kit_path(*SPICEINIT).read_text()
-    (Path(work) / ".spiceinit").write_text(text + f"\nset num_threads={threads}\n")
+    (Path(work) / ".spiceinit").write_text(text + "\nset num_threads=1\n")
 
 
 class SpiceError(RuntimeError):
@@ -67,25 +66,23 @@ class SpiceError(RuntimeError):
 
 
 class Slots:
-    """Cores for ngspice: a run takes one, or up to `most` of those free when it starts (its OpenMP threads),
-    and gives them back when it ends; no more threads than slots ever run, however the callers nest their
-    thread pools (the characterisation runs cells, corners and arcs side by side)."""
+    """Cores for ngspice: a run takes one when it starts and gives it back when it ends; no more runs than slots
+    ever run at once, however the callers nest their thread pools (the characterisation runs cells, corners and
+    arcs side by side)."""
 
     def __init__(self, n: int):
         self.free = max(1, n)
         self.cv = threading.Condition()
 
-    def take(self, most: int = 1) -> int:
+    def take(self) -> None:
         with self.cv:
             while self.free < 1:
                 self.cv.wait()
-            k = max(1, min(most, self.free))
-            self.free -= k
-            return k
+            self.free -= 1
 
-    def give(self, k: int) -> None:
+    def give(self) -> None:
         with self.cv:
-            self.free += k
+            self.free += 1
             self.cv.notify_all()
 
 
@@ -93,7 +90,7 @@ _SLOTS = Slots(os.cpu_count() or 2)
 
 
 def set_parallel(n: int) -> None:
-    """How many ngspice threads may run at once (the CLI's -j); call before any run starts."""
+    """How many ngspice runs may run at once (the CLI's -j); call before any run starts."""
     global _SLOTS
     _SLOTS = Slots(n)
 
@@ -102,19 +99,17 @@ RESULT = re.compile(r"^RESULT[ \t]+(\S+)[ \t]+(\S+)", re.M)   # one line each: a
 
 
 def run(deck: str, keep: Path | None = None, timeout: int = 600, strict: bool = True,
-        seconds: list | None = None, threads: int = 1) -> dict[str, float]:
+        seconds: list | None = None) -> dict[str, float]:
     """Run a deck; its .control block prints 'RESULT name value' lines, returned as a dict.
     strict=False keeps what was measured where some measurements are expected to fail.
-    seconds: a list that gets the ngspice run's own duration (the time it held a slot, not the wait for one).
-    threads: at most this many OpenMP threads, from the slots free when the run starts (a long transient of a
-    large netlist: the block benches; same results with any count, measured)."""
+    seconds: a list that gets the ngspice run's own duration (the time it held a slot, not the wait for one)."""
     with tempfile.TemporaryDirectory() as tmp:
         work = Path(keep) if keep else Path(tmp)
         work.mkdir(parents=True, exist_ok=True)
         (work / "deck.sp").write_text(deck)
-        k = _SLOTS.take(threads)
+        _SLOTS.take()
         try:
-            spiceinit(work, k)
+            spiceinit(work)
             env = dict(kit_env(), OMP_WAIT_POLICY="PASSIVE")
             t0 = time.monotonic()
             p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=env, capture_output=True,
@@ -122,7 +117,7 @@ def run(deck: str, keep: Path | None = None, timeout: int = 600, strict: bool = 
             if seconds is not None:
                 seconds.append(time.monotonic() - t0)
         finally:
-            _SLOTS.give(k)
+            _SLOTS.give()
         out = p.stdout + p.stderr
         if keep:
             (work / "ngspice.log").write_text(out)

@@ -168,8 +168,9 @@ characterisation 99 min (13.2 core-hours of ngspice, inflated by the load; `repo
 31 min with -j 4 beside that signoff, 11 min for the seven blocks then drawn on a quiet machine; `make loop`: a
 fresh 10 % loop 13 min (both flavours from the block's N = 20, two rounds each), the 5 % loop 5 min (it starts
 from the 10 % loop's counts), on six cores; the rerun 3 min.
-The block benches take OpenMP threads where cores are free (`spice.Slots`: never more threads than `-j`): one
-gated block, P&R to both benches, 104 s with four threads against 187 s with one; a loop round of one count 89 s. `make test` in a fresh clone with an empty HOME (2026-12-17, beside no other run): over 53 min on 8 cores, its last quarter hour the exhaustive abutment checks of the last cells alone (about 2.5 core-minutes a cell, ~100 core-minutes for the 41; `--durations` prints the slowest); not measured on 2 cores since they were added (48 min before).
+Every ngspice run is one thread (`set num_threads=1` in the `.spiceinit` beside its deck); parallelism is
+across runs, at most `-j` at once (`spice.Slots`). One gated block, P&R to both benches, took 187 s that way
+(2026-12-16). `make test` in a fresh clone with an empty HOME (2026-12-17, beside no other run): over 53 min on 8 cores, its last quarter hour the exhaustive abutment checks of the last cells alone (about 2.5 core-minutes a cell, ~100 core-minutes for the 41; `--durations` prints the slowest); not measured on 2 cores since they were added (48 min before).
 
 ## Cells
 
