@@ -224,12 +224,7 @@ def kit_psd_limit(x0: int, x1: int) -> tuple[int, str, str] | None:
     r, g = rules(), frame().grid
     best = None
     for kx0, ky0, kx1, ky1, name, side in kit_psd_near_sides():
-        if kx1 <= x0:
-            gap = x0 - kx1
-        elif kx0 >= x1:
-            gap = kx0 - x1
-        else:
-            gap = 0
+        gap = max(0, x0 - kx1, kx0 - x1)                       # horizontal; 0 where they overlap
         if gap >= r["pSD_b"]:
             continue
         need = r["pSD_b"] ** 2 - gap ** 2

@@ -106,6 +106,11 @@ def output_supplies(name: str, pin: str, sc: Subckt | None = None) -> set[str]:
     return _channel_reach(sc, pin)
 
 
+def device_nets(sc: Subckt) -> set[str]:
+    """Every net a device of the subcircuit touches (drain, gate, source, bulk)."""
+    return {n for dev in sc.devices for n in dev[1:5]}
+
+
 def on_switched_rail(sc: Subckt) -> bool:
     """Whether any device of the subcircuit has its source or drain on a virtual rail (VDDV, VSSV)."""
     return any(n in SWITCHED for dev in sc.devices for n in (dev[1], dev[3]))

@@ -11,7 +11,7 @@ from adept_slice.layout import cells
 from adept_slice.layout import wellcheck
 from adept_slice.layout.build import build, cell_dir, write_gds
 from adept_slice.layout.compose import Composer
-from adept_slice.verify.cdl import flatten, ours
+from adept_slice.verify.cdl import device_nets, flatten, ours
 from adept_slice.verify.kit import DrcResult, kit_core_cells, run_drc, run_lvs
 
 
@@ -64,24 +64,23 @@ def row_kind(d) -> tuple[str, str]:
     return top[0], bot[0]
 
 
-def unlinked_rails(name: str) -> list[str]:
+def unlinked_rails(name: str, d=None) -> list[str]:
     """Rail pins of the cell that no device of its CDL touches: single-cell LVS never compares them (a cut
     rail leaves the netlist unchanged), so they are compared in a context where the rail links two devices.
     Device-free cells have all their rails so (fill, tap, isolators); ohc has VDDV, header slices VSS, footer
-    slices VDD, ohc_f VSSV."""
+    slices VDD, ohc_f VSSV. d: the cell's drawing, if the caller has it."""
     sc = ours(name)
-    used = {n for dev in sc.devices for n in dev[1:5]}
-    return [p for p in rail_nets(build(name)[0]) if p in sc.ports and p not in used]
+    used = device_nets(sc)
+    return [p for p in rail_nets(d or cells.get(name).build()) if p in sc.ports and p not in used]
 
 
-def context_cell(name: str, rails: list[str]) -> str:
-    """The context cell (CONTEXT) for the cell's row whose devices touch every one of `rails`."""
-    kind = row_kind(build(name)[0])
+def context_cell(d, rails: list[str]) -> str:
+    """The context cell (CONTEXT) for the row of drawing d whose devices touch every one of `rails`."""
+    kind = row_kind(d)
     for c in CONTEXT.get(kind, ()):
-        used = {n for dev in ours(c).devices for n in dev[1:5]}
-        if set(rails) <= used:
+        if set(rails) <= device_nets(ours(c)):
             return c
-    raise ValueError(f"{name}: no context cell for rails {'/'.join(rails)} in a {'/'.join(kind)} row")
+    raise ValueError(f"{d.name}: no context cell for rails {'/'.join(rails)} in a {'/'.join(kind)} row")
 
 
 def rail_open(d, net: str) -> bool:
@@ -112,7 +111,7 @@ def lvs(name: str, d=None, out: Path | None = None) -> Check:
     else:
         out = Path(out)
         gds = write_gds(out / f"{name}.gds", d.cell)
-    unlinked = unlinked_rails(name)
+    unlinked = unlinked_rails(name, d)
     details, ok, run_dir = [], True, ""
     if cdl_devices(spec.cdl.read_text()):
         r = run_lvs(gds, spec.cdl, name, out / "lvs")
@@ -123,7 +122,7 @@ def lvs(name: str, d=None, out: Path | None = None) -> Check:
     # only link between two device cells whose labels are removed: a short in them changes the netlist, and an
     # open does where no tap under the rail joins the halves through the substrate or a well.
     if unlinked:
-        ctx = context_cell(name, unlinked)
+        ctx = context_cell(d, unlinked)
         gds_ctx, cdl_ctx, top = lvs_context(name, d, out, ctx)
         r = run_lvs(gds_ctx, cdl_ctx, top, out / "lvs_ctx")
         ok &= r.ok
@@ -149,7 +148,7 @@ def lvs_context(name: str, d, out: Path | None = None, ctx: str | None = None) -
     cell's unlinked rails) sharing its rails (a cell that needs a switch block gets its isolators in between,
     as placed); the schematic is the cell's own CDL with the context cells' devices on the same supply nets
     (their signal nets their own)."""
-    ctx = ctx or context_cell(name, unlinked_rails(name))
+    ctx = ctx or context_cell(d, unlinked_rails(name, d))
     nb = cells.get(ctx).build()
     if row_kind(nb) != row_kind(d):
         raise ValueError(f"context {ctx} has rails {row_kind(nb)}, {name} {row_kind(d)}")
@@ -179,17 +178,26 @@ KIT_ROW = ("sg13g2_inv_1", "sg13g2_fill_1", "sg13g2_tiehi", "sg13g2_nand2_1")
 
 def abut_unit(name: str) -> list:
     """What goes among the kit cells for `name`: the cell itself, or for a cell placed only inside a switch block
-    (CellSpec.isolated) the block as the flow builds it: iso_l, the slice, the slice mirrored, the slice again
-    (so it meets itself both ways), iso_r; an always-on block cell (ohc, seq) after one lv slice, where the
-    block flow puts it; an isolator, the smallest block. Entries are names or (name, mirrored)."""
+    (CellSpec.isolated) the smallest block as the flow builds it: iso_l, the slice, iso_r; an always-on block
+    cell (ohc, seq) after one lv slice, where the block flow puts it; an isolator, the smallest block. Entries are
+    names or (name, mirrored)."""
     spec = cells.get(name)
     if not spec.in_block:
         return [name]
     if spec.isolator:
         return ["iso_l", "hdr_lv_x1", "iso_r"]
     if SLICE.fullmatch(name):
-        return ["iso_l", name, (name, True), name, "iso_r"]
+        return ["iso_l", name, "iso_r"]
     return ["iso_l", "hdr_lv_x1", name, "iso_r"]
+
+
+def closing_unit(name: str) -> list:
+    """The unit that closes each row of chains. A slice's block there holds it beside itself in every way that
+    differs under mirroring (S|S = Sm|Sm, S|Sm, Sm|S) and mirrored beside the isolators: that needs no kit
+    neighbour, so it is placed once a row instead of in every chain."""
+    if SLICE.fullmatch(name):
+        return ["iso_l", (name, True), name, name, (name, True), "iso_r"]
+    return abut_unit(name)
 
 
 def _chain(name: str, kit: str) -> list[list]:
@@ -209,8 +217,8 @@ def _chain(name: str, kit: str) -> list[list]:
 def abut_layout(name: str, row_width_um: float = 400.0, drawing=None, kit: tuple[str, ...] | None = None,
                 out: Path | None = None) -> tuple[Path, str, Composer]:
     """The cell (or its switch block, abut_unit) between every kit CORE cell of the kit LEF (_chain), the chains
-    filling rows of about row_width_um, each row closed by one more unit. The rows of chains are normal (N) rows,
-    each between two flipped rows of kit cells (with the cell itself among them when it carries a logic well, so
+    filling rows of about row_width_um, each row closed by one more unit (closing_unit). The rows of chains are
+    normal (N) rows, each between two flipped rows of kit cells (with the cell itself among them when it carries a logic well, so
     that it also meets itself across the shared rails); a flipped row of chains would be the mirror image of a
     normal one with other neighbours, which the kit rows give. Blocks in neighbouring rows are therefore never
     offset (the flow aligns them into switch columns: offset, their straps would meet). A row-pair block (hv
@@ -235,11 +243,11 @@ def abut_layout(name: str, row_width_um: float = 400.0, drawing=None, kit: tuple
         ch = _chain(name, k)
         cw = sum(width(i) for i in ch)
         if cur and w + cw > limit:
-            chunks.append(cur + [unit])
+            chunks.append(cur + [closing_unit(name)])
             cur, w = [], 0
         cur += ch
         w += cw
-    chunks.append(cur + [unit])
+    chunks.append(cur + [closing_unit(name)])
     flat = lambda items: [e for it in items for e in it]
     rows: dict[int, list] = {}
     for i, items in enumerate(chunks):

@@ -2,6 +2,7 @@
 rows for DRC and LVS."""
 from __future__ import annotations
 
+from functools import lru_cache
 from pathlib import Path
 
 import gdstk
@@ -29,11 +30,12 @@ def block_parts(slice_cell: str, n: int, iso_l: str = "iso_l", iso_r: str = "iso
     return [iso_l] + [slice_cell] * n + list(extra) + [iso_r]
 
 
+@lru_cache(maxsize=None)
 def sleep_joined(slice_cell: str, part: str) -> bool:
     """Whether a cell's SLEEP pin lines up with the slice's, so that the block's Metal2 bar joins it (seq beside
     lv slices; beside hv slices its SLEEP pin sits lower, and the block flow's router wires it)."""
-    pins = build(part)[0].pins.get("SLEEP", [])
-    (_, s), = build(slice_cell)[0].pins["SLEEP"]
+    pins = cells.get(part).build().pins.get("SLEEP", [])
+    (_, s), = cells.get(slice_cell).build().pins["SLEEP"]
     return any(min(b.y1, s.y1) - max(b.y0, s.y0) >= rules()["Mn_a"] for _, b in pins)
 
 
