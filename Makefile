@@ -37,7 +37,7 @@ reports: setup
 	$(BIN)/adept-slice -j $(JOBS) views all
 
 test: setup
-	$(BIN)/python -m pytest -q -n $(JOBS) --durations=25 tests
+	$(BIN)/python -m pytest -q -n $(JOBS) --dist worksteal --durations=25 tests
 
 # the default block, gated (lv and hv switch slices) and both baselines: reports/block_fifo4.md
 block: setup

@@ -50,6 +50,9 @@ def test_abut_with_kit_cells(name):
                 found.add((a, not mb, not ma))          # its mirror image: the cell on the left
         want = {(k, mo, mk) for k in kit for mo in (False, True) for mk in (False, True)}
     assert want <= found, sorted(want - found)[:6]
+    if checks.SLICE.fullmatch(name):                 # beside itself, as a block abuts its slices
+        own = {(ma, mb) for a, ma, b, mb, _ in checks.abutments(comp, name) if a == b == name}
+        assert {(False, False), (False, True), (True, False)} <= own, own
     rows = {}
     for c, row, _ in comp.placed:
         rows.setdefault(row, set()).add(c)
