@@ -57,8 +57,8 @@ def test_abut_with_kit_cells(name):
     for c, row, _ in comp.placed:
         rows.setdefault(row, set()).add(c)
     edge = "iso_l" if spec.in_block else name
-    units = sorted(r for r, cs in rows.items() if edge in cs and r % 2 == 0 and set(kit) - {"sg13g2_inv_1",
-                   "sg13g2_fill_1", "sg13g2_tiehi", "sg13g2_nand2_1"} & cs)        # the rows of chains (N)
+    units = sorted(r for r, cs in rows.items()                                   # the rows of chains (N)
+                   if edge in cs and r % 2 == 0 and (set(kit) - set(checks.KIT_ROW)) & cs)
     assert units
     for row in units:
         above = row + (2 if spec.placement == "pair" else 1)                    # above the pair, or the row
