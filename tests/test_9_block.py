@@ -119,6 +119,72 @@ def test_cli_bad_input_one_line_no_traceback(args, msg):
     assert p.returncode == 2 and msg in p.stderr and "Traceback" not in p.stderr
 
 
+def test_environment_reacts_as_it_states():
+    """The bench's producer and consumer around a stand-in block (Ain and Rout follow Rin through two kit
+    inverters, loaded as the block's outputs are) react within a step of the time they state, both edges; the
+    old bench's environment (adc_bridge delays left at their 1 ns default) fails every reaction, and one part
+    made slower or faster fails its own reactions and no other."""
+    import dataclasses
+    from adept_slice.block import measure
+    got = measure.env_reactions()
+    assert measure.reaction_errors(got) == [], got
+    assert 0.15e-9 < got["env_prod_rise"] < 0.25e-9 and got["env_cons_rise"] > got["env_prod_rise"], got
+    old = measure.env_reactions(dataclasses.replace(measure.ENV, bridge_in=1e-9))
+    assert len(measure.reaction_errors(old)) == len(measure.REACTIONS), old
+    slow = measure.env_reactions(dataclasses.replace(measure.ENV, consumer=measure.ENV.consumer + 2 * measure.STEP))
+    assert {e.split(":")[0] for e in measure.reaction_errors(slow)} == {"env_cons_rise", "env_cons_fall"}, slow
+    fast = measure.env_reactions(dataclasses.replace(measure.ENV, producer=measure.ENV.producer - 2 * measure.STEP))
+    assert {e.split(":")[0] for e in measure.reaction_errors(fast)} == {"env_prod_rise", "env_prod_fall"}, fast
+
+
+@pytest.mark.parametrize("key", [k for k, *_ in __import__("adept_slice.block.measure", fromlist=["x"]).REACTIONS])
+def test_reaction_gate_just_past_either_side(key):
+    """The reaction gate on one reaction at a time: a step off either way passes, just past it fails, a
+    reaction not measured fails; the other three stay exact."""
+    from adept_slice.block import measure
+    env, tol = measure.ENV, measure.STEP
+    exact = {k: env.reaction(who) for k, who, *_ in measure.REACTIONS}
+    for off, fails in ((tol * 0.95, False), (-tol * 0.95, False), (tol * 1.05, True), (-tol * 1.05, True)):
+        got = measure.reaction_errors({**exact, key: exact[key] + off})
+        assert [e.split(":")[0] for e in got] == ([key] if fails else []), (off, got)
+    assert [e.split(":")[0] for e in measure.reaction_errors({k: x for k, x in exact.items() if k != key})] == [key]
+
+
+def test_bench_loads_outputs_with_kit_inverters_and_the_tied_block_does_not_sleep(tmp_path):
+    """Every output of the block (Q, Ain, Rout) drives four kit sg13g2_inv_1 (the kit's schematic devices, on
+    their own supply), no capacitor; the data change on the producer's withdrawn request; the tied block (VDDV
+    on VDD) gets the sleep bench without a sleep."""
+    from adept_slice.block import measure
+    from adept_slice.sim.spice import FANOUT
+    net = tmp_path / "b.spice"
+    net.write_text(".subckt fifo4_gated Rin Ain Rout Aout D[0] Q[0] Q[1] RESET_B SLEEP SLEEP_B VDD VDDV VSS\n.ends\n")
+    d = measure.deck(net, "fifo4_gated", "sleep")
+    for o in ("q0", "q1", "ain", "rout"):
+        gates = re.findall(rf"^XN0L{o}_\d+ \S+ {o} 0 0 sg13_lv_nmos w=740.00n l=130.00n", d, re.M)
+        assert len(gates) == FANOUT and len(re.findall(rf"^XP0L{o}_\d+ \S+ {o} vload vload sg13_lv_pmos", d, re.M)) \
+            == FANOUT, o
+    assert not re.search(r"^C\S* (q\d|ain|rout) 0", d, re.M)
+    assert re.search(r"^Alf0 \S+ rin_n ", d, re.M) and "Arinn rin_d rin_n inv" in d
+    assert "VSL sleep 0 PWL" in d and "Sbleed" in d and "standby" in d
+    t = measure.deck(net, "fifo4_gated", "sleep", ideal=True)
+    assert "VSL sleep 0 0" in t and "Sbleed" not in t and "standby" not in t and "idle" in t
+    assert re.search(r"^XDUT .* vdd vdd 0 fifo4_gated$", t, re.M)
+
+
+def test_own_costs_table_keeps_the_sense_of_each_ratio():
+    """The report's gating / cells split: a gated block 10 % slower than itself tied reads +10 %, the tied block
+    5 % faster than the ungated reads -5 %, never the other way round."""
+    from adept_slice.block.run import TIED, Result, _own_costs
+    mk = lambda tag, c: Result(tag, figures={"active.cycle": c, "active.latency": c, "active.energy": c,
+                                             "sleep.idle": c})
+    rows = _own_costs({"gated_lv_n20": mk("gated_lv_n20", 1.1 * 0.95), "gated_lv_n20" + TIED:
+                       mk("gated_lv_n20" + TIED, 0.95), "ungated": mk("ungated", 1.0)})
+    text = "\n".join(rows)
+    assert re.search(r"\| gating: gated_lv_n20 against gated_lv_n20_tied \| \+10\.0 % \|", text), text
+    assert re.search(r"\| cells: gated_lv_n20_tied against ungated \| -5\.0 % \|", text), text
+    assert re.search(r"\| both: gated_lv_n20 against ungated \| \+4\.5 % \|", text), text
+
+
 @pytest.fixture(scope="module")
 def gated_lv():
     """The gated block with lv slices, through P&R, signoff, extraction and STA (no long benches)."""
@@ -162,6 +228,7 @@ def test_extracted_block_keeps_its_tokens_through_a_collapsed_vddv(gated_lv):
     figures, reads = measure.run_bench(Path(gated_lv.spice), "fifo4_gated", "sleep",
                                        BUILD / "block" / "fifo4" / "test_sleep")
     assert len(reads) >= 4 and reads == [function(x) for x in measure.lfsr(len(reads))], reads
+    assert 2 <= figures["pushed"] <= len(reads), figures        # tokens were inside while it slept
     assert figures["vddv_asleep"] < 0.1, figures
     assert 0 < figures["standby"] < figures["idle"], figures
     assert abs(figures["standby_early"] / figures["standby"] - 1) < 0.10, figures

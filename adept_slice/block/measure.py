@@ -1,32 +1,38 @@
 """Measure an extracted FIFO block in ngspice under a producer/consumer environment.
 
 The block is the Magic-extracted netlist (transistors of every cell, wiring capacitance), simulated with the
-kit's PSP models. The environment around it is XSPICE digital (outside the block only): a producer that raises
-Rin whenever Ain is low (four-phase, 150 ps reaction), an 8-bit LFSR data source clocked by Ain that changes D
-right after each acknowledge (bundled data: D is stable long before the next Rin), and a consumer that answers
-Rout on Aout (200 ps) and reads Q as it acknowledges. Each output carries the reference load (four kit
-inverters' pin capacitance). The block's VDD (and nothing else) is metered.
+kit's PSP models. The environment around it is XSPICE digital (outside the block only), with its own reaction
+time stated (`Environment`) and measured in every active run: a producer that raises Rin whenever Ain is low
+(four-phase) and an 8-bit LFSR data source that changes D after the producer withdraws its request (Rin
+falling: D is stable from before Rin rises until Ain has risen), and a consumer that answers Rout on Aout and
+reads Q as it acknowledges. The bridges between the block's analogue nets and the digital environment are part
+of its reaction (an adc_bridge left at its default adds 1 ns each way: the cycle time was then mostly the
+bench's). Each output (Q, Ain, Rout) drives the reference load as it is: four kit sg13g2_inv_1 (the kit's
+schematic devices) on an always-on supply of their own, so their gate leakage and Miller charge reach the
+block's outputs as they would in a design. The block's VDD (and nothing else) is metered.
 
 Benches (each one ngspice run, `.measure` statements only; KLU solver, Gear integration: with the default
 trapezoidal rule the supply current rang from step to step in the long quiet stretches, ±81 µA around zero in
 the kit-only FIFO's idle window, which read as −7.4 µW of idle leakage):
 - active: reset, producer and consumer free-running; cycle time = mean Ain period over cycles 2..8, energy
   per handshake = VDD energy over the same cycles / 6; every datum read by the consumer is checked against
-  the LFSR sequence through the block's function. An XSPICE counter of Ain's rises stops the run at the
-  tenth (ngspice `stop when`): the run is as long as the block needs, whatever its speed.
+  the LFSR sequence through the block's function; the environment's four reactions (producer Ain -> Rin both
+  edges, consumer Rout -> Aout both edges, mid-swing to mid-swing) at cycle 3. An XSPICE counter of Ain's
+  rises stops the run at the tenth (ngspice `stop when`): the run is as long as the block needs.
   The forward latency is the first token's: Rin's first rise to Rout's first rise (the FIFO starts empty).
 - latency: the same figure alone (a short run for the tests): an empty FIFO, the consumer stalled; stops at
   Rout's first rise.
-- sleep (gated blocks): tokens pushed in with the consumer stalled, idle leakage awake, SLEEP_B low then SLEEP
-  high. Left alone VDDV takes far longer than any bench to fall (measured: still 0.83 V after 60 µs), so the
-  bench stands in for a long sleep: a 100 Ω bleed switch of the bench pulls VDDV to ground for 200 ns after
-  the switch opens, then lets go; VDDV then creeps up from ~0 towards its equilibrium on the switch's off
-  current. Standby leakage is the VDD power over the last two quarters of the sleep, each on its own: they
-  must agree (settled) — the VDD current hardly depends on VDDV while the switch's Vds stays large. SLEEP
-  low (wake-up from a collapsed VDDV: VDDV back to 95 %, peak inrush current, transition energy), SLEEP_B
-  high once VDDV is back, then the consumer drains the FIFO: the tokens read after the wake-up must be the
-  ones pushed before the sleep, in order.
-  Ungated blocks get the same bench without the sleep (idle leakage only).
+- sleep (gated blocks): tokens pushed in with the consumer stalled (their number is counted: the retained data
+  are the LFSR's first words), idle leakage awake, SLEEP_B low then SLEEP high. Left alone VDDV takes far
+  longer than any bench to fall (measured: still 0.83 V after 60 µs), so the bench stands in for a long sleep:
+  a 100 Ω bleed switch of the bench pulls VDDV to ground for 200 ns after the switch opens, then lets go;
+  VDDV then creeps up from ~0 towards its equilibrium on the switch's off current. Standby leakage is the VDD
+  power over the last two quarters of the sleep, each on its own: they must agree (settled) — the VDD current
+  hardly depends on VDDV while the switch's Vds stays large. SLEEP low (wake-up from a collapsed VDDV: VDDV
+  back to 95 %, peak inrush current, transition energy), SLEEP_B high once VDDV is back, then the consumer
+  drains the FIFO: the tokens read after the wake-up must be the ones pushed before the sleep, in order.
+  Ungated blocks, and a gated block with VDDV tied to VDD (`ideal`: its cells with no switch), get the same
+  bench without the sleep (idle leakage only).
 """
 from __future__ import annotations
 
@@ -34,11 +40,76 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from adept_slice.sim.spice import LIB_CORNERS, SpiceError, header, load_pf, run
+from adept_slice.sim.spice import FANOUT, LIB_CORNERS, SpiceError, header, kit_cell_flat, load_pf, run
 
 SUPPLY_R = 1.0               # ohm: the supply path of a sequenced block's bench (VDD droop on a neighbour)
 TAPS = (7, 5, 4, 3)          # x^8 + x^6 + x^5 + x^4 + 1, maximal length
 SEED = 0x01
+STEP = 20e-12                # the benches' print step (tran 20p): how far a measured reaction may stray
+
+
+@dataclass(frozen=True)
+class Environment:
+    """The XSPICE producer and consumer around the block: delays of their parts, and the reaction each one
+    states (input bridge + gate + half the output bridge's ramp, mid-swing to mid-swing)."""
+    bridge_in: float = 10e-12     # adc_bridge rise/fall delay (left unset it is 1 ns)
+    ramp: float = 50e-12          # dac_bridge rise/fall time
+    producer: float = 150e-12     # Rin = go and not Ain
+    consumer: float = 200e-12     # Aout = go and Rout
+    data: float = 80e-12          # the LFSR's clock to output
+
+    def reaction(self, who: str) -> float:
+        return self.bridge_in + {"producer": self.producer, "consumer": self.consumer}[who] + self.ramp / 2
+
+
+ENV = Environment()
+# the environment's reactions measured in an active run: (figure, who, its input's edge at cycle 3, the
+# output edge that answers it: the first after it)
+REACTIONS = (("env_prod_rise", "producer", "v(ain) rise=3", "v(rin) fall=1"),
+             ("env_prod_fall", "producer", "v(ain) fall=3", "v(rin) rise=1"),
+             ("env_cons_rise", "consumer", "v(rout) rise=3", "v(aout) rise=1"),
+             ("env_cons_fall", "consumer", "v(rout) fall=3", "v(aout) fall=1"))
+
+
+def latency_meas(v: float, t: "Timeline") -> list[str]:
+    """The first token's forward latency: Rin's first rise to Rout's first rise, both after the producer starts
+    (at power-up, before the reset, a held output can float through mid-rail)."""
+    return [f"meas tran lat trig v(rin) val={0.505 * v:.4g} rise=1 td={t.start - 0.5e-9:.6g} targ v(rout) "
+            f"val={v / 2} rise=1 td={t.start - 0.5e-9:.6g}", "echo \"RESULT latency $&lat\""]
+
+
+def reaction_errors(figures: dict, env: Environment = ENV, tol: float = STEP) -> list[str]:
+    """Each of the environment's measured reactions against the one it states: more than a step (the benches'
+    print step) off, either way, or not measured, is an error."""
+    out = []
+    for key, who, _, _ in REACTIONS:
+        x, want = figures.get(key), env.reaction(who)
+        if x is None:
+            out.append(f"{key}: not measured")
+        elif abs(x - want) > tol:
+            out.append(f"{key}: {x * 1e12:.0f} ps against the {want * 1e12:.0f} ps stated")
+    return out
+
+
+def reaction_meas(v: float) -> list[str]:
+    L = []
+    for k, _, a, b in REACTIONS:
+        (na, ea), (nb, eb) = a.split(), b.split()
+        L += [f"meas tran {k}_a when {na}={v / 2} {ea}", f"meas tran {k}_b when {nb}={v / 2} {eb} td=$&{k}_a",
+              f"let {k} = {k}_b - {k}_a", f'echo "RESULT {k} $&{k}"']
+    return L
+
+
+def loads(outputs: list[str], supply: str = "vload") -> list[str]:
+    """The reference load on each output: FANOUT kit sg13g2_inv_1 (their schematic devices), on `supply`, each
+    driving one kit inverter's input capacitance (a load inverter with nothing on its output left the node
+    floating on junctions alone: ngspice stopped on 'timestep too small' in a sequenced block's power-up)."""
+    L = []
+    for o in outputs:
+        for k in range(FANOUT):
+            L += kit_cell_flat("sg13g2_inv_1", f"L{o}_{k}", {"A": o, "Y": f"ld_{o}_{k}", "VDD": supply, "VSS": "0"})
+            L.append(f"CL{o}_{k} ld_{o}_{k} 0 {load_pf() / FANOUT:.6g}p")
+    return L
 
 
 def lfsr(n: int, seed: int = SEED) -> list[int]:
@@ -84,16 +155,20 @@ class Timeline:
     stop_rise: int = 10           # the active run stops at this rise of Ain
 
 
-def _env(v: float, gated: bool, ready: bool = False) -> list[str]:
+def _env(v: float, ready: bool = False, env: Environment = ENV) -> list[str]:
     """XSPICE producer, consumer and LFSR data source (the environment, not the block). ready: a sequenced
     block's READY gates both (the environment sends no request and takes no token before the last group's
     acknowledge)."""
-    lo, hi = 0.45 * v, 0.55 * v
-    L = [f".model a2d adc_bridge(in_low={lo:.4g} in_high={hi:.4g})",
-         f".model d2a dac_bridge(out_low=0 out_high={v} t_rise=50p t_fall=50p)",
-         ".model prod d_nor(rise_delay=150p fall_delay=150p)",
-         ".model cons d_and(rise_delay=200p fall_delay=200p)",
-         ".model ff d_dff(clk_delay=80p set_delay=80p reset_delay=80p)",
+    # one threshold at mid-swing: between two thresholds the bridge reads X, which the gates pass on and the
+    # output bridge drives as a mid-rail level (seen: Aout held at 0.6 V for 30 ps while Rout rose)
+    lo = hi = v / 2
+    ps = lambda x: f"{x * 1e12:.6g}p"
+    L = [f".model a2d adc_bridge(in_low={lo:.4g} in_high={hi:.4g} rise_delay={ps(env.bridge_in)} "
+         f"fall_delay={ps(env.bridge_in)})",
+         f".model d2a dac_bridge(out_low=0 out_high={v} t_rise={ps(env.ramp)} t_fall={ps(env.ramp)})",
+         f".model prod d_nor(rise_delay={ps(env.producer)} fall_delay={ps(env.producer)})",
+         f".model cons d_and(rise_delay={ps(env.consumer)} fall_delay={ps(env.consumer)})",
+         f".model ff d_dff(clk_delay={ps(env.data)} set_delay={ps(env.data)} reset_delay={ps(env.data)})",
          ".model x2 d_xor(rise_delay=20p fall_delay=20p)",
          ".model inv d_inverter(rise_delay=10p fall_delay=10p)",
          "Aad [ain rout pgo_a cgo_a reset_b] [ain_d rout_d pgo0 cgo0 rb_d] a2d" if ready else
@@ -105,8 +180,10 @@ def _env(v: float, gated: bool, ready: bool = False) -> list[str]:
          # consumer: Aout = go and Rout
          "Acons [cgo rout_d] aout_d cons",
          "Arst rb_d rst inv",
+         # the data change once the producer has withdrawn its request
+         "Arinn rin_d rin_n inv",
          ]
-    # LFSR: q0 <= xor of taps, qk <= q(k-1), clocked by Ain rising; seed after reset
+    # LFSR: q0 <= xor of taps, qk <= q(k-1), clocked by Rin falling; seed after reset
     a, b, c, d = TAPS
     L.append(f"Ax1 [lf{a} lf{b}] f1 x2")
     L.append(f"Ax2 [f1 lf{c}] f2 x2")
@@ -114,9 +191,10 @@ def _env(v: float, gated: bool, ready: bool = False) -> list[str]:
     for k in range(8):
         src = "fb" if k == 0 else f"lf{k - 1}"
         set_, reset = ("rst", "zero") if (SEED >> k) & 1 else ("zero", "rst")
-        L.append(f"Alf{k} {src} ain_d {set_} {reset} lf{k} nlf{k} ff")
+        L.append(f"Alf{k} {src} rin_n {set_} {reset} lf{k} nlf{k} ff")
     L.append("Azero [zero_a] [zero] a2d_1")
-    L.append(".model a2d_1 adc_bridge(in_low=0.5 in_high=0.6)")
+    L.append(f".model a2d_1 adc_bridge(in_low=0.5 in_high=0.6 rise_delay={ps(env.bridge_in)} "
+             f"fall_delay={ps(env.bridge_in)})")
     L.append("Vzero zero_a 0 0")
     L.append("Ada [rin_d aout_d " + " ".join(f"lf{k}" for k in range(8)) + "] [rin aout "
              + " ".join(f"d{k}" for k in range(8)) + "] d2a")
@@ -141,9 +219,10 @@ def _rise_counter(n: int) -> list[str]:
 
 
 def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = Timeline(),
-         gated: bool = True, vdd: float | None = None, ideal: bool = False) -> str:
+         vdd: float | None = None, ideal: bool = False, env: Environment = ENV) -> str:
     """vdd overrides the corner's supply (the loop's droop sensitivity); ideal ties the gated block's VDDV to
-    VDD (a switch of no resistance: the same layout's reference for the switch's own delay penalty)."""
+    VDD (a switch of no resistance: the same layout's reference for the switch's own delay penalty, and the
+    baseline of the gated block's cells without gating); it does not sleep."""
     c = LIB_CORNERS[corner]
     v = vdd or c.vdd
     ports = ports_of(spice, top)
@@ -168,20 +247,19 @@ def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = T
         L += [f"VSUP vdd_src 0 PWL(0 0 0.5n {v})", f"RSUP vdd_src vdd_bus {SUPPLY_R}", "VDD vdd vdd_bus 0",
               f"VNB nb0 0 PWL({' '.join(pts)})"]
         for k in range(4):
-            L += [f"XNBN{k} nb{k + 1} nb{k} 0 0 sg13_lv_nmos w=0.74u l=0.13u",
-                  f"XNBP{k} nb{k + 1} nb{k} vdd_bus vdd_bus sg13_lv_pmos w=1.12u l=0.13u"]
+            L += kit_cell_flat("sg13g2_inv_1", f"NB{k}", {"A": f"nb{k}", "Y": f"nb{k + 1}", "VDD": "vdd_bus",
+                                                          "VSS": "0"})
         L.append(f"CNB nb4 0 {load}p")
         L.append(f"CL_ready ready 0 {load}p")
     else:
         L.append(f"VDD vdd 0 PWL(0 0 0.5n {v})")
-    L += _env(v, gated, ready=seq)
-    for p in ports:
-        if p.startswith("Q[") or p in ("Ain", "Rout"):
-            L.append(f"CL_{net(p)} {net(p)} 0 {load}p")
+    L += _env(v, ready=seq, env=env)
+    L.append(f"VLOAD vload 0 PWL(0 0 0.5n {v})")        # the loads' own supply (not metered), up with VDD
+    L += loads([net(p) for p in ports if p.startswith("Q[") or p in ("Ain", "Rout")])
     end, stop = t.cap, ""
     if bench == "active":
         L += [f"VPG pgo_a 0 PWL(0 0 {t.start} 0 {t.start + 0.1e-9} {v})",
-              f"VCG cgo_a 0 {v}"]
+              f"VCG cgo_a 0 PWL(0 0 {t.start} 0 {t.start + 0.1e-9} {v})"]   # nothing taken before the reset
         L += _rise_counter(t.stop_rise)
         stop = f"stop when v(cnt_done) > {v / 2}"
     elif bench == "latency":
@@ -197,8 +275,9 @@ def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = T
         end = cons + 60e-9
     else:
         raise ValueError(f"unknown bench {bench}")
+    sleeps = ("SLEEP" in ports or seq) and not ideal
     if "SLEEP" in ports or seq:
-        if bench == "sleep":
+        if bench == "sleep" and sleeps:
             b0, b1, rb = t.sleep_on + t.bleed[0], t.sleep_on + t.bleed[0] + t.bleed[1], t.bleed[2]
             L += ["* the bench's bleed: stands in for a sleep long enough to collapse VDDV (not part of the block)",
                   f".model bleedsw sw(vt={v / 2} vh=0 ron={rb} roff=1e15)", "Sbleed vddv 0 bleed_on 0 bleedsw",
@@ -227,18 +306,15 @@ def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = T
                  f"let e_cycle = -q_ab * {v} / {k1 - k0}",
                  "meas tran i_min min i(vdd) from=$&t_a to=$&t_b", "let i_peak = -i_min",
                  "let i_avg = -q_ab / (t_b - t_a)",
-                 f"meas tran lat trig v(rin) val={0.505 * v:.4g} rise=1 targ v(rout) val={v / 2} rise=1",
-                 "echo \"RESULT latency $&lat\"",
-                 "echo \"RESULT cycle $&cycle\"", "echo \"RESULT energy $&e_cycle\"",
-                 "echo \"RESULT i_peak $&i_peak\"", "echo \"RESULT i_avg $&i_avg\""]
+                 *latency_meas(v, t), "echo \"RESULT cycle $&cycle\"", "echo \"RESULT energy $&e_cycle\"",
+                 "echo \"RESULT i_peak $&i_peak\"", "echo \"RESULT i_avg $&i_avg\"", *reaction_meas(v)]
     elif bench == "latency":
-        meas += [f"meas tran lat trig v(rin) val={0.505 * v:.4g} rise=1 targ v(rout) val={v / 2} rise=1",
-                 "echo \"RESULT latency $&lat\""]
+        meas += latency_meas(v, t)
     elif bench == "sleep":
         i0, i1 = t.idle
         meas += [f"meas tran q_idle integ i(vdd) from={i0} to={i1}",
                  f"let p_idle = -q_idle * {v} / {i1 - i0}", "echo \"RESULT idle $&p_idle\""]
-        if "SLEEP" in ports or seq:
+        if sleeps:
             q = t.asleep / 4
             s0, sm, s1 = wake - 2 * q, wake - q, wake
             w1 = wake + t.wake_window
@@ -266,9 +342,12 @@ def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = T
                      "echo \"RESULT transition $&e_trans\""]
     probes = " ".join(["v(rin)", "v(ain)", "v(rout)", "v(aout)"] + [f"v(q{k})" for k in range(8)]
                       + (["v(vddv)"] if "VDDV" in ports and not ideal else []))
-    # the step is the simulator's (truncation-error control); tmax only bounds it in the quiet stretches
-    tmax = "1n" if bench == "active" or bench == "latency" else "50n"
-    L += [".control", *([stop] if stop else []), f"tran 20p {end} 0 {tmax} uic", *meas,
+    # the step is the simulator's (truncation-error control), bounded by tmax: in the active and latency runs by
+    # half the bench's step (the bridges see a crossing at the first time point past it, so a reaction comes up
+    # to one time step late: bounded at 20 ps a run read up to 19.5 ps late), in the sleep bench's quiet
+    # stretches by 50 ns
+    tmax = f"{STEP / 2 * 1e12:.0f}p" if bench in ("active", "latency") else "50n"
+    L += [".control", *([stop] if stop else []), f"tran {STEP * 1e12:.0f}p {end} 0 {tmax} uic", *meas,
           f"wrdata waves.txt {probes}", ".endc", ".end"]
     return "\n".join(L) + "\n"
 
@@ -293,9 +372,24 @@ def reads(waves: list[list[float]], v: float, after: float = 0.0) -> list[int]:
     return out
 
 
+def pushed(waves: list[list[float]], v: float, before: float) -> int:
+    """How many tokens the block took (Ain's rises) before time `before`."""
+    n, prev = 0, None
+    for row in waves:
+        if row[0] >= before:
+            break
+        a = row[2] > v / 2
+        n += prev is False and a
+        prev = a
+    return n
+
+
 def run_bench(spice: Path, top: str, bench: str, work: Path, corner: str = "typ", t: Timeline = Timeline(),
-              vdd: float | None = None, ideal: bool = False) -> tuple[dict, list[int]]:
-    text = deck(spice, top, bench, corner, t, vdd=vdd, ideal=ideal)
+              vdd: float | None = None, ideal: bool = False, env: Environment = ENV) -> tuple[dict, list[int]]:
+    """The figures of one bench, and the words the consumer read (after the wake-up for the sleep bench). The
+    sleep bench's figures include `pushed`: the tokens inside when the block went to sleep (the retained data
+    are the LFSR's first `pushed` words)."""
+    text = deck(spice, top, bench, corner, t, vdd=vdd, ideal=ideal, env=env)
     work.mkdir(parents=True, exist_ok=True)
     # not strict: a block too slow for the bench's window (a starved switch) measures no cycle, or nothing at
     # all; once the transient has run to its end (its waves written) that is a result (the figures missing,
@@ -309,5 +403,30 @@ def run_bench(spice: Path, top: str, bench: str, work: Path, corner: str = "typ"
             raise
         res = {}
     w = read_waves(work / "waves.txt", 13 if "v(vddv)" in text.split("wrdata")[-1] else 12)
-    after = t.sleep_on + t.asleep if bench == "sleep" else 0.0
-    return res, reads(w, vdd or LIB_CORNERS[corner].vdd, after=after) if bench != "latency" else []
+    v = vdd or LIB_CORNERS[corner].vdd
+    # reads after the reset (at power-up an output can float through mid-rail), after the wake-up when asleep
+    after = t.sleep_on + t.asleep if bench == "sleep" else t.reset
+    if bench == "sleep":
+        res["pushed"] = pushed(w, v, t.sleep_b_low)
+    return res, reads(w, v, after=after) if bench != "latency" else []
+
+
+def env_deck(env: Environment = ENV, corner: str = "typ") -> str:
+    """The environment around a stand-in block (Ain and Rout follow Rin through two kit inverters each, loaded
+    as the block's outputs are): its four reactions, measured as in the active bench."""
+    c = LIB_CORNERS[corner]
+    v = c.vdd
+    L = [f"* the bench's environment around a stand-in block ({corner})", header(c), ".option klu method=gear",
+         f"VDD vdd 0 {v}", f"VLOAD vload 0 {v}", f"VRST reset_b 0 PWL(0 0 1n 0 1.1n {v})",
+         f"VPG pgo_a 0 PWL(0 0 2n 0 2.1n {v})", f"VCG cgo_a 0 {v}", *_env(v, env=env)]
+    for out in ("ain", "rout"):
+        L += kit_cell_flat("sg13g2_inv_1", f"S{out}0", {"A": "rin", "Y": f"{out}_n", "VDD": "vdd", "VSS": "0"})
+        L += kit_cell_flat("sg13g2_inv_1", f"S{out}1", {"A": f"{out}_n", "Y": out, "VDD": "vdd", "VSS": "0"})
+    L += loads(["ain", "rout"])
+    L += [".control", f"tran {STEP * 1e12:.0f}p 20n 0 {STEP / 2 * 1e12:.0f}p uic", *reaction_meas(v), ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def env_reactions(env: Environment = ENV, work: Path | None = None) -> dict:
+    """The environment's four reactions (s) around the stand-in block."""
+    return run(env_deck(env), keep=work)

@@ -21,6 +21,7 @@ CASES = {"fifo4": fifo}
 FLAVOURS = {"lv": "hdr_lv_x2", "hv": "hdr_hv_x2"}
 DEFAULT_SLICES = 20
 SEQ_GROUPS = (1, 2, 4)        # switch groups of the sequencer study (K = 1: all at once, through one stage)
+TIED = "_tied"                # a gated block measured with VDDV tied to VDD: its cells without gating
 
 
 _BUILD_LOCK = threading.Lock()
@@ -209,7 +210,8 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "s
         chk = chk_f.result()
         sign_ex.shutdown()
     res.drc, res.drc_ok, res.well, res.lvs, res.lvs_ok = chk["drc"], chk["drc_ok"], chk["well"], chk["lvs"], chk["lvs_ok"]
-    res.ok = bool(res.tb_ok and res.drvs == 0 and res.drc_ok and res.lvs_ok and all(res.reads_ok.values()))
+    res.ok = bool(res.tb_ok and res.drvs == 0 and res.drc_ok and res.lvs_ok and all(res.reads_ok.values())
+                  and not res.errors)
     if res.figures and not res.ok:
         res.errors.append("a check failed: see the table")
     return res
@@ -237,6 +239,7 @@ def _measure(v: Variant, res: Result, r, out: Path, top: str, step, vdd, ideal, 
         for b, g in got.items():
             res.figures.update(g["figures"])
             res.reads_ok[b] = g["reads_ok"]
+            res.errors += [f"the bench's environment: {e}" for e in g.get("env_errors", [])]
 
 
 def _routed(cls, d: dict):
@@ -259,15 +262,17 @@ def _signoff_dict(s) -> dict:
 
 def _bench_dict(got, bench: str) -> dict:
     figures, reads = got
-    ok = True
+    ok, env = True, []
     if bench == "active":
+        env = measure.reaction_errors(figures)        # the environment reacts as it states, or the run is void
         want = [fifo.function(x) for x in measure.lfsr(len(reads))]
         ok = len(reads) >= 6 and reads == want
     elif bench == "sleep":
         # tokens pushed before the sleep, then the stream: the reads after the wake-up, in order
         want = [fifo.function(x) for x in measure.lfsr(len(reads))]
         ok = len(reads) >= 2 and reads == want
-    return {"figures": {f"{bench}.{k}": x for k, x in figures.items()}, "reads_ok": ok, "reads": reads}
+    return {"figures": {f"{bench}.{k}": x for k, x in figures.items()}, "reads_ok": ok, "reads": reads,
+            "env_errors": env}
 
 
 def fmt(x, scale=1.0, unit="", digits=3):
@@ -281,7 +286,9 @@ def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: s
     """reports/block_<case>.md: every figure of the gated blocks beside both baselines; the sequenced blocks
     (switch groups) in a table of their own; density after fill."""
     seqd = {k: r for k, r in results.items() if re.search(r"_k\d+$", k)}
-    results = {k: r for k, r in results.items() if k not in seqd}
+    plain = [k for k in results if k not in seqd and not k.endswith(TIED)]
+    order = [c for k in plain for c in (k, k + TIED) if c in results]          # each tied block beside its own
+    results = {k: results[k] for k in order}
     cols = list(results)
     g = lambda r, k: r.figures.get(k)
     ung = results.get("ungated")
@@ -290,7 +297,10 @@ def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: s
          "(state and outputs kept on true VDD). Baselines: the same FIFO ungated (our `lctl`, kit `dlhq_1`, all "
          "on VDD) and built from kit cells only (ungated). Figures from the Magic-extracted routed blocks "
          "(capacitance and coupling, no wire resistance) in ngspice, typ (1.20 V, 25 °C); the environment is "
-         "XSPICE digital outside the block (adept_slice/block/measure.py says how each figure is taken).", "",
+         "XSPICE digital outside the block with its reaction times stated and measured, and every output loaded by "
+         "four kit sg13g2_inv_1 on a supply of their own (adept_slice/block/measure.py says how each figure is "
+         f"taken). `…{TIED}`: the same gated layout with VDDV tied to VDD, its cells with no switch (the third "
+         "baseline: it tells gating's own cost from the cells' own).", "",
          "| | " + " | ".join(cols) + " |", "|---|" + "---|" * len(cols)]
 
     def row(name, fn):
@@ -305,6 +315,11 @@ def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: s
     row("retention share (c2rret, rlat)", lambda r: fmt(r.areas.get("retention", 0) / r.core_area, 100, " %") if r.core_area else "—")
     row("data read back in order (active / after sleep)",
         lambda r: " / ".join("yes" if r.reads_ok.get(b) else "**no**" for b in ("active", "sleep")))
+    env = measure.ENV
+    row(f"environment reaction ps, producer Ain → Rin rise / fall, consumer Rout → Aout rise / fall (stated "
+        f"{env.reaction('producer') * 1e12:.0f} / {env.reaction('consumer') * 1e12:.0f} ± "
+        f"{measure.STEP * 1e12:.0f})", lambda r: " / ".join(fmt(g(r, f"active.{k}"), 1e12)
+                                                           for k, *_ in measure.REACTIONS))
     row("cycle time ns", lambda r: fmt(g(r, "active.cycle"), 1e9))
     row("forward latency ns", lambda r: fmt(g(r, "active.latency"), 1e9))
     if ung and g(ung, "active.cycle"):
@@ -312,8 +327,16 @@ def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: s
             f"{(g(r, 'active.cycle') / g(ung, 'active.cycle') - 1) * 100:+.1f} % / "
             f"{(g(r, 'active.latency') / g(ung, 'active.latency') - 1) * 100:+.1f} %")
             if g(r, "active.cycle") and g(r, "active.latency") else "—")
+    row("switch's delay penalty against the same layout tied (cycle / latency)", lambda r: (
+        f"{(g(r, 'active.cycle') / g(t, 'active.cycle') - 1) * 100:+.1f} % / "
+        f"{(g(r, 'active.latency') / g(t, 'active.latency') - 1) * 100:+.1f} %")
+        if (t := results.get(r.tag + TIED)) and all(g(x, f"active.{k}") for x in (r, t) for k in ("cycle", "latency"))
+        else "—")
     row("energy per handshake fJ (VDD, data random)", lambda r: fmt(g(r, "active.energy"), 1e15))
     row("idle leakage awake nW (tokens inside)", lambda r: fmt(g(r, "sleep.idle"), 1e9))
+    row("tokens inside asleep (retained data: the LFSR's first words, as pushed)", lambda r: (
+        f"{g(r, 'sleep.pushed'):.0f}: " + " ".join(f"{x:02x}" for x in measure.lfsr(int(g(r, 'sleep.pushed')))))
+        if g(r, "sleep.pushed") and g(r, "sleep.standby") is not None else "—")
     row("standby leakage asleep nW (3rd quarter / 4th quarter of the sleep)",
         lambda r: f"{fmt(g(r, 'sleep.standby_early'), 1e9)} / {fmt(g(r, 'sleep.standby'), 1e9)}"
         if g(r, "sleep.standby") is not None else "—")
@@ -334,6 +357,7 @@ def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: s
         if r.sta.get("typ") and g(r, "active.latency") and g(r, "active.cycle") else "—")
     row("bundling margin at slow, stage 1 / 2 ns (≥ 0 needed)", lambda r: " / ".join(
         f"{r.sta['slow']['margin'][k]:.3f}" for k in ("1", "2")) if r.sta.get("slow") else "—")
+    L += _own_costs(results)
     L += ["", f"## Wall time per step ({STEP_TIME_NOTE})", "", "| step | " + " | ".join(cols) + " |",
           "|---|" + "---|" * len(cols)]
     steps = sorted({k for r in results.values() for k in r.times})
@@ -352,6 +376,38 @@ def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: s
         L += ["", "## Errors", ""] + errs
     out.write_text("\n".join(L) + "\n")
     return out
+
+
+OWN = (("cycle time", "active.cycle"), ("forward latency", "active.latency"),
+       ("energy per handshake", "active.energy"), ("idle leakage awake", "sleep.idle"))
+
+
+def _own_costs(results: dict[str, Result]) -> list[str]:
+    """Gating's own cost (each gated block against itself tied) apart from the cells' own effect (the tied block
+    against the ungated and the kit-only FIFO), and the two together (gated against ungated)."""
+    pairs = []
+    for k in results:
+        t = k + TIED
+        if t not in results:
+            continue
+        pairs += [(f"gating: {k} against {t}", k, t)]
+        pairs += [(f"cells: {t} against {b}", t, b) for b in ("ungated", "kitonly") if b in results]
+        pairs += [(f"both: {k} against ungated", k, "ungated")] if "ungated" in results else []
+    if not pairs:
+        return []
+    L = ["", "## Gating's own cost and the cells' own effect", "",
+         "Each figure as the ratio of two blocks, minus one (+: the first is slower or costs more). Gating: the gated "
+         f"block against the same layout with VDDV tied to VDD (switch and sleep control alone). Cells: that tied "
+         "block against the ungated FIFO (lctl, dlhq_1) and the kit-only FIFO (what c2rret, rlat and the rest of "
+         "the gated netlist give or cost without gating).", "",
+         "| | " + " | ".join(n for n, _ in OWN) + " |", "|---|" + "---|" * len(OWN)]
+    for name, a, b in pairs:
+        cells = []
+        for _, key in OWN:
+            x, y = results[a].figures.get(key), results[b].figures.get(key)
+            cells.append(f"{(x / y - 1) * 100:+.1f} %" if x and y else "—")
+        L.append(f"| {name} | " + " | ".join(cells) + " |")
+    return L
 
 
 def _sequencer_section(seqd: dict[str, Result], plain: dict[str, Result]) -> list[str]:
@@ -400,22 +456,29 @@ def block_case(case: str, flavours=("lv", "hv"), slices: int | None = None, jobs
     variants = [Variant(case, "gated", f, n) for f in flavours] + [Variant(case, "ungated"), Variant(case, "kitonly")]
     # the sleep sequencer: each gated block's slices in K groups behind seq stages
     variants += [Variant(case, "gated", f, n, k) for f in flavours for k in SEQ_GROUPS]
+    # the third baseline: each gated block with VDDV tied to VDD (its cells, no switch)
+    runs = [(v, False) for v in variants] + [(Variant(case, "gated", f, n), True) for f in flavours]
     t0 = time.time()
     per = max(1, jobs // len(variants))
 
-    def one(v):
+    def one(vt):
+        v, tied = vt
         try:
             if v.groups:          # the sequencer study: wake-up only
                 return run_variant(v, jobs=per, progress=progress, benches=("sleep",))
+            if tied:
+                r = run_variant(v, jobs=per, progress=progress, ideal=True)
+                r.tag += TIED
+                return r
             return run_variant(v, jobs=per, progress=progress, fill=True)
         except BlockError:
             raise
         except Exception as e:                      # a failing step is reported, not hidden
-            r = Result(v.tag)
+            r = Result(v.tag + (TIED if tied else ""))
             r.errors.append(f"{type(e).__name__}: {e}")
-            progress(f"block {v.tag}: FAILED: {e}")
+            progress(f"block {r.tag}: FAILED: {e}")
             return r
-    with ThreadPoolExecutor(max_workers=len(variants)) as ex:
-        results = dict(zip([v.tag for v in variants], ex.map(one, variants)))
+    with ThreadPoolExecutor(max_workers=len(runs)) as ex:
+        results = {r.tag: r for r in ex.map(one, runs)}
     out = report(case, results, REPORTS / f"block_{case}.md", time.time() - t0, cmd)
     return out, results

@@ -163,3 +163,30 @@ def kit_inv_cap() -> float:
 
 def load_pf() -> float:
     return FANOUT * kit_inv_cap()
+
+
+@lru_cache(maxsize=None)
+def _kit_subckt(cell: str) -> tuple[list[str], tuple[str, ...]]:
+    """(device lines, ports) of a kit cell's schematic in the kit's SPICE netlist."""
+    text = kit_path(*STDCELL, "spice", "sg13g2_stdcell.spice").read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*?)\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise ValueError(f"no cell {cell} in the kit's SPICE netlist")
+    return [l for l in m.group(2).splitlines() if l.strip() and not l.startswith("*")], tuple(m.group(1).split())
+
+
+def kit_cell_flat(cell: str, inst: str, nets: dict[str, str]) -> list[str]:
+    """A kit cell's schematic devices written into a deck as they are (the kit's netlist, flattened: an
+    extracted block defines its own subcircuits of the kit's cell names, with other port orders), its ports on
+    `nets` (port -> net) and its inner nets prefixed by the instance name."""
+    body, ports = _kit_subckt(cell)
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise ValueError(f"{cell}: ports not connected: {missing}")
+    out = []
+    for line in body:
+        f = line.split()
+        n_nets = 4                        # X<name> d g s b model params: the kit's MOS are four-terminal
+        conn = [nets.get(x, f"{inst}_{x}") for x in f[1:1 + n_nets]]
+        out.append(" ".join([f"{f[0]}{inst}", *conn, *f[1 + n_nets:]]))
+    return out

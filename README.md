@@ -101,6 +101,15 @@ routed block is filled with the kit's own fill (`filler.py` for Activ/GatPoly, t
 and run through the kit's density deck (`block/density.py`; the filled block stays DRC clean, the global
 density minima are missed by a block this small: `reports/unmet.md`).
 
+The environment's own delay is stated and measured: `measure.Environment` states the reaction of the XSPICE
+producer and consumer (input bridge at mid-swing, gate, half the output bridge's ramp), every active run
+measures the four reactions and is void if one strays more than the bench's step from its statement (the
+block report prints both), and a stand-in bench checks the environment alone (`measure.env_reactions`; with
+the `adc_bridge` delay left at its 1 ns default it reacts in about 1.2 ns and fails). The data change after the producer
+withdraws its request. Every output drives four kit `sg13g2_inv_1` (the kit's schematic devices, on a supply of
+their own), not a capacitor, so the held outputs carry the gate leakage of real loads asleep. Each gated block
+is measured a second time with VDDV tied to VDD (its cells with no switch): the report separates gating's own
+cost (gated against tied) from the cells' own effect (tied against the ungated and kit-only FIFOs).
 The benches use Gear integration and the KLU solver (the trapezoidal rule rang in the long quiet stretches,
 ±81 µA from step to step, and once read as a negative idle leakage). The active run stops itself at the tenth
 acknowledge (an XSPICE counter and ngspice `stop when`). A sleep left alone would take far longer than any
