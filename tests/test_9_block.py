@@ -137,6 +137,29 @@ def test_environment_reacts_as_it_states():
     assert {e.split(":")[0] for e in measure.reaction_errors(fast)} == {"env_prod_rise", "env_prod_fall"}, fast
 
 
+def test_ready_gates_new_requests_and_holds_a_pending_one():
+    """A sequenced block's READY falling while a request is pending (the FIFO full, asleep) must not withdraw it
+    nor move the data; once acknowledged the request falls and, READY low, no new one is made. The environment
+    alone, the block's Ain and READY driven by sources."""
+    from adept_slice.block import measure
+    from adept_slice.sim.spice import LIB_CORNERS, header, run
+    c = LIB_CORNERS["typ"]
+    v = c.vdd
+    deck = "\n".join([
+        "* READY and the producer", header(c), f"VRST reset_b 0 PWL(0 0 1n 0 1.1n {v})",
+        f"VPG pgo_a 0 PWL(0 0 2n 0 2.1n {v})", "VCG cgo_a 0 0", "VROUT rout 0 0",
+        f"VRDY ready 0 PWL(0 {v} 5n {v} 5.1n 0)", f"VAIN ain 0 PWL(0 0 10n 0 10.1n {v} 12n {v} 12.1n 0)",
+        *measure._env(v, ready=True), ".control", "tran 10p 16n 0 10p",
+        "meas tran held min v(rin) from=3n to=10n", "meas tran after max v(rin) from=11n to=16n",
+        *[f"meas tran d{k} find v(d{k}) at=9.9n" for k in range(8)],
+        'echo "RESULT held $&held"', 'echo "RESULT after $&after"',
+        *[f'echo "RESULT d{k} $&d{k}"' for k in range(8)], ".endc", ".end", ""])
+    r = run(deck)
+    assert r["held"] > 0.9 * v, r                      # READY fell at 5 ns: the request stays up
+    assert r["after"] < 0.1 * v, r                     # acknowledged at 10 ns: down, and no new one
+    assert sum((r[f"d{k}"] > v / 2) << k for k in range(8)) == measure.SEED, r      # the data did not move
+
+
 @pytest.mark.parametrize("key", [k for k, *_ in __import__("adept_slice.block.measure", fromlist=["x"]).REACTIONS])
 def test_reaction_gate_just_past_either_side(key):
     """The reaction gate on one reaction at a time: a step off either way passes, just past it fails, a

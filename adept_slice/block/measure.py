@@ -91,11 +91,13 @@ def reaction_errors(figures: dict, env: Environment = ENV, tol: float = STEP) ->
     return out
 
 
-def reaction_meas(v: float) -> list[str]:
+def reaction_meas(v: float, start: float) -> list[str]:
+    """The four reactions, their input edges counted from the producer's start."""
     L = []
     for k, _, a, b in REACTIONS:
         (na, ea), (nb, eb) = a.split(), b.split()
-        L += [f"meas tran {k}_a when {na}={v / 2} {ea}", f"meas tran {k}_b when {nb}={v / 2} {eb} td=$&{k}_a",
+        L += [f"meas tran {k}_a when {na}={v / 2} {ea} td={start - 0.5e-9:.6g}",
+              f"meas tran {k}_b when {nb}={v / 2} {eb} td=$&{k}_a",
               f"let {k} = {k}_b - {k}_a", f'echo "RESULT {k} $&{k}"']
     return L
 
@@ -157,8 +159,9 @@ class Timeline:
 
 def _env(v: float, ready: bool = False, env: Environment = ENV) -> list[str]:
     """XSPICE producer, consumer and LFSR data source (the environment, not the block). ready: a sequenced
-    block's READY gates both (the environment sends no request and takes no token before the last group's
-    acknowledge)."""
+    block's READY gates both (the environment sends no new request and takes no token before the last group's
+    acknowledge); a request already made is held until it is acknowledged (READY falling with a token pending
+    withdrew it, and the data source, clocked by the falling request, skipped a word)."""
     # one threshold at mid-swing: between two thresholds the bridge reads X, which the gates pass on and the
     # output bridge drives as a mid-rail level (seen: Aout held at 0.6 V for 30 ps while Rout rose)
     lo = hi = v / 2
@@ -174,7 +177,10 @@ def _env(v: float, ready: bool = False, env: Environment = ENV) -> list[str]:
          "Aad [ain rout pgo_a cgo_a reset_b] [ain_d rout_d pgo0 cgo0 rb_d] a2d" if ready else
          "Aad [ain rout pgo_a cgo_a reset_b] [ain_d rout_d pgo cgo rb_d] a2d",
          *(["Aready [ready] [ready_d] a2d", ".model and2r d_and(rise_delay=10p fall_delay=10p)",
-            "Apgr [pgo0 ready_d] pgo and2r", "Acgr [cgo0 ready_d] cgo and2r"] if ready else []),
+            ".model or2r d_or(rise_delay=10p fall_delay=10p)",
+            "Apgr [pgo0 ready_d] pgo1 and2r", "Acgr [cgo0 ready_d] cgo and2r",
+            # go = (go0 and READY) or (Rin after the reset): a pending request stays up
+            "Aphold [rin_d rb_d] rin_held and2r", "Apgo [pgo1 rin_held] pgo or2r"] if ready else []),
          # producer: Rin = go and not Ain  (nor of stop and Ain)
          "Apn pgo pstop inv", "Aprod [pstop ain_d] rin_d prod",
          # consumer: Aout = go and Rout
@@ -300,14 +306,17 @@ def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = T
     if bench == "active":
         # cycles counted on the block's own Ain (the producer's Rin is a piecewise-linear edge whose midpoint
         # can fall exactly on a time point, where ngspice's WHEN misses the crossing: seen on rise 2)
-        meas += [f"meas tran t_a when v(ain)={v / 2} rise={k0}", f"meas tran t_b when v(ain)={v / 2} rise={k1}",
+        # every edge counted from the producer's start: at power-up, before the reset, an output can float
+        # through mid-rail (a block whose Ain did so had its cycles counted one early: another window of data)
+        td = f"td={t.start - 0.5e-9:.6g}"
+        meas += [f"meas tran t_a when v(ain)={v / 2} rise={k0} {td}", f"meas tran t_b when v(ain)={v / 2} rise={k1} {td}",
                  "let cycle = (t_b - t_a) / " + str(k1 - k0),
                  "meas tran q_ab integ i(vdd) from=$&t_a to=$&t_b",
                  f"let e_cycle = -q_ab * {v} / {k1 - k0}",
                  "meas tran i_min min i(vdd) from=$&t_a to=$&t_b", "let i_peak = -i_min",
                  "let i_avg = -q_ab / (t_b - t_a)",
                  *latency_meas(v, t), "echo \"RESULT cycle $&cycle\"", "echo \"RESULT energy $&e_cycle\"",
-                 "echo \"RESULT i_peak $&i_peak\"", "echo \"RESULT i_avg $&i_avg\"", *reaction_meas(v)]
+                 "echo \"RESULT i_peak $&i_peak\"", "echo \"RESULT i_avg $&i_avg\"", *reaction_meas(v, t.start)]
     elif bench == "latency":
         meas += latency_meas(v, t)
     elif bench == "sleep":
@@ -372,14 +381,14 @@ def reads(waves: list[list[float]], v: float, after: float = 0.0) -> list[int]:
     return out
 
 
-def pushed(waves: list[list[float]], v: float, before: float) -> int:
-    """How many tokens the block took (Ain's rises) before time `before`."""
+def pushed(waves: list[list[float]], v: float, after: float, before: float) -> int:
+    """How many tokens the block took (Ain's rises) between two times."""
     n, prev = 0, None
     for row in waves:
         if row[0] >= before:
             break
         a = row[2] > v / 2
-        n += prev is False and a
+        n += prev is False and a and row[0] > after
         prev = a
     return n
 
@@ -407,7 +416,7 @@ def run_bench(spice: Path, top: str, bench: str, work: Path, corner: str = "typ"
     # reads after the reset (at power-up an output can float through mid-rail), after the wake-up when asleep
     after = t.sleep_on + t.asleep if bench == "sleep" else t.reset
     if bench == "sleep":
-        res["pushed"] = pushed(w, v, t.sleep_b_low)
+        res["pushed"] = pushed(w, v, t.start - 0.5e-9, t.sleep_b_low)
     return res, reads(w, v, after=after) if bench != "latency" else []
 
 
@@ -423,7 +432,7 @@ def env_deck(env: Environment = ENV, corner: str = "typ") -> str:
         L += kit_cell_flat("sg13g2_inv_1", f"S{out}0", {"A": "rin", "Y": f"{out}_n", "VDD": "vdd", "VSS": "0"})
         L += kit_cell_flat("sg13g2_inv_1", f"S{out}1", {"A": f"{out}_n", "Y": out, "VDD": "vdd", "VSS": "0"})
     L += loads(["ain", "rout"])
-    L += [".control", f"tran {STEP * 1e12:.0f}p 20n 0 {STEP / 2 * 1e12:.0f}p uic", *reaction_meas(v), ".endc", ".end"]
+    L += [".control", f"tran {STEP * 1e12:.0f}p 20n 0 {STEP / 2 * 1e12:.0f}p uic", *reaction_meas(v, 2e-9), ".endc", ".end"]
     return "\n".join(L) + "\n"
 
 
