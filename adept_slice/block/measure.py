@@ -7,9 +7,12 @@ time stated (`Environment`) and measured in every active run: a producer that ra
 falling: D is stable from before Rin rises until Ain has risen), and a consumer that answers Rout on Aout and
 reads Q as it acknowledges. The bridges between the block's analogue nets and the digital environment are part
 of its reaction (an adc_bridge left at its default adds 1 ns each way: the cycle time was then mostly the
-bench's). Each output (Q, Ain, Rout) drives the reference load as it is: four kit sg13g2_inv_1 (the kit's
-schematic devices) on an always-on supply of their own, so their gate leakage and Miller charge reach the
-block's outputs as they would in a design. The block's VDD (and nothing else) is metered.
+bench's); they read one threshold at mid-swing, and a time step bounded at half the bench's step keeps each
+crossing seen within it. Every edge is counted from the producer's start (at power-up an output can float
+through mid-rail). Each output (Q, Ain, Rout) drives the reference load as it is: four kit sg13g2_inv_1 (the
+kit's schematic devices, each driving one more inverter's input capacitance) on an always-on supply of their
+own, so their gate leakage and Miller charge reach the block's outputs as they would in a design, and their own
+leakage is not the block's. The block's VDD (and nothing else) is metered.
 
 Benches (each one ngspice run, `.measure` statements only; KLU solver, Gear integration: with the default
 trapezoidal rule the supply current rang from step to step in the long quiet stretches, ±81 µA around zero in

@@ -363,7 +363,8 @@ def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: s
     steps = sorted({k for r in results.values() for k in r.times})
     for s_ in steps:
         L.append(f"| {s_} | " + " | ".join(step_time(results[c], s_) for c in cols) + " |")
-    L += ["", "Layouts: " + ", ".join(f"`{Path(r.gds).relative_to(ROOT)}`" for r in results.values() if r.gds) +
+    L += ["", "Layouts: " + ", ".join(dict.fromkeys(f"`{Path(r.gds).relative_to(ROOT)}`" for r in results.values()
+                                                      if r.gds)) +
           " (built, not committed)."]
     if seqd:
         L += _sequencer_section(seqd, results)

@@ -173,13 +173,16 @@ processes one command runs at once). Measured on 8 cores (2026-12-17, each besid
 `adept-slice signoff all` (41 cells, six corners, characterisation from scratch) 125 min beside a block run and
 three reports, of which the checks 25 min (the exhaustive abutment is about 2.5 core-minutes a cell) and the
 characterisation 99 min (13.2 core-hours of ngspice, inflated by the load; `reports/char_time.md`); signing off one new cell
-(`c2rret`, 37 arcs) 20 min (2026-12-16); `make block` (ten blocks: the sequencer blocks of both flavours)
-31 min with -j 4 beside that signoff, 11 min for the seven blocks then drawn on a quiet machine; `make loop`: a
-fresh 10 % loop 13 min (both flavours from the block's N = 20, two rounds each), the 5 % loop 5 min (it starts
-from the 10 % loop's counts), on six cores; the rerun 3 min.
+(`c2rret`, 37 arcs) 20 min (2026-12-16); `make block` (twelve measured blocks: the sequencer blocks of both
+flavours, and the two gated blocks again with VDDV tied to VDD) 14 min with -j 8 when only the benches rerun,
+31 min with -j 4 for ten blocks from scratch beside that signoff; `make loop`: a fresh 10 % loop 37 min (both
+flavours, two rounds each), the 5 % loop 21 min (it starts from the 10 % loop's counts), on eight cores; the
+rerun 4 min.
 Every ngspice run is one thread (`set num_threads=1` in the `.spiceinit` beside its deck); parallelism is
 across runs, at most `-j` at once (`spice.Slots`). One gated block, P&R to both benches, took 187 s that way
-(2026-12-16). `make test` in a fresh clone with an empty HOME (2026-12-17, beside no other run): over 53 min on 8 cores, its last quarter hour the exhaustive abutment checks of the last cells alone (about 2.5 core-minutes a cell, ~100 core-minutes for the 41; `--durations` prints the slowest); not measured on 2 cores since they were added (48 min before).
+(2026-12-16). `make test` in a fresh clone with an empty HOME: 36 min in CI (2026-12-17, 8 cores), of which
+the exhaustive abutment checks are about 100 core-minutes (about 2.5 a cell; `--durations` prints the slowest);
+not measured on 2 cores since they were added (48 min before).
 
 ## Cells
 
