@@ -180,9 +180,10 @@ flavours, two rounds each), the 5 % loop 21 min (it starts from the 10 % loop's 
 rerun 4 min.
 Every ngspice run is one thread (`set num_threads=1` in the `.spiceinit` beside its deck); parallelism is
 across runs, at most `-j` at once (`spice.Slots`). One gated block, P&R to both benches, took 187 s that way
-(2026-12-16). `make test` in a fresh clone with an empty HOME: 36 min in CI (2026-12-17, 8 cores), of which
-the exhaustive abutment checks are about 100 core-minutes (about 2.5 a cell; `--durations` prints the slowest);
-not measured on 2 cores since they were added (48 min before).
+(2026-12-16). `make test` in a fresh clone with an empty HOME: 40 min on 8 cores (2026-12-17, 584 tests), its
+longest chain the sizing loop's test (the ungated block and its droop, one round, the halved winner: 29 min on
+one worker); the exhaustive abutment checks are about 100 core-minutes (about 2.5 a cell; `--durations` prints
+the slowest); not measured on 2 cores since they were added (48 min before).
 
 ## Cells
 
