@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from adept_slice.block import fifo, tb
+from adept_slice.block import fifo, measure, tb
 from adept_slice.block.run import (DEFAULT_SLICES, BlockError, Variant, check_input, check_netlist_cells,
                                    run_variant)
 from adept_slice.paths import BUILD, ROOT
@@ -160,7 +160,7 @@ def test_ready_gates_new_requests_and_holds_a_pending_one():
     assert sum((r[f"d{k}"] > v / 2) << k for k in range(8)) == measure.SEED, r      # the data did not move
 
 
-@pytest.mark.parametrize("key", [k for k, *_ in __import__("adept_slice.block.measure", fromlist=["x"]).REACTIONS])
+@pytest.mark.parametrize("key", [k for k, *_ in measure.REACTIONS])
 def test_reaction_gate_just_past_either_side(key):
     """The reaction gate on one reaction at a time: a step off either way passes, just past it fails, a
     reaction not measured fails; the other three stay exact."""

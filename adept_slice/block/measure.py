@@ -74,11 +74,10 @@ REACTIONS = (("env_prod_rise", "producer", "v(ain) rise=3", "v(rin) fall=1"),
              ("env_cons_fall", "consumer", "v(rout) fall=3", "v(aout) fall=1"))
 
 
-def latency_meas(v: float, t: "Timeline") -> list[str]:
-    """The first token's forward latency: Rin's first rise to Rout's first rise, both after the producer starts
-    (at power-up, before the reset, a held output can float through mid-rail)."""
-    return [f"meas tran lat trig v(rin) val={0.505 * v:.4g} rise=1 td={t.start - 0.5e-9:.6g} targ v(rout) "
-            f"val={v / 2} rise=1 td={t.start - 0.5e-9:.6g}", "echo \"RESULT latency $&lat\""]
+def latency_meas(v: float, since: float) -> list[str]:
+    """The first token's forward latency: Rin's first rise to Rout's first rise, both counted from `since`."""
+    return [f"meas tran lat trig v(rin) val={0.505 * v:.4g} rise=1 td={since:.6g} targ v(rout) "
+            f"val={v / 2} rise=1 td={since:.6g}", "echo \"RESULT latency $&lat\""]
 
 
 def reaction_errors(figures: dict, env: Environment = ENV, tol: float = STEP) -> list[str]:
@@ -94,12 +93,12 @@ def reaction_errors(figures: dict, env: Environment = ENV, tol: float = STEP) ->
     return out
 
 
-def reaction_meas(v: float, start: float) -> list[str]:
-    """The four reactions, their input edges counted from the producer's start."""
+def reaction_meas(v: float, since: float) -> list[str]:
+    """The four reactions, their input edges counted from `since`."""
     L = []
     for k, _, a, b in REACTIONS:
         (na, ea), (nb, eb) = a.split(), b.split()
-        L += [f"meas tran {k}_a when {na}={v / 2} {ea} td={start - 0.5e-9:.6g}",
+        L += [f"meas tran {k}_a when {na}={v / 2} {ea} td={since:.6g}",
               f"meas tran {k}_b when {nb}={v / 2} {eb} td=$&{k}_a",
               f"let {k} = {k}_b - {k}_a", f'echo "RESULT {k} $&{k}"']
     return L
@@ -158,6 +157,12 @@ class Timeline:
     wake_window: float = 80e-9    # transition energy and inrush are taken over this after SLEEP falls
     cap: float = 400e-9           # the active and latency runs stop on their own; this bounds them
     stop_rise: int = 10           # the active run stops at this rise of Ain
+
+    @property
+    def counted(self) -> float:
+        """Edges are counted from here, just before the producer starts: at power-up, before the reset, an
+        output can float through mid-rail."""
+        return self.start - 0.5e-9
 
 
 def _env(v: float, ready: bool = False, env: Environment = ENV) -> list[str]:
@@ -309,19 +314,20 @@ def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = T
     if bench == "active":
         # cycles counted on the block's own Ain (the producer's Rin is a piecewise-linear edge whose midpoint
         # can fall exactly on a time point, where ngspice's WHEN misses the crossing: seen on rise 2)
-        # every edge counted from the producer's start: at power-up, before the reset, an output can float
-        # through mid-rail (a block whose Ain did so had its cycles counted one early: another window of data)
-        td = f"td={t.start - 0.5e-9:.6g}"
-        meas += [f"meas tran t_a when v(ain)={v / 2} rise={k0} {td}", f"meas tran t_b when v(ain)={v / 2} rise={k1} {td}",
+        # every edge counted from t.counted (a block whose Ain floated through mid-rail at power-up had its
+        # cycles counted one early: another window of data)
+        td = f"td={t.counted:.6g}"
+        meas += [f"meas tran t_a when v(ain)={v / 2} rise={k0} {td}",
+                 f"meas tran t_b when v(ain)={v / 2} rise={k1} {td}",
                  "let cycle = (t_b - t_a) / " + str(k1 - k0),
                  "meas tran q_ab integ i(vdd) from=$&t_a to=$&t_b",
                  f"let e_cycle = -q_ab * {v} / {k1 - k0}",
                  "meas tran i_min min i(vdd) from=$&t_a to=$&t_b", "let i_peak = -i_min",
                  "let i_avg = -q_ab / (t_b - t_a)",
-                 *latency_meas(v, t), "echo \"RESULT cycle $&cycle\"", "echo \"RESULT energy $&e_cycle\"",
-                 "echo \"RESULT i_peak $&i_peak\"", "echo \"RESULT i_avg $&i_avg\"", *reaction_meas(v, t.start)]
+                 *latency_meas(v, t.counted), "echo \"RESULT cycle $&cycle\"", "echo \"RESULT energy $&e_cycle\"",
+                 "echo \"RESULT i_peak $&i_peak\"", "echo \"RESULT i_avg $&i_avg\"", *reaction_meas(v, t.counted)]
     elif bench == "latency":
-        meas += latency_meas(v, t)
+        meas += latency_meas(v, t.counted)
     elif bench == "sleep":
         i0, i1 = t.idle
         meas += [f"meas tran q_idle integ i(vdd) from={i0} to={i1}",
@@ -358,10 +364,16 @@ def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = T
     # half the bench's step (the bridges see a crossing at the first time point past it, so a reaction comes up
     # to one time step late: bounded at 20 ps a run read up to 19.5 ps late), in the sleep bench's quiet
     # stretches by 50 ns
-    tmax = f"{STEP / 2 * 1e12:.0f}p" if bench in ("active", "latency") else "50n"
-    L += [".control", *([stop] if stop else []), f"tran {STEP * 1e12:.0f}p {end} 0 {tmax} uic", *meas,
+    tmax = STEP / 2 if bench in ("active", "latency") else 50e-9
+    L += [".control", *([stop] if stop else []), _tran(end, tmax), *meas,
           f"wrdata waves.txt {probes}", ".endc", ".end"]
     return "\n".join(L) + "\n"
+
+
+def _tran(end: float, tmax: float) -> str:
+    """The benches' transient: printed every STEP, the time step bounded by tmax, from zero (uic)."""
+    bound = f"{tmax * 1e9:.6g}n" if tmax >= 1e-9 else f"{tmax * 1e12:.6g}p"
+    return f"tran {STEP * 1e12:.0f}p {end} 0 {bound} uic"
 
 
 def read_waves(path: Path, n_probes: int) -> list[list[float]]:
@@ -373,27 +385,28 @@ def read_waves(path: Path, n_probes: int) -> list[list[float]]:
     return rows
 
 
-def reads(waves: list[list[float]], v: float, after: float = 0.0) -> list[int]:
-    """The words on Q when Aout rises (the consumer's reads), after time `after`."""
+def rises(waves: list[list[float]], col: int, v: float, after: float = 0.0,
+          before: float = float("inf")) -> list[list[float]]:
+    """The rows at which the probe in column `col` rises through mid-swing, between two times."""
     out, prev = [], None
     for row in waves:
-        a = row[4] > v / 2
+        if row[0] >= before:
+            break
+        a = row[col] > v / 2
         if prev is False and a and row[0] > after:
-            out.append(sum((row[5 + k] > v / 2) << k for k in range(8)))
+            out.append(row)
         prev = a
     return out
 
 
+def reads(waves: list[list[float]], v: float, after: float = 0.0) -> list[int]:
+    """The words on Q when Aout rises (the consumer's reads), after time `after`."""
+    return [sum((row[5 + k] > v / 2) << k for k in range(8)) for row in rises(waves, 4, v, after)]
+
+
 def pushed(waves: list[list[float]], v: float, after: float, before: float) -> int:
     """How many tokens the block took (Ain's rises) between two times."""
-    n, prev = 0, None
-    for row in waves:
-        if row[0] >= before:
-            break
-        a = row[2] > v / 2
-        n += prev is False and a and row[0] > after
-        prev = a
-    return n
+    return len(rises(waves, 2, v, after, before))
 
 
 def run_bench(spice: Path, top: str, bench: str, work: Path, corner: str = "typ", t: Timeline = Timeline(),
@@ -419,7 +432,7 @@ def run_bench(spice: Path, top: str, bench: str, work: Path, corner: str = "typ"
     # reads after the reset (at power-up an output can float through mid-rail), after the wake-up when asleep
     after = t.sleep_on + t.asleep if bench == "sleep" else t.reset
     if bench == "sleep":
-        res["pushed"] = pushed(w, v, t.start - 0.5e-9, t.sleep_b_low)
+        res["pushed"] = pushed(w, v, t.counted, t.sleep_b_low)
     return res, reads(w, v, after=after) if bench != "latency" else []
 
 
@@ -428,14 +441,15 @@ def env_deck(env: Environment = ENV, corner: str = "typ") -> str:
     as the block's outputs are): its four reactions, measured as in the active bench."""
     c = LIB_CORNERS[corner]
     v = c.vdd
+    t = Timeline(reset=1e-9, start=2e-9)
     L = [f"* the bench's environment around a stand-in block ({corner})", header(c), ".option klu method=gear",
-         f"VDD vdd 0 {v}", f"VLOAD vload 0 {v}", f"VRST reset_b 0 PWL(0 0 1n 0 1.1n {v})",
-         f"VPG pgo_a 0 PWL(0 0 2n 0 2.1n {v})", f"VCG cgo_a 0 {v}", *_env(v, env=env)]
+         f"VDD vdd 0 {v}", f"VLOAD vload 0 {v}", f"VRST reset_b 0 PWL(0 0 {t.reset} 0 {t.reset + 0.1e-9} {v})",
+         f"VPG pgo_a 0 PWL(0 0 {t.start} 0 {t.start + 0.1e-9} {v})", f"VCG cgo_a 0 {v}", *_env(v, env=env)]
     for out in ("ain", "rout"):
         L += kit_cell_flat("sg13g2_inv_1", f"S{out}0", {"A": "rin", "Y": f"{out}_n", "VDD": "vdd", "VSS": "0"})
         L += kit_cell_flat("sg13g2_inv_1", f"S{out}1", {"A": f"{out}_n", "Y": out, "VDD": "vdd", "VSS": "0"})
     L += loads(["ain", "rout"])
-    L += [".control", f"tran {STEP * 1e12:.0f}p 20n 0 {STEP / 2 * 1e12:.0f}p uic", *reaction_meas(v, 2e-9), ".endc", ".end"]
+    L += [".control", _tran(20e-9, STEP / 2), *reaction_meas(v, t.counted), ".endc", ".end"]
     return "\n".join(L) + "\n"
 
 

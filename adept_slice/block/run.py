@@ -322,16 +322,15 @@ def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: s
                                                            for k, *_ in measure.REACTIONS))
     row("cycle time ns", lambda r: fmt(g(r, "active.cycle"), 1e9))
     row("forward latency ns", lambda r: fmt(g(r, "active.latency"), 1e9))
+    def penalty(r, base):         # cycle / latency of r against base, or — where either is not measured
+        keys = ("active.cycle", "active.latency")
+        if base is None or not all(g(x, k) for x in (r, base) for k in keys):
+            return "—"
+        return " / ".join(f"{(g(r, k) / g(base, k) - 1) * 100:+.1f} %" for k in keys)
     if ung and g(ung, "active.cycle"):
-        row("delay penalty against ungated (cycle / latency)", lambda r: (
-            f"{(g(r, 'active.cycle') / g(ung, 'active.cycle') - 1) * 100:+.1f} % / "
-            f"{(g(r, 'active.latency') / g(ung, 'active.latency') - 1) * 100:+.1f} %")
-            if g(r, "active.cycle") and g(r, "active.latency") else "—")
-    row("switch's delay penalty against the same layout tied (cycle / latency)", lambda r: (
-        f"{(g(r, 'active.cycle') / g(t, 'active.cycle') - 1) * 100:+.1f} % / "
-        f"{(g(r, 'active.latency') / g(t, 'active.latency') - 1) * 100:+.1f} %")
-        if (t := results.get(r.tag + TIED)) and all(g(x, f"active.{k}") for x in (r, t) for k in ("cycle", "latency"))
-        else "—")
+        row("delay penalty against ungated (cycle / latency)", lambda r: penalty(r, ung))
+    row("switch's delay penalty against the same layout tied (cycle / latency)",
+        lambda r: penalty(r, results.get(r.tag + TIED)))
     row("energy per handshake fJ (VDD, data random)", lambda r: fmt(g(r, "active.energy"), 1e15))
     row("idle leakage awake nW (tokens inside)", lambda r: fmt(g(r, "sleep.idle"), 1e9))
     row("tokens inside asleep (retained data: the LFSR's first words, as pushed)", lambda r: (

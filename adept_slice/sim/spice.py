@@ -185,8 +185,7 @@ def kit_cell_flat(cell: str, inst: str, nets: dict[str, str]) -> list[str]:
         raise ValueError(f"{cell}: ports not connected: {missing}")
     out = []
     for line in body:
-        f = line.split()
-        n_nets = 4                        # X<name> d g s b model params: the kit's MOS are four-terminal
-        conn = [nets.get(x, f"{inst}_{x}") for x in f[1:1 + n_nets]]
-        out.append(" ".join([f"{f[0]}{inst}", *conn, *f[1 + n_nets:]]))
+        f = line.split()                  # X<name> d g s b model params: the kit's MOS are four-terminal
+        conn = [nets.get(x, f"{inst}_{x}") for x in f[1:5]]
+        out.append(" ".join([f"{f[0]}{inst}", *conn, *f[5:]]))
     return out
