@@ -53,3 +53,32 @@ def test_uncontactable_width_and_unknown_device_are_refused():
         mos(Canvas("x"), "sg13_lv_nmos", 0, 0, 200, 130)
     with pytest.raises(ValueError, match="unknown device"):
         mos(Canvas("x"), "nfet", 0, 0, 500, 130)
+
+
+def test_drc_run_whose_klayout_crashed_gives_no_verdict(tmp_path, monkeypatch):
+    """A rule table whose KLayout died leaves its results out: such a run is made again (a bounded number of
+    times) and never read as a verdict; a clean run after a crash is read; crashes every time are an error."""
+    import subprocess
+    from pathlib import Path
+    from types import SimpleNamespace
+    from adept_slice.verify import kit
+    crash = ("subprocess.CalledProcessError: Command 'klayout -b -r 'deck.drc' -rd tables=\"sg13g2_maximal\"' "
+             "returned non-zero exit status 11.")
+    db = "<report-database><items></items></report-database>"
+    outcomes = []
+
+    def fake(cmd, **kw):
+        run_dir = Path(next(c for c in cmd if c.startswith("--run_dir=")).split("=", 1)[1])
+        (run_dir / "t_main.lyrdb").write_text(db)
+        crashed = outcomes.pop(0)
+        return SimpleNamespace(returncode=1 if crashed else 0, stdout=crash if crashed else "", stderr="")
+    monkeypatch.setattr(subprocess, "run", fake)
+    gds = tmp_path / "t.gds"
+    gds.write_bytes(b"x")
+    outcomes[:] = [True, False]
+    r = kit.run_drc(gds, "t", tmp_path / "a", use_cache=False)
+    assert r.ok and not outcomes
+    outcomes[:] = [True] * kit.DRC_ATTEMPTS
+    with pytest.raises(RuntimeError, match="KLayout exited with status 11"):
+        kit.run_drc(gds, "t", tmp_path / "b", use_cache=False)
+    assert not outcomes

@@ -91,6 +91,11 @@ def _cached(run_dir: Path, key: str):
     return None
 
 
+DRC_ATTEMPTS = 3
+# the kit's run_drc.py runs one KLayout per rule table and reports a failed one as the command's exit status
+KLAYOUT_CRASH = re.compile(r"Command 'klayout .*?' returned non-zero exit status (-?\d+)", re.S)
+
+
 def run_drc(gds: Path, top: str, run_dir: Path, use_cache: bool = True, args: tuple = ()) -> DrcResult:
     """Kit DRC: every table except density (a die-level rule, run on the filled block), extra rules on.
     args: further run_drc.py options that change nothing checked (--mp=N on a block)."""
@@ -102,13 +107,23 @@ def _run_drc(gds: Path, top: str, run_dir: Path, use_cache: bool, args: tuple = 
     key = digest(gds, extra=f"drc{SCHEMA}|{top}|{kit_path(*DRC_SCRIPT).stat().st_mtime}|{args}")
     if use_cache and (c := _cached(run_dir, key)):
         return DrcResult(c["ok"], c["counts"], [DrcItem(**i) for i in c["items"]], str(run_dir))
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
     cmd = [KIT_PYTHON, str(kit_path(*DRC_SCRIPT)), f"--path={gds}", f"--topcell={top}",
            f"--run_dir={run_dir}", "--no_density", *args]
-    p = subprocess.run(cmd, env=kit_env(), capture_output=True, text=True)
-    (run_dir / "run.log").write_text(p.stdout + p.stderr)
+    for attempt in range(1, DRC_ATTEMPTS + 1):
+        if run_dir.exists():
+            shutil.rmtree(run_dir)
+        run_dir.mkdir(parents=True)
+        p = subprocess.run(cmd, env=kit_env(), capture_output=True, text=True)
+        (run_dir / "run.log").write_text(p.stdout + p.stderr)
+        crash = KLAYOUT_CRASH.search(p.stdout + p.stderr)
+        if not crash:
+            break
+        # a table's KLayout died (seen: signal 11 in a deep-mode worker thread, about one run in four of a
+        # large abutment layout): its results are missing, so the run gives no verdict and is made again
+        if attempt == DRC_ATTEMPTS:
+            raise RuntimeError(f"DRC of {top}: KLayout exited with status {crash.group(1)} in {DRC_ATTEMPTS} "
+                               f"runs; see {run_dir}/run.log")
+        (run_dir.parent / f"{run_dir.name}.crash{attempt}.log").write_text(p.stdout + p.stderr)
     dbs = list(run_dir.glob("*.lyrdb"))
     if not dbs:
         raise RuntimeError(f"DRC produced no results database for {top} (exit {p.returncode}); see {run_dir}/run.log")
