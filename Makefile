@@ -8,10 +8,11 @@ export FLOW_HOME ?= /opt/orfs/flow
 JOBS ?= $(shell nproc)
 DEFAULT_CELLS := all
 
-.PHONY: all setup signoff rule-edges reports block sequencer loop test release clean
+.PHONY: all setup signoff rule-edges reports block sequencer loop unmet test release clean
 
-# the main job ends with the sizing loop's winners for the default case (reports/loop_fifo4_p10.md, _p05.md)
-all: signoff rule-edges reports block sequencer loop
+# the main job: the sizing loop's winners for the default case at each penalty of the specification
+# (reports/loop_fifo4_p10.md, _p05.md), then the list of what is not met yet (reports/unmet.md)
+all: signoff rule-edges reports block sequencer loop unmet
 
 $(BIN)/adept-slice: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -48,11 +49,14 @@ sequencer: setup
 	$(BIN)/adept-slice -j $(JOBS) sequencer-report
 
 loop: setup
-	$(BIN)/adept-slice -j $(JOBS) loop fifo4 --penalty 0.10
-	$(BIN)/adept-slice -j $(JOBS) loop fifo4 --penalty 0.05
-	$(BIN)/adept-slice rerun fifo4 --penalty 0.05 --flavour lv
+	$(BIN)/adept-slice -j $(JOBS) loop fifo4
+	$(BIN)/adept-slice rerun fifo4 --flavour lv
 
-# refused (exit 1, the rows printed) while reports/unmet.md lists a figure not met
+# the one list of targets not met and items not built, from the specification and the reports' figures
+unmet: setup
+	$(BIN)/adept-slice unmet
+
+# refused (exit 1, the rows printed) while reports/unmet.md lists a target not met or an item not built
 release: setup
 	$(BIN)/adept-slice release
 

@@ -146,6 +146,14 @@ def cmd_release(a):
     return 0
 
 
+def cmd_unmet(a):
+    from adept_slice.reports.unmet import missing_items, unmet_targets, write
+    out = write()
+    progress(f"wrote {out.relative_to(ROOT)}: {len(unmet_targets())} target(s) not met, "
+             f"{len(missing_items())} item(s) not built")
+    return 0
+
+
 def cmd_block(a):
     from adept_slice.block.run import block_case, check_input
     flavours = ("lv", "hv") if a.flavour in (None, "both") else (a.flavour,)
@@ -160,24 +168,27 @@ def cmd_block(a):
 
 
 def cmd_loop(a):
-    from adept_slice.block.loop import run_case
+    from adept_slice.block.loop import PENALTIES, run_case
     flavours = ("lv", "hv") if a.flavour in (None, "both") else (a.flavour,)
     if a.rounds < 1 or a.width < 1:
         raise ValueError(f"--rounds and --width want at least 1 (got {a.rounds}, {a.width})")
-    outs = run_case(a.case, a.penalty, flavours, a.jobs, progress, max_rounds=a.rounds, width=a.width)
-    for o in outs:
-        progress(f"wrote {o.relative_to(ROOT)}")
+    for penalty in ([a.penalty] if a.penalty is not None else sorted(PENALTIES, reverse=True)):
+        outs = run_case(a.case, penalty, flavours, a.jobs, progress, max_rounds=a.rounds, width=a.width)
+        for o in outs:
+            progress(f"wrote {o.relative_to(ROOT)}")
     return 0
 
 
 def cmd_rerun(a):
-    from adept_slice.block.loop import rerun_case
-    from adept_slice.block.rerun import write_report
+    from adept_slice.block.loop import PENALTIES, rerun_case
+    from adept_slice.block.rerun import TOLERANCE, write_report
     t0 = time.time()
     flavour = a.flavour or "lv"
+    a.penalty = min(PENALTIES) if a.penalty is None else a.penalty
     rows, deck_dir = rerun_case(a.case, a.penalty, flavour, progress)
     for k, rec, got, ok in rows:
-        print(f"{k}: loop {rec:.4g}, rerun {got if got is None else f'{got:.4g}'} {'ok' if ok else 'DIFFERS > 10 %'}")
+        print(f"{k}: loop {rec:.4g}, rerun {got if got is None else f'{got:.4g}'} "
+              f"{'ok' if ok else f'DIFFERS > {TOLERANCE:.0%}'}")
     print(f"decks: {deck_dir.relative_to(ROOT)}")
     out = write_report(REPORTS / f"rerun_{a.case}_p{round(a.penalty * 100):02d}_{flavour}.md",
                        f"adept-slice rerun {a.case} --penalty {a.penalty:g} --flavour {flavour}", deck_dir, rows,
@@ -246,11 +257,15 @@ VERBS = {
     "loop": (cmd_loop, "the sizing loop on a block; writes reports/loop_CASE_pNN.md",
              "Sizes the switch (slice count) of the gated block for the lowest energy per handshake within the "
              "delay penalty against the ungated block, from post-layout measurements (adept_slice/block/loop.py)."),
-    "rerun": (cmd_rerun, "the loop winner's decks rerun in a fresh ngspice, compared within 10 per cent",
+    "rerun": (cmd_rerun, "the loop winner's decks rerun in a fresh ngspice, compared within the spec's tolerance",
               "Copies the winner's extracted netlist and bench decks into build/rerun/, runs each in a fresh ngspice "
               "and compares cycle time, energy per handshake and leakage with the loop's figures."),
+    "unmet": (cmd_unmet, "the list of targets not met and items not built; writes reports/unmet.md",
+              "Reads the specification's targets (spec/targets.toml) against the figures each report keeps beside it "
+              "(reports/NAME.json) and the items it names against what is built, and writes reports/unmet.md."),
     "release": (cmd_release, "tarball of the views and fresh GDS",
-                "Refused (exit 1, the rows printed) while reports/unmet.md lists a figure not met."),
+                "Refused (exit 1, the rows printed) while reports/unmet.md lists a target not met or an item not "
+                "built."),
 }
 TAKES_CELLS = {"build", "drc", "lvs", "abut", "signoff", "pex", "char", "views", "equiv"}
 
@@ -258,6 +273,7 @@ TAKES_CELLS = {"build", "drc", "lvs", "abut", "signoff", "pex", "char", "views",
 def main(argv=None) -> int:
     import os
     from adept_slice.layout.rules import KitNotFound
+    from adept_slice.spec import SpecError
     ap = argparse.ArgumentParser(prog="adept-slice", description=__doc__,
                                  epilog="The kit is read from $PDK_ROOT/ihp-sg13g2 (default /opt/pdk), ORFS from "
                                         "$FLOW_HOME (default /opt/orfs/flow). 'adept-slice VERB --help' for a verb.")
@@ -275,7 +291,11 @@ def main(argv=None) -> int:
         if verb == "block":
             p.add_argument("--slices", type=int, help="header slices in the switch column (default 20: one per row)")
         if verb in ("loop", "rerun"):
-            p.add_argument("--penalty", type=float, default=0.10, help="delay penalty target, e.g. 0.05 or 0.10")
+            from adept_slice import spec
+            pens = ", ".join(f"{x:g}" for x in spec.value("loop.penalties"))
+            p.add_argument("--penalty", type=float, help="delay penalty target as a fraction (default: "
+                           + (f"each of the specification's, {pens}" if verb == "loop" else f"the smallest of {pens}")
+                           + ")")
         if verb == "loop":
             from adept_slice.block.loop import MAX_ROUNDS, WIDTH
             p.add_argument("--rounds", type=int, default=MAX_ROUNDS,
@@ -296,7 +316,7 @@ def main(argv=None) -> int:
     set_parallel(a.jobs)
     try:
         return a.fn(a)
-    except KitNotFound as e:
+    except (KitNotFound, SpecError) as e:
         print(f"adept-slice: {e}", file=sys.stderr)
         return 2
     except KeyError as e:

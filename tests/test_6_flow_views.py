@@ -1,4 +1,4 @@
-"""Views a flow can trust (issue #12): cells that need a switch block kept from the placer, switching activity
+"""Views a flow can trust: cells that need a switch block kept from the placer, switching activity
 through the state cells in OpenSTA, a Verilog file Yosys reads, antenna areas in the LEF, the command line.
 Every view here is written into a temporary directory from the current code."""
 import itertools

@@ -9,12 +9,15 @@ from pathlib import Path
 
 import pytest
 
+from adept_slice import spec
 from adept_slice.layout import cells
-from adept_slice.sim.char import LOADS, SLEWS, _arc_deck, cell_pex
+from adept_slice.sim.char import SLEWS, _arc_deck, cell_pex, loads
 from adept_slice.sim.equiv import equiv, stimulus
 from adept_slice.sim.spice import KIT_CORNERS, run
 from adept_slice.views.liberty import condition, lib_path
 from adept_slice.views.verilog import VERILOG
+
+RESIM_TOL = spec.value("tolerance.liberty_resim")
 
 LOGIC = [n for n in cells.all_cells() if cells.get(n).logic is not None]
 ROOT = Path(__file__).resolve().parents[1]
@@ -114,20 +117,22 @@ def _lib_tables(text, cell, pin, kind, when="", out="Z"):
 
 @pytest.mark.parametrize("corner", list(KIT_CORNERS))
 def test_committed_liberty_agrees_with_fresh_simulation(corner):
-    """CI re-simulates a sample of table points per cell and corner; they must agree within 2 %."""
+    """CI re-simulates a sample of table points per cell and corner; they must agree within the specification's
+    re-simulation tolerance."""
     rnd = random.Random(f"{corner}")
     text = lib_path(corner).read_text()
     for name in LOGIC:
         logic = cells.get(name).logic
         arc = rnd.choice(logic.arcs())
         i, j = rnd.randrange(7), rnd.randrange(7)
-        res = run(_arc_deck(name, cell_pex(name), logic, arc, KIT_CORNERS[corner], points=[(SLEWS[i], LOADS[j])]))
+        c = loads(name)[j]
+        res = run(_arc_deck(name, cell_pex(name), logic, arc, KIT_CORNERS[corner], points=[(SLEWS[i], c)]))
         kind = "cell_rise" if arc.out_edge == "rise" else "cell_fall"
         lib_val = _lib_tables(text, name, arc.pin, kind, condition(arc.when), arc.out)[i][j]
-        sim = res[f"d_{SLEWS[i]}_{LOADS[j]}"] * 1e9
+        sim = res[f"d_{SLEWS[i]}_{c}"] * 1e9
         # a light load and a slow input give a negative delay (the output crosses first): the tolerance is on
         # the magnitude
-        assert abs(sim - lib_val) <= 0.02 * abs(lib_val), (name, corner, arc, i, j, sim, lib_val)
+        assert abs(sim - lib_val) <= RESIM_TOL * abs(lib_val), (name, corner, arc, i, j, sim, lib_val)
 
 
 def _fine_step_sample():
@@ -144,16 +149,16 @@ def _fine_step_sample():
 @pytest.mark.parametrize("corner,a,i,j", _fine_step_sample())
 def test_production_step_agrees_with_a_fine_step_run(corner, a, i, j):
     """The characterisation deck as it runs for the Liberty against one pass at a 0.25 ps global step bound
-    (issue #12: a 20 ps bound made the 1 fF column's transitions up to 19 % slow): delay and transition within
-    2 %."""
+    (a 20 ps bound made the 1 fF column's transitions up to 19 % slow): delay and transition within the
+    specification's re-simulation tolerance."""
     logic = cells.get("c2").logic
-    arc, s, c = logic.arcs()[a], SLEWS[i], LOADS[j]
+    arc, s, c = logic.arcs()[a], SLEWS[i], loads("c2")[j]
     pex, cn = cell_pex("c2"), KIT_CORNERS[corner]
     prod = run(_arc_deck("c2", pex, logic, arc, cn, points=[(s, c)]))
     ref = run(_arc_deck("c2", pex, logic, arc, cn, points=[(s, c)], fine=0.25e-12, window=s / 0.6 + 3.0))
     for q in ("d", "t"):
         p, r = prod[f"{q}_{s}_{c}"], ref[f"{q}_{s}_{c}"]
-        assert abs(p - r) <= 0.02 * abs(r), (corner, arc, s, c, q, p, r)
+        assert abs(p - r) <= RESIM_TOL * abs(r), (corner, arc, s, c, q, p, r)
 
 
 def test_swapped_acel_inputs_fail_lvs_and_equiv():

@@ -1,5 +1,6 @@
 """Matched delays: a family spanning about 100 ps to 1 ns at typ, slow on the rising edge and fast on the
 return to zero, tracking the kit's FO4 inverter across the three corners."""
+from adept_slice import spec
 from adept_slice.layout.cells.delay import FAMILY
 from adept_slice.reports.arbitration import _delays, delay_tracking
 from adept_slice.sim.char import cell_pex
@@ -19,9 +20,9 @@ def test_family_spans_the_range_and_returns_fast():
         assert f < 0.5 * r and f < 0.25, (r, f)
 
 
-def test_delays_track_the_fo4_inverter_within_ten_percent():
+def test_delays_track_the_fo4_inverter_within_the_specifications_spread():
     _, data = delay_tracking(jobs=2)
-    assert all(s <= 0.10 for s in data["spread"].values()), data
+    assert all(s <= spec.value("tolerance.matched_delay_tracking") for s in data["spread"].values()), data
 
 
 def test_mutex_grants_are_exclusive_down_to_sub_femtosecond_separations():

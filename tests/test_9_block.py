@@ -4,6 +4,7 @@ ngspice run, and clear errors on bad input."""
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -224,16 +225,34 @@ def test_gated_block_routes_and_signs_off(gated_lv):
 
 
 def test_sta_times_the_forward_path_with_the_loops_cut(gated_lv):
-    for c in ("typ", "slow"):
-        s = gated_lv.sta[c]
-        assert all(x > 0 for x in s["forward"]) and all(x > 0 for x in s["acknowledge"])
-        assert abs(s["latency"] - sum(s["forward"])) < 1e-3
-    assert gated_lv.sta["slow"]["latency"] > gated_lv.sta["typ"]["latency"]
-    assert min(gated_lv.sta["slow"]["margin"].values()) >= 0, gated_lv.sta["slow"]["margin"]
+    """At every corner of the specification: a constrained forward path and acknowledge arcs, the bundling
+    constraints met, latency rising from fast to typ to slow."""
+    from adept_slice.sim.spice import KIT_CORNERS
+    assert set(gated_lv.sta) == set(KIT_CORNERS)
+    for c, s in gated_lv.sta.items():
+        assert all(x > 0 for x in s["forward"]) and all(x > 0 for x in s["acknowledge"]), c
+        assert s["latency_slack"] >= 0 and min(s["margin"].values()) >= 0, (c, s["latency_slack"], s["margin"])
+    lat = {c: gated_lv.sta[c]["latency"] for c in ("fast", "typ", "slow")}
+    assert lat["fast"] < lat["typ"] < lat["slow"], lat
+
+
+def test_sta_reads_the_specifications_sdc_and_rc_rules_at_every_corner(gated_lv):
+    """The SDC files each STA run read and the RC rules its log says it read, field by field against the
+    specification."""
+    from adept_slice.block.sta import rc_of_log
+    from adept_slice.verify import conform
+    runs = {}
+    for c, s in gated_lv.sta.items():
+        sdc_file = Path(s["sdc"])
+        assert conform.sdc_mismatches(sdc_file.read_text(), "gated") == [], (c, sdc_file)
+        log = sdc_file.with_name(f"sta_{c}.log").read_text()
+        runs[c] = rc_of_log(log)
+        assert runs[c] == (s["rc"], s["rc_model"]), c
+        assert f"read_sdc {sdc_file}" in sdc_file.with_name(f"sta_{c}.tcl").read_text()
+    assert conform.rc_mismatches(runs) == []
 
 
 def test_extracted_block_latency_in_ngspice_near_sta(gated_lv):
-    from pathlib import Path
     from adept_slice.block import measure
     figures, _ = measure.run_bench(Path(gated_lv.spice), "fifo4_gated", "latency",
                                    BUILD / "block" / "fifo4" / "test_latency")
@@ -245,7 +264,6 @@ def test_extracted_block_keeps_its_tokens_through_a_collapsed_vddv(gated_lv):
     """The sleep bench on the extracted block: tokens pushed in, the switch opened and VDDV pulled to ground by
     the bench's bleed, then woken: every token comes out in order; the standby power is settled (the last two
     quarters of the sleep agree) and below the idle power awake."""
-    from pathlib import Path
     from adept_slice.block import measure
     from adept_slice.block.fifo import function
     figures, reads = measure.run_bench(Path(gated_lv.spice), "fifo4_gated", "sleep",
@@ -336,3 +354,31 @@ def test_loop_search_side_by_side_closes_in_fewer_rounds():
     search(2, lambda n: seen.append(n) or SimpleNamespace(meets=n >= 12, energy=1.0, penalty=0.1 * 12 / n),
            max_rounds=3, target=0.1, width=2)
     assert sorted(seen[:2]) == [1, 2] and 8 in seen and max(seen) <= 16, seen
+
+
+def test_block_figures_for_the_unmet_list():
+    """The block report's figures (reports/block_fifo4.json): penalties and core area of each gated flavour
+    against the ungated block, the sequencer's K = 4 against K = 1, from the results as measured."""
+    from adept_slice.block.run import Result, block_figures
+    mk = lambda tag, **f: Result(tag, figures=f, core_area=f.pop("area", 0.0))
+    res = {"ungated": mk("ungated", **{"active.latency": 2.0, "active.cycle": 3.0, "area": 100.0}),
+           "gated_lv_n20": mk("gated_lv_n20", **{"active.latency": 2.2, "active.cycle": 3.3, "area": 150.0}),
+           "gated_lv_n20_k1": mk("gated_lv_n20_k1", **{"sleep.inrush": 4.0, "sleep.ready": 1.0}),
+           "gated_lv_n20_k4": mk("gated_lv_n20_k4", **{"sleep.inrush": 1.0, "sleep.ready": 2.5})}
+    F = block_figures(res, 12.0)
+    assert F["penalty"]["latency"]["lv"] == pytest.approx(0.1) and F["penalty"]["cycle"]["lv"] == pytest.approx(0.1)
+    assert F["area_ratio"]["lv"] == pytest.approx(1.5) and F["wall_s"] == 12.0
+    assert F["seq"]["inrush_ratio_k4"]["lv"] == pytest.approx(0.25) and F["seq"]["ready_ratio_k4"]["lv"] == 2.5
+    assert "hv" not in F["penalty"]["latency"]
+
+
+def test_block_run_wall_time_counts_only_a_full_run():
+    """The block-run budget is measured on a run that made every step: a run that found steps cached keeps the
+    last full run's figure (or none)."""
+    from adept_slice.block.run import Result, block_figures
+    full = {"ungated": Result("ungated", times={"pnr": 10.0, "spice_active": 100.0})}
+    assert block_figures(full, 500.0)["wall_s_full"] == 500.0
+    part = {"ungated": Result("ungated", times={"pnr": 0.0, "spice_active": 100.0}, cached=["pnr"])}
+    assert block_figures(part, 120.0)["wall_s_full"] is None
+    kept = block_figures(part, 120.0, {"wall_s_full": 500.0, "wall_s_full_text": "t"})
+    assert kept["wall_s_full"] == 500.0 and kept["wall_s_full_text"] == "t"

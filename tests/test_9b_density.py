@@ -1,4 +1,4 @@
-"""Layer 9b: density after fill (issue #10). The routed ungated FIFO filled with the kit's and ORFS' fill, the kit
+"""Layer 9b: density after fill. The routed ungated FIFO filled with the kit's and ORFS' fill, the kit
 density deck read rule by rule, the filled block still clean under every other DRC table; the fill step's
 pieces (DEF FILLS, the temporary seal ring) on small cases."""
 from pathlib import Path

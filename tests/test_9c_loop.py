@@ -1,23 +1,22 @@
 """The sizing loop on a small budget: the Mutoh estimate from the measured ungated block, one measured round at
-the committed 10 % winner, and that winner with half its slices, which must miss the penalty (the loop's check
-has teeth). The winner is read from the committed report (reports/loop_fifo4_p10.md, written by the loop)."""
-import re
-
+the committed winner of the specification's larger penalty, and that winner with half its slices, which must
+miss the penalty (the loop's check has teeth). The winner is read from the figures the loop keeps beside its
+report (reports/loop_fifo4_pNN.json)."""
 import pytest
 
-from adept_slice.block.loop import DV, halved, report_path, run_loop, write_report
+from adept_slice import figures
+from adept_slice.block.loop import DV, PENALTIES, halved, report_path, run_loop, write_report
 from adept_slice.block.run import Variant, run_variant
 from adept_slice.sim.spice import LIB_CORNERS
 
-PENALTY = 0.10
+PENALTY = max(PENALTIES)
 
 
 def committed_winner(flavour: str) -> int:
-    text = report_path("fifo4", PENALTY).read_text()
-    sec = text[text.index(f"## {flavour} slices"):]
-    m = re.search(r"Winner: N = (\d+)\.", sec)
-    assert m, f"no {flavour} winner in {report_path('fifo4', PENALTY)}"
-    return int(m.group(1))
+    name = report_path("fifo4", PENALTY).stem
+    got = figures.load(name)
+    assert got and got.get(f"winner.{flavour}.n"), f"no {flavour} winner in reports/{name}.json"
+    return int(got[f"winner.{flavour}.n"])
 
 
 @pytest.fixture(scope="module")

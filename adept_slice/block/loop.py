@@ -34,11 +34,13 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from adept_slice import spec
 from adept_slice.block.run import FLAVOURS, STEP_TIME_NOTE, Result, Variant, fmt, run_variant, step_time
 from adept_slice.paths import REPORTS
 
-MAX_ROUNDS = 4
-WIDTH = 3           # slice counts measured side by side in one round of the search
+MAX_ROUNDS = spec.value("loop.max_rounds")
+WIDTH = spec.value("loop.width")        # slice counts measured side by side in one round of the search
+PENALTIES = tuple(spec.value("loop.penalties"))
 # the steps of a round in the report's wall-time table (block/run.py names them)
 STEP_COLUMNS = ("verilog_tb", "pnr", "signoff", "extract", "sta", "spice_active", "spice_active_ideal")
 DV = 0.05
@@ -399,7 +401,32 @@ def run_case(case: str, penalty: float, flavours=("lv", "hv"), jobs: int = 8, pr
     st.parent.mkdir(parents=True, exist_ok=True)
     st.write_text(json.dumps({lr.flavour: (asdict(lr.winner.result) if lr.winner else None) for lr in loops},
                              default=str))
+    save_figures(out, loops, halves, time.time() - t0, cmd)
     return [out]
+
+
+def loop_figures(loops: list[LoopResult], halves: dict, wall: float) -> dict:
+    """The report's figures for reports/loop_<case>_pNN.json: wall time of the whole penalty and of the longest
+    count measured in this run (counts found cached took 0 here), each flavour's winner (count, switch and total
+    penalty, energy) and its halved count."""
+    F: dict = {"wall_s": round(wall, 1)}
+    made = [r.seconds for lr in loops for r in lr.rounds if r.seconds > 0]
+    F["count_wall_max_s"] = round(max(made), 1) if made else None
+    F["counts_measured"] = len(made)
+    for lr in loops:
+        w = lr.winner
+        F.setdefault("winner", {})[lr.flavour] = {"n": w.n, "penalty": w.penalty, "total": w.total,
+                                                  "energy": w.energy} if w else {"n": None}
+        F.setdefault("rounds", {})[lr.flavour] = max((r.iteration for r in lr.rounds), default=0)
+        h = halves.get(lr.flavour)
+        if h is not None:
+            F.setdefault("halved", {})[lr.flavour] = {"n": h.n, "penalty": h.penalty, "meets": h.meets}
+    return F
+
+
+def save_figures(md: Path, loops: list[LoopResult], halves: dict, wall: float, cmd: str) -> Path:
+    from adept_slice import figures
+    return figures.save(md, loop_figures(loops, halves, wall), cmd)
 
 
 def rerun_case(case: str, penalty: float, flavour: str, progress=print):

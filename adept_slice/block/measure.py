@@ -43,7 +43,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from adept_slice.sim.spice import FANOUT, LIB_CORNERS, SpiceError, header, kit_cell_flat, load_pf, run
+from adept_slice import spec
+from adept_slice.sim.spice import FANOUT, LIB_CORNERS, REF_LOAD, SpiceError, header, kit_cell_flat, load_pf, run
 
 SUPPLY_R = 1.0               # ohm: the supply path of a sequenced block's bench (VDD droop on a neighbour)
 TAPS = (7, 5, 4, 3)          # x^8 + x^6 + x^5 + x^4 + 1, maximal length
@@ -56,7 +57,7 @@ class Environment:
     """The XSPICE producer and consumer around the block: delays of their parts, and the reaction each one
     states (input bridge + gate + half the output bridge's ramp, mid-swing to mid-swing)."""
     bridge_in: float = 10e-12     # adc_bridge rise/fall delay (left unset it is 1 ns)
-    ramp: float = 50e-12          # dac_bridge rise/fall time
+    ramp: float = spec.value("block.sdc.input_ramp_ns") * 1e-9   # dac_bridge rise/fall time (the SDC's transition)
     producer: float = 150e-12     # Rin = go and not Ain
     consumer: float = 200e-12     # Aout = go and Rout
     data: float = 80e-12          # the LFSR's clock to output
@@ -105,13 +106,15 @@ def reaction_meas(v: float, since: float) -> list[str]:
 
 
 def loads(outputs: list[str], supply: str = "vload") -> list[str]:
-    """The reference load on each output: FANOUT kit sg13g2_inv_1 (their schematic devices), on `supply`, each
-    driving one kit inverter's input capacitance (a load inverter with nothing on its output left the node
-    floating on junctions alone: ngspice stopped on 'timestep too small' in a sequenced block's power-up)."""
+    """The reference load on each output: FANOUT of the specification's kit cell (an inverter, sg13g2_inv_1: their
+    schematic devices), on `supply`, each driving one such input's capacitance (a load inverter with nothing on
+    its output left the node floating on junctions alone: ngspice stopped on 'timestep too small' in a
+    sequenced block's power-up)."""
     L = []
+    cell, pin = REF_LOAD["cell"], REF_LOAD["pin"]
     for o in outputs:
         for k in range(FANOUT):
-            L += kit_cell_flat("sg13g2_inv_1", f"L{o}_{k}", {"A": o, "Y": f"ld_{o}_{k}", "VDD": supply, "VSS": "0"})
+            L += kit_cell_flat(cell, f"L{o}_{k}", {pin: o, "Y": f"ld_{o}_{k}", "VDD": supply, "VSS": "0"})
             L.append(f"CL{o}_{k} ld_{o}_{k} 0 {load_pf() / FANOUT:.6g}p")
     return L
 

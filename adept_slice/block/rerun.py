@@ -1,7 +1,7 @@
 """Independent rerun of a measured block: its extracted netlist, the bench decks (stimulus and `.measure`
 statements) and the kit's .spiceinit copied into one deck directory, each deck run by a fresh ngspice process
 started here with nothing of the project in the measurement path, the printed values compared with the ones
-the loop recorded (within 10 %)."""
+the loop recorded (within the specification's rerun tolerance)."""
 from __future__ import annotations
 
 import re
@@ -9,9 +9,10 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from adept_slice import spec
 from adept_slice.sim.spice import spiceinit
 
-TOLERANCE = 0.10
+TOLERANCE = spec.value("tolerance.rerun")
 CHECKED = {"active": ("cycle", "energy", "latency"), "sleep": ("standby", "idle")}
 
 
@@ -87,4 +88,10 @@ def write_report(path: Path, cmd: str, deck_dir: Path, rows: list[tuple[str, flo
         diff = "—" if b is None else f"{(b / a - 1) * 100:+.2f} %"
         L.append(f"| {k} | {a:.4g} | {'—' if b is None else f'{b:.4g}'} | {diff} | {'yes' if ok else '**no**'} |")
     path.write_text("\n".join(L) + "\n")
+    from adept_slice import figures
+    diffs = {k: (abs(b / a - 1) if b is not None and a else None) for k, a, b, _ in rows}
+    worst = None if not diffs or None in diffs.values() else max(diffs.values())
+    figures.save(path, {"max_rel_diff": worst, "wall_s": round(wall, 1),
+                        "figure": {k: {"loop": a, "rerun": b, "rel_diff": diffs[k], "ok": ok} for k, a, b, ok in rows}},
+                 cmd)
     return path

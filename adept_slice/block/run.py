@@ -13,8 +13,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from adept_slice.block import fifo, measure, sta, tb
+from adept_slice import spec
+from adept_slice.block import fifo, measure, sdc, sta, tb
 from adept_slice.paths import BUILD, LEF, LIB_DIR, REPORTS, ROOT, VERILOG
+from adept_slice.sim.spice import KIT_CORNERS
 from adept_slice.verify.kit import RunLock
 
 CASES = {"fifo4": fifo}
@@ -67,6 +69,7 @@ class Result:
     reads_ok: dict = field(default_factory=dict)
     times: dict = field(default_factory=dict)     # this run's wall time per step (0: found cached)
     made: dict = field(default_factory=dict)      # the time each step took when it was made (cached ones too)
+    cached: list = field(default_factory=list)    # the steps this run found cached
     gds: str = ""
     spice: str = ""
     errors: list = field(default_factory=list)
@@ -162,6 +165,7 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "s
             progress(f"block {v.tag}: {name} done in {res.times[name]:.0f} s")
         else:
             res.times[name] = 0.0
+            res.cached.append(name)
             if made:
                 res.made[name] = made
         return val
@@ -223,8 +227,13 @@ def _measure(v: Variant, res: Result, r, out: Path, top: str, step, vdd, ideal, 
     spice = step("extract", [r.gds], lambda d: str(signoff.extract(r, d)))
     res.spice = spice
     if not v.groups:              # the sequenced blocks are measured for their wake-up only
-        res.sta = step("sta", [r.odb, LIB_DIR / "adept_slice_typ_1p20V_25C.lib", Path(sta.__file__)],
-                       lambda d: {c: asdict(sta.run(r.odb, v.variant, c, d)) for c in ("typ", "slow")})
+        # every corner of the specification, each with its SDC (block/sdc.py) and RC rules; keyed by the
+        # Liberty files, the code and the values the SDC and the RC pairing take from the specification
+        libs = [LIB_DIR / f"adept_slice_{c.name}.lib" for c in KIT_CORNERS.values()]
+        res.sta = step("sta", [r.odb, *libs, Path(sta.__file__), Path(sdc.__file__), json.dumps(sdc.values()),
+                               json.dumps({k: [c.name, c.rc] for k, c in KIT_CORNERS.items()}),
+                               spec.value("rc.dir"), spec.value("rc.model")],
+                       lambda d: _sta_all(r.odb, v.variant, d, jobs))
     if benches:
         sfx = ("" if vdd is None else f"_{vdd:.3f}V") + ("_ideal" if ideal else "")
         tl = measure.Timeline()       # the active and latency runs stop on their own (an Ain counter)
@@ -240,6 +249,13 @@ def _measure(v: Variant, res: Result, r, out: Path, top: str, step, vdd, ideal, 
             res.figures.update(g["figures"])
             res.reads_ok[b] = g["reads_ok"]
             res.errors += [f"the bench's environment: {e}" for e in g.get("env_errors", [])]
+
+
+def _sta_all(odb: Path, variant: str, d: Path, jobs: int) -> dict:
+    """STA at every corner of the specification, the corners side by side (one OpenROAD process each)."""
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(KIT_CORNERS)))) as ex:
+        runs = dict(zip(KIT_CORNERS, ex.map(lambda c: asdict(sta.run(odb, variant, c, d)), KIT_CORNERS)))
+    return runs
 
 
 def _routed(cls, d: dict):
@@ -347,16 +363,12 @@ def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: s
         g(r, "sleep.transition") / (g(r, "sleep.idle") - g(r, "sleep.standby")), 1e6)
         if g(r, "sleep.transition") and g(r, "sleep.standby") is not None and g(r, "sleep.idle") > g(r, "sleep.standby")
         else "—")
-    for c in ("typ", "slow"):
-        row(f"STA {c}: latency / cycle estimate ns", lambda r, c=c: (
-            f"{r.sta[c]['latency']:.3f} / {r.sta[c]['cycle']:.3f}") if r.sta.get(c) else "—")
-    row("STA typ latency / cycle against ngspice", lambda r: (
+    row("STA typ latency / cycle against ngspice (late-derated)", lambda r: (
         f"{r.sta['typ']['latency'] / (g(r, 'active.latency') * 1e9):.2f}× / "
         f"{r.sta['typ']['cycle'] / (g(r, 'active.cycle') * 1e9):.2f}×")
         if r.sta.get("typ") and g(r, "active.latency") and g(r, "active.cycle") else "—")
-    row("bundling margin at slow, stage 1 / 2 ns (≥ 0 needed)", lambda r: " / ".join(
-        f"{r.sta['slow']['margin'][k]:.3f}" for k in ("1", "2")) if r.sta.get("slow") else "—")
     L += _own_costs(results)
+    L += _sta_section(results)
     L += ["", f"## Wall time per step ({STEP_TIME_NOTE})", "", "| step | " + " | ".join(cols) + " |",
           "|---|" + "---|" * len(cols)]
     steps = sorted({k for r in results.values() for k in r.times})
@@ -375,7 +387,102 @@ def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: s
     if errs:
         L += ["", "## Errors", ""] + errs
     out.write_text("\n".join(L) + "\n")
+    save_figures(out, {**results, **seqd}, wall, cmd)
     return out
+
+
+def block_figures(results: dict[str, "Result"], wall: float, previous: dict | None = None) -> dict:
+    """The report's figures for reports/block_<case>.json: each block's (its bench figures, core area, STA at
+    every corner, verdict), the gated blocks against the ungated one per flavour (penalties, core area), the
+    sequencer's K = 4 against K = 1, the density rules failing after fill, the run's wall time (and that of the
+    last run that made every step: `previous`, the figures the report kept before)."""
+    F: dict = {"wall_s": round(wall, 1)}
+    # the run's wall time counts against the budget of a block run only when it made every step (none cached)
+    cached = sorted({f"{t}:{c}" for t, r in results.items() for c in r.cached})
+    made = sum(len(r.times) - len(r.cached) for r in results.values())
+    if not cached and made:
+        F["wall_s_full"] = round(wall, 1)
+        F["wall_s_full_text"] = f"{len(results)} blocks, every step made in the run of {time.strftime('%Y-%m-%d')}"
+    else:     # this run found steps cached: the last full run's figure stands, as that run measured it
+        F["wall_s_full"] = (previous or {}).get("wall_s_full")
+        F["wall_s_full_text"] = (previous or {}).get("wall_s_full_text") or \
+            f"not measured: this run ({wall:.0f} s) found {len(cached)} step(s) cached"
+    for tag, r in results.items():
+        F[tag] = {**r.figures, "ok": r.ok, "core_area_um2": r.core_area,
+                  "sta": {c: {k: s[k] for k in ("latency", "latency_slack", "cycle", "margin")}
+                          for c, s in r.sta.items()}}
+    ung = results.get("ungated")
+    for tag, r in results.items():
+        m = re.fullmatch(r"gated_(lv|hv)_n\d+", tag)
+        if not m or ung is None:
+            continue
+        fl = m.group(1)
+        for k in ("latency", "cycle"):
+            x, y = r.figures.get(f"active.{k}"), ung.figures.get(f"active.{k}")
+            F.setdefault("penalty", {}).setdefault(k, {})[fl] = x / y - 1 if x and y else None
+        F.setdefault("area_ratio", {})[fl] = r.core_area / ung.core_area if r.core_area and ung.core_area else None
+    for tag, r in results.items():
+        m = re.fullmatch(r"gated_(lv|hv)_n\d+_k4", tag)
+        k1 = results.get(tag[:-1] + "1") if m else None
+        if not m or k1 is None:
+            continue
+        for key, fig in (("inrush_ratio_k4", "sleep.inrush"), ("ready_ratio_k4", "sleep.ready")):
+            x, y = r.figures.get(fig), k1.figures.get(fig)
+            F.setdefault("seq", {}).setdefault(key, {})[m.group(1)] = x / y if x and y else None
+    dens = {t: r.density for t, r in results.items() if r.density is not None}
+    if dens:
+        failed = sorted({rule for d in dens.values() for rule in d.failed})
+
+        def span(rule):           # the failing rule's figure over the blocks it fails on
+            xs = [x.measured for d in dens.values() for x in d.rules if x.rule == rule and x.status == "FAIL"
+                  and x.measured is not None]
+            n = sum(rule in d.failed for d in dens.values())
+            return f"{rule} on {n} of {len(dens)}" + (f" ({min(xs):.1%}–{max(xs):.1%})" if xs else "")
+        F["density"] = {"failing": len(failed), "failing_text": "; ".join(span(x) for x in failed) or "none",
+                        "blocks": len(dens)}
+    return F
+
+
+def save_figures(md: Path, results: dict[str, "Result"], wall: float, cmd: str) -> Path:
+    from adept_slice import figures
+    return figures.save(md, block_figures(results, wall, figures.load(md.stem, md.parent)), cmd)
+
+
+def _sta_section(results: dict[str, "Result"]) -> list[str]:
+    """Static timing of each block at every corner of the specification, with the SDC and RC rules each run read."""
+    cols = [c for c, r in results.items() if r.sta and not c.endswith(TIED)]
+    if not cols:
+        return []
+    v = sdc.values()
+    first = results[cols[0]].sta
+    L = ["", "## Static timing at every corner", "",
+         f"OpenSTA on the routed block, RC from OpenRCX (`extract_parasitics`) with the corner's rules, the kit's and "
+         f"our Liberty of the corner, constrained by the block's SDC written from the specification (block/sdc.py): "
+         f"`set_input_transition {v['input_transition']:g}` (ns, the bench ramp's 20–80 %), `set_load {v['load']:g}` "
+         f"(pF, the reference load: {spec.value('reference_load.count')} × "
+         f"{spec.value('reference_load.cell')}/{spec.value('reference_load.pin')}), `set_timing_derate -early "
+         f"{v['derate_early']:g} -late {v['derate_late']:g}`, `set_disable_timing` on the loop-breaking arcs, "
+         f"`set_max_delay {v['latency_max']:g}` Rin → Rout, and per stage with logic `{v['bundling']}` from its data "
+         f"inputs to its latches at the stage's request delay timed early less {v['bundling_margin']:g} ns "
+         "(OpenSTA does not report set_data_check on a block without clocks). Latency: Rin rising → Rout rising, "
+         "late; cycle: 2·(forward + acknowledge) of the slowest neighbouring pair (acknowledge arcs from "
+         "report_dcalc, late-derated); bundling margin: the worst bit's slack (≥ 0 needed). The SDC of each run: "
+         f"`{Path(first['typ']['sdc']).parent.relative_to(BUILD.parent) if first.get('typ') else 'build/…'}/"
+         "<top>_<corner>.sdc` of each block (built, not committed).", "",
+         "| corner | RC rules (model) | " + " | ".join(f"{c}: latency / slack / cycle ns" for c in cols)
+         + " | " + " | ".join(f"{c}: bundling 1 / 2 ns" for c in cols) + " |",
+         "|---|---|" + "---|" * (2 * len(cols))]
+    for k in KIT_CORNERS:
+        if not all(k in results[c].sta for c in cols):
+            continue
+        rc = {Path(results[c].sta[k]["rc"]).name + f" ({results[c].sta[k]['rc_model']})" for c in cols}
+        L.append(f"| {k} | {', '.join(sorted(rc))} | "
+                 + " | ".join(f"{results[c].sta[k]['latency']:.3f} / {results[c].sta[k]['latency_slack']:.3f} / "
+                              f"{results[c].sta[k]['cycle']:.3f}" for c in cols) + " | "
+                 + " | ".join(" / ".join(f"{results[c].sta[k]['margin'][m]:.3f}" if float(
+                     results[c].sta[k]['margin'][m]) >= 0 else f"**{results[c].sta[k]['margin'][m]:.3f}**"
+                     for m in sorted(results[c].sta[k]["margin"])) for c in cols) + " |")
+    return L
 
 
 OWN = (("cycle time", "active.cycle"), ("forward latency", "active.latency"),
@@ -424,8 +531,8 @@ def _sequencer_section(seqd: dict[str, Result], plain: dict[str, Result]) -> lis
          "READY). The environment sends no request and takes no token before READY. Sleep bench as above "
          "(VDDV collapsed by the bench's bleed), woken from 0 V; VDD through a "
          f"{SUPPLY_R:g} Ω supply path shared with an always-on neighbour (four inverters with the kit's "
-         "sg13g2_inv_1 devices, toggling), whose supply droop is read. Target: peak inrush at K = 4 at most a "
-         "third of K = 1, wake-up within 2× of K = 1 (each against K = 1 of its own flavour).", "",
+         "sg13g2_inv_1 devices, toggling), whose supply droop is read. Target (specification, block.sequencer): "
+         f"{spec.target('block.sequencer').says}, each against K = 1 of its own flavour.", "",
          "| | " + " | ".join(ks) + " |", "|---|" + "---|" * len(ks)]
 
     def row(name, fn):          # fn(result, the same flavour's K = 1)

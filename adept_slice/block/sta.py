@@ -1,35 +1,42 @@
-"""Static timing of a routed FIFO block: OpenROAD RC extraction (the platform's rcx rules), OpenSTA with the kit's
-and our Liberty at one corner.
+"""Static timing of a routed FIFO block: OpenROAD RC extraction with each corner's RC rules, OpenSTA with the kit's
+and our Liberty at the corner, constrained by the block's SDC (block/sdc.py, from the specification).
 
 Left alone, OpenSTA cuts the handshake loops wherever it meets them first (often on the forward request arc)
-and finds no path. The flow writes the cuts itself: for the forward path it disables the acknowledge arcs of
-every controller (and the kit controller's own state feedback), for the acknowledge path the forward ones.
-Figures: forward delay of each stage (request in -> request out), latency Rin -> Rout, acknowledge delay of each
-stage (next stage's acknowledge -> this stage's, the arcs of its acknowledge chain), a cycle estimate 2·(forward +
-acknowledge) of the slowest neighbouring pair (one four-phase handshake: both edges go forward and back), and
-the bundling margin of each stage with logic: its forward delay (the latches close after it) minus the latest
-data in -> latch D.
+and finds no path. The SDC writes the cuts itself (the specification's loop-breaking arcs): for the forward path
+the acknowledge arcs of every controller (and the kit controller's own state feedback) are disabled.
+Two passes per corner: the first times the forward path (Rin rising -> Rout rising, the first token through the
+empty block) under the latency budget; the second adds each stage's bundling constraint, a set_max_delay from the
+stage's data inputs to its latches at the stage's request delay timed early (the first pass's late delay times
+derate_early / derate_late: the same arcs) less the specification's margin, and reports every figure.
+Figures: forward delay of each stage (request in -> request out), latency Rin -> Rout and its slack against the
+budget, acknowledge delay of each stage (next stage's acknowledge -> this stage's, the arcs of its acknowledge
+chain, from report_dcalc, late-derated here: report_dcalc gives an arc's delay before derating), a cycle estimate
+2·(forward + acknowledge) of the slowest neighbouring pair (one four-phase handshake: both edges go forward and
+back), and the bundling margin of each stage with logic: the slack of its data constraint plus the margin (its
+request delay early less its latest data in -> latch D, late).
 """
 from __future__ import annotations
 
+import os
 import re
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from adept_slice import spec
+from adept_slice.block import sdc
 from adept_slice.block.fifo import STAGES, WIDTH
 from adept_slice.layout.rules import STDCELL, kit_path
 from adept_slice.paths import LIB_DIR
-from adept_slice.sim.spice import LIB_CORNERS
+from adept_slice.sim.spice import KIT_CORNERS
 
-RCX = ("platforms", "ihp-sg13g2", "IHP_rcx_patterns.rules")
 
-# arcs to cut per controller kind: (cell pattern, from pin, to pin)
-CUT_FORWARD = {
-    "gated": [("s*_ctl", "B", "Z"), ("s*_ctl", "B", "ZC")],
-    "ungated": [("s*_ctl", "Aout", "Rout"), ("s*_ctl", "Aout", "Ain"), ("s*_ctl", "Aout", "LE")],
-    "kitonly": [("s*_ctl_inv_aout", "A", "Y"), ("s*_ctl_o21ai", "B1", "Y")],
-}
+def rc_rules(corner: str) -> Path:
+    """The RC rules file the specification pairs with a corner, under $FLOW_HOME."""
+    flow = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    return flow / spec.value("rc.dir") / KIT_CORNERS[corner].rc
+
+
 # the acknowledge chain of stage k, from the next stage's acknowledge to its own, as arcs (instance, from, to);
 # alternatives in one step are (from, from2): the worse one counts. OpenSTA breaks the handshake loops when it
 # builds the timing graph, before any constraint is read, and it picks the acknowledge arcs (measured: the loop
@@ -43,41 +50,23 @@ ACK_CHAIN = {
 }
 
 
-PORTS = ("Rin", "Rout", "Ain", "Aout")
-
-
-def _driver(net: str) -> str:
-    """Tcl for the pin that drives a net (the port itself for the block's ports)."""
-    if net in PORTS:
-        return f"[get_ports {net}]"
-    return f"[get_pins -of_objects [get_nets {net}] -filter \"direction == output\"]"
-
-
-def script(odb: Path, variant: str, corner: str) -> str:
-    """Paths run port to port; the figures are the arrival times at pins on the way (OpenSTA ends paths
-    only at ports and timing checks)."""
-    import os
-    c = LIB_CORNERS[corner]
+def script(odb: Path, variant: str, corner: str, sdc_file: Path, final: bool) -> str:
+    """Paths run port to port (and from or to the latch pins the SDC's constraints name); the figures are the
+    arrival times at pins on the way. The first pass times the forward path only."""
+    c = KIT_CORNERS[corner]
     kit = kit_path(*STDCELL, "lib", f"sg13g2_stdcell_{c.name}.lib")
     ours = LIB_DIR / f"adept_slice_{c.name}.lib"
-    rcx = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")).joinpath(*RCX)
-    arcs = lambda cuts: "{" + " ".join(f"{{{p} {f} {t}}}" for p, f, t in cuts) + "}"
-    L = [f"read_db {odb}", f"read_liberty {kit}", f"read_liberty {ours}",
-         f"extract_parasitics -ext_model_file {rcx}",
-         "proc q {tag args} { puts \"BEGIN $tag\"; report_checks -unconstrained -digits 4 -fields {input_pins} {*}$args;"
-         " puts \"END $tag\" }",
-         "proc cut {arcs} { foreach a $arcs { lassign $a pat f t; foreach c [get_cells $pat] {"
-         " set_disable_timing -from $f -to $t $c } } }",
-         "proc uncut {arcs} { foreach a $arcs { lassign $a pat f t; foreach c [get_cells $pat] {"
-         " unset_disable_timing -from $f -to $t $c } } }",
-         f"cut {arcs(CUT_FORWARD[variant])}",
-         "q forward -from [get_ports Rin] -to [get_ports Rout]"]
-    for k in (1, 2):
+    L = [f"read_db {odb}", f"read_liberty {kit}", f"read_liberty {ours}", f"read_sdc {sdc_file}",
+         f"define_process_corner -ext_model_index {spec.value('rc.model')} {corner}",
+         f"extract_parasitics -ext_model_file {rc_rules(corner)}",
+         "proc q {tag args} { puts \"BEGIN $tag\"; report_checks -path_delay max -digits 4 -fields {input_pins}"
+         " {*}$args; puts \"END $tag\" }",
+         "q forward -from [get_ports Rin] -rise_to [get_ports Rout]"]
+    if not final:
+        return "\n".join(L) + "\nexit\n"
+    for k in sdc.STAGES_WITH_LOGIC:
         for i in range(WIDTH):
-            # a kit latch's D ends a path (and its Q starts one); our retention latch passes D on to Q
-            data_in = "[get_ports D*]" if k == 1 else f"[get_pins s{k - 1}_lat*/Q]"
-            L.append(f"q data{k}_{i} -from {data_in} -to [get_pins s{k}_lat{i}/D]")
-            L.append(f"q datb{k}_{i} -from [get_ports D*] -through [get_pins s{k}_lat{i}/D] -to [get_ports Q*]")
+            L.append(f"q data{k}_{i} -from {sdc.data_from(k)} -to [get_pins s{k}_lat{i}/D]")
     for k in range(1, STAGES + 1):
         for j, (inst, froms, to) in enumerate(ACK_CHAIN[variant]):
             for f in froms:
@@ -95,6 +84,10 @@ class Sta:
     acknowledge: list[float]        # ns, stage k <- stage k+1
     margin: dict[int, float]        # ns, bundling margin of the stages with logic
     cycle: float                    # ns estimate
+    latency_slack: float = 0.0      # ns, against the SDC's latency budget
+    sdc: str = ""                   # the SDC file the figures came from
+    rc: str = ""                    # the RC rules file the extraction read
+    rc_model: int = -1              # its model index
     raw: dict = field(default_factory=dict)
 
 
@@ -102,11 +95,26 @@ ROW = re.compile(r"^\s*(-?[\d.]+)\s+(-?[\d.]+)\s+[\^v]\s+(\S+)", re.M)
 
 
 def parse(text: str) -> dict[str, dict[str, float]]:
-    """Per report tag: the arrival time at each pin (and port) of its path."""
+    """Per report tag: the arrival time at each pin (and port) of its path, and its slack under the key
+    'slack' (absent for a path no constraint covers)."""
     out = {}
     for tag, body in re.findall(r"^BEGIN (\S+)\n(.*?)^END \1", text, re.S | re.M):
         out[tag] = {pin: float(t) for _, t, pin in ROW.findall(body)}
+        m = SLACK.search(body)
+        if m:
+            out[tag]["slack"] = float(m.group(1))
     return out
+
+
+SLACK = re.compile(r"^\s*(-?[\d.]+)\s+slack \((?:MET|VIOLATED)\)", re.M)
+RC_READ = re.compile(r"RCX-0435\] Reading extraction model file (\S+)")
+RC_MODEL = re.compile(r"RCX-0431\] Defined process_corner \S+ with ext_model_index (\d+)")
+
+
+def rc_of_log(text: str) -> tuple[str, int]:
+    """(the RC rules file, model index) an STA log says its extraction read ('' and -1 where it says none)."""
+    f, m = RC_READ.search(text), RC_MODEL.search(text)
+    return (f.group(1) if f else ""), (int(m.group(1)) if m else -1)
 
 
 def parse_dcalc(text: str) -> dict[str, float]:
@@ -140,32 +148,57 @@ def _data_delay(path: dict[str, float], k: int, i: int) -> float:
     return _at(path, f"s{k}_lat{i}/D") - start[0]
 
 
-def run(odb: Path, variant: str, corner: str, work: Path) -> Sta:
-    work.mkdir(parents=True, exist_ok=True)
-    tcl = work / f"sta_{corner}.tcl"
-    tcl.write_text(script(Path(odb).resolve(), variant, corner))
+def _openroad(odb: Path, variant: str, corner: str, work: Path, sdc_file: Path, final: bool) -> str:
+    tag = "" if final else "_pass1"
+    tcl = work / f"sta_{corner}{tag}.tcl"
+    tcl.write_text(script(Path(odb).resolve(), variant, corner, sdc_file, final))
     p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
                        timeout=600, cwd=work)
-    (work / f"sta_{corner}.log").write_text(p.stdout + p.stderr)
-    r = parse(p.stdout)
-    for k in (1, 2):
-        for i in range(WIDTH):
-            r[f"data{k}_{i}"] = r.pop(f"data{k}_{i}") or r.pop(f"datb{k}_{i}")
-            r.pop(f"datb{k}_{i}", None)
-    empty = [k for k, v in r.items() if not v]
-    arcs = parse_dcalc(p.stdout)
-    want = [f"ack{k}_{j}" for k in range(1, STAGES + 1) for j in range(len(ACK_CHAIN[variant]))]
-    empty += [w for w in want if w not in arcs]
-    if p.returncode or empty or "forward" not in r:
-        raise RuntimeError(f"STA of {odb.name} at {corner}: no path or arc for {empty or 'forward'}; see {work}")
+    log = work / f"sta_{corner}{tag}.log"
+    log.write_text(p.stdout + p.stderr)
+    if p.returncode:
+        raise RuntimeError(f"STA of {odb.name} at {corner}: openroad exit {p.returncode}; see {log}")
+    return p.stdout + p.stderr
+
+
+def run(odb: Path, variant: str, corner: str, work: Path) -> Sta:
+    """STA of a routed block at one corner of the specification, in two passes (the module's docstring)."""
+    work.mkdir(parents=True, exist_ok=True)
+    top = Path(odb).stem
     pin = lambda k: (LAST_DRIVER.get(variant, DRIVERS[variant]) if k == STAGES else DRIVERS[variant]).format(k=k)
-    # arrival at each stage's request output pin on the forward path
-    t_rq = [_at(r["forward"], "Rin")] + [_at(r["forward"], pin(k)) for k in range(1, STAGES + 1)]
-    fwd = [t_rq[k] - t_rq[k - 1] for k in range(1, STAGES + 1)]
-    # stage k's acknowledge after stage k+1's (stage STAGES after Aout): the sum of its chain's arcs
-    ack = [sum(arcs[f"ack{k}_{j}"] for j in range(len(ACK_CHAIN[variant]))) for k in range(1, STAGES + 1)]
+
+    def forward(path: dict) -> list[float]:
+        t_rq = [_at(path, "Rin")] + [_at(path, pin(k)) for k in range(1, STAGES + 1)]
+        return [t_rq[k] - t_rq[k - 1] for k in range(1, STAGES + 1)]
+    # first pass: the forward path, for the stages' request delays
+    first = parse(_openroad(odb, variant, corner, work, sdc.write(work / f"{top}_{corner}_pass1.sdc", top, variant,
+                                                                   corner), final=False))
+    if not first.get("forward"):
+        raise RuntimeError(f"STA of {odb.name} at {corner}: no forward path Rin -> Rout; see {work}")
+    v = sdc.values()
+    early = v["derate_early"] / v["derate_late"]
+    fwd1 = forward(first["forward"])
+    budgets = {k: fwd1[k - 1] * early for k in sdc.STAGES_WITH_LOGIC}
+    sdc_file = sdc.write(work / f"{top}_{corner}.sdc", top, variant, corner, budgets)
+    text = _openroad(odb, variant, corner, work, sdc_file, final=True)
+    r = parse(text)
+    empty = [k for k, x in r.items() if not x]
+    want = [f"data{k}_{i}" for k in sdc.STAGES_WITH_LOGIC for i in range(WIDTH)] + ["forward"]
+    empty += [w for w in want if w not in r or "slack" not in r[w]]
+    arcs = parse_dcalc(text)
+    empty += [f"ack{k}_{j}" for k in range(1, STAGES + 1) for j in range(len(ACK_CHAIN[variant]))
+              if f"ack{k}_{j}" not in arcs]
+    if empty:
+        raise RuntimeError(f"STA of {odb.name} at {corner}: no constrained path or arc for "
+                           f"{', '.join(sorted(set(empty)))}; see {work}")
+    fwd = forward(r["forward"])
+    # stage k's acknowledge after stage k+1's (stage STAGES after Aout): the sum of its chain's arcs, late-derated
+    ack = [v["derate_late"] * sum(arcs[f"ack{k}_{j}"] for j in range(len(ACK_CHAIN[variant])))
+           for k in range(1, STAGES + 1)]
     cycle = max(2 * (fwd[k] + ack[k - 1]) for k in range(1, STAGES))
-    # bundling: the latches close after the stage's request out rises (plus the LE inverter, left out: the
-    # margin is a lower bound); the data must reach them before, from the same start
-    margin = {k: fwd[k - 1] - max(_data_delay(r[f"data{k}_{i}"], k, i) for i in range(WIDTH)) for k in (1, 2)}
-    return Sta(corner, fwd, t_rq[-1] - t_rq[0], ack, margin, cycle, r)
+    # bundling: the worst bit's slack against the stage's budget, plus the margin the budget keeps
+    margin = {k: min(r[f"data{k}_{i}"]["slack"] for i in range(WIDTH)) + v["bundling_margin"]
+              for k in sdc.STAGES_WITH_LOGIC}
+    rc, model = rc_of_log(text)
+    latency = _at(r["forward"], "Rout") - _at(r["forward"], "Rin")
+    return Sta(corner, fwd, latency, ack, margin, cycle, r["forward"]["slack"], str(sdc_file), rc, model, r)

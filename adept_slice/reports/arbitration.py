@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from adept_slice import spec
 from adept_slice.layout import cells
 from adept_slice.layout.build import build
 from adept_slice.layout.cells.delay import FAMILY
@@ -91,7 +92,7 @@ def delay_tracking(jobs: int = 4) -> tuple[list[str], dict]:
          "Bench: a kit inv_1 (fanout 4) shapes the input ramp; the cell drives four kit inverters. "
          f"Kit FO4 inverter delay: " + ", ".join(f"{c} {f4[c] * 1e3:.1f} ps" for c in corners) + ". "
          "Ratio = our rising-edge delay / FO4 at that corner; spread = (max − min) / mean of the three ratios "
-         "(goal ≤ 10 %).", "",
+         f"(the specification's tolerance: ≤ {spec.value('tolerance.matched_delay_tracking'):.0%}).", "",
          "| cell | stages × stack | rise typ / slow / fast ps | fall typ ps | ratio typ / slow / fast | spread |",
          "|---|---|---|---|---|---|"]
     spreads = {}

@@ -12,6 +12,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
+from adept_slice import figures
 from adept_slice.layout import cells
 from adept_slice.layout.build import build, cell_dir
 from adept_slice.layout.rules import kit_path
@@ -408,4 +409,63 @@ def report(out: Path, progress=print, jobs: int = 4) -> Path:
           f"equiv {'fails (caught)' if not eq_sw.ok else 'passes (**not caught**)'}: {eq_sw.detail}."]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(L) + "\n")
+    figures.save(out, _figures(hl, fault_rows, lvs_fault, um2, sh, sh_leak, dl, sleep_avg, avg(c2t), avg(c2rt),
+                               eq_ok, lvs_sw, eq_sw), "adept-slice pg-report")
     return out
+
+
+def _us_list(us: list[float]) -> str:
+    s = [f"{u:g}" for u in sorted(us)]
+    return (" and ".join(s) if len(s) < 3 else ", ".join(s[:-1]) + " and " + s[-1]) + " µs"
+
+
+def keeper_fault_figures(rows: list[tuple[float, bool]]) -> dict:
+    """(sleep µs, held) of the faulted cell's rows -> the smallest sleep time at which Z was lost (None when held
+    at every one) and a text that says which were held and which lost."""
+    held = [us for us, ok in rows if ok]
+    lost = [us for us, ok in rows if not ok]
+    first = min(lost) if lost else None
+    if first is None:
+        text = f"held at {_us_list(held)}"
+    else:
+        before = [us for us in held if us < first]
+        text = (f"held at {_us_list(before)}, " if before else "") + f"lost by {first:g} µs"
+        after = [us for us in held if us > first]
+        if after:
+            text += f" (held again at {_us_list(after)})"
+    return {"lost_by_us": first, "lost_by_us_text": text}
+
+
+def _figures(hl, fault_rows, lvs_fault, um2, sh, sh_leak, dl, sleep_avg, c2_leak, c2ret_awake, eq_ok, lvs_sw,
+             eq_sw) -> dict:
+    """reports/pg_cells.json: the same values the Markdown shows, from the same run."""
+    Vt = HOLD_CORNERS["typ"].vdd
+    ohc_area, sh_area = um2("ohc"), sh[0] * sh[1]
+    kf = keeper_fault_figures([(us, h.held) for tag, us, h in fault_rows if tag == "ohc, keeper contact removed"])
+    return {
+        "ohc": {
+            "area_um2": ohc_area,
+            "sum_wl_um2": sum_wl("ohc"),
+            "area_ratio_sighold": ohc_area / sh_area,
+            "delay_ps": {"rise": dl["rise"][0] * 1e3, "fall": dl["fall"][0] * 1e3},
+            "leak_pA_typ": {"hold1": hl[("ohc", "typ", 1)].leak_w / Vt * 1e12,
+                            "hold0": hl[("ohc", "typ", 0)].leak_w / Vt * 1e12},
+            "leak_pW_tt125": {"hold1": hl[("ohc", "tt125", 1)].leak_w * 1e12,
+                              "hold0": hl[("ohc", "tt125", 0)].leak_w * 1e12},
+            "held_all": all(h.held for (c, _, _), h in hl.items() if c == "ohc"),
+            "keeper_fault": dict(kf, lvs_caught=not lvs_fault.ok),
+        },
+        "sighold": {"area_um2": sh_area,
+                    "leak_pA_typ": {"hold1": sh_leak.get("SH", 0) / Vt, "hold0": sh_leak.get("!SH", 0) / Vt}},
+        "c2ret": {
+            "area_um2": um2("c2ret"),
+            "area_ratio_c2": um2("c2ret") / um2("c2"),
+            "asleep_leak_pW": sleep_avg * 1e12,
+            "awake_leak_pW": c2ret_awake * 1e12,
+            "asleep_leak_ratio_c2": sleep_avg / c2_leak,
+            "held_all": all(h.held for (c, _, _), h in hl.items() if c == "c2ret"),
+        },
+        "c2": {"area_um2": um2("c2"), "leak_pW": c2_leak * 1e12},
+        "c2rret": {"held_all": all(h.held for (c, _, _), h in hl.items() if c == "c2rret")},
+        "acel": {"equiv_ok": eq_ok.ok, "swapped": {"lvs_caught": not lvs_sw.ok, "equiv_caught": not eq_sw.ok}},
+    }

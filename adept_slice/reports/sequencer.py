@@ -4,8 +4,10 @@ the acknowledge faults) and the footer holding cell `ohc_f` through a floating V
 from __future__ import annotations
 
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from adept_slice import figures
 from adept_slice.jobs import parallel
 from adept_slice.layout.build import build
 from adept_slice.paths import BUILD, ROOT
@@ -68,8 +70,14 @@ def report(out: Path, progress, jobs: int = 3) -> Path:
     rest = [k for k in runs if k != "sep1"]
     res.update(parallel(go, rest, "sequencer chain", jobs))
     th = threshold()
-    holds = parallel(lambda kv: footer_hold.hold(*kv), [(c, v) for c in footer_hold.HOLD_CORNERS for v in (0, 1)],
-                     "ohc_f hold", jobs)
+    # ohc's asleep leakage holding 1 at tt 125 °C, the reference of ohc_f's: the pg-cells sleep bench (the one
+    # reports/pg_cells.md runs), alongside ohc_f's own
+    from adept_slice.reports.pgcells import hold as ohc_hold
+    with ThreadPoolExecutor(1) as ex:
+        ohc_ref = ex.submit(ohc_hold, "ohc", "tt125", 1)
+        holds = parallel(lambda kv: footer_hold.hold(*kv),
+                         [(c, v) for c in footer_hold.HOLD_CORNERS for v in (0, 1)], "ohc_f hold", jobs)
+        ohc_ref = ohc_ref.result()
     ctl = footer_hold.hold("typ", 0, sleep=False)
 
     V = res["sep1"].vdd
@@ -202,9 +210,44 @@ def report(out: Path, progress, jobs: int = 3) -> Path:
           "node H is reached only through the NMOS pass device M2, which leaves it a threshold (raised by the "
           "body effect) below VDD, and I1 then conducts. The seed's circuit has one keeper, for the state that the "
           "gated logic cannot keep; a PMOS keeper on H (the latch closed) would restore the high level and is not "
-          "drawn (reports/unmet.md).", ""]
-    text = "\n".join(L).replace("{WALL}", f"{time.time() - t0:.0f}")
+          "drawn (reports/unmet.md).", "",
+          f"Against ohc (header side, the sleep bench of reports/pg_cells.md run here at tt125, holding 1: "
+          f"{ohc_ref.leak_w * 1e12:.0f} pW, Z {'held' if ohc_ref.held else 'lost'}): ohc_f holding 1 at tt125 draws "
+          f"{hi['tt125'] / ohc_ref.leak_w:.1f}× that.", ""]
+    wall = time.time() - t0
+    text = "\n".join(L).replace("{WALL}", f"{wall:.0f}")
     out.parent.mkdir(exist_ok=True)
     out.write_text(text)
+    figures.save(out, _figures(res, all_, th, ld, holds, ohc_ref, wall), "adept-slice sequencer-report")
     progress(f"wrote {out}")
     return out
+
+
+def _figures(res: dict, all_, th: dict, ld: Load, holds: dict, ohc_ref, wall: float) -> dict:
+    """reports/sequencer.json: the chain's K = 4 against K = 1 ratios (a VDDV per group, the design the report
+    leads with; the shared VDDV under chain.shared), against all at once too, and ohc_f's leakage."""
+    def ratios(tag):
+        r4, r1 = res[f"{tag}4"], res[f"{tag}1"]
+        return {"inrush_ratio_k4": r4.ipk_wake / r1.ipk_wake,
+                "wake_ratio_k4": r4.t_95 / r1.t_95 if r4.t_95 and r1.t_95 else None,
+                "ack_ratio_k4": r4.t_ack / r1.t_ack,
+                "inrush_ratio_k4_all_at_once": r4.ipk_wake / all_.ipk_wake,
+                "wake_ratio_k4_all_at_once": r4.t_95 / all_.t_95 if r4.t_95 and all_.t_95 else None,
+                "inrush_mA": {f"k{k}": res[f"{tag}{k}"].ipk_wake * 1e3 for k in (1, 2, 4)},
+                "wake_95_ns": {f"k{k}": res[f"{tag}{k}"].t_95 for k in (1, 2, 4)},
+                "ack_ns": {f"k{k}": res[f"{tag}{k}"].t_ack for k in (1, 2, 4)}}
+    sep = ratios("sep")
+    sep["inrush_ratio_k4_text"] = "separate VDDV per group, K = 4 against K = 1 (one `seq` on all slices)"
+    sep["wake_ratio_k4_text"] = "request → every group's VDDV at 95 %, separate VDDV, K = 4 against K = 1"
+    f_hi = holds[("tt125", 1)]
+    return {"chain": dict(sep, shared=ratios("sh"),
+                          all_at_once={"inrush_mA": all_.ipk_wake * 1e3, "wake_95_ns": all_.t_95},
+                          load_c_pf=ld.c_pf),
+            "seq": {"vth_v": th["vth"], "iawake_uA": th["iawake"] * 1e6, "isleep_pA": th["isleep"] * 1e12},
+            "ohc_f": {"leak_ratio_ohc": f_hi.leak_w / ohc_ref.leak_w,
+                      "leak_ratio_ohc_text": f"holding 1 at tt125: ohc_f {f_hi.leak_w * 1e12:.0f} pW, ohc "
+                                             f"{ohc_ref.leak_w * 1e12:.0f} pW (the pg-cells sleep bench)",
+                      "leak_pW_tt125": {"hold1": f_hi.leak_w * 1e12, "hold0": holds[("tt125", 0)].leak_w * 1e12},
+                      "ohc_leak_pW_tt125_hold1": ohc_ref.leak_w * 1e12,
+                      "held_all": all(h.held for h in holds.values())},
+            "wall_s": round(wall)}

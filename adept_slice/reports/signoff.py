@@ -9,6 +9,7 @@ from adept_slice.layout.build import build
 from adept_slice.paths import LEF, ROOT
 from adept_slice.verify import checks
 from adept_slice.verify.kit import kit_core_cells, kit_sizes
+from adept_slice.sim.char import loads
 from adept_slice.verify.openroad import read_lef
 from adept_slice.views.lef import write_lef
 
@@ -114,8 +115,8 @@ def signoff(names: list[str], jobs: int, progress, out: Path | None = None) -> b
             ok &= eq[n].ok
             corners = [c for c in libs if f"cell ({n})" in libs[c]]
             ok &= len(corners) == len(libs)
-            delay = max(interp(a["delay"], REF_SLEW, ref_load()) for a in r.arcs) * 1000
-            energy = sum(interp(a["energy"], REF_SLEW, ref_load()) for a in r.arcs) / len(r.arcs) * 1000
+            delay = max(interp(a["delay"], REF_SLEW, ref_load(), loads(n)) for a in r.arcs) * 1000
+            energy = sum(interp(a["energy"], REF_SLEW, ref_load(), loads(n)) for a in r.arcs) / len(r.arcs) * 1000
             leak = sum(l["watts"] for l in r.leakage) / len(r.leakage) * 1e12
             extra = (f"| {'pass' if eq[n].ok else '**FAIL** ' + eq[n].detail} | {', '.join(corners)} | "
                      f"{delay:.0f} | {energy:.2f} | {leak:.0f} |")

@@ -10,6 +10,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from adept_slice import figures
 from adept_slice.layout import cells
 from adept_slice.sim.spice import CORNERS, KIT_CORNERS
 from adept_slice.sim.switch import measure, measure_corner, measure_footer, slice_pex
@@ -208,16 +209,49 @@ def report(out: Path, progress=print, jobs: int = 4) -> Path:
             L.append(f"| {n} | {c} | {rows[c]['ioff_vddv0'] * 1e12:.3g} | {m['ioff_vddv0'] * 1e12:.3g} | "
                      f"{m['ioff_vddv1'] * 1e12:.3g} |")
     L += _isolation_section()
-    L += footer_sections(results, jobs, progress)
-    L += ["", f"Wall time {time.time() - t0:.0f} s."]
+    figs = {"hdr_lv": {"l_choice_nm": choice, "l_drawn_nm": cur},
+            "slices": {n: {c: {"ron_ohm": rows[c]["ron"], "ioff_vddv0_pA": rows[c]["ioff_vddv0"] * 1e12}
+                           for c in ("tt", "tt125")} | {"area_um2": area}
+                       for n, area, rows, alt, hi in results}}
+    L += footer_sections(results, jobs, progress, figs)
+    wall = time.time() - t0
+    L += ["", f"Wall time {wall:.0f} s."]
+    figs["wall_s"] = round(wall)
     out.parent.mkdir(exist_ok=True)
     out.write_text("\n".join(L) + "\n")
+    figures.save(out, figs, "adept-slice switch-report")
     progress(f"wrote {out}")
     return out
 
 
-def footer_sections(hdr_results: list, jobs: int = 4, progress=print) -> list[str]:
-    """Footer slices: isolation experiment, lv L sweep, slices at 4 corners, footer against header."""
+def footer_isolation_figures(iso: dict) -> dict:
+    """The isolation experiment's currents from VDD with the footer off against on (on: the gated cells as if
+    ungated), per corner; plain: the kit cells unmodified (their rail taps join VSSV to the substrate)."""
+    out = {}
+    for cn in ("tt", "tt125"):
+        pl, io = iso["plain"]["sim"][cn], iso["iso"]["sim"][cn]
+        suffix = "" if cn == "tt" else f"_{cn}"
+        out[f"kit_cells_off_ratio{suffix}"] = pl["off"]["itot"] / pl["on"]["itot"]
+        out[f"kit_cells_off_ratio{suffix}_text"] = (
+            f"{cn}: current from VDD of the unmodified kit cells on VSSV, footer off {pl['off']['itot'] * 1e12:.3g} pA "
+            f"against footer on (ungated) {pl['on']['itot'] * 1e12:.3g} pA")
+        out[f"iso_cells_off_ratio{suffix}"] = io["off"]["itot"] / io["on"]["itot"]
+        out[f"iso_cells_off_ratio{suffix}_text"] = (
+            f"{cn}: the same cells in nBuLay + NWell ring, footer off {io['off']['itot'] * 1e12:.3g} pA (isolbox "
+            f"junctions included) against footer on {io['on']['itot'] * 1e12:.3g} pA")
+        out[f"kit_cells_on_pA_{cn}"] = pl["on"]["itot"] * 1e12
+        out[f"kit_cells_off_pA_{cn}"] = pl["off"]["itot"] * 1e12
+        out[f"iso_cells_off_pA_{cn}"] = io["off"]["itot"] * 1e12
+    out["kit_cells_plain_drc_clean"] = bool(iso["plain"]["drc"].ok)
+    out["iso_drc_clean"] = bool(iso["iso"]["drc"].ok)
+    out["kit_cells_plain_lvs_match"] = bool(iso["plain"]["lvs"][False].ok)
+    out["iso_lvs_match"] = bool(iso["iso"]["lvs"][False].ok)
+    return out
+
+
+def footer_sections(hdr_results: list, jobs: int = 4, progress=print, figs: dict | None = None) -> list[str]:
+    """Footer slices: isolation experiment, lv L sweep, slices at 4 corners, footer against header. figs: the
+    report's figures, which get the footer's ("footer", "ftr_lv", "slices")."""
     from adept_slice.sim.footer_iso import PWELL_SHEET, experiment  # noqa: F401
     globals()["PWELL_SHEET"] = PWELL_SHEET
     progress("switch-report: footer isolation experiment")
@@ -242,6 +276,12 @@ def footer_sections(hdr_results: list, jobs: int = 4, progress=print) -> list[st
                  f"{r['ioff125'] * 1e12:.0f} | {r['ron'] * r['area']:.0f} | {r['ron'] * r['ioff125'] * 1e12:.3g} | "
                  f"{r['ron'] * r['ioff125'] * 1e12 * r['ron'] * r['area'] / 1e9:.1f} |")
     cur = cells.get("ftr_lv_x1").params["l"]
+    if figs is not None:
+        figs["footer"] = footer_isolation_figures(iso)
+        figs["ftr_lv"] = {"l_choice_nm": choice, "l_drawn_nm": cur}
+        figs.setdefault("slices", {}).update(
+            {n: {c: {"ron_ohm": rows[c]["ron"], "ioff_vssv1_pA": rows[c]["ioff_vssv1"] * 1e12} for c in ("tt", "tt125")}
+             | {"area_um2": area} for n, area, rows in results})
     L += ["", f"Chosen by the sweep (the headers' criterion): L = {choice / 1000:g} µm. The lv footers are drawn "
           f"with L = {cur / 1000:g} µm" + ("." if cur == choice else " (**differs from the sweep's choice**)."), "",
           "## Footer slices", "",

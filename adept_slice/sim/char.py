@@ -12,14 +12,24 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from adept_slice import spec
 from adept_slice.layout import cells
 from adept_slice.layout.build import build, cell_dir
 from adept_slice.layout.cells.timing import Arc, Logic
 from adept_slice.sim.pex import extract, instance
 from adept_slice.sim.spice import KIT_CORNERS, bench_nets, header, out_net, run
 
-SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)    # ns, 20-80 %
-LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)          # pF
+# the characterisation grid (the kit's 7x7 template): input slews (ns, 20-80 %) and the loads of a _1 drive (pF);
+# an _xN cell's load index is N times that (its last point the cell's max_capacitance, as the kit's _N tables end)
+SLEWS = tuple(spec.value("liberty.slews_ns"))
+LOADS = tuple(spec.value("liberty.loads_x1_pf"))
+
+
+def loads(name: str) -> tuple[float, ...]:
+    """The load index of a cell's tables: LOADS times the drive its name states."""
+    return tuple(round(c * spec.drive(name), 6) for c in LOADS)
+
+
 T_SETUP = 2.0      # ns: the vector before the edge is applied at T_PRESET and settles by then (Logic.setup
                    # overrides it for a cell whose state is reached through a slow output transition)
 
@@ -78,7 +88,7 @@ def _sources(logic: Logic, vdd: float, z: int, before: dict, pin: str | None, ra
 
 # Time step. The benches' global step bound (COARSE) is right for the long settling windows but not for a light
 # load's output edge: at 20 ps the 1 fF column's transitions came out up to 23 % slow against a 0.25 ps run
-# (issue #12). A global bound tied to the fastest edge would pay that step over the whole window (12-100 ns), so
+# A global bound tied to the fastest edge would pay that step over the whole window (12-100 ns), so
 # each point runs twice: a coarse pass (energy, and where the output edge lies), then a pass that stops just
 # after the edge, with time points forced (breakpoints of two dummy PWL sources):
 #   along the input ramp (0-100 %, slew/0.6): RAMP_PTS + 1 points, step slew/0.6/RAMP_PTS;
@@ -126,7 +136,7 @@ meas tran t1 when v({o})={lo} td={ts}n {targ}=1
 meas tran t2 when v({o})={hi} td={ts}n {targ}=1
 let tr = t2 - t1"""
     loops = []
-    for s, c in (points or [(s, c) for s in SLEWS for c in LOADS]):
+    for s, c in (points or [(s, c) for s in SLEWS for c in loads(name)]):
         key = f"{s}_{c}"
         if fine:
             loops.append(f"""alterparam slew={s}
@@ -343,10 +353,10 @@ def characterise(name: str, corner_key: str, jobs: int = 4, progress=lambda m: N
 
     def do_arc(arc):
         res = run(_arc_deck(name, pex, logic, arc, corner), seconds=spent)
-        grid = lambda p: [[res[f"{p}_{s}_{c}"] * (1e9 if p in "dt" else 1e12) for c in LOADS] for s in SLEWS]
+        grid = lambda p: [[res[f"{p}_{s}_{c}"] * (1e9 if p in "dt" else 1e12) for c in loads(name)] for s in SLEWS]
         energy = grid("e")
         if arc.out_edge == "rise":      # the load's charge came from the supply: not internal energy
-            energy = [[e - c * v * v for e, c in zip(row, LOADS)] for row in energy]
+            energy = [[e - c * v * v for e, c in zip(row, loads(name))] for row in energy]
         progress(f"char {name} {corner_key}: {arc.pin} {arc.edge} -> {arc.out} {arc.out_edge} done")
         return {"pin": arc.pin, "edge": arc.edge, "out": arc.out, "out_edge": arc.out_edge, "sense": arc.sense,
                 "when": arc.when,

@@ -9,6 +9,7 @@ from collections import deque
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from adept_slice import spec
 from adept_slice.layout import cells
 from adept_slice.layout.build import cell_dir
 from adept_slice.layout.cells.timing import Logic
@@ -19,7 +20,7 @@ from adept_slice.sim.spice import FANOUT, LIB_CORNERS, bench_nets, header, out_n
 
 PERIOD = 3.0         # ns per input change
 SLEW = 0.0966        # ns, 20-80 %
-DELAY_TOL = 0.15     # measured vs specify
+DELAY_TOL = spec.value("tolerance.equivalence_delay")     # measured vs specify
 
 
 def stimulus(logic: Logic) -> list[dict]:

@@ -1,4 +1,4 @@
-"""Can a footer gate unmodified kit cells? The substrate experiment (issue #13).
+"""Can a footer gate unmodified kit cells? The substrate experiment.
 
 Kit cells tie the substrate to their VSS pin with a P+ tap under the rail. On a footer's VSSV that tap puts
 VSSV onto the common p-substrate, which true VSS taps everywhere else (the footer's own body tap among them).

@@ -7,42 +7,21 @@ import subprocess
 import tempfile
 import threading
 import time
-from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from adept_slice import spec
 from adept_slice.layout.rules import STDCELL, kit_path
+from adept_slice.spec import Corner
 from adept_slice.verify.kit import kit_env
 
 SPICEINIT = ("libs.tech", "ngspice", ".spiceinit")
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    lib: str        # mos_tt / mos_ss / mos_ff
-    vdd: float
-    temp: float
-    family: float = 1.2     # nominal supply of the kit's corner family (1.2 V or 1.5 V)
-
-
-CORNERS = {
-    "tt": Corner("tt", "mos_tt", 1.20, 25.0),
-    "ss": Corner("ss", "mos_ss", 1.20, 25.0),
-    "ff": Corner("ff", "mos_ff", 1.20, 25.0),
-    "tt125": Corner("tt125", "mos_tt", 1.20, 125.0),
-}
-# The kit's six Liberty corners (libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_<name>.lib): the 1.2 V family the
-# cells are designed for and the 1.5 V family, in which the kit characterises its own thin-oxide (lv) cells too.
-# Key -> corner; the Liberty file of a corner is adept_slice_<name>.lib. This table is the one definition.
-KIT_CORNERS = {
-    "typ": Corner("typ_1p20V_25C", "mos_tt", 1.20, 25.0),
-    "slow": Corner("slow_1p08V_125C", "mos_ss", 1.08, 125.0),
-    "fast": Corner("fast_1p32V_m40C", "mos_ff", 1.32, -40.0),
-    "typ_1p50V": Corner("typ_1p50V_25C", "mos_tt", 1.50, 25.0, 1.5),
-    "slow_1p35V": Corner("slow_1p35V_125C", "mos_ss", 1.35, 125.0, 1.5),
-    "fast_1p65V": Corner("fast_1p65V_m40C", "mos_ff", 1.65, -40.0, 1.5),
-}
+# Corners come from the specification (spec/targets.toml): the kit's six Liberty corners (key -> Corner; the
+# Liberty file of a corner is adept_slice_<name>.lib) and the device-only corners of the switch and cell studies.
+KIT_CORNERS = spec.kit_corners()
+CORNERS = spec.device_corners()
 # the 1.2 V family (the design voltage): what the comparison reports (kit compare, arbitration, pg cells) run at
 LIB_CORNERS = {k: c for k, c in KIT_CORNERS.items() if c.family == 1.2}
 
@@ -149,19 +128,22 @@ def out_net(logic, out: str) -> str:
     return "z" if out == logic.output else f"o_{out.lower()}"
 
 
-FANOUT = 4           # kit inverters on an output: the reference load
+REF_LOAD = spec.value("reference_load")      # the reference load: `count` inputs of a kit cell on each output
+FANOUT = REF_LOAD["count"]
 
 
 @lru_cache(maxsize=None)
 def kit_inv_cap() -> float:
-    """Input capacitance (pF) of sg13g2_inv_1 pin A, from the kit's typ Liberty."""
-    text = kit_path(*STDCELL, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib").read_text()
-    cell = text[text.index("cell (sg13g2_inv_1)"):]
-    m = re.search(r"pin \(A\)\s*\{[^}]*?capacitance : ([\d.]+)", cell, re.S)
+    """Input capacitance (pF) of the reference load's cell and pin, from the kit Liberty of its corner."""
+    lib = KIT_CORNERS[REF_LOAD["corner"]].name
+    text = kit_path(*STDCELL, "lib", f"sg13g2_stdcell_{lib}.lib").read_text()
+    cell = text[text.index(f"cell ({REF_LOAD['cell']})"):]
+    m = re.search(rf"pin \({REF_LOAD['pin']}\)\s*\{{[^}}]*?capacitance : ([\d.]+)", cell, re.S)
     return float(m.group(1))
 
 
 def load_pf() -> float:
+    """The reference load on an output (pF): FANOUT times the reference cell's input capacitance."""
     return FANOUT * kit_inv_cap()
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 from adept_slice.layout import cells
 from adept_slice.layout.build import build, cell_dir
 from adept_slice.paths import DOCS, ROOT
-from adept_slice.sim.char import cell_pex, characterise
+from adept_slice.sim.char import cell_pex, characterise, loads
 from adept_slice.views.liberty import condition
 from adept_slice.views.render import render
 from adept_slice.views.verilog import interp
@@ -119,8 +119,8 @@ def write_datasheet(name: str, jobs: int = 4, out_dir: Path = DOCS) -> Path:
         for a in r.arcs:
             for s, c in POINTS:
                 L.append(f"| {a['pin']} {a['edge']} → {a.get('out', logic.output)} {a['out_edge']}{' when ' + condition(a.get('when')) if a.get('when') else ''} | {s} | {c} | "
-                         f"{interp(a['delay'], s, c) * 1000:.0f} | {interp(a['trans'], s, c) * 1000:.0f} | "
-                         f"{interp(a['energy'], s, c) * 1000:.2f} |")
+                         f"{interp(a['delay'], s, c, loads(name)) * 1000:.0f} | {interp(a['trans'], s, c, loads(name)) * 1000:.0f} | "
+                         f"{interp(a['energy'], s, c, loads(name)) * 1000:.2f} |")
         L += ["", "| state | leakage pW |", "|---|---|"]
         for l in r.leakage:
             st = " ".join(f"{k}={v}" for k, v in l["state"].items())

@@ -6,11 +6,21 @@ import re
 import time
 from pathlib import Path
 
+from adept_slice import spec
 from adept_slice.layout import cells
 from adept_slice.layout.build import build
 from adept_slice.paths import LIB_DIR, ROOT
-from adept_slice.sim.char import LOADS, SLEWS, CharResult, characterise
+from adept_slice.sim.char import LOADS, SLEWS, CharResult, characterise, loads
 from adept_slice.sim.spice import KIT_CORNERS
+
+# limits (spec [liberty]): max_transition on the library and every input pin; max_capacitance on every output with
+# timing tables, the _1 value times the drive the cell's name states (the last index of its load tables)
+MAX_TRANSITION = spec.value("liberty.max_transition_ns")
+MAX_CAP_X1 = spec.value("liberty.max_capacitance_x1_pf")
+
+
+def max_capacitance(name: str) -> float:
+    return round(MAX_CAP_X1 * spec.drive(name), 6)
 
 
 def lib_path(corner_key: str) -> Path:
@@ -21,11 +31,11 @@ def _row(vals, fmt="{:.5g}"):
     return '"' + ", ".join(fmt.format(v) for v in vals) + '"'
 
 
-def _table(kind: str, tmpl: str, grid, indent: str) -> list[str]:
+def _table(kind: str, tmpl: str, grid, indent: str, load_index=LOADS) -> list[str]:
     rows = ", \\\n".join(indent + "    " + _row(r) for r in grid)
     return [f"{indent}{kind} ({tmpl}) {{",
             f"{indent}  index_1 ({_row(SLEWS, '{:g}')});",
-            f"{indent}  index_2 ({_row(LOADS, '{:g}')});",
+            f"{indent}  index_2 ({_row(load_index, '{:g}')});",
             f"{indent}  values ( \\\n{rows} );",
             f"{indent}}}"]
 
@@ -43,6 +53,7 @@ def header(corner_key: str) -> list[str]:
             "  slew_lower_threshold_pct_rise : 20;", "  slew_lower_threshold_pct_fall : 20;",
             "  slew_upper_threshold_pct_rise : 80;", "  slew_upper_threshold_pct_fall : 80;",
             "  slew_derate_from_library : 1;",
+            f"  default_max_transition : {MAX_TRANSITION:g};", f"  default_max_capacitance : {MAX_CAP_X1:g};",
             "  nom_process : 1;", f"  nom_temperature : {c.temp:g};", f"  nom_voltage : {c.vdd:g};",
             f"  operating_conditions ({name}) {{ process : 1; temperature : {c.temp:g}; voltage : {c.vdd:g}; }}",
             f"  default_operating_conditions : {name};",
@@ -179,7 +190,7 @@ def logic_cell(name: str, r: CharResult) -> list[str]:
             if out == logic.output:
                 fn.append('      internal_node : "IQ";')
         L += [f"    pin ({out}) {{", "      direction : output;"] + fn + [
-              "      max_capacitance : 0.3;", f"      related_power_pin : {pwr};", "      related_ground_pin : VSS;"]
+              f"      related_power_pin : {pwr};", "      related_ground_pin : VSS;"]
         mine = [a for a in r.arcs if a.get("out", logic.output) == out]
         for p in logic.inputs:
             for cond, arcs in arc_groups(mine, p):
@@ -188,23 +199,57 @@ def logic_cell(name: str, r: CharResult) -> list[str]:
                       f"        timing_sense : {arcs[0]['sense']};", "        timing_type : combinational;"] + when
                 for a in arcs:
                     kind = "rise" if a["out_edge"] == "rise" else "fall"
-                    L += _table(f"cell_{kind}", "TIMING_7x7", a["delay"], "        ")
-                    L += _table(f"{kind}_transition", "TIMING_7x7", a["trans"], "        ")
+                    L += _table(f"cell_{kind}", "TIMING_7x7", a["delay"], "        ", loads(name))
+                    L += _table(f"{kind}_transition", "TIMING_7x7", a["trans"], "        ", loads(name))
                 L.append("      }")
                 L += ["      internal_power () {", f"        related_pin : \"{p}\";", f"        related_pg_pin : {pwr};"]
                 L += when
                 for a in arcs:
                     kind = "rise_power" if a["out_edge"] == "rise" else "fall_power"
-                    L += _table(kind, "POWER_7x7", a["energy"], "        ")
+                    L += _table(kind, "POWER_7x7", a["energy"], "        ", loads(name))
                 L.append("      }")
         L.append("    }")
     L.append("  }")
-    return L
+    return with_limits(name, L)
+
+
+def with_limits(name: str, group: list[str]) -> list[str]:
+    """A cell group with the specification's limits: max_transition on each input pin, max_capacitance on each
+    output pin that has timing (any earlier limit lines dropped, so a kept group gets the values of now)."""
+    out, pin_dir = [], None
+    timed = _timed_outputs(group)
+    for line in group:
+        s = line.strip()
+        if s.startswith(("max_transition :", "max_capacitance :")):
+            continue
+        out.append(line)
+        m = re.fullmatch(r"pin \((\S+)\) \{", s)
+        if m and line.startswith("    pin"):
+            pin_dir = m.group(1)
+        if line.startswith("      direction : ") and pin_dir is not None:
+            if s == "direction : input;":
+                out.append(f"      max_transition : {MAX_TRANSITION:g};")
+            elif s == "direction : output;" and pin_dir in timed:
+                out.append(f"      max_capacitance : {max_capacitance(name):g};")
+            pin_dir = None
+    return out
+
+
+def _timed_outputs(group: list[str]) -> set[str]:
+    """The output pins of a cell group that hold a timing group."""
+    timed, pin = set(), None
+    for line in group:
+        m = re.fullmatch(r"    pin \((\S+)\) \{", line)
+        if m:
+            pin = m.group(1)
+        elif line.strip().startswith("timing ()") and pin:
+            timed.add(pin)
+    return timed
 
 
 def header_cell(name: str, m: dict) -> list[str]:
     """A header slice: coarse-grain switch, VDDV switched from VDD by SLEEP (low = on)."""
-    return [f"  cell ({name}) {{", f"    area : {_area(name):.4f};",
+    return with_limits(name, [f"  cell ({name}) {{", f"    area : {_area(name):.4f};",
             "    switch_cell_type : coarse_grain;", "    dont_touch : true;", "    dont_use : true;",
             "    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; direction : input; }",
             "    pg_pin (VDDV) { voltage_name : VDDV; pg_type : internal_power; direction : output;",
@@ -215,12 +260,12 @@ def header_cell(name: str, m: dict) -> list[str]:
             '      when : "SLEEP";', "      related_pg_pin : VDD;", "    }",
             "    pin (SLEEP) {", "      direction : input;", "      switch_pin : true;",
             f"      capacitance : {m['cg'] * 1e12:.5f};",
-            "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }", "  }"]
+            "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }", "  }"])
 
 
 def footer_cell(name: str, m: dict) -> list[str]:
     """A footer slice: coarse-grain switch, VSSV switched to VSS by SLEEP_B (high = on)."""
-    return [f"  cell ({name}) {{", f"    area : {_area(name):.4f};",
+    return with_limits(name, [f"  cell ({name}) {{", f"    area : {_area(name):.4f};",
             "    switch_cell_type : coarse_grain;", "    dont_touch : true;", "    dont_use : true;",
             "    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }",
             "    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; direction : input; }",
@@ -231,7 +276,7 @@ def footer_cell(name: str, m: dict) -> list[str]:
             '      when : "!SLEEP_B";', "      related_pg_pin : VSS;", "    }",
             "    pin (SLEEP_B) {", "      direction : input;", "      switch_pin : true;",
             f"      capacitance : {m['cg'] * 1e12:.5f};",
-            "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }", "  }"]
+            "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }", "  }"])
 
 
 def tie_leakage(name: str, corner_key: str) -> float:
@@ -304,7 +349,7 @@ def write(corner_key: str, jobs: int = 4, progress=print, out: Path | None = Non
             group = None if (r is not None or n in fresh) else committed.get(n)
             if group is not None:
                 kept.append(n)
-                L += group
+                L += with_limits(n, group)
             else:
                 L += logic_cell(n, r or characterise(n, corner_key, jobs=jobs, progress=progress))
         elif n.startswith("hdr_"):

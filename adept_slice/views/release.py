@@ -1,5 +1,5 @@
 """A release tarball of the views (LEF, Liberty, Verilog, CDL, datasheets, GDS built fresh), refused while
-reports/unmet.md lists a figure not met."""
+reports/unmet.md lists a target not met or an item not built."""
 from __future__ import annotations
 
 import tarfile
@@ -16,24 +16,23 @@ UNMET = REPORTS / "unmet.md"
 
 class ReleaseRefused(RuntimeError):
     def __init__(self, rows: list[str]):
-        super().__init__(f"{len(rows)} figure(s) not met in {UNMET.name}:\n" + "\n".join(rows))
+        super().__init__(f"{len(rows)} row(s) not met or not built in {UNMET.name}:\n" + "\n".join(rows))
         self.rows = rows
 
 
 def unmet_rows(path: Path = UNMET) -> list[str]:
-    """The body rows of the first Markdown table in the file (header and separator excluded)."""
+    """The body rows of every Markdown table in the file (headers and separators excluded)."""
     if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing: the list of unmet figures must exist (empty table = none)")
-    rows, seen_sep = [], False
+        raise FileNotFoundError(f"{path} is missing: the list of unmet figures must exist (empty tables = none)")
+    rows, in_table = [], False
     for line in path.read_text().splitlines():
         s = line.strip()
         if not s.startswith("|"):
-            if seen_sep:
-                break
+            in_table = False
             continue
         if set(s) <= set("|-: "):
-            seen_sep = True
-        elif seen_sep:
+            in_table = True
+        elif in_table:
             rows.append(s)
     return rows
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from adept_slice.layout import cells
 from adept_slice.paths import VERILOG
-from adept_slice.sim.char import LOADS, SLEWS, characterise
+from adept_slice.sim.char import LOADS, SLEWS, characterise, loads
 from adept_slice.views.liberty import arc_groups, state_model
 REF_SLEW = 0.0966     # ns
 VERILOG_BLACKBOX = VERILOG.with_name("adept_slice_blackbox.v")    # for Yosys and other netlist readers
@@ -18,16 +18,16 @@ def ref_load() -> float:
     return load_pf()
 
 
-def interp(table, slew: float, load: float) -> float:
-    """Bilinear interpolation in a 7x7 table on (SLEWS, LOADS)."""
+def interp(table, slew: float, load: float, load_index=LOADS) -> float:
+    """Bilinear interpolation in a 7x7 table on (SLEWS, the table's load index)."""
     def bracket(axis, v):
         for i in range(len(axis) - 1):
             if v <= axis[i + 1]:
                 return i
         return len(axis) - 2
-    i, j = bracket(SLEWS, slew), bracket(LOADS, load)
+    i, j = bracket(SLEWS, slew), bracket(load_index, load)
     ts = (slew - SLEWS[i]) / (SLEWS[i + 1] - SLEWS[i])
-    tl = (load - LOADS[j]) / (LOADS[j + 1] - LOADS[j])
+    tl = (load - load_index[j]) / (load_index[j + 1] - load_index[j])
     a, b = table[i][j], table[i][j + 1]
     c, d = table[i + 1][j], table[i + 1][j + 1]
     return (1 - ts) * ((1 - tl) * a + tl * b) + ts * ((1 - tl) * c + tl * d)
@@ -40,7 +40,7 @@ def _specify(logic, r) -> list[str]:
         for cond, group in arc_groups(mine, p, and_op=" && "):
             arcs = {a["out_edge"]: a for a in group}
             # an input that can move the output one way only (acel's M) gets that delay for both edges
-            d = {e: interp(a["delay"], REF_SLEW, ref_load()) for e, a in arcs.items()}
+            d = {e: interp(a["delay"], REF_SLEW, ref_load(), loads(r.name)) for e, a in arcs.items()}
             rise, fall = d.get("rise", d.get("fall")), d.get("fall", d.get("rise"))
             pol = "+" if group[0]["sense"] == "positive_unate" else "-"
             guard = f"if ({cond}) " if cond else ""

@@ -171,7 +171,7 @@ register(CellSpec("c2", draw_c, _pins(("A", "B")), function="C-element: Z+ = A·
                   logic=c_element(("A", "B")), params={"inputs": ("A", "B")}))
 # named drives: the same drawing with the widest devices the gap between the bands leaves room for (three
 # contact rows; wp 880 and up bring the top row's poly contact within Gat.d/Cnt.e of the P diffusion): same
-# pins, function and site count as the base cell (issue #11, reports/kit_compare.md). c3 has no drive: its four
+# pins, function and site count as the base cell (reports/kit_compare.md). c3 has no drive: its four
 # rows leave no room beyond 400/500 nm.
 register(CellSpec("c2_x2", draw_c, _pins(("A", "B")), function="C-element: Z+ = A·B + Z·(A + B)",
                   logic=c_element(("A", "B")), params={"inputs": ("A", "B"), "wn": 600, "wp": 860}))

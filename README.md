@@ -36,15 +36,45 @@ adept-slice kit-compare                # our cells against kit-cell equivalents 
 adept-slice pg-report                  # ohc, c2ret, c2rret: hold through a collapsed VDDV, faults, wake-up → reports/pg_cells.md
 adept-slice arbitration-report         # mutex2 races, lctl chain, matched delays against FO4 → reports/arbitration.md
 adept-slice signoff CELL…|all          # all checks + LEF + Liberty + equiv → the cells' rows of reports/signoff.md; exits 1 on a failure
-adept-slice block fifo4 [--flavour lv|hv|both] [--slices N]   # P&R → GDS → DRC → LVS → extraction → STA → ngspice → reports/block_fifo4.md
-adept-slice loop fifo4 --penalty 0.10 [--flavour lv|hv|both]   # switch sizing from post-layout numbers → reports/loop_fifo4_p10.md
-adept-slice rerun fifo4 --penalty 0.10 [--flavour lv]          # the winner's decks in a fresh ngspice, within 10 % of the loop
+adept-slice block fifo4 [--flavour lv|hv|both] [--slices N]   # P&R → GDS → DRC → LVS → extraction → STA (SDC, every corner) → ngspice → reports/block_fifo4.md
+adept-slice loop fifo4 [--penalty P] [--flavour lv|hv|both]    # switch sizing from post-layout numbers, at each penalty of the spec → reports/loop_fifo4_pNN.md
+adept-slice rerun fifo4 [--penalty P] [--flavour lv]           # the winner's decks in a fresh ngspice, within the spec's tolerance of the loop
+adept-slice unmet                      # targets not met and items not built, from spec/targets.toml and reports/*.json → reports/unmet.md
 adept-slice release                    # tarball of the views + fresh GDS; refused while reports/unmet.md has a row
 ```
 Signing off or characterising named cells re-characterises those cells; in the six Liberty files every other
 cell keeps the group the file holds (an earlier run's) unless build/ has a run of it as it is now.
 `make release` runs the last one. Verbs that take cells need them named (`all` for the library); `VERB --help`
 says what a verb does. A missing kit or ORFS (PDK_ROOT, FLOW_HOME) is one line on stderr and exit 2.
+
+## The specification
+
+`spec/targets.toml` is the one place for the project's corners, constraints, limits and targets; code, reports
+and tests read it (`adept_slice/spec.py`), and a value in it is written nowhere else:
+- corners: the kit's six Liberty corners (name, process, supply, temperature, kit Liberty file, the MOS model
+  section every ngspice run at the corner uses) and the device-only corners of the switch and cell studies;
+- RC: the OpenRCX rules each corner's STA reads. The platform has one pattern set, `IHP_rcx_patterns.rules`
+  (one model; `rcx_patterns.rules`, the name ORFS's config.mk gives, is a link to it), so every corner pairs
+  with it and the SDC's early and late derates stand for wire variation; the STA log says which file and model
+  it read, and a test compares them with the specification for every run;
+- the reference load (four kit `sg13g2_inv_1` inputs) of every cell and block bench;
+- the block's timing constraints, from which the block flow writes an SDC per block and corner
+  (`block/sdc.py`): input transition, output load, early/late derates, loop-breaking arcs, the latency budget
+  Rin → Rout, and each stage's bundling constraint as `set_max_delay` from its data inputs to its latches at the
+  stage's request delay timed early (OpenSTA reports `set_max_delay` on a block without clocks; it finds no path
+  for `set_data_check` there);
+- the Liberty grid and limits: the kit's slew and load indices (an `_xN` cell's loads N times the `_1` ones, so
+  that its tables end at its `max_capacitance` as the kit's `_N` tables do), `max_transition` 2.5074 ns (the
+  library default and every input pin) and `max_capacitance` 0.3 pF times the drive on every timed output, the
+  kit's values;
+- tolerances (Liberty re-simulation, equivalence delay, rerun agreement), the loop's penalties and counts, the
+  CI budget;
+- targets (figures of the reports, each with its bounds, how it reads and why it is not met yet) and the items
+  the specification names (cells, block cases, Liberty entries, figures) that must exist.
+
+Each generated report keeps its figures beside it (`reports/<name>.json`, written by the same run);
+`adept-slice unmet` reads them against the targets and the items against what is built, and writes
+`reports/unmet.md`.
 
 ## What the views tell a flow
 
@@ -78,7 +108,7 @@ says what a verb does. A missing kit or ORFS (PDK_ROOT, FLOW_HOME) is one line o
 ## The block: a power-gated four-stage Muller FIFO
 
 The case is written by `adept_slice/block/fifo.py`: bundled data, four-phase, 8 bits; stage 1 adds one,
-stage 2 mixes bits (kit logic), matched delays `dly_4`, `dly_2`, `dly_1`, `dly_1` (bundling margins at the slow
+stage 2 mixes bits (kit logic), matched delays `dly_4`, `dly_2`, `dly_1`, `dly_1` (bundling margins at every
 corner in the report, from STA). Three variants, all written by `fifo.netlist`:
 - gated: every cell on VDDV; controllers `c2rret` (reset in the core, `B` = !Aout from a kit inverter; the
   stages send their requests on from the fast core output `ZC`, into the next stage's matched delay, and take
@@ -94,8 +124,10 @@ corner in the report, from STA). Three variants, all written by `fifo.netlist`:
 testbench (Icarus, our and the kit's models; the gated FIFO sleeps with tokens inside: outputs of VDDV-only
 cells forced low, VDDV-only state taken to X, then woken and drained), OpenROAD P&R (`block/pnr.tcl`), stream-out
 with the kit GDS and ours, kit DRC (all tables but density), our NW.b1 well check, kit LVS (deep; VDD, VDDV, VSS
-separate ports), Magic extraction, STA (OpenROAD RC extraction; handshake arcs cut on purpose, acknowledge arcs
-timed one by one with `report_dcalc` because OpenSTA breaks loops before constraints), and ngspice benches on
+separate ports), Magic extraction, STA at every corner of the specification (OpenROAD RC extraction with the
+corner's rules, the block's SDC written from the specification: see above; handshake arcs cut on purpose,
+acknowledge arcs timed one by one with `report_dcalc` because OpenSTA breaks loops before constraints; the
+SDC of each run stays beside it under `build/block/fifo4/<variant>/sta/`), and ngspice benches on
 the extracted block with an XSPICE producer/consumer/LFSR environment (`block/measure.py`), beside which the
 routed block is filled with the kit's own fill (`filler.py` for Activ/GatPoly, the kit's KLayout metal fillers)
 and run through the kit's density deck (`block/density.py`; the filled block stays DRC clean, the global
@@ -129,8 +161,9 @@ study (separate and shared rails, matched delay against sensing, faults) is `rep
 
 ## The sizing loop
 
-`adept-slice loop fifo4 --penalty P` (`adept_slice/block/loop.py`) sizes the header column of the gated FIFO
-for the lowest energy per handshake within a delay penalty P. The first size follows the method of Mutoh et al., "Design method of MTCMOS power switch for low-voltage high-speed LSIs", as "Physical Design Methodology of Power Gating Circuits for Standard-Cell-Based Design" (DAC 2006) applies it in section 4.1, Design Flow, from the
+`adept-slice loop fifo4 [--penalty P]` (`adept_slice/block/loop.py`) sizes the header column of the gated FIFO
+for the lowest energy per handshake within a delay penalty P (default: each of the specification's, 10 % then
+5 %). The first size follows the method of Mutoh et al., "Design method of MTCMOS power switch for low-voltage high-speed LSIs", as "Physical Design Methodology of Power Gating Circuits for Standard-Cell-Based Design" (DAC 2006) applies it in section 4.1, Design Flow, from the
 extracted ungated block's own measurements: its peak VDD current, and its delay sensitivity to the supply
 (cycle time at 1.20 V and 1.15 V); the slice's Ron from its extracted bench. Every count the search tries is
 placed and routed, signed off (DRC, NW.b1, LVS), extracted and simulated twice side by side: as it is, and with
@@ -143,9 +176,10 @@ It stops when the bracket closes, when a smaller count that meets costs more ene
 the winner then gets the sleep bench (standby, wake-up, inrush, transition energy), and the winner with half
 its slices is measured and must miss. Device widths are not varied yet (`reports/unmet.md`).
 
-`adept-slice rerun fifo4 --penalty 0.05` copies the loop winner's extracted netlist and bench decks into
-`build/rerun/…`, runs them in a fresh `ngspice -b` with the kit's own `.spiceinit`, and writes
-`reports/rerun_fifo4_p05_lv.md` (each figure against the loop's, within 10 %); `make` runs it after the loops.
+`adept-slice rerun fifo4` (the smallest penalty by default) copies the loop winner's extracted netlist and bench
+decks into `build/rerun/…`, runs them in a fresh `ngspice -b` with the kit's own `.spiceinit`, and writes
+`reports/rerun_fifo4_p05_lv.md` (each figure against the loop's, within the specification's rerun tolerance,
+10 %); `make` runs it after the loops.
 
 ## Package layout
 
@@ -158,16 +192,19 @@ Stages, lowest first; a stage imports only the ones before it, and nothing impor
 | `adept_slice/verify/` | kit DRC/LVS runners (`kit.py`), per-cell checks, switch blocks among kit rows, faults, rule edges, CDL, LEF read by OpenROAD |
 | `adept_slice/sim/` | ngspice runner, Magic extraction, characterisation, equivalence, the switch bench |
 | `adept_slice/views/` | LEF, Liberty, Verilog, datasheets, pictures, release |
-| `adept_slice/reports/` | the report commands (switch, topology, kit compare, pg cells, arbitration, signoff) |
+| `adept_slice/reports/` | the report commands (switch, topology, kit compare, pg cells, arbitration, signoff) and the unmet list |
 | `adept_slice/block/` | block flow and sizing loop |
 | `adept_slice/cli.py` | the command line (top) |
 
-`paths.py` (where files live) and `jobs.py` (progress, parallel map) are shared by all stages.
+`paths.py` (where files live), `jobs.py` (progress, parallel map), `spec.py` (the specification) and `figures.py`
+(the reports' machine-readable figures) are shared by all stages.
 
 ## Figures not met
 
-`reports/unmet.md` is the one list of targets not met yet (figure, target, measured, where, why). `.ci/run`
-prints it after the tests; nothing else is skipped (no skip/xfail/deselect: a test greps for them).
+`reports/unmet.md` is the one list of targets not met yet and items not built yet, generated by
+`adept-slice unmet` (`make` ends with it) from the specification and the figures the reports keep beside them;
+a test fails when the committed list is not the generated one. `.ci/run` prints it after the tests; nothing
+else is skipped (no skip/xfail/deselect: a test greps for them).
 `-j N` sets how many cells or simulations run in parallel (default: all cores; it also caps the ngspice
 processes one command runs at once). Measured on 8 cores (2026-12-17, each beside other runs of ours):
 `adept-slice signoff all` (41 cells, six corners, characterisation from scratch) 125 min beside a block run and
