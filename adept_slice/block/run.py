@@ -209,7 +209,7 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "s
     sign_ex = ThreadPoolExecutor(max_workers=1)
     chk_f = sign_ex.submit(sign)
     try:
-        _measure(v, res, r, out, top, step, vdd, ideal, benches)
+        _measure(v, res, r, out, top, step, vdd, ideal, benches, jobs)
     finally:
         chk = chk_f.result()
         sign_ex.shutdown()
@@ -221,7 +221,7 @@ def run_variant(v: Variant, jobs: int = 8, progress=print, benches=("active", "s
     return res
 
 
-def _measure(v: Variant, res: Result, r, out: Path, top: str, step, vdd, ideal, benches) -> None:
+def _measure(v: Variant, res: Result, r, out: Path, top: str, step, vdd, ideal, benches, jobs: int = 1) -> None:
     """Extraction, STA and the ngspice benches of a routed block (res filled in place)."""
     from adept_slice.block import signoff
     spice = step("extract", [r.gds], lambda d: str(signoff.extract(r, d)))
