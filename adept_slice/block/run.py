@@ -397,9 +397,13 @@ def block_figures(results: dict[str, "Result"], wall: float, previous: dict | No
     sequencer's K = 4 against K = 1, the density rules failing after fill, the run's wall time (and that of the
     last run that made every step: `previous`, the figures the report kept before)."""
     F: dict = {"wall_s": round(wall, 1)}
-    # the run's wall time counts against the budget of a block run only when it made every step (none cached)
-    cached = sorted({f"{t}:{c}" for t, r in results.items() for c in r.cached})
-    made = sum(len(r.times) - len(r.cached) for r in results.values())
+    # the run's wall time counts against the budget of a block run only when it made every step: none found
+    # cached but those another block of the same run made (a block measured again with VDDV tied shares the
+    # layout steps of its gated block)
+    base = lambda t: t.removesuffix(TIED)
+    made_here = {(base(t), k) for t, r in results.items() for k in r.times if k not in r.cached}
+    cached = sorted({f"{t}:{c}" for t, r in results.items() for c in r.cached if (base(t), c) not in made_here})
+    made = len(made_here)
     if not cached and made:
         F["wall_s_full"] = round(wall, 1)
         F["wall_s_full_text"] = f"{len(results)} blocks, every step made in the run of {time.strftime('%Y-%m-%d')}"
@@ -421,6 +425,13 @@ def block_figures(results: dict[str, "Result"], wall: float, previous: dict | No
             x, y = r.figures.get(f"active.{k}"), ung.figures.get(f"active.{k}")
             F.setdefault("penalty", {}).setdefault(k, {})[fl] = x / y - 1 if x and y else None
         F.setdefault("area_ratio", {})[fl] = r.core_area / ung.core_area if r.core_area and ung.core_area else None
+    for tag, r in results.items():       # the worst STA slacks over the corners (latency budget, bundling)
+        m = re.fullmatch(r"gated_(lv|hv)_n\d+", tag)
+        if m and r.sta:
+            F.setdefault("sta_slack", {}).setdefault("latency", {})[m.group(1)] = \
+                min(x["latency_slack"] for x in r.sta.values())
+            F["sta_slack"].setdefault("bundling", {})[m.group(1)] = \
+                min(float(v) for x in r.sta.values() for v in x["margin"].values())
     for tag, r in results.items():
         m = re.fullmatch(r"gated_(lv|hv)_n\d+_k4", tag)
         k1 = results.get(tag[:-1] + "1") if m else None

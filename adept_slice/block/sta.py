@@ -1,5 +1,7 @@
-"""Static timing of a routed FIFO block: OpenROAD RC extraction with each corner's RC rules, OpenSTA with the kit's
-and our Liberty at the corner, constrained by the block's SDC (block/sdc.py, from the specification).
+"""Static timing of a routed FIFO block: OpenROAD RC extraction with each corner's RC rules, read by the timer
+through SPEF (every driver with a load must be annotated: extract_parasitics alone leaves the nets bare), OpenSTA
+with the kit's and our Liberty at the corner, constrained by the block's SDC (block/sdc.py, from the
+specification).
 
 Left alone, OpenSTA cuts the handshake loops wherever it meets them first (often on the forward request arc)
 and finds no path. The SDC writes the cuts itself (the specification's loop-breaking arcs): for the forward path
@@ -54,11 +56,15 @@ def script(odb: Path, variant: str, corner: str, sdc_file: Path, final: bool) ->
     """Paths run port to port (and from or to the latch pins the SDC's constraints name); the figures are the
     arrival times at pins on the way. The first pass times the forward path only."""
     c = KIT_CORNERS[corner]
+    spef = Path(sdc_file).with_suffix(".spef")
     kit = kit_path(*STDCELL, "lib", f"sg13g2_stdcell_{c.name}.lib")
     ours = LIB_DIR / f"adept_slice_{c.name}.lib"
     L = [f"read_db {odb}", f"read_liberty {kit}", f"read_liberty {ours}", f"read_sdc {sdc_file}",
          f"define_process_corner -ext_model_index {spec.value('rc.model')} {corner}",
          f"extract_parasitics -ext_model_file {rc_rules(corner)}",
+         # the extraction reaches the timer through SPEF (extract_parasitics alone leaves every net unannotated)
+         f"write_spef {spef}", f"read_spef {spef}",
+         "puts \"ANNOT\"; report_parasitic_annotation -report_unannotated; puts \"ENDANNOT\"",
          "proc q {tag args} { puts \"BEGIN $tag\"; report_checks -path_delay max -digits 4 -fields {input_pins}"
          " {*}$args; puts \"END $tag\" }",
          "q forward -from [get_ports Rin] -rise_to [get_ports Rout]"]
@@ -109,6 +115,34 @@ def parse(text: str) -> dict[str, dict[str, float]]:
 SLACK = re.compile(r"^\s*(-?[\d.]+)\s+slack \((?:MET|VIOLATED)\)", re.M)
 RC_READ = re.compile(r"RCX-0435\] Reading extraction model file (\S+)")
 RC_MODEL = re.compile(r"RCX-0431\] Defined process_corner \S+ with ext_model_index (\d+)")
+
+
+def unannotated(text: str) -> set[str]:
+    """The driver pins an STA log's report_parasitic_annotation lists without parasitics."""
+    m = re.search(r"^ANNOT\n(.*?)^ENDANNOT", text, re.S | re.M)
+    if not m:
+        raise RuntimeError("the STA log has no parasitic annotation report")
+    got = re.search(r"Found (\d+) unannotated drivers\.\n((?:[ \t]+\S+\n)*)", m.group(1))
+    if not got:
+        raise RuntimeError("the STA log's annotation report is not in the form expected")
+    pins = set(got.group(2).split())
+    if len(pins) != int(got.group(1)):
+        raise RuntimeError(f"the annotation report counts {got.group(1)} unannotated drivers but lists {len(pins)}")
+    return pins
+
+
+def dangling(verilog: str) -> set[str]:
+    """Instance output pins (inst/pin) of a structural netlist whose net reaches nothing else (no load, no port):
+    they need no parasitics."""
+    ports = set()
+    for decl in re.findall(r"^\s*(?:input|output|inout)\s+(?:\[[^]]+\]\s*)?([^;]+);", verilog, re.M):
+        ports |= {p.strip() for p in decl.split(",")}
+    uses: dict[str, list[str]] = {}
+    for inst, body in re.findall(r"^\s*\w+\s+(\S+)\s*\((.*?)\);", verilog, re.M | re.S):
+        for pin, net in re.findall(r"\.(\w+)\(\s*([^()\s]*)\s*\)", body):
+            if net:
+                uses.setdefault(re.sub(r"\[\d+\]$", "", net), []).append(f"{inst}/{pin}")
+    return {u[0] for n, u in uses.items() if len(u) == 1 and n not in ports}
 
 
 def rc_of_log(text: str) -> tuple[str, int]:
@@ -181,6 +215,10 @@ def run(odb: Path, variant: str, corner: str, work: Path) -> Sta:
     budgets = {k: fwd1[k - 1] * early for k in sdc.STAGES_WITH_LOGIC}
     sdc_file = sdc.write(work / f"{top}_{corner}.sdc", top, variant, corner, budgets)
     text = _openroad(odb, variant, corner, work, sdc_file, final=True)
+    bare = unannotated(text) - dangling(Path(odb).with_suffix(".v").read_text())
+    if bare:
+        raise RuntimeError(f"STA of {odb.name} at {corner}: no parasitics on the driver(s) {', '.join(sorted(bare))}; "
+                           f"see {work}")
     r = parse(text)
     empty = [k for k, x in r.items() if not x]
     want = [f"data{k}_{i}" for k in sdc.STAGES_WITH_LOGIC for i in range(WIDTH)] + ["forward"]

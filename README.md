@@ -125,7 +125,8 @@ testbench (Icarus, our and the kit's models; the gated FIFO sleeps with tokens i
 cells forced low, VDDV-only state taken to X, then woken and drained), OpenROAD P&R (`block/pnr.tcl`), stream-out
 with the kit GDS and ours, kit DRC (all tables but density), our NW.b1 well check, kit LVS (deep; VDD, VDDV, VSS
 separate ports), Magic extraction, STA at every corner of the specification (OpenROAD RC extraction with the
-corner's rules, the block's SDC written from the specification: see above; handshake arcs cut on purpose,
+corner's rules, read by the timer through SPEF, every driver with a load annotated or the step fails; the
+block's SDC written from the specification: see above; handshake arcs cut on purpose,
 acknowledge arcs timed one by one with `report_dcalc` because OpenSTA breaks loops before constraints; the
 SDC of each run stays beside it under `build/block/fifo4/<variant>/sta/`), and ngspice benches on
 the extracted block with an XSPICE producer/consumer/LFSR environment (`block/measure.py`), beside which the
