@@ -273,7 +273,12 @@ TAKES_CELLS = {"build", "drc", "lvs", "abut", "signoff", "pex", "char", "views",
 def main(argv=None) -> int:
     import os
     from adept_slice.layout.rules import KitNotFound
-    from adept_slice.spec import SpecError
+    from adept_slice.spec import SpecError, load
+    try:
+        load()                      # a broken specification is one line, before anything reads it
+    except SpecError as e:
+        print(f"adept-slice: {e}", file=sys.stderr)
+        return 2
     ap = argparse.ArgumentParser(prog="adept-slice", description=__doc__,
                                  epilog="The kit is read from $PDK_ROOT/ihp-sg13g2 (default /opt/pdk), ORFS from "
                                         "$FLOW_HOME (default /opt/orfs/flow). 'adept-slice VERB --help' for a verb.")

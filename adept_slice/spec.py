@@ -6,6 +6,7 @@ specification names. Shared by every stage, like `paths`: the one place a value 
 from __future__ import annotations
 
 import math
+import os
 import tomllib
 from dataclasses import dataclass
 from functools import lru_cache
@@ -13,7 +14,7 @@ from pathlib import Path
 
 from adept_slice.paths import ROOT
 
-SPEC = ROOT / "spec" / "targets.toml"
+SPEC = Path(os.environ.get("ADEPT_SLICE_SPEC") or ROOT / "spec" / "targets.toml")   # another file for a trial run
 
 
 class SpecError(ValueError):

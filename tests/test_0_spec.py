@@ -228,3 +228,17 @@ def test_figures_file_round_trips(tmp_path):
     data = json.loads((tmp_path / "x.json").read_text())
     assert data["command"] == "cmd" and data["figures"] == {"a.b": 1.5, "a.c": None, "d": "t"}
     assert figures.load("x", tmp_path) == {"a.b": 1.5, "a.c": None, "d": "t"}
+
+
+def test_a_broken_specification_stops_the_command_line_in_one_line(tmp_path):
+    import subprocess
+    import sys
+    from adept_slice.paths import ROOT
+    bad = (ROOT / "spec" / "targets.toml").read_text().replace('rc = "IHP_rcx_patterns.rules"',
+                                                                 'rc = "nokit_rcx.rules"', 1)
+    f = tmp_path / "targets.toml"
+    f.write_text(bad)
+    p = subprocess.run([sys.executable, "-m", "adept_slice.cli", "unmet"], capture_output=True, text=True, cwd=ROOT,
+                       env={**os.environ, "ADEPT_SLICE_SPEC": str(f)})
+    assert p.returncode == 2 and p.stderr.strip().count("\n") == 0, p.stderr
+    assert "corner typ: RC rules 'nokit_rcx.rules' are not in [rc.files]" in p.stderr
