@@ -407,10 +407,10 @@ def run_case(case: str, penalty: float, flavours=("lv", "hv"), jobs: int = 8, pr
 
 def loop_figures(loops: list[LoopResult], halves: dict, wall: float) -> dict:
     """The report's figures for reports/loop_<case>_pNN.json: wall time of the whole penalty and of the longest
-    count measured in this run (counts found cached took 0 here), each flavour's winner (count, switch and total
-    penalty, energy) and its halved count."""
+    count this run's search measured (round 0 takes counts of earlier runs), each flavour's winner (count, switch
+    and total penalty, energy) and its halved count."""
     F: dict = {"wall_s": round(wall, 1)}
-    made = [r.seconds for lr in loops for r in lr.rounds if r.seconds > 0]
+    made = [r.seconds for lr in loops for r in lr.rounds if r.iteration > 0]   # round 0: counts of earlier runs
     F["count_wall_max_s"] = round(max(made), 1) if made else None
     F["counts_measured"] = len(made)
     for lr in loops:

@@ -407,10 +407,11 @@ def block_figures(results: dict[str, "Result"], wall: float, previous: dict | No
     if not cached and made:
         F["wall_s_full"] = round(wall, 1)
         F["wall_s_full_text"] = f"{len(results)} blocks, every step made in the run of {time.strftime('%Y-%m-%d')}"
-    else:     # this run found steps cached: the last full run's figure stands, as that run measured it
-        F["wall_s_full"] = (previous or {}).get("wall_s_full")
-        F["wall_s_full_text"] = (previous or {}).get("wall_s_full_text") or \
-            f"not measured: this run ({wall:.0f} s) found {len(cached)} step(s) cached"
+    elif (previous or {}).get("wall_s_full") is not None:    # the last full run's figure stands, as measured
+        F["wall_s_full"], F["wall_s_full_text"] = previous["wall_s_full"], previous.get("wall_s_full_text")
+    else:
+        F["wall_s_full"] = None
+        F["wall_s_full_text"] = f"not measured: this run ({wall:.0f} s) found {len(cached)} step(s) cached"
     for tag, r in results.items():
         F[tag] = {**r.figures, "ok": r.ok, "core_area_um2": r.core_area,
                   "sta": {c: {k: s[k] for k in ("latency", "latency_slack", "cycle", "margin")}

@@ -14,9 +14,9 @@ CMD = "adept-slice unmet"
 
 
 def _num(x: float, scale: float, unit: str) -> str:
-    """Three significant digits (trailing zeros kept), whole numbers from 100 up."""
+    """Three significant digits (trailing zeros kept); whole numbers from 100 up, and counts, as they are."""
     v = x * scale
-    s = f"{v:.0f}" if abs(v) >= 100 else f"{v:#.3g}".rstrip(".")
+    s = f"{v:.0f}" if abs(v) >= 100 or (isinstance(x, int) and scale == 1) else f"{v:#.3g}".rstrip(".")
     return f"{s}{unit}"
 
 
@@ -67,9 +67,12 @@ def _measured(t: spec.Target, verdict: list, got: dict | None) -> str:
         return f"not measured: no reports/{t.report}.json"
     cells = []
     for f, x, ok in verdict:
-        shown = "not measured" if x is None else _num(x, t.scale, t.unit)
         note = got.get(f"{f}_text")
-        shown += f" ({note})" if note else ""
+        if x is None:
+            shown = note if note and note.startswith("not measured") else \
+                "not measured" + (f" ({note})" if note else "")
+        else:
+            shown = _num(x, t.scale, t.unit) + (f" ({note})" if note else "")
         cells.append(f"{f} {shown}" if ok else f"**{f} {shown}**")
     return "; ".join(cells)
 

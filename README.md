@@ -211,11 +211,13 @@ processes one command runs at once). Measured on 8 cores (2026-12-17, each besid
 `adept-slice signoff all` (41 cells, six corners, characterisation from scratch) 125 min beside a block run and
 three reports, of which the checks 25 min (the exhaustive abutment is about 2.5 core-minutes a cell) and the
 characterisation 99 min (13.2 core-hours of ngspice, inflated by the load; `reports/char_time.md`); signing off one new cell
-(`c2rret`, 37 arcs) 20 min (2026-12-16); `make block` (twelve measured blocks: the sequencer blocks of both
-flavours, and the two gated blocks again with VDDV tied to VDD) 14 min with -j 8 when only the benches rerun,
-31 min with -j 4 for ten blocks from scratch beside that signoff; `make loop`: a fresh 10 % loop 37 min (both
-flavours, two rounds each), the 5 % loop 21 min (it starts from the 10 % loop's counts), on eight cores; the
-rerun 4 min.
+(`c2rret`, 37 arcs) 20 min (2026-12-16); re-characterising the four `_x2` cells at six corners (their load
+index now to 0.6 pF) 20 min with -j 4 beside a block run; `make block` (twelve measured blocks: both gated flavours,
+again with VDDV tied to VDD, both baselines, the sequencer blocks K = 1, 2, 4 of both flavours) from cached cells
+19 min (1131 s) beside that characterisation and three reports, 35 min (2112 s) beside the start of a loop
+(2026-12-17); STA at the six corners takes seconds a block; `make loop`: the 10 % loop 77 min (both flavours, two
+rounds each, beside the end of a block run and a test run), the 5 % loop 26 min (it starts from the 10 % loop's
+counts), on eight cores; the rerun 5 min (the figures in `reports/loop_*.json` and `reports/unmet.md`).
 Every ngspice run is one thread (`set num_threads=1` in the `.spiceinit` beside its deck); parallelism is
 across runs, at most `-j` at once (`spice.Slots`). One gated block, P&R to both benches, took 187 s that way
 (2026-12-16). `make test` in a fresh clone with an empty HOME: 40 min on 8 cores (2026-12-17, 584 tests), its

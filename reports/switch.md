@@ -190,4 +190,4 @@ Isolation cost, per switch block (not per slice):
 
 Reading: per area the lv footer conducts several times better than the lv header (NMOS, and a device band not squeezed by a true-VDD well between VDDV wells), and leaks more per slice; Ron·Ioff, the figure that counts at equal Ron, is in the last two columns. The hv footer is cramped: ThickGateOx and NW_d1 leave 0.36 µm of Activ per finger in a lone row.
 
-Wall time 185 s.
+Wall time 54 s.
