@@ -269,10 +269,24 @@ VERBS = {
 }
 TAKES_CELLS = {"build", "drc", "lvs", "abut", "signoff", "pex", "char", "views", "equiv"}
 
+# what each verb needs installed besides the kit and the ORFS platform (every verb but unmet draws cells, whose
+# frame reads the platform's router tracks), checked before it starts: a missing one is one line and exit 2
+_KIT_TOOLS = ("kit-python",)
+_SIM = ("magic", "ngspice")
+_FLOW = ("openroad", "sta", "iverilog", "vvp", "klayout", *_KIT_TOOLS, *_SIM)
+NEEDS: dict[str, tuple[str, ...] | None] = {
+    "list": (), "build": (), "drc": _KIT_TOOLS, "lvs": _KIT_TOOLS, "abut": _KIT_TOOLS, "rule-edges": _KIT_TOOLS,
+    "pex": ("magic",), "char": _SIM, "views": ("openroad", "klayout", *_SIM),
+    "equiv": (*_SIM, "iverilog", "vvp"), "signoff": _FLOW, "switch-report": _SIM, "topology": _SIM,
+    "kit-compare": _SIM, "pg-report": (*_SIM, *_KIT_TOOLS), "sequencer-report": _FLOW,
+    "arbitration-report": _SIM, "block": _FLOW, "loop": _FLOW, "rerun": ("ngspice",),
+    "unmet": None, "release": _KIT_TOOLS,
+}
+
 
 def main(argv=None) -> int:
     import os
-    from adept_slice.layout.rules import KitNotFound
+    from adept_slice.needs import NotInstalled, require
     from adept_slice.spec import SpecError, load
     try:
         load()                      # a broken specification is one line, before anything reads it
@@ -320,8 +334,10 @@ def main(argv=None) -> int:
     from adept_slice.sim.spice import set_parallel
     set_parallel(a.jobs)
     try:
+        if NEEDS[a.verb] is not None:
+            require(NEEDS[a.verb])
         return a.fn(a)
-    except (KitNotFound, SpecError) as e:
+    except (NotInstalled, SpecError) as e:
         print(f"adept-slice: {e}", file=sys.stderr)
         return 2
     except KeyError as e:

@@ -35,7 +35,8 @@ from pathlib import Path
 
 from adept_slice.layout.build import digest
 from adept_slice.layout.rules import RULE_JSON, kit_path
-from adept_slice.verify.kit import DRC_SCRIPT, KIT_PYTHON, DrcItem, DrcResult, RunLock, kit_env, run_drc
+from adept_slice.verify.kit import (DRC_SCRIPT, KIT_PYTHON, DrcItem, DrcResult, RunLock, kit_env, run_drc,
+                                    run_kit_script)
 
 SCHEMA = 1
 FILLER_SCRIPT = ("libs.tech", "klayout", "tech", "scripts", "filler.py")
@@ -281,19 +282,12 @@ def _finish(src: Path, top: str, dst: Path, ring: bool, unfilled: Path) -> dict[
 def run_density(gds: Path, top: str, run_dir: Path, jobs: int = 2) -> tuple[dict, dict[str, list[dict]], str]:
     """Kit run_drc.py --density_only. Returns (report: chip area and per-layer density from the deck's log,
     markers per rule: the text values of each lyrdb item, the log)."""
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
     cmd = [KIT_PYTHON, str(kit_path(*DRC_SCRIPT)), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
            "--density_only", f"--density_thr={max(1, jobs)}"]
-    p = subprocess.run(cmd, env=kit_env(), capture_output=True, text=True)
-    log = p.stdout + p.stderr
-    for f in sorted(run_dir.glob("*.log")):
-        log += f.read_text(errors="replace")
-    (run_dir / "run.log").write_text(log)
+    code, log = run_kit_script(cmd, run_dir, f"density DRC of {top}")
     dbs = list(run_dir.glob("*density*.lyrdb"))
     if not dbs:
-        raise DensityError(f"density DRC produced no results database (exit {p.returncode}); see {run_dir}/run.log")
+        raise DensityError(f"density DRC produced no results database (exit {code}); see {run_dir}/run.log")
     markers: dict[str, list[dict]] = {}
     for dbf in dbs:
         for it in ET.parse(dbf).getroot().iter("item"):
@@ -314,8 +308,8 @@ def run_density(gds: Path, top: str, run_dir: Path, jobs: int = 2) -> tuple[dict
     missing = set(LAYERS) - set(report["layers"])
     if missing:
         raise DensityError(f"the density report lacks {sorted(missing)}; see {run_dir}/run.log")
-    if (p.returncode == 0) != (not markers):
-        raise DensityError(f"density DRC exit {p.returncode} disagrees with {sum(map(len, markers.values()))} "
+    if (code == 0) != (not markers):
+        raise DensityError(f"density DRC exit {code} disagrees with {sum(map(len, markers.values()))} "
                            f"markers; see {run_dir}/run.log")
     return report, markers, log
 

@@ -15,6 +15,7 @@ from pathlib import Path
 
 from adept_slice import spec
 from adept_slice.block import fifo, measure, sdc, sta, tb
+from adept_slice.needs import NotInstalled
 from adept_slice.paths import BUILD, LEF, LIB_DIR, REPORTS, ROOT, VERILOG
 from adept_slice.sim.spice import KIT_CORNERS
 from adept_slice.verify.kit import RunLock
@@ -62,7 +63,7 @@ class Result:
     well: str = ""
     lvs: str = ""
     lvs_ok: bool = False
-    core_area: float = 0.0
+    core_area: float | None = None   # µm², None until placed
     areas: dict = field(default_factory=dict)
     sta: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)
@@ -298,7 +299,7 @@ def fmt(x, scale=1.0, unit="", digits=3):
     return f"{x * scale:.{digits}g}{unit}"
 
 
-def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: str) -> Path:
+def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: str, figures: bool = True) -> Path:
     """reports/block_<case>.md: every figure of the gated blocks beside both baselines; the sequenced blocks
     (switch groups) in a table of their own; density after fill."""
     seqd = {k: r for k, r in results.items() if re.search(r"_k\d+$", k)}
@@ -321,11 +322,12 @@ def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: s
 
     def row(name, fn):
         L.append(f"| {name} | " + " | ".join(fn(results[c]) for c in cols) + " |")
-    row("Verilog testbench (sleep with tokens inside for gated)", lambda r: "pass" if r.tb_ok else "**FAIL**")
-    row("router DRVs", lambda r: str(r.drvs))
-    row("kit DRC (all tables but density)", lambda r: r.drc if r.drc_ok else f"**{r.drc}**")
+    row("Verilog testbench (sleep with tokens inside for gated)",
+        lambda r: "—" if r.tb_ok is None else "pass" if r.tb_ok else "**FAIL**")
+    row("router DRVs", lambda r: "—" if r.drvs is None else str(r.drvs))
+    row("kit DRC (all tables but density)", lambda r: r.drc if r.drc_ok else f"**{r.drc or '— (not run)'}**")
     row("NW.b1 well check", lambda r: r.well or "— (no switch well)")
-    row("kit LVS (VDD, VDDV, VSS separate)", lambda r: r.lvs if r.lvs_ok else f"**{r.lvs}**")
+    row("kit LVS (VDD, VDDV, VSS separate)", lambda r: r.lvs if r.lvs_ok else f"**{r.lvs or '— (not run)'}**")
     row("core area µm²", lambda r: fmt(r.core_area, digits=4))
     row("switch column share", lambda r: fmt(r.areas.get("switch", 0) / r.core_area, 100, " %") if r.core_area else "—")
     row("retention share (c2rret, rlat)", lambda r: fmt(r.areas.get("retention", 0) / r.core_area, 100, " %") if r.core_area else "—")
@@ -387,7 +389,8 @@ def report(case: str, results: dict[str, Result], out: Path, wall: float, cmd: s
     if errs:
         L += ["", "## Errors", ""] + errs
     out.write_text("\n".join(L) + "\n")
-    save_figures(out, {**results, **seqd}, wall, cmd)
+    if figures:
+        save_figures(out, {**results, **seqd}, wall, cmd)
     return out
 
 
@@ -590,7 +593,7 @@ def block_case(case: str, flavours=("lv", "hv"), slices: int | None = None, jobs
                 r.tag += TIED
                 return r
             return run_variant(v, jobs=per, progress=progress, fill=True)
-        except BlockError:
+        except (BlockError, NotInstalled):          # bad input, or the kit, flow or a tool missing: no run at all
             raise
         except Exception as e:                      # a failing step is reported, not hidden
             r = Result(v.tag + (TIED if tied else ""))
@@ -599,5 +602,10 @@ def block_case(case: str, flavours=("lv", "hv"), slices: int | None = None, jobs
             return r
     with ThreadPoolExecutor(max_workers=len(runs)) as ex:
         results = {r.tag: r for r in ex.map(one, runs)}
-    out = report(case, results, REPORTS / f"block_{case}.md", time.time() - t0, cmd)
+    # a run in which a step crashed measured nothing there: its report goes beside the run, and the report and
+    # figures of the last complete run stay as they are
+    crashed = any(r.errors for r in results.values())
+    out = BUILD / "block" / case / f"block_{case}.failed.md" if crashed else REPORTS / f"block_{case}.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out = report(case, results, out, time.time() - t0, cmd, figures=not crashed)
     return out, results

@@ -12,21 +12,19 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from adept_slice.needs import NotInstalled, kit_dir
+
 
 class FrameError(ValueError):
     """A frame value or a drawn coordinate that the frame refuses."""
 
 
-class KitNotFound(FileNotFoundError):
-    """The IHP kit or the ORFS flow is not where PDK_ROOT / FLOW_HOME say (the message is the whole story)."""
+class KitNotFound(NotInstalled):
+    """A file of the IHP kit or the ORFS flow is not where PDK_ROOT / FLOW_HOME say (the message is the whole story)."""
 
 
 def pdk_root() -> Path:
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    kit = Path(root) / "ihp-sg13g2"
-    if not kit.is_dir():
-        raise KitNotFound(f"IHP SG13G2 kit not found at {kit} (set PDK_ROOT to the directory holding ihp-sg13g2)")
-    return kit
+    return kit_dir()
 
 
 def kit_path(*parts: str) -> Path:

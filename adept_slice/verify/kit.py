@@ -12,10 +12,12 @@ from dataclasses import asdict, dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
+from adept_slice import spec
 from adept_slice.layout.build import digest
 from adept_slice.layout.rules import STDCELL, kit_path, pdk_root
+from adept_slice.needs import kit_python
 
-KIT_PYTHON = os.environ.get("ADEPT_KIT_PYTHON", "/opt/eda/bin/python")
+KIT_PYTHON = kit_python()
 SCHEMA = 2   # bump when the cached result format changes
 DRC_SCRIPT = ("libs.tech", "klayout", "tech", "drc", "run_drc.py")
 LVS_SCRIPT = ("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
@@ -91,9 +93,80 @@ def _cached(run_dir: Path, key: str):
     return None
 
 
-DRC_ATTEMPTS = 3
+DRC_ATTEMPTS = spec.value("kit_drc.attempts")
+TABLE_CPU_S = spec.value("kit_drc.table_cpu_s")     # processor seconds a rule table's KLayout may use
+RUN_WALL_S = spec.value("kit_drc.run_wall_s")       # a run that stops using the processor altogether
 # the kit's run_drc.py runs one KLayout per rule table and reports a failed one as the command's exit status
 KLAYOUT_CRASH = re.compile(r"Command 'klayout .*?' returned non-zero exit status (-?\d+)", re.S)
+# run_lvs.py logs its KLayout's failure; only one stopped at its processor-time bound is taken as no verdict here
+# (any other failure leaves no match message, which is a failing LVS)
+LVS_BOUND = re.compile(r"KLayout run failed with exit code (-24|152)\b")
+# a process past its RLIMIT_CPU soft limit gets SIGXCPU: -24 from Python, 128 + 24 from the shell in between
+CPU_BOUND_STATUS = {"-24", "152"}
+
+
+def _drc_command(gds: Path, top: str, run_dir: Path, args: tuple) -> list[str]:
+    return [KIT_PYTHON, str(kit_path(*DRC_SCRIPT)), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
+            "--no_density", *args]
+
+
+def _bounded_run(cmd: list[str], cpu_s: int, wall_s: float) -> tuple[int | None, str]:
+    """(exit status, output) of cmd in a process group of its own in which every process may use cpu_s seconds
+    of processor time (RLIMIT_CPU, inherited by each KLayout the script starts); None as the status when the
+    group was still running after wall_s seconds (then the whole group is killed: no KLayout is left behind)."""
+    import resource
+    import signal
+
+    def limit():
+        resource.setrlimit(resource.RLIMIT_CPU, (cpu_s, cpu_s + 5))
+    p = subprocess.Popen(cmd, env=kit_env(), stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                         start_new_session=True, preexec_fn=limit)
+    try:
+        out, _ = p.communicate(timeout=wall_s)
+        return p.returncode, out
+    except subprocess.TimeoutExpired:
+        os.killpg(p.pid, signal.SIGKILL)
+        out, _ = p.communicate()
+        return None, out
+    finally:
+        try:                       # a KLayout still running after its script ended (none expected) goes too
+            os.killpg(p.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+
+
+def _no_verdict(code: int | None, log: str) -> str | None:
+    """Why a run of a kit script gave no verdict, or None when it gave one."""
+    crash = KLAYOUT_CRASH.search(log) or LVS_BOUND.search(log)
+    if code is None:
+        return f"was still running after {RUN_WALL_S:g} s"
+    if crash and crash.group(1) in CPU_BOUND_STATUS:
+        return f"had a KLayout pass its bound of {TABLE_CPU_S:g} s of processor time"
+    if crash:
+        return f"had a KLayout exit with status {crash.group(1)}"
+    return None
+
+
+def run_kit_script(cmd: list[str], run_dir: Path, what: str) -> tuple[int, str]:
+    """Runs cmd (a kit script writing into run_dir) until a run gives a verdict, at most DRC_ATTEMPTS times; a run
+    without one (a KLayout died, seen as signal 11 in a deep-mode worker thread in about one run in four of a large
+    abutment layout, or ran on past its bound, seen as a deep-mode table busy for over an hour where the same
+    layout takes minutes) is never read: its log is kept beside run_dir and the run is made again. Raises
+    RuntimeError naming the reason after DRC_ATTEMPTS runs without a verdict."""
+    for attempt in range(1, DRC_ATTEMPTS + 1):
+        if run_dir.exists():
+            shutil.rmtree(run_dir)
+        run_dir.mkdir(parents=True)
+        code, log = _bounded_run(cmd, TABLE_CPU_S, RUN_WALL_S)
+        for f in sorted(run_dir.glob("*.log")):
+            log += f.read_text(errors="replace")
+        (run_dir / "run.log").write_text(log)
+        why = _no_verdict(code, log)
+        if why is None:
+            return code, log
+        (run_dir.parent / f"{run_dir.name}.nov{attempt}.log").write_text(log)
+    raise RuntimeError(f"{what}: no verdict in {DRC_ATTEMPTS} runs (the last {why}); see "
+                       f"{run_dir.parent}/{run_dir.name}.nov*.log")
 
 
 def run_drc(gds: Path, top: str, run_dir: Path, use_cache: bool = True, args: tuple = ()) -> DrcResult:
@@ -107,26 +180,10 @@ def _run_drc(gds: Path, top: str, run_dir: Path, use_cache: bool, args: tuple = 
     key = digest(gds, extra=f"drc{SCHEMA}|{top}|{kit_path(*DRC_SCRIPT).stat().st_mtime}|{args}")
     if use_cache and (c := _cached(run_dir, key)):
         return DrcResult(c["ok"], c["counts"], [DrcItem(**i) for i in c["items"]], str(run_dir))
-    cmd = [KIT_PYTHON, str(kit_path(*DRC_SCRIPT)), f"--path={gds}", f"--topcell={top}",
-           f"--run_dir={run_dir}", "--no_density", *args]
-    for attempt in range(1, DRC_ATTEMPTS + 1):
-        if run_dir.exists():
-            shutil.rmtree(run_dir)
-        run_dir.mkdir(parents=True)
-        p = subprocess.run(cmd, env=kit_env(), capture_output=True, text=True)
-        (run_dir / "run.log").write_text(p.stdout + p.stderr)
-        crash = KLAYOUT_CRASH.search(p.stdout + p.stderr)
-        if not crash:
-            break
-        # a table's KLayout died (seen: signal 11 in a deep-mode worker thread, about one run in four of a
-        # large abutment layout): its results are missing, so the run gives no verdict and is made again
-        if attempt == DRC_ATTEMPTS:
-            raise RuntimeError(f"DRC of {top}: KLayout exited with status {crash.group(1)} in {DRC_ATTEMPTS} "
-                               f"runs; see {run_dir}/run.log")
-        (run_dir.parent / f"{run_dir.name}.crash{attempt}.log").write_text(p.stdout + p.stderr)
+    code, log = run_kit_script(_drc_command(gds, top, run_dir, args), run_dir, f"DRC of {top}")
     dbs = list(run_dir.glob("*.lyrdb"))
     if not dbs:
-        raise RuntimeError(f"DRC produced no results database for {top} (exit {p.returncode}); see {run_dir}/run.log")
+        raise RuntimeError(f"DRC produced no results database for {top} (exit {code}); see {run_dir}/run.log")
     counts, items = {}, []
     for db in dbs:
         c, i = parse_lyrdb(db)
@@ -134,8 +191,8 @@ def _run_drc(gds: Path, top: str, run_dir: Path, use_cache: bool, args: tuple = 
             counts[k] = counts.get(k, 0) + v
         items += i
     ok = not counts
-    if ok != (p.returncode == 0):
-        raise RuntimeError(f"DRC of {top}: exit code {p.returncode} disagrees with {sum(counts.values())} items")
+    if ok != (code == 0):
+        raise RuntimeError(f"DRC of {top}: exit code {code} disagrees with {sum(counts.values())} items")
     res = DrcResult(ok, counts, items, str(run_dir))
     (run_dir / "result.json").write_text(json.dumps({"key": key, "ok": ok, "counts": counts,
                                                      "items": [asdict(i) for i in items]}))
@@ -165,16 +222,9 @@ def _run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, use_cache: bool, arg
     key = digest(gds, cdl, extra=f"lvs{SCHEMA}|{top}|{kit_path(*LVS_SCRIPT).stat().st_mtime}|{args}")
     if use_cache and (c := _cached(run_dir, key)):
         return LvsResult(c["ok"], c["match"], c["port_mismatch"], c["detail"], str(run_dir))
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
     cmd = [KIT_PYTHON, str(kit_path(*LVS_SCRIPT)), f"--layout={gds}", f"--netlist={cdl}",
            f"--run_dir={run_dir}", f"--topcell={top}", *args]
-    p = subprocess.run(cmd, env=kit_env(), capture_output=True, text=True)
-    log = p.stdout + p.stderr
-    for f in run_dir.glob("*.log"):
-        log += f.read_text(errors="replace")
-    (run_dir / "run.log").write_text(log)
+    _, log = run_kit_script(cmd, run_dir, f"LVS of {top}")
     match = MATCH_TEXT in log
     ports = 0
     for db in run_dir.glob("*.lvsdb"):
