@@ -45,7 +45,11 @@ adept-slice release                    # tarball of the views + fresh GDS; refus
 Signing off or characterising named cells re-characterises those cells; in the six Liberty files every other
 cell keeps the group the file holds (an earlier run's) unless build/ has a run of it as it is now.
 `make release` runs the last one. Verbs that take cells need them named (`all` for the library); `VERB --help`
-says what a verb does. A missing kit or ORFS (PDK_ROOT, FLOW_HOME) is one line on stderr and exit 2.
+says what a verb does. A missing kit or ORFS (PDK_ROOT, FLOW_HOME), or a tool the verb needs (openroad, sta,
+iverilog, vvp, klayout, magic, ngspice, the kit's Python: `cli.NEEDS` lists them per verb), is one line on stderr
+and exit 2, checked before the verb starts, so nothing is written. A block run in which a step crashed (as
+against a check that ran and failed) writes its report to `build/block/CASE/block_CASE.failed.md` and exits 1;
+`reports/block_CASE.md` and its figures stay those of the last run that completed.
 
 ## The specification
 
@@ -257,7 +261,11 @@ further outputs that are functions of its inputs and state (`mutex2`: G2 = R2 & 
 
 ## Proof, and what it rests on
 
-- DRC is the kit's deck, unmodified (density left to the block). The kit deck treats FET diffusion as a
+- DRC is the kit's deck, unmodified (density left to the block). Every run of the kit's `run_drc.py` and
+  `run_lvs.py` is bounded (`[kit_drc]` of the specification): each KLayout it starts may use 900 s of processor
+  time (a whole DRC of a cell's abutment layout uses about 130 s), and the run is ended, its whole process group
+  with it, after 1800 s of wall time. A run past a bound, like a run whose KLayout crashed, gives no verdict: it
+  is made again, three runs at most, and then the check fails naming the bound. The kit deck treats FET diffusion as a
   conductor when it builds nets, so across a header it sees true VDD and VDDV as one net and never asks the
   different-net spacing NW_b1 between the switch well and the logic wells. `adept_slice/wellcheck.py` asks it
   (same rule value, nets traced through taps and metal only) on every switch block and abutment layout.
