@@ -70,9 +70,21 @@ def compare(recorded: dict[str, float], decks: list[Path], env: dict) -> list[tu
             if key not in recorded:
                 continue
             a, b = recorded[key], got.get(k)
-            ok = b is not None and abs(b - a) <= TOLERANCE * abs(a)
-            rows.append((key, a, b, ok))
+            rows.append((key, a, b, within(a, b)))
     return rows
+
+
+def within(loop: float, rerun: float | None) -> bool:
+    """Whether a rerun figure agrees with the loop's: at most the specification's rerun tolerance of the loop's
+    figure away from it, above or below; a figure the rerun did not print never agrees."""
+    return rerun is not None and abs(rerun - loop) <= TOLERANCE * abs(loop)
+
+
+def worst_diff(rows: list[tuple[str, float, float | None, bool]]) -> float | None:
+    """The greatest relative difference |rerun / loop - 1| over the rows; None when there are no rows or a
+    figure is missing from the rerun (or the loop's figure is zero)."""
+    diffs = [abs(b / a - 1) if b is not None and a else None for _, a, b, _ in rows]
+    return None if not diffs or None in diffs else max(diffs)
 
 
 def write_report(path: Path, cmd: str, deck_dir: Path, rows: list[tuple[str, float, float, bool]],
@@ -90,8 +102,7 @@ def write_report(path: Path, cmd: str, deck_dir: Path, rows: list[tuple[str, flo
     path.write_text("\n".join(L) + "\n")
     from adept_slice import figures
     diffs = {k: (abs(b / a - 1) if b is not None and a else None) for k, a, b, _ in rows}
-    worst = None if not diffs or None in diffs.values() else max(diffs.values())
-    figures.save(path, {"max_rel_diff": worst, "wall_s": round(wall, 1),
+    figures.save(path, {"max_rel_diff": worst_diff(rows), "wall_s": round(wall, 1),
                         "figure": {k: {"loop": a, "rerun": b, "rel_diff": diffs[k], "ok": ok} for k, a, b, ok in rows}},
                  cmd)
     return path

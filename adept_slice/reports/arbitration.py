@@ -76,6 +76,11 @@ def _delays(name: str, netlist: Path, corner_key: str, ports: list[str]) -> dict
             "energy": (res["rise"]["e"] + res["fall"]["e"]) / 2 * 1e15}
 
 
+def tracking_spread(ratios: list[float]) -> float:
+    """A matched delay's spread over the corners: (greatest - least) / mean of its ratios to the FO4 inverter."""
+    return (max(ratios) - min(ratios)) / (sum(ratios) / len(ratios))
+
+
 def delay_tracking(jobs: int = 4) -> tuple[list[str], dict]:
     corners = list(LIB_CORNERS)
     names = list(FAMILY)
@@ -100,7 +105,7 @@ def delay_tracking(jobs: int = 4) -> tuple[list[str], dict]:
         s, k = FAMILY[n]
         rises = [ours[(n, c)]["rise"] for c in corners]
         ratios = [r / f4[c] for r, c in zip(rises, corners)]
-        spread = (max(ratios) - min(ratios)) / (sum(ratios) / len(ratios))
+        spread = tracking_spread(ratios)
         spreads[n] = spread
         L.append(f"| {n} | {s} × {k} | " + " / ".join(f"{r * 1e3:.0f}" for r in rises)
                  + f" | {ours[(n, 'typ')]['fall'] * 1e3:.0f} | " + " / ".join(f"{q:.2f}" for q in ratios)
