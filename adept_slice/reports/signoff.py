@@ -97,8 +97,11 @@ def signoff(names: list[str], jobs: int, progress, out: Path | None = None) -> b
         for c in KIT_CORNERS:
             write_lib(c, jobs=jobs, progress=progress, fresh=tuple(logic_names))
         write_verilog(jobs)
-        from adept_slice.sim.equiv import equiv
-        eq = parallel(lambda n: equiv(n), logic_names, "equiv", jobs)
+        from adept_slice.sim.equiv import equiv, equiv_corners
+        # the equivalence at the typical and the slow corner (the slow run timed by the slow Liberty)
+        eq_runs = parallel(lambda t: equiv(t[0], corner_key=t[1]), [(n, c) for n in logic_names
+                                                                     for c in equiv_corners()], "equiv", jobs)
+        eq = {n: [eq_runs[(n, c)] for c in equiv_corners()] for n in logic_names}
         libs = {c: lib_path(c).read_text() for c in KIT_CORNERS}
     rows, ok = {}, lef_ok
     sizes = kit_sizes()
@@ -112,13 +115,15 @@ def signoff(names: list[str], jobs: int, progress, out: Path | None = None) -> b
         if n in logic_names:
             from adept_slice.views.verilog import REF_SLEW, interp, ref_load
             r = chars[(n, "typ")]
-            ok &= eq[n].ok
+            eq_ok = all(e.ok for e in eq[n])
+            ok &= eq_ok
             corners = [c for c in libs if f"cell ({n})" in libs[c]]
             ok &= len(corners) == len(libs)
             delay = max(interp(a["delay"], REF_SLEW, ref_load(), loads(n)) for a in r.arcs) * 1000
             energy = sum(interp(a["energy"], REF_SLEW, ref_load(), loads(n)) for a in r.arcs) / len(r.arcs) * 1000
             leak = sum(l["watts"] for l in r.leakage) / len(r.leakage) * 1e12
-            extra = (f"| {'pass' if eq[n].ok else '**FAIL** ' + eq[n].detail} | {', '.join(corners)} | "
+            eq_col = ("pass" if eq_ok else "**FAIL** " + "; ".join(e.detail for e in eq[n] if not e.ok))
+            extra = (f"| {eq_col} | {', '.join(corners)} | "
                      f"{delay:.0f} | {energy:.2f} | {leak:.0f} |")
         kit = spec.kit_equivalent
         if kit and kit in sizes:
@@ -128,6 +133,7 @@ def signoff(names: list[str], jobs: int, progress, out: Path | None = None) -> b
             cmp = "—"
         rows[(n,)] = (f"| {n} | {w:.2f} × {h:.2f} | {w * h:.3f} | {cmp} | {_mark(drc)} | {_mark(lvs)} | {_mark(ab)} "
                     + extra)
+    from adept_slice.sim.equiv import equiv_corners
     out = Path(out) if out else ROOT / "reports" / "signoff.md"
     whole = set(names) == set(cells.all_cells())
     table = merged_rows(out, rows)
@@ -146,7 +152,10 @@ def signoff(names: list[str], jobs: int, progress, out: Path | None = None) -> b
         "cells (`verify/checks.abut_layout`; a switch-block cell inside its block, iso_l … iso_r, as the flow "
         "places it), and for cells with a true-VDD well its NW_b1 from every other well.\n\n"
         f"LEF `{LEF.relative_to(ROOT)}` read by OpenROAD after the kit tech and cell LEF: {'pass' if lef_ok else '**FAIL**'}\n\n"
-        "Equiv: extracted ngspice run against the Verilog model (sequences and delays). Delay: worst arc at "
+        "Equiv: extracted ngspice run against the Verilog model (sequences and delays) at the "
+        f"{' and the '.join(equiv_corners())} corner, each run timed by its corner's own delays (the model's "
+        "specify block where they are its corner's, else the corner's Liberty); pass = every run passes. "
+        "Delay: worst arc at "
         "0.0966 ns input slew into 4 × sg13g2_inv_1 (typ, extracted); energy: mean internal energy per output "
         "transition at that point; leakage: mean over the stable states (typ).\n\n"
         "| cell | size µm | area µm² | kit equivalent (area ratio) | DRC | LVS | abut | equiv | Liberty | "
