@@ -105,13 +105,15 @@ def cmd_views(a):
 
 
 def cmd_equiv(a):
-    from adept_slice.sim.equiv import equiv
+    from adept_slice.sim.equiv import equiv, equiv_corners
     names = [n for n in cells.resolve(a.cells) if cells.get(n).logic is not None]
+    corners = [a.corner] if a.corner else list(equiv_corners())
     bad = 0
     for n in names:
-        r = equiv(n)
-        print(f"{n}: EQUIV {'PASS' if r.ok else 'FAIL'} {r.detail}")
-        bad += not r.ok
+        for c in corners:
+            r = equiv(n, corner_key=c)
+            print(f"{n} {c}: EQUIV {'PASS' if r.ok else 'FAIL'} {r.detail}")
+            bad += not r.ok
     return 1 if bad else 0
 
 
@@ -321,6 +323,11 @@ def main(argv=None) -> int:
                            help=f"at most this many search rounds per flavour (default {MAX_ROUNDS})")
             p.add_argument("--width", type=int, default=WIDTH,
                            help=f"slice counts measured side by side in a round (default {WIDTH})")
+        if verb == "equiv":
+            from adept_slice.sim.equiv import equiv_corners
+            from adept_slice.sim.spice import KIT_CORNERS
+            p.add_argument("--corner", choices=tuple(KIT_CORNERS),
+                           help="one corner (default: the typical and the slow, " + ", ".join(equiv_corners()) + ")")
         if verb == "char":
             from adept_slice.sim.spice import KIT_CORNERS
             p.add_argument("--corner", choices=tuple(KIT_CORNERS),

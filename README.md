@@ -29,7 +29,7 @@ adept-slice rule-edges                 # reports/rule_edges.md
 adept-slice pex CELL…|all [--mode rc|cc]   # Magic extraction into build/CELL/pex/
 adept-slice char CELL…|all [--corner KEY]   # extracted-netlist characterisation at the kit's six corners → lib/*.lib, reports/char_time.md
 adept-slice views CELL…|all            # LEF, verilog/adept_slice.v (+ adept_slice_blackbox.v for Yosys), docs/cells/CELL.md
-adept-slice equiv CELL…|all            # extracted ngspice run against the Verilog model
+adept-slice equiv CELL…|all [--corner KEY]   # extracted ngspice run against the Verilog model at typ and slow, each timed by its corner's own delays
 adept-slice switch-report              # header slices: Ron, Ioff, Cg at 4 corners and the 1.5 V corners, lv L sweep → reports/switch.md
 adept-slice topology                   # C-element topology by measurement → reports/c_topology.md
 adept-slice kit-compare                # our cells against kit-cell equivalents → reports/kit_compare.md
@@ -194,7 +194,7 @@ Stages, lowest first; a stage imports only the ones before it, and nothing impor
 | stage | what lives there |
 |---|---|
 | `adept_slice/layout/` | rules table (`rules.py`), drawing kernel (`draw.py`), composition, build cache, well check; `layout/cells/` one module per cell family, `timing.py` the cells' logic |
-| `adept_slice/verify/` | kit DRC/LVS runners (`kit.py`), per-cell checks, switch blocks among kit rows, faults, rule edges, CDL, LEF read by OpenROAD |
+| `adept_slice/verify/` | kit DRC/LVS runners (`kit.py`), per-cell checks, switch blocks among kit rows, faults, rule edges, CDL, LEF read by OpenROAD, XOR against the kit cells |
 | `adept_slice/sim/` | ngspice runner, Magic extraction, characterisation, equivalence, the switch bench |
 | `adept_slice/views/` | LEF, Liberty, Verilog, datasheets, pictures, release |
 | `adept_slice/reports/` | the report commands (switch, topology, kit compare, pg cells, arbitration, signoff) and the unmet list |
@@ -279,6 +279,14 @@ further outputs that are functions of its inputs and state (`mutex2`: G2 = R2 & 
   through the substrate (a header's cut VSS matches) and N+ taps through their well (a footer's VDD rail cut
   with its tap matches, the row's well joining the halves), so the LVS check also asks that every Metal1 rail
   of the cell run unbroken across it (tested: a cut in each rail of every cell).
+- Equivalence (`sim/equiv.py`) runs every cell with logic at the typical and the slow corner of the specification
+  (the typical and slow corners of the design supply's family). The model's specify delays are the typ Liberty's
+  (at the second slew of the grid into the reference load); at slow each path gets the slow Liberty's delay at
+  the same point, the functions and paths staying the model's. Sequences must agree and every delay be within
+  `tolerance.equivalence_delay` of the extracted one.
+- No cell is a kit cell: a KLayout XOR (`verify/xor.py`) of Activ, GatPoly and Metal1 of every cell against every
+  kit cell, as drawn and mirrored, aligned at their boundaries, finds no equal pair (closest: `tiehi` against
+  `sg13g2_inv_1`, a quarter of the union).
 - Characterisation, `equiv` and the reports simulate Magic RC-extracted netlists with the kit's PSP models.
   Leakage per state is a DC operating point reached from the vector that forces the state (a transient leaves
   stack and holding nodes far from their equilibrium for microseconds).
