@@ -103,9 +103,20 @@ def test_seq_in_a_switch_column():
     assert w.ok and w.switch_wells >= 4, w
 
 
-def test_seq_without_its_sense_contact_fails_lvs():
-    d, _ = build("seq", sense=False)
-    assert not lvs_of(d, cells.get("seq").cdl, "seq_nosense").ok
+def test_seq_without_its_sense_contact_fails_lvs(tmp_path):
+    """seq drawn from a copy of the package with tests/fixtures/faults/seq_sense_contact.patch applied (its VDDV
+    gate contact without the Cont): LVS fails on it and passes on the real cell."""
+    from pathlib import Path
+    from adept_slice.layout.build import cell_dir
+    from adept_slice.verify.faults import draw_patched, fault_dir, lvs_gds
+    from adept_slice.verify.kit import run_lvs
+    patch = Path(__file__).parent / "fixtures" / "faults" / "seq_sense_contact.patch"
+    gds = draw_patched(patch, "seq", fault_dir("seq_nosense") / "seq.gds", work=tmp_path)
+    _, real = build("seq")
+    assert gds.read_bytes() != real.read_bytes()
+    cdl = cells.get("seq").cdl
+    assert not lvs_gds(gds, cdl, "seq", "seq_nosense").ok
+    assert run_lvs(real, cdl, "seq", cell_dir("seq") / "lvs").ok
 
 
 def test_sense_threshold_and_no_current_asleep():
@@ -158,9 +169,20 @@ def test_ohc_f_frame():
     assert not checks.rail_open(d, "VSSV") and not checks.rail_open(d, "VDD")      # both rails unbroken
 
 
-def test_ohc_f_keeper_contact_removed_fails_lvs():
-    d, _ = build("ohc_f", keeper=False)
-    assert not lvs_of(d, cells.get("ohc_f").cdl, "ohc_f_nokeeper").ok
+def test_ohc_f_keeper_contact_removed_fails_lvs(tmp_path):
+    """ohc_f drawn from a copy of the package with tests/fixtures/faults/ohc_f_keeper_gate_contact.patch applied
+    (the keeper's gate contact without the Cont): LVS fails on it and passes on the real cell."""
+    from pathlib import Path
+    from adept_slice.layout.build import cell_dir
+    from adept_slice.verify.faults import draw_patched, fault_dir, lvs_gds
+    from adept_slice.verify.kit import run_lvs
+    patch = Path(__file__).parent / "fixtures" / "faults" / "ohc_f_keeper_gate_contact.patch"
+    gds = draw_patched(patch, "ohc_f", fault_dir("ohc_f_nokeeper") / "ohc_f.gds", work=tmp_path)
+    _, real = build("ohc_f")
+    assert gds.read_bytes() != real.read_bytes()
+    cdl = cells.get("ohc_f").cdl
+    assert not lvs_gds(gds, cdl, "ohc_f", "ohc_f_nokeeper").ok
+    assert run_lvs(real, cdl, "ohc_f", cell_dir("ohc_f") / "lvs").ok
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow", "fast", "tt125"])

@@ -85,15 +85,14 @@ def test_sta_reads_liberty_and_times_through_each_cell(corner, tmp_path):
         assert re.search(rf"\s{'u' + str(k)}/{cells.get(n).logic.output} \({n}\)", out), out
 
 
-@pytest.mark.parametrize("name", LOGIC)
-def test_extracted_simulation_matches_verilog(name):
-    r = equiv(name)
-    assert r.ok, (r.detail, r.mismatches, r.delay_errors)
+# The extracted simulation against the Verilog model, every cell with logic at the typical and the slow corner:
+# tests/test_6_equiv_corners.py::test_extracted_simulation_matches_verilog
 
 
 def test_wrong_model_fails_equiv():
-    bad = VERILOG.read_text().replace("c2_udp u0 (Z, A, B);", "assign Z = A & B;")
-    assert bad != VERILOG.read_text()
+    bad = "// deliberate test bug: c2 modelled as an AND gate\n" + VERILOG.read_text().replace(
+        "c2_udp u0 (Z, A, B);", "assign Z = A & B;")
+    assert bad.count("assign Z = A & B;") == 1
     r = equiv("c2", bad)
     assert not r.ok and r.mismatches
 
@@ -161,15 +160,22 @@ def test_production_step_agrees_with_a_fine_step_run(corner, a, i, j):
         assert abs(p - r) <= RESIM_TOL * abs(r), (corner, arc, s, c, q, p, r)
 
 
-def test_swapped_acel_inputs_fail_lvs_and_equiv():
-    """acel drawn by the real generator with its + and - inputs swapped: LVS and equiv must both fail."""
+def test_swapped_acel_inputs_fail_lvs_and_equiv(tmp_path):
+    """acel drawn from a copy of the package with tests/fixtures/faults/acel_inputs_swapped.patch applied (its +
+    and - input pins exchanged): LVS and equiv must both fail on it; the real cell passes both."""
     from adept_slice.verify import faults
     from adept_slice.layout.build import build, cell_dir
     from adept_slice.sim.pex import extract
-    d, gds = build("acel", swap_inputs=True)
-    lvs = faults.lvs_of(d, cells.get("acel").cdl, "acel_swapped")
+    from adept_slice.verify.kit import run_lvs
+    patch = Path(__file__).parent / "fixtures" / "faults" / "acel_inputs_swapped.patch"
+    gds = faults.draw_patched(patch, "acel", faults.fault_dir("acel_swapped") / "acel.gds", work=tmp_path)
+    _, real = build("acel")
+    assert gds.read_bytes() != real.read_bytes()
+    cdl = cells.get("acel").cdl
+    lvs = faults.lvs_gds(gds, cdl, "acel", "acel_swapped")
     assert not lvs.ok
-    pex = extract(gds, "acel", cell_dir("acel") / "pex_swapped", mode="rc")
+    assert run_lvs(real, cdl, "acel", cell_dir("acel") / "lvs").ok
+    pex = extract(gds, "acel", faults.fault_dir("acel_swapped") / "pex", mode="rc")
     r = equiv("acel", pex=pex)
     assert not r.ok and r.mismatches
     good = equiv("acel")

@@ -34,10 +34,21 @@ def test_holds_through_ten_microseconds_of_collapsed_vddv(name, corner, v):
     assert abs(h.z_end - v * h.vdd) < 0.05 * h.vdd, h          # and is still there after wake-up
 
 
-def test_keeper_contact_removed_is_caught():
-    d, _ = build("ohc", keeper_contact=False)
-    assert not lvs_of(d, cells.get("ohc").cdl, "ohc_nokeeper").ok
-    bad = variant_pex("ohc", "nokeeper", keeper_contact=False)
+def test_keeper_contact_removed_is_caught(tmp_path):
+    """ohc drawn from a copy of the package with tests/fixtures/faults/ohc_keeper_contact.patch applied (the
+    keeper's VDD node without its contact): LVS fails on it and passes on the real cell; asleep at tt 125 °C its
+    leakage rises over a hundredfold within 10 µs and Z is lost within 100 µs, where the real cell holds."""
+    from pathlib import Path
+    from adept_slice.layout.build import cell_dir
+    from adept_slice.verify.faults import lvs_gds
+    from adept_slice.verify.kit import run_lvs
+    patch = Path(__file__).parent / "fixtures" / "faults" / "ohc_keeper_contact.patch"
+    gds, bad = variant_pex("ohc", "ohc_nokeeper", patch, tmp_path)
+    _, real = build("ohc")
+    assert gds.read_bytes() != real.read_bytes()
+    cdl = cells.get("ohc").cdl
+    assert not lvs_gds(gds, cdl, "ohc", "ohc_nokeeper").ok
+    assert run_lvs(real, cdl, "ohc", cell_dir("ohc") / "lvs").ok
     good10, bad10 = hold("ohc", "tt125", 1, sleep_us=10), hold("ohc", "tt125", 1, pex=bad, sleep_us=10)
     assert good10.held
     assert bad10.leak_w > 100 * good10.leak_w, (good10, bad10)   # the drooping node turns the inverter on
@@ -52,14 +63,23 @@ def test_retention_c_accepts_inputs_right_after_wake_up(name, v):
     assert 0 <= w < 1.0 and 0 < ref < 1.0, (w, ref)
 
 
-def test_rlat_retained_q_feedback_cut_is_caught():
-    """rlat drawn by the real generator without the Via1 that brings the retained Q to the core's TQ gate:
-    LVS and equiv fail, and the cell no longer keeps its state through sleep."""
+def test_rlat_retained_q_feedback_cut_is_caught(tmp_path):
+    """rlat drawn from a copy of the package with tests/fixtures/faults/rlat_feedback_cut.patch applied (no Via1
+    from the retained Q to the core's TQ gate): LVS and equiv fail, and the cell no longer keeps its state
+    through sleep; the real cell passes LVS and equiv."""
+    from pathlib import Path
+    from adept_slice.layout.build import cell_dir
     from adept_slice.sim.equiv import equiv
+    from adept_slice.verify.faults import lvs_gds
+    from adept_slice.verify.kit import run_lvs
     from adept_slice.views.verilog import module
-    d, _ = build("rlat", cut_feedback=True)
-    assert not lvs_of(d, cells.get("rlat").cdl, "rlat_nofb").ok
-    bad = variant_pex("rlat", "nofb", cut_feedback=True)
+    patch = Path(__file__).parent / "fixtures" / "faults" / "rlat_feedback_cut.patch"
+    gds, bad = variant_pex("rlat", "rlat_nofb", patch, tmp_path)
+    _, real = build("rlat")
+    assert gds.read_bytes() != real.read_bytes()
+    cdl = cells.get("rlat").cdl
+    assert not lvs_gds(gds, cdl, "rlat", "rlat_nofb").ok
+    assert run_lvs(real, cdl, "rlat", cell_dir("rlat") / "lvs").ok
     model = "`timescale 1ns/1ps\n" + module("rlat")      # the model the views write, without the library file
     r = equiv("rlat", model, pex=bad)
     assert not r.ok and r.mismatches, r.detail

@@ -37,15 +37,24 @@ def test_mutex_grants_are_exclusive_down_to_sub_femtosecond_separations():
     assert near[0].t_res > near[-1].t_res and 10e-12 < r["tau"] < 500e-12, r["tau"]
 
 
-def test_cut_inner_node_fails_lvs_and_equiv():
+def test_cut_inner_node_fails_lvs_and_equiv(tmp_path):
+    """mutex2 drawn from a copy of the package with tests/fixtures/faults/mutex2_inner_node_cut.patch applied
+    (its inner node n1 cut): LVS and equiv fail on it; the real cell passes both."""
+    from pathlib import Path
     from adept_slice.layout import cells
     from adept_slice.verify import faults
     from adept_slice.layout.build import build, cell_dir
     from adept_slice.sim.equiv import equiv
     from adept_slice.sim.pex import extract
-    d, gds = build("mutex2", cut_inner=True)
-    assert not faults.lvs_of(d, cells.get("mutex2").cdl, "mutex2_cut").ok
-    r = equiv("mutex2", pex=extract(gds, "mutex2", cell_dir("mutex2") / "pex_cut", mode="rc"))
+    from adept_slice.verify.kit import run_lvs
+    patch = Path(__file__).parent / "fixtures" / "faults" / "mutex2_inner_node_cut.patch"
+    gds = faults.draw_patched(patch, "mutex2", faults.fault_dir("mutex2_cut") / "mutex2.gds", work=tmp_path)
+    _, real = build("mutex2")
+    assert gds.read_bytes() != real.read_bytes()
+    cdl = cells.get("mutex2").cdl
+    assert not faults.lvs_gds(gds, cdl, "mutex2", "mutex2_cut").ok
+    assert run_lvs(real, cdl, "mutex2", cell_dir("mutex2") / "lvs").ok
+    r = equiv("mutex2", pex=extract(gds, "mutex2", faults.fault_dir("mutex2_cut") / "pex", mode="rc"))
     assert not r.ok and r.mismatches
     assert equiv("mutex2").ok
 

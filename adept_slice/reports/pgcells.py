@@ -14,11 +14,13 @@ from pathlib import Path
 
 from adept_slice import figures
 from adept_slice.layout import cells
-from adept_slice.layout.build import build, cell_dir
+from adept_slice.layout.build import build
 from adept_slice.layout.rules import kit_path
+from adept_slice.paths import ROOT
 from adept_slice.sim.char import cell_pex
 from adept_slice.sim.pex import extract, instance
 from adept_slice.sim.spice import CORNERS, LIB_CORNERS, header, run
+from adept_slice.verify.faults import draw_patched, fault_dir, lvs_gds
 
 STDCELL = ("libs.ref", "sg13g2_stdcell")
 SLEEP_US = 10.0          # µs asleep
@@ -27,6 +29,9 @@ T_COLLAPSE = 20.0        # ns: VDDV starts to fall
 RAMP = 100.0             # ns: VDDV ramp down and up
 HOLD_CORNERS = {"typ": LIB_CORNERS["typ"], "slow": LIB_CORNERS["slow"], "fast": LIB_CORNERS["fast"],
                 "tt125": CORNERS["tt125"]}
+# the fault files (deliberate test bugs) the report's fault sections apply, as the tests do, to a copy of the
+# package: the generators themselves draw no faulty cell
+FAULT_FILES = ROOT / "tests" / "fixtures" / "faults"
 
 
 @dataclass
@@ -170,10 +175,12 @@ def wake_time(name: str, corner_key: str, v: int, pex: Path | None = None, steps
     return hi, ref * 1e9
 
 
-def variant_pex(name: str, tag: str, **overrides) -> Path:
-    """An extracted netlist of a generator variant (a fault), kept apart from the cell's own."""
-    d, gds = build(name, **overrides)
-    return extract(gds, name, cell_dir(name) / f"pex_{tag}", mode="rc")
+def variant_pex(name: str, tag: str, patch: Path, work: Path | None = None) -> tuple[Path, Path]:
+    """(GDS, extracted netlist) of `name` drawn from a copy of the package with the fault file `patch` applied
+    (verify.faults.draw_patched; the copy in `work`, a temporary folder by default), both kept apart from the
+    cell's own under build/faults/<tag>/."""
+    gds = draw_patched(patch, name, fault_dir(tag) / f"{name}.gds", work)
+    return gds, extract(gds, name, fault_dir(tag) / "pex", mode="rc")
 
 
 FO4 = 4                  # kit inverters on the output in the delay benches
@@ -296,7 +303,6 @@ def report(out: Path, progress=print, jobs: int = 4) -> Path:
 
     from adept_slice.sim.char import characterise
     from adept_slice.sim.equiv import equiv
-    from adept_slice.verify.faults import lvs_of
     from adept_slice.verify.kit import kit_sizes
 
     def par(fn, items):
@@ -315,9 +321,8 @@ def report(out: Path, progress=print, jobs: int = 4) -> Path:
     dl = ohc_delays()
     stage = output_stage_check()
     progress("pg-report: keeper-contact fault")
-    d_fault, _ = build("ohc", keeper_contact=False)
-    lvs_fault = lvs_of(d_fault, cells.get("ohc").cdl, "ohc_nokeeper")
-    fpex = variant_pex("ohc", "nokeeper", keeper_contact=False)
+    g_fault, fpex = variant_pex("ohc", "ohc_nokeeper", FAULT_FILES / "ohc_keeper_contact.patch")
+    lvs_fault = lvs_gds(g_fault, cells.get("ohc").cdl, "ohc", "ohc_nokeeper")
     fault_rows = par(lambda tag, p, us: (tag, us, hold("ohc", "tt125", 1, p, us)),
                      [("ohc", None, 10.0), ("ohc, keeper contact removed", fpex, 10.0),
                       ("ohc", None, 100.0), ("ohc, keeper contact removed", fpex, 100.0)])
@@ -325,9 +330,9 @@ def report(out: Path, progress=print, jobs: int = 4) -> Path:
     wakes = par(lambda n, c, v: (n, c, v, wake_time(n, c, v)),
                 [(n, c, v) for n in ("c2ret", "c2rret") for c in ("typ", "slow", "fast") for v in (1, 0)])
     progress("pg-report: acel swapped-input fault")
-    d_sw, g_sw = build("acel", swap_inputs=True)
-    lvs_sw = lvs_of(d_sw, cells.get("acel").cdl, "acel_swapped")
-    eq_sw = equiv("acel", pex=extract(g_sw, "acel", cell_dir("acel") / "pex_swapped", mode="rc"))
+    g_sw, pex_sw = variant_pex("acel", "acel_swapped", FAULT_FILES / "acel_inputs_swapped.patch")
+    lvs_sw = lvs_gds(g_sw, cells.get("acel").cdl, "acel", "acel_swapped")
+    eq_sw = equiv("acel", pex=pex_sw)
     eq_ok = equiv("acel")
 
     um2 = lambda n: build(n)[0].width * build(n)[0].height / 1e6
@@ -375,6 +380,8 @@ def report(out: Path, progress=print, jobs: int = 4) -> Path:
         L.append(f"| {n} | {c} | {v} | {r['vddv_end']:.2f} | {r['zmin']:.3f} … {r['zmax']:.3f} | "
                  f"{'yes' if ok else '**no**'} |")
     L += ["", "## Fault: the keeper's only contact removed (ohc, tt 125 °C)", "",
+          "The faulted cell is drawn from a copy of the package with the deliberate test bug "
+          f"`{_rel(FAULT_FILES / 'ohc_keeper_contact.patch')}` applied; the generators draw no faulty cell.", "",
           f"LVS of the faulted cell against ohc.cdl: {'match (**not caught**)' if lvs_fault.ok else 'mismatch (caught)'}.", "",
           "| cell | sleep µs | Z range V | held | sleep leakage pW |", "|---|---|---|---|---|"]
     for tag, us, h in fault_rows:
@@ -404,6 +411,8 @@ def report(out: Path, progress=print, jobs: int = 4) -> Path:
           f"{um2('c2ret') / um2('c2'):.1f}× its area: by itself it saves nothing over a c2 left on VDD; what it buys is "
           "that the state can live inside a gated block, so the block's other cells switch off with it.",
           "", "## acel: asymmetric C-element, swapped-input fault", "",
+          "The faulted cell is drawn from a copy of the package with the deliberate test bug "
+          f"`{_rel(FAULT_FILES / 'acel_inputs_swapped.patch')}` applied.", "",
           f"- acel as drawn: equiv {'passes' if eq_ok.ok else '**fails**'} ({eq_ok.detail}).",
           f"- P and M pins swapped in the layout: LVS {'mismatch (caught)' if not lvs_sw.ok else 'match (**not caught**)'}, "
           f"equiv {'fails (caught)' if not eq_sw.ok else 'passes (**not caught**)'}: {eq_sw.detail}."]
@@ -412,6 +421,10 @@ def report(out: Path, progress=print, jobs: int = 4) -> Path:
     figures.save(out, _figures(hl, fault_rows, lvs_fault, um2, sh, sh_leak, dl, sleep_avg, avg(c2t), avg(c2rt),
                                eq_ok, lvs_sw, eq_sw), "adept-slice pg-report")
     return out
+
+
+def _rel(p: Path) -> str:
+    return p.relative_to(ROOT).as_posix()
 
 
 def _us_list(us: list[float]) -> str:

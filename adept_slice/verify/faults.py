@@ -1,6 +1,15 @@
-"""Faults made from the real generator with one post-edit of the drawn cell, and checks that run on them."""
+"""Faults planted in copies, never in the product, and the checks that run on them: post-edits of a drawn cell
+(remove, relabel, trim, cut_x, the rail faults), and fault files (unified diffs of the package's sources whose
+first line says they are a deliberate test bug) applied to a copy of the package, from which the cell is drawn
+in a separate Python process (draw_patched)."""
 from __future__ import annotations
 
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
 from pathlib import Path
 from typing import Callable
 
@@ -9,6 +18,7 @@ import gdstk
 from adept_slice.layout.build import BUILD, write_gds
 from adept_slice.layout.draw import NM, Canvas
 from adept_slice.layout.rules import layer
+from adept_slice.spec import SPEC
 from adept_slice.verify.kit import DrcResult, LvsResult, run_drc, run_lvs
 
 
@@ -68,6 +78,73 @@ def drc_of(d: Canvas, tag: str) -> DrcResult:
 def lvs_of(d: Canvas, cdl: Path, tag: str) -> LvsResult:
     gds = write_gds(fault_dir(tag) / f"{d.name}.gds", d.cell)
     return run_lvs(gds, cdl, d.name, fault_dir(tag) / "lvs")
+
+
+def lvs_gds(gds: Path, cdl: Path, top: str, tag: str) -> LvsResult:
+    """LVS of a drawn fault's GDS (top cell `top`) against `cdl`, run under build/faults/<tag>/lvs."""
+    return run_lvs(Path(gds), cdl, top, fault_dir(tag) / "lvs")
+
+
+# -- fault files: a deliberate bug in a copy of the generator sources ------------------------------------------
+PACKAGE = Path(__file__).resolve().parents[1]           # the adept_slice package the copy is made of
+FAULT_HEAD = "Deliberate test bug"                      # how every fault file begins
+
+_DRAW = """import sys
+from pathlib import Path
+src = Path(sys.argv[1]).resolve()
+import adept_slice
+if Path(adept_slice.__file__).resolve().parent != src / "adept_slice":
+    sys.exit(f"adept_slice imported from {adept_slice.__file__}, not from the patched copy in {src}")
+from adept_slice.layout import cells
+from adept_slice.layout.build import write_gds
+write_gds(Path(sys.argv[3]), cells.get(sys.argv[2]).build().cell)
+"""
+
+
+def fault_targets(patch: Path) -> list[str]:
+    """The package files a fault file changes. Raises ValueError unless it begins with FAULT_HEAD and changes
+    only files of the adept_slice package."""
+    text = Path(patch).read_text()
+    if not text.startswith(FAULT_HEAD):
+        raise ValueError(f"{patch}: a fault file begins with '{FAULT_HEAD}'")
+    targets = re.findall(r"^\+\+\+ b/(\S+)", text, re.M)
+    if not targets:
+        raise ValueError(f"{patch}: no file changed")
+    outside = [t for t in targets if not t.startswith("adept_slice/")]
+    if outside:
+        raise ValueError(f"{patch}: changes files outside the adept_slice package: {', '.join(outside)}")
+    return targets
+
+
+def draw_patched(patch: Path, cell: str, out: Path, work: Path | None = None) -> Path:
+    """Apply the fault file `patch` to a copy of the adept_slice package, draw `cell` from that copy in a
+    separate Python process and write its GDS to `out` (top cell `cell`). The copy goes into `work` (a
+    temporary folder, removed afterwards, when None). A fault file that does not apply, or changes nothing,
+    raises RuntimeError."""
+    targets = fault_targets(patch)
+    with tempfile.TemporaryDirectory(prefix="adept_fault_") as tmp:
+        src = Path(work or tmp).resolve() / f"src_{Path(patch).stem}"
+        if src.exists():
+            shutil.rmtree(src)
+        shutil.copytree(PACKAGE, src / "adept_slice", ignore=shutil.ignore_patterns("__pycache__", "*.pyc"))
+        # git apply outside a repository: GIT_CEILING_DIRECTORIES keeps it from finding one above the copy
+        env = dict(os.environ, GIT_CEILING_DIRECTORIES=str(src.parent))
+        p = subprocess.run(["git", "apply", str(Path(patch).resolve())], cwd=src, env=env, capture_output=True,
+                           text=True)
+        if p.returncode != 0:
+            raise RuntimeError(f"{patch} does not apply to a copy of {PACKAGE}: {p.stderr.strip()}")
+        same = [t for t in targets if (src / t).read_bytes() == (PACKAGE.parent / t).read_bytes()]
+        if same:
+            raise RuntimeError(f"{patch} left {', '.join(same)} unchanged in the copy")
+        out = Path(out).resolve()
+        out.parent.mkdir(parents=True, exist_ok=True)
+        env["PYTHONPATH"] = os.pathsep.join([str(src)] + [v for v in [os.environ.get("PYTHONPATH")] if v])
+        env["ADEPT_SLICE_SPEC"] = str(SPEC)                # the copy has no spec/ beside it: the product's
+        p = subprocess.run([sys.executable, "-c", _DRAW, str(src), cell, str(out)], cwd=src, env=env,
+                           capture_output=True, text=True, timeout=600)
+        if p.returncode != 0 or not out.is_file():
+            raise RuntimeError(f"{cell} from a copy patched with {patch}: exit {p.returncode}\n{p.stderr[-2000:]}")
+    return out
 
 
 def clip_x(d: Canvas, x1: int, name: str) -> Canvas:

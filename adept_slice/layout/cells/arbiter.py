@@ -27,10 +27,8 @@ from adept_slice.layout.draw import Box, Drawing, bands, ceil_grid, logic_frame,
 from adept_slice.layout.rules import FrameError, frame, rules
 
 
-def draw_mutex(name: str, wn: int = 420, wp: int = 600, wfn: int = 420, wfp: int = 600, l: int = 130,
-               cut_inner: bool = False) -> Drawing:
-    """cut_inner=True leaves out the Metal1 link that joins NAND1's output n1 in the N band to its P-band node
-    and to the G1 filter's gates (a cut inner node: a fault for the tests)."""
+def draw_mutex(name: str, wn: int = 420, wp: int = 600, wfn: int = 420, wfp: int = 600, l: int = 130) -> Drawing:
+    """wn/wp: the NANDs' N and P widths; wfn/wfp: the filters'; l: every device's length."""
     r, fr, b = rules(), frame(), bands()
     a = r["Cnt_a"]
     pad = a + 2 * r["M1_c1"]
@@ -102,15 +100,12 @@ def draw_mutex(name: str, wn: int = 420, wp: int = 600, wfn: int = 420, wfp: int
     # NAND outputs: the N-band end node up to row 1, across to the P-band middle node, and up
     n1n, n1p = a1n.node_m1[0], a1p.node_m1[1]
     n2n, n2p = a2n.node_m1[2], a2p.node_m1[1]
-    for mn, mp, cut in ((n1n, n1p, cut_inner), (n2n, n2p, False)):
+    for mn, mp in ((n1n, n1p), (n2n, n2p)):
         d.rect("Metal1", mp.x0, rows[1] - link // 2, mp.x1, mp.y1)
-        if cut:
-            continue
         d.rect("Metal1", mn.x0, mn.y0, mn.x1, rows[1] + link - link // 2)
         hl(min(mn.x0, mp.x0), max(mn.x1, mp.x1), rows[1])
-        # the filter's gate on row 0 from the N-band column
-    if not cut_inner:
-        hl(g_f1.x0, n1n.x1, rows[0])                             # n1 -> F1's gate
+    # the filters' gates on row 0 from the N-band columns
+    hl(g_f1.x0, n1n.x1, rows[0])                                 # n1 -> F1's gate
     hl(n2n.x0, g_f2.x1, rows[0])                                 # n2 -> F2's gate
     # n1 on Metal2 at the N band's height: NAND1's N node -> NAND2's n1 gate (stub up to row 0) -> F2's PMOS
     y_n1 = n1n.cy - n1n.cy % fr.grid

@@ -245,13 +245,13 @@ register(CellSpec("c2r_x2", draw_c2r, _pins(("A", "B", "RESET_B")),
                   logic=c_element_reset(("A", "B"), "RESET_B"), params={"wn": 600, "wp": 620}))
 
 
-def draw_acel(name: str, wn: int = 420, wp: int = 600, l: int = 130, swap_inputs: bool = False) -> Drawing:
+def draw_acel(name: str, wn: int = 420, wp: int = 600, l: int = 130) -> Drawing:
     """Asymmetric C-element: n = NOT(P + M·Z), Z = NOT n; P alone sets, clearing needs P = M = 0.
 
         P:  [Z] NI [VDD] P [X] M [N] Z [X]          (pull-up: P series (M || Z); X joined on Metal2)
         N:  [Z] NI [VSS] P [N] M [Y] Z [VSS]        (pull-down: P || (M series Z))
     N is contacted at a different node in each band; both straps reach the link row, which carries N to
-    the inverter gate. swap_inputs exchanges the two input pins (a fault for the tests)."""
+    the inverter gate."""
     pl = _Plan(l)
     b = pl.b
     gates = ["NI", "P", "M", "Z"]
@@ -275,8 +275,7 @@ def draw_acel(name: str, wn: int = 420, wp: int = 600, l: int = 130, swap_inputs
     d.rect("Metal1", pn.x0, y - link // 2, pn.x1, pn.y1)                 # N (P band) down to it
     pl.link_row(d, pads[0].x0, pn.x1, y)
     w_pin = pl.min_pin_width()
-    plus, minus = ("M", "P") if swap_inputs else ("P", "M")
-    for pin, gi in ((plus, 1), (minus, 2)):
+    for pin, gi in (("P", 1), ("M", 2)):
         x, yy = pads[gi].cx, rows[row_of[gates[gi]]]
         xa = min(max(x - w_pin // 2, b.edge_m2), d.width - b.edge_m2 - w_pin)
         via(d, "Via1", x, yy, bottom=False, top=False)

@@ -56,10 +56,9 @@ def _up(v: int) -> int:
 
 
 def draw_ohc_f(name: str, wp1: int = 580, wk: int = 300, lk: int = 1000, wpi: int = 580, wni: int = 420,
-               l: int = 130, keeper: bool = True) -> Drawing:
+               l: int = 130) -> Drawing:
     """wp1: M1 (P pass); wk: M2 and M3 (the N strip of the pass device and keeper); lk: M3's length;
-    wpi/wni: both inverters. keeper=False leaves out M3's gate contact Cont (a fault for the tests: the keeper's
-    gate floats)."""
+    wpi/wni: both inverters."""
     r, fr, b = rules(), frame(), bands()
     t = tap_height()
     a = r["Cnt_a"]
@@ -167,13 +166,7 @@ def draw_ohc_f(name: str, wp1: int = 580, wk: int = 300, lk: int = 1000, wpi: in
     if g_m1.y0 - (r1 + a // 2 + r["Cnt_d"]) < r["Gat_b"]:
         raise FrameError(f"{name}: M2's gate pad comes too close to M1's gate")
     p_m2 = poly_contact(d, gx(g_m2), r1)
-    if keeper:
-        p_m3 = poly_contact(d, gx(g_m3), r1)
-    else:
-        pp = a // 2 + r["Cnt_d"]
-        d.rect("GatPoly", gx(g_m3) - pp, r1 - pp, gx(g_m3) + pp, r1 + pp)
-        p_m3 = d.rect("Metal1", gx(g_m3) - pad // 2, r1 - pad_len // 2, gx(g_m3) + pad - pad // 2,
-                      r1 + pad_len - pad_len // 2)
+    p_m3 = poly_contact(d, gx(g_m3), r1)
     p_i1 = poly_contact(d, gx(nb.gates[0]), r2)
     p_i2 = poly_contact(d, gx(nc.gates[0]), r2)
     p_m1 = poly_contact(d, gx(g_m1), r3)

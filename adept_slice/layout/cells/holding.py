@@ -44,11 +44,10 @@ def _up(v: int) -> int:
 
 
 def draw_ohc(name: str, wn: int = 420, wp: int = 300, l: int = 130, lk: int = 1000,
-             wno: int = 420, wpo: int = 580, keeper_contact: bool = True, own_strap: bool = True) -> Drawing:
+             wno: int = 420, wpo: int = 580, own_strap: bool = True) -> Drawing:
     """wp: P strip width (M2, M3 at minimum contacted W, I1); wn: M1 and I1 N; wpo/wno: output inverter.
-    keeper_contact=False leaves out the Cont of M3's source (a fault for the tests). own_strap=False: the
-    holding stage of a larger cell, which brings VDD on Metal2 to the via at the stage's strap position (and
-    sits between that cell's isolations, never beside a slice)."""
+    own_strap=False: the holding stage of a larger cell, which brings VDD on Metal2 to the via at the stage's
+    strap position (and sits between that cell's isolations, never beside a slice)."""
     r, fr, b, sf = rules(), frame(), bands(), switch_frame()
     t = tap_height()
     a = r["Cnt_a"]
@@ -99,7 +98,7 @@ def draw_ohc(name: str, wn: int = 420, wp: int = 300, l: int = 130, lk: int = 10
     d.boundary()
 
     # the keeper's VDD node is its own (a diffusion break before I1), so that its one contact is the keeper's
-    ps = strip(d, "sg13_lv_pmos", ax0, ay0, wp, [l, lk], [ex_a, ex_h, 0], contacted=[True, True, keeper_contact])
+    ps = strip(d, "sg13_lv_pmos", ax0, ay0, wp, [l, lk], [ex_a, ex_h, 0])
     pi = strip(d, "sg13_lv_pmos", ax0 + len_p1 + r["Act_b"], ay0, wp, [l], [0, ex_hb])
     a_p, h_p, _ = ps.node_m1
     vdd_p, hb_p = pi.node_m1
@@ -142,7 +141,7 @@ def draw_ohc(name: str, wn: int = 420, wp: int = 300, l: int = 130, lk: int = 10
     # VDD: a Metal2 bar from the strap's via stack over the three P VDD nodes
     x_vdd = [ps.nodes[2], pi.nodes[0], p3.nodes[0]]
     for x in x_vdd:
-        via(d, "Via1", x, vdd_y, bottom=not keeper_contact and x == ps.nodes[2], top=False)
+        via(d, "Via1", x, vdd_y, bottom=False, top=False)
     d.rect("Metal2", fr.strap_x - hb, vdd_y - hb, x_vdd[-1] + hb, vdd_y + hb)
     d.rect("Metal1", vdd3_p.x0, min(vdd3_p.y0, vdd_y - hb), vdd3_p.x1, vdd3_p.y1)   # down to the bar's via
     # VSS: a Metal1 column between the strips from the rail to the N band; I2's VSS joins it in Metal1,

@@ -44,10 +44,9 @@ from adept_slice.layout.draw import Box, Drawing, poly_contact, strip, via
 from adept_slice.layout.rules import FrameError
 
 
-def draw_core(name: str, wn: int = 420, wp: int = 600, l: int = 130, cut_feedback: bool = False) -> Drawing:
+def draw_core(name: str, wn: int = 420, wp: int = 600, l: int = 130) -> Drawing:
     """The latch core, a logic slice on VDDV. wn/wp: N and P widths of every device (the clocked inverters'
-    stacks and both inverters); l: their length. cut_feedback=True leaves out the Via1 that joins the QF row
-    to the TQ gate contact (the retained-Q feedback cut: a fault for the tests)."""
+    stacks and both inverters); l: their length."""
     pl = _Plan(l)
     r, b = pl.r, pl.b
     ea, es = pl.end_strap(), pl.end_strap()
@@ -115,8 +114,7 @@ def draw_core(name: str, wn: int = 420, wp: int = 600, l: int = 130, cut_feedbac
     if pad_d.cx - pl.hb + w_pin + r["Mn_b"] > pad_g.cx - pl.hb:
         raise FrameError(f"{name}: D and GATE pins too close on their row")
     pl.m2_pin(d, "GATE", [pad_g.cx, pad_ig.cx], y_hi)
-    if not cut_feedback:
-        via(d, "Via1", pad_qf.cx, y_mid, bottom=False, top=False)
+    via(d, "Via1", pad_qf.cx, y_mid, bottom=False, top=False)          # the retained Q to the TQ gate
     d.pin("Metal2", "QF", Box(b.edge_m2, y_mid - pl.sh // 2, pad_qf.cx + pl.hb, y_mid + pl.sh - pl.sh // 2))
     # M: a Via1 on its strap, on the top row (the cell wires it up and over to the stage)
     xm = nb.nodes[2]
@@ -126,10 +124,9 @@ def draw_core(name: str, wn: int = 420, wp: int = 600, l: int = 130, cut_feedbac
 
 
 def draw_rlat(name: str, wn: int = 420, wp: int = 600, l: int = 130, wnh: int = 420, wph: int = 300,
-              lk: int = 1000, cut_feedback: bool = False) -> Drawing:
-    """wn/wp/l: the core's devices; wnh/wph/lk: the stage's pass/inverter widths and the keeper length.
-    cut_feedback=True: the retained Q does not reach the core's TQ gate (a fault for the tests)."""
-    core = draw_core(f"{name}_core", wn=wn, wp=wp, l=l, cut_feedback=cut_feedback)
+              lk: int = 1000) -> Drawing:
+    """wn/wp/l: the core's devices; wnh/wph/lk: the stage's pass/inverter widths and the keeper length."""
+    core = draw_core(f"{name}_core", wn=wn, wp=wp, l=l)
     stage = draw_ohc(f"{name}_stage", wn=wnh, wp=wph, lk=lk, own_strap=False)
     return compose(name, stage, core, ("D", "GATE"), "Q")
 

@@ -57,10 +57,8 @@ def _up(v: int) -> int:
     return v + (-v) % frame().grid
 
 
-def draw_seq(name: str, wp: int = 580, wn1: int = 960, wn: int = 420, l: int = 130, l_sense: int = 1130,
-             sense: bool = True) -> Drawing:
-    """wp: the P strip; wn1: the SLEEP driver's NMOS; wn: the NAND and ACK NMOS; l_sense: MN2's length.
-    sense=False leaves out the Cont on the VDDV gate contact (a fault for the tests: the VDDV gate floats)."""
+def draw_seq(name: str, wp: int = 580, wn1: int = 960, wn: int = 420, l: int = 130, l_sense: int = 1130) -> Drawing:
+    """wp: the P strip; wn1: the SLEEP driver's NMOS; wn: the NAND and ACK NMOS; l_sense: MN2's length."""
     r, fr, b, sf = rules(), frame(), bands(), switch_frame()
     t = tap_height()
     a = r["Cnt_a"]
@@ -173,14 +171,8 @@ def draw_seq(name: str, wp: int = 580, wn1: int = 960, wn: int = 420, l: int = 1
         d.rect("GatPoly", x0, g.y1 - 5, x0 + l, row_top)
     p_r1 = poly_contact(d, gx(c1), row_top)
     p_r2 = poly_contact(d, gx(c2), row_top)
-    # the VDDV gate: pad and a Metal1 stub up to the rail (sense=False: the Cont is left out, the gate floats)
-    if sense:
-        p_v = poly_contact(d, gx(c3), row_top)
-    else:
-        pp = a // 2 + r["Cnt_d"]
-        d.rect("GatPoly", gx(c3) - pp, row_top - pp, gx(c3) + pp, row_top + pp)
-        w = pad
-        p_v = d.rect("Metal1", gx(c3) - w // 2, row_top - pad_len // 2, gx(c3) + w - w // 2, row_top + pad_len - pad_len // 2)
+    # the VDDV gate: pad and a Metal1 stub up to the rail
+    p_v = poly_contact(d, gx(c3), row_top)
     d.rect("Metal1", p_v.x0, p_v.y0, p_v.x1, d.height)
     # REQ: the two pads joined on Metal2, the pin
     for p in (p_r1, p_r2):

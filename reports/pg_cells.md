@@ -67,6 +67,8 @@ Through the switch: VDDV from an extracted hdr_lv_x1 turned off for the same 10 
 
 ## Fault: the keeper's only contact removed (ohc, tt 125 °C)
 
+The faulted cell is drawn from a copy of the package with the deliberate test bug `tests/fixtures/faults/ohc_keeper_contact.patch` applied; the generators draw no faulty cell.
+
 LVS of the faulted cell against ohc.cdl: mismatch (caught).
 
 | cell | sleep µs | Z range V | held | sleep leakage pW |
@@ -108,5 +110,7 @@ Asleep, c2ret draws 1.34× the leakage of a c2 kept on VDD, on 3.7× its area: b
 
 ## acel: asymmetric C-element, swapped-input fault
 
-- acel as drawn: equiv passes (13 steps, 4 output transitions; sequences agree).
-- P and M pins swapped in the layout: LVS mismatch (caught), equiv fails (caught): 13 steps, 4 output transitions; 3 mismatching steps; 3 delays off by > 15% from specify.
+The faulted cell is drawn from a copy of the package with the deliberate test bug `tests/fixtures/faults/acel_inputs_swapped.patch` applied.
+
+- acel as drawn: equiv passes (typ: 13 steps, 4 output transitions; sequences agree; worst delay 2.4% off).
+- P and M pins swapped in the layout: LVS mismatch (caught), equiv fails (caught): typ: 13 steps, 4 output transitions; 3 mismatching steps; worst delay 7.1% off; 3 delays off by > 15% from the model.
