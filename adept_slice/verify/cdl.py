@@ -3,6 +3,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 from functools import lru_cache
+from pathlib import Path
 
 from adept_slice.layout.rules import STDCELL, kit_path
 
@@ -12,9 +13,26 @@ class Subckt:
     name: str
     ports: list[str]
     devices: list[list[str]]       # M lines as tokens: name d g s b model params...
+    pininfo: list[tuple[str, str]] | None = None   # (pin, direction letter I/O/B) from *.PININFO; None without one
+
+
+PININFO = "*.PININFO"
+
+
+def _pininfo(name: str, line: str) -> list[tuple[str, str]]:
+    """The entries of one *.PININFO line (NAME:I, NAME:O or NAME:B); anything else is an error."""
+    out = []
+    for t in line.split()[1:]:
+        pin, sep, d = t.rpartition(":")
+        if not sep or not pin or d.upper() not in ("I", "O", "B"):
+            raise ValueError(f"{name}: unparsed {PININFO} entry {t!r}")
+        out.append((pin, d.upper()))
+    return out
 
 
 def parse(text: str) -> dict[str, Subckt]:
+    """Subcircuits by name: ports of the .SUBCKT line, M lines, and the *.PININFO entries inside the subcircuit.
+    A subcircuit defined twice, an unparsed *.PININFO entry or an X line is an error."""
     out, cur = {}, None
     lines = []
     for raw in text.splitlines():          # join continuation lines
@@ -24,11 +42,18 @@ def parse(text: str) -> dict[str, Subckt]:
             lines.append(raw)
     for line in lines:
         s = line.strip()
+        if cur is not None and s.upper().startswith(PININFO):
+            cur.pininfo = (cur.pininfo or []) + _pininfo(cur.name, s)
+            continue
         if not s or s.startswith("*"):
             continue
         tok = s.split()
         head = tok[0].upper()
         if head == ".SUBCKT":
+            if len(tok) < 2:
+                raise ValueError(f".SUBCKT line without a name: {s!r}")
+            if tok[1] in out:
+                raise ValueError(f"{tok[1]}: .SUBCKT defined twice")
             cur = Subckt(tok[1], tok[2:], [])
             out[cur.name] = cur
         elif head == ".ENDS":
@@ -45,9 +70,13 @@ def kit_cells() -> dict[str, Subckt]:
     return parse(kit_path(*STDCELL, "cdl", "sg13g2_stdcell.cdl").read_text())
 
 
-def ours(name: str) -> Subckt:
+def ours(name: str, cdl: Path | None = None) -> Subckt:
+    """Our cell's subcircuit from its committed CDL (cdl/CELL.cdl), or from the file `cdl`."""
     from adept_slice.layout import cells
-    subs = parse(cells.get(name).cdl.read_text())
+    path = Path(cdl) if cdl is not None else cells.get(name).cdl
+    subs = parse(path.read_text())
+    if name not in subs:
+        raise ValueError(f"no .SUBCKT {name} in {path}")
     return subs[name]
 
 
@@ -55,12 +84,14 @@ def subckt(name: str) -> Subckt:
     return kit_cells()[name] if name.startswith("sg13g2_") else ours(name)
 
 
-def flatten(top: str, ports: list[str], instances: list[tuple[str, str, dict[str, str]]]) -> str:
+def flatten(top: str, ports: list[str], instances: list[tuple[str, str, dict[str, str]]],
+            subs: dict[str, Subckt] | None = None) -> str:
     """instances: (instance name, cell, {port: net}); unmapped ports become <instance>_<port>,
-    internal nets <instance>_<net>."""
+    internal nets <instance>_<net>. subs: subcircuits to use instead of the committed ones (a schematic
+    checked from another file)."""
     lines = [f"* flattened netlist of {top}, written by adept_slice.cdl", f".SUBCKT {top} {' '.join(ports)}"]
     for inst, cell, pmap in instances:
-        sc = subckt(cell)
+        sc = (subs or {}).get(cell) or subckt(cell)
         for dev in sc.devices:
             nets = []
             for n in dev[1:5]:

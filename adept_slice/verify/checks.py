@@ -11,7 +11,7 @@ from adept_slice.layout import cells
 from adept_slice.layout import wellcheck
 from adept_slice.layout.build import build, cell_dir, write_gds
 from adept_slice.layout.compose import Composer
-from adept_slice.verify.cdl import device_nets, flatten, ours
+from adept_slice.verify.cdl import PININFO, Subckt, device_nets, flatten, ours
 from adept_slice.verify.kit import DrcResult, kit_core_cells, run_drc, run_lvs
 
 
@@ -64,12 +64,13 @@ def row_kind(d) -> tuple[str, str]:
     return top[0], bot[0]
 
 
-def unlinked_rails(name: str, d=None) -> list[str]:
+def unlinked_rails(name: str, d=None, sc: Subckt | None = None) -> list[str]:
     """Rail pins of the cell that no device of its CDL touches: single-cell LVS never compares them (a cut
     rail leaves the netlist unchanged), so they are compared in a context where the rail links two devices.
     Device-free cells have all their rails so (fill, tap, isolators); ohc has VDDV, header slices VSS, footer
-    slices VDD, ohc_f VSSV. d: the cell's drawing, if the caller has it."""
-    sc = ours(name)
+    slices VDD, ohc_f VSSV. d: the cell's drawing, if the caller has it; sc: its schematic, if not the
+    committed one."""
+    sc = sc or ours(name)
     used = device_nets(sc)
     return [p for p in rail_nets(d or cells.get(name).build()) if p in sc.ports and p not in used]
 
@@ -98,24 +99,78 @@ def rail_open(d, net: str) -> bool:
     return any(p.area() > 1e-9 for p in missing)
 
 
-def lvs(name: str, d=None, out: Path | None = None) -> Check:
-    """Kit LVS of the cell against its CDL, rails no device touches in a context (lvs_context), and every rail
-    unbroken (rail_open). d: a drawing of the cell to check instead of the built one (a planted fault), written
-    and run under `out`."""
+PININFO_DIRECTION = {"INPUT": "I", "OUTPUT": "O", "INOUT": "B"}   # CellSpec pin direction -> *.PININFO letter
+
+
+def pin_order(name: str) -> list[str]:
+    """The cell's pin order: CellSpec.pins, defined once; the LEF writes its PINs and the Verilog models their
+    ports (the signal pins) in this order."""
+    return [p.name for p in cells.get(name).pins]
+
+
+def port_order(name: str, cdl: Path | None = None) -> Check:
+    """The schematic's .SUBCKT line and its *.PININFO line against the cell's pin order (pin_order), and the
+    *.PININFO directions against the pins' directions. The .SUBCKT order binds a positional instance
+    (`X1 n1 n2 z vddv vss acel`) to the pins, and the kit LVS matches a top circuit's pins by name, so it
+    cannot see two ports exchanged: this check does. cdl: the schematic to check (default: cdl/CELL.cdl).
+    A schematic that cannot be read or parsed fails."""
+    path = Path(cdl) if cdl is not None else cells.get(name).cdl
+    try:
+        sc = ours(name, path)
+    except (OSError, ValueError) as e:
+        return Check(False, f"port order of {name} not checked: {e}")
+    bad = port_problems(name, sc)
+    return Check(not bad, "; ".join(bad) or f"port order {' '.join(pin_order(name))}")
+
+
+def port_problems(name: str, sc: Subckt) -> list[str]:
+    """What port_order finds wrong in the subcircuit sc of cell `name` (nothing: an empty list)."""
+    want = pin_order(name)
+    bad = []
+    if sc.ports != want:
+        bad.append(f".SUBCKT {name} port order {' '.join(sc.ports)} is not {name}'s pin order {' '.join(want)} "
+                   f"(the cell's pins, as the LEF and Verilog views list them)")
+    if sc.pininfo is None:
+        bad.append(f"no {PININFO} line in .SUBCKT {name}")
+    else:
+        got = [n for n, _ in sc.pininfo]
+        if got != want:
+            bad.append(f"{PININFO} of {name} order {' '.join(got)} is not {name}'s pin order {' '.join(want)}")
+        dirs = dict(sc.pininfo)
+        wrong = [f"{p.name}:{dirs[p.name]} (pin {p.direction})" for p in cells.get(name).pins
+                 if p.name in dirs and dirs[p.name] != PININFO_DIRECTION[p.direction]]
+        if wrong:
+            bad.append(f"{PININFO} of {name} directions {', '.join(wrong)}")
+    return bad
+
+
+def lvs(name: str, d=None, out: Path | None = None, cdl: Path | None = None) -> Check:
+    """The schematic's port order (port_order), kit LVS of the cell against it, rails no device touches in a
+    context (lvs_context), and every rail unbroken (rail_open). d: a drawing of the cell to check instead of the
+    built one (a planted fault), written and run under `out`. cdl: the schematic to check instead of
+    cdl/CELL.cdl (a copy); its runs go under `out`, by default into the folder <stem>_lvs beside it."""
     spec = cells.get(name)
-    if not spec.cdl.is_file():
-        return Check(False, f"no hand-written CDL at {spec.cdl}")
+    cdl = Path(cdl) if cdl is not None else spec.cdl
+    if not cdl.is_file():
+        return Check(False, f"no hand-written CDL at {cdl}")
+    try:
+        sc = ours(name, cdl)
+    except (OSError, ValueError) as e:
+        return Check(False, f"schematic of {name} not read: {e}")
+    own = cdl.resolve() == spec.cdl.resolve()
     if d is None:
         d, gds = build(name)
-        out = cell_dir(name)
+        out = Path(out) if out is not None else cell_dir(name) if own else cdl.parent / f"{cdl.stem}_lvs"
     else:
         out = Path(out)
         gds = write_gds(out / f"{name}.gds", d.cell)
-    unlinked = unlinked_rails(name, d)
-    details, ok, run_dir = [], True, ""
-    if cdl_devices(spec.cdl.read_text()):
-        r = run_lvs(gds, spec.cdl, name, out / "lvs")
-        ok, run_dir = r.ok, r.run_dir
+    unlinked = unlinked_rails(name, d, sc)
+    details = port_problems(name, sc)           # the kit LVS matches pins by name: the order is checked here
+    ok, run_dir = not details, ""
+    if cdl_devices(cdl.read_text()):
+        r = run_lvs(gds, cdl, name, out / "lvs")
+        ok &= r.ok
+        run_dir = r.run_dir
         details.append(r.detail)
     # KLayout extracts no circuit from a layout without devices (the kit's sg13g2_fill_1 fails alone the
     # same way), and a rail no device touches is never compared; such rails are checked with the cell as the
@@ -123,7 +178,7 @@ def lvs(name: str, d=None, out: Path | None = None) -> Check:
     # open does where no tap under the rail joins the halves through the substrate or a well.
     if unlinked:
         ctx = context_cell(d, unlinked)
-        gds_ctx, cdl_ctx, top = lvs_context(name, d, out, ctx)
+        gds_ctx, cdl_ctx, top = lvs_context(name, d, out, ctx, sc)
         r = run_lvs(gds_ctx, cdl_ctx, top, out / "lvs_ctx")
         ok &= r.ok
         run_dir = run_dir or r.run_dir
@@ -143,12 +198,14 @@ def _unlabelled_copy(cell: gdstk.Cell, new: str) -> gdstk.Cell:
     return c
 
 
-def lvs_context(name: str, d, out: Path | None = None, ctx: str | None = None) -> tuple[Path, Path, str]:
+def lvs_context(name: str, d, out: Path | None = None, ctx: str | None = None,
+                sc: Subckt | None = None) -> tuple[Path, Path, str]:
     """The drawing d of cell `name` between two label-free context cells `ctx` (default: the context for the
     cell's unlinked rails) sharing its rails (a cell that needs a switch block gets its isolators in between,
-    as placed); the schematic is the cell's own CDL with the context cells' devices on the same supply nets
-    (their signal nets their own)."""
-    ctx = ctx or context_cell(d, unlinked_rails(name, d))
+    as placed); the schematic is the cell's own CDL (or sc, a schematic read from another file) with the
+    context cells' devices on the same supply nets (their signal nets their own)."""
+    sc = sc or ours(name)
+    ctx = ctx or context_cell(d, unlinked_rails(name, d, sc))
     nb = cells.get(ctx).build()
     if row_kind(nb) != row_kind(d):
         raise ValueError(f"context {ctx} has rails {row_kind(nb)}, {name} {row_kind(d)}")
@@ -164,11 +221,11 @@ def lvs_context(name: str, d, out: Path | None = None, ctx: str | None = None) -
         x += w
     out = out or cell_dir(name)
     gds = write_gds(out / f"{top}.gds", c)
-    ports = ours(name).ports
+    ports = sc.ports
     supplies = {p.name for p in cells.get(ctx).pins if p.use != "SIGNAL"} & set(ports)
     cdl = out / f"{top}.cdl"
     cdl.write_text(flatten(top, ports, [("a", ctx, {p: p for p in supplies}), ("c", name, {p: p for p in ports}),
-                                        ("b", ctx, {p: p for p in supplies})]))
+                                        ("b", ctx, {p: p for p in supplies})], subs={name: sc}))
     return gds, cdl, top
 
 

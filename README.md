@@ -23,7 +23,7 @@ go to `build/` (not tracked; a rerun only redoes what changed). The kit is expec
 adept-slice list                       # cells and their widths (µm and sites)
 adept-slice build CELL…|all            # GDS into build/CELL/
 adept-slice drc CELL…|all              # kit run_drc.py: every table but density, extra rules on
-adept-slice lvs CELL…|all              # kit run_lvs.py against cdl/CELL.cdl (match message + no port mismatch)
+adept-slice lvs CELL…|all              # port order of cdl/CELL.cdl against the cell's pins, then kit run_lvs.py (match message + no port mismatch)
 adept-slice abut CELL…|all             # DRC of the cell (a block cell: its switch block) beside every kit CORE cell
 adept-slice rule-edges                 # reports/rule_edges.md
 adept-slice pex CELL…|all [--mode rc|cc]   # Magic extraction into build/CELL/pex/
@@ -269,7 +269,12 @@ further outputs that are functions of its inputs and state (`mutex2`: G2 = R2 & 
   conductor when it builds nets, so across a header it sees true VDD and VDDV as one net and never asks the
   different-net spacing NW_b1 between the switch well and the logic wells. `adept_slice/wellcheck.py` asks it
   (same rule value, nets traced through taps and metal only) on every switch block and abutment layout.
-- LVS is the kit's `run_lvs.py`; a pass needs its match message and no port mismatch. A layout without devices
+- LVS is the kit's `run_lvs.py`; a pass needs its match message and no port mismatch. The kit matches a cell's
+  pins by name, so a `.SUBCKT` line with two ports exchanged still matches; the LVS check therefore also holds the
+  `.SUBCKT` line and the `*.PININFO` line (order and directions) to the cell's pin order (`CellSpec.pins`, the
+  order of the LEF PINs and the Verilog ports; tested: every pair of ports of every cell exchanged). The kit
+  compares MOS W and L exactly: one manufacturing-grid step of a device's W or L, either way, fails a cell
+  (tested on `acel`). A layout without devices
   (fill, tap, isolators) gives no circuit to compare, and a rail pin no device touches (ohc's VDDV, the header
   slices' VSS, the footer slices' VDD, ohc_f's VSSV) is never compared alone, so such rails are compared with
   the cell as the only link between two device cells of its kind of row (`tielo|CELL|tielo` for VDDV/VSS rows,
