@@ -210,9 +210,10 @@ VERBS = {
               "redraws what changed)."),
     "drc": (_check("drc"), "kit DRC (every table but density, extra rules on)",
             "Runs the kit's run_drc.py on each cell; exits 1 on a violation."),
-    "lvs": (_check("lvs"), "kit LVS against cdl/CELL.cdl",
-            "Runs the kit's run_lvs.py against the hand-written CDL; a pass needs the match message and no port "
-            "mismatch. Exits 1 on a failure."),
+    "lvs": (_check("lvs"), "port order and kit LVS against cdl/CELL.cdl",
+            "Checks the .SUBCKT and *.PININFO port order against the cell's pins, then runs the kit's run_lvs.py "
+            "against the hand-written CDL; a pass needs the order, the match message and no port mismatch. Exits 1 "
+            "on a failure."),
     "abut": (_check("abut"), "DRC of the cell beside every kit CORE cell",
              "Kit DRC of each cell beside every kit CORE cell of the kit LEF, on both sides, each in both mirrors, "
              "between flipped kit rows (cells of a switch block inside their block, iso_l ... iso_r); the switch "
