@@ -144,6 +144,7 @@ REQUIRED = ("kit.vdd", "rc.dir", "rc.model", "reference_load.cell", "reference_l
             "reference_load.corner", "block.sdc.input_ramp_ns", "block.sdc.derate_early", "block.sdc.derate_late",
             "block.sdc.derate_step", "block.sdc.latency_max_ns", "block.sdc.bundling", "block.sdc.bundling_margin_ns",
             "liberty.slews_ns", "liberty.loads_x1_pf", "liberty.max_transition_ns", "liberty.max_capacitance_x1_pf",
+            "liberty.max_capacitance_digits",
             "tolerance.liberty_resim", "tolerance.equivalence_delay", "tolerance.rerun",
             "tolerance.matched_delay_tracking", "loop.penalties",
             "loop.max_rounds", "loop.width", "ci.minutes_8_cores", "ci.minutes_2_cores")

@@ -63,17 +63,37 @@ def test_drive_is_read_from_the_name():
 
 @pytest.mark.parametrize("corner", list(spec.kit_corners()))
 def test_liberty_limits_follow_the_specification_at_every_corner(corner):
-    """Every corner file: default limits, max_transition on every input pin, max_capacitance on every timed
-    output (the _1 value times the drive), tables ending at it."""
+    """Every corner file: default limits, max_transition on every input pin, on every timed output the
+    max_capacitance its transition tables give at every corner (at most the kit's value times the drive), tables
+    ending at the kit's value."""
     assert conform.liberty_mismatches(lib_path(corner).read_text()) == []
 
 
-def test_liberty_x2_outputs_are_not_capped_where_x1_are():
-    text = lib_path("typ").read_text()
-    caps = {c: [float(x) for x in re.findall(r"max_capacitance : (\S+);", b)] for c, b in conform._groups(text, 2, "cell")}
-    for n in ("c2", "c2r", "acel", "lctl"):
-        assert caps[n] and caps[n + "_x2"], n
-        assert min(caps[n + "_x2"]) == pytest.approx(2 * max(caps[n])), n
+LIBS = {k: lib_path(k).read_text() for k in spec.kit_corners()}
+BUG = "/* deliberate test bug: {} */\n"
+
+
+def test_each_timed_output_has_one_max_capacitance_in_all_six_files_within_the_kits():
+    """One value per output in all six files, at most the kit's 0.3 pF times the drive, below it exactly where a
+    transition reaches max_transition within it."""
+    limits = conform.output_limits(LIBS)
+    kit = DATA["liberty"]["max_capacitance_x1_pf"]
+    assert limits
+    for (cell, pin), lim in limits.items():
+        written = {conform.written_max_capacitance(t, cell, pin) for t in LIBS.values()}
+        assert len(written) == 1, (cell, pin, written)
+        w = written.pop()
+        assert w <= kit * spec.drive(cell) and w == pytest.approx(lim.value, rel=1e-9), (cell, pin, w, lim)
+        assert (w < kit * spec.drive(cell)) == (lim.exact is not None and lim.exact < kit * spec.drive(cell)), \
+            (cell, pin, w, lim)
+
+
+def _replace_limit(text: str, cell: str, pin: str, value: str, why: str) -> str:
+    i = text.index(f"\n  cell ({cell}) {{\n")
+    j = text.index(f"\n    pin ({pin}) {{\n", i)
+    k = text.index("max_capacitance : ", j)
+    e = text.index(";", k)
+    return BUG.format(why) + text[:k] + f"max_capacitance : {value}" + text[e:]
 
 
 def _first_timed_output(text: str) -> tuple[str, str, float]:
@@ -85,22 +105,85 @@ def _first_timed_output(text: str) -> tuple[str, str, float]:
     raise AssertionError("no output with max_capacitance")
 
 
-@pytest.mark.parametrize("factor", (1.001, 0.999))
-def test_one_pins_max_capacitance_off_is_caught_naming_the_pin(factor):
-    """One output's max_capacitance just above (and just below) the specification's, the rest as written."""
-    text = lib_path("slow").read_text()
+@pytest.mark.parametrize("factor,caught", [(1 + 5e-5, False), (1 - 5e-5, False), (1.001, True), (0.999, True)])
+def test_one_pins_max_capacitance_off_is_caught_naming_the_pin(factor, caught):
+    """One output's max_capacitance just past its derived value (above and below) is caught, naming the pin,
+    the rest as written; within the written precision (just inside, both sides) it is not."""
+    text = LIBS["slow"]
     cell, pin, cap = _first_timed_output(text)
-    i = text.index(f"  cell ({cell}) {{")
-    j = text.index(f"    pin ({pin}) {{", i)
-    k = text.index("max_capacitance : ", j)
-    e = text.index(";", k)
-    planted = text[:k] + f"max_capacitance : {cap * factor:.6g}" + text[e:]
-    bad = conform.liberty_mismatches(planted)
-    assert len(bad) == 2 and all(b.startswith(f"{cell}/{pin}: ") for b in bad), bad   # the value and the tables' end
+    planted = _replace_limit(text, cell, pin, f"{cap * factor:.7g}", f"{cell}/{pin} max_capacitance x {factor}")
+    bad = conform.liberty_mismatches(planted, others=LIBS)
+    if caught:
+        assert len(bad) == 1 and bad[0].startswith(f"{cell}/{pin}: max_capacitance "), bad
+    else:
+        assert bad == [], bad
+
+
+def test_the_kits_value_on_an_output_it_cannot_drive_is_caught():
+    """The kit's 0.3 pF written back on c2's Z (which reaches max_transition below it at the slow corner) in one
+    file is caught, naming the pin and where the transition reaches the limit."""
+    kit = DATA["liberty"]["max_capacitance_x1_pf"]
+    planted = _replace_limit(LIBS["typ"], "c2", "Z", f"{kit:g}", "the kit's max_capacitance on c2/Z")
+    bad = conform.liberty_mismatches(planted, others=LIBS)
+    assert len(bad) == 1 and bad[0].startswith("c2/Z: max_capacitance 0.3, the tables give ") and " at slow" in bad[0], bad
+
+
+def _scale_binding_row(text: str, cell: str, pin: str, binding: tuple, factor: float) -> str:
+    """The binding transition row of an output (one row of one table) times `factor`."""
+    _, rp, wh, edge, slew = binding
+    i = text.index(f"\n  cell ({cell}) {{\n")
+    i = text.index(f"\n    pin ({pin}) {{\n", i)
+    end = text.index("\n    }\n", i)
+    pos = i
+    while True:
+        t = text.index("      timing () {", pos, end)
+        g = text[t:text.index("\n      }", t)]
+        if f'related_pin : "{rp}";' in g and ((f'when : "{wh}";' in g) if wh else "when :" not in g):
+            break
+        pos = t + 1
+    k = text.index(f"{edge}_transition (", t)
+    slews = [float(x) for x in re.search(r'index_1 \("([^"]+)"\)', text[k:]).group(1).split(",")]
+    v = text.index("values (", k)
+    q = v
+    for _ in range(2 * slews.index(slew) + 1):
+        q = text.index('"', q + 1)
+    q2 = text.index('"', q + 1)
+    row = ", ".join(f"{float(x) * factor:.5g}" for x in text[q + 1:q2].split(","))
+    return BUG.format(f"{cell}/{pin} binding transition row x {factor}") + text[:q + 1] + row + text[q2:]
+
+
+@pytest.mark.parametrize("factor", (1.01, 0.99))
+def test_a_transition_table_that_moves_the_limit_is_caught(factor):
+    """The slow corner's binding transition row of c2/Z 1 % slower (the tables then give a lower limit than the
+    one written) or 1 % faster (a higher one): the written max_capacitance is caught in that file and in the
+    others, which keep their tables."""
+    lim = conform.output_limits(LIBS)[("c2", "Z")]
+    corner = lim.binding[0]
+    planted = _scale_binding_row(LIBS[corner], "c2", "Z", lim.binding, factor)
+    moved = conform.output_limits(dict(LIBS, **{corner: planted}))[("c2", "Z")]
+    assert (moved.value < lim.value) if factor > 1 else (moved.value > lim.value), (lim, moved)
+    bad = conform.liberty_mismatches(planted, others=LIBS)
+    assert len(bad) == 1 and bad[0].startswith("c2/Z: max_capacitance "), bad
+    other = next(k for k in LIBS if k != corner)
+    bad = conform.liberty_mismatches(LIBS[other], others=dict(LIBS, **{corner: planted}))
+    assert len(bad) == 1 and bad[0].startswith("c2/Z: max_capacitance "), bad
+
+
+def test_tables_that_end_short_of_the_kits_value_are_caught():
+    """One table of a non-binding corner whose load index ends at 0.29 pF instead of the kit's 0.3 pF."""
+    text = LIBS["fast"]
+    i = text.index("  cell (c2) {")
+    k = text.index('index_2 ("', text.index("rise_transition (", i))
+    e = text.index('")', k)
+    idx = text[k + len('index_2 ("'):e].split(", ")
+    planted = BUG.format("c2 rise_transition index ending at 0.29") + text[:k] + 'index_2 ("' + \
+        ", ".join(idx[:-1] + ["0.29"]) + text[e:]
+    bad = conform.liberty_mismatches(planted, others=LIBS)
+    assert len(bad) == 1 and bad[0].startswith("c2/Z: tables end at 0.29 pF"), bad
 
 
 def test_one_input_without_max_transition_and_a_wrong_default_are_caught():
-    text = lib_path("fast").read_text()
+    text = LIBS["fast"]
     planted = text.replace("      max_transition : ", "      max_transition_was : ", 1)
     bad = conform.liberty_mismatches(planted)
     assert len(bad) == 1 and "0 max_transition" in bad[0], bad

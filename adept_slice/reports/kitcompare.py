@@ -160,6 +160,8 @@ def report(out: Path, progress=print) -> Path:
             area, karea = d.width * d.height / 1e6, sizes[k][0] * sizes[k][1]
             figs["area"][name] = {"kit_ratio": area / karea}
             L.append(f"| {name} | {area:.2f} | {k} | {karea:.2f} | {area / karea:.2f} |")
+    from adept_slice.views.liberty import drive_ratios, lib_path
+    figs["drive_load"] = drive_ratios(lib_path("typ").read_text())
     out.parent.mkdir(exist_ok=True)
     out.write_text("\n".join(L) + "\n")
     fig.save(out, figs, CMD)

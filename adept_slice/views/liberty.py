@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import itertools
+import math
 import re
 import time
 from pathlib import Path
@@ -14,13 +15,12 @@ from adept_slice.sim.char import LOADS, SLEWS, CharResult, characterise, loads
 from adept_slice.sim.spice import KIT_CORNERS
 
 # limits (spec [liberty]): max_transition on the library and every input pin; max_capacitance on every output with
-# timing tables, the _1 value times the drive the cell's name states (the last index of its load tables)
+# timing tables: the load its cell drives within max_transition at every corner (see `output_limits`), at most the
+# kit's _1 value times the drive the cell's name states (the last index of its load tables)
 MAX_TRANSITION = spec.value("liberty.max_transition_ns")
 MAX_CAP_X1 = spec.value("liberty.max_capacitance_x1_pf")
-
-
-def max_capacitance(name: str) -> float:
-    return round(MAX_CAP_X1 * spec.drive(name), 6)
+GUARD = spec.value("tolerance.liberty_resim")
+LIMIT_DIGITS = spec.value("liberty.max_capacitance_digits")     # max_capacitance: significant digits, rounded down
 
 
 def lib_path(corner_key: str) -> Path:
@@ -210,14 +210,19 @@ def logic_cell(name: str, r: CharResult) -> list[str]:
                 L.append("      }")
         L.append("    }")
     L.append("  }")
-    return with_limits(name, L)
+    return with_limits(name, L, r.corner)
 
 
-def with_limits(name: str, group: list[str]) -> list[str]:
+def with_limits(name: str, group: list[str], corner_key: str | None = None) -> list[str]:
     """A cell group with the specification's limits: max_transition on each input pin, max_capacitance on each
-    output pin that has timing (any earlier limit lines dropped, so a kept group gets the values of now)."""
+    output pin that has timing (`output_limits`: `group` holds the cell's tables at `corner_key`, the other
+    corners' files the rest; any earlier limit lines dropped, so a kept group gets the values of now)."""
     out, pin_dir = [], None
     timed = _timed_outputs(group)
+    caps = output_limits(name, group, corner_key) if timed else {}
+    missing = sorted(timed - set(caps))
+    if missing:
+        raise ValueError(f"{name}: no transition tables read for timed output(s) {', '.join(missing)}")
     for line in group:
         s = line.strip()
         if s.startswith(("max_transition :", "max_capacitance :")):
@@ -230,7 +235,7 @@ def with_limits(name: str, group: list[str]) -> list[str]:
             if s == "direction : input;":
                 out.append(f"      max_transition : {MAX_TRANSITION:g};")
             elif s == "direction : output;" and pin_dir in timed:
-                out.append(f"      max_capacitance : {max_capacitance(name):g};")
+                out.append(f"      max_capacitance : {caps[pin_dir]:g};")
             pin_dir = None
     return out
 
@@ -245,6 +250,166 @@ def _timed_outputs(group: list[str]) -> set[str]:
         elif line.strip().startswith("timing ()") and pin:
             timed.add(pin)
     return timed
+
+
+def _numbers(line: str) -> list[list[float]]:
+    return [[float(x) for x in q.split(",")] for q in re.findall(r'"([^"]+)"', line)]
+
+
+def transition_tables(group: list[str]) -> dict[str, list[tuple[str, list[float], list[float], list[list[float]]]]]:
+    """Output pin -> the rise_transition and fall_transition tables of all its timing groups in a cell group:
+    (edge, slew index, load index, rows) each. A table that does not read as a full grid is an error."""
+    out: dict = {}
+    pin, t = None, None
+    for line in group:
+        m = re.fullmatch(r"    pin \((\S+)\) \{", line)
+        if m:
+            pin = m.group(1)
+            continue
+        s = line.strip()
+        m = re.fullmatch(r"(rise|fall)_transition \(\w+\) \{", s)
+        if m and line.startswith("        "):
+            t = {"edge": m.group(1), "i1": None, "i2": None, "rows": []}
+        elif t is not None and s.startswith("index_1 ("):
+            t["i1"] = _numbers(s)[0]
+        elif t is not None and s.startswith("index_2 ("):
+            t["i2"] = _numbers(s)[0]
+        elif t is not None and s == "}":
+            i1, i2, rows = t["i1"], t["i2"], t["rows"]
+            if not i1 or not i2 or len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
+                raise ValueError(f"pin {pin}: a transition table that is not a {len(i1 or ())}x{len(i2 or ())} grid")
+            out.setdefault(pin, []).append((t["edge"], i1, i2, rows))
+            t = None
+        elif t is not None:
+            t["rows"] += _numbers(s)
+    return out
+
+
+def load_reaching(loads: list[float], row: list[float], level: float) -> float | None:
+    """The least load at which one row of a transition table, linear between its index points as a timer reads
+    it, reaches `level`; None when the row stays below it over its whole index. A row already at `level` at its
+    first load is an error (the output drives no load of the table within it)."""
+    if row[0] >= level:
+        raise ValueError(f"the transition {row[0]:g} ns at the table's first load {loads[0]:g} pF already reaches "
+                         f"{level:g} ns")
+    for c0, c1, t0, t1 in zip(loads, loads[1:], row, row[1:]):
+        if t1 >= level:
+            return c0 + (level - t0) * (c1 - c0) / (t1 - t0)
+    return None
+
+
+def floor_digits(x: float, digits: int = LIMIT_DIGITS) -> float:
+    """x rounded down to `digits` significant digits (a hair above a step counts as the step: two derivations of
+    the same number may differ in the last bit)."""
+    e = math.floor(math.log10(x)) - digits + 1
+    return round(math.floor(x * (1 + 1e-9) / 10 ** e) * 10 ** e, max(0, -e))
+
+
+def output_limit(name: str, tables) -> float:
+    """The max_capacitance of one output from its transition tables (at every corner): the least load at which
+    any row whose input slew is within max_transition reaches max_transition less the specification's
+    re-simulation tolerance (so that a simulation within that tolerance of the tables stays within
+    max_transition), rounded down; at most the kit's value times the drive."""
+    cap = round(MAX_CAP_X1 * spec.drive(name), 6)
+    level = MAX_TRANSITION * (1 - GUARD)
+    found = [c for _, slews, loads_, rows in tables for s, row in zip(slews, rows) if s <= MAX_TRANSITION
+             for c in [load_reaching(loads_, row, level)] if c is not None]
+    return min(cap, floor_digits(min(found))) if found else cap
+
+
+def drive_ratios(text: str) -> dict[str, float]:
+    """Each named drive against its _1 cell in one Liberty text: for each _xN cell whose name without _xN is a
+    cell of the text, each timed output and each edge, the slowest transition (any timing group, any input slew
+    of the index up to max_transition) at N times the kit's max_capacitance of a _1 output, over the _1 cell's
+    slowest at once that load. 1.0 or less: the _xN cell drives N times the load in the same transition.
+    Keys '<cell>.<pin>.<edge>'."""
+    groups = {}
+    for m in re.finditer(r"^  cell \((\S+)\) \{\n.*?^  \}$", text, re.M | re.S):
+        groups[m.group(1)] = m.group(0).splitlines()
+
+    def slowest(tables, edge: str, load: float) -> float:
+        vals = [_read_at(loads_, row, load) for e, slews, loads_, rows in tables if e == edge
+                for s, row in zip(slews, rows) if s <= MAX_TRANSITION]
+        if not vals:
+            raise ValueError(f"no {edge}_transition table")
+        return max(vals)
+    out = {}
+    for name, g in groups.items():
+        n = spec.drive(name)
+        base = name.rpartition("_x")[0]
+        if n == 1 or base not in groups:
+            continue
+        mine, theirs = transition_tables(g), transition_tables(groups[base])
+        for pin in sorted(mine):
+            if pin not in theirs:
+                raise ValueError(f"{name}/{pin}: no timed output {pin} on {base}")
+            for edge in ("rise", "fall"):
+                out[f"{name}.{pin}.{edge}"] = (slowest(mine[pin], edge, n * MAX_CAP_X1)
+                                               / slowest(theirs[pin], edge, MAX_CAP_X1))
+    return out
+
+
+def _read_at(loads: list[float], row: list[float], c: float) -> float:
+    """A row of a table at load c, linear between its index points (c within the index)."""
+    if not loads[0] - 1e-12 <= c <= loads[-1] + 1e-12:
+        raise ValueError(f"load {c:g} pF outside the table's index {loads[0]:g}..{loads[-1]:g} pF")
+    for c0, c1, t0, t1 in zip(loads, loads[1:], row, row[1:]):
+        if c <= c1 + 1e-12:
+            return t0 + (t1 - t0) * (c - c0) / (c1 - c0)
+    return row[-1]
+
+
+_FILES: dict = {}
+
+
+def _groups_in(path: Path) -> dict[str, list[str]]:
+    """committed_groups of a file, read again only when the file changed."""
+    st = path.stat() if path.is_file() else None
+    key = (st.st_mtime_ns, st.st_size) if st else None
+    if _FILES.get(path, (None,))[0] != key:
+        _FILES[path] = (key, committed_groups(path))
+    return _FILES[path][1]
+
+
+def output_limits(name: str, group: list[str] | None = None, corner_key: str | None = None,
+                  at: dict[str, list[str]] | None = None) -> dict[str, float]:
+    """max_capacitance of each timed output of a cell (`output_limit`), one value for all six files: from the
+    tables of `group` at `corner_key` (`at`: corner -> group, for several) and the cell's groups in the other
+    corners' files as they stand (a group of no named corner is taken beside all six)."""
+    at = dict(at or {})
+    if group is not None and corner_key in KIT_CORNERS:
+        at[corner_key] = group
+    per: dict = {}
+    sources = [transition_tables(group)] if group is not None and corner_key not in KIT_CORNERS else []
+    for k in KIT_CORNERS:
+        g = at[k] if k in at else _groups_in(lib_path(k)).get(name)
+        if g is not None:
+            sources.append(transition_tables(g))
+    for tabs in sources:
+        for pin, t in tabs.items():
+            per.setdefault(pin, []).extend(t)
+    return {pin: output_limit(name, t) for pin, t in per.items()}
+
+
+def refresh_limits(corner_key: str) -> bool:
+    """Rewrite the limit lines of one corner's file from the tables every corner's file holds now (no other line
+    changes); True when a line changed. A library written at one corner changes the limits of all six."""
+    path = lib_path(corner_key)
+    text = path.read_text()
+    lines, out, i = text.splitlines(), [], 0
+    while i < len(lines):
+        m = re.fullmatch(r"  cell \((\S+)\) \{", lines[i])
+        if m:
+            j = lines.index("  }", i)
+            out += with_limits(m.group(1), lines[i:j + 1], corner_key)
+            i = j + 1
+        else:
+            out.append(lines[i])
+            i += 1
+    new = "\n".join(out) + "\n"
+    if new != text:
+        path.write_text(new)
+    return new != text
 
 
 def header_cell(name: str, m: dict) -> list[str]:
@@ -349,7 +514,7 @@ def write(corner_key: str, jobs: int = 4, progress=print, out: Path | None = Non
             group = None if (r is not None or n in fresh) else committed.get(n)
             if group is not None:
                 kept.append(n)
-                L += with_limits(n, group)
+                L += with_limits(n, group, corner_key)
             else:
                 L += logic_cell(n, r or characterise(n, corner_key, jobs=jobs, progress=progress))
         elif n.startswith("hdr_"):
@@ -365,4 +530,9 @@ def write(corner_key: str, jobs: int = 4, progress=print, out: Path | None = Non
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(L) + "\n")
     progress(f"wrote {out} in {time.time() - t0:.0f} s" + (f" ({len(kept)} cells' groups kept as they were)" if kept else ""))
+    if out.resolve() == lib_path(corner_key).resolve():
+        # max_capacitance is one value across the six files: new tables here may move it in the others
+        for k in KIT_CORNERS:
+            if k != corner_key and lib_path(k).is_file() and refresh_limits(k):
+                progress(f"limits of {lib_path(k)} rewritten from the tables of every corner")
     return out

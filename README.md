@@ -68,9 +68,18 @@ and tests read it (`adept_slice/spec.py`), and a value in it is written nowhere 
   stage's request delay timed early (OpenSTA reports `set_max_delay` on a block without clocks; it finds no path
   for `set_data_check` there);
 - the Liberty grid and limits: the kit's slew and load indices (an `_xN` cell's loads N times the `_1` ones, so
-  that its tables end at its `max_capacitance` as the kit's `_N` tables do), `max_transition` 2.5074 ns (the
-  library default and every input pin) and `max_capacitance` 0.3 pF times the drive on every timed output, the
-  kit's values;
+  that its tables end at the kit's `max_capacitance` of an `_N` output, 0.3 pF times N), `max_transition`
+  2.5074 ns (the library default and every input pin), the kit's values. `max_capacitance` on every timed output
+  is not the kit's number but the load its cell drives within `max_transition` at every corner: the least load at
+  which any of the output's rise or fall transition rows (every arc, every input slew up to `max_transition`, all
+  six corners) reaches `max_transition` less the Liberty re-simulation tolerance, rounded down to four digits, at
+  most the kit's 0.3 pF times the drive; one value per output in all six files. Every output of the library is
+  limited by a rise at the slow corner (1.08 V, 125 °C), from 0.033 pF (`dly_4`) to 0.30 pF (`acel_x2`), about
+  0.2 pF for the x1 C-elements. `verify/conform.py` derives the limits again from the six files, and
+  `sim/maxcap.py` simulates every output of the extracted cell at its limit (within `max_transition`) and 4–5 %
+  past it (beyond), at the corner, arc and input slew that set it. The limit holds with the cell's other outputs
+  at the reference load, as characterised: `lctl` with all three outputs loaded at their limits at once rises
+  past `max_transition` (Ain 2.63 ns, LE 2.61 ns), which a Liberty limit per pin cannot say;
 - tolerances (Liberty re-simulation, equivalence delay, rerun agreement), the loop's penalties and counts, the
   CI budget;
 - targets (figures of the reports, each with its bounds, how it reads and why it is not met yet) and the items
@@ -247,7 +256,7 @@ the slowest); not measured on 2 cores since they were added (48 min before).
 | `rlat` | retention data latch (`sg13g2_dlhq_1`'s function): clocked-inverter core on VDDV fed back from the retained Q, `ohc` holding stage on VDD, its own isolation; placeable anywhere like `c2ret` |
 | `seq` | sleep-sequencer stage, always-on: `SLEEP` = !`REQ` for its switch group, `ACK` = `REQ` and its own VDDV sensed up (a NAND with a long-channel VDDV device); chained `REQ` ← previous `ACK` (`reports/sequencer.md`); after the slices of its group's first row, with lv or hv slices (as `ohc`) |
 | `ohc_f` | output-holding cell for footer rows (the footnote to section 3, Power Gating Specific Cells, of "Physical Design Methodology of Power Gating Circuits for Standard-Cell-Based Design": pull-down keeper, pass devices exchanged), VDD top rail, VSSV passing on the bottom rail, true VSS on a Metal3 strap; holding 1 it leaks more than `ohc` (`reports/unmet.md`) |
-| `c2_x2`, `c2r_x2`, `acel_x2`, `lctl_x2` | named drives (wider devices, same frame), compared with the kit composites in `reports/kit_compare.md` |
+| `c2_x2`, `c2r_x2`, `acel_x2`, `lctl_x2` | named drives (wider devices, same frame), compared with the kit composites in `reports/kit_compare.md`. **None drives twice its x1's load in the same transition** (typ Liberty, slowest transition at 0.6 pF against the x1's at 0.3 pF): `c2_x2` 1.40× rise / 1.36× fall, `acel_x2` 1.39× / 1.36×, `c2r_x2` 1.92× / 1.36×, `lctl_x2` 1.91–1.93× / 1.36–1.37× (`c2r_x2` and `lctl_x2` rise as slowly as their x1: their P devices are 620 nm against 600); `reports/unmet.md`, drive.x2 |
 | `mutex2` | mutual exclusion: cross-coupled NAND2 latch with a metastability filter per grant (R1, R2 → G1, G2); exclusivity, balance point and τ in `reports/arbitration.md` |
 | `lctl` | four-phase latch controller (simple protocol): Rout = Ain = C(Rin, !Aout) with `RESET_B`, `LE` = !Rout for `sg13g2_dlhq_1`; chain test in `reports/arbitration.md` |
 | `dly_1` … `dly_4` | matched delays for bundled data: 2 inverting stages, the rising edge through stacks of 1/2/4/6 logic devices, the fall through single devices (about 150 ps to 1 ns rising at typ, under 0.2 ns falling; tracking in `reports/arbitration.md`) |
