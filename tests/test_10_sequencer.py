@@ -1,14 +1,17 @@
 """Sleep sequencer (seq) and the footer holding cell (ohc_f): kit checks, placement, the extracted stage with its
 header group, chains of K = 1, 2, 4 against waking all slices at once, the acknowledge faults, ohc_f holding
 through a floating VSSV."""
+from pathlib import Path
+
 import pytest
 
 from adept_slice.layout import cells
 from adept_slice.layout.build import build
-from adept_slice.sim.sequencer import Load, chain, threshold
+from adept_slice.sim.sequencer import Load, chain, chain_deck, chain_patched, threshold
 from adept_slice.verify import checks, switchblock
-from adept_slice.verify.faults import lvs_of
+from adept_slice.verify.faults import run_patched
 
+FAULTS = Path(__file__).parent / "fixtures" / "faults"
 N = 20                      # hdr_lv_x2 slices, the FIFO block's default
 LOAD = Load(5.55, 1.03e7)   # the gated FIFO's VDDV as measured on its extracted netlist (reports/sequencer.md)
 
@@ -125,24 +128,59 @@ def test_sense_threshold_and_no_current_asleep():
     assert t["isleep"] < 1e-9 < t["iawake"], t        # REQ = 0 keeps the sense stage off at any rail level
 
 
-def test_one_stage_acknowledges_only_after_its_rail_is_up():
+def test_bench_fault_files_change_only_their_stages(tmp_path):
+    """The two bench fault files, each applied to a copy of the package, change the K = 4 chain's deck only where
+    their headers say: seq_bench_sense_on_vdd.patch the first stage's VDDV pin to true VDD; seq_bench_acks_tied
+    .patch every stage's ACK to a net of its own, and a 1 ohm from the stage's REQ to the next stage's. The
+    product's bench has no fault: its own deck connects every stage's VDDV to its group's rail and its ACK to
+    the next REQ."""
+    from adept_slice.sim.sequencer import seq_pex
+    from adept_slice.sim.switch import slice_pex
+    kw = {"seq": seq_pex(), "slices": tuple(slice_pex("hdr_lv_x2")[:2])}
+    real = chain_deck(4, N, LOAD, **kw).splitlines()
+    seq_lines = [i for i, l in enumerate(real) if l.startswith("XSQ")]
+    assert len(seq_lines) == 4 and not any(l.startswith("RAH") for l in real)
+    for g, i in enumerate(seq_lines):
+        assert {f"v{g}", f"r{g + 1}"} <= set(real[i].split()) and "vdd" in real[i].split(), real[i]
+
+    def faulted(name):
+        return run_patched(FAULTS / name, "adept_slice.sim.sequencer:chain_deck", (4, N, LOAD), kw,
+                           work=tmp_path).splitlines()
+    sense = faulted("seq_bench_sense_on_vdd.patch")
+    assert len(sense) == len(real)
+    assert [i for i, (a, b) in enumerate(zip(real, sense)) if a != b] == seq_lines[:1]
+    assert " v0 " in f" {real[seq_lines[0]]} " and " v0 " not in f" {sense[seq_lines[0]]} "
+    assert sense[seq_lines[0]].split().count("vdd") == real[seq_lines[0]].split().count("vdd") + 1
+    tied = faulted("seq_bench_acks_tied.patch")
+    rah = [l for l in tied if l.startswith("RAH")]
+    assert rah == [f"RAH{g} r{g + 1} r{g} 1" for g in range(4)]
+    rest = [l for l in tied if not l.startswith("RAH")]
+    assert len(rest) == len(real)
+    assert [i for i, (a, b) in enumerate(zip(real, rest)) if a != b] == seq_lines
+    for g, i in enumerate(seq_lines):
+        assert rest[i].split() == [f"ackx{g}" if w == f"r{g + 1}" else w for w in real[i].split()], rest[i]
+
+
+def test_one_stage_acknowledges_only_after_its_rail_is_up(tmp_path):
     """Extracted seq driving 20 extracted hdr_lv_x2 with the FIFO's load on VDDV: ACK rises only once VDDV is
-    above the stage's switching point; with its VDDV pin on true VDD (sense removed) it acknowledges while the
-    rail is still low."""
+    above the stage's switching point; run from a copy of the package with
+    tests/fixtures/faults/seq_bench_sense_on_vdd.patch applied (the stage's VDDV pin on true VDD: sense removed)
+    it acknowledges while the rail is still low."""
     vth = threshold()["vth"]
     good = chain(1, N, LOAD)
     assert good.vddv_at_ack[0] >= vth, (good.vddv_at_ack, vth)
     assert 0 < good.t_ack < good.t_95
-    bad = chain(1, N, LOAD, sense_on_vdd=(0,))
+    bad = chain_patched(FAULTS / "seq_bench_sense_on_vdd.patch", 1, N, LOAD, work=tmp_path)
     assert bad.vddv_at_ack[0] < 0.5 * vth, bad.vddv_at_ack
     assert bad.t_ack < 0.5 * good.t_ack
 
 
-def test_chain_spreads_the_inrush_and_the_tied_acknowledge_is_caught():
+def test_chain_spreads_the_inrush_and_the_tied_acknowledge_is_caught(tmp_path):
     """N slices in K groups, separate VDDV domains with C/K each: the peak falls with K, K = 4 stays under a third
     of waking every slice at once (ideal SLEEP edge), every ACK comes with its own rail up and in order; sleep
-    turns everything off within 2 ns with a fraction of the wake-up peak. With every ACK tied high the groups wake
-    together and the peak is over the third."""
+    turns everything off within 2 ns with a fraction of the wake-up peak. Run from a copy of the package with
+    tests/fixtures/faults/seq_bench_acks_tied.patch applied (every ACK tied high from its request on) the groups
+    wake together and the peak is over the third."""
     vth = threshold()["vth"]
     all_ = chain(1, N, LOAD, ideal_k1=True)
     r = {k: chain(k, N, LOAD) for k in (1, 2, 4)}
@@ -153,7 +191,7 @@ def test_chain_spreads_the_inrush_and_the_tied_acknowledge_is_caught():
         assert c.t_acks == sorted(c.t_acks)
         assert c.t_off is not None and c.t_off < 2.0
         assert c.ipk_sleep < 0.2 * c.ipk_wake
-    tied = chain(4, N, LOAD, ack_high=(0, 1, 2, 3))
+    tied = chain_patched(FAULTS / "seq_bench_acks_tied.patch", 4, N, LOAD, work=tmp_path)
     assert tied.ipk_wake > all_.ipk_wake / 3, (tied.ipk_wake, all_.ipk_wake)
     assert min(tied.vddv_at_ack) < 0.5 * vth
 

@@ -6,7 +6,6 @@ from adept_slice.layout import cells
 from adept_slice.layout.build import build
 from adept_slice.reports.pgcells import HOLD_CORNERS, hold, variant_pex, wake_time
 from adept_slice.verify import switchblock
-from adept_slice.verify.faults import lvs_of
 
 
 @pytest.mark.parametrize("slice_cell,n", [("hdr_lv_x1", 1), ("hdr_lv_x2", 3), ("hdr_hv_x1", 1), ("hdr_hv_x2", 2)])

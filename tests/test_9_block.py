@@ -278,15 +278,29 @@ def test_extracted_block_keeps_its_tokens_through_a_collapsed_vddv(gated_lv):
 
 
 def test_vdd_shorted_to_a_followpin_rail_fails_lvs(gated_lv):
-    from adept_slice.block import signoff
-    r = signoff.fault_vdd_rail_short(BUILD / "block" / "fifo4" / gated_lv.tag, BUILD / "block" / "fifo4" / "fault_rail")
+    """The deliberate test bug tests/fixtures/faults/block_vdd_rail_short.py planted in a copy of the routed
+    block's GDS: LVS fails on the copy and passes on the block itself."""
+    import importlib.util
+    path = Path(__file__).parent / "fixtures" / "faults" / "block_vdd_rail_short.py"
+    spec = importlib.util.spec_from_file_location("fault_block_vdd_rail_short", path)
+    fault = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(fault)
+    r = fault.plant(BUILD / "block" / "fifo4" / gated_lv.tag, BUILD / "block" / "fifo4" / "fault_rail")
     assert not r.ok, r.detail
+    assert gated_lv.lvs_ok, gated_lv.lvs
 
 
 def test_switch_column_left_out_fails_lvs(gated_lv):
-    from adept_slice.block import signoff
-    r = signoff.fault_no_switch(BUILD / "block" / "fifo4" / gated_lv.tag, BUILD / "block" / "fifo4" / "fault_noswitch")
+    """The deliberate test bug tests/fixtures/faults/block_no_switch.py planted in a copy of the routed block's
+    GDS: LVS fails on the copy and passes on the block itself."""
+    import importlib.util
+    path = Path(__file__).parent / "fixtures" / "faults" / "block_no_switch.py"
+    spec = importlib.util.spec_from_file_location("fault_block_no_switch", path)
+    fault = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(fault)
+    r = fault.plant(BUILD / "block" / "fifo4" / gated_lv.tag, BUILD / "block" / "fifo4" / "fault_noswitch")
     assert not r.ok, r.detail
+    assert gated_lv.lvs_ok, gated_lv.lvs
 
 
 @pytest.mark.parametrize("variant", fifo.VARIANTS)

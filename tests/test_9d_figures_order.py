@@ -519,9 +519,9 @@ def test_sequencer_report_ranges_and_worst_hold(tmp_path, monkeypatch, order):
     def key_of(k, n, load, kw):
         if kw.get("ideal_k1"):
             return "all_sep"
-        if kw.get("ack_high"):
+        if kw.get("fault") == "seq_bench_acks_tied.patch":
             return "tied"
-        if kw.get("sense_on_vdd"):
+        if kw.get("fault") == "seq_bench_sense_on_vdd.patch":
             return "vddsense"
         if n != rs.N_SLICES:
             return f"n{n}"
@@ -541,6 +541,7 @@ def test_sequencer_report_ranges_and_worst_hold(tmp_path, monkeypatch, order):
                                               leak_w=leaks[c] if v == 1 else 1e-10)
     monkeypatch.setattr(rs, "fifo_load", lambda progress: (Load(C, 1e6), "stated"))
     monkeypatch.setattr(rs, "chain", chain)
+    monkeypatch.setattr(rs, "chain_patched", lambda patch, k, n, load, **kw: chain(k, n, load, fault=patch.name, **kw))
     monkeypatch.setattr(rs, "threshold", lambda: {"vth": 0.5, "iawake": 1e-6, "isleep": 1e-12})
     monkeypatch.setattr(rs, "build", lambda name: (SimpleNamespace(width=6240), None))
     monkeypatch.setattr(rs, "parallel", lambda fn, names, what, jobs: {n: fn(n) for n in names})

@@ -1,6 +1,8 @@
 """reports/sequencer.md: the sleep-sequencer stage `seq` measured on extracted netlists (sense threshold, chains
 of K = 1, 2, 4 stages against waking all slices at once, sensing against a matched delay, sleep all at once,
-the acknowledge faults) and the footer holding cell `ohc_f` through a floating VSSV."""
+the acknowledge faults) and the footer holding cell `ohc_f` through a floating VSSV. The faulted chains run from
+a copy of the package with a fault file of the tests applied (sim.sequencer.chain_patched): the bench itself
+draws no fault."""
 from __future__ import annotations
 
 import time
@@ -12,13 +14,15 @@ from adept_slice.jobs import parallel
 from adept_slice.layout.build import build
 from adept_slice.paths import BUILD, ROOT
 from adept_slice.sim import footer_hold
-from adept_slice.sim.sequencer import Load, chain, fifo_vddv_load, threshold
+from adept_slice.sim.sequencer import Load, chain, chain_patched, fifo_vddv_load, threshold
 
 N_SLICES = 20                     # hdr_lv_x2 slices: the FIFO block's default count (block/pnr.py)
 SLICE = "hdr_lv_x2"
 LINK_OHM = 2.0                    # per-group rail resistance to the shared VDDV (one group's Metal1 rows)
 SUPPLY_OHM = 1.0                  # true VDD's source resistance (grid and package) seen by the always-on neighbour
 FALLBACK_C_PF = 5.55              # pF: the last measured FIFO VDDV capacitance, when no extracted block exists
+# the fault files (deliberate test bugs) the Faults section applies, as the tests do, to a copy of the package
+FAULT_FILES = ROOT / "tests" / "fixtures" / "faults"
 
 
 def fifo_load(progress) -> tuple[Load, str]:
@@ -53,12 +57,14 @@ def report(out: Path, progress, jobs: int = 3) -> Path:
         runs[f"c{f}"] = dict(k=1, load=Load(ld.c_pf * f, ld.r_ohm / f, None), probe_ns=())
     for n in (10, 40):
         runs[f"n{n}"] = dict(k=1, load=sep, n=n)
-    runs["tied"] = dict(k=4, load=sep, ack_high=(0, 1, 2, 3))
-    runs["vddsense"] = dict(k=4, load=sep, sense_on_vdd=(0,))
+    runs["tied"] = dict(k=4, load=sep, fault=FAULT_FILES / "seq_bench_acks_tied.patch")
+    runs["vddsense"] = dict(k=4, load=sep, fault=FAULT_FILES / "seq_bench_sense_on_vdd.patch")
 
     def go(key):
         kw = dict(runs[key])
-        k, load, n = kw.pop("k"), kw.pop("load"), kw.pop("n", N_SLICES)
+        k, load, n, fault = kw.pop("k"), kw.pop("load"), kw.pop("n", N_SLICES), kw.pop("fault", None)
+        if fault is not None:
+            return chain_patched(fault, k, n, load, supply_ohm=SUPPLY_OHM, slice_cell=SLICE, **kw)
         return chain(k, n, load, supply_ohm=SUPPLY_OHM, slice_cell=SLICE, **kw)
     # the nominal run first: its acknowledge time is the matched delay the load runs are read at
     res = {"sep1": go("sep1")}

@@ -10,10 +10,8 @@ REQ is stage k-1's ACK; stage 1's REQ is the wake request. True VDD comes from a
 `supply_ohm` (grid and package), and a chain of kit inverters on that VDD, toggling, stands for an always-on
 neighbour: its supply droop is what the neighbour sees.
 
-Faults: `sense_on_vdd` stages get true VDD on their VDDV pin (the sense removed: the stage sees a rail that is
-always up), `ack_high` stages have their ACK output cut and the next stage's REQ tied high from the moment the
-stage is requested (its REQ through 1 Ω: a stage acknowledging unconditionally; a REQ tied high for good would
-have woken those groups before the request, outside what the bench measures).
+The benches draw no fault: a faulty chain is `chain` run from a copy of the package with a fault file (a
+deliberate test bug, tests/fixtures/faults/) applied to this module (`chain_patched`).
 """
 from __future__ import annotations
 
@@ -26,6 +24,7 @@ from adept_slice.sim.char import cell_pex
 from adept_slice.sim.pex import extract, instance
 from adept_slice.sim.spice import CORNERS, header, run
 from adept_slice.sim.switch import slice_pex
+from adept_slice.verify.faults import run_patched
 
 T_REQ = 2.0           # ns: the wake request rises
 T_EDGE = 0.05         # ns: its ramp
@@ -70,16 +69,16 @@ def _split(n: int, k: int) -> list[int]:
 
 
 def chain_deck(k: int, n: int, load: Load, corner_key: str = "tt", slice_cell: str = "hdr_lv_x2",
-               sense_on_vdd: tuple = (), ack_high: tuple = (), supply_ohm: float = 1.0,
-               t_wake: float = 40.0, t_sleep: float = 15.0, seq: Path | None = None,
-               ideal_k1: bool = False, probe_ns: tuple = ()) -> str:
+               supply_ohm: float = 1.0, t_wake: float = 40.0, t_sleep: float = 15.0, seq: Path | None = None,
+               ideal_k1: bool = False, probe_ns: tuple = (), slices: tuple[Path, str] | None = None) -> str:
     """The deck: wake request at T_REQ, sleep request t_wake ns later, end t_sleep ns after that.
     ideal_k1: no sequencer, every slice's SLEEP falls from an ideal source with the request (the block bench's
-    'all at once')."""
+    'all at once'). seq, slices: the extracted stage, and the slice's extracted netlist with its top cell
+    (seq_pex() and slice_pex(slice_cell) when None)."""
     c = CORNERS[corner_key]
     V = c.vdd
     sp = seq or seq_pex()
-    hp, htop, _ = slice_pex(slice_cell)
+    hp, htop = slices or slice_pex(slice_cell)[:2]
     t_s = T_REQ + t_wake
     t_end = t_s + t_sleep
     lines = [f"* sequencer chain K={k} N={n} C={load.c_pf}p link={load.link_ohm} at {c.name}", header(c),
@@ -98,11 +97,8 @@ def chain_deck(k: int, n: int, load: Load, corner_key: str = "tt", slice_cell: s
             lines.append(f"BS{g} {sl} 0 V={V}-v(r0)")
             lines.append(f"BA{g} {ack} 0 V=v(r0)")
         else:
-            a_net = f"ackx{g}" if g in ack_high else ack
-            lines.append(instance(sp, "seq", f"SQ{g}", {"REQ": req, "SLEEP": sl, "ACK": a_net, "VDD": "vdd",
-                                                       "VDDV": "vdd" if g in sense_on_vdd else vv, "VSS": "0"}))
-            if g in ack_high:
-                lines.append(f"RAH{g} {ack} {req} 1")
+            lines.append(instance(sp, "seq", f"SQ{g}", {"REQ": req, "SLEEP": sl, "ACK": ack, "VDD": "vdd",
+                                                       "VDDV": vv, "VSS": "0"}))
         for j in range(sizes[g]):
             lines.append(instance(hp, htop, f"H{g}_{j}", {"SLEEP": sl, "VDD": "vdd", "VDDV": vv, "VSS": "0"}))
         lines.append(f"CL{g} {vv} 0 {load.c_pf / k}p")
@@ -150,6 +146,17 @@ def chain(k: int, n: int, load: Load, corner_key: str = "tt", keep: Path | None 
         r["dw"], r.get("ips"), r.get("ds"),
         (max(to) * 1e9 - (t0 + t_wake)) if None not in to else None, V,
         {"v_at": {tp: r.get(f"pv{i}") for i, tp in enumerate(kw.get("probe_ns", ()))}})
+
+
+def chain_patched(patch: Path, k: int, n: int, load: Load, corner_key: str = "tt", work: Path | None = None,
+                  **kw) -> ChainResult:
+    """`chain` run from a copy of the package with the fault file `patch` applied (verify.faults.run_patched),
+    on this checkout's extracted stage and slice netlists (the copy has no build of its own). work: where the
+    copy goes (a temporary folder when None)."""
+    kw.setdefault("seq", seq_pex())
+    kw.setdefault("slices", tuple(slice_pex(kw.get("slice_cell", "hdr_lv_x2"))[:2]))
+    return run_patched(patch, "adept_slice.sim.sequencer:chain", (k, n, load, corner_key), kw, work=work,
+                       timeout=3600)
 
 
 def threshold_deck(corner_key: str = "tt", seq: Path | None = None) -> str:

@@ -1,10 +1,11 @@
 """Faults planted in copies, never in the product, and the checks that run on them: post-edits of a drawn cell
 (remove, relabel, trim, cut_x, the rail faults), and fault files (unified diffs of the package's sources whose
-first line says they are a deliberate test bug) applied to a copy of the package, from which the cell is drawn
-in a separate Python process (draw_patched)."""
+first line says they are a deliberate test bug) applied to a copy of the package, from which a function runs in
+a separate Python process (run_patched; draw_patched draws a cell that way)."""
 from __future__ import annotations
 
 import os
+import pickle
 import re
 import shutil
 import subprocess
@@ -85,42 +86,50 @@ def lvs_gds(gds: Path, cdl: Path, top: str, tag: str) -> LvsResult:
     return run_lvs(Path(gds), cdl, top, fault_dir(tag) / "lvs")
 
 
-# -- fault files: a deliberate bug in a copy of the generator sources ------------------------------------------
+# -- fault files: a deliberate bug in a copy of the package's sources ------------------------------------------
 PACKAGE = Path(__file__).resolve().parents[1]           # the adept_slice package the copy is made of
 FAULT_HEAD = "Deliberate test bug"                      # how every fault file begins
 
-_DRAW = """import sys
+_RUN = """import pickle, sys
+from importlib import import_module
 from pathlib import Path
 src = Path(sys.argv[1]).resolve()
 import adept_slice
 if Path(adept_slice.__file__).resolve().parent != src / "adept_slice":
     sys.exit(f"adept_slice imported from {adept_slice.__file__}, not from the patched copy in {src}")
-from adept_slice.layout import cells
-from adept_slice.layout.build import write_gds
-write_gds(Path(sys.argv[3]), cells.get(sys.argv[2]).build().cell)
+module, _, name = sys.argv[2].partition(":")
+args, kwargs = pickle.loads(Path(sys.argv[3]).read_bytes())
+result = getattr(import_module(module), name)(*args, **kwargs)
+Path(sys.argv[4]).write_bytes(pickle.dumps(result))
 """
 
 
 def fault_targets(patch: Path) -> list[str]:
-    """The package files a fault file changes. Raises ValueError unless it begins with FAULT_HEAD and changes
-    only files of the adept_slice package."""
+    """The package files a fault file changes. Raises ValueError unless it begins with FAULT_HEAD, changes a file
+    and names only files of the adept_slice package (in every file header of its diff part)."""
     text = Path(patch).read_text()
     if not text.startswith(FAULT_HEAD):
         raise ValueError(f"{patch}: a fault file begins with '{FAULT_HEAD}'")
     targets = re.findall(r"^\+\+\+ b/(\S+)", text, re.M)
     if not targets:
         raise ValueError(f"{patch}: no file changed")
-    outside = [t for t in targets if not t.startswith("adept_slice/")]
+    named = (targets + re.findall(r"^--- a/(\S+)", text, re.M)
+             + re.findall(r"^(?:rename|copy) (?:from|to) (\S+)", text, re.M)
+             + [f for pair in re.findall(r"^diff --git a/(\S+) b/(\S+)", text, re.M) for f in pair])
+    outside = sorted({t for t in named if not t.startswith("adept_slice/") or ".." in Path(t).parts})
     if outside:
         raise ValueError(f"{patch}: changes files outside the adept_slice package: {', '.join(outside)}")
     return targets
 
 
-def draw_patched(patch: Path, cell: str, out: Path, work: Path | None = None) -> Path:
-    """Apply the fault file `patch` to a copy of the adept_slice package, draw `cell` from that copy in a
-    separate Python process and write its GDS to `out` (top cell `cell`). The copy goes into `work` (a
-    temporary folder, removed afterwards, when None). A fault file that does not apply, or changes nothing,
-    raises RuntimeError."""
+def run_patched(patch: Path, target: str, args: tuple = (), kwargs: dict | None = None, work: Path | None = None,
+                timeout: float = 600):
+    """Apply the fault file `patch` to a copy of the adept_slice package and call `target` ("module:function",
+    e.g. "adept_slice.sim.sequencer:chain") with `args` and `kwargs` in a separate Python process that imports
+    the package from that copy (the specification stays the product's); returns what it returned. Arguments
+    and result cross the process boundary pickled. The copy goes into `work` (a temporary folder, removed
+    afterwards, when None). The refusals of fault_targets raise ValueError; a fault file that does not apply, or
+    changes nothing, raises RuntimeError, as does the call failing in the copy."""
     targets = fault_targets(patch)
     with tempfile.TemporaryDirectory(prefix="adept_fault_") as tmp:
         src = Path(work or tmp).resolve() / f"src_{Path(patch).stem}"
@@ -136,14 +145,36 @@ def draw_patched(patch: Path, cell: str, out: Path, work: Path | None = None) ->
         same = [t for t in targets if (src / t).read_bytes() == (PACKAGE.parent / t).read_bytes()]
         if same:
             raise RuntimeError(f"{patch} left {', '.join(same)} unchanged in the copy")
-        out = Path(out).resolve()
-        out.parent.mkdir(parents=True, exist_ok=True)
+        call, res = Path(tmp) / "call.pickle", Path(tmp) / "result.pickle"
+        call.write_bytes(pickle.dumps((tuple(args), dict(kwargs or {}))))
         env["PYTHONPATH"] = os.pathsep.join([str(src)] + [v for v in [os.environ.get("PYTHONPATH")] if v])
         env["ADEPT_SLICE_SPEC"] = str(SPEC)                # the copy has no spec/ beside it: the product's
-        p = subprocess.run([sys.executable, "-c", _DRAW, str(src), cell, str(out)], cwd=src, env=env,
-                           capture_output=True, text=True, timeout=600)
-        if p.returncode != 0 or not out.is_file():
-            raise RuntimeError(f"{cell} from a copy patched with {patch}: exit {p.returncode}\n{p.stderr[-2000:]}")
+        p = subprocess.run([sys.executable, "-c", _RUN, str(src), target, str(call), str(res)], cwd=src, env=env,
+                           capture_output=True, text=True, timeout=timeout)
+        if p.returncode != 0 or not res.is_file():
+            raise RuntimeError(f"{target} from a copy patched with {patch}: exit {p.returncode}\n"
+                               f"{p.stderr[-2000:]}")
+        return pickle.loads(res.read_bytes())
+
+
+def draw_cell(cell: str, out: Path) -> Path:
+    """Draw the registered cell `cell` and write its GDS to `out` (top cell `cell`): what draw_patched runs in the
+    patched copy."""
+    from adept_slice.layout import cells
+    return write_gds(Path(out), cells.get(cell).build().cell)
+
+
+def draw_patched(patch: Path, cell: str, out: Path, work: Path | None = None) -> Path:
+    """Apply the fault file `patch` to a copy of the adept_slice package, draw `cell` from that copy in a
+    separate Python process (run_patched) and write its GDS to `out` (top cell `cell`). The copy goes into
+    `work` (a temporary folder, removed afterwards, when None). A fault file that does not begin with FAULT_HEAD,
+    has no diff part or names a file outside the package raises ValueError (fault_targets); one that does not
+    apply, or changes nothing, RuntimeError."""
+    out = Path(out).resolve()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    got = Path(run_patched(patch, "adept_slice.verify.faults:draw_cell", (cell, str(out)), work=work))
+    if got.resolve() != out or not out.is_file():
+        raise RuntimeError(f"{cell} from a copy patched with {patch}: no GDS at {out}")
     return out
 
 

@@ -301,6 +301,11 @@ further outputs that are functions of its inputs and state (`mutex2`: G2 = R2 & 
 - No cell is a kit cell: a KLayout XOR (`verify/xor.py`) of Activ, GatPoly and Metal1 of every cell against every
   kit cell, as drawn and mirrored, aligned at their boundaries, finds no equal pair (closest: `tiehi` against
   `sg13g2_inv_1`, a quarter of the union).
+- Planted faults live with the tests, never in the product: `tests/fixtures/faults/` holds deliberate test bugs
+  (unified diffs of the package's sources, and two edits of a routed block's copy, each beginning "Deliberate test
+  bug") that `verify/faults.run_patched` applies to a copy of the package, running the drawing or bench from that
+  copy in a process of its own; no generator or bench has a fault parameter. The fault sections of
+  `reports/pg_cells.md` and `reports/sequencer.md` apply the same files.
 - Characterisation, `equiv` and the reports simulate Magic RC-extracted netlists with the kit's PSP models.
   Leakage per state is a DC operating point reached from the vector that forces the state (a transient leaves
   stack and holding nodes far from their equilibrium for microseconds).
