@@ -130,7 +130,7 @@ def test_sense_threshold_and_no_current_asleep():
 
 def test_bench_fault_files_change_only_their_stages(tmp_path):
     """The two bench fault files, each applied to a copy of the package, change the K = 4 chain's deck only where
-    their headers say: seq_bench_sense_on_vdd.patch the first stage's VDDV pin to true VDD; seq_bench_acks_tied
+    their headers say: seq_bench_vddv_pin_on_vdd.patch the first stage's VDDV pin to true VDD; seq_bench_acks_tied
     .patch every stage's ACK to a net of its own, and a 1 ohm from the stage's REQ to the next stage's. The
     product's bench has no fault: its own deck connects every stage's VDDV to its group's rail and its ACK to
     the next REQ."""
@@ -146,7 +146,7 @@ def test_bench_fault_files_change_only_their_stages(tmp_path):
     def faulted(name):
         return run_patched(FAULTS / name, "adept_slice.sim.sequencer:chain_deck", (4, N, LOAD), kw,
                            work=tmp_path).splitlines()
-    sense = faulted("seq_bench_sense_on_vdd.patch")
+    sense = faulted("seq_bench_vddv_pin_on_vdd.patch")
     assert len(sense) == len(real)
     assert [i for i, (a, b) in enumerate(zip(real, sense)) if a != b] == seq_lines[:1]
     assert " v0 " in f" {real[seq_lines[0]]} " and " v0 " not in f" {sense[seq_lines[0]]} "
@@ -164,13 +164,13 @@ def test_bench_fault_files_change_only_their_stages(tmp_path):
 def test_one_stage_acknowledges_only_after_its_rail_is_up(tmp_path):
     """Extracted seq driving 20 extracted hdr_lv_x2 with the FIFO's load on VDDV: ACK rises only once VDDV is
     above the stage's switching point; run from a copy of the package with
-    tests/fixtures/faults/seq_bench_sense_on_vdd.patch applied (the stage's VDDV pin on true VDD: sense removed)
+    tests/fixtures/faults/seq_bench_vddv_pin_on_vdd.patch applied (the stage's VDDV pin on true VDD: sense removed)
     it acknowledges while the rail is still low."""
     vth = threshold()["vth"]
     good = chain(1, N, LOAD)
     assert good.vddv_at_ack[0] >= vth, (good.vddv_at_ack, vth)
     assert 0 < good.t_ack < good.t_95
-    bad = chain_patched(FAULTS / "seq_bench_sense_on_vdd.patch", 1, N, LOAD, work=tmp_path)
+    bad = chain_patched(FAULTS / "seq_bench_vddv_pin_on_vdd.patch", 1, N, LOAD, work=tmp_path)
     assert bad.vddv_at_ack[0] < 0.5 * vth, bad.vddv_at_ack
     assert bad.t_ack < 0.5 * good.t_ack
 

@@ -34,14 +34,14 @@ def test_holds_through_ten_microseconds_of_collapsed_vddv(name, corner, v):
 
 
 def test_keeper_contact_removed_is_caught(tmp_path):
-    """ohc drawn from a copy of the package with tests/fixtures/faults/ohc_keeper_contact.patch applied (the
+    """ohc drawn from a copy of the package with tests/fixtures/faults/ohc_keeper_source_cont_removed.patch applied (the
     keeper's VDD node without its contact): LVS fails on it and passes on the real cell; asleep at tt 125 °C its
     leakage rises over a hundredfold within 10 µs and Z is lost within 100 µs, where the real cell holds."""
     from pathlib import Path
     from adept_slice.layout.build import cell_dir
     from adept_slice.verify.faults import lvs_gds
     from adept_slice.verify.kit import run_lvs
-    patch = Path(__file__).parent / "fixtures" / "faults" / "ohc_keeper_contact.patch"
+    patch = Path(__file__).parent / "fixtures" / "faults" / "ohc_keeper_source_cont_removed.patch"
     gds, bad = variant_pex("ohc", "ohc_nokeeper", patch, tmp_path)
     _, real = build("ohc")
     assert gds.read_bytes() != real.read_bytes()

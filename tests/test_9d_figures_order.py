@@ -521,7 +521,7 @@ def test_sequencer_report_ranges_and_worst_hold(tmp_path, monkeypatch, order):
             return "all_sep"
         if kw.get("fault") == "seq_bench_acks_tied.patch":
             return "tied"
-        if kw.get("fault") == "seq_bench_sense_on_vdd.patch":
+        if kw.get("fault") == "seq_bench_vddv_pin_on_vdd.patch":
             return "vddsense"
         if n != rs.N_SLICES:
             return f"n{n}"

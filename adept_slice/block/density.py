@@ -1,4 +1,4 @@
-"""Density after fill (issue #10): the routed block filled the way the kit and its flow fill, then the kit DRC's
+"""Density after fill: the routed block filled the way the kit and its flow fill, then the kit DRC's
 density deck (rule_decks/density.drc, run_drc.py --density_only) on the filled GDS, and the full DRC (every other
 table, as at sign-off) on the filled GDS to show that fill breaks nothing.
 

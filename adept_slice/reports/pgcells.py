@@ -236,7 +236,9 @@ def ohc_delays(corner_key: str = "typ") -> dict:
 
 def _holding_schematic(buffered: bool, cdl: str) -> str:
     """The ohc schematic (the cell's CDL) with the output taken at the holding node H (buffered=False:
-    I2 left out, Z is H) — the seeds' circuit as drawn, for the output-stage comparison."""
+    I2 left out, Z is H) — the output-holding circuit of section 3, Power Gating Specific Cells, of
+    "Physical Design Methodology of Power Gating Circuits for Standard-Cell-Based Design", as drawn, for the
+    output-stage comparison."""
     body = cdl.replace(".SUBCKT ohc", ".SUBCKT ohcx")
     lines = []
     for l in body.splitlines():
@@ -321,7 +323,7 @@ def report(out: Path, progress=print, jobs: int = 4) -> Path:
     dl = ohc_delays()
     stage = output_stage_check()
     progress("pg-report: keeper-contact fault")
-    g_fault, fpex = variant_pex("ohc", "ohc_nokeeper", FAULT_FILES / "ohc_keeper_contact.patch")
+    g_fault, fpex = variant_pex("ohc", "ohc_nokeeper", FAULT_FILES / "ohc_keeper_source_cont_removed.patch")
     lvs_fault = lvs_gds(g_fault, cells.get("ohc").cdl, "ohc", "ohc_nokeeper")
     fault_rows = par(lambda tag, p, us: (tag, us, hold("ohc", "tt125", 1, p, us)),
                      [("ohc", None, 10.0), ("ohc, keeper contact removed", fpex, 10.0),
@@ -381,7 +383,7 @@ def report(out: Path, progress=print, jobs: int = 4) -> Path:
                  f"{'yes' if ok else '**no**'} |")
     L += ["", "## Fault: the keeper's only contact removed (ohc, tt 125 °C)", "",
           "The faulted cell is drawn from a copy of the package with the deliberate test bug "
-          f"`{_rel(FAULT_FILES / 'ohc_keeper_contact.patch')}` applied; the generators draw no faulty cell.", "",
+          f"`{_rel(FAULT_FILES / 'ohc_keeper_source_cont_removed.patch')}` applied; the generators draw no faulty cell.", "",
           f"LVS of the faulted cell against ohc.cdl: {'match (**not caught**)' if lvs_fault.ok else 'mismatch (caught)'}.", "",
           "| cell | sleep µs | Z range V | held | sleep leakage pW |", "|---|---|---|---|---|"]
     for tag, us, h in fault_rows:

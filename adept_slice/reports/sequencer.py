@@ -58,7 +58,7 @@ def report(out: Path, progress, jobs: int = 3) -> Path:
     for n in (10, 40):
         runs[f"n{n}"] = dict(k=1, load=sep, n=n)
     runs["tied"] = dict(k=4, load=sep, fault=FAULT_FILES / "seq_bench_acks_tied.patch")
-    runs["vddsense"] = dict(k=4, load=sep, fault=FAULT_FILES / "seq_bench_sense_on_vdd.patch")
+    runs["vddsense"] = dict(k=4, load=sep, fault=FAULT_FILES / "seq_bench_vddv_pin_on_vdd.patch")
 
     def go(key):
         kw = dict(runs[key])

@@ -199,7 +199,9 @@ def report(out: Path, progress=print, jobs: int = 4) -> Path:
         for c, m in hi.items():
             L.append(f"| {n} | {c} | {m['vdd']:.2f} | {m['ron']:.0f} | {m['ioff_vddv0'] * 1e12:.3g} | "
                      f"{m['ioff_vddv1'] * 1e12:.3g} | {m['cg'] * 1e15:.2f} | {m['ron'] * m['ioff_vddv0'] * 1e12:.3g} |")
-    L += ["", "## Isolation cost: the same slices with their NWell on VDDV (the seeds' first header type)", "",
+    L += ["", "## Isolation cost: the same slices with their NWell on VDDV (the first header type of section 2.2.2, "
+          "Substrate Biasing and Layout of Switch, of \"Physical Design Methodology of Power Gating Circuits for "
+          "Standard-Cell-Based Design\")", "",
           "With the body on VDDV the source junction (P+ on VDD in an NWell at VDDV) is forward biased as soon "
           "as VDDV collapses, so the leakage at VDDV = 0 is a junction current, not subthreshold.", "",
           "| cell | corner | Ioff VDDV=0, NWell on VDD pA | Ioff VDDV=0, NWell on VDDV pA | Ioff VDDV=VDD, NWell on VDDV pA |",

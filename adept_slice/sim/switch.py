@@ -13,7 +13,8 @@ DROP = 0.05   # V across the switch for Ron
 def _deck_dc(pex: Path, top: str, corner, body_on_vddv: bool) -> str:
     net = pex.read_text()
     if body_on_vddv:
-        # the seeds' first header type: the switch NWell on VDDV (bulk terminal of every device rewired)
+        # the first header type of section 2.2.2 of "Physical Design Methodology of Power Gating Circuits for
+        # Standard-Cell-Based Design": the switch NWell on VDDV (bulk terminal of every device rewired)
         lines = []
         for line in net.splitlines():
             tok = line.split()

@@ -67,7 +67,7 @@ Through the switch: VDDV from an extracted hdr_lv_x1 turned off for the same 10 
 
 ## Fault: the keeper's only contact removed (ohc, tt 125 °C)
 
-The faulted cell is drawn from a copy of the package with the deliberate test bug `tests/fixtures/faults/ohc_keeper_contact.patch` applied; the generators draw no faulty cell.
+The faulted cell is drawn from a copy of the package with the deliberate test bug `tests/fixtures/faults/ohc_keeper_source_cont_removed.patch` applied; the generators draw no faulty cell.
 
 LVS of the faulted cell against ohc.cdl: mismatch (caught).
 

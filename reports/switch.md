@@ -68,7 +68,7 @@ The kit characterises its thin-oxide cells in a 1.5 V family as well (its Libert
 | hdr_hv_x4 | slow_1p35V_125C | 1.35 | 807 | 266 | 0.000472 | 32.08 | 2.15e+05 |
 | hdr_hv_x4 | fast_1p65V_m40C | 1.65 | 355 | 0.06 | 0.000638 | 35.88 | 21.3 |
 
-## Isolation cost: the same slices with their NWell on VDDV (the seeds' first header type)
+## Isolation cost: the same slices with their NWell on VDDV (the first header type of section 2.2.2, Substrate Biasing and Layout of Switch, of "Physical Design Methodology of Power Gating Circuits for Standard-Cell-Based Design")
 
 With the body on VDDV the source junction (P+ on VDD in an NWell at VDDV) is forward biased as soon as VDDV collapses, so the leakage at VDDV = 0 is a junction current, not subthreshold.
 
