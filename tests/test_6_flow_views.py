@@ -42,8 +42,9 @@ _NUM = re.compile(r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
 @pytest.mark.parametrize("name", ["c2", "dly_1", "ohc", "hdr_lv_x1", "ftr_lv_x1", "tiehi", "fill1"])
 def test_committed_liberty_is_what_the_writer_writes(name):
     """A cell of each kind written afresh by the Liberty writer (logic with state, stateless, switch-block cell,
-    header, footer, tie, physical) equals its group in the committed typ file: the same lines, every number
-    within 0.5 % (or 1e-6 absolute)."""
+    header, footer, tie, physical) equals its group in the committed typ file: the same lines, as many, every
+    number within 0.5 % (or 1e-6 absolute). Every table of every arc at every corner is held to a bench of its
+    own in tests/test_6_committed_views.py."""
     from adept_slice.sim.char import characterise
     from adept_slice.sim.spice import KIT_CORNERS
     from adept_slice.sim.switch import measure_corner, measure_footer_corner, slice_pex
@@ -60,7 +61,9 @@ def test_committed_liberty_is_what_the_writer_writes(name):
     else:
         fresh = liberty.physical_cell(name, "typ")
     committed = _lib_cell(lib_path("typ").read_text(), name).splitlines()
-    fresh = "\n".join(fresh).rstrip().splitlines()[:len(committed)]
+    fresh = "\n".join(fresh).rstrip().splitlines()
+    assert fresh[-1] == "  }"               # the group's closing line, which _lib_cell leaves out
+    fresh = fresh[:-1]                      # every other line compared: none left over on either side
     assert [_NUM.sub("#", l) for l in fresh] == [_NUM.sub("#", l) for l in committed]
     for a, b in zip(fresh, committed):
         for x, y in zip(map(float, _NUM.findall(a)), map(float, _NUM.findall(b))):

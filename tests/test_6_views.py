@@ -116,22 +116,27 @@ def _lib_tables(text, cell, pin, kind, when="", out="Z"):
 
 @pytest.mark.parametrize("corner", list(KIT_CORNERS))
 def test_committed_liberty_agrees_with_fresh_simulation(corner):
-    """CI re-simulates a sample of table points per cell and corner; they must agree within the specification's
-    re-simulation tolerance."""
-    rnd = random.Random(f"{corner}")
+    """The characteriser's own deck against the committed Liberty, delay and transition, at one table point of
+    one arc per cell and corner, within the specification's re-simulation tolerance: a fixed walk, the same
+    every run, in which the cells and corners between them visit every point of the grid (the k-th pair takes
+    point (k mod 7, k div 7 mod 7) and arc k mod its arc count). The gate for every table of every arc at every
+    corner is tests/test_6_committed_views.py (a bench of its own at one point of each)."""
+    from adept_slice.views.committed import within
+    ci = list(KIT_CORNERS).index(corner)
     text = lib_path(corner).read_text()
-    for name in LOGIC:
+    for ni, name in enumerate(LOGIC):
+        k = ci * len(LOGIC) + ni
         logic = cells.get(name).logic
-        arc = rnd.choice(logic.arcs())
-        i, j = rnd.randrange(7), rnd.randrange(7)
+        arc = logic.arcs()[k % len(logic.arcs())]
+        i, j = k % 7, (k // 7) % 7
         c = loads(name)[j]
         res = run(_arc_deck(name, cell_pex(name), logic, arc, KIT_CORNERS[corner], points=[(SLEWS[i], c)]))
-        kind = "cell_rise" if arc.out_edge == "rise" else "cell_fall"
-        lib_val = _lib_tables(text, name, arc.pin, kind, condition(arc.when), arc.out)[i][j]
-        sim = res[f"d_{SLEWS[i]}_{c}"] * 1e9
-        # a light load and a slow input give a negative delay (the output crosses first): the tolerance is on
-        # the magnitude
-        assert abs(sim - lib_val) <= RESIM_TOL * abs(lib_val), (name, corner, arc, i, j, sim, lib_val)
+        for q, kind in (("d", f"cell_{arc.out_edge}"), ("t", f"{arc.out_edge}_transition")):
+            lib_val = _lib_tables(text, name, arc.pin, kind, condition(arc.when), arc.out)[i][j]
+            sim = res[f"{q}_{SLEWS[i]}_{c}"] * 1e9
+            # a light load and a slow input give a negative delay (the output crosses first): the tolerance is
+            # on the magnitude
+            assert within(lib_val, sim), (name, corner, arc, kind, i, j, sim, lib_val)
 
 
 def _fine_step_sample():
