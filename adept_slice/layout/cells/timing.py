@@ -249,14 +249,16 @@ def buffer(data: str = "A", window: float = 12.0) -> Logic:
 
 def mutex(r1: str = "R1", r2: str = "R2") -> Logic:
     """Mutual exclusion with G1 as the state: G1+ = R1 & (G1 | !R2), G2 = R2 & !G1. A request waits while the
-    other holds the grant; on an exact tie the model grants R2."""
+    other holds the grant; on an exact tie the model grants R2. Setup 20 ns: R2's release after R1 has waited
+    (G2 falling) slows as the waiting request's internal nodes settle, for over 10 ns at slow (1.83 ns after
+    7.2 ns of waiting, 2.33 ns after 20 ns and after 40 ns), and the table gives the settled delay."""
     def nxt(v, z):
         return 1 if v[r1] and (z or not v[r2]) else 0
     rows = ["0 ? : ? : 0;", "1 0 : ? : 1;", "1 1 : 1 : 1;", "1 1 : 0 : 0;"]
     lib = "L - : - : L, H L : - : H, H H : - : N"
     return Logic((r1, r2), "G1", nxt, lib, rows,
                  aux=(Aux("G2", lambda v, z: 1 if v[r2] and not z else 0, f"{r2} & !IQ", f"{r2} & ~{{q}}"),),
-                 setup=8.0, window=20.0)
+                 setup=20.0, window=20.0)
 
 
 def latch_controller(rin: str = "Rin", aout: str = "Aout", reset: str = "RESET_B") -> Logic:

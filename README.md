@@ -117,6 +117,17 @@ Each generated report keeps its figures beside it (`reports/<name>.json`, writte
   the CDL devices it gates; thick-oxide header gates under OXIDE1 too, the only model the kit tech LEF has) and
   `ANTENNADIFFAREA` (source/drain area on the net, = Magic's ad/as), computed from the drawn GDS.
 - Datasheets link a small layout picture committed beside them (`docs/cells/img/`); waveforms stay in build/.
+- The committed views are checked as they stand (`views/committed.py`, `tests/test_6_committed_views.py`): every
+  PIN rectangle of every MACRO of `lef/adept_slice.lef` lies on drawn metal of its layer carrying the pin's label
+  in the freshly drawn cell, and the file is line for line what the LEF writer writes now. In each of the six
+  Liberty files every arc of the cells' logic has its group and tables on the specification's grid, never falling
+  as the load grows, and every delay and transition table of every arc is held at one point (the middle slew, the
+  cell's largest load) to an ngspice bench of its own (`sim/arcbench.py`: its own stimulus, the file's own
+  thresholds, each arc from the operating point of the vector that forces its state, 20 ns of setup) within
+  `tolerance.liberty_resim`. A table halved or doubled, an arc's rise and fall tables exchanged, or a table of
+  another corner of its supply family put in its place fails, naming cell, related pin → pin, table and corner.
+  Not seen: a table changed only at other points, or replaced by one within the tolerance at that point; power
+  tables. Cost: about 11 core-minutes from an empty build/.
 
 ## The block: a power-gated four-stage Muller FIFO
 
