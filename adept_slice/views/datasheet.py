@@ -19,6 +19,16 @@ ASLEEP_RULE = ("Asleep: **held** outputs are driven from true VDD and VSS alone 
                "recomputed them after wake-up. Only held outputs may feed state that must survive a sleep.")
 
 
+def drive_note(name: str) -> str:
+    """What the cell drives: each timed output's max_capacitance as the Liberty files give it (the load it drives
+    within max_transition at every corner)."""
+    from adept_slice.views.liberty import output_limits
+    lim = output_limits(name)
+    return ("Drive: " + ", ".join(f"{pin} at most {c:g} pF" for pin, c in sorted(lim.items())) +
+            " (max_capacitance: the load each output drives within max_transition at every corner, the slowest "
+            "rise or fall transition of its Liberty tables).")
+
+
 def asleep(p) -> str:
     """The pin table's asleep column: held or lost for an output (Pin.held), empty for other pins."""
     if p.direction != "OUTPUT":
@@ -129,9 +139,7 @@ def write_datasheet(name: str, jobs: int = 4, out_dir: Path = DOCS) -> Path:
         _waveform(name, wave)
         L += ["", f"Waveform of the extracted netlist through the equivalence sequence: `{wave.relative_to(ROOT)}`, "
               f"rendered by `adept-slice views {name}` (build/ is not tracked)."]
-        if spec.name.startswith("c"):
-            L += ["", "X1 only: the output inverter already drives 0.3 pF within the kit's table range; an X2 "
-                  "would add area to every C-element of a control path whose loads are a few gates."]
+        L += ["", drive_note(name)]
     elif name.startswith("hdr_"):
         from adept_slice.sim.spice import LIB_CORNERS
         from adept_slice.sim.switch import measure_corner, slice_pex

@@ -57,3 +57,5 @@ Input capacitance: P 2.46 fF, M 2.18 fF.
 | P=1 M=1 Z=1 | 41.7 |
 
 Waveform of the extracted netlist through the equivalence sequence: `build/acel/waveform.png`, rendered by `adept-slice views acel` (build/ is not tracked).
+
+Drive: Z at most 0.2088 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

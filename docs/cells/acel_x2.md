@@ -57,3 +57,5 @@ Input capacitance: P 3.08 fF, M 2.80 fF.
 | P=1 M=1 Z=1 | 63.4 |
 
 Waveform of the extracted netlist through the equivalence sequence: `build/acel_x2/waveform.png`, rendered by `adept-slice views acel_x2` (build/ is not tracked).
+
+Drive: Z at most 0.2996 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

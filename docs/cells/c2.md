@@ -63,4 +63,4 @@ Input capacitance: A 5.35 fF, B 5.00 fF.
 
 Waveform of the extracted netlist through the equivalence sequence: `build/c2/waveform.png`, rendered by `adept-slice views c2` (build/ is not tracked).
 
-X1 only: the output inverter already drives 0.3 pF within the kit's table range; an X2 would add area to every C-element of a control path whose loads are a few gates.
+Drive: Z at most 0.2089 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

@@ -246,4 +246,4 @@ Input capacitance: A 5.03 fF, B 5.03 fF, RESET_B 2.43 fF, SLEEP_B 1.47 fF.
 
 Waveform of the extracted netlist through the equivalence sequence: `build/c2rret/waveform.png`, rendered by `adept-slice views c2rret` (build/ is not tracked).
 
-X1 only: the output inverter already drives 0.3 pF within the kit's table range; an X2 would add area to every C-element of a control path whose loads are a few gates.
+Drive: Z at most 0.2015 pF, ZC at most 0.1938 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

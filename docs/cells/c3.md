@@ -88,4 +88,4 @@ Input capacitance: A 5.69 fF, B 5.57 fF, C 5.43 fF.
 
 Waveform of the extracted netlist through the equivalence sequence: `build/c3/waveform.png`, rendered by `adept-slice views c3` (build/ is not tracked).
 
-X1 only: the output inverter already drives 0.3 pF within the kit's table range; an X2 would add area to every C-element of a control path whose loads are a few gates.
+Drive: Z at most 0.173 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

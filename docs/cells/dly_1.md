@@ -45,3 +45,5 @@ Input capacitance: A 2.94 fF.
 | A=1 Z=1 | 52.6 |
 
 Waveform of the extracted netlist through the equivalence sequence: `build/dly_1/waveform.png`, rendered by `adept-slice views dly_1` (build/ is not tracked).
+
+Drive: Z at most 0.212 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

@@ -45,3 +45,5 @@ Input capacitance: A 5.34 fF.
 | A=1 Z=1 | 83.9 |
 
 Waveform of the extracted netlist through the equivalence sequence: `build/dly_3/waveform.png`, rendered by `adept-slice views dly_3` (build/ is not tracked).
+
+Drive: Z at most 0.05107 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

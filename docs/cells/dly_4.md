@@ -45,3 +45,5 @@ Input capacitance: A 7.07 fF.
 | A=1 Z=1 | 104.7 |
 
 Waveform of the extracted netlist through the equivalence sequence: `build/dly_4/waveform.png`, rendered by `adept-slice views dly_4` (build/ is not tracked).
+
+Drive: Z at most 0.03296 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

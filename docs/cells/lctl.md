@@ -157,3 +157,5 @@ Input capacitance: Rin 5.03 fF, Aout 2.91 fF, RESET_B 2.50 fF.
 | Rin=1 Aout=1 RESET_B=1 Rout=1 | 231.8 |
 
 Waveform of the extracted netlist through the equivalence sequence: `build/lctl/waveform.png`, rendered by `adept-slice views lctl` (build/ is not tracked).
+
+Drive: Ain at most 0.2122 pF, LE at most 0.2086 pF, Rout at most 0.2041 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

@@ -157,3 +157,5 @@ Input capacitance: Rin 5.54 fF, Aout 3.33 fF, RESET_B 2.85 fF.
 | Rin=1 Aout=1 RESET_B=1 Rout=1 | 263.2 |
 
 Waveform of the extracted netlist through the equivalence sequence: `build/lctl_x2/waveform.png`, rendered by `adept-slice views lctl_x2` (build/ is not tracked).
+
+Drive: Ain at most 0.2191 pF, LE at most 0.2151 pF, Rout at most 0.2104 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

@@ -40,17 +40,17 @@ Input capacitance: R1 2.32 fF, R2 3.20 fF.
 | R1 rise → G1 rise | 0.0966 | 0.0234 | 356 | 285 | 6.40 |
 | R1 rise → G1 rise | 0.3294 | 0.0648 | 764 | 740 | 6.41 |
 | R1 rise → G1 rise | 1.263 | 0.18 | 1858 | 2007 | 7.62 |
-| R1 fall → G1 fall | 0.0186 | 0.001 | 96 | 27 | 9.27 |
+| R1 fall → G1 fall | 0.0186 | 0.001 | 96 | 27 | 9.28 |
 | R1 fall → G1 fall | 0.0966 | 0.0234 | 231 | 144 | 9.33 |
 | R1 fall → G1 fall | 0.3294 | 0.0648 | 486 | 370 | 9.51 |
 | R1 fall → G1 fall | 1.263 | 0.18 | 1128 | 1004 | 10.77 |
-| R2 fall → G1 rise | 0.0186 | 0.001 | 230 | 47 | 18.72 |
+| R2 fall → G1 rise | 0.0186 | 0.001 | 230 | 47 | 18.73 |
 | R2 fall → G1 rise | 0.0966 | 0.0234 | 450 | 285 | 18.71 |
-| R2 fall → G1 rise | 0.3294 | 0.0648 | 857 | 740 | 18.62 |
-| R2 fall → G1 rise | 1.263 | 0.18 | 1962 | 2006 | 19.63 |
-| R1 fall → G2 rise | 0.0186 | 0.001 | 231 | 48 | 19.30 |
+| R2 fall → G1 rise | 0.3294 | 0.0648 | 857 | 740 | 18.63 |
+| R2 fall → G1 rise | 1.263 | 0.18 | 1963 | 2006 | 19.63 |
+| R1 fall → G2 rise | 0.0186 | 0.001 | 232 | 48 | 19.30 |
 | R1 fall → G2 rise | 0.0966 | 0.0234 | 451 | 286 | 19.28 |
-| R1 fall → G2 rise | 0.3294 | 0.0648 | 858 | 741 | 19.16 |
+| R1 fall → G2 rise | 0.3294 | 0.0648 | 858 | 741 | 19.17 |
 | R1 fall → G2 rise | 1.263 | 0.18 | 1964 | 2007 | 20.14 |
 | R2 rise → G2 rise | 0.0186 | 0.001 | 140 | 48 | 6.63 |
 | R2 rise → G2 rise | 0.0966 | 0.0234 | 355 | 286 | 6.73 |
@@ -59,7 +59,7 @@ Input capacitance: R1 2.32 fF, R2 3.20 fF.
 | R2 fall → G2 fall | 0.0186 | 0.001 | 96 | 27 | 8.88 |
 | R2 fall → G2 fall | 0.0966 | 0.0234 | 230 | 145 | 8.96 |
 | R2 fall → G2 fall | 0.3294 | 0.0648 | 484 | 370 | 9.14 |
-| R2 fall → G2 fall | 1.263 | 0.18 | 1124 | 1005 | 10.57 |
+| R2 fall → G2 fall | 1.263 | 0.18 | 1125 | 1005 | 10.40 |
 
 | state | leakage pW |
 |---|---|
@@ -70,3 +70,5 @@ Input capacitance: R1 2.32 fF, R2 3.20 fF.
 | R1=1 R2=1 G1=1 | 128.1 |
 
 Waveform of the extracted netlist through the equivalence sequence: `build/mutex2/waveform.png`, rendered by `adept-slice views mutex2` (build/ is not tracked).
+
+Drive: G1 at most 0.1404 pF, G2 at most 0.1404 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

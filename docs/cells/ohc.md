@@ -62,3 +62,5 @@ Input capacitance: A 1.70 fF, SLEEP_B 1.12 fF.
 | A=1 SLEEP_B=1 Z=1 | 72.8 |
 
 Waveform of the extracted netlist through the equivalence sequence: `build/ohc/waveform.png`, rendered by `adept-slice views ohc` (build/ is not tracked).
+
+Drive: Z at most 0.2017 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

@@ -62,3 +62,5 @@ Input capacitance: A 1.75 fF, SLEEP 1.05 fF.
 | A=1 SLEEP=1 Z=1 | 15501.4 |
 
 Waveform of the extracted netlist through the equivalence sequence: `build/ohc_f/waveform.png`, rendered by `adept-slice views ohc_f` (build/ is not tracked).
+
+Drive: Z at most 0.2033 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

@@ -62,3 +62,5 @@ Input capacitance: A 1.66 fF, SLEEP_B 1.11 fF.
 | A=1 SLEEP_B=1 Z=1 | 72.8 |
 
 Waveform of the extracted netlist through the equivalence sequence: `build/ohc_iso/waveform.png`, rendered by `adept-slice views ohc_iso` (build/ is not tracked).
+
+Drive: Z at most 0.2017 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

@@ -91,3 +91,5 @@ Input capacitance: D 2.43 fF, GATE 6.40 fF, SLEEP_B 1.45 fF.
 | D=1 GATE=1 SLEEP_B=1 Q=1 | 188.9 |
 
 Waveform of the extracted netlist through the equivalence sequence: `build/rlat/waveform.png`, rendered by `adept-slice views rlat` (build/ is not tracked).
+
+Drive: Q at most 0.1987 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

@@ -55,3 +55,5 @@ Input capacitance: REQ 6.32 fF.
 | REQ=1 ACK=1 | 453.1 |
 
 Waveform of the extracted netlist through the equivalence sequence: `build/seq/waveform.png`, rendered by `adept-slice views seq` (build/ is not tracked).
+
+Drive: ACK at most 0.203 pF, SLEEP at most 0.201 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).
