@@ -3,10 +3,8 @@ compares the .SUBCKT and *.PININFO order with the cell's pin order itself (check
 MOS W and L exactly, so one manufacturing-grid step of either, on either side, fails a real cell. Every
 damaged schematic is a patch (tests/fixtures) applied to a copy of the cell's CDL, checked from that copy."""
 import itertools
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -16,6 +14,7 @@ from adept_slice.layout.rules import rules
 from adept_slice.paths import LEF, ROOT, VERILOG
 from adept_slice.verify import checks
 from adept_slice.verify.cdl import PININFO
+from adept_slice.verify.faults import apply_patch
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
 PORT_SWAP = FIXTURES / "cases" / "c-subckt-port-swap"
@@ -31,15 +30,6 @@ def copy_cdl(tmp_path: Path, name: str) -> Path:
     dst.parent.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(cells.get(name).cdl, dst)
     return dst
-
-
-def apply_patch(patch: Path, root: Path) -> None:
-    """git apply, as the patch's own header says, in a copy that is no repository (the search for one stops
-    at the copy)."""
-    env = {k: v for k, v in os.environ.items() if not k.startswith("GIT_")}
-    env["GIT_CEILING_DIRECTORIES"] = str(root.parent)
-    p = subprocess.run(["git", "apply", "--verbose", str(patch)], cwd=root, capture_output=True, text=True, env=env)
-    assert p.returncode == 0, p.stdout + p.stderr
 
 
 def subckt_line(text: str, name: str) -> list[str]:

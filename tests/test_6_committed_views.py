@@ -6,9 +6,7 @@ cases (a LEF pin moved off its shape, a Liberty delay table halved) and further 
 is applied to a copy in tmp_path, never to the committed files."""
 import functools
 import math
-import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -18,6 +16,7 @@ from adept_slice.sim import arcbench
 from adept_slice.sim.spice import KIT_CORNERS
 from adept_slice.views import committed as cv
 from adept_slice.views.liberty import lib_path
+from adept_slice.verify.faults import apply_patch
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures" / "cases"
 LEF_CASE = FIXTURES / "c-lef-pin-moved"
@@ -25,15 +24,6 @@ LIB_CASE = FIXTURES / "c-lib-delay-halved"
 TOL = cv.TOL
 PARTNER = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
            "rise_transition": "fall_transition", "fall_transition": "rise_transition"}
-
-
-def apply_patch(patch: Path, root: Path) -> None:
-    """git apply, as the patch's own header says, in a copy that is no repository (the search for one stops
-    at the copy)."""
-    env = {k: v for k, v in os.environ.items() if not k.startswith("GIT_")}
-    env["GIT_CEILING_DIRECTORIES"] = str(root.parent)
-    p = subprocess.run(["git", "apply", "--verbose", str(patch)], cwd=root, capture_output=True, text=True, env=env)
-    assert p.returncode == 0, p.stdout + p.stderr
 
 
 def copy_views(tmp_path: Path) -> Path:

@@ -21,6 +21,7 @@ import pytest
 
 from adept_slice import spec
 from adept_slice.block.run import Result, block_figures
+from adept_slice.verify.faults import apply_patch
 
 ROOT = Path(__file__).resolve().parents[1]
 HERE = Path(__file__).resolve()
@@ -606,9 +607,7 @@ def test_deliberate_bug_is_caught_by_the_order_tests(tmp_path, case):
 
     copy = _package_copy(tmp_path / "patched")
     before = (copy / target).read_text()
-    for args in (["--check"], []):
-        p = subprocess.run(["git", "apply", *args, str(patch)], cwd=copy, capture_output=True, text=True, timeout=60)
-        assert p.returncode == 0, f"{patch_name} does not apply to {target}: {p.stderr}"
+    apply_patch(patch, copy, target)
     assert (copy / target).read_text() != before
     bad = _run_tests(copy, tests)
     out = bad.stdout + bad.stderr

@@ -122,6 +122,17 @@ def fault_targets(patch: Path) -> list[str]:
     return targets
 
 
+def apply_patch(patch: Path, root: Path, what: str = "") -> None:
+    """git apply of a patch written against the project, in `root`, a copy of (part of) it that is no repository:
+    GIT_CEILING_DIRECTORIES keeps git from finding one above the copy. RuntimeError when it does not apply."""
+    env = {k: v for k, v in os.environ.items() if not k.startswith("GIT_")}
+    env["GIT_CEILING_DIRECTORIES"] = str(Path(root).resolve().parent)
+    p = subprocess.run(["git", "apply", "--verbose", str(Path(patch).resolve())], cwd=root, env=env,
+                       capture_output=True, text=True)
+    if p.returncode != 0:
+        raise RuntimeError(f"{patch} does not apply to {what or root}: {p.stderr.strip()}")
+
+
 def run_patched(patch: Path, target: str, args: tuple = (), kwargs: dict | None = None, work: Path | None = None,
                 timeout: float = 600):
     """Apply the fault file `patch` to a copy of the adept_slice package and call `target` ("module:function",
@@ -136,12 +147,8 @@ def run_patched(patch: Path, target: str, args: tuple = (), kwargs: dict | None 
         if src.exists():
             shutil.rmtree(src)
         shutil.copytree(PACKAGE, src / "adept_slice", ignore=shutil.ignore_patterns("__pycache__", "*.pyc"))
-        # git apply outside a repository: GIT_CEILING_DIRECTORIES keeps it from finding one above the copy
-        env = dict(os.environ, GIT_CEILING_DIRECTORIES=str(src.parent))
-        p = subprocess.run(["git", "apply", str(Path(patch).resolve())], cwd=src, env=env, capture_output=True,
-                           text=True)
-        if p.returncode != 0:
-            raise RuntimeError(f"{patch} does not apply to a copy of {PACKAGE}: {p.stderr.strip()}")
+        apply_patch(patch, src, f"a copy of {PACKAGE}")
+        env = dict(os.environ)
         same = [t for t in targets if (src / t).read_bytes() == (PACKAGE.parent / t).read_bytes()]
         if same:
             raise RuntimeError(f"{patch} left {', '.join(same)} unchanged in the copy")
