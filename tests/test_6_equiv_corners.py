@@ -139,8 +139,9 @@ def test_retimed_model_carries_the_corner_liberty_delays():
 
 
 def test_model_delays_are_those_of_its_corner():
-    """The model's specify delays (views/verilog.py) are the ones of MODEL_CORNER: every path is nearer that
-    corner's Liberty delay than any other corner's of the design supply's family, both edges."""
+    """The model's specify delays (views/verilog.py) are the ones of MODEL_CORNER: every path is that corner's
+    committed Liberty delay at the bench's slew into the reference load (to the model's four decimals), and
+    nearer it than any other corner's of the design supply's family, both edges."""
     model = VERILOG.read_text()
     libs = {c: E.liberty_file(c).read_text() for c in LIB_CORNERS}
     assert set(CORNERS) <= set(libs) and len(libs) == 3
@@ -148,6 +149,7 @@ def test_model_delays_are_those_of_its_corner():
         mine = E.specify_paths(model, name)
         at = {c: E.specify_paths(E.retime(model, name, t), name) for c, t in libs.items()}
         for i, p in enumerate(mine):
+            assert at[E.MODEL_CORNER][i][3:5] == pytest.approx(p[3:5], abs=1.5e-4), (name, p)
             for e in (3, 4):
                 dist = {c: abs(at[c][i][e] - p[e]) for c in at}
                 assert min(dist, key=dist.get) == E.MODEL_CORNER, (name, p, dist)

@@ -74,8 +74,8 @@ module c2_x2 (A, B, Z);
   output Z;
   c2_x2_udp u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.1926, 0.2140);
-    (B +=> Z) = (0.1962, 0.2148);
+    (A +=> Z) = (0.1918, 0.2123);
+    (B +=> Z) = (0.1954, 0.2131);
   endspecify
 endmodule
 
@@ -157,9 +157,9 @@ module c2r_x2 (A, B, RESET_B, Z);
   output Z;
   c2r_x2_udp u0 (Z, A, B, RESET_B);
   specify
-    (A +=> Z) = (0.2502, 0.2507);
-    (B +=> Z) = (0.2500, 0.2535);
-    (RESET_B +=> Z) = (0.2668, 0.1928);
+    (A +=> Z) = (0.2489, 0.2483);
+    (B +=> Z) = (0.2487, 0.2511);
+    (RESET_B +=> Z) = (0.2654, 0.1919);
   endspecify
 endmodule
 
@@ -204,8 +204,8 @@ module acel_x2 (P, M, Z);
   output Z;
   acel_x2_udp u0 (Z, P, M);
   specify
-    (P +=> Z) = (0.1609, 0.2005);
-    (M +=> Z) = (0.1885, 0.1885);
+    (P +=> Z) = (0.1603, 0.1989);
+    (M +=> Z) = (0.1870, 0.1870);
   endspecify
 endmodule
 
@@ -467,27 +467,27 @@ module lctl_x2 (Rin, Aout, RESET_B, Rout, Ain, LE);
   assign Ain = iq;
   assign LE = ~iq;
   specify
-    if (!Aout && RESET_B) (Rin +=> Rout) = (0.2712, 0.2712);
-    if (Aout && RESET_B) (Rin +=> Rout) = (0.2634, 0.2634);
-    if (!Rin && RESET_B) (Aout -=> Rout) = (0.3131, 0.3131);
-    if (Rin && RESET_B) (Aout -=> Rout) = (0.3430, 0.3430);
-    if (Rin && !Aout) (RESET_B +=> Rout) = (0.2887, 0.2084);
-    if (!Rin && !Aout) (RESET_B +=> Rout) = (0.2022, 0.2022);
-    if (Rin && Aout) (RESET_B +=> Rout) = (0.2051, 0.2051);
-    if (!Aout && RESET_B) (Rin +=> Ain) = (0.5170, 0.5170);
-    if (Aout && RESET_B) (Rin +=> Ain) = (0.5024, 0.5024);
-    if (!Rin && RESET_B) (Aout -=> Ain) = (0.5522, 0.5522);
-    if (Rin && RESET_B) (Aout -=> Ain) = (0.5889, 0.5889);
-    if (Rin && !Aout) (RESET_B +=> Ain) = (0.5345, 0.4447);
-    if (!Rin && !Aout) (RESET_B +=> Ain) = (0.4361, 0.4361);
-    if (Rin && Aout) (RESET_B +=> Ain) = (0.4396, 0.4396);
-    if (!Aout && RESET_B) (Rin -=> LE) = (0.3960, 0.3960);
-    if (Aout && RESET_B) (Rin -=> LE) = (0.4017, 0.4017);
-    if (!Rin && RESET_B) (Aout +=> LE) = (0.4515, 0.4515);
-    if (Rin && RESET_B) (Aout +=> LE) = (0.4679, 0.4679);
-    if (Rin && !Aout) (RESET_B -=> LE) = (0.3438, 0.4135);
-    if (!Rin && !Aout) (RESET_B -=> LE) = (0.3356, 0.3356);
-    if (Rin && Aout) (RESET_B -=> LE) = (0.3391, 0.3391);
+    if (!Aout && RESET_B) (Rin +=> Rout) = (0.2701, 0.2701);
+    if (Aout && RESET_B) (Rin +=> Rout) = (0.2616, 0.2616);
+    if (!Rin && RESET_B) (Aout -=> Rout) = (0.3113, 0.3113);
+    if (Rin && RESET_B) (Aout -=> Rout) = (0.3418, 0.3418);
+    if (Rin && !Aout) (RESET_B +=> Rout) = (0.2877, 0.2076);
+    if (!Rin && !Aout) (RESET_B +=> Rout) = (0.2015, 0.2015);
+    if (Rin && Aout) (RESET_B +=> Rout) = (0.2042, 0.2042);
+    if (!Aout && RESET_B) (Rin +=> Ain) = (0.5163, 0.5163);
+    if (Aout && RESET_B) (Rin +=> Ain) = (0.4986, 0.4986);
+    if (!Rin && RESET_B) (Aout -=> Ain) = (0.5484, 0.5484);
+    if (Rin && RESET_B) (Aout -=> Ain) = (0.5882, 0.5882);
+    if (Rin && !Aout) (RESET_B +=> Ain) = (0.5338, 0.4409);
+    if (!Rin && !Aout) (RESET_B +=> Ain) = (0.4324, 0.4324);
+    if (Rin && Aout) (RESET_B +=> Ain) = (0.4358, 0.4358);
+    if (!Aout && RESET_B) (Rin -=> LE) = (0.3921, 0.3921);
+    if (Aout && RESET_B) (Rin -=> LE) = (0.4008, 0.4008);
+    if (!Rin && RESET_B) (Aout +=> LE) = (0.4506, 0.4506);
+    if (Rin && RESET_B) (Aout +=> LE) = (0.4640, 0.4640);
+    if (Rin && !Aout) (RESET_B -=> LE) = (0.3428, 0.4096);
+    if (!Rin && !Aout) (RESET_B -=> LE) = (0.3348, 0.3348);
+    if (Rin && Aout) (RESET_B -=> LE) = (0.3383, 0.3383);
   endspecify
 endmodule
 
