@@ -156,6 +156,13 @@ def cmd_unmet(a):
     return 0
 
 
+def cmd_ci_time(a):
+    from adept_slice.reports.ci_time import record
+    out = record(a.minutes, a.cores, a.tests or "")
+    progress(f"wrote {out.relative_to(ROOT)}")
+    return 0
+
+
 def cmd_block(a):
     from adept_slice.block.run import block_case, check_input
     flavours = ("lv", "hv") if a.flavour in (None, "both") else (a.flavour,)
@@ -266,6 +273,10 @@ VERBS = {
     "unmet": (cmd_unmet, "the list of targets not met and items not built; writes reports/unmet.md",
               "Reads the specification's targets (spec/targets.toml) against the figures each report keeps beside it "
               "(reports/NAME.json) and the items it names against what is built, and writes reports/unmet.md."),
+    "ci-time": (cmd_ci_time, "record a CI run's wall time; writes reports/ci_time.md",
+                "Records the wall time of one `bash .ci/run` (which calls it at its end) on this many cores (default: "
+                "the cores this process may use) beside the specification's CI budget; the runs on other core counts "
+                "stay as the report held them."),
     "release": (cmd_release, "tarball of the views and fresh GDS",
                 "Refused (exit 1, the rows printed) while reports/unmet.md lists a target not met or an item not "
                 "built."),
@@ -283,7 +294,7 @@ NEEDS: dict[str, tuple[str, ...] | None] = {
     "equiv": (*_SIM, "iverilog", "vvp"), "signoff": _FLOW, "switch-report": _SIM, "topology": _SIM,
     "kit-compare": _SIM, "pg-report": (*_SIM, *_KIT_TOOLS), "sequencer-report": _FLOW,
     "arbitration-report": _SIM, "block": _FLOW, "loop": _FLOW, "rerun": ("ngspice",),
-    "unmet": None, "release": _KIT_TOOLS,
+    "unmet": None, "ci-time": None, "release": _KIT_TOOLS,
 }
 
 
@@ -329,6 +340,10 @@ def main(argv=None) -> int:
             from adept_slice.sim.spice import KIT_CORNERS
             p.add_argument("--corner", choices=tuple(KIT_CORNERS),
                            help="one corner (default: the typical and the slow, " + ", ".join(equiv_corners()) + ")")
+        if verb == "ci-time":
+            p.add_argument("minutes", type=float, help="wall time of the run in minutes")
+            p.add_argument("--cores", type=int, help="cores the run had (default: the cores this process may use)")
+            p.add_argument("--tests", help="what the test runner's last line said, e.g. '1084 passed'")
         if verb == "char":
             from adept_slice.sim.spice import KIT_CORNERS
             p.add_argument("--corner", choices=tuple(KIT_CORNERS),

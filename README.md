@@ -244,10 +244,12 @@ rounds each, beside the end of a block run and a test run), the 5 % loop 26 min 
 counts), on eight cores; the rerun 5 min (the figures in `reports/loop_*.json` and `reports/unmet.md`).
 Every ngspice run is one thread (`set num_threads=1` in the `.spiceinit` beside its deck); parallelism is
 across runs, at most `-j` at once (`spice.Slots`). One gated block, P&R to both benches, took 187 s that way
-(2026-12-16). `make test` in a fresh clone with an empty HOME: 40 min on 8 cores (2026-12-17, 584 tests), its
-longest chain the sizing loop's test (the ungated block and its droop, one round, the halved winner: 29 min on
-one worker); the exhaustive abutment checks are about 100 core-minutes (about 2.5 a cell; `--durations` prints
-the slowest); not measured on 2 cores since they were added (48 min before).
+(2026-12-16). `CI=true bash .ci/run` in a fresh clone with ../shared beside it and an empty HOME (2026-12-18,
+1084 tests): 29 min on 8 cores, 94 min on 2 (`taskset -c 0,1`, beside a run on the other six cores for its
+first 40 min), its longest chain the sizing loop's tests (the ungated block and its droop, one round, the
+halved winner: about 19 min on one worker); the exhaustive abutment checks are about 100 core-minutes (about
+2.5 a cell; `--durations` prints the slowest). `.ci/run` records its own time in `reports/ci_time.md` against
+the specification's budget (target ci.wall).
 
 ## Cells
 
