@@ -196,15 +196,9 @@ CL {o} 0 'cload*1e-12'
 
 
 def _cap_deck(name: str, pex: Path, logic: Logic, pin: str, corner) -> str | None:
-    hv = logic.hold_vector(pin)
-    if hv is None:
-        # no state in which the pin toggles alone without moving the output (a buffer): the rising input's
-        # charge with the output switching (gate and Miller charge together)
-        before = logic.preset(0)
-        if before[pin] != 0 or logic.nxt(dict(before, **{pin: 1}), 0) == 0:
-            return None
-        hv = before, 0
-    before, z = hv
+    # a state where the pin rises and no output of the cell moves; for an input with none (a buffer, which
+    # the cell names), the rising input's charge with the outputs switching (gate and Miller charge together)
+    before, z, _moved = logic.cap_state(pin)
     v = corner.vdd
     ts = logic.setup or T_SETUP
     nets = bench_nets(logic)

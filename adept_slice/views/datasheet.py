@@ -124,7 +124,11 @@ def write_datasheet(name: str, jobs: int = 4, out_dir: Path = DOCS) -> Path:
                 L.append("| " + " | ".join(map(str, bits)) + f" | {z} | {n} |"
                          + "".join(f" {a.fn(v, n)} |" for a in logic.aux))
         L += ["", "## Typical corner (1.20 V, 25 °C, extracted)", "",
-              "Input capacitance: " + ", ".join(f"{p} {c * 1000:.2f} fF" for p, c in r.caps.items()) + ".", "",
+              "Input capacitance (rising, from a state where no output moves): "
+              + ", ".join(f"{p} {c * 1000:.2f} fF" + (f" (no such state: measured while {', '.join(logic.cap_state(p)[2])} "
+                                                       f"switch{'es' if len(logic.cap_state(p)[2]) == 1 else ''})"
+                                                       if p in logic.cap_switching else "")
+                          for p, c in r.caps.items()) + ".", "",
               "| arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |", "|---|---|---|---|---|---|"]
         for a in r.arcs:
             for s, c in POINTS:

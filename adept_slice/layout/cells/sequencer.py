@@ -50,7 +50,7 @@ SLEEP_PIN_Y = (1510, 1930)      # the header slices' SLEEP pin band (hdr_lv_*), 
 def sequencer_logic() -> Logic:
     """With its rail up (the benches tie VDDV to VDD): ACK = REQ, SLEEP = !REQ; no state."""
     return Logic(("REQ",), "ACK", lambda v, z: v["REQ"], "H : - : H, L : - : L", ["1 : ? : 1;", "0 : ? : 0;"],
-                 aux=(Aux("SLEEP", lambda v, z: 1 - v["REQ"], "!REQ", "~REQ"),))
+                 aux=(Aux("SLEEP", lambda v, z: 1 - v["REQ"], "!REQ", "~REQ"),), cap_switching=("REQ",))
 
 
 def _up(v: int) -> int:

@@ -43,6 +43,8 @@ class Logic:
     setup: float | None = None               # ns before an arc's edge (default: the benches' own)
     aux_by_state: bool = False               # a conditional cell's aux arcs told apart by the state too (the
                                              # main output's value before the edge joins their condition)
+    cap_switching: tuple = ()                # inputs with no state that holds every output: their capacitance
+                                             # is measured while the outputs switch (cap_state)
 
     @property
     def outputs(self) -> tuple[str, ...]:
@@ -102,13 +104,37 @@ class Logic:
                                 break
         return arcs
 
+    def moved_by(self, pin: str, v: dict, z: int) -> tuple[str, ...]:
+        """The outputs (main and aux) that move when `pin` rises from the stable state (v, z)."""
+        after = dict(v, **{pin: 1})
+        z1 = self.nxt(after, z)
+        return tuple(o for o in self.outputs if self.value(o, v, z) != self.value(o, after, z1))
+
     def hold_vector(self, pin: str) -> tuple[dict, int] | None:
-        """A stable state where toggling `pin` leaves the output alone (for the input-capacitance bench)."""
+        """A stable state with `pin` low where raising it moves no output of the cell, the main one or any aux
+        (for the input-capacitance bench, as the kit's Liberty gives an input's capacitance); None if there is
+        none."""
         for v, z in self.stable_states():
-            for b in (0, 1):
-                if v[pin] == 0 and self.nxt(dict(v, **{pin: 1}), z) == z:
-                    return v, z
+            if v[pin] == 0 and not self.moved_by(pin, v, z):
+                return v, z
         return None
+
+    def cap_state(self, pin: str) -> tuple[dict, int, tuple[str, ...]]:
+        """The stable state (v, z) from which `pin` rises in the input-capacitance bench, and the outputs that
+        move there: none (hold_vector), or, for an input the cell names in cap_switching, the state forcing the
+        main output low with every output that then moves. Anything else is an error."""
+        hv = self.hold_vector(pin)
+        if hv is not None:
+            return hv[0], hv[1], ()
+        if pin not in self.cap_switching:
+            raise ValueError(f"input {pin}: no stable state where it rises and no output moves, and the cell "
+                             f"does not name it in cap_switching")
+        before = self.preset(0)
+        moved = self.moved_by(pin, before, 0) if before[pin] == 0 else ()
+        if not moved:
+            raise ValueError(f"input {pin} named in cap_switching, but it does not rise from the state forcing "
+                             f"{self.output} = 0 or moves nothing there")
+        return before, 0, moved
 
 
 def c_element(inputs: tuple[str, ...]) -> Logic:
@@ -244,7 +270,7 @@ def buffer(data: str = "A", window: float = 12.0) -> Logic:
     """A non-inverting, non-holding cell: Z = data. window: ns the arc benches wait (a stack into a large
     load is slow)."""
     return Logic((data,), "Z", lambda v, z: v[data], "H : - : H, L : - : L", ["1 : ? : 1;", "0 : ? : 0;"],
-                 window=window)
+                 window=window, cap_switching=(data,))
 
 
 def mutex(r1: str = "R1", r2: str = "R2") -> Logic:
