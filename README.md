@@ -319,8 +319,23 @@ further outputs that are functions of its inputs and state (`mutex2`: G2 = R2 & 
   bug") that `verify/faults.run_patched` applies to a copy of the package, running the drawing or bench from that
   copy in a process of its own; no generator or bench has a fault parameter. The fault sections of
   `reports/pg_cells.md` and `reports/sequencer.md` apply the same files.
-- Characterisation, `equiv` and the reports simulate Magic RC-extracted netlists with the kit's PSP models.
-  Leakage per state is a DC operating point reached from the vector that forces the state (a transient leaves
+- Characterisation, `equiv` and the reports simulate Magic RC-extracted netlists with the kit's PSP models,
+  each capacitance once. Magic's `extresist` adds every coupling capacitance of a net a second time, from the
+  net's resistor nodes to the substrate, and `ext2spice` keeps the coupling too where a resistor node keeps the
+  net's name (public report against Magic: "extresist converts coupling capacitance to substrate capacitance
+  and can double-count preserved coupling caps"); on our cells that put 17–33 % on every Liberty pin
+  capacitance. So `sim/pex.py` extracts each cell twice, with resistance and with capacitance and coupling
+  only, and writes the resistance extraction with, for every pair of nets, the capacitance extraction's total
+  between them (`pex.reconcile`: the pair's capacitors scaled to it, kept where extresist spread them over the
+  resistor nodes; a coupling extresist lost is put back between the two nets; a netlist it cannot read is an
+  error). `tests/test_3_pex_once.py` holds every port net of every cell to the capacitance extraction within
+  5 % (and shows Magic's own netlist failing that).
+- Input capacitance is the charge of a rising input from a state where no output of the cell moves, its aux
+  outputs included (`Logic.cap_state`), as the kit's Liberty gives it; the inputs of the `dly_*` buffers and
+  `seq`'s REQ have no such state and are measured with the outputs switching, which the cell states
+  (`cap_switching`) and its datasheet says. `mutex2`'s R1 and R2, mirror images, agree within 5 % at every
+  corner (tested).
+- Leakage per state is a DC operating point reached from the vector that forces the state (a transient leaves
   stack and holding nodes far from their equilibrium for microseconds).
 
 ## Footers and the substrate
