@@ -12,6 +12,7 @@ from __future__ import annotations
 import json
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from adept_slice import spec
@@ -212,20 +213,26 @@ def kit_expected(families: tuple = ("c2", "c3", "acel", "c2r"), drives_of=None) 
     from adept_slice.layout import cells
     drives_of = drives_of or (lambda base: [n for n in cells.all_cells()
                                             if n == base or (n.startswith(base + "_x") and n[len(base) + 2:].isdigit())])
+    runs = [(base, None, c) for base in families for c in KIT_CORNERS]
+    runs += [(base, name, c) for base in families for name in drives_of(base) for c in KIT_CORNERS]
+    named = [name for base in families for name in drives_of(base) if spec.drive(name) > 1]
+    with ThreadPoolExecutor(3) as ex:                        # three ngspice runs at a time
+        arcs = dict(zip(runs, ex.map(lambda r: fb.arcs_bench(r[1] or r[0], r[2], kit=r[1] is None), runs)))
+        loads = dict(zip(named, ex.map(fb.drive_ratio, named)))
     out: dict = {}
     for base in families:
-        kit = {c: fb.arcs_bench(base, c, kit=True) for c in KIT_CORNERS}
+        kit = {c: arcs[(base, None, c)] for c in KIT_CORNERS}
         worst = {}
         for name in drives_of(base):
-            ours = {c: fb.arcs_bench(name, c) for c in KIT_CORNERS}
+            ours = {c: arcs[(base, name, c)] for c in KIT_CORNERS}
             dr = {c: fb.worst_delay(ours[c]) / fb.worst_delay(kit[c]) for c in KIT_CORNERS}
             er = greatest_over_corners({c: fb.mean_energy(ours[c]) / fb.mean_energy(kit[c]) for c in KIT_CORNERS})
             for c in KIT_CORNERS:
                 out[f"drive.{name}.delay_ratio.{c}"] = dr[c]
             out[f"drive.{name}.energy_ratio"] = er
             worst[name] = greatest_over_corners(dr)
-            if spec.drive(name) > 1:
-                out.update({f"drive_load.{k}": v for k, v in fb.drive_ratio(name).items()})
+            if name in loads:
+                out.update({f"drive_load.{k}": v for k, v in loads[name].items()})
         b = best_drive(worst)
         out[f"{base}.best_drive"] = b
         for c in KIT_CORNERS:
