@@ -243,6 +243,21 @@ def kit_expected(families: tuple = ("c2", "c3", "acel", "c2r"), drives_of=None) 
 
 # -- reports/arbitration.md (no JSON): the matched delays against the FO4 inverter, the kit's delay gates --------
 
+ARB_TITLE = "# Arbitration and sequencing cells"
+
+
+def committed_md(name: str, title: str, reports: Path = REPORTS) -> str:
+    """The text of reports/<name>.md, checked to begin with its title: missing or another report raises
+    FigureError."""
+    f = Path(reports) / f"{name}.md"
+    if not f.is_file():
+        raise FigureError(f"{f}: missing")
+    text = f.read_text()
+    if not text.startswith(title + "\n"):
+        raise FigureError(f"{f}: does not begin with {title!r}")
+    return text
+
+
 def _num(s: str) -> float:
     try:
         return float(s.strip().rstrip("%"))
@@ -259,7 +274,7 @@ def arbitration_figures(text: str) -> dict[str, float]:
     if at < 0:
         raise FigureError("no section '## Matched delays'")
     sec = text[at:]
-    m = re.search(r"Kit FO4 inverter delay: ([^.]*\d[^.]*\.\d[^.]*?)\. ", sec)
+    m = re.search(r"Kit FO4 inverter delay: ((?:\w+ [\d.]+ ps(?:, )?)+)\.", sec)
     if not m:
         raise FigureError("no line 'Kit FO4 inverter delay: ...'")
     fo4 = dict(re.findall(r"(\w+) ([\d.]+) ps", m.group(1)))
