@@ -90,6 +90,7 @@ def _copy_with(patch: Path, dst: Path) -> Path:
     """A copy of the package with `patch` applied, beside links to this checkout's build/, cdl/, lib/, lef/,
     verilog/, docs/ and spec/: the copy's code on the same cells, netlists and caches."""
     shutil.copytree(ROOT / "adept_slice", dst / "adept_slice", ignore=shutil.ignore_patterns("__pycache__"))
+    (ROOT / "build").mkdir(exist_ok=True)
     for d in ("build", "cdl", "lib", "lef", "verilog", "docs", "spec"):
         if (ROOT / d).exists():
             (dst / d).symlink_to(ROOT / d)

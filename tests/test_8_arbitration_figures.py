@@ -4,12 +4,13 @@ compared by adept_slice/reports/figcheck.py). The report keeps no JSON: its figu
 kit FO4 inverter's delay at typ / slow / fast, each matched delay's rising delay at the three corners, its
 falling delay and bench energy at typ, its ratio to the FO4 delay per corner, and the kit delay gates' delays and
 energy, each within tolerance.figure_bench of the shaped bench of figbench; each spread against the one its own
-printed ratios give (within their rounding). The deliberate test bug tests/fixtures/faults/arb_fo4_sum.patch (the
+printed ratios give (within their rounding); mutex2's balance point and the time constant τ of its metastable
+resolution at typ against a race bench of its own (its own bisection, τ from two offsets on either side). The deliberate test bug tests/fixtures/faults/arb_fo4_sum.patch (the
 FO4 delay the sum of its two edges, not their mean) applied to a copy of the package must make the check of the
 report's code fail naming the FO4 delays and every ratio made of them. A missing report, or one whose section,
 line or rows cannot be read, fails.
 
-Not held here: the mutex2 races (balance point, overlap, τ, resolution), the four-phase delays read from the
+Not held here: mutex2 at slow and fast, its overlap and longest resolution, the four-phase delays read from the
 characterisation and the lctl chain (tests/test_8_arbitration.py runs them against their own limits)."""
 from __future__ import annotations
 
@@ -53,10 +54,68 @@ def test_arbitration_report_code_figures_agree_with_their_benches():
     assert not bad, "FIGURES OFF:\n" + "\n".join(bad)
 
 
+def test_committed_mutex_figures_agree_with_their_bench_at_typ():
+    figs = fc.mutex_figures(fc.committed_md("arbitration", fc.ARB_TITLE))
+    expected = fc.mutex_expected("typ")
+    for k, v in expected.items():
+        print(f"{k}: report {figs.get(k)!r}, bench {v:.6g}")
+    bad = fc.compare(figs, expected)
+    assert not bad, "\n".join(bad)
+
+
+def test_mutex_report_code_figures_agree_with_their_bench_at_typ(monkeypatch):
+    """The mutex2 section as the report's code writes it now at typ (its race bench, bisection and sweep run as
+    they are; the other corners left out, the characterised four-phase delays stated)."""
+    from adept_slice.reports import arbitration as arb
+    from adept_slice.sim import char
+    monkeypatch.setattr(arb, "LIB_CORNERS", {"typ": arb.LIB_CORNERS["typ"]})
+    table = [[0.25] * 7 for _ in range(7)]
+    arcs = [{"out": o, "pin": p, "edge": e, "delay": table} for o, p, e in
+            (("G1", "R1", "rise"), ("G1", "R1", "fall"), ("G2", "R1", "fall"))]
+    monkeypatch.setattr(char, "characterise", lambda *a, **k: type("Stated", (), {"arcs": arcs})())
+    figs = fc.mutex_figures("\n".join(arb.mutex_section(jobs=1)))
+    assert not any(k.startswith(("mutex.slow", "mutex.fast")) for k in figs), figs
+    bad = fc.compare(figs, fc.mutex_expected("typ"))
+    assert not bad, "FIGURES OFF:\n" + "\n".join(bad)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda t: t.replace("## mutex2", "## mutex"),
+    lambda t: re.sub(r"^\| (typ|slow|fast) \| -?[\d.]+ \|.*\n", "", t, flags=re.M),
+    lambda t: re.sub(r"^(\| typ \| -?[\d.]+ \| \d+ \| [\d.]+ \([^)]*\) \| )([\d.]+)", r"\1t\2", t, flags=re.M),
+], ids=["no-section", "no-rows", "number-garbled"])
+def test_a_garbled_mutex_section_fails(damage):
+    text = _text()
+    bad = damage(text)
+    assert bad != text
+    with pytest.raises(fc.FigureError):
+        fc.mutex_figures(bad)
+
+
+@pytest.mark.parametrize("center", [0.9e-15, -1.4e-15], ids=["R2-later", "R2-earlier"])
+def test_the_mutex_bench_bisects_to_the_balance_point(monkeypatch, center):
+    """The bench's balance point is where the winner changes, on whichever side of zero it lies (the race stated:
+    R1 wins when R2 comes more than `center` after it); its τ is the mean of the two sides' slopes, unequal here."""
+    import math
+    from adept_slice.sim import figbench as fb
+    tau = 80e-12
+    calls = []
+
+    def race(corner_key, sep, pex=None):
+        calls.append(sep)
+        w = 1 if sep > center else 2
+        return fb.Race(sep, w, 0.3e-9 - tau * math.log(abs(sep - center)) * (1.0 if w == 1 else 1.2), 0.0)
+    monkeypatch.setattr(fb, "race", race)
+    got = fb.tau("typ")
+    assert abs(got["balance_s"] - center) <= 1e-17 and got["runs"] == len(calls), got
+    assert got["tau_s"] == pytest.approx(tau * 1.1, rel=1e-6), got
+
+
 def _copy_with(patch: Path, dst: Path) -> Path:
     """A copy of the package with `patch` applied, beside links to this checkout's build/, cdl/, lib/, lef/,
     verilog/, docs/ and spec/: the copy's code on the same cells, netlists and caches."""
     shutil.copytree(ROOT / "adept_slice", dst / "adept_slice", ignore=shutil.ignore_patterns("__pycache__"))
+    (ROOT / "build").mkdir(exist_ok=True)
     for d in ("build", "cdl", "lib", "lef", "verilog", "docs", "spec"):
         if (ROOT / d).exists():
             (dst / d).symlink_to(ROOT / d)

@@ -6,7 +6,7 @@ computes now.
 
 Figures that are flags (held, caught), areas read off the layout, the FIFO's VDDV load (a measurement on the
 extracted block, minutes), ohc's output-stage comparison, the wake-up table of pg_cells.md, the sleep figures
-of sequencer.md, the mutex2 races and the lctl chain are not held here."""
+of sequencer.md, mutex2's figures but τ and the balance point at typ, and the lctl chain are not held here."""
 from __future__ import annotations
 
 import json
@@ -322,6 +322,32 @@ def spread_findings(figs: dict[str, float], digits: int = 2) -> list[str]:
             out.append(f"{cell}.spread: {figs[f'{cell}.spread']:.2%} against {s:.2%} from its own ratios "
                        f"(their rounding allows {bound:.2%})")
     return out
+
+
+def mutex_figures(text: str) -> dict[str, float]:
+    """The mutex2 figures of reports/arbitration.md's text, per corner of its table: mutex.<corner>.balance_fs,
+    .tau_ps, .longest_ps, .overlap_mV. A section or table not found or not read raises FigureError."""
+    at = text.find("## mutex2")
+    if at < 0:
+        raise FigureError("no section '## mutex2'")
+    end = text.find("\n## ", at + 1)
+    sec = text[at:end if end > 0 else len(text)]
+    rows = re.findall(r"^\| (typ|slow|fast) \| ([^|]+)\| ([^|]+)\| ([^|(]+)\([^|]*\)[^|]*\| ([^|]+)\| ([^|]+)\|\s*$",
+                      sec, re.M)
+    if not rows:
+        raise FigureError("no mutex2 rows")
+    out = {}
+    for c, bal, _runs, overlap, tau_, longest in rows:
+        out.update({f"mutex.{c}.balance_fs": _num(bal), f"mutex.{c}.overlap_mV": _num(overlap),
+                    f"mutex.{c}.tau_ps": _num(tau_), f"mutex.{c}.longest_ps": _num(longest)})
+    return out
+
+
+def mutex_expected(corner_key: str = "typ") -> dict:
+    """The bench's mutex2 figures at one corner: the time constant of the metastable resolution and the balance
+    point (figbench.tau)."""
+    r = fb.tau(corner_key)
+    return {f"mutex.{corner_key}.tau_ps": r["tau_s"] * 1e12, f"mutex.{corner_key}.balance_fs": r["balance_s"] * 1e15}
 
 
 ARB_KIT_DELAYS = ("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1")

@@ -780,3 +780,82 @@ def slowest(transitions: list[float]) -> float:
     if not transitions:
         raise BenchError("no transition of that edge")
     return max(transitions)
+
+
+# -- mutex2: the race of two requests, the balance point, the time constant of the metastable resolution ---------
+
+MUTEX_T1_NS = 1.5            # R1's ramp starts here; R2's `sep` seconds later
+MUTEX_RUN_NS = 6.0           # simulated after R1's ramp starts
+
+
+@dataclass
+class Race:
+    sep: float                   # s, R2's ramp start after R1's
+    winner: int                  # the grant that is high at the end (1 or 2)
+    t_res: float                 # s, the winner's request at V/2 to its grant at V/2
+    overlap: float               # V, the greatest value both grants have at once
+
+
+def race(corner_key: str, sep: float, pex: Path | None = None) -> Race:
+    """mutex2 with R1 rising at a fixed time and R2 `sep` later (negative: earlier), both at the reports' slew,
+    each grant loaded by the reference load of kit inverters; reltol 1e-6, as a race to a fraction of a
+    femtosecond needs."""
+    c = corner(corner_key)
+    V = c.vdd
+    pex = pex or cell_pex("mutex2")
+    t1 = MUTEX_T1_NS * 1e-9
+    t2 = t1 + sep
+    r = FULL_RAMP_NS * 1e-9
+    deck = f"""* mutex2 race, R2 {sep:.4e} s after R1, at {c.name} (figure bench)
+{header(c)}
+.include {kit_netlist()}
+.option reltol=1e-6
+{pex.read_text()}
+VVDD vdd 0 {V}
+VR1 r1 0 pwl(0 0 {t1:.18e} 0 {t1 + r:.18e} {V})
+VR2 r2 0 pwl(0 0 {t2:.18e} 0 {t2 + r:.18e} {V})
+{instance(pex, 'mutex2', 'DUT', {'R1': 'r1', 'R2': 'r2', 'G1': 'g1', 'G2': 'g2', 'VDDV': 'vdd', 'VSS': '0'})}
+{kit_inverters('g1', 'vdd', 'LA')}
+{kit_inverters('g2', 'vdd', 'LB')}"""
+    w = waves(deck, ["v(r1)", "v(r2)", "v(g1)", "v(g2)"], f"tran 0.5p {MUTEX_T1_NS + MUTEX_RUN_NS}n 0 1p")
+    t = w["scale"]
+    end = {g: w[f"v(g{g})"][-1] for g in (1, 2)}
+    won = [g for g in (1, 2) if end[g] > 0.9 * V and end[3 - g] < 0.1 * V]
+    if len(won) != 1:
+        raise BenchError(f"mutex2 {sep:.3e} s apart: no single grant at the end ({end})")
+    g = won[0]
+    tr = crossing(t, w[f"v(r{g})"], V / 2, "rise")
+    tg = crossing(t, w[f"v(g{g})"], V / 2, "rise")
+    if tr is None or tg is None:
+        raise BenchError(f"mutex2 {sep:.3e} s apart: no request or grant crossing")
+    return Race(sep, g, tg - tr, float(np.max(np.minimum(w["v(g1)"], w["v(g2)"]))))
+
+
+def balance(corner_key: str, resolution: float = 1e-17, bracket: float = 2e-12,
+            pex: Path | None = None) -> tuple[float, int]:
+    """The separation at which the winner changes (s), bisected from ±bracket to `resolution`; and the runs."""
+    lo, hi = -bracket, bracket
+    if race(corner_key, lo, pex).winner != 2 or race(corner_key, hi, pex).winner != 1:
+        raise BenchError(f"mutex2: the earlier request does not win {bracket:.0e} s apart")
+    n = 2
+    while hi - lo > resolution:
+        mid = (lo + hi) / 2
+        if race(corner_key, mid, pex).winner == 1:
+            hi = mid
+        else:
+            lo = mid
+        n += 1
+    return (lo + hi) / 2, n
+
+
+def tau(corner_key: str, near: float = 1e-15, far: float = 1e-13, pex: Path | None = None) -> dict:
+    """The metastable resolution's time constant (s): the resolution time grows by τ ln(far/near) from `far` to
+    `near` off the balance point, on either side; the mean of the two sides. Also the balance point (s)."""
+    center, runs = balance(corner_key, pex=pex)
+    side = {}
+    for s in (1, -1):
+        rn, rf = race(corner_key, center + s * near, pex), race(corner_key, center + s * far, pex)
+        if not rn.winner == rf.winner == (1 if s > 0 else 2):
+            raise BenchError(f"mutex2: the earlier request does not win {near:.0e} s off the balance point")
+        side[s] = (rn.t_res - rf.t_res) / math.log(far / near)
+    return {"tau_s": (side[1] + side[-1]) / 2, "balance_s": center, "runs": runs + 4}
