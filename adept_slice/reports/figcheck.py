@@ -216,7 +216,7 @@ def kit_expected(families: tuple = ("c2", "c3", "acel", "c2r"), drives_of=None) 
     runs = [(base, None, c) for base in families for c in KIT_CORNERS]
     runs += [(base, name, c) for base in families for name in drives_of(base) for c in KIT_CORNERS]
     named = [name for base in families for name in drives_of(base) if spec.drive(name) > 1]
-    with ThreadPoolExecutor(3) as ex:                        # three ngspice runs at a time
+    with ThreadPoolExecutor(2) as ex:                        # two ngspice runs at a time
         arcs = dict(zip(runs, ex.map(lambda r: fb.arcs_bench(r[1] or r[0], r[2], kit=r[1] is None), runs)))
         loads = dict(zip(named, ex.map(fb.drive_ratio, named)))
     out: dict = {}
