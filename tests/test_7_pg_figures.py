@@ -240,3 +240,13 @@ def test_parse_waves_refuses_what_it_cannot_read():
     for bad in ([], [" time v(a) i(vvdd)", " 0 1 2", " 1 1 2"], ok[:1] + [" 0 1 x", " 1 1 2"], ok[:2]):
         with pytest.raises(fb.BenchError):
             fb.parse_waves(bad, ["v(z)", "i(vvdd)"])
+
+
+@pytest.mark.parametrize("v, z_min, z_max, held", [
+    (1, 0.9 * 1.2 * 1.001, 1.2, True), (1, 0.9 * 1.2 * 0.999, 1.2, False),
+    (0, 0.0, 0.1 * 1.2 * 0.999, True), (0, 0.0, 0.1 * 1.2 * 1.001, False)],
+    ids=["one-inside", "one-past", "zero-inside", "zero-past"])
+def test_a_sleep_bench_holds_only_within_its_bounds(v, z_min, z_max, held):
+    """The sleep benches' premise (the figure is the leakage of a cell that holds): Z never below 90 % of VDD
+    holding 1, never above 10 % holding 0; just inside and just past each."""
+    assert fb.Asleep(1e-10, z_min, z_max, 1.2).held(v) is held

@@ -202,3 +202,16 @@ def test_a_spread_off_its_own_ratios_is_named(factor, ok):
     assert (not bad) is ok, bad
     if not ok:
         assert len(bad) == 1 and bad[0].startswith("dly_1.spread: "), bad
+
+
+@pytest.mark.parametrize("side", [1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("factor, ok", [(0.99, True), (1.01, False)], ids=["inside", "past"])
+def test_a_spread_just_inside_or_past_its_rounding_bound(side, factor, ok):
+    """The spread's gate: its own ratios, printed to two decimals, allow (2h + s h) / (mean - h) + 0.05 % (h half
+    a unit of the last decimal); just inside it on either side agrees, just past it is named."""
+    figs = fc.arbitration_figures(_text())
+    q = [figs[f"dly_2.ratio.{c}"] for c in ("typ", "slow", "fast")]
+    s, m, h = fc.spread(q), sum(q) / 3, 0.005
+    figs["dly_2.spread"] = s + side * factor * ((2 * h + s * h) / (m - h) + 0.0005)
+    bad = fc.spread_findings(figs)
+    assert (not bad) is ok, bad
