@@ -40,7 +40,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from adept_slice import figures, spec
+from adept_slice import spec
 from adept_slice.paths import BUILD, REPORTS
 from adept_slice.spec import Corner
 
