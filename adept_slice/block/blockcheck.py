@@ -2,16 +2,17 @@
 
 `reports/block_<case>.json` and the table of `.md` (energy per handshake, cycle time, forward latency, peak supply
 current running, idle leakage awake, standby leakage asleep, wake-up time, peak inrush current, transition
-energy, break-even idle time, core area) and what `block/measure.py` and the report compute now are held to one
-ngspice run written here on the same extracted block. It shares no deck, stimulus or measurement with
-`block/measure.py`; it reads the extracted netlist, the kit's cells, the specification's reference load, and the
+energy, break-even idle time, core area) and what `block/measure.py` and the report compute now are held to two
+ngspice runs written here on the same extracted block. They share no deck, stimulus or measurement with
+`block/measure.py`; they read the extracted netlist, the kit's cells, the specification's reference load, and the
 reactions the block bench's environment states (so that cycle time and latency compare):
 
-- one transient, typ: power-up and reset, two tokens pushed with the consumer stalled, a quiet window awake
-  (idle), SLEEP_B low and SLEEP high, VDDV pulled to ground by a bleed of this bench (50 ohm, where the block
-  bench's is 100), standby 2 to 4 µs into the sleep read in two halves that must agree, SLEEP low (wake-up,
-  inrush, transition energy), SLEEP_B high, a reset pulse that empties the FIFO and sets the data source back
-  to its first word, then producer and consumer free-running to the ninth acknowledge;
+- a sleep run, typ: power-up and reset, two tokens pushed with the consumer stalled, a quiet window awake
+  (idle, 0.6 to 1.0 µs), SLEEP_B low and SLEEP high, VDDV pulled to ground by a bleed of this bench (50 ohm,
+  where the block bench's is 100), standby 2 to 4 µs into the sleep read in two halves that must agree, SLEEP
+  low (wake-up, inrush, transition energy), SLEEP_B high after the wake window; and an active run beside it:
+  from power-up, producer and consumer free-running to the ninth acknowledge (time step at most 20 ps; in one
+  run after the sleep the simulator once stopped on a time step too small as the free run began);
 - the block's supply current metered by a 0 V source in series with its VDD pin (not the supply source);
 - an environment of its own (XSPICE producer, consumer and data source: the words of the maximal-length LFSR
   x^8 + x^6 + x^5 + x^4 + 1 from 1 which the report's figures are taken with, changing after the producer
@@ -21,7 +22,7 @@ reactions the block bench's environment states (so that cycle time and latency c
   defined (the energy per handshake rises over the first handshakes as the pipeline fills, 1.29 to 1.69 pJ: a
   window of other handshakes is another figure); transition energy over windows of its own length (120 ns),
   each less the leakage of its state; wake-up from SLEEP's own 99 % crossing to VDDV's 95 % crossing;
-  break-even idle time recomputed from this run's figures: transition energy over (idle − standby);
+  break-even idle time recomputed from these runs' figures: transition energy over (idle − standby);
 - core area from the routed DEF's rows and the kit LEF's site.
 
 Every figure is compared within `tolerance.block_resim`, either way. Not held here: the tied, ungated,
