@@ -219,6 +219,23 @@ def test_json_figure_removed_or_no_number_fails(copies, as_reported):
     assert found(got) == {("ftr_lv_x2", "tt", "ioff")} and "is no figure" in got[0], got
 
 
+def test_json_figure_no_bench_holds_fails_and_the_unheld_ones_are_said(copies, as_reported):
+    """A figure the json gains that no bench holds fails, naming it; the off current at the switched rail's own
+    supply (said not held) does not."""
+    j, m = copies
+    data = json.loads(j.read_text())
+    data["figures"]["slices.hdr_lv_x1.tt.ioff_vddv1_pA"] = 0.000375
+    data["figures"]["slices.ftr_lv_x1.tt.ioff_vssv0_pA"] = 0.0
+    j.write_text(json.dumps(data))
+    assert sc.check_committed(as_reported, j, m) == []
+    data["figures"]["slices.hdr_lv_x1.tt.ron_mohm"] = 2548050.0
+    data["figures"]["slices.hdr_lv_x1.pitch_um"] = 2.4
+    j.write_text(json.dumps(data))
+    got = sc.check_committed(as_reported, j, m)
+    assert sorted(got) == ["reports/switch.json: hdr_lv_x1 pitch_um: no bench holds this figure",
+                           "reports/switch.json: hdr_lv_x1 tt ron_mohm: no bench holds this figure"], got
+
+
 def test_json_figure_doubled_fails(copies, as_reported):
     j, m = copies
     data = json.loads(j.read_text())

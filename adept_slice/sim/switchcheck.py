@@ -60,7 +60,8 @@ SWITCH_KEYS = {"header": {"ron": "ron", "ioff": "ioff_vddv0", "cg": "cg"},
 # reports/switch.json: slices.<cell>.<corner>.<key> (a per-corner figure) and slices.<cell>.<key> (the cell's)
 JSON_KEYS = {"header": {"ron_ohm": ("ron", 1.0), "ioff_vddv0_pA": ("ioff", 1e12), "cg_fF": ("cg", 1e15)},
              "footer": {"ron_ohm": ("ron", 1.0), "ioff_vssv1_pA": ("ioff", 1e12), "cg_fF": ("cg", 1e15)}}
-JSON_CELL_KEYS = {"area_um2": "area"}
+# figures of the json that are no figure of ours: said, not held (see the module's docstring)
+JSON_UNHELD = {"ioff_vddv1_pA", "ioff_vssv0_pA"}
 # the corners the report keeps in its json for every slice (reports/switch.py: the device corners it names there)
 JSON_CORNERS = ("tt", "tt125")
 # reports/switch.md: the columns of its slice tables that are figures of ours (header text -> figure)
@@ -456,6 +457,8 @@ def committed_json(path: Path = REPORTS / "switch.json") -> dict:
                     missing.append(f"{pre}{k}.{key}")
         for sub, x in own_keys.items():
             k, _, key = sub.partition(".")
+            if key in JSON_UNHELD:
+                continue
             if not key:
                 out.setdefault("-", {}).setdefault(c, {})[sub] = x
                 continue
