@@ -3,8 +3,8 @@ adept_slice/reports/figcheck.py): each cell family (c2, c3, acel, c2r with their
 composite, written in the bench from its function with the kit cells' own pin names, every arc of a cell in one
 transient at the three Liberty corners: the delay ratio per corner (worst arc over worst arc), the energy ratio
 (mean per transition, the greatest over the corners), the best drive and its ratios; and each named drive's
-drive_load (its slowest transition at twice the load over its x1's, simulated at the largest input slew within
-max_transition). The committed report (every family) and the figures the report's code computes now (the c2
+drive_load (c2_x2, acel_x2, c2r_x2, lctl_x2: each output's slowest transition at twice the load over its x1's,
+simulated at the largest input slew within max_transition). The committed report (every family) and the figures the report's code computes now (the c2
 family: its benches run as they are) are each held to the benches within tolerance.figure_bench; the deliberate
 test bug tests/fixtures/faults/kit_energy_ratio_doubled.patch applied to a copy of the package must make the
 second check fail naming the energy ratios. Also the best drive and the greatest energy ratio on unequal inputs
@@ -47,6 +47,16 @@ def test_committed_kit_compare_figures_agree_with_their_benches():
     expected = fc.kit_expected()
     for k, v in expected.items():
         print(f"{k}: report {figs.get(k)!r}, bench {v if isinstance(v, str) else f'{v:.6g}'}")
+    bad = fc.compare(figs, expected)
+    assert not bad, "\n".join(bad)
+
+
+def test_committed_drive_load_of_lctl_x2_agrees_with_its_bench():
+    """lctl_x2 (no kit composite): its three outputs' drive_load, each output at twice the load with the other two
+    at the reference load."""
+    figs = fc.committed("kit_compare", fc.KIT_CMD)
+    expected = fc.drive_load_expected(("lctl_x2",))
+    assert len(expected) == 6, expected
     bad = fc.compare(figs, expected)
     assert not bad, "\n".join(bad)
 

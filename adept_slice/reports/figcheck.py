@@ -241,6 +241,14 @@ def kit_expected(families: tuple = ("c2", "c3", "acel", "c2r"), drives_of=None) 
     return out
 
 
+def drive_load_expected(named: tuple = ("lctl_x2",)) -> dict:
+    """The bench's drive_load figures of named drives outside the kit-compare families (each output and edge)."""
+    out = {}
+    for name in named:
+        out.update({f"drive_load.{k}": v for k, v in fb.drive_ratio(name).items()})
+    return out
+
+
 # -- reports/arbitration.md (no JSON): the matched delays against the FO4 inverter, the kit's delay gates --------
 
 ARB_TITLE = "# Arbitration and sequencing cells"

@@ -32,13 +32,15 @@ from adept_slice.layout.rules import STDCELL, kit_path
 from adept_slice.paths import BUILD
 from adept_slice.sim.char import cell_pex
 from adept_slice.sim.pex import instance, ports
-from adept_slice.sim.spice import CORNERS, KIT_CORNERS, header, run
+from adept_slice.sim.spice import CORNERS, KIT_CORNERS, SpiceError, header, run
 
 # the reports' input slew (20-80 %): the second point of the Liberty slew index; a linear ramp 0-100 % takes
 # it over the 60 % between the thresholds
 SLEW_NS = spec.value("liberty.slews_ns")[1]
 FULL_RAMP_NS = SLEW_NS / 0.6
 STEP_PS = 1.0            # global step bound of the delay benches (ps)
+STEP_TRIES = (1.0, 0.8, 0.6)   # the step bound's factors tried in turn where ngspice stops with "Timestep too small"
+                         # at a PWL corner (it did, at one bound and not at the next, on decks of the drive ratio)
 
 
 class BenchError(RuntimeError):
@@ -434,16 +436,18 @@ class ArcFigure:
 
 
 def arc_schedule(logic, slot_ns: float = SLOT_NS, move_at: float = MOVE_AT_NS, gap: float = MOVE_GAP_NS,
-                 edge_at: float = EDGE_AT_NS) -> tuple[dict, dict[str, list], list[tuple]]:
+                 edge_at: float = EDGE_AT_NS, out: str | None = None) -> tuple[dict, dict[str, list], list[tuple]]:
     """The inputs' starting vector, each input's steps (time ns, value 0/1[, ramp ns]) and each timed arc (arc,
-    its edge's time ns) of a transient that takes the arcs of `logic`'s main output one per slot: the inputs go
+    its edge's time ns) of a transient that takes the arcs of output `out` (the main one when None) one per
+    slot: the inputs go
     to the vector forcing the arc's starting state (at the slot's start), then one at a time, from `move_at` and
     `gap` apart, in an order that holds it, to the arc's vector, then the arc's input moves at `edge_at` (times
     from the slot's start)."""
     steps = {i: [] for i in logic.inputs}
     timed = []
     start = cur = None
-    for k, arc in enumerate(a for a in logic.arcs() if a.out == logic.output):
+    out = out or logic.output
+    for k, arc in enumerate(a for a in logic.arcs() if a.out == out):
         t0 = k * slot_ns
         force = logic.preset(arc.z)
         if start is None:
@@ -470,24 +474,31 @@ def arc_schedule(logic, slot_ns: float = SLOT_NS, move_at: float = MOVE_AT_NS, g
 
 def arcs_bench(name: str, corner_key: str, kit: bool = False, load_pf: float | None = None,
                slew_ns: float = SLEW_NS, slot_ns: float = SLOT_NS, pex: Path | None = None,
-               step_ps: float = STEP_PS, delays: bool = True, settle_ns: float | None = None) -> list[ArcFigure]:
-    """Every arc of the main output of cell `name` (kit: of its kit composite, the kit's schematic netlists) at
-    the corner, one transient, Z loaded by `load_pf` (the reference load's capacitance when None). delays=False:
+               step_ps: float = STEP_PS, delays: bool = True, settle_ns: float | None = None,
+               out: str | None = None) -> list[ArcFigure]:
+    """Every arc of output `out` (the main one when None) of cell `name` (kit: of its kit composite, the kit's
+    schematic netlists) at the corner, one transient, that output loaded by `load_pf` (the reference load's
+    capacitance when None), the cell's other outputs by the reference load's capacitance. delays=False:
     transitions and energies only (at a slow input slew an output may cross its 50 % point before the input).
     settle_ns: the time each set-up step is given (a heavy load's state takes longer to set); the slot then
     grows by the set-up."""
     c = corner(corner_key)
     V = c.vdd
     logic = cells.get(name).logic
-    load = reference_load_pf() if load_pf is None else load_pf
+    out = out or logic.output
+    if out not in logic.outputs or (kit and out != logic.output):
+        raise ValueError(f"{name}: no output {out} to bench")
+    node = lambda o: "z" if o == logic.output else f"o_{o.lower()}"
+    ref = reference_load_pf()
+    load = ref if load_pf is None else load_pf
     if settle_ns is None:
         move_at, gap, edge_at = MOVE_AT_NS, MOVE_GAP_NS, EDGE_AT_NS
     else:
         move_at, gap = settle_ns, settle_ns
         edge_at = settle_ns * (1 + max(len(hold_order(logic, logic.preset(a.z), a.before, a.z))
-                                       for a in logic.arcs() if a.out == logic.output))
+                                       for a in logic.arcs() if a.out == out))
         slot_ns += edge_at
-    start, steps, timed = arc_schedule(logic, slot_ns, move_at, gap, edge_at)
+    start, steps, timed = arc_schedule(logic, slot_ns, move_at, gap, edge_at, out)
     full = slew_ns / 0.6
     src = [f"V{i} n_{i.lower()} 0 {pwl(V * start[i], [(st[0], V * st[1], *st[2:]) for st in s], full)}"
            for i, s in steps.items()]
@@ -500,10 +511,10 @@ def arcs_bench(name: str, corner_key: str, kit: bool = False, load_pf: float | N
     else:
         pex = pex or cell_pex(name)
         nets.update({"VDD": "vdd", "VDDV": "vdd", "VSS": "0"})
-        nets.update({a.name: f"o_{a.name.lower()}" for a in logic.aux})
+        nets.update({a.name: node(a.name) for a in logic.aux})
         dut = instance(pex, name, "DUT", nets)
         netlist = pex.read_text()
-    siblings = "".join(f"\nC_{a.name} o_{a.name.lower()} 0 {load}p" for a in logic.aux) if not kit else ""
+    caps = "\n".join(f"C_{o} {node(o)} 0 {load if o == out else ref}p" for o in logic.outputs if not kit or o == out)
     t_end = len(timed) * slot_ns + 0.5
     deck = f"""* {'kit composite of ' if kit else ''}{name}: every arc at {c.name} (figure bench)
 {header(c)}
@@ -511,22 +522,29 @@ def arcs_bench(name: str, corner_key: str, kit: bool = False, load_pf: float | N
 VVDD vdd 0 {V}
 {chr(10).join(src)}
 {dut}
-CL z 0 {load}p{siblings}"""
-    w = waves(deck, ["v(z)", "i(vvdd)", *(f"v(n_{i.lower()})" for i in logic.inputs)],
-              f"tran {step_ps / 2:g}p {t_end}n 0 {step_ps:g}p")
+{caps}"""
+    vo = f"v({node(out)})"
+    vecs = [vo, "i(vvdd)", *(f"v(n_{i.lower()})" for i in logic.inputs)]
+    for k, f in enumerate(STEP_TRIES):
+        try:
+            w = waves(deck, vecs, f"tran {step_ps * f / 2:g}p {t_end}n 0 {step_ps * f:g}p")
+            break
+        except SpiceError as e:            # ngspice's step control, stuck at a PWL corner: another step bound
+            if "Timestep too small" not in str(e) or k == len(STEP_TRIES) - 1:
+                raise
     t = w["scale"]
-    out = []
+    res = []
     for arc, te in timed:
         after = te * 1e-9
-        d = _delay(w, f"v(n_{arc.pin.lower()})", "v(z)", arc.edge, arc.out_edge, after, V) if delays else math.nan
+        d = _delay(w, f"v(n_{arc.pin.lower()})", vo, arc.edge, arc.out_edge, after, V) if delays else math.nan
         lo, hi = (0.2 * V, 0.8 * V) if arc.out_edge == "rise" else (0.8 * V, 0.2 * V)
-        t1, t2 = crossing(t, w["v(z)"], lo, arc.out_edge, after), crossing(t, w["v(z)"], hi, arc.out_edge, after)
+        t1, t2 = crossing(t, w[vo], lo, arc.out_edge, after), crossing(t, w[vo], hi, arc.out_edge, after)
         if t1 is None or t2 is None:
-            raise BenchError(f"{name}: Z does not complete its {arc.out_edge} after {arc.pin} {arc.edge}")
+            raise BenchError(f"{name}: {out} does not complete its {arc.out_edge} after {arc.pin} {arc.edge}")
         slot_end = (te - edge_at + slot_ns) * 1e-9
         e = -integral(t, w["i(vvdd)"], after, slot_end) * V
-        out.append(ArcFigure(arc.pin, arc.edge, arc.out_edge, d * 1e12, e * 1e15, (t2 - t1) / 0.6 * 1e12))
-    return out
+        res.append(ArcFigure(arc.pin, arc.edge, arc.out_edge, d * 1e12, e * 1e15, (t2 - t1) / 0.6 * 1e12))
+    return res
 
 
 def worst_delay(arcs: list[ArcFigure]) -> float:
@@ -752,9 +770,9 @@ def fo4_ps(corner_key: str) -> float:
 
 def drive_ratio(cell: str, corner_key: str = "typ") -> dict[str, float]:
     """reports/kit_compare.json's drive_load: the named drive `cell` (<base>_xN) against its x1: the slowest
-    output transition over its main output's arcs at the largest input slew of the Liberty index within
-    max_transition, at N times the kit's max_capacitance of an x1 output, over the x1's slowest at that
-    capacitance; per output edge ('<cell>.<pin>.rise' / '.fall')."""
+    transition of each output over its arcs at the largest input slew of the Liberty index within
+    max_transition, at N times the kit's max_capacitance of an x1 output (the other outputs at the reference
+    load), over the x1's slowest at that capacitance; per output and edge ('<cell>.<pin>.rise' / '.fall')."""
     n = spec.drive(cell)
     base = cell.rpartition("_x")[0]
     if n == 1 or not base:
@@ -762,16 +780,19 @@ def drive_ratio(cell: str, corner_key: str = "typ") -> dict[str, float]:
     mt = spec.value("liberty.max_transition_ns")
     slew = max(s for s in spec.value("liberty.slews_ns") if s <= mt)
     cap = spec.value("liberty.max_capacitance_x1_pf")
-    slot = slew / 0.6 + 6 * mt                     # after the set-up: the slow input edge, the output's
-    kw = dict(slew_ns=slew, slot_ns=slot, step_ps=2 * STEP_PS, delays=False, settle_ns=2 * mt)
-    mine = arcs_bench(cell, corner_key, load_pf=n * cap, **kw)
-    theirs = arcs_bench(base, corner_key, load_pf=cap, **kw)
-    pin = cells.get(cell).logic.output
+    # after each set-up step two max_transitions to settle; after the timed edge its ramp and three
+    kw = dict(slew_ns=slew, slot_ns=slew / 0.6 + 3 * mt, step_ps=2 * STEP_PS, delays=False, settle_ns=2 * mt)
+    pins = cells.get(cell).logic.outputs
+    runs = [(c, pin, load) for pin in pins for c, load in ((cell, n * cap), (base, cap))]
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(2) as ex:                # two ngspice runs at a time
+        got = dict(zip(runs, ex.map(lambda r: arcs_bench(r[0], corner_key, load_pf=r[2], out=r[1], **kw), runs)))
     out = {}
-    for edge in ("rise", "fall"):
-        a = slowest([x.transition_ps for x in mine if x.out_edge == edge])
-        b = slowest([x.transition_ps for x in theirs if x.out_edge == edge])
-        out[f"{cell}.{pin}.{edge}"] = a / b
+    for pin in pins:
+        for edge in ("rise", "fall"):
+            a = slowest([x.transition_ps for x in got[(cell, pin, n * cap)] if x.out_edge == edge])
+            b = slowest([x.transition_ps for x in got[(base, pin, cap)] if x.out_edge == edge])
+            out[f"{cell}.{pin}.{edge}"] = a / b
     return out
 
 
