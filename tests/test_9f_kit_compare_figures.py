@@ -167,3 +167,36 @@ def test_kit_composites_are_the_cells_functions():
                 out = "Y" if "Y" in pins else "X"
                 z1 = f[cell]({p: nets[n] for p, n in pins.items() if p != out})
                 assert z1 == logic.nxt(dict(zip(logic.inputs, vec)), z), (fam, vec, z)
+
+
+@pytest.mark.parametrize("failures, ok", [(0, True), (2, True), (3, False)], ids=["none", "two", "every-bound"])
+def test_the_arc_bench_tries_other_step_bounds_only_where_ngspice_stops_on_its_step(tmp_path, monkeypatch, failures,
+                                                                                      ok):
+    """ngspice stopping with 'Timestep too small' is tried again at 0.8 and 0.6 of the step bound; after the
+    third it is an error, and any other failure is one at once."""
+    import numpy as np
+    from adept_slice.sim.spice import SpiceError
+    calls = []
+
+    def waves(deck, vecs, analysis, timeout=1800):
+        calls.append(analysis)
+        if len(calls) <= failures:
+            raise SpiceError("doAnalyses: TRAN:  Timestep too small; time = 2.67456e-08")
+        t = np.linspace(0, 40e-9, 4001)
+        return {"scale": t, **{v: np.where(t > 4e-9, 1.2, 0.0) if v.startswith("v(") else np.zeros_like(t)
+                                for v in vecs}}
+    netlist = tmp_path / "stated.spice"
+    netlist.write_text("* stated\n")
+    monkeypatch.setattr(fb, "waves", waves)
+    monkeypatch.setattr(fb, "cell_pex", lambda name: netlist)
+    monkeypatch.setattr(fb, "instance", lambda *a, **k: "XDUT stated")
+    if ok:
+        with pytest.raises(fb.BenchError, match="does not"):    # the stated waveform: no edge after the first
+            fb.arcs_bench("c2", "typ")
+    else:
+        with pytest.raises(SpiceError):
+            fb.arcs_bench("c2", "typ")
+    assert [a.split()[-1] for a in calls] == [f"{f:g}p" for f in fb.STEP_TRIES][:min(failures + 1, 3)], calls
+    monkeypatch.setattr(fb, "waves", lambda *a, **k: (_ for _ in ()).throw(SpiceError("ngspice exit 1, no results")))
+    with pytest.raises(SpiceError):
+        fb.arcs_bench("c2", "typ")
