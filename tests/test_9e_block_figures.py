@@ -272,3 +272,45 @@ def test_md_break_even_doubled_is_found(copies):
     _md_cell(md, "break-even idle time µs", f"{c['md']['break_even'] * 2e6:.3g}")
     bad = fc.committed(TAG, reports=copies)
     assert found(fc.compare(bad["md"], c["md"], "t")) == {"break_even"}
+
+
+# --------------------------------------------------------------------------------------------------------------
+# a run that stops on its time step is made again with a smaller one, at most three times (a stated runner)
+
+def _stated_runner(monkeypatch, outcomes):
+    """blockcheck.run replaced: each call takes the next outcome ("step": stopped on a time step too small,
+    "other": failed otherwise, "ok": every figure of the active run) and records the deck's largest step."""
+    steps = []
+
+    def run(text, keep, timeout, strict):
+        steps.append(re.search(r"^tran \S+ \S+ 0 (\S+) uic", text, re.M).group(1))
+        what = outcomes[len(steps) - 1]
+        keep.mkdir(parents=True, exist_ok=True)
+        (keep / "ngspice.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 5e-06\n"
+                                          if what == "step" else "Error: something else\n")
+        return {k: 1e-12 for k in fc.RUNS["active"]} if what == "ok" else {}
+    monkeypatch.setattr(fc, "run", run)
+    return steps
+
+
+def _one_active_run(tmp_path):
+    spice = tmp_path / "b.spice"
+    spice.write_text(".subckt fifo4_gated Ain Aout D[0] Q[0] RESET_B Rin Rout SLEEP SLEEP_B VDD VDDV VSS\n.ends\n")
+    return fc._own_run(spice, TOP, tmp_path / "work", "active", "typ", fc.Plan())
+
+
+@pytest.mark.parametrize("outcomes, tries", [(["ok"], 1), (["step", "ok"], 2), (["step", "step", "ok"], 3)],
+                         ids=["first", "second", "third"])
+def test_a_run_stopped_on_its_step_is_made_again_with_a_smaller_one(monkeypatch, tmp_path, outcomes, tries):
+    steps = _stated_runner(monkeypatch, outcomes)
+    assert _one_active_run(tmp_path) == {k: 1e-12 for k in fc.RUNS["active"]}
+    assert steps == ["20p", "16p", "12p"][:tries], steps
+
+
+@pytest.mark.parametrize("outcomes, tries", [(["step", "step", "step"], 3), (["other"], 1), (["step", "other"], 2)],
+                         ids=["three-steps", "other-failure", "step-then-other"])
+def test_a_run_that_fails_otherwise_or_three_times_fails(monkeypatch, tmp_path, outcomes, tries):
+    steps = _stated_runner(monkeypatch, outcomes)
+    with pytest.raises(fc.CheckError, match="gave no energy"):
+        _one_active_run(tmp_path)
+    assert len(steps) == tries, steps

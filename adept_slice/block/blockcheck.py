@@ -96,6 +96,7 @@ class Plan:
     handshakes: tuple = (2, 8)    # Ain rises of the active run between which energy, cycle, peak current are taken
     cap: float = 200e-9           # the active run stops at the Ain rise after the last it needs; this bounds it
     step_active: float = 20e-12   # the active run's largest time step
+    step_sleep: float = 25e-9     # the sleep run's
 
 
 def _env_delays() -> tuple[float, float]:
@@ -221,7 +222,7 @@ def deck(spice: Path, top: str, which: str, corner: str = "typ", p: Plan = Plan(
              f"meas tran q_out integ i(vmet) from={p.wake:.7g} to={p.wake + w:.7g}",
              f"let transition = (q_in + q_out) * {v} - standby * {w:.7g} - idle * {w:.7g}"]
         keys = ("idle", "standby_first", "standby", "vddv_asleep", "wake", "inrush", "transition")
-        tran, stop = f"tran 20p {p.end:.7g} 0 25n uic", []
+        tran, stop = f"tran 20p {p.end:.7g} 0 {p.step_sleep * 1e9:.6g}n uic", []
     else:
         h0, h1 = p.handshakes
         M = [f"meas tran t_h0 when v({ain})={v / 2} rise={h0} td={p.start:.7g}",
@@ -277,7 +278,15 @@ def own_figures(spice: Path, top: str, work: Path, corner: str = "typ", p: Plan 
     return res
 
 
+STEP_TRIES = (1.0, 0.8, 0.6)     # the runs' largest time step, as a fraction of the plan's, tried in turn
+
+
 def _own_run(spice: Path, top: str, work: Path, which: str, corner: str, p: Plan) -> dict:
+    """One run, kept in `work` keyed by its deck and the netlist's contents. Where ngspice stops on a time step
+    too small (seen once, in a run that went on from a sleep into a free run), the run is made again with a
+    smaller largest time step (STEP_TRIES), at most three times; any other failure, or a figure missing, raises
+    CheckError at once."""
+    import dataclasses
     import hashlib
     from adept_slice.verify.kit import RunLock
     text = deck(spice, top, which, corner, p)
@@ -288,11 +297,17 @@ def _own_run(spice: Path, top: str, work: Path, which: str, corner: str, p: Plan
             got = json.loads(f.read_text())
             if got.get("key") == key:
                 return got["figures"]
-        res = run(text, keep=work, timeout=3600, strict=False)
-        missing = [k for k in RUNS[which] if not _number(res.get(k))]
-        if missing:
-            raise CheckError(f"the figures' bench of {top}, {which} run, gave no {', '.join(missing)} (see {work})")
-        out = {k: res[k] for k in RUNS[which]}
+        for k, frac in enumerate(STEP_TRIES):
+            q = dataclasses.replace(p, step_active=p.step_active * frac, step_sleep=p.step_sleep * frac)
+            res = run(deck(spice, top, which, corner, q), keep=work, timeout=3600, strict=False)
+            missing = [x for x in RUNS[which] if not _number(res.get(x))]
+            log = (work / "ngspice.log").read_text() if (work / "ngspice.log").is_file() else ""
+            if not missing:
+                break
+            if "Timestep too small" not in log or k == len(STEP_TRIES) - 1:
+                raise CheckError(f"the figures' bench of {top}, {which} run, gave no {', '.join(missing)} "
+                                 f"(largest step {frac:g} of the plan's; see {work})")
+        out = {x: res[x] for x in RUNS[which]}
         f.write_text(json.dumps({"key": key, "figures": out}, indent=1))
         return out
 
