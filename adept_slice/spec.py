@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 import tomllib
 from dataclasses import dataclass
 from functools import lru_cache
@@ -125,19 +126,21 @@ def targets(data: dict | None = None) -> list[Target]:
 
 @dataclass(frozen=True)
 class Item:
-    kind: str       # cell | case | liberty | figure
+    kind: str       # cell | case | liberty | figure | check
     name: str
     what: str
     report: str = ""
     entry: str = ""
+    test: str = ""  # a check: the test that makes it (tests/FILE.py::test_name), built when that test exists
 
 
-ITEM_KINDS = ("cell", "case", "liberty", "figure")
+ITEM_KINDS = ("cell", "case", "liberty", "figure", "check")
 
 
 def items(data: dict | None = None) -> list[Item]:
     d = data if data is not None else load()
-    return [Item(i["kind"], i["name"], i["what"], i.get("report", ""), i.get("entry", "")) for i in d.get("item", [])]
+    return [Item(i["kind"], i["name"], i["what"], i.get("report", ""), i.get("entry", ""), i.get("test", ""))
+            for i in d.get("item", [])]
 
 
 REQUIRED = ("kit.vdd", "rc.dir", "rc.model", "reference_load.cell", "reference_load.pin", "reference_load.count",
@@ -181,6 +184,8 @@ def check(d: dict) -> None:
     for i in d.get("item", []):
         if i.get("kind") not in ITEM_KINDS or "name" not in i or "what" not in i:
             raise SpecError(f"item {i}: kind one of {', '.join(ITEM_KINDS)}, a name and a what")
+        if i["kind"] == "check" and not re.fullmatch(r"tests/[\w/]+\.py::test_\w+", i.get("test", "")):
+            raise SpecError(f"item {i['name']}: a check names the test that makes it, tests/FILE.py::test_name")
         if i["kind"] == "figure" and not i.get("report"):
             raise SpecError(f"item {i['name']}: a figure item names its report")
         if i["kind"] == "liberty" and not i.get("entry"):

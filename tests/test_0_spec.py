@@ -291,6 +291,20 @@ def test_an_item_not_built_appears_and_a_built_one_does_not(tmp_path):
     assert ("figure", "a.z") not in [(i.kind, i.name) for i in unmet.missing_items(d, rep, LIB_DIR)]
 
 
+def test_a_check_is_listed_until_its_test_exists(tmp_path):
+    here = "tests/test_0_spec.py::test_a_check_is_listed_until_its_test_exists"
+    items = [{"kind": "check", "name": "made", "what": "this test", "test": here},
+             {"kind": "check", "name": "not.made", "what": "a test not written", "test": here + "_not_yet"},
+             {"kind": "check", "name": "no.file", "what": "a file not written", "test": "tests/nofile.py::test_x"}]
+    d = _spec_with([], items)
+    missing = [i.name for i in unmet.missing_items(d, tmp_path, LIB_DIR)]
+    assert missing == ["not.made", "no.file"]
+    assert "| check | not.made | a test not written |" in unmet.text(d, tmp_path, LIB_DIR)
+    for bad in ("", "test_x", "tests/x.py", "tests/x.py::x", "lib/x.py::test_x"):
+        with pytest.raises(spec.SpecError, match="names the test"):
+            _spec_with([], [{"kind": "check", "name": "b", "what": "w", "test": bad}])
+
+
 def test_the_committed_unmet_list_is_the_generated_one():
     """reports/unmet.md is written by `adept-slice unmet` from the specification and the committed figures; a
     hand edit or a figure changed without regenerating it fails here."""

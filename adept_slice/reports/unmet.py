@@ -3,6 +3,7 @@ targets against the figures the reports keep beside them (reports/<name>.json), 
 specification names that are not built yet. Empty only when every target is met and every item built."""
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 from adept_slice import figures as fig
@@ -41,7 +42,8 @@ def unmet_targets(data: dict | None = None, reports: Path = REPORTS) -> list[tup
 
 def item_built(item: spec.Item, reports: Path = REPORTS, lib_dir: Path = LIB_DIR) -> bool:
     """A cell is built when the library registers it; a block case when its report's figures exist; a figure when
-    its report carries it; a Liberty entry when the cell's group holds it in every Liberty file."""
+    its report carries it; a Liberty entry when the cell's group holds it in every Liberty file; a check when the
+    test the specification names for it exists."""
     if item.kind == "cell":
         from adept_slice.layout import cells
         return item.name in cells.all_cells()
@@ -55,6 +57,11 @@ def item_built(item: spec.Item, reports: Path = REPORTS, lib_dir: Path = LIB_DIR
         libs = sorted(Path(lib_dir).glob("*.lib"))
         return bool(libs) and all(any(item.entry in line for line in committed_groups(p).get(item.name, []))
                                   for p in libs)
+    if item.kind == "check":
+        from adept_slice.paths import ROOT
+        f, name = item.test.split("::")
+        path = ROOT / f
+        return path.is_file() and re.search(rf"^def {re.escape(name)}\(", path.read_text(), re.M) is not None
     raise spec.SpecError(f"unknown item kind {item.kind!r}")
 
 
