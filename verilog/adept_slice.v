@@ -24,10 +24,10 @@ module mutex2 (R1, R2, G1, G2);
   assign G1 = iq;
   assign G2 = R2 & ~iq;
   specify
-    (R1 +=> G1) = (0.2562, 0.1767);
-    (R2 -=> G1) = (0.3505, 0.3505);
-    (R1 -=> G2) = (0.3518, 0.3518);
-    (R2 +=> G2) = (0.2559, 0.1761);
+    (R1 +=> G1) = (0.2535, 0.1752);
+    (R2 -=> G1) = (0.3479, 0.3479);
+    (R1 -=> G2) = (0.3486, 0.3486);
+    (R2 +=> G2) = (0.2528, 0.1743);
   endspecify
 endmodule
 
@@ -50,8 +50,8 @@ module c2 (A, B, Z);
   output Z;
   c2_udp u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.2233, 0.2430);
-    (B +=> Z) = (0.2263, 0.2429);
+    (A +=> Z) = (0.2183, 0.2385);
+    (B +=> Z) = (0.2214, 0.2384);
   endspecify
 endmodule
 
@@ -74,8 +74,8 @@ module c2_x2 (A, B, Z);
   output Z;
   c2_x2_udp u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.1918, 0.2123);
-    (B +=> Z) = (0.1954, 0.2131);
+    (A +=> Z) = (0.1879, 0.2086);
+    (B +=> Z) = (0.1915, 0.2095);
   endspecify
 endmodule
 
@@ -103,9 +103,9 @@ module c3 (A, B, C, Z);
   output Z;
   c3_udp u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.2852, 0.3446);
-    (B +=> Z) = (0.2890, 0.3473);
-    (C +=> Z) = (0.2848, 0.3359);
+    (A +=> Z) = (0.2778, 0.3380);
+    (B +=> Z) = (0.2816, 0.3406);
+    (C +=> Z) = (0.2774, 0.3293);
   endspecify
 endmodule
 
@@ -130,9 +130,9 @@ module c2r (A, B, RESET_B, Z);
   output Z;
   c2r_udp u0 (Z, A, B, RESET_B);
   specify
-    (A +=> Z) = (0.2800, 0.2576);
-    (B +=> Z) = (0.2820, 0.2583);
-    (RESET_B +=> Z) = (0.2976, 0.2006);
+    (A +=> Z) = (0.2736, 0.2522);
+    (B +=> Z) = (0.2756, 0.2530);
+    (RESET_B +=> Z) = (0.2912, 0.1959);
   endspecify
 endmodule
 
@@ -157,9 +157,9 @@ module c2r_x2 (A, B, RESET_B, Z);
   output Z;
   c2r_x2_udp u0 (Z, A, B, RESET_B);
   specify
-    (A +=> Z) = (0.2489, 0.2483);
-    (B +=> Z) = (0.2487, 0.2511);
-    (RESET_B +=> Z) = (0.2654, 0.1919);
+    (A +=> Z) = (0.2427, 0.2437);
+    (B +=> Z) = (0.2425, 0.2465);
+    (RESET_B +=> Z) = (0.2592, 0.1881);
   endspecify
 endmodule
 
@@ -181,8 +181,8 @@ module acel (P, M, Z);
   output Z;
   acel_udp u0 (Z, P, M);
   specify
-    (P +=> Z) = (0.1894, 0.2308);
-    (M +=> Z) = (0.2165, 0.2165);
+    (P +=> Z) = (0.1841, 0.2258);
+    (M +=> Z) = (0.2116, 0.2116);
   endspecify
 endmodule
 
@@ -204,8 +204,8 @@ module acel_x2 (P, M, Z);
   output Z;
   acel_x2_udp u0 (Z, P, M);
   specify
-    (P +=> Z) = (0.1603, 0.1989);
-    (M +=> Z) = (0.1870, 0.1870);
+    (P +=> Z) = (0.1567, 0.1952);
+    (M +=> Z) = (0.1835, 0.1835);
   endspecify
 endmodule
 
@@ -215,7 +215,7 @@ module dly_1 (A, Z);
   output Z;
   assign Z = A;
   specify
-    (A +=> Z) = (0.1476, 0.1417);
+    (A +=> Z) = (0.1461, 0.1404);
   endspecify
 endmodule
 
@@ -225,7 +225,7 @@ module dly_2 (A, Z);
   output Z;
   assign Z = A;
   specify
-    (A +=> Z) = (0.2742, 0.1505);
+    (A +=> Z) = (0.2721, 0.1496);
   endspecify
 endmodule
 
@@ -235,7 +235,7 @@ module dly_3 (A, Z);
   output Z;
   assign Z = A;
   specify
-    (A +=> Z) = (0.5825, 0.1720);
+    (A +=> Z) = (0.5786, 0.1712);
   endspecify
 endmodule
 
@@ -245,7 +245,7 @@ module dly_4 (A, Z);
   output Z;
   assign Z = A;
   specify
-    (A +=> Z) = (0.9682, 0.1912);
+    (A +=> Z) = (0.9623, 0.1903);
   endspecify
 endmodule
 
@@ -315,9 +315,9 @@ module ohc_f (A, SLEEP, Z);
   output Z;
   ohc_f_udp u0 (Z, A, SLEEP);
   specify
-    if (!SLEEP) (A +=> Z) = (0.2846, 0.2243);
-    if (SLEEP) (A +=> Z) = (0.2462, 0.2462);
-    if (A) (SLEEP -=> Z) = (0.2814, 0.2814);
+    if (!SLEEP) (A +=> Z) = (0.2810, 0.2211);
+    if (SLEEP) (A +=> Z) = (0.2430, 0.2430);
+    if (A) (SLEEP -=> Z) = (0.2779, 0.2779);
   endspecify
 endmodule
 
@@ -383,9 +383,9 @@ module ohc (A, SLEEP_B, Z);
   output Z;
   ohc_udp u0 (Z, A, SLEEP_B);
   specify
-    if (SLEEP_B) (A +=> Z) = (0.2449, 0.3014);
-    if (!SLEEP_B) (A +=> Z) = (0.2776, 0.2776);
-    if (!A) (SLEEP_B -=> Z) = (0.2974, 0.2974);
+    if (SLEEP_B) (A +=> Z) = (0.2374, 0.2946);
+    if (!SLEEP_B) (A +=> Z) = (0.2701, 0.2701);
+    if (!A) (SLEEP_B -=> Z) = (0.2907, 0.2907);
   endspecify
 endmodule
 
@@ -416,27 +416,27 @@ module lctl (Rin, Aout, RESET_B, Rout, Ain, LE);
   assign Ain = iq;
   assign LE = ~iq;
   specify
-    if (!Aout && RESET_B) (Rin +=> Rout) = (0.3008, 0.3008);
-    if (Aout && RESET_B) (Rin +=> Rout) = (0.2722, 0.2722);
-    if (!Rin && RESET_B) (Aout -=> Rout) = (0.3282, 0.3282);
-    if (Rin && RESET_B) (Aout -=> Rout) = (0.3697, 0.3697);
-    if (Rin && !Aout) (RESET_B +=> Rout) = (0.3186, 0.2166);
-    if (!Rin && !Aout) (RESET_B +=> Rout) = (0.2118, 0.2118);
-    if (Rin && Aout) (RESET_B +=> Rout) = (0.2159, 0.2159);
-    if (!Aout && RESET_B) (Rin +=> Ain) = (0.5819, 0.5819);
-    if (Aout && RESET_B) (Rin +=> Ain) = (0.5465, 0.5465);
-    if (!Rin && RESET_B) (Aout -=> Ain) = (0.6026, 0.6026);
-    if (Rin && RESET_B) (Aout -=> Ain) = (0.6510, 0.6510);
-    if (Rin && !Aout) (RESET_B +=> Ain) = (0.5997, 0.4893);
-    if (!Rin && !Aout) (RESET_B +=> Ain) = (0.4821, 0.4821);
-    if (Rin && Aout) (RESET_B +=> Ain) = (0.4865, 0.4865);
-    if (!Aout && RESET_B) (Rin -=> LE) = (0.4504, 0.4504);
-    if (Aout && RESET_B) (Rin -=> LE) = (0.4219, 0.4219);
-    if (!Rin && RESET_B) (Aout +=> LE) = (0.4779, 0.4779);
-    if (Rin && RESET_B) (Aout +=> LE) = (0.5195, 0.5195);
-    if (Rin && !Aout) (RESET_B -=> LE) = (0.3644, 0.4682);
-    if (!Rin && !Aout) (RESET_B -=> LE) = (0.3576, 0.3576);
-    if (Rin && Aout) (RESET_B -=> LE) = (0.3621, 0.3621);
+    if (!Aout && RESET_B) (Rin +=> Rout) = (0.2923, 0.2923);
+    if (Aout && RESET_B) (Rin +=> Rout) = (0.2652, 0.2652);
+    if (!Rin && RESET_B) (Aout -=> Rout) = (0.3212, 0.3212);
+    if (Rin && RESET_B) (Aout -=> Rout) = (0.3612, 0.3612);
+    if (Rin && !Aout) (RESET_B +=> Rout) = (0.3101, 0.2102);
+    if (!Rin && !Aout) (RESET_B +=> Rout) = (0.2055, 0.2055);
+    if (Rin && Aout) (RESET_B +=> Rout) = (0.2094, 0.2094);
+    if (!Aout && RESET_B) (Rin +=> Ain) = (0.5626, 0.5626);
+    if (Aout && RESET_B) (Rin +=> Ain) = (0.5293, 0.5293);
+    if (!Rin && RESET_B) (Aout -=> Ain) = (0.5855, 0.5855);
+    if (Rin && RESET_B) (Aout -=> Ain) = (0.6317, 0.6317);
+    if (Rin && !Aout) (RESET_B +=> Ain) = (0.5804, 0.4723);
+    if (!Rin && !Aout) (RESET_B +=> Ain) = (0.4651, 0.4651);
+    if (Rin && Aout) (RESET_B +=> Ain) = (0.4695, 0.4695);
+    if (!Aout && RESET_B) (Rin -=> LE) = (0.4346, 0.4346);
+    if (Aout && RESET_B) (Rin -=> LE) = (0.4082, 0.4082);
+    if (!Rin && RESET_B) (Aout +=> LE) = (0.4644, 0.4644);
+    if (Rin && RESET_B) (Aout +=> LE) = (0.5037, 0.5037);
+    if (Rin && !Aout) (RESET_B -=> LE) = (0.3509, 0.4524);
+    if (!Rin && !Aout) (RESET_B -=> LE) = (0.3443, 0.3443);
+    if (Rin && Aout) (RESET_B -=> LE) = (0.3487, 0.3487);
   endspecify
 endmodule
 
@@ -467,27 +467,27 @@ module lctl_x2 (Rin, Aout, RESET_B, Rout, Ain, LE);
   assign Ain = iq;
   assign LE = ~iq;
   specify
-    if (!Aout && RESET_B) (Rin +=> Rout) = (0.2701, 0.2701);
-    if (Aout && RESET_B) (Rin +=> Rout) = (0.2616, 0.2616);
-    if (!Rin && RESET_B) (Aout -=> Rout) = (0.3113, 0.3113);
-    if (Rin && RESET_B) (Aout -=> Rout) = (0.3418, 0.3418);
-    if (Rin && !Aout) (RESET_B +=> Rout) = (0.2877, 0.2076);
-    if (!Rin && !Aout) (RESET_B +=> Rout) = (0.2015, 0.2015);
-    if (Rin && Aout) (RESET_B +=> Rout) = (0.2042, 0.2042);
-    if (!Aout && RESET_B) (Rin +=> Ain) = (0.5163, 0.5163);
-    if (Aout && RESET_B) (Rin +=> Ain) = (0.4986, 0.4986);
-    if (!Rin && RESET_B) (Aout -=> Ain) = (0.5484, 0.5484);
-    if (Rin && RESET_B) (Aout -=> Ain) = (0.5882, 0.5882);
-    if (Rin && !Aout) (RESET_B +=> Ain) = (0.5338, 0.4409);
-    if (!Rin && !Aout) (RESET_B +=> Ain) = (0.4324, 0.4324);
-    if (Rin && Aout) (RESET_B +=> Ain) = (0.4358, 0.4358);
-    if (!Aout && RESET_B) (Rin -=> LE) = (0.3921, 0.3921);
-    if (Aout && RESET_B) (Rin -=> LE) = (0.4008, 0.4008);
-    if (!Rin && RESET_B) (Aout +=> LE) = (0.4506, 0.4506);
-    if (Rin && RESET_B) (Aout +=> LE) = (0.4640, 0.4640);
-    if (Rin && !Aout) (RESET_B -=> LE) = (0.3428, 0.4096);
-    if (!Rin && !Aout) (RESET_B -=> LE) = (0.3348, 0.3348);
-    if (Rin && Aout) (RESET_B -=> LE) = (0.3383, 0.3383);
+    if (!Aout && RESET_B) (Rin +=> Rout) = (0.2618, 0.2618);
+    if (Aout && RESET_B) (Rin +=> Rout) = (0.2558, 0.2558);
+    if (!Rin && RESET_B) (Aout -=> Rout) = (0.3055, 0.3055);
+    if (Rin && RESET_B) (Aout -=> Rout) = (0.3335, 0.3335);
+    if (Rin && !Aout) (RESET_B +=> Rout) = (0.2793, 0.2026);
+    if (!Rin && !Aout) (RESET_B +=> Rout) = (0.1966, 0.1966);
+    if (Rin && Aout) (RESET_B +=> Rout) = (0.1991, 0.1991);
+    if (!Aout && RESET_B) (Rin +=> Ain) = (0.4992, 0.4992);
+    if (Aout && RESET_B) (Rin +=> Ain) = (0.4850, 0.4850);
+    if (!Rin && RESET_B) (Aout -=> Ain) = (0.5348, 0.5348);
+    if (Rin && RESET_B) (Aout -=> Ain) = (0.5711, 0.5711);
+    if (Rin && !Aout) (RESET_B +=> Ain) = (0.5167, 0.4275);
+    if (!Rin && !Aout) (RESET_B +=> Ain) = (0.4191, 0.4191);
+    if (Rin && Aout) (RESET_B +=> Ain) = (0.4226, 0.4226);
+    if (!Aout && RESET_B) (Rin -=> LE) = (0.3780, 0.3780);
+    if (Aout && RESET_B) (Rin -=> LE) = (0.3900, 0.3900);
+    if (!Rin && RESET_B) (Aout +=> LE) = (0.4398, 0.4398);
+    if (Rin && RESET_B) (Aout +=> LE) = (0.4499, 0.4499);
+    if (Rin && !Aout) (RESET_B -=> LE) = (0.3323, 0.3955);
+    if (!Rin && !Aout) (RESET_B -=> LE) = (0.3244, 0.3244);
+    if (Rin && Aout) (RESET_B -=> LE) = (0.3278, 0.3278);
   endspecify
 endmodule
 
@@ -515,13 +515,13 @@ module c2ret (A, B, SLEEP_B, Z);
   output Z;
   c2ret_udp u0 (Z, A, B, SLEEP_B);
   specify
-    if (B && SLEEP_B) (A +=> Z) = (0.4367, 0.4367);
-    if (B && !SLEEP_B) (A +=> Z) = (0.4673, 0.4673);
-    if (!B && SLEEP_B) (A +=> Z) = (0.5151, 0.5151);
-    if (A && SLEEP_B) (B +=> Z) = (0.4400, 0.4400);
-    if (A && !SLEEP_B) (B +=> Z) = (0.4708, 0.4708);
-    if (!A && SLEEP_B) (B +=> Z) = (0.5154, 0.5154);
-    if (!A && !B) (SLEEP_B -=> Z) = (0.3467, 0.3467);
+    if (B && SLEEP_B) (A +=> Z) = (0.4241, 0.4241);
+    if (B && !SLEEP_B) (A +=> Z) = (0.4547, 0.4547);
+    if (!B && SLEEP_B) (A +=> Z) = (0.5045, 0.5045);
+    if (A && SLEEP_B) (B +=> Z) = (0.4274, 0.4274);
+    if (A && !SLEEP_B) (B +=> Z) = (0.4582, 0.4582);
+    if (!A && SLEEP_B) (B +=> Z) = (0.5048, 0.5048);
+    if (!A && !B) (SLEEP_B -=> Z) = (0.3362, 0.3362);
   endspecify
 endmodule
 
@@ -556,37 +556,37 @@ module c2rret (A, B, RESET_B, SLEEP_B, Z, ZC);
   assign Z = iq;
   assign ZC = RESET_B & ((A & B) | (iq & (A | B)));
   specify
-    if (B && RESET_B && SLEEP_B) (A +=> Z) = (0.6599, 0.6599);
-    if (B && RESET_B && !SLEEP_B) (A +=> Z) = (0.7422, 0.7422);
-    if (!B && RESET_B && SLEEP_B) (A +=> Z) = (0.6769, 0.6769);
-    if (A && RESET_B && SLEEP_B) (B +=> Z) = (0.6614, 0.6614);
-    if (A && RESET_B && !SLEEP_B) (B +=> Z) = (0.7438, 0.7438);
-    if (!A && RESET_B && SLEEP_B) (B +=> Z) = (0.6764, 0.6764);
-    if (A && B && SLEEP_B) (RESET_B +=> Z) = (0.6799, 0.6204);
-    if (A && B && !SLEEP_B) (RESET_B +=> Z) = (0.7610, 0.7610);
-    if (!A && B && SLEEP_B) (RESET_B +=> Z) = (0.6146, 0.6146);
-    if (A && !B && SLEEP_B) (RESET_B +=> Z) = (0.6205, 0.6205);
-    if (!A && !B && RESET_B) (SLEEP_B -=> Z) = (0.3753, 0.3753);
-    if (!A && !B && !RESET_B) (SLEEP_B -=> Z) = (0.3746, 0.3746);
-    if (!A && B && !RESET_B) (SLEEP_B -=> Z) = (0.3750, 0.3750);
-    if (A && !B && !RESET_B) (SLEEP_B -=> Z) = (0.3750, 0.3750);
-    if (A && B && !RESET_B) (SLEEP_B -=> Z) = (0.3767, 0.3767);
-    if (B && RESET_B && SLEEP_B && !Z) (A +=> ZC) = (0.3178, 0.3178);
-    if (!B && RESET_B && !SLEEP_B && Z) (A +=> ZC) = (0.2916, 0.2592);
-    if (B && RESET_B && !SLEEP_B && !Z) (A +=> ZC) = (0.2871, 0.2871);
-    if (!B && RESET_B && SLEEP_B && Z) (A +=> ZC) = (0.2596, 0.2596);
-    if (A && RESET_B && SLEEP_B && !Z) (B +=> ZC) = (0.3193, 0.3193);
-    if (!A && RESET_B && !SLEEP_B && Z) (B +=> ZC) = (0.2780, 0.2597);
-    if (A && RESET_B && !SLEEP_B && !Z) (B +=> ZC) = (0.2893, 0.2893);
-    if (!A && RESET_B && SLEEP_B && Z) (B +=> ZC) = (0.2601, 0.2601);
-    if (A && B && SLEEP_B && !Z) (RESET_B +=> ZC) = (0.3378, 0.3378);
-    if (!A && B && !SLEEP_B && Z) (RESET_B +=> ZC) = (0.2917, 0.2029);
-    if (A && !B && !SLEEP_B && Z) (RESET_B +=> ZC) = (0.3021, 0.2080);
-    if (A && B && !SLEEP_B && !Z) (RESET_B +=> ZC) = (0.3055, 0.3055);
-    if (A && B && !SLEEP_B && Z) (RESET_B +=> ZC) = (0.2443, 0.2072);
-    if (!A && B && SLEEP_B && Z) (RESET_B +=> ZC) = (0.2033, 0.2033);
-    if (A && !B && SLEEP_B && Z) (RESET_B +=> ZC) = (0.2083, 0.2083);
-    if (A && B && SLEEP_B && Z) (RESET_B +=> ZC) = (0.2075, 0.2075);
+    if (B && RESET_B && SLEEP_B) (A +=> Z) = (0.6349, 0.6349);
+    if (B && RESET_B && !SLEEP_B) (A +=> Z) = (0.7155, 0.7155);
+    if (!B && RESET_B && SLEEP_B) (A +=> Z) = (0.6554, 0.6554);
+    if (A && RESET_B && SLEEP_B) (B +=> Z) = (0.6365, 0.6365);
+    if (A && RESET_B && !SLEEP_B) (B +=> Z) = (0.7171, 0.7171);
+    if (!A && RESET_B && SLEEP_B) (B +=> Z) = (0.6549, 0.6549);
+    if (A && B && SLEEP_B) (RESET_B +=> Z) = (0.6549, 0.5990);
+    if (A && B && !SLEEP_B) (RESET_B +=> Z) = (0.7344, 0.7344);
+    if (!A && B && SLEEP_B) (RESET_B +=> Z) = (0.5932, 0.5932);
+    if (A && !B && SLEEP_B) (RESET_B +=> Z) = (0.5991, 0.5991);
+    if (!A && !B && RESET_B) (SLEEP_B -=> Z) = (0.3679, 0.3679);
+    if (!A && !B && !RESET_B) (SLEEP_B -=> Z) = (0.3672, 0.3672);
+    if (!A && B && !RESET_B) (SLEEP_B -=> Z) = (0.3676, 0.3676);
+    if (A && !B && !RESET_B) (SLEEP_B -=> Z) = (0.3676, 0.3676);
+    if (A && B && !RESET_B) (SLEEP_B -=> Z) = (0.3693, 0.3693);
+    if (B && RESET_B && SLEEP_B && !Z) (A +=> ZC) = (0.3071, 0.3071);
+    if (!B && RESET_B && !SLEEP_B && Z) (A +=> ZC) = (0.2809, 0.2502);
+    if (B && RESET_B && !SLEEP_B && !Z) (A +=> ZC) = (0.2762, 0.2762);
+    if (!B && RESET_B && SLEEP_B && Z) (A +=> ZC) = (0.2507, 0.2507);
+    if (A && RESET_B && SLEEP_B && !Z) (B +=> ZC) = (0.3086, 0.3086);
+    if (!A && RESET_B && !SLEEP_B && Z) (B +=> ZC) = (0.2669, 0.2508);
+    if (A && RESET_B && !SLEEP_B && !Z) (B +=> ZC) = (0.2785, 0.2785);
+    if (!A && RESET_B && SLEEP_B && Z) (B +=> ZC) = (0.2512, 0.2512);
+    if (A && B && SLEEP_B && !Z) (RESET_B +=> ZC) = (0.3270, 0.3270);
+    if (!A && B && !SLEEP_B && Z) (RESET_B +=> ZC) = (0.2806, 0.1949);
+    if (A && !B && !SLEEP_B && Z) (RESET_B +=> ZC) = (0.2913, 0.1996);
+    if (A && B && !SLEEP_B && !Z) (RESET_B +=> ZC) = (0.2946, 0.2946);
+    if (A && B && !SLEEP_B && Z) (RESET_B +=> ZC) = (0.2343, 0.1991);
+    if (!A && B && SLEEP_B && Z) (RESET_B +=> ZC) = (0.1952, 0.1952);
+    if (A && !B && SLEEP_B && Z) (RESET_B +=> ZC) = (0.2000, 0.2000);
+    if (A && B && SLEEP_B && Z) (RESET_B +=> ZC) = (0.1995, 0.1995);
   endspecify
 endmodule
 
@@ -608,9 +608,9 @@ module ohc_iso (A, SLEEP_B, Z);
   output Z;
   ohc_iso_udp u0 (Z, A, SLEEP_B);
   specify
-    if (SLEEP_B) (A +=> Z) = (0.2450, 0.3016);
-    if (!SLEEP_B) (A +=> Z) = (0.2777, 0.2777);
-    if (!A) (SLEEP_B -=> Z) = (0.2976, 0.2976);
+    if (SLEEP_B) (A +=> Z) = (0.2374, 0.2949);
+    if (!SLEEP_B) (A +=> Z) = (0.2702, 0.2702);
+    if (!A) (SLEEP_B -=> Z) = (0.2909, 0.2909);
   endspecify
 endmodule
 
@@ -636,12 +636,12 @@ module rlat (D, GATE, SLEEP_B, Q);
   output Q;
   rlat_udp u0 (Q, D, GATE, SLEEP_B);
   specify
-    if (GATE && SLEEP_B) (D +=> Q) = (0.4490, 0.5326);
-    if (GATE && !SLEEP_B) (D +=> Q) = (0.4803, 0.4803);
-    if (!D && SLEEP_B) (GATE -=> Q) = (0.5763, 0.5763);
-    if (D && SLEEP_B) (GATE +=> Q) = (0.4473, 0.4473);
-    if (D && !SLEEP_B) (GATE +=> Q) = (0.4785, 0.4785);
-    if (!D && GATE) (SLEEP_B -=> Q) = (0.3449, 0.3449);
+    if (GATE && SLEEP_B) (D +=> Q) = (0.4368, 0.5223);
+    if (GATE && !SLEEP_B) (D +=> Q) = (0.4681, 0.4681);
+    if (!D && SLEEP_B) (GATE -=> Q) = (0.5660, 0.5660);
+    if (D && SLEEP_B) (GATE +=> Q) = (0.4351, 0.4351);
+    if (D && !SLEEP_B) (GATE +=> Q) = (0.4664, 0.4664);
+    if (!D && GATE) (SLEEP_B -=> Q) = (0.3347, 0.3347);
   endspecify
 endmodule
 
@@ -653,8 +653,8 @@ module seq (REQ, SLEEP, ACK);
   assign ACK = REQ;
   assign SLEEP = ~REQ;
   specify
-    (REQ +=> ACK) = (0.2852, 0.1805);
-    (REQ -=> SLEEP) = (0.1218, 0.0619);
+    (REQ +=> ACK) = (0.2837, 0.1795);
+    (REQ -=> SLEEP) = (0.1197, 0.0607);
   endspecify
 endmodule
 

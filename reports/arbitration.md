@@ -8,24 +8,24 @@ Bench: R1 rises at a fixed time, R2 a separation later (negative: earlier), 0.09
 
 | corner | balance point fs | bisection runs | both grants together, max mV (limit) | τ ps | longest resolution ps |
 |---|---|---|---|---|---|
-| typ | -260.860 | 27 | 6.3 (120) | 77.1 | 1303 |
-| slow | -637.740 | 27 | 5.5 (108) | 147.6 | 2411 |
-| fast | -56.058 | 27 | 7.5 (132) | 42.0 | 757 |
+| typ | -264.555 | 27 | 6.3 (120) | 77.1 | 1304 |
+| slow | -642.091 | 27 | 5.5 (108) | 147.7 | 2405 |
+| fast | -59.396 | 27 | 7.5 (132) | 42.0 | 760 |
 
 Resolution time against the offset from the balance point (typ):
 
 | offset from balance s | R1 first: winner, resolution ps | R2 first: winner, resolution ps |
 |---|---|---|
-| 1e-09 | G1, 262 | G2, 261 |
-| 1e-10 | G1, 313 | G2, 314 |
-| 1e-11 | G1, 423 | G2, 424 |
-| 1e-12 | G1, 593 | G2, 593 |
-| 1e-13 | G1, 769 | G2, 770 |
-| 1e-14 | G1, 947 | G2, 947 |
-| 1e-15 | G1, 1125 | G2, 1125 |
-| 1e-16 | G1, 1303 | G2, 1303 |
+| 1e-09 | G1, 259 | G2, 258 |
+| 1e-10 | G1, 310 | G2, 310 |
+| 1e-11 | G1, 420 | G2, 420 |
+| 1e-12 | G1, 590 | G2, 590 |
+| 1e-13 | G1, 766 | G2, 766 |
+| 1e-14 | G1, 944 | G2, 944 |
+| 1e-15 | G1, 1121 | G2, 1122 |
+| 1e-16 | G1, 1295 | G2, 1304 |
 
-Four-phase use (typ, from the characterised tables at 0.0966 ns, four kit inverters): lone request R1↑→G1↑ 256 ps; release R1↓→G1↓ 177 ps; hand-over to a waiting R2, R1↓→G2↑ 351 ps.
+Four-phase use (typ, from the characterised tables at 0.0966 ns, four kit inverters): lone request R1↑→G1↑ 254 ps; release R1↓→G1↓ 175 ps; hand-over to a waiting R2, R1↓→G2↑ 349 ps.
 
 ## lctl: four-phase latch controllers in a chain
 
@@ -38,29 +38,29 @@ A chain of 4 controllers, each closing a kit latch on one data bit; the producer
 | simulation | bits seen | pass | time per token ns |
 |---|---|---|---|
 | Verilog (our models, kit dlhq_1 models, behavioural environment) | 01010101 | yes | 1.20 |
-| ngspice typ (extracted lctl, kit dlhq_1 and environment cells) | 01010101 | yes | 1.49 |
-| ngspice slow (extracted lctl, kit dlhq_1 and environment cells) | 01010101 | yes | 2.42 |
-| ngspice fast (extracted lctl, kit dlhq_1 and environment cells) | 01010101 | yes | 0.98 |
+| ngspice typ (extracted lctl, kit dlhq_1 and environment cells) | 01010101 | yes | 1.38 |
+| ngspice slow (extracted lctl, kit dlhq_1 and environment cells) | 01010101 | yes | 2.24 |
+| ngspice fast (extracted lctl, kit dlhq_1 and environment cells) | 01010101 | yes | 0.91 |
 
 ## Matched delays: tracking of logic delay
 
-Bench: a kit inv_1 (fanout 4) shapes the input ramp; the cell drives four kit inverters. Kit FO4 inverter delay: typ 75.6 ps, slow 117.4 ps, fast 52.8 ps. Ratio = our rising-edge delay / FO4 at that corner; spread = (max − min) / mean of the three ratios (goal ≤ 10 %).
+Bench: a kit inv_1 (fanout 4) shapes the input ramp; the cell drives four kit inverters. Kit FO4 inverter delay: typ 75.6 ps, slow 117.4 ps, fast 52.8 ps. Ratio = our rising-edge delay / FO4 at that corner; spread = (max − min) / mean of the three ratios (the specification's tolerance: ≤ 10%).
 
 | cell | stages × stack | rise typ / slow / fast ps | fall typ ps | ratio typ / slow / fast | spread |
 |---|---|---|---|---|---|
-| dly_1 | 2 × 1 | 151 / 235 / 101 | 132 | 2.00 / 2.00 / 1.91 | 4.6% |
-| dly_2 | 2 × 2 | 289 / 449 / 194 | 142 | 3.83 / 3.83 / 3.66 | 4.4% |
-| dly_3 | 2 × 4 | 626 / 975 / 420 | 167 | 8.29 / 8.30 / 7.95 | 4.3% |
-| dly_4 | 2 × 6 | 1050 / 1634 / 706 | 189 | 13.89 / 13.92 / 13.36 | 4.1% |
+| dly_1 | 2 × 1 | 149 / 232 / 100 | 130 | 1.98 / 1.98 / 1.89 | 4.3% |
+| dly_2 | 2 × 2 | 287 / 445 / 192 | 141 | 3.80 / 3.79 / 3.64 | 4.3% |
+| dly_3 | 2 × 4 | 622 / 968 / 418 | 166 | 8.23 / 8.25 / 7.90 | 4.2% |
+| dly_4 | 2 × 6 | 1044 / 1624 / 702 | 188 | 13.81 / 13.84 / 13.29 | 4.0% |
 
 Against the kit's delay gates (typ, same bench):
 
 | cell | area µm² | rise / fall delay ps | bench energy per transition fJ |
 |---|---|---|---|
-| dly_1 | 10.89 | 151 / 132 | 38.14 |
-| dly_2 | 14.52 | 289 / 142 | 41.23 |
-| dly_3 | 21.77 | 626 / 167 | 48.92 |
-| dly_4 | 29.03 | 1050 / 189 | 56.85 |
+| dly_1 | 10.89 | 149 / 130 | 37.72 |
+| dly_2 | 14.52 | 287 / 141 | 40.89 |
+| dly_3 | 21.77 | 622 / 166 | 48.54 |
+| dly_4 | 29.03 | 1044 / 188 | 56.42 |
 | sg13g2_dlygate4sd1_1 (kit) | 14.52 | 168 / 172 | 43.16 |
 | sg13g2_dlygate4sd2_1 (kit) | 14.52 | 221 / 231 | 45.51 |
 | sg13g2_dlygate4sd3_1 (kit) | 16.33 | 407 / 409 | 52.00 |

@@ -31,22 +31,22 @@ Asleep: **held** outputs are driven from true VDD and VSS alone and keep their v
 
 ## Typical corner (1.20 V, 25 °C, extracted)
 
-Input capacitance: P 2.46 fF, M 2.18 fF.
+Input capacitance (rising, from a state where no output moves): P 2.08 fF, M 1.77 fF.
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| P rise → Z rise | 0.0186 | 0.001 | 99 | 47 | 9.48 |
-| P rise → Z rise | 0.0966 | 0.0234 | 254 | 213 | 9.54 |
-| P rise → Z rise | 0.3294 | 0.0648 | 549 | 519 | 9.53 |
-| P rise → Z rise | 1.263 | 0.18 | 1310 | 1373 | 10.73 |
-| P fall → Z fall | 0.0186 | 0.001 | 155 | 55 | 10.98 |
-| P fall → Z fall | 0.0966 | 0.0234 | 286 | 173 | 11.24 |
-| P fall → Z fall | 0.3294 | 0.0648 | 525 | 398 | 11.29 |
-| P fall → Z fall | 1.263 | 0.18 | 1146 | 1033 | 12.19 |
-| M fall → Z fall | 0.0186 | 0.001 | 142 | 55 | 10.06 |
-| M fall → Z fall | 0.0966 | 0.0234 | 271 | 173 | 9.95 |
-| M fall → Z fall | 0.3294 | 0.0648 | 517 | 398 | 10.04 |
-| M fall → Z fall | 1.263 | 0.18 | 1142 | 1034 | 11.27 |
+| P rise → Z rise | 0.0186 | 0.001 | 93 | 41 | 8.01 |
+| P rise → Z rise | 0.0966 | 0.0234 | 249 | 206 | 8.18 |
+| P rise → Z rise | 0.3294 | 0.0648 | 545 | 512 | 8.18 |
+| P rise → Z rise | 1.263 | 0.18 | 1306 | 1366 | 9.38 |
+| P fall → Z fall | 0.0186 | 0.001 | 149 | 50 | 10.90 |
+| P fall → Z fall | 0.0966 | 0.0234 | 282 | 168 | 11.23 |
+| P fall → Z fall | 0.3294 | 0.0648 | 521 | 393 | 11.29 |
+| P fall → Z fall | 1.263 | 0.18 | 1142 | 1028 | 12.19 |
+| M fall → Z fall | 0.0186 | 0.001 | 137 | 50 | 10.01 |
+| M fall → Z fall | 0.0966 | 0.0234 | 267 | 168 | 9.94 |
+| M fall → Z fall | 0.3294 | 0.0648 | 513 | 393 | 10.04 |
+| M fall → Z fall | 1.263 | 0.18 | 1138 | 1029 | 11.27 |
 
 | state | leakage pW |
 |---|---|
@@ -58,4 +58,4 @@ Input capacitance: P 2.46 fF, M 2.18 fF.
 
 Waveform of the extracted netlist through the equivalence sequence: `build/acel/waveform.png`, rendered by `adept-slice views acel` (build/ is not tracked).
 
-Drive: Z at most 0.2088 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).
+Drive: Z at most 0.2098 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

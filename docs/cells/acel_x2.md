@@ -31,22 +31,22 @@ Asleep: **held** outputs are driven from true VDD and VSS alone and keep their v
 
 ## Typical corner (1.20 V, 25 °C, extracted)
 
-Input capacitance: P 3.08 fF, M 2.80 fF.
+Input capacitance (rising, from a state where no output moves): P 2.72 fF, M 2.34 fF.
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| P rise → Z rise | 0.0186 | 0.001 | 88 | 39 | 11.61 |
-| P rise → Z rise | 0.0966 | 0.0234 | 205 | 155 | 11.41 |
-| P rise → Z rise | 0.3294 | 0.0648 | 434 | 371 | 11.63 |
-| P rise → Z rise | 1.263 | 0.18 | 1006 | 971 | 13.58 |
-| P fall → Z fall | 0.0186 | 0.001 | 140 | 47 | 14.25 |
-| P fall → Z fall | 0.0966 | 0.0234 | 236 | 129 | 14.35 |
-| P fall → Z fall | 0.3294 | 0.0648 | 425 | 282 | 14.61 |
-| P fall → Z fall | 1.263 | 0.18 | 893 | 721 | 16.06 |
-| M fall → Z fall | 0.0186 | 0.001 | 129 | 47 | 13.04 |
-| M fall → Z fall | 0.0966 | 0.0234 | 224 | 129 | 12.76 |
-| M fall → Z fall | 0.3294 | 0.0648 | 420 | 283 | 13.04 |
-| M fall → Z fall | 1.263 | 0.18 | 891 | 722 | 15.00 |
+| P rise → Z rise | 0.0186 | 0.001 | 84 | 34 | 10.21 |
+| P rise → Z rise | 0.0966 | 0.0234 | 201 | 151 | 10.07 |
+| P rise → Z rise | 0.3294 | 0.0648 | 431 | 366 | 10.32 |
+| P rise → Z rise | 1.263 | 0.18 | 1003 | 967 | 12.27 |
+| P fall → Z fall | 0.0186 | 0.001 | 136 | 43 | 14.19 |
+| P fall → Z fall | 0.0966 | 0.0234 | 232 | 125 | 14.32 |
+| P fall → Z fall | 0.3294 | 0.0648 | 423 | 279 | 14.60 |
+| P fall → Z fall | 1.263 | 0.18 | 890 | 718 | 16.06 |
+| M fall → Z fall | 0.0186 | 0.001 | 125 | 43 | 13.01 |
+| M fall → Z fall | 0.0966 | 0.0234 | 220 | 125 | 12.73 |
+| M fall → Z fall | 0.3294 | 0.0648 | 417 | 279 | 13.04 |
+| M fall → Z fall | 1.263 | 0.18 | 888 | 718 | 15.00 |
 
 | state | leakage pW |
 |---|---|
@@ -58,4 +58,4 @@ Input capacitance: P 3.08 fF, M 2.80 fF.
 
 Waveform of the extracted netlist through the equivalence sequence: `build/acel_x2/waveform.png`, rendered by `adept-slice views acel_x2` (build/ is not tracked).
 
-Drive: Z at most 0.2996 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).
+Drive: Z at most 0.3005 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

@@ -31,26 +31,26 @@ Asleep: **held** outputs are driven from true VDD and VSS alone and keep their v
 
 ## Typical corner (1.20 V, 25 °C, extracted)
 
-Input capacitance: A 5.35 fF, B 5.00 fF.
+Input capacitance (rising, from a state where no output moves): A 4.42 fF, B 3.99 fF.
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise | 0.0186 | 0.001 | 138 | 51 | 7.11 |
-| A rise → Z rise | 0.0966 | 0.0234 | 289 | 213 | 7.56 |
-| A rise → Z rise | 0.3294 | 0.0648 | 578 | 519 | 7.41 |
-| A rise → Z rise | 1.263 | 0.18 | 1346 | 1372 | 8.21 |
-| A fall → Z fall | 0.0186 | 0.001 | 169 | 51 | 13.28 |
-| A fall → Z fall | 0.0966 | 0.0234 | 299 | 168 | 13.63 |
-| A fall → Z fall | 0.3294 | 0.0648 | 537 | 393 | 13.61 |
-| A fall → Z fall | 1.263 | 0.18 | 1168 | 1027 | 14.38 |
-| B rise → Z rise | 0.0186 | 0.001 | 141 | 51 | 7.79 |
-| B rise → Z rise | 0.0966 | 0.0234 | 292 | 213 | 8.03 |
-| B rise → Z rise | 0.3294 | 0.0648 | 587 | 519 | 7.68 |
-| B rise → Z rise | 1.263 | 0.18 | 1359 | 1373 | 8.68 |
-| B fall → Z fall | 0.0186 | 0.001 | 170 | 52 | 13.14 |
-| B fall → Z fall | 0.0966 | 0.0234 | 298 | 168 | 13.24 |
-| B fall → Z fall | 0.3294 | 0.0648 | 549 | 393 | 13.18 |
-| B fall → Z fall | 1.263 | 0.18 | 1199 | 1028 | 14.27 |
+| A rise → Z rise | 0.0186 | 0.001 | 132 | 45 | 5.87 |
+| A rise → Z rise | 0.0966 | 0.0234 | 284 | 206 | 6.36 |
+| A rise → Z rise | 0.3294 | 0.0648 | 574 | 512 | 6.21 |
+| A rise → Z rise | 1.263 | 0.18 | 1342 | 1366 | 7.02 |
+| A fall → Z fall | 0.0186 | 0.001 | 164 | 47 | 13.21 |
+| A fall → Z fall | 0.0966 | 0.0234 | 295 | 164 | 13.62 |
+| A fall → Z fall | 0.3294 | 0.0648 | 534 | 388 | 13.61 |
+| A fall → Z fall | 1.263 | 0.18 | 1165 | 1022 | 14.38 |
+| B rise → Z rise | 0.0186 | 0.001 | 136 | 45 | 6.54 |
+| B rise → Z rise | 0.0966 | 0.0234 | 287 | 206 | 6.83 |
+| B rise → Z rise | 0.3294 | 0.0648 | 583 | 512 | 6.49 |
+| B rise → Z rise | 1.263 | 0.18 | 1354 | 1367 | 7.49 |
+| B fall → Z fall | 0.0186 | 0.001 | 164 | 47 | 13.07 |
+| B fall → Z fall | 0.0966 | 0.0234 | 295 | 164 | 13.24 |
+| B fall → Z fall | 0.3294 | 0.0648 | 546 | 388 | 13.18 |
+| B fall → Z fall | 1.263 | 0.18 | 1196 | 1024 | 14.27 |
 
 | state | leakage pW |
 |---|---|
@@ -63,4 +63,4 @@ Input capacitance: A 5.35 fF, B 5.00 fF.
 
 Waveform of the extracted netlist through the equivalence sequence: `build/c2/waveform.png`, rendered by `adept-slice views c2` (build/ is not tracked).
 
-Drive: Z at most 0.2089 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).
+Drive: Z at most 0.2097 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

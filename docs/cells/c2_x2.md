@@ -31,26 +31,26 @@ Asleep: **held** outputs are driven from true VDD and VSS alone and keep their v
 
 ## Typical corner (1.20 V, 25 °C, extracted)
 
-Input capacitance: A 6.88 fF, B 6.56 fF.
+Input capacitance (rising, from a state where no output moves): A 5.85 fF, B 5.37 fF.
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise | 0.0186 | 0.001 | 124 | 44 | 9.06 |
-| A rise → Z rise | 0.0966 | 0.0234 | 237 | 158 | 9.20 |
-| A rise → Z rise | 0.3294 | 0.0648 | 462 | 372 | 9.30 |
-| A rise → Z rise | 1.263 | 0.18 | 1042 | 972 | 10.59 |
-| A fall → Z fall | 0.0186 | 0.001 | 155 | 45 | 17.62 |
-| A fall → Z fall | 0.0966 | 0.0234 | 249 | 126 | 17.83 |
-| A fall → Z fall | 0.3294 | 0.0648 | 439 | 279 | 18.07 |
-| A fall → Z fall | 1.263 | 0.18 | 917 | 716 | 19.33 |
-| B rise → Z rise | 0.0186 | 0.001 | 128 | 44 | 10.05 |
-| B rise → Z rise | 0.0966 | 0.0234 | 240 | 158 | 9.94 |
-| B rise → Z rise | 0.3294 | 0.0648 | 472 | 372 | 9.78 |
-| B rise → Z rise | 1.263 | 0.18 | 1055 | 973 | 11.34 |
-| B fall → Z fall | 0.0186 | 0.001 | 156 | 45 | 17.43 |
-| B fall → Z fall | 0.0966 | 0.0234 | 250 | 126 | 17.30 |
-| B fall → Z fall | 0.3294 | 0.0648 | 453 | 279 | 17.49 |
-| B fall → Z fall | 1.263 | 0.18 | 947 | 717 | 19.21 |
+| A rise → Z rise | 0.0186 | 0.001 | 120 | 40 | 7.72 |
+| A rise → Z rise | 0.0966 | 0.0234 | 233 | 154 | 7.86 |
+| A rise → Z rise | 0.3294 | 0.0648 | 459 | 367 | 8.00 |
+| A rise → Z rise | 1.263 | 0.18 | 1039 | 967 | 9.30 |
+| A fall → Z fall | 0.0186 | 0.001 | 151 | 42 | 17.50 |
+| A fall → Z fall | 0.0966 | 0.0234 | 246 | 123 | 17.81 |
+| A fall → Z fall | 0.3294 | 0.0648 | 437 | 275 | 18.07 |
+| A fall → Z fall | 1.263 | 0.18 | 915 | 712 | 19.32 |
+| B rise → Z rise | 0.0186 | 0.001 | 124 | 40 | 8.72 |
+| B rise → Z rise | 0.0966 | 0.0234 | 236 | 154 | 8.59 |
+| B rise → Z rise | 0.3294 | 0.0648 | 468 | 367 | 8.49 |
+| B rise → Z rise | 1.263 | 0.18 | 1051 | 968 | 10.05 |
+| B fall → Z fall | 0.0186 | 0.001 | 152 | 42 | 17.32 |
+| B fall → Z fall | 0.0966 | 0.0234 | 247 | 123 | 17.28 |
+| B fall → Z fall | 0.3294 | 0.0648 | 450 | 275 | 17.49 |
+| B fall → Z fall | 1.263 | 0.18 | 944 | 714 | 19.21 |
 
 | state | leakage pW |
 |---|---|
@@ -63,4 +63,4 @@ Input capacitance: A 6.88 fF, B 6.56 fF.
 
 Waveform of the extracted netlist through the equivalence sequence: `build/c2_x2/waveform.png`, rendered by `adept-slice views c2_x2` (build/ is not tracked).
 
-Drive: Z at most 0.2993 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).
+Drive: Z at most 0.3002 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

@@ -40,34 +40,34 @@ Asleep: **held** outputs are driven from true VDD and VSS alone and keep their v
 
 ## Typical corner (1.20 V, 25 °C, extracted)
 
-Input capacitance: A 5.02 fF, B 5.13 fF, RESET_B 2.46 fF.
+Input capacitance (rising, from a state where no output moves): A 3.89 fF, B 3.94 fF, RESET_B 2.08 fF.
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise | 0.0186 | 0.001 | 194 | 64 | 7.94 |
-| A rise → Z rise | 0.0966 | 0.0234 | 349 | 221 | 8.35 |
-| A rise → Z rise | 0.3294 | 0.0648 | 641 | 525 | 8.31 |
-| A rise → Z rise | 1.263 | 0.18 | 1436 | 1379 | 9.06 |
-| A fall → Z fall | 0.0186 | 0.001 | 183 | 55 | 13.80 |
-| A fall → Z fall | 0.0966 | 0.0234 | 314 | 171 | 14.15 |
-| A fall → Z fall | 0.3294 | 0.0648 | 553 | 394 | 14.06 |
-| A fall → Z fall | 1.263 | 0.18 | 1192 | 1028 | 14.72 |
-| B rise → Z rise | 0.0186 | 0.001 | 198 | 64 | 8.63 |
-| B rise → Z rise | 0.0966 | 0.0234 | 351 | 221 | 8.83 |
-| B rise → Z rise | 0.3294 | 0.0648 | 646 | 525 | 8.54 |
-| B rise → Z rise | 1.263 | 0.18 | 1445 | 1380 | 9.41 |
-| B fall → Z fall | 0.0186 | 0.001 | 184 | 55 | 13.75 |
-| B fall → Z fall | 0.0966 | 0.0234 | 315 | 171 | 13.90 |
-| B fall → Z fall | 0.3294 | 0.0648 | 567 | 394 | 13.73 |
-| B fall → Z fall | 1.263 | 0.18 | 1227 | 1030 | 14.69 |
-| RESET_B rise → Z rise | 0.0186 | 0.001 | 206 | 64 | 9.15 |
-| RESET_B rise → Z rise | 0.0966 | 0.0234 | 367 | 221 | 9.66 |
-| RESET_B rise → Z rise | 0.3294 | 0.0648 | 658 | 525 | 9.75 |
-| RESET_B rise → Z rise | 1.263 | 0.18 | 1450 | 1379 | 10.29 |
-| RESET_B fall → Z fall | 0.0186 | 0.001 | 122 | 42 | 13.29 |
-| RESET_B fall → Z fall | 0.0966 | 0.0234 | 252 | 162 | 13.55 |
-| RESET_B fall → Z fall | 0.3294 | 0.0648 | 512 | 389 | 13.85 |
-| RESET_B fall → Z fall | 1.263 | 0.18 | 1167 | 1023 | 15.05 |
+| A rise → Z rise | 0.0186 | 0.001 | 186 | 57 | 6.51 |
+| A rise → Z rise | 0.0966 | 0.0234 | 344 | 215 | 6.96 |
+| A rise → Z rise | 0.3294 | 0.0648 | 636 | 518 | 6.93 |
+| A rise → Z rise | 1.263 | 0.18 | 1431 | 1372 | 7.68 |
+| A fall → Z fall | 0.0186 | 0.001 | 176 | 50 | 13.76 |
+| A fall → Z fall | 0.0966 | 0.0234 | 310 | 166 | 14.14 |
+| A fall → Z fall | 0.3294 | 0.0648 | 549 | 389 | 14.06 |
+| A fall → Z fall | 1.263 | 0.18 | 1188 | 1023 | 14.72 |
+| B rise → Z rise | 0.0186 | 0.001 | 191 | 57 | 7.19 |
+| B rise → Z rise | 0.0966 | 0.0234 | 346 | 215 | 7.44 |
+| B rise → Z rise | 0.3294 | 0.0648 | 641 | 518 | 7.16 |
+| B rise → Z rise | 1.263 | 0.18 | 1440 | 1373 | 8.03 |
+| B fall → Z fall | 0.0186 | 0.001 | 178 | 50 | 13.71 |
+| B fall → Z fall | 0.0966 | 0.0234 | 311 | 166 | 13.89 |
+| B fall → Z fall | 0.3294 | 0.0648 | 563 | 389 | 13.73 |
+| B fall → Z fall | 1.263 | 0.18 | 1223 | 1024 | 14.69 |
+| RESET_B rise → Z rise | 0.0186 | 0.001 | 198 | 57 | 7.70 |
+| RESET_B rise → Z rise | 0.0966 | 0.0234 | 362 | 214 | 8.26 |
+| RESET_B rise → Z rise | 0.3294 | 0.0648 | 653 | 518 | 8.37 |
+| RESET_B rise → Z rise | 1.263 | 0.18 | 1445 | 1372 | 8.92 |
+| RESET_B fall → Z fall | 0.0186 | 0.001 | 117 | 37 | 13.22 |
+| RESET_B fall → Z fall | 0.0966 | 0.0234 | 249 | 157 | 13.54 |
+| RESET_B fall → Z fall | 0.3294 | 0.0648 | 508 | 384 | 13.85 |
+| RESET_B fall → Z fall | 1.263 | 0.18 | 1164 | 1018 | 15.04 |
 
 | state | leakage pW |
 |---|---|
@@ -84,4 +84,4 @@ Input capacitance: A 5.02 fF, B 5.13 fF, RESET_B 2.46 fF.
 
 Waveform of the extracted netlist through the equivalence sequence: `build/c2r/waveform.png`, rendered by `adept-slice views c2r` (build/ is not tracked).
 
-Drive: Z at most 0.2078 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).
+Drive: Z at most 0.2087 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

@@ -40,34 +40,34 @@ Asleep: **held** outputs are driven from true VDD and VSS alone and keep their v
 
 ## Typical corner (1.20 V, 25 °C, extracted)
 
-Input capacitance: A 5.51 fF, B 5.75 fF, RESET_B 2.79 fF.
+Input capacitance (rising, from a state where no output moves): A 4.32 fF, B 4.46 fF, RESET_B 2.40 fF.
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise | 0.0186 | 0.001 | 168 | 61 | 9.07 |
-| A rise → Z rise | 0.0966 | 0.0234 | 311 | 218 | 9.28 |
-| A rise → Z rise | 0.3294 | 0.0648 | 596 | 512 | 9.41 |
-| A rise → Z rise | 1.263 | 0.18 | 1338 | 1340 | 10.36 |
-| A fall → Z fall | 0.0186 | 0.001 | 191 | 50 | 15.71 |
-| A fall → Z fall | 0.0966 | 0.0234 | 287 | 130 | 15.78 |
-| A fall → Z fall | 0.3294 | 0.0648 | 484 | 281 | 15.95 |
-| A fall → Z fall | 1.263 | 0.18 | 998 | 716 | 16.85 |
-| B rise → Z rise | 0.0186 | 0.001 | 170 | 61 | 9.80 |
-| B rise → Z rise | 0.0966 | 0.0234 | 311 | 218 | 9.77 |
-| B rise → Z rise | 0.3294 | 0.0648 | 599 | 512 | 9.64 |
-| B rise → Z rise | 1.263 | 0.18 | 1340 | 1340 | 10.80 |
-| B fall → Z fall | 0.0186 | 0.001 | 194 | 50 | 15.87 |
-| B fall → Z fall | 0.0966 | 0.0234 | 290 | 130 | 15.74 |
-| B fall → Z fall | 0.3294 | 0.0648 | 500 | 281 | 15.78 |
-| B fall → Z fall | 1.263 | 0.18 | 1041 | 718 | 17.00 |
-| RESET_B rise → Z rise | 0.0186 | 0.001 | 180 | 61 | 10.33 |
-| RESET_B rise → Z rise | 0.0966 | 0.0234 | 328 | 218 | 10.60 |
-| RESET_B rise → Z rise | 0.3294 | 0.0648 | 614 | 512 | 10.92 |
-| RESET_B rise → Z rise | 1.263 | 0.18 | 1361 | 1339 | 11.65 |
-| RESET_B fall → Z fall | 0.0186 | 0.001 | 128 | 37 | 15.92 |
-| RESET_B fall → Z fall | 0.0966 | 0.0234 | 227 | 119 | 16.04 |
-| RESET_B fall → Z fall | 0.3294 | 0.0648 | 443 | 273 | 16.57 |
-| RESET_B fall → Z fall | 1.263 | 0.18 | 983 | 711 | 18.09 |
+| A rise → Z rise | 0.0186 | 0.001 | 162 | 54 | 7.56 |
+| A rise → Z rise | 0.0966 | 0.0234 | 306 | 211 | 7.82 |
+| A rise → Z rise | 0.3294 | 0.0648 | 591 | 504 | 7.97 |
+| A rise → Z rise | 1.263 | 0.18 | 1333 | 1332 | 8.91 |
+| A fall → Z fall | 0.0186 | 0.001 | 185 | 47 | 15.65 |
+| A fall → Z fall | 0.0966 | 0.0234 | 283 | 127 | 15.72 |
+| A fall → Z fall | 0.3294 | 0.0648 | 481 | 277 | 15.94 |
+| A fall → Z fall | 1.263 | 0.18 | 996 | 713 | 16.85 |
+| B rise → Z rise | 0.0186 | 0.001 | 163 | 54 | 8.29 |
+| B rise → Z rise | 0.0966 | 0.0234 | 305 | 211 | 8.31 |
+| B rise → Z rise | 0.3294 | 0.0648 | 594 | 504 | 8.19 |
+| B rise → Z rise | 1.263 | 0.18 | 1335 | 1333 | 9.36 |
+| B fall → Z fall | 0.0186 | 0.001 | 189 | 47 | 15.79 |
+| B fall → Z fall | 0.0966 | 0.0234 | 286 | 127 | 15.68 |
+| B fall → Z fall | 0.3294 | 0.0648 | 498 | 277 | 15.78 |
+| B fall → Z fall | 1.263 | 0.18 | 1038 | 714 | 16.99 |
+| RESET_B rise → Z rise | 0.0186 | 0.001 | 173 | 54 | 8.83 |
+| RESET_B rise → Z rise | 0.0966 | 0.0234 | 322 | 211 | 9.12 |
+| RESET_B rise → Z rise | 0.3294 | 0.0648 | 609 | 504 | 9.47 |
+| RESET_B rise → Z rise | 1.263 | 0.18 | 1356 | 1332 | 10.21 |
+| RESET_B fall → Z fall | 0.0186 | 0.001 | 124 | 33 | 15.87 |
+| RESET_B fall → Z fall | 0.0966 | 0.0234 | 224 | 116 | 15.98 |
+| RESET_B fall → Z fall | 0.3294 | 0.0648 | 440 | 270 | 16.56 |
+| RESET_B fall → Z fall | 1.263 | 0.18 | 980 | 707 | 18.09 |
 
 | state | leakage pW |
 |---|---|
@@ -84,4 +84,4 @@ Input capacitance: A 5.51 fF, B 5.75 fF, RESET_B 2.79 fF.
 
 Waveform of the extracted netlist through the equivalence sequence: `build/c2r_x2/waveform.png`, rendered by `adept-slice views c2r_x2` (build/ is not tracked).
 
-Drive: Z at most 0.2145 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).
+Drive: Z at most 0.2155 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

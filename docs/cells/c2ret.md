@@ -41,38 +41,38 @@ Asleep: **held** outputs are driven from true VDD and VSS alone and keep their v
 
 ## Typical corner (1.20 V, 25 °C, extracted)
 
-Input capacitance: A 5.36 fF, B 4.96 fF, SLEEP_B 1.45 fF.
+Input capacitance (rising, from a state where no output moves): A 4.42 fF, B 3.97 fF, SLEEP_B 1.13 fF.
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise when B&SLEEP_B | 0.0186 | 0.001 | 351 | 76 | 24.68 |
-| A rise → Z rise when B&SLEEP_B | 0.0966 | 0.0234 | 502 | 242 | 24.61 |
-| A rise → Z rise when B&SLEEP_B | 0.3294 | 0.0648 | 799 | 560 | 24.53 |
-| A rise → Z rise when B&SLEEP_B | 1.263 | 0.18 | 1592 | 1446 | 25.38 |
-| A rise → Z rise when B&!SLEEP_B | 0.0186 | 0.001 | 382 | 75 | 24.57 |
-| A rise → Z rise when B&!SLEEP_B | 0.0966 | 0.0234 | 532 | 242 | 24.57 |
-| A rise → Z rise when B&!SLEEP_B | 0.3294 | 0.0648 | 829 | 560 | 24.45 |
-| A rise → Z rise when B&!SLEEP_B | 1.263 | 0.18 | 1624 | 1446 | 25.35 |
-| A fall → Z fall when !B&SLEEP_B | 0.0186 | 0.001 | 444 | 68 | 27.09 |
-| A fall → Z fall when !B&SLEEP_B | 0.0966 | 0.0234 | 568 | 183 | 27.15 |
-| A fall → Z fall when !B&SLEEP_B | 0.3294 | 0.0648 | 804 | 407 | 27.14 |
-| A fall → Z fall when !B&SLEEP_B | 1.263 | 0.18 | 1432 | 1040 | 28.06 |
-| B rise → Z rise when A&SLEEP_B | 0.0186 | 0.001 | 355 | 76 | 25.39 |
-| B rise → Z rise when A&SLEEP_B | 0.0966 | 0.0234 | 505 | 242 | 25.16 |
-| B rise → Z rise when A&SLEEP_B | 0.3294 | 0.0648 | 809 | 560 | 24.91 |
-| B rise → Z rise when A&SLEEP_B | 1.263 | 0.18 | 1606 | 1446 | 25.94 |
-| B rise → Z rise when A&!SLEEP_B | 0.0186 | 0.001 | 386 | 75 | 25.31 |
-| B rise → Z rise when A&!SLEEP_B | 0.0966 | 0.0234 | 536 | 242 | 25.12 |
-| B rise → Z rise when A&!SLEEP_B | 0.3294 | 0.0648 | 840 | 560 | 24.86 |
-| B rise → Z rise when A&!SLEEP_B | 1.263 | 0.18 | 1638 | 1446 | 25.92 |
-| B fall → Z fall when !A&SLEEP_B | 0.0186 | 0.001 | 445 | 68 | 26.92 |
-| B fall → Z fall when !A&SLEEP_B | 0.0966 | 0.0234 | 568 | 183 | 26.81 |
-| B fall → Z fall when !A&SLEEP_B | 0.3294 | 0.0648 | 818 | 407 | 26.77 |
-| B fall → Z fall when !A&SLEEP_B | 1.263 | 0.18 | 1465 | 1040 | 27.99 |
-| SLEEP_B rise → Z fall when !A&!B | 0.0186 | 0.001 | 270 | 68 | 14.63 |
-| SLEEP_B rise → Z fall when !A&!B | 0.0966 | 0.0234 | 399 | 183 | 14.66 |
-| SLEEP_B rise → Z fall when !A&!B | 0.3294 | 0.0648 | 648 | 407 | 15.00 |
-| SLEEP_B rise → Z fall when !A&!B | 1.263 | 0.18 | 1324 | 1040 | 17.06 |
+| A rise → Z rise when B&SLEEP_B | 0.0186 | 0.001 | 337 | 61 | 21.51 |
+| A rise → Z rise when B&SLEEP_B | 0.0966 | 0.0234 | 490 | 226 | 21.50 |
+| A rise → Z rise when B&SLEEP_B | 0.3294 | 0.0648 | 788 | 543 | 21.41 |
+| A rise → Z rise when B&SLEEP_B | 1.263 | 0.18 | 1580 | 1429 | 22.27 |
+| A rise → Z rise when B&!SLEEP_B | 0.0186 | 0.001 | 368 | 61 | 21.42 |
+| A rise → Z rise when B&!SLEEP_B | 0.0966 | 0.0234 | 521 | 226 | 21.45 |
+| A rise → Z rise when B&!SLEEP_B | 0.3294 | 0.0648 | 818 | 543 | 21.34 |
+| A rise → Z rise when B&!SLEEP_B | 1.263 | 0.18 | 1612 | 1429 | 22.24 |
+| A fall → Z fall when !B&SLEEP_B | 0.0186 | 0.001 | 432 | 58 | 27.01 |
+| A fall → Z fall when !B&SLEEP_B | 0.0966 | 0.0234 | 559 | 171 | 27.13 |
+| A fall → Z fall when !B&SLEEP_B | 0.3294 | 0.0648 | 795 | 395 | 27.13 |
+| A fall → Z fall when !B&SLEEP_B | 1.263 | 0.18 | 1424 | 1028 | 28.05 |
+| B rise → Z rise when A&SLEEP_B | 0.0186 | 0.001 | 341 | 61 | 22.22 |
+| B rise → Z rise when A&SLEEP_B | 0.0966 | 0.0234 | 494 | 226 | 22.05 |
+| B rise → Z rise when A&SLEEP_B | 0.3294 | 0.0648 | 797 | 543 | 21.79 |
+| B rise → Z rise when A&SLEEP_B | 1.263 | 0.18 | 1594 | 1429 | 22.83 |
+| B rise → Z rise when A&!SLEEP_B | 0.0186 | 0.001 | 372 | 61 | 22.15 |
+| B rise → Z rise when A&!SLEEP_B | 0.0966 | 0.0234 | 524 | 226 | 22.01 |
+| B rise → Z rise when A&!SLEEP_B | 0.3294 | 0.0648 | 828 | 543 | 21.75 |
+| B rise → Z rise when A&!SLEEP_B | 1.263 | 0.18 | 1627 | 1429 | 22.81 |
+| B fall → Z fall when !A&SLEEP_B | 0.0186 | 0.001 | 433 | 58 | 26.84 |
+| B fall → Z fall when !A&SLEEP_B | 0.0966 | 0.0234 | 559 | 171 | 26.80 |
+| B fall → Z fall when !A&SLEEP_B | 0.3294 | 0.0648 | 809 | 395 | 26.76 |
+| B fall → Z fall when !A&SLEEP_B | 1.263 | 0.18 | 1456 | 1028 | 27.98 |
+| SLEEP_B rise → Z fall when !A&!B | 0.0186 | 0.001 | 258 | 58 | 14.55 |
+| SLEEP_B rise → Z fall when !A&!B | 0.0966 | 0.0234 | 390 | 171 | 14.66 |
+| SLEEP_B rise → Z fall when !A&!B | 0.3294 | 0.0648 | 639 | 395 | 15.00 |
+| SLEEP_B rise → Z fall when !A&!B | 1.263 | 0.18 | 1315 | 1028 | 17.06 |
 
 | state | leakage pW |
 |---|---|
@@ -92,4 +92,4 @@ Input capacitance: A 5.36 fF, B 4.96 fF, SLEEP_B 1.45 fF.
 
 Waveform of the extracted netlist through the equivalence sequence: `build/c2ret/waveform.png`, rendered by `adept-slice views c2ret` (build/ is not tracked).
 
-Drive: Z at most 0.1986 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).
+Drive: Z at most 0.2008 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

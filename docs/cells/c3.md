@@ -40,34 +40,34 @@ Asleep: **held** outputs are driven from true VDD and VSS alone and keep their v
 
 ## Typical corner (1.20 V, 25 °C, extracted)
 
-Input capacitance: A 5.69 fF, B 5.57 fF, C 5.43 fF.
+Input capacitance (rising, from a state where no output moves): A 4.40 fF, B 4.12 fF, C 4.07 fF.
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise | 0.0186 | 0.001 | 190 | 66 | 7.27 |
-| A rise → Z rise | 0.0966 | 0.0234 | 365 | 256 | 7.65 |
-| A rise → Z rise | 0.3294 | 0.0648 | 687 | 621 | 7.60 |
-| A rise → Z rise | 1.263 | 0.18 | 1569 | 1638 | 8.14 |
-| A fall → Z fall | 0.0186 | 0.001 | 266 | 70 | 12.92 |
-| A fall → Z fall | 0.0966 | 0.0234 | 410 | 190 | 13.33 |
-| A fall → Z fall | 0.3294 | 0.0648 | 648 | 421 | 13.35 |
-| A fall → Z fall | 1.263 | 0.18 | 1308 | 1084 | 13.84 |
-| B rise → Z rise | 0.0186 | 0.001 | 193 | 67 | 7.56 |
-| B rise → Z rise | 0.0966 | 0.0234 | 369 | 257 | 7.96 |
-| B rise → Z rise | 0.3294 | 0.0648 | 700 | 621 | 7.88 |
-| B rise → Z rise | 1.263 | 0.18 | 1600 | 1640 | 8.49 |
-| B fall → Z fall | 0.0186 | 0.001 | 267 | 70 | 12.65 |
-| B fall → Z fall | 0.0966 | 0.0234 | 413 | 190 | 13.05 |
-| B fall → Z fall | 0.3294 | 0.0648 | 663 | 422 | 13.06 |
-| B fall → Z fall | 1.263 | 0.18 | 1362 | 1087 | 13.67 |
-| C rise → Z rise | 0.0186 | 0.001 | 191 | 66 | 7.79 |
-| C rise → Z rise | 0.0966 | 0.0234 | 364 | 256 | 7.94 |
-| C rise → Z rise | 0.3294 | 0.0648 | 699 | 620 | 7.65 |
-| C rise → Z rise | 1.263 | 0.18 | 1599 | 1639 | 8.42 |
-| C fall → Z fall | 0.0186 | 0.001 | 261 | 70 | 12.49 |
-| C fall → Z fall | 0.0966 | 0.0234 | 401 | 190 | 12.63 |
-| C fall → Z fall | 0.3294 | 0.0648 | 659 | 421 | 12.54 |
-| C fall → Z fall | 1.263 | 0.18 | 1379 | 1086 | 13.38 |
+| A rise → Z rise | 0.0186 | 0.001 | 182 | 58 | 5.79 |
+| A rise → Z rise | 0.0966 | 0.0234 | 358 | 248 | 6.20 |
+| A rise → Z rise | 0.3294 | 0.0648 | 681 | 612 | 6.15 |
+| A rise → Z rise | 1.263 | 0.18 | 1563 | 1629 | 6.70 |
+| A fall → Z fall | 0.0186 | 0.001 | 257 | 64 | 12.82 |
+| A fall → Z fall | 0.0966 | 0.0234 | 405 | 184 | 13.32 |
+| A fall → Z fall | 0.3294 | 0.0648 | 644 | 415 | 13.34 |
+| A fall → Z fall | 1.263 | 0.18 | 1303 | 1078 | 13.84 |
+| B rise → Z rise | 0.0186 | 0.001 | 184 | 59 | 6.07 |
+| B rise → Z rise | 0.0966 | 0.0234 | 362 | 248 | 6.51 |
+| B rise → Z rise | 0.3294 | 0.0648 | 694 | 612 | 6.43 |
+| B rise → Z rise | 1.263 | 0.18 | 1594 | 1631 | 7.04 |
+| B fall → Z fall | 0.0186 | 0.001 | 259 | 64 | 12.56 |
+| B fall → Z fall | 0.0966 | 0.0234 | 408 | 185 | 13.04 |
+| B fall → Z fall | 0.3294 | 0.0648 | 658 | 416 | 13.05 |
+| B fall → Z fall | 1.263 | 0.18 | 1358 | 1081 | 13.67 |
+| C rise → Z rise | 0.0186 | 0.001 | 183 | 58 | 6.30 |
+| C rise → Z rise | 0.0966 | 0.0234 | 358 | 248 | 6.49 |
+| C rise → Z rise | 0.3294 | 0.0648 | 693 | 612 | 6.20 |
+| C rise → Z rise | 1.263 | 0.18 | 1593 | 1630 | 6.98 |
+| C fall → Z fall | 0.0186 | 0.001 | 253 | 64 | 12.40 |
+| C fall → Z fall | 0.0966 | 0.0234 | 396 | 184 | 12.63 |
+| C fall → Z fall | 0.3294 | 0.0648 | 655 | 415 | 12.54 |
+| C fall → Z fall | 1.263 | 0.18 | 1375 | 1080 | 13.38 |
 
 | state | leakage pW |
 |---|---|
@@ -88,4 +88,4 @@ Input capacitance: A 5.69 fF, B 5.57 fF, C 5.43 fF.
 
 Waveform of the extracted netlist through the equivalence sequence: `build/c3/waveform.png`, rendered by `adept-slice views c3` (build/ is not tracked).
 
-Drive: Z at most 0.173 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).
+Drive: Z at most 0.174 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

@@ -26,18 +26,18 @@ Asleep: **held** outputs are driven from true VDD and VSS alone and keep their v
 
 ## Typical corner (1.20 V, 25 °C, extracted)
 
-Input capacitance: A 2.94 fF.
+Input capacitance (rising, from a state where no output moves): A 2.66 fF (no such state: measured while Z switches).
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise | 0.0186 | 0.001 | 60 | 24 | 3.38 |
-| A rise → Z rise | 0.0966 | 0.0234 | 210 | 189 | 3.29 |
-| A rise → Z rise | 0.3294 | 0.0648 | 486 | 495 | 3.65 |
-| A rise → Z rise | 1.263 | 0.18 | 1202 | 1349 | 5.20 |
-| A fall → Z fall | 0.0186 | 0.001 | 65 | 22 | 6.60 |
-| A fall → Z fall | 0.0966 | 0.0234 | 192 | 142 | 6.70 |
-| A fall → Z fall | 0.3294 | 0.0648 | 424 | 370 | 6.96 |
-| A fall → Z fall | 1.263 | 0.18 | 1005 | 1005 | 8.54 |
+| A rise → Z rise | 0.0186 | 0.001 | 58 | 22 | 2.95 |
+| A rise → Z rise | 0.0966 | 0.0234 | 209 | 187 | 2.90 |
+| A rise → Z rise | 0.3294 | 0.0648 | 484 | 493 | 3.27 |
+| A rise → Z rise | 1.263 | 0.18 | 1200 | 1347 | 4.82 |
+| A fall → Z fall | 0.0186 | 0.001 | 64 | 20 | 6.57 |
+| A fall → Z fall | 0.0966 | 0.0234 | 191 | 141 | 6.70 |
+| A fall → Z fall | 0.3294 | 0.0648 | 422 | 369 | 6.96 |
+| A fall → Z fall | 1.263 | 0.18 | 1004 | 1004 | 8.54 |
 
 | state | leakage pW |
 |---|---|
@@ -46,4 +46,4 @@ Input capacitance: A 2.94 fF.
 
 Waveform of the extracted netlist through the equivalence sequence: `build/dly_1/waveform.png`, rendered by `adept-slice views dly_1` (build/ is not tracked).
 
-Drive: Z at most 0.212 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).
+Drive: Z at most 0.2123 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

@@ -26,18 +26,18 @@ Asleep: **held** outputs are driven from true VDD and VSS alone and keep their v
 
 ## Typical corner (1.20 V, 25 °C, extracted)
 
-Input capacitance: A 3.63 fF.
+Input capacitance (rising, from a state where no output moves): A 3.38 fF (no such state: measured while Z switches).
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise | 0.0186 | 0.001 | 124 | 47 | 4.34 |
-| A rise → Z rise | 0.0966 | 0.0234 | 405 | 376 | 4.42 |
-| A rise → Z rise | 0.3294 | 0.0648 | 943 | 986 | 4.32 |
-| A rise → Z rise | 1.263 | 0.18 | 2397 | 2684 | 4.98 |
-| A fall → Z fall | 0.0186 | 0.001 | 74 | 21 | 7.53 |
-| A fall → Z fall | 0.0966 | 0.0234 | 202 | 142 | 7.41 |
-| A fall → Z fall | 0.3294 | 0.0648 | 438 | 369 | 7.41 |
-| A fall → Z fall | 1.263 | 0.18 | 1016 | 1004 | 8.25 |
+| A rise → Z rise | 0.0186 | 0.001 | 122 | 45 | 4.07 |
+| A rise → Z rise | 0.0966 | 0.0234 | 403 | 373 | 4.16 |
+| A rise → Z rise | 0.3294 | 0.0648 | 941 | 983 | 4.07 |
+| A rise → Z rise | 1.263 | 0.18 | 2396 | 2681 | 4.73 |
+| A fall → Z fall | 0.0186 | 0.001 | 73 | 20 | 7.52 |
+| A fall → Z fall | 0.0966 | 0.0234 | 201 | 141 | 7.41 |
+| A fall → Z fall | 0.3294 | 0.0648 | 438 | 368 | 7.41 |
+| A fall → Z fall | 1.263 | 0.18 | 1015 | 1003 | 8.25 |
 
 | state | leakage pW |
 |---|---|
@@ -46,4 +46,4 @@ Input capacitance: A 3.63 fF.
 
 Waveform of the extracted netlist through the equivalence sequence: `build/dly_2/waveform.png`, rendered by `adept-slice views dly_2` (build/ is not tracked).
 
-Drive: Z at most 0.1046 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).
+Drive: Z at most 0.1048 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

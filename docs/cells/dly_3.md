@@ -26,18 +26,18 @@ Asleep: **held** outputs are driven from true VDD and VSS alone and keep their v
 
 ## Typical corner (1.20 V, 25 °C, extracted)
 
-Input capacitance: A 5.34 fF.
+Input capacitance (rising, from a state where no output moves): A 5.05 fF (no such state: measured while Z switches).
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise | 0.0186 | 0.001 | 312 | 104 | 6.84 |
-| A rise → Z rise | 0.0966 | 0.0234 | 852 | 758 | 6.96 |
-| A rise → Z rise | 0.3294 | 0.0648 | 1861 | 1974 | 6.86 |
-| A rise → Z rise | 1.263 | 0.18 | 4722 | 5358 | 6.92 |
-| A fall → Z fall | 0.0186 | 0.001 | 93 | 23 | 9.60 |
-| A fall → Z fall | 0.0966 | 0.0234 | 225 | 143 | 9.45 |
-| A fall → Z fall | 0.3294 | 0.0648 | 474 | 370 | 9.18 |
-| A fall → Z fall | 1.263 | 0.18 | 1079 | 1005 | 9.35 |
+| A rise → Z rise | 0.0186 | 0.001 | 308 | 100 | 6.60 |
+| A rise → Z rise | 0.0966 | 0.0234 | 848 | 753 | 6.74 |
+| A rise → Z rise | 0.3294 | 0.0648 | 1857 | 1970 | 6.63 |
+| A rise → Z rise | 1.263 | 0.18 | 4719 | 5354 | 6.70 |
+| A fall → Z fall | 0.0186 | 0.001 | 92 | 22 | 9.59 |
+| A fall → Z fall | 0.0966 | 0.0234 | 224 | 142 | 9.45 |
+| A fall → Z fall | 0.3294 | 0.0648 | 474 | 369 | 9.18 |
+| A fall → Z fall | 1.263 | 0.18 | 1078 | 1004 | 9.35 |
 
 | state | leakage pW |
 |---|---|
@@ -46,4 +46,4 @@ Input capacitance: A 5.34 fF.
 
 Waveform of the extracted netlist through the equivalence sequence: `build/dly_3/waveform.png`, rendered by `adept-slice views dly_3` (build/ is not tracked).
 
-Drive: Z at most 0.05107 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).
+Drive: Z at most 0.05123 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

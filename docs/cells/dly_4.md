@@ -26,18 +26,18 @@ Asleep: **held** outputs are driven from true VDD and VSS alone and keep their v
 
 ## Typical corner (1.20 V, 25 °C, extracted)
 
-Input capacitance: A 7.07 fF.
+Input capacitance (rising, from a state where no output moves): A 6.72 fF (no such state: measured while Z switches).
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise | 0.0186 | 0.001 | 576 | 173 | 9.51 |
-| A rise → Z rise | 0.0966 | 0.0234 | 1379 | 1151 | 9.57 |
-| A rise → Z rise | 0.3294 | 0.0648 | 2848 | 2975 | 9.52 |
-| A rise → Z rise | 1.263 | 0.18 | 7046 | 8047 | 9.43 |
-| A fall → Z fall | 0.0186 | 0.001 | 110 | 24 | 11.65 |
-| A fall → Z fall | 0.0966 | 0.0234 | 246 | 145 | 11.53 |
-| A fall → Z fall | 0.3294 | 0.0648 | 505 | 372 | 11.17 |
-| A fall → Z fall | 1.263 | 0.18 | 1139 | 1006 | 10.88 |
+| A rise → Z rise | 0.0186 | 0.001 | 569 | 166 | 9.28 |
+| A rise → Z rise | 0.0966 | 0.0234 | 1374 | 1145 | 9.35 |
+| A rise → Z rise | 0.3294 | 0.0648 | 2843 | 2968 | 9.30 |
+| A rise → Z rise | 1.263 | 0.18 | 7041 | 8040 | 9.22 |
+| A fall → Z fall | 0.0186 | 0.001 | 109 | 24 | 11.63 |
+| A fall → Z fall | 0.0966 | 0.0234 | 245 | 145 | 11.53 |
+| A fall → Z fall | 0.3294 | 0.0648 | 504 | 371 | 11.17 |
+| A fall → Z fall | 1.263 | 0.18 | 1139 | 1005 | 10.88 |
 
 | state | leakage pW |
 |---|---|
@@ -46,4 +46,4 @@ Input capacitance: A 7.07 fF.
 
 Waveform of the extracted netlist through the equivalence sequence: `build/dly_4/waveform.png`, rendered by `adept-slice views dly_4` (build/ is not tracked).
 
-Drive: Z at most 0.03296 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).
+Drive: Z at most 0.03311 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

@@ -15,4 +15,4 @@ Size 3.36 × 3.78 µm (7 sites), area 12.701 µm². LEF class CORE.
 
 ## Typical corner (extracted)
 
-Ron 3060 Ω (50 mV drop), off leakage 0.254 pA (VDDV at 0 V), SLEEP capacitance 8.17 fF. Placement: row pair (with its mirror in the flipped row above). See reports/switch.md for all corners.
+Ron 3060 Ω (50 mV drop), off leakage 0.254 pA (VDDV at 0 V), SLEEP capacitance 7.45 fF. Placement: row pair (with its mirror in the flipped row above). See reports/switch.md for all corners.

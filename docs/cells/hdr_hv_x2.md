@@ -15,4 +15,4 @@ Size 4.80 × 3.78 µm (10 sites), area 18.144 µm². LEF class CORE.
 
 ## Typical corner (extracted)
 
-Ron 1537 Ω (50 mV drop), off leakage 0.509 pA (VDDV at 0 V), SLEEP capacitance 15.92 fF. Placement: row pair (with its mirror in the flipped row above). See reports/switch.md for all corners.
+Ron 1537 Ω (50 mV drop), off leakage 0.509 pA (VDDV at 0 V), SLEEP capacitance 14.63 fF. Placement: row pair (with its mirror in the flipped row above). See reports/switch.md for all corners.

@@ -15,4 +15,4 @@ Size 8.16 × 3.78 µm (17 sites), area 30.845 µm². LEF class CORE.
 
 ## Typical corner (extracted)
 
-Ron 775 Ω (50 mV drop), off leakage 1.02 pA (VDDV at 0 V), SLEEP capacitance 31.42 fF. Placement: row pair (with its mirror in the flipped row above). See reports/switch.md for all corners.
+Ron 775 Ω (50 mV drop), off leakage 1.02 pA (VDDV at 0 V), SLEEP capacitance 29.00 fF. Placement: row pair (with its mirror in the flipped row above). See reports/switch.md for all corners.

@@ -15,4 +15,4 @@ Size 2.40 × 3.78 µm (5 sites), area 9.072 µm². LEF class CORE.
 
 ## Typical corner (extracted)
 
-Ron 2548 Ω (50 mV drop), off leakage 15.8 pA (VDDV at 0 V), SLEEP capacitance 3.31 fF. Placement: lone row, under and over kit logic. See reports/switch.md for all corners.
+Ron 2548 Ω (50 mV drop), off leakage 15.8 pA (VDDV at 0 V), SLEEP capacitance 2.97 fF. Placement: lone row, under and over kit logic. See reports/switch.md for all corners.

@@ -15,4 +15,4 @@ Size 3.36 × 3.78 µm (7 sites), area 12.701 µm². LEF class CORE.
 
 ## Typical corner (extracted)
 
-Ron 1286 Ω (50 mV drop), off leakage 31.7 pA (VDDV at 0 V), SLEEP capacitance 6.22 fF. Placement: lone row, under and over kit logic. See reports/switch.md for all corners.
+Ron 1286 Ω (50 mV drop), off leakage 31.7 pA (VDDV at 0 V), SLEEP capacitance 5.68 fF. Placement: lone row, under and over kit logic. See reports/switch.md for all corners.

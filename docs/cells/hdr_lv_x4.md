@@ -15,4 +15,4 @@ Size 5.76 × 3.78 µm (12 sites), area 21.773 µm². LEF class CORE.
 
 ## Typical corner (extracted)
 
-Ron 654 Ω (50 mV drop), off leakage 63.3 pA (VDDV at 0 V), SLEEP capacitance 12.04 fF. Placement: lone row, under and over kit logic. See reports/switch.md for all corners.
+Ron 654 Ω (50 mV drop), off leakage 63.3 pA (VDDV at 0 V), SLEEP capacitance 11.11 fF. Placement: lone row, under and over kit logic. See reports/switch.md for all corners.

@@ -32,34 +32,34 @@ Asleep: **held** outputs are driven from true VDD and VSS alone and keep their v
 
 ## Typical corner (1.20 V, 25 °C, extracted)
 
-Input capacitance: R1 2.32 fF, R2 3.20 fF.
+Input capacitance (rising, from a state where no output moves): R1 1.80 fF, R2 1.76 fF.
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| R1 rise → G1 rise | 0.0186 | 0.001 | 140 | 47 | 6.31 |
-| R1 rise → G1 rise | 0.0966 | 0.0234 | 356 | 285 | 6.40 |
-| R1 rise → G1 rise | 0.3294 | 0.0648 | 764 | 740 | 6.41 |
-| R1 rise → G1 rise | 1.263 | 0.18 | 1858 | 2007 | 7.62 |
-| R1 fall → G1 fall | 0.0186 | 0.001 | 96 | 27 | 9.28 |
-| R1 fall → G1 fall | 0.0966 | 0.0234 | 231 | 144 | 9.33 |
-| R1 fall → G1 fall | 0.3294 | 0.0648 | 486 | 370 | 9.51 |
-| R1 fall → G1 fall | 1.263 | 0.18 | 1128 | 1004 | 10.77 |
-| R2 fall → G1 rise | 0.0186 | 0.001 | 230 | 47 | 18.73 |
-| R2 fall → G1 rise | 0.0966 | 0.0234 | 450 | 285 | 18.71 |
-| R2 fall → G1 rise | 0.3294 | 0.0648 | 857 | 740 | 18.63 |
-| R2 fall → G1 rise | 1.263 | 0.18 | 1963 | 2006 | 19.63 |
-| R1 fall → G2 rise | 0.0186 | 0.001 | 232 | 48 | 19.30 |
-| R1 fall → G2 rise | 0.0966 | 0.0234 | 451 | 286 | 19.28 |
-| R1 fall → G2 rise | 0.3294 | 0.0648 | 858 | 741 | 19.17 |
-| R1 fall → G2 rise | 1.263 | 0.18 | 1964 | 2007 | 20.14 |
-| R2 rise → G2 rise | 0.0186 | 0.001 | 140 | 48 | 6.63 |
-| R2 rise → G2 rise | 0.0966 | 0.0234 | 355 | 286 | 6.73 |
-| R2 rise → G2 rise | 0.3294 | 0.0648 | 763 | 741 | 6.74 |
-| R2 rise → G2 rise | 1.263 | 0.18 | 1856 | 2008 | 7.95 |
-| R2 fall → G2 fall | 0.0186 | 0.001 | 96 | 27 | 8.88 |
-| R2 fall → G2 fall | 0.0966 | 0.0234 | 230 | 145 | 8.96 |
-| R2 fall → G2 fall | 0.3294 | 0.0648 | 484 | 370 | 9.14 |
-| R2 fall → G2 fall | 1.263 | 0.18 | 1125 | 1005 | 10.40 |
+| R1 rise → G1 rise | 0.0186 | 0.001 | 137 | 44 | 5.92 |
+| R1 rise → G1 rise | 0.0966 | 0.0234 | 354 | 282 | 6.02 |
+| R1 rise → G1 rise | 0.3294 | 0.0648 | 762 | 737 | 6.03 |
+| R1 rise → G1 rise | 1.263 | 0.18 | 1856 | 2004 | 7.23 |
+| R1 fall → G1 fall | 0.0186 | 0.001 | 94 | 26 | 9.25 |
+| R1 fall → G1 fall | 0.0966 | 0.0234 | 230 | 143 | 9.32 |
+| R1 fall → G1 fall | 0.3294 | 0.0648 | 485 | 368 | 9.50 |
+| R1 fall → G1 fall | 1.263 | 0.18 | 1127 | 1003 | 10.76 |
+| R2 fall → G1 rise | 0.0186 | 0.001 | 227 | 44 | 18.33 |
+| R2 fall → G1 rise | 0.0966 | 0.0234 | 448 | 282 | 18.32 |
+| R2 fall → G1 rise | 0.3294 | 0.0648 | 855 | 737 | 18.23 |
+| R2 fall → G1 rise | 1.263 | 0.18 | 1960 | 2003 | 19.24 |
+| R1 fall → G2 rise | 0.0186 | 0.001 | 228 | 45 | 18.83 |
+| R1 fall → G2 rise | 0.0966 | 0.0234 | 449 | 283 | 18.82 |
+| R1 fall → G2 rise | 0.3294 | 0.0648 | 856 | 737 | 18.70 |
+| R1 fall → G2 rise | 1.263 | 0.18 | 1962 | 2004 | 19.68 |
+| R2 rise → G2 rise | 0.0186 | 0.001 | 136 | 44 | 6.17 |
+| R2 rise → G2 rise | 0.0966 | 0.0234 | 353 | 283 | 6.27 |
+| R2 rise → G2 rise | 0.3294 | 0.0648 | 761 | 737 | 6.29 |
+| R2 rise → G2 rise | 1.263 | 0.18 | 1853 | 2004 | 7.50 |
+| R2 fall → G2 fall | 0.0186 | 0.001 | 94 | 26 | 8.85 |
+| R2 fall → G2 fall | 0.0966 | 0.0234 | 229 | 143 | 8.96 |
+| R2 fall → G2 fall | 0.3294 | 0.0648 | 483 | 369 | 9.14 |
+| R2 fall → G2 fall | 1.263 | 0.18 | 1123 | 1004 | 10.40 |
 
 | state | leakage pW |
 |---|---|
@@ -71,4 +71,4 @@ Input capacitance: R1 2.32 fF, R2 3.20 fF.
 
 Waveform of the extracted netlist through the equivalence sequence: `build/mutex2/waveform.png`, rendered by `adept-slice views mutex2` (build/ is not tracked).
 
-Drive: G1 at most 0.1404 pF, G2 at most 0.1404 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).
+Drive: G1 at most 0.1407 pF, G2 at most 0.1407 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

@@ -32,26 +32,26 @@ Asleep: **held** outputs are driven from true VDD and VSS alone and keep their v
 
 ## Typical corner (1.20 V, 25 °C, extracted)
 
-Input capacitance: A 1.70 fF, SLEEP_B 1.12 fF.
+Input capacitance (rising, from a state where no output moves): A 1.29 fF, SLEEP_B 0.99 fF.
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise when SLEEP_B | 0.0186 | 0.001 | 156 | 51 | 8.68 |
-| A rise → Z rise when SLEEP_B | 0.0966 | 0.0234 | 311 | 217 | 7.78 |
-| A rise → Z rise when SLEEP_B | 0.3294 | 0.0648 | 633 | 534 | 7.70 |
-| A rise → Z rise when SLEEP_B | 1.263 | 0.18 | 1468 | 1421 | 11.23 |
-| A rise → Z rise when !SLEEP_B | 0.0186 | 0.001 | 180 | 51 | 8.44 |
-| A rise → Z rise when !SLEEP_B | 0.0966 | 0.0234 | 343 | 217 | 7.89 |
-| A rise → Z rise when !SLEEP_B | 0.3294 | 0.0648 | 681 | 534 | 7.53 |
-| A rise → Z rise when !SLEEP_B | 1.263 | 0.18 | 1625 | 1421 | 8.87 |
-| A fall → Z fall when SLEEP_B | 0.0186 | 0.001 | 216 | 50 | 12.98 |
-| A fall → Z fall when SLEEP_B | 0.0966 | 0.0234 | 356 | 164 | 13.05 |
-| A fall → Z fall when SLEEP_B | 0.3294 | 0.0648 | 641 | 388 | 13.49 |
-| A fall → Z fall when SLEEP_B | 1.263 | 0.18 | 1503 | 1021 | 15.75 |
-| SLEEP_B rise → Z fall when !A | 0.0186 | 0.001 | 218 | 50 | 12.10 |
-| SLEEP_B rise → Z fall when !A | 0.0966 | 0.0234 | 352 | 164 | 12.13 |
-| SLEEP_B rise → Z fall when !A | 0.3294 | 0.0648 | 593 | 388 | 12.45 |
-| SLEEP_B rise → Z fall when !A | 1.263 | 0.18 | 1237 | 1021 | 14.38 |
+| A rise → Z rise when SLEEP_B | 0.0186 | 0.001 | 147 | 43 | 6.99 |
+| A rise → Z rise when SLEEP_B | 0.0966 | 0.0234 | 304 | 207 | 6.02 |
+| A rise → Z rise when SLEEP_B | 0.3294 | 0.0648 | 626 | 525 | 5.93 |
+| A rise → Z rise when SLEEP_B | 1.263 | 0.18 | 1461 | 1412 | 9.46 |
+| A rise → Z rise when !SLEEP_B | 0.0186 | 0.001 | 171 | 43 | 6.74 |
+| A rise → Z rise when !SLEEP_B | 0.0966 | 0.0234 | 337 | 207 | 6.13 |
+| A rise → Z rise when !SLEEP_B | 0.3294 | 0.0648 | 675 | 525 | 5.76 |
+| A rise → Z rise when !SLEEP_B | 1.263 | 0.18 | 1618 | 1411 | 7.10 |
+| A fall → Z fall when SLEEP_B | 0.0186 | 0.001 | 207 | 44 | 12.90 |
+| A fall → Z fall when SLEEP_B | 0.0966 | 0.0234 | 351 | 157 | 13.05 |
+| A fall → Z fall when SLEEP_B | 0.3294 | 0.0648 | 636 | 381 | 13.49 |
+| A fall → Z fall when SLEEP_B | 1.263 | 0.18 | 1498 | 1015 | 15.75 |
+| SLEEP_B rise → Z fall when !A | 0.0186 | 0.001 | 210 | 44 | 12.02 |
+| SLEEP_B rise → Z fall when !A | 0.0966 | 0.0234 | 347 | 157 | 12.13 |
+| SLEEP_B rise → Z fall when !A | 0.3294 | 0.0648 | 588 | 381 | 12.45 |
+| SLEEP_B rise → Z fall when !A | 1.263 | 0.18 | 1232 | 1014 | 14.37 |
 
 | state | leakage pW |
 |---|---|
@@ -63,4 +63,4 @@ Input capacitance: A 1.70 fF, SLEEP_B 1.12 fF.
 
 Waveform of the extracted netlist through the equivalence sequence: `build/ohc/waveform.png`, rendered by `adept-slice views ohc` (build/ is not tracked).
 
-Drive: Z at most 0.2017 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).
+Drive: Z at most 0.203 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

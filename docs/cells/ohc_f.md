@@ -32,26 +32,26 @@ Asleep: **held** outputs are driven from true VDD and VSS alone and keep their v
 
 ## Typical corner (1.20 V, 25 °C, extracted)
 
-Input capacitance: A 1.75 fF, SLEEP 1.05 fF.
+Input capacitance (rising, from a state where no output moves): A 1.43 fF, SLEEP 0.83 fF.
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise when !SLEEP | 0.0186 | 0.001 | 185 | 41 | 4.20 |
-| A rise → Z rise when !SLEEP | 0.0966 | 0.0234 | 349 | 209 | 4.25 |
-| A rise → Z rise when !SLEEP | 0.3294 | 0.0648 | 707 | 526 | 3.76 |
-| A rise → Z rise when !SLEEP | 1.263 | 0.18 | 1845 | 1407 | 3.62 |
-| A fall → Z fall when !SLEEP | 0.0186 | 0.001 | 147 | 42 | 14.37 |
-| A fall → Z fall when !SLEEP | 0.0966 | 0.0234 | 277 | 158 | 13.99 |
-| A fall → Z fall when !SLEEP | 0.3294 | 0.0648 | 544 | 384 | 14.14 |
-| A fall → Z fall when !SLEEP | 1.263 | 0.18 | 1220 | 1024 | 15.69 |
-| A fall → Z fall when SLEEP | 0.0186 | 0.001 | 161 | 42 | 14.60 |
-| A fall → Z fall when SLEEP | 0.0966 | 0.0234 | 299 | 158 | 14.35 |
-| A fall → Z fall when SLEEP | 0.3294 | 0.0648 | 580 | 384 | 14.06 |
-| A fall → Z fall when SLEEP | 1.263 | 0.18 | 1342 | 1023 | 14.10 |
-| SLEEP fall → Z rise when A | 0.0186 | 0.001 | 187 | 41 | 4.99 |
-| SLEEP fall → Z rise when A | 0.0966 | 0.0234 | 346 | 209 | 5.01 |
-| SLEEP fall → Z rise when A | 0.3294 | 0.0648 | 685 | 526 | 4.69 |
-| SLEEP fall → Z rise when A | 1.263 | 0.18 | 1703 | 1407 | 4.40 |
+| A rise → Z rise when !SLEEP | 0.0186 | 0.001 | 182 | 36 | 3.30 |
+| A rise → Z rise when !SLEEP | 0.0966 | 0.0234 | 346 | 204 | 3.36 |
+| A rise → Z rise when !SLEEP | 0.3294 | 0.0648 | 704 | 521 | 2.87 |
+| A rise → Z rise when !SLEEP | 1.263 | 0.18 | 1841 | 1403 | 2.73 |
+| A fall → Z fall when !SLEEP | 0.0186 | 0.001 | 144 | 38 | 14.35 |
+| A fall → Z fall when !SLEEP | 0.0966 | 0.0234 | 275 | 155 | 14.00 |
+| A fall → Z fall when !SLEEP | 0.3294 | 0.0648 | 542 | 381 | 14.15 |
+| A fall → Z fall when !SLEEP | 1.263 | 0.18 | 1217 | 1021 | 15.69 |
+| A fall → Z fall when SLEEP | 0.0186 | 0.001 | 157 | 38 | 14.56 |
+| A fall → Z fall when SLEEP | 0.0966 | 0.0234 | 296 | 155 | 14.35 |
+| A fall → Z fall when SLEEP | 0.3294 | 0.0648 | 578 | 381 | 14.06 |
+| A fall → Z fall when SLEEP | 1.263 | 0.18 | 1340 | 1020 | 14.10 |
+| SLEEP fall → Z rise when A | 0.0186 | 0.001 | 184 | 36 | 4.09 |
+| SLEEP fall → Z rise when A | 0.0966 | 0.0234 | 343 | 204 | 4.12 |
+| SLEEP fall → Z rise when A | 0.3294 | 0.0648 | 682 | 521 | 3.79 |
+| SLEEP fall → Z rise when A | 1.263 | 0.18 | 1699 | 1403 | 3.51 |
 
 | state | leakage pW |
 |---|---|
@@ -63,4 +63,4 @@ Input capacitance: A 1.75 fF, SLEEP 1.05 fF.
 
 Waveform of the extracted netlist through the equivalence sequence: `build/ohc_f/waveform.png`, rendered by `adept-slice views ohc_f` (build/ is not tracked).
 
-Drive: Z at most 0.2033 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).
+Drive: Z at most 0.2039 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

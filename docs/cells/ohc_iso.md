@@ -32,26 +32,26 @@ Asleep: **held** outputs are driven from true VDD and VSS alone and keep their v
 
 ## Typical corner (1.20 V, 25 °C, extracted)
 
-Input capacitance: A 1.66 fF, SLEEP_B 1.11 fF.
+Input capacitance (rising, from a state where no output moves): A 1.27 fF, SLEEP_B 0.98 fF.
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise when SLEEP_B | 0.0186 | 0.001 | 156 | 51 | 8.69 |
-| A rise → Z rise when SLEEP_B | 0.0966 | 0.0234 | 311 | 217 | 7.80 |
-| A rise → Z rise when SLEEP_B | 0.3294 | 0.0648 | 633 | 534 | 7.72 |
-| A rise → Z rise when SLEEP_B | 1.263 | 0.18 | 1468 | 1421 | 11.24 |
-| A rise → Z rise when !SLEEP_B | 0.0186 | 0.001 | 180 | 51 | 8.46 |
-| A rise → Z rise when !SLEEP_B | 0.0966 | 0.0234 | 344 | 217 | 7.90 |
-| A rise → Z rise when !SLEEP_B | 0.3294 | 0.0648 | 681 | 534 | 7.55 |
-| A rise → Z rise when !SLEEP_B | 1.263 | 0.18 | 1625 | 1421 | 8.89 |
-| A fall → Z fall when SLEEP_B | 0.0186 | 0.001 | 216 | 50 | 12.94 |
-| A fall → Z fall when SLEEP_B | 0.0966 | 0.0234 | 356 | 164 | 13.01 |
-| A fall → Z fall when SLEEP_B | 0.3294 | 0.0648 | 641 | 388 | 13.45 |
-| A fall → Z fall when SLEEP_B | 1.263 | 0.18 | 1503 | 1022 | 15.72 |
-| SLEEP_B rise → Z fall when !A | 0.0186 | 0.001 | 218 | 50 | 12.09 |
-| SLEEP_B rise → Z fall when !A | 0.0966 | 0.0234 | 352 | 164 | 12.12 |
-| SLEEP_B rise → Z fall when !A | 0.3294 | 0.0648 | 593 | 388 | 12.44 |
-| SLEEP_B rise → Z fall when !A | 1.263 | 0.18 | 1237 | 1021 | 14.36 |
+| A rise → Z rise when SLEEP_B | 0.0186 | 0.001 | 147 | 43 | 7.00 |
+| A rise → Z rise when SLEEP_B | 0.0966 | 0.0234 | 304 | 207 | 6.04 |
+| A rise → Z rise when SLEEP_B | 0.3294 | 0.0648 | 626 | 525 | 5.95 |
+| A rise → Z rise when SLEEP_B | 1.263 | 0.18 | 1461 | 1412 | 9.48 |
+| A rise → Z rise when !SLEEP_B | 0.0186 | 0.001 | 171 | 43 | 6.76 |
+| A rise → Z rise when !SLEEP_B | 0.0966 | 0.0234 | 337 | 207 | 6.15 |
+| A rise → Z rise when !SLEEP_B | 0.3294 | 0.0648 | 675 | 525 | 5.79 |
+| A rise → Z rise when !SLEEP_B | 1.263 | 0.18 | 1618 | 1412 | 7.12 |
+| A fall → Z fall when SLEEP_B | 0.0186 | 0.001 | 208 | 44 | 12.86 |
+| A fall → Z fall when SLEEP_B | 0.0966 | 0.0234 | 351 | 158 | 13.01 |
+| A fall → Z fall when SLEEP_B | 0.3294 | 0.0648 | 636 | 382 | 13.45 |
+| A fall → Z fall when SLEEP_B | 1.263 | 0.18 | 1498 | 1015 | 15.71 |
+| SLEEP_B rise → Z fall when !A | 0.0186 | 0.001 | 210 | 44 | 12.01 |
+| SLEEP_B rise → Z fall when !A | 0.0966 | 0.0234 | 347 | 158 | 12.12 |
+| SLEEP_B rise → Z fall when !A | 0.3294 | 0.0648 | 588 | 382 | 12.43 |
+| SLEEP_B rise → Z fall when !A | 1.263 | 0.18 | 1232 | 1015 | 14.36 |
 
 | state | leakage pW |
 |---|---|
@@ -63,4 +63,4 @@ Input capacitance: A 1.66 fF, SLEEP_B 1.11 fF.
 
 Waveform of the extracted netlist through the equivalence sequence: `build/ohc_iso/waveform.png`, rendered by `adept-slice views ohc_iso` (build/ is not tracked).
 
-Drive: Z at most 0.2017 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).
+Drive: Z at most 0.2029 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

@@ -41,38 +41,38 @@ Asleep: **held** outputs are driven from true VDD and VSS alone and keep their v
 
 ## Typical corner (1.20 V, 25 °C, extracted)
 
-Input capacitance: D 2.43 fF, GATE 6.40 fF, SLEEP_B 1.45 fF.
+Input capacitance (rising, from a state where no output moves): D 1.83 fF, GATE 5.23 fF, SLEEP_B 1.13 fF.
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| D rise → Q rise when GATE&SLEEP_B | 0.0186 | 0.001 | 362 | 75 | 26.23 |
-| D rise → Q rise when GATE&SLEEP_B | 0.0966 | 0.0234 | 515 | 241 | 26.17 |
-| D rise → Q rise when GATE&SLEEP_B | 0.3294 | 0.0648 | 821 | 559 | 26.06 |
-| D rise → Q rise when GATE&SLEEP_B | 1.263 | 0.18 | 1627 | 1445 | 27.26 |
-| D rise → Q rise when GATE&!SLEEP_B | 0.0186 | 0.001 | 394 | 75 | 26.16 |
-| D rise → Q rise when GATE&!SLEEP_B | 0.0966 | 0.0234 | 546 | 241 | 26.07 |
-| D rise → Q rise when GATE&!SLEEP_B | 0.3294 | 0.0648 | 852 | 559 | 25.98 |
-| D rise → Q rise when GATE&!SLEEP_B | 1.263 | 0.18 | 1660 | 1445 | 27.20 |
-| D fall → Q fall when GATE&SLEEP_B | 0.0186 | 0.001 | 460 | 67 | 25.74 |
-| D fall → Q fall when GATE&SLEEP_B | 0.0966 | 0.0234 | 585 | 181 | 25.70 |
-| D fall → Q fall when GATE&SLEEP_B | 0.3294 | 0.0648 | 838 | 406 | 25.79 |
-| D fall → Q fall when GATE&SLEEP_B | 1.263 | 0.18 | 1501 | 1039 | 27.22 |
-| GATE rise → Q fall when !D&SLEEP_B | 0.0186 | 0.001 | 499 | 66 | 24.03 |
-| GATE rise → Q fall when !D&SLEEP_B | 0.0966 | 0.0234 | 629 | 181 | 24.11 |
-| GATE rise → Q fall when !D&SLEEP_B | 0.3294 | 0.0648 | 860 | 406 | 24.45 |
-| GATE rise → Q fall when !D&SLEEP_B | 1.263 | 0.18 | 1452 | 1039 | 26.24 |
-| GATE rise → Q rise when D&SLEEP_B | 0.0186 | 0.001 | 361 | 74 | 26.54 |
-| GATE rise → Q rise when D&SLEEP_B | 0.0966 | 0.0234 | 513 | 241 | 26.43 |
-| GATE rise → Q rise when D&SLEEP_B | 0.3294 | 0.0648 | 811 | 558 | 26.55 |
-| GATE rise → Q rise when D&SLEEP_B | 1.263 | 0.18 | 1609 | 1444 | 29.02 |
-| GATE rise → Q rise when D&!SLEEP_B | 0.0186 | 0.001 | 393 | 74 | 26.46 |
-| GATE rise → Q rise when D&!SLEEP_B | 0.0966 | 0.0234 | 544 | 241 | 26.34 |
-| GATE rise → Q rise when D&!SLEEP_B | 0.3294 | 0.0648 | 842 | 558 | 26.47 |
-| GATE rise → Q rise when D&!SLEEP_B | 1.263 | 0.18 | 1641 | 1445 | 28.96 |
-| SLEEP_B rise → Q fall when !D&GATE | 0.0186 | 0.001 | 268 | 67 | 14.35 |
-| SLEEP_B rise → Q fall when !D&GATE | 0.0966 | 0.0234 | 397 | 181 | 14.38 |
-| SLEEP_B rise → Q fall when !D&GATE | 0.3294 | 0.0648 | 647 | 406 | 14.71 |
-| SLEEP_B rise → Q fall when !D&GATE | 1.263 | 0.18 | 1323 | 1039 | 16.74 |
+| D rise → Q rise when GATE&SLEEP_B | 0.0186 | 0.001 | 349 | 61 | 23.20 |
+| D rise → Q rise when GATE&SLEEP_B | 0.0966 | 0.0234 | 503 | 226 | 23.17 |
+| D rise → Q rise when GATE&SLEEP_B | 0.3294 | 0.0648 | 810 | 543 | 23.05 |
+| D rise → Q rise when GATE&SLEEP_B | 1.263 | 0.18 | 1616 | 1429 | 24.27 |
+| D rise → Q rise when GATE&!SLEEP_B | 0.0186 | 0.001 | 381 | 60 | 23.11 |
+| D rise → Q rise when GATE&!SLEEP_B | 0.0966 | 0.0234 | 534 | 226 | 23.08 |
+| D rise → Q rise when GATE&!SLEEP_B | 0.3294 | 0.0648 | 841 | 543 | 22.98 |
+| D rise → Q rise when GATE&!SLEEP_B | 1.263 | 0.18 | 1649 | 1429 | 24.20 |
+| D fall → Q fall when GATE&SLEEP_B | 0.0186 | 0.001 | 449 | 57 | 25.67 |
+| D fall → Q fall when GATE&SLEEP_B | 0.0966 | 0.0234 | 577 | 170 | 25.69 |
+| D fall → Q fall when GATE&SLEEP_B | 0.3294 | 0.0648 | 829 | 395 | 25.78 |
+| D fall → Q fall when GATE&SLEEP_B | 1.263 | 0.18 | 1492 | 1028 | 27.22 |
+| GATE rise → Q fall when !D&SLEEP_B | 0.0186 | 0.001 | 487 | 56 | 23.96 |
+| GATE rise → Q fall when !D&SLEEP_B | 0.0966 | 0.0234 | 620 | 170 | 24.09 |
+| GATE rise → Q fall when !D&SLEEP_B | 0.3294 | 0.0648 | 852 | 394 | 24.44 |
+| GATE rise → Q fall when !D&SLEEP_B | 1.263 | 0.18 | 1444 | 1028 | 26.24 |
+| GATE rise → Q rise when D&SLEEP_B | 0.0186 | 0.001 | 348 | 60 | 23.50 |
+| GATE rise → Q rise when D&SLEEP_B | 0.0966 | 0.0234 | 502 | 225 | 23.43 |
+| GATE rise → Q rise when D&SLEEP_B | 0.3294 | 0.0648 | 800 | 542 | 23.55 |
+| GATE rise → Q rise when D&SLEEP_B | 1.263 | 0.18 | 1598 | 1428 | 26.02 |
+| GATE rise → Q rise when D&!SLEEP_B | 0.0186 | 0.001 | 380 | 60 | 23.41 |
+| GATE rise → Q rise when D&!SLEEP_B | 0.0966 | 0.0234 | 533 | 225 | 23.35 |
+| GATE rise → Q rise when D&!SLEEP_B | 0.3294 | 0.0648 | 830 | 542 | 23.47 |
+| GATE rise → Q rise when D&!SLEEP_B | 1.263 | 0.18 | 1630 | 1429 | 25.96 |
+| SLEEP_B rise → Q fall when !D&GATE | 0.0186 | 0.001 | 256 | 57 | 14.27 |
+| SLEEP_B rise → Q fall when !D&GATE | 0.0966 | 0.0234 | 389 | 170 | 14.37 |
+| SLEEP_B rise → Q fall when !D&GATE | 0.3294 | 0.0648 | 638 | 395 | 14.71 |
+| SLEEP_B rise → Q fall when !D&GATE | 1.263 | 0.18 | 1314 | 1028 | 16.74 |
 
 | state | leakage pW |
 |---|---|
@@ -92,4 +92,4 @@ Input capacitance: D 2.43 fF, GATE 6.40 fF, SLEEP_B 1.45 fF.
 
 Waveform of the extracted netlist through the equivalence sequence: `build/rlat/waveform.png`, rendered by `adept-slice views rlat` (build/ is not tracked).
 
-Drive: Q at most 0.1987 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).
+Drive: Q at most 0.2008 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).

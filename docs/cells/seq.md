@@ -28,26 +28,26 @@ Asleep: **held** outputs are driven from true VDD and VSS alone and keep their v
 
 ## Typical corner (1.20 V, 25 °C, extracted)
 
-Input capacitance: REQ 6.32 fF.
+Input capacitance (rising, from a state where no output moves): REQ 5.99 fF (no such state: measured while ACK, SLEEP switch).
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| REQ rise → ACK rise | 0.0186 | 0.001 | 184 | 48 | 9.68 |
-| REQ rise → ACK rise | 0.0966 | 0.0234 | 369 | 214 | 9.66 |
-| REQ rise → ACK rise | 0.3294 | 0.0648 | 656 | 524 | 9.48 |
-| REQ rise → ACK rise | 1.263 | 0.18 | 1437 | 1408 | 11.79 |
-| REQ fall → ACK fall | 0.0186 | 0.001 | 97 | 27 | 27.71 |
-| REQ fall → ACK fall | 0.0966 | 0.0234 | 237 | 148 | 27.47 |
-| REQ fall → ACK fall | 0.3294 | 0.0648 | 500 | 375 | 27.71 |
-| REQ fall → ACK fall | 1.263 | 0.18 | 1167 | 1013 | 30.54 |
-| REQ rise → SLEEP fall | 0.0186 | 0.001 | 17 | 8 | 26.18 |
-| REQ rise → SLEEP fall | 0.0966 | 0.0234 | 91 | 63 | 26.17 |
-| REQ rise → SLEEP fall | 0.3294 | 0.0648 | 267 | 179 | 25.94 |
-| REQ rise → SLEEP fall | 1.263 | 0.18 | 867 | 573 | 26.79 |
-| REQ fall → SLEEP rise | 0.0186 | 0.001 | 33 | 25 | 10.91 |
-| REQ fall → SLEEP rise | 0.0966 | 0.0234 | 188 | 198 | 11.03 |
-| REQ fall → SLEEP rise | 0.3294 | 0.0648 | 512 | 516 | 11.08 |
-| REQ fall → SLEEP rise | 1.263 | 0.18 | 1543 | 1411 | 12.40 |
+| REQ rise → ACK rise | 0.0186 | 0.001 | 182 | 47 | 9.44 |
+| REQ rise → ACK rise | 0.0966 | 0.0234 | 368 | 213 | 9.43 |
+| REQ rise → ACK rise | 0.3294 | 0.0648 | 655 | 522 | 9.25 |
+| REQ rise → ACK rise | 1.263 | 0.18 | 1436 | 1407 | 11.57 |
+| REQ fall → ACK fall | 0.0186 | 0.001 | 96 | 26 | 27.27 |
+| REQ fall → ACK fall | 0.0966 | 0.0234 | 236 | 148 | 27.04 |
+| REQ fall → ACK fall | 0.3294 | 0.0648 | 499 | 374 | 27.29 |
+| REQ fall → ACK fall | 1.263 | 0.18 | 1166 | 1012 | 30.13 |
+| REQ rise → SLEEP fall | 0.0186 | 0.001 | 17 | 8 | 25.92 |
+| REQ rise → SLEEP fall | 0.0966 | 0.0234 | 91 | 63 | 25.94 |
+| REQ rise → SLEEP fall | 0.3294 | 0.0648 | 267 | 179 | 25.70 |
+| REQ rise → SLEEP fall | 1.263 | 0.18 | 867 | 572 | 26.56 |
+| REQ fall → SLEEP rise | 0.0186 | 0.001 | 31 | 23 | 10.48 |
+| REQ fall → SLEEP rise | 0.0966 | 0.0234 | 187 | 195 | 10.60 |
+| REQ fall → SLEEP rise | 0.3294 | 0.0648 | 511 | 513 | 10.65 |
+| REQ fall → SLEEP rise | 1.263 | 0.18 | 1541 | 1409 | 11.98 |
 
 | state | leakage pW |
 |---|---|
@@ -56,4 +56,4 @@ Input capacitance: REQ 6.32 fF.
 
 Waveform of the extracted netlist through the equivalence sequence: `build/seq/waveform.png`, rendered by `adept-slice views seq` (build/ is not tracked).
 
-Drive: ACK at most 0.203 pF, SLEEP at most 0.201 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).
+Drive: ACK at most 0.2032 pF, SLEEP at most 0.2013 pF (max_capacitance: the load each output drives within max_transition at every corner, the slowest rise or fall transition of its Liberty tables).
