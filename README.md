@@ -79,7 +79,7 @@ and tests read it (`adept_slice/spec.py`), and a value in it is written nowhere 
   `sim/maxcap.py` simulates every output of the extracted cell at its limit (within `max_transition`) and 4–5 %
   past it (beyond), at the corner, arc and input slew that set it. The limit holds with the cell's other outputs
   at the reference load, as characterised: `lctl` with all three outputs loaded at their limits at once rises
-  past `max_transition` (Ain 2.63 ns, LE 2.61 ns), which a Liberty limit per pin cannot say;
+  past `max_transition` (Ain 2.62 ns, LE 2.60 ns; `lctl_x2` Ain 2.53, LE 2.51 ns; `sim/maxcap.deck` with the other outputs' loads set to their limits, 2026-12-18), which a Liberty limit per pin cannot say;
 - tolerances (Liberty re-simulation, equivalence delay, rerun agreement), the loop's penalties and counts, the
   CI budget;
 - targets (figures of the reports, each with its bounds, how it reads and why it is not met yet) and the items
@@ -269,7 +269,7 @@ the specification's budget (target ci.wall).
 | `rlat` | retention data latch (`sg13g2_dlhq_1`'s function): clocked-inverter core on VDDV fed back from the retained Q, `ohc` holding stage on VDD, its own isolation; placeable anywhere like `c2ret` |
 | `seq` | sleep-sequencer stage, always-on: `SLEEP` = !`REQ` for its switch group, `ACK` = `REQ` and its own VDDV sensed up (a NAND with a long-channel VDDV device); chained `REQ` ← previous `ACK` (`reports/sequencer.md`); after the slices of its group's first row, with lv or hv slices (as `ohc`) |
 | `ohc_f` | output-holding cell for footer rows (the footnote to section 3, Power Gating Specific Cells, of "Physical Design Methodology of Power Gating Circuits for Standard-Cell-Based Design": pull-down keeper, pass devices exchanged), VDD top rail, VSSV passing on the bottom rail, true VSS on a Metal3 strap; holding 1 it leaks more than `ohc` (`reports/unmet.md`) |
-| `c2_x2`, `c2r_x2`, `acel_x2`, `lctl_x2` | named drives (wider devices, same frame), compared with the kit composites in `reports/kit_compare.md`. **None drives twice its x1's load in the same transition** (typ Liberty, slowest transition at 0.6 pF against the x1's at 0.3 pF): `c2_x2` 1.40× rise / 1.36× fall, `acel_x2` 1.39× / 1.36×, `c2r_x2` 1.92× / 1.36×, `lctl_x2` 1.91–1.93× / 1.36–1.37× (`c2r_x2` and `lctl_x2` rise as slowly as their x1: their P devices are 620 nm against 600); `reports/unmet.md`, drive.x2 |
+| `c2_x2`, `c2r_x2`, `acel_x2`, `lctl_x2` | named drives (wider devices, same frame), compared with the kit composites in `reports/kit_compare.md`. **None drives twice its x1's load in the same transition** (typ Liberty, slowest transition at 0.6 pF against the x1's at 0.3 pF): `c2_x2` 1.40× rise / 1.37× fall, `acel_x2` 1.40× / 1.36×, `c2r_x2` 1.92× / 1.37×, `lctl_x2` 1.91–1.93× / 1.36–1.37× (`c2r_x2` and `lctl_x2` rise as slowly as their x1: their P devices are 620 nm against 600); `reports/unmet.md`, drive.x2 |
 | `mutex2` | mutual exclusion: cross-coupled NAND2 latch with a metastability filter per grant (R1, R2 → G1, G2); exclusivity, balance point and τ in `reports/arbitration.md` |
 | `lctl` | four-phase latch controller (simple protocol): Rout = Ain = C(Rin, !Aout) with `RESET_B`, `LE` = !Rout for `sg13g2_dlhq_1`; chain test in `reports/arbitration.md` |
 | `dly_1` … `dly_4` | matched delays for bundled data: 2 inverting stages, the rising edge through stacks of 1/2/4/6 logic devices, the fall through single devices (about 150 ps to 1 ns rising at typ, under 0.2 ns falling; tracking in `reports/arbitration.md`) |
