@@ -157,10 +157,11 @@ def test_model_delays_are_those_of_its_corner():
 
 def test_retiming_that_cannot_be_done_is_an_error():
     model, lib = VERILOG.read_text(), E.liberty_file(SLOW).read_text()
-    path = "    (A +=> Z) = (0.2233, 0.2430);"
+    c2 = model[model.index("module c2 ("):]
+    path = next(ln for ln in c2.splitlines() if ln.strip().startswith("(A +=> Z) = ("))   # c2's A -> Z path
     assert path in model
     # a path whose condition has no timing group
-    extra = model.replace(path, path + "\n    if (B) (A +=> Z) = (0.2233, 0.2430);", 1)
+    extra = model.replace(path, path + "\n    if (B) " + path.strip(), 1)
     with pytest.raises(E.EquivError, match="no timing group"):
         E.retime(extra, "c2", lib)
     # a specify line that is not a path delay
