@@ -319,6 +319,33 @@ further outputs that are functions of its inputs and state (`mutex2`: G2 = R2 & 
   bug") that `verify/faults.run_patched` applies to a copy of the package, running the drawing or bench from that
   copy in a process of its own; no generator or bench has a fault parameter. The fault sections of
   `reports/pg_cells.md` and `reports/sequencer.md` apply the same files.
+- The reports' figures are held to benches of their own (decks and measurements of their own; they share with
+  the reports only the extracted netlists, the kit's netlists and models, and the ngspice runner), both as
+  committed and as the reports' code computes them now; a deliberate test bug in each report's bench, applied to
+  a copy of the package, must be found naming exactly the figures it damages.
+  - Switch slices (`sim/switchcheck.py`, `tests/test_5_switch_figures.py`): every `hdr_`/`ftr_` slice at the
+    four device corners and the three 1.5 V corners; Ron and off current from one operating point with a 0 V
+    meter on each pin, SLEEP capacitance by constant-current charge of the gate; on the rc extraction (agreement
+    with `sim/switch.py`: Ron and Ioff to four digits, Cg within 0.4 %; `tolerance.switch_resim`) and on the
+    hand-written CDL (hdr_lv_x1 2503 Ω, hdr_hv_x1 3041 Ω at tt), the extraction at or above the schematic by at
+    most `tolerance.switch_wiring` (wiring only adds). The case `c-switch-ron-doubled` and five bugs of our own
+    (Ioff doubled, Cg halved, footer Ron doubled, footer gate edge swapped, VDDV not collapsed) are each found.
+  - The gated lv block, the one the tests route (`block/blockcheck.py`, `tests/test_9e_block_figures.py`): a
+    sleep run and an active run of its own (own environment, data source, bleed, windows, a meter in the
+    block's VDD pin): energy per handshake, cycle, latency, peak current, idle, standby, wake-up, inrush,
+    transition energy, break-even (recomputed from its own figures) and core area (DEF rows), within
+    `tolerance.block_resim` (measured within 1.4 %).
+  - `reports/pg_cells`, `sequencer`, `kit_compare`, `arbitration` (`sim/figbench.py`, `reports/figcheck.py`,
+    `tests/test_7_pg_figures.py`, `test_8_arbitration_figures.py`, `test_10_sequencer_figures.py`,
+    `test_9f_kit_compare_figures.py`): sleep and awake leakage, delays and energies (every arc of a cell in one
+    transient, the kit composites written from their functions), drive ratios, the sequencer chain's inrush and
+    times, the sense stage, mutex2's balance point and time constant at typ, within `tolerance.figure_bench`
+    (measured within 2.6 %); `arbitration.md`, which keeps no JSON, is read from its text.
+  Not held yet, each a row of `reports/unmet.md` (kind check): the figures of the hv, VDDV-tied, ungated,
+  kit-only and sequenced blocks; the switch report's off current at the switched rail's own supply, its
+  channel-length sweeps and footer-isolation experiment; the Markdown-only tables of `pg_cells.md` and
+  `sequencer.md` and the FIFO's VDDV load; mutex2 at slow and fast, the four-phase delays and the lctl chain;
+  the signoff table's typ delay, energy and leakage columns.
 - Characterisation, `equiv` and the reports simulate Magic RC-extracted netlists with the kit's PSP models,
   each capacitance once. Magic's `extresist` adds every coupling capacitance of a net a second time, from the
   net's resistor nodes to the substrate, and `ext2spice` keeps the coupling too where a resistor node keeps the
