@@ -1,9 +1,10 @@
 """The committed views held to the cells (views/committed.py): lef/adept_slice.lef against the drawn cells and
-the LEF writer; the six Liberty files against the cells' logic and the specification's grid, and every delay
-and transition table of every arc at every corner against an arc bench of its own (sim/arcbench.py) at one
-table point, within the specification's tolerance.liberty_resim. The tolerance gate on both sides, the shared
-cases (a LEF pin moved off its shape, a Liberty delay table halved) and further damaged copies: every damage
-is applied to a copy in tmp_path, never to the committed files."""
+the LEF writer; the six Liberty files against the cells' logic and the specification's grid, and every delay,
+transition and power table of every arc at every corner against an arc bench of its own (sim/arcbench.py) at the
+anchor points, within the specification's tolerance.liberty_resim (a rising output's energy: or its energy
+floor). The tolerance gates on both sides, the shared cases (a LEF pin moved off its shape, a Liberty delay
+table halved) and further damaged copies: every damage is applied to a copy in tmp_path, never to the committed
+files. Every other entry (shape, pin capacitance, leakage): tests/test_6_liberty_entries.py."""
 import functools
 import math
 import shutil
@@ -199,30 +200,69 @@ def _committed_groups():
     return {c: cv.timing_groups(cv.parse_liberty(lib_path(c).read_text())) for c in KIT_CORNERS}
 
 
+@functools.lru_cache(maxsize=None)
+def _committed_power():
+    return {c: cv.power_groups(cv.parse_liberty(lib_path(c).read_text())) for c in KIT_CORNERS}
+
+
 @pytest.mark.parametrize("corner", list(KIT_CORNERS))
 @pytest.mark.parametrize("name", cv.LOGIC)
 def test_committed_liberty_agrees_with_the_arc_bench(corner, name):
-    """Every delay and transition table of every arc of the cell at the corner, at the check point, within the
-    tolerance of the arc bench; and the check sees any of these damages of each of those tables: halved,
-    doubled, its rise and fall tables exchanged, the same table of another corner of its supply family put in
-    its place."""
-    all_groups = _committed_groups()
+    """Every delay, transition and power table of every arc of the cell at the corner, at each anchor point,
+    within the tolerance of the arc bench (a rising output's internal energy: or within the energy floor of the
+    load's C·V²); and the check sees any of these damages of each delay and transition table there: halved,
+    doubled, its rise and fall tables exchanged, the same table of another corner of its supply family put in its
+    place; and every power value halved or doubled at each anchor where it is more than the floor."""
+    all_groups, power = _committed_groups(), _committed_power()[corner]
     groups = all_groups[corner]
     th = cv.thresholds(cv.parse_liberty(lib_path(corner).read_text()))
-    sim = cv.bench(name, corner, th)
-    assert len(sim) == 2 * len(cv.expected_arcs(name))
-    found = cv.compare(groups, sim, corner)
-    assert found == [], "\n".join(found)
-    i, j = cv.POINT
+    vdd = KIT_CORNERS[corner].vdd
     family = [c for c in KIT_CORNERS if c != corner and KIT_CORNERS[c].family == KIT_CORNERS[corner].family]
-    for (k, kind), s in sim.items():
-        v = groups[k].tables[kind].values[i][j]
-        assert not cv.within(v / 2, s) and not cv.within(v * 2, s), (k.text(), kind)
-        partner = groups[k].tables.get(PARTNER[kind])
-        if partner is not None:
-            assert not cv.within(partner.values[i][j], s), (k.text(), kind, "rise and fall exchanged")
-        for c in family:
-            assert not cv.within(all_groups[c][k].tables[kind].values[i][j], s), (k.text(), kind, c)
+    for pt in cv.ANCHORS:
+        sim = cv.bench(name, corner, th, pt)
+        assert len(sim) == 3 * len(cv.expected_arcs(name))
+        found = cv.compare(groups, sim, corner, pt, power=power)
+        assert found == [], "\n".join(found)
+        i, j = pt
+        for (k, kind), s in sim.items():
+            if kind in cv.POWER_TABLES:
+                v = power[k][kind].values[i][j]
+                cv2 = power[k][kind].loads[j] * vdd ** 2
+                if kind == "rise_power" and abs(v) <= 2 * cv.FLOOR * cv2:
+                    continue                    # below what a rising output's energy is known to at this load
+                assert not cv.within(v / 2, s) and not cv.within(v * 2, s), (k.text(), kind, pt)
+                continue
+            v = groups[k].tables[kind].values[i][j]
+            assert not cv.within(v / 2, s) and not cv.within(v * 2, s), (k.text(), kind, pt)
+            if pt != cv.POINT:
+                continue
+            partner = groups[k].tables.get(PARTNER[kind])
+            if partner is not None:
+                assert not cv.within(partner.values[i][j], s), (k.text(), kind, "rise and fall exchanged")
+            for c in family:
+                assert not cv.within(all_groups[c][k].tables[kind].values[i][j], s), (k.text(), kind, c)
+
+
+@pytest.mark.parametrize("sim,cv2", [(0.02, 0.35), (-0.01, 0.7), (0.5, 0.001)])
+def test_energy_gate_on_both_sides(sim, cv2):
+    """A rising output's internal energy agrees with the bench within tolerance.liberty_resim of the bench's
+    value or the energy floor of the load's C·V², whichever is larger: just inside passes, just past fails, on
+    either side; anything not finite fails."""
+    lim = max(TOL * abs(sim), cv.FLOOR * cv2)
+    assert cv.within_energy(sim + lim - EPS, sim, cv2) and cv.within_energy(sim - lim + EPS, sim, cv2)
+    assert not cv.within_energy(sim + lim + EPS, sim, cv2) and not cv.within_energy(sim - lim - EPS, sim, cv2)
+    for bad in (math.nan, math.inf):
+        assert not cv.within_energy(bad, sim, cv2) and not cv.within_energy(sim, bad, cv2)
+    assert not cv.within_energy(sim, sim, math.nan)
+
+
+def test_energy_gate_takes_the_larger_of_its_two_limits_in_either_order():
+    """max(tolerance of the value, floor of C·V²): with the floor the larger, and with the tolerance the larger."""
+    assert cv.FLOOR * 1.0 > TOL * 0.01                               # floor decides
+    assert cv.within_energy(0.01 + cv.FLOOR * 1.0 - EPS, 0.01, 1.0)
+    assert TOL * 10.0 > cv.FLOOR * 0.001                             # tolerance decides
+    assert cv.within_energy(10.0 * (1 + TOL) - EPS, 10.0, 0.001)
+    assert not cv.within_energy(10.0 * (1 + TOL) + EPS, 10.0, 0.001)
 
 
 def test_arc_bench_step_agrees_with_a_fine_step_run():
@@ -269,8 +309,9 @@ def test_delay_halved_case_is_kept_as_given():
 
 
 def test_delay_halved_case_fails_the_liberty_check(tmp_path):
-    """The shared case on a copy of lib/: the whole check of the slow file (structure and every cell's
-    re-simulation) finds exactly one thing more than on the copy as it was: c3, A → Z, cell_rise, slow."""
+    """The shared case on a copy of lib/: the whole check of the slow file (structure, every entry's shape and
+    every cell's benches) finds what it did not on the copy as it was: c3, A → Z, cell_rise, slow, at each anchor
+    point (a whole table halved keeps its shape), the first at the check point with the case's value."""
     root = copy_views(tmp_path)
     lib = lib_copy(root, "slow")
     before = cv.liberty_findings(lib, "slow")
@@ -278,8 +319,10 @@ def test_delay_halved_case_fails_the_liberty_check(tmp_path):
     assert lib.read_text() != lib_path("slow").read_text()
     after = cv.liberty_findings(lib, "slow")
     new = [f for f in after if f not in before]
-    assert len(new) == 1 and len(after) == len(before) + 1, (before, after)
-    assert new[0].startswith("c3 A→Z cell_rise at slow (slow_1p08V_125C): Liberty 1.66665 ns, bench 3.33"), new
+    assert len(new) == len(cv.ANCHORS) and len(after) == len(before) + len(cv.ANCHORS), (before, after)
+    assert all(f.startswith("c3 A→Z cell_rise at slow (slow_1p08V_125C) point ") for f in new), new
+    assert new[0].startswith("c3 A→Z cell_rise at slow (slow_1p08V_125C) point (3, 6) (slew 0.3294 ns, load "
+                             "0.3 pF): Liberty 1.66665 ns, bench 3.33"), new
 
 
 def _rewrite_table(path: Path, key: cv.ArcKey, kind: str, values) -> None:

@@ -1,12 +1,24 @@
-"""A bench of its own for checking a Liberty's timing tables: every timing arc of one output of a cell, at one
-input slew and one load, in one ngspice run on the cell's extracted netlist.
+"""A bench of its own for checking a Liberty's timing and internal-power tables: every timing arc of one output of a
+cell, at one input slew and one load, in one ngspice run on the cell's extracted netlist.
 
 It shares nothing with the characterisation deck (sim/char.py) but the extracted netlist, the kit's models and
 the ngspice runner: its own stimulus (each arc a transient of its own from the operating point at a vector that
 forces the arc's starting state; the inputs then move one at a time to the arc's vector, and the arc's input
 ramps after a setup time), its own measurement (the thresholds are the ones the Liberty file states, passed in
 by the caller), its own time step (one global bound, no forced time points). A cell's output costs one ngspice
-run at a corner, its arcs one after another in it."""
+run at a corner, its arcs one after another in it.
+
+Each arc's internal energy is measured with the characterisation's definition (the supply's energy from the start
+of the input edge over the cell's window, `Logic.window`, less the load's C·V² where the output rises: the load's
+charge came from the supply) and this bench's own stimulus and integration.
+
+The global step bound `STEP` (20 ps) is right for the heavy loads (`committed.POINT`), not for a light load's
+output edge of a few tens of ps: with ngspice's default truncation-error control c2's transition at 1 fF came
+out 22 % high at fast_1p65V, and a 5 ps bound still left lctl's Ain 3.5 % high there (a 1 ps bound costs ten
+times the run). A light-load point runs with `FINE_OPTIONS` instead, the same bound and a tight truncation-error
+control, which puts the time points on the fast edges only: lctl's Ain within 0.2 % of a 1 ps run at a tenth of
+its cost, c2 and seq within 0.3 % of a 0.25 ps run at the least load, least and greatest slew, at fast_1p65V
+(tests/test_6_liberty_entries.py)."""
 from __future__ import annotations
 
 import itertools
@@ -28,6 +40,9 @@ SETUP = 20.0         # ns from the last move to the timed edge: the state has se
                      # and 39.2 ns after (the characterisation's deck with setups of 8, 20 and 40 ns; this bench
                      # gives 2.33 ns too)
 T0 = 0.5             # ns: the inputs leave the forcing vector from here
+FINE_OPTIONS = "reltol=1e-6 trtol=1"    # ngspice options of a light-load point (see the module's docstring)
+SHORT_SETUP = 5.0    # ns of settling at the light-load points (the cell's own Logic.setup where it states more:
+                     # mutex2's 20 ns, c2rret's 8): the characterisation settles 1.5 ns
 
 
 @dataclass(frozen=True)
@@ -48,6 +63,8 @@ class Thresholds:
 class Measured:
     delay: float         # ns, input threshold to output threshold
     transition: float    # ns, between the output's slew thresholds, over the slew derate
+    energy: float        # pJ, internal energy: the supply's over the cell's window from the edge's start, less
+                         # the load's C·V² where the output rises
 
 
 def _order(logic: Logic, start: dict, end: dict, z: int) -> list[str]:
@@ -70,14 +87,15 @@ def _net(port: str) -> str:
 
 
 def deck(name: str, pex: Path, logic: Logic, out: str, arcs: list[Arc], corner_key: str, slew: float,
-         load: float, th: Thresholds, step: float = STEP) -> tuple[str, list[tuple[float, float]]]:
+         load: float, th: Thresholds, step: float = STEP, options: str = "",
+         setup: float = SETUP) -> tuple[str, list[tuple[float, float]]]:
     """The deck of every arc in `arcs` (all of output `out`) at input slew `slew` (ns, between the slew
     thresholds) and load `load` (pF on `out`; the cell's other outputs carry the reference load): one transient
     per arc in one ngspice run, each from the operating point at the vector that forces the arc's starting state.
     Returns the deck and each arc's (edge start, end of its transient) in ns."""
     c = KIT_CORNERS[corner_key]
     v = c.vdd
-    setup = max(SETUP, logic.setup or 0.0)
+    setup = max(setup, logic.setup or 0.0)
     par = {i: f"{i.lower()}" for i in logic.inputs}
     o = _net(out)
     spans, runs = [], []
@@ -112,10 +130,31 @@ def deck(name: str, pex: Path, logic: Logic, out: str, arcs: list[Arc], corner_k
             f"meas tran ta{k} when v({o})={v * olo / 100:.6g} td={te:.6g}n {d_out}=1",
             f"meas tran tb{k} when v({o})={v * ohi / 100:.6g} td={te:.6g}n {d_out}=1",
             f"let d{k} = to{k} - ti{k}", f"let s{k} = tb{k} - ta{k}", f"let w{k} = tb{k} - {te:.6g}e-9",
-            f"let u{k} = ti{k} - {te:.6g}e-9"] + [f'echo "RESULT {q}{k} $&{q}{k}"' for q in ("d", "s", "w", "u")]))
+            f"let u{k} = ti{k} - {te:.6g}e-9"] + _energy(k, te, logic.window, v)
+            + [f'echo "RESULT {q}{k} $&{q}{k}"' for q in ("d", "s", "w", "u", "e")]))
     params = " ".join(f"f_{p}=0 b_{p}=0 e_{p}=0 m_{p}={T0:g}" for p in par.values())
     src = [f"V{i} {_net(i)} 0 pwl(0 'f_{p}' 'm_{p}*1e-9' 'f_{p}' 'm_{p}*1e-9+{MOVE:g}e-9' 'b_{p}' "
            f"'te*1e-9' 'b_{p}' 'te*1e-9+rmp*1e-9' 'e_{p}')" for i, p in par.items()]
+    text = f"""* {name}: the arcs of {out} at slew {slew:g} ns, load {load:g} pF, {c.name} (arc bench)
+{header(c)}{f".option {options}" + chr(10) if options else ""}.param {params} te=10 rmp=0.1
+{pex.read_text()}
+Vsupply n_supply 0 {v}
+{chr(10).join(src)}
+{_cell(name, pex, logic, out, load)}.control
+{chr(10).join(runs)}
+.endc
+.end
+"""
+    return text, spans
+
+
+def _energy(k: int, te: float, window: float, v: float) -> list[str]:
+    """ngspice lines of arc k's supply energy (J) from the edge's start te (ns) over `window` ns."""
+    return [f"meas tran q{k} integ i(Vsupply) from={te:.6g}n to={te + window:.6g}n", f"let e{k} = -q{k}*{v:g}"]
+
+
+def _cell(name: str, pex: Path, logic: Logic, out: str, load: float) -> str:
+    """The cell's instance on the bench's nets, `load` pF on `out` and the reference load on its other outputs."""
     nets = {}
     for p in ports(pex, name):
         if p in logic.inputs or p in logic.outputs:
@@ -130,18 +169,7 @@ def deck(name: str, pex: Path, logic: Logic, out: str, arcs: list[Arc], corner_k
     if missing:
         raise ValueError(f"{name}: the extracted netlist has no port {missing}")
     loads = "".join(f"CL_{q} {_net(q)} 0 {load if q == out else load_pf():.6g}p\n" for q in logic.outputs)
-    text = f"""* {name}: the arcs of {out} at slew {slew:g} ns, load {load:g} pF, {c.name} (arc bench)
-{header(c)}.param {params} te=10 rmp=0.1
-{pex.read_text()}
-Vsupply n_supply 0 {v}
-{chr(10).join(src)}
-X1 {" ".join(nets[p] for p in ports(pex, name))} {name}
-{loads}.control
-{chr(10).join(runs)}
-.endc
-.end
-"""
-    return text, spans
+    return f"X1 {' '.join(nets[p] for p in ports(pex, name))} {name}\n{loads}"
 
 
 def cell_netlist(name: str) -> Path:
@@ -151,17 +179,21 @@ def cell_netlist(name: str) -> Path:
 
 
 def measure(name: str, corner_key: str, out: str, arcs: list[Arc], slew: float, load: float, th: Thresholds,
-            step: float = STEP, seconds: list | None = None) -> list[Measured]:
-    """Delay and transition of each arc (all of output `out`), in order. An edge that does not happen within
-    its window is an error, never a number."""
+            step: float | None = None, seconds: list | None = None, fine: bool = False) -> list[Measured]:
+    """Delay, transition and internal energy of each arc (all of output `out`), in order; `fine`: with
+    FINE_OPTIONS and SHORT_SETUP (a light load). An edge that does not happen within its window is an error, never
+    a number."""
     logic = cells.get(name).logic
-    text, spans = deck(name, cell_netlist(name), logic, out, arcs, corner_key, slew, load, th, step)
+    text, spans = deck(name, cell_netlist(name), logic, out, arcs, corner_key, slew, load, th, step or STEP,
+                       FINE_OPTIONS if fine else "", SHORT_SETUP if fine else SETUP)
     r = run(text, timeout=1800, seconds=seconds)
+    v = KIT_CORNERS[corner_key].vdd
     got = []
     for k, (a, (te, end)) in enumerate(zip(arcs, spans)):
         d, s, w, u = (r[f"{q}{k}"] * 1e9 for q in ("d", "s", "w", "u"))
         if not (u >= 0 and te + w <= end and te + u + d <= end):
             raise RuntimeError(f"{name} {a.pin}->{out} {a.out_edge} at {corner_key}: the output edge is not "
                                f"within its window ({te:.3f}..{end:.3f} ns)")
-        got.append(Measured(d, s / th.slew_derate))
+        e = r[f"e{k}"] * 1e12 - (load * v * v if a.out_edge == "rise" else 0.0)
+        got.append(Measured(d, s / th.slew_derate, e))
     return got
