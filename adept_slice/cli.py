@@ -156,6 +156,13 @@ def cmd_unmet(a):
     return 0
 
 
+def cmd_liberty_check(a):
+    from adept_slice.reports.libcheck import findings, write
+    found = findings(progress)
+    progress(f"wrote {write(found).relative_to(ROOT)}: {len(found)} finding(s)")
+    return 0
+
+
 def cmd_ci_time(a):
     from adept_slice.reports.ci_time import record
     out = record(a.minutes, a.cores, a.tests or "")
@@ -273,6 +280,9 @@ VERBS = {
     "unmet": (cmd_unmet, "the list of targets not met and items not built; writes reports/unmet.md",
               "Reads the specification's targets (spec/targets.toml) against the figures each report keeps beside it "
               "(reports/NAME.json) and the items it names against what is built, and writes reports/unmet.md."),
+    "liberty-check": (cmd_liberty_check, "the committed Liberty against its benches; writes reports/liberty_check.md",
+                      "Holds the six committed Liberty files, every cell, to the arc, capacitance and leakage benches "
+                      "and every entry to its neighbours, and lists every finding (views/committed.py)."),
     "ci-time": (cmd_ci_time, "record a CI run's wall time; writes reports/ci_time.md",
                 "Records the wall time of one `bash .ci/run` (which calls it at its end) on this many cores (default: "
                 "the cores this process may use) beside the specification's CI budget; the runs on other core counts "
@@ -294,7 +304,7 @@ NEEDS: dict[str, tuple[str, ...] | None] = {
     "equiv": (*_SIM, "iverilog", "vvp"), "signoff": _FLOW, "switch-report": _SIM, "topology": _SIM,
     "kit-compare": _SIM, "pg-report": (*_SIM, *_KIT_TOOLS), "sequencer-report": _FLOW,
     "arbitration-report": _SIM, "block": _FLOW, "loop": _FLOW, "rerun": ("ngspice",),
-    "unmet": None, "ci-time": None, "release": _KIT_TOOLS,
+    "unmet": None, "ci-time": None, "release": _KIT_TOOLS, "liberty-check": _SIM,
 }
 
 
