@@ -39,6 +39,7 @@ adept-slice signoff CELL…|all          # all checks + LEF + Liberty + equiv �
 adept-slice block fifo4 [--flavour lv|hv|both] [--slices N]   # P&R → GDS → DRC → LVS → extraction → STA (SDC, every corner) → ngspice → reports/block_fifo4.md
 adept-slice loop fifo4 [--penalty P] [--flavour lv|hv|both]    # switch sizing from post-layout numbers, at each penalty of the spec → reports/loop_fifo4_pNN.md
 adept-slice rerun fifo4 [--penalty P] [--flavour lv]           # the winner's decks in a fresh ngspice, within the spec's tolerance of the loop
+adept-slice liberty-check              # the committed Liberty against its benches and neighbours → reports/liberty_check.md
 adept-slice unmet                      # targets not met and items not built, from spec/targets.toml and reports/*.json → reports/unmet.md
 adept-slice release                    # tarball of the views + fresh GDS; refused while reports/unmet.md has a row
 ```
@@ -148,6 +149,101 @@ Each generated report keeps its figures beside it (`reports/<name>.json`, writte
   CI does not characterise the library again (72 min on 8 cores): the committed files are held to benches, not
   to a regenerated library (`reports/unmet.md`, check `liberty.regenerated`). Cost: about 21 core-minutes more
   than the one-point check, from an empty build/.
+
+## The block: a power-gated four-stage Muller FIFO
+
+The case is written by `adept_slice/block/fifo.py`: bundled data, four-phase, 8 bits; stage 1 adds one,
+stage 2 mixes bits (kit logic), matched delays `dly_4`, `dly_2`, `dly_1`, `dly_1` (bundling margins at every
+corner in the report, from STA). Three variants, all written by `fifo.netlist`:
+- gated: every cell on VDDV; controllers `c2rret` (reset in the core, `B` = !Aout from a kit inverter; the
+  stages send their requests on from the fast core output `ZC`, into the next stage's matched delay, and take
+  their acknowledges and latch enables from the held `Z`: `ZC` is lost in a sleep, and acknowledges from it lose
+  tokens on wake-up, see the `asleep` column and the Use section of `docs/cells/c2rret.md`), data latches `rlat`;
+  the primary outputs (`Ain`, `Rout` from `c2rret`'s held `Z`, `Q` from `rlat`) come from VDD holding stages,
+  so they are held through a sleep without an `ohc`. A column of `iso_l | hdr_* | iso_r` blocks at the core's left edge, fixed before placement; true VDD
+  on Metal3 straps over the column and on a Metal5 strap per row down to the retention cells' VDD pins; VSS and
+  VDDV on the Metal1 followpins to a ring in the margin (no grid via inside the core); VDD never touches a rail.
+- ungated: `lctl` and `sg13g2_dlhq_1`, all on VDD; kit-only: controllers from kit gates, kit delay cells.
+
+`adept-slice block fifo4` runs, per variant, each step cached under `build/block/fifo4/<variant>/`: Verilog
+testbench (Icarus, our and the kit's models; the gated FIFO sleeps with tokens inside: outputs of VDDV-only
+cells forced low, VDDV-only state taken to X, then woken and drained), OpenROAD P&R (`block/pnr.tcl`), stream-out
+with the kit GDS and ours, kit DRC (all tables but density), our NW.b1 well check, kit LVS (deep; VDD, VDDV, VSS
+separate ports), Magic extraction, STA at every corner of the specification (OpenROAD RC extraction with the
+corner's rules, read by the timer through SPEF, every driver with a load annotated or the step fails; the
+block's SDC written from the specification: see above; handshake arcs cut on purpose,
+acknowledge arcs timed one by one with `report_dcalc` because OpenSTA breaks loops before constraints; the
+SDC of each run stays beside it under `build/block/fifo4/<variant>/sta/`), and ngspice benches on
+the extracted block with an XSPICE producer/consumer/LFSR environment (`block/measure.py`), beside which the
+routed block is filled with the kit's own fill (`filler.py` for Activ/GatPoly, the kit's KLayout metal fillers)
+and run through the kit's density deck (`block/density.py`; the filled block stays DRC clean, the global
+density minima are missed by a block this small: `reports/unmet.md`).
+
+The environment's own delay is stated and measured: `measure.Environment` states the reaction of the XSPICE
+producer and consumer (input bridge at mid-swing, gate, half the output bridge's ramp), every active run
+measures the four reactions and is void if one strays more than the bench's step from its statement (the
+block report prints both), and a stand-in bench checks the environment alone (`measure.env_reactions`; with
+the `adc_bridge` delay left at its 1 ns default it reacts in about 1.2 ns and fails). The data change after the producer
+withdraws its request. Every output drives four kit `sg13g2_inv_1` (the kit's schematic devices, on a supply of
+their own), not a capacitor, so the held outputs carry the gate leakage of real loads asleep. Each gated block
+is measured a second time with VDDV tied to VDD (its cells with no switch): the report separates gating's own
+cost (gated against tied) from the cells' own effect (tied against the ungated and kit-only FIFOs).
+The benches use Gear integration and the KLU solver (the trapezoidal rule rang in the long quiet stretches,
+±81 µA from step to step, and once read as a negative idle leakage). The active run stops itself at the tenth
+acknowledge (an XSPICE counter and ngspice `stop when`). A sleep left alone would take far longer than any
+bench for VDDV to fall (0.83 V after 60 µs), so the sleep bench stands in for a long sleep with a 100 Ω bleed
+of the bench's own that pulls VDDV to ground for 200 ns after the switch opens; the block wakes from 0 V and
+must return every token pushed in before the sleep, and the standby power is read over two quarters of the
+sleep (they must agree).
+
+Sleep sequencer: `adept-slice block fifo4` also routes each gated block (lv and hv slices) with its slices in
+K = 1, 2, 4 groups of rows (hv: of row pairs), a `seq` stage after the first row's slices of each group
+(`Variant.groups`, `pnr.sequence_column`); the
+block's ports are then `WAKE` (high = awake, the first stage's REQ) and `READY` (the last ACK) instead of
+`SLEEP`, and the environment sends no request before `READY`. Sequence: `SLEEP_B` low, `WAKE` low; to wake,
+`WAKE` high, wait for `READY`, then `SLEEP_B` high. The wake-up figures (inrush, WAKE → READY, the droop on an
+always-on inverter neighbour behind a 1 Ω supply path) are a table of `reports/block_fifo4.md`; the stage's own
+study (separate and shared rails, matched delay against sensing, faults) is `reports/sequencer.md`.
+
+## The sizing loop
+
+`adept-slice loop fifo4 [--penalty P]` (`adept_slice/block/loop.py`) sizes the header column of the gated FIFO
+for the lowest energy per handshake within a delay penalty P (default: each of the specification's, 10 % then
+5 %). The first size follows the method of Mutoh et al., "Design method of MTCMOS power switch for low-voltage high-speed LSIs", as "Physical Design Methodology of Power Gating Circuits for Standard-Cell-Based Design" (DAC 2006) applies it in section 4.1, Design Flow, from the
+extracted ungated block's own measurements: its peak VDD current, and its delay sensitivity to the supply
+(cycle time at 1.20 V and 1.15 V); the slice's Ron from its extracted bench. Every count the search tries is
+placed and routed, signed off (DRC, NW.b1, LVS), extracted and simulated twice side by side: as it is, and with
+VDDV tied to VDD (the same layout with a switch of no resistance). The switch's penalty is the worse of cycle
+time and first-token latency between the two; the penalty against the ungated FIFO (retention cells and
+switch together) is reported beside it. A round measures three counts side by side (the first size, its half
+and quarter; then the bracket between the largest count that misses and the smallest that meets, split in
+four); counts measured by an earlier run are taken first (the 5 % loop starts from what the 10 % one measured).
+It stops when the bracket closes, when a smaller count that meets costs more energy, or after four rounds;
+the winner then gets the sleep bench (standby, wake-up, inrush, transition energy), and the winner with half
+its slices is measured and must miss. Device widths are not varied yet (`reports/unmet.md`).
+
+`adept-slice rerun fifo4` (the smallest penalty by default) copies the loop winner's extracted netlist and bench
+decks into `build/rerun/…`, runs them in a fresh `ngspice -b` with the kit's own `.spiceinit`, and writes
+`reports/rerun_fifo4_p05_lv.md` (each figure against the loop's, within the specification's rerun tolerance,
+10 %); `make` runs it after the loops.
+
+## Package layout
+
+Stages, lowest first; a stage imports only the ones before it, and nothing imports the CLI
+(`tests/test_0_package.py` checks both and that the graph has no circle):
+
+| stage | what lives there |
+|---|---|
+| `adept_slice/layout/` | rules table (`rules.py`), drawing kernel (`draw.py`), composition, build cache, well check; `layout/cells/` one module per cell family, `timing.py` the cells' logic |
+| `adept_slice/verify/` | kit DRC/LVS runners (`kit.py`), per-cell checks, switch blocks among kit rows, faults, rule edges, CDL, LEF read by OpenROAD, XOR against the kit cells |
+| `adept_slice/sim/` | ngspice runner, Magic extraction (each capacitance once), characterisation, equivalence, the switch bench; the checking benches of their own (arc, pin capacitance, leakage, max capacitance, switch figures, report figures) |
+| `adept_slice/views/` | LEF, Liberty, Verilog, datasheets, pictures, release |
+| `adept_slice/reports/` | the report commands (switch, topology, kit compare, pg cells, arbitration, signoff, the Liberty check) and the unmet list; `figcheck.py` holds the reports' figures to their benches |
+| `adept_slice/block/` | block flow and sizing loop; `blockcheck.py` holds the block's figures to a bench of its own |
+| `adept_slice/cli.py` | the command line (top) |
+
+`paths.py` (where files live), `jobs.py` (progress, parallel map), `spec.py` (the specification) and `figures.py`
+(the reports' machine-readable figures) are shared by all stages.
 
 ## Figures not met
 
