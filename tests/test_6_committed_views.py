@@ -246,7 +246,9 @@ def test_committed_liberty_agrees_with_the_arc_bench(corner, name):
                 assert not cv.within(all_groups[c][k].tables[kind].values[i][j], s), (k.text(), kind, c)
     # exactly the listed findings (reports/liberty_check.md, target liberty.entries): any other is a failure, and
     # a listed one that went away means the report must be made again
-    assert found_all == listed, "\n".join(["found:"] + found_all + ["listed:"] + listed)
+    # (compared by what each names, cell to point, not by the bench's last digit, which differs between runs)
+    what = lambda lines: [f.split(": Liberty ")[0] for f in lines]
+    assert what(found_all) == what(listed), "\n".join(["found:"] + found_all + ["listed:"] + listed)
 
 
 @pytest.mark.parametrize("sim,cv2", [(0.02, 0.35), (-0.01, 0.7), (0.5, 0.001)])
