@@ -5,7 +5,8 @@ current running, idle leakage awake, standby leakage asleep, wake-up time, peak 
 energy, break-even idle time, core area) and what `block/measure.py` and the report compute now are held to two
 ngspice runs written here on the same extracted block. They share no deck, stimulus or measurement with
 `block/measure.py`; they read the extracted netlist, the kit's cells, the specification's reference load, and the
-reactions the block bench's environment states (so that cycle time and latency compare):
+reactions the block bench's environment states (so that cycle time and latency compare) and the workload it
+defines (the data source's LFSR taps and seed, `block/measure.py` TAPS and SEED):
 
 - a sleep run, typ: power-up and reset, two tokens pushed with the consumer stalled, a quiet window awake
   (idle, 0.6 to 1.0 µs), SLEEP_B low and SLEEP high, VDDV pulled to ground by a bleed of this bench (50 ohm,
@@ -38,10 +39,11 @@ from pathlib import Path
 
 from adept_slice import spec
 from adept_slice.paths import REPORTS
+from adept_slice.block.measure import SEED, TAPS   # the workload: the data source's LFSR (bits TAPS into bit 0)
+from adept_slice.sim.pex import ports
 from adept_slice.sim.spice import FANOUT, LIB_CORNERS, REF_LOAD, header, kit_cell_flat, load_pf, run
-
-TAPS = (7, 5, 4, 3)            # the data source: x^8 + x^6 + x^5 + x^4 + 1 (bits 7, 5, 4, 3 into bit 0)
-SEED = 0x01
+# CheckError: a figure or report that cannot be read: the check fails (never a pass)
+from adept_slice.sim.switchcheck import CheckError, report_figures
 
 # our figure -> (what it is, the key of the block report's json, unit, scale from SI)
 FIGURES = {"energy": ("energy per handshake", "active.energy", "fJ", 1e15),
@@ -69,8 +71,6 @@ MD_ROWS = {"cycle time ns": ("cycle", 1e9),
 MD_ROWS_BY = {fig: row for row, (fig, _) in MD_ROWS.items()}
 
 
-class CheckError(ValueError):
-    """A figure or report that cannot be read: the check fails (never a pass)."""
 
 
 def tolerance(data: dict | None = None) -> float:
@@ -113,23 +113,11 @@ ENV_IN = 5e-12                # its input bridge
 ENV_NOT = 20e-12              # its inverter
 
 
-def lfsr(n: int, seed: int = SEED) -> list[int]:
-    """The data source's words, the first n (the k-th request carries word k)."""
-    out, s = [], seed
-    for _ in range(n):
-        out.append(s)
-        fb = 0
-        for t in TAPS:
-            fb ^= (s >> t) & 1
-        s = ((s << 1) | fb) & 0xFF
-    return out
-
-
 def _ports(spice: Path, top: str) -> list[str]:
-    m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+(.*?)\n(?!\+)", Path(spice).read_text(), re.M | re.S | re.I)
-    if not m:
-        raise CheckError(f"no .subckt {top} in {spice}")
-    return m.group(1).replace("\n+", " ").split()
+    try:
+        return ports(spice, top)
+    except ValueError as e:
+        raise CheckError(str(e)) from None
 
 
 def _net(port: str) -> str:
@@ -288,28 +276,22 @@ def _own_run(spice: Path, top: str, work: Path, which: str, corner: str, p: Plan
     CheckError at once."""
     import dataclasses
     import hashlib
-    from adept_slice.verify.kit import RunLock
+    from adept_slice.verify.kit import kept
     text = deck(spice, top, which, corner, p)
     key = hashlib.sha256((text + Path(spice).read_text()).encode()).hexdigest()[:16]
-    with RunLock(work):
-        f = work / "figures.json"
-        if f.is_file():
-            got = json.loads(f.read_text())
-            if got.get("key") == key:
-                return got["figures"]
+
+    def make():
         for k, frac in enumerate(STEP_TRIES):
             q = dataclasses.replace(p, step_active=p.step_active * frac, step_sleep=p.step_sleep * frac)
             res = run(deck(spice, top, which, corner, q), keep=work, timeout=3600, strict=False)
             missing = [x for x in RUNS[which] if not _number(res.get(x))]
             log = (work / "ngspice.log").read_text() if (work / "ngspice.log").is_file() else ""
             if not missing:
-                break
+                return {x: res[x] for x in RUNS[which]}
             if "Timestep too small" not in log or k == len(STEP_TRIES) - 1:
                 raise CheckError(f"the figures' bench of {top}, {which} run, gave no {', '.join(missing)} "
                                  f"(largest step {frac:g} of the plan's; see {work})")
-        out = {x: res[x] for x in RUNS[which]}
-        f.write_text(json.dumps({"key": key, "figures": out}, indent=1))
-        return out
+    return kept(work, key, make)
 
 
 def break_even(fig: dict):
@@ -350,14 +332,7 @@ def committed(tag: str, case: str = "fifo4", reports: Path = REPORTS) -> dict:
     CheckError when a file is missing or unreadable, the block has no column, or a figure of ours is missing
     or no number."""
     js, md = Path(reports) / f"block_{case}.json", Path(reports) / f"block_{case}.md"
-    try:
-        F = json.loads(js.read_text())["figures"]
-        if not isinstance(F, dict):
-            raise TypeError("figures is no table")
-    except FileNotFoundError:
-        raise CheckError(f"{js} is missing") from None
-    except (ValueError, KeyError, TypeError) as e:
-        raise CheckError(f"{js} is no report's figures: {e}") from None
+    F = report_figures(js)
     out_j = {}
     for fig, (_, key, _, _) in FIGURES.items():
         if key is None:
@@ -478,18 +453,13 @@ def bench_patched(patch: Path, spice: Path, top: str, bench: str, work: Path) ->
     package's sources it changes and the netlist (parallel test workers run it once)."""
     import hashlib
     from adept_slice.verify.faults import PACKAGE, fault_targets, run_patched
-    from adept_slice.verify.kit import RunLock
+    from adept_slice.verify.kit import kept
     work = Path(work)
     key = hashlib.sha256("".join([Path(patch).read_text(), Path(spice).read_text(), top, bench] +
                                  [(PACKAGE.parent / t).read_text() for t in fault_targets(patch)]).encode()).hexdigest()[:16]
-    with RunLock(work):
-        f = work / "figures.json"
-        if f.is_file():
-            got = json.loads(f.read_text())
-            if got.get("key") == key:
-                return got["figures"]
+
+    def make():
         got, _ = run_patched(patch, "adept_slice.block.measure:run_bench", (Path(spice), top, bench, work / "run"),
                              work=work, timeout=3600)
-        out = from_bench(got, bench)
-        f.write_text(json.dumps({"key": key, "figures": out}, indent=1))
-        return out
+        return from_bench(got, bench)
+    return kept(work, key, make)

@@ -39,11 +39,11 @@ the kit-only FIFO's idle window, which read as −7.4 µW of idle leakage):
 """
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from adept_slice import spec
+from adept_slice.sim.pex import ports as pex_ports
 from adept_slice.sim.spice import FANOUT, LIB_CORNERS, REF_LOAD, SpiceError, header, kit_cell_flat, load_pf, run
 
 SUPPLY_R = 1.0               # ohm: the supply path of a sequenced block's bench (VDD droop on a neighbour)
@@ -129,14 +129,6 @@ def lfsr(n: int, seed: int = SEED) -> list[int]:
             fb ^= (s >> t) & 1
         s = ((s << 1) | fb) & 0xFF
     return out
-
-
-def ports_of(spice: Path, top: str) -> list[str]:
-    text = spice.read_text()
-    m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+(.*?)\n(?!\+)", text, re.M | re.S | re.I)
-    if not m:
-        raise ValueError(f"no .subckt {top} in {spice}")
-    return m.group(1).replace("\n+", " ").split()
 
 
 def net(port: str) -> str:
@@ -242,7 +234,7 @@ def deck(spice: Path, top: str, bench: str, corner: str = "typ", t: Timeline = T
     baseline of the gated block's cells without gating); it does not sleep."""
     c = LIB_CORNERS[corner]
     v = vdd or c.vdd
-    ports = ports_of(spice, top)
+    ports = pex_ports(spice, top)
     load = load_pf()
     conn = {p: net(p) for p in ports}
     conn.update({"VSS": "0", "VDD": "vdd", "VDDV": "vdd" if ideal else "vddv"})

@@ -193,10 +193,12 @@ def reconcile(rc_text: str, cc_text: str, top: str) -> str:
 
 
 def ports(spice: Path, top: str) -> list[str]:
-    m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+(.*)$", Path(spice).read_text(), re.M | re.I)
+    """The ports of `.subckt top` in a SPICE file, in order (its `+` continuation lines too)."""
+    m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+(.*?)\n(?!\+)", Path(spice).read_text() + "\n",
+                  re.M | re.S | re.I)
     if not m:
         raise ValueError(f"{spice} has no subckt {top}")
-    return m.group(1).split()
+    return m.group(1).replace("\n+", " ").split()
 
 
 def instance(spice: Path, top: str, inst: str, nets: dict[str, str]) -> str:

@@ -428,19 +428,25 @@ def against_schematic(ext: dict, sch: dict, data: dict | None = None) -> list[st
 # --------------------------------------------------------------------------------------------------------------
 # the committed report
 
-def committed_json(path: Path = REPORTS / "switch.json") -> dict:
-    """corner -> cell -> figure -> SI value from reports/switch.json, and the cell's area at every corner it
-    has. Every slice must be there with its area and its figures at JSON_CORNERS; a figure key no bench holds is
-    kept (compare() names it). CheckError when the file is missing or unreadable, or a slice is missing."""
+def report_figures(path: Path) -> dict:
+    """The table of figures of a report's JSON (its "figures"); CheckError when the file is missing, no JSON, or
+    holds no such table."""
     try:
-        data = json.loads(Path(path).read_text())
-        F = data["figures"]
+        F = json.loads(Path(path).read_text())["figures"]
         if not isinstance(F, dict):
             raise TypeError("figures is no table")
     except FileNotFoundError:
         raise CheckError(f"{path} is missing") from None
     except (ValueError, KeyError, TypeError) as e:
         raise CheckError(f"{path} is no report's figures: {e}") from None
+    return F
+
+
+def committed_json(path: Path = REPORTS / "switch.json") -> dict:
+    """corner -> cell -> figure -> SI value from reports/switch.json, and the cell's area at every corner it
+    has. Every slice must be there with its area and its figures at JSON_CORNERS; a figure key no bench holds is
+    kept (compare() names it). CheckError when the file is missing or unreadable, or a slice is missing."""
+    F = report_figures(path)
     out: dict = {}
     cells = slices()
     missing = []

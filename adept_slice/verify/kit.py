@@ -84,6 +84,22 @@ class RunLock:
         self.f.close()
 
 
+def kept(work: Path, key: str, make) -> dict:
+    """What `make()` returns (a JSON-able table of figures), kept in work/figures.json under `key`: made once per
+    key, one maker at a time (RunLock: parallel test workers wait for it); a file of another key is made again."""
+    work = Path(work)
+    with RunLock(work):
+        f = work / "figures.json"
+        if f.is_file():
+            got = json.loads(f.read_text())
+            if got.get("key") == key:
+                return got["figures"]
+        out = make()
+        work.mkdir(parents=True, exist_ok=True)
+        f.write_text(json.dumps({"key": key, "figures": out}, indent=1))
+        return out
+
+
 def _cached(run_dir: Path, key: str):
     f = run_dir / "result.json"
     if f.is_file():

@@ -394,43 +394,37 @@ class Timing:
     tables: dict = field(default_factory=dict)     # table kind -> Table
 
 
-def timing_groups(lib: Group) -> dict[ArcKey, Timing]:
-    """Every timing group of every cell's output pins, by (cell, pin, related pin, when)."""
-    out = {}
+def _arc_groups(lib: Group, kind: str, tables: frozenset | set | tuple):
+    """(key, group, its tables by kind) of every `kind` group (timing, internal_power) of every cell's pins, by
+    (cell, pin, related pin, when); a second group of a key, or a second table of a kind among `tables` in one
+    group, is an error naming its Liberty line."""
+    seen = set()
     for c in lib.sub("cell"):
         for p in c.sub("pin"):
-            for t in p.sub("timing"):
+            for t in p.sub(kind):
                 k = ArcKey(c.args[0], p.args[0], t.attrs.get("related_pin", ""), t.attrs.get("when", ""))
-                if k in out:
-                    raise ValueError(f"Liberty line {t.line}: a second timing group {k.text()}")
-                tm = Timing(t.attrs.get("timing_sense", ""), t.line)
+                if k in seen:
+                    raise ValueError(f"Liberty line {t.line}: a second {kind} group {k.text()}")
+                seen.add(k)
+                tabs = {}
                 for g in t.groups:
-                    if g.kind in TABLES:
-                        if g.kind in tm.tables:
+                    if g.kind in tables:
+                        if g.kind in tabs:
                             raise ValueError(f"Liberty line {g.line}: a second {g.kind} in {k.text()}")
-                        tm.tables[g.kind] = _table(g)
-                out[k] = tm
-    return out
+                        tabs[g.kind] = _table(g)
+                yield k, t, tabs
+
+
+def timing_groups(lib: Group) -> dict[ArcKey, Timing]:
+    """Every timing group of every cell's output pins, by (cell, pin, related pin, when)."""
+    return {k: Timing(t.attrs.get("timing_sense", ""), t.line, tabs)
+            for k, t, tabs in _arc_groups(lib, "timing", TABLES)}
 
 
 def power_groups(lib: Group) -> dict[ArcKey, dict[str, Table]]:
     """Every internal_power group of every cell's output pins, by (cell, pin, related pin, when): its power
     tables by kind."""
-    out = {}
-    for c in lib.sub("cell"):
-        for p in c.sub("pin"):
-            for t in p.sub("internal_power"):
-                k = ArcKey(c.args[0], p.args[0], t.attrs.get("related_pin", ""), t.attrs.get("when", ""))
-                if k in out:
-                    raise ValueError(f"Liberty line {t.line}: a second internal_power group {k.text()}")
-                tabs = {}
-                for g in t.groups:
-                    if g.kind in POWER_TABLES:
-                        if g.kind in tabs:
-                            raise ValueError(f"Liberty line {g.line}: a second {g.kind} in {k.text()}")
-                        tabs[g.kind] = _table(g)
-                out[k] = tabs
-    return out
+    return {k: tabs for k, _, tabs in _arc_groups(lib, "internal_power", POWER_TABLES)}
 
 
 def _number(g: Group, attr: str, what: str) -> float:
@@ -752,22 +746,20 @@ def compare_leakage(leaks: dict[str, tuple[float | None, dict[str, float]]], sim
     bench's mean over the states (the writer's definition): one line per value off by more than `tol`."""
     c = KIT_CORNERS[corner_key].name
     total, per = leaks.get(name, (None, {}))
+
+    def finding(where: str, lv: float | None, v: float, what: str) -> list[str]:
+        if lv is None:
+            return [f"{where}: none"]
+        if within(lv, v, tol):
+            return []
+        off = f" ({lv / v - 1:+.1%})" if v and math.isfinite(lv / v) else ""
+        return [f"{where}: Liberty {lv:g} pW, {what} {v:.5g} pW{off}"]
     out = []
     for w, v in sim.items():
-        lv = per.get(w)
-        where = f"{name} leakage_power when {w} at {corner_key} ({c})"
-        if lv is None:
-            out.append(f"{where}: none")
-        elif not within(lv, v, tol):
-            off = f" ({lv / v - 1:+.1%})" if v and math.isfinite(lv / v) else ""
-            out.append(f"{where}: Liberty {lv:g} pW, bench {v:.5g} pW{off}")
+        out += finding(f"{name} leakage_power when {w} at {corner_key} ({c})", per.get(w), v, "bench")
     mean = sum(sim.values()) / len(sim) if sim else math.nan
-    where = f"{name} cell_leakage_power at {corner_key} ({c})"
-    if total is None:
-        out.append(f"{where}: none")
-    elif not within(total, mean, tol):
-        off = f" ({total / mean - 1:+.1%})" if mean and math.isfinite(total / mean) else ""
-        out.append(f"{where}: Liberty {total:g} pW, the bench's mean over {len(sim)} states {mean:.5g} pW{off}")
+    out += finding(f"{name} cell_leakage_power at {corner_key} ({c})", total, mean,
+                   f"the bench's mean over {len(sim)} states")
     return out
 
 
