@@ -13,8 +13,6 @@ from pathlib import Path
 
 import pytest
 
-from adept_slice import spec
-from adept_slice.paths import LIB_DIR
 from adept_slice.sim import arcbench, capbench, leakbench
 from adept_slice.sim.char import SLEWS, loads
 from adept_slice.sim.spice import KIT_CORNERS

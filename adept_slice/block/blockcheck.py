@@ -31,7 +31,6 @@ kit-only and sequenced blocks and the hv block (the tests route only the lv gate
 ratios between blocks, the sequencer's figures, STA."""
 from __future__ import annotations
 
-import json
 import math
 import re
 from dataclasses import dataclass

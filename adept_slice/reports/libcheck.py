@@ -6,7 +6,6 @@ check find exactly these lines on the committed files, so a listed miss stays li
 from __future__ import annotations
 
 import json
-import time
 from pathlib import Path
 
 from adept_slice import figures
