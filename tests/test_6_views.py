@@ -165,6 +165,57 @@ def test_production_step_agrees_with_a_fine_step_run(corner, a, i, j):
         assert abs(p - r) <= RESIM_TOL * abs(r), (corner, arc, s, c, q, p, r)
 
 
+# (cell, pin, output, output edge, corner, slew index, load index): the arcs whose light-load internal energy the
+# coarse pass alone put furthest off (ohc_f +17 %, dly_1 -13 %, acel_x2 -6 %, mutex2 -3 % at the least slew and
+# load), a rising output whose edge outlasts the window at the greatest load (c2r_x2 at slow: with C·V² taken
+# off, -0.042 pJ) and one at a middle point
+ENERGY_POINTS = [("ohc_f", "A", "Z", "rise", "fast_1p65V", 0, 0), ("dly_1", "A", "Z", "rise", "fast", 0, 0),
+                 ("acel_x2", "P", "Z", "rise", "fast_1p65V", 0, 0), ("mutex2", "R1", "G1", "fall", "fast_1p65V", 0, 0),
+                 ("c2r_x2", "A", "Z", "rise", "slow", 0, 6), ("c2", "A", "Z", "fall", "typ", 3, 5)]
+
+
+@pytest.mark.parametrize("name,pin,out,edge,corner,i,j", ENERGY_POINTS)
+def test_production_energy_agrees_with_a_fine_step_run(name, pin, out, edge, corner, i, j):
+    """The characterisation's internal energy (char.py: the second pass up to its end, the first after it; a
+    rising output less C·V times its swing over the window) against one pass at a 1 ps global step bound over
+    the whole window, the same definition: within the specification's re-simulation tolerance (or its floor of
+    C·V² for a rising output). The coarse pass alone fails at the first four points; taking C·V² off a rising
+    output that has not settled by the window's end puts the fifth below zero."""
+    from adept_slice.views.committed import within_energy
+    logic = cells.get(name).logic
+    arc = next(a for a in logic.arcs() if a.pin == pin and a.out == out and a.out_edge == edge)
+    s, c = SLEWS[i], loads(name)[j]
+    cn = KIT_CORNERS[corner]
+    got = {}
+    for label, fine in (("prod", None), ("ref", 1e-12)):
+        r = run(_arc_deck(name, cell_pex(name), logic, arc, cn, points=[(s, c)], fine=fine))
+        e, sw = r[f"e_{s}_{c}"] * 1e12, r[f"s_{s}_{c}"]
+        got[label] = e - (c * cn.vdd * sw if edge == "rise" else 0.0)
+    cv2 = c * cn.vdd ** 2 if edge == "rise" else 0.0
+    assert got["prod"] > 0 and got["ref"] > 0, got
+    assert within_energy(got["prod"], got["ref"], cv2), (name, corner, got)
+
+
+def test_characterisation_deck_carries_no_figure_from_one_point_to_the_next():
+    """A shell variable of the characterisation deck (`set`) outlives its plot: one set at two points would hand a
+    point whose measurement failed the last point's figure (c2r_x2's rising output swing at slow read at the very
+    end of the run failed and took the point before's, putting its slew-0.174 ns energies up to 5x off). Every
+    variable is set at one point only, every point's results are printed, and each pass runs past the window's
+    end, where the output's value is read."""
+    from adept_slice.sim.char import T_SETUP, TAIL
+    logic = cells.get("c2r_x2").logic
+    arc = logic.arcs()[0]
+    pts = [(s, c) for s in SLEWS[:2] for c in loads("c2r_x2")[:3]]
+    deck = _arc_deck("c2r_x2", cell_pex("c2r_x2"), logic, arc, KIT_CORNERS["slow"], points=pts)
+    names = re.findall(r"^set (\w+) =", deck, re.M)
+    assert names and len(names) == len(set(names)), sorted(n for n in names if names.count(n) > 1)[:4]
+    for s, c in pts:
+        for q in "dtes":
+            assert len(re.findall(rf'^echo "RESULT {q}_{s}_{c} ', deck, re.M)) == 1, (q, s, c)
+    stop = (logic.setup or T_SETUP) + logic.window
+    assert TAIL > 0 and all(float(x) > stop for x in re.findall(r"^tran 5p ([\d.]+)n", deck, re.M))
+
+
 def test_swapped_acel_inputs_fail_lvs_and_equiv(tmp_path):
     """acel drawn from a copy of the package with tests/fixtures/faults/acel_inputs_swapped.patch applied (its +
     and - input pins exchanged): LVS and equiv must both fail on it; the real cell passes both."""

@@ -9,8 +9,9 @@ by the caller), its own time step (one global bound, no forced time points). A c
 run at a corner, its arcs one after another in it.
 
 Each arc's internal energy is measured with the characterisation's definition (the supply's energy from the start
-of the input edge over the cell's window, `Logic.window`, less the load's C·V² where the output rises: the load's
-charge came from the supply) and this bench's own stimulus and integration.
+of the input edge over the cell's window, `Logic.window`, less, where the output rises, the load's charge the
+supply gave in it: C·V times the output's swing over the window, C·V² where the output has settled by its end) and
+this bench's own stimulus and integration.
 
 The global step bound `STEP` (20 ps) is right for the heavy loads (`committed.POINT`), not for a light load's
 output edge of a few tens of ps: with ngspice's default truncation-error control c2's transition at 1 fF came
@@ -64,7 +65,7 @@ class Measured:
     delay: float         # ns, input threshold to output threshold
     transition: float    # ns, between the output's slew thresholds, over the slew derate
     energy: float        # pJ, internal energy: the supply's over the cell's window from the edge's start, less
-                         # the load's C·V² where the output rises
+                         # C·V times the output's swing over it where the output rises
 
 
 def _order(logic: Logic, start: dict, end: dict, z: int) -> list[str]:
@@ -130,8 +131,8 @@ def deck(name: str, pex: Path, logic: Logic, out: str, arcs: list[Arc], corner_k
             f"meas tran ta{k} when v({o})={v * olo / 100:.6g} td={te:.6g}n {d_out}=1",
             f"meas tran tb{k} when v({o})={v * ohi / 100:.6g} td={te:.6g}n {d_out}=1",
             f"let d{k} = to{k} - ti{k}", f"let s{k} = tb{k} - ta{k}", f"let w{k} = tb{k} - {te:.6g}e-9",
-            f"let u{k} = ti{k} - {te:.6g}e-9"] + _energy(k, te, logic.window, v)
-            + [f'echo "RESULT {q}{k} $&{q}{k}"' for q in ("d", "s", "w", "u", "e")]))
+            f"let u{k} = ti{k} - {te:.6g}e-9"] + _energy(k, te, logic.window, v, o)
+            + [f'echo "RESULT {q}{k} $&{q}{k}"' for q in ("d", "s", "w", "u", "e", "g")]))
     params = " ".join(f"f_{p}=0 b_{p}=0 e_{p}=0 m_{p}={T0:g}" for p in par.values())
     src = [f"V{i} {_net(i)} 0 pwl(0 'f_{p}' 'm_{p}*1e-9' 'f_{p}' 'm_{p}*1e-9+{MOVE:g}e-9' 'b_{p}' "
            f"'te*1e-9' 'b_{p}' 'te*1e-9+rmp*1e-9' 'e_{p}')" for i, p in par.items()]
@@ -148,9 +149,12 @@ Vsupply n_supply 0 {v}
     return text, spans
 
 
-def _energy(k: int, te: float, window: float, v: float) -> list[str]:
-    """ngspice lines of arc k's supply energy (J) from the edge's start te (ns) over `window` ns."""
-    return [f"meas tran q{k} integ i(Vsupply) from={te:.6g}n to={te + window:.6g}n", f"let e{k} = -q{k}*{v:g}"]
+def _energy(k: int, te: float, window: float, v: float, o: str) -> list[str]:
+    """ngspice lines of arc k's supply energy (J) from the edge's start te (ns) over `window` ns, and the swing
+    of output net `o` over it (V)."""
+    return [f"meas tran q{k} integ i(Vsupply) from={te:.6g}n to={te + window:.6g}n", f"let e{k} = -q{k}*{v:g}",
+            f"meas tran ga{k} find v({o}) at={te:.6g}n", f"meas tran gb{k} find v({o}) at={te + window:.6g}n",
+            f"let g{k} = gb{k} - ga{k}"]
 
 
 def _cell(name: str, pex: Path, logic: Logic, out: str, load: float) -> str:
@@ -194,6 +198,6 @@ def measure(name: str, corner_key: str, out: str, arcs: list[Arc], slew: float, 
         if not (u >= 0 and te + w <= end and te + u + d <= end):
             raise RuntimeError(f"{name} {a.pin}->{out} {a.out_edge} at {corner_key}: the output edge is not "
                                f"within its window ({te:.3f}..{end:.3f} ns)")
-        e = r[f"e{k}"] * 1e12 - (load * v * v if a.out_edge == "rise" else 0.0)
+        e = r[f"e{k}"] * 1e12 - (load * v * r[f"g{k}"] if a.out_edge == "rise" else 0.0)
         got.append(Measured(d, s / th.slew_derate, e))
     return got

@@ -30,7 +30,7 @@ def loads(name: str) -> tuple[float, ...]:
     return tuple(round(c * spec.drive(name), 6) for c in LOADS)
 
 
-T_SETUP = 2.0      # ns: the vector before the edge is applied at T_PRESET and settles by then (Logic.setup
+T_SETUP = 3.0      # ns: the vector before the edge is reached from T_PRESET and settles by then (Logic.setup
                    # overrides it for a cell whose state is reached through a slow output transition)
 
 
@@ -49,23 +49,28 @@ def cell_pex(name: str) -> Path:
 T_PRESET = 0.5     # ns: inputs at a vector forcing the wanted output until then, so the state is set, not guessed
 
 
-def _preset_times(logic: Logic, force: dict, before: dict, z: int) -> dict:
-    """When each input leaves the forcing vector for its `before` value: all at T_PRESET when every order keeps
-    the state; otherwise one at a time, 0.3 ns apart, in an order that keeps it (a mutex's two requests)."""
-    moving = [i for i in logic.inputs if force[i] != before[i]]
+SPACING = 0.3      # ns between the inputs' moves from the forcing vector
+SETTLE = 1.5       # ns at least from the last move to the edge
 
-    def keeps(perm):
-        cur = dict(force)
-        for i in perm:
-            cur[i] = before[i]
-            if logic.nxt(cur, z) != z:
-                return False
-        return True
-    perms = list(itertools.permutations(moving))
-    if all(keeps(p) for p in perms):
+
+def _preset_times(logic: Logic, force: dict, before: dict, z: int) -> dict:
+    """When each input leaves the forcing vector for its `before` value: one at a time, SPACING apart from
+    T_PRESET, in the first order of the cell's inputs that keeps the state (_hold_order; every cell lists its
+    sleep control last, so a state asleep is entered as the sleep protocol enters it: the data settle, then the
+    cell sleeps). The logic allows any order where every order keeps the state; the circuit does not: asleep, a
+    node no device drives keeps the charge the order left on it. c2rret's asleep RESET_B->ZC rise at the
+    greatest slew and least load (typ): 0.1307 ns with SLEEP_B falling first, 0.1316 with it between A and B,
+    0.1338 ns with it last; all inputs at once gave 0.1310."""
+    moving = [i for i in logic.inputs if force[i] != before[i]]
+    if not moving:
         return {}
     order = _hold_order(logic, force, before, z)
-    return {i: T_PRESET + 0.3 * k for k, i in enumerate(order)}
+    at = {i: T_PRESET + SPACING * k for k, i in enumerate(order)}
+    ts = logic.setup or T_SETUP
+    if max(at.values()) + SETTLE > ts:
+        raise ValueError(f"{len(order)} inputs moving one at a time leave less than {SETTLE} ns before the edge "
+                         f"at {ts} ns")
+    return at
 
 
 def _sources(logic: Logic, vdd: float, z: int, before: dict, pin: str | None, ramp: float = 0.02) -> str:
@@ -89,17 +94,21 @@ def _sources(logic: Logic, vdd: float, z: int, before: dict, pin: str | None, ra
 # Time step. The benches' global step bound (COARSE) is right for the long settling windows but not for a light
 # load's output edge: at 20 ps the 1 fF column's transitions came out up to 23 % slow against a 0.25 ps run
 # A global bound tied to the fastest edge would pay that step over the whole window (12-100 ns), so
-# each point runs twice: a coarse pass (energy, and where the output edge lies), then a pass that stops just
-# after the edge, with time points forced (breakpoints of two dummy PWL sources):
+# each point runs twice: a coarse pass (where the output edge lies, and the window's tail), then a pass that stops
+# just after the edge, with time points forced (breakpoints of two dummy PWL sources):
 #   along the input ramp (0-100 %, slew/0.6): RAMP_PTS + 1 points, step slew/0.6/RAMP_PTS;
 #   across the output edge found by the coarse pass (its 20-80 % time `edge`, from 2 coarse steps + edge/2
 #   before its 20 % point to as far after its 80 % point): EDGE_PTS + 1 points, step (2 edge + 4 COARSE)/EDGE_PTS,
 #   i.e. edge/50 + 0.8 ps.
-# Delay and transition come from the second pass, energy from the first. Chosen by measurement against a
+# Delay and transition come from the second pass; energy from the second up to its end and from the first after
+# it (the first alone put a light load's internal energy up to 17 % off: ohc_f A->Z rise at fast_1p65V, least slew
+# and load, 0.00729 pJ against 0.00623 at a 0.25 ps step; split, within 0.6 % of a 1 ps run on the worst arcs of
+# the 1 fF column at fast_1p65V). The step points chosen by measurement against a
 # 0.25 ps run on the worst arcs of the 1 fF column (typ and fast_1p65V): without the ramp
 # points up to 1.65 % off; EDGE_PTS 25/50/100/250 within 0.23/0.17/0.09/0.05 %, 100 kept (the deck time grows with
 # the points). Checked by tests/test_6_views.py::test_production_step_agrees_with_a_fine_step_run.
 COARSE = 20e-12          # s: global step bound of both passes
+TAIL = 0.1               # ns each pass runs past the window's end (a value read at the end is then inside)
 RAMP_PTS = 50
 EDGE_PTS = 100
 
@@ -135,31 +144,39 @@ def _arc_deck(name: str, pex: Path, logic: Logic, arc: Arc, corner, points=None,
 meas tran t1 when v({o})={lo} td={ts}n {targ}=1
 meas tran t2 when v({o})={hi} td={ts}n {targ}=1
 let tr = t2 - t1"""
+    swing = f"""meas tran vo0 find v({o}) at={ts}n
+meas tran vo1 find v({o}) at={stop}n
+let sw = vo1 - vo0"""
     loops = []
-    for s, c in (points or [(s, c) for s in SLEWS for c in loads(name)]):
+    # each pass runs a little past the window's end, so that the output's value at the end is inside the run;
+    # the shell variables that carry a figure from the first pass to the second are the point's own (a failed
+    # measurement leaves its variable unset: no result, never the last point's)
+    past = stop + TAIL
+    for n, (s, c) in enumerate(points or [(s, c) for s in SLEWS for c in loads(name)]):
         key = f"{s}_{c}"
         if fine:
             loops.append(f"""alterparam slew={s}
 alterparam cload={c}
 reset
-tran {fine:g} {stop}n 0 {fine:g}
+tran {fine:g} {past:g}n 0 {fine:g}
 {meas}
 meas tran q integ i(vvdd) from={ts}n to={stop}n
 let e = -q*{v}
+{swing}
 echo "RESULT d_{key} $&d"
 echo "RESULT t_{key} $&tr"
-echo "RESULT e_{key} $&e\"""")
+echo "RESULT e_{key} $&e"
+echo "RESULT s_{key} $&sw\"""")
             continue
         loops.append(f"""alterparam slew={s}
 alterparam cload={c}
 alterparam ta0=1
 alterparam tb0=1
 reset
-tran 5p {stop}n 0 {COARSE:g}
+tran 5p {past:g}n 0 {COARSE:g}
 {meas}
-meas tran q integ i(vvdd) from={ts}n to={stop}n
-let e = -q*{v}
-set e_keep = $&e
+{swing}
+set s_keep{n} = $&sw
 let ew = tr
 let tb0v = t1 - {2 * COARSE:g} - 0.5*ew
 let tbhv = (2*ew + {4 * COARSE:g})/{EDGE_PTS}
@@ -168,6 +185,15 @@ let rampend = {ts}e-9 + {s}e-9/0.6 + {COARSE:g}
 if stop2 < rampend
   let stop2 = rampend
 end
+let split = stop2
+if split < {stop}e-9
+  meas tran qt integ i(vvdd) from=$&split to={stop}n
+else
+  let split = {stop}e-9
+  let qt = 0
+end
+set qt_keep{n} = $&qt
+set split_keep{n} = $&split
 let ta0v = {ts}e-9
 let tahv = {s}e-9/0.6/{RAMP_PTS}
 alterparam ta0=$&ta0v
@@ -177,9 +203,12 @@ alterparam tbh=$&tbhv
 reset
 tran 5p $&stop2 0 {COARSE:g}
 {meas}
+meas tran qf integ i(vvdd) from={ts}n to=$split_keep{n}
+let e = -(qf + $qt_keep{n})*{v}
 echo "RESULT d_{key} $&d"
 echo "RESULT t_{key} $&tr"
-echo "RESULT e_{key} $e_keep\"""")
+echo "RESULT e_{key} $&e"
+echo "RESULT s_{key} $s_keep{n}\"""")
     return f"""* {name} arc {arc.pin} {arc.edge} -> {arc.out} {arc.out_edge} at {corner.name}
 {header(corner)}
 .param slew=0.1 cload=0.01 ta0=1 tah=1p tb0=1 tbh=1p
@@ -315,7 +344,7 @@ def _cache(name: str, corner_key: str) -> tuple[str, Path]:
     decks = [_arc_deck(name, pex, logic, a, corner) for a in logic.arcs()]
     decks += [_cap_deck(name, pex, logic, p, corner) or "" for p in logic.inputs]
     decks += [_leak_deck(name, pex, logic, corner, vec, z) for vec, z in logic.stable_states()]
-    return hashlib.sha256(("v3" + "".join(decks)).encode()).hexdigest(), cell_dir(name) / "char" / f"{corner_key}.json"
+    return hashlib.sha256(("v4" + "".join(decks)).encode()).hexdigest(), cell_dir(name) / "char" / f"{corner_key}.json"
 
 
 def _load(key: str, cache: Path) -> CharResult | None:
@@ -349,8 +378,10 @@ def characterise(name: str, corner_key: str, jobs: int = 4, progress=lambda m: N
         res = run(_arc_deck(name, pex, logic, arc, corner), seconds=spent)
         grid = lambda p: [[res[f"{p}_{s}_{c}"] * (1e9 if p in "dt" else 1e12) for c in loads(name)] for s in SLEWS]
         energy = grid("e")
-        if arc.out_edge == "rise":      # the load's charge came from the supply: not internal energy
-            energy = [[e - c * v * v for e, c in zip(row, loads(name))] for row in energy]
+        if arc.out_edge == "rise":      # the load's charge the supply gave over the window: C·V times the
+            # output's swing in it (all of C·V² where the output has settled by the window's end)
+            energy = [[e - c * v * res[f"s_{s}_{c}"] for e, c in zip(row, loads(name))]
+                      for s, row in zip(SLEWS, energy)]
         progress(f"char {name} {corner_key}: {arc.pin} {arc.edge} -> {arc.out} {arc.out_edge} done")
         return {"pin": arc.pin, "edge": arc.edge, "out": arc.out, "out_edge": arc.out_edge, "sense": arc.sense,
                 "when": arc.when,
