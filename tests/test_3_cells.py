@@ -1,4 +1,6 @@
 """Layer 3: cells. DRC, LVS and abutment for every cell; LEF read by OpenROAD; broken layouts fail."""
+from pathlib import Path
+
 import pytest
 
 from adept_slice.layout import cells
@@ -25,10 +27,12 @@ def test_lvs(name):
 
 @pytest.mark.parametrize("name", NAMES)
 def test_abut_with_kit_cells(name):
-    """Kit DRC of the cell beside every kit CORE cell of the kit LEF (checks.abut): the layout holds, for every
-    kit cell K, the four abutments that differ under mirroring (O|K, O|Km, Om|K, Om|Km), each row of them
-    between flipped rows of kit cells; a switch-block cell sits in its block, which meets K and Km on both
-    sides. Cells with a true-VDD well: every instance's switch well found, NW_b1 from every other well."""
+    """Kit DRC of the cell beside every kit CORE cell of the kit LEF (checks.abut): the markers in the cell's
+    region of its group's composed layout (one kit DRC run per group of cells, shared by the test workers). The
+    layout holds, for every kit cell K, the four abutments that differ under mirroring (O|K, O|Km, Om|K, Om|Km),
+    each row of them between flipped rows of kit cells; a switch-block cell sits in its block, which meets K and
+    Km on both sides. Cells with a true-VDD well: every instance's switch well found, NW_b1 from every other
+    well."""
     from adept_slice.layout import wellcheck
     from adept_slice.verify.kit import kit_core_cells
     r = checks.abut(name)
@@ -68,6 +72,238 @@ def test_abut_with_kit_cells(name):
         w = wellcheck.check(gds, top)
         count = sum(1 for c, _, _ in comp.placed if c == name)
         assert w.ok and (w.switch_wells == count if not spec.in_block else w.switch_wells >= 1), (w, count)
+
+
+FAULTS = Path(__file__).parent / "fixtures" / "faults"
+
+
+def test_abut_groups_cut_the_library_once_in_order():
+    """Every cell in exactly one group, in the library's order, at most ABUT_GROUPS groups, and the drives of one
+    cell (c2, c2_x2) and the two isolators never apart."""
+    import re
+    groups = checks.abut_groups(NAMES)
+    assert [n for g in groups for n in g] == NAMES and 1 < len(groups) <= checks.ABUT_GROUPS
+    where = {n: i for i, g in enumerate(groups) for n in g}
+    family = lambda n: re.sub(r"_[lr]$", "", re.sub(r"_x\d+$", "", n))
+    for a in NAMES:
+        for b in NAMES:
+            if family(a) == family(b):
+                assert where[a] == where[b], (a, b)
+    assert where["c2"] == where["c2_x2"] and where["iso_l"] == where["iso_r"]
+
+
+def _composed(gap_nm: int = None):
+    """Two regions a (0..100 x 0..40 µm) and b above it, the gap apart, both holding the kit's sg13g2_inv_1."""
+    gap = checks.region_gap() if gap_nm is None else gap_nm
+    g = gap / 1000
+    regions = {"a": checks.Region("a", "kitall_a", (0.0, 0.0, 100.0, 40.0), "d", ["a", "kitall_a", "sg13g2_inv_1"]),
+               "b": checks.Region("b", "kitall_b", (0.0, 40 + g, 100.0, 80 + g), "d",
+                                  ["b", "kitall_b", "sg13g2_inv_1"])}
+    return checks.Composed(Path("lib.gds"), "abut_lib", regions, gap)
+
+
+def _result(*items):
+    from collections import Counter
+    from adept_slice.verify.kit import DrcItem, DrcResult
+    its = [DrcItem(*i) for i in items]
+    return DrcResult(not its, dict(Counter(i.rule for i in its)), its)
+
+
+def test_region_verdicts_give_each_marker_to_its_own_region():
+    """A marker in the top cell fails the region whose box (grown by half the gap) holds it, on either side of
+    the line halfway between two regions; one in a region's own cell fails that region; one in a cell of both
+    regions fails both; the others stay clean."""
+    lib = _composed()
+    half = lib.gap / 2000
+    ok = lambda v: {n: c.ok for n, c in v.items()}
+    v = checks.region_verdicts(_result(), lib, ["a", "b"])
+    assert ok(v) == {"a": True, "b": True} and v["a"].detail == "clean"
+    assert ok(checks.region_verdicts(_result(("M1.b", 50.0, 20.0, "abut_lib")), lib, ["a", "b"])) == \
+        {"a": False, "b": True}
+    for y, bad in ((40 + half - 0.001, "a"), (40 + half + 0.001, "b")):          # just each side of halfway
+        v = checks.region_verdicts(_result(("M1.b", 50.0, y, "abut_lib")), lib, ["a", "b"])
+        assert ok(v) == {"a": bad != "a", "b": bad != "b"}, (y, v)
+    v = checks.region_verdicts(_result(("pSD.b", 1.0, 1.0, "kitall_b")), lib, ["a", "b"])
+    assert ok(v) == {"a": True, "b": False} and v["b"].detail == "pSD.b×1"
+    v = checks.region_verdicts(_result(("Cnt.b", 1.0, 1.0, "sg13g2_inv_1:m0")), lib, ["a", "b"])
+    assert ok(v) == {"a": False, "b": False}
+
+
+def test_a_marker_of_no_region_a_missing_region_or_a_garbled_result_fails_every_cell():
+    """A marker beyond every region's grown box (just past it sideways, below the first region, or without a
+    position), one in a cell no region holds, a region missing from the composed layout, a failing result
+    without markers, or markers and counts that disagree: every cell fails, the reason named."""
+    import math
+    from adept_slice.verify.kit import DrcItem, DrcResult
+    lib = _composed()
+    half = lib.gap / 2000
+    inside = checks.region_verdicts(_result(("M1.b", 100 + half - 0.001, 20.0, "abut_lib")), lib, ["a", "b"])
+    assert not inside["a"].ok and inside["b"].ok
+    for item in (("M1.b", 100 + half + 0.001, 20.0, "abut_lib"), ("M1.b", 50.0, -half - 0.001, "abut_lib"),
+                 ("M1.b", math.nan, math.nan, "abut_lib"), ("M1.b", 1.0, 1.0, "c9")):
+        v = checks.region_verdicts(_result(item), lib, ["a", "b"])
+        assert not v["a"].ok and not v["b"].ok and "in no region" in v["a"].detail, (item, v)
+    v = checks.region_verdicts(_result(), lib, ["a", "b", "c"])
+    assert not any(c.ok for c in v.values()) and "no region of c" in v["a"].detail
+    for res in (DrcResult(False, {}, []), DrcResult(False, {"M1.b": 2}, [DrcItem("M1.b", 1.0, 1.0, "kitall_a")]),
+                DrcResult(True, {}, [DrcItem("M1.b", 1.0, 1.0, "kitall_a")])):
+        v = checks.region_verdicts(res, lib, ["a", "b"])
+        assert not v["a"].ok and not v["b"].ok and "inconsistent" in v["b"].detail, (res, v)
+
+
+def test_a_garbled_group_manifest_or_drc_result_is_refused(tmp_path):
+    """The group's manifest (the composed regions) and a cached DRC result, garbled: the check raises, never
+    reads a verdict from them."""
+    from adept_slice.verify.kit import parse_lyrdb, run_drc
+    gdir = tmp_path / "g"
+    gdir.mkdir()
+    (gdir / "manifest.json").write_text('{"gds": "x.gds", "top": "abut_lib", "regi')
+    with pytest.raises(RuntimeError, match="cannot be read"):
+        checks._group_run(["tiehi"], gdir, {"tiehi": "0"})
+    import gdstk
+    from adept_slice.layout.build import write_gds
+    c = gdstk.Cell("t")
+    c.add(gdstk.rectangle((0, 0), (1, 1), layer=layer("Metal1")[0], datatype=layer("Metal1")[1]))
+    gds = write_gds(tmp_path / "t.gds", c)
+    (tmp_path / "drc").mkdir()
+    (tmp_path / "drc" / "result.json").write_text('{"key": "')
+    with pytest.raises(ValueError):
+        run_drc(gds, "t", tmp_path / "drc")
+    (tmp_path / "x.lyrdb").write_text("<?xml version='1.0'?><report-database><items><item><category>'M1.a'")
+    import xml.etree.ElementTree as ET
+    with pytest.raises(ET.ParseError):
+        parse_lyrdb(tmp_path / "x.lyrdb")
+
+
+def test_a_group_claim_taken_by_another_process_is_not_taken_again(tmp_path):
+    """Parallel workers share a group: while one process holds its claim, another may not take it without
+    waiting (it makes another group meanwhile); once released, it may."""
+    import subprocess
+    import sys
+    gdir = tmp_path / "g"
+    claim = checks._Claim(gdir)
+    holder = subprocess.Popen([sys.executable, "-c", "import fcntl, sys, time; f = open(sys.argv[1], 'w'); "
+                               "fcntl.flock(f, fcntl.LOCK_EX); print('held', flush=True); time.sleep(60)",
+                               str(claim.path)], stdout=subprocess.PIPE, text=True)
+    try:
+        assert holder.stdout.readline().strip() == "held"
+        assert not claim.take(wait=False)
+    finally:
+        holder.kill()
+        holder.wait()
+    assert claim.take(wait=False)
+    claim.release()
+
+
+def test_planted_abutment_fault_fails_its_own_region_only(tmp_path):
+    """ftr_lv_x1 drawn from a copy of the package with tests/fixtures/faults/abut_ftr_tap_psd_up5.patch (its
+    body-tap pSD 5 nm past the kit deck's pSD_b from the kit cell that sets the limit), between two other cells'
+    regions in one composed layout (every region among that kit cell and sg13g2_inv_1): its region fails pSD.b
+    and nothing else, the regions below and above stay clean, no marker is outside a region; its region alone,
+    as one layout in one run (as the check ran before), fails the same rule at the same places (the deep mode may
+    report one place twice, at the cell and at its parent, so places are compared, not counts)."""
+    import gdstk
+    from types import SimpleNamespace
+    from adept_slice.layout.rules import kit_psd_limit
+    from adept_slice.verify.kit import run_drc
+    d0 = cells.get("ftr_lv_x1").build()
+    tap_psd = [faults.bbox_nm(p) for p in d0.cell.polygons if (p.layer, p.datatype) == layer("pSD")
+               and faults.bbox_nm(p)[1] >= 0]
+    (box,) = tap_psd
+    limit, kit, _ = kit_psd_limit(box[0], box[2])
+    gds = faults.draw_patched(FAULTS / "abut_ftr_tap_psd_up5.patch", "ftr_lv_x1", tmp_path / "ftr_lv_x1.gds",
+                              work=tmp_path / "work")
+    cell = next(c for c in gdstk.read_gds(str(gds)).cells if c.name == "ftr_lv_x1")
+    assert max(faults.bbox_nm(p)[3] for p in cell.polygons if (p.layer, p.datatype) == layer("pSD")) == limit + 5
+    names = ["ftr_lv_x2", "ftr_lv_x1", "ohc_f"]
+    out = faults.fault_dir("abut_ftr_lv_x1_tap_up5")
+    lib = checks.abut_library(names, out, drawings={"ftr_lv_x1": SimpleNamespace(cell=cell)},
+                              kit=(kit, "sg13g2_inv_1"))
+    res = run_drc(lib.gds, lib.top, out / "drc")
+    v = checks.region_verdicts(res, lib, names)
+    assert {n: c.ok for n, c in v.items()} == {"ftr_lv_x2": True, "ftr_lv_x1": False, "ohc_f": True}, v
+    per, stray = checks.region_markers(res, lib)
+    assert not stray and set(per["ftr_lv_x1"]) == {"pSD.b"} and not per["ftr_lv_x2"] and not per["ohc_f"]
+    region = out / "regions" / "ftr_lv_x1" / "kitall_ftr_lv_x1.gds"
+    alone = run_drc(region, "kitall_ftr_lv_x1", out / "alone")
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(lib.gds))
+    (placed,) = [i.dcplx_trans for i in ly.cell(lib.top).each_inst() if i.cell.name == "kitall_ftr_lv_x1"]
+    here = _places(res, lib.gds, lib.top)
+    there = {(r, *_round(placed * db.DPoint(x, y))) for r, x, y in _places(alone, region, "kitall_ftr_lv_x1")}
+    assert here and here == there and {r for r, _, _ in here} == {"pSD.b"}, (here, there)
+
+
+def _round(p):
+    return round(p.x, 3), round(p.y, 3)
+
+
+def _places(res, gds, top):
+    """{(rule, x, y)} of a DRC result in the coordinates of cell `top` of `gds`: a marker of a cell below at each
+    instance of that cell whose orientation is the marker's variant (the deep mode reports a marker once for every
+    instance of a cell variant), one of `top` where it is."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    t = ly.cell(top)
+    out = set()
+    for it in res.items:
+        name, _, var = it.cell.partition(":")
+        if name == top:
+            out.add((it.rule, *_round(db.DPoint(it.x, it.y))))
+            continue
+        walk = t.begin_instances_rec()
+        walk.targets = [ly.cell(name).cell_index()]
+        while not walk.at_end():
+            tr = walk.dtrans() * walk.inst_dtrans()
+            if var in ("", "org") or str(tr).split()[0] == var:
+                out.add((it.rule, *_round(tr * db.DPoint(it.x, it.y))))
+            walk.next()
+    return out
+
+
+def test_a_composed_layout_stays_below_the_decks_tiling_area(tmp_path):
+    """The kit deck runs its filler tables tiled past an area it names (read from the deck); a composed layout
+    must stay below it, so that every table runs as on one region alone. Two regions 1000 µm wide, 1 µm tall,
+    spaced so that the whole is 5 nm short of that area's height composes; 5 nm more is refused."""
+    import gdstk
+    from adept_slice.layout.build import write_gds
+    m1 = layer("Metal1")
+    parts = []
+    for n in ("a", "b"):
+        c = gdstk.Cell(f"bar_{n}")
+        c.add(gdstk.rectangle((0, 0), (1000, 1), layer=m1[0], datatype=m1[1]))
+        parts.append((n, write_gds(tmp_path / f"bar_{n}.gds", c), f"bar_{n}"))
+    height_nm = round(checks.kit_tiling_area_um2() / 1000 * 1000)          # whole height at 1000 µm wide
+    at = height_nm - 2000                                                  # the gap that reaches the area
+    checks.compose_regions(parts, tmp_path / "in.gds", "t", gap=at - 5)
+    with pytest.raises(ValueError, match="tiled"):
+        checks.compose_regions(parts, tmp_path / "out.gds", "t", gap=at + 5)
+
+
+def test_the_gap_keeps_one_regions_tie_from_hiding_anothers_latchup_fault(tmp_path):
+    """The longest reach among the deck's rules over our layers is latch-up (LU_b: an N+ active area in PWell
+    within that distance of a P+ tie passes). An N+ area alone in one region and a tie alone in the next: with
+    the regions 0.5 µm nearer than LU_b the tie hides the fault (LU.b not reported), 0.5 µm farther and at the
+    composed layouts' own gap (region_gap) the N+ region fails LU.b."""
+    import gdstk
+    from adept_slice.layout.build import write_gds
+    from adept_slice.verify.kit import run_drc
+    act, psd = layer("Activ"), layer("pSD")
+    n = gdstk.Cell("nact")
+    n.add(gdstk.rectangle((0, 0), (1, 1), layer=act[0], datatype=act[1]))
+    t = gdstk.Cell("ptie")
+    t.add(gdstk.rectangle((0, 0), (1, 1), layer=act[0], datatype=act[1]),
+          gdstk.rectangle((0, 0), (1, 1), layer=psd[0], datatype=psd[1]))
+    parts = [("nact", write_gds(tmp_path / "nact.gds", n), "nact"), ("ptie", write_gds(tmp_path / "ptie.gds", t), "ptie")]
+    reach = rules()["LU_b"]
+    assert checks.region_gap() > reach
+    for gap, hidden in ((reach - 500, True), (reach + 500, False), (checks.region_gap(), False)):
+        lib = checks.compose_regions(parts, tmp_path / f"lu_{gap}.gds", "lu", gap=gap)
+        res = run_drc(lib.gds, lib.top, tmp_path / f"drc_{gap}")
+        per, stray = checks.region_markers(res, lib)
+        assert not stray and ("LU.b" in per["nact"]) != hidden, (gap, dict(per["nact"]))
 
 
 def test_footer_tap_implant_at_its_limit_beside_the_kit_cell_that_sets_it():
