@@ -231,7 +231,8 @@ VERBS = {
     "abut": (_check("abut"), "DRC of the cell beside every kit CORE cell",
              "Kit DRC of each cell beside every kit CORE cell of the kit LEF, on both sides, each in both mirrors, "
              "between flipped kit rows (cells of a switch block inside their block, iso_l ... iso_r); the switch "
-             "wells' NW_b1 where the cell has one. About 2.5 core-minutes a cell. Exits 1 on a violation."),
+             "wells' NW_b1 where the cell has one. It runs the kit DRC of the group of cells it belongs to "
+             "(about 5 core-minutes). Exits 1 on a violation."),
     "signoff": (cmd_signoff, "every check, LEF, Liberty, Verilog, equiv; rows of reports/signoff.md",
                 "DRC, LVS and abutment of the named cells; the library LEF (read back by OpenROAD), the Liberty of "
                 "the kit's six corners, the Verilog models and the extracted-vs-Verilog equivalence. The cells' rows of "

@@ -38,9 +38,8 @@ def _lib(corner: str) -> cv.Group:
 
 @functools.lru_cache(maxsize=None)
 def _tables(corner: str):
-    """(ArcKey, kind, Table, mute) of every delay, transition and power table of the logic cells at the corner."""
-    lib = _lib(corner)
-    return [(k, kind, t, cv.quiet(lib, k, kind)) for k, kind, t in cv._all_tables(lib, cv.LOGIC)]
+    """(ArcKey, kind, Table) of every delay, transition and power table of the logic cells at the corner."""
+    return list(cv._all_tables(_lib(corner), cv.LOGIC))
 
 
 def _set_value(path: Path, line: int, row: int, col: int, f: float) -> tuple[float, float]:
@@ -200,8 +199,8 @@ def _worst(corner: str) -> tuple[float, float]:
     """(worst residual of a holding direction at a non-anchor entry, worst median residual of a non-anchor row
     or column) over every table of the corner's file."""
     we = wl = 0.0
-    for _, _, t, mute in _tables(corner):
-        an = cv._analysis(t.values, t.slews, t.loads, mute)
+    for _, _, t in _tables(corner):
+        an = cv._analysis(t.values, t.slews, t.loads)
         for i in range(7):
             for j in range(7):
                 if (i, j) in cv.ANCHORS:
@@ -211,7 +210,7 @@ def _worst(corner: str) -> tuple[float, float]:
         for kind, idx in (("row", 0), ("column", 1)):
             for q in range(7):
                 if q not in {p[idx] for p in cv.ANCHORS}:
-                    meds = [x for x in cv._line_medians(t.values, t.slews, t.loads, kind, q, mute) if x is not None]
+                    meds = [x for x in cv._line_medians(t.values, t.slews, t.loads, kind, q) if x is not None]
                     if meds:
                         wl = max(wl, min(abs(x) for x in meds))
     return we, wl
@@ -229,10 +228,10 @@ def test_shape_limits_are_below_a_factor_of_two_and_above_the_library():
     assert cv.HOLD <= cv.SHAPE
 
 
-def _entry_named(t: cv.Table, i: int, j: int, f: float, mute=frozenset()) -> list:
+def _entry_named(t: cv.Table, i: int, j: int, f: float) -> list:
     vals = [list(r) for r in t.values]
     vals[i][j] *= f
-    return cv.shape_faults(cv.Table(t.slews, t.loads, tuple(tuple(r) for r in vals), t.line), mute=mute)
+    return cv.shape_faults(cv.Table(t.slews, t.loads, tuple(tuple(r) for r in vals), t.line))
 
 
 @pytest.mark.parametrize("corner", list(KIT_CORNERS))
@@ -242,24 +241,20 @@ def test_every_held_entry_doubled_or_halved_is_a_finding(corner):
     neighbours made from it (in its row or column, two steps at most: they are off their predictions too); every
     anchor entry doubled or halved is off the bench (the file's own value standing in for the bench, which the
     arc bench test shows within the tolerance of it). Printed: how many were named alone, how many entries no
-    direction holds and no anchor covers besides the rising-output energies the characterisation's window cuts
-    (cv.truncated, counted apart: a finding of the library, not of this check); the former must stay under 1 %."""
-    n = alone = unheld = cut = 0
-    for k, kind, t, mute in _tables(corner):
-        h = cv.held(t.values, t.slews, t.loads, mute=mute)
+    direction holds and no anchor covers; those must stay under 1 %."""
+    n = alone = unheld = 0
+    for k, kind, t in _tables(corner):
+        h = cv.held(t.values, t.slews, t.loads)
         for i in range(7):
             for j in range(7):
                 if (i, j) not in h:
-                    if (i, j) in mute:
-                        cut += 1
-                    else:
-                        unheld += 1
+                    unheld += 1
                     continue
                 for f in (2.0, 0.5):
                     if (i, j) in cv.ANCHORS:
                         assert not cv.within(t.values[i][j] * f, t.values[i][j]), (k.text(), kind, i, j, f)
                         continue
-                    got = [(w, p) for w, p, _ in _entry_named(t, i, j, f, mute)]
+                    got = [(w, p) for w, p, _ in _entry_named(t, i, j, f)]
                     assert ("entry", (i, j)) in got, (k.text(), kind, corner, i, j, f, got)
                     assert all(w == "entry" and (p[0] == i and abs(p[1] - j) <= 2 or p[1] == j and abs(p[0] - i) <= 2)
                                for w, p in got), (k.text(), kind, corner, i, j, f, got)
@@ -267,7 +262,7 @@ def test_every_held_entry_doubled_or_halved_is_a_finding(corner):
                     alone += got == [("entry", (i, j))]
     total = len(_tables(corner)) * 49
     print(f"{corner}: {n} damaged entries named ({alone} alone); of {total} entries, {unheld} held by no direction "
-          f"and no anchor, {cut} rising-output energies cut by the characterisation's window")
+          "and no anchor")
     assert unheld < total / 100
 
 
@@ -276,21 +271,16 @@ def test_every_row_and_column_scaled_is_a_finding(corner):
     """Exhaustive: every row and every column of every table at the corner times 2 and times 0.5: a row or
     column through no anchor point that the line rule holds (cv.held_lines) is named by the shape check (that
     row or column); one through an anchor is off the bench there (the file's value standing in for the bench).
-    The lines neither holds are counted and printed (those whose rising-output energies the characterisation's
-    window cuts over most of their length apart); the others must stay under 1 %."""
+    The lines neither holds are counted and printed; they must stay under 1 %."""
     rows_anchored = {p[0] for p in cv.ANCHORS}
     cols_anchored = {p[1] for p in cv.ANCHORS}
-    unheld = cut = 0
-    for k, kind, t, mute in _tables(corner):
-        hl = cv.held_lines(t.values, t.slews, t.loads, mute=mute)
+    unheld = 0
+    for k, kind, t in _tables(corner):
+        hl = cv.held_lines(t.values, t.slews, t.loads)
         for what in ("row", "column"):
             for q in range(7):
                 if (what, q) not in hl:
-                    line = {(q, r) if what == "row" else (r, q) for r in range(7)}
-                    if len(line & mute) >= 7 - cv.MIN_USABLE:
-                        cut += 1                  # most of it cut by the characterisation's window
-                    else:
-                        unheld += 1
+                    unheld += 1
                     continue
                 for f in (2.0, 0.5):
                     vals = [list(r) for r in t.values]
@@ -301,11 +291,10 @@ def test_every_row_and_column_scaled_is_a_finding(corner):
                         p = next(a for a in cv.ANCHORS if (a[0] if what == "row" else a[1]) == q)
                         assert not cv.within(vals[p[0]][p[1]], t.values[p[0]][p[1]]), (k.text(), kind, what, q, f)
                         continue
-                    got = cv.shape_faults(cv.Table(t.slews, t.loads, tuple(tuple(r) for r in vals), t.line), mute=mute)
+                    got = cv.shape_faults(cv.Table(t.slews, t.loads, tuple(tuple(r) for r in vals), t.line))
                     assert (what, q) in [(w, p) for w, p, _ in got], (k.text(), kind, corner, what, q, f, got)
     total = len(_tables(corner)) * 14
-    print(f"{corner}: of {total} rows and columns, {unheld} held by neither the line rule nor an anchor, {cut} "
-          "more rising-output energy columns cut by the characterisation's window over most of their length")
+    print(f"{corner}: of {total} rows and columns, {unheld} held by neither the line rule nor an anchor")
     assert unheld < total / 100
 
 

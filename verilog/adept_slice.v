@@ -50,7 +50,7 @@ module c2 (A, B, Z);
   output Z;
   c2_udp u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.2183, 0.2385);
+    (A +=> Z) = (0.2184, 0.2387);
     (B +=> Z) = (0.2214, 0.2384);
   endspecify
 endmodule
@@ -74,7 +74,7 @@ module c2_x2 (A, B, Z);
   output Z;
   c2_x2_udp u0 (Z, A, B);
   specify
-    (A +=> Z) = (0.1879, 0.2086);
+    (A +=> Z) = (0.1880, 0.2088);
     (B +=> Z) = (0.1915, 0.2095);
   endspecify
 endmodule
@@ -103,8 +103,8 @@ module c3 (A, B, C, Z);
   output Z;
   c3_udp u0 (Z, A, B, C);
   specify
-    (A +=> Z) = (0.2778, 0.3380);
-    (B +=> Z) = (0.2816, 0.3406);
+    (A +=> Z) = (0.2780, 0.3383);
+    (B +=> Z) = (0.2809, 0.3394);
     (C +=> Z) = (0.2774, 0.3293);
   endspecify
 endmodule
@@ -130,9 +130,9 @@ module c2r (A, B, RESET_B, Z);
   output Z;
   c2r_udp u0 (Z, A, B, RESET_B);
   specify
-    (A +=> Z) = (0.2736, 0.2522);
+    (A +=> Z) = (0.2738, 0.2524);
     (B +=> Z) = (0.2756, 0.2530);
-    (RESET_B +=> Z) = (0.2912, 0.1959);
+    (RESET_B +=> Z) = (0.2918, 0.1959);
   endspecify
 endmodule
 
@@ -157,9 +157,9 @@ module c2r_x2 (A, B, RESET_B, Z);
   output Z;
   c2r_x2_udp u0 (Z, A, B, RESET_B);
   specify
-    (A +=> Z) = (0.2427, 0.2437);
+    (A +=> Z) = (0.2428, 0.2439);
     (B +=> Z) = (0.2425, 0.2465);
-    (RESET_B +=> Z) = (0.2592, 0.1881);
+    (RESET_B +=> Z) = (0.2597, 0.1881);
   endspecify
 endmodule
 
@@ -181,7 +181,7 @@ module acel (P, M, Z);
   output Z;
   acel_udp u0 (Z, P, M);
   specify
-    (P +=> Z) = (0.1841, 0.2258);
+    (P +=> Z) = (0.1841, 0.2262);
     (M +=> Z) = (0.2116, 0.2116);
   endspecify
 endmodule
@@ -204,7 +204,7 @@ module acel_x2 (P, M, Z);
   output Z;
   acel_x2_udp u0 (Z, P, M);
   specify
-    (P +=> Z) = (0.1567, 0.1952);
+    (P +=> Z) = (0.1567, 0.1956);
     (M +=> Z) = (0.1835, 0.1835);
   endspecify
 endmodule
@@ -417,26 +417,26 @@ module lctl (Rin, Aout, RESET_B, Rout, Ain, LE);
   assign LE = ~iq;
   specify
     if (!Aout && RESET_B) (Rin +=> Rout) = (0.2923, 0.2923);
-    if (Aout && RESET_B) (Rin +=> Rout) = (0.2652, 0.2652);
+    if (Aout && RESET_B) (Rin +=> Rout) = (0.2653, 0.2653);
     if (!Rin && RESET_B) (Aout -=> Rout) = (0.3212, 0.3212);
     if (Rin && RESET_B) (Aout -=> Rout) = (0.3612, 0.3612);
-    if (Rin && !Aout) (RESET_B +=> Rout) = (0.3101, 0.2102);
+    if (Rin && !Aout) (RESET_B +=> Rout) = (0.3108, 0.2102);
     if (!Rin && !Aout) (RESET_B +=> Rout) = (0.2055, 0.2055);
-    if (Rin && Aout) (RESET_B +=> Rout) = (0.2094, 0.2094);
+    if (Rin && Aout) (RESET_B +=> Rout) = (0.2095, 0.2095);
     if (!Aout && RESET_B) (Rin +=> Ain) = (0.5626, 0.5626);
-    if (Aout && RESET_B) (Rin +=> Ain) = (0.5293, 0.5293);
+    if (Aout && RESET_B) (Rin +=> Ain) = (0.5295, 0.5295);
     if (!Rin && RESET_B) (Aout -=> Ain) = (0.5855, 0.5855);
     if (Rin && RESET_B) (Aout -=> Ain) = (0.6317, 0.6317);
-    if (Rin && !Aout) (RESET_B +=> Ain) = (0.5804, 0.4723);
+    if (Rin && !Aout) (RESET_B +=> Ain) = (0.5811, 0.4723);
     if (!Rin && !Aout) (RESET_B +=> Ain) = (0.4651, 0.4651);
-    if (Rin && Aout) (RESET_B +=> Ain) = (0.4695, 0.4695);
+    if (Rin && Aout) (RESET_B +=> Ain) = (0.4696, 0.4696);
     if (!Aout && RESET_B) (Rin -=> LE) = (0.4346, 0.4346);
-    if (Aout && RESET_B) (Rin -=> LE) = (0.4082, 0.4082);
+    if (Aout && RESET_B) (Rin -=> LE) = (0.4084, 0.4084);
     if (!Rin && RESET_B) (Aout +=> LE) = (0.4644, 0.4644);
     if (Rin && RESET_B) (Aout +=> LE) = (0.5037, 0.5037);
-    if (Rin && !Aout) (RESET_B -=> LE) = (0.3509, 0.4524);
+    if (Rin && !Aout) (RESET_B -=> LE) = (0.3509, 0.4531);
     if (!Rin && !Aout) (RESET_B -=> LE) = (0.3443, 0.3443);
-    if (Rin && Aout) (RESET_B -=> LE) = (0.3487, 0.3487);
+    if (Rin && Aout) (RESET_B -=> LE) = (0.3488, 0.3488);
   endspecify
 endmodule
 
@@ -468,26 +468,26 @@ module lctl_x2 (Rin, Aout, RESET_B, Rout, Ain, LE);
   assign LE = ~iq;
   specify
     if (!Aout && RESET_B) (Rin +=> Rout) = (0.2618, 0.2618);
-    if (Aout && RESET_B) (Rin +=> Rout) = (0.2558, 0.2558);
+    if (Aout && RESET_B) (Rin +=> Rout) = (0.2560, 0.2560);
     if (!Rin && RESET_B) (Aout -=> Rout) = (0.3055, 0.3055);
     if (Rin && RESET_B) (Aout -=> Rout) = (0.3335, 0.3335);
-    if (Rin && !Aout) (RESET_B +=> Rout) = (0.2793, 0.2026);
+    if (Rin && !Aout) (RESET_B +=> Rout) = (0.2799, 0.2026);
     if (!Rin && !Aout) (RESET_B +=> Rout) = (0.1966, 0.1966);
-    if (Rin && Aout) (RESET_B +=> Rout) = (0.1991, 0.1991);
+    if (Rin && Aout) (RESET_B +=> Rout) = (0.1992, 0.1992);
     if (!Aout && RESET_B) (Rin +=> Ain) = (0.4992, 0.4992);
-    if (Aout && RESET_B) (Rin +=> Ain) = (0.4850, 0.4850);
+    if (Aout && RESET_B) (Rin +=> Ain) = (0.4852, 0.4852);
     if (!Rin && RESET_B) (Aout -=> Ain) = (0.5348, 0.5348);
     if (Rin && RESET_B) (Aout -=> Ain) = (0.5711, 0.5711);
-    if (Rin && !Aout) (RESET_B +=> Ain) = (0.5167, 0.4275);
+    if (Rin && !Aout) (RESET_B +=> Ain) = (0.5173, 0.4275);
     if (!Rin && !Aout) (RESET_B +=> Ain) = (0.4191, 0.4191);
-    if (Rin && Aout) (RESET_B +=> Ain) = (0.4226, 0.4226);
+    if (Rin && Aout) (RESET_B +=> Ain) = (0.4227, 0.4227);
     if (!Aout && RESET_B) (Rin -=> LE) = (0.3780, 0.3780);
-    if (Aout && RESET_B) (Rin -=> LE) = (0.3900, 0.3900);
+    if (Aout && RESET_B) (Rin -=> LE) = (0.3902, 0.3902);
     if (!Rin && RESET_B) (Aout +=> LE) = (0.4398, 0.4398);
     if (Rin && RESET_B) (Aout +=> LE) = (0.4499, 0.4499);
-    if (Rin && !Aout) (RESET_B -=> LE) = (0.3323, 0.3955);
+    if (Rin && !Aout) (RESET_B -=> LE) = (0.3323, 0.3961);
     if (!Rin && !Aout) (RESET_B -=> LE) = (0.3244, 0.3244);
-    if (Rin && Aout) (RESET_B -=> LE) = (0.3278, 0.3278);
+    if (Rin && Aout) (RESET_B -=> LE) = (0.3279, 0.3279);
   endspecify
 endmodule
 
@@ -515,11 +515,11 @@ module c2ret (A, B, SLEEP_B, Z);
   output Z;
   c2ret_udp u0 (Z, A, B, SLEEP_B);
   specify
-    if (B && SLEEP_B) (A +=> Z) = (0.4241, 0.4241);
-    if (B && !SLEEP_B) (A +=> Z) = (0.4547, 0.4547);
-    if (!B && SLEEP_B) (A +=> Z) = (0.5045, 0.5045);
+    if (B && SLEEP_B) (A +=> Z) = (0.4242, 0.4242);
+    if (B && !SLEEP_B) (A +=> Z) = (0.4552, 0.4552);
+    if (!B && SLEEP_B) (A +=> Z) = (0.5047, 0.5047);
     if (A && SLEEP_B) (B +=> Z) = (0.4274, 0.4274);
-    if (A && !SLEEP_B) (B +=> Z) = (0.4582, 0.4582);
+    if (A && !SLEEP_B) (B +=> Z) = (0.4584, 0.4584);
     if (!A && SLEEP_B) (B +=> Z) = (0.5048, 0.5048);
     if (!A && !B) (SLEEP_B -=> Z) = (0.3362, 0.3362);
   endspecify
@@ -557,13 +557,13 @@ module c2rret (A, B, RESET_B, SLEEP_B, Z, ZC);
   assign ZC = RESET_B & ((A & B) | (iq & (A | B)));
   specify
     if (B && RESET_B && SLEEP_B) (A +=> Z) = (0.6349, 0.6349);
-    if (B && RESET_B && !SLEEP_B) (A +=> Z) = (0.7155, 0.7155);
+    if (B && RESET_B && !SLEEP_B) (A +=> Z) = (0.7221, 0.7221);
     if (!B && RESET_B && SLEEP_B) (A +=> Z) = (0.6554, 0.6554);
     if (A && RESET_B && SLEEP_B) (B +=> Z) = (0.6365, 0.6365);
-    if (A && RESET_B && !SLEEP_B) (B +=> Z) = (0.7171, 0.7171);
+    if (A && RESET_B && !SLEEP_B) (B +=> Z) = (0.7172, 0.7172);
     if (!A && RESET_B && SLEEP_B) (B +=> Z) = (0.6549, 0.6549);
     if (A && B && SLEEP_B) (RESET_B +=> Z) = (0.6549, 0.5990);
-    if (A && B && !SLEEP_B) (RESET_B +=> Z) = (0.7344, 0.7344);
+    if (A && B && !SLEEP_B) (RESET_B +=> Z) = (0.7469, 0.7469);
     if (!A && B && SLEEP_B) (RESET_B +=> Z) = (0.5932, 0.5932);
     if (A && !B && SLEEP_B) (RESET_B +=> Z) = (0.5991, 0.5991);
     if (!A && !B && RESET_B) (SLEEP_B -=> Z) = (0.3679, 0.3679);
@@ -573,7 +573,7 @@ module c2rret (A, B, RESET_B, SLEEP_B, Z, ZC);
     if (A && B && !RESET_B) (SLEEP_B -=> Z) = (0.3693, 0.3693);
     if (B && RESET_B && SLEEP_B && !Z) (A +=> ZC) = (0.3071, 0.3071);
     if (!B && RESET_B && !SLEEP_B && Z) (A +=> ZC) = (0.2809, 0.2502);
-    if (B && RESET_B && !SLEEP_B && !Z) (A +=> ZC) = (0.2762, 0.2762);
+    if (B && RESET_B && !SLEEP_B && !Z) (A +=> ZC) = (0.2772, 0.2772);
     if (!B && RESET_B && SLEEP_B && Z) (A +=> ZC) = (0.2507, 0.2507);
     if (A && RESET_B && SLEEP_B && !Z) (B +=> ZC) = (0.3086, 0.3086);
     if (!A && RESET_B && !SLEEP_B && Z) (B +=> ZC) = (0.2669, 0.2508);
@@ -582,7 +582,7 @@ module c2rret (A, B, RESET_B, SLEEP_B, Z, ZC);
     if (A && B && SLEEP_B && !Z) (RESET_B +=> ZC) = (0.3270, 0.3270);
     if (!A && B && !SLEEP_B && Z) (RESET_B +=> ZC) = (0.2806, 0.1949);
     if (A && !B && !SLEEP_B && Z) (RESET_B +=> ZC) = (0.2913, 0.1996);
-    if (A && B && !SLEEP_B && !Z) (RESET_B +=> ZC) = (0.2946, 0.2946);
+    if (A && B && !SLEEP_B && !Z) (RESET_B +=> ZC) = (0.2965, 0.2965);
     if (A && B && !SLEEP_B && Z) (RESET_B +=> ZC) = (0.2343, 0.1991);
     if (!A && B && SLEEP_B && Z) (RESET_B +=> ZC) = (0.1952, 0.1952);
     if (A && !B && SLEEP_B && Z) (RESET_B +=> ZC) = (0.2000, 0.2000);
@@ -638,9 +638,9 @@ module rlat (D, GATE, SLEEP_B, Q);
   specify
     if (GATE && SLEEP_B) (D +=> Q) = (0.4368, 0.5223);
     if (GATE && !SLEEP_B) (D +=> Q) = (0.4681, 0.4681);
-    if (!D && SLEEP_B) (GATE -=> Q) = (0.5660, 0.5660);
-    if (D && SLEEP_B) (GATE +=> Q) = (0.4351, 0.4351);
-    if (D && !SLEEP_B) (GATE +=> Q) = (0.4664, 0.4664);
+    if (!D && SLEEP_B) (GATE -=> Q) = (0.5662, 0.5662);
+    if (D && SLEEP_B) (GATE +=> Q) = (0.4352, 0.4352);
+    if (D && !SLEEP_B) (GATE +=> Q) = (0.4665, 0.4665);
     if (!D && GATE) (SLEEP_B -=> Q) = (0.3347, 0.3347);
   endspecify
 endmodule

@@ -19,8 +19,7 @@ Liberty, per corner file:
   [liberty_check]): against the line through the two nearest values of its row (in load) and of its column (in
   slew), in each direction that predicts the entries beside it well; every row and column through no anchor
   point against every pair of other rows (columns) around it. A value doubled or halved is named with its point;
-  a row or a column scaled is named. A rising output's internal energy where the characterisation's window cuts
-  the output edge (`truncated`) is not used: it holds the cut, not the cell's energy;
+  a row or a column scaled is named;
 - `liberty_resim_findings`: every delay, transition and power table of every arc at three anchor points
   (`ANCHORS`: the middle slew and the heaviest load, the greatest slew and the least load, the least slew and
   the least load) against an ngspice run of the extracted cell on a bench of its own (sim/arcbench.py, not the
@@ -813,7 +812,7 @@ def residuals(values, slews, loads_) -> tuple[list[list[float]], list[list[float
 def _analysis(values, slews, loads_, mute=frozenset()):
     """(row residuals, column residuals, row predictions, column predictions, row usable, column usable): a
     direction is usable at an entry where neither the entry nor the two values its prediction is made from are
-    in `mute` (points whose value holds no shape: see `truncated`), and where the prediction is not within ZERO
+    in `mute` (points whose value holds no shape), and where the prediction is not within ZERO
     times the larger of those two values of zero (the line through them crosses zero near the entry: a delay
     that turns negative at a light load and a slow input edge; a value's factor there is not what its neighbours
     say)."""
@@ -948,34 +947,6 @@ def _line_flags(values, slews, loads_, anchors, line,
     return out
 
 
-def truncated(delay: Table, transition: Table, window: float, floor: float = FLOOR) -> frozenset:
-    """The points of a rising output's power table whose output edge the characterisation's energy window does
-    not see to its end: an output charging with the time constant tau (its 20-80 % transition over ln 4) still
-    lacks half its swing times exp(-t / tau) t after its 50 % crossing (half the input ramp, slew / 0.6, plus the
-    delay, from the start of the input edge); where that is more than `floor` at the end of the window
-    (`Logic.window`), the table's value holds the window's cut, not the cell's energy (x2 cells at 0.36 and
-    0.6 pF at the slow corners: their rise_power falls to large negative values). Read from the same arc's
-    cell_rise and rise_transition tables, not from the power table."""
-    out = set()
-    for i, s in enumerate(delay.slews):
-        for j in range(len(delay.loads)):
-            t50 = s / 0.6 / 2 + delay.values[i][j]
-            tau = transition.values[i][j] / math.log(4)
-            if window - t50 < math.log(0.5 / floor) * tau:
-                out.add((i, j))
-    return frozenset(out)
-
-
-def quiet(lib: Group, k: ArcKey, kind: str) -> frozenset:
-    """The points of one table the shape check does not use: for a rise_power table, the `truncated` points of
-    its arc (none where the arc has no cell_rise or rise_transition table: the structure check's finding)."""
-    if kind != "rise_power":
-        return frozenset()
-    g = timing_groups(lib).get(k)
-    d, tr = (g.tables.get("cell_rise"), g.tables.get("rise_transition")) if g else (None, None)
-    return truncated(d, tr, cells.get(k.cell).logic.window) if d and tr else frozenset()
-
-
 def _roughness(values, slews, loads_, mute=frozenset()) -> float:
     """The sum of the magnitudes of every usable residual of a table (both directions)."""
     a, b, _, _, ua, ub = _analysis(values, slews, loads_, mute)
@@ -1070,5 +1041,5 @@ def shape_findings(text: str, corner_key: str, names: list[str] | None = None) -
         if len(t.values) != len(SLEWS) or any(len(r) != len(LOADS) for r in t.values) \
                 or len(t.slews) != len(SLEWS) or len(t.loads) != len(LOADS):
             continue
-        out += [f"{_where(k, kind, corner_key)} {txt}" for _, _, txt in shape_faults(t, mute=quiet(lib, k, kind))]
+        out += [f"{_where(k, kind, corner_key)} {txt}" for _, _, txt in shape_faults(t)]
     return out

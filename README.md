@@ -103,7 +103,17 @@ Each generated report keeps its figures beside it (`reports/<name>.json`, writte
   below (`verify/checks.abut_layout`, one layout per cell; a switch-block cell inside its block `iso_l … iso_r`,
   placed as the flow places it). DRC gives a layout and its mirror image the same verdict, so of the eight
   abutments of a cell with a kit cell four are distinct; each row holds those four, and its flipped row the
-  other four as drawn.
+  other four as drawn. Each cell's abutment layout, unchanged, is one region of a composed layout: the regions
+  stacked by translation 100 µm apart (five times the longest rule reach over our layers, latch-up LU_b), and
+  the kit's full `run_drc.py` checks the library in 6 runs, one per group of cells of about equal area (every
+  table but density, extra rules on, deep mode; each composed layout below the area at which the deck would run
+  tables tiled). A cell's verdict is the markers inside its own region; a marker outside every region, a missing
+  region or an inconsistent result fails every cell. Runs are kept under `build/abut/`; parallel test workers
+  share them. The 41 test cases went from 4560 s to 2404 s summed (2 threads a run, beside a characterisation);
+  a planted pSD.b fault in ftr_lv_x1 (`tests/fixtures/faults/abut_ftr_tap_psd_up5.patch`) fails that cell's
+  region alone, at the places its layout alone gives. The regions share the deck's derived PWell across the gaps:
+  that the net-dependent rules (NW.b, NW.b1, NBL) give each region the verdict it has alone is argued in
+  `verify/checks.py`, not shown by a planted fault.
 - Datasheets (`docs/cells/CELL.md`) mark each output `held` (driven from true VDD and VSS alone, kept through a
   sleep: holding stages, always-on logic) or `lost` (undefined while its virtual rail is down and until the
   cell has recomputed it): only held outputs may feed state that must survive a sleep.
@@ -133,20 +143,24 @@ Each generated report keeps its figures beside it (`reports/<name>.json`, writte
   `tolerance.liberty_leakage`, measured 0.05 %). Every entry of every table is held to its neighbours: what its
   row (in load) and its column (in slew) predict from their two nearest values, in each direction that predicts
   the entries beside it well, and each row and column by its median (limits in the specification's
-  `[liberty_check]`, chosen above the worst residual of the committed tables, 0.194, and below what a factor of
+  `[liberty_check]`, chosen above the worst residual of the committed tables, 0.220, and below what a factor of
   two gives). The tests show that any held value of any table at any corner doubled or halved (about 265,000
   damages), any row or column scaled, a wrong pin capacitance or leakage state, a table halved, its rise and
   fall exchanged, or a table of another corner of its family put in its place is named with cell, related pin →
   pin, table, point and corner (the cases `c-lib-one-delay-halved`, `c-lib-pincap-doubled`,
-  `c-lib-delay-halved`). Not seen: a few dozen values a corner near a zero crossing, and rising-output energies
-  where the characterisation's energy window ends before the output edge has settled (hundreds of heavy-load
-  values at the slow corners), which the shape check leaves out. **What the check finds in the library as it
-  stands** (`adept-slice liberty-check`, `reports/liberty_check.md`, target `liberty.entries` in
-  `reports/unmet.md`): 46 findings, the internal energies at the light-load anchors up to 17 % off (the
-  characterisation's 20 ps energy pass; its own deck at a 1 ps step gives the bench's figure) and c2rret's
-  asleep RESET_B→ZC rise transition 2.1–2.4 % off at the greatest slew and least load (it depends on the order
-  in which the inputs reach that state); the tests ask for exactly these findings, so any other damage fails.
-  CI does not characterise the library again (72 min on 8 cores): the committed files are held to benches, not
+  `c-lib-delay-halved`). Not seen: a few dozen values a corner near a zero crossing, which the shape check
+  leaves out. **What the check finds in the library as it stands** (`adept-slice liberty-check`,
+  `reports/liberty_check.md`, target `liberty.entries` in `reports/unmet.md`): 3 findings, all ohc_f's rising-
+  output internal energy at the least slew and load (A→Z at fast and typ_1p50V, SLEEP→Z at fast), 2.3–3.2 % below
+  the bench: the characterisation's first pass integrates the cell's 100 ns keeper-driven tail at its 20 ps step
+  bound and gets the tail's charge wrong, 0.08 fC against −0.007 fC at a 1 ps step (ohc_f A→Z at fast), which at
+  0.004 pJ is 3 %; mending it needs the library characterised again (63 min on 8 cores); the tests ask for exactly
+  these findings, so any other damage fails. On the library characterised before the energy pass was mended it
+  found 46: internal energies at the light-load anchors up to
+  17 % off and c2rret's asleep RESET_B→ZC rise transition 2.1–2.4 % off (see Proof, delay, transition and
+  internal energy); the shape check then also had to leave out 842 heavy-load rising-output energies that the
+  window's cut had made meaningless, and now holds them too.
+  CI does not characterise the library again (63 min on 8 cores): the committed files are held to benches, not
   to a regenerated library (`reports/unmet.md`, check `liberty.regenerated`). Cost: about 21 core-minutes more
   than the one-point check, from an empty build/.
 
@@ -306,7 +320,7 @@ further outputs that are functions of its inputs and state (`mutex2`: G2 = R2 & 
 
 - DRC is the kit's deck, unmodified (density left to the block). Every run of the kit's `run_drc.py` and
   `run_lvs.py` is bounded (`[kit_drc]` of the specification): each KLayout it starts may use 900 s of processor
-  time (a whole DRC of a cell's abutment layout uses about 130 s), and the run is ended, its whole process group
+  time (a group of abutment layouts uses about 250–600 s), and the run is ended, its whole process group
   with it, after 1800 s of wall time. A run past a bound, like a run whose KLayout crashed, gives no verdict: it
   is made again, three runs at most, and then the check fails naming the bound. The kit deck treats FET diffusion as a
   conductor when it builds nets, so across a header it sees true VDD and VDDV as one net and never asks the
@@ -383,6 +397,19 @@ further outputs that are functions of its inputs and state (`mutex2`: G2 = R2 & 
   `seq`'s REQ have no such state and are measured with the outputs switching, which the cell states
   (`cap_switching`) and its datasheet says. `mutex2`'s R1 and R2, mirror images, agree within 5 % at every
   corner (tested).
+- Delay, transition and internal energy (`sim/char.py`): each table point runs twice, a pass at a 20 ps step
+  bound over the cell's window that finds the output edge, then a pass with time points forced along the input
+  ramp and across that edge, which stops just after it. Delay and transition come from the second pass, the
+  supply's energy from the second up to its end and from the first after it: the first pass alone put
+  light-load internal energies up to 17 % off (ohc_f A→Z rise at fast_1p65V, least slew and load: 0.00729
+  against 0.00623 pJ at a 0.25 ps step; `tests/test_6_views.py` holds six points to a 1 ps run). Where the
+  output rises, the load's charge the supply gave in the window, C·V times the output's swing over it, is not
+  internal energy; taking off all of C·V² where a heavy load's edge outlasts the window (x2 cells at 0.36 and
+  0.6 pF at slow) made 154 values negative. The inputs reach an arc's vector one at a time, in the first order of
+  the cell's inputs that keeps the state, the sleep control last as the sleep protocol sets it: asleep, a node
+  no device drives keeps what the order left (c2rret's asleep RESET_B→ZC rise at the greatest slew: 0.1307 ns
+  with SLEEP_B first, 0.1338 ns with it last). Every figure one pass hands the next is that point's own, so a
+  failed measurement gives no result, never the point before's.
 - Leakage per state is a DC operating point reached from the vector that forces the state (a transient leaves
   stack and holding nodes far from their equilibrium for microseconds).
 

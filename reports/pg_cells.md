@@ -112,5 +112,5 @@ Asleep, c2ret draws 1.34× the leakage of a c2 kept on VDD, on 3.7× its area: b
 
 The faulted cell is drawn from a copy of the package with the deliberate test bug `tests/fixtures/faults/acel_inputs_swapped.patch` applied.
 
-- acel as drawn: equiv passes (typ: 13 steps, 4 output transitions; sequences agree; worst delay 1.9% off).
-- P and M pins swapped in the layout: LVS mismatch (caught), equiv fails (caught): typ: 13 steps, 4 output transitions; 3 mismatching steps; worst delay 5.1% off; 3 delays off by > 15% from the model.
+- acel as drawn: equiv passes (typ: 13 steps, 4 output transitions; sequences agree; worst delay 2.2% off).
+- P and M pins swapped in the layout: LVS mismatch (caught), equiv fails (caught): typ: 13 steps, 4 output transitions; 3 mismatching steps; worst delay 7.3% off; 3 delays off by > 15% from the model.

@@ -10,18 +10,18 @@ Equiv: extracted ngspice run against the Verilog model (sequences and delays) at
 
 | cell | size µm | area µm² | kit equivalent (area ratio) | DRC | LVS | abut | equiv | Liberty | typ delay ps | energy fJ | leakage pW |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| mutex2 | 7.20 × 3.78 | 27.216 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 349 | 11.12 | 134 |
-| c2 | 4.32 × 3.78 | 16.330 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 239 | 9.68 | 94 |
-| c2_x2 | 4.32 × 3.78 | 16.330 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 209 | 12.65 | 138 |
-| c3 | 5.28 × 3.78 | 19.958 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 341 | 9.39 | 86 |
-| c2r | 5.28 × 3.78 | 19.958 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 291 | 10.36 | 102 |
-| c2r_x2 | 5.28 × 3.78 | 19.958 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 259 | 11.88 | 117 |
+| mutex2 | 7.20 × 3.78 | 27.216 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 349 | 11.14 | 134 |
+| c2 | 4.32 × 3.78 | 16.330 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 239 | 9.65 | 94 |
+| c2_x2 | 4.32 × 3.78 | 16.330 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 209 | 12.58 | 138 |
+| c3 | 5.28 × 3.78 | 19.958 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 339 | 9.39 | 86 |
+| c2r | 5.28 × 3.78 | 19.958 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 292 | 10.38 | 102 |
+| c2r_x2 | 5.28 × 3.78 | 19.958 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 260 | 11.89 | 117 |
 | acel | 3.84 × 3.78 | 14.515 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 226 | 9.58 | 76 |
-| acel_x2 | 3.84 × 3.78 | 14.515 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 195 | 12.23 | 111 |
-| dly_1 | 2.88 × 3.78 | 10.886 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 146 | 4.60 | 58 |
-| dly_2 | 3.84 × 3.78 | 14.515 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 272 | 5.58 | 48 |
-| dly_3 | 5.76 × 3.78 | 21.773 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 579 | 7.93 | 55 |
-| dly_4 | 7.68 × 3.78 | 29.030 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 962 | 10.31 | 65 |
+| acel_x2 | 3.84 × 3.78 | 14.515 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 196 | 12.24 | 111 |
+| dly_1 | 2.88 × 3.78 | 10.886 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 146 | 4.72 | 58 |
+| dly_2 | 3.84 × 3.78 | 14.515 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 272 | 5.62 | 48 |
+| dly_3 | 5.76 × 3.78 | 21.773 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 579 | 7.95 | 55 |
+| dly_4 | 7.68 × 3.78 | 29.030 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 962 | 10.33 | 65 |
 | fill1 | 0.48 × 3.78 | 1.814 | sg13g2_fill_1 1.814 µm² (1.00×) | pass | pass | pass | — | — | — | — | — |
 | fill2 | 0.96 × 3.78 | 3.629 | sg13g2_fill_2 3.629 µm² (1.00×) | pass | pass | pass | — | — | — | — | — |
 | fill4 | 1.92 × 3.78 | 7.258 | sg13g2_fill_4 7.258 µm² (1.00×) | pass | pass | pass | — | — | — | — | — |
@@ -31,7 +31,7 @@ Equiv: extracted ngspice run against the Verilog model (sequences and delays) at
 | ftr_hv_x1 | 4.32 × 3.78 | 16.330 | — | pass | pass | pass | — | — | — | — | — |
 | ftr_hv_x2 | 5.76 × 3.78 | 21.773 | — | pass | pass | pass | — | — | — | — | — |
 | ftr_hv_x4 | 9.12 × 3.78 | 34.474 | — | pass | pass | pass | — | — | — | — | — |
-| ohc_f | 6.24 × 3.78 | 23.587 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 281 | 8.93 | 3290 |
+| ohc_f | 6.24 × 3.78 | 23.587 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 281 | 8.92 | 3290 |
 | hdr_lv_x1 | 2.40 × 3.78 | 9.072 | — | pass | pass | pass | — | — | — | — | — |
 | hdr_lv_x2 | 3.36 × 3.78 | 12.701 | — | pass | pass | pass | — | — | — | — | — |
 | hdr_lv_x4 | 5.76 × 3.78 | 21.773 | — | pass | pass | pass | — | — | — | — | — |
@@ -40,14 +40,14 @@ Equiv: extracted ngspice run against the Verilog model (sequences and delays) at
 | hdr_hv_x4 | 8.16 × 3.78 | 30.845 | — | pass | pass | pass | — | — | — | — | — |
 | iso_l | 2.40 × 3.78 | 9.072 | — | pass | pass | pass | — | — | — | — | — |
 | iso_r | 2.40 × 3.78 | 9.072 | — | pass | pass | pass | — | — | — | — | — |
-| ohc | 6.72 × 3.78 | 25.402 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 295 | 9.47 | 116 |
-| lctl | 9.60 × 3.78 | 36.288 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 632 | 34.84 | 199 |
+| ohc | 6.72 × 3.78 | 25.402 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 295 | 9.44 | 116 |
+| lctl | 9.60 × 3.78 | 36.288 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 632 | 34.85 | 199 |
 | lctl_x2 | 9.60 × 3.78 | 36.288 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 571 | 37.93 | 235 |
-| c2ret | 15.84 × 3.78 | 59.875 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 505 | 22.13 | 214 |
-| c2rret | 16.80 × 3.78 | 63.504 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 734 | 25.93 | 491 |
-| ohc_iso | 11.52 × 3.78 | 43.546 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 295 | 9.46 | 116 |
+| c2ret | 15.84 × 3.78 | 59.875 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 505 | 22.10 | 214 |
+| c2rret | 16.80 × 3.78 | 63.504 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 747 | 25.98 | 491 |
+| ohc_iso | 11.52 × 3.78 | 43.546 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 295 | 9.43 | 116 |
 | rlat | 16.32 × 3.78 | 61.690 | sg13g2_dlhq_1 30.845 µm² (2.00×) | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 566 | 22.35 | 239 |
-| seq | 6.24 × 3.78 | 23.587 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 284 | 18.14 | 276 |
+| seq | 6.24 × 3.78 | 23.587 | — | pass | pass | pass | pass | typ, slow, fast, typ_1p50V, slow_1p35V, fast_1p65V | 284 | 18.12 | 276 |
 | tap | 0.96 × 3.78 | 3.629 | — | pass | pass | pass | — | — | — | — | — |
 | tiehi | 1.44 × 3.78 | 5.443 | sg13g2_tiehi 7.258 µm² (0.75×) | pass | pass | pass | — | — | — | — | — |
 | tielo | 1.44 × 3.78 | 5.443 | sg13g2_tielo 7.258 µm² (0.75×) | pass | pass | pass | — | — | — | — | — |

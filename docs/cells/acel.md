@@ -35,17 +35,17 @@ Input capacitance (rising, from a state where no output moves): P 2.08 fF, M 1.7
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| P rise → Z rise | 0.0186 | 0.001 | 93 | 41 | 8.01 |
+| P rise → Z rise | 0.0186 | 0.001 | 93 | 41 | 7.99 |
 | P rise → Z rise | 0.0966 | 0.0234 | 249 | 206 | 8.18 |
-| P rise → Z rise | 0.3294 | 0.0648 | 545 | 512 | 8.18 |
+| P rise → Z rise | 0.3294 | 0.0648 | 545 | 512 | 8.19 |
 | P rise → Z rise | 1.263 | 0.18 | 1306 | 1366 | 9.38 |
-| P fall → Z fall | 0.0186 | 0.001 | 149 | 50 | 10.90 |
-| P fall → Z fall | 0.0966 | 0.0234 | 282 | 168 | 11.23 |
+| P fall → Z fall | 0.0186 | 0.001 | 149 | 50 | 10.94 |
+| P fall → Z fall | 0.0966 | 0.0234 | 283 | 168 | 11.25 |
 | P fall → Z fall | 0.3294 | 0.0648 | 521 | 393 | 11.29 |
-| P fall → Z fall | 1.263 | 0.18 | 1142 | 1028 | 12.19 |
-| M fall → Z fall | 0.0186 | 0.001 | 137 | 50 | 10.01 |
-| M fall → Z fall | 0.0966 | 0.0234 | 267 | 168 | 9.94 |
-| M fall → Z fall | 0.3294 | 0.0648 | 513 | 393 | 10.04 |
+| P fall → Z fall | 1.263 | 0.18 | 1143 | 1028 | 12.14 |
+| M fall → Z fall | 0.0186 | 0.001 | 137 | 50 | 10.07 |
+| M fall → Z fall | 0.0966 | 0.0234 | 267 | 168 | 9.97 |
+| M fall → Z fall | 0.3294 | 0.0648 | 513 | 393 | 10.02 |
 | M fall → Z fall | 1.263 | 0.18 | 1138 | 1029 | 11.27 |
 
 | state | leakage pW |

@@ -31,21 +31,21 @@ Asleep: **held** outputs are driven from true VDD and VSS alone and keep their v
 
 ## Typical corner (1.20 V, 25 °C, extracted)
 
-Input capacitance (rising, from a state where no output moves): P 2.72 fF, M 2.34 fF.
+Input capacitance (rising, from a state where no output moves): P 2.71 fF, M 2.34 fF.
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
 | P rise → Z rise | 0.0186 | 0.001 | 84 | 34 | 10.21 |
-| P rise → Z rise | 0.0966 | 0.0234 | 201 | 151 | 10.07 |
-| P rise → Z rise | 0.3294 | 0.0648 | 431 | 366 | 10.32 |
-| P rise → Z rise | 1.263 | 0.18 | 1003 | 967 | 12.27 |
-| P fall → Z fall | 0.0186 | 0.001 | 136 | 43 | 14.19 |
-| P fall → Z fall | 0.0966 | 0.0234 | 232 | 125 | 14.32 |
+| P rise → Z rise | 0.0966 | 0.0234 | 201 | 151 | 10.06 |
+| P rise → Z rise | 0.3294 | 0.0648 | 431 | 366 | 10.37 |
+| P rise → Z rise | 1.263 | 0.18 | 1003 | 967 | 12.28 |
+| P fall → Z fall | 0.0186 | 0.001 | 136 | 43 | 14.29 |
+| P fall → Z fall | 0.0966 | 0.0234 | 233 | 125 | 14.35 |
 | P fall → Z fall | 0.3294 | 0.0648 | 423 | 279 | 14.60 |
-| P fall → Z fall | 1.263 | 0.18 | 890 | 718 | 16.06 |
+| P fall → Z fall | 1.263 | 0.18 | 891 | 718 | 16.02 |
 | M fall → Z fall | 0.0186 | 0.001 | 125 | 43 | 13.01 |
-| M fall → Z fall | 0.0966 | 0.0234 | 220 | 125 | 12.73 |
-| M fall → Z fall | 0.3294 | 0.0648 | 417 | 279 | 13.04 |
+| M fall → Z fall | 0.0966 | 0.0234 | 220 | 125 | 12.77 |
+| M fall → Z fall | 0.3294 | 0.0648 | 417 | 279 | 13.02 |
 | M fall → Z fall | 1.263 | 0.18 | 888 | 718 | 15.00 |
 
 | state | leakage pW |

@@ -44,29 +44,29 @@ Input capacitance (rising, from a state where no output moves): A 3.89 fF, B 3.9
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise | 0.0186 | 0.001 | 186 | 57 | 6.51 |
+| A rise → Z rise | 0.0186 | 0.001 | 186 | 57 | 6.55 |
 | A rise → Z rise | 0.0966 | 0.0234 | 344 | 215 | 6.96 |
-| A rise → Z rise | 0.3294 | 0.0648 | 636 | 518 | 6.93 |
-| A rise → Z rise | 1.263 | 0.18 | 1431 | 1372 | 7.68 |
-| A fall → Z fall | 0.0186 | 0.001 | 176 | 50 | 13.76 |
+| A rise → Z rise | 0.3294 | 0.0648 | 636 | 518 | 6.96 |
+| A rise → Z rise | 1.263 | 0.18 | 1431 | 1372 | 7.67 |
+| A fall → Z fall | 0.0186 | 0.001 | 176 | 50 | 13.70 |
 | A fall → Z fall | 0.0966 | 0.0234 | 310 | 166 | 14.14 |
 | A fall → Z fall | 0.3294 | 0.0648 | 549 | 389 | 14.06 |
-| A fall → Z fall | 1.263 | 0.18 | 1188 | 1023 | 14.72 |
-| B rise → Z rise | 0.0186 | 0.001 | 191 | 57 | 7.19 |
+| A fall → Z fall | 1.263 | 0.18 | 1188 | 1023 | 14.70 |
+| B rise → Z rise | 0.0186 | 0.001 | 191 | 57 | 7.24 |
 | B rise → Z rise | 0.0966 | 0.0234 | 346 | 215 | 7.44 |
-| B rise → Z rise | 0.3294 | 0.0648 | 641 | 518 | 7.16 |
+| B rise → Z rise | 0.3294 | 0.0648 | 641 | 518 | 7.19 |
 | B rise → Z rise | 1.263 | 0.18 | 1440 | 1373 | 8.03 |
-| B fall → Z fall | 0.0186 | 0.001 | 178 | 50 | 13.71 |
+| B fall → Z fall | 0.0186 | 0.001 | 178 | 50 | 13.68 |
 | B fall → Z fall | 0.0966 | 0.0234 | 311 | 166 | 13.89 |
 | B fall → Z fall | 0.3294 | 0.0648 | 563 | 389 | 13.73 |
 | B fall → Z fall | 1.263 | 0.18 | 1223 | 1024 | 14.69 |
-| RESET_B rise → Z rise | 0.0186 | 0.001 | 198 | 57 | 7.70 |
-| RESET_B rise → Z rise | 0.0966 | 0.0234 | 362 | 214 | 8.26 |
-| RESET_B rise → Z rise | 0.3294 | 0.0648 | 653 | 518 | 8.37 |
-| RESET_B rise → Z rise | 1.263 | 0.18 | 1445 | 1372 | 8.92 |
-| RESET_B fall → Z fall | 0.0186 | 0.001 | 117 | 37 | 13.22 |
-| RESET_B fall → Z fall | 0.0966 | 0.0234 | 249 | 157 | 13.54 |
-| RESET_B fall → Z fall | 0.3294 | 0.0648 | 508 | 384 | 13.85 |
+| RESET_B rise → Z rise | 0.0186 | 0.001 | 199 | 57 | 7.74 |
+| RESET_B rise → Z rise | 0.0966 | 0.0234 | 363 | 214 | 8.29 |
+| RESET_B rise → Z rise | 0.3294 | 0.0648 | 654 | 518 | 8.38 |
+| RESET_B rise → Z rise | 1.263 | 0.18 | 1446 | 1372 | 8.89 |
+| RESET_B fall → Z fall | 0.0186 | 0.001 | 117 | 37 | 13.17 |
+| RESET_B fall → Z fall | 0.0966 | 0.0234 | 249 | 157 | 13.63 |
+| RESET_B fall → Z fall | 0.3294 | 0.0648 | 508 | 384 | 13.81 |
 | RESET_B fall → Z fall | 1.263 | 0.18 | 1164 | 1018 | 15.04 |
 
 | state | leakage pW |

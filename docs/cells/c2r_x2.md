@@ -44,30 +44,30 @@ Input capacitance (rising, from a state where no output moves): A 4.32 fF, B 4.4
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise | 0.0186 | 0.001 | 162 | 54 | 7.56 |
-| A rise → Z rise | 0.0966 | 0.0234 | 306 | 211 | 7.82 |
-| A rise → Z rise | 0.3294 | 0.0648 | 591 | 504 | 7.97 |
+| A rise → Z rise | 0.0186 | 0.001 | 162 | 54 | 7.58 |
+| A rise → Z rise | 0.0966 | 0.0234 | 306 | 211 | 7.78 |
+| A rise → Z rise | 0.3294 | 0.0648 | 591 | 504 | 8.00 |
 | A rise → Z rise | 1.263 | 0.18 | 1333 | 1332 | 8.91 |
-| A fall → Z fall | 0.0186 | 0.001 | 185 | 47 | 15.65 |
-| A fall → Z fall | 0.0966 | 0.0234 | 283 | 127 | 15.72 |
+| A fall → Z fall | 0.0186 | 0.001 | 186 | 47 | 15.62 |
+| A fall → Z fall | 0.0966 | 0.0234 | 283 | 127 | 15.74 |
 | A fall → Z fall | 0.3294 | 0.0648 | 481 | 277 | 15.94 |
-| A fall → Z fall | 1.263 | 0.18 | 996 | 713 | 16.85 |
-| B rise → Z rise | 0.0186 | 0.001 | 163 | 54 | 8.29 |
-| B rise → Z rise | 0.0966 | 0.0234 | 305 | 211 | 8.31 |
-| B rise → Z rise | 0.3294 | 0.0648 | 594 | 504 | 8.19 |
-| B rise → Z rise | 1.263 | 0.18 | 1335 | 1333 | 9.36 |
-| B fall → Z fall | 0.0186 | 0.001 | 189 | 47 | 15.79 |
-| B fall → Z fall | 0.0966 | 0.0234 | 286 | 127 | 15.68 |
+| A fall → Z fall | 1.263 | 0.18 | 996 | 713 | 16.82 |
+| B rise → Z rise | 0.0186 | 0.001 | 163 | 54 | 8.30 |
+| B rise → Z rise | 0.0966 | 0.0234 | 305 | 211 | 8.27 |
+| B rise → Z rise | 0.3294 | 0.0648 | 594 | 504 | 8.23 |
+| B rise → Z rise | 1.263 | 0.18 | 1335 | 1333 | 9.37 |
+| B fall → Z fall | 0.0186 | 0.001 | 189 | 47 | 15.82 |
+| B fall → Z fall | 0.0966 | 0.0234 | 286 | 127 | 15.69 |
 | B fall → Z fall | 0.3294 | 0.0648 | 498 | 277 | 15.78 |
 | B fall → Z fall | 1.263 | 0.18 | 1038 | 714 | 16.99 |
-| RESET_B rise → Z rise | 0.0186 | 0.001 | 173 | 54 | 8.83 |
-| RESET_B rise → Z rise | 0.0966 | 0.0234 | 322 | 211 | 9.12 |
-| RESET_B rise → Z rise | 0.3294 | 0.0648 | 609 | 504 | 9.47 |
-| RESET_B rise → Z rise | 1.263 | 0.18 | 1356 | 1332 | 10.21 |
-| RESET_B fall → Z fall | 0.0186 | 0.001 | 124 | 33 | 15.87 |
-| RESET_B fall → Z fall | 0.0966 | 0.0234 | 224 | 116 | 15.98 |
-| RESET_B fall → Z fall | 0.3294 | 0.0648 | 440 | 270 | 16.56 |
-| RESET_B fall → Z fall | 1.263 | 0.18 | 980 | 707 | 18.09 |
+| RESET_B rise → Z rise | 0.0186 | 0.001 | 173 | 54 | 8.81 |
+| RESET_B rise → Z rise | 0.0966 | 0.0234 | 323 | 211 | 9.15 |
+| RESET_B rise → Z rise | 0.3294 | 0.0648 | 609 | 504 | 9.52 |
+| RESET_B rise → Z rise | 1.263 | 0.18 | 1357 | 1332 | 10.18 |
+| RESET_B fall → Z fall | 0.0186 | 0.001 | 124 | 33 | 15.84 |
+| RESET_B fall → Z fall | 0.0966 | 0.0234 | 224 | 116 | 16.05 |
+| RESET_B fall → Z fall | 0.3294 | 0.0648 | 440 | 270 | 16.53 |
+| RESET_B fall → Z fall | 1.263 | 0.18 | 980 | 707 | 18.08 |
 
 | state | leakage pW |
 |---|---|

@@ -40,34 +40,34 @@ Asleep: **held** outputs are driven from true VDD and VSS alone and keep their v
 
 ## Typical corner (1.20 V, 25 °C, extracted)
 
-Input capacitance (rising, from a state where no output moves): A 4.40 fF, B 4.12 fF, C 4.07 fF.
+Input capacitance (rising, from a state where no output moves): A 4.39 fF, B 4.12 fF, C 4.07 fF.
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise | 0.0186 | 0.001 | 182 | 58 | 5.79 |
-| A rise → Z rise | 0.0966 | 0.0234 | 358 | 248 | 6.20 |
-| A rise → Z rise | 0.3294 | 0.0648 | 681 | 612 | 6.15 |
-| A rise → Z rise | 1.263 | 0.18 | 1563 | 1629 | 6.70 |
-| A fall → Z fall | 0.0186 | 0.001 | 257 | 64 | 12.82 |
-| A fall → Z fall | 0.0966 | 0.0234 | 405 | 184 | 13.32 |
-| A fall → Z fall | 0.3294 | 0.0648 | 644 | 415 | 13.34 |
-| A fall → Z fall | 1.263 | 0.18 | 1303 | 1078 | 13.84 |
-| B rise → Z rise | 0.0186 | 0.001 | 184 | 59 | 6.07 |
-| B rise → Z rise | 0.0966 | 0.0234 | 362 | 248 | 6.51 |
-| B rise → Z rise | 0.3294 | 0.0648 | 694 | 612 | 6.43 |
-| B rise → Z rise | 1.263 | 0.18 | 1594 | 1631 | 7.04 |
-| B fall → Z fall | 0.0186 | 0.001 | 259 | 64 | 12.56 |
-| B fall → Z fall | 0.0966 | 0.0234 | 408 | 185 | 13.04 |
-| B fall → Z fall | 0.3294 | 0.0648 | 658 | 416 | 13.05 |
-| B fall → Z fall | 1.263 | 0.18 | 1358 | 1081 | 13.67 |
-| C rise → Z rise | 0.0186 | 0.001 | 183 | 58 | 6.30 |
-| C rise → Z rise | 0.0966 | 0.0234 | 358 | 248 | 6.49 |
-| C rise → Z rise | 0.3294 | 0.0648 | 693 | 612 | 6.20 |
-| C rise → Z rise | 1.263 | 0.18 | 1593 | 1630 | 6.98 |
-| C fall → Z fall | 0.0186 | 0.001 | 253 | 64 | 12.40 |
-| C fall → Z fall | 0.0966 | 0.0234 | 396 | 184 | 12.63 |
+| A rise → Z rise | 0.0186 | 0.001 | 182 | 58 | 5.80 |
+| A rise → Z rise | 0.0966 | 0.0234 | 359 | 248 | 6.20 |
+| A rise → Z rise | 0.3294 | 0.0648 | 681 | 612 | 6.19 |
+| A rise → Z rise | 1.263 | 0.18 | 1563 | 1629 | 6.69 |
+| A fall → Z fall | 0.0186 | 0.001 | 258 | 64 | 12.87 |
+| A fall → Z fall | 0.0966 | 0.0234 | 406 | 184 | 13.31 |
+| A fall → Z fall | 0.3294 | 0.0648 | 644 | 415 | 13.35 |
+| A fall → Z fall | 1.263 | 0.18 | 1304 | 1078 | 13.79 |
+| B rise → Z rise | 0.0186 | 0.001 | 183 | 59 | 6.13 |
+| B rise → Z rise | 0.0966 | 0.0234 | 362 | 248 | 6.54 |
+| B rise → Z rise | 0.3294 | 0.0648 | 694 | 612 | 6.53 |
+| B rise → Z rise | 1.263 | 0.18 | 1594 | 1631 | 7.12 |
+| B fall → Z fall | 0.0186 | 0.001 | 257 | 64 | 12.54 |
+| B fall → Z fall | 0.0966 | 0.0234 | 407 | 185 | 12.99 |
+| B fall → Z fall | 0.3294 | 0.0648 | 658 | 416 | 13.03 |
+| B fall → Z fall | 1.263 | 0.18 | 1358 | 1081 | 13.63 |
+| C rise → Z rise | 0.0186 | 0.001 | 183 | 58 | 6.34 |
+| C rise → Z rise | 0.0966 | 0.0234 | 358 | 248 | 6.48 |
+| C rise → Z rise | 0.3294 | 0.0648 | 693 | 612 | 6.25 |
+| C rise → Z rise | 1.263 | 0.18 | 1593 | 1630 | 6.99 |
+| C fall → Z fall | 0.0186 | 0.001 | 253 | 64 | 12.49 |
+| C fall → Z fall | 0.0966 | 0.0234 | 396 | 184 | 12.62 |
 | C fall → Z fall | 0.3294 | 0.0648 | 655 | 415 | 12.54 |
-| C fall → Z fall | 1.263 | 0.18 | 1375 | 1080 | 13.38 |
+| C fall → Z fall | 1.263 | 0.18 | 1375 | 1080 | 13.36 |
 
 | state | leakage pW |
 |---|---|

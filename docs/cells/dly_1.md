@@ -30,13 +30,13 @@ Input capacitance (rising, from a state where no output moves): A 2.66 fF (no su
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise | 0.0186 | 0.001 | 58 | 22 | 2.95 |
-| A rise → Z rise | 0.0966 | 0.0234 | 209 | 187 | 2.90 |
-| A rise → Z rise | 0.3294 | 0.0648 | 484 | 493 | 3.27 |
+| A rise → Z rise | 0.0186 | 0.001 | 58 | 22 | 3.05 |
+| A rise → Z rise | 0.0966 | 0.0234 | 209 | 187 | 3.04 |
+| A rise → Z rise | 0.3294 | 0.0648 | 484 | 493 | 3.24 |
 | A rise → Z rise | 1.263 | 0.18 | 1200 | 1347 | 4.82 |
-| A fall → Z fall | 0.0186 | 0.001 | 64 | 20 | 6.57 |
-| A fall → Z fall | 0.0966 | 0.0234 | 191 | 141 | 6.70 |
-| A fall → Z fall | 0.3294 | 0.0648 | 422 | 369 | 6.96 |
+| A fall → Z fall | 0.0186 | 0.001 | 64 | 20 | 6.64 |
+| A fall → Z fall | 0.0966 | 0.0234 | 191 | 141 | 6.72 |
+| A fall → Z fall | 0.3294 | 0.0648 | 422 | 369 | 6.94 |
 | A fall → Z fall | 1.263 | 0.18 | 1004 | 1004 | 8.54 |
 
 | state | leakage pW |

@@ -30,14 +30,14 @@ Input capacitance (rising, from a state where no output moves): A 3.38 fF (no su
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise | 0.0186 | 0.001 | 122 | 45 | 4.07 |
-| A rise → Z rise | 0.0966 | 0.0234 | 403 | 373 | 4.16 |
-| A rise → Z rise | 0.3294 | 0.0648 | 941 | 983 | 4.07 |
+| A rise → Z rise | 0.0186 | 0.001 | 122 | 45 | 4.09 |
+| A rise → Z rise | 0.0966 | 0.0234 | 403 | 373 | 4.14 |
+| A rise → Z rise | 0.3294 | 0.0648 | 941 | 983 | 4.08 |
 | A rise → Z rise | 1.263 | 0.18 | 2396 | 2681 | 4.73 |
-| A fall → Z fall | 0.0186 | 0.001 | 73 | 20 | 7.52 |
-| A fall → Z fall | 0.0966 | 0.0234 | 201 | 141 | 7.41 |
-| A fall → Z fall | 0.3294 | 0.0648 | 438 | 368 | 7.41 |
-| A fall → Z fall | 1.263 | 0.18 | 1015 | 1003 | 8.25 |
+| A fall → Z fall | 0.0186 | 0.001 | 73 | 20 | 7.50 |
+| A fall → Z fall | 0.0966 | 0.0234 | 201 | 141 | 7.44 |
+| A fall → Z fall | 0.3294 | 0.0648 | 438 | 368 | 7.40 |
+| A fall → Z fall | 1.263 | 0.18 | 1015 | 1003 | 8.24 |
 
 | state | leakage pW |
 |---|---|

@@ -30,13 +30,13 @@ Input capacitance (rising, from a state where no output moves): A 5.05 fF (no su
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise | 0.0186 | 0.001 | 308 | 100 | 6.60 |
-| A rise → Z rise | 0.0966 | 0.0234 | 848 | 753 | 6.74 |
-| A rise → Z rise | 0.3294 | 0.0648 | 1857 | 1970 | 6.63 |
-| A rise → Z rise | 1.263 | 0.18 | 4719 | 5354 | 6.70 |
-| A fall → Z fall | 0.0186 | 0.001 | 92 | 22 | 9.59 |
-| A fall → Z fall | 0.0966 | 0.0234 | 224 | 142 | 9.45 |
-| A fall → Z fall | 0.3294 | 0.0648 | 474 | 369 | 9.18 |
+| A rise → Z rise | 0.0186 | 0.001 | 308 | 100 | 6.62 |
+| A rise → Z rise | 0.0966 | 0.0234 | 848 | 753 | 6.73 |
+| A rise → Z rise | 0.3294 | 0.0648 | 1857 | 1970 | 6.64 |
+| A rise → Z rise | 1.263 | 0.18 | 4719 | 5354 | 6.69 |
+| A fall → Z fall | 0.0186 | 0.001 | 92 | 22 | 9.62 |
+| A fall → Z fall | 0.0966 | 0.0234 | 224 | 142 | 9.53 |
+| A fall → Z fall | 0.3294 | 0.0648 | 474 | 369 | 9.17 |
 | A fall → Z fall | 1.263 | 0.18 | 1078 | 1004 | 9.35 |
 
 | state | leakage pW |

@@ -30,14 +30,14 @@ Input capacitance (rising, from a state where no output moves): A 6.72 fF (no su
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise | 0.0186 | 0.001 | 569 | 166 | 9.28 |
-| A rise → Z rise | 0.0966 | 0.0234 | 1374 | 1145 | 9.35 |
-| A rise → Z rise | 0.3294 | 0.0648 | 2843 | 2968 | 9.30 |
-| A rise → Z rise | 1.263 | 0.18 | 7041 | 8040 | 9.22 |
+| A rise → Z rise | 0.0186 | 0.001 | 569 | 166 | 9.25 |
+| A rise → Z rise | 0.0966 | 0.0234 | 1374 | 1145 | 9.34 |
+| A rise → Z rise | 0.3294 | 0.0648 | 2843 | 2968 | 9.29 |
+| A rise → Z rise | 1.263 | 0.18 | 7041 | 8040 | 9.21 |
 | A fall → Z fall | 0.0186 | 0.001 | 109 | 24 | 11.63 |
-| A fall → Z fall | 0.0966 | 0.0234 | 245 | 145 | 11.53 |
-| A fall → Z fall | 0.3294 | 0.0648 | 504 | 371 | 11.17 |
-| A fall → Z fall | 1.263 | 0.18 | 1139 | 1005 | 10.88 |
+| A fall → Z fall | 0.0966 | 0.0234 | 245 | 145 | 11.59 |
+| A fall → Z fall | 0.3294 | 0.0648 | 504 | 371 | 11.15 |
+| A fall → Z fall | 1.263 | 0.18 | 1139 | 1005 | 10.87 |
 
 | state | leakage pW |
 |---|---|

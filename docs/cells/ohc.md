@@ -36,22 +36,22 @@ Input capacitance (rising, from a state where no output moves): A 1.29 fF, SLEEP
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise when SLEEP_B | 0.0186 | 0.001 | 147 | 43 | 6.99 |
-| A rise → Z rise when SLEEP_B | 0.0966 | 0.0234 | 304 | 207 | 6.02 |
-| A rise → Z rise when SLEEP_B | 0.3294 | 0.0648 | 626 | 525 | 5.93 |
-| A rise → Z rise when SLEEP_B | 1.263 | 0.18 | 1461 | 1412 | 9.46 |
-| A rise → Z rise when !SLEEP_B | 0.0186 | 0.001 | 171 | 43 | 6.74 |
-| A rise → Z rise when !SLEEP_B | 0.0966 | 0.0234 | 337 | 207 | 6.13 |
-| A rise → Z rise when !SLEEP_B | 0.3294 | 0.0648 | 675 | 525 | 5.76 |
-| A rise → Z rise when !SLEEP_B | 1.263 | 0.18 | 1618 | 1411 | 7.10 |
+| A rise → Z rise when SLEEP_B | 0.0186 | 0.001 | 147 | 43 | 6.79 |
+| A rise → Z rise when SLEEP_B | 0.0966 | 0.0234 | 304 | 207 | 5.99 |
+| A rise → Z rise when SLEEP_B | 0.3294 | 0.0648 | 626 | 525 | 5.98 |
+| A rise → Z rise when SLEEP_B | 1.263 | 0.18 | 1461 | 1412 | 9.45 |
+| A rise → Z rise when !SLEEP_B | 0.0186 | 0.001 | 172 | 43 | 6.69 |
+| A rise → Z rise when !SLEEP_B | 0.0966 | 0.0234 | 337 | 207 | 6.05 |
+| A rise → Z rise when !SLEEP_B | 0.3294 | 0.0648 | 675 | 525 | 5.73 |
+| A rise → Z rise when !SLEEP_B | 1.263 | 0.18 | 1618 | 1411 | 7.11 |
 | A fall → Z fall when SLEEP_B | 0.0186 | 0.001 | 207 | 44 | 12.90 |
-| A fall → Z fall when SLEEP_B | 0.0966 | 0.0234 | 351 | 157 | 13.05 |
+| A fall → Z fall when SLEEP_B | 0.0966 | 0.0234 | 351 | 157 | 13.09 |
 | A fall → Z fall when SLEEP_B | 0.3294 | 0.0648 | 636 | 381 | 13.49 |
 | A fall → Z fall when SLEEP_B | 1.263 | 0.18 | 1498 | 1015 | 15.75 |
-| SLEEP_B rise → Z fall when !A | 0.0186 | 0.001 | 210 | 44 | 12.02 |
-| SLEEP_B rise → Z fall when !A | 0.0966 | 0.0234 | 347 | 157 | 12.13 |
+| SLEEP_B rise → Z fall when !A | 0.0186 | 0.001 | 209 | 44 | 12.04 |
+| SLEEP_B rise → Z fall when !A | 0.0966 | 0.0234 | 347 | 157 | 12.22 |
 | SLEEP_B rise → Z fall when !A | 0.3294 | 0.0648 | 588 | 381 | 12.45 |
-| SLEEP_B rise → Z fall when !A | 1.263 | 0.18 | 1232 | 1014 | 14.37 |
+| SLEEP_B rise → Z fall when !A | 1.263 | 0.18 | 1232 | 1014 | 14.35 |
 
 | state | leakage pW |
 |---|---|

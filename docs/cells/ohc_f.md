@@ -36,22 +36,22 @@ Input capacitance (rising, from a state where no output moves): A 1.43 fF, SLEEP
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise when !SLEEP | 0.0186 | 0.001 | 182 | 36 | 3.30 |
-| A rise → Z rise when !SLEEP | 0.0966 | 0.0234 | 346 | 204 | 3.36 |
-| A rise → Z rise when !SLEEP | 0.3294 | 0.0648 | 704 | 521 | 2.87 |
-| A rise → Z rise when !SLEEP | 1.263 | 0.18 | 1841 | 1403 | 2.73 |
-| A fall → Z fall when !SLEEP | 0.0186 | 0.001 | 144 | 38 | 14.35 |
-| A fall → Z fall when !SLEEP | 0.0966 | 0.0234 | 275 | 155 | 14.00 |
-| A fall → Z fall when !SLEEP | 0.3294 | 0.0648 | 542 | 381 | 14.15 |
+| A rise → Z rise when !SLEEP | 0.0186 | 0.001 | 182 | 36 | 3.32 |
+| A rise → Z rise when !SLEEP | 0.0966 | 0.0234 | 346 | 204 | 3.29 |
+| A rise → Z rise when !SLEEP | 0.3294 | 0.0648 | 704 | 521 | 2.84 |
+| A rise → Z rise when !SLEEP | 1.263 | 0.18 | 1841 | 1403 | 2.70 |
+| A fall → Z fall when !SLEEP | 0.0186 | 0.001 | 144 | 38 | 14.34 |
+| A fall → Z fall when !SLEEP | 0.0966 | 0.0234 | 275 | 155 | 14.07 |
+| A fall → Z fall when !SLEEP | 0.3294 | 0.0648 | 542 | 381 | 14.16 |
 | A fall → Z fall when !SLEEP | 1.263 | 0.18 | 1217 | 1021 | 15.69 |
-| A fall → Z fall when SLEEP | 0.0186 | 0.001 | 157 | 38 | 14.56 |
-| A fall → Z fall when SLEEP | 0.0966 | 0.0234 | 296 | 155 | 14.35 |
-| A fall → Z fall when SLEEP | 0.3294 | 0.0648 | 578 | 381 | 14.06 |
+| A fall → Z fall when SLEEP | 0.0186 | 0.001 | 158 | 38 | 14.51 |
+| A fall → Z fall when SLEEP | 0.0966 | 0.0234 | 296 | 155 | 14.40 |
+| A fall → Z fall when SLEEP | 0.3294 | 0.0648 | 578 | 381 | 14.11 |
 | A fall → Z fall when SLEEP | 1.263 | 0.18 | 1340 | 1020 | 14.10 |
-| SLEEP fall → Z rise when A | 0.0186 | 0.001 | 184 | 36 | 4.09 |
-| SLEEP fall → Z rise when A | 0.0966 | 0.0234 | 343 | 204 | 4.12 |
-| SLEEP fall → Z rise when A | 0.3294 | 0.0648 | 682 | 521 | 3.79 |
-| SLEEP fall → Z rise when A | 1.263 | 0.18 | 1699 | 1403 | 3.51 |
+| SLEEP fall → Z rise when A | 0.0186 | 0.001 | 184 | 36 | 4.11 |
+| SLEEP fall → Z rise when A | 0.0966 | 0.0234 | 343 | 204 | 4.04 |
+| SLEEP fall → Z rise when A | 0.3294 | 0.0648 | 682 | 521 | 3.68 |
+| SLEEP fall → Z rise when A | 1.263 | 0.18 | 1699 | 1403 | 3.55 |
 
 | state | leakage pW |
 |---|---|

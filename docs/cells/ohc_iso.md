@@ -36,22 +36,22 @@ Input capacitance (rising, from a state where no output moves): A 1.27 fF, SLEEP
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| A rise → Z rise when SLEEP_B | 0.0186 | 0.001 | 147 | 43 | 7.00 |
-| A rise → Z rise when SLEEP_B | 0.0966 | 0.0234 | 304 | 207 | 6.04 |
-| A rise → Z rise when SLEEP_B | 0.3294 | 0.0648 | 626 | 525 | 5.95 |
+| A rise → Z rise when SLEEP_B | 0.0186 | 0.001 | 147 | 43 | 6.81 |
+| A rise → Z rise when SLEEP_B | 0.0966 | 0.0234 | 304 | 207 | 5.96 |
+| A rise → Z rise when SLEEP_B | 0.3294 | 0.0648 | 626 | 525 | 6.00 |
 | A rise → Z rise when SLEEP_B | 1.263 | 0.18 | 1461 | 1412 | 9.48 |
-| A rise → Z rise when !SLEEP_B | 0.0186 | 0.001 | 171 | 43 | 6.76 |
-| A rise → Z rise when !SLEEP_B | 0.0966 | 0.0234 | 337 | 207 | 6.15 |
-| A rise → Z rise when !SLEEP_B | 0.3294 | 0.0648 | 675 | 525 | 5.79 |
-| A rise → Z rise when !SLEEP_B | 1.263 | 0.18 | 1618 | 1412 | 7.12 |
-| A fall → Z fall when SLEEP_B | 0.0186 | 0.001 | 208 | 44 | 12.86 |
-| A fall → Z fall when SLEEP_B | 0.0966 | 0.0234 | 351 | 158 | 13.01 |
-| A fall → Z fall when SLEEP_B | 0.3294 | 0.0648 | 636 | 382 | 13.45 |
+| A rise → Z rise when !SLEEP_B | 0.0186 | 0.001 | 171 | 43 | 6.71 |
+| A rise → Z rise when !SLEEP_B | 0.0966 | 0.0234 | 337 | 207 | 6.07 |
+| A rise → Z rise when !SLEEP_B | 0.3294 | 0.0648 | 675 | 525 | 5.75 |
+| A rise → Z rise when !SLEEP_B | 1.263 | 0.18 | 1618 | 1412 | 7.14 |
+| A fall → Z fall when SLEEP_B | 0.0186 | 0.001 | 207 | 44 | 12.86 |
+| A fall → Z fall when SLEEP_B | 0.0966 | 0.0234 | 351 | 158 | 13.05 |
+| A fall → Z fall when SLEEP_B | 0.3294 | 0.0648 | 636 | 382 | 13.46 |
 | A fall → Z fall when SLEEP_B | 1.263 | 0.18 | 1498 | 1015 | 15.71 |
-| SLEEP_B rise → Z fall when !A | 0.0186 | 0.001 | 210 | 44 | 12.01 |
-| SLEEP_B rise → Z fall when !A | 0.0966 | 0.0234 | 347 | 158 | 12.12 |
-| SLEEP_B rise → Z fall when !A | 0.3294 | 0.0648 | 588 | 382 | 12.43 |
-| SLEEP_B rise → Z fall when !A | 1.263 | 0.18 | 1232 | 1015 | 14.36 |
+| SLEEP_B rise → Z fall when !A | 0.0186 | 0.001 | 210 | 44 | 12.03 |
+| SLEEP_B rise → Z fall when !A | 0.0966 | 0.0234 | 347 | 158 | 12.20 |
+| SLEEP_B rise → Z fall when !A | 0.3294 | 0.0648 | 588 | 382 | 12.44 |
+| SLEEP_B rise → Z fall when !A | 1.263 | 0.18 | 1232 | 1015 | 14.34 |
 
 | state | leakage pW |
 |---|---|

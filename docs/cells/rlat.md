@@ -45,34 +45,34 @@ Input capacitance (rising, from a state where no output moves): D 1.83 fF, GATE 
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| D rise → Q rise when GATE&SLEEP_B | 0.0186 | 0.001 | 349 | 61 | 23.20 |
-| D rise → Q rise when GATE&SLEEP_B | 0.0966 | 0.0234 | 503 | 226 | 23.17 |
-| D rise → Q rise when GATE&SLEEP_B | 0.3294 | 0.0648 | 810 | 543 | 23.05 |
+| D rise → Q rise when GATE&SLEEP_B | 0.0186 | 0.001 | 349 | 61 | 23.10 |
+| D rise → Q rise when GATE&SLEEP_B | 0.0966 | 0.0234 | 503 | 226 | 23.18 |
+| D rise → Q rise when GATE&SLEEP_B | 0.3294 | 0.0648 | 810 | 543 | 23.09 |
 | D rise → Q rise when GATE&SLEEP_B | 1.263 | 0.18 | 1616 | 1429 | 24.27 |
-| D rise → Q rise when GATE&!SLEEP_B | 0.0186 | 0.001 | 381 | 60 | 23.11 |
+| D rise → Q rise when GATE&!SLEEP_B | 0.0186 | 0.001 | 381 | 60 | 23.04 |
 | D rise → Q rise when GATE&!SLEEP_B | 0.0966 | 0.0234 | 534 | 226 | 23.08 |
-| D rise → Q rise when GATE&!SLEEP_B | 0.3294 | 0.0648 | 841 | 543 | 22.98 |
-| D rise → Q rise when GATE&!SLEEP_B | 1.263 | 0.18 | 1649 | 1429 | 24.20 |
-| D fall → Q fall when GATE&SLEEP_B | 0.0186 | 0.001 | 449 | 57 | 25.67 |
-| D fall → Q fall when GATE&SLEEP_B | 0.0966 | 0.0234 | 577 | 170 | 25.69 |
-| D fall → Q fall when GATE&SLEEP_B | 0.3294 | 0.0648 | 829 | 395 | 25.78 |
-| D fall → Q fall when GATE&SLEEP_B | 1.263 | 0.18 | 1492 | 1028 | 27.22 |
-| GATE rise → Q fall when !D&SLEEP_B | 0.0186 | 0.001 | 487 | 56 | 23.96 |
-| GATE rise → Q fall when !D&SLEEP_B | 0.0966 | 0.0234 | 620 | 170 | 24.09 |
-| GATE rise → Q fall when !D&SLEEP_B | 0.3294 | 0.0648 | 852 | 394 | 24.44 |
-| GATE rise → Q fall when !D&SLEEP_B | 1.263 | 0.18 | 1444 | 1028 | 26.24 |
-| GATE rise → Q rise when D&SLEEP_B | 0.0186 | 0.001 | 348 | 60 | 23.50 |
-| GATE rise → Q rise when D&SLEEP_B | 0.0966 | 0.0234 | 502 | 225 | 23.43 |
-| GATE rise → Q rise when D&SLEEP_B | 0.3294 | 0.0648 | 800 | 542 | 23.55 |
-| GATE rise → Q rise when D&SLEEP_B | 1.263 | 0.18 | 1598 | 1428 | 26.02 |
+| D rise → Q rise when GATE&!SLEEP_B | 0.3294 | 0.0648 | 841 | 543 | 23.00 |
+| D rise → Q rise when GATE&!SLEEP_B | 1.263 | 0.18 | 1649 | 1429 | 24.25 |
+| D fall → Q fall when GATE&SLEEP_B | 0.0186 | 0.001 | 449 | 57 | 25.71 |
+| D fall → Q fall when GATE&SLEEP_B | 0.0966 | 0.0234 | 577 | 170 | 25.67 |
+| D fall → Q fall when GATE&SLEEP_B | 0.3294 | 0.0648 | 829 | 395 | 25.77 |
+| D fall → Q fall when GATE&SLEEP_B | 1.263 | 0.18 | 1492 | 1028 | 27.21 |
+| GATE rise → Q fall when !D&SLEEP_B | 0.0186 | 0.001 | 487 | 56 | 24.11 |
+| GATE rise → Q fall when !D&SLEEP_B | 0.0966 | 0.0234 | 620 | 170 | 24.15 |
+| GATE rise → Q fall when !D&SLEEP_B | 0.3294 | 0.0648 | 852 | 394 | 24.45 |
+| GATE rise → Q fall when !D&SLEEP_B | 1.263 | 0.18 | 1444 | 1028 | 26.21 |
+| GATE rise → Q rise when D&SLEEP_B | 0.0186 | 0.001 | 348 | 60 | 23.43 |
+| GATE rise → Q rise when D&SLEEP_B | 0.0966 | 0.0234 | 502 | 225 | 23.48 |
+| GATE rise → Q rise when D&SLEEP_B | 0.3294 | 0.0648 | 800 | 542 | 23.54 |
+| GATE rise → Q rise when D&SLEEP_B | 1.263 | 0.18 | 1598 | 1428 | 26.03 |
 | GATE rise → Q rise when D&!SLEEP_B | 0.0186 | 0.001 | 380 | 60 | 23.41 |
-| GATE rise → Q rise when D&!SLEEP_B | 0.0966 | 0.0234 | 533 | 225 | 23.35 |
-| GATE rise → Q rise when D&!SLEEP_B | 0.3294 | 0.0648 | 830 | 542 | 23.47 |
-| GATE rise → Q rise when D&!SLEEP_B | 1.263 | 0.18 | 1630 | 1429 | 25.96 |
-| SLEEP_B rise → Q fall when !D&GATE | 0.0186 | 0.001 | 256 | 57 | 14.27 |
-| SLEEP_B rise → Q fall when !D&GATE | 0.0966 | 0.0234 | 389 | 170 | 14.37 |
-| SLEEP_B rise → Q fall when !D&GATE | 0.3294 | 0.0648 | 638 | 395 | 14.71 |
-| SLEEP_B rise → Q fall when !D&GATE | 1.263 | 0.18 | 1314 | 1028 | 16.74 |
+| GATE rise → Q rise when D&!SLEEP_B | 0.0966 | 0.0234 | 533 | 225 | 23.37 |
+| GATE rise → Q rise when D&!SLEEP_B | 0.3294 | 0.0648 | 831 | 542 | 23.46 |
+| GATE rise → Q rise when D&!SLEEP_B | 1.263 | 0.18 | 1630 | 1429 | 25.97 |
+| SLEEP_B rise → Q fall when !D&GATE | 0.0186 | 0.001 | 256 | 57 | 14.28 |
+| SLEEP_B rise → Q fall when !D&GATE | 0.0966 | 0.0234 | 389 | 170 | 14.35 |
+| SLEEP_B rise → Q fall when !D&GATE | 0.3294 | 0.0648 | 638 | 395 | 14.70 |
+| SLEEP_B rise → Q fall when !D&GATE | 1.263 | 0.18 | 1314 | 1028 | 16.83 |
 
 | state | leakage pW |
 |---|---|

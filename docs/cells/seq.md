@@ -32,21 +32,21 @@ Input capacitance (rising, from a state where no output moves): REQ 5.99 fF (no 
 
 | arc | slew ns | load pF | delay ps | transition ps | internal energy fJ |
 |---|---|---|---|---|---|
-| REQ rise → ACK rise | 0.0186 | 0.001 | 182 | 47 | 9.44 |
-| REQ rise → ACK rise | 0.0966 | 0.0234 | 368 | 213 | 9.43 |
+| REQ rise → ACK rise | 0.0186 | 0.001 | 182 | 47 | 9.28 |
+| REQ rise → ACK rise | 0.0966 | 0.0234 | 368 | 213 | 9.34 |
 | REQ rise → ACK rise | 0.3294 | 0.0648 | 655 | 522 | 9.25 |
 | REQ rise → ACK rise | 1.263 | 0.18 | 1436 | 1407 | 11.57 |
-| REQ fall → ACK fall | 0.0186 | 0.001 | 96 | 26 | 27.27 |
-| REQ fall → ACK fall | 0.0966 | 0.0234 | 236 | 148 | 27.04 |
-| REQ fall → ACK fall | 0.3294 | 0.0648 | 499 | 374 | 27.29 |
+| REQ fall → ACK fall | 0.0186 | 0.001 | 96 | 26 | 27.22 |
+| REQ fall → ACK fall | 0.0966 | 0.0234 | 236 | 148 | 27.15 |
+| REQ fall → ACK fall | 0.3294 | 0.0648 | 499 | 374 | 27.28 |
 | REQ fall → ACK fall | 1.263 | 0.18 | 1166 | 1012 | 30.13 |
-| REQ rise → SLEEP fall | 0.0186 | 0.001 | 17 | 8 | 25.92 |
-| REQ rise → SLEEP fall | 0.0966 | 0.0234 | 91 | 63 | 25.94 |
-| REQ rise → SLEEP fall | 0.3294 | 0.0648 | 267 | 179 | 25.70 |
-| REQ rise → SLEEP fall | 1.263 | 0.18 | 867 | 572 | 26.56 |
-| REQ fall → SLEEP rise | 0.0186 | 0.001 | 31 | 23 | 10.48 |
-| REQ fall → SLEEP rise | 0.0966 | 0.0234 | 187 | 195 | 10.60 |
-| REQ fall → SLEEP rise | 0.3294 | 0.0648 | 511 | 513 | 10.65 |
+| REQ rise → SLEEP fall | 0.0186 | 0.001 | 17 | 8 | 25.86 |
+| REQ rise → SLEEP fall | 0.0966 | 0.0234 | 91 | 63 | 25.84 |
+| REQ rise → SLEEP fall | 0.3294 | 0.0648 | 267 | 179 | 25.72 |
+| REQ rise → SLEEP fall | 1.263 | 0.18 | 867 | 572 | 26.55 |
+| REQ fall → SLEEP rise | 0.0186 | 0.001 | 31 | 23 | 10.61 |
+| REQ fall → SLEEP rise | 0.0966 | 0.0234 | 187 | 195 | 10.69 |
+| REQ fall → SLEEP rise | 0.3294 | 0.0648 | 511 | 513 | 10.63 |
 | REQ fall → SLEEP rise | 1.263 | 0.18 | 1541 | 1409 | 11.98 |
 
 | state | leakage pW |
