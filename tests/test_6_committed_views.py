@@ -333,8 +333,10 @@ def test_delay_halved_case_fails_the_liberty_check(tmp_path):
     new = [f for f in after if f not in before]
     assert len(new) == len(cv.ANCHORS) and len(after) == len(before) + len(cv.ANCHORS), (before, after)
     assert all(f.startswith("c3 A→Z cell_rise at slow (slow_1p08V_125C) point ") for f in new), new
+    half = _table_of(lib, key, "cell_rise").values[3][6]          # as the copy holds it (five digits)
+    assert abs(half - t.values[3][6] / 2) <= 1e-4 * t.values[3][6]
     assert new[0].startswith("c3 A→Z cell_rise at slow (slow_1p08V_125C) point (3, 6) (slew 0.3294 ns, load "
-                             f"0.3 pF): Liberty {t.values[3][6] / 2:g} ns"), new
+                             f"0.3 pF): Liberty {half:g} ns"), new
 
 
 def _rewrite_table(path: Path, key: cv.ArcKey, kind: str, values) -> None:
